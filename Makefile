@@ -1,0 +1,44 @@
+SHELL := /bin/bash
+override PDK := ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := vco buffer ilfd peakdet cml_div2 cml2cmos tspc_div2 prescaler refbuf pfd lockdet cp lpf bias
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+LOOP_RUN := build/signoff/vielock.sim.loop/spec/loop/tt
+
+.PHONY: all netlist model test loop check clean
+
+all: netlist model
+
+# NETLISTS
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
+
+# BEHAVIOURAL MODEL
+model: build/model/vco.osdi
+
+build/model/vco.osdi: model/vco.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# UNIT TESTS
+test:
+	python3 -m pytest -q tests
+
+# CLOSED LOOP AT TT
+loop: netlist model
+	signoff sim signoff/vielock.toml loop --corner tt
+	python3 benches/plot_loop.py $(LOOP_RUN)/loop.txt doc/plots/lock_transient.png
+
+# EVERYTHING CI CHECKS
+check: netlist model test
+	signoff run signoff/vielock.toml
+
+clean:
+	rm -rf build
