@@ -6,7 +6,7 @@ CELLS := vco buffer ilfd peakdet cml_div2 cml2cmos tspc_div2 prescaler refbuf pf
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 LOOP_RUN := build/signoff/vielock.sim.loop/spec/loop/tt
 
-.PHONY: all netlist model test loop check clean
+.PHONY: all netlist model model-loop test loop check clean
 
 all: netlist model
 
@@ -18,14 +18,21 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	@# a child cell is netlisted on its own, so its copy inside the parent goes
+	@awk -v cell=$* '/^\.subckt /{keep = ($$2 == cell)} keep || !/^[^*]/ {print} /^\.ends/{keep = 1}' \
+	  $@ > $@.tmp && mv $@.tmp $@
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
 
 # BEHAVIOURAL MODEL
-model: build/model/vco.osdi
+model: build/model/vco.osdi build/model/vcodiv.osdi
 
-build/model/vco.osdi: model/vco.va
+build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# BEHAVIOURAL LOOP
+model-loop: model
+	python3 model/loop.py --run build/model/loop
 
 # UNIT TESTS
 test:

@@ -1,6 +1,15 @@
-"""Transistor loop at one corner: preset codes and vctrl, a phase step, settling."""
+"""Closed loop at one corner, from preset codes and vctrl with a phase step.
 
+The whole loop on transistors takes about 17 s of CPU for each nanosecond, so
+0.3 us would take well over the 30 minutes a corner allows. The bench therefore
+makes the split run: a settling run with the oscillator and dividers replaced
+by a model fitted at this corner, and ten reference cycles with every block on
+transistors, started in lock. `make loop-full` runs the whole transistor loop.
+"""
+
+import argparse
 import os
+import re
 import subprocess
 import sys
 import time
@@ -14,51 +23,26 @@ sys.path.insert(0, str(ROOT))
 from model import edges  # noqa: E402
 
 # PRESETS
-# Codes that the calibration leaves at each corner, read off the vco and inject
-# benches. vctrl itself is found here at the corner, so that the run starts
-# within 0.5% of the lock voltage.
+# Codes that calibration leaves at each corner, read off the vco and inject
+# benches. vctrl itself is fitted here at the corner.
 PRESETS = {
     "tt": {"band": 8, "ilfd_bank": 3, "ilfd_tail": 3},
     "slow": {"band": 8, "ilfd_bank": 3, "ilfd_tail": 3},
     "fast": {"band": 8, "ilfd_bank": 3, "ilfd_tail": 3},
 }
 ILFD_COIL_L = "2n"
+FIT_POINTS = (0.5, 0.7)
 
 F_REF = 625e6
 N_DIV = 24
 STEPS_PER_CYCLE = 50
 START_ERROR = 150e-12        # feedback late at the first compared edge
 T_ENABLE = 12e-9             # pump enabled once the ILFD and dividers run
+T_FIT = 4e-9
 T_SETTLE = 0.3e-6
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"loop: {name} is not set")
-    return value
-
-
-def thermometer(count, width):
-    return [1 if bit < count else 0 for bit in range(width)]
-
-
-def binary(code, width):
-    return [(code >> bit) & 1 for bit in range(width)]
-
-
-def code_sources(preset):
-    bits = {}
-    for index, value in enumerate(binary(preset["band"], 4)):
-        bits[f"band{index}"] = value
-    for index, value in enumerate(binary(preset["ilfd_bank"], 3)):
-        bits[f"ilfd_bank{index}"] = value
-    for index, value in enumerate(thermometer(preset["ilfd_tail"], 6)):
-        bits[f"ilfd_tail{index}"] = value
-    bits.update(icp0=0, icp1=1, vco_en=1, ilfd_en=1, buf_en=1, div_en=1,
-                count_en=1, vctrl_preset=0)
-    return "\n".join(f"v{name} {name} 0 {{vdd*{value}}}" for name, value in bits.items())
-
+T_SETTLE_ENABLE = 2e-9
+SETTLE_STEP = 10e-12
+TRANSISTOR_CYCLES = 10
 
 CORE_PORTS = (
     "ref_in clk_out_p clk_out_n vctrl band0 band1 band2 band3 "
@@ -67,163 +51,323 @@ CORE_PORTS = (
     "vctrl_preset lock_clr clk_ref8 fbcount0 fbcount1 fbcount2 peak_hi phase_bad "
     "vdd vdd25 0"
 )
+RF_PORTS = (
+    "vctrl fb clk_out_p clk_out_n band0 band1 band2 band3 "
+    "ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 "
+    "ilfd_tail5 vco_en ilfd_en buf_en div_en ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 "
+    "clk_ref8 peak_hi vdd vdd25 0"
+)
+REF_PORTS = (
+    "ref_in fb vbg vctrl icp0 icp1 cp_en vctrl_preset lock_clr count_en "
+    "clk_ref8 fbcount0 fbcount1 fbcount2 phase_bad vdd 0"
+)
+BIAS_PORTS = "vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 vdd 0"
+
+CLOCK_TREE = "\n".join(
+    f"r{index}{side} {node} t{index}{side} 20\nc{index}{side} t{index}{side} 0 33.3f"
+    for side in "pn"
+    for index, node in enumerate((f"clk_out_{side}", f"t1{side}", f"t2{side}"), start=1)
+)
 
 
-def deck(header, netlist, preset, vctrl0, ref_delay, stop, t_enable, output):
-    period = 1 / F_REF
-    max_step = 1 / (F_REF * N_DIV * STEPS_PER_CYCLE)
-    vco_save = "v(xcore.vco_p) v(xcore.vco_n)"
-    if t_enable is None:
-        pump = "vcp_en cp_en 0 0"
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+# DECK PIECES
+def code_sources(preset, cp_enable):
+    bits = {}
+    for index in range(4):
+        bits[f"band{index}"] = (preset["band"] >> index) & 1
+    for index in range(3):
+        bits[f"ilfd_bank{index}"] = (preset["ilfd_bank"] >> index) & 1
+    for index in range(6):
+        bits[f"ilfd_tail{index}"] = int(index < preset["ilfd_tail"])
+    bits.update(icp0=0, icp1=1, vco_en=1, ilfd_en=1, buf_en=1, div_en=1, count_en=1,
+                vctrl_preset=0)
+    lines = [f"v{name} {name} 0 {{vdd*{value}}}" for name, value in bits.items()]
+    if cp_enable is None:
+        lines.append("vcp_en cp_en 0 0")
     else:
-        pump = f"vcp_en cp_en 0 pwl(0 0 {t_enable:.6e} 0 {t_enable + 50e-12:.6e} {{vdd}})"
-    return f"""* vielock transistor loop
-.include {header}
-.include {netlist}
+        lines.append(f"vcp_en cp_en 0 pwl(0 0 {cp_enable:.6e} 0 {cp_enable + 50e-12:.6e} {{vdd}})")
+    lines.append("vlock_clr lock_clr 0 pulse(0 {vdd} 5n 50p 50p 1n 12.8n)")
+    return "\n".join(lines)
+
+
+def reference(delay):
+    period = 1 / F_REF
+    return (f"vref ref_src 0 pulse(0 {{vdd}} {delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} "
+            f"{period:.6e})\nrref ref_src ref_in 50")
+
+
+def header(title, extra=""):
+    return f"""* {title}
+.include {env('SIGNOFF_HEADER')}
+.include {env('SIGNOFF_NETLIST')}
 .include {ROOT}/spice/coil.sp
 .include {ROOT}/spice/pll_core.sp
 .param ilfd_coil_l={ILFD_COIL_L}
-
+{extra}
 vvdd vdd 0 {{vdd}}
 vvdd25 vdd25 0 {{vdd25}}
+"""
 
-* REFERENCE, 50 OHM SOURCE
-vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
-rref ref_src ref_in 50
 
-* LOGIC STAND-IN
-{code_sources(preset)}
-{pump}
-vlock_clr lock_clr 0 pulse(0 {{vdd}} 5n 50p 50p 1n 12.8n)
-
-xcore {CORE_PORTS} pll_core
-
-* CONVERTER CLOCK TREE
-r1p clk_out_p t1p 20
-c1p t1p 0 33.3f
-r2p t1p t2p 20
-c2p t2p 0 33.3f
-r3p t2p t3p 20
-c3p t3p 0 33.3f
-r1n clk_out_n t1n 20
-c1n t1n 0 33.3f
-r2n t1n t2n 20
-c2n t2n 0 33.3f
-r3n t2n t3n 20
-c3n t3n 0 33.3f
-
-.ic v(xcore.vcp)={vctrl0:.6f} v(vctrl)={vctrl0:.6f} v(xcore.vco_p)={{vdd25+0.05}} v(xcore.vco_n)={{vdd25-0.05}}
-.options method=trap
+def control(step, stop, vectors, output):
+    return f""".options method=trap
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xcore.ref) v(xcore.fb) v(vctrl) i(vvdd) i(vvdd25) {vco_save}
-tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}
-wrdata {output} v(xcore.ref) v(xcore.fb) v(vctrl) i(vvdd) i(vvdd25) {vco_save}
+save {vectors}
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+wrdata {output} {vectors}
 quit
 .endc
 .end
 """
 
 
-def run_ngspice(path, log):
+def vco_step():
+    return 1 / (F_REF * N_DIV * STEPS_PER_CYCLE)
+
+
+def fit_deck(preset, vctrl):
+    return (header("vielock oscillator fit") + f"""
+xbias {BIAS_PORTS} bias
+{code_sources(preset, None)}
+vvctrl vctrl 0 {vctrl:.4f}
+vclk clk_ref8 0 0
+xrf {RF_PORTS} pll_rf
+{CLOCK_TREE}
+""", ".ic v(xrf.vco_p)={vdd25+0.05} v(xrf.vco_n)={vdd25-0.05}",
+            control(vco_step(), T_FIT, "v(xrf.vco_p) v(xrf.vco_n)", "fit.txt"))
+
+
+def settle_deck(preset, fit, vctrl0, phase0, stop):
+    model = (f".model vcodiv_fit vcodiv (f0={fit['f0']:.6e} kvco={fit['kvco']:.6e} "
+             f"v0={fit['v0']:.5f} ndiv={N_DIV} phase0={phase0:.6f})")
+    return (header("vielock settling run, fitted oscillator and dividers", model) + f"""
+xbias {BIAS_PORTS} bias
+{reference(0)}
+{code_sources(preset, T_SETTLE_ENABLE)}
+xref {REF_PORTS} pll_ref
+nvco vctrl fb vdd vcodiv_fit
+""", f".ic v(xref.vcp)={vctrl0:.6f} v(vctrl)={vctrl0:.6f}",
+            control(SETTLE_STEP, stop, "v(xref.ref) v(fb) v(vctrl)", "settle.txt"))
+
+
+def core_deck(preset, vctrl0, ref_delay, stop, cp_enable, output):
+    vectors = ("v(xcore.xref.ref) v(xcore.fb) v(vctrl) i(vvdd) i(vvdd25) "
+               "v(xcore.xrf.vco_p) v(xcore.xrf.vco_n)")
+    return (header("vielock loop on transistors") + f"""
+{reference(ref_delay)}
+{code_sources(preset, cp_enable)}
+xcore {CORE_PORTS} pll_core
+{CLOCK_TREE}
+""", (f".ic v(xcore.xref.vcp)={vctrl0:.6f} v(vctrl)={vctrl0:.6f}\n"
+          "+ v(xcore.xrf.vco_p)={vdd25+0.05} v(xcore.xrf.vco_n)={vdd25-0.05}"),
+            control(vco_step(), stop, vectors, output))
+
+
+# RUNS
+def write_spiceinit(folder):
+    osdi = Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in
+              ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    model = ROOT / "build/model/vcodiv.osdi"
+    if not model.is_file():
+        raise BenchError(f"{model} is missing: run make model")
+    lines.append(f"osdi {model}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def ngspice(folder, name):
+    log = folder / f"{name}.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = Path(log).read_text()
-    if result.returncode != 0 or "Error" in text and "simulation(s) aborted" in text:
-        sys.exit(f"loop: ngspice failed, see {log}")
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {name}, see {log}")
 
 
-def vco_frequency(data, start, stop):
-    vco = data["v(xcore.vco_p)"] - data["v(xcore.vco_n)"]
-    rising = edges.crossings(data["time"], vco, 0.0)
-    rising = rising[(rising >= start) & (rising <= stop)]
+def nodesets(path, skip):
+    # Every plain node of the operating point, as a starting guess for the
+    # transient's own operating point. Without it the bandgap's first time step
+    # failed to converge once .ic held the filter away from its floating value.
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 3 or fields[1] != "=" or "#" in fields[0] or fields[0] in skip:
+            continue
+        float(fields[2])
+        lines.append(f".nodeset v({fields[0]})={fields[2]}")
+    if not lines:
+        raise BenchError(f"no operating point in {path}")
+    return "\n".join(lines)
+
+
+def simulate(folder, name, deck, output):
+    body, initial, tran = deck
+    (folder / f"{name}_op.sp").write_text(
+        body + f".control\nsave all\nop\nprint all > {name}.op\nquit\n.endc\n.end\n")
+    ngspice(folder, f"{name}_op")
+    skip = set(re.findall(r"v\(([^)]+)\)", initial))
+    (folder / f"{name}.sp").write_text(
+        body + nodesets(folder / f"{name}.op", skip) + "\n" + initial + "\n" + tran)
+    ngspice(folder, name)
+    return edges.read_wrdata(folder / output)
+
+
+def vco_frequency(t, vco, start):
+    rising = edges.crossings(t, vco, 0.0)
+    rising = rising[rising >= start]
     if len(rising) < 20:
-        sys.exit("loop: the VCO does not oscillate in the preset run")
+        raise BenchError("the VCO does not oscillate")
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
-def preset_run(folder, header, netlist, preset, vctrl0, name):
-    path = folder / f"{name}.sp"
-    stop = T_ENABLE + 6 / F_REF
-    path.write_text(deck(header, netlist, preset, vctrl0, 0.3e-9, stop, None, f"{name}.txt"))
-    run_ngspice(path, folder / f"{name}.log")
-    return edges.read_wrdata(folder / f"{name}.txt")
-
-
-def main():
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
-    corner = env("SIGNOFF_CORNER")
-    folder = Path(env("SIGNOFF_DIR"))
-    vdd = float(env("SIGNOFF_VDD"))
-    vdd25 = float(env("SIGNOFF_VDD25"))
-    if corner not in PRESETS:
-        sys.exit(f"loop: no preset codes for corner {corner}")
-    preset = PRESETS[corner]
-    started = time.process_time()
-
-    # LOCK VOLTAGE
-    # The pump stays off through the preset runs, so the filter holds vctrl.
-    target = F_REF * N_DIV
-    window = (T_ENABLE - 6e-9, T_ENABLE + 6 / F_REF)
+def fit_oscillator(folder, preset):
     points = []
-    for index, vctrl in enumerate((0.55, 0.65)):
-        data = preset_run(folder, header, netlist, preset, vctrl, f"preset{index}")
-        points.append((vctrl, vco_frequency(data, *window)))
+    for index, vctrl in enumerate(FIT_POINTS):
+        data = simulate(folder, f"fit{index}", fit_deck(preset, vctrl), "fit.txt")
+        vco = data["v(xrf.vco_p)"] - data["v(xrf.vco_n)"]
+        points.append((vctrl, vco_frequency(data["time"], vco, 0.5 * T_FIT)))
     (v_low, f_low), (v_high, f_high) = points
-    if f_high <= f_low:
-        sys.exit(f"loop: VCO gain is not positive ({f_low:.4e} Hz, {f_high:.4e} Hz)")
-    vctrl0 = v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low)
+    kvco = (f_high - f_low) / (v_high - v_low)
+    if kvco <= 0:
+        raise BenchError(f"VCO gain is not positive: {f_low:.5e} Hz, {f_high:.5e} Hz")
+    vctrl0 = v_low + (F_REF * N_DIV - f_low) / kvco
     if not 0.3 < vctrl0 < 0.9:
-        sys.exit(f"loop: lock voltage {vctrl0:.3f} V lies outside the pump's compliance")
+        raise BenchError(f"lock voltage {vctrl0:.3f} V lies outside the pump's compliance")
+    return {"f0": f_low, "kvco": kvco, "v0": v_low}, vctrl0
 
-    # PHASE OF THE FEEDBACK
-    data = preset_run(folder, header, netlist, preset, vctrl0, "preset2")
-    threshold = vdd / 2
-    fb_edges = edges.crossings(data["time"], data["v(xcore.fb)"], threshold)
-    ref_edges = edges.crossings(data["time"], data["v(xcore.ref)"], threshold)
-    fb_after = fb_edges[fb_edges > T_ENABLE + 0.5 / F_REF]
-    if len(fb_after) == 0 or len(ref_edges) == 0:
-        sys.exit("loop: no feedback or reference edge in the preset run")
+
+def loop_figures(t, ref, fb, vctrl, threshold, enable):
+    ref_edges = edges.crossings(t, ref, threshold)
+    fb_edges = edges.crossings(t, fb, threshold)
+    compared = ref_edges[ref_edges > enable]
+    errors = edges.phase_errors(compared, fb_edges)
+    return errors, fb_edges
+
+
+def settling_run(folder, preset, fit, vctrl0, vdd):
+    # The model's output rises at phase 0. Start it so that its first edge after
+    # the pump is enabled lags the buffered reference by START_ERROR. A short
+    # first run measures the reference buffer's delay.
     period = 1 / F_REF
+    first_ref = 2 * period
+    data = simulate(folder, "refdelay", settle_deck(preset, fit, vctrl0, 0, 1.5 * period),
+                    "settle.txt")
+    buffered = edges.crossings(data["time"], data["v(xref.ref)"], vdd / 2)
+    if len(buffered) == 0:
+        raise BenchError("no reference edge through the reference buffer")
+    delay = buffered[0]
+    phase0 = 1 - ((first_ref + delay + START_ERROR) / period) % 1
+
+    data = simulate(folder, "settle", settle_deck(preset, fit, vctrl0, phase0,
+                                                  T_SETTLE_ENABLE + T_SETTLE), "settle.txt")
+    t = data["time"]
+    errors, _ = loop_figures(t, data["v(xref.ref)"], data["v(fb)"], data["v(vctrl)"],
+                             vdd / 2, T_SETTLE_ENABLE)
+    figures = edges.settle_figures(errors, last=10)
+    figures["start_error_ps"] = errors[0][1] * 1e12
+    figures["settle_correction"] = edges.correction_right(errors, t, data["v(vctrl)"], cycles=3)
+    return figures
+
+
+def transistor_run(folder, preset, vctrl0, vdd, vdd25, cycles):
+    period = 1 / F_REF
+    stop = T_ENABLE + cycles * period + 0.5 * period
+
+    # The pump stays off through the preset run, so the filter holds vctrl and
+    # the feedback edges fall where they will in the main run.
+    data = simulate(folder, "preset", core_deck(preset, vctrl0, 0.3e-9, T_ENABLE + period, None,
+                                                "preset.txt"), "preset.txt")
+    t = data["time"]
+    fb_edges = edges.crossings(t, data["v(xcore.fb)"], vdd / 2)
+    ref_edges = edges.crossings(t, data["v(xcore.xref.ref)"], vdd / 2)
+    fb_after = fb_edges[fb_edges > T_ENABLE]
+    if len(fb_after) == 0 or len(ref_edges) == 0:
+        raise BenchError("no feedback or reference edge in the preset run")
     buffer_delay = ref_edges[0] - (0.3e-9 + 15e-12)
     ref_delay = (fb_after[0] - START_ERROR - buffer_delay - 15e-12) % period
 
-    # SETTLING RUN
-    path = folder / "loop.sp"
-    path.write_text(deck(header, netlist, preset, vctrl0, ref_delay, T_ENABLE + T_SETTLE,
-                         T_ENABLE, "loop.txt"))
-    run_ngspice(path, folder / "loop.log")
-    data = edges.read_wrdata(folder / "loop.txt")
+    data = simulate(folder, "loop", core_deck(preset, vctrl0, ref_delay, stop, T_ENABLE - 0.2 * period,
+                                              "loop.txt"), "loop.txt")
     t = data["time"]
-    ref_edges = edges.crossings(t, data["v(xcore.ref)"], threshold)
-    fb_edges = edges.crossings(t, data["v(xcore.fb)"], threshold)
-    vco_edges = edges.crossings(t, data["v(xcore.vco_p)"] - data["v(xcore.vco_n)"], 0.0)
-    compared = ref_edges[ref_edges > T_ENABLE]
-    errors = edges.phase_errors(compared, fb_edges)
-    figures = edges.settle_figures(errors, last=10)
-    start_error_ps = abs(errors[0][1]) * 1e12
-    ratio = edges.divide_ratio(vco_edges, fb_edges, cycles=10)
-    right = edges.correction_right(errors, t, data["v(vctrl)"], cycles=3)
+    errors, fb_edges = loop_figures(t, data["v(xcore.xref.ref)"], data["v(xcore.fb)"],
+                                    data["v(vctrl)"], vdd / 2, T_ENABLE - 0.2 * period)
+    vco_edges = edges.crossings(t, data["v(xcore.xrf.vco_p)"] - data["v(xcore.xrf.vco_n)"], 0.0)
+    window = t >= errors[0][0]
+    power = -(vdd * data["i(vvdd)"] + vdd25 * data["i(vvdd25)"])
+    return {
+        "start_error_transistor_ps": errors[0][1] * 1e12,
+        "divide_ratio": edges.divide_ratio(vco_edges, fb_edges, cycles=cycles),
+        "correction_right": edges.correction_right(errors, t, data["v(vctrl)"], cycles=3),
+        "power_mw": 1e3 * np.trapezoid(power[window], t[window]) / (t[window][-1] - t[window][0]),
+        "errors": errors,
+    }
 
-    last = t >= compared[-11]
-    power = -(vdd * data["i(vvdd)"][last] + vdd25 * data["i(vvdd25)"][last])
-    power_mw = 1e3 * np.trapezoid(power, t[last]) / (t[last][-1] - t[last][0])
 
-    cpu = time.process_time() - started
-    children = os.times()
-    print(f"vctrl_preset_v = {vctrl0:.4f}")
-    print(f"start_error_ps = {start_error_ps:.2f}")
-    print(f"settled_error_ps = {figures['settled_error_ps']:.3f}")
-    print(f"wander_ps = {figures['wander_ps']:.3f}")
-    print(f"divide_ratio = {ratio:.4f}")
-    print(f"correction_right = {right}")
-    print(f"power_mw = {power_mw:.2f}")
-    print(f"cpu_s = {cpu + children.children_user + children.children_system:.0f}")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--full", action="store_true",
+                        help="settle on transistors alone instead of the split run")
+    args = parser.parse_args(argv)
+    started = time.time()
+    try:
+        corner = env("SIGNOFF_CORNER")
+        folder = Path(env("SIGNOFF_DIR"))
+        vdd = float(env("SIGNOFF_VDD"))
+        vdd25 = float(env("SIGNOFF_VDD25"))
+        if corner not in PRESETS:
+            raise BenchError(f"no preset codes for corner {corner}")
+        preset = PRESETS[corner]
+        write_spiceinit(folder)
+
+        fit, vctrl0 = fit_oscillator(folder, preset)
+        print("run: fit, VCO with its loads on transistors")
+        print(f"vctrl_lock_v = {vctrl0:.4f}")
+        print(f"kvco_mhz_v = {fit['kvco'] * 1e-6:.1f}")
+
+        if args.full:
+            cycles = round(T_SETTLE * F_REF)
+            whole = transistor_run(folder, preset, vctrl0, vdd, vdd25, cycles)
+            settled = edges.settle_figures(whole["errors"], last=10)
+            print("run: whole loop on transistors")
+            print(f"start_error_ps = {abs(whole['start_error_transistor_ps']):.2f}")
+            print(f"settled_error_ps = {settled['settled_error_ps']:.3f}")
+            print(f"wander_ps = {settled['wander_ps']:.3f}")
+        else:
+            settled = settling_run(folder, preset, fit, vctrl0, vdd)
+            print("run: settling, fitted oscillator and dividers, other blocks on transistors")
+            print(f"start_error_ps = {abs(settled['start_error_ps']):.2f}")
+            print(f"settled_error_ps = {settled['settled_error_ps']:.3f}")
+            print(f"wander_ps = {settled['wander_ps']:.3f}")
+            print(f"settle_correction = {settled['settle_correction']}")
+            whole = transistor_run(folder, preset, vctrl0, vdd, vdd25, TRANSISTOR_CYCLES)
+            print("run: ten reference cycles, every block on transistors")
+            print(f"start_error_transistor_ps = {abs(whole['start_error_transistor_ps']):.2f}")
+
+        print(f"divide_ratio = {whole['divide_ratio']:.4f}")
+        print(f"correction_right = {whole['correction_right']}")
+        print(f"power_mw = {whole['power_mw']:.2f}")
+        children = os.times()
+        print(f"cpu_s = {children.children_user + children.children_system:.0f}")
+        print(f"wall_s = {time.time() - started:.0f}")
+    except (BenchError, ValueError, IndexError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

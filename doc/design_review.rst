@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each fault below was worked as a concrete case. The table keeps the failing case, its severity, what was done, and the bench or run that covers it. A case whose part is not built yet names the work that will bring its test, and stands in signoff/pending under that part.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A PFD of kit flip-flops is blind for 0.76 of the period at ss, 1.14 V, 125 °C, and then has a second stable point half a period off.
+     - serious
+     - Reset-flip-flop PFD of our own fast flip-flops, blind time at most 0.35 of the period.
+     - pfd bench, row pfd_blind_time at every corner (the slow corner is ss, 1.14 V, 125 °C). The mean-charge sweep and the cold start from several phases come with the pfdcp bench and the model.
+   * - R2
+     - A complementary ILFD with a pMOS tail leaves the tail in triode at 1.14 V.
+     - serious
+     - nMOS cross pair on the coil, with M4 and its array feeding the centre tap.
+     - inject bench prints the least Vsd of M4, row ilfd_m4_headroom at every corner. The crossing at ss, 1.14 V, −40 °C comes with the crossings target.
+   * - R3
+     - One bank setting covers about 7.8%, so an 18% locking range has no basis.
+     - serious
+     - 3-bit cmim bank in the ILFD, centred by counting, at least 10% range for each code.
+     - ilfd bench (lock edges after trim and centring) and the logic bench case with an unreachable centre, both with their parts.
+   * - R4
+     - A 32-cycle count window cannot tell lock from a loop 100 MHz off or half a period off.
+     - serious
+     - Lock from the PFD through lockdet, with a background count.
+     - logic bench cases, with the logic.
+   * - R5
+     - 0.6 V made from a beta-multiplier current in rppd moves from 0.42 V to 0.91 V over temperature, and the loop gain with it.
+     - serious
+     - Bandgap in the bias block gives 0.6 V ±2%.
+     - bias bench, row bandgap_output at every corner.
+   * - R6
+     - The loop-gain budget left out KVCO's f³ term and varactor oxide spread.
+     - serious
+     - Nominal bandwidth raised to 3.9 MHz (R1 6.4 kΩ).
+     - vco bench prints KVCO over the lock window. The model's bandwidth rows come with the model.
+   * - R7
+     - A 256-cycle count of clk_fb8 resolves 59 MHz and can leave vctrl beyond the pump's compliance.
+     - serious
+     - The feedback prescaler is stopped and read, so a 128-cycle count resolves 15 MHz.
+     - prescaler stages readable in the divider bench. vctrl after lock comes with the model, and the pfdcp sweep at 0.33 to 0.87 V with that bench.
+   * - R8
+     - The two-count KVCO fallback read 0, 293, 586 or 879 MHz/V and broke the cold-start budget.
+     - serious
+     - Dropped.
+     - vco bench prints KVCO.
+   * - R9
+     - Standby during a band count kept a wrong band, and entering standby raised a false loss of lock.
+     - serious
+     - Standby aborts calibration and marks the codes invalid. The lock detector is frozen around standby.
+     - logic bench cases, with the logic.
+   * - R10
+     - The whole transistor loop takes about 38 minutes a corner and 5.5 GB of waveforms.
+     - serious
+     - 0.3 µs from vctrl within 0.5% of lock, saving only the PFD inputs, vctrl, the supply currents and the VCO output. CPU time is recorded.
+     - loop bench: rows lock_ratio_tt and lock_correction_tt, and its cpu_s figure.
+   * - R11
+     - CI needed about 278 CPU-minutes by the plan's own numbers.
+     - serious
+     - Short benches and faults aimed at short benches.
+     - CI log. The time of each bench is recorded in the README.
+   * - minor
+     - npn13G2 is rated 1.6 V collector to emitter.
+     - minor
+     - VCO swing near 0.5 V per side, base bias following vdd25.
+     - vco bench prints vce_peak_v.
+   * - minor
+     - The buffer's load was not stated.
+     - minor
+     - 60 Ω and 100 fF per side in three RC sections, 0.3 V zero-peak at its far end.
+     - vco bench prints buffer_swing_v.
+   * - minor
+     - The jitter estimate's pump term was low.
+     - minor
+     - Estimate raised to 310 fs in total.
+     - model noise budget, with the model.
+   * - minor
+     - With a long reset pulse, 30 ps of static phase error allows only 5 to 7% pump mismatch.
+     - minor
+     - Fast PFD with a short reset pulse.
+     - pfd bench prints reset_ps. The static phase error row comes with the pfdcp bench.
+   * - minor
+     - The logic's power never appears in a transistor bench.
+     - minor
+     - Power figures say so, and the flow reports the logic's power.
+     - flow, with the logic.
+   * - minor
+     - Relock and cold start were timed against zero phase error.
+     - minor
+     - Both are timed to 20 ps of the settled phase.
+     - model, with the model.

@@ -1,0 +1,338 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=outp}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=outn}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=vctrl}
+C {iopin.sym} -400 120 0 0 {name=p4 lab=band0}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=band1}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=band2}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=band3}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=ib}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=en}
+C {iopin.sym} -400 360 0 0 {name=p10 lab=vdd25}
+C {iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=vss}
+T {CORE} -40 -110 0 0 0.4 0.4 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 Nx=4 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=basep}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=emit}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {Nx=4, carries the whole 4 mA tail at each swing peak} 40 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 360 0 0 0 {name=Q2 Nx=4 model=npn13G2 spiceprefix=X}
+C {lab_pin.sym} 380 -30 0 0 {name=l5 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=basen}
+C {lab_pin.sym} 380 30 0 0 {name=l7 sig_type=std_logic lab=emit}
+C {lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {matches Q1} 400 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C1 w=10.00e-6 l=10.00e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 0 {name=l9 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 720 30 0 0 {name=l10 sig_type=std_logic lab=basep}
+T {150 fF, large against the base input so the base sees most of the swing} 760 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=C2 w=10.00e-6 l=10.00e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 -30 0 0 {name=l11 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1080 30 0 0 {name=l12 sig_type=std_logic lab=basen}
+T {matches C1} 1120 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1440 0 0 0 {name=R1 w=1.0e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 -30 0 0 {name=l13 sig_type=std_logic lab=vbase}
+C {lab_pin.sym} 1440 30 0 0 {name=l14 sig_type=std_logic lab=basep}
+T {3 k, isolates the base from the bias decoupling} 1480 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R2 w=1.0e-6 l=11.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -30 0 0 {name=l15 sig_type=std_logic lab=vbase}
+C {lab_pin.sym} 1800 30 0 0 {name=l16 sig_type=std_logic lab=basen}
+T {matches R1} 1840 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=R3 w=1.0e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 250 0 0 {name=l17 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 0 310 0 0 {name=l18 sig_type=std_logic lab=vbase}
+T {bases at 0.83 vdd25 to hold the peak Vce near 1.6 V} 40 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 360 280 0 0 {name=R4 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 250 0 0 {name=l19 sig_type=std_logic lab=vbase}
+C {lab_pin.sym} 360 310 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {lower leg, 100 uA in the divider} 400 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 720 280 0 0 {name=C3 w=20.00e-6 l=20.00e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 720 250 0 0 {name=l21 sig_type=std_logic lab=vbase}
+C {lab_pin.sym} 720 310 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {600 fF, shorts the base bias at 15 GHz} 760 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 280 0 0 {name=C4 w=8.45e-6 l=8.45e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 250 0 0 {name=l23 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1080 310 0 0 {name=l24 sig_type=std_logic lab=outn}
+T {107 fF fixed, centres the range so both corners reach 14.7 and 15.3 GHz} 1120 230 0 0 0.15 0.15 {}
+T {TAIL} -40 450 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M1 l=1u w=4u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 530 0 0 {name=l25 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -20 560 0 0 {name=l26 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 20 590 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 560 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {diode, l=1u keeps ib above 0.45 V at fast} 40 510 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 560 0 0 {name=M2 l=1u w=330u ng=330 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 380 530 0 0 {name=l29 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 340 560 0 0 {name=l30 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 380 590 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 560 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {330 fingers against 4 in M1 for 4 mA} 400 510 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 560 0 0 {name=M3 l=0.45u w=1800u ng=360 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 740 530 0 0 {name=l33 sig_type=std_logic lab=emit}
+C {lab_pin.sym} 700 560 0 0 {name=l34 sig_type=std_logic lab=en}
+C {lab_pin.sym} 740 590 0 0 {name=l35 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 740 560 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {wide so en alone biases it, keeps M2 below 1.32 V, off when en is low} 760 510 0 0 0.15 0.15 {}
+T {VARACTORS} -40 730 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 840 0 0 {name=MV1 l=0.13u w=10u ng=10 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
+C {lab_pin.sym} 20 810 0 0 {name=l37 sig_type=std_logic lab=varp1}
+C {lab_pin.sym} -20 840 0 0 {name=l38 sig_type=std_logic lab=vgate1}
+C {lab_pin.sym} 20 870 0 0 {name=l39 sig_type=std_logic lab=varp1}
+C {lab_pin.sym} 20 840 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {group 1, gate at 1.10 V, 10 um} 40 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 360 840 0 0 {name=CV1 w=10.00e-6 l=10.00e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 360 810 0 0 {name=l41 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 360 870 0 0 {name=l42 sig_type=std_logic lab=varp1}
+T {150 fF, sets the slope and keeps the drain swing inside the lv limit} 400 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 720 840 0 0 {name=RV1 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 810 0 0 {name=l43 sig_type=std_logic lab=varp1}
+C {lab_pin.sym} 720 870 0 0 {name=l44 sig_type=std_logic lab=vctrl}
+T {20 k from vctrl, the p and n sides cancel at vctrl} 760 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 840 0 0 {name=MW1 l=0.13u w=10u ng=10 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
+C {lab_pin.sym} 1100 810 0 0 {name=l45 sig_type=std_logic lab=varn1}
+C {lab_pin.sym} 1060 840 0 0 {name=l46 sig_type=std_logic lab=vgate1}
+C {lab_pin.sym} 1100 870 0 0 {name=l47 sig_type=std_logic lab=varn1}
+C {lab_pin.sym} 1100 840 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {matches MV1} 1120 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 840 0 0 {name=CW1 w=10.00e-6 l=10.00e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 810 0 0 {name=l49 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1440 870 0 0 {name=l50 sig_type=std_logic lab=varn1}
+T {matches CV1} 1480 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 840 0 0 {name=RW1 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 810 0 0 {name=l51 sig_type=std_logic lab=varn1}
+C {lab_pin.sym} 1800 870 0 0 {name=l52 sig_type=std_logic lab=vctrl}
+T {matches RV1} 1840 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 1120 0 0 {name=MV2 l=0.13u w=28u ng=28 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
+C {lab_pin.sym} 20 1090 0 0 {name=l53 sig_type=std_logic lab=varp2}
+C {lab_pin.sym} -20 1120 0 0 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1150 0 0 {name=l55 sig_type=std_logic lab=varp2}
+C {lab_pin.sym} 20 1120 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {group 2, gate at vdd, 28 um} 40 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 360 1120 0 0 {name=CV2 w=15.28e-6 l=15.28e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 360 1090 0 0 {name=l57 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 360 1150 0 0 {name=l58 sig_type=std_logic lab=varp2}
+T {350 fF, sets the slope and keeps the drain swing inside the lv limit} 400 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 720 1120 0 0 {name=RV2 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 1090 0 0 {name=l59 sig_type=std_logic lab=varp2}
+C {lab_pin.sym} 720 1150 0 0 {name=l60 sig_type=std_logic lab=vctrl}
+T {20 k from vctrl, the p and n sides cancel at vctrl} 760 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 1120 0 0 {name=MW2 l=0.13u w=28u ng=28 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
+C {lab_pin.sym} 1100 1090 0 0 {name=l61 sig_type=std_logic lab=varn2}
+C {lab_pin.sym} 1060 1120 0 0 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 1150 0 0 {name=l63 sig_type=std_logic lab=varn2}
+C {lab_pin.sym} 1100 1120 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {matches MV2} 1120 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 1120 0 0 {name=CW2 w=15.28e-6 l=15.28e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 1090 0 0 {name=l65 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1440 1150 0 0 {name=l66 sig_type=std_logic lab=varn2}
+T {matches CV2} 1480 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 1120 0 0 {name=RW2 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1090 0 0 {name=l67 sig_type=std_logic lab=varn2}
+C {lab_pin.sym} 1800 1150 0 0 {name=l68 sig_type=std_logic lab=vctrl}
+T {matches RV2} 1840 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=RL0 w=0.5e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 1430 0 0 {name=l70 sig_type=std_logic lab=vgate1}
+T {ladder step to 1.10 V} 40 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 360 1400 0 0 {name=CL0 w=18.26e-6 l=18.26e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 360 1370 0 0 {name=l71 sig_type=std_logic lab=vgate1}
+C {lab_pin.sym} 360 1430 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {tap decoupling} 400 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 720 1400 0 0 {name=RL1 w=0.5e-6 l=41.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 1370 0 0 {name=l73 sig_type=std_logic lab=vgate1}
+C {lab_pin.sym} 720 1430 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {ladder bottom, 24 k in all} 760 1350 0 0 0.15 0.15 {}
+T {BAND BANK} -40 1570 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1680 0 0 {name=CB0 w=2.83e-6 l=2.83e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1650 0 0 {name=l75 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 0 1710 0 0 {name=l76 sig_type=std_logic lab=bankp0}
+T {bit 0, 12 fF, one band step times 1} 40 1630 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 360 1680 0 0 {name=CC0 w=2.83e-6 l=2.83e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 360 1650 0 0 {name=l77 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 360 1710 0 0 {name=l78 sig_type=std_logic lab=bankn0}
+T {matches CB0} 400 1630 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1680 0 0 {name=MB0 l=0.13u w=4u ng=2 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 740 1650 0 0 {name=l79 sig_type=std_logic lab=bankp0}
+C {lab_pin.sym} 700 1680 0 0 {name=l80 sig_type=std_logic lab=band0}
+C {lab_pin.sym} 740 1710 0 0 {name=l81 sig_type=std_logic lab=bankn0}
+C {lab_pin.sym} 740 1680 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {width scales with its capacitor} 760 1630 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1080 1680 0 0 {name=RB0 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 1650 0 0 {name=l83 sig_type=std_logic lab=bankp0}
+C {lab_pin.sym} 1080 1710 0 0 {name=l84 sig_type=std_logic lab=bias0}
+T {20 k bias feed, small tank loss} 1120 1630 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1440 1680 0 0 {name=RC0 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 1650 0 0 {name=l85 sig_type=std_logic lab=bankn0}
+C {lab_pin.sym} 1440 1710 0 0 {name=l86 sig_type=std_logic lab=bias0}
+T {matches RB0} 1480 1630 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 1680 0 0 {name=RD0 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1650 0 0 {name=l87 sig_type=std_logic lab=bandb0}
+C {lab_pin.sym} 1800 1710 0 0 {name=l88 sig_type=std_logic lab=bias0}
+T {halves bandb so an off switch sits at vdd/2 and its swing stays inside 0 to 1.2 V} 1840 1630 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 1960 0 0 {name=RE0 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1930 0 0 {name=l89 sig_type=std_logic lab=bias0}
+C {lab_pin.sym} 0 1990 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {lower half} 40 1910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1960 0 0 {name=MP0 l=0.13u w=1u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 380 1930 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1960 0 0 {name=l92 sig_type=std_logic lab=band0}
+C {lab_pin.sym} 380 1990 0 0 {name=l93 sig_type=std_logic lab=bandb0}
+C {lab_pin.sym} 380 1960 0 0 {name=l94 sig_type=std_logic lab=vdd}
+T {small inverter, static load} 400 1910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1960 0 0 {name=MN0 l=0.13u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 740 1930 0 0 {name=l95 sig_type=std_logic lab=bandb0}
+C {lab_pin.sym} 700 1960 0 0 {name=l96 sig_type=std_logic lab=band0}
+C {lab_pin.sym} 740 1990 0 0 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1960 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {small inverter, static load} 760 1910 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 1960 0 0 {name=CB1 w=4.00e-6 l=4.00e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 1930 0 0 {name=l99 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1080 1990 0 0 {name=l100 sig_type=std_logic lab=bankp1}
+T {bit 1, 24 fF, one band step times 2} 1120 1910 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 1960 0 0 {name=CC1 w=4.00e-6 l=4.00e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 1930 0 0 {name=l101 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1440 1990 0 0 {name=l102 sig_type=std_logic lab=bankn1}
+T {matches CB1} 1480 1910 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1960 0 0 {name=MB1 l=0.13u w=8u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1820 1930 0 0 {name=l103 sig_type=std_logic lab=bankp1}
+C {lab_pin.sym} 1780 1960 0 0 {name=l104 sig_type=std_logic lab=band1}
+C {lab_pin.sym} 1820 1990 0 0 {name=l105 sig_type=std_logic lab=bankn1}
+C {lab_pin.sym} 1820 1960 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {width scales with its capacitor} 1840 1910 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 2240 0 0 {name=RB1 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2210 0 0 {name=l107 sig_type=std_logic lab=bankp1}
+C {lab_pin.sym} 0 2270 0 0 {name=l108 sig_type=std_logic lab=bias1}
+T {20 k bias feed, small tank loss} 40 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 360 2240 0 0 {name=RC1 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 2210 0 0 {name=l109 sig_type=std_logic lab=bankn1}
+C {lab_pin.sym} 360 2270 0 0 {name=l110 sig_type=std_logic lab=bias1}
+T {matches RB1} 400 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 720 2240 0 0 {name=RD1 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 2210 0 0 {name=l111 sig_type=std_logic lab=bandb1}
+C {lab_pin.sym} 720 2270 0 0 {name=l112 sig_type=std_logic lab=bias1}
+T {halves bandb so an off switch sits at vdd/2 and its swing stays inside 0 to 1.2 V} 760 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1080 2240 0 0 {name=RE1 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 2210 0 0 {name=l113 sig_type=std_logic lab=bias1}
+C {lab_pin.sym} 1080 2270 0 0 {name=l114 sig_type=std_logic lab=vss}
+T {lower half} 1120 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 2240 0 0 {name=MP1 l=0.13u w=1u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1460 2210 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 2240 0 0 {name=l116 sig_type=std_logic lab=band1}
+C {lab_pin.sym} 1460 2270 0 0 {name=l117 sig_type=std_logic lab=bandb1}
+C {lab_pin.sym} 1460 2240 0 0 {name=l118 sig_type=std_logic lab=vdd}
+T {small inverter, static load} 1480 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2240 0 0 {name=MN1 l=0.13u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1820 2210 0 0 {name=l119 sig_type=std_logic lab=bandb1}
+C {lab_pin.sym} 1780 2240 0 0 {name=l120 sig_type=std_logic lab=band1}
+C {lab_pin.sym} 1820 2270 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 2240 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {small inverter, static load} 1840 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2520 0 0 {name=CB2 w=5.66e-6 l=5.66e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2490 0 0 {name=l123 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 0 2550 0 0 {name=l124 sig_type=std_logic lab=bankp2}
+T {bit 2, 48 fF, one band step times 4} 40 2470 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 360 2520 0 0 {name=CC2 w=5.66e-6 l=5.66e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 360 2490 0 0 {name=l125 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 360 2550 0 0 {name=l126 sig_type=std_logic lab=bankn2}
+T {matches CB2} 400 2470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2520 0 0 {name=MB2 l=0.13u w=16u ng=8 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 740 2490 0 0 {name=l127 sig_type=std_logic lab=bankp2}
+C {lab_pin.sym} 700 2520 0 0 {name=l128 sig_type=std_logic lab=band2}
+C {lab_pin.sym} 740 2550 0 0 {name=l129 sig_type=std_logic lab=bankn2}
+C {lab_pin.sym} 740 2520 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {width scales with its capacitor} 760 2470 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1080 2520 0 0 {name=RB2 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 2490 0 0 {name=l131 sig_type=std_logic lab=bankp2}
+C {lab_pin.sym} 1080 2550 0 0 {name=l132 sig_type=std_logic lab=bias2}
+T {20 k bias feed, small tank loss} 1120 2470 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1440 2520 0 0 {name=RC2 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1440 2490 0 0 {name=l133 sig_type=std_logic lab=bankn2}
+C {lab_pin.sym} 1440 2550 0 0 {name=l134 sig_type=std_logic lab=bias2}
+T {matches RB2} 1480 2470 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 2520 0 0 {name=RD2 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 2490 0 0 {name=l135 sig_type=std_logic lab=bandb2}
+C {lab_pin.sym} 1800 2550 0 0 {name=l136 sig_type=std_logic lab=bias2}
+T {halves bandb so an off switch sits at vdd/2 and its swing stays inside 0 to 1.2 V} 1840 2470 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 2800 0 0 {name=RE2 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2770 0 0 {name=l137 sig_type=std_logic lab=bias2}
+C {lab_pin.sym} 0 2830 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {lower half} 40 2750 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2800 0 0 {name=MP2 l=0.13u w=1u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 380 2770 0 0 {name=l139 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 2800 0 0 {name=l140 sig_type=std_logic lab=band2}
+C {lab_pin.sym} 380 2830 0 0 {name=l141 sig_type=std_logic lab=bandb2}
+C {lab_pin.sym} 380 2800 0 0 {name=l142 sig_type=std_logic lab=vdd}
+T {small inverter, static load} 400 2750 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2800 0 0 {name=MN2 l=0.13u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 740 2770 0 0 {name=l143 sig_type=std_logic lab=bandb2}
+C {lab_pin.sym} 700 2800 0 0 {name=l144 sig_type=std_logic lab=band2}
+C {lab_pin.sym} 740 2830 0 0 {name=l145 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 2800 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {small inverter, static load} 760 2750 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 2800 0 0 {name=CB3 w=8.00e-6 l=8.00e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 2770 0 0 {name=l147 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1080 2830 0 0 {name=l148 sig_type=std_logic lab=bankp3}
+T {bit 3, 96 fF, one band step times 8} 1120 2750 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 2800 0 0 {name=CC3 w=8.00e-6 l=8.00e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 2770 0 0 {name=l149 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1440 2830 0 0 {name=l150 sig_type=std_logic lab=bankn3}
+T {matches CB3} 1480 2750 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2800 0 0 {name=MB3 l=0.13u w=32u ng=16 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1820 2770 0 0 {name=l151 sig_type=std_logic lab=bankp3}
+C {lab_pin.sym} 1780 2800 0 0 {name=l152 sig_type=std_logic lab=band3}
+C {lab_pin.sym} 1820 2830 0 0 {name=l153 sig_type=std_logic lab=bankn3}
+C {lab_pin.sym} 1820 2800 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {width scales with its capacitor} 1840 2750 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 3080 0 0 {name=RB3 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 3050 0 0 {name=l155 sig_type=std_logic lab=bankp3}
+C {lab_pin.sym} 0 3110 0 0 {name=l156 sig_type=std_logic lab=bias3}
+T {20 k bias feed, small tank loss} 40 3030 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 360 3080 0 0 {name=RC3 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 3050 0 0 {name=l157 sig_type=std_logic lab=bankn3}
+C {lab_pin.sym} 360 3110 0 0 {name=l158 sig_type=std_logic lab=bias3}
+T {matches RB3} 400 3030 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 720 3080 0 0 {name=RD3 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 3050 0 0 {name=l159 sig_type=std_logic lab=bandb3}
+C {lab_pin.sym} 720 3110 0 0 {name=l160 sig_type=std_logic lab=bias3}
+T {halves bandb so an off switch sits at vdd/2 and its swing stays inside 0 to 1.2 V} 760 3030 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1080 3080 0 0 {name=RE3 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 3050 0 0 {name=l161 sig_type=std_logic lab=bias3}
+C {lab_pin.sym} 1080 3110 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {lower half} 1120 3030 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 3080 0 0 {name=MP3 l=0.13u w=1u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1460 3050 0 0 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 3080 0 0 {name=l164 sig_type=std_logic lab=band3}
+C {lab_pin.sym} 1460 3110 0 0 {name=l165 sig_type=std_logic lab=bandb3}
+C {lab_pin.sym} 1460 3080 0 0 {name=l166 sig_type=std_logic lab=vdd}
+T {small inverter, static load} 1480 3030 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3080 0 0 {name=MN3 l=0.13u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1820 3050 0 0 {name=l167 sig_type=std_logic lab=bandb3}
+C {lab_pin.sym} 1780 3080 0 0 {name=l168 sig_type=std_logic lab=band3}
+C {lab_pin.sym} 1820 3110 0 0 {name=l169 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 3080 0 0 {name=l170 sig_type=std_logic lab=vss}
+T {small inverter, static load} 1840 3030 0 0 0.15 0.15 {}
+T {WIRE LOADS} -40 3250 0 0 0.4 0.4 {}
+C {capa.sym} 0 3360 0 0 {name=Cw1 value=5f m=1 footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 0 3330 0 0 {name=l171 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 0 3390 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {tank wiring to the coil} 40 3310 0 0 0.15 0.15 {}
+C {capa.sym} 360 3360 0 0 {name=Cw2 value=5f m=1 footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 360 3330 0 0 {name=l173 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 360 3390 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {tank wiring to the coil} 400 3310 0 0 0.15 0.15 {}
+C {capa.sym} 720 3360 0 0 {name=Cw3 value=3f m=1 footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 720 3330 0 0 {name=l175 sig_type=std_logic lab=emit}
+C {lab_pin.sym} 720 3390 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {emitter to cascode} 760 3310 0 0 0.15 0.15 {}
+C {capa.sym} 1080 3360 0 0 {name=Cw4 value=3f m=1 footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1080 3330 0 0 {name=l177 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1080 3390 0 0 {name=l178 sig_type=std_logic lab=vss}
+T {vctrl along the varactor row} 1120 3310 0 0 0.15 0.15 {}
+T {MOS junction areas come from w and ng (as and ad are left at 0)} -400 -200 0 0 0.3 0.3 {}
