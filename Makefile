@@ -5,8 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := vco buffer ilfd peakdet cml_div2 cml2cmos tspc_div2 prescaler refbuf pfd lockdet cp lpf bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 LOOP_RUN := build/signoff/vielock.sim.loop/spec/loop/tt
+LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
 
-.PHONY: all netlist model model-loop test loop check clean
+.PHONY: all netlist model model-loop test loop loop-full check clean
 
 all: netlist model
 
@@ -42,6 +43,13 @@ test:
 loop: netlist model
 	signoff sim signoff/vielock.toml loop --corner tt
 	python3 benches/plot_loop.py $(LOOP_RUN)/loop.txt doc/plots/lock_transient.png
+
+# WHOLE TRANSISTOR LOOP AT TT
+# About 100 minutes, too long for CI, so its result is recorded in the README.
+loop-full: netlist model
+	signoff sim benches/loop_full.toml loop_full --corner tt
+	python3 benches/plot_loop.py $(LOOP_FULL_RUN)/loop.txt doc/plots/lock_transient_full.png \
+	  "Whole loop on transistors at tt, schematic"
 
 # EVERYTHING CI CHECKS
 check: netlist model test

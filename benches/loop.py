@@ -24,14 +24,18 @@ from model import edges  # noqa: E402
 
 # PRESETS
 # Codes that calibration leaves at each corner, read off the vco and inject
-# benches. vctrl itself is fitted here at the corner.
+# benches. The fit moves the band, as the band search would, when the lock
+# voltage falls outside the window, and then finds vctrl at the corner.
 PRESETS = {
-    "tt": {"band": 8, "ilfd_bank": 3, "ilfd_tail": 3},
-    "slow": {"band": 8, "ilfd_bank": 3, "ilfd_tail": 3},
-    "fast": {"band": 8, "ilfd_bank": 3, "ilfd_tail": 3},
+    "tt": {"band": 9, "ilfd_bank": 3, "ilfd_tail": 4},
+    "slow": {"band": 4, "ilfd_bank": 3, "ilfd_tail": 4},
+    "fast": {"band": 12, "ilfd_bank": 3, "ilfd_tail": 4},
 }
 ILFD_COIL_L = "2n"
 FIT_POINTS = (0.5, 0.7)
+LOCK_WINDOW = (0.43, 0.77)
+BAND_STEP_V = 0.22           # vctrl moved by one band step, a higher code is slower
+BAND_TRIES = 3
 
 F_REF = 625e6
 N_DIV = 24
@@ -107,6 +111,24 @@ def reference(delay):
             f"{period:.6e})\nrref ref_src ref_in 50")
 
 
+def preset_fixture(vctrl0):
+    # Bench fixture, not part of the IP: it holds vctrl at the preset through
+    # the operating point and opens 1 ps into the run. An .ic on the filter made
+    # the bandgap's first time step fail to converge.
+    return f"""vpreset_source preset_source 0 {vctrl0:.6f}
+vpreset_control preset_control 0 pwl(0 1 1p 0)
+spreset vctrl preset_source preset_control 0 preset_switch
+.model preset_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+"""
+
+
+def kick(path):
+    # The VCO's bases, not its tank, take the start-up kick, since a kick across
+    # the coil sets a large coil current at the operating point.
+    return (f".ic v({path}xvco.basep)={{0.83*vdd25+0.05}} "
+            f"v({path}xvco.basen)={{0.83*vdd25-0.05}}")
+
+
 def header(title, extra=""):
     return f"""* {title}
 .include {env('SIGNOFF_HEADER')}
@@ -121,7 +143,7 @@ vvdd25 vdd25 0 {{vdd25}}
 
 
 def control(step, stop, vectors, output):
-    return f""".options method=trap
+    return f""".options method=trap noopiter
 .control
 set wr_singlescale
 set wr_vecnames
@@ -146,7 +168,7 @@ vvctrl vctrl 0 {vctrl:.4f}
 vclk clk_ref8 0 0
 xrf {RF_PORTS} pll_rf
 {CLOCK_TREE}
-""", ".ic v(xrf.vco_p)={vdd25+0.05} v(xrf.vco_n)={vdd25-0.05}",
+""", kick("xrf."),
             control(vco_step(), T_FIT, "v(xrf.vco_p) v(xrf.vco_n)", "fit.txt"))
 
 
@@ -159,7 +181,7 @@ xbias {BIAS_PORTS} bias
 {code_sources(preset, T_SETTLE_ENABLE)}
 xref {REF_PORTS} pll_ref
 nvco vctrl fb vdd vcodiv_fit
-""", f".ic v(xref.vcp)={vctrl0:.6f} v(vctrl)={vctrl0:.6f}",
+{preset_fixture(vctrl0)}""", "",
             control(SETTLE_STEP, stop, "v(xref.ref) v(fb) v(vctrl)", "settle.txt"))
 
 
@@ -171,8 +193,7 @@ def core_deck(preset, vctrl0, ref_delay, stop, cp_enable, output):
 {code_sources(preset, cp_enable)}
 xcore {CORE_PORTS} pll_core
 {CLOCK_TREE}
-""", (f".ic v(xcore.xref.vcp)={vctrl0:.6f} v(vctrl)={vctrl0:.6f}\n"
-          "+ v(xcore.xrf.vco_p)={vdd25+0.05} v(xcore.xrf.vco_n)={vdd25-0.05}"),
+{preset_fixture(vctrl0)}""", kick("xcore.xrf."),
             control(vco_step(), stop, vectors, output))
 
 
@@ -200,8 +221,8 @@ def ngspice(folder, name):
 
 def nodesets(path, skip):
     # Every plain node of the operating point, as a starting guess for the
-    # transient's own operating point. Without it the bandgap's first time step
-    # failed to converge once .ic held the filter away from its floating value.
+    # transient's own operating point, which otherwise lost the bandgap's
+    # solution on some decks.
     lines = []
     for line in path.read_text().splitlines():
         fields = line.split()
@@ -217,7 +238,7 @@ def nodesets(path, skip):
 def simulate(folder, name, deck, output):
     body, initial, tran = deck
     (folder / f"{name}_op.sp").write_text(
-        body + f".control\nsave all\nop\nprint all > {name}.op\nquit\n.endc\n.end\n")
+        body + f".options noopiter\n.control\nsave all\nop\nprint all > {name}.op\nquit\n.endc\n.end\n")
     ngspice(folder, f"{name}_op")
     skip = set(re.findall(r"v\(([^)]+)\)", initial))
     (folder / f"{name}.sp").write_text(
@@ -234,10 +255,11 @@ def vco_frequency(t, vco, start):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
-def fit_oscillator(folder, preset):
+def fit_band(folder, preset, band):
     points = []
     for index, vctrl in enumerate(FIT_POINTS):
-        data = simulate(folder, f"fit{index}", fit_deck(preset, vctrl), "fit.txt")
+        deck = fit_deck(dict(preset, band=band), vctrl)
+        data = simulate(folder, f"fit{band}_{index}", deck, "fit.txt")
         vco = data["v(xrf.vco_p)"] - data["v(xrf.vco_n)"]
         points.append((vctrl, vco_frequency(data["time"], vco, 0.5 * T_FIT)))
     (v_low, f_low), (v_high, f_high) = points
@@ -245,9 +267,18 @@ def fit_oscillator(folder, preset):
     if kvco <= 0:
         raise BenchError(f"VCO gain is not positive: {f_low:.5e} Hz, {f_high:.5e} Hz")
     vctrl0 = v_low + (F_REF * N_DIV - f_low) / kvco
-    if not 0.3 < vctrl0 < 0.9:
-        raise BenchError(f"lock voltage {vctrl0:.3f} V lies outside the pump's compliance")
     return {"f0": f_low, "kvco": kvco, "v0": v_low}, vctrl0
+
+
+def fit_oscillator(folder, preset):
+    band = preset["band"]
+    for _ in range(BAND_TRIES):
+        fit, vctrl0 = fit_band(folder, preset, band)
+        if LOCK_WINDOW[0] <= vctrl0 <= LOCK_WINDOW[1]:
+            return dict(preset, band=band), fit, vctrl0
+        step = round((vctrl0 - 0.6) / BAND_STEP_V) or (1 if vctrl0 > 0.6 else -1)
+        band = min(15, max(0, band - step))
+    raise BenchError(f"no band puts the lock voltage in the window: {vctrl0:.3f} V in band {band}")
 
 
 def loop_figures(t, ref, fb, vctrl, threshold, enable):
@@ -333,8 +364,9 @@ def main(argv=None):
         preset = PRESETS[corner]
         write_spiceinit(folder)
 
-        fit, vctrl0 = fit_oscillator(folder, preset)
+        preset, fit, vctrl0 = fit_oscillator(folder, preset)
         print("run: fit, VCO with its loads on transistors")
+        print(f"band = {preset['band']}")
         print(f"vctrl_lock_v = {vctrl0:.4f}")
         print(f"kvco_mhz_v = {fit['kvco'] * 1e-6:.1f}")
 

@@ -100,3 +100,38 @@ First review
      - minor
      - Both are timed to 20 ps of the settled phase.
      - model, with the model.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found four more cases. Each was checked with the shortest run that shows it, or, where its part is not built, written into that part's rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The band is searched at one temperature and kept through bursts while the die warms or cools. If the search at −40 °C leaves vctrl near the top of the window, the tank's drift may take the lock point past the pump's compliance at 125 °C.
+     - serious
+     - The vco bench chooses the band at each temperature extreme and finds the lock vctrl at the other. At tt the band chosen at −40 °C locks at 0.726 V at 125 °C, and the band chosen at 125 °C locks at 0.543 V at −40 °C. The lock point moves about 0.18 V over the range, so a band search that ends near 0.77 V at −40 °C would still leave vctrl at about 0.95 V when hot. Temperature-compensated varactor bias is not built yet.
+     - vco bench, rows vctrl_cold_band_hot and vctrl_hot_band_cold (0.33 to 0.87 V). The worst residual of the band search stands in signoff/pending as vco_drift_compensation.
+   * - S2
+     - A lock detector that samples UP and DN only with the delayed reference cannot see an early feedback edge, because DN has already fallen when it samples.
+     - serious
+     - lockdet samples UP with the delayed reference and DN with the equally delayed feedback edge, and ORs the two.
+     - pfd bench, rows lockdet_late, lockdet_early and lockdet_quiet (±100 ps flagged, 0 and ±20 ps clear) at every corner.
+   * - S3
+     - The background count gate can sit on a feedback edge in a healthy lock, and jitter then reads 2047 or 2049 and raises a false loss of lock.
+     - serious
+     - Loss of lock only for a difference of two or more counts. The rule is in the sequencer notes.
+     - logic bench, with the logic.
+   * - S4
+     - Standby is taken only in lock or during calibration, so a request after a failed band search or a lost lock leaves about 44 mW running.
+     - serious
+     - Standby is accepted in every state, and the codes stay valid only when the loop was locked on entry. The rule is in the sequencer notes.
+     - logic bench, with the logic.

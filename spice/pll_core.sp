@@ -28,12 +28,12 @@ cw_vcp vcp vss 5f
 + vco_en ilfd_en buf_en div_en ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 clk_ref8 peak_hi
 + vdd vdd25 vss
 xvco vco_p vco_n vctrl band0 band1 band2 band3 ib_vco vco_en vdd25 vdd vss vco
-xcoil_vco vco_p vco_n vdd25 vss coil l=0.45n q=10 f0=15g k=0 cox=8f
+xcoil_vco vco_p vco_n vdd25 vss coil l=0.45n q=10 f0=15g cox=5f
 xbuf vco_p vco_n clk_out_p clk_out_n ib_buf buf_en vdd25 vss buffer
 
 xilfd vco_p vco_n div3_p div3_n ilfd_ct ilfd_bank0 ilfd_bank1 ilfd_bank2
 + ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5 ib_ilfd ilfd_en vdd vss ilfd
-xcoil_ilfd div3_p div3_n ilfd_ct vss coil l={ilfd_coil_l} q=10 f0=5g k=0 cox=15f
+xcoil_ilfd div3_p div3_n ilfd_ct vss coil l={ilfd_coil_l} q=10 f0=5g cox=10f
 xpeakdet div3_p div3_n clk_ref8 peak_hi ib_pd ilfd_en vdd vss peakdet
 
 xdiv1 div3_p div3_n div6_p div6_n ib_div1 div_en vdd vss cml_div2
