@@ -42,7 +42,8 @@ test:
 # CLOSED LOOP AT TT
 loop: netlist model
 	signoff sim signoff/vielock.toml loop --corner tt
-	python3 benches/plot_loop.py $(LOOP_RUN)/loop.txt doc/plots/lock_transient.png
+	python3 benches/plot_loop.py $(LOOP_RUN)/settle.txt doc/plots/lock_transient.png \
+	  "Settling run at tt: fitted oscillator and dividers, other blocks on transistors"
 
 # WHOLE TRANSISTOR LOOP AT TT
 # About 100 minutes, too long for CI, so its result is recorded in the README.

@@ -2,8 +2,11 @@ ilfd injection currents at 15.1 GHz
 
 * CODES AND DRIVE
 .param fin=15.1g
-.param ainj=0.318
-.param bank=3 tail=4
+.param ainj=0.339
+* Bank codes that hold 15.1 GHz in lock at each corner, picked by the supply
+* because the deck is not told its corner.
+.param bank={vdd < 1.17 ? 0 : (vdd > 1.23 ? 4 : 2)}
+.param tail=6
 .param b0={vdd*(bank-2*floor(bank/2))} b1={vdd*(floor(bank/2)-2*floor(bank/4))} b2={vdd*floor(bank/4)}
 
 * SUPPLIES AND BIAS
@@ -30,7 +33,7 @@ vtail5 tail5 0 {vdd*(tail>5)}
 * DIVIDER AND TANK
 xdut injp injn outp outn ct bank0 bank1 bank2 tail0 tail1 tail2 tail3 tail4 tail5 ib en vdd 0 ilfd
 .include spice/coil.sp
-xcoil outp outn ct 0 coil l=2n q=10 f0=5g cox=10f
+xcoil outp outn ct 0 coil l=4n q=10 f0=5g cox=10f
 
 * REFERENCE COPY WITHOUT INPUT
 * The same cell with its inputs held at DC and its tank nodes forced to the
@@ -58,10 +61,10 @@ option method=trap
 save v(outp) v(outn) v(ct) v(xdut.gp) v(xdut.gn) i(vvdd) v(vdd)
 save v(xdut.cm) v(xref.cm) v(routp) v(routn)
 save v(bank0) v(bank1) v(bank2) v(tail0) v(tail1) v(tail2) v(tail3) v(tail4) v(tail5)
-save @n.xdut.xm1a.nsg13_lv_nmos[ids] @n.xdut.xm1b.nsg13_lv_nmos[ids]
+save @n.xdut.xm1a.nsg13_hv_nmos[ids] @n.xdut.xm1b.nsg13_hv_nmos[ids]
 save @n.xdut.xm2.nsg13_lv_nmos[ids] @n.xdut.xm4.nsg13_lv_pmos[ids]
 save @n.xdut.xm3a.nsg13_lv_nmos[ids] @n.xdut.xm3b.nsg13_lv_nmos[ids]
-save @n.xref.xm1a.nsg13_lv_nmos[ids] @n.xref.xm1b.nsg13_lv_nmos[ids]
+save @n.xref.xm1a.nsg13_hv_nmos[ids] @n.xref.xm1b.nsg13_hv_nmos[ids]
 save @n.xref.xm2.nsg13_lv_nmos[ids] @n.xref.xm4.nsg13_lv_pmos[ids]
 tran 1.2p 44n 0 1.2p
 
@@ -109,14 +112,14 @@ echo "m4_vsd_min_v = $&vsd4min"
 * INJECTOR CURRENTS
 * [ids] is the channel current along the model's own forward direction, which
 * flips with the drain-source voltage, so the node voltages go out with it.
-let m1a = @n.xdut.xm1a.nsg13_lv_nmos[ids]
-let m1b = @n.xdut.xm1b.nsg13_lv_nmos[ids]
+let m1a = @n.xdut.xm1a.nsg13_hv_nmos[ids]
+let m1b = @n.xdut.xm1b.nsg13_hv_nmos[ids]
 let m2 = @n.xdut.xm2.nsg13_lv_nmos[ids]
 let m4 = @n.xdut.xm4.nsg13_lv_pmos[ids]
 let m3a = @n.xdut.xm3a.nsg13_lv_nmos[ids]
 let m3b = @n.xdut.xm3b.nsg13_lv_nmos[ids]
-let ref_m1a = @n.xref.xm1a.nsg13_lv_nmos[ids]
-let ref_m1b = @n.xref.xm1b.nsg13_lv_nmos[ids]
+let ref_m1a = @n.xref.xm1a.nsg13_hv_nmos[ids]
+let ref_m1b = @n.xref.xm1b.nsg13_hv_nmos[ids]
 let ref_m2 = @n.xref.xm2.nsg13_lv_nmos[ids]
 let ref_m4 = @n.xref.xm4.nsg13_lv_pmos[ids]
 let outp = v(outp)

@@ -9,6 +9,7 @@ import phasor
 
 INPUT_HZ = 15.1e9
 PERIODS = 20
+MIN_INJECTION_A = 1e-6
 COLUMNS = ["m1a", "m1b", "m2", "m4", "m3a", "m3b", "ref_m1a", "ref_m1b", "ref_m2", "ref_m4",
            "outp", "outn", "cm", "ref_cm"]
 
@@ -61,9 +62,18 @@ def main():
     phasors = {name: phasor.fundamental(time, wave, frequency, PERIODS) for name, wave in injection.items()}
     output = phasor.fundamental(time, [p - n for p, n in zip(outp, outn)], frequency, PERIODS)
 
-    print(f"spread_deg = {phasor.spread_deg(phasors.values()):.2f}")
     for name, value in phasors.items():
         print(f"i_{name}_ua = {abs(value) * 1e6:.2f}")
+
+    # An injector whose gate follows a node that the reference copy also sees
+    # (ct, say) shows no input-dependent current, and the angle of that residue
+    # is numerical noise. A missing path cannot line up, so it counts as the
+    # widest spread.
+    if any(abs(value) < MIN_INJECTION_A for value in phasors.values()):
+        print("spread_deg = 180.00")
+    else:
+        print(f"spread_deg = {phasor.spread_deg(phasors.values()):.2f}")
+
     for name, value in phasors.items():
         relative = math.degrees(cmath.phase(value / output))
         print(f"{name}_to_output_deg = {relative:.1f}")

@@ -27,11 +27,11 @@ from model import edges  # noqa: E402
 # benches. The fit moves the band, as the band search would, when the lock
 # voltage falls outside the window, and then finds vctrl at the corner.
 PRESETS = {
-    "tt": {"band": 9, "ilfd_bank": 3, "ilfd_tail": 4},
-    "slow": {"band": 4, "ilfd_bank": 3, "ilfd_tail": 4},
-    "fast": {"band": 12, "ilfd_bank": 3, "ilfd_tail": 4},
+    "tt": {"band": 9, "ilfd_bank": 2, "ilfd_tail": 6},
+    "slow": {"band": 4, "ilfd_bank": 1, "ilfd_tail": 6},
+    "fast": {"band": 12, "ilfd_bank": 4, "ilfd_tail": 6},
 }
-ILFD_COIL_L = "2n"
+ILFD_COIL_L = "4n"
 FIT_POINTS = (0.5, 0.7)
 LOCK_WINDOW = (0.43, 0.77)
 BAND_STEP_V = 0.22           # vctrl moved by one band step, a higher code is slower
@@ -112,13 +112,12 @@ def reference(delay):
 
 
 def preset_fixture(vctrl0):
-    # Bench fixture, not part of the IP: it holds vctrl at the preset through
-    # the operating point and opens 1 ps into the run. An .ic on the filter made
-    # the bandgap's first time step fail to converge.
+    # Bench fixture, not part of the IP: a 1 S conductance to the preset holds
+    # vctrl through the operating point and is gone 1 ps into the run. An .ic
+    # on the filter, or a switch element, made the operating point diverge.
     return f"""vpreset_source preset_source 0 {vctrl0:.6f}
 vpreset_control preset_control 0 pwl(0 1 1p 0)
-spreset vctrl preset_source preset_control 0 preset_switch
-.model preset_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
+bpreset vctrl 0 i=(v(vctrl)-v(preset_source))*v(preset_control)
 """
 
 

@@ -11,12 +11,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import edges  # noqa: E402
 
 
-def main(source, target, title="Transistor loop at tt, schematic"):
+def vector(data, suffix):
+    names = [name for name in data if name.endswith(suffix)]
+    if len(names) != 1:
+        raise ValueError(f"expected one vector ending in {suffix}, found {names}")
+    return data[names[0]]
+
+
+def main(source, target, title):
     data = edges.read_wrdata(source)
     t = data["time"]
-    threshold = 0.5 * max(data["v(xcore.ref)"])
-    ref_edges = edges.crossings(t, data["v(xcore.ref)"], threshold)
-    fb_edges = edges.crossings(t, data["v(xcore.fb)"], threshold)
+    ref = vector(data, "ref)")
+    fb = vector(data, "fb)")
+    threshold = 0.5 * max(ref)
+    ref_edges = edges.crossings(t, ref, threshold)
+    fb_edges = edges.crossings(t, fb, threshold)
     errors = edges.phase_errors(ref_edges, fb_edges)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
@@ -33,6 +42,6 @@ def main(source, target, title="Transistor loop at tt, schematic"):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (3, 4):
-        sys.exit("usage: plot_loop.py LOOP_DATA PNG [TITLE]")
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_loop.py LOOP_DATA PNG TITLE")
     main(*sys.argv[1:])

@@ -6,7 +6,52 @@ Each note gives what failed, its cause and the fix.
 Coil model
 ----------
 
-- **Centre-tapped coil at a third of its inductance.** The first pi model oriented both halves from their end towards the tap, so a differential current subtracted their mutual flux and k = 0.5 gave l/3 instead of l. The second half is now oriented from the tap to its end, and an AC run gives l for k = 0 and k = 0.5 alike.
+- **Centre-tapped coil at a third of its inductance.** The first pi model oriented both halves from their end towards the tap, so a differential current subtracted their mutual flux and k = 0.5 gave l/3 instead of l. The VCO tank ran at 36 to 40 GHz. The second half is now oriented from the tap to its end, and an AC run gives l for k = 0 and k = 0.5 alike.
+
+VCO and buffer
+--------------
+
+- **Retune after the coil fix.** The coil's common-mode coupling moved the top of the range down 1.5% and lowered KVCO. The band LSB went from 11 to 12 fF, the varactors grew about 20%, and the fixed capacitor went from 120 to 107 fF.
+- **Transient stopped at fast.** An .ic kick across the coil set about 50 mA of coil current at the operating point. The kick is applied on the bases.
+- **ngspice aborted after about 14 transients in one process** with a corrupted heap. The vco bench runs one ngspice process for each point.
+- **VCO tail at 3.5 mA at slow.** The lv mirror drain was starved (0.23 V) behind the enable cascode. A wider hv cascode and a 1 µm long diode and mirror fixed it.
+- **Buffer cascode in triode at slow.** The bases sat at 0.6 of vdd25 from a weak divider. They now sit at 0.67 of vdd25 from a stiffer one, and an lv enable switch replaces the hv cascode.
+- **Band chosen from end points alone.** The tuning curves are S-shaped, so the band picked from its end points put 15 GHz at 0.3 V. The bench sweeps the two best bands over the window.
+
+ILFD and peak detector
+----------------------
+
+- **Tank never started.** The first bank switches were 2 µm wide, which gave the bank branches a Q near 2. They are 4·2^k µm.
+- **M2's fundamental vanished.** The transistor's [ids] follows the model's own forward direction, which flips when source and drain swap. The post-script takes the sign from the node voltages.
+- **Wrong peak-detector decisions.** The latch's kickback hit the high-impedance node behind the offset resistor. A 200 fF capacitor on that node fixed it.
+- **Trip point low.** The follower passes about 0.8 of the amplitude and the latch has an offset of its own. The offset resistor went from 25 kΩ to 16.6 kΩ.
+
+Dividers
+--------
+
+- **First stage did not toggle at 5 GHz with 0.15 V.** With 0.6 kΩ loads and 3 to 4 µm latches the loop gain was below one at 0.3 V of swing. Loads of 1.1 kΩ, an 8 µm hold pair and a 16 µm clock pair fixed it.
+- **Bias switch too narrow.** The nMOS switch in series with ib ran short of gate drive and lifted ib to 1.6 V. It is 16 µm wide.
+- **Clock bias too high.** A 12 kΩ replica resistor put the clock pair in triode. It is 4.2 kΩ.
+- **Slow transient aborted at an enable edge.** The 50 Ω enable source drove only gate capacitance, a sub-picosecond node. The bench adds a 10 fF estimated route load.
+- **Latches stuck at their balance point.** The decks set .ic on the latch outputs.
+
+PFD and lock detector
+---------------------
+
+- **Reset path too slow.** The reset AND was taken from the loaded up and dn outputs. The reset pulse was 260 ps and the blind time about 0.5 of the period at tt. Light copies of up and dn now feed a NAND, which gives 166 ps at tt and 0.31 of the period at slow.
+- **Lock detector flagged every cycle.** The slow edge of the long-channel delay line turned off the sampler's clocked pMOS before its node had precharged. Two squaring inverters end each line.
+- **Threshold jumped with the delay-line size.** Near l = 0.28 to 0.30 µm it jumped from 38 to 61 ps. The line uses 0.35/0.7 µm devices at l = 0.3 µm.
+- **Timestep too small at the end of a run.** The stop time fell on a pulse breakpoint. The stop times lie off the edge grid.
+
+Pump, filter and bias
+---------------------
+
+- **Bandgap settled with both npn off** on the supply ramp at fast. R1B is 10% below R1A, so no both-off state can balance.
+- **Start-up leakage at 125 °C** raised vbg by 3%. A 0.5/4 µm kicker with a weaker pull-up fixed it.
+- **Pump reference out of headroom at 1.14 V.** An nMOS follower under a pMOS diode left Icp 21% low at slow. The amplifier drives the pMOS mirror gate directly.
+- **Replica amplifier stuck at out 0.9 V at slow** with its pair in triode. Wider pairs and loads fixed it.
+- **Switch drop of 0.3 V at the sink** from body effect. The switches are 24 µm and 12 µm.
+- **Icp 3 to 6% high** from DIBL with the sink at 0.6 V and its diode at 0.35 V. The reference resistor was trimmed at tt, and the corner spread remains.
 
 Behavioural loop
 ----------------
@@ -19,4 +64,6 @@ Behavioural loop
 Transistor loop
 ---------------
 
+- **Operating point of the whole core diverged.** An .ic on the filter node, and later a switch element that held vctrl, sent the Newton iteration to NaN, reported at the bandgap's npn. The bench now holds vctrl through the operating point with a smooth 1 S conductance that is removed 1 ps into the run, skips the first plain Newton iteration (noopiter), and gives the transient the operating point's node voltages as nodesets.
+- **Lock voltage outside the window.** The ILFD's real input loads the tank less than the 40 fF estimate of the vco bench, so the preset band locked at 0.38 V. The loop bench moves the band once, as the band search would, when the fitted lock voltage falls outside 0.43 to 0.77 V.
 - **Whole loop far over its CPU budget.** A first run of the whole core took 85 s of CPU for 5 ns at 50 steps a VCO cycle, so 0.3 µs would take about 90 minutes a corner, three times the limit of a run. The loop bench makes the split run in CI, and ``make loop-full`` runs the whole transistor loop at tt.

@@ -29,21 +29,21 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=outn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {cross pair, wide to hold the tank near 0.55 V} 40 40 0 0 0.2 0.2 {}
+T {cross pair, wide to hold the tank near 0.6 V} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M3b l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=vss}
-T {cross pair, wide to hold the tank near 0.55 V} 360 40 0 0 0.2 0.2 {}
+T {cross pair, wide to hold the tank near 0.6 V} 360 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=Cinp model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 0 {name=l9 lab=injp}
 C {lab_pin.sym} 640 30 0 0 {name=l10 lab=gp}
-T {200 fF, 10x the injector gate, blocks the 2.5 V level} 680 40 0 0 0.2 0.2 {}
+T {200 fF, 8x the injector gate} 680 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=Cinn model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -30 0 0 {name=l11 lab=injn}
 C {lab_pin.sym} 960 30 0 0 {name=l12 lab=gn}
-T {200 fF, 10x the injector gate, blocks the 2.5 V level} 1000 40 0 0 0.2 0.2 {}
+T {200 fF, 8x the injector gate} 1000 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=Rg1p w=0.5e-6 l=38.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=gp}
 C {lab_pin.sym} 1280 30 0 0 {name=l14 lab=vb1}
@@ -52,46 +52,46 @@ C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=Rg1n w=0.5e-6 l=38.92e-6 model=rppd body
 C {lab_pin.sym} 1600 -30 0 0 {name=l15 lab=gn}
 C {lab_pin.sym} 1600 30 0 0 {name=l16 lab=vb1}
 T {20k gate feed, corner far below 15 GHz} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1a l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M1a l=0.45u w=12u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=gp}
 C {lab_pin.sym} 20 290 0 1 {name=l19 lab=cm}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
-T {floating-source injector, half of M2} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=M1b l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {thick oxide, gate near 2 V keeps it ohmic (0.7 V overdrive)} 40 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 260 0 0 {name=M1b l=0.45u w=12u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 300 260 0 0 {name=l22 lab=gn}
 C {lab_pin.sym} 340 290 0 1 {name=l23 lab=cm}
 C {lab_pin.sym} 340 260 0 1 {name=l24 lab=vss}
-T {floating-source injector, half of M2} 360 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 260 0 0 {name=C2 model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+T {thick oxide, gate near 2 V keeps it ohmic (0.7 V overdrive)} 360 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 260 0 0 {name=C2 model=cap_cmim w=8.00e-6 l=8.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 230 0 0 {name=l25 lab=cm}
 C {lab_pin.sym} 640 290 0 0 {name=l26 lab=g2}
-T {300 fF, 7x the M2 gate} 680 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 260 0 0 {name=Rg2 w=0.5e-6 l=38.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {96 fF, with Rg2 a high-pass near 10 GHz} 680 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 260 0 0 {name=Rg2 w=4e-6 l=5.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 230 0 0 {name=l27 lab=g2}
 C {lab_pin.sym} 960 290 0 0 {name=l28 lab=vb2}
-T {20k gate feed} 1000 300 0 0 0.2 0.2 {}
+T {340 ohm, sets the 2f lead on the M2 gate} 1000 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 1 {name=l29 lab=outp}
 C {lab_pin.sym} 1260 260 0 0 {name=l30 lab=g2}
 C {lab_pin.sym} 1300 290 0 1 {name=l31 lab=outn}
 C {lab_pin.sym} 1300 260 0 1 {name=l32 lab=vss}
-T {direct injector, 2x M1a} 1320 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 260 0 0 {name=C4 model=cap_cmim w=20.00e-6 l=20.00e-6 m=1 spiceprefix=X}
+T {direct injector, 2x M1a, strongest path} 1320 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 260 0 0 {name=C4 model=cap_cmim w=8.00e-6 l=8.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 230 0 0 {name=l33 lab=cm}
 C {lab_pin.sym} 1600 290 0 0 {name=l34 lab=g4}
-T {600 fF, 20x the M4 gate} 1640 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=Rg4 w=0.5e-6 l=38.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {96 fF, with Rg4 a high-pass near 10 GHz} 1640 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=Rg4 w=4e-6 l=5.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 490 0 0 {name=l35 lab=g4}
 C {lab_pin.sym} 0 550 0 0 {name=l36 lab=vbp}
-T {20k, keeps the tail mirror off the cm swing} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=M4 l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {340 ohm into the decoupled vbp, same lead as Rg2} 40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=M4 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 550 0 1 {name=l37 lab=ct}
 C {lab_pin.sym} 300 520 0 0 {name=l38 lab=g4}
 C {lab_pin.sym} 340 490 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 340 520 0 1 {name=l40 lab=vdd}
-T {tail, 8x M8, 0.8 mA before the array} 360 560 0 0 0.2 0.2 {}
+T {tail, 16x M8, 1.6 mA before the array} 360 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 490 0 1 {name=l41 lab=ib}
 C {lab_pin.sym} 620 520 0 0 {name=l42 lab=ib}
@@ -126,18 +126,18 @@ C {sg13g2_pr/cap_cmim.sym} 320 780 0 0 {name=Cf model=cap_cmim w=36.51e-6 l=36.5
 C {lab_pin.sym} 320 750 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 320 810 0 0 {name=l62 lab=vbp}
 T {2 pF, filters the array gates} 360 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R1 w=0.5e-6 l=10.90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 780 0 0 {name=R1 w=0.5e-6 l=5.84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 750 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 640 810 0 0 {name=l64 lab=vb1}
-T {vb1 0.92 V, injector gates peak below 1.32 V at fast} 680 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 780 0 0 {name=R2 w=0.5e-6 l=6.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 750 0 0 {name=l65 lab=vb1}
-C {lab_pin.sym} 960 810 0 0 {name=l66 lab=vb2}
-T {vb2 0.75 V} 1000 820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 810 0 0 {name=l64 lab=vb2}
+T {vb2 1.0 V, M2 conducts near each trough} 680 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 780 0 0 {name=Cv2 model=cap_cmim w=25.00e-6 l=25.00e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 750 0 0 {name=l65 lab=vb2}
+C {lab_pin.sym} 960 810 0 0 {name=l66 lab=vss}
+T {940 fF, AC ground for Rg2} 1000 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 780 0 0 {name=R3 w=0.5e-6 l=29.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 750 0 0 {name=l67 lab=vb2}
 C {lab_pin.sym} 1280 810 0 0 {name=l68 lab=nr}
-T {50 uA divider} 1320 820 0 0 0.2 0.2 {}
+T {67 uA divider} 1320 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 750 0 1 {name=l69 lab=nr}
 C {lab_pin.sym} 1580 780 0 0 {name=l70 lab=en}
@@ -288,11 +288,11 @@ C {lab_pin.sym} 1580 1820 0 0 {name=l166 lab=tail5}
 C {lab_pin.sym} 1620 1850 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 1620 1820 0 1 {name=l168 lab=vss}
 T {code inverter} 1640 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2080 0 0 {name=Cbp0 model=cap_cmim w=4.83e-6 l=4.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2080 0 0 {name=Cbp0 model=cap_cmim w=3.42e-6 l=3.42e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2050 0 0 {name=l169 lab=outp}
 C {lab_pin.sym} 0 2110 0 0 {name=l170 lab=bp0}
 T {bank, 1.7% a step} 40 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 2080 0 0 {name=Cbn0 model=cap_cmim w=4.83e-6 l=4.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 2080 0 0 {name=Cbn0 model=cap_cmim w=3.42e-6 l=3.42e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 2050 0 0 {name=l171 lab=outn}
 C {lab_pin.sym} 320 2110 0 0 {name=l172 lab=bn0}
 T {bank, 1.7% a step} 360 2120 0 0 0.2 0.2 {}
@@ -314,11 +314,11 @@ C {lab_pin.sym} 1260 2080 0 0 {name=l182 lab=bank0}
 C {lab_pin.sym} 1300 2110 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 1300 2080 0 1 {name=l184 lab=vss}
 T {grounds the plate when on} 1320 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 2080 0 0 {name=Cbp1 model=cap_cmim w=6.83e-6 l=6.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 2080 0 0 {name=Cbp1 model=cap_cmim w=4.83e-6 l=4.83e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 2050 0 0 {name=l185 lab=outp}
 C {lab_pin.sym} 1600 2110 0 0 {name=l186 lab=bp1}
 T {bank, 1.7% a step} 1640 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2340 0 0 {name=Cbn1 model=cap_cmim w=6.83e-6 l=6.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2340 0 0 {name=Cbn1 model=cap_cmim w=4.83e-6 l=4.83e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2310 0 0 {name=l187 lab=outn}
 C {lab_pin.sym} 0 2370 0 0 {name=l188 lab=bn1}
 T {bank, 1.7% a step} 40 2380 0 0 0.2 0.2 {}
@@ -340,11 +340,11 @@ C {lab_pin.sym} 940 2340 0 0 {name=l198 lab=bank1}
 C {lab_pin.sym} 980 2370 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 980 2340 0 1 {name=l200 lab=vss}
 T {grounds the plate when on} 1000 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 2340 0 0 {name=Cbp2 model=cap_cmim w=9.66e-6 l=9.66e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 2340 0 0 {name=Cbp2 model=cap_cmim w=6.83e-6 l=6.83e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 2310 0 0 {name=l201 lab=outp}
 C {lab_pin.sym} 1280 2370 0 0 {name=l202 lab=bp2}
 T {bank, 1.7% a step} 1320 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 2340 0 0 {name=Cbn2 model=cap_cmim w=9.66e-6 l=9.66e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 2340 0 0 {name=Cbn2 model=cap_cmim w=6.83e-6 l=6.83e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 2310 0 0 {name=l203 lab=outn}
 C {lab_pin.sym} 1600 2370 0 0 {name=l204 lab=bn2}
 T {bank, 1.7% a step} 1640 2380 0 0 0.2 0.2 {}
@@ -366,10 +366,10 @@ C {lab_pin.sym} 620 2600 0 0 {name=l214 lab=bank2}
 C {lab_pin.sym} 660 2630 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 660 2600 0 1 {name=l216 lab=vss}
 T {grounds the plate when on} 680 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 2600 0 0 {name=Cfix model=cap_cmim w=15.58e-6 l=15.58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 2600 0 0 {name=Cfix model=cap_cmim w=9.91e-6 l=9.91e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 2570 0 0 {name=l217 lab=outp}
 C {lab_pin.sym} 960 2630 0 0 {name=l218 lab=outn}
-T {fixed tank capacitance, centres code 3 on 5.03 GHz} 1000 2640 0 0 0.2 0.2 {}
+T {fixed tank capacitance, centres code 2 on 5.02 GHz} 1000 2640 0 0 0.2 0.2 {}
 C {capa.sym} 1280 2600 0 0 {name=Cw1 m=1 value=4f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 1280 2570 0 0 {name=l219 lab=outp}
 C {lab_pin.sym} 1280 2630 0 0 {name=l220 lab=vss}
@@ -386,3 +386,16 @@ C {capa.sym} 320 2860 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="estimate
 C {lab_pin.sym} 320 2830 0 0 {name=l225 lab=ct}
 C {lab_pin.sym} 320 2890 0 0 {name=l226 lab=vss}
 T {estimated wire load} 360 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 2860 0 0 {name=Rt1 w=0.5e-6 l=38.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 2830 0 0 {name=l227 lab=injp}
+C {lab_pin.sym} 640 2890 0 0 {name=l228 lab=vb1}
+T {20k, the two legs average out the input} 680 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 2860 0 0 {name=Rt2 w=0.5e-6 l=38.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 2830 0 0 {name=l229 lab=injn}
+C {lab_pin.sym} 960 2890 0 0 {name=l230 lab=vb1}
+T {20k, the two legs average out the input} 1000 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 2860 0 0 {name=Rb1 w=0.5e-6 l=77.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 2830 0 0 {name=l231 lab=vb1}
+C {lab_pin.sym} 1280 2890 0 0 {name=l232 lab=vss}
+T {40k, vb1 at 0.8 of the VCO tank level} 1320 2900 0 0 0.2 0.2 {}
+T {vb1 is taken from the 2.5 V input level and draws about 50 uA from the VCO tank. Only thick-oxide devices, resistors and capacitors see it.} -400 3000 0 0 0.3 0.3 {}
