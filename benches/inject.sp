@@ -48,9 +48,9 @@ vvddr vddr 0 {vdd}
 iribs vddr rib 50u
 xref rinp rinn routp routn rct bank0 bank1 bank2 tail0 tail1 tail2 tail3 tail4 tail5 rib en vddr 0 ilfd
 
-* first cml_div2 input and peakdet input, estimated
-cloadp outp 0 30f
-cloadn outn 0 30f
+* first cml_div2 input (48 fF from the divider bench), peakdet input and wiring, estimated
+cloadp outp 0 60f
+cloadn outn 0 60f
 
 * start-up kick, the symmetric tank would otherwise sit at its balance point
 ikick 0 outp pulse(0 1m 10p 10p 10p 50p 1)

@@ -21,17 +21,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import edges  # noqa: E402
+from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
 
 # PRESETS
-# Codes that calibration leaves at each corner, read off the vco and inject
-# benches. The fit moves the band, as the band search would, when the lock
-# voltage falls outside the window, and then finds vctrl at the corner.
-PRESETS = {
-    "tt": {"band": 9, "ilfd_bank": 2, "ilfd_tail": 6},
-    "slow": {"band": 4, "ilfd_bank": 1, "ilfd_tail": 6},
-    "fast": {"band": 12, "ilfd_bank": 4, "ilfd_tail": 6},
-}
-ILFD_COIL_L = "4n"
+# The fit moves the band, as the band search would, when the lock voltage falls
+# outside the window, and then finds vctrl at the corner.
 FIT_POINTS = (0.5, 0.7)
 LOCK_WINDOW = (0.43, 0.77)
 BAND_STEP_V = 0.22           # vctrl moved by one band step, a higher code is slower
@@ -44,7 +38,8 @@ START_ERROR = 150e-12        # feedback late at the first compared edge
 T_ENABLE = 12e-9             # pump enabled once the ILFD and dividers run
 T_FIT = 4e-9
 T_SETTLE = 0.3e-6
-T_SETTLE_ENABLE = 2e-9
+T_SETTLE_ENABLE = 2.6e-9
+MODEL_PHASE = 0.75           # feedback low at the operating point
 SETTLE_STEP = 10e-12
 TRANSISTOR_CYCLES = 10
 
@@ -171,12 +166,12 @@ xrf {RF_PORTS} pll_rf
             control(vco_step(), T_FIT, "v(xrf.vco_p) v(xrf.vco_n)", "fit.txt"))
 
 
-def settle_deck(preset, fit, vctrl0, phase0, stop):
+def settle_deck(preset, fit, vctrl0, ref_delay, stop):
     model = (f".model vcodiv_fit vcodiv (f0={fit['f0']:.6e} kvco={fit['kvco']:.6e} "
-             f"v0={fit['v0']:.5f} ndiv={N_DIV} phase0={phase0:.6f})")
+             f"v0={fit['v0']:.5f} ndiv={N_DIV} phase0={MODEL_PHASE})")
     return (header("vielock settling run, fitted oscillator and dividers", model) + f"""
 xbias {BIAS_PORTS} bias
-{reference(0)}
+{reference(ref_delay)}
 {code_sources(preset, T_SETTLE_ENABLE)}
 xref {REF_PORTS} pll_ref
 nvco vctrl fb vdd vcodiv_fit
@@ -289,20 +284,20 @@ def loop_figures(t, ref, fb, vctrl, threshold, enable):
 
 
 def settling_run(folder, preset, fit, vctrl0, vdd):
-    # The model's output rises at phase 0. Start it so that its first edge after
-    # the pump is enabled lags the buffered reference by START_ERROR. A short
-    # first run measures the reference buffer's delay.
+    # The model starts with its output low, because the operating point found
+    # no solution at slow with the feedback high, and first rises a quarter of
+    # a period in. The reference is delayed so that its buffered edge leads
+    # that of the feedback by START_ERROR. A short first run measures the
+    # reference buffer's delay.
     period = 1 / F_REF
-    first_ref = 2 * period
     data = simulate(folder, "refdelay", settle_deck(preset, fit, vctrl0, 0, 1.5 * period),
                     "settle.txt")
     buffered = edges.crossings(data["time"], data["v(xref.ref)"], vdd / 2)
     if len(buffered) == 0:
         raise BenchError("no reference edge through the reference buffer")
-    delay = buffered[0]
-    phase0 = 1 - ((first_ref + delay + START_ERROR) / period) % 1
+    ref_delay = ((1 - MODEL_PHASE) * period - START_ERROR - buffered[0]) % period
 
-    data = simulate(folder, "settle", settle_deck(preset, fit, vctrl0, phase0,
+    data = simulate(folder, "settle", settle_deck(preset, fit, vctrl0, ref_delay,
                                                   T_SETTLE_ENABLE + T_SETTLE), "settle.txt")
     t = data["time"]
     errors, _ = loop_figures(t, data["v(xref.ref)"], data["v(fb)"], data["v(vctrl)"],

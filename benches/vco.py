@@ -4,6 +4,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
+
 CORNER = os.environ['SIGNOFF_CORNER']
 VDD = float(os.environ['SIGNOFF_VDD'])
 VDD25 = float(os.environ['SIGNOFF_VDD25'])
@@ -14,6 +17,9 @@ RUN = os.environ['SIGNOFF_DIR']
 TARGET = 15.0e9
 STOP = 2.2e-9
 WINDOW = 1.0e-9  # start-up from the kick has settled by 0.8 ns
+ILFD_CODES = PRESETS[CORNER]
+ILFD_BITS = ' '.join(['vdd' if ILFD_CODES['ilfd_bank'] >> bit & 1 else '0' for bit in range(3)]
+                     + ['vdd' if bit < ILFD_CODES['ilfd_tail'] else '0' for bit in range(6)])
 
 CIRCUIT = """\
 .include {header}
@@ -39,9 +45,10 @@ Ibuffer 0 ibbuf 50u
 Xvco outp outn vctrl band0 band1 band2 band3 ibvco en vdd25 vdd 0 vco
 Xcoil outp outn vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 
-* ILFD injector input, estimate
-Cilfdp outp 0 40f
-Cilfdn outn 0 40f
+* ILFD AS THE LOAD, WITH ITS CODES AT THE CORNER
+Iilfd 0 ibilfd 50u
+Xilfd outp outn div3p div3n ilfdct {ilfd_bits} ibilfd en vdd 0 ilfd
+Xcoilfd div3p div3n ilfdct 0 coil l={ilfd_coil_l} q=10 f0=5g cox=10f
 
 * BUFFER AND CLOCK TREE
 Xbuffer outp outn bufp bufn ibbuf en vdd25b 0 buffer
@@ -68,7 +75,8 @@ def run_deck(name, points):
     """points: (temp or None, band, vctrl, tag); one ngspice run a point, each with its own deck and log"""
     results = []
     for number, (temp, band, vctrl, tag) in enumerate(points):
-        lines = ['vco tuning, %s %d' % (name, number), CIRCUIT.format(header=HEADER, netlist=NETLIST, root=ROOT),
+        lines = ['vco tuning, %s %d' % (name, number), CIRCUIT.format(header=HEADER, netlist=NETLIST, root=ROOT, ilfd_bits=ILFD_BITS,
+                                                                 ilfd_coil_l=ILFD_COIL_L),
                  '.control', 'set num_threads=1', 'set wr_singlescale', 'option method=trap']
         if temp is not None:
             lines.append('option temp=%g' % temp)

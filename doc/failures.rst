@@ -21,6 +21,11 @@ VCO and buffer
 ILFD and peak detector
 ----------------------
 
+- **Floating-source injector 150 to 170° away from M2 and M4.** The lv nMOS injector sat below threshold on a 0.54 V tank with its body at vss and conducted in narrow pulses, so the common node's input-dependent tone acted back on its sources instead of cancelling. The injector is a thick-oxide nMOS biased at 0.8 of vdd25, which runs ohmic and lands within 6° of the others at tt.
+- **Oscillation stopped with the thick-oxide injector DC-coupled to the VCO tank.** With 1.2 V of overdrive it loaded the tank with a few hundred ohms. Its gates are AC-coupled and biased at 2.0 V.
+- **M2 and M4 lagged M1 by 45 to 65°.** The injector common node is capacitive at 2f. A 96 fF and 340 Ω high-pass on both gates gives back about 40°.
+- **15.0 and 15.1 GHz never locked at one bank code.** The 2 nH tank locked within ±0.3% under the new injector load. A 4 nH coil with scaled capacitors and a doubled M4 locks 14.9 to 15.3 GHz at tt.
+- **The planted fault read a noise angle.** With M2 fed from the centre tap its input-dependent current is zero, since the reference copy sees the same centre tap, and the angle of that residue is noise. The post-script reports 180° when any injector delivers less than 1 µA.
 - **Tank never started.** The first bank switches were 2 µm wide, which gave the bank branches a Q near 2. They are 4·2^k µm.
 - **M2's fundamental vanished.** The transistor's [ids] follows the model's own forward direction, which flips when source and drain swap. The post-script takes the sign from the node voltages.
 - **Wrong peak-detector decisions.** The latch's kickback hit the high-impedance node behind the offset resistor. A 200 fF capacitor on that node fixed it.
