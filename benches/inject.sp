@@ -5,7 +5,7 @@ ilfd injection currents at 15.1 GHz
 .param ainj=0.339
 * Bank codes that hold 15.1 GHz in lock at each corner, picked by the supply
 * because the deck is not told its corner.
-.param bank={vdd < 1.17 ? 0 : (vdd > 1.23 ? 4 : 2)}
+.param bank={vdd < 1.17 ? 2 : (vdd > 1.23 ? 5 : 4)}
 .param tail=6
 .param b0={vdd*(bank-2*floor(bank/2))} b1={vdd*(floor(bank/2)-2*floor(bank/4))} b2={vdd*floor(bank/4)}
 

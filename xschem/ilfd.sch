@@ -366,10 +366,10 @@ C {lab_pin.sym} 620 2600 0 0 {name=l214 lab=bank2}
 C {lab_pin.sym} 660 2630 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 660 2600 0 1 {name=l216 lab=vss}
 T {grounds the plate when on} 680 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 2600 0 0 {name=Cfix model=cap_cmim w=9.38e-6 l=9.38e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 2600 0 0 {name=Cfix model=cap_cmim w=8.85e-6 l=8.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 2570 0 0 {name=l217 lab=outp}
 C {lab_pin.sym} 960 2630 0 0 {name=l218 lab=outn}
-T {fixed tank capacitance, centres code 2 on 5.02 GHz with the dividers' 60 fF a side} 1000 2640 0 0 0.2 0.2 {}
+T {fixed tank capacitance, centres code 4 on 5.03 GHz at tt with the dividers' 60 fF a side} 1000 2640 0 0 0.2 0.2 {}
 C {capa.sym} 1280 2600 0 0 {name=Cw1 m=1 value=4f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 1280 2570 0 0 {name=l219 lab=outp}
 C {lab_pin.sym} 1280 2630 0 0 {name=l220 lab=vss}
