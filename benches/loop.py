@@ -36,7 +36,7 @@ N_DIV = 24
 STEPS_PER_CYCLE = 50
 START_ERROR = 150e-12        # feedback late at the first compared edge
 T_ENABLE = 12e-9             # pump enabled once the ILFD and dividers run
-T_FIT = 4e-9
+T_FIT = 6e-9
 T_SETTLE = 0.3e-6
 T_SETTLE_ENABLE = 2.6e-9
 MODEL_PHASE = 0.75           # feedback low at the operating point
@@ -336,7 +336,7 @@ def transistor_run(folder, preset, vctrl0, vdd, vdd25, cycles):
     return {
         "start_error_transistor_ps": errors[0][1] * 1e12,
         "divide_ratio": edges.divide_ratio(vco_edges, fb_edges, cycles=cycles),
-        "correction_right": edges.correction_right(errors, t, data["v(vctrl)"], cycles=3),
+        "correction_right": edges.correction_right(errors, t, data["v(vctrl)"], cycles=cycles),
         "power_mw": 1e3 * np.trapezoid(power[window], t[window]) / (t[window][-1] - t[window][0]),
         "errors": errors,
     }
