@@ -8,6 +8,7 @@ transistors, started in lock. `make loop-full` runs the whole transistor loop.
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -222,23 +223,44 @@ def nodesets(path, skip):
         fields = line.split()
         if len(fields) != 3 or fields[1] != "=" or "#" in fields[0] or fields[0] in skip:
             continue
-        float(fields[2])
+        if not math.isfinite(float(fields[2])):
+            raise BenchError(f"{fields[0]} is not finite in {path}")
         lines.append(f".nodeset v({fields[0]})={fields[2]}")
     if not lines:
         raise BenchError(f"no operating point in {path}")
     return "\n".join(lines)
 
 
+# Operating-point attempts, tried in order. The whole core's operating point
+# is fragile: at some preset voltages it diverges with the plain settings and
+# converges with a weaker fixture, or with 1 Gohm from every node to ground,
+# whose nanoampere currents do not move the loop within a run.
+ATTEMPTS = (("noopiter", "1"), ("noopiter", "0.01"), ("noopiter rshunt=1e9", "1"))
+FIXTURE = "i=(v(vctrl)-v(preset_source))*v(preset_control)"
+
+
 def simulate(folder, name, deck, output):
     body, initial, tran = deck
-    (folder / f"{name}_op.sp").write_text(
-        body + f".options noopiter\n.control\nsave all\nop\nprint all > {name}.op\nquit\n.endc\n.end\n")
-    ngspice(folder, f"{name}_op")
-    skip = set(re.findall(r"v\(([^)]+)\)", initial))
-    (folder / f"{name}.sp").write_text(
-        body + nodesets(folder / f"{name}.op", skip) + "\n" + initial + "\n" + tran)
-    ngspice(folder, name)
-    return edges.read_wrdata(folder / output)
+    failures = []
+    for options, conductance in ATTEMPTS:
+        trial = body.replace(FIXTURE, f"i={conductance}*(v(vctrl)-v(preset_source))*v(preset_control)")
+        (folder / f"{name}.op").unlink(missing_ok=True)
+        (folder / f"{name}_op.sp").write_text(
+            trial + f".options {options}\n.control\nsave all\nop\nprint all > {name}.op\n"
+            "quit\n.endc\n.end\n")
+        try:
+            ngspice(folder, f"{name}_op")
+            skip = set(re.findall(r"v\(([^)]+)\)", initial))
+            guesses = nodesets(folder / f"{name}.op", skip)
+            (folder / f"{name}.sp").write_text(
+                trial + guesses + "\n" + initial + "\n"
+                + tran.replace(".options method=trap noopiter", f".options method=trap {options}"))
+            (folder / output).unlink(missing_ok=True)
+            ngspice(folder, name)
+            return edges.read_wrdata(folder / output)
+        except (BenchError, ValueError) as error:
+            failures.append(f"{options}, fixture {conductance} S: {error}")
+    raise BenchError(f"{name} failed in every attempt: " + "; ".join(failures))
 
 
 def vco_frequency(t, vco, start):

@@ -32,7 +32,9 @@ The whole loop on transistors costs about 17 s of CPU for each nanosecond at 50 
 - a settling run, in which a Verilog-A model of the oscillator and dividers, fitted by the first run, closes the loop through the transistor reference buffer, PFD, lock detector, pump, filter, bias and prescalers, from the lock voltage with the feedback 150 ps late;
 - ten reference cycles with every block on transistors, started from the lock voltage with the feedback 150 ps late, which give the divide ratio, the sign of the correction and the locked power.
 
-start_error_ps, settled_error_ps and wander_ps come from the settling run, and divide_ratio, correction_right and power_mw from the transistor run. The bench prints which run made each figure. `make loop-full` runs the whole transistor loop at tt.
+start_error_ps, settled_error_ps and wander_ps come from the settling run, and divide_ratio, correction_right (over the ten cycles) and power_mw from the transistor run. The bench prints which run made each figure. At slow the whole core has no operating point, so the transistor run cannot start there, and those rows stand in signoff/pending.
+
+`make loop-full` runs the whole transistor loop at tt for 0.3 µs. It takes about 100 minutes and has not been run to completion on this design: a run on an earlier design was stopped when the ILFD was recentred for the dividers' real load. Its result is not recorded yet.
 
 ## Using it
 
