@@ -43,7 +43,7 @@ test:
 loop: netlist model
 	signoff sim signoff/vielock.toml loop --corner tt
 	python3 benches/plot_loop.py $(LOOP_RUN)/settle.txt doc/plots/lock_transient.png \
-	  "Settling run at tt: fitted oscillator and dividers, other blocks on transistors"
+	  "Settling run at tt, schematic, fitted oscillator"
 
 # WHOLE TRANSISTOR LOOP AT TT
 # About 100 minutes, too long for CI, so its result is recorded in the README.

@@ -20,9 +20,34 @@ The VCO and the output buffer run from vdd25 (2.5 V), every other block from vdd
 
 ## Results
 
-RESULTS_TABLE
+The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). Every figure comes from the schematic netlists. The block rows come from one `bash .ci/run` in a fresh clone of this design (spec/values.csv of `signoff run signoff/vielock.toml`). The loop rows come from the loop bench's split run, described below, run by `signoff sim signoff/vielock.toml loop` at each corner after the bench's last change, since that full CI run stopped at the whole core's operating point at tt. The fast ten-cycle figures were measured from that CI run's own transistor record.
 
-Every figure above comes from the schematic netlists with the kit's models, from the run of `signoff run signoff/vielock.toml` named in the table. None comes from an extracted layout yet, and no figure of the model is given yet. Random jitter, spur, static phase error, bandwidth, cold start, relock and standby power are not measured yet. signoff/pending lists each of them with its reason.
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| lowest output frequency (GHz) | ≤ 14.7 | 13.95 | 13.36 | 14.57 |
+| highest output frequency (GHz) | ≥ 15.3 | 16.55 | 15.93 | 17.16 |
+| smallest band overlap (MHz) | ≥ 0 | 94.1 | 66.8 | 105.8 |
+| injection phase spread at 15.1 GHz (deg) | ≤ 30 | 6.1 | 44.3 (pending) | 25.9 |
+| M4 source-drain headroom (V) | ≥ 0.15 | 0.58 | 0.53 | 0.64 |
+| buffer swing at the far end of the tree (V) | ≥ 0.3 | 0.349 | 0.333 | 0.351 |
+| lock vctrl, band of −40 °C at 125 °C (V) | 0.33 to 0.87 | 0.693 | | |
+| lock vctrl, band of 125 °C at −40 °C (V) | 0.33 to 0.87 | 0.514 | | |
+| peak detector trip (mV zero-peak) | 225 to 275 | 250.4 | 257.4 | 240.2 |
+| divider ratio, ILFD output to feedback | 8 | 8 | 8 | 8 |
+| CML-to-CMOS duty cycle (%) | 45 to 55 | 51.3 | 52.0 | 50.7 |
+| first CML stage toggle range, 0.15 V in (GHz) | ≤ 4.6, ≥ 5.5 | 0.95 to 9.05 | 1.59 to 7.63 | 0.76 to 10.17 |
+| PFD blind time (share of the period) | ≤ 0.35 | 0.223 | 0.313 | 0.164 |
+| lock detector at −100, 0, ±20, +100 ps | flags ±100 only | yes | yes | yes |
+| bandgap over −40 to 125 °C and ±5% supply (V) | 0.588 to 0.612 | 0.595 to 0.603 | 0.593 to 0.604 | 0.597 to 0.603 |
+| tri-stated pump leakage (nA) | ≤ 10 | 0.02 | 1.70 | 0.04 |
+| loop start error, settling run (ps) | ≥ 100 | 150.3 | 150.4 | 150.5 |
+| largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 1.00 | 0.53 | 6.65 |
+| peak-to-peak error over the last 10 cycles, settling run (ps) | ≤ 2 | 0.47 | 0.52 | 0.69 |
+| VCO cycles per feedback cycle, transistors | 23.95 to 24.05 | 24.002 | not run (pending) | 24.005 |
+| correction of the right sign, transistors | 1 | 1 | not run (pending) | 1 |
+| locked power, both supplies, transistors (mW) | ≤ 60 | 40.5 | | 43.2 |
+
+Random jitter, spur, static phase error, bandwidth, phase margin, cold start, relock, standby power and the ILFD's locking range are not measured yet. signoff/pending lists each of them with its reason and any figure seen.
 
 ### The closed loop
 
@@ -63,4 +88,4 @@ make check
 
 ## Bench times
 
-BENCH_TIMES
+Wall-clock times of one corner on this machine, with the corners run side by side: vco about 6 minutes, inject about 3, divider about 2, cml_toggle 1 to 2, pfd about 3, cp and bias under a minute each, and loop 25 to 33 minutes (about 1,300 to 1,900 s of CPU, printed by the bench as cpu_s). A whole `signoff run` with both planted faults takes about 40 minutes on 8 cores.
