@@ -13,12 +13,12 @@ Vs3 ib_ilfd d3 0
 Vs4 ib_pd d4 0
 Vs5 ib_div1 d5 0
 Vs6 ib_div2 d6 0
-XML1 d1 d1 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-XML2 d2 d2 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-XML3 d3 d3 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-XML4 d4 d4 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-XML5 d5 d5 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
-XML6 d6 d6 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+XML1 d1 d1 0 0 sg13_lv_nmos w=4u l=1u ng=1
+XML2 d2 d2 0 0 sg13_lv_nmos w=4u l=1u ng=1
+XML3 d3 d3 0 0 sg13_lv_nmos w=4u l=1u ng=1
+XML4 d4 d4 0 0 sg13_lv_nmos w=4u l=1u ng=1
+XML5 d5 d5 0 0 sg13_lv_nmos w=4u l=1u ng=1
+XML6 d6 d6 0 0 sg13_lv_nmos w=4u l=1u ng=1
 
 * pump reference input and preset switch, estimate
 Cref vbg 0 0.2p

@@ -11,14 +11,14 @@ Vref vref 0 0.6
 * Each source drives two kit-sized inverters, so up and upb (dn and dnb) are complementary CMOS.
 Vup upsrc 0 dc 0
 Vdn dnsrc 0 dc 0
-XMPU1 upb upsrc vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMNU1 upb upsrc 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMPU2 up upb vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMNU2 up upb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMPD1 dnb dnsrc vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMND1 dnb dnsrc 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMPD2 dn dnb vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XMND2 dn dnb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMPU1 upb upsrc vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1
+XMNU1 upb upsrc 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XMPU2 up upb vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1
+XMNU2 up upb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XMPD1 dnb dnsrc vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1
+XMND1 dnb dnsrc 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XMPD2 dn dnb vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1
+XMND2 dn dnb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
 * CONTROL
 * icp = 10 (200 uA)
