@@ -43,8 +43,8 @@ The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (
 | loop start error, settling run (ps) | ≥ 100 | 150.3 | 150.4 | 150.5 |
 | largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 1.00 | 0.53 | 6.65 |
 | peak-to-peak error over the last 10 cycles, settling run (ps) | ≤ 2 | 0.47 | 0.52 | 0.69 |
-| VCO cycles per feedback cycle, transistors | 23.95 to 24.05 | 24.002 | not run (pending) | 24.005 |
-| correction of the right sign, transistors | 1 | 1 | not run (pending) | 1 |
+| VCO cycles per feedback cycle, transistors | 23.95 to 24.05 | 24.002 | not finished (pending) | 24.005 |
+| correction of the right sign, transistors | 1 | 1 | not finished (pending) | 1 |
 | locked power, both supplies, transistors (mW) | ≤ 60 | 40.5 | | 43.2 |
 
 Random jitter, spur, static phase error, bandwidth, phase margin, cold start, relock, standby power and the ILFD's locking range are not measured yet. signoff/pending lists each of them with its reason and any figure seen.
@@ -57,7 +57,7 @@ The whole loop on transistors costs about 17 s of CPU for each nanosecond at 50 
 - a settling run, in which a Verilog-A model of the oscillator and dividers, fitted by the first run, closes the loop through the transistor reference buffer, PFD, lock detector, pump, filter, bias and prescalers, from the lock voltage with the feedback 150 ps late;
 - ten reference cycles with every block on transistors, started from the lock voltage with the feedback 150 ps late, which give the divide ratio, the sign of the correction and the locked power.
 
-start_error_ps, settled_error_ps and wander_ps come from the settling run, and divide_ratio, correction_right (over the ten cycles) and power_mw from the transistor run. The bench prints which run made each figure. At slow the whole core has no operating point, so the transistor run cannot start there, and those rows stand in signoff/pending.
+start_error_ps, settled_error_ps and wander_ps come from the settling run, and divide_ratio, correction_right (over the ten cycles) and power_mw from the transistor run. The bench prints which run made each figure. At slow the whole core had no operating point in the last full CI run. The bench now tries three operating-point settings in order, and a slow run with them had not finished when the results were written, so those rows stand in signoff/pending.
 
 `make loop-full` runs the whole transistor loop at tt for 0.3 µs. It takes about 100 minutes and has not been run to completion on this design: a run on an earlier design was stopped when the ILFD was recentred for the dividers' real load. Its result is not recorded yet.
 
