@@ -28,6 +28,7 @@ ILFD and peak detector
 - **The planted fault read a noise angle.** With M2 fed from the centre tap its input-dependent current is zero, since the reference copy sees the same centre tap, and the angle of that residue is noise. The post-script reports 180° when any injector delivers less than 1 µA.
 - **Tank never started.** The first bank switches were 2 µm wide, which gave the bank branches a Q near 2. They are 4·2^k µm.
 - **M2's fundamental vanished.** The transistor's [ids] follows the model's own forward direction, which flips when source and drain swap. The post-script takes the sign from the node voltages.
+- **Injection phase 44° at slow, first analysis.** Hand runs of the inject deck at slow (schematic, bank 2, tail 6) with the tank's load capacitor moved a few femtofarads a side show that the ILFD stays locked at 15.1 GHz only from about −6 to +15 fF a side, and that the spread is 120° at −6 fF, 67° at −3 fF, 44° at the nominal load, 19° at +4 fF, 18° at +8 fF and 77° at +15 fF. The spread stays within 30° only over about 8 fF a side near the middle of the lock range, about half of one bank step (some 15 fF a side, estimated from the least bank capacitor's area and its switch's off capacitance), so no bank code is sure to centre the tank at slow. The cause is the narrow locking range at slow, which the ilfd bench (tail trim, centring and lock edges) is to widen; the design is unchanged and injection_phase stays pending.
 - **Wrong peak-detector decisions.** The latch's kickback hit the high-impedance node behind the offset resistor. A 200 fF capacitor on that node fixed it.
 - **Trip point low.** The follower passes about 0.8 of the amplitude and the latch has an offset of its own. The offset resistor went from 25 kΩ to 16.6 kΩ.
 
