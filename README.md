@@ -20,7 +20,7 @@ The VCO and the output buffer run from vdd25 (2.5 V), every other block from vdd
 
 ## Results
 
-The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). Every figure comes from the schematic netlists. The block rows come from one `bash .ci/run` in a fresh clone of this design (spec/values.csv of `signoff run signoff/vielock.toml`). The loop rows come from the loop bench's split run, described below, run by `signoff sim signoff/vielock.toml loop` at each corner after the bench's last change, since that full CI run stopped at the whole core's operating point at tt. The fast ten-cycle figures were measured from that CI run's own transistor record.
+The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). Every figure comes from the schematic netlists. The block rows come from one `bash .ci/run` in a fresh clone of this design (spec/values.csv of `signoff run signoff/vielock.toml`). The loop rows come from the loop bench's split run, described below, run by `signoff sim signoff/vielock.toml loop` at each corner after the bench's last change; the slow column of the loop rows is from such a run made after the landing CI run had passed the loop rows at slow. The fast ten-cycle figures were measured from a CI run's own transistor record.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -43,9 +43,9 @@ The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (
 | loop start error, settling run (ps) | ≥ 100 | 150.3 | 150.4 | 150.5 |
 | largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 1.00 | 0.53 | 6.65 |
 | peak-to-peak error over the last 10 cycles, settling run (ps) | ≤ 2 | 0.47 | 0.52 | 0.69 |
-| VCO cycles per feedback cycle, transistors | 23.95 to 24.05 | 24.002 | not finished (pending) | 24.005 |
-| correction of the right sign, transistors | 1 | 1 | not finished (pending) | 1 |
-| locked power, both supplies, transistors (mW) | ≤ 60 | 40.5 | | 43.2 |
+| VCO cycles per feedback cycle, transistors | 23.95 to 24.05 | 24.002 | 24.002 | 24.005 |
+| correction of the right sign, transistors | 1 | 1 | 1 | 1 |
+| locked power, both supplies, transistors (mW) | ≤ 60 at tt | 40.5 | 41.1 | 43.2 |
 
 Random jitter, spur, static phase error, bandwidth, phase margin, cold start, relock, standby power and the ILFD's locking range are not measured yet. signoff/pending lists each of them with its reason and any figure seen.
 
@@ -57,7 +57,7 @@ The whole loop on transistors costs about 17 s of CPU for each nanosecond at 50 
 - a settling run, in which a Verilog-A model of the oscillator and dividers, fitted by the first run, closes the loop through the transistor reference buffer, PFD, lock detector, pump, filter, bias and prescalers, from the lock voltage with the feedback 150 ps late;
 - ten reference cycles with every block on transistors, started from the lock voltage with the feedback 150 ps late, which give the divide ratio, the sign of the correction and the locked power.
 
-start_error_ps, settled_error_ps and wander_ps come from the settling run, and divide_ratio, correction_right (over the ten cycles) and power_mw from the transistor run. The bench prints which run made each figure. At slow the whole core had no operating point in the last full CI run. The bench now tries three operating-point settings in order, and a slow run with them had not finished when the results were written, so those rows stand in signoff/pending.
+start_error_ps, settled_error_ps and wander_ps come from the settling run, and divide_ratio, correction_right (over the ten cycles) and power_mw from the transistor run. The bench prints which run made each figure. At slow the whole core's operating point came from the third of the bench's ordered operating-point settings (a 1 S fixture on vctrl, then 0.01 S, then 1 GΩ from every node to ground), as its deck shows; the slow run takes about 38 minutes of CPU, and its ten transistor cycles gave a ratio of 24.002, the right correction and 41.1 mW.
 
 `make loop-full` runs the whole transistor loop at tt for 0.3 µs. It takes about 100 minutes and has not been run to completion on this design: a run on an earlier design was stopped when the ILFD was recentred for the dividers' real load. Its result is not recorded yet.
 
