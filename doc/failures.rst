@@ -76,5 +76,5 @@ Transistor loop
 - **Operating point of the model deck at slow.** With the model's output at mid-rail or high, the PFD, lock detector and prescaler inputs left the operating point without a solution at 125 °C. The model now starts with its output low and the reference is delayed to give the start error.
 - **No correction seen in three cycles at tt.** The fitted lock voltage was about 0.03% slow, so the error rose by 0.4 ps over the first three cycles before the pump turned it, although vctrl rose from the first cycle. The correction is judged over the ten transistor cycles, and the fit runs 6 ns instead of 4 ns.
 - **Whole-core operating point diverged at tt after a 0.6 mV change of the preset.** The same deck converged at 0.7352 V and diverged at 0.7346 V. The bench now tries the operating point three ways in order (the 1 S fixture, a 0.01 S fixture, then 1 GΩ from every node to ground) and takes the first that converges, so one chaotic Newton path no longer voids the run.
-- **Supply ramp left the bias off.** A whole-core start from a 1 ns supply ramp, tried because the operating point at slow had no solution, left the beta multiplier in its zero state and the VCO tail off. The bias's start-up needs a slower ramp than a 15 GHz run can afford, so the whole-core run at slow stays open.
+- **Supply ramp left the bias off.** A whole-core start from a 1 ns supply ramp, tried because the operating point at slow had no solution, left the beta multiplier in its zero state and the VCO tail off. The bias's start-up needs a slower ramp than a 15 GHz run can afford, so the ramp was dropped; the whole-core run at slow now starts from the third of the ordered operating-point settings (1 GΩ from every node to ground) and passes.
 - **Whole loop far over its CPU budget.** A first run of the whole core took 85 s of CPU for 5 ns at 50 steps a VCO cycle, so 0.3 µs would take about 90 minutes a corner, three times the limit of a run. The loop bench makes the split run in CI, and ``make loop-full`` runs the whole transistor loop at tt.
