@@ -271,27 +271,49 @@ def vco_frequency(t, vco, start):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
-def fit_band(folder, preset, band):
-    points = []
-    for index, vctrl in enumerate(FIT_POINTS):
-        deck = fit_deck(dict(preset, band=band), vctrl)
-        data = simulate(folder, f"fit{band}_{index}", deck, "fit.txt")
-        vco = data["v(xrf.vco_p)"] - data["v(xrf.vco_n)"]
-        points.append((vctrl, vco_frequency(data["time"], vco, 0.5 * T_FIT)))
-    (v_low, f_low), (v_high, f_high) = points
-    kvco = (f_high - f_low) / (v_high - v_low)
+def fit_point(folder, preset, band, name, vctrl):
+    data = simulate(folder, name, fit_deck(dict(preset, band=band), vctrl), "fit.txt")
+    vco = data["v(xrf.vco_p)"] - data["v(xrf.vco_n)"]
+    return vctrl, vco_frequency(data["time"], vco, 0.5 * T_FIT)
+
+
+def secant(near, far):
+    (v_near, f_near), (v_far, f_far) = near, far
+    kvco = (f_far - f_near) / (v_far - v_near)
     if kvco <= 0:
-        raise BenchError(f"VCO gain is not positive: {f_low:.5e} Hz, {f_high:.5e} Hz")
-    vctrl0 = v_low + (F_REF * N_DIV - f_low) / kvco
-    return {"f0": f_low, "kvco": kvco, "v0": v_low}, vctrl0
+        raise BenchError(f"VCO gain is not positive: {f_near:.5e} Hz at {v_near:.4f} V, "
+                         f"{f_far:.5e} Hz at {v_far:.4f} V")
+    vctrl0 = v_near + (F_REF * N_DIV - f_near) / kvco
+    return {"f0": f_near, "kvco": kvco, "v0": v_near}, vctrl0
+
+
+def fit_band(folder, preset, band):
+    points = [fit_point(folder, preset, band, f"fit{band}_{index}", vctrl)
+              for index, vctrl in enumerate(FIT_POINTS)]
+    return secant(*points), points
+
+
+def refine(folder, preset, points, vctrl0):
+    # The tuning curve is S-shaped, so the line through the two fit points
+    # misses the lock voltage by several millivolts where the slope falls. One
+    # more point at the estimate, and the line through it and the nearer fit
+    # point, give the lock voltage and the gain at lock.
+    band = preset["band"]
+    refined = fit_point(folder, preset, band, f"fit{band}_lock", vctrl0)
+    nearer = min(points, key=lambda point: abs(point[0] - vctrl0))
+    if abs(nearer[0] - vctrl0) < 0.01:
+        nearer = max(points, key=lambda point: abs(point[0] - vctrl0))
+    return secant(refined, nearer)
 
 
 def fit_oscillator(folder, preset):
     band = preset["band"]
     for _ in range(BAND_TRIES):
-        fit, vctrl0 = fit_band(folder, preset, band)
+        (fit, vctrl0), points = fit_band(folder, preset, band)
         if LOCK_WINDOW[0] <= vctrl0 <= LOCK_WINDOW[1]:
-            return dict(preset, band=band), fit, vctrl0
+            chosen = dict(preset, band=band)
+            fit, vctrl0 = refine(folder, chosen, points, vctrl0)
+            return chosen, fit, vctrl0
         step = round((vctrl0 - 0.6) / BAND_STEP_V) or (1 if vctrl0 > 0.6 else -1)
         band = min(15, max(0, band - step))
     raise BenchError(f"no band puts the lock voltage in the window: {vctrl0:.3f} V in band {band}")

@@ -59,7 +59,9 @@ The whole loop on transistors costs about 17 s of CPU for each nanosecond at 50 
 
 start_error_ps, settled_error_ps and wander_ps come from the settling run, and divide_ratio, correction_right (over the ten cycles) and power_mw from the transistor run. The bench prints which run made each figure. At slow the whole core's operating point came from the third of the bench's ordered operating-point settings (a 1 S fixture on vctrl, then 0.01 S, then 1 GΩ from every node to ground), as its deck shows; the slow run takes about 38 minutes of CPU, and its ten transistor cycles gave a ratio of 24.002, the right correction and 41.1 mW.
 
-`make loop-full` runs the whole transistor loop at tt for 0.3 µs. It takes about 100 minutes and has not been run to completion on this design: a run on an earlier design was stopped when the ILFD was recentred for the dividers' real load. Its result is not recorded yet.
+`make loop-full` runs the whole transistor loop at tt for 0.3 µs and draws doc/plots/lock_transient_full.png. Its one complete run took 7574 s of CPU and was made before the fit gained its third point (see doc/failures.rst): it started 149.75 ps late, undershot to −58 ps and was still closing at −44 ps after 0.3 µs, so its largest error over the last ten cycles is 48.7 ps, beyond the 30 ps limit, with a wander of 1.42 ps, a ratio of 24.000, the right correction and 40.49 mW (schematic). Its preset was the two-point fit's 0.7346 V, about 7 mV below the transistor loop's own lock voltage; the bench now refines the fit at the estimate, and the whole transistor run has not been repeated with the refined preset. The miss stands in signoff/pending as whole_loop_settling.
+
+![Whole transistor loop at tt, before the fit refinement](doc/plots/lock_transient_full.png)
 
 ## Using it
 
