@@ -20,7 +20,7 @@ The VCO and the output buffer run from vdd25 (2.5 V), every other block from vdd
 
 ## Results
 
-The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). Every figure comes from the schematic netlists. The block rows come from one `bash .ci/run` in a fresh clone of this design (spec/values.csv of `signoff run signoff/vielock.toml`). The loop rows come from the loop bench's split run, described below, run by `signoff sim signoff/vielock.toml loop` at each corner after the bench's last change; the slow column of the loop rows is from such a run made after the landing CI run had passed the loop rows at slow. The fast ten-cycle figures were measured from a CI run's own transistor record.
+The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). Every figure comes from the schematic netlists. The block rows come from one `bash .ci/run` in a fresh clone of this design (spec/values.csv of `signoff run signoff/vielock.toml`). The loop rows come from the loop bench's split run, described below, run by `signoff sim signoff/vielock.toml loop` at each corner after the bench's last change (the fit's third point).
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -40,24 +40,24 @@ The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (
 | lock detector at −100, 0, ±20, +100 ps | flags ±100 only | yes | yes | yes |
 | bandgap over −40 to 125 °C and ±5% supply (V) | 0.588 to 0.612 | 0.595 to 0.603 | 0.593 to 0.604 | 0.597 to 0.603 |
 | tri-stated pump leakage (nA) | ≤ 10 | 0.02 | 1.70 | 0.04 |
-| loop start error, settling run (ps) | ≥ 100 | 150.3 | 150.4 | 150.5 |
-| largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 1.00 | 0.53 | 6.65 |
-| peak-to-peak error over the last 10 cycles, settling run (ps) | ≤ 2 | 0.47 | 0.52 | 0.69 |
+| loop start error, settling run (ps) | ≥ 100 | 150.34 | 150.35 | 150.45 |
+| largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 1.69 | 2.67 | 6.45 |
+| peak-to-peak error over the last 10 cycles, settling run (ps) | ≤ 2 | 0.59 | 0.34 | 0.67 |
 | VCO cycles per feedback cycle, transistors | 23.95 to 24.05 | 24.002 | 24.002 | 24.005 |
 | correction of the right sign, transistors | 1 | 1 | 1 | 1 |
-| locked power, both supplies, transistors (mW) | ≤ 60 at tt | 40.5 | 41.1 | 43.2 |
+| locked power, both supplies, transistors (mW) | ≤ 60 at tt | 40.55 | 41.03 | 43.21 |
 
 Random jitter, spur, static phase error, bandwidth, phase margin, cold start, relock, standby power and the ILFD's locking range are not measured yet. signoff/pending lists each of them with its reason and any figure seen.
 
 ### The closed loop
 
-The whole loop on transistors costs about 17 s of CPU for each nanosecond at 50 steps a VCO cycle, so the 0.3 µs settling run would take about 90 minutes a corner. The loop bench therefore makes the split run that the specification allows, at every corner:
+The whole loop on transistors costs about 17 s of CPU for each nanosecond at 50 steps a VCO cycle; its one complete 0.3 µs run at tt took 7574 s, over two hours. The loop bench therefore makes the split run that the specification allows, at every corner:
 
-- a fit run, the VCO with all its loads on transistors at two vctrl values, which gives the oscillator's frequency and gain at the corner and the lock voltage;
+- a fit run, the VCO with all its loads on transistors at 0.5 and 0.7 V and then at the lock voltage that those two points give, which gives the oscillator's frequency and gain at the corner and the lock voltage from the line through the last point and the nearer first one;
 - a settling run, in which a Verilog-A model of the oscillator and dividers, fitted by the first run, closes the loop through the transistor reference buffer, PFD, lock detector, pump, filter, bias and prescalers, from the lock voltage with the feedback 150 ps late;
 - ten reference cycles with every block on transistors, started from the lock voltage with the feedback 150 ps late, which give the divide ratio, the sign of the correction and the locked power.
 
-start_error_ps, settled_error_ps and wander_ps come from the settling run, and divide_ratio, correction_right (over the ten cycles) and power_mw from the transistor run. The bench prints which run made each figure. At slow the whole core's operating point came from the third of the bench's ordered operating-point settings (a 1 S fixture on vctrl, then 0.01 S, then 1 GΩ from every node to ground), as its deck shows; the slow run takes about 38 minutes of CPU, and its ten transistor cycles gave a ratio of 24.002, the right correction and 41.1 mW.
+start_error_ps, settled_error_ps and wander_ps come from the settling run, and divide_ratio, correction_right (over the ten cycles) and power_mw from the transistor run. The bench prints which run made each figure. The whole core's operating point is tried with three settings in order (a 1 S fixture on vctrl, then 0.01 S, then 1 GΩ from every node to ground). At slow the first has failed in every run seen; in the run of the table the second converged, and in an earlier run with a 12 mV higher preset only the third did. The bench took 1549 s of CPU at tt, 2019 s at slow and 1445 s at fast.
 
 `make loop-full` runs the whole transistor loop at tt for 0.3 µs and draws doc/plots/lock_transient_full.png. Its one complete run took 7574 s of CPU and was made before the fit gained its third point (see doc/failures.rst): it started 149.75 ps late, undershot to −58 ps and was still closing at −44 ps after 0.3 µs, so its largest error over the last ten cycles is 48.7 ps, beyond the 30 ps limit, with a wander of 1.42 ps, a ratio of 24.000, the right correction and 40.49 mW (schematic). Its preset was the two-point fit's 0.7346 V, about 7 mV below the transistor loop's own lock voltage; the bench now refines the fit at the estimate, and the whole transistor run has not been repeated with the refined preset. The miss stands in signoff/pending as whole_loop_settling.
 
