@@ -57,7 +57,7 @@ The whole loop on transistors costs about 17 s of CPU for each nanosecond at 50 
 - a settling run, in which a Verilog-A model of the oscillator and dividers, fitted by the first run, closes the loop through the transistor reference buffer, PFD, lock detector, pump, filter, bias and prescalers, from the lock voltage with the feedback 150 ps late;
 - ten reference cycles with every block on transistors, started from the lock voltage with the feedback 150 ps late, which give the divide ratio, the sign of the correction and the locked power.
 
-start_error_ps, settled_error_ps and wander_ps come from the settling run, and divide_ratio, correction_right (over the ten cycles) and power_mw from the transistor run. The bench prints which run made each figure. The whole core's operating point is tried with three settings in order (a 1 S fixture on vctrl, then 0.01 S, then 1 GΩ from every node to ground). At slow the first has failed in every run seen; in the run of the table the second converged, and in an earlier run with a 12 mV higher preset only the third did. The bench took 1549 s of CPU at tt, 2019 s at slow and 1445 s at fast.
+start_error_ps, settled_error_ps and wander_ps come from the settling run, and divide_ratio, correction_right (over the ten cycles) and power_mw from the transistor run. The bench prints which run made each figure. The whole core's operating point is tried with three settings in order (a 1 S fixture on vctrl, then 0.01 S, then 1 GΩ from every node to ground). At slow the first failed in both runs recorded: in the run of the table the second converged, and in an earlier run with a 12 mV higher preset only the third did. The bench took 1549 s of CPU at tt, 2019 s at slow and 1445 s at fast.
 
 `make loop-full` runs the whole transistor loop at tt for 0.3 µs and draws doc/plots/lock_transient_full.png. Its one complete run took 7574 s of CPU and was made before the fit gained its third point (see doc/failures.rst): it started 149.75 ps late, undershot to −58 ps and was still closing at −44 ps after 0.3 µs, so its largest error over the last ten cycles is 48.7 ps, beyond the 30 ps limit, with a wander of 1.42 ps, a ratio of 24.000, the right correction and 40.49 mW (schematic). Its preset was the two-point fit's 0.7346 V, about 7 mV below the transistor loop's own lock voltage; the bench now refines the fit at the estimate, and the whole transistor run has not been repeated with the refined preset. The miss stands in signoff/pending as whole_loop_settling.
 
