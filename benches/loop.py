@@ -381,7 +381,9 @@ def transistor_run(folder, preset, vctrl0, vdd, vdd25, cycles):
         "start_error_transistor_ps": errors[0][1] * 1e12,
         "divide_ratio": edges.divide_ratio(vco_edges, fb_edges[fb_edges < vco_edges[-1]],
                                            cycles=cycles),
-        "correction_right": edges.correction_right(errors, t, data["v(vctrl)"], cycles=cycles),
+        # judged over the first cycles after the pump starts, also in the whole run
+        "correction_right": edges.correction_right(errors, t, data["v(vctrl)"],
+                                                   cycles=min(cycles, TRANSISTOR_CYCLES)),
         "power_mw": 1e3 * np.trapezoid(power[window], t[window]) / (t[window][-1] - t[window][0]),
         "errors": errors,
     }

@@ -64,7 +64,7 @@ First review
      - The whole transistor loop takes about 38 minutes a corner and 5.5 GB of waveforms.
      - serious
      - 0.3 µs from vctrl within 0.5% of lock, saving only the PFD inputs, vctrl, the supply currents and the VCO output. CPU time is recorded.
-     - loop bench: rows lock_ratio_tt and lock_correction_tt, and its cpu_s figure; the whole transistor run of ``make loop-full`` at tt took 7574 s of CPU (see the README).
+     - loop bench: rows lock_ratio_tt and lock_correction_tt, and its cpu_s figure; the whole transistor runs of ``make loop-full`` at tt took 6561 and 7574 s of CPU (see the README).
    * - R11
      - CI needed about 278 CPU-minutes by the plan's own numbers.
      - serious
