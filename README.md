@@ -59,7 +59,7 @@ The whole loop on transistors costs about 17 s of CPU for each nanosecond at 50 
 
 start_error_ps, settled_error_ps and wander_ps come from the settling run, and divide_ratio, correction_right (over the ten cycles) and power_mw from the transistor run. The bench prints which run made each figure. The whole core's operating point is tried with three settings in order (a 1 S fixture on vctrl, then 0.01 S, then 1 GΩ from every node to ground). At slow the first failed in both runs recorded: in the run of the table the second converged, and in an earlier run with a 12 mV higher preset only the third did. The bench took 1549 s of CPU at tt, 2019 s at slow and 1445 s at fast.
 
-`make loop-full` runs the whole transistor loop at tt for 0.3 µs and draws doc/plots/lock_transient_full.png. Its run with the present bench (6561 s of CPU, schematic) started 150.06 ps late from the refined preset of 0.7411 V, undershot to −65.6 ps at 186 ns and was still closing at −48.6 ps after 0.3 µs, so its largest error over the last ten cycles is 52.6 ps, beyond the 30 ps limit, with a wander of 1.72 ps, a ratio of 24.000 and 40.49 mW; the right correction over its first ten cycles was read from its record with the bench's own function, after the bench had judged it over the whole run. An earlier run from the two-point fit's preset of 0.7346 V ended the same way (48.7 ps). The split run's fitted model settles from the same preset with 4.7 ps of undershoot, so the whole loop's slow tail comes from the transistors; doc/failures.rst gives what was seen. The miss stands in signoff/pending as whole_loop_settling.
+`make loop-full` runs the whole transistor loop at tt for 0.3 µs and draws doc/plots/lock_transient_full.png. Its run with the refined fit (6561 s of CPU, schematic) started 150.06 ps late from the refined preset of 0.7411 V, undershot to −65.6 ps at 186 ns and was still closing at −48.6 ps after 0.3 µs, so its largest error over the last ten cycles is 52.6 ps, beyond the 30 ps limit, with a wander of 1.72 ps, a ratio of 24.000 and 40.49 mW; the right correction over its first ten cycles was read from its record with the bench's own function, after the bench had judged it over the whole run. An earlier run from the two-point fit's preset of 0.7346 V ended the same way (48.7 ps). The split run's fitted model settles from the same preset with 4.7 ps of undershoot, so the whole loop's slow tail comes from the transistor oscillator or dividers; doc/failures.rst gives what was seen. The miss stands in signoff/pending as whole_loop_settling.
 
 ![Whole transistor loop at tt, from the refined preset](doc/plots/lock_transient_full.png)
 
