@@ -4,8 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import phasor
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import phasor
 
 INPUT_HZ = 15.1e9
 PERIODS = 20

@@ -21,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import edges  # noqa: E402
+from measure import edges  # noqa: E402
 from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
 
 # PRESETS

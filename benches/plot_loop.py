@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import edges  # noqa: E402
+from measure import edges  # noqa: E402
 
 
 def vector(data, suffix):

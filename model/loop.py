@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import edges  # noqa: E402
+from measure import edges  # noqa: E402
 
 DECK = ROOT / "model" / "loop_behav.sp"
 SOURCE = ROOT / "model" / "vco.va"

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import edges  # noqa: E402
+from measure import edges  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TREF = 1.6e-9

@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import phasor
+sys.path.insert(0, str(ROOT))
+from measure import phasor
 
 CASES = ROOT / "tests" / "cases"
 

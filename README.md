@@ -83,7 +83,8 @@ make check
 | xschem/ | leaf cells and their symbols |
 | spice/ | the coil model and the PLL core above the leaf cells |
 | benches/ | ngspice decks and bench scripts |
-| model/ | Verilog-A oscillators, the behavioural loop, measurement code |
+| model/ | Verilog-A oscillators and the behavioural loop |
+| measure/ | measurement code that the benches share (edges, phasors) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, their inputs (tests/cases/) and planted faults (tests/faults/) |
 | doc/ | design review, failure notes, sequencer rules, plots |
