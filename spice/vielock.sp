@@ -1,8 +1,9 @@
 * vielock top level
 * The logic, vielock_ctrl, runs from clk_ref8 and drives every code and enable
-* of the core. Its netlist comes from the SystemVerilog, which is not built
-* yet, so this level is not simulated yet. The loop benches drive the core's
-* codes and enables directly.
+* of the core. Its gate netlist will come from the OpenROAD flow on
+* rtl/vielock_ctrl.sv, so this level is not simulated yet. The loop benches
+* drive the core's codes and enables directly, and the model bench runs the
+* RTL itself. xctrl lists its pins in the RTL's port order.
 
 .subckt vielock ref_in clk_out_p clk_out_n rst_n standby clk_cfg
 + cfg_addr0 cfg_addr1 cfg_addr2 cfg_addr3
@@ -12,7 +13,7 @@
 + locked vdd vdd25 vss
 
 xcore ref_in clk_out_p clk_out_n vctrl
-+ band0 band1 band2 band3 ilfd_bank0 ilfd_bank1 ilfd_bank2
++ band0 band1 band2 band3 ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_bank3
 + ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5
 + icp0 icp1 vco_en ilfd_en buf_en div_en count_en cp_en vctrl_preset lock_clr
 + clk_cfg fbcount0 fbcount1 fbcount2 peak_hi phase_bad
@@ -24,7 +25,7 @@ xctrl clk_cfg rst_n standby
 + cfg_write
 + cfg_rdata0 cfg_rdata1 cfg_rdata2 cfg_rdata3 cfg_rdata4 cfg_rdata5 cfg_rdata6 cfg_rdata7
 + locked peak_hi phase_bad fbcount0 fbcount1 fbcount2
-+ band0 band1 band2 band3 ilfd_bank0 ilfd_bank1 ilfd_bank2
++ band0 band1 band2 band3 ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_bank3
 + ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5
 + icp0 icp1 vco_en ilfd_en buf_en div_en count_en cp_en vctrl_preset lock_clr
 + vdd vss vielock_ctrl
