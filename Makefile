@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 LOOP_RUN := build/signoff/vielock.sim.loop/spec/loop/tt
 LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
 
-.PHONY: all netlist model model-loop test loop loop-full check clean
+.PHONY: all netlist model model-loop test loop loop-full logic logic-synth check clean
 
 all: netlist model
 
@@ -51,6 +51,16 @@ loop-full: netlist model
 	signoff sim benches/loop_full.toml loop_full --corner tt
 	python3 benches/plot_loop.py $(LOOP_FULL_RUN)/loop.txt doc/plots/lock_transient_full.png \
 	  "Whole loop on transistors at tt, schematic"
+
+# LOGIC
+logic:
+	python3 benches/logic.py
+
+# Yosys must read and synthesise the RTL with no latch.
+logic-synth:
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log \
+	  -p 'read_slang rtl/*.sv; synth -top vielock_ctrl; select -assert-none t:$$_DLATCH*; stat'
 
 # EVERYTHING CI CHECKS
 check: netlist model test

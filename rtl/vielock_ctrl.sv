@@ -35,7 +35,7 @@ module vielock_ctrl (
   localparam int LOCK_CYCLES = 32;
   localparam int UNLOCK_CYCLES = 4;
   localparam int WAKE_CYCLES = 8;
-  localparam int FREEZE_CYCLES = 32;
+  localparam int FREEZE_CYCLES = 35;     // 32 after cp_en, plus its flop and the synchroniser
   localparam int LOCK_TIMEOUT = 2047;    // 26 us without lock counts as a loss
 
   // COUNT TARGETS

@@ -219,21 +219,22 @@ module vielock_tb;
 
   task automatic check_enables(input logic [5:0] expected, input string where);
     check({vco_en, ilfd_en, buf_en, div_en, cp_en, vctrl_preset} == expected,
-          $sformatf("%s: vco ilfd buf div cp preset = %b, expected %b", where,
+          $sformatf("%s: vco ilfd buf div cp preset %b, expected %b", where,
                     {vco_en, ilfd_en, buf_en, div_en, cp_en, vctrl_preset}, expected));
   endtask
 
   // COLD START
-  task automatic case_cold(input string name, input real reference);
+  task automatic case_cold(input string name, input real reference, input int trip);
     real taken;
     bit reached;
     logic [7:0] status, count_low, count_high;
     begin_case(name);
     default_core(reference);
+    plant.trim_trip = trip;
     reset_dut();
     wait_locked(COLD_START_LIMIT, taken, reached);
     check(reached, $sformatf("locked within %.1f us", COLD_START_LIMIT * 1e6));
-    $display("  cold start to lock %.2f us at %.1f MHz", taken * 1e6, reference * 1e-6);
+    $display("  cold start to lock %.2f us at %.1f MHz, trip at %0d units", taken * 1e6, reference * 1e-6, trip);
     check(visited[S_TRIM] && visited[S_CENTRE] && visited[S_BAND] && visited[S_ACQUIRE],
           "trim, centre, band and acquire all ran");
     check_codes();
@@ -434,8 +435,23 @@ module vielock_tb;
       check(locked, $sformatf("locked with the gate %.0f ps late", plant.gate_delay));
     end
     read_register(4'd4, status);
+
+    // Dwell with the gate on the feedback edge, where jitter moves the count.
+    // clk_ref8 lags the reference by 100 ps in the core model.
+    plant.jitter = 10.0;
+    @(posedge dut.count_done);
+    plant.gate_delay = plant.lock_offset - 100.0;
+    repeat (8) begin
+      @(posedge dut.count_done);
+      #1;
+      if (dut.count_result < lowest) lowest = dut.count_result;
+      if (dut.count_result > highest) highest = dut.count_result;
+      check(locked, "locked with the gate on a feedback edge");
+    end
+    read_register(4'd4, status);
     check(!status[1], "no loss of lock over the sweep");
     check(lowest >= 2047 && highest <= 2049, $sformatf("counts %0d to %0d", lowest, highest));
+    check(lowest < highest, "the gate on a feedback edge moved the count");
     $display("  background counts %0d to %0d over the sweep", lowest, highest);
     end_case();
   endtask
@@ -609,9 +625,10 @@ module vielock_tb;
   initial begin
     default_core(625e6);
 
-    case_cold("cold_mid", 625e6);
-    case_cold("cold_low", 612.5e6);
-    case_cold("cold_high", 637.5e6);
+    // The lowest reference with the longest trim is the slowest start.
+    case_cold("cold_mid", 625e6, 4);
+    case_cold("cold_low", 612.5e6, 6);
+    case_cold("cold_high", 637.5e6, 1);
 
     case_trim_fail();
     case_centre_fail("centre_fail_slow", 4.6e9);
