@@ -79,3 +79,11 @@ Transistor loop
 - **Supply ramp left the bias off.** A whole-core start from a 1 ns supply ramp, tried because the operating point at slow had no solution, left the beta multiplier in its zero state and the VCO tail off. The bias's start-up needs a slower ramp than a 15 GHz run can afford, so the ramp was dropped; the whole-core run at slow now starts from the ordered operating-point settings, where the 0.01 S fixture or 1 GΩ from every node to ground converges, and passes.
 - **Whole loop far over its CPU budget.** A first run of the whole core took 85 s of CPU for 5 ns at 50 steps a VCO cycle, so 0.3 µs would take about 90 minutes a corner, three times the limit of a run. The loop bench makes the split run in CI, and ``make loop-full`` runs the whole transistor loop at tt.
 - **Whole transistor loop not settled in 0.3 µs.** ``make loop-full`` at tt (schematic) was run twice. The first run (7574 s of CPU) started from the two-point fit's preset of 0.7346 V; its VCO, read from the same record, lay 3.1 to 3.7 MHz below the fitted line at every instant, because the line through 0.5 and 0.7 V was extrapolated where the S-shaped tuning curve flattens. That put the preset about 7 mV (1%) below the transistor loop's own lock voltage, outside the 0.5% start that the loop bench requires, so the fit now adds a point at the first estimate and takes the lock voltage and the model's gain from the line through it and the nearer first point (0.7411 V and 469 MHz/V at tt). The second run (6561 s of CPU) started from that preset, within 0.3 MHz of its own lock, and still undershot: 150.06 ps at the start, −65.6 ps at 186 ns, −48.6 ps at 301 ns, so the largest error of the last ten cycles is 52.6 ps against 30 ps, with a wander of 1.72 ps, a ratio of 24.000 and 40.49 mW. The preset was therefore not the cause of the slow tail. The fitted-model settling run from the same preset undershoots by 4.7 ps only. Two differences between the model and the transistors are seen but not yet shown to be the cause: the transistor VCO's gain falls to about 360 MHz/V over the 0.74 to 0.84 V excursion, against 469 MHz/V at lock, and its varactors take vctrl through four resistors of about 20 kΩ each into their capacitance, a pole and a load on the filter that the model lacks. The bench also judged correction_right of the whole run over all its cycles, where vctrl has come back near its start, and read 0; it now judges it over the first ten cycles after the pump starts, as in the ten-cycle run, where both whole runs read 1.
+
+Logic
+-----
+
+- **Outputs unknown in a reset held from time zero.** With rst_n driven low from the start of the simulation, every asynchronously reset flop stayed unknown until the first rising edge of clk_ref8, because an edge-triggered reset sees no assertion. The hardware is not affected. The reset test lets rst_n fall from unknown before any clock edge, and a co-simulation must do the same or hold rst_n low over a clock edge.
+- **Standby checks raced the output flops.** The first run of the logic bench reported 16 failures in the standby cases. The checks sampled the enables on the same clock edge that updated them, and the wake check counted eight cycles from the wrong edge. The checks now sample on the falling edge and count the cycles from vco_en to div_en.
+- **Gate sweep that never reached the edge case.** In one run the sweep in 50 ps steps read 2048 in every window, since no gate fell within the 3 ps of jitter of a feedback edge. The sweep now ends with eight windows on the feedback edge at 10 ps of jitter, and it checks that the count moves there.
+- **Lock detector freeze short by three cycles.** Holding the freeze 32 cycles from the state change ignored only 29 cycles after cp_en rose, because cp_en leaves an output flop and phase_bad passes two synchroniser flops. The freeze is 35 cycles from the state change.

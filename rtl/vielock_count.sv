@@ -13,7 +13,7 @@ module vielock_count (
   output logic [12:0] result
 );
 
-  localparam int CLOSE_CYCLES = 4;
+  localparam logic [8:0] CLOSE_CYCLES = 9'd4;
 
   // CLK_FB8 DOMAIN
   // The edge counter is kept in Gray code so that a sample taken while it moves
@@ -40,11 +40,9 @@ module vielock_count (
     .clk(clk), .rst_n(rst_n), .d({edges_gray, fbcount}), .q({gray_sync, stage_sync})
   );
 
-  always_comb begin
-    edges_now[9] = gray_sync[9];
-    for (int bit_index = 8; bit_index >= 0; bit_index--)
-      edges_now[bit_index] = edges_now[bit_index + 1] ^ gray_sync[bit_index];
-  end
+  always_comb
+    for (int bit_index = 0; bit_index < 10; bit_index++)
+      edges_now[bit_index] = ^(gray_sync >> bit_index);
 
   // GATE AND READ-OUT
   // clk_fb8 rises when the stages step from 3 to 4, so the stage value is
@@ -88,7 +86,7 @@ module vielock_count (
           if (!allow || cycles == 0) begin
             count_en <= 1'b0;
             complete <= allow;
-            cycles <= CLOSE_CYCLES - 1;
+            cycles <= CLOSE_CYCLES - 9'd1;
             phase <= CLOSE;
           end else begin
             cycles <= cycles - 9'd1;

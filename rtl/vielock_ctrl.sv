@@ -27,24 +27,24 @@ module vielock_ctrl (
 );
 
   // TIMING IN CLK_REF8 CYCLES
-  localparam int BIAS_CYCLES = 79;       // 1.0 us
-  localparam int TRIM_CYCLES = 24;       // 0.3 us a tail unit
-  localparam int SETTLE_CYCLES = 16;     // before each calibration count
-  localparam int PRESET_CYCLES = 79;     // manual codes, filter preset settles
-  localparam int ACQUIRE_CYCLES = 157;   // 2.0 us
-  localparam int LOCK_CYCLES = 32;
-  localparam int UNLOCK_CYCLES = 4;
-  localparam int WAKE_CYCLES = 8;
-  localparam int FREEZE_CYCLES = 35;     // 32 after cp_en, plus its flop and the synchroniser
-  localparam int LOCK_TIMEOUT = 2047;    // 26 us without lock counts as a loss
+  localparam logic [11:0] BIAS_CYCLES = 12'd79;      // 1.0 us
+  localparam logic [11:0] TRIM_CYCLES = 12'd24;      // 0.3 us a tail unit
+  localparam logic [11:0] SETTLE_CYCLES = 12'd16;    // before each calibration count
+  localparam logic [11:0] PRESET_CYCLES = 12'd79;    // manual codes, filter preset settles
+  localparam logic [11:0] ACQUIRE_CYCLES = 12'd157;  // 2.0 us
+  localparam logic [11:0] WAKE_CYCLES = 12'd8;
+  localparam logic [11:0] FREEZE_CYCLES = 12'd35;    // 32 after cp_en, plus its flop and the synchroniser
+  localparam logic [11:0] LOCK_TIMEOUT = 12'd2047;   // 26 us without lock counts as a loss
+  localparam logic [5:0] LOCK_CYCLES = 6'd32;
+  localparam logic [1:0] UNLOCK_CYCLES = 2'd3;       // four flagged in a row, counted from zero
 
   // COUNT TARGETS
-  localparam logic [12:0] TARGET = 13'd1024;           // 128 cycles of ref/8, 8 feedback cycles each
+  localparam logic [12:0] TARGET = 13'd1024;            // 128 cycles of ref/8, 8 feedback cycles each
   localparam logic [12:0] BACKGROUND_TARGET = 13'd2048;
-  localparam int CENTRE_TOLERANCE = 16;                // 1.6%, above half an ILFD bank step
-  localparam int BAND_TOLERANCE = 10;                  // 1%, vctrl about 0.3 V from the preset
-  localparam int BACKGROUND_TOLERANCE = 1;             // a gate on a feedback edge reads one off
-  localparam int TAIL_UNITS = 6;
+  localparam logic [12:0] BACKGROUND_TOLERANCE = 13'd1; // a gate on a feedback edge reads one off
+  localparam logic [13:0] CENTRE_TOLERANCE = 14'd16;    // 1.6%, above half an ILFD bank step
+  localparam logic [13:0] BAND_TOLERANCE = 14'd10;      // 1%, vctrl about 0.3 V from the preset
+  localparam logic [2:0] TAIL_UNITS = 3'd6;
 
   typedef enum logic [3:0] {
     S_OFF, S_BIAS, S_TRIM, S_CENTRE, S_BAND, S_PRESET, S_ACQUIRE, S_LOCKWAIT,
@@ -135,12 +135,12 @@ module vielock_ctrl (
   assign background_off = count_result > BACKGROUND_TARGET + BACKGROUND_TOLERANCE
                        || count_result < BACKGROUND_TARGET - BACKGROUND_TOLERANCE;
   assign lock_lost = (state == S_LOCKED)
-                  && ((bad_sync && bad_run == UNLOCK_CYCLES - 1) || (count_done && background_off));
+                  && ((bad_sync && bad_run == UNLOCK_CYCLES) || (count_done && background_off));
 
   always_ff @(posedge clk_ref8 or negedge reset_n)
     if (!reset_n) begin
       state <= S_BIAS;
-      timer <= BIAS_CYCLES - 1;
+      timer <= BIAS_CYCLES - 12'd1;
       band_code <= 4'd8;
       bank_code <= 4'd8;
       tail_units <= '0;
@@ -182,10 +182,10 @@ module vielock_ctrl (
         band_failed <= 1'b0;
         if (ctrl_manual) begin
           state <= S_PRESET;
-          timer <= PRESET_CYCLES - 1;
+          timer <= PRESET_CYCLES - 12'd1;
         end else begin
           state <= S_TRIM;
-          timer <= TRIM_CYCLES - 1;
+          timer <= TRIM_CYCLES - 12'd1;
           tail_units <= '0;
         end
       end else if (lock_lost) begin
@@ -196,10 +196,10 @@ module vielock_ctrl (
           clean_run <= '0;
         end else if (ctrl_manual) begin
           state <= S_PRESET;
-          timer <= PRESET_CYCLES - 1;
+          timer <= PRESET_CYCLES - 12'd1;
         end else begin
           state <= S_TRIM;
-          timer <= TRIM_CYCLES - 1;
+          timer <= TRIM_CYCLES - 12'd1;
           tail_units <= '0;
           codes_invalid <= 1'b1;
           trim_failed <= 1'b0;
@@ -213,7 +213,7 @@ module vielock_ctrl (
               state <= S_STANDBY;
             end else begin
               state <= S_BIAS;
-              timer <= BIAS_CYCLES - 1;
+              timer <= BIAS_CYCLES - 12'd1;
             end
 
           S_BIAS:
@@ -223,10 +223,10 @@ module vielock_ctrl (
               band_failed <= 1'b0;
               if (ctrl_manual) begin
                 state <= S_PRESET;
-                timer <= PRESET_CYCLES - 1;
+                timer <= PRESET_CYCLES - 12'd1;
               end else begin
                 state <= S_TRIM;
-                timer <= TRIM_CYCLES - 1;
+                timer <= TRIM_CYCLES - 12'd1;
                 tail_units <= '0;
               end
             end
@@ -236,7 +236,7 @@ module vielock_ctrl (
             if (timer == 0) begin
               if (peak_sync) begin
                 state <= S_CENTRE;
-                timer <= SETTLE_CYCLES - 1;
+                timer <= SETTLE_CYCLES - 12'd1;
                 bank_code <= 4'd8;
                 search_bit <= 2'd3;
                 search_result <= '0;
@@ -247,7 +247,7 @@ module vielock_ctrl (
                 state <= S_FAILED;
               end else begin
                 tail_units <= tail_units + 3'd1;
-                timer <= TRIM_CYCLES - 1;
+                timer <= TRIM_CYCLES - 12'd1;
               end
             end
 
@@ -257,7 +257,7 @@ module vielock_ctrl (
               measuring <= 1'b1;
             end else if (count_done) begin
               measuring <= 1'b0;
-              timer <= SETTLE_CYCLES - 1;
+              timer <= SETTLE_CYCLES - 12'd1;
               if (!search_final) begin
                 search_result <= search_keep;
                 if (search_bit != 0) begin
@@ -288,7 +288,7 @@ module vielock_ctrl (
                   end else begin
                     codes_invalid <= 1'b0;
                     state <= S_ACQUIRE;
-                    timer <= ACQUIRE_CYCLES - 1;
+                    timer <= ACQUIRE_CYCLES - 12'd1;
                   end
                 end else begin
                   if (!count_nearer)
@@ -311,7 +311,7 @@ module vielock_ctrl (
             if (timer == 0) begin
               codes_invalid <= 1'b0;
               state <= S_ACQUIRE;
-              timer <= ACQUIRE_CYCLES - 1;
+              timer <= ACQUIRE_CYCLES - 12'd1;
             end
 
           S_ACQUIRE:
@@ -331,16 +331,16 @@ module vielock_ctrl (
                 if (ctrl_relock) begin
                   if (ctrl_manual) begin
                     state <= S_PRESET;
-                    timer <= PRESET_CYCLES - 1;
+                    timer <= PRESET_CYCLES - 12'd1;
                   end else begin
                     state <= S_TRIM;
-                    timer <= TRIM_CYCLES - 1;
+                    timer <= TRIM_CYCLES - 12'd1;
                     tail_units <= '0;
                     codes_invalid <= 1'b1;
                   end
                 end
               end
-            end else if (clean_run == LOCK_CYCLES - 1) begin
+            end else if (clean_run == LOCK_CYCLES - 6'd1) begin
               state <= S_LOCKED;
               bad_run <= '0;
             end else begin
@@ -357,17 +357,17 @@ module vielock_ctrl (
             if (!standby_request) begin
               if (codes_invalid) begin
                 state <= S_BIAS;
-                timer <= BIAS_CYCLES - 1;
+                timer <= BIAS_CYCLES - 12'd1;
               end else begin
                 state <= S_WAKE;
-                timer <= WAKE_CYCLES - 1;
+                timer <= WAKE_CYCLES - 12'd1;
               end
             end
 
           S_WAKE:
             if (timer == 0) begin
               state <= S_HOLD;
-              timer <= FREEZE_CYCLES - 1;
+              timer <= FREEZE_CYCLES - 12'd1;
             end
 
           // Pump on, lock detector still frozen
@@ -409,7 +409,7 @@ module vielock_ctrl (
           4'd1: manual_band <= cfg_wdata[3:0];
           4'd2: begin
             manual_bank <= cfg_wdata[3:0];
-            manual_tail <= (cfg_wdata[6:4] > TAIL_UNITS) ? 3'(TAIL_UNITS) : cfg_wdata[6:4];
+            manual_tail <= (cfg_wdata[6:4] > TAIL_UNITS) ? TAIL_UNITS : cfg_wdata[6:4];
           end
           4'd3: icp_code <= cfg_wdata[1:0];
           default: ;
