@@ -106,7 +106,7 @@ A standby request, from the pin or from the ctrl register, is accepted in every 
 
 - The codes stay valid only when the loop was locked on entry. Otherwise they are marked invalid, so the next wake runs a cold start. This covers standby during a calibration count, during acquisition and during a wake.
 - A wake with valid codes enables the tails, waits 8 cycles, then releases the dividers and enables the pump on the same clk_ref8 edge.
-- The lock detector is ignored from standby entry until 32 cycles after cp_en rises. The sequencer waits 35 cycles from the wake state, which counts the output flop and the synchroniser. Lock is then declared after 32 clean cycles, about 0.8 µs after the wake.
+- The lock detector is ignored from standby entry until 32 cycles after cp_en rises. The sequencer waits 35 cycles from the wake state, which counts the output flop and the synchroniser. Lock is then declared after 32 clean cycles. In the logic bench (standby_locked) locked rose 1.02 µs after standby was released.
 
 A standby never sets the loss-of-lock bit. Clearing the enable bit stops the core like standby and marks the codes invalid.
 

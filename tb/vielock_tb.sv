@@ -314,6 +314,7 @@ module vielock_tb;
     logic [7:0] status;
     bit was_locked;
     int delay;
+    real released;
     begin_case(name);
     default_core(625e6);
     if (target == S_FAILED)
@@ -355,6 +356,7 @@ module vielock_tb;
 
     // wake
     standby = 1'b0;
+    released = $realtime;
     visited = '0;
     if (was_locked) begin
       wait_tails(reached);
@@ -367,11 +369,12 @@ module vielock_tb;
       end
       check(delay == 8, $sformatf("dividers released %0d cycles after the tails", delay));
       check_enables(6'b111110, "wake, dividers and pump together");
-      cycles(4);
-      check(!locked, "lock detector frozen after the pump is enabled");
       wait_locked(RELOCK_LIMIT, taken, reached);
-      check(reached, "locked again within 2 us of the wake");
-      $display("  wake to lock %.2f us", taken * 1e6);
+      check(taken * plant.f_ref / 8.0 >= 64.0,
+            $sformatf("lock declared %.0f cycles after the pump, before the freeze and 32 clean cycles",
+                      taken * plant.f_ref / 8.0));
+      check(reached && ($realtime - released) * 1e-12 < RELOCK_LIMIT, "locked again within 2 us of the wake");
+      $display("  wake to lock %.2f us", ($realtime - released) * 1e-12 * 1e6);
       check(!visited[S_TRIM] && !visited[S_BAND], "no calibration on a wake from lock");
       check({band, ilfd_bank, ilfd_tail} == {kept_band, kept_bank, kept_tail}, "codes unchanged by the wake");
       read_register(4'd4, status);
