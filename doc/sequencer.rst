@@ -115,6 +115,16 @@ Manual codes
 
 With the manual bit set, band, ilfd_bank and ilfd_tail follow the band and ilfd registers at once. The sequencer skips the trim and both searches, presets vctrl for 79 cycles and then acquires. A loss of lock with relock enabled repeats the preset and acquisition with the same codes. Tail values above six units are clipped to six.
 
+Clocks and crossings
+--------------------
+
+The logic has two clocks. clk_ref8 runs everything except the edge counter, which is clocked by fbcount[2] (clk_fb8). clk_fb8 runs at the clk_ref8 rate in lock and within a few percent of it during calibration, and it is stopped whenever count_en is low. The flow must treat the two as asynchronous:
+
+- The Gray-coded edge counter and fbcount[2:0] reach clk_ref8 only through the synchroniser in vielock_count. They are read after the gate has been shut for four cycles, so their paths need no timing beyond a bound on skew between the Gray bits.
+- standby, peak_hi and phase_bad enter through synchronisers and need no timing.
+- rst_n is asserted asynchronously and released by two flops on clk_ref8. The edge counter takes the released reset as well. clk_fb8 is stopped at that time.
+- lock_clr is clk_ref8 gated by a flop on the falling edge. It is a clock-gating path on an output and must be timed as one.
+
 Registers
 ---------
 
@@ -174,7 +184,7 @@ centre_fail_slow   ILFD too slow at every bank: centre failed at bank 0
 centre_fail_fast   ILFD too fast at every bank: centre failed at bank 15
 band_fail_slow     VCO too slow in every band: band failed at band 0
 band_fail_fast     VCO too fast in every band: band failed at band 15
-standby_*          standby in bias, trim, centre and band counts, acquire, lock wait, lock, failed, wake and freeze: enables, codes kept, codes-invalid bit, vctrl held; the wake from lock (8 cycles to the dividers, relock within 2 µs, no calibration) or the cold start after it
+standby_*          standby in bias, trim, centre and band counts, acquire, lock wait, lock, failed, manual preset, wake and freeze: enables, codes kept, codes-invalid bit, vctrl held; the wake from lock (8 cycles to the dividers, relock within 2 µs, no calibration) or the cold start after it
 register_standby   software standby and the enable bit
 gate_sweep         in lock, the gate delay swept over the feedback period in 50 ps steps, then a dwell on the feedback edge with 10 ps of jitter: no loss of lock, counts 2047 to 2049, and the count moves
 frequency_high     feedback 0.2% fast with a quiet lock detector: loss of lock from the count, recalibration

@@ -320,6 +320,11 @@ module vielock_tb;
     if (target == S_FAILED)
       plant.vco_top = 14.0e9;
     reset_dut();
+    if (target == S_PRESET) begin
+      write_register(4'd1, 8'(nearest_band(24.0 * plant.f_ref)));
+      write_register(4'd2, {1'b0, 3'd4, 4'(nearest_bank(8.0 * plant.f_ref))});
+      write_register(4'd0, 8'h19);
+    end
 
     // reach the state
     if (target == S_WAKE || target == S_HOLD) begin
@@ -379,6 +384,9 @@ module vielock_tb;
       check({band, ilfd_bank, ilfd_tail} == {kept_band, kept_bank, kept_tail}, "codes unchanged by the wake");
       read_register(4'd4, status);
       check(!status[1], "no loss of lock from the wake");
+    end else if (target == S_PRESET) begin
+      wait_locked(COLD_START_LIMIT, taken, reached);
+      check(reached && visited[S_PRESET] && !visited[S_TRIM], "manual codes preset again and lock");
     end else if (target == S_FAILED) begin
       wait_state(S_FAILED, 4000, reached);
       check(reached && visited[S_TRIM], "cold start reruns and fails again");
@@ -647,6 +655,7 @@ module vielock_tb;
     case_standby("standby_lockwait", S_LOCKWAIT, 1'b0);
     case_standby("standby_locked", S_LOCKED, 1'b0);
     case_standby("standby_failed", S_FAILED, 1'b0);
+    case_standby("standby_preset", S_PRESET, 1'b0);
     case_standby("standby_wake", S_WAKE, 1'b0);
     case_standby("standby_hold", S_HOLD, 1'b0);
     case_register_standby();
