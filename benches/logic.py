@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rtl/vielock_sync.sv", "rtl/vielock_count.sv", "rtl/vielock_ctrl.sv"]
 BENCHES = {
-    "bench": ["tb/vielock_plant.sv", "tb/vielock_tb.sv"],
+    "selfcheck": ["tb/vielock_plant.sv", "tb/vielock_tb.sv"],
     "reset": ["tb/vielock_reset_tb.sv"],
 }
 
@@ -61,11 +61,11 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     # SELF-CHECKING BENCH
-    text = simulate("bench", work)
+    text = simulate("selfcheck", work)
     try:
         failures = check_log(text, "failures")
     except ValueError as error:
-        sys.exit("logic bench: %s" % error)
+        sys.exit("self-checking bench: %s" % error)
     for line in text.splitlines():
         if line.startswith(("FAIL ", "  ")):
             print(line)

@@ -7,7 +7,7 @@ The logic, vielock_ctrl, runs from clk_ref8 (78.125 MHz at a 625 MHz reference) 
 - rtl/vielock_count.sv gates the feedback prescaler and reads it.
 - rtl/vielock_sync.sv is the two-flop synchroniser used for every asynchronous input.
 
-Every file carries ```timescale 1ps/1ps``, which ngspice's d_cosim needs to move the outputs. With Icarus behind d_cosim the module has 21 input and 41 output bits, taken in port order with each vector's bits listed from the top bit down (cfg_rdata7 first). ``make logic-cosim`` runs a start-up deck (benches/logic_cosim.sp) that shows this order. In it vctrl_preset rose at 78 ns, ilfd_en at 1.09 µs and the ctrl register read 17, as in Icarus alone.
+Every file carries ```timescale 1ps/1ps``, which ngspice's d_cosim needs to move the outputs. With Icarus behind d_cosim the module has 21 input and 41 output bits, taken in port order with each vector's bits listed from the top bit down (cfg_rdata7 first). ``make logic-cosim`` runs a start-up deck (benches/logic_cosim.sp) that shows this order. In it vctrl_preset rose at 78 ns, ilfd_en at 1.09 µs and the ctrl register read 17.
 
 Ports
 -----
