@@ -191,7 +191,8 @@ frequency_high     feedback 0.2% fast with a quiet lock detector: loss of lock f
 frequency_low      the same, 0.2% slow
 ilfd_drift         ILFD drifts 5% in lock: loss of lock, every calibration reruns, the bank moves
 phase_slip         eight flagged cycles: loss of lock and recalibration
-phase_glitch       two forced cycles: lock kept
+phase_glitch       three flagged cycles in a row: lock kept
+lock_timeout       flags through 2047 cycles of lock wait: loss of lock, recalibration, lock once the flags stop
 no_relock          relock disabled: sticky bit, no calibration, lock declared again
 manual_codes       codes and pump current from the registers, lock without calibration, read-back, tail clipping
 reset_centre       reset during a centring count: outputs cleared at once, cold start after release

@@ -32,6 +32,7 @@ module vielock_tb;
   localparam int CYCLE_LIMIT = 600000;
   localparam real COLD_START_LIMIT = 30e-6;
   localparam real RELOCK_LIMIT = 2e-6;
+  localparam int GLITCH_CYCLES = 5;
 
   // BOOKKEEPING
   int failures = 0;
@@ -535,16 +536,45 @@ module vielock_tb;
     end_case();
   endtask
 
+  // Four cycles of forced flags reach the sequencer as three flagged cycles in a
+  // row, the most that lock survives. The bench measures the run it produced.
   task automatic case_glitch();
     bit reached;
+    int run = 0, longest = 0;
     logic [7:0] status;
     begin_case("phase_glitch");
     cold_start(625e6, reached);
     check(reached, "cold start");
-    plant.forced_bad = 2;
-    cycles(40);
+    plant.forced_bad = GLITCH_CYCLES;
+    repeat (40) begin
+      @(posedge clk_ref8);
+      #1;
+      run = dut.bad_sync ? run + 1 : 0;
+      if (run > longest) longest = run;
+    end
+    check(longest == 3, $sformatf("%0d flagged cycles in a row reached the sequencer", longest));
     read_register(4'd4, status);
-    check(!status[1] && locked, "three flagged cycles or fewer keep lock");
+    check(!status[1] && locked, "lock kept");
+    end_case();
+  endtask
+
+  task automatic case_timeout();
+    bit reached;
+    real taken;
+    logic [7:0] status;
+    begin_case("lock_timeout");
+    default_core(625e6);
+    reset_dut();
+    wait_state(S_LOCKWAIT, 4000, reached);
+    check(reached, "lock wait reached");
+    plant.forced_bad = 2200;
+    visited = '0;
+    wait_state(S_TRIM, 2100, reached);
+    check(reached, "a lock wait of 2047 cycles with flags reruns the calibration");
+    read_register(4'd4, status);
+    check(status[1] && !visited[S_LOCKED], "loss-of-lock bit set, never locked");
+    wait_locked(COLD_START_LIMIT, taken, reached);
+    check(reached, "locked once the flags stop");
     end_case();
   endtask
 
@@ -666,6 +696,7 @@ module vielock_tb;
     case_drift();
     case_slip();
     case_glitch();
+    case_timeout();
     case_no_relock();
     case_manual();
     case_reset("reset_centre", S_CENTRE);
