@@ -32,7 +32,7 @@ module vielock_tb;
   localparam int CYCLE_LIMIT = 600000;
   localparam real COLD_START_LIMIT = 30e-6;
   localparam real RELOCK_LIMIT = 2e-6;
-  localparam int GLITCH_CYCLES = 5;
+  localparam int GLITCH_CYCLES = 4;
 
   // BOOKKEEPING
   int failures = 0;
