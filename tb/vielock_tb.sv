@@ -93,10 +93,6 @@ module vielock_tb;
     data = cfg_rdata;
   endtask
 
-  function automatic bit status_bit(input logic [7:0] status, input int index);
-    return status[index];
-  endfunction
-
   // CORE SETTINGS
   task automatic default_core(input real reference);
     plant.f_ref = reference;
