@@ -68,6 +68,16 @@ logic-cosim:
 	iverilog -g2012 -o build/cosim/ctrl rtl/vielock_sync.sv rtl/vielock_count.sv rtl/vielock_ctrl.sv
 	cd build/cosim && ngspice -b ../../benches/logic_cosim.sp
 
+# CROSSINGS OF THE RANGES
+# Each block's shortest bench once at slow and cold, fast and hot at low
+# supply, and passives against transistors. Outside CI; results go to the README.
+CROSSING_BENCHES := vco inject peakdet divider cml_toggle pfd cp bias
+CROSSING_CORNERS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
+
+crossings: netlist model
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  -j 4 --out build/crossings
+
 # EVERYTHING CI CHECKS
 check: netlist model test
 	signoff run signoff/vielock.toml
