@@ -4,7 +4,9 @@ bias and bandgap start-up and operating point
 * The ramp serves the start-up run and the dc value the operating points after it.
 Vdd vdd 0 dc {vdd} pwl(0 0 20u {vdd})
 
-Xbias vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 vdd 0 bias
+Vdd25 vdd25 0 {vdd25}
+
+Xbias vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 ib_var ib_tune vdd 0 bias
 
 * CONSUMER DIODES
 Vs1 ib_vco d1 0
@@ -19,6 +21,12 @@ XML3 d3 d3 0 0 sg13_lv_nmos w=4u l=1u ng=1
 XML4 d4 d4 0 0 sg13_lv_nmos w=4u l=1u ng=1
 XML5 d5 d5 0 0 sg13_lv_nmos w=4u l=1u ng=1
 XML6 d6 d6 0 0 sg13_lv_nmos w=4u l=1u ng=1
+
+* the VCO's pMOS diodes take the varactor reference currents from vdd25
+Vs7 dvar ib_var 0
+XML7 dvar dvar vdd25 vdd25 sg13_hv_pmos w=16u l=2u ng=4
+Vs8 dtune ib_tune 0
+XML8 dtune dtune vdd25 vdd25 sg13_hv_pmos w=16u l=2u ng=4
 
 * pump reference input and preset switch, estimate
 Cref vbg 0 0.2p
@@ -61,6 +69,24 @@ echo "ib_max_ua = $&ibmax"
 echo "ib_node_v = $&vdiode"
 echo "vbg_v = $&vbgend"
 echo "bias_power_mw = $&power"
+
+* VARACTOR REFERENCE CURRENT OVER TEMPERATURE
+set ivarvalues = ( )
+foreach t -40 25 125
+  option temp=$t
+  op
+  let iop = i(vs7) * 1e6
+  set ivarvalues = ( $ivarvalues $&iop )
+end
+compose ivarlist values $ivarvalues
+let ivarcold = ivarlist[0]
+let ivarroom = ivarlist[1]
+let ivarhot = ivarlist[2]
+let ivartc = (ivarhot - ivarcold) / 165 / ivarroom * 1e6
+echo "ivar_cold_ua = $&ivarcold"
+echo "ivar_ua = $&ivarroom"
+echo "ivar_hot_ua = $&ivarhot"
+echo "ivar_tc_ppm = $&ivartc"
 
 * REFERENCE OVER SUPPLY AND TEMPERATURE
 * One operating point per temperature, because a dc temp sweep carries its last solution along

@@ -54,14 +54,14 @@ CORE_PORTS = (
 RF_PORTS = (
     "vctrl fb clk_out_p clk_out_n band0 band1 band2 band3 "
     "ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 "
-    "ilfd_tail5 vco_en ilfd_en buf_en div_en ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 "
+    "ilfd_tail5 vco_en ilfd_en buf_en div_en ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 ib_var ib_tune "
     "clk_ref8 peak_hi vdd vdd25 0"
 )
 REF_PORTS = (
     "ref_in fb vbg vctrl icp0 icp1 cp_en vctrl_preset lock_clr count_en "
     "clk_ref8 fbcount0 fbcount1 fbcount2 phase_bad vdd 0"
 )
-BIAS_PORTS = "vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 vdd 0"
+BIAS_PORTS = "vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 ib_var ib_tune vdd 0"
 
 CLOCK_TREE = "\n".join(
     f"r{index}{side} {node} t{index}{side} 20\nc{index}{side} t{index}{side} 0 33.3f"

@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 import sys
 
@@ -10,13 +11,24 @@ from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
 CORNER = os.environ['SIGNOFF_CORNER']
 VDD = float(os.environ['SIGNOFF_VDD'])
 VDD25 = float(os.environ['SIGNOFF_VDD25'])
+TEMP = float(os.environ['SIGNOFF_TEMP'])
 HEADER = os.environ['SIGNOFF_HEADER']
 NETLIST = os.environ['SIGNOFF_NETLIST']
 ROOT = os.getcwd()
 RUN = os.environ['SIGNOFF_DIR']
+
 TARGET = 15.0e9
-STOP = 2.2e-9
-WINDOW = 1.0e-9  # start-up from the kick has settled by 0.8 ns
+STEP = 1.33e-12
+STOP = 1.6e-9
+WINDOW = 0.8e-9  # amplitude and varactor feeds have settled by 0.7 ns from the base kick
+TAU_THERMAL = 5.2e-9  # rth * cth of npn13G2 with Nx=4
+THERMAL_LIMIT = 0.5  # K still to come at the end of a run, about 0.5 MHz
+RISE_GUESS = 5.0  # K, settled self-heating of each core device at tt
+TEMPS = (-40.0, 125.0)
+PRESET = 0.6
+LOCK_WINDOW = [0.43, 0.515, 0.6, 0.685, 0.77]
+COUNT_ERROR = 15e6  # one feedback cycle of the 128-cycle band count, at the output
+OUTPUT_RANGE = (14.7e9, 15.3e9)
 ILFD_CODES = PRESETS[CORNER]
 ILFD_BITS = ' '.join(['vdd' if ILFD_CODES['ilfd_bank'] >> bit & 1 else '0' for bit in range(3)]
                      + ['vdd' if bit < ILFD_CODES['ilfd_tail'] else '0' for bit in range(6)])
@@ -30,23 +42,21 @@ CIRCUIT = """\
 Vdd vdd 0 {{vdd}}
 Vcore vdd25 0 {{vdd25}}
 Vbuffer vdd25b 0 {{vdd25}}
-Vctrl vctrl 0 0.6
+Vctrl vctrl 0 dc 0.6 ac 1
 Ven en 0 {{vdd}}
 Vb0 band0 0 0
 Vb1 band1 0 0
 Vb2 band2 0 0
 Vb3 band3 0 0
 
-* stand-in for the bias cell
-Ivco 0 ibvco 50u
-Ibuffer 0 ibbuf 50u
+* BIAS
+Xbias vbg ibvco ibbuf ibilfd ibpd ibdiv1 ibdiv2 ibvar ibtune vdd 0 bias
 
 * VCO AND COIL
-Xvco outp outn vctrl band0 band1 band2 band3 ibvco en vdd25 vdd 0 vco
+Xvco outp outn vctrl band0 band1 band2 band3 ibvco ibvar ibtune en vdd25 vdd 0 vco
 Xcoil outp outn vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 
 * ILFD AS THE LOAD, WITH ITS CODES AT THE CORNER
-Iilfd 0 ibilfd 50u
 Xilfd outp outn div3p div3n ilfdct {ilfd_bits} ibilfd en vdd 0 ilfd
 Xcoilfd div3p div3n ilfdct 0 coil l={ilfd_coil_l} q=10 f0=5g cox=10f
 
@@ -65,82 +75,170 @@ R2n tree1n tree2n 20
 C2n tree2n 0 33.3f
 R3n tree2n farn 20
 C3n farn 0 33.3f
-
-* start-up kick on the bases, because a kick across the coil sets a large initial coil current
-.ic v(xvco.basep)=2.1 v(xvco.basen)=1.9
 """
 
+# Bases take the start-up kick, because a kick across the coil sets a large coil current.
+# Both HBTs start at their settled self-heating, since the operating point with the kick
+# puts the whole tail through one of them and the thermal node then needs several 5 ns
+# time constants to settle.
+KICK = '.ic v(xvco.basep)={base_p} v(xvco.basen)={base_n} v(xvco.xq1.t)={rise} v(xvco.xq2.t)={rise}'
 
-def run_deck(name, points):
-    """points: (temp or None, band, vctrl, tag); one ngspice run a point, each with its own deck and log"""
-    results = []
-    for number, (temp, band, vctrl, tag) in enumerate(points):
-        lines = ['vco tuning, %s %d' % (name, number), CIRCUIT.format(header=HEADER, netlist=NETLIST, root=ROOT, ilfd_bits=ILFD_BITS,
-                                                                 ilfd_coil_l=ILFD_COIL_L),
-                 '.control', 'set num_threads=1', 'set wr_singlescale', 'option method=trap']
-        if temp is not None:
-            lines.append('option temp=%g' % temp)
-        for bit in range(4):
-            lines.append('alter Vb%d dc=%g' % (bit, VDD if band >> bit & 1 else 0))
-        lines.append('alter Vctrl dc=%g' % vctrl)
-        lines.append('tran 1.33p %g' % STOP)
-        lines.append('wrdata %s %s' % (tag, ' '.join(PROBES)))
-        lines += ['quit', '.endc', '.end']
-        stem = '%s_%d' % (name, number)
-        with open(os.path.join(RUN, stem + '.sp'), 'w') as handle:
-            handle.write('\n'.join(lines) + '\n')
-        result = subprocess.run(['ngspice', '-b', stem + '.sp'], cwd=RUN, capture_output=True, text=True)
-        with open(os.path.join(RUN, stem + '.log'), 'w') as handle:
-            handle.write(result.stdout + result.stderr)
-        if result.returncode != 0:
-            sys.exit('ngspice failed on %s' % stem)
-        results.append(measure(os.path.join(RUN, tag), band))
-    return results
+PROBES = ['v(outp)-v(outn)', 'v(outp)', 'v(outn)', 'v(xvco.emit)', 'v(farp)', 'v(farn)', 'i(Vcore)', 'i(Vbuffer)',
+          'i(Vdd)', 'v(xvco.xq1.t)', 'v(xvco.xq2.t)', 'v(vdd)', 'v(xvco.vtune)', 'v(xvco.vcomp)']
+PROBES += ['v(xvco.var%s%d)' % (side, group) for group in (1, 2, 3) for side in 'pn']
+PROBES += ['v(xvco.bankp%d)' % bit for bit in range(4)] + ['v(xvco.bankn%d)' % bit for bit in range(4)]
+COLUMN = {name: index + 1 for index, name in enumerate(PROBES)}
+
+thermal = {}
+records = []
+counter = [0]
 
 
-PROBES = ['v(outp)-v(outn)', 'v(outp)', 'v(outn)', 'v(xvco.emit)', 'v(farp)', 'v(farn)', 'i(Vcore)', 'i(Vbuffer)', 'i(Vdd)',
-          'v(xvco.bankp0)', 'v(xvco.bankn0)', 'v(xvco.bankp3)', 'v(xvco.bankn3)', 'v(xvco.varp1)', 'v(xvco.varp2)', 'v(xvco.vgate1)', 'v(vdd)']
+def deck_text(title, temp, band, vctrl, analysis):
+    lines = [title, CIRCUIT.format(header=HEADER, netlist=NETLIST, root=ROOT, ilfd_bits=ILFD_BITS,
+                                   ilfd_coil_l=ILFD_COIL_L)]
+    lines += analysis[0]
+    lines += ['.control', 'set num_threads=1', 'set wr_singlescale', 'option method=trap', 'option temp=%g' % temp]
+    for bit in range(4):
+        lines.append('alter Vb%d dc=%g' % (bit, VDD if band >> bit & 1 else 0))
+    lines.append('alter Vctrl dc=%g' % vctrl)
+    lines += analysis[1]
+    lines += ['quit', '.endc', '.end']
+    return '\n'.join(lines) + '\n'
+
+
+def ngspice(stem, text):
+    with open(os.path.join(RUN, stem + '.sp'), 'w') as handle:
+        handle.write(text)
+    result = subprocess.run(['ngspice', '-b', stem + '.sp'], cwd=RUN, capture_output=True, text=True)
+    with open(os.path.join(RUN, stem + '.log'), 'w') as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit('ngspice failed on %s' % stem)
+
+
+def point(temp, band, vctrl):
+    """Oscillator at one temperature, band and vctrl; reruns until self-heating has settled."""
+    rise = thermal.get(temp, RISE_GUESS)
+    base = 0.83 * VDD25
+    for attempt in range(3):
+        counter[0] += 1
+        stem = 'p%03d' % counter[0]
+        kick = KICK.format(base_p=base + 0.025, base_n=base - 0.175, rise='%.3f' % rise)
+        analysis = ([kick], ['tran %g %g' % (STEP, STOP), 'wrdata %s.txt %s' % (stem, ' '.join(PROBES))])
+        ngspice(stem, deck_text('vco tuning %s' % stem, temp, band, vctrl, analysis))
+        result = measure(os.path.join(RUN, stem + '.txt'), band)
+        left = result['settled'] - rise
+        if abs(left) <= THERMAL_LIMIT:
+            break
+        rise = result['settled']
+    else:
+        sys.exit('self-heating still moving %.2f K at %g C, band %d, %.3f V' % (left, temp, band, vctrl))
+    thermal[temp] = result['settled']
+    result.update(temp=temp, band=band, vctrl=vctrl, left=left, stem=stem)
+    records.append(result)
+    return result
 
 
 def lv_stress(data, band):
-    """Largest voltage across a terminal pair of the bank switches and varactors."""
-    worst = 0
-    for bit, (p, n) in ((0, (10, 11)), (3, (12, 13))):
-        gate = VDD if band >> bit & 1 else 0
-        for column in (p, n):
-            worst = max(worst, np.abs(data[:, column]).max(), np.abs(data[:, column] - gate).max())
-        worst = max(worst, np.abs(data[:, p] - data[:, n]).max())
-    for node, gate in ((14, 16), (15, 17)):
-        worst = max(worst, np.abs(data[:, node]).max(), np.abs(data[:, node] - data[:, gate]).max())
+    """Largest voltage across a terminal pair of a bank switch or a varactor, with the device named."""
+    worst = (0.0, '')
+
+    def check(value, name):
+        nonlocal worst
+        if value > worst[0]:
+            worst = (value, name)
+
+    vdd = data[:, COLUMN['v(vdd)']]
+    for bit in range(4):
+        gate = vdd if band >> bit & 1 else 0 * vdd
+        drain, source = data[:, COLUMN['v(xvco.bankp%d)' % bit]], data[:, COLUMN['v(xvco.bankn%d)' % bit]]
+        for node in (drain, source):
+            check(np.abs(node).max(), 'MB%d to bulk' % bit)
+            check(np.abs(node - gate).max(), 'MB%d gate' % bit)
+        check(np.abs(drain - source).max(), 'MB%d drain to source' % bit)
+    for group, node in ((1, 'vtune'), (2, 'vtune'), (3, 'vcomp')):
+        gate = data[:, COLUMN['v(xvco.%s)' % node]]
+        check(np.abs(gate).max(), 'MV%d gate to bulk' % group)
+        for side in 'pn':
+            channel = data[:, COLUMN['v(xvco.var%s%d)' % (side, group)]]
+            check(np.abs(channel).max(), 'MV%d channel to bulk' % group)
+            check(np.abs(gate - channel).max(), 'MV%d gate to channel' % group)
     return worst
 
 
 def measure(path, band):
     if not os.path.exists(path):
         sys.exit('no waveform ' + path)
-    data = np.loadtxt(path)
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(PROBES) + 1 or not np.isfinite(data).all():
+        sys.exit('garbled waveform ' + path)
     time, diff = data[:, 0], data[:, 1]
     keep = time >= WINDOW
     index = np.where((diff[:-1] < 0) & (diff[1:] >= 0) & keep[:-1])[0]
-    if len(index) < 10:
+    if len(index) < 8:
         sys.exit('no steady oscillation in ' + path)
     cross = time[index] - diff[index] * (time[index + 1] - time[index]) / (diff[index + 1] - diff[index])
     span = slice(index[0], index[-1] + 1)
-    seconds = cross[-1] - cross[0]
 
-    def mean(column):
-        return np.trapezoid(data[span, column], time[span]) / (time[span][-1] - time[span][0])
+    def mean(name):
+        return np.trapezoid(data[span, COLUMN[name]], time[span]) / (time[span][-1] - time[span][0])
 
-    outp, outn, emit = data[:, 2], data[:, 3], data[:, 4]
+    def column(name):
+        return data[keep, COLUMN[name]]
+
+    heat = (column('v(xvco.xq1.t)') + column('v(xvco.xq2.t)')) / 2
+    slope = np.polyfit(time[keep], heat, 1)[0]
+    outp, outn, emit = column('v(outp)'), column('v(outn)'), column('v(xvco.emit)')
+    farp, farn = column('v(farp)'), column('v(farn)')
+    stress, device = lv_stress(data[keep], band)
     return dict(
-        f=(len(cross) - 1) / seconds,
-        swing=(outp[keep].max() - outp[keep].min()) / 2,
-        vce=max((outp - emit)[keep].max(), (outn - emit)[keep].max()),
-        tree=min(data[keep, 5].max() - data[keep, 5].min(), data[keep, 6].max() - data[keep, 6].min()) / 2,
-        core=-mean(7), buffer=-mean(8), logic=-mean(9), stress=lv_stress(data[keep], band))
+        f=(len(cross) - 1) / (cross[-1] - cross[0]),
+        swing=(outp.max() - outp.min()) / 2,
+        vce=max((outp - emit).max(), (outn - emit).max()),
+        tree=min(farp.max() - farp.min(), farn.max() - farn.min()) / 2,
+        core=-mean('i(Vcore)'), buffer=-mean('i(Vbuffer)'), logic=-mean('i(Vdd)'),
+        stress=stress, device=device, settled=heat[-1] + TAU_THERMAL * slope,
+        vtune=mean('v(xvco.vtune)'), vcomp=mean('v(xvco.vcomp)'))
 
 
-def vctrl_at(vctrls, freqs, target=TARGET):
+def control_port(band):
+    """Small-signal network from vctrl into the varactors at the lock point, tail current flowing."""
+    analysis = ([], ['op', 'ac dec 20 1e6 1e10',
+                     'wrdata control.txt real(v(xvco.varp1)) imag(v(xvco.varp1)) real(v(xvco.varp2)) '
+                     'imag(v(xvco.varp2)) real(i(Vctrl)) imag(i(Vctrl))'])
+    ngspice('control', deck_text('vco control port', TEMP, band, PRESET, analysis))
+    path = os.path.join(RUN, 'control.txt')
+    if not os.path.exists(path):
+        sys.exit('no control-port response')
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 12 or not np.isfinite(data).all():
+        sys.exit('garbled control-port response')
+    frequency = data[:, 0]
+    group1 = data[:, 1] + 1j * data[:, 3]
+    group2 = data[:, 5] + 1j * data[:, 7]
+    admittance = -(data[:, 9] + 1j * data[:, 11])
+    low = 0
+    omega = 2 * np.pi * frequency[low]
+    # a first-order lag per group: its phase at 1 MHz gives R*C of that group
+    tau1 = np.tan(-np.angle(group1[low])) / omega
+    tau2 = np.tan(-np.angle(group2[low])) / omega
+    total = admittance[low].imag / omega
+    if min(tau1, tau2, total) <= 0:
+        sys.exit('control-port response has the wrong sign')
+    resistance = 2 * (tau1 + tau2) / total
+    # the -3 dB point of the slower group, read from the sweep itself
+    magnitude = np.abs(group2)
+    below = np.where(magnitude < 1 / np.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        sys.exit('control-port pole outside the sweep')
+    k = below[0]
+    ratio = (np.log(1 / np.sqrt(2)) - np.log(magnitude[k - 1])) / (np.log(magnitude[k]) - np.log(magnitude[k - 1]))
+    pole = np.exp(np.log(frequency[k - 1]) + ratio * (np.log(frequency[k]) - np.log(frequency[k - 1])))
+    return dict(r=resistance, c1=tau1 / resistance, c2=tau2 / resistance, total=total, pole=pole)
+
+
+def vctrl_at(vctrls, freqs, target):
     """Piecewise-linear inverse of a tuning curve, extrapolated at the ends."""
     order = np.argsort(vctrls)
     v, f = np.asarray(vctrls)[order], np.asarray(freqs)[order]
@@ -155,78 +253,140 @@ def say(name, value):
     print('%s = %.6g' % (name, value))
 
 
+def search_landings(preset_freq):
+    """Bands that the successive approximation can end on for each target, with the count's error.
+
+    preset_freq maps band to the frequency at the preset vctrl. Returns (band, lowest target,
+    highest target) for every band that some target inside the output range can land on."""
+    bands = sorted(preset_freq)
+    targets = np.linspace(OUTPUT_RANGE[0], OUTPUT_RANGE[1], 241)
+    landings = {}
+    for target in targets:
+        errors = {band: abs(preset_freq[band] - target) for band in bands}
+        best = min(errors.values())
+        for band in bands:
+            if errors[band] <= best + 2 * COUNT_ERROR:
+                low, high = landings.get(band, (target, target))
+                landings[band] = (min(low, target), max(high, target))
+    return [(band, low, high) for band, (low, high) in sorted(landings.items())]
+
+
 # BANDS AT THE TUNING ENDS
-points = [(None, band, vctrl, 'band%d_%.2f.txt' % (band, vctrl)) for band in range(16) for vctrl in (0.3, 0.6, 0.9)]
-results = run_deck('bands', points)
-rows = {(band, vctrl): r['f'] for (_, band, vctrl, _), r in zip(points, results)}
-measures = list(results)
+ends = {}
+for band in range(16):
+    for vctrl in (0.3, 0.9):
+        ends[band, vctrl] = point(TEMP, band, vctrl)['f']
 with open(os.path.join(RUN, 'vco_tuning.csv'), 'w') as handle:
     handle.write('band,vctrl,f_ghz\n')
-    for (band, vctrl), f in sorted(rows.items()):
+    for (band, vctrl), f in sorted(ends.items()):
         handle.write('%d,%.3f,%.5f\n' % (band, vctrl, f / 1e9))
 
 # LOCK WINDOW ON THE BAND NEAREST 15 GHZ
-# the curves are S-shaped, so the two bands that the end points favour are both swept
-window = [0.43, 0.515, 0.6, 0.685, 0.77]
-ranked = sorted(range(16), key=lambda b: abs(vctrl_at([0.3, 0.9], [rows[b, 0.3], rows[b, 0.9]]) - 0.6))
-sweeps = {}
-for candidate in ranked[:2]:
-    points = [(None, candidate, vctrl, 'window%d_%.3f.txt' % (candidate, vctrl)) for vctrl in window]
-    sweeps[candidate] = run_deck('window%d' % candidate, points)
-    measures += sweeps[candidate]
-band = min(sweeps, key=lambda b: abs(vctrl_at(window, [r['f'] for r in sweeps[b]]) - 0.6))
-results = sweeps[band]
-curve = [r['f'] for r in results]
-slopes = np.diff(curve) / np.diff(window)
-vctrl15 = vctrl_at(window, curve)
-segment = min(max(int(np.searchsorted(window, vctrl15)) - 1, 0), len(slopes) - 1)
-
-# one secant step from the interpolated point
-check = run_deck('exact', [(None, band, vctrl15, 'exact%d_a.txt' % band)])[0]
-vctrl15 = vctrl15 + (TARGET - check['f']) / slopes[segment]
-check = run_deck('exact', [(None, band, vctrl15, 'exact%d_b.txt' % band)])[0]
+# the curves are S-shaped, so the preset point of the two bands that the end points favour decides
+ranked = sorted(range(16), key=lambda b: abs(vctrl_at([0.3, 0.9], [ends[b, 0.3], ends[b, 0.9]], TARGET) - 0.6))
+centre = {band: point(TEMP, band, PRESET) for band in ranked[:2]}
+band = min(centre, key=lambda b: abs(centre[b]['f'] - TARGET))
+curve = [centre[band]['f'] if vctrl == PRESET else point(TEMP, band, vctrl)['f'] for vctrl in LOCK_WINDOW]
+slopes = np.diff(curve) / np.diff(LOCK_WINDOW)
+vctrl15 = vctrl_at(LOCK_WINDOW, curve, TARGET)
+segment = min(max(int(np.searchsorted(LOCK_WINDOW, vctrl15)) - 1, 0), len(slopes) - 1)
 with open(os.path.join(RUN, 'vco_tuning.csv'), 'a') as handle:
-    for candidate, swept in sorted(sweeps.items()):
-        for vctrl, r in zip(window, swept):
-            handle.write('%d,%.3f,%.5f\n' % (candidate, vctrl, r['f'] / 1e9))
+    for vctrl, f in zip(LOCK_WINDOW, curve):
+        handle.write('%d,%.3f,%.5f\n' % (band, vctrl, f / 1e9))
 
 # DRIFT WITH THE BAND HELD
-drift = CORNER == 'tt'
-if drift:
-    near = [b for b in range(band - 2, band + 3) if 0 <= b < 16]
-    sweep = [0.3, 0.6, 0.9]
-    curves = {}
-    for temp in (-40, 125):
-        points = [(temp, b, vctrl, 't%d_band%d_%.2f.txt' % (temp, b, vctrl)) for b in near for vctrl in sweep]
-        measured = run_deck('drift%d' % temp, points)
-        for b in near:
-            curves[temp, b] = [r['f'] for (_, pb, _, _), r in zip(points, measured) if pb == b]
-    held = {}
-    for chosen, other in ((-40, 125), (125, -40)):
-        pick = min(near, key=lambda b: abs(vctrl_at(sweep, curves[chosen, b]) - 0.6))
-        held[chosen] = (pick, vctrl_at(sweep, curves[other, pick]))
+# The band search runs at one temperature end and the loop then locks at the other.
+middle = {b: (ends[b, 0.3] + ends[b, 0.9]) / 2 for b in range(16)}
+near = [b for b in range(16) if OUTPUT_RANGE[0] - 0.35e9 <= middle[b] <= OUTPUT_RANGE[1] + 0.35e9]
+curves = {}
+for temp in TEMPS:
+    for b in near:
+        curves[temp, b] = {}
+        for vctrl in (0.3, PRESET, 0.9):
+            if temp == TEMP and (b, vctrl) in ends:
+                curves[temp, b][vctrl] = ends[b, vctrl]
+            else:
+                curves[temp, b][vctrl] = point(temp, b, vctrl)['f']
+drift = {}
+for chosen, locked in ((TEMPS[0], TEMPS[1]), (TEMPS[1], TEMPS[0])):
+    landings = search_landings({b: curves[chosen, b][PRESET] for b in near})
+    if landings[0][0] == near[0] or landings[-1][0] == near[-1]:
+        sys.exit('band search lands on the edge of the bands swept at %g C' % chosen)
+    worst = []
+    for b, low, high in landings:
+        sweep = sorted(curves[locked, b])
+        freqs = [curves[locked, b][v] for v in sweep]
+        worst.append((vctrl_at(sweep, freqs, low), b, low))
+        worst.append((vctrl_at(sweep, freqs, high), b, high))
+    # one secant step at each extreme, from the three-point curve to the oscillator itself
+    extremes = []
+    for estimate, b, target in (min(worst), max(worst)):
+        vctrl = float(np.clip(estimate, 0.2, 1.0))
+        measured = point(locked, b, vctrl)['f']
+        near_v = min(curves[locked, b], key=lambda v: abs(v - vctrl))
+        slope = (measured - curves[locked, b][near_v]) / (vctrl - near_v) if abs(vctrl - near_v) > 0.02 else None
+        if slope is None or slope <= 0:
+            slope = (curves[locked, b][0.9] - curves[locked, b][0.3]) / 0.6
+        extremes.append((vctrl + (target - measured) / slope, b, target))
+    drift[chosen] = extremes
+
+# CONTROL PORT
+network = control_port(band)
 
 # FIGURES
-allf = list(rows.values()) + curve
+allf = list(ends.values()) + curve
 say('f_low_ghz', min(allf) / 1e9)
 say('f_high_ghz', max(allf) / 1e9)
 # a higher band code adds capacitance and lowers the frequency
-say('overlap_min_mhz', min(rows[b + 1, 0.9] - rows[b, 0.3] for b in range(15)) / 1e6)
+say('overlap_min_mhz', min(ends[b + 1, 0.9] - ends[b, 0.3] for b in range(15)) / 1e6)
+# Equal capacitance steps scale with f cubed, so the steps are compared among the bands that serve
+# the output range at this corner, and over the whole bank for information.
+steps = {b: [ends[b, vctrl] - ends[b + 1, vctrl] for vctrl in (0.3, 0.9)] for b in range(15)}
+serving = [b for b in range(15) if OUTPUT_RANGE[0] - 0.2e9 <= middle[b + 1] and middle[b] <= OUTPUT_RANGE[1] + 0.2e9]
+used = [step for b in serving for step in steps[b]]
+every = [step for b in range(15) for step in steps[b]]
+say('band_step_min_mhz', min(used) / 1e6)
+say('band_step_max_mhz', max(used) / 1e6)
+say('band_step_ratio', max(used) / min(used))
+say('band_step_ratio_all', max(every) / min(every))
 say('kvco_min_mhz_v', slopes.min() / 1e6)
 say('kvco_max_mhz_v', slopes.max() / 1e6)
-say('vce_peak_v', max(m['vce'] for m in measures))
-say('tank_swing_v', min(m['swing'] for m in measures))
-say('lv_stress_v', max(m['stress'] for m in measures))
-say('buffer_swing_v', min(m['tree'] for m in measures))
-centre = results[2]
-say('vco_power_mw', (centre['core'] * VDD25 + centre['logic'] * VDD) * 1e3)
-say('buffer_power_mw', centre['buffer'] * VDD25 * 1e3)
+say('kvco_spread_pct', 100 * (slopes.max() - slopes.min()) / (slopes.max() + slopes.min()))
+say('vce_peak_v', max(r['vce'] for r in records))
+say('tank_swing_v', min(r['swing'] for r in records))
+stressed = max(records, key=lambda r: r['stress'])
+say('lv_stress_v', stressed['stress'])
+say('buffer_swing_v', min(r['tree'] for r in records))
+middle_point = centre[band]
+say('vco_power_mw', (middle_point['core'] * VDD25 + middle_point['logic'] * VDD) * 1e3)
+say('buffer_power_mw', middle_point['buffer'] * VDD25 * 1e3)
+say('vtune_v', middle_point['vtune'])
+say('vcomp_v', middle_point['vcomp'])
 say('band_15ghz', band)
 say('vctrl_15ghz_v', vctrl15)
-say('f_check_ghz', check['f'] / 1e9)
 say('kvco_15ghz_mhz_v', slopes[segment] / 1e6)
-if drift:
-    say('band_cold', held[-40][0])
-    say('vctrl_cold_band_hot_v', held[-40][1])
-    say('band_hot', held[125][0])
-    say('vctrl_hot_band_cold_v', held[125][1])
+say('ctrl_r_kohm', network['r'] / 1e3)
+say('ctrl_c1_ff', network['c1'] * 1e15)
+say('ctrl_c2_ff', network['c2'] * 1e15)
+say('ctrl_c_total_pf', network['total'] * 1e12)
+say('ctrl_pole_mhz', network['pole'] / 1e6)
+say('vctrl_cold_band_hot_min_v', drift[TEMPS[0]][0][0])
+say('vctrl_cold_band_hot_max_v', drift[TEMPS[0]][1][0])
+say('vctrl_hot_band_cold_min_v', drift[TEMPS[1]][0][0])
+say('vctrl_hot_band_cold_max_v', drift[TEMPS[1]][1][0])
+say('thermal_left_max_k', max(abs(r['left']) for r in records))
+say('points', len(records))
+say('cpu_s', resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime)
+
+with open(os.path.join(RUN, 'vco_points.csv'), 'w') as handle:
+    handle.write('run,temp,band,vctrl,f_ghz,swing_v,vce_v,lv_v,lv_device,thermal_left_k\n')
+    for r in records:
+        handle.write('%s,%g,%d,%.4f,%.5f,%.4f,%.4f,%.4f,%s,%.3f\n' % (
+            r['stem'], r['temp'], r['band'], r['vctrl'], r['f'] / 1e9, r['swing'], r['vce'], r['stress'],
+            r['device'], r['left']))
+with open(os.path.join(RUN, 'vco_drift.csv'), 'w') as handle:
+    handle.write('chosen_c,locked_c,band,target_ghz,vctrl_v\n')
+    for chosen, extremes in drift.items():
+        locked = TEMPS[1] if chosen == TEMPS[0] else TEMPS[0]
+        for vctrl, b, target in extremes:
+            handle.write('%g,%g,%d,%.4f,%.4f\n' % (chosen, locked, b, target / 1e9, vctrl))

@@ -11,8 +11,10 @@ C {opin.sym} -600 -480 0 0 {name=p4 lab=ib_ilfd}
 C {opin.sym} -600 -440 0 0 {name=p5 lab=ib_pd}
 C {opin.sym} -600 -400 0 0 {name=p6 lab=ib_div1}
 C {opin.sym} -600 -360 0 0 {name=p7 lab=ib_div2}
-C {iopin.sym} -600 -320 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -600 -280 0 0 {name=p9 lab=vss}
+C {opin.sym} -600 -340 0 0 {name=p10 lab=ib_var}
+C {opin.sym} -600 -300 0 0 {name=p11 lab=ib_tune}
+C {iopin.sym} -600 -280 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -600 -240 0 0 {name=p9 lab=vss}
 T {The kit computes junction areas from w and ng when as and ad are left at 0.} -600 -720 0 0 0.2 0.2 {}
 T {BETA MULTIPLIER} -60 -110 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -212,3 +214,55 @@ C {lab_pin.sym} 700 1560 0 0 {name=l120 sig_type=std_logic lab=kickbg}
 C {lab_pin.sym} 740 1590 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1560 0 0 {name=l122 sig_type=std_logic lab=vss}
 T {pulls pbg low, long for low leakage at 125 C} 760 1600 0 0 0.15 0.15 {}
+T {VARACTOR REFERENCE CURRENT} -60 1710 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPG6 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1820 0 0 {name=l124 sig_type=std_logic lab=pbg}
+C {lab_pin.sym} 20 1850 0 0 {name=l125 sig_type=std_logic lab=nvar}
+C {lab_pin.sym} 20 1820 0 0 {name=l126 sig_type=std_logic lab=vdd}
+T {1.5 x MPG1, the flat bandgap current} 40 1860 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 360 1820 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 380 1790 0 0 {name=l127 sig_type=std_logic lab=nvar}
+C {lab_pin.sym} 340 1820 0 0 {name=l128 sig_type=std_logic lab=va}
+C {lab_pin.sym} 380 1850 0 0 {name=l129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 1820 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {takes away a copy of Q1's PTAT current, which leaves nvar a current falling about 0.1%/K} 400 1860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1820 0 0 {name=MNR1 l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1790 0 0 {name=l131 sig_type=std_logic lab=nvar}
+C {lab_pin.sym} 700 1820 0 0 {name=l132 sig_type=std_logic lab=nvar}
+C {lab_pin.sym} 740 1850 0 0 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1820 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {thick oxide to match MNR2, wide for a low Vgs under MPG6} 760 1860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1820 0 0 {name=MNR2 l=2u w=64u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1790 0 0 {name=l135 sig_type=std_logic lab=ib_var}
+C {lab_pin.sym} 1060 1820 0 0 {name=l136 sig_type=std_logic lab=nvar}
+C {lab_pin.sym} 1100 1850 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 1820 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {x4 for about 42 uA at 25 C, thick oxide because the VCO's pMOS diode holds ib_var near 1.3 V} 1120 1860 0 0 0.15 0.15 {}
+C {capa.sym} 1440 1820 0 0 {name=CW3 m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1440 1790 0 0 {name=l139 sig_type=std_logic lab=ib_var}
+C {lab_pin.sym} 1440 1850 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {route to the VCO} 1480 1860 0 0 0.15 0.15 {}
+T {FLAT VARACTOR CURRENT} -60 1970 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=MPG7 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 0 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2080 0 0 {name=l142 sig_type=std_logic lab=pbg}
+C {lab_pin.sym} 20 2110 0 0 {name=l143 sig_type=std_logic lab=ntune}
+C {lab_pin.sym} 20 2080 0 0 {name=l144 sig_type=std_logic lab=vdd}
+T {same as MPG1, vbg over an rppd} 40 2120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 2080 0 0 {name=MNR3 l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 2050 0 0 {name=l145 sig_type=std_logic lab=ntune}
+C {lab_pin.sym} 340 2080 0 0 {name=l146 sig_type=std_logic lab=ntune}
+C {lab_pin.sym} 380 2110 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 2080 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {same as MNR1} 400 2120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2080 0 0 {name=MNR4 l=2u w=64u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2050 0 0 {name=l149 sig_type=std_logic lab=ib_tune}
+C {lab_pin.sym} 700 2080 0 0 {name=l150 sig_type=std_logic lab=ntune}
+C {lab_pin.sym} 740 2110 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 2080 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {x4 for about 32 uA} 760 2120 0 0 0.15 0.15 {}
+C {capa.sym} 1080 2080 0 0 {name=CW4 m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1080 2050 0 0 {name=l153 sig_type=std_logic lab=ib_tune}
+C {lab_pin.sym} 1080 2110 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {route to the VCO} 1120 2120 0 0 0.15 0.15 {}

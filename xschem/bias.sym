@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 180 60 180 {}
-L 4 -60 -20 -60 180 {}
-L 4 60 -20 60 180 {}
+L 4 -60 220 60 220 {}
+L 4 -60 -20 -60 220 {}
+L 4 60 -20 60 220 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vbg dir=out}
 L 7 -80 0 -60 0 {}
 T {vbg} -55 -6 0 0 0.15 0.15 {}
@@ -32,11 +32,17 @@ T {ib_div1} -55 94 0 0 0.15 0.15 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=ib_div2 dir=out}
 L 7 -80 120 -60 120 {}
 T {ib_div2} -55 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=vdd dir=inout}
+B 5 -82.5 137.5 -77.5 142.5 {name=ib_var dir=out}
 L 7 -80 140 -60 140 {}
-T {vdd} -55 134 0 0 0.15 0.15 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=vss dir=inout}
+T {ib_var} -55 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=ib_tune dir=out}
 L 7 -80 160 -60 160 {}
-T {vss} -55 154 0 0 0.15 0.15 {}
-T {@symname} -30 190 0 0 0.2 0.2 {}
+T {ib_tune} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=vdd dir=inout}
+L 7 -80 180 -60 180 {}
+T {vdd} -55 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=vss dir=inout}
+L 7 -80 200 -60 200 {}
+T {vss} -55 194 0 0 0.15 0.15 {}
+T {@symname} -30 230 0 0 0.2 0.2 {}
 T {@name} -30 -40 0 0 0.2 0.2 {}

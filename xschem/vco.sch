@@ -12,6 +12,8 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=band1}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=band2}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=band3}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=ib}
+C {iopin.sym} -400 290 0 0 {name=p13 lab=ib_var}
+C {iopin.sym} -400 305 0 0 {name=p14 lab=ib_tune}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=en}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vdd25}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
@@ -57,10 +59,10 @@ C {sg13g2_pr/cap_cmim.sym} 720 280 0 0 {name=C3 w=20.00e-6 l=20.00e-6 model=cap_
 C {lab_pin.sym} 720 250 0 0 {name=l21 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 720 310 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {600 fF, shorts the base bias at 15 GHz} 760 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 280 0 0 {name=C4 w=8.45e-6 l=8.45e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 280 0 0 {name=C4 w=7.73e-6 l=7.73e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 250 0 0 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1080 310 0 0 {name=l24 sig_type=std_logic lab=outn}
-T {107 fF fixed, centres the range so both corners reach 14.7 and 15.3 GHz} 1120 230 0 0 0.15 0.15 {}
+T {90 fF fixed, centres the range so both corners reach 14.7 and 15.3 GHz} 1120 230 0 0 0.15 0.15 {}
 T {TAIL} -40 450 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M1 l=1u w=4u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 530 0 0 {name=l25 sig_type=std_logic lab=ib}
@@ -68,36 +70,48 @@ C {lab_pin.sym} -20 560 0 0 {name=l26 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 590 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 560 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {diode, l=1u keeps ib above 0.45 V at fast} 40 510 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 560 0 0 {name=M2 l=1u w=330u ng=330 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 560 0 0 {name=M2 l=1u w=300u ng=300 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 380 530 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 340 560 0 0 {name=l30 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 380 590 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 560 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {330 fingers against 4 in M1 for 4 mA} 400 510 0 0 0.15 0.15 {}
+T {300 fingers against 4 in M1 for 3.6 mA} 400 510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 560 0 0 {name=M3 l=0.45u w=1800u ng=360 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 740 530 0 0 {name=l33 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 700 560 0 0 {name=l34 sig_type=std_logic lab=en}
 C {lab_pin.sym} 740 590 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 740 560 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {wide so en alone biases it, keeps M2 below 1.32 V, off when en is low} 760 510 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 560 0 0 {name=M4 l=1u w=30u ng=30 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1100 530 0 0 {name=l361 sig_type=std_logic lab=tailb}
+C {lab_pin.sym} 1060 560 0 0 {name=l362 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1100 590 0 0 {name=l363 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 560 0 0 {name=l364 sig_type=std_logic lab=vss}
+T {0.4 mA more for bands 8 to 15, where the tank is lossier, and less swing on the varactors at the low codes} 1120 510 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 560 0 0 {name=M5 l=0.13u w=20u ng=10 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1460 530 0 0 {name=l365 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1420 560 0 0 {name=l366 sig_type=std_logic lab=band3}
+C {lab_pin.sym} 1460 590 0 0 {name=l367 sig_type=std_logic lab=tailb}
+C {lab_pin.sym} 1460 560 0 0 {name=l368 sig_type=std_logic lab=vss}
+T {switches M4 with band3} 1480 510 0 0 0.15 0.15 {}
 T {VARACTORS} -40 730 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 840 0 0 {name=MV1 l=0.13u w=10u ng=10 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
 C {lab_pin.sym} 20 810 0 0 {name=l37 sig_type=std_logic lab=varp1}
-C {lab_pin.sym} -20 840 0 0 {name=l38 sig_type=std_logic lab=vgate1}
+C {lab_pin.sym} -20 840 0 0 {name=l38 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 20 870 0 0 {name=l39 sig_type=std_logic lab=varp1}
 C {lab_pin.sym} 20 840 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {group 1, gate at 1.10 V, 10 um} 40 790 0 0 0.15 0.15 {}
+T {group 1, 10 um} 40 790 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 360 840 0 0 {name=CV1 w=10.00e-6 l=10.00e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 360 810 0 0 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 360 870 0 0 {name=l42 sig_type=std_logic lab=varp1}
 T {150 fF, sets the slope and keeps the drain swing inside the lv limit} 400 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 720 840 0 0 {name=RV1 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 840 0 0 {name=RV1 w=1.0e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 810 0 0 {name=l43 sig_type=std_logic lab=varp1}
 C {lab_pin.sym} 720 870 0 0 {name=l44 sig_type=std_logic lab=vctrl}
-T {20 k from vctrl, the p and n sides cancel at vctrl} 760 790 0 0 0.15 0.15 {}
+T {4 k from vctrl, pole near 100 MHz against the varactor side; the p and n sides cancel at vctrl} 760 790 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 840 0 0 {name=MW1 l=0.13u w=10u ng=10 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
 C {lab_pin.sym} 1100 810 0 0 {name=l45 sig_type=std_logic lab=varn1}
-C {lab_pin.sym} 1060 840 0 0 {name=l46 sig_type=std_logic lab=vgate1}
+C {lab_pin.sym} 1060 840 0 0 {name=l46 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 1100 870 0 0 {name=l47 sig_type=std_logic lab=varn1}
 C {lab_pin.sym} 1100 840 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {matches MV1} 1120 790 0 0 0.15 0.15 {}
@@ -105,27 +119,27 @@ C {sg13g2_pr/cap_cmim.sym} 1440 840 0 0 {name=CW1 w=10.00e-6 l=10.00e-6 model=ca
 C {lab_pin.sym} 1440 810 0 0 {name=l49 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1440 870 0 0 {name=l50 sig_type=std_logic lab=varn1}
 T {matches CV1} 1480 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 840 0 0 {name=RW1 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 840 0 0 {name=RW1 w=1.0e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 810 0 0 {name=l51 sig_type=std_logic lab=varn1}
 C {lab_pin.sym} 1800 870 0 0 {name=l52 sig_type=std_logic lab=vctrl}
 T {matches RV1} 1840 790 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 1120 0 0 {name=MV2 l=0.13u w=28u ng=28 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
 C {lab_pin.sym} 20 1090 0 0 {name=l53 sig_type=std_logic lab=varp2}
-C {lab_pin.sym} -20 1120 0 0 {name=l54 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1120 0 0 {name=l54 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 20 1150 0 0 {name=l55 sig_type=std_logic lab=varp2}
 C {lab_pin.sym} 20 1120 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {group 2, gate at vdd, 28 um} 40 1070 0 0 0.15 0.15 {}
+T {group 2, 28 um} 40 1070 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 360 1120 0 0 {name=CV2 w=15.28e-6 l=15.28e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 360 1090 0 0 {name=l57 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 360 1150 0 0 {name=l58 sig_type=std_logic lab=varp2}
 T {350 fF, sets the slope and keeps the drain swing inside the lv limit} 400 1070 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 720 1120 0 0 {name=RV2 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 1120 0 0 {name=RV2 w=1.0e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1090 0 0 {name=l59 sig_type=std_logic lab=varp2}
 C {lab_pin.sym} 720 1150 0 0 {name=l60 sig_type=std_logic lab=vctrl}
-T {20 k from vctrl, the p and n sides cancel at vctrl} 760 1070 0 0 0.15 0.15 {}
+T {4 k from vctrl, pole near 100 MHz against the varactor side; the p and n sides cancel at vctrl} 760 1070 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 1120 0 0 {name=MW2 l=0.13u w=28u ng=28 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
 C {lab_pin.sym} 1100 1090 0 0 {name=l61 sig_type=std_logic lab=varn2}
-C {lab_pin.sym} 1060 1120 0 0 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1120 0 0 {name=l62 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 1100 1150 0 0 {name=l63 sig_type=std_logic lab=varn2}
 C {lab_pin.sym} 1100 1120 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {matches MV2} 1120 1070 0 0 0.15 0.15 {}
@@ -133,22 +147,105 @@ C {sg13g2_pr/cap_cmim.sym} 1440 1120 0 0 {name=CW2 w=15.28e-6 l=15.28e-6 model=c
 C {lab_pin.sym} 1440 1090 0 0 {name=l65 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1440 1150 0 0 {name=l66 sig_type=std_logic lab=varn2}
 T {matches CV2} 1480 1070 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 1120 0 0 {name=RW2 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1120 0 0 {name=RW2 w=1.0e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1090 0 0 {name=l67 sig_type=std_logic lab=varn2}
 C {lab_pin.sym} 1800 1150 0 0 {name=l68 sig_type=std_logic lab=vctrl}
 T {matches RV2} 1840 1070 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=RL0 w=0.5e-6 l=3.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1370 0 0 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 1430 0 0 {name=l70 sig_type=std_logic lab=vgate1}
-T {ladder step to 1.10 V} 40 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 360 1400 0 0 {name=CL0 w=18.26e-6 l=18.26e-6 model=cap_cmim m=1 spiceprefix=X}
-C {lab_pin.sym} 360 1370 0 0 {name=l71 sig_type=std_logic lab=vgate1}
-C {lab_pin.sym} 360 1430 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {tap decoupling} 400 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 720 1400 0 0 {name=RL1 w=0.5e-6 l=41.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 1370 0 0 {name=l73 sig_type=std_logic lab=vgate1}
-C {lab_pin.sym} 720 1430 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {ladder bottom, 24 k in all} 760 1350 0 0 0.15 0.15 {}
+T {VARACTOR REFERENCES} -40 1290 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MR1 l=2u w=16u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 1370 0 0 {name=l301 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} -20 1400 0 0 {name=l302 sig_type=std_logic lab=ib_tune}
+C {lab_pin.sym} 20 1430 0 0 {name=l303 sig_type=std_logic lab=ib_tune}
+C {lab_pin.sym} 20 1400 0 0 {name=l304 sig_type=std_logic lab=vdd25}
+T {diode for the flat current from the bias block} 40 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 1400 0 0 {name=MR2 l=2u w=16u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 380 1370 0 0 {name=l305 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 340 1400 0 0 {name=l306 sig_type=std_logic lab=ib_tune}
+C {lab_pin.sym} 380 1430 0 0 {name=l307 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 380 1400 0 0 {name=l308 sig_type=std_logic lab=vdd25}
+T {1:1, fed from vdd25 so the references can sit above vdd} 400 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 720 1400 0 0 {name=RT w=0.5e-6 l=37.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 1370 0 0 {name=l309 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 720 1430 0 0 {name=l310 sig_type=std_logic lab=vmid}
+T {vtune at 1.19 V} 760 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1080 1400 0 0 {name=RB w=0.5e-6 l=26.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 1370 0 0 {name=l311 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1080 1430 0 0 {name=l312 sig_type=std_logic lab=vss}
+T {vmid at 0.5 V for the compensation group} 1120 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 1400 0 0 {name=CL0 w=18.26e-6 l=18.26e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 1370 0 0 {name=l313 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 1440 1430 0 0 {name=l314 sig_type=std_logic lab=vss}
+T {tap decoupling} 1480 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1400 0 0 {name=CL1 w=18.26e-6 l=18.26e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1370 0 0 {name=l315 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1800 1430 0 0 {name=l316 sig_type=std_logic lab=vss}
+T {tap decoupling} 1840 1350 0 0 0.15 0.15 {}
+T {TEMPERATURE COMPENSATION} 2160 1290 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1400 0 0 {name=MR3 l=2u w=16u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 2220 1370 0 0 {name=l317 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 2180 1400 0 0 {name=l318 sig_type=std_logic lab=ib_var}
+C {lab_pin.sym} 2220 1430 0 0 {name=l319 sig_type=std_logic lab=ib_var}
+C {lab_pin.sym} 2220 1400 0 0 {name=l320 sig_type=std_logic lab=vdd25}
+T {diode for the falling current from the bias block} 2240 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2560 1400 0 0 {name=MR4 l=2u w=16u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 2580 1370 0 0 {name=l321 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 2540 1400 0 0 {name=l322 sig_type=std_logic lab=ib_var}
+C {lab_pin.sym} 2580 1430 0 0 {name=l323 sig_type=std_logic lab=vcomp}
+C {lab_pin.sym} 2580 1400 0 0 {name=l324 sig_type=std_logic lab=vdd25}
+T {matches MR2} 2600 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2920 1400 0 0 {name=RTC w=0.5e-6 l=53.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2920 1370 0 0 {name=l325 sig_type=std_logic lab=vcomp}
+C {lab_pin.sym} 2920 1430 0 0 {name=l326 sig_type=std_logic lab=vss}
+T {vcomp at 1.1 V at 25 C, falling about 1.1 mV/K} 2960 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3280 1400 0 0 {name=CL2 w=18.26e-6 l=18.26e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 3280 1370 0 0 {name=l327 sig_type=std_logic lab=vcomp}
+C {lab_pin.sym} 3280 1430 0 0 {name=l328 sig_type=std_logic lab=vss}
+T {decoupling} 3320 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 840 0 0 {name=MV3 l=0.13u w=28u ng=28 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
+C {lab_pin.sym} 2220 810 0 0 {name=l329 sig_type=std_logic lab=varp3}
+C {lab_pin.sym} 2180 840 0 0 {name=l330 sig_type=std_logic lab=vcomp}
+C {lab_pin.sym} 2220 870 0 0 {name=l331 sig_type=std_logic lab=varp3}
+C {lab_pin.sym} 2220 840 0 0 {name=l332 sig_type=std_logic lab=vss}
+T {group 3, as large as group 2, so that vcomp cancels the tank drift} 2240 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2560 840 0 0 {name=CV3 w=15.28e-6 l=15.28e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 2560 810 0 0 {name=l333 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2560 870 0 0 {name=l334 sig_type=std_logic lab=varp3}
+T {matches CV2} 2600 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2920 840 0 0 {name=RV3 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2920 810 0 0 {name=l335 sig_type=std_logic lab=varp3}
+C {lab_pin.sym} 2920 870 0 0 {name=l336 sig_type=std_logic lab=vmid}
+T {20 k, no loop pole behind it} 2960 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 1120 0 0 {name=MW3 l=0.13u w=28u ng=28 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
+C {lab_pin.sym} 2220 1090 0 0 {name=l337 sig_type=std_logic lab=varn3}
+C {lab_pin.sym} 2180 1120 0 0 {name=l338 sig_type=std_logic lab=vcomp}
+C {lab_pin.sym} 2220 1150 0 0 {name=l339 sig_type=std_logic lab=varn3}
+C {lab_pin.sym} 2220 1120 0 0 {name=l340 sig_type=std_logic lab=vss}
+T {matches MV3} 2240 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2560 1120 0 0 {name=CW3 w=15.28e-6 l=15.28e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 2560 1090 0 0 {name=l341 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2560 1150 0 0 {name=l342 sig_type=std_logic lab=varn3}
+T {matches CV3} 2600 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2920 1120 0 0 {name=RW3 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2920 1090 0 0 {name=l343 sig_type=std_logic lab=varn3}
+C {lab_pin.sym} 2920 1150 0 0 {name=l344 sig_type=std_logic lab=vmid}
+T {matches RV3} 2960 1070 0 0 0.15 0.15 {}
+T {BANK SWITCH OFFSET} 2160 1570 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 2200 1680 0 0 {name=RF0 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 1650 0 0 {name=l345 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 1710 0 0 {name=l346 sig_type=std_logic lab=bias0}
+T {lifts an on switch to 0.2 V so that its gate stays within 1.32 V of the swing} 2240 1630 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2200 1960 0 0 {name=RF1 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 1930 0 0 {name=l347 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 1990 0 0 {name=l348 sig_type=std_logic lab=bias1}
+T {matches RF0} 2240 1910 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2200 2240 0 0 {name=RF2 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 2210 0 0 {name=l349 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 2270 0 0 {name=l350 sig_type=std_logic lab=bias2}
+T {matches RF0} 2240 2190 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2200 2520 0 0 {name=RF3 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 2490 0 0 {name=l351 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 2550 0 0 {name=l352 sig_type=std_logic lab=bias3}
+T {matches RF0} 2240 2470 0 0 0.15 0.15 {}
 T {BAND BANK} -40 1570 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1680 0 0 {name=CB0 w=2.83e-6 l=2.83e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1650 0 0 {name=l75 sig_type=std_logic lab=outp}
@@ -192,11 +289,11 @@ C {lab_pin.sym} 700 1960 0 0 {name=l96 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 740 1990 0 0 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1960 0 0 {name=l98 sig_type=std_logic lab=vss}
 T {small inverter, static load} 760 1910 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 1960 0 0 {name=CB1 w=4.00e-6 l=4.00e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 1960 0 0 {name=CB1 w=3.89e-6 l=3.89e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1930 0 0 {name=l99 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1080 1990 0 0 {name=l100 sig_type=std_logic lab=bankp1}
-T {bit 1, 24 fF, one band step times 2} 1120 1910 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 1960 0 0 {name=CC1 w=4.00e-6 l=4.00e-6 model=cap_cmim m=1 spiceprefix=X}
+T {bit 1, trimmed so that its step matches twice bit 0 with the switch capacitance counted} 1120 1910 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 1960 0 0 {name=CC1 w=3.89e-6 l=3.89e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 1930 0 0 {name=l101 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1440 1990 0 0 {name=l102 sig_type=std_logic lab=bankn1}
 T {matches CB1} 1480 1910 0 0 0.15 0.15 {}
@@ -234,11 +331,11 @@ C {lab_pin.sym} 1780 2240 0 0 {name=l120 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 1820 2270 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 2240 0 0 {name=l122 sig_type=std_logic lab=vss}
 T {small inverter, static load} 1840 2190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2520 0 0 {name=CB2 w=5.66e-6 l=5.66e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2520 0 0 {name=CB2 w=5.42e-6 l=5.42e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2490 0 0 {name=l123 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 2550 0 0 {name=l124 sig_type=std_logic lab=bankp2}
-T {bit 2, 48 fF, one band step times 4} 40 2470 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 360 2520 0 0 {name=CC2 w=5.66e-6 l=5.66e-6 model=cap_cmim m=1 spiceprefix=X}
+T {bit 2, trimmed to four steps of bit 0} 40 2470 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 360 2520 0 0 {name=CC2 w=5.42e-6 l=5.42e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 360 2490 0 0 {name=l125 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 360 2550 0 0 {name=l126 sig_type=std_logic lab=bankn2}
 T {matches CB2} 400 2470 0 0 0.15 0.15 {}
@@ -276,11 +373,11 @@ C {lab_pin.sym} 700 2800 0 0 {name=l144 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 740 2830 0 0 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 2800 0 0 {name=l146 sig_type=std_logic lab=vss}
 T {small inverter, static load} 760 2750 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 2800 0 0 {name=CB3 w=8.00e-6 l=8.00e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 2800 0 0 {name=CB3 w=7.69e-6 l=7.69e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 2770 0 0 {name=l147 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1080 2830 0 0 {name=l148 sig_type=std_logic lab=bankp3}
-T {bit 3, 96 fF, one band step times 8} 1120 2750 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 2800 0 0 {name=CC3 w=8.00e-6 l=8.00e-6 model=cap_cmim m=1 spiceprefix=X}
+T {bit 3, trimmed to eight steps of bit 0} 1120 2750 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 2800 0 0 {name=CC3 w=7.69e-6 l=7.69e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 2770 0 0 {name=l149 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1440 2830 0 0 {name=l150 sig_type=std_logic lab=bankn3}
 T {matches CB3} 1480 2750 0 0 0.15 0.15 {}
