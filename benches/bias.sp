@@ -70,24 +70,6 @@ echo "ib_node_v = $&vdiode"
 echo "vbg_v = $&vbgend"
 echo "bias_power_mw = $&power"
 
-* VARACTOR REFERENCE CURRENT OVER TEMPERATURE
-set ivarvalues = ( )
-foreach t -40 25 125
-  option temp=$t
-  op
-  let iop = i(vs7) * 1e6
-  set ivarvalues = ( $ivarvalues $&iop )
-end
-compose ivarlist values $ivarvalues
-let ivarcold = ivarlist[0]
-let ivarroom = ivarlist[1]
-let ivarhot = ivarlist[2]
-let ivartc = (ivarhot - ivarcold) / 165 / ivarroom * 1e6
-echo "ivar_cold_ua = $&ivarcold"
-echo "ivar_ua = $&ivarroom"
-echo "ivar_hot_ua = $&ivarhot"
-echo "ivar_tc_ppm = $&ivartc"
-
 * REFERENCE OVER SUPPLY AND TEMPERATURE
 * One operating point per temperature, because a dc temp sweep carries its last solution along
 * and once held the bandgap core in its false state.
@@ -110,5 +92,32 @@ let error = vecmax(abs(vbglist - 0.6)) / 0.6 * 100
 echo "vbg_min_v = $&vmin"
 echo "vbg_max_v = $&vmax"
 echo "vbg_error_pct = $&error"
+
+* VARACTOR REFERENCE CURRENT OVER TEMPERATURE
+set ivarvalues = ( )
+set itunevalues = ( )
+alter vdd dc = $vnominal
+foreach t -40 25 125
+  option temp=$t
+  op
+  let iop = i(vs7) * 1e6
+  let itune = i(vs8) * 1e6
+  set ivarvalues = ( $ivarvalues $&iop )
+  set itunevalues = ( $itunevalues $&itune )
+end
+compose ivarlist values $ivarvalues
+let ivarcold = ivarlist[0]
+let ivarroom = ivarlist[1]
+let ivarhot = ivarlist[2]
+let ivartc = (ivarhot - ivarcold) / 165 / ivarroom * 1e6
+echo "ivar_cold_ua = $&ivarcold"
+echo "ivar_ua = $&ivarroom"
+echo "ivar_hot_ua = $&ivarhot"
+echo "ivar_tc_ppm = $&ivartc"
+compose itunelist values $itunevalues
+let itunemin = vecmin(itunelist)
+let itunemax = vecmax(itunelist)
+echo "itune_min_ua = $&itunemin"
+echo "itune_max_ua = $&itunemax"
 .endc
 .end

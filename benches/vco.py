@@ -49,8 +49,9 @@ Vb1 band1 0 0
 Vb2 band2 0 0
 Vb3 band3 0 0
 
-* BIAS
-Xbias vbg ibvco ibbuf ibilfd ibpd ibdiv1 ibdiv2 ibvar ibtune vdd 0 bias
+* BIAS, ON ITS OWN SUPPLY SO THAT THE VCO'S POWER LEAVES IT OUT
+Vbias vddbias 0 {{vdd}}
+Xbias vbg ibvco ibbuf ibilfd ibpd ibdiv1 ibdiv2 ibvar ibtune vddbias 0 bias
 
 * VCO AND COIL
 Xvco outp outn vctrl band0 band1 band2 band3 ibvco ibvar ibtune en vdd25 vdd 0 vco
@@ -281,12 +282,14 @@ with open(os.path.join(RUN, 'vco_tuning.csv'), 'w') as handle:
     for (band, vctrl), f in sorted(ends.items()):
         handle.write('%d,%.3f,%.5f\n' % (band, vctrl, f / 1e9))
 
+# PRESET POINT OF THE BANDS NEAR THE OUTPUT RANGE
+middle = {b: (ends[b, 0.3] + ends[b, 0.9]) / 2 for b in range(16)}
+near = [b for b in range(16) if OUTPUT_RANGE[0] - 0.2e9 <= middle[b] <= OUTPUT_RANGE[1] + 0.2e9]
+preset = {TEMP: {b: point(TEMP, b, PRESET) for b in near}}
+
 # LOCK WINDOW ON THE BAND NEAREST 15 GHZ
-# the curves are S-shaped, so the preset point of the two bands that the end points favour decides
-ranked = sorted(range(16), key=lambda b: abs(vctrl_at([0.3, 0.9], [ends[b, 0.3], ends[b, 0.9]], TARGET) - 0.6))
-centre = {band: point(TEMP, band, PRESET) for band in ranked[:2]}
-band = min(centre, key=lambda b: abs(centre[b]['f'] - TARGET))
-curve = [centre[band]['f'] if vctrl == PRESET else point(TEMP, band, vctrl)['f'] for vctrl in LOCK_WINDOW]
+band = min(near, key=lambda b: abs(preset[TEMP][b]['f'] - TARGET))
+curve = [preset[TEMP][band]['f'] if vctrl == PRESET else point(TEMP, band, vctrl)['f'] for vctrl in LOCK_WINDOW]
 slopes = np.diff(curve) / np.diff(LOCK_WINDOW)
 vctrl15 = vctrl_at(LOCK_WINDOW, curve, TARGET)
 segment = min(max(int(np.searchsorted(LOCK_WINDOW, vctrl15)) - 1, 0), len(slopes) - 1)
@@ -295,39 +298,40 @@ with open(os.path.join(RUN, 'vco_tuning.csv'), 'a') as handle:
         handle.write('%d,%.3f,%.5f\n' % (band, vctrl, f / 1e9))
 
 # DRIFT WITH THE BAND HELD
-# The band search runs at one temperature end and the loop then locks at the other.
-middle = {b: (ends[b, 0.3] + ends[b, 0.9]) / 2 for b in range(16)}
-near = [b for b in range(16) if OUTPUT_RANGE[0] - 0.35e9 <= middle[b] <= OUTPUT_RANGE[1] + 0.35e9]
-curves = {}
+# The band search runs at one temperature end and the loop then locks at the other. At each end
+# the preset point is measured, and the tuning ends at the corner temperature are moved by the
+# same shift. The extreme landings are then measured at their estimated vctrl and corrected by
+# one secant step along that curve.
 for temp in TEMPS:
-    for b in near:
-        curves[temp, b] = {}
-        for vctrl in (0.3, PRESET, 0.9):
-            if temp == TEMP and (b, vctrl) in ends:
-                curves[temp, b][vctrl] = ends[b, vctrl]
-            else:
-                curves[temp, b][vctrl] = point(temp, b, vctrl)['f']
+    if temp not in preset:
+        preset[temp] = {b: point(temp, b, PRESET) for b in near}
+
+
+def shifted_curve(temp, b):
+    shift = preset[temp][b]['f'] - preset[TEMP][b]['f']
+    return [0.3, PRESET, 0.9], [ends[b, 0.3] + shift, preset[temp][b]['f'], ends[b, 0.9] + shift]
+
+
 drift = {}
 for chosen, locked in ((TEMPS[0], TEMPS[1]), (TEMPS[1], TEMPS[0])):
-    landings = search_landings({b: curves[chosen, b][PRESET] for b in near})
+    landings = search_landings({b: preset[chosen][b]['f'] for b in near})
     if landings[0][0] == near[0] or landings[-1][0] == near[-1]:
         sys.exit('band search lands on the edge of the bands swept at %g C' % chosen)
     worst = []
     for b, low, high in landings:
-        sweep = sorted(curves[locked, b])
-        freqs = [curves[locked, b][v] for v in sweep]
+        sweep, freqs = shifted_curve(locked, b)
         worst.append((vctrl_at(sweep, freqs, low), b, low))
         worst.append((vctrl_at(sweep, freqs, high), b, high))
-    # one secant step at each extreme, from the three-point curve to the oscillator itself
     extremes = []
     for estimate, b, target in (min(worst), max(worst)):
         vctrl = float(np.clip(estimate, 0.2, 1.0))
         measured = point(locked, b, vctrl)['f']
-        near_v = min(curves[locked, b], key=lambda v: abs(v - vctrl))
-        slope = (measured - curves[locked, b][near_v]) / (vctrl - near_v) if abs(vctrl - near_v) > 0.02 else None
-        if slope is None or slope <= 0:
-            slope = (curves[locked, b][0.9] - curves[locked, b][0.3]) / 0.6
-        extremes.append((vctrl + (target - measured) / slope, b, target))
+        sweep, freqs = shifted_curve(locked, b)
+        segment_index = 0 if vctrl < PRESET else 1
+        slope = (freqs[segment_index + 1] - freqs[segment_index]) / (sweep[segment_index + 1] - sweep[segment_index])
+        if slope <= 0:
+            sys.exit('tuning curve of band %d at %g C does not rise' % (b, locked))
+        extremes.append((vctrl + (target - measured) / slope, b, target, vctrl, measured))
     drift[chosen] = extremes
 
 # CONTROL PORT
@@ -357,7 +361,7 @@ say('tank_swing_v', min(r['swing'] for r in records))
 stressed = max(records, key=lambda r: r['stress'])
 say('lv_stress_v', stressed['stress'])
 say('buffer_swing_v', min(r['tree'] for r in records))
-middle_point = centre[band]
+middle_point = preset[TEMP][band]
 say('vco_power_mw', (middle_point['core'] * VDD25 + middle_point['logic'] * VDD) * 1e3)
 say('buffer_power_mw', middle_point['buffer'] * VDD25 * 1e3)
 say('vtune_v', middle_point['vtune'])
@@ -385,8 +389,8 @@ with open(os.path.join(RUN, 'vco_points.csv'), 'w') as handle:
             r['stem'], r['temp'], r['band'], r['vctrl'], r['f'] / 1e9, r['swing'], r['vce'], r['stress'],
             r['device'], r['left']))
 with open(os.path.join(RUN, 'vco_drift.csv'), 'w') as handle:
-    handle.write('chosen_c,locked_c,band,target_ghz,vctrl_v\n')
+    handle.write('chosen_c,locked_c,band,target_ghz,vctrl_v,run_vctrl_v,run_f_ghz\n')
     for chosen, extremes in drift.items():
         locked = TEMPS[1] if chosen == TEMPS[0] else TEMPS[0]
-        for vctrl, b, target in extremes:
-            handle.write('%g,%g,%d,%.4f,%.4f\n' % (chosen, locked, b, target / 1e9, vctrl))
+        for vctrl, b, target, run_vctrl, run_f in extremes:
+            handle.write('%g,%g,%d,%.4f,%.4f,%.4f,%.5f\n' % (chosen, locked, b, target / 1e9, vctrl, run_vctrl, run_f / 1e9))
