@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
+from measure import tuning  # noqa: E402
 
 CORNER = os.environ['SIGNOFF_CORNER']
 VDD = float(os.environ['SIGNOFF_VDD'])
@@ -174,32 +175,30 @@ def measure(path, band):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != len(PROBES) + 1 or not np.isfinite(data).all():
         sys.exit('garbled waveform ' + path)
-    time, diff = data[:, 0], data[:, 1]
+    time = data[:, 0]
     keep = time >= WINDOW
-    index = np.where((diff[:-1] < 0) & (diff[1:] >= 0) & keep[:-1])[0]
-    if len(index) < 8:
-        sys.exit('no steady oscillation in ' + path)
-    cross = time[index] - diff[index] * (time[index + 1] - time[index]) / (diff[index + 1] - diff[index])
-    span = slice(index[0], index[-1] + 1)
+    try:
+        f = tuning.frequency(time, data[:, 1], WINDOW)
+    except ValueError as error:
+        sys.exit('no steady oscillation in %s: %s' % (path, error))
 
     def mean(name):
-        return np.trapezoid(data[span, COLUMN[name]], time[span]) / (time[span][-1] - time[span][0])
+        return np.trapezoid(data[keep, COLUMN[name]], time[keep]) / (time[keep][-1] - time[keep][0])
 
     def column(name):
         return data[keep, COLUMN[name]]
 
     heat = (column('v(xvco.xq1.t)') + column('v(xvco.xq2.t)')) / 2
-    slope = np.polyfit(time[keep], heat, 1)[0]
     outp, outn, emit = column('v(outp)'), column('v(outn)'), column('v(xvco.emit)')
     farp, farn = column('v(farp)'), column('v(farn)')
     stress, device = lv_stress(data[keep], band)
     return dict(
-        f=(len(cross) - 1) / (cross[-1] - cross[0]),
+        f=f,
         swing=(outp.max() - outp.min()) / 2,
         vce=max((outp - emit).max(), (outn - emit).max()),
         tree=min(farp.max() - farp.min(), farn.max() - farn.min()) / 2,
         core=-mean('i(Vcore)'), buffer=-mean('i(Vbuffer)'), logic=-mean('i(Vdd)'),
-        stress=stress, device=device, settled=heat[-1] + TAU_THERMAL * slope,
+        stress=stress, device=device, settled=tuning.settled_rise(time[keep], heat, TAU_THERMAL),
         vtune=mean('v(xvco.vtune)'), vcomp=mean('v(xvco.vcomp)'))
 
 
@@ -239,37 +238,17 @@ def control_port(band):
     return dict(r=resistance, c1=tau1 / resistance, c2=tau2 / resistance, total=total, pole=pole)
 
 
-def vctrl_at(vctrls, freqs, target):
-    """Piecewise-linear inverse of a tuning curve, extrapolated at the ends."""
-    order = np.argsort(vctrls)
-    v, f = np.asarray(vctrls)[order], np.asarray(freqs)[order]
-    for k in range(len(v) - 1):
-        if f[k] <= target <= f[k + 1] or k == len(v) - 2:
-            return v[k] + (target - f[k]) * (v[k + 1] - v[k]) / (f[k + 1] - f[k])
-
-
 def say(name, value):
     if value is None or not np.isfinite(value):
         sys.exit('no value for ' + name)
     print('%s = %.6g' % (name, value))
 
 
-def search_landings(preset_freq):
-    """Bands that the successive approximation can end on for each target, with the count's error.
-
-    preset_freq maps band to the frequency at the preset vctrl. Returns (band, lowest target,
-    highest target) for every band that some target inside the output range can land on."""
-    bands = sorted(preset_freq)
-    targets = np.linspace(OUTPUT_RANGE[0], OUTPUT_RANGE[1], 241)
-    landings = {}
-    for target in targets:
-        errors = {band: abs(preset_freq[band] - target) for band in bands}
-        best = min(errors.values())
-        for band in bands:
-            if errors[band] <= best + 2 * COUNT_ERROR:
-                low, high = landings.get(band, (target, target))
-                landings[band] = (min(low, target), max(high, target))
-    return [(band, low, high) for band, (low, high) in sorted(landings.items())]
+def vctrl_at(vctrls, freqs, target):
+    try:
+        return tuning.vctrl_at(vctrls, freqs, target)
+    except ValueError as error:
+        sys.exit('tuning curve %s: %s' % (list(np.round(np.asarray(freqs) / 1e6, 1)), error))
 
 
 # BANDS AT THE TUNING ENDS
@@ -314,7 +293,7 @@ def shifted_curve(temp, b):
 
 drift = {}
 for chosen, locked in ((TEMPS[0], TEMPS[1]), (TEMPS[1], TEMPS[0])):
-    landings = search_landings({b: preset[chosen][b]['f'] for b in near})
+    landings = tuning.search_landings({b: preset[chosen][b]['f'] for b in near}, *OUTPUT_RANGE, COUNT_ERROR)
     if landings[0][0] == near[0] or landings[-1][0] == near[-1]:
         sys.exit('band search lands on the edge of the bands swept at %g C' % chosen)
     worst = []
@@ -355,7 +334,7 @@ say('band_step_ratio', max(used) / min(used))
 say('band_step_ratio_all', max(every) / min(every))
 say('kvco_min_mhz_v', slopes.min() / 1e6)
 say('kvco_max_mhz_v', slopes.max() / 1e6)
-say('kvco_spread_pct', 100 * (slopes.max() - slopes.min()) / (slopes.max() + slopes.min()))
+say('kvco_spread_pct', tuning.kvco_spread_pct(slopes))
 say('vce_peak_v', max(r['vce'] for r in records))
 say('tank_swing_v', min(r['swing'] for r in records))
 stressed = max(records, key=lambda r: r['stress'])
