@@ -108,7 +108,7 @@ T {150 fF, sets the slope and keeps the drain swing inside the lv limit} 400 790
 C {sg13g2_pr/rppd.sym} 720 840 0 0 {name=RV1 w=1.0e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 810 0 0 {name=l43 sig_type=std_logic lab=varp1}
 C {lab_pin.sym} 720 870 0 0 {name=l44 sig_type=std_logic lab=vctrl}
-T {4 k from vctrl, pole near 100 MHz against the varactor side; the p and n sides cancel at vctrl} 760 790 0 0 0.15 0.15 {}
+T {4 k from vctrl puts the pole near 100 MHz, and the p and n sides cancel at vctrl} 760 790 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 840 0 0 {name=MW1 l=0.13u w=10u ng=10 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
 C {lab_pin.sym} 1100 810 0 0 {name=l45 sig_type=std_logic lab=varn1}
 C {lab_pin.sym} 1060 840 0 0 {name=l46 sig_type=std_logic lab=vtune}
@@ -136,7 +136,7 @@ T {350 fF, sets the slope and keeps the drain swing inside the lv limit} 400 107
 C {sg13g2_pr/rppd.sym} 720 1120 0 0 {name=RV2 w=1.0e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1090 0 0 {name=l59 sig_type=std_logic lab=varp2}
 C {lab_pin.sym} 720 1150 0 0 {name=l60 sig_type=std_logic lab=vctrl}
-T {4 k from vctrl, pole near 100 MHz against the varactor side; the p and n sides cancel at vctrl} 760 1070 0 0 0.15 0.15 {}
+T {4 k from vctrl puts the pole near 100 MHz, and the p and n sides cancel at vctrl} 760 1070 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 1120 0 0 {name=MW2 l=0.13u w=28u ng=28 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
 C {lab_pin.sym} 1100 1090 0 0 {name=l61 sig_type=std_logic lab=varn2}
 C {lab_pin.sym} 1060 1120 0 0 {name=l62 sig_type=std_logic lab=vtune}
@@ -172,14 +172,14 @@ C {sg13g2_pr/rppd.sym} 1080 1400 0 0 {name=RB w=0.5e-6 l=26.8e-6 model=rppd body
 C {lab_pin.sym} 1080 1370 0 0 {name=l311 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1080 1430 0 0 {name=l312 sig_type=std_logic lab=vss}
 T {vmid at 0.5 V for the compensation group} 1120 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 1400 0 0 {name=CL0 w=18.26e-6 l=18.26e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 1400 0 0 {name=CL0 w=50e-6 l=50e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 1370 0 0 {name=l313 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 1440 1430 0 0 {name=l314 sig_type=std_logic lab=vss}
-T {tap decoupling} 1480 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1400 0 0 {name=CL1 w=18.26e-6 l=18.26e-6 model=cap_cmim m=1 spiceprefix=X}
+T {3.7 pF, keeps the ladder's noise below the loop bandwidth} 1480 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1400 0 0 {name=CL1 w=50e-6 l=50e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 1370 0 0 {name=l315 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1800 1430 0 0 {name=l316 sig_type=std_logic lab=vss}
-T {tap decoupling} 1840 1350 0 0 0.15 0.15 {}
+T {matches CL0} 1840 1350 0 0 0.15 0.15 {}
 T {TEMPERATURE COMPENSATION} 2160 1290 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1400 0 0 {name=MR3 l=2u w=16u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 2220 1370 0 0 {name=l317 sig_type=std_logic lab=vdd25}
@@ -197,10 +197,10 @@ C {sg13g2_pr/rppd.sym} 2920 1400 0 0 {name=RTC w=0.5e-6 l=53.4e-6 model=rppd bod
 C {lab_pin.sym} 2920 1370 0 0 {name=l325 sig_type=std_logic lab=vcomp}
 C {lab_pin.sym} 2920 1430 0 0 {name=l326 sig_type=std_logic lab=vss}
 T {vcomp at 1.1 V at 25 C, falling about 1.1 mV/K} 2960 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3280 1400 0 0 {name=CL2 w=18.26e-6 l=18.26e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3280 1400 0 0 {name=CL2 w=50e-6 l=50e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 3280 1370 0 0 {name=l327 sig_type=std_logic lab=vcomp}
 C {lab_pin.sym} 3280 1430 0 0 {name=l328 sig_type=std_logic lab=vss}
-T {decoupling} 3320 1350 0 0 0.15 0.15 {}
+T {matches CL0} 3320 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 840 0 0 {name=MV3 l=0.13u w=28u ng=28 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
 C {lab_pin.sym} 2220 810 0 0 {name=l329 sig_type=std_logic lab=varp3}
 C {lab_pin.sym} 2180 840 0 0 {name=l330 sig_type=std_logic lab=vcomp}
@@ -211,10 +211,10 @@ C {sg13g2_pr/cap_cmim.sym} 2560 840 0 0 {name=CV3 w=15.28e-6 l=15.28e-6 model=ca
 C {lab_pin.sym} 2560 810 0 0 {name=l333 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2560 870 0 0 {name=l334 sig_type=std_logic lab=varp3}
 T {matches CV2} 2600 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2920 840 0 0 {name=RV3 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2920 840 0 0 {name=RV3 w=1.0e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2920 810 0 0 {name=l335 sig_type=std_logic lab=varp3}
 C {lab_pin.sym} 2920 870 0 0 {name=l336 sig_type=std_logic lab=vmid}
-T {20 k, no loop pole behind it} 2960 790 0 0 0.15 0.15 {}
+T {4 k like the tuning feeds, for their low noise} 2960 790 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 1120 0 0 {name=MW3 l=0.13u w=28u ng=28 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
 C {lab_pin.sym} 2220 1090 0 0 {name=l337 sig_type=std_logic lab=varn3}
 C {lab_pin.sym} 2180 1120 0 0 {name=l338 sig_type=std_logic lab=vcomp}
@@ -225,7 +225,7 @@ C {sg13g2_pr/cap_cmim.sym} 2560 1120 0 0 {name=CW3 w=15.28e-6 l=15.28e-6 model=c
 C {lab_pin.sym} 2560 1090 0 0 {name=l341 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2560 1150 0 0 {name=l342 sig_type=std_logic lab=varn3}
 T {matches CV3} 2600 1070 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2920 1120 0 0 {name=RW3 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2920 1120 0 0 {name=RW3 w=1.0e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2920 1090 0 0 {name=l343 sig_type=std_logic lab=varn3}
 C {lab_pin.sym} 2920 1150 0 0 {name=l344 sig_type=std_logic lab=vmid}
 T {matches RV3} 2960 1070 0 0 0.15 0.15 {}
