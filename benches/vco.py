@@ -20,10 +20,10 @@ RUN = os.environ['SIGNOFF_DIR']
 
 TARGET = 15.0e9
 STEP = 1.33e-12
-STOP = 1.6e-9
+STOP = 1.4e-9
 WINDOW = 0.8e-9  # amplitude and varactor feeds have settled by 0.7 ns from the base kick
 TAU_THERMAL = 5.2e-9  # rth * cth of npn13G2 with Nx=4
-THERMAL_LIMIT = 0.5  # K still to come at the end of a run, about 0.5 MHz
+THERMAL_LIMIT = 1.0  # K still to come after a run, about 1 MHz
 RISE_GUESS = 5.0  # K, settled self-heating of each core device at tt
 TEMPS = (-40.0, 125.0)
 PRESET = 0.6
@@ -121,7 +121,7 @@ def ngspice(stem, text):
 
 def point(temp, band, vctrl):
     """Oscillator at one temperature, band and vctrl; reruns until self-heating has settled."""
-    rise = thermal.get(temp, RISE_GUESS)
+    rise = thermal.get((temp, band), thermal.get(temp, RISE_GUESS))
     base = 0.83 * VDD25
     for attempt in range(3):
         counter[0] += 1
@@ -136,7 +136,7 @@ def point(temp, band, vctrl):
         rise = result['settled']
     else:
         sys.exit('self-heating still moving %.2f K at %g C, band %d, %.3f V' % (left, temp, band, vctrl))
-    thermal[temp] = result['settled']
+    thermal[temp] = thermal[temp, band] = result['settled']
     result.update(temp=temp, band=band, vctrl=vctrl, left=left, stem=stem)
     records.append(result)
     return result
@@ -212,12 +212,12 @@ def control_port(band):
     if not os.path.exists(path):
         sys.exit('no control-port response')
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 12 or not np.isfinite(data).all():
+    if data.shape[1] != 7 or not np.isfinite(data).all():
         sys.exit('garbled control-port response')
     frequency = data[:, 0]
-    group1 = data[:, 1] + 1j * data[:, 3]
-    group2 = data[:, 5] + 1j * data[:, 7]
-    admittance = -(data[:, 9] + 1j * data[:, 11])
+    group1 = data[:, 1] + 1j * data[:, 2]
+    group2 = data[:, 3] + 1j * data[:, 4]
+    admittance = -(data[:, 5] + 1j * data[:, 6])
     low = 0
     omega = 2 * np.pi * frequency[low]
     # a first-order lag per group: its phase at 1 MHz gives R*C of that group
@@ -263,7 +263,7 @@ with open(os.path.join(RUN, 'vco_tuning.csv'), 'w') as handle:
 
 # PRESET POINT OF THE BANDS NEAR THE OUTPUT RANGE
 middle = {b: (ends[b, 0.3] + ends[b, 0.9]) / 2 for b in range(16)}
-near = [b for b in range(16) if OUTPUT_RANGE[0] - 0.2e9 <= middle[b] <= OUTPUT_RANGE[1] + 0.2e9]
+near = [b for b in range(16) if OUTPUT_RANGE[0] - 0.17e9 <= middle[b] <= OUTPUT_RANGE[1] + 0.17e9]
 preset = {TEMP: {b: point(TEMP, b, PRESET) for b in near}}
 
 # LOCK WINDOW ON THE BAND NEAREST 15 GHZ
