@@ -294,7 +294,7 @@ def shifted_curve(temp, b):
 drift = {}
 for chosen, locked in ((TEMPS[0], TEMPS[1]), (TEMPS[1], TEMPS[0])):
     landings = tuning.search_landings({b: preset[chosen][b]['f'] for b in near}, *OUTPUT_RANGE, COUNT_ERROR)
-    if landings[0][0] == near[0] or landings[-1][0] == near[-1]:
+    if (landings[0][0] == near[0] > 0) or (landings[-1][0] == near[-1] < 15):
         sys.exit('band search lands on the edge of the bands swept at %g C' % chosen)
     worst = []
     for b, low, high in landings:
