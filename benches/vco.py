@@ -293,9 +293,15 @@ def shifted_curve(temp, b):
 
 drift = {}
 for chosen, locked in ((TEMPS[0], TEMPS[1]), (TEMPS[1], TEMPS[0])):
-    landings = tuning.search_landings({b: preset[chosen][b]['f'] for b in near}, *OUTPUT_RANGE, COUNT_ERROR)
-    if (landings[0][0] == near[0] > 0) or (landings[-1][0] == near[-1] < 15):
-        sys.exit('band search lands on the edge of the bands swept at %g C' % chosen)
+    # the bands just outside those swept take an estimate, and must never be a landing
+    candidates = {b: preset[chosen][b]['f'] for b in near}
+    outside = {}
+    for edge, neighbour in ((near[0], near[0] - 1), (near[-1], near[-1] + 1)):
+        if 0 <= neighbour < 16:
+            outside[neighbour] = middle[neighbour] + candidates[edge] - middle[edge]
+    landings = tuning.search_landings({**candidates, **outside}, *OUTPUT_RANGE, COUNT_ERROR)
+    if any(b in outside for b, _, _ in landings):
+        sys.exit('band search may land outside the bands swept at %g C' % chosen)
     worst = []
     for b, low, high in landings:
         sweep, freqs = shifted_curve(locked, b)
