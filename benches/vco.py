@@ -59,7 +59,8 @@ Xvco outp outn vctrl band0 band1 band2 band3 ibvco ibvar ibtune en vdd25 vdd 0 v
 Xcoil outp outn vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 
 * ILFD AS THE LOAD, WITH ITS CODES AT THE CORNER
-Xilfd outp outn div3p div3n ilfdct {ilfd_bits} ibilfd en vdd 0 ilfd
+Vilfd vddilfd 0 {{vdd}}
+Xilfd outp outn div3p div3n ilfdct {ilfd_bits} ibilfd en vddilfd 0 ilfd
 Xcoilfd div3p div3n ilfdct 0 coil l={ilfd_coil_l} q=10 f0=5g cox=10f
 
 * BUFFER AND CLOCK TREE
