@@ -23,6 +23,14 @@ VCO and buffer
 - **Varactor channel 1.40 V from the substrate at fast.** At band 0 and 0.9 V the tank swung 0.57 V and the varactor channels about 0.5 V around vctrl. The compensation group's load and 9% less tail for bands 0 to 7 bring it down.
 - **Band steps up to 1.3 times their neighbours.** Steps where bits 1, 2 and 3 turn on were 14%, 30% and 20% larger than the trend of the bit 0 steps, because the switches' capacitance does not scale with the bank capacitors. Bits 1 to 3 were trimmed by area and the steps now follow the f³ trend from 170 to 117 MHz. Equal capacitance steps cannot stay within 1.3 times each other over a 14 to 16.2 GHz bank, so the row compares the bands that serve the output range at the corner.
 - **Self-heating from the kick.** The operating point with the base kick puts the whole tail through one HBT (16 K against 0 K of rise), and the frequency of a 1 ns window then drifted about 2 MHz over 10 ns. Both thermal nodes now start at the settled rise, which each run estimates from its own slope, and a point whose rise would still move by more than 0.5 K is run again.
+- **KVCO spread at fast.** The row asks for ±12% over 0.43 to 0.77 V on the band nearest 15 GHz. Attempts, each with five points on that band (schematic):
+
+  1. Both tuning groups on the falling reference: ±13.3% at tt (band 8), ±22% at slow (band 4) and ±27% at fast (band 12), from scratch runs.
+  2. Both tuning groups on an ideal flat 1.19 V, before the compensation group was added: ±9.9%, ±9.8% and ±7.5% (scratch runs).
+  3. The circuit as committed, with the flat reference from the bias block and the compensation group (``signoff sim signoff/vielock.toml vco --corner fast``): ±23.3% at fast, with 457, 715, 735 and 643 MHz/V from the lowest segment up. With an ideal 1.19 V on the tuning groups in the same deck the spread was ±14.2% (558, 743, 714 and 604 MHz/V), so about half of it comes from vtune standing 30 mV high at fast, and the rest from a sharper C-V step at ff and −40 °C, which moves the slope peak towards the low end of the window.
+  4. Group 1 alone on 1.27 V, group 2 on vtune: ±12.1% at tt (565, 720, 696 and 602 MHz/V), no better than 3 at tt (±11.4%).
+
+  The slope peak of one reference is narrower than the window with the corners' shifts added, and the gate to substrate limit of 1.32 V keeps a second group from sitting high enough to widen it. The row stays pending.
 
 ILFD and peak detector
 ----------------------

@@ -65,18 +65,18 @@ C {lab_pin.sym} 740 290 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 260 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {pulls pg low from the zero state} 760 300 0 0 0.15 0.15 {}
 T {OUTPUTS} -60 410 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPO1 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPO1 l=2u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 520 0 0 {name=l32 sig_type=std_logic lab=pg}
+C {lab_pin.sym} -20 520 0 0 {name=l32 sig_type=std_logic lab=pbg}
 C {lab_pin.sym} 20 550 0 0 {name=l33 sig_type=std_logic lab=ib_vco}
 C {lab_pin.sym} 20 520 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {4 x MP1 for 50 uA} 40 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 520 0 0 {name=MPO2 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {7 x MPG1 for 56 uA from the bandgap, so that the VCO swing holds in the cold} 40 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 520 0 0 {name=MPO2 l=2u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 490 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 520 0 0 {name=l36 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 340 520 0 0 {name=l36 sig_type=std_logic lab=pbg}
 C {lab_pin.sym} 380 550 0 0 {name=l37 sig_type=std_logic lab=ib_buf}
 C {lab_pin.sym} 380 520 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {4 x MP1 for 50 uA} 400 560 0 0 0.15 0.15 {}
+T {same as MPO1, for the buffer's swing in the cold} 400 560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 520 0 0 {name=MPO3 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 490 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 520 0 0 {name=l40 sig_type=std_logic lab=pg}
@@ -215,18 +215,18 @@ C {lab_pin.sym} 740 1590 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 1560 0 0 {name=l122 sig_type=std_logic lab=vss}
 T {pulls pbg low, long for low leakage at 125 C} 760 1600 0 0 0.15 0.15 {}
 T {VARACTOR REFERENCE CURRENT} -60 1710 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPG6 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPG6 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1820 0 0 {name=l124 sig_type=std_logic lab=pbg}
 C {lab_pin.sym} 20 1850 0 0 {name=l125 sig_type=std_logic lab=nvar}
 C {lab_pin.sym} 20 1820 0 0 {name=l126 sig_type=std_logic lab=vdd}
-T {1.5 x MPG1, the flat bandgap current} 40 1860 0 0 0.15 0.15 {}
+T {same as MPG1, the flat bandgap current} 40 1860 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 360 1820 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 380 1790 0 0 {name=l127 sig_type=std_logic lab=nvar}
 C {lab_pin.sym} 340 1820 0 0 {name=l128 sig_type=std_logic lab=va}
 C {lab_pin.sym} 380 1850 0 0 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 1820 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {takes away a copy of Q1's PTAT current, which leaves nvar a current falling about 0.1%/K} 400 1860 0 0 0.15 0.15 {}
+T {takes away a copy of Q1's PTAT current, which leaves nvar Vbe over R1A, falling about 0.18%/K} 400 1860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1820 0 0 {name=MNR1 l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1790 0 0 {name=l131 sig_type=std_logic lab=nvar}
 C {lab_pin.sym} 700 1820 0 0 {name=l132 sig_type=std_logic lab=nvar}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 1100 1790 0 0 {name=l135 sig_type=std_logic lab=ib_var}
 C {lab_pin.sym} 1060 1820 0 0 {name=l136 sig_type=std_logic lab=nvar}
 C {lab_pin.sym} 1100 1850 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 1820 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {x4 for about 42 uA at 25 C, thick oxide because the VCO's pMOS diode holds ib_var near 1.3 V} 1120 1860 0 0 0.15 0.15 {}
+T {x4 for about 24 uA at 25 C, thick oxide because the VCO's pMOS diode holds ib_var near 1.3 V} 1120 1860 0 0 0.15 0.15 {}
 C {capa.sym} 1440 1820 0 0 {name=CW3 m=1 value=20f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 1440 1790 0 0 {name=l139 sig_type=std_logic lab=ib_var}
 C {lab_pin.sym} 1440 1850 0 0 {name=l140 sig_type=std_logic lab=vss}
