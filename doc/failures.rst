@@ -17,12 +17,14 @@ VCO and buffer
 - **VCO tail at 3.5 mA at slow.** The lv mirror drain was starved (0.23 V) behind the enable cascode. A wider hv cascode and a 1 µm long diode and mirror fixed it.
 - **Buffer cascode in triode at slow.** The bases sat at 0.6 of vdd25 from a weak divider. They now sit at 0.67 of vdd25 from a stiffer one, and an lv enable switch replaces the hv cascode.
 - **Band chosen from end points alone.** The tuning curves are S-shaped, so the band picked from its end points put 15 GHz at 0.3 V. The bench sweeps the two best bands over the window.
-- **A falling reference on the tuning varactors moved KVCO off the window.** The first compensation put both tuning groups on a reference that fell 1.07 mV/K (1.19 V at 25 °C, from the bias block's falling current into an rppd). The C-V curve moved with the reference, while the tank's drift comes mostly from elsewhere, so KVCO over 0.43 to 0.77 V spread ±22% at slow (band 4) and ±27% at fast (band 12) against ±13% at tt (scratch runs, schematic). With a flat 1.19 V on both groups the spread was ±9.8%, ±7.5% and ±9.9%. The tuning groups now sit on a flat reference from the bandgap's current, and a third varactor group, whose gate follows the falling reference, cancels the drift.
-- **Tail from the bandgap doubled the drift.** A flat VCO tail held the swing near 0.36 V from −40 to 125 °C, but band 8 at 0.6 V then fell 160 MHz over that range instead of 86 MHz, because the beta multiplier's rising tail had been raising the swing and, with it, the frequency. The tail stays on the beta multiplier.
+- **A falling reference on the tuning varactors moved KVCO off the window.** The first compensation put both tuning groups on a reference that fell 1.07 mV/K (1.19 V at 25 °C, from the bias block's falling current into an rppd). The C-V curve moved with the reference, while the tank's drift comes mostly from elsewhere, so KVCO over 0.43 to 0.77 V spread ±22% at slow (band 4) and ±27% at fast (band 12) against ±13% at tt (scratch runs, schematic). With a flat 1.19 V on both groups the spread was ±9.8%, ±7.5% and ±9.9%. The tuning groups now sit on a reference from the bandgap's current, and a third varactor group, whose gate follows the falling reference, cancels the drift.
+- **VCO swing collapsed at slow and −40 °C.** With the tail on the beta multiplier, the slow process at −40 °C ran about 2.5 mA of tail and 0.16 to 0.19 V of swing, and the band chosen there landed at 0.04 V and 1.29 V at the other temperature end (``signoff sim signoff/vielock.toml vco --corner slow``, schematic). The VCO and buffer tails now come from the bandgap's current.
+- **Flat tail doubled the drift.** With the flat tail, band 8 at 0.6 V fell 160 MHz from −40 to 125 °C at tt instead of 86 MHz, because the rising tail had been raising the swing and, with it, the frequency. Part of the drift came from the tuning varactors' own threshold, so vtune now rises and falls with a diode of the varactors' device (the remaining drift with a fixed vcomp was −80 MHz at tt and −89 MHz at slow), and the compensation current became Vbe over R1A (about −1900 ppm/K).
+- **Compensation strength moved with process.** With vcomp from the falling current into an rppd alone, band 8 at tt moved −9 MHz and band 4 at slow +137 MHz from −40 to 125 °C, because the compensation group's bias sat at a different place on its C-V curve at each process. A threshold diode now sits under the rppd, and the group was scaled to cancel the remaining drift.
 - **Bank switch gate 1.30 V from its channel at fast.** An on switch sat at 0 V and its nodes swung about 50 mV below ground under a gate at vdd. A 50 kΩ resistor from vdd to each bias node lifts an on switch to about 0.2 V.
-- **Varactor channel 1.40 V from the substrate at fast.** At band 0 and 0.9 V the tank swung 0.57 V and the varactor channels about 0.5 V around vctrl. The compensation group's load and 9% less tail for bands 0 to 7 bring it down.
+- **Varactor channel 1.40 V from the substrate at fast.** At band 0 and 0.9 V the tank swung 0.57 V and the varactor channels about 0.5 V around vctrl. The compensation group's load and 9% less tail for bands 0 to 7 brought it to 1.24 V.
 - **Band steps up to 1.3 times their neighbours.** Steps where bits 1, 2 and 3 turn on were 14%, 30% and 20% larger than the trend of the bit 0 steps, because the switches' capacitance does not scale with the bank capacitors. Bits 1 to 3 were trimmed by area and the steps now follow the f³ trend from 170 to 117 MHz. Equal capacitance steps cannot stay within 1.3 times each other over a 14 to 16.2 GHz bank, so the row compares the bands that serve the output range at the corner.
-- **Self-heating from the kick.** The operating point with the base kick puts the whole tail through one HBT (16 K against 0 K of rise), and the frequency of a 1 ns window then drifted about 2 MHz over 10 ns. Both thermal nodes now start at the settled rise, which each run estimates from its own slope, and a point whose rise would still move by more than 0.5 K is run again.
+- **Self-heating from the kick.** The operating point with the base kick puts the whole tail through one HBT (16 K against 0 K of rise), and the frequency of a 1 ns window then drifted about 2 MHz over 10 ns. Both thermal nodes now start at the settled rise, which each run estimates from its own slope, and a point whose rise would still move by more than 1 K (about 1 MHz) is run again.
 - **KVCO spread at fast.** The row asks for ±12% over 0.43 to 0.77 V on the band nearest 15 GHz. Attempts, each with five points on that band (schematic):
 
   1. Both tuning groups on the falling reference: ±13.3% at tt (band 8), ±22% at slow (band 4) and ±27% at fast (band 12), from scratch runs.
