@@ -26,14 +26,15 @@ VCO and buffer
 - **Band steps up to 1.3 times their neighbours.** Steps where bits 1, 2 and 3 turn on were 14%, 30% and 20% larger than the trend of the bit 0 steps, because the switches' capacitance does not scale with the bank capacitors. Bits 1 to 3 were trimmed by area and the steps now follow the f³ trend from 170 to 117 MHz. Equal capacitance steps cannot stay within 1.3 times each other over a 14 to 16.2 GHz bank, so the row compares the bands that serve the output range at the corner.
 - **Self-heating from the kick.** The operating point with the base kick puts the whole tail through one HBT (16 K against 0 K of rise), and the frequency of a 1 ns window then drifted about 2 MHz over 10 ns. Both thermal nodes now start at the settled rise, which each run estimates from its own slope, and a point whose rise would still move by more than 1 K (about 1 MHz) is run again.
 - **Varactor channel 1.42 V from the substrate at fast, after the flat tail.** The bandgap's current into the VCO tail follows 1/R of the rppd, so the tail is 5.9 mA at fast against 4.3 mA at slow, and the tank swings up to 0.61 V at band 0 and 0.9 V. The channels of groups 1 and 2 then reach 1.42 V (``signoff sim signoff/vielock.toml vco --corner fast``, schematic), at 31 of 54 points above 1.32 V, all at vctrl 0.9 V or at band 0 and 0.3 V. A smaller tail at fast leaves slow short of swing, since the same current sets both. The fix needs the tail to hold the swing rather than the current (an amplitude loop on the tail), or a smaller share of the tank swing on the varactor channels, which lowers KVCO and the overlap. The row stays pending with this figure.
-- **KVCO spread at fast.** The row asks for ±12% over 0.43 to 0.77 V on the band nearest 15 GHz. Attempts, each with five points on that band (schematic):
+- **KVCO spread over the lock window.** The row asks for ±12% over 0.43 to 0.77 V on the band nearest 15 GHz. Attempts, each with five points on that band (schematic):
 
   1. Both tuning groups on the falling reference: ±13.3% at tt (band 8), ±22% at slow (band 4) and ±27% at fast (band 12), from scratch runs.
   2. Both tuning groups on an ideal flat 1.19 V, before the compensation group was added: ±9.9%, ±9.8% and ±7.5% (scratch runs).
-  3. The circuit as committed, with the flat reference from the bias block and the compensation group (``signoff sim signoff/vielock.toml vco --corner fast``): ±23.3% at fast, with 457, 715, 735 and 643 MHz/V from the lowest segment up. With an ideal 1.19 V on the tuning groups in the same deck the spread was ±14.2% (558, 743, 714 and 604 MHz/V), so about half of it comes from vtune standing 30 mV high at fast, and the rest from a sharper C-V step at ff and −40 °C, which moves the slope peak towards the low end of the window.
+  3. A flat reference from the bias block and the first compensation group (``signoff sim signoff/vielock.toml vco --corner fast``): ±23.3% at fast, with 457, 715, 735 and 643 MHz/V from the lowest segment up. With an ideal 1.19 V on the tuning groups in the same deck the spread was ±14.2% (558, 743, 714 and 604 MHz/V), so about half of it comes from vtune standing 30 mV high at fast, and the rest from a sharper C-V step at ff and −40 °C, which moves the slope peak towards the low end of the window.
   4. Group 1 alone on 1.27 V, group 2 on vtune: ±12.1% at tt (565, 720, 696 and 602 MHz/V), no better than 3 at tt (±11.4%).
+  5. The frozen circuit, with vtune following the varactors' threshold through a diode and the tail from the bandgap (``signoff sim signoff/vielock.toml vco`` at each corner): ±11.1% at tt (band 8, 486 to 608 MHz/V), ±9.0% at fast (band 12, 454 to 544 MHz/V) and ±15.7% at slow (band 4, 537 to 738 MHz/V).
 
-  The slope peak of one reference is narrower than the window with the corners' shifts added, and the gate to substrate limit of 1.32 V keeps a second group from sitting high enough to widen it. The row stays pending.
+  The slope peak of one reference is narrower than the window with the corners' shifts added, and the gate to substrate limit of 1.32 V keeps a second group from sitting high enough to widen it. The row stays pending at slow.
 
 ILFD and peak detector
 ----------------------
