@@ -238,7 +238,7 @@ C {lab_pin.sym} 1100 1790 0 0 {name=l135 sig_type=std_logic lab=ib_var}
 C {lab_pin.sym} 1060 1820 0 0 {name=l136 sig_type=std_logic lab=nvar}
 C {lab_pin.sym} 1100 1850 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 1820 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {x4 for about 24 uA at 25 C, thick oxide because the VCO's pMOS diode holds ib_var near 1.3 V} 1120 1860 0 0 0.15 0.15 {}
+T {x4 for about 22 uA at 25 C, thick oxide because the VCO's pMOS diode holds ib_var near 1.3 V} 1120 1860 0 0 0.15 0.15 {}
 C {capa.sym} 1440 1820 0 0 {name=CW3 m=1 value=20f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 1440 1790 0 0 {name=l139 sig_type=std_logic lab=ib_var}
 C {lab_pin.sym} 1440 1850 0 0 {name=l140 sig_type=std_logic lab=vss}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 740 2050 0 0 {name=l149 sig_type=std_logic lab=ib_tune}
 C {lab_pin.sym} 700 2080 0 0 {name=l150 sig_type=std_logic lab=ntune}
 C {lab_pin.sym} 740 2110 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 2080 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {x4 for about 32 uA} 760 2120 0 0 0.15 0.15 {}
+T {x4 for about 36 uA} 760 2120 0 0 0.15 0.15 {}
 C {capa.sym} 1080 2080 0 0 {name=CW4 m=1 value=20f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 1080 2050 0 0 {name=l153 sig_type=std_logic lab=ib_tune}
 C {lab_pin.sym} 1080 2110 0 0 {name=l154 sig_type=std_logic lab=vss}

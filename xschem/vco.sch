@@ -75,7 +75,7 @@ C {lab_pin.sym} 380 530 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 340 560 0 0 {name=l30 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 380 590 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 560 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {300 fingers against 4 in M1 for 3.6 mA} 400 510 0 0 0.15 0.15 {}
+T {300 fingers against 4 in M1, 4.7 mA from 63 uA} 400 510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 560 0 0 {name=M3 l=0.45u w=1800u ng=360 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 740 530 0 0 {name=l33 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 700 560 0 0 {name=l34 sig_type=std_logic lab=en}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 1100 530 0 0 {name=l361 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 1060 560 0 0 {name=l362 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1100 590 0 0 {name=l363 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 560 0 0 {name=l364 sig_type=std_logic lab=vss}
-T {0.4 mA more for bands 8 to 15, where the tank is lossier, and less swing on the varactors at the low codes} 1120 510 0 0 0.15 0.15 {}
+T {0.47 mA more for bands 8 to 15, where the tank is lossier, and less swing on the varactors at the low codes} 1120 510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 560 0 0 {name=M5 l=0.13u w=20u ng=10 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1460 530 0 0 {name=l365 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1420 560 0 0 {name=l366 sig_type=std_logic lab=band3}
@@ -167,7 +167,7 @@ T {1:1, fed from vdd25 so the references can sit above vdd} 400 1350 0 0 0.15 0.
 C {sg13g2_pr/rppd.sym} 720 1400 0 0 {name=RT w=0.5e-6 l=10.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1370 0 0 {name=l309 sig_type=std_logic lab=ntrack}
 C {lab_pin.sym} 720 1430 0 0 {name=l310 sig_type=std_logic lab=vmid}
-T {vtune at 1.19 V at 25 C} 760 1350 0 0 0.15 0.15 {}
+T {with MD above it, vtune near 1.2 V at 25 C} 760 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1080 1400 0 0 {name=RB w=0.5e-6 l=21.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 1370 0 0 {name=l311 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1080 1430 0 0 {name=l312 sig_type=std_logic lab=vss}
