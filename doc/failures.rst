@@ -25,7 +25,7 @@ VCO and buffer
 - **Varactor channel 1.40 V from the substrate at fast.** At band 0 and 0.9 V the tank swung 0.57 V and the varactor channels about 0.5 V around vctrl. The compensation group's load and 9% less tail for bands 0 to 7 brought it to 1.24 V.
 - **Band steps up to 1.3 times their neighbours.** Steps where bits 1, 2 and 3 turn on were 14%, 30% and 20% larger than the trend of the bit 0 steps, because the switches' capacitance does not scale with the bank capacitors. Bits 1 to 3 were trimmed by area and the steps now follow the f³ trend from 170 to 117 MHz. Equal capacitance steps cannot stay within 1.3 times each other over a 14 to 16.2 GHz bank, so the row compares the bands that serve the output range at the corner.
 - **Self-heating from the kick.** The operating point with the base kick puts the whole tail through one HBT (16 K against 0 K of rise), and the frequency of a 1 ns window then drifted about 2 MHz over 10 ns. Both thermal nodes now start at the settled rise, which each run estimates from its own slope, and a point whose rise would still move by more than 1 K (about 1 MHz) is run again.
-- **Varactor channel 1.42 V from the substrate at fast, after the flat tail.** The bandgap's current into the VCO tail follows 1/R of the rppd, so the tail is 5.9 mA at fast against 4.3 mA at slow, and the tank swings up to 0.61 V at band 0 and 0.9 V. The channels of groups 1 and 2 then reach 1.42 V (``signoff sim signoff/vielock.toml vco --corner fast``, schematic), at 31 of 54 points above 1.32 V, all at vctrl 0.9 V or at band 0 and 0.3 V. A smaller tail at fast leaves slow short of swing, since the same current sets both. The fix needs the tail to hold the swing rather than the current (an amplitude loop on the tail), or a smaller share of the tank swing on the varactor channels, which lowers KVCO and the overlap. The row stays pending with this figure.
+- **Varactor channel 1.42 V from the substrate at fast, after the flat tail.** The bandgap's current into the VCO tail follows 1/R of the rppd, so the tail is 5.9 mA at fast against 4.3 mA at slow, and the tank swings up to 0.61 V at band 0 and 0.9 V. The channels of groups 1 and 2 then reach 1.42 V (``signoff sim signoff/vielock.toml vco --corner fast``, schematic), at 31 of 54 points above 1.32 V, all at vctrl 0.9 V or at band 0 and 0.3 V. A smaller tail at fast leaves slow short of swing, since the same current sets both. In scratch runs on the frozen netlist, a 40 µm output device in place of 56 µm (4.2 mA at fast) brought the channels to 1.27 V at fast, but slow then swung 0.15 V at band 15 and 0.3 V, and the clock tree saw 0.26 V against 0.30 V. Coupling capacitors 20% smaller on groups 1 and 2 moved the stress from 1.419 to 1.414 V only, because a depleted varactor passes nearly the whole swing whatever its coupling. The fix needs the tail to hold the swing rather than the current (an amplitude loop on the tail), or a smaller share of the tank swing on the varactor channels, which lowers KVCO and the overlap. The row stays pending with this figure.
 - **KVCO spread over the lock window.** The row asks for ±12% over 0.43 to 0.77 V on the band nearest 15 GHz. Attempts, each with five points on that band (schematic):
 
   1. Both tuning groups on the falling reference: ±13.3% at tt (band 8), ±22% at slow (band 4) and ±27% at fast (band 12), from scratch runs.
