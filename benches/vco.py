@@ -21,7 +21,9 @@ RUN = os.environ['SIGNOFF_DIR']
 TARGET = 15.0e9
 STEP = 1.33e-12
 STOP = 1.4e-9
-WINDOW = 0.8e-9  # amplitude and varactor feeds have settled by 0.7 ns from the base kick
+# The swing has settled by 0.7 ns after the base kick. At tt, band 8 and 0.6 V this window reads
+# 3.5 MHz (6 mV of vctrl) below the mean from 2 to 5 ns, which the figures carry.
+WINDOW = 0.8e-9
 TAU_THERMAL = 5.2e-9  # rth * cth of npn13G2 with Nx=4
 THERMAL_LIMIT = 1.0  # K still to come after a run, about 1 MHz
 RISE_GUESS = 5.0  # K, settled self-heating of each core device at tt
