@@ -4,8 +4,17 @@ charge pump with loop filter
 Vdd1 vdd1 0 {vdd}
 Vdd2 vdd2 0 {vdd}
 Vdrv vdrv 0 {vdd}
-* ideal 0.6 V in place of the bandgap output
-Vref vref 0 0.6
+Vdd3 vdd3 0 {vdd}
+
+* BIAS AND BANDGAP
+xbias vref ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 vdd3 0 bias
+* the other blocks' bias mirrors, as in the bias bench
+XML1 ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=1u ng=1
+XML2 ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=1u ng=1
+XML3 ib_ilfd ib_ilfd 0 0 sg13_lv_nmos w=4u l=1u ng=1
+XML4 ib_pd ib_pd 0 0 sg13_lv_nmos w=4u l=1u ng=1
+XML5 ib_div1 ib_div1 0 0 sg13_lv_nmos w=4u l=1u ng=1
+XML6 ib_div2 ib_div2 0 0 sg13_lv_nmos w=4u l=1u ng=1
 
 * PFD STAND-IN
 * Each source drives two kit-sized inverters, so up and upb (dn and dnb) are complementary CMOS.
@@ -33,15 +42,20 @@ Vpre2 preset2s 0 dc {vdd}
 Rpre2 preset2s preset2 1k
 
 * PUMP WITH FORCED OUTPUT
-Xforced up upb dn dnb out1 vref icp0 icp1 en1 preset1 vdd1 0 cp
+Xforced up upb dn dnb out1 hold1 vref icp0 icp1 en1 preset1 vdd1 0 cp
 Vout out1 0 dc 0.6
+Vhold hold1 0 dc 0.6
 
-* PUMP WITH FILTER
-Xfiltered up upb dn dnb out2 vref icp0 icp1 en2 preset2 vdd2 0 cp
-Xfilter out2 vctrl 0 lpf
-* varactor node of the VCO, estimate
-Cvar vctrl 0 0.3p
-.ic v(out2)=0 v(vctrl)=0 v(xfilter.zero)=0
+* PUMP WITH FILTER, PRESET
+Xfiltered up upb dn dnb out2 hold2 vref icp0 icp1 en2 preset2 vdd2 0 cp
+Xfilter out2 hold2 vctrl 0 lpf
+* VCO control port, four 19.6 k feeds into about 0.17 and 0.41 pF a side, estimate
+Rfeed1 vctrl var1 9.8k
+Rfeed2 vctrl var2 9.8k
+Cvar1 var1 0 0.34p
+Cvar2 var2 0 0.82p
+.param vinit=0
+.ic v(out2)={vinit} v(vctrl)={vinit} v(hold2)={vinit} v(var1)={vinit} v(var2)={vinit}
 
 .control
 set num_threads=1
@@ -84,14 +98,15 @@ echo "mismatch_max_pct = $&mmax"
 alter vdn dc = 0
 
 * LEAKAGE IN TRI-STATE
+* The filter node leaks through the pump output and the preset switch on C1.
 alter ven1 dc = 0
 op
-let leaklow = abs(i(vout)) * 1e9
+let leaklow = (abs(i(vout)) + abs(i(vhold))) * 1e9
 set leak_low = $&leaklow
 alter vup dc = $vh
 alter vdn dc = $vh
 op
-let leak = abs(i(vout)) * 1e9
+let leak = (abs(i(vout)) + abs(i(vhold))) * 1e9
 if $leak_low > leak
   let leak = $leak_low
 end
@@ -99,10 +114,33 @@ echo "leak_na = $&leak"
 alter vup dc = 0
 alter vdn dc = 0
 
-* PRESET FROM 0 V
-tran 2n 3u
-meas tran vpreset find v(out2) at=3u
-echo "preset_v = $&vpreset"
+* PRESET
+* From an empty filter (0) and from one at vdd (1), the settling time is the last
+* moment any filter node lies more than 5 mV from its value at 3 us.
+set settle_worst = 0
+foreach start 0 1
+  let volts = $start * $vh
+  alterparam vinit = $&volts
+  reset
+  tran 2n 3u
+  meas tran vfinal find v(hold2) at=3u
+  meas tran vbg find v(vref) at=3u
+  let error_out = abs(v(out2) - vfinal)
+  let error_hold = abs(v(hold2) - vfinal)
+  let error_port = abs(v(var2) - vfinal)
+  let error_pair = (error_out + error_hold + abs(error_out - error_hold)) / 2
+  let error = (error_pair + error_port + abs(error_pair - error_port)) / 2
+  meas tran tsettle when error=5m cross=last
+  let settle_us = tsettle * 1e6
+  let offset_mv = (vfinal - vbg) * 1e3
+  echo "preset_settle_us_$start = $&settle_us"
+  echo "preset_offset_mv = $&offset_mv"
+  if settle_us > $settle_worst
+    set settle_worst = "$&settle_us"
+  end
+  destroy all
+end
+echo "preset_settle_us = $settle_worst"
 echo "cp_power_mw = $cp_power"
 .endc
 .end

@@ -11,8 +11,8 @@ xpre_ref ref vdd ref8_q0 ref8_q1 clk_ref8 vdd vss prescaler
 xpre_fb fb count_en fbcount0 fbcount1 fbcount2 vdd vss prescaler
 xpfd ref fb up upb dn dnb vdd vss pfd
 xlockdet ref fb up dn lock_clr phase_bad vdd vss lockdet
-xcp up upb dn dnb vcp vbg icp0 icp1 cp_en vctrl_preset vdd vss cp
-xlpf vcp vctrl vss lpf
+xcp up upb dn dnb vcp vhold vbg icp0 icp1 cp_en vctrl_preset vdd vss cp
+xlpf vcp vhold vctrl vss lpf
 
 * estimated wire loads
 cw_ref ref vss 4f

@@ -9,6 +9,7 @@ C {ipin.sym} -600 -560 0 0 {name=p2 lab=upb}
 C {ipin.sym} -600 -520 0 0 {name=p3 lab=dn}
 C {ipin.sym} -600 -480 0 0 {name=p4 lab=dnb}
 C {iopin.sym} -600 -440 0 0 {name=p5 lab=out}
+C {iopin.sym} -600 -420 0 0 {name=p13 lab=hold}
 C {ipin.sym} -600 -400 0 0 {name=p6 lab=vref}
 C {ipin.sym} -600 -360 0 0 {name=p7 lab=icp0}
 C {ipin.sym} -600 -320 0 0 {name=p8 lab=icp1}
@@ -90,12 +91,12 @@ C {lab_pin.sym} 2540 290 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2540 260 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {static, minimum size} 2560 300 0 0 0.15 0.15 {}
 T {SWITCH DRIVERS} -60 410 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPD1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPD1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l48 sig_type=std_logic lab=up}
 C {lab_pin.sym} 20 550 0 0 {name=l49 sig_type=std_logic lab=up_out}
 C {lab_pin.sym} 20 520 0 0 {name=l50 sig_type=std_logic lab=vdd}
-T {drives the 24 um switch gate} 40 560 0 0 0.15 0.15 {}
+T {wider than MPD2, turns the up switch off with the dn switch} 40 560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 520 0 0 {name=MPD2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 490 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 520 0 0 {name=l52 sig_type=std_logic lab=en}
@@ -472,16 +473,75 @@ C {sg13g2_pr/cap_cmim.sym} 720 2860 0 0 {name=CD model=cap_cmim w=36e-6 l=36e-6 
 C {lab_pin.sym} 720 2830 0 0 {name=l291 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 720 2890 0 0 {name=l292 sig_type=std_logic lab=vss}
 T {2 pF holds dump through a 1 ns one-sided pulse} 760 2900 0 0 0.15 0.15 {}
-T {PRESET} -60 3010 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MNP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3090 0 0 {name=l293 sig_type=std_logic lab=out}
-C {lab_pin.sym} -20 3120 0 0 {name=l294 sig_type=std_logic lab=preset}
-C {lab_pin.sym} 20 3150 0 0 {name=l295 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 20 3120 0 0 {name=l296 sig_type=std_logic lab=vss}
-T {about 1 k with MPP, 40 pF settles in 0.5 us} 40 3160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 3120 0 0 {name=MPP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 3090 0 0 {name=l297 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 340 3120 0 0 {name=l298 sig_type=std_logic lab=presetb}
-C {lab_pin.sym} 380 3150 0 0 {name=l299 sig_type=std_logic lab=out}
-C {lab_pin.sym} 380 3120 0 0 {name=l300 sig_type=std_logic lab=vdd}
-T {same as MNP} 400 3160 0 0 0.15 0.15 {}
+T {PRESET BUFFER} -60 3010 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MNBI1 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3090 0 0 {name=l301 sig_type=std_logic lab=bd}
+C {lab_pin.sym} -20 3120 0 0 {name=l302 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 20 3150 0 0 {name=l303 sig_type=std_logic lab=bs}
+C {lab_pin.sym} 20 3120 0 0 {name=l304 sig_type=std_logic lab=vss}
+T {nMOS pair, wide so its tail keeps headroom at 0.6 V in} 40 3160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 3120 0 0 {name=MNBI2 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 3090 0 0 {name=l305 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 340 3120 0 0 {name=l306 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 380 3150 0 0 {name=l307 sig_type=std_logic lab=bs}
+C {lab_pin.sym} 380 3120 0 0 {name=l308 sig_type=std_logic lab=vss}
+T {same as MNBI1, follower feedback} 400 3160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3120 0 0 {name=MNBS l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 3090 0 0 {name=l309 sig_type=std_logic lab=bs}
+C {lab_pin.sym} 700 3120 0 0 {name=l310 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 740 3150 0 0 {name=l311 sig_type=std_logic lab=bt}
+C {lab_pin.sym} 740 3120 0 0 {name=l312 sig_type=std_logic lab=vss}
+T {tail switch, on only during preset} 760 3160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 3120 0 0 {name=MNBT l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 3090 0 0 {name=l313 sig_type=std_logic lab=bt}
+C {lab_pin.sym} 1060 3120 0 0 {name=l314 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1100 3150 0 0 {name=l315 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 3120 0 0 {name=l316 sig_type=std_logic lab=vss}
+T {400 uA tail slews 80 pF by 0.6 V in 0.12 us} 1120 3160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 3120 0 0 {name=MPBL1 l=0.5u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 3090 0 0 {name=l317 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 3120 0 0 {name=l318 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 1460 3150 0 0 {name=l319 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 1460 3120 0 0 {name=l320 sig_type=std_logic lab=vdd}
+T {mirror load} 1480 3160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3120 0 0 {name=MPBL2 l=0.5u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 3090 0 0 {name=l321 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 3120 0 0 {name=l322 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 1820 3150 0 0 {name=l323 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 1820 3120 0 0 {name=l324 sig_type=std_logic lab=vdd}
+T {same as MPBL1} 1840 3160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 3120 0 0 {name=MPBR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 3090 0 0 {name=l325 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2140 3120 0 0 {name=l326 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 2180 3150 0 0 {name=l327 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 2180 3120 0 0 {name=l328 sig_type=std_logic lab=vdd}
+T {parks the load off while the tail is off} 2200 3160 0 0 0.15 0.15 {}
+T {PRESET} -60 3270 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3380 0 0 {name=MNP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3350 0 0 {name=l329 sig_type=std_logic lab=out}
+C {lab_pin.sym} -20 3380 0 0 {name=l330 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 20 3410 0 0 {name=l331 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 20 3380 0 0 {name=l332 sig_type=std_logic lab=vss}
+T {about 1 k with MPP} 40 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 3380 0 0 {name=MPP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 3350 0 0 {name=l333 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 340 3380 0 0 {name=l334 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 380 3410 0 0 {name=l335 sig_type=std_logic lab=out}
+C {lab_pin.sym} 380 3380 0 0 {name=l336 sig_type=std_logic lab=vdd}
+T {same as MNP} 400 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3380 0 0 {name=MNPH l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 3350 0 0 {name=l337 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 700 3380 0 0 {name=l338 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 740 3410 0 0 {name=l339 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 740 3380 0 0 {name=l340 sig_type=std_logic lab=vss}
+T {drives C1 directly, R1 C1 alone would take 2 us} 760 3420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3380 0 0 {name=MPPH l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 3350 0 0 {name=l341 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 1060 3380 0 0 {name=l342 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 1100 3410 0 0 {name=l343 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1100 3380 0 0 {name=l344 sig_type=std_logic lab=vdd}
+T {same as MNPH} 1120 3420 0 0 0.15 0.15 {}
+C {capa.sym} 1440 3380 0 0 {name=CW4 m=1 value=20f footprint=1206 device="estimated wire load"}
+C {lab_pin.sym} 1440 3350 0 0 {name=l345 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1440 3410 0 0 {name=l346 sig_type=std_logic lab=vss}
+T {estimated wire load, route to C1} 1480 3420 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 240 60 240 {}
-L 4 -60 -20 -60 240 {}
-L 4 60 -20 60 240 {}
+L 4 -60 260 60 260 {}
+L 4 -60 -20 -60 260 {}
+L 4 60 -20 60 260 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=up dir=in}
 L 7 -80 0 -60 0 {}
 T {up} -55 -6 0 0 0.15 0.15 {}
@@ -26,26 +26,29 @@ T {dnb} -55 54 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=out dir=inout}
 L 7 -80 80 -60 80 {}
 T {out} -55 74 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=vref dir=in}
+B 5 -82.5 97.5 -77.5 102.5 {name=hold dir=inout}
 L 7 -80 100 -60 100 {}
-T {vref} -55 94 0 0 0.15 0.15 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=icp0 dir=in}
+T {hold} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vref dir=in}
 L 7 -80 120 -60 120 {}
-T {icp0} -55 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=icp1 dir=in}
+T {vref} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=icp0 dir=in}
 L 7 -80 140 -60 140 {}
-T {icp1} -55 134 0 0 0.15 0.15 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=en dir=in}
+T {icp0} -55 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=icp1 dir=in}
 L 7 -80 160 -60 160 {}
-T {en} -55 154 0 0 0.15 0.15 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=preset dir=in}
+T {icp1} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=en dir=in}
 L 7 -80 180 -60 180 {}
-T {preset} -55 174 0 0 0.15 0.15 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=vdd dir=inout}
+T {en} -55 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=preset dir=in}
 L 7 -80 200 -60 200 {}
-T {vdd} -55 194 0 0 0.15 0.15 {}
-B 5 -82.5 217.5 -77.5 222.5 {name=vss dir=inout}
+T {preset} -55 194 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=vdd dir=inout}
 L 7 -80 220 -60 220 {}
-T {vss} -55 214 0 0 0.15 0.15 {}
-T {@symname} -30 250 0 0 0.2 0.2 {}
+T {vdd} -55 214 0 0 0.15 0.15 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=vss dir=inout}
+L 7 -80 240 -60 240 {}
+T {vss} -55 234 0 0 0.15 0.15 {}
+T {@symname} -30 270 0 0 0.2 0.2 {}
 T {@name} -30 -40 0 0 0.2 0.2 {}

@@ -1,0 +1,134 @@
+PFD, pump and loop filter with the VCO control port, real bias and bandgap
+
+.param per=1.6n tedge=30p tstart=0.5n offset=0 step=15p
+.options method=trap
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vdd25 vdd25 0 {vdd25}
+
+* BIAS AND BANDGAP
+xbias vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 vdd 0 bias
+* the other blocks' bias mirrors, as in the bias bench
+XML2 ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=1u ng=1
+XML3 ib_ilfd ib_ilfd 0 0 sg13_lv_nmos w=4u l=1u ng=1
+XML4 ib_pd ib_pd 0 0 sg13_lv_nmos w=4u l=1u ng=1
+XML5 ib_div1 ib_div1 0 0 sg13_lv_nmos w=4u l=1u ng=1
+XML6 ib_div2 ib_div2 0 0 sg13_lv_nmos w=4u l=1u ng=1
+
+* REFERENCE AND FEEDBACK
+* Feedback is late by offset for six cycles, then by offset plus step, from
+* two sources in series, so one run gives the charge at two offsets.
+Vref refsrc 0 PULSE(0 {vdd} {tstart} {tedge} {tedge} {per/2 - tedge} {per})
+Rref refsrc refin 50
+Vfb1 fbsrc fbmid PULSE(0 {vdd} {tstart + offset} {tedge} {tedge} {per/2 - tedge} {per} 6)
+Vfb2 fbmid 0 PULSE(0 {vdd} {tstart + 6 * per + offset + step} {tedge} {tedge} {per/2 - tedge} {per})
+Rfb fbsrc fbin 50
+xrefbuf refin ref vdd 0 refbuf
+xfbbuf fbin fb vdd 0 refbuf
+* prescaler and lock detector inputs, estimate
+Cref ref 0 14f
+Cfb fb 0 14f
+
+* PFD AND PUMP
+xpfd ref fb up upb dn dnb vdd 0 pfd
+* lock detector inputs and wiring, estimate
+Cup up 0 4f
+Cdn dn 0 4f
+
+* logic levels through 1 k: icp code 10 (200 uA), pump enabled, preset open
+Rc0 icp0 0 1k
+Rc1 vdd icp1 1k
+Ren vdd en 1k
+Rpre preset 0 1k
+
+xcp up upb dn dnb cpout hold vbg icp0 icp1 en preset vdd 0 cp
+* ammeter for the pump charge
+Vmeas cpout vcp 0
+xlpf vcp hold vctrl 0 lpf
+Cw_vcp vcp 0 5f
+
+* VCO CONTROL PORT
+* The VCO is disabled, so vctrl sees its feed resistors and varactors at their bias.
+xvco outp outn vctrl 0 0 0 0 ib_vco 0 vdd25 vdd 0 vco
+.include spice/coil.sp
+xcoil outp outn vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
+
+* START FIXTURE
+* Holds vctrl at vset for the operating point and lets go within 1 ps.
+* vset is altered between runs, so each operating point starts from the last.
+Vset vset 0 dc 0.6
+Bhold vctrl 0 I = 1 * (V(vctrl) - V(vset)) * max(0, 1 - time / 1p)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* WINDOWS
+* The pump settles over about five cycles after the start fixture lets go.
+* Cycles 4 and 5 are on time and cycles 7 and 8 late by step, each window
+* closing 300 ps before a reference edge.
+set on_start = 6.6n
+set on_stop = 9.8n
+set late_start = 11.4n
+set late_stop = 14.6n
+set step = 15e-12
+set cycles = 2
+
+* ZERO-CHARGE OFFSET AT EACH VCTRL
+set index = 0
+set worst = -1
+set worst_index = 0
+foreach volts 0.33 0.43 0.6 0.77 0.87
+  alter vset dc = $volts
+  tran 10p $late_stop
+  meas tran q_on integ i(vmeas) from=$on_start to=$on_stop
+  meas tran q_late integ i(vmeas) from=$late_start to=$late_stop
+  meas tran vend find v(vctrl) at=$on_stop
+  set charge_on = "$&q_on"
+  set charge_late = "$&q_late"
+  set vctrl_end = "$&vend"
+  destroy all
+
+  let slope = ($charge_late - $charge_on) / $cycles / $step
+  if slope < 100e-6
+    echo "pfdcp: charge slope $&slope A at $volts V, below half of Icp"
+    quit 1
+  end
+  let offset_ps = -$charge_on / $cycles / slope * 1e12
+  let charge_fc = $charge_on / $cycles * 1e15
+  let slope_ua = slope * 1e6
+  echo "offset_ps_$index = $&offset_ps"
+  echo "charge_fc_$index = $&charge_fc"
+  echo "slope_ua_$index = $&slope_ua"
+  echo "vctrl_$index = $vctrl_end"
+  let magnitude = abs(offset_ps)
+  if magnitude > $worst
+    set worst = "$&magnitude"
+    set worst_index = $index
+    set worst_volts = $volts
+    let seconds = offset_ps * 1e-12
+    set worst_offset = "$&seconds"
+  end
+  let next = $index + 1
+  set index = "$&next"
+end
+echo "phase_error_ps = $worst"
+
+* RIPPLE IN LOCK
+* At the worst vctrl and its zero-charge offset, for the spur.
+alterparam offset = $worst_offset
+alterparam step = 0
+reset
+alter vset dc = $worst_volts
+tran 10p $late_stop
+meas tran q_lock integ i(vmeas) from=$on_start to=$late_stop
+let residual_fc = q_lock / 5 * 1e15
+echo "lock_residual_fc = $&residual_fc"
+echo "lock_vctrl = $worst_volts"
+wrdata pfdcp_lock.txt v(xvco.varp1) v(xvco.varp2)
+.endc
+
+.end
