@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-OFFSETS_PS = [0, 5, -5, 10, -10, 20, -20, 100, -100]
+OFFSETS_PS = [0, 5, -5, 10, -10, 30, -30, 100, -100]
 WINDOW = (4.0e-9, 4.95e-9)  # third cycle, source edges at 4.2 ns
 LATCH_READ = 4.95e-9       # after the clear at 3.05 ns and one more cycle
 
@@ -104,7 +104,7 @@ def latched(ps):
 
 ld_late = int(latched(100))
 ld_early = int(latched(-100))
-ld_quiet = int(not (latched(0) or latched(20) or latched(-20)))
+ld_quiet = int(not (latched(0) or latched(30) or latched(-30)))
 
 # POWER
 period = (3.3e-9, 4.9e-9)

@@ -43,7 +43,7 @@ set wr_vecnames
 option numdgt=12
 
 * OFFSET RUNS
-foreach picoseconds 0 5 -5 10 -10 20 -20 100 -100
+foreach picoseconds 0 5 -5 10 -10 30 -30 100 -100
   let value = $picoseconds * 1e-12
   alterparam offset = $&value
   reset

@@ -1,6 +1,6 @@
 PFD, pump and loop filter with the VCO control port, real bias and bandgap
 
-.param per=1.6n tedge=30p tstart=0.5n offset=0 step=15p
+.param per=1.6n tedge=30p tstart=0.5n offset=0 step=15p vstart=0.6
 .options method=trap
 
 * SUPPLIES
@@ -55,9 +55,8 @@ xvco outp outn vctrl 0 0 0 0 ib_vco 0 vdd25 vdd 0 vco
 xcoil outp outn vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 
 * START FIXTURE
-* Holds vctrl at vset for the operating point and lets go within 1 ps.
-* vset is altered between runs, so each operating point starts from the last.
-Vset vset 0 dc 0.6
+* Holds vctrl at vstart for the operating point and lets go within 1 ps.
+Vset vset 0 dc {vstart}
 Bhold vctrl 0 I = 1 * (V(vctrl) - V(vset)) * max(0, 1 - time / 1p)
 
 .control
@@ -74,24 +73,38 @@ set on_start = 6.6n
 set on_stop = 9.8n
 set late_start = 11.4n
 set late_stop = 14.6n
+set on_middle = 8.2n
 set step = 15e-12
 set cycles = 2
+* largest change of the on-time charge from cycle 4 to cycle 5
+set drift_limit = 0.2e-15
 
 * ZERO-CHARGE OFFSET AT EACH VCTRL
 set index = 0
 set worst = -1
-set worst_index = 0
+set charge_worst = 0
+set drift_worst = 0
+* Each point starts from a reset, because ngspice crashed once after altering
+* the fixture between runs.
 foreach volts 0.33 0.43 0.6 0.77 0.87
-  alter vset dc = $volts
+  alterparam vstart = $volts
+  reset
   tran 10p $late_stop
   meas tran q_on integ i(vmeas) from=$on_start to=$on_stop
+  meas tran q_fourth integ i(vmeas) from=$on_start to=$on_middle
   meas tran q_late integ i(vmeas) from=$late_start to=$late_stop
   meas tran vend find v(vctrl) at=$on_stop
   set charge_on = "$&q_on"
+  let drift = abs(q_on - 2 * q_fourth)
+  set drift = "$&drift"
   set charge_late = "$&q_late"
   set vctrl_end = "$&vend"
   destroy all
 
+  if $drift > $drift_limit
+    echo "pfdcp: on-time charge still drifts $drift C a cycle at $volts V"
+    quit 1
+  end
   let slope = ($charge_late - $charge_on) / $cycles / $step
   if slope < 100e-6
     echo "pfdcp: charge slope $&slope A at $volts V, below half of Icp"
@@ -104,10 +117,16 @@ foreach volts 0.33 0.43 0.6 0.77 0.87
   echo "charge_fc_$index = $&charge_fc"
   echo "slope_ua_$index = $&slope_ua"
   echo "vctrl_$index = $vctrl_end"
+  if $drift > $drift_worst
+    set drift_worst = $drift
+  end
+  let charge_magnitude = abs(charge_fc)
+  if charge_magnitude > $charge_worst
+    set charge_worst = "$&charge_magnitude"
+  end
   let magnitude = abs(offset_ps)
   if magnitude > $worst
     set worst = "$&magnitude"
-    set worst_index = $index
     set worst_volts = $volts
     let seconds = offset_ps * 1e-12
     set worst_offset = "$&seconds"
@@ -116,13 +135,16 @@ foreach volts 0.33 0.43 0.6 0.77 0.87
   set index = "$&next"
 end
 echo "phase_error_ps = $worst"
+echo "charge_max_fc = $charge_worst"
+let drift_fc = $drift_worst * 1e15
+echo "charge_drift_fc = $&drift_fc"
 
 * RIPPLE IN LOCK
 * At the worst vctrl and its zero-charge offset, for the spur.
 alterparam offset = $worst_offset
 alterparam step = 0
+alterparam vstart = $worst_volts
 reset
-alter vset dc = $worst_volts
 tran 10p $late_stop
 meas tran q_lock integ i(vmeas) from=$on_start to=$late_stop
 let residual_fc = q_lock / 5 * 1e15

@@ -17,23 +17,42 @@ SOURCE = ROOT / "model" / "vco.va"
 
 # PLANNED LOOP
 NDIV = 24
-FILTER = {"r1": 6.4e3, "c1": 40e-12, "c2": 1e-12, "r3": 1e3, "c3": 1e-12}
+FILTER = {"r1": 6.0e3, "c1": 80e-12, "c2": 0.2e-12, "r3": 1e3, "c3": 0.1e-12}
+# VCO control port: each varactor group sits behind its own 19.6 k feed, one
+# group of each size a side. The VCO's gain is shared among the feeds in
+# proportion to their varactor capacitance.
+CONTROL_PORT = ((19.6e3, 0.17e-12), (19.6e3, 0.17e-12), (19.6e3, 0.41e-12), (19.6e3, 0.41e-12))
 
 
 # LINEAR MODEL
-def open_loop_gain(f, icp, kvco, ndiv, r1, c1, c2, r3, c3):
+def transimpedance(f, r1, c1, c2, r3, c3, port=CONTROL_PORT):
+    """vctrl per unit of pump current, from the nodal equations of the pump node and vctrl."""
     s = 2j * math.pi * f
-    zero_branch = r1 + 1 / (s * c1)
-    pump_node = zero_branch / (1 + s * c2 * zero_branch)
-    pole = 1 / (1 + s * r3 * c3)
-    return icp * kvco * pump_node * pole / (ndiv * s)
+    y_pump = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / r3
+    y_vctrl = 1 / r3 + s * c3 + sum(s * c / (1 + s * r * c) for r, c in port)
+    return (1 / r3) / (y_pump * y_vctrl - 1 / r3 ** 2)
 
 
-def loop_margins(icp=200e-6, kvco=500e6, ndiv=NDIV, **filter_values):
+def port_response(f, port=CONTROL_PORT):
+    """Varactor voltage per unit of vctrl, weighted by each feed's share of the gain."""
+    if not port:
+        return 1.0
+    s = 2j * math.pi * f
+    total = sum(c for _, c in port)
+    return sum(c / total / (1 + s * r * c) for r, c in port)
+
+
+def open_loop_gain(f, icp, kvco, ndiv, r1, c1, c2, r3, c3, port=CONTROL_PORT):
+    s = 2j * math.pi * f
+    impedance = transimpedance(f, r1, c1, c2, r3, c3, port)
+    return icp * kvco * impedance * port_response(f, port) / (ndiv * s)
+
+
+def loop_margins(icp=200e-6, kvco=500e6, ndiv=NDIV, port=CONTROL_PORT, **filter_values):
     values = {**FILTER, **filter_values}
 
     def magnitude(f):
-        return abs(open_loop_gain(f, icp, kvco, ndiv, **values))
+        return abs(open_loop_gain(f, icp, kvco, ndiv, port=port, **values))
 
     low, high = 1e3, 1e9
     if not magnitude(low) > 1 > magnitude(high):
@@ -45,7 +64,7 @@ def loop_margins(icp=200e-6, kvco=500e6, ndiv=NDIV, **filter_values):
         else:
             high = middle
     unity = math.sqrt(low * high)
-    margin = 180 + math.degrees(cmath.phase(open_loop_gain(unity, icp, kvco, ndiv, **values)))
+    margin = 180 + math.degrees(cmath.phase(open_loop_gain(unity, icp, kvco, ndiv, port=port, **values)))
     return unity, margin
 
 
