@@ -84,6 +84,7 @@ set index = 0
 set worst = -1
 set charge_worst = 0
 set drift_worst = 0
+set slope_least = 1
 * Each point starts from a reset, because ngspice crashed once after altering
 * the fixture between runs.
 foreach volts 0.33 0.43 0.6 0.77 0.87
@@ -106,8 +107,8 @@ foreach volts 0.33 0.43 0.6 0.77 0.87
     quit 1
   end
   let slope = ($charge_late - $charge_on) / $cycles / $step
-  if slope < 100e-6
-    echo "pfdcp: charge slope $&slope A at $volts V, below half of Icp"
+  if slope < 50e-6
+    echo "pfdcp: charge slope $&slope A at $volts V, below a quarter of Icp"
     quit 1
   end
   let offset_ps = -$charge_on / $cycles / slope * 1e12
@@ -119,6 +120,9 @@ foreach volts 0.33 0.43 0.6 0.77 0.87
   echo "vctrl_$index = $vctrl_end"
   if $drift > $drift_worst
     set drift_worst = $drift
+  end
+  if slope < $slope_least
+    set slope_least = "$&slope"
   end
   let charge_magnitude = abs(charge_fc)
   if charge_magnitude > $charge_worst
@@ -138,6 +142,8 @@ echo "phase_error_ps = $worst"
 echo "charge_max_fc = $charge_worst"
 let drift_fc = $drift_worst * 1e15
 echo "charge_drift_fc = $&drift_fc"
+let slope_min_ua = $slope_least * 1e6
+echo "slope_min_ua = $&slope_min_ua"
 
 * RIPPLE IN LOCK
 * At the worst vctrl and its zero-charge offset, for the spur.

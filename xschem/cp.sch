@@ -263,23 +263,23 @@ C {lab_pin.sym} 1420 1300 0 0 {name=l156 sig_type=std_logic lab=icp1b}
 C {lab_pin.sym} 1460 1330 0 0 {name=l157 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1460 1300 0 0 {name=l158 sig_type=std_logic lab=vdd}
 T {switch, drop below 10 mV} 1480 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=MNC l=2u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=MNC l=4u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1270 0 0 {name=l159 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1780 1300 0 0 {name=l160 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1820 1330 0 0 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1300 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {half of the sink, 50 to 125 uA} 1840 1340 0 0 0.15 0.15 {}
+T {half of the sink, 50 to 125 uA, same length as the sink} 1840 1340 0 0 0.15 0.15 {}
 C {capa.sym} 2160 1300 0 0 {name=CW1 m=1 value=10f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 2160 1270 0 0 {name=l163 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 2160 1330 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {estimated wire load} 2200 1340 0 0 0.15 0.15 {}
 T {PUMP} -60 1450 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MPSRC l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MPSRC l=1u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1560 0 0 {name=l166 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1590 0 0 {name=l167 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 1560 0 0 {name=l168 sig_type=std_logic lab=vdd}
-T {wide for 0.2 V headroom at out 0.9 V} 40 1600 0 0 0.15 0.15 {}
+T {wide for 0.2 V headroom at out 0.9 V, long so that its mismatch with MPRSRC stays near 1 mV} 40 1600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1560 0 0 {name=MPOUT l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1530 0 0 {name=l169 sig_type=std_logic lab=a}
 C {lab_pin.sym} 340 1560 0 0 {name=l170 sig_type=std_logic lab=up_out}
@@ -292,12 +292,12 @@ C {lab_pin.sym} 700 1560 0 0 {name=l174 sig_type=std_logic lab=up_dump}
 C {lab_pin.sym} 740 1590 0 0 {name=l175 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 740 1560 0 0 {name=l176 sig_type=std_logic lab=vdd}
 T {same as MPOUT} 760 1600 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1560 0 0 {name=MNSINK l=2u w=128u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1560 0 0 {name=MNSINK l=4u w=256u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1530 0 0 {name=l177 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1060 1560 0 0 {name=l178 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1100 1590 0 0 {name=l179 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 1560 0 0 {name=l180 sig_type=std_logic lab=vss}
-T {twice MNC, 0.3 V headroom at out 0.3 V} 1120 1600 0 0 0.15 0.15 {}
+T {twice MNC, 0.3 V headroom at out 0.3 V, long as MPSRC for matching} 1120 1600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1560 0 0 {name=MNOUT l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1530 0 0 {name=l181 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1420 1560 0 0 {name=l182 sig_type=std_logic lab=dn_out}
@@ -319,7 +319,7 @@ C {lab_pin.sym} 2520 1530 0 0 {name=l191 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2520 1590 0 0 {name=l192 sig_type=std_logic lab=vss}
 T {estimated wire load} 2560 1600 0 0 0.15 0.15 {}
 T {REPLICA} -60 1710 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPRSRC l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPRSRC l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 0 {name=l193 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1820 0 0 {name=l194 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1850 0 0 {name=l195 sig_type=std_logic lab=ra2}
@@ -337,7 +337,7 @@ C {lab_pin.sym} 700 1820 0 0 {name=l202 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 1850 0 0 {name=l203 sig_type=std_logic lab=rb2}
 C {lab_pin.sym} 740 1820 0 0 {name=l204 sig_type=std_logic lab=vss}
 T {quarter of MNOUT, always on} 760 1860 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1820 0 0 {name=MNRSINK l=2u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1820 0 0 {name=MNRSINK l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1790 0 0 {name=l205 sig_type=std_logic lab=rb2}
 C {lab_pin.sym} 1060 1820 0 0 {name=l206 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1100 1850 0 0 {name=l207 sig_type=std_logic lab=vss}
