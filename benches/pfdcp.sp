@@ -1,6 +1,6 @@
 PFD, pump and loop filter with the VCO control port, real bias and bandgap
 
-.param per=1.6n tedge=30p tstart=0.5n offset=0 step=15p vstart=0.6
+.param per=1.6n tedge=30p tstart=0.5n offset=0 step=15p vstart=0.6 settle=6
 .options method=trap
 
 * SUPPLIES
@@ -17,12 +17,12 @@ XML5 ib_div1 ib_div1 0 0 sg13_lv_nmos w=4u l=1u ng=1
 XML6 ib_div2 ib_div2 0 0 sg13_lv_nmos w=4u l=1u ng=1
 
 * REFERENCE AND FEEDBACK
-* Feedback is late by offset for six cycles, then by offset plus step, from
+* Feedback is late by offset for settle cycles, then by offset plus step, from
 * two sources in series, so one run gives the charge at two offsets.
 Vref refsrc 0 PULSE(0 {vdd} {tstart} {tedge} {tedge} {per/2 - tedge} {per})
 Rref refsrc refin 50
-Vfb1 fbsrc fbmid PULSE(0 {vdd} {tstart + offset} {tedge} {tedge} {per/2 - tedge} {per} 6)
-Vfb2 fbmid 0 PULSE(0 {vdd} {tstart + 6 * per + offset + step} {tedge} {tedge} {per/2 - tedge} {per})
+Vfb1 fbsrc fbmid PULSE(0 {vdd} {tstart + offset} {tedge} {tedge} {per/2 - tedge} {per} {settle})
+Vfb2 fbmid 0 PULSE(0 {vdd} {tstart + settle * per + offset + step} {tedge} {tedge} {per/2 - tedge} {per})
 Rfb fbsrc fbin 50
 xrefbuf refin ref vdd 0 refbuf
 xfbbuf fbin fb vdd 0 refbuf
@@ -67,16 +67,12 @@ option numdgt=12
 
 * WINDOWS
 * The pump settles over about five cycles after the start fixture lets go.
-* Cycles 4 and 5 are on time and cycles 7 and 8 late by step, each window
-* closing 300 ps before a reference edge.
-set on_start = 6.6n
-set on_stop = 9.8n
-set late_start = 11.4n
-set late_stop = 14.6n
-set on_middle = 8.2n
+* The two cycles before the step are on time and the second and third after
+* it late by step, each window closing 300 ps before a reference edge. A point
+* whose on-time charge still changes by more than drift_limit from one cycle
+* to the next is run again with twice the settling cycles.
 set step = 15e-12
 set cycles = 2
-* largest change of the on-time charge from cycle 4 to cycle 5
 set drift_limit = 0.2e-15
 
 * ZERO-CHARGE OFFSET AT EACH VCTRL
@@ -88,24 +84,44 @@ set slope_least = 1
 * Each point starts from a reset, because ngspice crashed once after altering
 * the fixture between runs.
 foreach volts 0.33 0.43 0.6 0.77 0.87
-  alterparam vstart = $volts
-  reset
-  tran 10p $late_stop
-  meas tran q_on integ i(vmeas) from=$on_start to=$on_stop
-  meas tran q_fourth integ i(vmeas) from=$on_start to=$on_middle
-  meas tran q_late integ i(vmeas) from=$late_start to=$late_stop
-  meas tran vend find v(vctrl) at=$on_stop
-  set charge_on = "$&q_on"
-  let drift = abs(q_on - 2 * q_fourth)
-  set drift = "$&drift"
-  set charge_late = "$&q_late"
-  set vctrl_end = "$&vend"
-  destroy all
-
-  if $drift > $drift_limit
+  set settled = 0
+  foreach settle 6 12
+    if $settled eq 0
+      let edge = 0.5e-9 + $settle * 1.6e-9 - 0.3e-9
+      let on_start = edge - 2 * 1.6e-9
+      let on_middle = edge - 1.6e-9
+      let late_start = edge + 1.6e-9
+      let late_stop = edge + 3 * 1.6e-9
+      set on_start = "$&on_start"
+      set on_middle = "$&on_middle"
+      set on_stop = "$&edge"
+      set late_start = "$&late_start"
+      set late_stop = "$&late_stop"
+      alterparam vstart = $volts
+      alterparam settle = $settle
+      reset
+      tran 10p $late_stop
+      meas tran q_on integ i(vmeas) from=$on_start to=$on_stop
+      meas tran q_first integ i(vmeas) from=$on_start to=$on_middle
+      meas tran q_late integ i(vmeas) from=$late_start to=$late_stop
+      meas tran vend find v(vctrl) at=$on_stop
+      set charge_on = "$&q_on"
+      set charge_late = "$&q_late"
+      set vctrl_end = "$&vend"
+      let drift = abs(q_on - 2 * q_first)
+      set drift = "$&drift"
+      destroy all
+      if $drift le $drift_limit
+        set settled = 1
+        set point_settle = $settle
+      end
+    end
+  end
+  if $settled eq 0
     echo "pfdcp: on-time charge still drifts $drift C a cycle at $volts V"
     quit 1
   end
+
   let slope = ($charge_late - $charge_on) / $cycles / $step
   if slope < 50e-6
     echo "pfdcp: charge slope $&slope A at $volts V, below a quarter of Icp"
@@ -132,6 +148,7 @@ foreach volts 0.33 0.43 0.6 0.77 0.87
   if magnitude > $worst
     set worst = "$&magnitude"
     set worst_volts = $volts
+    set worst_settle = $point_settle
     let seconds = offset_ps * 1e-12
     set worst_offset = "$&seconds"
   end
@@ -150,9 +167,16 @@ echo "slope_min_ua = $&slope_min_ua"
 alterparam offset = $worst_offset
 alterparam step = 0
 alterparam vstart = $worst_volts
+alterparam settle = $worst_settle
 reset
-tran 10p $late_stop
-meas tran q_lock integ i(vmeas) from=$on_start to=$late_stop
+let edge = 0.5e-9 + $worst_settle * 1.6e-9 - 0.3e-9
+let lock_start = edge - 2 * 1.6e-9
+let lock_stop = edge + 3 * 1.6e-9
+set lock_start = "$&lock_start"
+set lock_stop = "$&lock_stop"
+destroy all
+tran 10p $lock_stop
+meas tran q_lock integ i(vmeas) from=$lock_start to=$lock_stop
 let residual_fc = q_lock / 5 * 1e15
 echo "lock_residual_fc = $&residual_fc"
 echo "lock_vctrl = $worst_volts"
