@@ -81,4 +81,53 @@ Net charge and static phase error
 
 In lock the pump's net charge comes from the reset overlap, in which both switches conduct for about 120 to 230 ps, from the switches' edges, and from mismatch between each side and its replica. We matched the turn-off of the up switch to that of the dn switch by the width of its driver's pull-up. The current sources and their replicas are long devices, because a 2 mV threshold difference between the source and its replica moved the zero-charge offset by about 19 ps at slow and vctrl 0.87 V, where the up source is near its compliance.
 
-The pfdcp bench finds the zero-charge offset at vctrl 0.33, 0.43, 0.6, 0.77 and 0.87 V. Each point is one run from the operating point: the feedback is on time for six cycles and then late by 15 ps, and the charge of cycles 4 and 5 and of cycles 7 and 8 gives the slope and the offset. The run stops with an error when the charge of cycle 5 differs from that of cycle 4 by more than 0.2 fC. The spur is taken from the ripple at the varactor nodes in a run at the worst point's offset, with the highest KVCO at the lock point measured on the first landing (610 MHz/V). pfdcp_period steps the offset through 100 to 700 ps either way for the sign of the mean charge, and finds the blind time by halving.
+The pfdcp bench finds the zero-charge offset at vctrl 0.33, 0.43, 0.6, 0.77 and 0.87 V. Each point is one run from the operating point: the feedback is on time for six cycles and then late by 15 ps, and the charge of the two cycles before the step and of the second and third after it gives the slope and the offset. A point whose charge still changes by more than 0.2 fC from one cycle to the next is run again with twelve cycles before the step, and the bench stops with an error if it still drifts. The slope is taken on the late side, where the up switch has only begun to conduct, so it lies below Icp (down to 111 µA at slow and 0.87 V). For a point whose offset is negative, where the dn current sets the slope, the figure is therefore on the high side, by up to about 5 ps in one tt sample, and the residual charge of the lock run shows by how much. The spur is taken from the ripple at the varactor nodes in a run at the worst point's offset, with the highest KVCO at the lock point measured on the first landing (610 MHz/V). pfdcp_period steps the offset through 100 to 700 ps either way for the sign of the mean charge, and finds the blind time by halving.
+
+Results
+-------
+
+All figures are from the schematic. The pfdcp rows hold 16 mismatch samples at each corner, and the other figures are taken without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - Icp at out 0.6 V (cp), µA
+     - 199.1
+     - 173.7
+     - 229.5
+   * - net charge a cycle at zero offset, vctrl 0.33 to 0.87 V (pfdcp), fC
+     - −0.51 to 0.54
+     - −0.92 to 0.69
+     - 0.02 to 0.59
+   * - static phase error, worst of 16 samples (pfdcp), ps
+     - 17.9
+     - 24.1
+     - 13.8
+   * - 625 MHz spur (pfdcp), dBc
+     - −81.0
+     - −80.8
+     - −80.6
+   * - least charge slope without mismatch (pfdcp), µA
+     - 150
+     - 111
+     - 185
+   * - blind time (pfdcp_period), share of the period
+     - 0.21
+     - 0.30
+     - 0.16
+   * - preset settling to 5 mV (cp), µs
+     - 0.43
+     - 0.71
+     - 0.24
+   * - preset offset from vbg (cp), mV
+     - −6.8
+     - −11.8
+     - −2.5
+   * - leakage of the tri-stated pump at out and hold (cp), nA
+     - 0.02
+     - 2.1
+     - 0.05
