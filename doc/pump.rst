@@ -1,0 +1,133 @@
+Pump, filter and preset
+=======================
+
+The pump steers a 200 µA source and sink between the filter (out) and a dump node that a unity-gain buffer holds at out. A replica branch, a quarter of each side, sits at the same voltage as out, and its amplifier sets the source's gate so that the replica's up and down currents match there. The sink mirrors a reference current of 0.6 V across an rppd, so Icp·R1 follows the bandgap and not the resistor. The switch drivers gate up and dn with the enable, which tri-states the pump.
+
+The filter is third order. C1 is reached from outside the filter on its own port (hold), so that the preset can charge it directly.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - port
+     - direction
+     - function
+   * - cp
+     - up, upb, dn, dnb
+     - in
+     - PFD outputs and their complements
+   * - cp
+     - out
+     - inout
+     - pump output, the filter's pump node (vcp)
+   * - cp
+     - hold
+     - inout
+     - C1's node, driven only while vctrl_preset is asserted
+   * - cp
+     - vref
+     - in
+     - bandgap output (vbg), 0.6 V
+   * - cp
+     - icp0, icp1
+     - in
+     - pump current code (100, 150, 200, 250 µA)
+   * - cp
+     - en, preset
+     - in
+     - cp_en and vctrl_preset
+   * - lpf
+     - vcp, hold, vctrl
+     - inout
+     - pump node, C1's node, VCO control port
+
+Filter
+------
+
+The filter was retuned with the VCO's control port counted, four 19.6 kΩ feeds into about 0.17 and 0.41 pF a side. With the planned Icp and KVCO the linear loop of model/loop.py gives 3.68 MHz and 64.0° of margin, and 3.01 to 4.44 MHz with at least 61.0° over loop gains of 0.80 to 1.24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - value
+     - kit device
+   * - R1
+     - 6.0 kΩ
+     - rppd, 1 × 23.08 µm
+   * - C1
+     - 80 pF
+     - eight cap_cmim of 81.6 µm square
+   * - C2
+     - 0.2 pF
+     - cap_cmim, 11.5 µm square
+   * - R3
+     - 1.0 kΩ
+     - rppd, 1 × 3.62 µm
+   * - C3
+     - 0.1 pF
+     - cap_cmim, 8.1 µm square
+
+Preset
+------
+
+While vctrl_preset is asserted, a follower with a 400 µA tail copies vbg and two switches connect it to out and to hold. Through R1 alone C1 would take about 2 µs, so hold is driven directly. The follower's tail is off outside the preset, and its load is parked off.
+
+Net charge and static phase error
+---------------------------------
+
+In lock the pump's net charge comes from the reset overlap, in which both switches conduct for about 120 to 230 ps, from the switches' edges, and from mismatch between each side and its replica. We matched the turn-off of the up switch to that of the dn switch by the width of its driver's pull-up. The current sources and their replicas are long devices, because a 2 mV threshold difference between the source and its replica moved the zero-charge offset by about 19 ps at slow and vctrl 0.87 V, where the up source is near its compliance.
+
+The pfdcp bench finds the zero-charge offset at vctrl 0.33, 0.43, 0.6, 0.77 and 0.87 V. Each point is one run from the operating point: the feedback is on time for six cycles and then late by 15 ps, and the charge of the two cycles before the step and of the second and third after it gives the slope and the offset. A point whose charge still changes by more than 0.2 fC from one cycle to the next is run again with twelve cycles before the step, and the bench stops with an error if it still drifts. The slope is taken on the late side, where the up switch has only begun to conduct, so it lies below Icp (down to 111 µA at slow and 0.87 V). For a point whose offset is negative, where the dn current sets the slope, the figure is therefore on the high side, by up to about 5 ps in one tt sample, and the residual charge of the lock run shows by how much. The spur is taken from the ripple at the varactor nodes in a run at the worst point's offset, with the highest KVCO at the lock point measured on the first landing (610 MHz/V). pfdcp_period steps the offset through 100 to 700 ps either way for the sign of the mean charge, and finds the blind time by halving.
+
+Results
+-------
+
+All figures are from the schematic. The pfdcp rows hold 16 mismatch samples at each corner, and the other figures are taken without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - Icp at out 0.6 V (cp), µA
+     - 199.1
+     - 173.7
+     - 229.5
+   * - net charge a cycle at zero offset, vctrl 0.33 to 0.87 V (pfdcp), fC
+     - −0.51 to 0.54
+     - −0.92 to 0.69
+     - 0.02 to 0.59
+   * - static phase error, worst of 16 samples (pfdcp), ps
+     - 17.9
+     - 24.1
+     - 13.8
+   * - 625 MHz spur (pfdcp), dBc
+     - −81.0
+     - −80.8
+     - −80.6
+   * - least charge slope without mismatch (pfdcp), µA
+     - 150
+     - 111
+     - 185
+   * - blind time (pfdcp_period), share of the period
+     - 0.21
+     - 0.30
+     - 0.16
+   * - preset settling to 5 mV (cp), µs
+     - 0.43
+     - 0.71
+     - 0.24
+   * - preset offset from vbg (cp), mV
+     - −6.8
+     - −11.8
+     - −2.5
+   * - leakage of the tri-stated pump at out and hold (cp), nA
+     - 0.02
+     - 2.1
+     - 0.05
