@@ -1,0 +1,534 @@
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
+from measure import blocks, edges  # noqa: E402
+from model import loop as linear  # noqa: E402
+
+# LOOP
+F_REF = 625e6
+REF_RANGE = (612.5e6, 637.5e6)
+N_DIV = 24
+LOCK_WINDOW = (0.43, 0.77)
+V_PRESET = 0.6
+ICP_CODE = 2                 # 200 uA, the plan's current
+BAND_STEP = 0.0075           # nominal, only to guess the first band to measure
+
+# VCO RUNS
+VCO_STEP = 1 / (15e9 * 50)
+VCO_STOP = 1.4e-9
+VCO_WINDOW = 0.6e-9          # after the start-up from the kick
+CURVE_OFFSETS = (-0.08, 0.0, 0.08)
+PORT_FREQUENCY = 4e6         # near the loop's unity-gain frequency
+
+# ILFD RUNS
+ILFD_STEP = 4e-12
+ILFD_STOP = 3.0e-9
+ILFD_WINDOW = 1.5e-9
+ILFD_LOCK_SHARE = 0.04       # half the plan's 8% locking range, not measured here
+
+# PFD RUN
+PFD_STEP = 1e-12
+
+CLOCK_TREE = "\n".join(
+    f"r{index}{side} {node} t{index}{side} 20\nc{index}{side} t{index}{side} 0 33.3f"
+    for side in "pn"
+    for index, node in enumerate((f"clk_out_{side}", f"t1{side}", f"t2{side}"), start=1)
+)
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+# NETLIST PORTS
+def subckt_ports(cell):
+    text = Path(env("SIGNOFF_NETLIST")).read_text()
+    match = re.search(rf"^\.subckt\s+{cell}\s+((?:.*\n)(?:\+.*\n)*)", text, flags=re.M | re.I)
+    if not match:
+        raise BenchError(f"no .subckt {cell} in {env('SIGNOFF_NETLIST')}")
+    fields = match.group(1).replace("\n+", " ").split()
+    return [field for field in fields if "=" not in field]
+
+
+def instance(name, cell, nets):
+    # Ports are joined by name, so that a port added to a cell meets a net of
+    # the same name or leaves the deck singular, never silently open.
+    ports = subckt_ports(cell)
+    return f"x{name} " + " ".join(nets.get(port, port) for port in ports) + f" {cell}"
+
+
+def code_nets(prefix, code, thermometer=False):
+    nets = {}
+    for bit in range(8):
+        on = bit < code if thermometer else (code >> bit) & 1
+        nets[f"{prefix}{bit}"] = "vdd" if on else "0"
+    return nets
+
+
+def subckt_devices(cell):
+    text = Path(env("SIGNOFF_NETLIST")).read_text()
+    match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, flags=re.M | re.I | re.S)
+    if not match:
+        raise BenchError(f"no .subckt {cell} in {env('SIGNOFF_NETLIST')}")
+    devices = []
+    for line in match.group(0).splitlines()[1:-1]:
+        fields = line.split()
+        if not fields or fields[0][0] in "*+.":
+            continue
+        model = next((field for field in fields if field in ("rppd", "rhigh", "rsil", "cap_cmim")), None)
+        if model is None:
+            raise BenchError(f"{cell}: {fields[0]} is not a kit resistor or capacitor")
+        position = fields.index(model)
+        devices.append({"name": fields[0], "nodes": fields[1:3], "terminals": fields[1:position],
+                        "model": model, "params": " ".join(fields[position + 1:])})
+    return devices
+
+
+# RUNS
+def write_spiceinit(folder):
+    osdi = Path(env("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in
+              ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    for name in ():
+        model = ROOT / "build/model" / name
+        if not model.is_file():
+            raise BenchError(f"{model} is missing: run make model")
+        lines.append(f"osdi {model}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def ngspice(folder, name, deck):
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {name}, see {log}")
+    return log
+
+
+def header(title):
+    return f"""{title}
+.include {env('SIGNOFF_HEADER')}
+.include {env('SIGNOFF_NETLIST')}
+.include {ROOT}/spice/coil.sp
+vvdd vdd 0 {{vdd}}
+vvdd25 vdd25 0 {{vdd25}}
+"""
+
+
+def bias_block():
+    return instance("bias", "bias", {"vss": "0"})
+
+
+# VCO
+def vco_circuit(preset, band, vctrl, ac=False):
+    source = f"vvctrl vctrl 0 dc {vctrl:.5f}" + (" ac 1" if ac else "")
+    vco = instance("vco", "vco", {"outp": "vco_p", "outn": "vco_n", "ib": "ib_vco", "en": "vdd",
+                                  "vss": "0", **code_nets("band", band)})
+    ilfd = instance("ilfd", "ilfd", {"injp": "vco_p", "injn": "vco_n", "outp": "div3_p",
+                                     "outn": "div3_n", "ct": "ilfd_ct", "ib": "ib_ilfd",
+                                     "en": "vdd", "vss": "0",
+                                     **code_nets("bank", preset["ilfd_bank"]),
+                                     **code_nets("tail", preset["ilfd_tail"], thermometer=True)})
+    buffer = instance("buf", "buffer", {"inp": "vco_p", "inn": "vco_n", "outp": "clk_out_p",
+                                        "outn": "clk_out_n", "ib": "ib_buf", "en": "vdd",
+                                        "vss": "0"})
+    divider = instance("div1", "cml_div2", {"inp": "div3_p", "inn": "div3_n", "outp": "div6_p",
+                                            "outn": "div6_n", "ib": "ib_div1", "en": "vdd",
+                                            "vss": "0"})
+    return f"""{bias_block()}
+{source}
+{vco}
+xcoil_vco vco_p vco_n vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
+{ilfd}
+xcoil_ilfd div3_p div3_n ilfd_ct 0 coil l={ILFD_COIL_L} q=10 f0=5g cox=10f
+{divider}
+{buffer}
+{CLOCK_TREE}
+cw_vco_p vco_p 0 6f
+cw_vco_n vco_n 0 6f
+cw_div3_p div3_p 0 5f
+cw_div3_n div3_n 0 5f
+"""
+
+
+def vco_point(folder, preset, band, vctrl):
+    name = f"vco_b{band}_{vctrl:.3f}"
+    deck = header(f"vielock model, VCO band {band} at {vctrl:.3f} V") + vco_circuit(preset, band, vctrl) + f"""
+.ic v(xvco.basep)={{0.83*vdd25+0.05}} v(xvco.basen)={{0.83*vdd25-0.05}}
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vco_p) v(vco_n)
+tran {VCO_STEP:.4e} {VCO_STOP:.4e} 0 {VCO_STEP:.4e}
+let vco = v(vco_p) - v(vco_n)
+wrdata {name}.txt vco
+quit
+.endc
+.end
+"""
+    ngspice(folder, name, deck)
+    data = edges.read_wrdata(folder / f"{name}.txt")
+    return blocks.oscillation_frequency(data["time"], data["vco"], VCO_WINDOW, VCO_STEP)
+
+
+def vco_port(folder, preset, band, vctrl):
+    deck = header("vielock model, VCO control port") + vco_circuit(preset, band, vctrl, ac=True) + f"""
+.control
+ac lin 1 {PORT_FREQUENCY:.4e} {PORT_FREQUENCY:.4e}
+let y = -i(vvctrl)
+let y_real = real(y)
+let y_imag = imag(y)
+echo "port_real = $&y_real"
+echo "port_imag = $&y_imag"
+quit
+.endc
+.end
+"""
+    log = ngspice(folder, "port", deck)
+    values = blocks.read_values(log, ["port_real", "port_imag"])
+    return blocks.port_network(PORT_FREQUENCY, complex(values["port_real"], values["port_imag"]))
+
+
+class Tuning:
+    def __init__(self, folder, preset):
+        self.folder, self.preset = folder, preset
+        self.points = {}
+
+    def frequency(self, band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in self.points:
+            self.points[key] = vco_point(self.folder, self.preset, band, key[1])
+        return self.points[key]
+
+    def curve(self, band):
+        return sorted((v, f) for (b, v), f in self.points.items() if b == band)
+
+    def at_preset(self):
+        return {b: f for (b, v), f in self.points.items() if v == V_PRESET}
+
+    def search(self, target, guess):
+        # The band search compares counts taken at the preset, so it ends in
+        # the band whose frequency at the preset lies nearest the target.
+        band = guess
+        for _ in range(4):
+            self.frequency(band, V_PRESET)
+            known = self.at_preset()
+            if len(known) >= 2:
+                chosen = blocks.nearest_band(blocks.band_model(known), target)
+            else:
+                steps = math.log(known[band] / target) / BAND_STEP
+                chosen = min(15, max(0, band + round(steps)))
+            if chosen == band:
+                return band
+            band = chosen
+        raise BenchError(f"band search for {target:.5e} Hz did not settle")
+
+    def lock(self, band, target):
+        for offset in CURVE_OFFSETS:
+            self.frequency(band, V_PRESET + offset)
+        vctrl, kvco = blocks.lock_point(self.curve(band), target)
+        if not 0.2 <= vctrl <= 1.0:
+            raise BenchError(f"band {band} locks {target:.5e} Hz at {vctrl:.3f} V")
+        return vctrl, kvco
+
+
+# ILFD
+def ilfd_point(folder, preset, bank):
+    name = f"ilfd_bank{bank}"
+    ilfd = instance("ilfd", "ilfd", {"injp": "vco_p", "injn": "vco_n", "outp": "div3_p",
+                                     "outn": "div3_n", "ct": "ilfd_ct", "ib": "ib_ilfd",
+                                     "en": "vdd", "vss": "0", **code_nets("bank", bank),
+                                     **code_nets("tail", preset["ilfd_tail"], thermometer=True)})
+    vco = instance("vco", "vco", {"outp": "vco_p", "outn": "vco_n", "ib": "ib_vco", "en": "0",
+                                  "vss": "0", **code_nets("band", preset["band"])})
+    divider = instance("div1", "cml_div2", {"inp": "div3_p", "inn": "div3_n", "outp": "div6_p",
+                                            "outn": "div6_n", "ib": "ib_div1", "en": "vdd",
+                                            "vss": "0"})
+    peakdet = instance("peakdet", "peakdet", {"inp": "div3_p", "inn": "div3_n", "clk": "0",
+                                              "ib": "ib_pd", "en": "vdd", "vss": "0"})
+    deck = header(f"vielock model, free-running ILFD at bank {bank}") + f"""{bias_block()}
+vvctrl vctrl 0 {V_PRESET}
+{vco}
+xcoil_vco vco_p vco_n vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
+{ilfd}
+xcoil_ilfd div3_p div3_n ilfd_ct 0 coil l={ILFD_COIL_L} q=10 f0=5g cox=10f
+{divider}
+{peakdet}
+cw_div3_p div3_p 0 5f
+cw_div3_n div3_n 0 5f
+* start-up kick across the tank, gone after 60 ps
+ikick div3_p div3_n pulse(0 0.5m 0 10p 10p 40p 1)
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(div3_p) v(div3_n)
+tran {ILFD_STEP:.4e} {ILFD_STOP:.4e} 0 {ILFD_STEP:.4e}
+let ilfd = v(div3_p) - v(div3_n)
+wrdata {name}.txt ilfd
+quit
+.endc
+.end
+"""
+    ngspice(folder, name, deck)
+    data = edges.read_wrdata(folder / f"{name}.txt")
+    return blocks.oscillation_frequency(data["time"], data["ilfd"], ILFD_WINDOW, ILFD_STEP)
+
+
+# PFD
+def pfd_timing(folder):
+    period = 1 / F_REF
+    pfd = instance("pfd", "pfd", {"vss": "0"})
+    pump = instance("cp", "cp", {"out": "vcp", "vref": "vbg", "icp0": "0", "icp1": "vdd",
+                                 "en": "vdd", "preset": "0", "vss": "0"})
+    lockdet = instance("lockdet", "lockdet", {"clr": "0", "vss": "0"})
+    deck = header("vielock model, PFD reset pulse") + f"""{bias_block()}
+vref refsrc 0 pulse(0 {{vdd}} 1n 30p 30p {period / 2 - 30e-12:.5e} {period:.5e})
+rref refsrc refin 50
+vfb fbsrc 0 pulse(0 {{vdd}} 1n 30p 30p {period / 2 - 30e-12:.5e} {period:.5e})
+rfb fbsrc fbin 50
+{instance("refbuf", "refbuf", {"in": "refin", "out": "ref", "vss": "0"})}
+{instance("fbbuf", "refbuf", {"in": "fbin", "out": "fb", "vss": "0"})}
+{pfd}
+{pump}
+{lockdet}
+vvcp vcp 0 {V_PRESET}
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(fb) v(up) v(dn)
+tran {PFD_STEP:.4e} {1e-9 + 3.3 * period:.5e} 0 {2 * PFD_STEP:.4e}
+wrdata pfd.txt v(ref) v(fb) v(up) v(dn)
+quit
+.endc
+.end
+"""
+    ngspice(folder, "pfd", deck)
+    data = edges.read_wrdata(folder / "pfd.txt")
+    vdd = float(env("SIGNOFF_VDD"))
+    t = data["time"]
+    ref = edges.crossings(t, data["v(ref)"], vdd / 2)
+    up_rise = edges.crossings(t, data["v(up)"], vdd / 2)
+    up_fall = edges.crossings(t, data["v(up)"], vdd / 2, rising=False)
+    dn_fall = edges.crossings(t, data["v(dn)"], vdd / 2, rising=False)
+    if len(ref) < 3 or len(up_rise) < 3 or len(up_fall) < 3 or len(dn_fall) < 3:
+        raise BenchError("the PFD gives fewer than three pump pulses")
+    # the last full pulse, clear of the start
+    edge = ref[-1]
+    rise = up_rise[up_rise >= edge][0]
+    fall = up_fall[up_fall >= rise][0]
+    return {"clock_to_q": rise - edge, "pulse": fall - rise,
+            "pulse_dn": dn_fall[dn_fall >= edge][0] - rise}
+
+
+# PUMP
+def pump_currents(folder, vctrl):
+    drive = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}
+    pump = instance("cp", "cp", {**drive, "out": "vcp", "vref": "vbg", "icp0": "0",
+                                 "icp1": "vdd", "en": "en", "preset": "preset", "vss": "0"})
+    states = {"up": (1, 0, 1, 0), "dn": (0, 1, 1, 0), "both": (1, 1, 1, 0), "off": (0, 0, 0, 0),
+              "preset_low": (0, 0, 0, 1), "preset_high": (0, 0, 0, 1)}
+    lines = []
+    for state, (up, dn, enable, preset) in states.items():
+        level = {"preset_low": vctrl - 0.05, "preset_high": vctrl + 0.05}.get(state, vctrl)
+        lines += [f"alter vup dc = {up}*$vh", f"alter vupb dc = {1 - up}*$vh",
+                  f"alter vdn dc = {dn}*$vh", f"alter vdnb dc = {1 - dn}*$vh",
+                  f"alter ven dc = {enable}*$vh", f"alter vpreset dc = {preset}*$vh",
+                  f"alter vvcp dc = {level:.5f}", "op", f"let current = i(vvcp)",
+                  f'echo "i_{state} = $&current"']
+    vdd = float(env("SIGNOFF_VDD"))
+    deck = header(f"vielock model, pump currents at {vctrl:.3f} V") + f"""{bias_block()}
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+ven en 0 {{vdd}}
+vpreset preset 0 0
+vvcp vcp 0 {vctrl:.5f}
+{pump}
+.control
+set vh = {vdd}
+""" + "\n".join(lines) + """
+quit
+.endc
+.end
+"""
+    log = ngspice(folder, f"pump_{vctrl:.3f}", deck)
+    values = blocks.read_values(log, [f"i_{state}" for state in states])
+    # i(vvcp) is the current that the source takes from the pump's output
+    up, dn = values["i_up"], -values["i_dn"]
+    if up <= 0 or dn <= 0:
+        raise BenchError(f"pump current of the wrong sign at {vctrl:.3f} V: up {up:.3e}, dn {dn:.3e} A")
+    preset_conductance = (values["i_preset_low"] - values["i_preset_high"]) / 0.1
+    if preset_conductance <= 0:
+        raise BenchError("the preset does not pull vctrl towards its reference")
+    return {"up": up, "dn": dn, "both": values["i_both"], "leak": values["i_off"],
+            "preset_conductance": preset_conductance}
+
+
+# FILTER
+def filter_values(folder):
+    devices = subckt_devices("lpf")
+    lines, prints = [], []
+    for device in devices:
+        name = device["name"].lower()
+        node = f"n_{name}"
+        others = " ".join("0" for _ in device["terminals"][2:])
+        lines.append(f"v_{name} {node} 0 dc 1 ac 1")
+        lines.append(f"{device['name']} {node} 0 {others} {device['model']} {device['params']}")
+        prints.append(name)
+    control = ["op"]
+    control += [f'let value = -1 / i(v_{name})\necho "{name}_dc = $&value"' for name in prints]
+    control += ["ac lin 1 1e6 1e6"]
+    control += [f'let value = -imag(i(v_{name})) / (2 * pi * 1e6)\necho "{name}_ac = $&value"'
+                for name in prints]
+    deck = header("vielock model, filter devices") + "\n".join(lines) + "\n.control\n" \
+        + "\n".join(control) + "\nquit\n.endc\n.end\n"
+    log = ngspice(folder, "filter", deck)
+    values = blocks.read_values(log, [f"{name}_{kind}" for name in prints for kind in ("dc", "ac")])
+
+    # GROUP BY NODES
+    branches = {}
+    for device in devices:
+        name = device["name"].lower()
+        pair = tuple(sorted(device["nodes"]))
+        kind = "c" if device["model"] == "cap_cmim" else "r"
+        value = values[f"{name}_ac"] if kind == "c" else values[f"{name}_dc"]
+        if value <= 0:
+            raise BenchError(f"lpf: {device['name']} measures {value:.4g}")
+        # parallel devices on one node pair
+        old = branches.get((kind, pair))
+        if old is None:
+            branches[(kind, pair)] = value
+        else:
+            branches[(kind, pair)] = old + value if kind == "c" else 1 / (1 / old + 1 / value)
+    try:
+        zero = next(node for kind, pair in branches if kind == "r" and "vcp" in pair
+                    for node in pair if node not in ("vcp", "vctrl"))
+        result = {
+            "r1": branches.pop(("r", tuple(sorted(("vcp", zero))))),
+            "c1": branches.pop(("c", tuple(sorted((zero, "vss"))))),
+            "c2": branches.pop(("c", ("vcp", "vss"))),
+            "r3": branches.pop(("r", ("vcp", "vctrl"))),
+            "c3": branches.pop(("c", ("vctrl", "vss"))),
+        }
+    except (StopIteration, KeyError):
+        raise BenchError("lpf is not the third-order filter R1 C1, C2, R3 C3") from None
+    if branches:
+        raise BenchError(f"lpf has devices outside the third-order filter: {sorted(branches)}")
+    return result
+
+
+# LINEAR LOOP
+def interpolate(table, vctrl):
+    levels = sorted(table)
+    return float(np.interp(vctrl, levels, [table[level] for level in levels]))
+
+
+def linear_case(pump, network, kvco, vctrl):
+    icp = 0.5 * (interpolate({v: p["up"] for v, p in pump.items()}, vctrl)
+                 + interpolate({v: p["dn"] for v, p in pump.items()}, vctrl))
+    unity, margin = linear.loop_margins(icp, kvco, N_DIV, **network["filter"])
+    return {"icp": icp, "kvco": kvco, "vctrl": vctrl, "unity": unity, "margin": margin}
+
+
+def measure_blocks(folder, preset):
+    tuning = Tuning(folder, preset)
+    centre = tuning.search(N_DIV * F_REF, preset["band"])
+    vctrl_centre, kvco_centre = tuning.lock(centre, N_DIV * F_REF)
+    for vctrl in LOCK_WINDOW:
+        tuning.frequency(centre, vctrl)
+    curve = tuning.curve(centre)
+
+    lock = {"centre": (centre, vctrl_centre, kvco_centre)}
+    for name, f_ref in zip(("ref_low", "ref_high"), REF_RANGE):
+        band = tuning.search(N_DIV * f_ref, centre)
+        lock[name] = (band, *tuning.lock(band, N_DIV * f_ref))
+    for name, vctrl in zip(("window_low", "window_high"), LOCK_WINDOW):
+        nearest = sorted(curve, key=lambda point: abs(point[0] - vctrl))[:3]
+        lock[name] = (centre, vctrl, blocks.slope_at(nearest, vctrl))
+
+    port = vco_port(folder, preset, centre, vctrl_centre)
+    pump = {vctrl: pump_currents(folder, vctrl) for vctrl in (LOCK_WINDOW[0], V_PRESET, LOCK_WINDOW[1])}
+    network = {"filter": filter_values(folder), "r_port": port[0], "c_port": port[1]}
+    return {"tuning": tuning, "lock": lock, "pump": pump, "network": network,
+            "pfd": pfd_timing(folder)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Behavioural loop from block runs at one corner.")
+    parser.add_argument("--loop", action="store_true",
+                        help="go on to the split run and compare the model with the transistors")
+    args = parser.parse_args(argv)
+    try:
+        corner = env("SIGNOFF_CORNER")
+        folder = Path(env("SIGNOFF_DIR"))
+        if corner not in PRESETS:
+            raise BenchError(f"no preset codes for corner {corner}")
+        write_spiceinit(folder)
+        measured = measure_blocks(folder, PRESETS[corner])
+
+        # BLOCK FIGURES
+        print("run: block measurements, schematic")
+        network, pfd = measured["network"], measured["pfd"]
+        for name, value in network["filter"].items():
+            scale = 1e-3 if name.startswith("r") else 1e12
+            print(f"{name}_{'kohm' if name.startswith('r') else 'pf'} = {value * scale:.4g}")
+        print(f"port_r_kohm = {network['r_port'] * 1e-3:.4g}")
+        print(f"port_c_pf = {network['c_port'] * 1e12:.4g}")
+        print(f"port_pole_mhz = {1e-6 / (2 * math.pi * network['r_port'] * network['c_port']):.4g}")
+        for vctrl, pump in measured["pump"].items():
+            tag = f"{round(vctrl * 100):d}"
+            print(f"icp_up_{tag}_ua = {pump['up'] * 1e6:.4g}")
+            print(f"icp_dn_{tag}_ua = {pump['dn'] * 1e6:.4g}")
+        print(f"pfd_clock_to_q_ps = {pfd['clock_to_q'] * 1e12:.4g}")
+        print(f"pfd_reset_pulse_ps = {pfd['pulse'] * 1e12:.4g}")
+        for (band, vctrl), frequency in sorted(measured["tuning"].points.items()):
+            print(f"f_band{band}_{round(vctrl * 1000):d}mv_ghz = {frequency * 1e-9:.6g}")
+
+        # LINEAR LOOP
+        print("run: linear loop from the block measurements, model")
+        for name, (band, vctrl, kvco) in measured["lock"].items():
+            case = linear_case(measured["pump"], network, kvco, vctrl)
+            print(f"case_{name}_band = {band}")
+            print(f"case_{name}_vctrl_v = {vctrl:.4f}")
+            print(f"case_{name}_kvco_mhz_v = {kvco * 1e-6:.4g}")
+            print(f"case_{name}_icp_ua = {case['icp'] * 1e6:.4g}")
+            print(f"bandwidth_mhz = {case['unity'] * 1e-6:.4g}")
+            print(f"phase_margin_deg = {case['margin']:.4g}")
+
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    except (BenchError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,137 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+# PRINTED VALUES
+def read_values(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = VALUE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise ValueError(f"{path}: {name} printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}: {name} = {text} is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: {name} is not finite")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
+# OSCILLATOR
+def oscillation_frequency(t, v, start, step=0.0, cycles=8):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("time and signal must be one-dimensional and of equal length")
+    index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0) & (t[:-1] >= start))[0]
+    if len(index) < cycles + 1:
+        raise ValueError(f"{len(index)} rising crossings after {start:g} s, need {cycles + 1}")
+    edges = t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    measured = (len(edges) - 1) / (edges[-1] - edges[0])
+
+    # Trapezoidal integration turns an LC tank by 2 atan(wh/2) a step instead
+    # of wh, so a run at a fixed step reads slow by (wh)^2/12.
+    slow = (2 * math.pi * measured * step) ** 2 / 12
+    return measured / (1 - slow)
+
+
+def tuning_fit(points):
+    points = sorted(points)
+    if len(points) < 3:
+        raise ValueError(f"{len(points)} tuning points, need 3")
+    v = np.array([point[0] for point in points])
+    f = np.array([point[1] for point in points])
+    if np.any(np.diff(v) <= 0):
+        raise ValueError("two tuning points at the same vctrl")
+    centre = float(v.mean())
+    coefficients = np.polyfit(v - centre, f, 2)
+    return centre, coefficients
+
+
+def slope_at(points, vctrl):
+    centre, (c2, c1, _) = tuning_fit(points)
+    return float(2 * c2 * (vctrl - centre) + c1)
+
+
+def lock_point(points, target, reach=0.15):
+    centre, (c2, c1, c0) = tuning_fit(points)
+    low, high = min(p[0] for p in points) - reach, max(p[0] for p in points) + reach
+    roots = np.roots([c2, c1, c0 - target]) if abs(c2) > 0 else np.array([(target - c0) / c1])
+    inside = [float(r.real) + centre for r in np.atleast_1d(roots)
+              if abs(r.imag) < 1e-9 and low <= r.real + centre <= high
+              and 2 * c2 * r.real + c1 > 0]
+    if not inside:
+        raise ValueError(f"no rising crossing of {target:.5e} Hz between {low:.3f} and {high:.3f} V")
+    vctrl = min(inside, key=lambda root: abs(root - centre))
+    return vctrl, slope_at(points, vctrl)
+
+
+# BANDS
+def band_model(measured):
+    # A higher code adds bank capacitance, so 1/f^2 rises with the code.
+    if len(measured) < 2:
+        raise ValueError("need two bands")
+    codes = np.array(sorted(measured), dtype=float)
+    inverse = np.array([1 / measured[int(code)] ** 2 for code in codes])
+    slope, intercept = np.polyfit(codes, inverse, 1)
+    if slope <= 0:
+        raise ValueError("frequency does not fall with the band code")
+    return intercept, slope
+
+
+def band_frequency(model, code):
+    intercept, slope = model
+    return 1 / math.sqrt(intercept + slope * code)
+
+
+def nearest_band(model, target, codes=range(16)):
+    return min(codes, key=lambda code: abs(band_frequency(model, code) - target))
+
+
+# CONTROL PORT
+def port_network(frequency, admittance):
+    # One series R and C that give the port's admittance at this frequency.
+    if frequency <= 0:
+        raise ValueError("frequency must be positive")
+    if admittance == 0:
+        raise ValueError("port admittance is zero")
+    impedance = 1 / complex(admittance)
+    resistance = impedance.real
+    capacitance = -1 / (2 * math.pi * frequency * impedance.imag) if impedance.imag else -1
+    if resistance < 0 or capacitance <= 0:
+        raise ValueError(f"port is not a series R and C: Z = {impedance:.4g} ohm")
+    return resistance, capacitance
+
+
+# PHASE ERROR
+def settled_value(errors, last=20):
+    if len(errors) < 2 * last:
+        raise ValueError(f"{len(errors)} reference cycles, need {2 * last}")
+    values = np.array([error for _, error in errors])
+    return float(values[-last:].mean()), float(values[-last:].mean() - values[-2 * last:-last].mean())
+
+
+def settle_time(errors, band, start=0.0, last=20):
+    settled, _ = settled_value(errors, last)
+    outside = [index for index, (_, error) in enumerate(errors) if abs(error - settled) > band]
+    if outside and outside[-1] >= len(errors) - last:
+        raise ValueError(f"phase error leaves {band * 1e12:g} ps of its settled value "
+                         f"in the last {last} cycles")
+    first = outside[-1] + 1 if outside else 0
+    return errors[first][0] - start
