@@ -25,7 +25,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
 
 # BEHAVIOURAL MODEL
-model: build/model/vco.osdi build/model/vcodiv.osdi
+model: build/model/vco.osdi build/model/vcodiv.osdi build/model/vcoilfd.osdi
 
 build/model/%.osdi: model/%.va
 	@mkdir -p build/model

@@ -35,11 +35,22 @@ PORT_FREQUENCY = 4e6         # near the loop's unity-gain frequency
 # ILFD RUNS
 ILFD_STEP = 4e-12
 ILFD_STOP = 3.0e-9
-ILFD_WINDOW = 1.5e-9
+ILFD_WINDOW = 0.8e-9
 ILFD_LOCK_SHARE = 0.04       # half the plan's 8% locking range, not measured here
 
 # PFD RUN
 PFD_STEP = 1e-12
+
+# COLD START
+START_PHASES = (0.0, 0.25, 0.5, 0.75)   # feedback phase at reset, in cycles
+RESET_RELEASE = 20e-9
+COLDSTART_STOP = 40e-6
+SETTLE_BAND = 20e-12
+SETTLE_CYCLES = 20
+SETTLE_DRIFT = 1e-12         # between the last two groups of SETTLE_CYCLES
+TRIP_CODE = 6                # peak_hi at the top tail code, the longest trim
+LOCKDET_MARGIN = 50e-12
+REF_EDGE = 0.2e-9            # first rising reference edge of the model
 
 CLOCK_TREE = "\n".join(
     f"r{index}{side} {node} t{index}{side} 20\nc{index}{side} t{index}{side} 0 33.3f"
@@ -109,7 +120,7 @@ def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {osdi / name}" for name in
               ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    for name in ():
+    for name in ("vcoilfd.osdi",):
         model = ROOT / "build/model" / name
         if not model.is_file():
             raise BenchError(f"{model} is missing: run make model")
@@ -388,7 +399,8 @@ quit
     if preset_conductance <= 0:
         raise BenchError("the preset does not pull vctrl towards its reference")
     return {"up": up, "dn": dn, "both": values["i_both"], "leak": values["i_off"],
-            "preset_conductance": preset_conductance}
+            "preset_conductance": preset_conductance,
+            "preset_voltage": vctrl - 0.05 + values["i_preset_low"] / preset_conductance}
 
 
 # FILTER
@@ -444,6 +456,206 @@ def filter_values(folder):
     return result
 
 
+# COLD START
+RTL_INPUTS = ("clk_ref8", "rst_n", "standby", "cfg_addr[3:0]", "cfg_wdata[7:0]", "cfg_write",
+              "peak_hi", "phase_bad", "fbcount[2:0]")
+RTL_OUTPUTS = ("cfg_rdata[7:0]", "locked", "band[3:0]", "ilfd_bank[3:0]", "ilfd_tail[5:0]",
+               "icp[1:0]", "vco_en", "ilfd_en", "buf_en", "div_en", "count_en", "cp_en",
+               "vctrl_preset", "lock_clr")
+
+
+def bits(port):
+    match = re.fullmatch(r"(\w+)\[(\d+):0\]", port)
+    if not match:
+        return [port]
+    return [f"{match.group(1)}{bit}" for bit in range(int(match.group(2)), -1, -1)]
+
+
+def compile_rtl(folder):
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise BenchError("no RTL in rtl/")
+    result = subprocess.run(["iverilog", "-g2012", "-s", "vielock_ctrl", "-o", "vielock_ctrl",
+                             *map(str, sources)], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed\n{result.stdout}{result.stderr}")
+    return folder / "vielock_ctrl"
+
+
+def line_fit(table):
+    levels = sorted(table)
+    slope, intercept = np.polyfit(levels, [table[level] for level in levels], 1)
+    return intercept, slope
+
+
+def plant_parameters(measured):
+    tuning = measured["tuning"]
+    band, _, _ = measured["lock"]["centre"]
+    centre, (c2, c1, c0) = blocks.tuning_fit(tuning.curve(band))
+    offset = V_PRESET - centre
+    intercept, slope = blocks.band_model(tuning.at_preset())
+    reference = intercept + slope * band
+    banks = measured["ilfd"]
+    bank_intercept, bank_slope = blocks.band_model(banks)
+    bank_centre = 8
+    return {
+        "fvco": c0 + c1 * offset + c2 * offset ** 2, "bandc": band,
+        "bandslope": slope / reference, "v0": V_PRESET, "k1": c1 + 2 * c2 * offset, "k2": c2,
+        "filfd": 1 / math.sqrt(bank_intercept + bank_slope * bank_centre), "bankc": bank_centre,
+        "bankslope": bank_slope / (bank_intercept + bank_slope * bank_centre),
+        "lockshare": ILFD_LOCK_SHARE, "ndiv": N_DIV // 3,
+    }
+
+
+def coldstart_deck(measured, rtl, phase0):
+    period = 1 / F_REF
+    network, pfd, pump = measured["network"], measured["pfd"], measured["pump"]
+    up0, up1 = line_fit({v: p["up"] for v, p in pump.items()})
+    dn0, dn1 = line_fit({v: p["dn"] for v, p in pump.items()})
+    leak = float(np.mean([p["leak"] for p in pump.values()]))
+    preset = pump[V_PRESET]
+    plant = " ".join(f"{name}={value:.9g}" for name, value in plant_parameters(measured).items())
+    inputs = " ".join(bit for port in RTL_INPUTS for bit in bits(port))
+    outputs = " ".join(bit for port in RTL_OUTPUTS for bit in bits(port))
+    analog = ("band3 band2 band1 band0 ilfd_bank3 ilfd_bank2 ilfd_bank1 ilfd_bank0 "
+              "vco_en ilfd_en div_en cp_en vctrl_preset up dn locked")
+    zeros = [bit for port in ("standby", "cfg_addr[3:0]", "cfg_wdata[7:0]", "cfg_write")
+             for bit in bits(port)]
+    filter_values = network["filter"]
+    return f"""vielock model, cold start from reset
+.param vdd = {float(env('SIGNOFF_VDD')):.4g}
+.model plant vcoilfd ({plant} fref={F_REF:.6g} tref={REF_EDGE:.4g} phase0={phase0})
+vvdd vdd 0 {{vdd}}
+
+* RESET AND CLOCKS
+vrst rstsrc 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {{vdd}})
+.model sense adc_bridge(in_low = {{vdd/2}} in_high = {{vdd/2}} rise_delay = 1e-13 fall_delay = 1e-13)
+ainputs [refsrc rstsrc fb] [refd rst_n fbd] sense
+.model divider d_fdiv(div_factor = 8 high_cycles = 4 i_count = 0 rise_delay = 20p fall_delay = 20p)
+aref8 refd clk_ref8 divider
+.model low d_pulldown(load = 1e-15)
+.model high d_pullup(load = 1e-15)
+{chr(10).join(f"a{bit} {bit} low" for bit in zeros)}
+aone one high
+
+* FEEDBACK PRESCALER
+.model inverter d_inverter(rise_delay = 10p fall_delay = 10p)
+.model latch d_dlatch(data_delay = 10p enable_delay = 10p set_delay = 10p reset_delay = 10p
++ ic = 0 rise_delay = 10p fall_delay = 10p)
+.model gate d_and(rise_delay = 10p fall_delay = 10p)
+.model toggle d_tff(clk_delay = 20p set_delay = 20p reset_delay = 20p ic = 0
++ rise_delay = 10p fall_delay = 10p)
+afbb fbd fbb inverter
+agate_enable count_en fbb NULL NULL gate_open NULL latch
+agate [fbd gate_open] fb_gated gate
+acount0 one fb_gated NULL NULL fbcount0 fbcount0b toggle
+acount1 one fbcount0b NULL NULL fbcount1 fbcount1b toggle
+acount2 one fbcount1b NULL NULL fbcount2 fbcount2b toggle
+
+* PEAK DETECTOR
+.model detector d_and(rise_delay = 20n fall_delay = 20n)
+apeak [ilfd_tail{TRIP_CODE - 1} ilfd_en] peak_hi detector
+
+* LOGIC
+actrl [{inputs}] [{outputs}] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["{rtl}"]
+.model level dac_bridge(out_low = 0 out_high = {{vdd}} out_undef = {{vdd/2}} t_rise = 20p t_fall = 20p)
+alevels [{analog}] [{" ".join(f"{name}_a" for name in analog.split())}] level
+
+* PFD
+.model flop d_dff(clk_delay = {pfd['clock_to_q']:.4e} set_delay = 1p reset_delay = 1p ic = 0
++ rise_delay = 1e-13 fall_delay = 1e-13)
+.model reset_gate d_and(rise_delay = {max(pfd['pulse'] - 1e-12, 1e-12):.4e} fall_delay = 10p)
+* The pump's enable also gates the PFD's inputs, to save time points while
+* the logic calibrates. The logic reads phase_bad only once the pump is on.
+.model enable d_and(rise_delay = 1e-13 fall_delay = 1e-13)
+aref_gate [refd cp_en] ref enable
+afb_gate [fbd cp_en] fb_pfd enable
+aup one ref NULL pfd_reset up NULL flop
+adn one fb_pfd NULL pfd_reset dn NULL flop
+apfd_reset [up dn] pfd_reset reset_gate
+
+
+* LOCK DETECTOR
+.model late d_buffer(rise_delay = {pfd['clock_to_q'] + pfd['pulse'] + LOCKDET_MARGIN:.4e} fall_delay = 10p)
+.model sample d_dff(clk_delay = 10p set_delay = 10p reset_delay = 10p ic = 0
++ rise_delay = 10p fall_delay = 10p)
+.model either d_or(rise_delay = 10p fall_delay = 10p)
+.model hold d_srlatch(sr_delay = 10p enable_delay = 10p set_delay = 10p reset_delay = 10p ic = 0
++ rise_delay = 10p fall_delay = 10p)
+aref_late ref ref_late late
+afb_late fb_pfd fb_late late
+aup_sample up ref_late NULL NULL up_late NULL sample
+adn_sample dn fb_late NULL NULL dn_late NULL sample
+abad_set [up_late dn_late] bad_set either
+abad bad_set lock_clr one NULL NULL phase_bad NULL hold
+
+* PUMP AND PRESET
+bpump 0 vcp i = (({up0:.6e} + {up1:.6e} * v(vcp)) * v(up_a)
++ - ({dn0:.6e} + {dn1:.6e} * v(vcp)) * v(dn_a)) / {{vdd}} + {leak:.4e}
+bpreset 0 vcp i = v(vctrl_preset_a) / {{vdd}} * {preset['preset_conductance']:.5e}
++ * ({preset['preset_voltage']:.5f} - v(vcp))
+
+* FILTER AND CONTROL PORT
+r1 vcp zero {filter_values['r1']:.6g}
+c1 zero 0 {filter_values['c1']:.6g}
+c2 vcp 0 {filter_values['c2']:.6g}
+r3 vcp vctrl {filter_values['r3']:.6g}
+c3 vctrl 0 {filter_values['c3']:.6g}
+rport vctrl vvar {network['r_port']:.6g}
+cport vvar 0 {network['c_port']:.6g}
+.ic v(vcp) = 0 v(zero) = 0 v(vctrl) = 0 v(vvar) = 0
+
+* OSCILLATOR, ILFD AND DIVIDERS
+nplant vvar band3_a band2_a band1_a band0_a ilfd_bank3_a ilfd_bank2_a ilfd_bank1_a ilfd_bank0_a
++ vco_en_a ilfd_en_a div_en_a cp_en_a refsrc fb error vdd plant
+
+.options method = trap
+.control
+set wr_singlescale
+set wr_vecnames
+save error vctrl locked_a cp_en_a band3_a band2_a band1_a band0_a
+tran 1n {COLDSTART_STOP:.4e} 0 1n
+wrdata coldstart.txt error cp_en_a locked_a
+let vctrl_end = vctrl[length(vctrl) - 1]
+let band_end = (band3_a[length(time) - 1] * 8 + band2_a[length(time) - 1] * 4
++ + band1_a[length(time) - 1] * 2 + band0_a[length(time) - 1]) / {float(env('SIGNOFF_VDD')):.4g}
+echo "vctrl_end = $&vctrl_end"
+echo "band_end = $&band_end"
+quit
+.endc
+.end
+"""
+
+
+def coldstart(folder, measured, rtl, phase0):
+    name = f"coldstart_{round(phase0 * 100):d}"
+    run = folder / name
+    run.mkdir(exist_ok=True)
+    (run / ".spiceinit").write_text((folder / ".spiceinit").read_text())
+    log = ngspice(run, name, coldstart_deck(measured, rtl, phase0))
+    ends = blocks.read_values(log, ["vctrl_end", "band_end"])
+    data = edges.read_wrdata(run / "coldstart.txt")
+    t, vdd = data["time"], float(env("SIGNOFF_VDD"))
+    if t[-1] < 0.999 * COLDSTART_STOP:
+        raise BenchError(f"{name} ends at {t[-1]:.4g} s")
+    enabled = edges.crossings(t, data["cp_en_a"], vdd / 2)
+    if len(enabled) == 0:
+        raise BenchError(f"{name}: the logic never enables the pump")
+    # the model's own feedback lateness, once a reference cycle
+    first = math.ceil((enabled[0] - REF_EDGE) * F_REF)
+    ticks = REF_EDGE + np.arange(first, math.floor((t[-1] - REF_EDGE) * F_REF)) / F_REF
+    errors = list(zip(ticks, 1e-9 * np.interp(ticks, t, data["error"])))
+    settled, drift = blocks.settled_value(errors, SETTLE_CYCLES)
+    if abs(drift) > SETTLE_DRIFT:
+        raise BenchError(f"{name}: phase error still drifts {drift * 1e12:.2f} ps "
+                         f"over {SETTLE_CYCLES} cycles at {t[-1] * 1e6:.1f} us")
+    locked = edges.crossings(t, data["locked_a"], vdd / 2)
+    return {"settle": blocks.settle_time(errors, SETTLE_BAND, start=RESET_RELEASE, last=SETTLE_CYCLES),
+            "enable": enabled[0] - RESET_RELEASE, "settled": settled, "drift": drift,
+            "locked": locked[0] - RESET_RELEASE if len(locked) else float("nan"), "band": round(ends["band_end"]), "vctrl": ends["vctrl_end"]}
+
+
 # LINEAR LOOP
 def interpolate(table, vctrl):
     levels = sorted(table)
@@ -476,8 +688,10 @@ def measure_blocks(folder, preset):
     port = vco_port(folder, preset, centre, vctrl_centre)
     pump = {vctrl: pump_currents(folder, vctrl) for vctrl in (LOCK_WINDOW[0], V_PRESET, LOCK_WINDOW[1])}
     network = {"filter": filter_values(folder), "r_port": port[0], "c_port": port[1]}
+    bank_bits = sum(1 for port in subckt_ports("ilfd") if re.fullmatch(r"bank\d", port))
+    ilfd = {bank: ilfd_point(folder, preset, bank) for bank in (0, 2 ** bank_bits - 1)}
     return {"tuning": tuning, "lock": lock, "pump": pump, "network": network,
-            "pfd": pfd_timing(folder)}
+            "pfd": pfd_timing(folder), "ilfd": ilfd}
 
 
 def main(argv=None):
@@ -521,6 +735,22 @@ def main(argv=None):
             print(f"case_{name}_icp_ua = {case['icp'] * 1e6:.4g}")
             print(f"bandwidth_mhz = {case['unity'] * 1e-6:.4g}")
             print(f"phase_margin_deg = {case['margin']:.4g}")
+
+        for bank, frequency in sorted(measured["ilfd"].items()):
+            print(f"f_ilfd_bank{bank}_ghz = {frequency * 1e-9:.6g}")
+
+        # COLD START
+        print("run: cold start, behavioural loop with the logic, model")
+        rtl = compile_rtl(folder)
+        starts = [coldstart(folder, measured, rtl, phase) for phase in START_PHASES]
+        for phase, start in zip(START_PHASES, starts):
+            tag = round(phase * 100)
+            print(f"coldstart_{tag}_pump_us = {start['enable'] * 1e6:.4g}")
+            print(f"coldstart_{tag}_locked_us = {start['locked'] * 1e6:.4g}")
+            print(f"coldstart_{tag}_band = {start['band']}")
+            print(f"coldstart_{tag}_error_ps = {start['settled'] * 1e12:.3g}")
+            print(f"coldstart_{tag}_drift_ps = {start['drift'] * 1e12:.3g}")
+        print(f"coldstart_us = {max(start['settle'] for start in starts) * 1e6:.4g}")
 
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
