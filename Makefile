@@ -6,8 +6,10 @@ CELLS := vco buffer ilfd peakdet cml_div2 cml2cmos tspc_div2 prescaler refbuf pf
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 LOOP_RUN := build/signoff/vielock.sim.loop/spec/loop/tt
 LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
+NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
+NOISE_CELLS := "vco", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "refbuf", "pfd", "cp", "lpf", "bias"
 
-.PHONY: all netlist model model-loop test loop loop-full check clean
+.PHONY: all netlist model model-loop test loop loop-full noise check clean
 
 all: netlist model
 
@@ -51,6 +53,18 @@ loop-full: netlist model
 	signoff sim benches/loop_full.toml loop_full --corner tt
 	python3 benches/plot_loop.py $(LOOP_FULL_RUN)/loop.txt doc/plots/lock_transient_full.png \
 	  "Whole loop on transistors at tt, schematic"
+
+# NOISE ESTIMATE AT TT
+# A scratch configuration gives the script the corner's models and cells. The
+# model bench runs the same estimate in CI.
+noise: netlist
+	@mkdir -p build
+	@printf '%s\n' 'include = "signoff/vielock.toml"' 'name = "noise"' '' '[[bench]]' \
+	  'name = "noise"' 'command = "python3 model/noise.py"' \
+	  'cell = [$(NOISE_CELLS)]' 'minutes = 10' > build/noise.toml
+	signoff sim build/noise.toml noise --corner tt
+	python3 model/plot_noise.py $(NOISE_RUN)/noise.json doc/plots/phase_noise.png \
+	  "Output phase noise at tt, model estimate from schematic blocks (make noise)"
 
 # EVERYTHING CI CHECKS
 check: netlist model test

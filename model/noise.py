@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import inspect
 import json
 import math
 import os
@@ -12,6 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
 from measure import edges  # noqa: E402
 from model.loop import FILTER, NDIV, open_loop_gain  # noqa: E402
 
@@ -23,9 +25,7 @@ NOISE_SWEEP = "dec 10 1k 100g"  # wide enough that the sampled edges see every a
 
 # OPERATING POINT
 LOOP = {"icp": 200e-6, "kvco": 500e6, "ndiv": NDIV, "f_ref": 625e6, "vctrl": 0.6, **FILTER}
-PRESET = {"band": 8, "ilfd_bank": 4, "ilfd_tail": 6}
 ICP_CODES = {100: (0, 0), 150: (1, 0), 200: (0, 1), 250: (1, 1)}  # uA: icp0, icp1
-ILFD_COIL_L = "4n"
 
 # The ILFD follows its injection within the locking range, so its own phase
 # noise is high-passed at the half-width of that range. The hand runs at tt
@@ -42,6 +42,7 @@ VCO_SPACING = 4              # cycles between kicks, so that the tank settles
 VCO_SETTLE = 1.2e-9          # amplitude settles within 1 ns of the start kick
 VCO_STEPS = 200
 VCO_CHARGE = 5e-15           # about 3% of the tank's charge swing
+PUSH_CURRENT = 200e-6        # 5% of the tail, well above the window's frequency resolution
 # The ILFD's own noise is suppressed by its locking, so its run is coarser.
 ILFD_KICKS = 12
 ILFD_SPACING = 3
@@ -50,7 +51,7 @@ ILFD_STEPS = 100
 ILFD_CHARGE = 10e-15
 KICK_WIDTH = 0.02            # of a cycle, triangle base is twice this
 CYCLE_POINTS = 24            # bias points a cycle for the device noise
-CYCLE_FINE = 96              # bias points a cycle for the tail's imbalance
+CYCLE_FINE = 48              # bias points a cycle for the tail's imbalance
 CYCLE_SWEEP = "dec 4 1k 30g"
 
 CLOCK_TREE = "\n".join(
@@ -550,34 +551,58 @@ bcommon common 0 v=i(vforce_{node_p})+i(vforce_{node_n})
             groups_slow[group].append(np.sqrt(excess(table, groups[group][0])))
     slow = {group: (coarse, np.array(rows)) for group, rows in groups_slow.items()}
     tail_table = read_raw(folder / f"{name}_tail.raw")
+    tail = {}
     for group, (prefixes, signed) in groups.items():
         if signed:
-            slow[group] = (fine, imbalance[:, None] * np.sqrt(excess(tail_table, prefixes))[None, :])
-    return coarse, np.array(white), slow, imbalance
+            tail[group] = excess(tail_table, prefixes)
+            slow[group] = (fine, imbalance[:, None] * np.sqrt(tail[group])[None, :])
+    return coarse, np.array(white), slow, tail, (fine, imbalance)
 
 
 def oscillator(folder, name, body, nodes, forced, period, kicks, spacing, settle, steps,
-               charge, initial, tail_node, groups):
+               charge, initial, tail_node, groups, pushing=None):
     data, times = isf_run(folder, f"{name}_isf", body, nodes, period, kicks, spacing, settle,
                           steps, charge, initial, sorted(set(nodes) | set(forced)))
     t = data["time"]
     v = data[f"v({nodes[0]})"] - data[f"v({nodes[1]})"]
     frequency = 1 / measured_period(t, v, 0.8 * settle)
     phases, steps_per_charge = isf_from_record(t, v, times, charge)
-    points, white, slow, imbalance = cycle_noise(
+    points, white, slow, tail, (fine, imbalance) = cycle_noise(
         folder, f"{name}_cycle", body, nodes, data, forced, times[0] - 0.1 * period, frequency,
         tail_node, groups)
-    spectrum = cycle_phase_noise(OFFSETS, phases, steps_per_charge, points, white, slow.values())
+    order = np.argsort(phases)
+    tail_isf = float(np.mean(imbalance * np.interp(fine, phases[order], steps_per_charge[order],
+                                                   period=2 * math.pi)))
+    omega = 2 * math.pi * OFFSETS
+    tail_gain = tail_isf
+    if pushing is not None:
+        # The tail's slow noise moves the frequency through the amplitude and the
+        # varactors too, which kicks shorter than the amplitude's settling miss.
+        # A measured pushing factor takes the place of the cycle-averaged one.
+        tail_gain = pushing(data, times)
+        slow = {group: term for group, term in slow.items() if group not in tail}
     parts = {group: cycle_phase_noise(OFFSETS, phases, steps_per_charge, points,
                                       np.zeros(len(points)), [term])
              for group, term in slow.items()}
+    if pushing is not None:
+        parts.update({group: tail_gain ** 2 * excess / omega ** 2 for group, excess in tail.items()})
+    spectrum = cycle_phase_noise(OFFSETS, phases, steps_per_charge, points, white, [])
+    spectrum = spectrum + sum(parts.values())
     h_rms, h_dc = isf_moments(phases, steps_per_charge)
     return spectrum, {"f_hz": frequency, "h_rms": h_rms, "h_dc": h_dc,
                       "white_a2_hz": [float(value) for value in white],
-                      "imbalance": [float(value) for value in imbalance],
+                      "tail_isf_rad_s_a": tail_isf, "tail_rad_s_a": tail_gain,
                       "slow_dbc_100khz": {group: float(10 * np.log10(
                           np.interp(1e5, OFFSETS, part) / 2 + 1e-300)) for group, part in parts.items()},
                       "isf": (phases, steps_per_charge)}
+
+
+def window_frequency(t, v, start, stop):
+    rising = edges.crossings(t, v, 0.0)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if len(rising) < 6:
+        raise NoiseError(f"fewer than six cycles between {start:.3g} and {stop:.3g} s")
+    return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
 # slow noise sources: device paths, and whether the tail's sign applies
@@ -605,10 +630,29 @@ def vco_phase_noise(folder, loop, preset):
     start = ".ic v(basep)={0.83*vdd25+0.05} v(basen)={0.83*vdd25-0.05}"
     # The bases are forced with the tank, because their swing arrives through
     # coupling capacitors that are open at the bias point.
+
+    def pushing(data, times):
+        # The same start with more tail current, compared over the cycles
+        # ahead of the first kick. The thermal drift is common to both runs.
+        window = (0.75 * VCO_SETTLE, times[0] - 0.3 * period)
+        step = period / VCO_STEPS
+        text = body + f"ipush emit 0 dc {PUSH_CURRENT}\n{start}\n.options method=trap\n" + control(
+            f"""set wr_singlescale
+set wr_vecnames
+tran {step:.4e} {window[1] + period:.6e} 0 {step:.4e}
+let diff = v(vco_p)-v(vco_n)
+wrdata vco_push.txt diff
+""")
+        run_deck(folder, "vco_push", text, ["vco_push.txt"])
+        pushed = edges.read_wrdata(folder / "vco_push.txt")
+        f_pushed = window_frequency(pushed["time"], pushed["diff"], *window)
+        f_plain = window_frequency(data["time"], data["v(vco_p)"] - data["v(vco_n)"], *window)
+        return 2 * math.pi * (f_pushed - f_plain) / PUSH_CURRENT
+
     spectrum, info = oscillator(folder, "vco", body, ("vco_p", "vco_n"),
                                 ["vco_p", "vco_n", "basep", "basen"], period, VCO_KICKS,
                                 VCO_SPACING, VCO_SETTLE, VCO_STEPS, VCO_CHARGE, start, "emit",
-                                VCO_GROUPS)
+                                VCO_GROUPS, pushing)
     return spectrum, dict(info, load_ohm_f=load)
 
 
@@ -626,10 +670,11 @@ def ilfd_phase_noise(folder, loop, preset):
 def pump_noise(folder, loop, t_on):
     # Output current noise with both sources on (the reset pulse of a locked
     # cycle) and with both off, weighted by the share of the cycle in each.
-    try:
-        icp0, icp1 = ICP_CODES[round(loop["icp"] * 1e6)]
-    except KeyError:
-        raise NoiseError(f"no pump code gives {loop['icp']:.3g} A") from None
+    # the code nearest the measured current
+    nominal = min(ICP_CODES, key=lambda current: abs(current - loop["icp"] * 1e6))
+    if abs(nominal - loop["icp"] * 1e6) > 0.15 * nominal:
+        raise NoiseError(f"no pump code gives {loop['icp']:.3g} A")
+    icp0, icp1 = ICP_CODES[nominal]
     spectra = {}
     for state, on in (("on", 1), ("off", 0)):
         text = header(f"vielock pump noise, sources {state}") + f"""{BIAS}
@@ -718,7 +763,13 @@ def stage_copy(cell, nodes):
             rail = "vdd" if "pmos" in fields[5] else "vss"
             lines.append(" ".join([fields[0] + "_load", rail, fields[2], rail, rail] + fields[5:]))
             used |= {rail, fields[2]}
-    outer = [port for port in ports if port in used] + list(nodes)
+    kept = [fields for fields in devices if fields[0].lower() in keep]
+    stacked = {terminal for fields in kept for terminal in (fields[1], fields[3])}
+    inputs = [fields[2] for fields in kept if fields[2] not in ports and fields[2] not in nodes
+              and fields[2] not in stacked]
+    outer = [port for port in ports if port in used]
+    outer += [node for node in nodes if node not in outer]
+    outer += [node for node in dict.fromkeys(inputs) if node not in outer]
     text = f".subckt {cell}_stages {' '.join(outer)}\n" + "\n".join(lines) + "\n.ends\n"
     return text, outer
 
@@ -902,6 +953,9 @@ cw_ref ref 0 4f
 
     # level converter and the TSPC stage's clock inverters
     stages_text, outer = stage_copy("tspc_div2", ["ckb", "ck"])
+    if outer != ["clk", "en", "vdd", "vss", "ckb", "ck"]:
+        raise NoiseError(f"tspc_div2 clock stages have ports {outer}")
+    tspc_load = stages_text
     names = {"clk": "clk", "en": "div_en", "vdd": "vdd", "vss": "0", "ckb": "ckb", "ck": "ck"}
     body = (header("vielock TSPC clock stages at their threshold") + stages_text
             + f"""vin clk 0 dc __BIAS__ ac 1
@@ -913,20 +967,34 @@ xtspc {' '.join(names[port] for port in outer)} tspc_div2_stages
     stages = [(local, devices) for (_, devices), local in zip(stages, ("ckb", "ck"))]
     tspc = static_stage_noise(folder, "tspc", body, "vin", "ck", stages, vdd / 2)
 
-    body = header("vielock level converter at its threshold") + """vin_p inp 0 dc __BIAS__ ac 1
+    body = header("vielock level converter at its bias point") + tspc_load + """vin_p inp 0 dc __BIAS__ ac 1
 vin_n inn 0 dc 0.8
 ven div_en 0 {vdd}
 xconv inp inn div12 div_en vdd 0 cml2cmos
-xtspc div12 div_en fb fbb vdd 0 tspc_div2
+xtspc div12 div_en vdd 0 ckb ck tspc_div2_stages
 """
     stages = [(f"xconv.{local}", [f"xconv.{device}" for device in stage_devices("cml2cmos", local)])
-              for local in ("bn", "cn", "g")] + [
-        ("div12", [f"xconv.{device}" for device in stage_devices("cml2cmos", "out")])]
-    converter = static_stage_noise(folder, "conv", body, "vin_p", None, stages, 0.8)
+              for local in ("bn", "cn")]
+    front = static_stage_noise(folder, "conv", body, "vin_p", None, stages, 0.8)
+
+    # The gate and output stages sit near a rail at the converter's own bias
+    # point, so a copy of them is swept from cn instead.
+    stages_text, outer = stage_copy("cml2cmos", ["g", "out"])
+    names = {"en": "div_en", "vdd": "vdd", "vss": "0", "out": "div12", "g": "g", "cn": "cn"}
+    body = (header("vielock level converter output at its threshold") + tspc_load + stages_text
+            + f"""vin cn 0 dc __BIAS__ ac 1
+ven div_en 0 {{vdd}}
+xconv {' '.join(names[port] for port in outer)} cml2cmos_stages
+xtspc div12 div_en vdd 0 ckb ck tspc_div2_stages
+""")
+    stages = [(node, [f"xconv.{device}" for device in stage_devices("cml2cmos", local)])
+              for node, local in (("g", "g"), ("div12", "out"))]
+    back = static_stage_noise(folder, "conv_out", body, "vin", "div12", stages, vdd / 2)
+    converter = front + back
 
     waves = {"xrefa.mid": "v(xrefa.mid)", "ref": "v(ref)", "ckb": "v(xtspc.ckb)",
              "ck": "v(xtspc.ck)", "xconv.bn": "v(xconv.bn)", "xconv.cn": "v(xconv.cn)",
-             "xconv.g": "v(xconv.g)", "div12": "v(div12)"}
+             "g": "v(xconv.g)", "div12": "v(div12)"}
     result = {"t_on": t_on, "stages": []}
     for group, items, edge in (("reference_path", reference, ref_edge[-1]),
                                ("dividers", tspc + converter, fb_edge[-1])):
@@ -944,7 +1012,12 @@ xtspc div12 div_en fb fbb vdd 0 tspc_div2
 
 # LOOP SHAPING
 def loop_responses(loop, offsets=OFFSETS):
-    values = {name: loop[name] for name in FILTER}
+    # every filter value that the linear model takes, the control port's too
+    names = set(inspect.signature(open_loop_gain).parameters) - {"f", "icp", "kvco", "ndiv"}
+    missing = names - set(loop)
+    if missing:
+        raise NoiseError(f"loop values missing: {', '.join(sorted(missing))}")
+    values = {name: loop[name] for name in names}
     gain = np.array([open_loop_gain(f, loop["icp"], loop["kvco"], loop["ndiv"], **values)
                      for f in offsets])
     return gain / (1 + gain), 1 / (1 + gain)
@@ -956,7 +1029,10 @@ def jitter_budget(folder, loop):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     loop = {**LOOP, **loop}
-    preset = {**PRESET, **loop.get("preset", {})}
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if "preset" not in loop and corner not in PRESETS:
+        raise NoiseError(f"no preset codes for corner {corner}")
+    preset = loop.get("preset") or PRESETS[corner]
     write_spiceinit(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
@@ -994,7 +1070,9 @@ def jitter_budget(folder, loop):
         "phase_noise": {"offset_hz": OFFSETS, "total": total, **output},
         "details": {
             "f_vco_hz": vco_info["f_hz"], "f_ilfd_hz": ilfd_info["f_hz"],
-            "vco_isf": {key: vco_info[key] for key in ("h_rms", "h_dc", "white_a2_hz")},
+            "vco_isf": {key: vco_info[key] for key in ("h_rms", "h_dc", "white_a2_hz",
+                                                       "tail_isf_rad_s_a", "tail_rad_s_a",
+                                                       "slow_dbc_100khz")},
             "ilfd_isf": {key: ilfd_info[key] for key in ("h_rms", "h_dc", "white_a2_hz")},
             "ilfd_load_ohm_f": vco_info["load_ohm_f"], "t_on_s": timing["t_on"],
             "edge_stages": timing["stages"],
@@ -1009,7 +1087,8 @@ def jitter_budget(folder, loop):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Random jitter estimate at one corner.")
     parser.add_argument("--folder", type=Path, default=None, help="work folder, $SIGNOFF_DIR by default")
-    parser.add_argument("--json", type=Path, default=None, help="write the result here")
+    parser.add_argument("--json", type=Path, default=None,
+                        help="result file, noise.json in the work folder by default")
     for name, value in LOOP.items():
         parser.add_argument(f"--{name}", type=float, default=value)
     args = parser.parse_args(argv)
@@ -1021,17 +1100,17 @@ def main(argv=None):
     except (NoiseError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    print("run: noise estimate from .noise at bias points and impulse sensitivity, model")
+
+    print("run: estimate from .noise at bias points and impulse sensitivity, schematic blocks")
     print(f"jitter_ps = {result['jitter_ps']:.4g}")
     for name, value in result["sources"].items():
         print(f"jitter_{name}_fs = {value:.4g}")
     print(f"vco_free_dbc_1mhz = {result['details']['vco_free_dbc_1mhz']:.4g}")
     print(f"cpu_s = {result['cpu_s']:.0f}")
-    if args.json:
-        saved = {key: value for key, value in result.items() if key != "phase_noise"}
-        saved["phase_noise"] = {name: list(map(float, values))
-                                for name, values in result["phase_noise"].items()}
-        args.json.write_text(json.dumps(saved, indent=1, default=float))
+
+    saved = dict(result, phase_noise={name: [float(value) for value in values]
+                                      for name, values in result["phase_noise"].items()})
+    (args.json or Path(folder) / "noise.json").write_text(json.dumps(saved, indent=1, default=float))
     return 0
 
 
