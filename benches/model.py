@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
 from measure import blocks, edges  # noqa: E402
 from model import loop as linear  # noqa: E402
+from model import noise  # noqa: E402
 
 # LOOP
 F_REF = 625e6
@@ -42,9 +43,9 @@ ILFD_LOCK_SHARE = 0.04       # half the plan's 8% locking range, not measured he
 PFD_STEP = 1e-12
 
 # COLD START
-START_PHASES = (0.0, 0.25, 0.5, 0.75)   # feedback phase at reset, in cycles
+START_PHASES = (0.0, 1 / 3, 2 / 3)      # feedback phase at reset, in cycles
 RESET_RELEASE = 20e-9
-COLDSTART_STOP = 40e-6
+COLDSTART_STOP = 32e-6
 SETTLE_BAND = 20e-12
 SETTLE_CYCLES = 20
 SETTLE_DRIFT = 1e-12         # between the last two groups of SETTLE_CYCLES
@@ -128,12 +129,23 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+CPU_SECONDS = {}  # ngspice CPU time by kind of deck
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def ngspice(folder, name, deck):
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
+    before = child_cpu()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+    kind = name.split("_")[0]
+    CPU_SECONDS[kind] = CPU_SECONDS.get(kind, 0.0) + child_cpu() - before
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {name}, see {log}")
     return log
@@ -314,8 +326,8 @@ quit
 def pfd_timing(folder):
     period = 1 / F_REF
     pfd = instance("pfd", "pfd", {"vss": "0"})
-    pump = instance("cp", "cp", {"out": "vcp", "vref": "vbg", "icp0": "0", "icp1": "vdd",
-                                 "en": "vdd", "preset": "0", "vss": "0"})
+    pump = instance("cp", "cp", {"out": "vcp", "hold": "vcp", "vref": "vbg", "icp0": "0",
+                                 "icp1": "vdd", "en": "vdd", "preset": "0", "vss": "0"})
     lockdet = instance("lockdet", "lockdet", {"clr": "0", "vss": "0"})
     deck = header("vielock model, PFD reset pulse") + f"""{bias_block()}
 vref refsrc 0 pulse(0 {{vdd}} 1n 30p 30p {period / 2 - 30e-12:.5e} {period:.5e})
@@ -359,19 +371,27 @@ quit
 
 # PUMP
 def pump_currents(folder, vctrl):
-    drive = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb"}
-    pump = instance("cp", "cp", {**drive, "out": "vcp", "vref": "vbg", "icp0": "0",
-                                 "icp1": "vdd", "en": "en", "preset": "preset", "vss": "0"})
+    # A pump that also drives the filter's C1 node (hold) during the preset
+    # gets its own source there, at the same voltage as the output.
+    hold = "hold" in subckt_ports("cp")
+    pump = instance("cp", "cp", {"out": "vcp", "vref": "vbg", "icp0": "0", "icp1": "vdd",
+                                 "en": "en", "preset": "preset", "vss": "0"})
     states = {"up": (1, 0, 1, 0), "dn": (0, 1, 1, 0), "both": (1, 1, 1, 0), "off": (0, 0, 0, 0),
               "preset_low": (0, 0, 0, 1), "preset_high": (0, 0, 0, 1)}
-    lines = []
+    lines, names = [], []
     for state, (up, dn, enable, preset) in states.items():
         level = {"preset_low": vctrl - 0.05, "preset_high": vctrl + 0.05}.get(state, vctrl)
         lines += [f"alter vup dc = {up}*$vh", f"alter vupb dc = {1 - up}*$vh",
                   f"alter vdn dc = {dn}*$vh", f"alter vdnb dc = {1 - dn}*$vh",
                   f"alter ven dc = {enable}*$vh", f"alter vpreset dc = {preset}*$vh",
-                  f"alter vvcp dc = {level:.5f}", "op", f"let current = i(vvcp)",
-                  f'echo "i_{state} = $&current"']
+                  f"alter vvcp dc = {level:.5f}"]
+        if hold:
+            lines.append(f"alter vvhold dc = {level:.5f}")
+        lines += ["op", "let current = i(vvcp)", f'echo "i_{state} = $&current"']
+        names.append(f"i_{state}")
+        if hold:
+            lines += ["let current = i(vvhold)", f'echo "i_hold_{state} = $&current"']
+            names.append(f"i_hold_{state}")
     vdd = float(env("SIGNOFF_VDD"))
     deck = header(f"vielock model, pump currents at {vctrl:.3f} V") + f"""{bias_block()}
 vup up 0 0
@@ -381,6 +401,7 @@ vdnb dnb 0 {{vdd}}
 ven en 0 {{vdd}}
 vpreset preset 0 0
 vvcp vcp 0 {vctrl:.5f}
+{f"vvhold hold 0 {vctrl:.5f}" if hold else ""}
 {pump}
 .control
 set vh = {vdd}
@@ -390,17 +411,26 @@ quit
 .end
 """
     log = ngspice(folder, f"pump_{vctrl:.3f}", deck)
-    values = blocks.read_values(log, [f"i_{state}" for state in states])
+    values = blocks.read_values(log, names)
+
     # i(vvcp) is the current that the source takes from the pump's output
     up, dn = values["i_up"], -values["i_dn"]
     if up <= 0 or dn <= 0:
         raise BenchError(f"pump current of the wrong sign at {vctrl:.3f} V: up {up:.3e}, dn {dn:.3e} A")
-    preset_conductance = (values["i_preset_low"] - values["i_preset_high"]) / 0.1
-    if preset_conductance <= 0:
-        raise BenchError("the preset does not pull vctrl towards its reference")
-    return {"up": up, "dn": dn, "both": values["i_both"], "leak": values["i_off"],
-            "preset_conductance": preset_conductance,
-            "preset_voltage": vctrl - 0.05 + values["i_preset_low"] / preset_conductance}
+    result = {"up": up, "dn": dn, "both": values["i_both"], "leak": values["i_off"]}
+    for node, prefix in (("out", "i_"), ("hold", "i_hold_")):
+        if node == "hold" and not hold:
+            result["preset_hold"] = (0.0, V_PRESET)
+            continue
+        conductance = (values[f"{prefix}preset_low"] - values[f"{prefix}preset_high"]) / 0.1
+        if conductance <= 0 and node == "out" and not hold:
+            raise BenchError("the preset does not pull vctrl towards its reference")
+        voltage = (vctrl - 0.05 + values[f"{prefix}preset_low"] / conductance if conductance > 0
+                   else V_PRESET)
+        result[f"preset_{node}"] = (max(conductance, 0.0), voltage)
+    if result["preset_out"][0] + result["preset_hold"][0] <= 0:
+        raise BenchError("the preset does not pull the filter towards its reference")
+    return result
 
 
 # FILTER
@@ -593,8 +623,10 @@ abad bad_set lock_clr one NULL NULL phase_bad NULL hold
 * PUMP AND PRESET
 bpump 0 vcp i = (({up0:.6e} + {up1:.6e} * v(vcp)) * v(up_a)
 + - ({dn0:.6e} + {dn1:.6e} * v(vcp)) * v(dn_a)) / {{vdd}} + {leak:.4e}
-bpreset 0 vcp i = v(vctrl_preset_a) / {{vdd}} * {preset['preset_conductance']:.5e}
-+ * ({preset['preset_voltage']:.5f} - v(vcp))
+bpreset 0 vcp i = v(vctrl_preset_a) / {{vdd}} * {preset['preset_out'][0]:.5e}
++ * ({preset['preset_out'][1]:.5f} - v(vcp))
+bpreset_hold 0 zero i = v(vctrl_preset_a) / {{vdd}} * {preset['preset_hold'][0]:.5e}
++ * ({preset['preset_hold'][1]:.5f} - v(zero))
 
 * FILTER AND CONTROL PORT
 r1 vcp zero {filter_values['r1']:.6g}
@@ -752,9 +784,25 @@ def main(argv=None):
             print(f"coldstart_{tag}_drift_ps = {start['drift'] * 1e12:.3g}")
         print(f"coldstart_us = {max(start['settle'] for start in starts) * 1e6:.4g}")
 
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
-    except (BenchError, ValueError) as error:
+        # RANDOM JITTER
+        # The specification states random jitter at the typical corner alone.
+        if corner == "tt" and float(env("SIGNOFF_TEMP")) == 25:
+            before = child_cpu()
+            band, vctrl, kvco = measured["lock"]["centre"]
+            case = linear_case(measured["pump"], network, kvco, vctrl)
+            budget = noise.jitter_budget(folder / "noise", {
+                "icp": case["icp"], "kvco": kvco, "ndiv": N_DIV, "f_ref": F_REF, "vctrl": vctrl,
+                **network["filter"], "preset": dict(PRESETS[corner], band=band)})
+            print("run: noise estimate from .noise at bias points and impulse sensitivity, model")
+            for name, value in budget["sources"].items():
+                print(f"jitter_{name}_fs = {value:.4g}")
+            print(f"jitter_ps = {budget['jitter_ps']:.4g}")
+            CPU_SECONDS["noise"] = child_cpu() - before
+
+        for kind, seconds in sorted(CPU_SECONDS.items()):
+            print(f"cpu_{kind}_s = {seconds:.0f}")
+        print(f"cpu_s = {child_cpu():.0f}")
+    except (BenchError, noise.NoiseError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0
