@@ -67,6 +67,15 @@ Behavioural loop
 - **Oscillator ran slow.** At a 0.5 ps step the trapezoidal rule turned the quadrature pair slightly less than ωh a step, about 2.8 MHz slow, which moved lock by 5.6 mV. The runner raises f0 and KVCO by (ωh)²/12.
 - **No correction seen from a start 10 MHz off.** Over the first three cycles the frequency slip cancelled the proportional correction, and correction_right read 0. The start now lies within the 0.5% window that the transistor loop uses.
 
+Model bench
+-----------
+
+- **Model package hidden by the bench.** ``python3 benches/model.py`` puts benches/ first on the path, so ``from model import loop`` found the bench itself and failed on a circular import. model/ is now a package with its own ``__init__.py``.
+- **Cold start spent 40 to 66 time points a reference cycle.** The reference pulse source set four breakpoints a cycle, each followed by a restart from a tiny step, and the PFD's events forced points while the logic calibrated. The phase model now makes the reference as well, bounds its step to land just after each rising edge, and the pump's enable gates the PFD's inputs. A 34 µs run fell from 53 to 16 s of CPU.
+- **Edge times read from two samples.** With steps landing 0.5 ps after each edge and the previous point almost half a cycle earlier, a crossing interpolated between the two read up to 24 ps late. The phase model now gives the feedback lateness itself, and the bench samples it once a reference cycle.
+- **Lock never declared in the model.** The lock detector's samplers were delayed by the reset pulse alone, so they caught every pump pulse and phase_bad stayed set. Their delay now also holds the PFD's clock-to-output time, as the transistor lock detector's delay lines do.
+- **ILFD too slow for the window at 125 °C.** The free-running ILFD at its top bank gave 8 rising crossings between 0.8 and 2.6 ns. The run lasts 3.0 ns.
+
 Transistor loop
 ---------------
 
