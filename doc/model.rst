@@ -1,0 +1,128 @@
+Behavioural model
+=================
+
+The model bench (benches/model.py, command bench ``model``) measures the blocks at the corner on their schematics, then closes the loop twice from those figures. A linear loop gives the bandwidth and the phase margin. A time-domain loop in ngspice, with the logic's RTL through d_cosim, gives the cold start. At tt the bench also calls the noise budget (model/noise.py) for the random jitter estimate. Every figure that the bench prints under a row's name comes from the model, and the block figures it prints beside them come from the schematic.
+
+Block runs
+----------
+
+Each run is its own small deck on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice at a time. Cells are instantiated by port name, so that a port added to a cell either meets a net of the same name (ib_var, vbg) or leaves the deck singular.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - circuit
+     - taken for the model
+   * - VCO points
+     - bias, VCO and coil, ILFD with its tank and first CML stage, buffer and clock tree; 1.4 ns at 50 steps a cycle, frequency from 0.6 ns
+     - frequency against band and vctrl, corrected for the trapezoidal rule's (ωh)²/12
+   * - control port
+     - the same circuit, AC at 4 MHz into vctrl
+     - one series R and C with the port's admittance at that frequency
+   * - pump
+     - bias and pump, output (and C1 node) held by sources, operating points
+     - up and down currents at 0.43, 0.6 and 0.77 V, tri-stated leakage, preset conductance and voltage
+   * - PFD
+     - both reference buffers, PFD, pump and lock detector as load, equal edges
+     - clock-to-up delay and reset pulse width
+   * - filter
+     - each kit device of lpf alone
+     - R1, C1, C2, R3 and C3 at the corner, grouped by the nodes they join
+   * - ILFD points
+     - bias, ILFD free-running with the VCO off, first CML stage and peak detector
+     - free-running frequency at the lowest and highest bank code
+
+The band search compares counts taken at the preset (0.6 V), so the bench follows it: it measures the band that a fit of 1/f² against the code puts nearest each target, moves to the neighbour when the fit says so, and then takes three points around the lock voltage. The curve of the band for 15 GHz is extended to 0.43 and 0.77 V for the window cases.
+
+Linear loop
+-----------
+
+The loop gain comes from model/loop.py with the measured filter, the measured pump current at the lock voltage and the measured KVCO. Five cases are printed, and signoff judges each printed value:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - output
+     - band
+     - vctrl
+   * - centre
+     - 15.0 GHz
+     - chosen for 15.0 GHz
+     - lock voltage
+   * - ref_low, ref_high
+     - 14.7, 15.3 GHz (612.5, 637.5 MHz in)
+     - chosen for that output
+     - lock voltage
+   * - window_low, window_high
+     - 15.0 GHz band
+     - chosen for 15.0 GHz
+     - 0.43, 0.77 V
+
+KVCO at a point is the slope of a parabola through the three nearest measured points.
+
+Phase model
+-----------
+
+model/vcoilfd.va holds the VCO, the ILFD and the dividers as one phase at the feedback rate, so that a 32 µs run costs seconds:
+
+- The VCO frequency is the measured band frequency at 0.6 V, from the 1/f² fit over the code, plus the measured curve of the band for 15 GHz scaled by (f/f₁₅)³.
+- The ILFD's free-running frequency follows the same 1/f² fit over its bank. With the VCO on, the ILFD follows the VCO within its locking range and otherwise runs at the mean beat frequency of Adler's equation, so a far band is counted at a pulled frequency between the two.
+- The phase is a ramp, not a quadrature pair, so the trapezoidal rule adds no frequency error. The model also makes the reference, and bounds its own step so that a time point lands 0.5 ps after each rising edge while the pump is enabled.
+- It gives the feedback lateness as a voltage (in ns), which the bench samples once a reference cycle.
+
+Left out of the model: the ILFD's phase shift inside its locking range (estimated at about 2 ps at the feedback for a 10 MHz step at 5 GHz), the VCO's amplitude and the HBTs' warm-up (about +7 MHz over 4 ns at tt, common to every VCO point). The locking range is the plan's 8% of the ILFD's centre, not a measured figure. The tail trim is taken at its longest: peak_hi rises 20 ns after the sixth unit is on.
+
+Cold start
+----------
+
+The deck holds the phase model, the port network as a plain R and C, the filter of measured R and C, a behavioural pump whose currents follow the measured lines against vctrl, the preset as measured conductances to its measured voltage, and XSPICE logic for the reference prescaler, the gated feedback prescaler (fbcount), the PFD with the measured delays, and a lock detector that samples the pump pulses 50 ps past the reset pulse. The RTL (rtl/*.sv, compiled by iverilog) runs through d_cosim with every bridge delay set. The pump's enable also gates the PFD's inputs, which saves time points during calibration, and the logic reads phase_bad only once the pump is on.
+
+The run starts with the filter discharged and releases rst_n at 20 ns. The cold start is the time from that release until the feedback lateness stays within 20 ps of its settled value, the mean of the last 20 reference cycles. The bench fails when that mean moves by more than 1 ps against the 20 cycles before it. Three start phases of the feedback (0, 1/3 and 2/3 of a cycle) are run and the worst is printed.
+
+Results
+-------
+
+First runs, ``signoff sim signoff/vielock.toml model --corner X``, with the circuits of the first landing and the linear calculation without the control port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow
+     - fast
+   * - bandwidth over the five cases (MHz)
+     - 3 to 5
+     - 3.57 to 4.50
+     - 2.70 to 4.35
+     - 3.36 to 5.26
+   * - phase margin (deg)
+     - ≥ 55
+     - 71.0 to 71.3
+     - 70.2 to 71.2
+     - 70.3 to 71.3
+   * - cold start (µs)
+     - ≤ 30
+     - 22.87
+     - 23.04
+     - 22.75
+   * - random jitter, estimate (ps)
+     - ≤ 1.3
+     - 0.339
+     -
+     -
+   * - control port (kΩ, pF)
+     -
+     - 5.54, 1.16
+     - 6.23, 1.27
+     - 4.98, 1.10
+   * - Icp at 0.6 V, up and down (µA)
+     -
+     - 200.4, 200.1
+     - 174.3, 174.1
+     - 232.0, 231.3
+
+The pump is enabled 22.27 µs after reset at every corner, the logic declares lock 2.42 µs later, and the phase has settled 0.5 to 0.8 µs after the pump starts. The bench took 408 s of CPU at tt (149 s of it in the noise budget) and 215 s at fast.
