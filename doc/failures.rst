@@ -79,3 +79,14 @@ Transistor loop
 - **Supply ramp left the bias off.** A whole-core start from a 1 ns supply ramp, tried because the operating point at slow had no solution, left the beta multiplier in its zero state and the VCO tail off. The bias's start-up needs a slower ramp than a 15 GHz run can afford, so the ramp was dropped; the whole-core run at slow now starts from the ordered operating-point settings, where the 0.01 S fixture or 1 GΩ from every node to ground converges, and passes.
 - **Whole loop far over its CPU budget.** A first run of the whole core took 85 s of CPU for 5 ns at 50 steps a VCO cycle, so 0.3 µs would take about 90 minutes a corner, three times the limit of a run. The loop bench makes the split run in CI, and ``make loop-full`` runs the whole transistor loop at tt.
 - **Whole transistor loop not settled in 0.3 µs.** ``make loop-full`` at tt (schematic) was run twice. The first run (7574 s of CPU) started from the two-point fit's preset of 0.7346 V; its VCO, read from the same record, lay 3.1 to 3.7 MHz below the fitted line at every instant, because the line through 0.5 and 0.7 V was extrapolated where the S-shaped tuning curve flattens. That put the preset about 7 mV (1%) below the transistor loop's own lock voltage, outside the 0.5% start that the loop bench requires, so the fit now adds a point at the first estimate and takes the lock voltage and the model's gain from the line through it and the nearer first point (0.7411 V and 469 MHz/V at tt). The second run (6561 s of CPU) started from that preset, within 0.3 MHz of its own lock, and still undershot: 150.06 ps at the start, −65.6 ps at 186 ns, −48.6 ps at 301 ns, so the largest error of the last ten cycles is 52.6 ps against 30 ps, with a wander of 1.72 ps, a ratio of 24.000 and 40.49 mW. The preset was therefore not the cause of the slow tail. The fitted-model settling run from the same preset undershoots by 4.7 ps only. Two differences between the model and the transistors are seen but not yet shown to be the cause: the transistor VCO's gain falls to about 360 MHz/V over the 0.74 to 0.84 V excursion, against 469 MHz/V at lock, and its varactors take vctrl through four resistors of about 20 kΩ each into their capacitance, a pole and a load on the filter that the model lacks. The bench also judged correction_right of the whole run over all its cycles, where vctrl has come back near its start, and read 0; it now judges it over the first ten cycles after the pump starts, as in the ten-cycle run, where both whole runs read 1.
+
+Noise estimate
+--------------
+
+- **VCO 10 dB above its tank's own noise.** With the device noise read at the DC balance point, where both npn13G2 conduct at full gain, the tank saw 7.4e-22 A²/Hz, 19 times the coil's loss alone, and the VCO read −99.8 dBc/Hz at 1 MHz from white noise. At that point the base noise of both devices reaches the tank at the full gm, which a switching pair has only near its crossings. The noise is now read at 24 bias points through a settled cycle, with the tank and the bases held at their transient values, and weighted by the sensitivity at each point.
+- **First kick read eight times the others.** Its "before" window reached back into the start-up, where the frequency still moves. Every window now has the length of the kick spacing.
+- **Kicks bunched over 4 of the 6.3 rad of a cycle.** The step of 4 + 1/24 nominal cycles assumed 15.0 GHz, and the VCO ran at 14.95 GHz. A golden-ratio step spreads the kicks whatever the period.
+- **TSPC bias sweep stopped at the switching point.** The .dc sweep of the whole tspc_div2 failed with "Transient op failed, timestep too small" at 0.587 V on clk, where ck crosses mid-rail and the latch flips. The clock stages are copied alone from the corner's netlist, with the latch transistors kept as gate loads.
+- **Level converter's last stages at the rails.** At the converter's self-bias point the gate stage sat at 1.09 V and the output at 0 V, far from their thresholds. A copy of those two stages is swept from cn.
+- **Tail upconversion from kicks alone read low.** The cycle-averaged product of sensitivity and pair imbalance gave 1.3e11 rad/s/A, and a run with 200 µA more tail current gave 2.6e11 rad/s/A (41 MHz/mA). Kicks shorter than the amplitude's settling miss the amplitude-to-varactor path, so the measured pushing is used.
+- **VCO close-in noise set by the bias block's flicker (open).** At tt the VCO reads −61 dBc/Hz at 100 kHz and −86 dBc/Hz at 1 MHz, and the tail group dominates below 3 MHz. Its slow noise is the beta multiplier's flicker (xbias.xmp2, xmn1 and xmp1 lead), which the 330:4 tail mirror passes without a filter. An RC on the mirror gate would remove it. The VCO cell is unchanged here, and the estimate carries the term (320 fs of 402 fs).

@@ -294,7 +294,7 @@ def isf_from_record(t, v, times, charge, settle=1.0, guard=0.2):
         start = max(low, first) if not lines else low + 2 * settle * half
         window = (crossing > start) & (crossing < high - 2 * guard * half)
         if window.sum() < 4:
-            raise NoiseError(f"fewer than four crossings between kicks at {low:.4g} and {high:.4g} s")
+            raise NoiseError(f"fewer than four crossings between {low:.4g} and {high:.4g} s")
         lines.append(fit_line(crossing[window], index[window], kind[window]))
 
     phases, steps = [], []
@@ -421,7 +421,8 @@ echo "admittance $&real_part $&imag_part"
 def vco_body(loop, preset, load):
     resistance, capacitance = load
     # The stand-in resistor is noiseless because the ILFD's noise is its own source.
-    return (header("vielock VCO with its loads") + probe_cell("vco", ["basep", "basen", "emit"]) + f"""{BIAS}
+    probe = probe_cell("vco", ["basep", "basen", "emit"])
+    return (header("vielock VCO with its loads") + probe + f"""{BIAS}
 {code_lines(preset, {"vco_en": 1, "buf_en": 1})}
 vvctrl vctrl 0 {loop['vctrl']:.4f}
 xvco vco_p vco_n vctrl band0 band1 band2 band3 ib_vco vco_en vdd25 vdd 0 basep basen emit vco_probe
@@ -585,15 +586,17 @@ def oscillator(folder, name, body, nodes, forced, period, kicks, spacing, settle
                                       np.zeros(len(points)), [term])
              for group, term in slow.items()}
     if pushing is not None:
-        parts.update({group: tail_gain ** 2 * excess / omega ** 2 for group, excess in tail.items()})
+        parts.update({group: tail_gain ** 2 * excess / omega ** 2
+                      for group, excess in tail.items()})
     spectrum = cycle_phase_noise(OFFSETS, phases, steps_per_charge, points, white, [])
     spectrum = spectrum + sum(parts.values())
     h_rms, h_dc = isf_moments(phases, steps_per_charge)
     return spectrum, {"f_hz": frequency, "h_rms": h_rms, "h_dc": h_dc,
                       "white_a2_hz": [float(value) for value in white],
                       "tail_isf_rad_s_a": tail_isf, "tail_rad_s_a": tail_gain,
-                      "slow_dbc_100khz": {group: float(10 * np.log10(
-                          np.interp(1e5, OFFSETS, part) / 2 + 1e-300)) for group, part in parts.items()},
+                      "slow_dbc_100khz": {
+                          group: float(10 * np.log10(np.interp(1e5, OFFSETS, part) / 2 + 1e-300))
+                          for group, part in parts.items()},
                       "isf": (phases, steps_per_charge)}
 
 
@@ -669,8 +672,8 @@ def ilfd_phase_noise(folder, loop, preset):
 
 def pump_noise(folder, loop, t_on):
     # Output current noise with both sources on (the reset pulse of a locked
-    # cycle) and with both off, weighted by the share of the cycle in each.
-    # the code nearest the measured current
+    # cycle) and with both off, weighted by the share of the cycle in each. The
+    # deck sets the code nearest the measured current.
     nominal = min(ICP_CODES, key=lambda current: abs(current - loop["icp"] * 1e6))
     if abs(nominal - loop["icp"] * 1e6) > 0.15 * nominal:
         raise NoiseError(f"no pump code gives {loop['icp']:.3g} A")
@@ -794,9 +797,16 @@ def stage_devices(cell, node):
     return sorted(device[0].lower() for device in chosen)
 
 
+def stage_list(instance, cell, nodes):
+    # (node in the deck, that stage's devices) for each (node, node in the cell)
+    return [(node, [f"{instance}.{device}" for device in stage_devices(cell, local)])
+            for node, local in nodes]
+
+
 def edge_slope(t, v, level, before, window=0.5e-9):
     # slope at the last crossing of level ahead of the edge at `before`
-    times = np.concatenate([edges.crossings(t, v, level, True), edges.crossings(t, v, level, False)])
+    times = np.concatenate([edges.crossings(t, v, level, True),
+                            edges.crossings(t, v, level, False)])
     times = times[(times < before) & (times > before - window)]
     if len(times) == 0:
         raise NoiseError(f"no crossing of {level:.3f} V within {window:.3g} s of the edge")
@@ -815,7 +825,16 @@ def timing_spectrum(f, s_v, slope, f_ref, offsets):
     return (loglog(offsets, f, s_v) + folded) / slope ** 2
 
 
+EDGE_VECTORS = " ".join(f"v({node})" for node in (
+    "ref", "xrefa.mid", "up", "fb", "div12", "xconv.bn", "xconv.cn", "xconv.g", "xtspc.ckb",
+    "xtspc.ck"))
+
+
 def edges_transient(folder, loop):
+    # Two reference buffers on one source give the PFD coincident edges, as in
+    # lock. The dividers run from a stand-in for the ILFD tank at its trimmed
+    # amplitude. The prescaler's first stage stands in for the whole prescaler
+    # on fb, to keep the run short.
     f_ref = loop["f_ref"]
     period = 1 / f_ref
     f_ilfd = loop["ndiv"] * f_ref / 3
@@ -849,7 +868,7 @@ cw_div12_n div12_n 0 3f
 """ + control(f"""set wr_singlescale
 set wr_vecnames
 tran 1p {stop:.6e} 0 2p
-wrdata edges.txt v(ref) v(xrefa.mid) v(up) v(fb) v(div12) v(xconv.bn) v(xconv.cn) v(xconv.g) v(xtspc.ckb) v(xtspc.ck)
+wrdata edges.txt {EDGE_VECTORS}
 """)
     run_deck(folder, "edges", text, ["edges.txt"])
     return edges.read_wrdata(folder / "edges.txt")
@@ -947,48 +966,43 @@ xrefa in ref vdd 0 refbuf
 xpfd ref 0 up upb dn dnb vdd 0 pfd
 cw_ref ref 0 4f
 """
-    stages = [(node, [f"xrefa.{device}" for device in stage_devices("refbuf", local)])
-              for node, local in (("xrefa.mid", "mid"), ("ref", "out"))]
+    stages = stage_list("xrefa", "refbuf", (("xrefa.mid", "mid"), ("ref", "out")))
     reference = static_stage_noise(folder, "refbuf", body, "vin", "ref", stages, vdd / 2)
 
-    # level converter and the TSPC stage's clock inverters
-    stages_text, outer = stage_copy("tspc_div2", ["ckb", "ck"])
+    # TSPC clock stages, which also load the level converter below
+    clock_stages, outer = stage_copy("tspc_div2", ["ckb", "ck"])
     if outer != ["clk", "en", "vdd", "vss", "ckb", "ck"]:
         raise NoiseError(f"tspc_div2 clock stages have ports {outer}")
-    tspc_load = stages_text
-    names = {"clk": "clk", "en": "div_en", "vdd": "vdd", "vss": "0", "ckb": "ckb", "ck": "ck"}
-    body = (header("vielock TSPC clock stages at their threshold") + stages_text
-            + f"""vin clk 0 dc __BIAS__ ac 1
-ven div_en 0 {{vdd}}
-xtspc {' '.join(names[port] for port in outer)} tspc_div2_stages
-""")
-    stages = [(f"xtspc.{local}", [f"xtspc.{device}" for device in stage_devices("tspc_div2", local)])
-              for local in ("ckb", "ck")]
-    stages = [(local, devices) for (_, devices), local in zip(stages, ("ckb", "ck"))]
+    body = header("vielock TSPC clock stages at their threshold") + clock_stages
+    body += """vin clk 0 dc __BIAS__ ac 1
+ven div_en 0 {vdd}
+xtspc clk div_en vdd 0 ckb ck tspc_div2_stages
+"""
+    stages = stage_list("xtspc", "tspc_div2", (("ckb", "ckb"), ("ck", "ck")))
     tspc = static_stage_noise(folder, "tspc", body, "vin", "ck", stages, vdd / 2)
 
-    body = header("vielock level converter at its bias point") + tspc_load + """vin_p inp 0 dc __BIAS__ ac 1
+    # level converter input stages at their own bias point
+    body = header("vielock level converter at its bias point") + clock_stages
+    body += """vin_p inp 0 dc __BIAS__ ac 1
 vin_n inn 0 dc 0.8
 ven div_en 0 {vdd}
 xconv inp inn div12 div_en vdd 0 cml2cmos
 xtspc div12 div_en vdd 0 ckb ck tspc_div2_stages
 """
-    stages = [(f"xconv.{local}", [f"xconv.{device}" for device in stage_devices("cml2cmos", local)])
-              for local in ("bn", "cn")]
+    stages = stage_list("xconv", "cml2cmos", (("xconv.bn", "bn"), ("xconv.cn", "cn")))
     front = static_stage_noise(folder, "conv", body, "vin_p", None, stages, 0.8)
 
     # The gate and output stages sit near a rail at the converter's own bias
     # point, so a copy of them is swept from cn instead.
-    stages_text, outer = stage_copy("cml2cmos", ["g", "out"])
+    output_stages, outer = stage_copy("cml2cmos", ["g", "out"])
     names = {"en": "div_en", "vdd": "vdd", "vss": "0", "out": "div12", "g": "g", "cn": "cn"}
-    body = (header("vielock level converter output at its threshold") + tspc_load + stages_text
-            + f"""vin cn 0 dc __BIAS__ ac 1
+    body = (header("vielock level converter output at its threshold") + clock_stages
+            + output_stages + f"""vin cn 0 dc __BIAS__ ac 1
 ven div_en 0 {{vdd}}
 xconv {' '.join(names[port] for port in outer)} cml2cmos_stages
 xtspc div12 div_en vdd 0 ckb ck tspc_div2_stages
 """)
-    stages = [(node, [f"xconv.{device}" for device in stage_devices("cml2cmos", local)])
-              for node, local in (("g", "g"), ("div12", "out"))]
+    stages = stage_list("xconv", "cml2cmos", (("g", "g"), ("div12", "out")))
     back = static_stage_noise(folder, "conv_out", body, "vin", "div12", stages, vdd / 2)
     converter = front + back
 
@@ -1034,6 +1048,7 @@ def jitter_budget(folder, loop):
         raise NoiseError(f"no preset codes for corner {corner}")
     preset = loop.get("preset") or PRESETS[corner]
     write_spiceinit(folder)
+    CPU_SECONDS.clear()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     f_out = loop["ndiv"] * loop["f_ref"]
@@ -1081,12 +1096,14 @@ def jitter_budget(folder, loop):
             "pump_off_a2_hz": float(np.interp(1e6, OFFSETS, pump_states["off"])),
         },
         "cpu_s": cpu,
+        "cpu_s_by_deck": dict(CPU_SECONDS),
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Random jitter estimate at one corner.")
-    parser.add_argument("--folder", type=Path, default=None, help="work folder, $SIGNOFF_DIR by default")
+    parser.add_argument("--folder", type=Path, default=None,
+                        help="work folder, $SIGNOFF_DIR by default")
     parser.add_argument("--json", type=Path, default=None,
                         help="result file, noise.json in the work folder by default")
     for name, value in LOOP.items():
@@ -1110,7 +1127,8 @@ def main(argv=None):
 
     saved = dict(result, phase_noise={name: [float(value) for value in values]
                                       for name, values in result["phase_noise"].items()})
-    (args.json or Path(folder) / "noise.json").write_text(json.dumps(saved, indent=1, default=float))
+    path = args.json or Path(folder) / "noise.json"
+    path.write_text(json.dumps(saved, indent=1, default=float))
     return 0
 
 

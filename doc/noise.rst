@@ -1,0 +1,102 @@
+Random jitter estimate
+======================
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter row is an estimate. model/noise.py takes each block's sensitivity from a simulation of its schematic at the corner, takes the device noise from .noise at the block's bias points, shapes every source by the linear loop of model/loop.py and integrates the output phase noise from 10 kHz to 40 MHz. The jitter of a noiseless transient is never read as random jitter. The model bench calls ``noise.jitter_budget(folder, loop)`` with the loop values that it measures, and ``make noise`` runs the same estimate by hand at tt and redraws the plot below. The estimate runs at tt only.
+
+Sources
+-------
+
+Every source is turned into phase noise at the output and added in power. G is the open-loop gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - device noise
+     - sensitivity
+     - at the output
+   * - pump
+     - output current with both sources on and with both off, the bias block and bandgap included
+     - on for the reset pulse of a locked cycle, measured on the PFD with coincident inputs
+     - (2π/Icp)² N² |G/(1+G)|²
+   * - filter resistors
+     - vctrl with the pump's output open and the VCO's control port as load
+     - KVCO/f
+     - \|1/(1+G)\|²
+   * - varactor feeds
+     - each feed resistor at its own varactor node, the four feeds taken as equal shares of KVCO
+     - KVCO/f
+     - \|1/(1+G)\|²
+   * - VCO
+     - current into the tank at 24 bias points of a cycle
+     - impulse sensitivity from 20 kicks, tail pushing from a second run
+     - \|1/(1+G)\|²
+   * - ILFD
+     - current into the tank at 24 bias points of a cycle
+     - impulse sensitivity from 12 kicks, high-passed by the locking range
+     - 9 \|G/(1+G)\|²
+   * - reference buffer, dividers
+     - each stage's own devices at its output, biased at its threshold
+     - slope of the real edge at that level
+     - (2π f_out)² \|G/(1+G)\|²
+   * - reference source
+     - not simulated, the −150 dBc/Hz floor of vielock architecture, Budgets
+     -
+     - N² \|G/(1+G)\|²
+
+Oscillators
+-----------
+
+The VCO runs with its buffer and clock-tree load. The ILFD stands in as its input admittance at the VCO frequency (2.6 kΩ and 26 fF a side at tt), which halves the run. After the amplitude has settled, 20 differential charge kicks of 5 fC, about 3% of the tank's charge swing, are placed four cycles apart in one transient with trap at 200 steps a cycle. A golden-ratio step spreads them over the cycle. The phase step of each kick is the difference between straight-line fits to the zero crossings before and after it, so the slow thermal drift of the npn13G2 drops out.
+
+The device noise is cyclostationary. At each of 24 phases of a settled cycle the tank nodes and the bases are held at their transient values by sources, and .noise reads the differential current that the devices drive into the tank, the same current that the kicks inject. White noise at each point is weighted by the square of the sensitivity there (Hajimiri and Lee, with the noise-modulating function taken from the bias points). The slow noise of the pair and the buffer keeps its sign over the cycle, so its amplitude is weighted by the sensitivity and averaged before it is squared.
+
+The tail's slow noise reaches the tank through the pair's imbalance and through the amplitude, which the varactors turn into frequency. Short kicks miss the second path, so a second run with 200 µA more tail current measures the pushing over the cycles ahead of the first kick, and that factor is used. The ILFD uses the cycle-averaged factor, and its free-running noise is high-passed at 67 MHz, half its locking range at tt in the hand runs recorded in signoff/pending.
+
+Edges
+-----
+
+The reference buffer, the TSPC clock stages and the level converter are biased with their input at the level that puts the stage at its threshold. Each stage's own transistors give its output noise, which is divided by the slope of the real edge at that level in a transient of the reference buffer, PFD and divider chain. The PFD samples once a cycle, so noise above half the reference folds into the band as a white floor. The self-biased input stages of the level converter are taken at their own bias point. Its gate and output stages sit near a rail there, so a copy of them is swept from cn.
+
+A DC bias point gives each stage its full intrinsic gain, which a real edge does not have time to build. The edge terms therefore read high.
+
+Results at tt
+-------------
+
+From ``make noise`` (model estimate from schematic blocks, planned loop values: Icp 200 µA, KVCO 500 MHz/V, R1 6.4 kΩ, C1 40 pF, C2 1 pF, R3 1 kΩ, C3 1 pF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - jitter (fs)
+   * - pump
+     - 196
+   * - VCO
+     - 320
+   * - dividers
+     - 131
+   * - reference buffer
+     - 35
+   * - reference source (assumed floor)
+     - 32
+   * - filter resistors
+     - 30
+   * - varactor feeds
+     - 29
+   * - ILFD
+     - 13
+   * - total (limit 1300, stretch 1000)
+     - 402
+
+The run takes about 3 CPU-minutes. The VCO alone gives −86 dBc/Hz at 1 MHz, and −61 dBc/Hz at 100 kHz from the tail. The tail's slow noise is the bias block's flicker, which the 330:4 tail mirror passes unfiltered. The measured pushing is 41 MHz/mA, and the cycle-averaged sensitivity gives half of that.
+
+.. image:: plots/phase_noise.png
+
+Not counted
+-----------
+
+- The CML dividers, the TSPC latch nodes and the PFD's flip-flops have no DC solution at their switching point, so their own noise is not in the estimate.
+- The output buffer's additive noise at clk_out is not counted.
+- The pump's noise during its switching edges is not counted. The on state is taken as both sources fully on.
+- The bases of the VCO pair are held at every bias point, which shorts the base resistors' noise.
