@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -179,14 +178,12 @@ def test_unknown_device_fails():
         noise.select(spectra, ["xlpf."])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_deck_without_output_fails(tmp_path):
     deck = "* no output\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
     with pytest.raises(noise.NoiseError):
         noise.run_deck(tmp_path, "empty", deck, ["never.raw"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_deck_error_fails(tmp_path):
     deck = "* broken\nx1 a 0 nosuchcell\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
     with pytest.raises(noise.NoiseError):
