@@ -93,6 +93,15 @@ The run takes about 3 CPU-minutes. The VCO alone gives −86 dBc/Hz at 1 MHz, an
 
 .. image:: plots/phase_noise.png
 
+Checks
+------
+
+These hand runs at tt were made once, outside the bench, with the same decks.
+
+- Kicks of 10 fC instead of 5 fC change the rms sensitivity by 0.15%, and no kick's step by more than 1.9% of the peak.
+- The VCO's white part at 1 MHz reads −102.5, −103.6 and −103.9 dBc/Hz with 12, 24 and 48 bias points a cycle. The bench's 24 points read 0.3 dB high.
+- The pushing still drifts where the bench takes it, about 1 ns after the start, as the npn13G2 warm up. A pair of 12 ns runs gives 40.9 MHz/mA at 0.9 ns, 41.9 at 4 ns, 42.3 at 8 ns and 42.3 at 11 ns, so the bench's figure reads about 3.4% low, and the VCO's tail term about as much.
+
 Not counted
 -----------
 
