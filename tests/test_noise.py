@@ -190,6 +190,46 @@ def test_deck_error_fails(tmp_path):
         noise.run_deck(tmp_path, "broken", deck, [])
 
 
+# STAGES
+@pytest.fixture
+def chain(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "noise_cells.spice"))
+
+
+def test_stage_takes_its_stack(chain):
+    assert noise.stage_devices("chain", "mid") == ["xm1", "xm2", "xm3"]
+    assert noise.stage_devices("chain", "out") == ["xm4", "xm5"]
+
+
+def test_stage_copy_keeps_gate_loads(chain):
+    text, ports = noise.stage_copy("chain", ["mid"])
+    assert ports == ["in", "en", "vdd", "vss", "mid"]
+    assert "XM4_load vdd mid vdd vdd sg13_lv_pmos" in text
+    assert "XM5_load vss mid vss vss sg13_lv_nmos" in text
+    assert "XM6" not in text
+
+
+def test_probe_brings_out_nodes(chain):
+    text = noise.probe_cell("chain", ["mid", "n1"])
+    assert text.splitlines()[0] == ".subckt chain_probe in out en vdd vss mid n1"
+    assert text.count("XM") == 6 and text.rstrip().endswith(".ends")
+
+
+def test_unknown_cell_fails(chain):
+    with pytest.raises(noise.NoiseError):
+        noise.stage_devices("nosuchcell", "out")
+    with pytest.raises(noise.NoiseError):
+        noise.probe_cell("nosuchcell", ["mid"])
+
+
+def test_edge_slope_of_a_ramp():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.clip((t - 0.4e-9) * 2e10, 0, 1.2)
+    assert noise.edge_slope(t, v, 0.6, 0.6e-9) == pytest.approx(2e10, rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_slope(t, v, 0.6, 0.3e-9)
+
+
 # LOOP SHAPING
 def test_loop_responses_split():
     low_pass, high_pass = noise.loop_responses(noise.LOOP, np.array([1e4, 1e9]))
