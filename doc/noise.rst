@@ -1,12 +1,12 @@
 Random jitter estimate
 ======================
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter row is an estimate. model/noise.py takes each block's sensitivity from a simulation of its schematic at the corner, takes the device noise from .noise at the block's bias points, shapes every source by the linear loop of model/loop.py and integrates the output phase noise from 10 kHz to 40 MHz. The jitter of a noiseless transient is never read as random jitter. The model bench calls ``noise.jitter_budget(folder, loop)`` with the loop values that it measures, and ``make noise`` runs the same estimate by hand at tt and redraws the plot below. The estimate runs at tt only.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter row is an estimate. model/noise.py takes each block's sensitivity from a simulation of its schematic at the corner, takes the device noise from .noise at the block's bias points, shapes every source by the linear loop of model/loop.py and integrates the output phase noise from 10 kHz to 40 MHz. The jitter of a noiseless transient is never read as random jitter. ``noise.jitter_budget(folder, loop)`` takes the loop values (Icp, KVCO, vctrl, N, the reference and the filter) and a folder of its own, because it writes its decks and a .spiceinit there. ``make noise`` runs the same estimate at tt with the planned values and redraws the plot below. The estimate runs at tt only.
 
 Sources
 -------
 
-Every source is turned into phase noise at the output and added in power. G is the open-loop gain.
+Every source is turned into phase noise at the output and added in power. With G the open-loop gain, the low-pass is G/(1+G) and the high-pass 1/(1+G), both taken in power.
 
 .. list-table::
    :header-rows: 1
@@ -14,35 +14,35 @@ Every source is turned into phase noise at the output and added in power. G is t
    * - source
      - device noise
      - sensitivity
-     - at the output
+     - to the output
    * - pump
      - output current with both sources on and with both off, the bias block and bandgap included
      - on for the reset pulse of a locked cycle, measured on the PFD with coincident inputs
-     - (2π/Icp)² N² |G/(1+G)|²
+     - (2π/Icp)² N², low-pass
    * - filter resistors
      - vctrl with the pump's output open and the VCO's control port as load
      - KVCO/f
-     - \|1/(1+G)\|²
+     - high-pass
    * - varactor feeds
      - each feed resistor at its own varactor node, the four feeds taken as equal shares of KVCO
      - KVCO/f
-     - \|1/(1+G)\|²
+     - high-pass
    * - VCO
      - current into the tank at 24 bias points of a cycle
      - impulse sensitivity from 20 kicks, tail pushing from a second run
-     - \|1/(1+G)\|²
+     - high-pass
    * - ILFD
      - current into the tank at 24 bias points of a cycle
      - impulse sensitivity from 12 kicks, high-passed by the locking range
-     - 9 \|G/(1+G)\|²
+     - 9, low-pass
    * - reference buffer, dividers
      - each stage's own devices at its output, biased at its threshold
      - slope of the real edge at that level
-     - (2π f_out)² \|G/(1+G)\|²
+     - (2π f_out)², low-pass
    * - reference source
      - not simulated, the −150 dBc/Hz floor of vielock architecture, Budgets
      -
-     - N² \|G/(1+G)\|²
+     - N², low-pass
 
 Oscillators
 -----------
