@@ -81,7 +81,12 @@ def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {osdi / name}" for name in
               ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    path = folder / ".spiceinit"
+    if path.is_file() and path.read_text() != text:
+        raise NoiseError(f"{folder} holds another bench's .spiceinit: give the estimate a folder "
+                         "of its own")
+    path.write_text(text)
 
 
 def header(title):

@@ -184,6 +184,13 @@ def test_deck_without_output_fails(tmp_path):
         noise.run_deck(tmp_path, "empty", deck, ["never.raw"])
 
 
+def test_foreign_spiceinit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / ".spiceinit").write_text("osdi vcodiv.osdi\n")
+    with pytest.raises(noise.NoiseError):
+        noise.write_spiceinit(tmp_path)
+
+
 def test_deck_error_fails(tmp_path):
     deck = "* broken\nx1 a 0 nosuchcell\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
     with pytest.raises(noise.NoiseError):
