@@ -100,3 +100,14 @@ Logic
 - **Standby checks raced the output flops.** The first run of the logic bench reported 16 failures in the standby cases. The checks sampled the enables on the same clock edge that updated them, and the wake check counted eight cycles from the wrong edge. The checks now sample on the falling edge and count the cycles from vco_en to div_en.
 - **Gate sweep that never reached the edge case.** In one run the sweep in 50 ps steps read 2048 in every window, since no gate fell within the 3 ps of jitter of a feedback edge. The sweep now ends with eight windows on the feedback edge at 10 ps of jitter, and it checks that the count moves there.
 - **Lock detector freeze short by three cycles.** Holding the freeze 32 cycles from the state change ignored only 29 cycles after cp_en rose, because cp_en leaves an output flop and phase_bad passes two synchroniser flops. The freeze is 35 cycles from the state change.
+
+Noise estimate
+--------------
+
+- **VCO 10 dB above its tank's own noise.** With the device noise read at the DC balance point, where both npn13G2 conduct at full gain, the tank saw 7.4e-22 A²/Hz, 19 times the coil's loss alone, and the VCO read −99.8 dBc/Hz at 1 MHz from white noise. At that point the base noise of both devices reaches the tank at the full gm, which a switching pair has only near its crossings. The noise is now read at 24 bias points through a settled cycle, with the tank and the bases held at their transient values, and weighted by the sensitivity at each point.
+- **First kick read eight times the others.** Its "before" window reached back into the start-up, where the frequency still moves. Every window now has the length of the kick spacing.
+- **Kicks bunched over 4 of the 6.3 rad of a cycle.** The step of 4 + 1/24 nominal cycles assumed 15.0 GHz, and the VCO ran at 14.95 GHz. A golden-ratio step spreads the kicks whatever the period.
+- **TSPC bias sweep stopped at the switching point.** The .dc sweep of the whole tspc_div2 failed with "Transient op failed, timestep too small" at 0.587 V on clk, where ck crosses mid-rail and the latch flips. The clock stages are copied alone from the corner's netlist, with the latch transistors kept as gate loads.
+- **Level converter's last stages at the rails.** At the converter's self-bias point the gate stage sat at 1.09 V and the output at 0 V, far from their thresholds. A copy of those two stages is swept from cn.
+- **Tail upconversion from kicks alone read low.** The cycle-averaged product of sensitivity and pair imbalance gave 1.3e11 rad/s/A, and a run with 200 µA more tail current gave 2.6e11 rad/s/A (41 MHz/mA). Kicks shorter than the amplitude's settling miss the amplitude-to-varactor path, so the measured pushing is used.
+- **VCO close-in noise set by the bias block's flicker (open).** At tt the VCO reads −61 dBc/Hz at 100 kHz and −86 dBc/Hz at 1 MHz, and the tail group dominates below 3 MHz. Its slow noise is the beta multiplier's flicker (xbias.xmp2, xmn1 and xmp1 lead), which the 330:4 tail mirror passes without a filter. An RC on the mirror gate would remove it. The VCO cell is unchanged here, and the estimate carries the term (320 fs of 402 fs).
