@@ -697,7 +697,8 @@ def interpolate(table, vctrl):
 def linear_case(pump, network, kvco, vctrl):
     icp = 0.5 * (interpolate({v: p["up"] for v, p in pump.items()}, vctrl)
                  + interpolate({v: p["dn"] for v, p in pump.items()}, vctrl))
-    unity, margin = linear.loop_margins(icp, kvco, N_DIV, **network["filter"])
+    port = ((network["r_port"], network["c_port"]),)
+    unity, margin = linear.loop_margins(icp, kvco, N_DIV, port=port, **network["filter"])
     return {"icp": icp, "kvco": kvco, "vctrl": vctrl, "unity": unity, "margin": margin}
 
 
@@ -792,7 +793,8 @@ def main(argv=None):
             case = linear_case(measured["pump"], network, kvco, vctrl)
             budget = noise.jitter_budget(folder / "noise", {
                 "icp": case["icp"], "kvco": kvco, "ndiv": N_DIV, "f_ref": F_REF, "vctrl": vctrl,
-                **network["filter"], "preset": dict(PRESETS[corner], band=band)})
+                **network["filter"], "port": ((network["r_port"], network["c_port"]),),
+                "preset": dict(PRESETS[corner], band=band)})
             print("run: noise estimate from .noise at bias points and impulse sensitivity, model")
             for name, value in budget["sources"].items():
                 print(f"jitter_{name}_fs = {value:.4g}")

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
 from measure import edges  # noqa: E402
-from model.loop import FILTER, NDIV, open_loop_gain  # noqa: E402
+from model.loop import CONTROL_PORT, FILTER, NDIV, open_loop_gain  # noqa: E402
 
 # BAND AND GRID
 F_LOW = 10e3
@@ -24,7 +24,8 @@ OFFSETS = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 241)
 NOISE_SWEEP = "dec 10 1k 100g"  # wide enough that the sampled edges see every alias
 
 # OPERATING POINT
-LOOP = {"icp": 200e-6, "kvco": 500e6, "ndiv": NDIV, "f_ref": 625e6, "vctrl": 0.6, **FILTER}
+LOOP = {"icp": 200e-6, "kvco": 500e6, "ndiv": NDIV, "f_ref": 625e6, "vctrl": 0.6, **FILTER,
+        "port": CONTROL_PORT}
 ICP_CODES = {100: (0, 0), 150: (1, 0), 200: (0, 1), 250: (1, 1)}  # uA: icp0, icp1
 
 # The ILFD follows its injection within the locking range, so its own phase
@@ -694,7 +695,7 @@ vicp0 icp0 0 {{vdd*{icp0}}}
 vicp1 icp1 0 {{vdd*{icp1}}}
 ven en 0 {{vdd}}
 vpreset preset 0 0
-xcp up upb dn dnb out vbg icp0 icp1 en preset vdd 0 cp
+xcp up upb dn dnb out out vbg icp0 icp1 en preset vdd 0 cp
 vhold out 0 dc {loop['vctrl']:.4f} ac 1
 hsense sense 0 vhold 1
 """ + control(noise_command("v(sense)", "vhold", f"pump_{state}.raw"))
