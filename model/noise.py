@@ -715,7 +715,7 @@ def filter_noise(folder, loop, preset):
 ipump 0 vcp dc 0 ac 1
 rhold vcp vhold 1e12 noisy=0
 vhold vhold 0 {loop['vctrl']:.4f}
-xlpf vcp vctrl 0 lpf
+xlpf vcp hold vctrl 0 lpf
 cw_vcp vcp 0 5f
 xvco vco_p vco_n vctrl band0 band1 band2 band3 ib_vco vco_en vdd25 vdd 0 vco
 xcoil_vco vco_p vco_n vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
