@@ -537,36 +537,18 @@ def plant_parameters(measured):
     }
 
 
-def coldstart_deck(measured, rtl, phase0):
-    period = 1 / F_REF
-    network, pfd, pump = measured["network"], measured["pfd"], measured["pump"]
-    up0, up1 = line_fit({v: p["up"] for v, p in pump.items()})
-    dn0, dn1 = line_fit({v: p["dn"] for v, p in pump.items()})
-    leak = float(np.mean([p["leak"] for p in pump.values()]))
-    preset = pump[V_PRESET]
-    plant = " ".join(f"{name}={value:.9g}" for name, value in plant_parameters(measured).items())
+def logic_section(rtl):
     inputs = " ".join(bit for port in RTL_INPUTS for bit in bits(port))
     outputs = " ".join(bit for port in RTL_OUTPUTS for bit in bits(port))
-    analog = ("band3 band2 band1 band0 ilfd_bank3 ilfd_bank2 ilfd_bank1 ilfd_bank0 "
-              "vco_en ilfd_en div_en cp_en vctrl_preset up dn locked")
     zeros = [bit for port in ("standby", "cfg_addr[3:0]", "cfg_wdata[7:0]", "cfg_write")
              for bit in bits(port)]
-    filter_values = network["filter"]
-    return f"""vielock model, cold start from reset
-.param vdd = {float(env('SIGNOFF_VDD')):.4g}
-.model plant vcoilfd ({plant} fref={F_REF:.6g} tref={REF_EDGE:.4g} phase0={phase0})
-vvdd vdd 0 {{vdd}}
-
-* RESET AND CLOCKS
+    return f"""* RESET AND CLOCKS
 vrst rstsrc 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {{vdd}})
-.model sense adc_bridge(in_low = {{vdd/2}} in_high = {{vdd/2}} rise_delay = 1e-13 fall_delay = 1e-13)
-ainputs [refsrc rstsrc fb] [refd rst_n fbd] sense
+arst [rstsrc] [rst_n] sense
 .model divider d_fdiv(div_factor = 8 high_cycles = 4 i_count = 0 rise_delay = 20p fall_delay = 20p)
 aref8 refd clk_ref8 divider
 .model low d_pulldown(load = 1e-15)
-.model high d_pullup(load = 1e-15)
 {chr(10).join(f"a{bit} {bit} low" for bit in zeros)}
-aone one high
 
 * FEEDBACK PRESCALER
 .model inverter d_inverter(rise_delay = 10p fall_delay = 10p)
@@ -589,6 +571,45 @@ apeak [ilfd_tail{TRIP_CODE - 1} ilfd_en] peak_hi detector
 * LOGIC
 actrl [{inputs}] [{outputs}] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["{rtl}"]
+"""
+
+
+def codes_section(codes, enable):
+    # Fixed codes and a pump enabled at one instant, for a phase step.
+    levels = {f"band{bit}": (codes["band"] >> bit) & 1 for bit in range(4)}
+    levels.update({f"ilfd_bank{bit}": (codes["ilfd_bank"] >> bit) & 1 for bit in range(4)})
+    levels.update(vco_en=1, ilfd_en=1, div_en=1, vctrl_preset=0, lock_clr=0, locked=0)
+    sources = "\n".join(f"v{name} {name}_s 0 {{vdd*{level}}}" for name, level in levels.items())
+    names = list(levels)
+    return f"""* FIXED CODES
+{sources}
+vcp_en cp_en_s 0 pwl(0 0 {enable:.6e} 0 {enable + 20e-12:.6e} {{vdd}})
+acodes [{" ".join(f"{name}_s" for name in names)} cp_en_s] [{" ".join(names)} cp_en] sense
+"""
+
+
+def loop_deck(measured, phase0, control, stop, vctrl0=0.0):
+    network, pfd, pump = measured["network"], measured["pfd"], measured["pump"]
+    up0, up1 = line_fit({v: p["up"] for v, p in pump.items()})
+    dn0, dn1 = line_fit({v: p["dn"] for v, p in pump.items()})
+    leak = float(np.mean([p["leak"] for p in pump.values()]))
+    preset = pump[V_PRESET]
+    plant = " ".join(f"{name}={value:.9g}" for name, value in plant_parameters(measured).items())
+    analog = ("band3 band2 band1 band0 ilfd_bank3 ilfd_bank2 ilfd_bank1 ilfd_bank0 "
+              "vco_en ilfd_en div_en cp_en vctrl_preset up dn locked")
+    filter_values = network["filter"]
+    return f"""vielock model, behavioural loop
+.param vdd = {float(env('SIGNOFF_VDD')):.4g}
+.model plant vcoilfd ({plant} fref={F_REF:.6g} tref={REF_EDGE:.4g} phase0={phase0})
+vvdd vdd 0 {{vdd}}
+
+* CLOCKS
+.model sense adc_bridge(in_low = {{vdd/2}} in_high = {{vdd/2}} rise_delay = 1e-13 fall_delay = 1e-13)
+ainputs [refsrc fb] [refd fbd] sense
+.model high d_pullup(load = 1e-15)
+aone one high
+
+{control}
 .model level dac_bridge(out_low = 0 out_high = {{vdd}} out_undef = {{vdd/2}} t_rise = 20p t_fall = 20p)
 alevels [{analog}] [{" ".join(f"{name}_a" for name in analog.split())}] level
 
@@ -636,7 +657,7 @@ r3 vcp vctrl {filter_values['r3']:.6g}
 c3 vctrl 0 {filter_values['c3']:.6g}
 rport vctrl vvar {network['r_port']:.6g}
 cport vvar 0 {network['c_port']:.6g}
-.ic v(vcp) = 0 v(zero) = 0 v(vctrl) = 0 v(vvar) = 0
+.ic v(vcp) = {vctrl0:.6f} v(zero) = {vctrl0:.6f} v(vctrl) = {vctrl0:.6f} v(vvar) = {vctrl0:.6f}
 
 * OSCILLATOR, ILFD AND DIVIDERS
 nplant vvar band3_a band2_a band1_a band0_a ilfd_bank3_a ilfd_bank2_a ilfd_bank1_a ilfd_bank0_a
@@ -646,9 +667,10 @@ nplant vvar band3_a band2_a band1_a band0_a ilfd_bank3_a ilfd_bank2_a ilfd_bank1
 .control
 set wr_singlescale
 set wr_vecnames
-save error vctrl locked_a cp_en_a band3_a band2_a band1_a band0_a
-tran 1n {COLDSTART_STOP:.4e} 0 1n
-wrdata coldstart.txt error cp_en_a locked_a
+save error vctrl locked_a cp_en_a band3_a band2_a band1_a band0_a nplant#phase
+tran 1n {stop:.4e} 0 1n
+let phase = nplant#phase
+wrdata loop.txt error vctrl phase cp_en_a locked_a
 let vctrl_end = vctrl[length(vctrl) - 1]
 let band_end = (band3_a[length(time) - 1] * 8 + band2_a[length(time) - 1] * 4
 + + band1_a[length(time) - 1] * 2 + band0_a[length(time) - 1]) / {float(env('SIGNOFF_VDD')):.4g}
@@ -665,9 +687,9 @@ def coldstart(folder, measured, rtl, phase0):
     run = folder / name
     run.mkdir(exist_ok=True)
     (run / ".spiceinit").write_text((folder / ".spiceinit").read_text())
-    log = ngspice(run, name, coldstart_deck(measured, rtl, phase0))
+    log = ngspice(run, name, loop_deck(measured, phase0, logic_section(rtl), COLDSTART_STOP))
     ends = blocks.read_values(log, ["vctrl_end", "band_end"])
-    data = edges.read_wrdata(run / "coldstart.txt")
+    data = edges.read_wrdata(run / "loop.txt")
     t, vdd = data["time"], float(env("SIGNOFF_VDD"))
     if t[-1] < 0.999 * COLDSTART_STOP:
         raise BenchError(f"{name} ends at {t[-1]:.4g} s")
@@ -686,6 +708,47 @@ def coldstart(folder, measured, rtl, phase0):
     return {"settle": blocks.settle_time(errors, SETTLE_BAND, start=RESET_RELEASE, last=SETTLE_CYCLES),
             "enable": enabled[0] - RESET_RELEASE, "settled": settled, "drift": drift,
             "locked": locked[0] - RESET_RELEASE if len(locked) else float("nan"), "band": round(ends["band_end"]), "vctrl": ends["vctrl_end"]}
+
+
+# PHASE STEP
+def plant_feedback(params, band, bank, vctrl):
+    # The phase model's feedback frequency with the ILFD locked, as in vcoilfd.va.
+    fband = params["fvco"] / math.sqrt(1 + params["bandslope"] * (band - params["bandc"]))
+    dv = min(max(vctrl, 0.2), 1.0) - params["v0"]
+    fvco = fband + (fband / params["fvco"]) ** 3 * (params["k1"] * dv + params["k2"] * dv * dv)
+    return fvco / N_DIV
+
+
+def nearest_bank(params, fvco):
+    def free(bank):
+        return params["filfd"] / math.sqrt(1 + params["bankslope"] * (bank - params["bankc"]))
+    return min(range(16), key=lambda bank: abs(free(bank) - fvco / 3))
+
+
+def step_response(folder, measured, band, vctrl0, start_error, cycles):
+    # From vctrl0, with the pump off until just before the first compared
+    # reference edge, where the feedback is start_error late.
+    params = plant_parameters(measured)
+    ffb = plant_feedback(params, band, 0, vctrl0)
+    first = REF_EDGE + 8 / F_REF
+    enable = first - 0.2 / F_REF
+    phase0 = round(ffb * (first + start_error)) - ffb * (first + start_error)
+    codes = {"band": band, "ilfd_bank": nearest_bank(params, ffb * N_DIV)}
+    stop = first + (cycles + 1.5) / F_REF
+    run = folder / "step"
+    run.mkdir(exist_ok=True)
+    (run / ".spiceinit").write_text((folder / ".spiceinit").read_text())
+    ngspice(run, "step", loop_deck(measured, phase0, codes_section(codes, enable), stop, vctrl0))
+    data = edges.read_wrdata(run / "loop.txt")
+    t, phase = data["time"], data["phase"]
+
+    # feedback edges where the phase passes a whole cycle
+    turns = np.nonzero(np.floor(phase[1:]) > np.floor(phase[:-1]))[0]
+    level = np.floor(phase[turns + 1])
+    fb_edges = t[turns] + (level - phase[turns]) / (phase[turns + 1] - phase[turns]) * (t[turns + 1] - t[turns])
+    ref_edges = REF_EDGE + np.arange(math.floor((t[-1] - REF_EDGE) * F_REF) + 1) / F_REF
+    return {"time": t, "vctrl": data["vctrl"], "ref_edges": ref_edges, "fb_edges": fb_edges,
+            "enable": enable, "ndiv": N_DIV, "codes": codes}
 
 
 # LINEAR LOOP
