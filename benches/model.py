@@ -742,13 +742,52 @@ def step_response(folder, measured, band, vctrl0, start_error, cycles):
     data = edges.read_wrdata(run / "loop.txt")
     t, phase = data["time"], data["phase"]
 
-    # feedback edges where the phase passes a whole cycle
-    turns = np.nonzero(np.floor(phase[1:]) > np.floor(phase[:-1]))[0]
-    level = np.floor(phase[turns + 1])
-    fb_edges = t[turns] + (level - phase[turns]) / (phase[turns + 1] - phase[turns]) * (t[turns + 1] - t[turns])
+    fb_edges = blocks.phase_edges(t, phase)
     ref_edges = REF_EDGE + np.arange(math.floor((t[-1] - REF_EDGE) * F_REF) + 1) / F_REF
     return {"time": t, "vctrl": data["vctrl"], "ref_edges": ref_edges, "fb_edges": fb_edges,
             "enable": enable, "ndiv": N_DIV, "codes": codes}
+
+
+# SPLIT RUN AND AGREEMENT
+def split_run(folder, corner, measured):
+    from benches import loop as split
+    from measure import agreement
+
+    vdd, vdd25 = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VDD25"))
+    runs = folder / "split"
+    runs.mkdir(exist_ok=True)
+    try:
+        split.write_spiceinit(runs)
+        fit = split.fit_oscillator(runs, PRESETS[corner], vdd)
+        split.print_fit(fit)
+        whole = split.transistor_run(runs, fit, vdd, vdd25)
+        print(f"run: {split.TRANSISTOR_CYCLES} reference cycles, every block on transistors")
+        print(f"start_error_transistor_ps = {abs(whole['errors'][0][1]) * 1e12:.2f}")
+        settled = split.settling_run(runs, fit, vdd, whole["fb_rise"])
+    except split.BenchError as error:
+        raise BenchError(str(error)) from None
+    print("run: settling, fitted oscillator and dividers, other blocks on transistors")
+    print(f"start_error_ps = {abs(settled['errors'][0][1]) * 1e12:.2f}")
+    print(f"settled_error_ps = {settled['settled_error_ps']:.3f}")
+    print(f"wander_ps = {settled['wander_ps']:.3f}")
+    print(f"static_error_ps = {settled['static_error'] * 1e12:.3f}")
+    print(f"drift_ps = {settled['drift'] * 1e12:.3f}")
+    compared = agreement.compare(settled, whole)
+    print(f"fit_agreement_pct = {compared['agreement'] * 100:.1f}")
+    print(f"divide_ratio = {whole['divide_ratio']:.4f}")
+    print(f"correction_right = {whole['correction']}")
+    print(f"power_mw = {whole['power'] * 1e3:.2f}")
+
+    # The behavioural model from the transistor run's own start: its band, its
+    # preset vctrl and its start error.
+    start = whole["errors"][0][1]
+    model = step_response(folder, measured, fit["preset"]["band"], fit["vctrl_lock"], start,
+                          len(whole["errors"]) + 2)
+    compared = agreement.compare(model, whole)
+    print("run: behavioural model from the transistor run's phase step, model against transistors")
+    for part, value in compared["parts"].items():
+        print(f"agreement_{part}_pct = {value * 100:.1f}")
+    print(f"agreement_pct = {compared['agreement'] * 100:.1f}")
 
 
 # LINEAR LOOP
@@ -863,6 +902,9 @@ def main(argv=None):
                 print(f"jitter_{name}_fs = {value:.4g}")
             print(f"jitter_ps = {budget['jitter_ps']:.4g}")
             CPU_SECONDS["noise"] = child_cpu() - before
+
+        if args.loop:
+            split_run(folder, corner, measured)
 
         for kind, seconds in sorted(CPU_SECONDS.items()):
             print(f"cpu_{kind}_s = {seconds:.0f}")

@@ -120,6 +120,22 @@ def port_network(frequency, admittance):
 
 
 # PHASE ERROR
+def phase_edges(t, phase):
+    # Times at which a phase in cycles passes a whole number, rising.
+    t = np.asarray(t, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if t.shape != phase.shape or t.ndim != 1 or len(t) < 2:
+        raise ValueError("time and phase must be one-dimensional and of equal length")
+    if np.any(np.diff(phase) < 0):
+        raise ValueError("phase runs backwards")
+    turns = np.nonzero(np.floor(phase[1:]) > np.floor(phase[:-1]))[0]
+    if np.any(np.floor(phase[turns + 1]) - np.floor(phase[turns]) > 1):
+        raise ValueError("phase passes two cycles between time points")
+    level = np.floor(phase[turns + 1])
+    share = (level - phase[turns]) / (phase[turns + 1] - phase[turns])
+    return t[turns] + share * (t[turns + 1] - t[turns])
+
+
 def settled_value(errors, last=20):
     if len(errors) < 2 * last:
         raise ValueError(f"{len(errors)} reference cycles, need {2 * last}")

@@ -155,3 +155,28 @@ def test_settled_value_and_drift():
     value, drift = blocks.settled_value(ramp, last=20)
     assert value == pytest.approx(89.5e-12)
     assert drift == pytest.approx(20e-12)
+
+
+def test_phase_edges_of_a_ramp():
+    t = np.linspace(0, 10 * TREF, 37)
+    phase = 0.3 + t / TREF
+    expected = (np.arange(1, 11) - 0.3) * TREF
+    assert blocks.phase_edges(t, phase) == pytest.approx(expected, abs=1e-18)
+
+
+def test_phase_edges_follow_the_frequency():
+    t = np.linspace(0, 4 * TREF, 1001)
+    slow = blocks.phase_edges(t, 0.5 * t / TREF)
+    fast = blocks.phase_edges(t, 2 * t / TREF)
+    assert len(fast) == 4 * len(slow)
+    assert slow[0] == pytest.approx(2 * TREF)
+
+
+def test_phase_edges_of_a_falling_or_coarse_phase_fail():
+    t = np.linspace(0, 4 * TREF, 101)
+    with pytest.raises(ValueError):
+        blocks.phase_edges(t, -t / TREF)
+    with pytest.raises(ValueError):
+        blocks.phase_edges(t[::40], 3 * t[::40] / TREF)
+    with pytest.raises(ValueError):
+        blocks.phase_edges(t, t[:-1])
