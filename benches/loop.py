@@ -1,10 +1,10 @@
 """Closed loop at one corner, from preset codes and vctrl with a phase step.
 
-The whole loop on transistors takes about 17 s of CPU for each nanosecond, so
-0.3 us would take well over the 30 minutes a corner allows. The bench therefore
-makes the split run: a settling run with the oscillator and dividers replaced
-by a model fitted at this corner, and ten reference cycles with every block on
-transistors, started in lock. `make loop-full` runs the whole transistor loop.
+The whole loop on transistors takes 22 to 25 s of CPU for each nanosecond, so
+the bench makes the split run: a fit of the oscillator and dividers, a settling
+run with them replaced by the fitted model, and forty reference cycles with
+every block on transistors from the same phase step. `make loop-full` runs the
+whole transistor loop.
 """
 
 import argparse
@@ -21,28 +21,40 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import edges  # noqa: E402
+from measure import agreement, edges, oscillator  # noqa: E402
 from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
 
-# PRESETS
+# FIT
 # The fit moves the band, as the band search would, when the lock voltage falls
-# outside the window, and then finds vctrl at the corner.
-FIT_POINTS = (0.5, 0.7)
+# outside the window. Two more points then span the phase step's excursion.
+BAND_POINTS = (0.5, 0.7)
+EXCURSION = 0.1              # above the lock voltage, where a late feedback drives vctrl
 LOCK_WINDOW = (0.43, 0.77)
 BAND_STEP_V = 0.22           # vctrl moved by one band step, a higher code is slower
 BAND_TRIES = 3
+T_FIT = 6e-9
+T_FIT_LONGEST = 20e-9
+FIT_WINDOW = 1e-9
+FIT_DRIFT = 0.5e6            # Hz from one window to the next once warm
+FIT_SETTLED_WINDOWS = 2
 
+# LOOP
 F_REF = 625e6
 N_DIV = 24
+ICP = 200e-6                 # icp code 2
 STEPS_PER_CYCLE = 50
 START_ERROR = 150e-12        # feedback late at the first compared edge
 T_ENABLE = 12e-9             # pump enabled once the ILFD and dividers run
-T_FIT = 6e-9
-T_SETTLE = 0.3e-6
 T_SETTLE_ENABLE = 2.6e-9
 MODEL_PHASE = 0.75           # feedback low at the operating point
 SETTLE_STEP = 10e-12
-TRANSISTOR_CYCLES = 10
+SETTLE_CHUNK = 64            # reference cycles between drift checks
+SETTLE_CYCLES_MAX = 640
+DRIFT_WINDOW = 40            # reference cycles fitted for the drift
+DRIFT_LIMIT = 0.1e-12        # phase error drift allowed over ten reference cycles
+TRANSISTOR_CYCLES = 40
+CORRECTION_CYCLES = 10
+PUMP_CYCLES = (4, 16)        # reference cycles over which the pump's charge is taken
 
 CORE_PORTS = (
     "ref_in clk_out_p clk_out_n vctrl band0 band1 band2 band3 "
@@ -101,10 +113,16 @@ def code_sources(preset, cp_enable):
     return "\n".join(lines)
 
 
-def reference(delay):
+def clock(name, node, delay):
     period = 1 / F_REF
-    return (f"vref ref_src 0 pulse(0 {{vdd}} {delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} "
-            f"{period:.6e})\nrref ref_src ref_in 50")
+    return (f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.6e} 30p 30p "
+            f"{period / 2 - 30e-12:.6e} {period:.6e})\nr{name} {name}_src {node} 50")
+
+
+def pulse_vector(delay, vdd):
+    period = 1 / F_REF
+    return (f"[ 0 {vdd:.4f} {delay:.6e} 3e-11 3e-11 {period / 2 - 30e-12:.6e} "
+            f"{period:.6e} ]")
 
 
 def preset_fixture(vctrl0):
@@ -137,7 +155,7 @@ vvdd25 vdd25 0 {{vdd25}}
 """
 
 
-def control(step, stop, vectors, output):
+def tran_control(step, stop, vectors, output):
     return f""".options method=trap noopiter
 .control
 set wr_singlescale
@@ -155,41 +173,94 @@ def vco_step():
     return 1 / (F_REF * N_DIV * STEPS_PER_CYCLE)
 
 
-def fit_deck(preset, vctrl):
-    return (header("vielock oscillator fit") + f"""
+def rf_body(title, preset, vctrl_source):
+    return header(title) + f"""
 xbias {BIAS_PORTS} bias
 {code_sources(preset, None)}
-vvctrl vctrl 0 {vctrl:.4f}
+vvctrl vctrl 0 {vctrl_source}
 vclk clk_ref8 0 0
 xrf {RF_PORTS} pll_rf
 {CLOCK_TREE}
-""", kick("xrf."),
-            control(vco_step(), T_FIT, "v(xrf.vco_p) v(xrf.vco_n)", "fit.txt"))
+"""
 
 
-def settle_deck(preset, fit, vctrl0, ref_delay, stop):
-    model = (f".model vcodiv_fit vcodiv (f0={fit['f0']:.6e} kvco={fit['kvco']:.6e} "
-             f"v0={fit['v0']:.5f} ndiv={N_DIV} phase0={MODEL_PHASE})")
-    return (header("vielock settling run, fitted oscillator and dividers", model) + f"""
+def fit_deck(preset, vctrl, stop):
+    return (rf_body("vielock oscillator fit", preset, f"{vctrl:.4f}"), kick("xrf."),
+            tran_control(vco_step(), stop, "v(xrf.vco_p) v(xrf.vco_n)", "fit.txt"))
+
+
+def port_deck(preset, vctrl):
+    control = """.options noopiter
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 10 1e6 3e9
+let yr = real(-i(vvctrl))
+let yi = imag(-i(vvctrl))
+wrdata port.txt yr yi
+quit
+.endc
+.end
+"""
+    return (rf_body("vielock VCO control port", preset, f"dc {vctrl:.4f} ac 1"), "", control)
+
+
+def model_card(fit):
+    return (f".model vcodiv_fit vcodiv (f0={fit['f0']:.6e} kvco={fit['kvco']:.6e} "
+            f"k2={fit['k2']:.6e} k3={fit['k3']:.6e} v0={fit['vctrl_lock']:.5f} "
+            f"vlow={fit['vlow']:.4f} vhigh={fit['vhigh']:.4f} ndiv={N_DIV} "
+            f"phase0={MODEL_PHASE} cin={fit['cin']:.4e} rfeed={fit['rfeed']:.4e} "
+            f"cvar={fit['cvar']:.4e})")
+
+
+def settle_deck(preset, fit, ref_delay):
+    body = header("vielock settling run, fitted oscillator and dividers", model_card(fit)) + f"""
 xbias {BIAS_PORTS} bias
-{reference(ref_delay)}
+{clock("ref", "ref_in", ref_delay)}
 {code_sources(preset, T_SETTLE_ENABLE)}
 xref {REF_PORTS} pll_ref
 nvco vctrl fb vdd vcodiv_fit
-{preset_fixture(vctrl0)}""", "",
-            control(SETTLE_STEP, stop, "v(xref.ref) v(fb) v(vctrl)", "settle.txt"))
+{preset_fixture(fit['vctrl_lock'])}"""
+    return body, ""
 
 
-def core_deck(preset, vctrl0, ref_delay, stop, cp_enable, output):
-    vectors = ("v(xcore.xref.ref) v(xcore.fb) v(vctrl) i(vvdd) i(vvdd25) "
-               "v(xcore.xrf.vco_p) v(xcore.xrf.vco_n)")
-    return (header("vielock loop on transistors") + f"""
-{reference(ref_delay)}
+def metered_reference():
+    # The reference half of the core with an ammeter between the pump and the
+    # filter, copied from the core's own netlist so that it follows its ports.
+    text = (ROOT / "spice/pll_core.sp").read_text()
+    found = re.search(r"^\.subckt pll_ref .*?^\.ends pll_ref", text, re.M | re.S)
+    if not found:
+        raise BenchError("no pll_ref in spice/pll_core.sp")
+    block, count = re.subn(r"^(xlpf\s+)vcp(\s)", r"\1vcp_filter\2", found.group(0), flags=re.M)
+    if count != 1:
+        raise BenchError("no filter instance fed from vcp in pll_ref")
+    block = block.replace(".subckt pll_ref ", ".subckt pll_ref_metered ")
+    return block.replace(".ends pll_ref", "vmeter vcp vcp_filter 0\n.ends pll_ref_metered")
+
+
+def pump_deck(preset, vctrl, ref_delay, fb_delay):
+    period = 1 / F_REF
+    body = header("vielock pump charge at equal pulse widths") + f"""
+{metered_reference()}
+xbias {BIAS_PORTS} bias
+{clock("ref", "ref_in", ref_delay)}
+{clock("fbsrc", "fb", fb_delay)}
+{code_sources(preset, period)}
+xref {REF_PORTS} pll_ref_metered
+{preset_fixture(vctrl)}"""
+    stop = (PUMP_CYCLES[1] + 1.5) * period
+    return (body, "", tran_control(SETTLE_STEP, stop, "v(xref.ref) v(fb) v(vctrl) i(v.xref.vmeter)",
+                                   "pump.txt"))
+
+
+def core_deck(preset, vctrl0, ref_delay, cp_enable):
+    body = header("vielock loop on transistors") + f"""
+{clock("ref", "ref_in", ref_delay)}
 {code_sources(preset, cp_enable)}
 xcore {CORE_PORTS} pll_core
 {CLOCK_TREE}
-{preset_fixture(vctrl0)}""", kick("xcore.xrf."),
-            control(vco_step(), stop, vectors, output))
+{preset_fixture(vctrl0)}"""
+    return body, kick("xcore.xrf.")
 
 
 # RUNS
@@ -235,158 +306,318 @@ def nodesets(path, skip):
 # is fragile: at some preset voltages it diverges with the plain settings and
 # converges with a weaker fixture, or with 1 Gohm from every node to ground,
 # whose nanoampere currents do not move the loop within a run.
-ATTEMPTS = (("noopiter", "1"), ("noopiter", "0.01"), ("noopiter rshunt=1e9", "1"))
+ATTEMPTS = (("noopiter", "1"), ("noopiter rshunt=1e9", "1"), ("noopiter", "0.01"))
 FIXTURE = "i=(v(vctrl)-v(preset_source))*v(preset_control)"
 
 
-def simulate(folder, name, deck, output):
-    body, initial, tran = deck
+def operating_points(folder, name, body, initial):
+    """Yields each attempt's deck text with its nodesets, and its options."""
     failures = []
     for options, conductance in ATTEMPTS:
         trial = body.replace(FIXTURE, f"i={conductance}*(v(vctrl)-v(preset_source))*v(preset_control)")
         (folder / f"{name}.op").unlink(missing_ok=True)
         (folder / f"{name}_op.sp").write_text(
-            trial + f".options {options}\n.control\nsave all\nop\nprint all > {name}.op\n"
+            trial + f"\n.options {options}\n.control\nsave all\nop\nprint all > {name}.op\n"
             "quit\n.endc\n.end\n")
         try:
             ngspice(folder, f"{name}_op")
             skip = set(re.findall(r"v\(([^)]+)\)", initial))
             guesses = nodesets(folder / f"{name}.op", skip)
-            (folder / f"{name}.sp").write_text(
-                trial + guesses + "\n" + initial + "\n"
-                + tran.replace(".options method=trap noopiter", f".options method=trap {options}"))
-            (folder / output).unlink(missing_ok=True)
-            ngspice(folder, name)
-            return edges.read_wrdata(folder / output)
-        except (BenchError, ValueError) as error:
+        except BenchError as error:
             failures.append(f"{options}, fixture {conductance} S: {error}")
+            continue
+        yield trial + guesses + "\n" + initial + "\n", options, failures
     raise BenchError(f"{name} failed in every attempt: " + "; ".join(failures))
 
 
-def vco_frequency(t, vco, start):
-    rising = edges.crossings(t, vco, 0.0)
-    rising = rising[rising >= start]
-    if len(rising) < 20:
-        raise BenchError("the VCO does not oscillate")
-    return (len(rising) - 1) / (rising[-1] - rising[0])
+def simulate(folder, name, deck, output, scale="time"):
+    body, initial, analysis = deck
+    for text, options, failures in operating_points(folder, name, body, initial):
+        (folder / f"{name}.sp").write_text(
+            text + analysis.replace(".options method=trap noopiter", f".options method=trap {options}")
+            .replace(".options noopiter", f".options {options}"))
+        (folder / output).unlink(missing_ok=True)
+        try:
+            ngspice(folder, name)
+            return edges.read_wrdata(folder / output, scale)
+        except (BenchError, ValueError) as error:
+            failures.append(f"{options}: {error}")
+
+
+class Session:
+    """An interactive ngspice transient that is paused, read and resumed."""
+
+    def __init__(self, folder, name, deck, step, stop, vectors):
+        self.folder, self.name, self.vectors = folder, name, vectors
+        self.stop, self.chunk = stop, 0
+        body, initial = deck
+        self.process = None
+        for text, options, failures in operating_points(folder, name, body, initial):
+            (folder / f"{name}.sp").write_text(text + f".options method=trap {options}\n.end\n")
+            self.log = open(folder / f"{name}.log", "w")
+            self.process = subprocess.Popen(
+                ["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                stdout=self.log, stderr=subprocess.STDOUT, text=True,
+                env=dict(os.environ, PDK="ihp-sg13g2"))
+            self.send("set wr_singlescale", "set wr_vecnames", f"save {vectors}")
+            self.tran = f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
+            return
+
+    def send(self, *lines):
+        try:
+            self.process.stdin.write("\n".join(lines) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice ended early on {self.name}") from None
+
+    def run_to(self, until, commands=()):
+        """Runs on to `until` (or the end) and returns the record so far."""
+        self.chunk += 1
+        output = f"{self.name}_{self.chunk}.txt"
+        marker = self.folder / f"{self.name}_{self.chunk}.done"
+        marker.unlink(missing_ok=True)
+        lines = list(commands) + ["delete all"]
+        if until < self.stop:
+            lines.append(f"stop when time > {until:.6e}")
+        lines.append(self.tran if self.chunk == 1 else "resume")
+        lines += [f"wrdata {output} {self.vectors}", f"shell touch {marker.name}"]
+        self.send(*lines)
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise BenchError(f"ngspice ended early on {self.name}, see {self.log.name}")
+            time.sleep(1)
+        data = edges.read_wrdata(self.folder / output)
+        (self.folder / output).replace(self.folder / f"{self.name}.txt")
+        reached = min(until, self.stop)
+        if data["time"][-1] < reached * (1 - 1e-6):
+            raise BenchError(f"{self.name} stopped at {data['time'][-1]:.4e} s, short of "
+                             f"{reached:.4e} s, see {self.log.name}")
+        return data
+
+    def close(self):
+        if self.process and self.process.poll() is None:
+            self.send("quit")
+            self.process.wait()
+        if self.process:
+            self.log.close()
+            if self.process.returncode not in (0, None):
+                raise BenchError(f"ngspice exited with {self.process.returncode} on {self.name}")
 
 
 def fit_point(folder, preset, band, name, vctrl):
-    data = simulate(folder, name, fit_deck(dict(preset, band=band), vctrl), "fit.txt")
-    vco = data["v(xrf.vco_p)"] - data["v(xrf.vco_n)"]
-    return vctrl, vco_frequency(data["time"], vco, 0.5 * T_FIT)
+    # The frequency is taken once the VCO is warm, when no step from one 1 ns
+    # window to the next reaches FIT_DRIFT over the last two windows or more.
+    # A point still drifting at the end runs again twice as long.
+    stop = T_FIT
+    while True:
+        data = simulate(folder, name, fit_deck(dict(preset, band=band), vctrl, stop), "fit.txt")
+        frequency, warm = oscillator.vco_warm_frequency(
+            data["time"], data["v(xrf.vco_p)"] - data["v(xrf.vco_n)"], FIT_WINDOW, FIT_DRIFT,
+            FIT_SETTLED_WINDOWS)
+        if frequency is not None:
+            return {"vctrl": vctrl, "frequency": frequency, "warm_s": warm, "stop_s": stop}
+        if stop >= T_FIT_LONGEST:
+            raise BenchError(f"VCO at {vctrl:.3f} V still drifts {warm * 1e-6:.2f} MHz a "
+                             f"window after {stop * 1e9:.0f} ns")
+        stop *= 2
 
 
-def secant(near, far):
-    (v_near, f_near), (v_far, f_far) = near, far
-    kvco = (f_far - f_near) / (v_far - v_near)
-    if kvco <= 0:
-        raise BenchError(f"VCO gain is not positive: {f_near:.5e} Hz at {v_near:.4f} V, "
-                         f"{f_far:.5e} Hz at {v_far:.4f} V")
-    vctrl0 = v_near + (F_REF * N_DIV - f_near) / kvco
-    return {"f0": f_near, "kvco": kvco, "v0": v_near}, vctrl0
+def port_network(folder, preset, vctrl):
+    # The varactor feeds and the varactors seen from vctrl, at the lock voltage
+    data = simulate(folder, "port", port_deck(preset, vctrl), "port.txt", scale="frequency")
+    return oscillator.rc_network(data["frequency"], data["yr"] + 1j * data["yi"])
 
 
-def fit_band(folder, preset, band):
-    points = [fit_point(folder, preset, band, f"fit{band}_{index}", vctrl)
-              for index, vctrl in enumerate(FIT_POINTS)]
-    return secant(*points), points
-
-
-def refine(folder, preset, points, vctrl0):
-    # The tuning curve is S-shaped, so the line through the two fit points
-    # misses the lock voltage by several millivolts where the slope falls. One
-    # more point at the estimate, and the line through it and the nearer fit
-    # point, give the lock voltage and the gain at lock.
-    band = preset["band"]
-    refined = fit_point(folder, preset, band, f"fit{band}_lock", vctrl0)
-    nearer = min(points, key=lambda point: abs(point[0] - vctrl0))
-    if abs(nearer[0] - vctrl0) < 0.01:
-        nearer = max(points, key=lambda point: abs(point[0] - vctrl0))
-    return secant(refined, nearer)
-
-
-def fit_oscillator(folder, preset):
-    band = preset["band"]
-    for _ in range(BAND_TRIES):
-        (fit, vctrl0), points = fit_band(folder, preset, band)
-        if LOCK_WINDOW[0] <= vctrl0 <= LOCK_WINDOW[1]:
-            chosen = dict(preset, band=band)
-            fit, vctrl0 = refine(folder, chosen, points, vctrl0)
-            return chosen, fit, vctrl0
-        step = round((vctrl0 - 0.6) / BAND_STEP_V) or (1 if vctrl0 > 0.6 else -1)
-        band = min(15, max(0, band - step))
-    raise BenchError(f"no band puts the lock voltage in the window: {vctrl0:.3f} V in band {band}")
-
-
-def loop_figures(t, ref, fb, vctrl, threshold, enable):
-    ref_edges = edges.crossings(t, ref, threshold)
-    fb_edges = edges.crossings(t, fb, threshold)
-    compared = ref_edges[ref_edges > enable]
-    errors = edges.phase_errors(compared, fb_edges)
-    return errors, fb_edges
-
-
-def settling_run(folder, preset, fit, vctrl0, vdd):
-    # The model starts with its output low, because the operating point found
-    # no solution at slow with the feedback high, and first rises a quarter of
-    # a period in. The reference is delayed so that its buffered edge leads
-    # that of the feedback by START_ERROR. A short first run measures the
-    # reference buffer's delay.
+def reference_delay(folder, preset, fit, vdd):
+    # Delay of the reference buffer from the source's crossing to the PFD input.
     period = 1 / F_REF
-    data = simulate(folder, "refdelay", settle_deck(preset, fit, vctrl0, 0, 1.5 * period),
-                    "settle.txt")
+    body, initial = settle_deck(preset, fit, 0)
+    data = simulate(folder, "refdelay", (body, initial, tran_control(
+        SETTLE_STEP, 1.5 * period, "v(xref.ref) v(fb) v(vctrl)", "refdelay.txt")), "refdelay.txt")
     buffered = edges.crossings(data["time"], data["v(xref.ref)"], vdd / 2)
     if len(buffered) == 0:
         raise BenchError("no reference edge through the reference buffer")
-    ref_delay = ((1 - MODEL_PHASE) * period - START_ERROR - buffered[0]) % period
-
-    data = simulate(folder, "settle", settle_deck(preset, fit, vctrl0, ref_delay,
-                                                  T_SETTLE_ENABLE + T_SETTLE), "settle.txt")
-    t = data["time"]
-    errors, _ = loop_figures(t, data["v(xref.ref)"], data["v(fb)"], data["v(vctrl)"],
-                             vdd / 2, T_SETTLE_ENABLE)
-    figures = edges.settle_figures(errors, last=10)
-    figures["start_error_ps"] = errors[0][1] * 1e12
-    figures["settle_correction"] = edges.correction_right(errors, t, data["v(vctrl)"], cycles=3)
-    return figures
+    return float(buffered[0] - 15e-12)
 
 
-def transistor_run(folder, preset, vctrl0, vdd, vdd25, cycles):
+def pump_charge(folder, preset, vctrl, buffer_delay, vdd):
+    # The feedback source leads by the reference buffer's delay, so that both
+    # edges reach the PFD together and the pump's pulses are of equal width.
+    # The residual offset is taken out at the nominal pump current.
     period = 1 / F_REF
-    stop = T_ENABLE + cycles * period + 0.5 * period
-
-    # The pump stays off through the preset run, so the filter holds vctrl and
-    # the feedback edges fall where they will in the main run.
-    data = simulate(folder, "preset", core_deck(preset, vctrl0, 0.3e-9, T_ENABLE + period, None,
-                                                "preset.txt"), "preset.txt")
+    source = 0.3e-9
+    data = simulate(folder, "pump", pump_deck(preset, vctrl, source, source + buffer_delay),
+                    "pump.txt")
     t = data["time"]
-    fb_edges = edges.crossings(t, data["v(xcore.fb)"], vdd / 2)
-    ref_edges = edges.crossings(t, data["v(xcore.xref.ref)"], vdd / 2)
-    fb_after = fb_edges[fb_edges > T_ENABLE]
-    if len(fb_after) == 0 or len(ref_edges) == 0:
-        raise BenchError("no feedback or reference edge in the preset run")
-    buffer_delay = ref_edges[0] - (0.3e-9 + 15e-12)
-    ref_delay = (fb_after[0] - START_ERROR - buffer_delay - 15e-12) % period
+    ref_edges = edges.crossings(t, data["v(xref.ref)"], vdd / 2)
+    fb_edges = edges.crossings(t, data["v(fb)"], vdd / 2)
+    first, last = PUMP_CYCLES
+    if len(ref_edges) <= last or len(fb_edges) <= last:
+        raise BenchError("too few edges in the pump run")
+    begin, end = ref_edges[first] - period / 2, ref_edges[last] - period / 2
+    inside = (t >= begin) & (t <= end)
+    charge = np.trapezoid(data["i(v.xref.vmeter)"][inside], t[inside]) / (last - first)
+    offset = float(np.mean(fb_edges[first:last] - ref_edges[first:last]))
+    return {"pump_charge": float(charge - ICP * offset), "pump_edge_offset": offset}
 
-    data = simulate(folder, "loop", core_deck(preset, vctrl0, ref_delay, stop, T_ENABLE - 0.2 * period,
-                                              "loop.txt"), "loop.txt")
+
+def fit_oscillator(folder, preset, vdd):
+    target = F_REF * N_DIV
+    band = preset["band"]
+    for _ in range(BAND_TRIES):
+        points = [fit_point(folder, preset, band, f"fit{band}_{index}", vctrl)
+                  for index, vctrl in enumerate(BAND_POINTS)]
+        (low, high) = points
+        slope = (high["frequency"] - low["frequency"]) / (high["vctrl"] - low["vctrl"])
+        if slope <= 0:
+            raise BenchError(f"VCO gain is not positive in band {band}")
+        estimate = low["vctrl"] + (target - low["frequency"]) / slope
+        if LOCK_WINDOW[0] <= estimate <= LOCK_WINDOW[1]:
+            break
+        step = round((estimate - 0.6) / BAND_STEP_V) or (1 if estimate > 0.6 else -1)
+        band = min(15, max(0, band - step))
+    else:
+        raise BenchError(f"no band puts the lock voltage in the window: {estimate:.3f} V "
+                         f"in band {band}")
+
+    chosen = dict(preset, band=band)
+    points += [fit_point(folder, chosen, band, f"fit{band}_{name}", vctrl)
+               for name, vctrl in (("lock", estimate), ("step", estimate + EXCURSION))]
+    record = {"band": band, "preset": chosen, "points": points}
+    record.update(oscillator.tuning_curve([point["vctrl"] for point in points],
+                                          [point["frequency"] for point in points], target))
+    record.update(port_network(folder, chosen, record["vctrl_lock"]))
+    record["buffer_delay"] = reference_delay(folder, chosen, record, vdd)
+    record.update(pump_charge(folder, chosen, record["vctrl_lock"], record["buffer_delay"], vdd))
+    return record
+
+
+def run_record(data, ref, fb, vdd, enable):
     t = data["time"]
-    errors, fb_edges = loop_figures(t, data["v(xcore.xref.ref)"], data["v(xcore.fb)"],
-                                    data["v(vctrl)"], vdd / 2, T_ENABLE - 0.2 * period)
+    ref_edges = edges.crossings(t, data[ref], vdd / 2)
+    fb_edges = edges.crossings(t, data[fb], vdd / 2)
+    errors = edges.phase_errors(ref_edges[ref_edges > enable], fb_edges)
+    return {"time": t, "vctrl": data["v(vctrl)"], "ref_edges": ref_edges, "fb_edges": fb_edges,
+            "errors": errors, "enable": enable, "ndiv": N_DIV}
+
+
+def settling_run(folder, fit, vdd):
+    # The model starts with its output low, because the operating point found
+    # no solution at slow with the feedback high, and first rises a quarter of
+    # a period in. The reference is delayed so that its buffered edge leads
+    # that of the feedback by START_ERROR. The run is paused every SETTLE_CHUNK
+    # cycles and goes on until the error drifts less than DRIFT_LIMIT over ten
+    # cycles, or SETTLE_CYCLES_MAX.
+    period = 1 / F_REF
+    ref_delay = ((1 - MODEL_PHASE) * period - START_ERROR - fit["buffer_delay"] - 15e-12) % period
+    vectors = "v(xref.ref) v(fb) v(vctrl)"
+    stop = T_SETTLE_ENABLE + (SETTLE_CYCLES_MAX + 0.5) * period
+    session = Session(folder, "settle", settle_deck(fit["preset"], fit, ref_delay),
+                      SETTLE_STEP, stop, vectors)
+    try:
+        cycles = 0
+        while True:
+            cycles = min(cycles + SETTLE_CHUNK, SETTLE_CYCLES_MAX)
+            data = session.run_to(T_SETTLE_ENABLE + (cycles + 0.5) * period)
+            record = run_record(data, "v(xref.ref)", "v(fb)", vdd, T_SETTLE_ENABLE)
+            drift = edges.drift(record["errors"], DRIFT_WINDOW)
+            if drift < DRIFT_LIMIT or cycles >= SETTLE_CYCLES_MAX:
+                break
+    finally:
+        session.close()
+    record.update(edges.settle_figures(record["errors"], last=10))
+    record["drift"] = drift
+    record["cycles"] = len(record["errors"])
+    record["static_error"] = float(np.mean([error for _, error in record["errors"][-10:]]))
+    record["correction"] = edges.correction_right(record["errors"], record["time"],
+                                                  record["vctrl"], cycles=3)
+    return record
+
+
+def switch_time(after, before, old_delay, new_delay):
+    # First instant at which the old and the new reference agree and neither
+    # has an edge within 100 ps, so that the delay can change there.
+    period = 1 / F_REF
+
+    def level(t, delay):
+        phase = (t - delay) % period
+        near = min(phase, abs(phase - period / 2), period - phase) < 100e-12
+        return phase < period / 2, near
+
+    for t in np.arange(after, before, 10e-12):
+        (old, old_near), (new, new_near) = level(t, old_delay), level(t, new_delay)
+        if old == new and not old_near and not new_near:
+            return float(t)
+    raise BenchError("no instant to move the reference before the pump starts")
+
+
+def transistor_run(folder, fit, vdd, vdd25, cycles=TRANSISTOR_CYCLES):
+    # The run starts with the reference at a guessed phase and the pump off.
+    # Nearly two cycles before the pump starts, the feedback edges so far give
+    # the phase of the first compared edge, and the reference source is moved
+    # so that its buffered edge leads it by START_ERROR. The edge one cycle
+    # earlier then falls before the pump starts.
+    period = 1 / F_REF
+    cp_enable = T_ENABLE - 0.2 * period
+    probe = cp_enable - 1.7 * period
+    longest = T_ENABLE + (cycles + 2) * period
+    first_delay = 0.3e-9
+    vectors = ("v(xcore.xref.ref) v(xcore.fb) v(vctrl) i(vvdd) i(vvdd25) "
+               "v(xcore.xrf.vco_p) v(xcore.xrf.vco_n)")
+    session = Session(folder, "loop", core_deck(fit["preset"], fit["vctrl_lock"], first_delay,
+                                                cp_enable), vco_step(), longest, vectors)
+    try:
+        data = session.run_to(probe)
+        t = data["time"]
+        fb_edges = edges.crossings(t, data["v(xcore.fb)"], vdd / 2)
+        ref_edges = edges.crossings(t, data["v(xcore.xref.ref)"], vdd / 2)
+        if len(fb_edges) < 3 or len(ref_edges) < 1:
+            raise BenchError("no regular feedback before the pump starts")
+        fb_period = float(fb_edges[-1] - fb_edges[-2])
+        earliest = cp_enable + START_ERROR + 0.1 * period
+        target = fb_edges[-1] + math.ceil((earliest - fb_edges[-1]) / fb_period) * fb_period
+        sources = first_delay + 15e-12 + period * np.round((ref_edges - first_delay) / period)
+        buffer_delay = float(np.median(ref_edges - sources))
+        new_delay = (target - START_ERROR - buffer_delay - 15e-12) % period
+        moment = switch_time(probe + 50e-12, cp_enable - 0.5 * period, first_delay, new_delay)
+        session.run_to(moment)
+        stop = target - START_ERROR + (cycles + 0.5) * period
+        data = session.run_to(stop, [f"alter @vref[pulse] = {pulse_vector(new_delay, vdd)}"])
+    finally:
+        session.close()
+
+    record = run_record(data, "v(xcore.xref.ref)", "v(xcore.fb)", vdd, cp_enable)
+    t = data["time"]
     vco_edges = edges.crossings(t, data["v(xcore.xrf.vco_p)"] - data["v(xcore.xrf.vco_n)"], 0.0)
-    window = t >= errors[0][0]
+    fb_edges = record["fb_edges"]
+    window = t >= record["errors"][0][0]
     power = -(vdd * data["i(vvdd)"] + vdd25 * data["i(vvdd25)"])
-    return {
-        "start_error_transistor_ps": errors[0][1] * 1e12,
+    record.update({
+        "vco_edges": vco_edges,
+        "predicted_edge": target,
         "divide_ratio": edges.divide_ratio(vco_edges, fb_edges[fb_edges < vco_edges[-1]],
-                                           cycles=cycles),
-        # judged over the first cycles after the pump starts, also in the whole run
-        "correction_right": edges.correction_right(errors, t, data["v(vctrl)"],
-                                                   cycles=min(cycles, TRANSISTOR_CYCLES)),
-        "power_mw": 1e3 * np.trapezoid(power[window], t[window]) / (t[window][-1] - t[window][0]),
-        "errors": errors,
-    }
+                                           cycles=min(cycles, len(fb_edges) - 2)),
+        "correction": edges.correction_right(record["errors"], t, record["vctrl"],
+                                             cycles=min(cycles, CORRECTION_CYCLES)),
+        "power": float(np.trapezoid(power[window], t[window]) / (t[window][-1] - t[window][0])),
+    })
+    return record
+
+
+# FIGURES
+def print_fit(fit):
+    print("run: fit, VCO with its loads on transistors")
+    print(f"band = {fit['band']}")
+    print(f"vctrl_lock_v = {fit['vctrl_lock']:.4f}")
+    print(f"kvco_mhz_v = {fit['kvco'] * 1e-6:.1f}")
+    print(f"kvco_step_mhz_v = {oscillator.gain_at(fit, fit['vctrl_lock'] + EXCURSION) * 1e-6:.1f}")
+    print(f"fit_warm_ns = {max(point['warm_s'] for point in fit['points']) * 1e9:.1f}")
+    print(f"port_rfeed_kohm = {fit['rfeed'] * 1e-3:.2f}")
+    print(f"port_cvar_ff = {fit['cvar'] * 1e15:.1f}")
+    print(f"port_cin_ff = {fit['cin'] * 1e15:.1f}")
+    print(f"port_pole_mhz = {1e-6 / (2 * np.pi * fit['rfeed'] * fit['cvar']):.1f}")
+    print(f"port_fit_error_pct = {fit['port_fit_error'] * 100:.1f}")
+    print(f"pump_charge_fc = {fit['pump_charge'] * 1e15:.2f}")
 
 
 def main(argv=None):
@@ -402,37 +633,40 @@ def main(argv=None):
         vdd25 = float(env("SIGNOFF_VDD25"))
         if corner not in PRESETS:
             raise BenchError(f"no preset codes for corner {corner}")
-        preset = PRESETS[corner]
         write_spiceinit(folder)
 
-        preset, fit, vctrl0 = fit_oscillator(folder, preset)
-        print("run: fit, VCO with its loads on transistors")
-        print(f"band = {preset['band']}")
-        print(f"vctrl_lock_v = {vctrl0:.4f}")
-        print(f"kvco_mhz_v = {fit['kvco'] * 1e-6:.1f}")
+        fit = fit_oscillator(folder, PRESETS[corner], vdd)
+        print_fit(fit)
 
         if args.full:
-            cycles = round(T_SETTLE * F_REF)
-            whole = transistor_run(folder, preset, vctrl0, vdd, vdd25, cycles)
+            whole = transistor_run(folder, fit, vdd, vdd25, cycles=round(0.3e-6 * F_REF))
             settled = edges.settle_figures(whole["errors"], last=10)
             print("run: whole loop on transistors")
-            print(f"start_error_ps = {abs(whole['start_error_transistor_ps']):.2f}")
+            print(f"start_error_ps = {abs(whole['errors'][0][1]) * 1e12:.2f}")
             print(f"settled_error_ps = {settled['settled_error_ps']:.3f}")
             print(f"wander_ps = {settled['wander_ps']:.3f}")
+            print(f"drift_ps = {edges.drift(whole['errors'], DRIFT_WINDOW) * 1e12:.3f}")
         else:
-            settled = settling_run(folder, preset, fit, vctrl0, vdd)
+            settled = settling_run(folder, fit, vdd)
             print("run: settling, fitted oscillator and dividers, other blocks on transistors")
-            print(f"start_error_ps = {abs(settled['start_error_ps']):.2f}")
+            print(f"start_error_ps = {abs(settled['errors'][0][1]) * 1e12:.2f}")
             print(f"settled_error_ps = {settled['settled_error_ps']:.3f}")
             print(f"wander_ps = {settled['wander_ps']:.3f}")
-            print(f"settle_correction = {settled['settle_correction']}")
-            whole = transistor_run(folder, preset, vctrl0, vdd, vdd25, TRANSISTOR_CYCLES)
-            print("run: ten reference cycles, every block on transistors")
-            print(f"start_error_transistor_ps = {abs(whole['start_error_transistor_ps']):.2f}")
+            print(f"static_error_ps = {settled['static_error'] * 1e12:.3f}")
+            print(f"drift_ps = {settled['drift'] * 1e12:.3f}")
+            print(f"settle_cycles = {settled['cycles']}")
+            print(f"settle_correction = {settled['correction']}")
+            whole = transistor_run(folder, fit, vdd, vdd25)
+            print(f"run: {TRANSISTOR_CYCLES} reference cycles, every block on transistors")
+            print(f"start_error_transistor_ps = {abs(whole['errors'][0][1]) * 1e12:.2f}")
+            compared = agreement.compare(settled, whole)
+            for part, value in compared["parts"].items():
+                print(f"fit_agreement_{part}_pct = {value * 100:.1f}")
+            print(f"fit_agreement_pct = {compared['agreement'] * 100:.1f}")
 
         print(f"divide_ratio = {whole['divide_ratio']:.4f}")
-        print(f"correction_right = {whole['correction_right']}")
-        print(f"power_mw = {whole['power_mw']:.2f}")
+        print(f"correction_right = {whole['correction']}")
+        print(f"power_mw = {whole['power'] * 1e3:.2f}")
         children = os.times()
         print(f"cpu_s = {children.children_user + children.children_system:.0f}")
         print(f"wall_s = {time.time() - started:.0f}")

@@ -7,7 +7,7 @@ import numpy as np
 
 
 # FILE INPUT
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -20,8 +20,8 @@ def read_wrdata(path):
                 continue
             if header is None:
                 header = fields
-                if header[0] != "time" or len(header) < 2:
-                    raise ValueError(f"{path}: no wr_vecnames header starting with time")
+                if header[0] != scale or len(header) < 2:
+                    raise ValueError(f"{path}: no wr_vecnames header starting with {scale}")
                 if len(set(header)) != len(header):
                     raise ValueError(f"{path}: repeated vector name in header")
                 continue
@@ -38,7 +38,7 @@ def read_wrdata(path):
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: value not finite")
     if np.any(np.diff(table[:, 0]) < 0):
-        raise ValueError(f"{path}: time runs backwards")
+        raise ValueError(f"{path}: {scale} runs backwards")
     return {name: table[:, column] for column, name in enumerate(header)}
 
 
@@ -86,6 +86,18 @@ def settle_figures(errors, last=10):
         "settled_error_ps": float(np.max(np.abs(tail)) * 1e12),
         "wander_ps": float((np.max(tail) - np.min(tail)) * 1e12),
     }
+
+
+def drift(errors, window=40):
+    # Slopes of straight lines through the last window of cycles and the one
+    # before it, per ten cycles. Both count, so that the flat top of an
+    # overshoot does not pass for a settled error.
+    if len(errors) < 2 * window or window < 3:
+        raise ValueError(f"{len(errors)} reference cycles, need {2 * window}")
+    tail = np.array([error for _, error in errors[-2 * window:]])
+    cycles = np.arange(window)
+    slopes = [np.polyfit(cycles, part, 1)[0] for part in (tail[:window], tail[window:])]
+    return float(10 * np.max(np.abs(slopes)))
 
 
 def divide_ratio(vco_edges, fb_edges, cycles=10):

@@ -244,3 +244,26 @@ def test_main_fails_on_unknown_vector(tmp_path):
     path = tmp_path / "loop.txt"
     write_record(path, loop_record())
     assert edges.main([str(path), "--vco", "vco"]) != 0
+
+
+# DRIFT
+def test_drift_of_a_ramp():
+    errors = [(k * TREF, 20e-12 - 0.05e-12 * k) for k in range(100)]
+    assert edges.drift(errors, window=40) == pytest.approx(0.5e-12, rel=1e-6)
+
+
+def test_drift_sees_the_top_of_an_overshoot():
+    # a turn at the boundary of the two windows: flat there, steep either side
+    errors = [(k * TREF, 10e-12 - 0.002e-12 * (k - 60) ** 2) for k in range(100)]
+    assert edges.drift(errors, window=40) > 0.5e-12
+
+
+def test_drift_of_a_settled_error_with_noise():
+    noise = np.random.default_rng(3).normal(0, 0.2e-12, 100)
+    errors = [(k * TREF, 4e-12 + noise[k]) for k in range(100)]
+    assert edges.drift(errors, window=40) < 0.1e-12
+
+
+def test_drift_needs_two_windows():
+    with pytest.raises(ValueError):
+        edges.drift(shrinking_errors(100e-12, 79), window=40)
