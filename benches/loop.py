@@ -35,7 +35,9 @@ BAND_TRIES = 3
 T_FIT = 6e-9
 T_FIT_LONGEST = 20e-9
 FIT_WINDOW = 1e-9
-FIT_DRIFT = 0.5e6            # Hz from one window to the next once warm
+# A step s from one 1 ns window to the next leaves about 5.7 s to come with the
+# HBTs' 5.2 ns thermal time constant, so 0.25 MHz leaves about 1.4 MHz (3 mV).
+FIT_DRIFT = 0.25e6
 FIT_SETTLED_WINDOWS = 2
 
 # LOOP
@@ -205,16 +207,21 @@ quit
     return (rf_body("vielock VCO control port", preset, f"dc {vctrl:.4f} ac 1"), "", control)
 
 
-def model_card(fit):
-    return (f".model vcodiv_fit vcodiv (f0={fit['f0']:.6e} kvco={fit['kvco']:.6e} "
+def model_card(fit, fb_rise):
+    # The feedback edge takes the 20 to 80% rise time of the transistor
+    # divider into its real load, because the PFD clocks on a slow edge later
+    # than at its midpoint and that offset moves the pump's charge.
+    sharp = math.atanh(0.6) * 2 / (2 * math.pi * fit["f0"] / N_DIV * fb_rise)
+    return (f".model vcodiv_fit vcodiv (f0={fit['f0']:.6e} kvco={fit['kvco']:.6e} sharp={sharp:.4f} "
             f"k2={fit['k2']:.6e} k3={fit['k3']:.6e} v0={fit['vctrl_lock']:.5f} "
             f"vlow={fit['vlow']:.4f} vhigh={fit['vhigh']:.4f} ndiv={N_DIV} "
             f"phase0={MODEL_PHASE} cin={fit['cin']:.4e} rfeed={fit['rfeed']:.4e} "
             f"cvar={fit['cvar']:.4e})")
 
 
-def settle_deck(preset, fit, ref_delay):
-    body = header("vielock settling run, fitted oscillator and dividers", model_card(fit)) + f"""
+def settle_deck(preset, fit, ref_delay, fb_rise):
+    body = header("vielock settling run, fitted oscillator and dividers",
+                  model_card(fit, fb_rise)) + f"""
 xbias {BIAS_PORTS} bias
 {clock("ref", "ref_in", ref_delay)}
 {code_sources(preset, T_SETTLE_ENABLE)}
@@ -431,7 +438,7 @@ def port_network(folder, preset, vctrl):
 def reference_delay(folder, preset, fit, vdd):
     # Delay of the reference buffer from the source's crossing to the PFD input.
     period = 1 / F_REF
-    body, initial = settle_deck(preset, fit, 0)
+    body, initial = settle_deck(preset, fit, 0, 100e-12)
     data = simulate(folder, "refdelay", (body, initial, tran_control(
         SETTLE_STEP, 1.5 * period, "v(xref.ref) v(fb) v(vctrl)", "refdelay.txt")), "refdelay.txt")
     buffered = edges.crossings(data["time"], data["v(xref.ref)"], vdd / 2)
@@ -462,6 +469,8 @@ def pump_charge(folder, preset, vctrl, buffer_delay, vdd):
 
 
 def fit_oscillator(folder, preset, vdd):
+    """Band, tuning curve, control-port network, reference buffer delay and
+    pump charge at the corner; the model card and every run take it."""
     target = F_REF * N_DIV
     band = preset["band"]
     for _ in range(BAND_TRIES):
@@ -493,6 +502,8 @@ def fit_oscillator(folder, preset, vdd):
 
 
 def run_record(data, ref, fb, vdd, enable):
+    """Record of a loop run as measure.agreement reads it, with the phase
+    errors of the reference edges after the pump starts."""
     t = data["time"]
     ref_edges = edges.crossings(t, data[ref], vdd / 2)
     fb_edges = edges.crossings(t, data[fb], vdd / 2)
@@ -501,7 +512,7 @@ def run_record(data, ref, fb, vdd, enable):
             "errors": errors, "enable": enable, "ndiv": N_DIV}
 
 
-def settling_run(folder, fit, vdd):
+def settling_run(folder, fit, vdd, fb_rise):
     # The model starts with its output low, because the operating point found
     # no solution at slow with the feedback high, and first rises a quarter of
     # a period in. The reference is delayed so that its buffered edge leads
@@ -512,16 +523,14 @@ def settling_run(folder, fit, vdd):
     ref_delay = ((1 - MODEL_PHASE) * period - START_ERROR - fit["buffer_delay"] - 15e-12) % period
     vectors = "v(xref.ref) v(fb) v(vctrl)"
     stop = T_SETTLE_ENABLE + (SETTLE_CYCLES_MAX + 0.5) * period
-    session = Session(folder, "settle", settle_deck(fit["preset"], fit, ref_delay),
+    session = Session(folder, "settle", settle_deck(fit["preset"], fit, ref_delay, fb_rise),
                       SETTLE_STEP, stop, vectors)
     try:
-        cycles = 0
-        while True:
-            cycles = min(cycles + SETTLE_CHUNK, SETTLE_CYCLES_MAX)
+        for cycles in range(2 * SETTLE_CHUNK, SETTLE_CYCLES_MAX + 1, SETTLE_CHUNK):
             data = session.run_to(T_SETTLE_ENABLE + (cycles + 0.5) * period)
             record = run_record(data, "v(xref.ref)", "v(fb)", vdd, T_SETTLE_ENABLE)
             drift = edges.drift(record["errors"], DRIFT_WINDOW)
-            if drift < DRIFT_LIMIT or cycles >= SETTLE_CYCLES_MAX:
+            if drift < DRIFT_LIMIT:
                 break
     finally:
         session.close()
@@ -535,8 +544,9 @@ def settling_run(folder, fit, vdd):
 
 
 def switch_time(after, before, old_delay, new_delay):
-    # First instant at which the old and the new reference agree and neither
-    # has an edge within 100 ps, so that the delay can change there.
+    # First instant, 100 ps or more from an edge of either waveform, at which
+    # moving the reference makes no rising edge: both agree, or the old one is
+    # high and the new one low.
     period = 1 / F_REF
 
     def level(t, delay):
@@ -546,7 +556,7 @@ def switch_time(after, before, old_delay, new_delay):
 
     for t in np.arange(after, before, 10e-12):
         (old, old_near), (new, new_near) = level(t, old_delay), level(t, new_delay)
-        if old == new and not old_near and not new_near:
+        if (old or not new) and not old_near and not new_near:
             return float(t)
     raise BenchError("no instant to move the reference before the pump starts")
 
@@ -588,6 +598,14 @@ def transistor_run(folder, fit, vdd, vdd25, cycles=TRANSISTOR_CYCLES):
 
     record = run_record(data, "v(xcore.xref.ref)", "v(xcore.fb)", vdd, cp_enable)
     t = data["time"]
+    low = edges.crossings(t, data["v(xcore.fb)"], 0.2 * vdd)
+    high = edges.crossings(t, data["v(xcore.fb)"], 0.8 * vdd)
+    after = np.searchsorted(high, low)
+    low = low[after < len(high)]
+    rises = high[after[after < len(high)]] - low
+    rises = rises[rises < 0.25 * period]
+    if len(rises) < 3:
+        raise BenchError("no feedback edges to take their rise time from")
     vco_edges = edges.crossings(t, data["v(xcore.xrf.vco_p)"] - data["v(xcore.xrf.vco_n)"], 0.0)
     fb_edges = record["fb_edges"]
     window = t >= record["errors"][0][0]
@@ -595,6 +613,7 @@ def transistor_run(folder, fit, vdd, vdd25, cycles=TRANSISTOR_CYCLES):
     record.update({
         "vco_edges": vco_edges,
         "predicted_edge": target,
+        "fb_rise": float(np.median(rises)),
         "divide_ratio": edges.divide_ratio(vco_edges, fb_edges[fb_edges < vco_edges[-1]],
                                            cycles=min(cycles, len(fb_edges) - 2)),
         "correction": edges.correction_right(record["errors"], t, record["vctrl"],
@@ -605,6 +624,11 @@ def transistor_run(folder, fit, vdd, vdd25, cycles=TRANSISTOR_CYCLES):
 
 
 # FIGURES
+def cpu_seconds():
+    children = os.times()
+    return children.children_user + children.children_system
+
+
 def print_fit(fit):
     print("run: fit, VCO with its loads on transistors")
     print(f"band = {fit['band']}")
@@ -637,6 +661,8 @@ def main(argv=None):
 
         fit = fit_oscillator(folder, PRESETS[corner], vdd)
         print_fit(fit)
+        spent = cpu_seconds()
+        print(f"fit_cpu_s = {spent:.0f}")
 
         if args.full:
             whole = transistor_run(folder, fit, vdd, vdd25, cycles=round(0.3e-6 * F_REF))
@@ -647,7 +673,14 @@ def main(argv=None):
             print(f"wander_ps = {settled['wander_ps']:.3f}")
             print(f"drift_ps = {edges.drift(whole['errors'], DRIFT_WINDOW) * 1e12:.3f}")
         else:
-            settled = settling_run(folder, fit, vdd)
+            whole = transistor_run(folder, fit, vdd, vdd25)
+            print(f"run: {TRANSISTOR_CYCLES} reference cycles, every block on transistors")
+            print(f"start_error_transistor_ps = {abs(whole['errors'][0][1]) * 1e12:.2f}")
+            print(f"fb_rise_ps = {whole['fb_rise'] * 1e12:.1f}")
+            print(f"transistor_cpu_s = {cpu_seconds() - spent:.0f}")
+            spent = cpu_seconds()
+
+            settled = settling_run(folder, fit, vdd, whole["fb_rise"])
             print("run: settling, fitted oscillator and dividers, other blocks on transistors")
             print(f"start_error_ps = {abs(settled['errors'][0][1]) * 1e12:.2f}")
             print(f"settled_error_ps = {settled['settled_error_ps']:.3f}")
@@ -656,9 +689,8 @@ def main(argv=None):
             print(f"drift_ps = {settled['drift'] * 1e12:.3f}")
             print(f"settle_cycles = {settled['cycles']}")
             print(f"settle_correction = {settled['correction']}")
-            whole = transistor_run(folder, fit, vdd, vdd25)
-            print(f"run: {TRANSISTOR_CYCLES} reference cycles, every block on transistors")
-            print(f"start_error_transistor_ps = {abs(whole['errors'][0][1]) * 1e12:.2f}")
+            print(f"settle_cpu_s = {cpu_seconds() - spent:.0f}")
+
             compared = agreement.compare(settled, whole)
             for part, value in compared["parts"].items():
                 print(f"fit_agreement_{part}_pct = {value * 100:.1f}")
@@ -667,8 +699,7 @@ def main(argv=None):
         print(f"divide_ratio = {whole['divide_ratio']:.4f}")
         print(f"correction_right = {whole['correction']}")
         print(f"power_mw = {whole['power'] * 1e3:.2f}")
-        children = os.times()
-        print(f"cpu_s = {children.children_user + children.children_system:.0f}")
+        print(f"cpu_s = {cpu_seconds():.0f}")
         print(f"wall_s = {time.time() - started:.0f}")
     except (BenchError, ValueError, IndexError) as error:
         print(f"loop: {error}", file=sys.stderr)
