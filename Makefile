@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 LOOP_RUN := build/signoff/vielock.sim.loop/spec/loop/tt
 LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
 
-.PHONY: all netlist model model-loop test loop loop-full check clean
+.PHONY: all netlist model model-loop test loop loop-full crossings-ilfd check clean
 
 all: netlist model
 
@@ -51,6 +51,12 @@ loop-full: netlist model
 	signoff sim benches/loop_full.toml loop_full --corner tt
 	python3 benches/plot_loop.py $(LOOP_FULL_RUN)/loop.txt doc/plots/lock_transient_full.png \
 	  "Whole loop on transistors at tt, schematic"
+
+# ILFD AT THE CROSSINGS
+# The slow process cold and the fast process hot, each one run of the ilfd bench.
+crossings-ilfd: netlist
+	signoff sim signoff/vielock.toml ilfd --corner slow --at temp=-40
+	signoff sim signoff/vielock.toml ilfd --corner fast --at temp=125
 
 # EVERYTHING CI CHECKS
 check: netlist model test

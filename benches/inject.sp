@@ -2,17 +2,22 @@ ilfd injection currents at 15.1 GHz
 
 * CODES AND DRIVE
 .param fin=15.1g
-.param ainj=0.339
-* Bank codes that hold 15.1 GHz in lock at each corner, picked by the supply
-* because the deck is not told its corner.
-.param bank={vdd < 1.17 ? 2 : (vdd > 1.23 ? 5 : 4)}
-.param tail=6
-.param b0={vdd*(bank-2*floor(bank/2))} b1={vdd*(floor(bank/2)-2*floor(bank/4))} b2={vdd*floor(bank/4)}
+.param ainj=0.39
+* Codes that the ilfd bench's calibration leaves at each corner, picked by the
+* supply because the deck is not told its corner.
+.param bank={vdd < 1.17 ? 6 : (vdd > 1.23 ? 9 : 7)}
+.param tail={vdd < 1.17 ? 3 : (vdd > 1.23 ? 3 : 3)}
+.param b0={vdd*(bank-2*floor(bank/2))} b1={vdd*(floor(bank/2)-2*floor(bank/4))}
+.param b2={vdd*(floor(bank/4)-2*floor(bank/8))} b3={vdd*floor(bank/8)}
 
 * SUPPLIES AND BIAS
 vvdd vdd 0 {vdd}
+vv25 vdd25 0 {vdd25}
 iib vdd ib 50u
 ven en 0 {vdd}
+* bandgap with its own output resistance
+vbgs vbgs 0 0.6
+rbg vbgs vbg 68k
 
 * 50 ohm differential source at the VCO tank level
 vinp sp 0 dc {vdd25} sin({vdd25} {ainj} {fin} 0 0 0)
@@ -23,6 +28,7 @@ rsn sn injn 50
 vbank0 bank0 0 {b0}
 vbank1 bank1 0 {b1}
 vbank2 bank2 0 {b2}
+vbank3 bank3 0 {b3}
 vtail0 tail0 0 {vdd*(tail>0)}
 vtail1 tail1 0 {vdd*(tail>1)}
 vtail2 tail2 0 {vdd*(tail>2)}
@@ -31,9 +37,9 @@ vtail4 tail4 0 {vdd*(tail>4)}
 vtail5 tail5 0 {vdd*(tail>5)}
 
 * DIVIDER AND TANK
-xdut injp injn outp outn ct bank0 bank1 bank2 tail0 tail1 tail2 tail3 tail4 tail5 ib en vdd 0 ilfd
+xdut injp injn outp outn ct bank0 bank1 bank2 bank3 tail0 tail1 tail2 tail3 tail4 tail5 ib vbg en vdd vdd25 0 ilfd
 .include spice/coil.sp
-xcoil outp outn ct 0 coil l=4n q=10 f0=5g cox=10f
+xcoil outp outn ct 0 coil l=6n q=10 f0=5g cox=10f
 
 * REFERENCE COPY WITHOUT INPUT
 * The same cell with its inputs held at DC and its tank nodes forced to the
@@ -46,7 +52,7 @@ vrinp rinp 0 {vdd25}
 vrinn rinn 0 {vdd25}
 vvddr vddr 0 {vdd}
 iribs vddr rib 50u
-xref rinp rinn routp routn rct bank0 bank1 bank2 tail0 tail1 tail2 tail3 tail4 tail5 rib en vddr 0 ilfd
+xref rinp rinn routp routn rct bank0 bank1 bank2 bank3 tail0 tail1 tail2 tail3 tail4 tail5 rib vbg en vddr vdd25 0 ilfd
 
 * first cml_div2 input (48 fF from the divider bench), peakdet input and wiring, estimated
 cloadp outp 0 60f
@@ -60,7 +66,7 @@ set num_threads=1
 option method=trap
 save v(outp) v(outn) v(ct) v(xdut.gp) v(xdut.gn) i(vvdd) v(vdd)
 save v(xdut.cm) v(xref.cm) v(routp) v(routn)
-save v(bank0) v(bank1) v(bank2) v(tail0) v(tail1) v(tail2) v(tail3) v(tail4) v(tail5)
+save v(bank0) v(bank1) v(bank2) v(bank3) v(tail0) v(tail1) v(tail2) v(tail3) v(tail4) v(tail5)
 save @n.xdut.xm1a.nsg13_hv_nmos[ids] @n.xdut.xm1b.nsg13_hv_nmos[ids]
 save @n.xdut.xm2.nsg13_lv_nmos[ids] @n.xdut.xm4.nsg13_lv_pmos[ids]
 save @n.xdut.xm3a.nsg13_lv_nmos[ids] @n.xdut.xm3b.nsg13_lv_nmos[ids]
@@ -98,7 +104,7 @@ let gate_amp_v = (gmax-gmin)/2
 let out_amp_v = (omax-omin)/2
 let power_mw = -idd*vddavg*1e3
 let vsd4min = vddavg - ctmax
-let bank_code = floor((v(bank0)[0] + 2*v(bank1)[0] + 4*v(bank2)[0])/vddavg + 0.5)
+let bank_code = floor((v(bank0)[0] + 2*v(bank1)[0] + 4*v(bank2)[0] + 8*v(bank3)[0])/vddavg + 0.5)
 let tail_code = floor((v(tail0)[0] + v(tail1)[0] + v(tail2)[0] + v(tail3)[0] + v(tail4)[0] + v(tail5)[0])/vddavg + 0.5)
 echo "bank_code = $&bank_code"
 echo "tail_code = $&tail_code"

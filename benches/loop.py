@@ -46,15 +46,15 @@ TRANSISTOR_CYCLES = 10
 
 CORE_PORTS = (
     "ref_in clk_out_p clk_out_n vctrl band0 band1 band2 band3 "
-    "ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 "
+    "ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_bank3 ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 "
     "ilfd_tail4 ilfd_tail5 icp0 icp1 vco_en ilfd_en buf_en div_en count_en cp_en "
     "vctrl_preset lock_clr clk_ref8 fbcount0 fbcount1 fbcount2 peak_hi phase_bad "
     "vdd vdd25 0"
 )
 RF_PORTS = (
     "vctrl fb clk_out_p clk_out_n band0 band1 band2 band3 "
-    "ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 "
-    "ilfd_tail5 vco_en ilfd_en buf_en div_en ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 "
+    "ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_bank3 ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 "
+    "ilfd_tail5 vco_en ilfd_en buf_en div_en ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 vbg "
     "clk_ref8 peak_hi vdd vdd25 0"
 )
 REF_PORTS = (
@@ -86,7 +86,7 @@ def code_sources(preset, cp_enable):
     bits = {}
     for index in range(4):
         bits[f"band{index}"] = (preset["band"] >> index) & 1
-    for index in range(3):
+    for index in range(4):
         bits[f"ilfd_bank{index}"] = (preset["ilfd_bank"] >> index) & 1
     for index in range(6):
         bits[f"ilfd_tail{index}"] = int(index < preset["ilfd_tail"])

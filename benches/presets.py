@@ -7,4 +7,4 @@ PRESETS = {
     "slow": {"band": 4, "ilfd_bank": 2, "ilfd_tail": 6},
     "fast": {"band": 12, "ilfd_bank": 5, "ilfd_tail": 6},
 }
-ILFD_COIL_L = "4n"
+ILFD_COIL_L = "6n"

@@ -18,7 +18,7 @@ TARGET = 15.0e9
 STOP = 2.2e-9
 WINDOW = 1.0e-9  # start-up from the kick has settled by 0.8 ns
 ILFD_CODES = PRESETS[CORNER]
-ILFD_BITS = ' '.join(['vdd' if ILFD_CODES['ilfd_bank'] >> bit & 1 else '0' for bit in range(3)]
+ILFD_BITS = ' '.join(['vdd' if ILFD_CODES['ilfd_bank'] >> bit & 1 else '0' for bit in range(4)]
                      + ['vdd' if bit < ILFD_CODES['ilfd_tail'] else '0' for bit in range(6)])
 
 CIRCUIT = """\
@@ -47,7 +47,9 @@ Xcoil outp outn vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 
 * ILFD AS THE LOAD, WITH ITS CODES AT THE CORNER
 Iilfd 0 ibilfd 50u
-Xilfd outp outn div3p div3n ilfdct {ilfd_bits} ibilfd en vdd 0 ilfd
+Vbgilfd vbgs 0 0.6
+Rbgilfd vbgs vbgilfd 68k
+Xilfd outp outn div3p div3n ilfdct {ilfd_bits} ibilfd vbgilfd en vdd vdd25 0 ilfd
 Xcoilfd div3p div3n ilfdct 0 coil l={ilfd_coil_l} q=10 f0=5g cox=10f
 
 * BUFFER AND CLOCK TREE

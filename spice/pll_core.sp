@@ -24,15 +24,15 @@ cw_vcp vcp vss 5f
 
 * OSCILLATOR, OUTPUT AND DIVIDERS
 .subckt pll_rf vctrl fb clk_out_p clk_out_n band0 band1 band2 band3
-+ ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5
-+ vco_en ilfd_en buf_en div_en ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 clk_ref8 peak_hi
++ ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_bank3 ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5
++ vco_en ilfd_en buf_en div_en ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 vbg clk_ref8 peak_hi
 + vdd vdd25 vss
 xvco vco_p vco_n vctrl band0 band1 band2 band3 ib_vco vco_en vdd25 vdd vss vco
 xcoil_vco vco_p vco_n vdd25 vss coil l=0.45n q=10 f0=15g cox=5f
 xbuf vco_p vco_n clk_out_p clk_out_n ib_buf buf_en vdd25 vss buffer
 
-xilfd vco_p vco_n div3_p div3_n ilfd_ct ilfd_bank0 ilfd_bank1 ilfd_bank2
-+ ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5 ib_ilfd ilfd_en vdd vss ilfd
+xilfd vco_p vco_n div3_p div3_n ilfd_ct ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_bank3
++ ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5 ib_ilfd vbg ilfd_en vdd vdd25 vss ilfd
 xcoil_ilfd div3_p div3_n ilfd_ct vss coil l={ilfd_coil_l} q=10 f0=5g cox=10f
 xpeakdet div3_p div3_n clk_ref8 peak_hi ib_pd ilfd_en vdd vss peakdet
 
@@ -54,7 +54,7 @@ cw_div12_n div12_n vss 3f
 
 * CORE
 .subckt pll_core ref_in clk_out_p clk_out_n vctrl
-+ band0 band1 band2 band3 ilfd_bank0 ilfd_bank1 ilfd_bank2
++ band0 band1 band2 band3 ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_bank3
 + ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5
 + icp0 icp1 vco_en ilfd_en buf_en div_en count_en cp_en vctrl_preset lock_clr
 + clk_ref8 fbcount0 fbcount1 fbcount2 peak_hi phase_bad
@@ -63,7 +63,7 @@ xbias vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 vdd vss bias
 xref ref_in fb vbg vctrl icp0 icp1 cp_en vctrl_preset lock_clr count_en
 + clk_ref8 fbcount0 fbcount1 fbcount2 phase_bad vdd vss pll_ref
 xrf vctrl fb clk_out_p clk_out_n band0 band1 band2 band3
-+ ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5
-+ vco_en ilfd_en buf_en div_en ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 clk_ref8 peak_hi
++ ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_bank3 ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5
++ vco_en ilfd_en buf_en div_en ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 vbg clk_ref8 peak_hi
 + vdd vdd25 vss pll_rf
 .ends pll_core

@@ -12,7 +12,7 @@
 + locked vdd vdd25 vss
 
 xcore ref_in clk_out_p clk_out_n vctrl
-+ band0 band1 band2 band3 ilfd_bank0 ilfd_bank1 ilfd_bank2
++ band0 band1 band2 band3 ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_bank3
 + ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5
 + icp0 icp1 vco_en ilfd_en buf_en div_en count_en cp_en vctrl_preset lock_clr
 + clk_cfg fbcount0 fbcount1 fbcount2 peak_hi phase_bad
@@ -24,7 +24,7 @@ xctrl clk_cfg rst_n standby
 + cfg_write
 + cfg_rdata0 cfg_rdata1 cfg_rdata2 cfg_rdata3 cfg_rdata4 cfg_rdata5 cfg_rdata6 cfg_rdata7
 + locked peak_hi phase_bad fbcount0 fbcount1 fbcount2
-+ band0 band1 band2 band3 ilfd_bank0 ilfd_bank1 ilfd_bank2
++ band0 band1 band2 band3 ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_bank3
 + ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5
 + icp0 icp1 vco_en ilfd_en buf_en div_en count_en cp_en vctrl_preset lock_clr
 + vdd vss vielock_ctrl

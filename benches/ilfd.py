@@ -1,0 +1,375 @@
+import os
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches.presets import ILFD_COIL_L  # noqa: E402
+from measure import ilfd  # noqa: E402
+from measure.edges import crossings, read_wrdata  # noqa: E402
+
+HEADER = os.environ['SIGNOFF_HEADER']
+NETLIST = os.environ['SIGNOFF_NETLIST']
+VDD = float(os.environ['SIGNOFF_VDD'])
+VDD25 = float(os.environ['SIGNOFF_VDD25'])
+TEMP = float(os.environ['SIGNOFF_TEMP'])
+RUN = os.environ['SIGNOFF_DIR']
+ROOT = os.getcwd()
+
+REFERENCE = 625e6
+TARGET = 24 * REFERENCE
+GATE_AMPLITUDE = 0.3
+TEMPERATURES = (-40.0, 125.0)
+CODES_MAX = 6
+TRIM_LIMIT = CODES_MAX + 1  # printed when peak_hi never asserts
+
+# Free-running runs take 40 steps an ILFD cycle and lock runs 60, so the
+# trapezoidal rule runs the former about 0.1% slower than the latter.
+FREE_STEP = 5e-12
+# The trim raises the code in one run, as the logic does, with clk_ref8 rising
+# shortly before each step. Code 0 is held longer, since it starts from the kick.
+TRIM_FIRST = 8e-9
+TRIM_STEP = 4e-9
+CLOCK_LEAD = 0.5e-9
+# The logic counts for 1.94 us with the prescaler read at the end. Here the
+# window is 5 ns and the open fb cycle at each end is interpolated from the
+# edge times, which resolves far finer than the 0.9% bank step. The window
+# opens after the converter's 1.1 ns coupling has settled, and its two halves
+# must agree within a sixth of a bank step.
+COUNT_START = 7.5e-9
+COUNT_STOP = 12.5e-9
+FREE_STOP = 14e-9
+COUNT_DRIFT = 0.0015
+LOCK_STEP = 10e-12 / 3
+LOCK_STOP = 9e-9
+LOCK_JUDGE = 5e-9
+BRACKET = 0.09
+BISECTIONS = 4
+# Half the largest allowed bank step, the worst landing of the centring
+DRIFT_MARGIN = 0.005
+
+CIRCUIT = """\
+.include {header}
+.include {netlist}
+.include {root}/spice/coil.sp
+
+* SUPPLIES
+vilfd vddilfd 0 {{vdd}}
+vv25 vdd25 0 {{vdd25}}
+vvdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+
+* stand-in for the bias cell, with the bandgap's own output resistance
+iilfd vdd ibilfd 50u
+ipd vdd ibpd 50u
+idiv1 vdd ibdiv1 50u
+idiv2 vdd ibdiv2 50u
+vbgs vbgs 0 0.6
+rbg vbgs vbg 68k
+
+* VCO tank stand-in, 50 ohm a side at the tank level
+vinp sp 0 dc {{vdd25}} sin({{vdd25}} 0 15g 0 0 0)
+vinn sn 0 dc {{vdd25}} sin({{vdd25}} 0 15g 0 0 180)
+rsp sp injp 50
+rsn sn injn 50
+
+* CODES
+vb0 bank0 0 0
+vb1 bank1 0 0
+vb2 bank2 0 0
+vb3 bank3 0 0
+{tails}
+
+* ILFD
+xilfd injp injn outp outn ct bank0 bank1 bank2 bank3 tail0 tail1 tail2 tail3 tail4 tail5
++ ibilfd vbg en vddilfd vdd25 0 ilfd
+xcoil outp outn ct 0 coil l={coil} q=10 f0=5g cox=10f
+
+* PEAK DETECTOR
+xpeakdet outp outn clk peak_hi ibpd en vdd 0 peakdet
+{clock}
+rclk ck clk 200
+cpeak peak_hi 0 5f
+
+* DIVIDERS
+xdiv1 outp outn div6p div6n ibdiv1 en vdd 0 cml_div2
+xdiv2 div6p div6n div12p div12n ibdiv2 en vdd 0 cml_div2
+{chain}
+* estimated wire loads
+cw1 outp 0 5f
+cw2 outn 0 5f
+cw3 div6p 0 3f
+cw4 div6n 0 3f
+cw5 div12p 0 3f
+cw6 div12n 0 3f
+
+* The symmetric tank would sit at its balance point without a kick.
+ikick 0 outp pulse(0 {kick} 10p 10p 10p 50p 1)
+.ic v(xdiv1.mp)=0.9 v(xdiv1.mn)=1.1 v(xdiv2.mp)=0.9 v(xdiv2.mn)=1.1
+.end
+"""
+
+# The counting chain runs only where the centring needs it.
+CHAIN = """\
+xc2c div12p div12n div12 en vdd 0 cml2cmos
+xdiv24 div12 en fb fbb vdd 0 tspc_div2
+cfb fb 0 5f"""
+
+
+class Simulator:
+    """One ngspice in pipe mode, so that the kit is read once a session."""
+
+    def __init__(self, name, counting=False, staircase=False):
+        self.name = name
+        self.marker = '@@' + name + '@@'
+        if staircase:
+            tails = '\n'.join('vt%d tail%d 0 pwl(0 0 %g 0 %g {vdd})' % (unit, unit, trim_start(unit + 1),
+                                                                       trim_start(unit + 1) + 30e-12)
+                              for unit in range(CODES_MAX))
+            clock = 'vclk ck 0 pulse(0 {vdd} %g 30p 30p %g %g)' % (TRIM_FIRST - CLOCK_LEAD, TRIM_STEP / 2, TRIM_STEP)
+            # a small kick, because the peak detector would hold a large one
+        else:
+            tails = '\n'.join('vt%d tail%d 0 0' % (unit, unit) for unit in range(CODES_MAX))
+            clock = 'vclk ck 0 0'
+        deck = 'ilfd %s\n' % name + CIRCUIT.format(header=HEADER, netlist=NETLIST, root=ROOT, coil=ILFD_COIL_L,
+                                                    tails=tails, clock=clock, chain=CHAIN if counting else '',
+                                                    kick='0.5m' if staircase else '1m')
+        with open(os.path.join(RUN, name + '.sp'), 'w') as handle:
+            handle.write(deck)
+        self.log = open(os.path.join(RUN, name + '.log'), 'w')
+        self.process = subprocess.Popen(['ngspice', '-p', name + '.sp'], cwd=RUN, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.runs = 0
+        self.state = {}
+        for line in ('set noaskquit', 'set num_threads=1', 'set wr_singlescale', 'set wr_vecnames',
+                     'option method=trap'):
+            self.send(line)
+
+    def send(self, command):
+        self.process.stdin.write(command + '\necho ' + self.marker + '\n')
+        self.process.stdin.flush()
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.fail('ngspice ended during "%s"' % command)
+            self.log.write(line)
+            if self.marker in line and not line.lstrip().startswith('ngspice'):
+                return
+            lowered = line.lower()
+            if 'error' in lowered or 'aborted' in lowered or 'timestep too small' in lowered:
+                self.fail('ngspice reported "%s" during "%s"' % (line.strip(), command))
+
+    def fail(self, message):
+        self.log.close()
+        self.process.kill()
+        sys.exit('%s: %s' % (self.name, message))
+
+    def hold(self, key, command):
+        self.state[key] = command
+
+    def temperature(self, celsius):
+        self.hold('temp', 'option temp=%g' % celsius)
+
+    def bank(self, bank):
+        for bit in range(4):
+            self.hold('vb%d' % bit, 'alter vb%d dc=%g' % (bit, VDD if bank >> bit & 1 else 0.0))
+
+    def codes(self, bank, tail):
+        self.bank(bank)
+        for unit in range(CODES_MAX):
+            self.hold('vt%d' % unit, 'alter vt%d dc=%g' % (unit, VDD if unit < tail else 0.0))
+
+    def injection(self, amplitude, frequency):
+        self.hold('vinp', 'alter @vinp[sin] = [ %g %g %g 0 0 0 ]' % (VDD25, amplitude, frequency))
+        self.hold('vinn', 'alter @vinn[sin] = [ %g %g %g 0 0 180 ]' % (VDD25, amplitude, frequency))
+
+    def transient(self, step, stop, vectors):
+        self.runs += 1
+        output = '%s_%d.txt' % (self.name, self.runs)
+        path = os.path.join(RUN, output)
+        if os.path.exists(path):
+            os.remove(path)
+        # A second transient in one session starts from a corrupt state, with the
+        # tank latched, so every run reloads the circuit and replays its settings.
+        self.send('reset')
+        for command in self.state.values():
+            self.send(command)
+        self.send('tran %g %g 0 %g' % (step, stop, step))
+        self.send('wrdata %s %s' % (output, ' '.join(vectors)))
+        try:
+            return read_wrdata(path)
+        except ValueError as error:
+            self.fail(str(error))
+
+    def close(self):
+        self.process.stdin.write('quit\n')
+        self.process.stdin.close()
+        code = self.process.wait()
+        self.log.close()
+        if code != 0:
+            sys.exit('%s: ngspice exit code %d' % (self.name, code))
+
+
+def window(data, name, start):
+    keep = data['time'] >= start
+    return data[name][keep]
+
+
+# CALIBRATION
+def trim_start(code):
+    return 0.0 if code == 0 else TRIM_FIRST + (code - 1) * TRIM_STEP
+
+
+def trim(simulator, bank):
+    """Raise the tail code one unit at a time until peak_hi is set."""
+    simulator.bank(bank)
+    data = simulator.transient(FREE_STEP, trim_start(CODES_MAX + 1), ['v(peak_hi)'])
+    for code in range(CODES_MAX + 1):
+        # peak_hi just before the next step, after the clock edge
+        level = ilfd.sample(data['time'], data['v(peak_hi)'], trim_start(code + 1) - 0.1e-9)
+        if level > 0.6 * VDD:
+            return code
+        if level > 0.4 * VDD:
+            simulator.fail('peak_hi between levels at code %d' % code)
+    return TRIM_LIMIT
+
+
+def centre(simulator, tail):
+    """Count fb against the reference as the logic does, over the bank."""
+    target = (COUNT_STOP - COUNT_START) * REFERENCE
+    frequencies = {}
+
+    def count(bank):
+        simulator.codes(bank, min(tail, CODES_MAX))
+        data = simulator.transient(FREE_STEP, FREE_STOP, ['v(fb)'])
+        edges = crossings(data['time'], data['v(fb)'], 0.5 * VDD)
+        middle = 0.5 * (COUNT_START + COUNT_STOP)
+        try:
+            cycles = ilfd.count_cycles(edges, COUNT_START, COUNT_STOP)
+            drift = ilfd.count_cycles(edges, middle, COUNT_STOP) / ilfd.count_cycles(edges, COUNT_START, middle) - 1
+        except ValueError as error:
+            simulator.fail('bank %d: %s' % (bank, error))
+        if abs(drift) > COUNT_DRIFT:
+            simulator.fail('bank %d: fb still drifts %.2f%% across the count window' % (bank, 100 * drift))
+        frequencies[bank] = 8 * cycles / (COUNT_STOP - COUNT_START)
+        return cycles
+
+    code, _ = ilfd.centre_code(count, target)
+    return code, frequencies
+
+
+def calibrate(temperature, tag):
+    simulator = Simulator('trim_' + tag, staircase=True)
+    simulator.temperature(temperature)
+    tail = trim(simulator, 8)
+    simulator.close()
+    simulator = Simulator('centre_' + tag, counting=True)
+    simulator.temperature(temperature)
+    bank, frequencies = centre(simulator, tail)
+    simulator.close()
+    steps = [abs(frequencies[code] / frequencies[code + 1] - 1) for code in frequencies if code + 1 in frequencies]
+    return dict(tail=tail, bank=bank, free_hz=frequencies[bank], steps=steps, frequencies=frequencies)
+
+
+# LOCK
+class LockTester:
+    def __init__(self, simulator, codes):
+        self.simulator = simulator
+        self.simulator.codes(codes['bank'], min(codes['tail'], CODES_MAX))
+        self.amplitude = 0.39
+        self.gates = []
+        self.swings = []
+        self.headroom = []
+        self.power = []
+
+    def __call__(self, frequency):
+        self.simulator.injection(self.amplitude, frequency)
+        data = self.simulator.transient(LOCK_STEP, LOCK_STOP, ['v(outp)-v(outn)', 'v(xilfd.gp)', 'v(outp)', 'v(outn)',
+                                                               'v(ct)', 'i(vilfd)', 'i(vv25)'])
+        locked, _, _ = ilfd.lock_state(data['time'], data['v(outp)-v(outn)'], frequency / 3, LOCK_JUDGE)
+        gate = ilfd.zero_peak(window(data, 'v(xilfd.gp)', LOCK_JUDGE))
+        self.gates.append(gate)
+        self.swings.append(min(ilfd.zero_peak(window(data, 'v(outp)', LOCK_JUDGE)),
+                               ilfd.zero_peak(window(data, 'v(outn)', LOCK_JUDGE))))
+        self.headroom.append(VDD - window(data, 'v(ct)', LOCK_JUDGE).max())
+        supply = window(data, 'i(vilfd)', LOCK_JUDGE).mean() * VDD + window(data, 'i(vv25)', LOCK_JUDGE).mean() * VDD25
+        self.power.append(-supply * 1e3)
+        return locked
+
+    def calibrate_gate(self, frequency):
+        """Lock at the centre and scale the source for 0.3 V zero-peak at the M1 gates."""
+        locked = self(frequency)
+        self.amplitude *= GATE_AMPLITUDE / self.gates[-1]
+        return locked
+
+
+def main():
+    results = {}
+
+    # CALIBRATION AT THE CORNER
+    codes = calibrate(TEMP, 'corner')
+    results['trim_code'] = codes['tail']
+    results['bank_code'] = codes['bank']
+    results['centre_ghz'] = 3 * codes['free_hz'] / 1e9
+    results['bank_step_max_pct'] = 100 * max(codes['steps'])
+
+    # LOCK EDGES
+    simulator = Simulator('lock_corner')
+    simulator.temperature(TEMP)
+    tester = LockTester(simulator, codes)
+    middle = 3 * codes['free_hz']
+    if tester.calibrate_gate(middle):
+        low = ilfd.lock_edge(tester, middle, middle * (1 - BRACKET), BISECTIONS)
+        high = ilfd.lock_edge(tester, middle, middle * (1 + BRACKET), BISECTIONS)
+    else:
+        low = high = middle
+    simulator.close()
+    source = tester.amplitude
+    results['lock_low_ghz'] = low / 1e9
+    results['lock_high_ghz'] = high / 1e9
+    results['lock_range_pct'] = 200 * (high - low) / (high + low)
+    results['gate_amp_min_v'] = min(tester.gates[1:] or tester.gates)
+    results['gate_amp_max_v'] = max(tester.gates[1:] or tester.gates)
+    headroom = list(tester.headroom)
+    trims = [codes['tail']]
+    results['ilfd_power_mw'] = tester.power[0]
+    results['out_amp_v'] = tester.swings[0]
+
+    # DRIFT CASES
+    # Codes from one temperature end are run at the other, where the loop needs
+    # lock at 24 x f_ref with the centring's worst landing on either side. They
+    # run where the corner's own calibration is one of the ends, which keeps the
+    # bench within its CPU budget.
+    calibrations = {TEMP: codes}
+    ends = ((TEMPERATURES[0], TEMPERATURES[1], 'cold_cal_hot'), (TEMPERATURES[1], TEMPERATURES[0], 'hot_cal_cold'))
+    for calibrated, running, name in ends if TEMP in TEMPERATURES else ():
+        if calibrated not in calibrations:
+            calibrations[calibrated] = calibrate(calibrated, name)
+        drift_codes = calibrations[calibrated]
+        trims.append(drift_codes['tail'])
+        simulator = Simulator('lock_' + name)
+        simulator.temperature(running)
+        tester = LockTester(simulator, drift_codes)
+        tester.amplitude = source
+        held = all([tester(TARGET * (1 - DRIFT_MARGIN)), tester(TARGET * (1 + DRIFT_MARGIN))])
+        simulator.close()
+        results[name + '_lock'] = int(held)
+        results[name + '_amp_v'] = min(tester.swings) if held else 0.0
+        headroom += tester.headroom
+
+    # tank drift over the temperature range, from a bank code counted at both ends
+    if TEMP in TEMPERATURES:
+        cold, hot = calibrations[TEMPERATURES[0]]['frequencies'], calibrations[TEMPERATURES[1]]['frequencies']
+        common = sorted(set(cold) & set(hot))
+        if common:
+            results['tank_drift_pct'] = 100 * (cold[common[0]] / hot[common[0]] - 1)
+    results['trim_code_max'] = max(trims)
+    results['m4_vsd_min_v'] = min(headroom)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results['cpu_s'] = usage.ru_utime + usage.ru_stime
+    for name, value in results.items():
+        print('%s = %.6g' % (name, value))
+
+
+if __name__ == '__main__':
+    main()
