@@ -26,20 +26,24 @@ TRIM_LIMIT = CODES_MAX + 1  # printed when peak_hi never asserts
 # Free-running runs take 40 steps an ILFD cycle and lock runs 60, so the
 # trapezoidal rule runs the former about 0.1% slower than the latter.
 FREE_STEP = 5e-12
-# The trim raises the code in one run, as the logic does, with clk_ref8 rising
-# shortly before each step. Code 0 is held longer, since it starts from the kick.
+# Trim and centring run in one transient that stops at every decision, as
+# the logic steps the codes with the oscillator and dividers running. clk_ref8
+# rises shortly before each trim step. Code 0 is held longer, since the tank
+# starts from the kick.
 TRIM_FIRST = 8e-9
 TRIM_STEP = 4e-9
 CLOCK_LEAD = 0.5e-9
-# The logic counts for 1.94 us with the prescaler read at the end. Here the
-# window is 5 ns and the open fb cycle at each end is interpolated from the
-# edge times, which resolves far finer than the 0.9% bank step. The window
-# opens after the converter's 1.1 ns coupling has settled, and its two halves
-# must agree within a sixth of a bank step.
-COUNT_START = 7.5e-9
-COUNT_STOP = 12.5e-9
-FREE_STOP = 14e-9
+# The logic counts for 1.94 us with the prescaler read at the end. Here each
+# code is counted for 5 ns and the open fb cycle at each end is interpolated
+# from the edge times, which resolves far finer than the 0.9% bank step. The
+# dividers' 4 ns input coupling must have settled first, and the two halves of
+# a window must agree within a sixth of a bank step.
+PREROLL = 24e-9
+SETTLE = 3e-9
+COUNT = 5e-9
 COUNT_DRIFT = 0.0015
+COUNT_TRIES = 3
+CAL_STOP = 160e-9
 LOCK_STEP = 10e-12 / 3
 LOCK_STOP = 9e-9
 LOCK_JUDGE = 5e-9
@@ -119,21 +123,18 @@ cfb fb 0 5f"""
 class Simulator:
     """One ngspice in pipe mode, so that the kit is read once a session."""
 
-    def __init__(self, name, counting=False, staircase=False):
+    def __init__(self, name, calibration=False):
         self.name = name
         self.marker = '@@' + name + '@@'
-        if staircase:
-            tails = '\n'.join('vt%d tail%d 0 pwl(0 0 %g 0 %g {vdd})' % (unit, unit, trim_start(unit + 1),
-                                                                       trim_start(unit + 1) + 30e-12)
-                              for unit in range(CODES_MAX))
+        tails = '\n'.join('vt%d tail%d 0 0' % (unit, unit) for unit in range(CODES_MAX))
+        if calibration:
             clock = 'vclk ck 0 pulse(0 {vdd} %g 30p 30p %g %g)' % (TRIM_FIRST - CLOCK_LEAD, TRIM_STEP / 2, TRIM_STEP)
-            # a small kick, because the peak detector would hold a large one
         else:
-            tails = '\n'.join('vt%d tail%d 0 0' % (unit, unit) for unit in range(CODES_MAX))
             clock = 'vclk ck 0 0'
+        # a small kick in the calibration, because the peak detector would hold a large one
         deck = 'ilfd %s\n' % name + CIRCUIT.format(header=HEADER, netlist=NETLIST, root=ROOT, coil=ILFD_COIL_L,
-                                                    tails=tails, clock=clock, chain=CHAIN if counting else '',
-                                                    kick='0.5m' if staircase else '1m')
+                                                    tails=tails, clock=clock, chain=CHAIN if calibration else '',
+                                                    kick='0.5m' if calibration else '1m')
         with open(os.path.join(RUN, name + '.sp'), 'w') as handle:
             handle.write(deck)
         self.log = open(os.path.join(RUN, name + '.log'), 'w')
@@ -141,6 +142,7 @@ class Simulator:
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.runs = 0
         self.state = {}
+        self.now = None
         for line in ('set noaskquit', 'set num_threads=1', 'set wr_singlescale', 'set wr_vecnames',
                      'option method=trap'):
             self.send(line)
@@ -201,6 +203,37 @@ class Simulator:
         except ValueError as error:
             self.fail(str(error))
 
+    def advance(self, step, moment, stop):
+        """Run one transient on to moment and hold it there, so that codes can change."""
+        if self.now is None:
+            self.send('reset')
+            for command in self.state.values():
+                self.send(command)
+            self.send('stop when time > %g' % moment)
+            self.send('tran %g %g 0 %g' % (step, stop, step))
+        else:
+            for command in self.state.values():
+                self.send(command)
+            self.send('delete all')
+            self.send('stop when time > %g' % moment)
+            self.send('resume')
+        self.now = moment
+
+    def record(self, vectors):
+        self.runs += 1
+        output = '%s_%d.txt' % (self.name, self.runs)
+        path = os.path.join(RUN, output)
+        if os.path.exists(path):
+            os.remove(path)
+        self.send('wrdata %s %s' % (output, ' '.join(vectors)))
+        try:
+            data = read_wrdata(path)
+        except ValueError as error:
+            self.fail(str(error))
+        if data['time'][-1] < self.now:
+            self.fail('transient stopped at %g s before %g s' % (data['time'][-1], self.now))
+        return data
+
     def close(self):
         self.process.stdin.write('quit\n')
         self.process.stdin.close()
@@ -216,56 +249,64 @@ def window(data, name, start):
 
 
 # CALIBRATION
-def trim_start(code):
-    return 0.0 if code == 0 else TRIM_FIRST + (code - 1) * TRIM_STEP
-
-
-def trim(simulator, bank):
+def trim(simulator):
     """Raise the tail code one unit at a time until peak_hi is set."""
-    simulator.bank(bank)
-    data = simulator.transient(FREE_STEP, trim_start(CODES_MAX + 1), ['v(peak_hi)'])
-    for code in range(CODES_MAX + 1):
-        # peak_hi just before the next step, after the clock edge
-        level = ilfd.sample(data['time'], data['v(peak_hi)'], trim_start(code + 1) - 0.1e-9)
+    code = 0
+    moment = TRIM_FIRST
+    while True:
+        simulator.codes(8, code)
+        simulator.advance(FREE_STEP, moment, CAL_STOP)
+        data = simulator.record(['v(peak_hi)'])
+        level = ilfd.sample(data['time'], data['v(peak_hi)'], moment - 0.1e-9)
         if level > 0.6 * VDD:
-            return code
+            return code, moment
         if level > 0.4 * VDD:
             simulator.fail('peak_hi between levels at code %d' % code)
-    return TRIM_LIMIT
+        if code == CODES_MAX:
+            return TRIM_LIMIT, moment
+        code += 1
+        moment += TRIM_STEP
 
 
-def centre(simulator, tail):
+def centre(simulator, tail, moment):
     """Count fb against the reference as the logic does, over the bank."""
-    target = (COUNT_STOP - COUNT_START) * REFERENCE
+    target = COUNT * REFERENCE
     frequencies = {}
+    clock = [max(moment, PREROLL - SETTLE)]
 
     def count(bank):
         simulator.codes(bank, min(tail, CODES_MAX))
-        data = simulator.transient(FREE_STEP, FREE_STOP, ['v(fb)'])
-        edges = crossings(data['time'], data['v(fb)'], 0.5 * VDD)
-        middle = 0.5 * (COUNT_START + COUNT_STOP)
-        try:
-            cycles = ilfd.count_cycles(edges, COUNT_START, COUNT_STOP)
-            drift = ilfd.count_cycles(edges, middle, COUNT_STOP) / ilfd.count_cycles(edges, COUNT_START, middle) - 1
-        except ValueError as error:
-            simulator.fail('bank %d: %s' % (bank, error))
-        if abs(drift) > COUNT_DRIFT:
-            simulator.fail('bank %d: fb still drifts %.2f%% across the count window' % (bank, 100 * drift))
-        frequencies[bank] = 8 * cycles / (COUNT_STOP - COUNT_START)
-        return cycles
+        start = clock[0] + SETTLE
+        # a window that still drifts is followed by the next one, up to a limit
+        for _ in range(COUNT_TRIES):
+            stop = start + COUNT
+            simulator.advance(FREE_STEP, stop + 0.01e-9, CAL_STOP)
+            clock[0] = stop
+            data = simulator.record(['v(fb)'])
+            edges = crossings(data['time'], data['v(fb)'], 0.5 * VDD)
+            # the window closes on the last fb edge before the run holds
+            stop = edges[-1]
+            middle = 0.5 * (start + stop)
+            try:
+                cycles = ilfd.count_cycles(edges, start, stop)
+                drift = ilfd.count_cycles(edges, middle, stop) / ilfd.count_cycles(edges, start, middle) - 1
+            except ValueError as error:
+                simulator.fail('bank %d: %s' % (bank, error))
+            if abs(drift) <= COUNT_DRIFT:
+                frequencies[bank] = 8 * cycles / (stop - start)
+                return cycles * COUNT / (stop - start)
+            start = clock[0]
+        simulator.fail('bank %d: fb still drifts %.2f%% across the count window' % (bank, 100 * drift))
 
     code, _ = ilfd.centre_code(count, target)
     return code, frequencies
 
 
 def calibrate(temperature, tag):
-    simulator = Simulator('trim_' + tag, staircase=True)
+    simulator = Simulator('calibrate_' + tag, calibration=True)
     simulator.temperature(temperature)
-    tail = trim(simulator, 8)
-    simulator.close()
-    simulator = Simulator('centre_' + tag, counting=True)
-    simulator.temperature(temperature)
-    bank, frequencies = centre(simulator, tail)
+    tail, moment = trim(simulator)
+    bank, frequencies = centre(simulator, tail, moment)
     simulator.close()
     steps = [abs(frequencies[code] / frequencies[code + 1] - 1) for code in frequencies if code + 1 in frequencies]
     return dict(tail=tail, bank=bank, free_hz=frequencies[bank], steps=steps, frequencies=frequencies)
@@ -276,7 +317,7 @@ class LockTester:
     def __init__(self, simulator, codes):
         self.simulator = simulator
         self.simulator.codes(codes['bank'], min(codes['tail'], CODES_MAX))
-        self.amplitude = 0.39
+        self.amplitude = 0.43
         self.gates = []
         self.swings = []
         self.headroom = []
@@ -287,7 +328,8 @@ class LockTester:
         data = self.simulator.transient(LOCK_STEP, LOCK_STOP, ['v(outp)-v(outn)', 'v(xilfd.gp)', 'v(outp)', 'v(outn)',
                                                                'v(ct)', 'i(vilfd)', 'i(vv25)'])
         locked, _, _ = ilfd.lock_state(data['time'], data['v(outp)-v(outn)'], frequency / 3, LOCK_JUDGE)
-        gate = ilfd.zero_peak(window(data, 'v(xilfd.gp)', LOCK_JUDGE))
+        # the input tone alone, without the output's feedthrough onto the gate
+        gate = ilfd.tone(data['time'], data['v(xilfd.gp)'], frequency, LOCK_JUDGE)
         self.gates.append(gate)
         self.swings.append(min(ilfd.zero_peak(window(data, 'v(outp)', LOCK_JUDGE)),
                                ilfd.zero_peak(window(data, 'v(outn)', LOCK_JUDGE))))

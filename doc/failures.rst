@@ -33,7 +33,8 @@ ILFD and peak detector
 - **Attempt 1: range met at tt, trim short.** M1 held at 175 Ω, M4 at 48 units of the 50 µA reference and six 0.2 mA tail units. Hand runs at tt (schematic, bank 7, tail code 4, 16 ns runs) locked 14.34 to 15.70 GHz, about 9%, but the tank swung only 0.20 V zero-peak per side at code 4, short of the 0.25 V trip, and 0.14 V at slow.
 - **Attempt 2: range met at every corner, fast near the power limit.** M1 held at 250 Ω and 0.4 mA units. Hand runs at code 4 (schematic) locked 13.88 to 16.15 GHz at tt (bank 7), 14.44 to 15.52 GHz at slow (bank 6, 7.2%), and at fast (bank 9) beyond both ends of the ±10% bracket, 14.35 and 15.86 GHz. The swing at code 4 was 0.31, 0.31 and 0.27 V at tt, slow and fast, but code 0 did not sustain oscillation at tt, and fast drew 5.75 mW at code 4.
 - **Attempt 3: larger base, smaller units.** M4 at 56 units (2.8 mA) and 0.3 mA tail units, so that code 0 oscillates at every corner (0.20, 0.19 and 0.17 V zero-peak at tt, slow and fast, bank 7, schematic) and the trim reaches the trip by code 3 or 4.
-- **Second transient of a session started latched.** In one ngspice session a second tran after an alter began with outp at −0.9 V and the tank stuck in one latched state, so the centring counted the CML divider's own oscillation (the same fb periods for three bank codes). The ilfd bench reloads the circuit (reset) and replays its settings before every run.
+- **Second transient of a session started latched.** In one ngspice session a second tran after an alter began with outp at −0.9 V and the tank stuck in one latched state, so the centring counted the CML divider's own oscillation (the same fb periods for three bank codes). The ilfd bench reloads the circuit (reset) and replays its settings before every lock run.
+- **Centring counts read high while the dividers settled.** Counted from a fresh start in each 14 ns run, fb ran 0.36% fast at slow and 0.17% fast at fast across the window, about half a bank step, although the ILFD itself had settled within 3 ns. The CML dividers take their clock through 216 fF and 20 kΩ (4.3 ns), so the chain's delay was still moving. Trim and centring now run as one transient that stops at each decision and resumes with the new code, as the logic steps the codes with everything running. Counting starts after 24 ns, and a window whose two halves differ by more than 0.15% is followed by the next, up to three.
 - **Trim tripped on the start-up kick.** The peak detector's hold node droops 5 mV a half period, so it kept the peak of the 1 mA start-up kick and set peak_hi at code 1. The trim run starts from a 0.5 mA kick, below the trip.
 - **Wrong peak-detector decisions.** The latch's kickback hit the high-impedance node behind the offset resistor. A 200 fF capacitor on that node fixed it.
 - **Trip point low.** The follower passes about 0.8 of the amplitude and the latch has an offset of its own. The offset resistor went from 25 kΩ to 16.6 kΩ.

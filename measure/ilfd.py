@@ -101,6 +101,25 @@ def sample(time, values, moment):
 
 
 # AMPLITUDE
+def tone(time, values, frequency, start):
+    """Zero-peak amplitude of one frequency over the whole periods after start."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1:
+        raise ValueError("time and signal must be one-dimensional and of equal length")
+    if not np.all(np.isfinite(values)) or frequency <= 0:
+        raise ValueError("record holds a value that is not finite, or the frequency is not positive")
+    periods = int((time[-1] - start) * frequency)
+    if periods < 2:
+        raise ValueError("fewer than two periods after start")
+    stop = start + periods / frequency
+    keep = (time >= start) & (time <= stop)
+    span, level = time[keep], values[keep] - values[keep].mean()
+    phasor = 2 * np.trapezoid(level * np.exp(-2j * np.pi * frequency * span), span) / (span[-1] - span[0])
+    return float(abs(phasor))
+
+
+
 def zero_peak(values):
     values = np.asarray(values, dtype=float)
     if values.size < 2 or not np.all(np.isfinite(values)):

@@ -195,3 +195,18 @@ def test_sample_outside_record_fails():
         ilfd.sample([0, 1e-9], [0, 1.2], 2e-9)
     with pytest.raises(ValueError):
         ilfd.sample([0, 1e-9], [0, np.nan], 0.5e-9)
+
+
+def test_tone_picks_one_frequency():
+    time = np.arange(0, 9e-9, 1e-12)
+    values = 2.5 + 0.3 * np.sin(2 * np.pi * 15e9 * time) + 0.05 * np.sin(2 * np.pi * 5e9 * time)
+    assert ilfd.tone(time, values, 15e9, 5e-9) == pytest.approx(0.3, rel=0.01)
+    assert ilfd.tone(time, values, 5e9, 5e-9) == pytest.approx(0.05, rel=0.02)
+
+
+def test_tone_garbled():
+    time = np.arange(0, 9e-9, 1e-12)
+    with pytest.raises(ValueError):
+        ilfd.tone(time, np.full_like(time, np.nan), 15e9, 5e-9)
+    with pytest.raises(ValueError):
+        ilfd.tone(time, np.zeros_like(time), 15e9, 8.99e-9)

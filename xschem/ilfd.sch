@@ -253,12 +253,12 @@ C {lab_pin.sym} -20 1820 0 0 {name=l136 lab=g4}
 C {lab_pin.sym} 20 1790 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 20 1820 0 1 {name=l138 lab=vdd}
 T {tail, 56x Mvi} 40 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1820 0 0 {name=Mu0 l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1820 0 0 {name=Mu0 l=0.13u w=8.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1850 0 1 {name=l139 lab=ct}
 C {lab_pin.sym} 300 1820 0 0 {name=l140 lab=ug0}
 C {lab_pin.sym} 340 1790 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 340 1820 0 1 {name=l142 lab=vdd}
-T {tail unit, 6x Mvi} 360 1860 0 0 0.2 0.2 {}
+T {tail unit, 7x Mvi} 360 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1820 0 0 {name=Mgn0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1790 0 1 {name=l143 lab=g4}
 C {lab_pin.sym} 620 1820 0 0 {name=l144 lab=tail0}
@@ -289,12 +289,12 @@ C {lab_pin.sym} -20 2080 0 0 {name=l160 lab=tail0}
 C {lab_pin.sym} 20 2110 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 20 2080 0 1 {name=l162 lab=vss}
 T {code inverter} 40 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2080 0 0 {name=Mu1 l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2080 0 0 {name=Mu1 l=0.13u w=8.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 2110 0 1 {name=l163 lab=ct}
 C {lab_pin.sym} 300 2080 0 0 {name=l164 lab=ug1}
 C {lab_pin.sym} 340 2050 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 340 2080 0 1 {name=l166 lab=vdd}
-T {tail unit, 6x Mvi} 360 2120 0 0 0.2 0.2 {}
+T {tail unit, 7x Mvi} 360 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 2080 0 0 {name=Mgn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 2050 0 1 {name=l167 lab=g4}
 C {lab_pin.sym} 620 2080 0 0 {name=l168 lab=tail1}
@@ -325,12 +325,12 @@ C {lab_pin.sym} -20 2340 0 0 {name=l184 lab=tail1}
 C {lab_pin.sym} 20 2370 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 20 2340 0 1 {name=l186 lab=vss}
 T {code inverter} 40 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2340 0 0 {name=Mu2 l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2340 0 0 {name=Mu2 l=0.13u w=8.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 2370 0 1 {name=l187 lab=ct}
 C {lab_pin.sym} 300 2340 0 0 {name=l188 lab=ug2}
 C {lab_pin.sym} 340 2310 0 1 {name=l189 lab=vdd}
 C {lab_pin.sym} 340 2340 0 1 {name=l190 lab=vdd}
-T {tail unit, 6x Mvi} 360 2380 0 0 0.2 0.2 {}
+T {tail unit, 7x Mvi} 360 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 2340 0 0 {name=Mgn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 2310 0 1 {name=l191 lab=g4}
 C {lab_pin.sym} 620 2340 0 0 {name=l192 lab=tail2}
@@ -361,12 +361,12 @@ C {lab_pin.sym} -20 2600 0 0 {name=l208 lab=tail2}
 C {lab_pin.sym} 20 2630 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 20 2600 0 1 {name=l210 lab=vss}
 T {code inverter} 40 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2600 0 0 {name=Mu3 l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2600 0 0 {name=Mu3 l=0.13u w=8.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 2630 0 1 {name=l211 lab=ct}
 C {lab_pin.sym} 300 2600 0 0 {name=l212 lab=ug3}
 C {lab_pin.sym} 340 2570 0 1 {name=l213 lab=vdd}
 C {lab_pin.sym} 340 2600 0 1 {name=l214 lab=vdd}
-T {tail unit, 6x Mvi} 360 2640 0 0 0.2 0.2 {}
+T {tail unit, 7x Mvi} 360 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 2600 0 0 {name=Mgn3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 2570 0 1 {name=l215 lab=g4}
 C {lab_pin.sym} 620 2600 0 0 {name=l216 lab=tail3}
@@ -397,12 +397,12 @@ C {lab_pin.sym} -20 2860 0 0 {name=l232 lab=tail3}
 C {lab_pin.sym} 20 2890 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 20 2860 0 1 {name=l234 lab=vss}
 T {code inverter} 40 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2860 0 0 {name=Mu4 l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2860 0 0 {name=Mu4 l=0.13u w=8.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 2890 0 1 {name=l235 lab=ct}
 C {lab_pin.sym} 300 2860 0 0 {name=l236 lab=ug4}
 C {lab_pin.sym} 340 2830 0 1 {name=l237 lab=vdd}
 C {lab_pin.sym} 340 2860 0 1 {name=l238 lab=vdd}
-T {tail unit, 6x Mvi} 360 2900 0 0 0.2 0.2 {}
+T {tail unit, 7x Mvi} 360 2900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 2860 0 0 {name=Mgn4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 2830 0 1 {name=l239 lab=g4}
 C {lab_pin.sym} 620 2860 0 0 {name=l240 lab=tail4}
@@ -433,12 +433,12 @@ C {lab_pin.sym} -20 3120 0 0 {name=l256 lab=tail4}
 C {lab_pin.sym} 20 3150 0 1 {name=l257 lab=vss}
 C {lab_pin.sym} 20 3120 0 1 {name=l258 lab=vss}
 T {code inverter} 40 3160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 3120 0 0 {name=Mu5 l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 3120 0 0 {name=Mu5 l=0.13u w=8.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 3150 0 1 {name=l259 lab=ct}
 C {lab_pin.sym} 300 3120 0 0 {name=l260 lab=ug5}
 C {lab_pin.sym} 340 3090 0 1 {name=l261 lab=vdd}
 C {lab_pin.sym} 340 3120 0 1 {name=l262 lab=vdd}
-T {tail unit, 6x Mvi} 360 3160 0 0 0.2 0.2 {}
+T {tail unit, 7x Mvi} 360 3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 3120 0 0 {name=Mgn5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 3090 0 1 {name=l263 lab=g4}
 C {lab_pin.sym} 620 3120 0 0 {name=l264 lab=tail5}

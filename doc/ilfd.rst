@@ -1,0 +1,51 @@
+ILFD
+====
+
+The first divider is an injection-locked divide-by-three on a single centre-tapped coil of 6 nH (Q 10), kept as a pi model outside the cell. An nMOS cross pair (32/0.13 µm) sustains the tank, and the pMOS tail M4 with six switched units feeds the centre tap. Injection follows the dual-injection scheme of the single-inductor ILFD paper (Section III): the floating-source injector M1a/M1b, the direct injector M2 across the tank and the tail, whose gate takes the second harmonic of the injector common node cm. We estimate the range from its equation 42, written as range ≈ ΣIinj·ωL/A with A the differential swing, so a larger coil and wider injectors widen it while the amplitude target does not.
+
+Ports
+-----
+
+====================  =========  ==========================================================
+Port                  Direction  Use
+====================  =========  ==========================================================
+injp, injn            in         VCO tank, AC-coupled to the M1 gates
+outp, outn            inout      tank, coil ends, peak detector and first CML divider
+ct                    inout      coil centre tap and tail drain
+bank0 to bank3        in         binary cmim bank, a set bit lowers the frequency
+tail0 to tail5        in         thermometric tail units, 0.35 mA each
+ib                    inout      50 µA from the bias block, for the amplifier tails
+vbg                   in         0.6 V bandgap, high impedance
+en                    in         enable, low parks every tail device off
+vdd, vdd25, vss       inout      supplies, vdd25 only for the M1 bias amplifier's output
+====================  =========  ==========================================================
+
+Tank and injectors
+------------------
+
+- M1a/M1b are thick-oxide nMOS (48/0.45 µm), gates AC-coupled through 200 fF and biased at vb1 through 20 kΩ. They run ohmic at about 250 Ω each.
+- M2 (40/0.13 µm) sits across the tank, and its gate takes cm through 96 fF with 340 Ω to vb2 (1.0 V).
+- M4 (70/0.13 µm) takes cm through 96 fF with 340 Ω to vbp. A unit that is on takes its gate from M4's gate g4 through a transmission gate, so it carries the second harmonic too. A unit that is off has its gate parked at vdd and leaves only the switch junctions on g4.
+- The bank is 6, 12, 24 and 48 fF a side with nMOS switches of 2 to 16 µm, about 0.9% a step, and 29 fF is fixed across the tank. The MIM carries about half of the tank capacitance to keep the temperature drift low.
+
+Bias
+----
+
+The tail current does not come from the beta multiplier. An amplifier holds vbg across Rt (12 kΩ rppd) through the pMOS Mvi, whose gate is vbp, so the tail is 56 units of 50 µA plus 7 units a tail bit, and it moves with rppd alone. The 2 pF on vbp is the loop's dominant pole.
+
+M1's conductance is held against an rppd. Two 20 µA copies of the tail reference feed Rref (6 kΩ) and the replica Mrep, one finger of M1, both returned to a diode near the tank's DC level. A two-stage amplifier sets vb1 so that Mrep matches Rref, which makes M1 1/24 of Rref over temperature. Its second stage is a thick-oxide nMOS with a 50 kΩ load to vdd25, compensated by 200 fF across it, and vb1 is decoupled by 940 fF.
+
+Calibration
+-----------
+
+The logic trims the tail from code 0 one unit at a time until peak_hi is set (0.25 V zero-peak a side), then centres the bank on 8 × f_ref by counting fb against the reference. The centring is a successive approximation from the MSB, keeping a bit while the count is at or above the target, and then takes the nearer of the final code and the code above it.
+
+The ilfd bench does the same with the transistor peak detector and divider chain. Trim and centring run in one transient that stops at each decision:
+
+- code 0 is held 8 ns, every further code 4 ns, with clk_ref8 rising 0.5 ns before each step;
+- counting starts after 24 ns, each code settles 3 ns and is counted for 5 ns, with the open fb cycle at each end interpolated from edge times in place of the logic's 1.94 µs count;
+- a window whose halves differ by more than 0.15% is followed by the next one, and the bench fails after three such windows.
+
+The lock edges follow by bisection, four steps from the centre towards ±9%, in 9 ns runs judged over the last 4 ns. A run counts as locked when the output stays within 0.01 cycle of a fixed phase against fin/3 and its frequency within 2·10⁻⁴. The VCO tank is stood in by a 50 Ω source a side at vdd25, scaled at the centre for 0.3 V zero-peak of the input tone on the M1 gates. The output adds 0.03 to 0.05 V of its own frequency there through the gate overlap, which is left out. Every reported edge is a frequency that locked.
+
+At the slow and fast corners, whose temperature is one end of the range, the bench also calibrates at the other end. Each set of codes then runs at the opposite end, at 24 × 625 MHz with 0.5% either side (the centring's worst landing), and must hold lock with at least 0.15 V zero-peak a side for the first CML stage.
