@@ -2,11 +2,11 @@ ilfd injection currents at 15.1 GHz
 
 * CODES AND DRIVE
 .param fin=15.1g
-.param ainj=0.39
+.param ainj=0.43
 * Codes that the ilfd bench's calibration leaves at each corner, picked by the
 * supply because the deck is not told its corner.
-.param bank={vdd < 1.17 ? 6 : (vdd > 1.23 ? 9 : 7)}
-.param tail={vdd < 1.17 ? 3 : (vdd > 1.23 ? 3 : 3)}
+.param bank={vdd < 1.17 ? 6 : (vdd > 1.23 ? 9 : 8)}
+.param tail={vdd < 1.17 ? 4 : (vdd > 1.23 ? 4 : 3)}
 .param b0={vdd*(bank-2*floor(bank/2))} b1={vdd*(floor(bank/2)-2*floor(bank/4))}
 .param b2={vdd*(floor(bank/4)-2*floor(bank/8))} b3={vdd*floor(bank/8)}
 

@@ -1,10 +1,10 @@
 """Codes that calibration leaves at each corner, shared by the loop and vco benches."""
 
 # The vco bench puts 15 GHz near vctrl 0.6 V in these bands. The ILFD codes
-# centre it on 5 GHz with the tail trimmed to the peak detector's threshold.
+# are those that the ilfd bench's trim and centring leave at each corner.
 PRESETS = {
-    "tt": {"band": 8, "ilfd_bank": 4, "ilfd_tail": 6},
-    "slow": {"band": 4, "ilfd_bank": 2, "ilfd_tail": 6},
-    "fast": {"band": 12, "ilfd_bank": 5, "ilfd_tail": 6},
+    "tt": {"band": 8, "ilfd_bank": 8, "ilfd_tail": 3},
+    "slow": {"band": 4, "ilfd_bank": 6, "ilfd_tail": 4},
+    "fast": {"band": 12, "ilfd_bank": 9, "ilfd_tail": 4},
 }
 ILFD_COIL_L = "6n"

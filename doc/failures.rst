@@ -32,7 +32,9 @@ ILFD and peak detector
 - **Locking range a quarter of the row's need (landed design).** With a 4 nH coil, 12 µm floating-source injectors biased from a fixed fraction of vdd25 and a tail array on its own gate line, the three injection currents summed to about 118 µA against 1.5 mA of oscillation current, about 3% of range. The redesign raises ωL (6 nH), widens M1 to 48 µm and M2 to 40 µm, holds M1's conductance against an rppd with a replica loop, feeds the tail from vbg over an rppd and drives every tail unit that is on from M4's gate. Before the first attempt the relation of the dual-injection paper (Section III, equation 42), written as range ≈ ΣIinj·ωL/A, was worked from the landed currents scaled by device width: about 145, 83 and 50 µA at 188 Ω and 0.5 V differential, or about 10%.
 - **Attempt 1: range met at tt, trim short.** M1 held at 175 Ω, M4 at 48 units of the 50 µA reference and six 0.2 mA tail units. Hand runs at tt (schematic, bank 7, tail code 4, 16 ns runs) locked 14.34 to 15.70 GHz, about 9%, but the tank swung only 0.20 V zero-peak per side at code 4, short of the 0.25 V trip, and 0.14 V at slow.
 - **Attempt 2: range met at every corner, fast near the power limit.** M1 held at 250 Ω and 0.4 mA units. Hand runs at code 4 (schematic) locked 13.88 to 16.15 GHz at tt (bank 7), 14.44 to 15.52 GHz at slow (bank 6, 7.2%), and at fast (bank 9) beyond both ends of the ±10% bracket, 14.35 and 15.86 GHz. The swing at code 4 was 0.31, 0.31 and 0.27 V at tt, slow and fast, but code 0 did not sustain oscillation at tt, and fast drew 5.75 mW at code 4.
-- **Attempt 3: larger base, smaller units.** M4 at 56 units (2.8 mA) and 0.3 mA tail units, so that code 0 oscillates at every corner (0.20, 0.19 and 0.17 V zero-peak at tt, slow and fast, bank 7, schematic) and the trim reaches the trip by code 3 or 4.
+- **Attempt 3: larger base, smaller units.** M4 at 56 units (2.8 mA) so that code 0 oscillates at every corner (0.20, 0.19 and 0.17 V zero-peak at tt, slow and fast, bank 7, schematic). With 0.3 mA units the fast corner trimmed to code 5. With 0.35 mA units the ilfd bench (schematic) gave 13.69 to 16.13 GHz at tt (trim 3, bank 8, 4.77 mW), 14.48 to 15.58 GHz at slow (7.3%, trim 3, bank 6, 3.89 mW, both drift cases held with 0.20 and 0.34 V) and beyond 13.78 and 16.31 GHz at fast (trim 4), but at fast the calibration at 125 °C never set peak_hi up to code 6, and the power at −40 °C was 6.11 mW. M2's gate sat at a fixed 0.83 of vdd, about 0.39 V above the tank at fast against 0.24 V at slow, so M2 loaded the fast tank most.
+- **Attempt 4: M2's bias follows the threshold.** vb2 is now one weak-inversion Vgs (about 1.5 µA in a 4 µm nMOS diode) above the replica's tank-level node. In free runs at code 4 the fast tank at 125 °C swung 0.29 V, against 0.12 V with a first sizing (10 µA in a 1 µm diode, vb2 at 1.08 V), and the slow tank at code 3 swung 0.25 V. The ilfd bench then trimmed to code 5 at slow and at fast, because M2 now conducted more at slow (vb2 0.38 V above the tank against 0.24 V before).
+- **Attempt 5: M2's bias a tenth of the density.** The vb2 diode is 40 µm wide at the same 1.5 µA, which lowers vb2 by about 0.1 V at 125 °C and 0.07 V at −40 °C. Free runs at code 4 (schematic) swung 0.31 V at slow, 0.29 V at fast, 0.29 V at ss −40 °C and 0.35 V at ff 125 °C. The ilfd bench (schematic) then gave 14.29 to 15.73 GHz at slow (9.5%, trim 4, bank 6) and beyond 13.72 and 16.24 GHz at fast (trim 4, bank 9) with both drift cases held, but 6.03 mW at fast. M4 went from 56 to 52 units, about 0.28 mW less at fast, and the design was frozen there.
 - **Second transient of a session started latched.** In one ngspice session a second tran after an alter began with outp at −0.9 V and the tank stuck in one latched state, so the centring counted the CML divider's own oscillation (the same fb periods for three bank codes). The ilfd bench reloads the circuit (reset) and replays its settings before every lock run.
 - **Centring counts read high while the dividers settled.** Counted from a fresh start in each 14 ns run, fb ran 0.36% fast at slow and 0.17% fast at fast across the window, about half a bank step, although the ILFD itself had settled within 3 ns. The CML dividers take their clock through 216 fF and 20 kΩ (4.3 ns), so the chain's delay was still moving. Trim and centring now run as one transient that stops at each decision and resumes with the new code, as the logic steps the codes with everything running. Counting starts after 24 ns, and a window whose two halves differ by more than 0.15% is followed by the next, up to three.
 - **Trim tripped on the start-up kick.** The peak detector's hold node droops 5 mV a half period, so it kept the peak of the 1 mA start-up kick and set peak_hi at code 1. The trim run starts from a 0.5 mA kick, below the trip.

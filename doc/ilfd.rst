@@ -24,14 +24,14 @@ Tank and injectors
 ------------------
 
 - M1a/M1b are thick-oxide nMOS (48/0.45 µm), gates AC-coupled through 200 fF and biased at vb1 through 20 kΩ. They run ohmic at about 250 Ω each.
-- M2 (40/0.13 µm) sits across the tank, and its gate takes cm through 96 fF with 340 Ω to vb2 (1.0 V).
-- M4 (70/0.13 µm) takes cm through 96 fF with 340 Ω to vbp. A unit that is on takes its gate from M4's gate g4 through a transmission gate, so it carries the second harmonic too. A unit that is off has its gate parked at vdd and leaves only the switch junctions on g4.
+- M2 (40/0.13 µm) sits across the tank, and its gate takes cm through 96 fF with 340 Ω to vb2. vb2 is one weak-inversion Vgs above the tank level (about 1.5 µA in a 40 µm diode on the replica's return node), so M2 conducts near each trough at every corner.
+- M4 (65/0.13 µm) takes cm through 96 fF with 340 Ω to vbp. A unit that is on takes its gate from M4's gate g4 through a transmission gate, so it carries the second harmonic too. A unit that is off has its gate parked at vdd and leaves only the switch junctions on g4.
 - The bank is 6, 12, 24 and 48 fF a side with nMOS switches of 2 to 16 µm, about 0.9% a step, and 29 fF is fixed across the tank. The MIM carries about half of the tank capacitance to keep the temperature drift low.
 
 Bias
 ----
 
-The tail current does not come from the beta multiplier. An amplifier holds vbg across Rt (12 kΩ rppd) through the pMOS Mvi, whose gate is vbp, so the tail is 56 units of 50 µA plus 7 units a tail bit, and it moves with rppd alone. The 2 pF on vbp is the loop's dominant pole.
+The tail current does not come from the beta multiplier. An amplifier holds vbg across Rt (12 kΩ rppd) through the pMOS Mvi, whose gate is vbp, so the tail is 52 units of 50 µA plus 7 units a tail bit, and it moves with rppd alone. The 2 pF on vbp is the loop's dominant pole.
 
 M1's conductance is held against an rppd. Two 20 µA copies of the tail reference feed Rref (6 kΩ) and the replica Mrep, one finger of M1, both returned to a diode near the tank's DC level. A two-stage amplifier sets vb1 so that Mrep matches Rref, which makes M1 1/24 of Rref over temperature. Its second stage is a thick-oxide nMOS with a 50 kΩ load to vdd25, compensated by 200 fF across it, and vb1 is decoupled by 940 fF.
 
