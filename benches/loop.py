@@ -39,6 +39,7 @@ FIT_WINDOW = 1e-9
 # HBTs' 5.2 ns thermal time constant, so 0.25 MHz leaves about 1.4 MHz (3 mV).
 FIT_DRIFT = 0.25e6
 FIT_SETTLED_WINDOWS = 2
+T_LAG = 5e-9                 # after the step at the lock estimate
 
 # LOOP
 F_REF = 625e6
@@ -186,8 +187,12 @@ xrf {RF_PORTS} pll_rf
 """
 
 
-def fit_deck(preset, vctrl, stop):
-    return (rf_body("vielock oscillator fit", preset, f"{vctrl:.4f}"), kick("xrf."),
+def fit_deck(preset, vctrl, stop, step=None):
+    source = f"{vctrl:.4f}"
+    if step is not None:
+        source = f"pwl(0 {vctrl:.4f} {stop:.6e} {vctrl:.4f} {stop + 10e-12:.6e} {step:.4f})"
+        stop += T_LAG
+    return (rf_body("vielock oscillator fit", preset, source), kick("xrf."),
             tran_control(vco_step(), stop, "v(xrf.vco_p) v(xrf.vco_n)", "fit.txt"))
 
 
@@ -411,18 +416,21 @@ class Session:
                 raise BenchError(f"ngspice exited with {self.process.returncode} on {self.name}")
 
 
-def fit_point(folder, preset, band, name, vctrl):
+def fit_point(folder, preset, band, name, vctrl, step=None):
     # The frequency is taken once the VCO is warm, when no step from one 1 ns
     # window to the next reaches FIT_DRIFT over the last two windows or more.
-    # A point still drifting at the end runs again twice as long.
+    # A point still drifting at the end runs again twice as long. With a step,
+    # vctrl then moves to that voltage for T_LAG, for the control port's lag.
     stop = T_FIT
     while True:
-        data = simulate(folder, name, fit_deck(dict(preset, band=band), vctrl, stop), "fit.txt")
-        frequency, warm = oscillator.vco_warm_frequency(
-            data["time"], data["v(xrf.vco_p)"] - data["v(xrf.vco_n)"], FIT_WINDOW, FIT_DRIFT,
-            FIT_SETTLED_WINDOWS)
+        data = simulate(folder, name, fit_deck(dict(preset, band=band), vctrl, stop, step),
+                        "fit.txt")
+        rising = edges.crossings(data["time"], data["v(xrf.vco_p)"] - data["v(xrf.vco_n)"], 0.0)
+        frequency, warm = oscillator.warm_frequency(rising[rising < stop], FIT_WINDOW, FIT_DRIFT,
+                                                    FIT_SETTLED_WINDOWS)
         if frequency is not None:
-            return {"vctrl": vctrl, "frequency": frequency, "warm_s": warm, "stop_s": stop}
+            return {"vctrl": vctrl, "frequency": frequency, "warm_s": warm, "stop_s": stop,
+                    "rising": rising, "step": step}
         if stop >= T_FIT_LONGEST:
             raise BenchError(f"VCO at {vctrl:.3f} V still drifts {warm * 1e-6:.2f} MHz a "
                              f"window after {stop * 1e9:.0f} ns")
@@ -490,12 +498,20 @@ def fit_oscillator(folder, preset, vdd):
                          f"in band {band}")
 
     chosen = dict(preset, band=band)
-    points += [fit_point(folder, chosen, band, f"fit{band}_{name}", vctrl)
-               for name, vctrl in (("lock", estimate), ("step", estimate + EXCURSION))]
+    stepped = fit_point(folder, chosen, band, f"fit{band}_lock", estimate, estimate + EXCURSION)
+    points += [stepped, fit_point(folder, chosen, band, f"fit{band}_step", estimate + EXCURSION)]
     record = {"band": band, "preset": chosen, "points": points}
     record.update(oscillator.tuning_curve([point["vctrl"] for point in points],
                                           [point["frequency"] for point in points], target))
+
+    # The AC run sees the varactors at rest, which held the lag about a fifth
+    # short of the oscillating VCO's at tt, so the model's varactor node takes
+    # the feed resistance from the AC run and the time constant of the step.
     record.update(port_network(folder, chosen, record["vctrl_lock"]))
+    record["port_lag"] = oscillator.port_lag(stepped["rising"], stepped["stop_s"], estimate,
+                                             estimate + EXCURSION, record)
+    record["cvar_rest"] = record["cvar"]
+    record["cvar"] = record["port_lag"] / record["rfeed"]
     record["buffer_delay"] = reference_delay(folder, chosen, record, vdd)
     record.update(pump_charge(folder, chosen, record["vctrl_lock"], record["buffer_delay"], vdd))
     return record
@@ -637,9 +653,10 @@ def print_fit(fit):
     print(f"kvco_step_mhz_v = {oscillator.gain_at(fit, fit['vctrl_lock'] + EXCURSION) * 1e-6:.1f}")
     print(f"fit_warm_ns = {max(point['warm_s'] for point in fit['points']) * 1e9:.1f}")
     print(f"port_rfeed_kohm = {fit['rfeed'] * 1e-3:.2f}")
-    print(f"port_cvar_ff = {fit['cvar'] * 1e15:.1f}")
+    print(f"port_cvar_ff = {fit['cvar_rest'] * 1e15:.1f}")
     print(f"port_cin_ff = {fit['cin'] * 1e15:.1f}")
-    print(f"port_pole_mhz = {1e-6 / (2 * np.pi * fit['rfeed'] * fit['cvar']):.1f}")
+    print(f"port_pole_mhz = {1e-6 / (2 * np.pi * fit['rfeed'] * fit['cvar_rest']):.1f}")
+    print(f"port_lag_ns = {fit['port_lag'] * 1e9:.2f}")
     print(f"port_fit_error_pct = {fit['port_fit_error'] * 100:.1f}")
     print(f"pump_charge_fc = {fit['pump_charge'] * 1e15:.2f}")
 
@@ -650,6 +667,8 @@ def main(argv=None):
                         help="settle on transistors alone instead of the split run")
     args = parser.parse_args(argv)
     started = time.time()
+    # figures appear in the log as each run ends, so a stopped bench still shows them
+    sys.stdout.reconfigure(line_buffering=True)
     try:
         corner = env("SIGNOFF_CORNER")
         folder = Path(env("SIGNOFF_DIR"))

@@ -1,7 +1,5 @@
 import numpy as np
 
-from measure import edges
-
 
 # WARM-UP
 def warm_frequency(rising, window, drift, settled_windows=2):
@@ -25,10 +23,6 @@ def warm_frequency(rising, window, drift, settled_windows=2):
         return None, float(steps[-1]) if len(steps) else np.inf
     warm = rising[rising >= starts[first]]
     return float((len(warm) - 1) / (warm[-1] - warm[0])), float(starts[first])
-
-
-def vco_warm_frequency(t, v, window, drift, settled_windows=2):
-    return warm_frequency(edges.crossings(t, v, 0.0), window, drift, settled_windows)
 
 
 # TUNING CURVE
@@ -97,3 +91,30 @@ def rc_network(frequency, admittance):
     error, tau, (cin, cvar) = best
     return {"cin": float(cin), "cvar": float(cvar), "rfeed": float(tau / cvar),
             "port_fit_error": error}
+
+
+# CONTROL PORT LAG
+def port_lag(rising, start, vctrl_before, vctrl_after, curve, lags=None):
+    """Lag of the VCO's frequency behind a vctrl step at `start`, taken as a
+    first-order lag of the varactor node on the tuning curve: the lag whose
+    cycle count best matches the VCO's rising edges after the step."""
+    rising = np.asarray(rising, dtype=float)
+    after = rising[rising > start]
+    if len(after) < 20:
+        raise ValueError("too few VCO edges after the step")
+    lags = np.geomspace(20e-12, 30e-9, 300) if lags is None else lags
+    elapsed = after - start
+    grid = np.linspace(0, elapsed[-1], 4000)
+    count = np.arange(len(after), dtype=float)
+    best = None
+    for tau in lags:
+        vctrl = vctrl_before + (vctrl_after - vctrl_before) * (1 - np.exp(-grid / tau))
+        d = vctrl - curve["vctrl_lock"]
+        frequency = curve["f0"] + d * (curve["kvco"] + d * (curve["k2"] + d * curve["k3"]))
+        cycles = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(grid))])
+        predicted = np.interp(elapsed, grid, cycles)
+        offset = np.mean(count - predicted)
+        residual = float(np.sum((count - predicted - offset) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(tau))
+    return best[1]

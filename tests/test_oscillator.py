@@ -88,3 +88,25 @@ def test_rc_network_garbled_fails():
     admittance[3] = np.nan
     with pytest.raises(ValueError):
         oscillator.rc_network(frequency, admittance)
+
+
+# CONTROL PORT LAG
+def test_port_lag_recovered():
+    volts = [0.5, 0.7, 0.62, 0.75]
+    fitted = oscillator.tuning_curve(volts, [curve(v) for v in volts], 15e9)
+    tau, start = 1.5e-9, 2e-9
+
+    def frequency_at(t):
+        if t < start:
+            return curve(0.64)
+        return curve(0.64 + 0.1 * (1 - np.exp(-(t - start) / tau)))
+
+    rising = edges_of(frequency_at, stop=8e-9)
+    assert oscillator.port_lag(rising, start, 0.64, 0.74, fitted) == pytest.approx(tau, rel=0.05)
+
+
+def test_port_lag_needs_edges_after_the_step():
+    volts = [0.5, 0.7, 0.62, 0.75]
+    fitted = oscillator.tuning_curve(volts, [curve(v) for v in volts], 15e9)
+    with pytest.raises(ValueError):
+        oscillator.port_lag(np.arange(0, 2e-9, 66e-12), 2e-9, 0.64, 0.74, fitted)
