@@ -108,3 +108,5 @@ Transistor loop
 - **Fitted model without the control port, the gain curve or the warm-up.** The fit measured the VCO 3 to 6 ns after start, inside the HBTs' warm-up, and the model carried a straight line and 0.3 pF at vctrl. At tt (scratch runs of the bench's functions, schematic) the 1 ns windows moved 4.7 and 1.4 MHz during the first 3 ns, the gain fell from 446 MHz/V at the lock voltage of 0.7413 V to 316 MHz/V 0.1 V above it, and the control port fitted 4.98 kΩ into 1.12 pF (a 28.5 MHz pole) with 10.5 fF at vctrl. The fit now takes each point once its window-to-window steps stay below 0.25 MHz, fits a cubic through four points from 0.5 V to 0.1 V above the lock voltage, and fits the port's admittance from an AC run at the lock voltage. The model carries all three.
 - **Model's own phase error at the settling run's step.** The trapezoidal rule turns a quadrature pair (ωh)²/12 slow, 0.6 MHz at the VCO with a 10 ps step, which moves lock by about 1.5 mV. The model's states now turn at a quarter of the output rate, which cuts that sixteenfold. Steps of 20 and 40 ps cost nearly as much as 10 ps, because the transistor edges set the step, and left 1 to 5 ps of edge noise on the phase error, so the run keeps 10 ps.
 - **Preset run spent a sixth of the transistor budget.** A separate run of 13.6 ns found the feedback phase before the ten-cycle run. The transistor run is now one interactive ngspice run: it pauses 1.7 cycles before the pump starts, reads the feedback edges, moves the reference source with alter at an instant where that makes no rising edge, and goes on. At tt it started 148.4 ps late against the 150 ps aimed at.
+- **Model's feedback edge five times faster than the divider's.** At tt the fitted-model settling run undershot to −16.6 ps, while the whole transistor loop had undershot to −65.6 ps, and over the forty transistor cycles the transistors moved vctrl about 28% further for a smaller phase error. The transistor divider's output rises in 106 ps (20 to 80%) into the PFD, lock detector and prescaler, and the model's in 19 ps. The PFD clocks on a slow edge later than at its midpoint, where the error is measured, so the pump acts on a larger error than the one printed. The model's edge now takes the rise time measured in the transistor run, which is therefore run first. With it (scratch runs of the bench's functions at tt, schematic, before the circuit merges) the settling run undershot to −59 ps, and against the transistor record the vctrl kick agreed within 1.3%, the ramp within 2.8%, the gain within 2.7% and the phase error within 2.2%.
+- **Control-port lag short in the model.** In the same comparison the transistor record's lag, fitted as a first-order lag between vctrl and the feedback edges, was 7.0 ns and the model's 5.3 ns, because the AC run sees the varactors at rest (4.98 kΩ into 1.12 pF). The fit's point at the lock estimate now steps vctrl by 0.1 V after the warm-up and fits the lag of the VCO's cycles on the tuning curve; the model keeps the AC run's feed resistance and takes its varactor capacitance from that lag.
