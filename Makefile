@@ -9,7 +9,7 @@ LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
 NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
 NOISE_CELLS := "vco", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "refbuf", "pfd", "cp", "lpf", "bias"
 
-.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim noise check clean
+.PHONY: all netlist model model-loop test loop loop-full crossings-ilfd logic logic-synth logic-cosim noise check clean
 
 all: netlist model
 
@@ -53,6 +53,12 @@ loop-full: netlist model
 	signoff sim benches/loop_full.toml loop_full --corner tt
 	python3 benches/plot_loop.py $(LOOP_FULL_RUN)/loop.txt doc/plots/lock_transient_full.png \
 	  "Whole loop on transistors at tt, schematic"
+
+# ILFD AT THE CROSSINGS
+# The slow process cold and the fast process hot, each one run of the ilfd bench.
+crossings-ilfd: netlist
+	signoff sim signoff/vielock.toml ilfd --corner slow --at temp=-40
+	signoff sim signoff/vielock.toml ilfd --corner fast --at temp=125
 
 # LOGIC
 logic:

@@ -17,6 +17,22 @@ VCO and buffer
 - **VCO tail at 3.5 mA at slow.** The lv mirror drain was starved (0.23 V) behind the enable cascode. A wider hv cascode and a 1 µm long diode and mirror fixed it.
 - **Buffer cascode in triode at slow.** The bases sat at 0.6 of vdd25 from a weak divider. They now sit at 0.67 of vdd25 from a stiffer one, and an lv enable switch replaces the hv cascode.
 - **Band chosen from end points alone.** The tuning curves are S-shaped, so the band picked from its end points put 15 GHz at 0.3 V. The bench sweeps the two best bands over the window.
+- **A falling reference on the tuning varactors moved KVCO off the window.** The first compensation put both tuning groups on a reference that fell 1.07 mV/K (1.19 V at 25 °C, from the bias block's falling current into an rppd). The C-V curve moved with the reference, while the tank's drift comes mostly from elsewhere, so KVCO over 0.43 to 0.77 V spread ±22% at slow (band 4) and ±27% at fast (band 12) against ±13% at tt (scratch runs, schematic). With a flat 1.19 V on both groups the spread was ±9.8%, ±7.5% and ±9.9%. The tuning groups now sit on a reference from the bandgap's current, and a third varactor group, whose gate follows the falling reference, cancels the drift.
+- **VCO swing collapsed at slow and −40 °C.** With the tail on the beta multiplier, the slow process at −40 °C ran about 2.5 mA of tail and 0.16 to 0.19 V of swing, and the band chosen there landed at 0.04 V and 1.29 V at the other temperature end (``signoff sim signoff/vielock.toml vco --corner slow``, schematic). The VCO and buffer tails now come from the bandgap's current.
+- **Flat tail doubled the drift.** With the flat tail, band 8 at 0.6 V fell 160 MHz from −40 to 125 °C at tt instead of 86 MHz, because the rising tail had been raising the swing and, with it, the frequency. Part of the drift came from the tuning varactors' own threshold, so vtune now rises and falls with a diode of the varactors' device (the remaining drift with a fixed vcomp was −80 MHz at tt and −89 MHz at slow), and the compensation current became Vbe over R1A (about −1900 ppm/K).
+- **Compensation strength moved with process.** With vcomp from the falling current into an rppd alone, band 8 at tt moved −9 MHz and band 4 at slow +137 MHz from −40 to 125 °C, because the compensation group's bias sat at a different place on its C-V curve at each process. A threshold diode now sits under the rppd, and the group was scaled to cancel the remaining drift.
+- **Bank switch gate 1.30 V from its channel at fast.** An on switch sat at 0 V and its nodes swung about 50 mV below ground under a gate at vdd. A 50 kΩ resistor from vdd to each bias node lifts an on switch to about 0.2 V.
+- **Varactor channel 1.40 V from the substrate at fast.** At band 0 and 0.9 V the tank swung 0.57 V and the varactor channels about 0.5 V around vctrl. The compensation group's load and 9% less tail for bands 0 to 7 brought it to 1.24 V.
+- **Band steps up to 1.3 times their neighbours.** Steps where bits 1, 2 and 3 turn on were 14%, 30% and 20% larger than the trend of the bit 0 steps, because the switches' capacitance does not scale with the bank capacitors. Bits 1 to 3 were trimmed by area and the steps now follow the f³ trend from 170 to 117 MHz. Equal capacitance steps cannot stay within 1.3 times each other over a 14 to 16.2 GHz bank, so the row compares the bands that serve the output range at the corner.
+- **Self-heating from the kick.** The operating point with the base kick puts the whole tail through one HBT (16 K against 0 K of rise), and the frequency of a 1 ns window then drifted about 2 MHz over 10 ns. Both thermal nodes now start at the settled rise, which each run estimates from its own slope, and a point whose rise would still move by more than 1 K (about 1 MHz) is run again.
+- **KVCO spread at fast.** The row asks for ±12% over 0.43 to 0.77 V on the band nearest 15 GHz. Attempts, each with five points on that band (schematic):
+
+  1. Both tuning groups on the falling reference: ±13.3% at tt (band 8), ±22% at slow (band 4) and ±27% at fast (band 12), from scratch runs.
+  2. Both tuning groups on an ideal flat 1.19 V, before the compensation group was added: ±9.9%, ±9.8% and ±7.5% (scratch runs).
+  3. The circuit as committed, with the flat reference from the bias block and the compensation group (``signoff sim signoff/vielock.toml vco --corner fast``): ±23.3% at fast, with 457, 715, 735 and 643 MHz/V from the lowest segment up. With an ideal 1.19 V on the tuning groups in the same deck the spread was ±14.2% (558, 743, 714 and 604 MHz/V), so about half of it comes from vtune standing 30 mV high at fast, and the rest from a sharper C-V step at ff and −40 °C, which moves the slope peak towards the low end of the window.
+  4. Group 1 alone on 1.27 V, group 2 on vtune: ±12.1% at tt (565, 720, 696 and 602 MHz/V), no better than 3 at tt (±11.4%).
+
+  The slope peak of one reference is narrower than the window with the corners' shifts added, and the gate to substrate limit of 1.32 V keeps a second group from sitting high enough to widen it. The row stays pending.
 
 ILFD and peak detector
 ----------------------
@@ -29,6 +45,15 @@ ILFD and peak detector
 - **Tank never started.** The first bank switches were 2 µm wide, which gave the bank branches a Q near 2. They are 4·2^k µm.
 - **M2's fundamental vanished.** The transistor's [ids] follows the model's own forward direction, which flips when source and drain swap. The post-script takes the sign from the node voltages.
 - **Injection phase 44° at slow, first analysis.** Hand runs of the inject deck at slow (schematic, bank 2, tail 6) with the tank's load capacitor moved a few femtofarads a side show that the ILFD stays locked at 15.1 GHz only from about −6 to +15 fF a side, and that the spread is 120° at −6 fF, 67° at −3 fF, 44° at the nominal load, 19° at +4 fF, 18° at +8 fF and 77° at +15 fF. The spread stays within 30° only over about 8 fF a side near the middle of the lock range, about half of one bank step (some 15 fF a side, estimated from the least bank capacitor's area and its switch's off capacitance), so no bank code is sure to centre the tank at slow. The cause is the narrow locking range at slow, which the ilfd bench (tail trim, centring and lock edges) is to widen; the design is unchanged and injection_phase stays pending.
+- **Locking range a quarter of the row's need (landed design).** With a 4 nH coil, 12 µm floating-source injectors biased from a fixed fraction of vdd25 and a tail array on its own gate line, the three injection currents summed to about 118 µA against 1.5 mA of oscillation current, about 3% of range. The redesign raises ωL (6 nH), widens M1 to 48 µm and M2 to 40 µm, holds M1's conductance against an rppd with a replica loop, feeds the tail from vbg over an rppd and drives every tail unit that is on from M4's gate. Before the first attempt the relation of the dual-injection paper (Section III, equation 42), written as range ≈ ΣIinj·ωL/A, was worked from the landed currents scaled by device width: about 145, 83 and 50 µA at 188 Ω and 0.5 V differential, or about 10%.
+- **Attempt 1: range met at tt, trim short.** M1 held at 175 Ω, M4 at 48 units of the 50 µA reference and six 0.2 mA tail units. Hand runs at tt (schematic, bank 7, tail code 4, 16 ns runs) locked 14.34 to 15.70 GHz, about 9%, but the tank swung only 0.20 V zero-peak per side at code 4, short of the 0.25 V trip, and 0.14 V at slow.
+- **Attempt 2: range met at every corner, fast near the power limit.** M1 held at 250 Ω and 0.4 mA units. Hand runs at code 4 (schematic) locked 13.88 to 16.15 GHz at tt (bank 7), 14.44 to 15.52 GHz at slow (bank 6, 7.2%), and at fast (bank 9) beyond both ends of the ±10% bracket, 14.35 and 15.86 GHz. The swing at code 4 was 0.31, 0.31 and 0.27 V at tt, slow and fast, but code 0 did not sustain oscillation at tt, and fast drew 5.75 mW at code 4.
+- **Attempt 3: larger base, smaller units.** M4 at 56 units (2.8 mA) so that code 0 oscillates at every corner (0.20, 0.19 and 0.17 V zero-peak at tt, slow and fast, bank 7, schematic). With 0.3 mA units the fast corner trimmed to code 5. With 0.35 mA units the ilfd bench (schematic) gave 13.69 to 16.13 GHz at tt (trim 3, bank 8, 4.77 mW), 14.48 to 15.58 GHz at slow (7.3%, trim 3, bank 6, 3.89 mW, both drift cases held with 0.20 and 0.34 V) and beyond 13.78 and 16.31 GHz at fast (trim 4), but at fast the calibration at 125 °C never set peak_hi up to code 6, and the power at −40 °C was 6.11 mW. M2's gate sat at a fixed 0.83 of vdd, about 0.39 V above the tank at fast against 0.24 V at slow, so M2 loaded the fast tank most.
+- **Attempt 4: M2's bias follows the threshold.** vb2 is now one weak-inversion Vgs (about 1.5 µA in a 4 µm nMOS diode) above the replica's tank-level node. In free runs at code 4 the fast tank at 125 °C swung 0.29 V, against 0.12 V with a first sizing (10 µA in a 1 µm diode, vb2 at 1.08 V), and the slow tank at code 3 swung 0.25 V. The ilfd bench then trimmed to code 5 at slow and at fast, because M2 now conducted more at slow (vb2 0.38 V above the tank against 0.24 V before).
+- **Attempt 5: M2's bias a tenth of the density.** The vb2 diode is 40 µm wide at the same 1.5 µA, which lowers vb2 by about 0.1 V at 125 °C and 0.07 V at −40 °C. Free runs at code 4 (schematic) swung 0.31 V at slow, 0.29 V at fast, 0.29 V at ss −40 °C and 0.35 V at ff 125 °C. The ilfd bench (schematic) then gave 14.29 to 15.73 GHz at slow (9.5%, trim 4, bank 6) and beyond 13.72 and 16.24 GHz at fast (trim 4, bank 9) with both drift cases held, but 6.03 mW at fast. M4 went from 56 to 52 units, about 0.28 mW less at fast, and the design was frozen there.
+- **Second transient of a session started latched.** In one ngspice session a second tran after an alter began with outp at −0.9 V and the tank stuck in one latched state, so the centring counted the CML divider's own oscillation (the same fb periods for three bank codes). The ilfd bench reloads the circuit (reset) and replays its settings before every lock run.
+- **Centring counts read high while the dividers settled.** Counted from a fresh start in each 14 ns run, fb ran 0.36% fast at slow and 0.17% fast at fast across the window, about half a bank step, although the ILFD itself had settled within 3 ns. The CML dividers take their clock through 216 fF and 20 kΩ (4.3 ns), so the chain's delay was still moving. Trim and centring now run as one transient that stops at each decision and resumes with the new code, as the logic steps the codes with everything running. Counting starts after 24 ns, and a window whose two halves differ by more than 0.15% is followed by the next, up to three.
+- **Trim tripped on the start-up kick.** The peak detector's hold node droops 5 mV a half period, so it kept the peak of the 1 mA start-up kick and set peak_hi at code 1. The trim run starts from a 0.5 mA kick, below the trip.
 - **Wrong peak-detector decisions.** The latch's kickback hit the high-impedance node behind the offset resistor. A 200 fF capacitor on that node fixed it.
 - **Trip point low.** The follower passes about 0.8 of the amplitude and the latch has an offset of its own. The offset resistor went from 25 kΩ to 16.6 kΩ.
 
@@ -60,6 +85,7 @@ Pump, filter and bias
 - **Icp 3 to 6% high** from DIBL with the sink at 0.6 V and its diode at 0.35 V. The reference resistor was trimmed at tt, and the corner spread remains.
 - **Preset settled through the bandgap.** The preset switch tied the filter to the bandgap output, about 68 kΩ into the whole filter, some 12 µs to 10 mV. A unity-gain amplifier inside the pump now buffers the 0.6 V, and a second switch drives C1 directly, because through R1 alone (6 kΩ into 80 pF) the filter needs about 2 µs. The cp bench runs it with the real bias block.
 - **Net charge rose when C2 fell to 0.2 pF.** With the retuned filter the pump's kick on the smaller C2 moved the net charge at zero offset to +1.8 fC a cycle at tt and vctrl 0.43 V (pfdcp, schematic). The dn switch turned off about 20 ps ahead of the up switch. The NAND pull-up that turns the up switch off went from 4 to 6 µm, which brings every corner and vctrl to within ±1.1 fC without mismatch. The charge still falls by about 1.7 fC from vctrl 0.43 to 0.87 V, because the switches' effective edges move with their source voltages.
+- **Static phase error 35.7 ps at slow with mismatch.** The first pfdcp run at slow (16 samples, schematic) missed in one sample, at vctrl 0.87 V, where the charge at zero offset was −4.0 fC and the up current only 111 µA. Runs with a fixed offset on one device at a time, at slow and 0.87 V without mismatch, showed 2 mV on the source or on the sink moving the charge by −2.2 and −1.9 fC, and 3 mV on the replica amplifier, the dump buffer or 5 mV on the up switch by 0.2 fC or less. The sources, the sinks and their replicas doubled in length and width, which halves their mismatch and keeps their overdrive.
 - **Charge windows taken before the pump had settled.** After the start fixture lets go, the charge a cycle moved by about 0.5 fC over the first five cycles. pfdcp measures cycles 4 and 5 and stops with an error when the charge still changes by more than 0.2 fC from one cycle to the next.
 - **ngspice bus error in pfdcp at slow.** The deck altered the start fixture's source between runs without a reset, and one run crashed at the third vctrl. Every point now starts from a reset.
 
@@ -92,6 +118,12 @@ Transistor loop
 - **Supply ramp left the bias off.** A whole-core start from a 1 ns supply ramp, tried because the operating point at slow had no solution, left the beta multiplier in its zero state and the VCO tail off. The bias's start-up needs a slower ramp than a 15 GHz run can afford, so the ramp was dropped; the whole-core run at slow now starts from the ordered operating-point settings, where the 0.01 S fixture or 1 GΩ from every node to ground converges, and passes.
 - **Whole loop far over its CPU budget.** A first run of the whole core took 85 s of CPU for 5 ns at 50 steps a VCO cycle, so 0.3 µs would take about 90 minutes a corner, three times the limit of a run. The loop bench makes the split run in CI, and ``make loop-full`` runs the whole transistor loop at tt.
 - **Whole transistor loop not settled in 0.3 µs.** ``make loop-full`` at tt (schematic) was run twice. The first run (7574 s of CPU) started from the two-point fit's preset of 0.7346 V; its VCO, read from the same record, lay 3.1 to 3.7 MHz below the fitted line at every instant, because the line through 0.5 and 0.7 V was extrapolated where the S-shaped tuning curve flattens. That put the preset about 7 mV (1%) below the transistor loop's own lock voltage, outside the 0.5% start that the loop bench requires, so the fit now adds a point at the first estimate and takes the lock voltage and the model's gain from the line through it and the nearer first point (0.7411 V and 469 MHz/V at tt). The second run (6561 s of CPU) started from that preset, within 0.3 MHz of its own lock, and still undershot: 150.06 ps at the start, −65.6 ps at 186 ns, −48.6 ps at 301 ns, so the largest error of the last ten cycles is 52.6 ps against 30 ps, with a wander of 1.72 ps, a ratio of 24.000 and 40.49 mW. The preset was therefore not the cause of the slow tail. The fitted-model settling run from the same preset undershoots by 4.7 ps only. Two differences between the model and the transistors are seen but not yet shown to be the cause: the transistor VCO's gain falls to about 360 MHz/V over the 0.74 to 0.84 V excursion, against 469 MHz/V at lock, and its varactors take vctrl through four resistors of about 20 kΩ each into their capacitance, a pole and a load on the filter that the model lacks. The bench also judged correction_right of the whole run over all its cycles, where vctrl has come back near its start, and read 0; it now judges it over the first ten cycles after the pump starts, as in the ten-cycle run, where both whole runs read 1.
+- **Settled figure taken while the error still drifted.** The settling run stopped at 0.3 µs, where its error at tt still drifted 0.59 ps every ten cycles, so the printed figure was the tail passing through zero. The run is now paused every 64 reference cycles and goes on until straight lines through the last 40 cycles and the 40 before them both drift less than 0.1 ps in ten cycles, up to 640 cycles. It prints the drift where it stopped (row settling_drift) and the mean error of its last ten cycles as static_error_ps.
+- **Fitted model without the control port, the gain curve or the warm-up.** The fit measured the VCO 3 to 6 ns after start, inside the HBTs' warm-up, and the model carried a straight line and 0.3 pF at vctrl. At tt (scratch runs of the bench's functions, schematic) the 1 ns windows moved 4.7 and 1.4 MHz during the first 3 ns, the gain fell from 446 MHz/V at the lock voltage of 0.7413 V to 316 MHz/V 0.1 V above it, and the control port fitted 4.98 kΩ into 1.12 pF (a 28.5 MHz pole) with 10.5 fF at vctrl. The fit now takes each point once its window-to-window steps stay below 0.25 MHz, fits a cubic through four points from 0.5 V to 0.1 V above the lock voltage, and fits the port's admittance from an AC run at the lock voltage. The model carries all three.
+- **Model's own phase error at the settling run's step.** The trapezoidal rule turns a quadrature pair (ωh)²/12 slow, 0.6 MHz at the VCO with a 10 ps step, which moves lock by about 1.5 mV. The model's states now turn at a quarter of the output rate, which cuts that sixteenfold. Steps of 20 and 40 ps cost nearly as much as 10 ps, because the transistor edges set the step, and left 1 to 5 ps of edge noise on the phase error, so the run keeps 10 ps.
+- **Preset run spent a sixth of the transistor budget.** A separate run of 13.6 ns found the feedback phase before the ten-cycle run. The transistor run is now one interactive ngspice run: it pauses 1.7 cycles before the pump starts, reads the feedback edges, moves the reference source with alter at an instant where that makes no rising edge, and goes on. At tt it started 148.4 ps late against the 150 ps aimed at.
+- **Model's feedback edge five times faster than the divider's.** At tt the fitted-model settling run undershot to −16.6 ps, while the whole transistor loop had undershot to −65.6 ps, and over the forty transistor cycles the transistors moved vctrl about 28% further for a smaller phase error. The transistor divider's output rises in 106 ps (20 to 80%) into the PFD, lock detector and prescaler, and the model's in 19 ps. The PFD clocks on a slow edge later than at its midpoint, where the error is measured, so the pump acts on a larger error than the one printed. The model's edge now takes the rise time measured in the transistor run, which is therefore run first. With it (scratch runs of the bench's functions at tt, schematic, before the circuit merges) the settling run undershot to −59 ps, and against the transistor record the vctrl kick agreed within 1.3%, the ramp within 2.8%, the gain within 2.7% and the phase error within 2.2%.
+- **Control-port lag short in the model.** In the same comparison the transistor record's lag, fitted as a first-order lag between vctrl and the feedback edges, was 7.0 ns and the model's 5.3 ns, because the AC run sees the varactors at rest (4.98 kΩ into 1.12 pF). The fit's point at the lock estimate now steps vctrl by 0.1 V after the warm-up and fits the lag of the VCO's cycles on the tuning curve; the model keeps the AC run's feed resistance and takes its varactor capacitance from that lag.
 
 Logic
 -----
