@@ -378,7 +378,7 @@ def code_lines(preset, enables):
     bits = {}
     for index in range(4):
         bits[f"band{index}"] = (preset["band"] >> index) & 1
-    for index in range(3):
+    for index in range(4):
         bits[f"ilfd_bank{index}"] = (preset["ilfd_bank"] >> index) & 1
     for index in range(6):
         bits[f"ilfd_tail{index}"] = int(index < preset["ilfd_tail"])
@@ -390,9 +390,10 @@ def control(commands):
     return f".control\n{commands}quit\n.endc\n.end\n"
 
 
-BIAS = "xbias vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 vdd 0 bias"
-ILFD = ("xilfd inj_p inj_n div3_p div3_n ilfd_ct ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_tail0 "
-        "ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5 ib_ilfd ilfd_en vdd 0 ilfd")
+BIAS = "xbias vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 ib_var ib_tune vdd 0 bias"
+ILFD = ("xilfd inj_p inj_n div3_p div3_n ilfd_ct ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_bank3 "
+        "ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5 ib_ilfd vbg ilfd_en vdd "
+        "vdd25 0 ilfd")
 ILFD_COIL = f"xcoil_ilfd div3_p div3_n ilfd_ct 0 coil l={ILFD_COIL_L} q=10 f0=5g cox=10f"
 
 
@@ -431,7 +432,7 @@ def vco_body(loop, preset, load):
     return (header("vielock VCO with its loads") + probe + f"""{BIAS}
 {code_lines(preset, {"vco_en": 1, "buf_en": 1})}
 vvctrl vctrl 0 {loop['vctrl']:.4f}
-xvco vco_p vco_n vctrl band0 band1 band2 band3 ib_vco vco_en vdd25 vdd 0 basep basen emit vco_probe
+xvco vco_p vco_n vctrl band0 band1 band2 band3 ib_vco ib_var ib_tune vco_en vdd25 vdd 0 basep basen emit vco_probe
 xcoil_vco vco_p vco_n vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 xbuf vco_p vco_n clk_out_p clk_out_n ib_buf buf_en vdd25 0 buffer
 {CLOCK_TREE}
@@ -717,7 +718,7 @@ rhold vcp vhold 1e12 noisy=0
 vhold vhold 0 {loop['vctrl']:.4f}
 xlpf vcp hold vctrl 0 lpf
 cw_vcp vcp 0 5f
-xvco vco_p vco_n vctrl band0 band1 band2 band3 ib_vco vco_en vdd25 vdd 0 vco
+xvco vco_p vco_n vctrl band0 band1 band2 band3 ib_vco ib_var ib_tune vco_en vdd25 vdd 0 vco
 xcoil_vco vco_p vco_n vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 """ + control(noise_command("v(vctrl)", "ipump", "filter.raw", "dec 10 1k 1g")
               + noise_command("v(xvco.varp1)", "ipump", "feed1.raw", "dec 10 1k 1g")
