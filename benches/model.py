@@ -740,11 +740,12 @@ def step_response(folder, measured, band, vctrl0, start_error, cycles):
     (run / ".spiceinit").write_text((folder / ".spiceinit").read_text())
     ngspice(run, "step", loop_deck(measured, phase0, codes_section(codes, enable), stop, vctrl0))
     data = edges.read_wrdata(run / "loop.txt")
-    t, phase = data["time"], data["phase"]
+    keep = np.append(np.diff(data["time"]) > 0, True)
+    t, phase = data["time"][keep], data["phase"][keep]
 
     fb_edges = blocks.phase_edges(t, phase)
     ref_edges = REF_EDGE + np.arange(math.floor((t[-1] - REF_EDGE) * F_REF) + 1) / F_REF
-    return {"time": t, "vctrl": data["vctrl"], "ref_edges": ref_edges, "fb_edges": fb_edges,
+    return {"time": t, "vctrl": data["vctrl"][keep], "ref_edges": ref_edges, "fb_edges": fb_edges,
             "enable": enable, "ndiv": N_DIV, "codes": codes}
 
 
