@@ -845,7 +845,7 @@ def edges_transient(folder, loop):
     f_ref = loop["f_ref"]
     period = 1 / f_ref
     f_ilfd = loop["ndiv"] * f_ref / 3
-    stop = 3 * period + 0.3e-9
+    stop = 4 * period + 0.3e-9
     text = header("vielock reference and divider edges") + f"""{BIAS}
 vsrc ref_src 0 pulse(0 {{vdd}} 0.3n 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
 rref_a ref_src ref_in_a 50
