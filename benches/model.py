@@ -23,7 +23,6 @@ REF_RANGE = (612.5e6, 637.5e6)
 N_DIV = 24
 LOCK_WINDOW = (0.43, 0.77)
 V_PRESET = 0.6
-ICP_CODE = 2                 # 200 uA, the plan's current
 BAND_STEP = 0.0075           # nominal, only to guess the first band to measure
 
 # VCO RUNS
@@ -199,7 +198,8 @@ cw_div3_n div3_n 0 5f
 
 def vco_point(folder, preset, band, vctrl):
     name = f"vco_b{band}_{vctrl:.3f}"
-    deck = header(f"vielock model, VCO band {band} at {vctrl:.3f} V") + vco_circuit(preset, band, vctrl) + f"""
+    title = f"vielock model, VCO band {band} at {vctrl:.3f} V"
+    deck = header(title) + vco_circuit(preset, band, vctrl) + f"""
 .ic v(xvco.basep)={{0.83*vdd25+0.05}} v(xvco.basen)={{0.83*vdd25-0.05}}
 .options method=trap
 .control
@@ -707,7 +707,8 @@ def coldstart(folder, measured, rtl, phase0):
     locked = edges.crossings(t, data["locked_a"], vdd / 2)
     return {"settle": blocks.settle_time(errors, SETTLE_BAND, start=RESET_RELEASE, last=SETTLE_CYCLES),
             "enable": enabled[0] - RESET_RELEASE, "settled": settled, "drift": drift,
-            "locked": locked[0] - RESET_RELEASE if len(locked) else float("nan"), "band": round(ends["band_end"]), "vctrl": ends["vctrl_end"]}
+            "locked": locked[0] - RESET_RELEASE if len(locked) else float("nan"),
+            "band": round(ends["band_end"]), "vctrl": ends["vctrl_end"]}
 
 
 # PHASE STEP
