@@ -245,6 +245,7 @@ class Tuning:
         key = (band, round(vctrl, 4))
         if key not in self.points:
             self.points[key] = vco_point(self.folder, self.preset, band, key[1])
+            print(f"f_band{band}_{round(key[1] * 1000):d}mv_ghz = {self.points[key] * 1e-9:.6g}")
         return self.points[key]
 
     def curve(self, band):
@@ -256,17 +257,21 @@ class Tuning:
     def search(self, target, guess):
         # The band search compares counts taken at the preset, so it ends in
         # the band whose frequency at the preset lies nearest the target.
+        # Measured bands count as they are, the others by the 1/f^2 fit.
         band = guess
-        for _ in range(4):
+        for _ in range(6):
             self.frequency(band, V_PRESET)
             known = self.at_preset()
             if len(known) >= 2:
-                chosen = blocks.nearest_band(blocks.band_model(known), target)
+                model = blocks.band_model(known)
+                estimate = {code: known.get(code, blocks.band_frequency(model, code))
+                            for code in range(16)}
+                chosen = min(estimate, key=lambda code: abs(estimate[code] - target))
             else:
                 steps = math.log(known[band] / target) / BAND_STEP
                 chosen = min(15, max(0, band + round(steps)))
-            if chosen == band:
-                return band
+            if chosen in known:
+                return chosen
             band = chosen
         raise BenchError(f"band search for {target:.5e} Hz did not settle")
 
@@ -836,16 +841,17 @@ def main(argv=None):
     parser.add_argument("--loop", action="store_true",
                         help="go on to the split run and compare the model with the transistors")
     args = parser.parse_args(argv)
+    sys.stdout.reconfigure(line_buffering=True)
     try:
         corner = env("SIGNOFF_CORNER")
         folder = Path(env("SIGNOFF_DIR"))
         if corner not in PRESETS:
             raise BenchError(f"no preset codes for corner {corner}")
         write_spiceinit(folder)
+        print("run: block measurements, schematic")
         measured = measure_blocks(folder, PRESETS[corner])
 
         # BLOCK FIGURES
-        print("run: block measurements, schematic")
         network, pfd = measured["network"], measured["pfd"]
         for name, value in network["filter"].items():
             scale = 1e-3 if name.startswith("r") else 1e12
@@ -859,8 +865,6 @@ def main(argv=None):
             print(f"icp_dn_{tag}_ua = {pump['dn'] * 1e6:.4g}")
         print(f"pfd_clock_to_q_ps = {pfd['clock_to_q'] * 1e12:.4g}")
         print(f"pfd_reset_pulse_ps = {pfd['pulse'] * 1e12:.4g}")
-        for (band, vctrl), frequency in sorted(measured["tuning"].points.items()):
-            print(f"f_band{band}_{round(vctrl * 1000):d}mv_ghz = {frequency * 1e-9:.6g}")
 
         # LINEAR LOOP
         print("run: linear loop from the block measurements, model")
