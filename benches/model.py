@@ -819,10 +819,15 @@ def measure_blocks(folder, preset):
         tuning.frequency(centre, vctrl)
     curve = tuning.curve(centre)
 
-    lock = {"centre": (centre, vctrl_centre, kvco_centre)}
+    # A reference that no band can lock to leaves its case out and fails the
+    # bench once every other figure is printed.
+    lock, missed = {"centre": (centre, vctrl_centre, kvco_centre)}, {}
     for name, f_ref in zip(("ref_low", "ref_high"), REF_RANGE):
         band = tuning.search(N_DIV * f_ref, centre)
-        lock[name] = (band, *tuning.lock(band, N_DIV * f_ref))
+        try:
+            lock[name] = (band, *tuning.lock(band, N_DIV * f_ref))
+        except (BenchError, ValueError) as error:
+            missed[name] = f"{f_ref * 1e-6:.1f} MHz in, band {band}: {error}"
     for name, vctrl in zip(("window_low", "window_high"), LOCK_WINDOW):
         nearest = sorted(curve, key=lambda point: abs(point[0] - vctrl))[:3]
         lock[name] = (centre, vctrl, blocks.slope_at(nearest, vctrl))
@@ -832,7 +837,7 @@ def measure_blocks(folder, preset):
     network = {"filter": filter_values(folder), "r_port": port[0], "c_port": port[1]}
     bank_bits = sum(1 for port in subckt_ports("ilfd") if re.fullmatch(r"bank\d", port))
     ilfd = {bank: ilfd_point(folder, preset, bank) for bank in (0, 2 ** bank_bits - 1)}
-    return {"tuning": tuning, "lock": lock, "pump": pump, "network": network,
+    return {"tuning": tuning, "lock": lock, "missed": missed, "pump": pump, "network": network,
             "pfd": pfd_timing(folder), "ilfd": ilfd}
 
 
@@ -915,6 +920,8 @@ def main(argv=None):
         for kind, seconds in sorted(CPU_SECONDS.items()):
             print(f"cpu_{kind}_s = {seconds:.0f}")
         print(f"cpu_s = {child_cpu():.0f}")
+        if measured["missed"]:
+            raise BenchError("no lock: " + "; ".join(measured["missed"].values()))
     except (BenchError, noise.NoiseError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
