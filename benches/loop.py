@@ -33,11 +33,14 @@ LOCK_WINDOW = (0.43, 0.77)
 BAND_STEP_V = 0.22           # vctrl moved by one band step, a higher code is slower
 BAND_TRIES = 3
 T_FIT = 6e-9
-T_FIT_LONGEST = 20e-9
+T_FIT_LONGEST = 12e-9
 FIT_WINDOW = 1e-9
 # A step s from one 1 ns window to the next leaves about 5.7 s to come with the
 # HBTs' 5.2 ns thermal time constant, so 0.25 MHz leaves about 1.4 MHz (3 mV).
 FIT_DRIFT = 0.25e6
+# Far from 15 GHz the ILFD runs unlocked and pulls the VCO by about 1 MHz, so
+# the points that only choose the band take a looser limit.
+BAND_DRIFT = 2e6
 FIT_SETTLED_WINDOWS = 2
 T_LAG = 5e-9                 # after the step at the lock estimate
 
@@ -416,7 +419,7 @@ class Session:
                 raise BenchError(f"ngspice exited with {self.process.returncode} on {self.name}")
 
 
-def fit_point(folder, preset, band, name, vctrl, step=None):
+def fit_point(folder, preset, band, name, vctrl, step=None, drift=FIT_DRIFT):
     # The frequency is taken once the VCO is warm, when no step from one 1 ns
     # window to the next reaches FIT_DRIFT over the last two windows or more.
     # A point still drifting at the end runs again twice as long. With a step,
@@ -426,7 +429,7 @@ def fit_point(folder, preset, band, name, vctrl, step=None):
         data = simulate(folder, name, fit_deck(dict(preset, band=band), vctrl, stop, step),
                         "fit.txt")
         rising = edges.crossings(data["time"], data["v(xrf.vco_p)"] - data["v(xrf.vco_n)"], 0.0)
-        frequency, warm = oscillator.warm_frequency(rising[rising < stop], FIT_WINDOW, FIT_DRIFT,
+        frequency, warm = oscillator.warm_frequency(rising[rising < stop], FIT_WINDOW, drift,
                                                     FIT_SETTLED_WINDOWS)
         if frequency is not None:
             return {"vctrl": vctrl, "frequency": frequency, "warm_s": warm, "stop_s": stop,
@@ -482,7 +485,7 @@ def fit_oscillator(folder, preset, vdd):
     target = F_REF * N_DIV
     band = preset["band"]
     for _ in range(BAND_TRIES):
-        points = [fit_point(folder, preset, band, f"fit{band}_{index}", vctrl)
+        points = [fit_point(folder, preset, band, f"fit{band}_{index}", vctrl, drift=BAND_DRIFT)
                   for index, vctrl in enumerate(BAND_POINTS)]
         (low, high) = points
         slope = (high["frequency"] - low["frequency"]) / (high["vctrl"] - low["vctrl"])

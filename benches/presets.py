@@ -1,9 +1,10 @@
 """Codes that calibration leaves at each corner, shared by the loop and vco benches."""
 
-# The vco bench puts 15 GHz near vctrl 0.6 V in these bands. The ILFD codes
-# are those that the ilfd bench's trim and centring leave at each corner.
+# The loop bench's fit starts from these bands and moves on when 15 GHz falls
+# outside the lock window. The ILFD codes are those that the ilfd bench's trim
+# and centring leave at each corner.
 PRESETS = {
-    "tt": {"band": 8, "ilfd_bank": 8, "ilfd_tail": 3},
+    "tt": {"band": 4, "ilfd_bank": 8, "ilfd_tail": 3},
     "slow": {"band": 4, "ilfd_bank": 6, "ilfd_tail": 4},
     "fast": {"band": 12, "ilfd_bank": 9, "ilfd_tail": 4},
 }
