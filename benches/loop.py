@@ -35,9 +35,12 @@ BAND_TRIES = 3
 T_FIT = 6e-9
 T_FIT_LONGEST = 12e-9
 FIT_WINDOW = 1e-9
-# A step s from one 1 ns window to the next leaves about 5.7 s to come with the
-# HBTs' 5.2 ns thermal time constant, so 0.25 MHz leaves about 1.4 MHz (3 mV).
-FIT_DRIFT = 0.25e6
+# The VCO keeps drifting about 0.5 MHz a nanosecond, falling slowly, for more
+# than 12 ns after start at tt, and its HBTs' thermal nodes move with it. The
+# fit takes the frequency once one 1 ns window moves less than FIT_DRIFT from
+# the last, and prints that step, because the transistor run starts in the
+# same drift.
+FIT_DRIFT = 1e6
 # Far from 15 GHz the ILFD runs unlocked and pulls the VCO by about 1 MHz, so
 # the points that only choose the band take a looser limit.
 BAND_DRIFT = 2e6
@@ -432,8 +435,10 @@ def fit_point(folder, preset, band, name, vctrl, step=None, drift=FIT_DRIFT):
         frequency, warm = oscillator.warm_frequency(rising[rising < stop], FIT_WINDOW, drift,
                                                     FIT_SETTLED_WINDOWS)
         if frequency is not None:
+            _, windows = oscillator.window_frequencies(rising[rising < stop], FIT_WINDOW)
+            last = windows[-1] - windows[-2]
             return {"vctrl": vctrl, "frequency": frequency, "warm_s": warm, "stop_s": stop,
-                    "rising": rising, "step": step}
+                    "rising": rising, "step": step, "last_step": last}
         if stop >= T_FIT_LONGEST:
             raise BenchError(f"VCO at {vctrl:.3f} V still drifts {warm * 1e-6:.2f} MHz a "
                              f"window after {stop * 1e9:.0f} ns")
@@ -655,6 +660,7 @@ def print_fit(fit):
     print(f"kvco_mhz_v = {fit['kvco'] * 1e-6:.1f}")
     print(f"kvco_step_mhz_v = {oscillator.gain_at(fit, fit['vctrl_lock'] + EXCURSION) * 1e-6:.1f}")
     print(f"fit_warm_ns = {max(point['warm_s'] for point in fit['points']) * 1e9:.1f}")
+    print(f"fit_drift_mhz_ns = {max(abs(point['last_step']) for point in fit['points'][2:]) * 1e-6:.2f}")
     print(f"port_rfeed_kohm = {fit['rfeed'] * 1e-3:.2f}")
     print(f"port_cvar_ff = {fit['cvar_rest'] * 1e15:.1f}")
     print(f"port_cin_ff = {fit['cin'] * 1e15:.1f}")

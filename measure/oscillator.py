@@ -2,10 +2,7 @@ import numpy as np
 
 
 # WARM-UP
-def warm_frequency(rising, window, drift, settled_windows=2):
-    """Frequency from the first 1 ns window after which no step from one window
-    to the next reaches `drift`, with at least `settled_windows` windows left.
-    Returns None while the frequency still moves at the end of the record."""
+def window_frequencies(rising, window):
     rising = np.asarray(rising, dtype=float)
     if len(rising) < 3:
         raise ValueError("the VCO does not oscillate")
@@ -16,6 +13,15 @@ def warm_frequency(rising, window, drift, settled_windows=2):
         if len(inside) < 3:
             raise ValueError(f"the VCO stops after {begin * 1e9:.1f} ns")
         frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return starts, np.array(frequencies)
+
+
+def warm_frequency(rising, window, drift, settled_windows=2):
+    """Frequency from the first 1 ns window after which no step from one window
+    to the next reaches `drift`, with at least `settled_windows` windows left.
+    Returns None and the last step while the frequency still moves."""
+    rising = np.asarray(rising, dtype=float)
+    starts, frequencies = window_frequencies(rising, window)
     steps = np.abs(np.diff(frequencies))
     moving = np.nonzero(steps >= drift)[0]
     first = moving[-1] + 1 if len(moving) else 0
