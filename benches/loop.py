@@ -700,11 +700,17 @@ def main(argv=None):
             print(f"settled_error_ps = {settled['settled_error_ps']:.3f}")
             print(f"wander_ps = {settled['wander_ps']:.3f}")
             print(f"drift_ps = {edges.drift(whole['errors'], DRIFT_WINDOW) * 1e12:.3f}")
+            print(f"divide_ratio = {whole['divide_ratio']:.4f}")
+            print(f"correction_right = {whole['correction']}")
+            print(f"power_mw = {whole['power'] * 1e3:.2f}")
         else:
             whole = transistor_run(folder, fit, vdd, vdd25)
             print(f"run: {TRANSISTOR_CYCLES} reference cycles, every block on transistors")
             print(f"start_error_transistor_ps = {abs(whole['errors'][0][1]) * 1e12:.2f}")
             print(f"fb_rise_ps = {whole['fb_rise'] * 1e12:.1f}")
+            print(f"divide_ratio = {whole['divide_ratio']:.4f}")
+            print(f"correction_right = {whole['correction']}")
+            print(f"power_mw = {whole['power'] * 1e3:.2f}")
             print(f"transistor_cpu_s = {cpu_seconds() - spent:.0f}")
             spent = cpu_seconds()
 
@@ -724,9 +730,6 @@ def main(argv=None):
                 print(f"fit_agreement_{part}_pct = {value * 100:.1f}")
             print(f"fit_agreement_pct = {compared['agreement'] * 100:.1f}")
 
-        print(f"divide_ratio = {whole['divide_ratio']:.4f}")
-        print(f"correction_right = {whole['correction']}")
-        print(f"power_mw = {whole['power'] * 1e3:.2f}")
         print(f"cpu_s = {cpu_seconds():.0f}")
         print(f"wall_s = {time.time() - started:.0f}")
     except (BenchError, ValueError, IndexError) as error:
