@@ -5,7 +5,7 @@
 # and centring leave at each corner.
 PRESETS = {
     "tt": {"band": 4, "ilfd_bank": 8, "ilfd_tail": 3},
-    "slow": {"band": 4, "ilfd_bank": 6, "ilfd_tail": 4},
-    "fast": {"band": 12, "ilfd_bank": 9, "ilfd_tail": 4},
+    "slow": {"band": 0, "ilfd_bank": 6, "ilfd_tail": 4},
+    "fast": {"band": 8, "ilfd_bank": 9, "ilfd_tail": 4},
 }
 ILFD_COIL_L = "6n"
