@@ -33,11 +33,17 @@ LOCK_WINDOW = (0.43, 0.77)
 BAND_STEP_V = 0.22           # vctrl moved by one band step, a higher code is slower
 BAND_TRIES = 3
 T_FIT = 6e-9
-T_FIT_LONGEST = 20e-9
+T_FIT_LONGEST = 12e-9
 FIT_WINDOW = 1e-9
-# A step s from one 1 ns window to the next leaves about 5.7 s to come with the
-# HBTs' 5.2 ns thermal time constant, so 0.25 MHz leaves about 1.4 MHz (3 mV).
-FIT_DRIFT = 0.25e6
+# The VCO keeps drifting about 0.5 MHz a nanosecond, falling slowly, for more
+# than 12 ns after start at tt, and its HBTs' thermal nodes move with it. The
+# fit takes the frequency once one 1 ns window moves less than FIT_DRIFT from
+# the last, and prints that step, because the transistor run starts in the
+# same drift.
+FIT_DRIFT = 1e6
+# Far from 15 GHz the ILFD runs unlocked and pulls the VCO by about 1 MHz, so
+# the points that only choose the band take a looser limit.
+BAND_DRIFT = 2e6
 FIT_SETTLED_WINDOWS = 2
 T_LAG = 5e-9                 # after the step at the lock estimate
 
@@ -52,7 +58,7 @@ T_SETTLE_ENABLE = 2.6e-9
 MODEL_PHASE = 0.75           # feedback low at the operating point
 SETTLE_STEP = 10e-12
 SETTLE_CHUNK = 64            # reference cycles between drift checks
-SETTLE_CYCLES_MAX = 640
+SETTLE_CYCLES_MAX = 192        # keeps the bench near its CPU budget
 DRIFT_WINDOW = 40            # reference cycles fitted for the drift
 DRIFT_LIMIT = 0.1e-12        # phase error drift allowed over ten reference cycles
 TRANSISTOR_CYCLES = 40
@@ -416,7 +422,7 @@ class Session:
                 raise BenchError(f"ngspice exited with {self.process.returncode} on {self.name}")
 
 
-def fit_point(folder, preset, band, name, vctrl, step=None):
+def fit_point(folder, preset, band, name, vctrl, step=None, drift=FIT_DRIFT):
     # The frequency is taken once the VCO is warm, when no step from one 1 ns
     # window to the next reaches FIT_DRIFT over the last two windows or more.
     # A point still drifting at the end runs again twice as long. With a step,
@@ -426,11 +432,13 @@ def fit_point(folder, preset, band, name, vctrl, step=None):
         data = simulate(folder, name, fit_deck(dict(preset, band=band), vctrl, stop, step),
                         "fit.txt")
         rising = edges.crossings(data["time"], data["v(xrf.vco_p)"] - data["v(xrf.vco_n)"], 0.0)
-        frequency, warm = oscillator.warm_frequency(rising[rising < stop], FIT_WINDOW, FIT_DRIFT,
+        frequency, warm = oscillator.warm_frequency(rising[rising < stop], FIT_WINDOW, drift,
                                                     FIT_SETTLED_WINDOWS)
         if frequency is not None:
+            _, windows = oscillator.window_frequencies(rising[rising < stop], FIT_WINDOW)
+            last = windows[-1] - windows[-2]
             return {"vctrl": vctrl, "frequency": frequency, "warm_s": warm, "stop_s": stop,
-                    "rising": rising, "step": step}
+                    "rising": rising, "step": step, "last_step": last}
         if stop >= T_FIT_LONGEST:
             raise BenchError(f"VCO at {vctrl:.3f} V still drifts {warm * 1e-6:.2f} MHz a "
                              f"window after {stop * 1e9:.0f} ns")
@@ -482,7 +490,7 @@ def fit_oscillator(folder, preset, vdd):
     target = F_REF * N_DIV
     band = preset["band"]
     for _ in range(BAND_TRIES):
-        points = [fit_point(folder, preset, band, f"fit{band}_{index}", vctrl)
+        points = [fit_point(folder, preset, band, f"fit{band}_{index}", vctrl, drift=BAND_DRIFT)
                   for index, vctrl in enumerate(BAND_POINTS)]
         (low, high) = points
         slope = (high["frequency"] - low["frequency"]) / (high["vctrl"] - low["vctrl"])
@@ -652,6 +660,7 @@ def print_fit(fit):
     print(f"kvco_mhz_v = {fit['kvco'] * 1e-6:.1f}")
     print(f"kvco_step_mhz_v = {oscillator.gain_at(fit, fit['vctrl_lock'] + EXCURSION) * 1e-6:.1f}")
     print(f"fit_warm_ns = {max(point['warm_s'] for point in fit['points']) * 1e9:.1f}")
+    print(f"fit_drift_mhz_ns = {max(abs(point['last_step']) for point in fit['points'][2:]) * 1e-6:.2f}")
     print(f"port_rfeed_kohm = {fit['rfeed'] * 1e-3:.2f}")
     print(f"port_cvar_ff = {fit['cvar_rest'] * 1e15:.1f}")
     print(f"port_cin_ff = {fit['cin'] * 1e15:.1f}")
@@ -691,11 +700,17 @@ def main(argv=None):
             print(f"settled_error_ps = {settled['settled_error_ps']:.3f}")
             print(f"wander_ps = {settled['wander_ps']:.3f}")
             print(f"drift_ps = {edges.drift(whole['errors'], DRIFT_WINDOW) * 1e12:.3f}")
+            print(f"divide_ratio = {whole['divide_ratio']:.4f}")
+            print(f"correction_right = {whole['correction']}")
+            print(f"power_mw = {whole['power'] * 1e3:.2f}")
         else:
             whole = transistor_run(folder, fit, vdd, vdd25)
             print(f"run: {TRANSISTOR_CYCLES} reference cycles, every block on transistors")
             print(f"start_error_transistor_ps = {abs(whole['errors'][0][1]) * 1e12:.2f}")
             print(f"fb_rise_ps = {whole['fb_rise'] * 1e12:.1f}")
+            print(f"divide_ratio = {whole['divide_ratio']:.4f}")
+            print(f"correction_right = {whole['correction']}")
+            print(f"power_mw = {whole['power'] * 1e3:.2f}")
             print(f"transistor_cpu_s = {cpu_seconds() - spent:.0f}")
             spent = cpu_seconds()
 
@@ -715,9 +730,6 @@ def main(argv=None):
                 print(f"fit_agreement_{part}_pct = {value * 100:.1f}")
             print(f"fit_agreement_pct = {compared['agreement'] * 100:.1f}")
 
-        print(f"divide_ratio = {whole['divide_ratio']:.4f}")
-        print(f"correction_right = {whole['correction']}")
-        print(f"power_mw = {whole['power'] * 1e3:.2f}")
         print(f"cpu_s = {cpu_seconds():.0f}")
         print(f"wall_s = {time.time() - started:.0f}")
     except (BenchError, ValueError, IndexError) as error:
