@@ -84,7 +84,7 @@ The run starts with the filter discharged and releases rst_n at 20 ns. The cold 
 Results
 -------
 
-First runs, ``signoff sim signoff/vielock.toml model --corner X``, with the circuits of the first landing and the linear calculation without the control port.
+Runs of ``signoff sim signoff/vielock.toml model --corner X`` on the merged circuits (VCO, ILFD, pump and filter after their redesigns), schematic block runs. The linear loop counts the measured control port.
 
 .. list-table::
    :header-rows: 1
@@ -94,35 +94,49 @@ First runs, ``signoff sim signoff/vielock.toml model --corner X``, with the circ
      - tt
      - slow
      - fast
-   * - bandwidth over the five cases (MHz)
+   * - bandwidth over the printed cases (MHz)
      - 3 to 5
-     - 3.57 to 4.50
-     - 2.70 to 4.35
-     - 3.36 to 5.26
+     - 3.89 to 4.75
+     - 3.41 to 4.85
+     - 3.61 to 4.84
    * - phase margin (deg)
      - ≥ 55
-     - 71.0 to 71.3
-     - 70.2 to 71.2
-     - 70.3 to 71.3
+     - 67.4 to 69.7
+     - 64.0 to 69.1
+     - 69.0 to 71.3
+   * - cases with no locking band
+     - 0
+     - 0
+     - 1 (637.5 MHz)
+     - 0
    * - cold start (µs)
      - ≤ 30
-     - 22.87
-     - 23.04
-     - 22.75
+     - 23.25
+     - 23.02
+     - 22.86
    * - random jitter, estimate (ps)
      - ≤ 1.3
-     - 0.339
+     - 0.483
      -
      -
-   * - control port (kΩ, pF)
+   * - control port (kΩ, pF, pole MHz)
      -
-     - 5.54, 1.16
-     - 6.23, 1.27
-     - 4.98, 1.10
+     - 1.20, 1.16, 114
+     - 1.33, 1.27, 94
+     - 1.12, 1.10, 130
    * - Icp at 0.6 V, up and down (µA)
      -
-     - 200.4, 200.1
-     - 174.3, 174.1
-     - 232.0, 231.3
+     - 199.0, 198.8
+     - 173.6, 173.4
+     - 229.4, 228.9
+   * - CPU (s)
+     -
+     - 517, of which 260 in the noise budget
+     - 236
+     - 294
 
-The pump is enabled 22.27 µs after reset at every corner, the logic declares lock 2.42 µs later, and the phase has settled 0.5 to 0.8 µs after the pump starts. The bench took 408 s of CPU at tt (149 s of it in the noise budget) and 215 s at fast.
+At slow the highest band (code 0) gives 14.99 GHz at 0.6 V and 15.09 GHz at 0.77 V, so no band locks 15.3 GHz and the 637.5 MHz case prints no bandwidth. The pump is enabled 22.27 µs after reset at every corner, the logic declares lock 2.42 µs later, and the phase has settled 0.6 to 1.0 µs after the pump starts.
+
+The first runs, before the merges and without the control port in the linear loop, gave 2.70 to 5.26 MHz and 70.2 to 71.3°, and a cold start of 22.75 to 23.04 µs.
+
+The planted fault (tests/faults/filter_r1_width.patch) draws R1 2 µm wide. In a run at tt before the VCO and ILFD merges it read R1 3.02 kΩ and 1.78 to 2.21 MHz, so bandwidth_min fails.
