@@ -104,6 +104,9 @@ Model bench
 - **Cold start spent 40 to 66 time points a reference cycle.** The reference pulse source set four breakpoints a cycle, each followed by a restart from a tiny step, and the PFD's events forced points while the logic calibrated. The phase model now makes the reference as well, bounds its step to land just after each rising edge, and the pump's enable gates the PFD's inputs. A 34 µs run fell from 53 to 16 s of CPU.
 - **Edge times read from two samples.** With steps landing 0.5 ps after each edge and the previous point almost half a cycle earlier, a crossing interpolated between the two read up to 24 ps late. The phase model now gives the feedback lateness itself, and the bench samples it once a reference cycle.
 - **Lock never declared in the model.** The lock detector's samplers were delayed by the reset pulse alone, so they caught every pump pulse and phase_bad stayed set. Their delay now also holds the PFD's clock-to-output time, as the transistor lock detector's delay lines do.
+- **Band search ended far from its target.** The first search stopped as soon as the 1/f² fit chose the band just measured, so with a fit through two distant bands it could stop one band off. The search now takes measured bands as they are and stops only on a measured band that is nearest.
+- **Noise budget broken by the merges.** The noise decks wrote the port lists of bias, VCO, ILFD, pump and filter by hand, and each redesign added ports (ib_var, ib_tune, vbg, vdd25, ilfd_bank3, hold). Their instance lines follow the new lists, and the divider edge run lasts four reference periods, since the chain's first feedback edge now comes near 2.1 ns.
+- **No band reaches 15.3 GHz at slow.** With the merged circuits the highest band gives 15.09 GHz at 0.77 V, and the bench first stopped with no figure at slow. The case is now left out of the bandwidth rows and counted in unlocked_cases, whose own row fails, so the other rows at slow are still judged.
 - **ILFD too slow for the window at 125 °C.** The free-running ILFD at its top bank gave 8 rising crossings between 0.8 and 2.6 ns. The run lasts 3.0 ns.
 
 Transistor loop

@@ -81,6 +81,11 @@ The deck holds the phase model, the port network as a plain R and C, the filter 
 
 The run starts with the filter discharged and releases rst_n at 20 ns. The cold start is the time from that release until the feedback lateness stays within 20 ps of its settled value, the mean of the last 20 reference cycles. The bench fails when that mean moves by more than 1 ps against the 20 cycles before it. Three start phases of the feedback (0, 1/3 and 2/3 of a cycle) are run and the worst is printed.
 
+Against the transistors
+-----------------------
+
+With ``--loop`` the bench goes on to the loop bench's split run (benches/loop.py: the oscillator fit, the transistor run of 40 reference cycles and the settling run) and then runs the behavioural loop with fixed codes from the transistor run's own start: its band, its vctrl and its first phase error. measure/agreement.py compares the two over the transistor run's window and the bench prints agreement_pct. The loop bench in signoff/vielock.toml still runs benches/loop.py, because the one run of ``--loop`` at tt stopped in the oscillator fit.
+
 Results
 -------
 
