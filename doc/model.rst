@@ -116,7 +116,7 @@ Runs of ``signoff sim signoff/vielock.toml model --corner X`` on the merged circ
      - 0
    * - cold start (µs)
      - ≤ 30
-     - 23.25
+     - 23.33
      - 23.27
      - 22.86
    * - random jitter, estimate (ps)
@@ -136,11 +136,11 @@ Runs of ``signoff sim signoff/vielock.toml model --corner X`` on the merged circ
      - 229.4, 228.9
    * - CPU (s)
      -
-     - 517, of which 260 in the noise budget
+     - 539, of which 265 in the noise budget
      - 227
      - 294
 
-At slow the highest band (code 0) gives 14.99 GHz at 0.6 V and 15.09 GHz at 0.77 V, so no band locks 15.3 GHz and the 637.5 MHz case prints no bandwidth. The pump is enabled 22.27 µs after reset at every corner, the logic declares lock 2.42 µs later, and the phase has settled 0.6 to 1.0 µs after the pump starts. The cold start at slow read 23.02 µs in a run whose band search had measured other bands, since the model's 1/f² fit over the band code follows the bands measured.
+At slow the highest band (code 0) gives 14.99 GHz at 0.6 V and 15.09 GHz at 0.77 V, so no band locks 15.3 GHz and the 637.5 MHz case prints no bandwidth. The pump is enabled 22.27 µs after reset at every corner, the logic declares lock 2.42 µs later, and the phase has settled 0.6 to 1.0 µs after the pump starts. Earlier runs whose band search had measured other bands read 23.25 µs at tt and 23.02 µs at slow, since the model's 1/f² fit over the band code follows the bands measured.
 
 The first runs, before the merges and without the control port in the linear loop, gave 2.70 to 5.26 MHz and 70.2 to 71.3°, and a cold start of 22.75 to 23.04 µs.
 
