@@ -32,11 +32,16 @@ def warm_frequency(rising, window, drift, settled_windows=2):
 
 
 # TUNING CURVE
-def tuning_curve(volts, hertz, target):
+def tuning_curve(volts, hertz, target, spacing=0.03):
     """Cubic through the fit points, re-expanded about the voltage at which it
-    meets the target frequency."""
-    volts = np.asarray(volts, dtype=float)
-    hertz = np.asarray(hertz, dtype=float)
+    meets the target frequency. Of two points closer than `spacing`, the later
+    one is kept, since a slope across a few millivolts is mostly drift."""
+    kept = []
+    for index in reversed(range(len(volts))):
+        if all(abs(volts[index] - volts[other]) >= spacing for other in kept):
+            kept.append(index)
+    volts = np.asarray(volts, dtype=float)[kept]
+    hertz = np.asarray(hertz, dtype=float)[kept]
     order = np.argsort(volts)
     volts, hertz = volts[order], hertz[order]
     if len(volts) < 2 or np.any(np.diff(volts) <= 0):

@@ -56,8 +56,18 @@ def test_cubic_recovered_about_the_lock_voltage():
     assert oscillator.gain_at(result, 0.75) == pytest.approx(500e6 - 180e6 - 60e6, rel=1e-3)
 
 
+def test_crowded_point_gives_way_to_the_later_one():
+    volts = [0.5, 0.7, 0.701, 0.8]
+    hertz = [curve(v) for v in volts]
+    hertz[1] += 1e6
+    result = oscillator.tuning_curve(volts, hertz, 15e9)
+    assert result["vctrl_lock"] == pytest.approx(0.65, abs=6e-3)
+    assert result["kvco"] == pytest.approx(500e6, rel=0.15)
+    assert result["k3"] == 0
+
+
 def test_target_outside_points_fails():
-    volts = [0.5, 0.55, 0.6, 0.62]
+    volts = [0.5, 0.54, 0.58, 0.62]
     with pytest.raises(ValueError):
         oscillator.tuning_curve(volts, [curve(v) for v in volts], 15e9)
 
