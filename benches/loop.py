@@ -569,8 +569,8 @@ def settling_run(folder, fit, vdd, fb_rise):
 
 def switch_time(after, before, old_delay, new_delay):
     # First instant, 100 ps or more from an edge of either waveform, at which
-    # moving the reference makes no rising edge: both agree, or the old one is
-    # high and the new one low.
+    # the old and the new reference agree, so that moving it makes no edge. An
+    # alter across a step of the source stopped the new VCO's run at tt.
     period = 1 / F_REF
 
     def level(t, delay):
@@ -580,9 +580,25 @@ def switch_time(after, before, old_delay, new_delay):
 
     for t in np.arange(after, before, 10e-12):
         (old, old_near), (new, new_near) = level(t, old_delay), level(t, new_delay)
-        if (old or not new) and not old_near and not new_near:
+        if old == new and not old_near and not new_near:
             return float(t)
-    raise BenchError("no instant to move the reference before the pump starts")
+    return None
+
+
+def reference_moves(after, before, old_delay, new_delay):
+    # One move where the waveforms agree somewhere in the window, else two
+    # half moves, each of which leaves them agreeing for half a period.
+    period = 1 / F_REF
+    moment = switch_time(after, before, old_delay, new_delay)
+    if moment is not None:
+        return [(moment, new_delay)]
+    shift = (new_delay - old_delay + period / 2) % period - period / 2
+    middle = old_delay + shift / 2
+    first = switch_time(after, before, old_delay, middle)
+    second = None if first is None else switch_time(first + 10e-12, before, middle, new_delay)
+    if second is None:
+        raise BenchError("no instant to move the reference before the pump starts")
+    return [(first, middle % period), (second, new_delay)]
 
 
 def transistor_run(folder, fit, vdd, vdd25, cycles=TRANSISTOR_CYCLES):
@@ -613,10 +629,13 @@ def transistor_run(folder, fit, vdd, vdd25, cycles=TRANSISTOR_CYCLES):
         sources = first_delay + 15e-12 + period * np.round((ref_edges - first_delay) / period)
         buffer_delay = float(np.median(ref_edges - sources))
         new_delay = (target - START_ERROR - buffer_delay - 15e-12) % period
-        moment = switch_time(probe + 50e-12, cp_enable - 0.5 * period, first_delay, new_delay)
-        session.run_to(moment)
+        moves = reference_moves(probe + 50e-12, cp_enable - 0.5 * period, first_delay, new_delay)
+        commands = []
+        for moment, delay in moves:
+            session.run_to(moment, commands)
+            commands = [f"alter @vref[pulse] = {pulse_vector(delay, vdd)}"]
         stop = target - START_ERROR + (cycles + 0.5) * period
-        data = session.run_to(stop, [f"alter @vref[pulse] = {pulse_vector(new_delay, vdd)}"])
+        data = session.run_to(stop, commands)
     finally:
         session.close()
 
