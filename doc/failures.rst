@@ -25,14 +25,16 @@ VCO and buffer
 - **Varactor channel 1.40 V from the substrate at fast.** At band 0 and 0.9 V the tank swung 0.57 V and the varactor channels about 0.5 V around vctrl. The compensation group's load and 9% less tail for bands 0 to 7 brought it to 1.24 V.
 - **Band steps up to 1.3 times their neighbours.** Steps where bits 1, 2 and 3 turn on were 14%, 30% and 20% larger than the trend of the bit 0 steps, because the switches' capacitance does not scale with the bank capacitors. Bits 1 to 3 were trimmed by area and the steps now follow the f³ trend from 170 to 117 MHz. Equal capacitance steps cannot stay within 1.3 times each other over a 14 to 16.2 GHz bank, so the row compares the bands that serve the output range at the corner.
 - **Self-heating from the kick.** The operating point with the base kick puts the whole tail through one HBT (16 K against 0 K of rise), and the frequency of a 1 ns window then drifted about 2 MHz over 10 ns. Both thermal nodes now start at the settled rise, which each run estimates from its own slope, and a point whose rise would still move by more than 1 K (about 1 MHz) is run again.
-- **KVCO spread at fast.** The row asks for ±12% over 0.43 to 0.77 V on the band nearest 15 GHz. Attempts, each with five points on that band (schematic):
+- **Varactor channel 1.42 V from the substrate at fast, after the flat tail.** The bandgap's current into the VCO tail follows 1/R of the rppd, so the tail is 5.9 mA at fast against 4.3 mA at slow, and the tank swings up to 0.61 V at band 0 and 0.9 V. The channels of groups 1 and 2 then reach 1.42 V (``signoff sim signoff/vielock.toml vco --corner fast``, schematic), at 31 of 54 points above 1.32 V, all at vctrl 0.9 V or at band 0 and 0.3 V. A smaller tail at fast leaves slow short of swing, since the same current sets both. In scratch runs on the frozen netlist, a 40 µm output device in place of 56 µm (4.2 mA at fast) brought the channels to 1.27 V at fast, but slow then swung 0.15 V at band 15 and 0.3 V, and the clock tree saw 0.26 V against 0.30 V. Coupling capacitors 20% smaller on groups 1 and 2 moved the stress from 1.419 to 1.414 V only, because a depleted varactor passes nearly the whole swing whatever its coupling. The fix needs the tail to hold the swing rather than the current (an amplitude loop on the tail), or a smaller share of the tank swing on the varactor channels, which lowers KVCO and the overlap. The row stays pending with this figure.
+- **KVCO spread over the lock window.** The row asks for ±12% over 0.43 to 0.77 V on the band nearest 15 GHz. Attempts, each with five points on that band (schematic):
 
   1. Both tuning groups on the falling reference: ±13.3% at tt (band 8), ±22% at slow (band 4) and ±27% at fast (band 12), from scratch runs.
   2. Both tuning groups on an ideal flat 1.19 V, before the compensation group was added: ±9.9%, ±9.8% and ±7.5% (scratch runs).
-  3. The circuit as committed, with the flat reference from the bias block and the compensation group (``signoff sim signoff/vielock.toml vco --corner fast``): ±23.3% at fast, with 457, 715, 735 and 643 MHz/V from the lowest segment up. With an ideal 1.19 V on the tuning groups in the same deck the spread was ±14.2% (558, 743, 714 and 604 MHz/V), so about half of it comes from vtune standing 30 mV high at fast, and the rest from a sharper C-V step at ff and −40 °C, which moves the slope peak towards the low end of the window.
+  3. A flat reference from the bias block and the first compensation group (``signoff sim signoff/vielock.toml vco --corner fast``): ±23.3% at fast, with 457, 715, 735 and 643 MHz/V from the lowest segment up. With an ideal 1.19 V on the tuning groups in the same deck the spread was ±14.2% (558, 743, 714 and 604 MHz/V), so about half of it comes from vtune standing 30 mV high at fast, and the rest from a sharper C-V step at ff and −40 °C, which moves the slope peak towards the low end of the window.
   4. Group 1 alone on 1.27 V, group 2 on vtune: ±12.1% at tt (565, 720, 696 and 602 MHz/V), no better than 3 at tt (±11.4%).
+  5. The frozen circuit, with vtune following the varactors' threshold through a diode and the tail from the bandgap (``signoff sim signoff/vielock.toml vco`` at each corner): ±11.1% at tt (band 8, 486 to 608 MHz/V), ±9.0% at fast (band 12, 454 to 544 MHz/V) and ±15.7% at slow (band 4, 537 to 738 MHz/V).
 
-  The slope peak of one reference is narrower than the window with the corners' shifts added, and the gate to substrate limit of 1.32 V keeps a second group from sitting high enough to widen it. The row stays pending.
+  The slope peak of one reference is narrower than the window with the corners' shifts added, and the gate to substrate limit of 1.32 V keeps a second group from sitting high enough to widen it. The row stays pending at slow.
 
 ILFD and peak detector
 ----------------------
@@ -128,6 +130,7 @@ Transistor loop
 - **Model's feedback edge five times faster than the divider's.** At tt the fitted-model settling run undershot to −16.6 ps, while the whole transistor loop had undershot to −65.6 ps, and over the forty transistor cycles the transistors moved vctrl about 28% further for a smaller phase error. The transistor divider's output rises in 106 ps (20 to 80%) into the PFD, lock detector and prescaler, and the model's in 19 ps. The PFD clocks on a slow edge later than at its midpoint, where the error is measured, so the pump acts on a larger error than the one printed. The model's edge now takes the rise time measured in the transistor run, which is therefore run first. With it (scratch runs of the bench's functions at tt, schematic, before the circuit merges) the settling run undershot to −59 ps, and against the transistor record the vctrl kick agreed within 1.3%, the ramp within 2.8%, the gain within 2.7% and the phase error within 2.2%.
 - **Control-port lag short in the model.** In the same comparison the transistor record's lag, fitted as a first-order lag between vctrl and the feedback edges, was 7.0 ns and the model's 5.3 ns, because the AC run sees the varactors at rest (4.98 kΩ into 1.12 pF). The fit's point at the lock estimate now steps vctrl by 0.1 V after the warm-up and fits the lag of the VCO's cycles on the tuning curve; the model keeps the AC run's feed resistance and takes its varactor capacitance from that lag.
 - **Fit points never warm with the new VCO.** After the circuit merges, the fit's first point at tt (band 8, 0.5 V, 14.37 GHz) still moved 0.43 MHz from one 1 ns window to the next after 24 ns, with the ILFD far from lock, and the point at the lock estimate (band 4, 0.701 V) drifted 0.5 to 0.9 MHz a nanosecond, falling slowly, for 12 ns. Starting both HBTs' thermal nodes at 5 K left the same drift, while the nodes themselves crept from 5.5 to 6.1 K. The points that only choose the band now accept 2 MHz a window, the others 1 MHz, a point runs at most 18 ns, and the bench prints the last window's step (fit_drift_mhz_ns). The preset band at tt moved from 8 to 4 (14.937 GHz at 0.6 V).
+- **Cubic through two points a millivolt apart.** In the first bench run after the merges (``signoff sim signoff/vielock.toml loop --corner tt``, schematic) the lock estimate fell at 0.701 V, next to the band point at 0.7 V, and the exact cubic through the four points gave 280 MHz/V at the lock voltage of 0.7034 V and 919 MHz/V 0.1 V above it, from a slope across 1 mV of window drift. Of two points closer than 30 mV the tuning curve now keeps the later one, whose warm-up limit is the stricter, and fits a quadratic through the other three. The settling run of that bench run used the first curve.
 
 Logic
 -----
