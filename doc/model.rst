@@ -118,7 +118,7 @@ Runs of ``signoff sim signoff/vielock.toml model --corner X`` on the merged circ
      - ≤ 30
      - 23.33
      - 23.27
-     - 22.86
+     - 22.88
    * - random jitter, estimate (ps)
      - ≤ 1.3
      - 0.483
@@ -138,7 +138,7 @@ Runs of ``signoff sim signoff/vielock.toml model --corner X`` on the merged circ
      -
      - 539, of which 265 in the noise budget
      - 227
-     - 294
+     - 284
 
 At slow the highest band (code 0) gives 14.99 GHz at 0.6 V and 15.09 GHz at 0.77 V, so no band locks 15.3 GHz and the 637.5 MHz case prints no bandwidth. The pump is enabled 22.27 µs after reset at every corner, the logic declares lock 2.42 µs later, and the phase has settled 0.6 to 1.0 µs after the pump starts. Earlier runs whose band search had measured other bands read 23.25 µs at tt and 23.02 µs at slow, since the model's 1/f² fit over the band code follows the bands measured.
 
