@@ -6,8 +6,10 @@ CELLS := vco buffer ilfd peakdet cml_div2 cml2cmos tspc_div2 prescaler refbuf pf
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 LOOP_RUN := build/signoff/vielock.sim.loop/spec/loop/tt
 LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
+NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
+NOISE_CELLS := "vco", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "refbuf", "pfd", "cp", "lpf", "bias"
 
-.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim check clean
+.PHONY: all netlist model model-loop test loop loop-full crossings-ilfd logic logic-synth logic-cosim noise check clean
 
 all: netlist model
 
@@ -25,7 +27,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; exit 1; }
 
 # BEHAVIOURAL MODEL
-model: build/model/vco.osdi build/model/vcodiv.osdi
+model: build/model/vco.osdi build/model/vcodiv.osdi build/model/vcoilfd.osdi
 
 build/model/%.osdi: model/%.va
 	@mkdir -p build/model
@@ -52,6 +54,12 @@ loop-full: netlist model
 	python3 benches/plot_loop.py $(LOOP_FULL_RUN)/loop.txt doc/plots/lock_transient_full.png \
 	  "Whole loop on transistors at tt, schematic"
 
+# ILFD AT THE CROSSINGS
+# The slow process cold and the fast process hot, each one run of the ilfd bench.
+crossings-ilfd: netlist
+	signoff sim signoff/vielock.toml ilfd --corner slow --at temp=-40
+	signoff sim signoff/vielock.toml ilfd --corner fast --at temp=125
+
 # LOGIC
 logic:
 	python3 benches/logic.py
@@ -77,6 +85,18 @@ CROSSING_CORNERS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
 crossings: netlist model
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  -j 4 --out build/crossings
+
+# NOISE ESTIMATE AT TT
+# A scratch configuration gives the script the corner's models and cells. The
+# model bench runs the same estimate in CI.
+noise: netlist
+	@mkdir -p build
+	@printf '%s\n' 'include = "signoff/vielock.toml"' 'name = "noise"' '' '[[bench]]' \
+	  'name = "noise"' 'command = "python3 model/noise.py"' \
+	  'cell = [$(NOISE_CELLS)]' 'minutes = 10' > build/noise.toml
+	signoff sim build/noise.toml noise --corner tt
+	python3 model/plot_noise.py $(NOISE_RUN)/noise.json doc/plots/phase_noise.png \
+	  "Output phase noise at tt, model estimate from schematic blocks (make noise)"
 
 # EVERYTHING CI CHECKS
 check: netlist model test

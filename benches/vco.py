@@ -33,7 +33,7 @@ LOCK_WINDOW = [0.43, 0.515, 0.6, 0.685, 0.77]
 COUNT_ERROR = 15e6  # one feedback cycle of the 128-cycle band count, at the output
 OUTPUT_RANGE = (14.7e9, 15.3e9)
 ILFD_CODES = PRESETS[CORNER]
-ILFD_BITS = ' '.join(['vdd' if ILFD_CODES['ilfd_bank'] >> bit & 1 else '0' for bit in range(3)]
+ILFD_BITS = ' '.join(['vdd' if ILFD_CODES['ilfd_bank'] >> bit & 1 else '0' for bit in range(4)]
                      + ['vdd' if bit < ILFD_CODES['ilfd_tail'] else '0' for bit in range(6)])
 
 CIRCUIT = """\
@@ -62,7 +62,7 @@ Xcoil outp outn vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 
 * ILFD AS THE LOAD, WITH ITS CODES AT THE CORNER
 Vilfd vddilfd 0 {{vdd}}
-Xilfd outp outn div3p div3n ilfdct {ilfd_bits} ibilfd en vddilfd 0 ilfd
+Xilfd outp outn div3p div3n ilfdct {ilfd_bits} ibilfd vbg en vddilfd vdd25 0 ilfd
 Xcoilfd div3p div3n ilfdct 0 coil l={ilfd_coil_l} q=10 f0=5g cox=10f
 
 * BUFFER AND CLOCK TREE

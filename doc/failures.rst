@@ -47,6 +47,15 @@ ILFD and peak detector
 - **Tank never started.** The first bank switches were 2 µm wide, which gave the bank branches a Q near 2. They are 4·2^k µm.
 - **M2's fundamental vanished.** The transistor's [ids] follows the model's own forward direction, which flips when source and drain swap. The post-script takes the sign from the node voltages.
 - **Injection phase 44° at slow, first analysis.** Hand runs of the inject deck at slow (schematic, bank 2, tail 6) with the tank's load capacitor moved a few femtofarads a side show that the ILFD stays locked at 15.1 GHz only from about −6 to +15 fF a side, and that the spread is 120° at −6 fF, 67° at −3 fF, 44° at the nominal load, 19° at +4 fF, 18° at +8 fF and 77° at +15 fF. The spread stays within 30° only over about 8 fF a side near the middle of the lock range, about half of one bank step (some 15 fF a side, estimated from the least bank capacitor's area and its switch's off capacitance), so no bank code is sure to centre the tank at slow. The cause is the narrow locking range at slow, which the ilfd bench (tail trim, centring and lock edges) is to widen; the design is unchanged and injection_phase stays pending.
+- **Locking range a quarter of the row's need (landed design).** With a 4 nH coil, 12 µm floating-source injectors biased from a fixed fraction of vdd25 and a tail array on its own gate line, the three injection currents summed to about 118 µA against 1.5 mA of oscillation current, about 3% of range. The redesign raises ωL (6 nH), widens M1 to 48 µm and M2 to 40 µm, holds M1's conductance against an rppd with a replica loop, feeds the tail from vbg over an rppd and drives every tail unit that is on from M4's gate. Before the first attempt the relation of the dual-injection paper (Section III, equation 42), written as range ≈ ΣIinj·ωL/A, was worked from the landed currents scaled by device width: about 145, 83 and 50 µA at 188 Ω and 0.5 V differential, or about 10%.
+- **Attempt 1: range met at tt, trim short.** M1 held at 175 Ω, M4 at 48 units of the 50 µA reference and six 0.2 mA tail units. Hand runs at tt (schematic, bank 7, tail code 4, 16 ns runs) locked 14.34 to 15.70 GHz, about 9%, but the tank swung only 0.20 V zero-peak per side at code 4, short of the 0.25 V trip, and 0.14 V at slow.
+- **Attempt 2: range met at every corner, fast near the power limit.** M1 held at 250 Ω and 0.4 mA units. Hand runs at code 4 (schematic) locked 13.88 to 16.15 GHz at tt (bank 7), 14.44 to 15.52 GHz at slow (bank 6, 7.2%), and at fast (bank 9) beyond both ends of the ±10% bracket, 14.35 and 15.86 GHz. The swing at code 4 was 0.31, 0.31 and 0.27 V at tt, slow and fast, but code 0 did not sustain oscillation at tt, and fast drew 5.75 mW at code 4.
+- **Attempt 3: larger base, smaller units.** M4 at 56 units (2.8 mA) so that code 0 oscillates at every corner (0.20, 0.19 and 0.17 V zero-peak at tt, slow and fast, bank 7, schematic). With 0.3 mA units the fast corner trimmed to code 5. With 0.35 mA units the ilfd bench (schematic) gave 13.69 to 16.13 GHz at tt (trim 3, bank 8, 4.77 mW), 14.48 to 15.58 GHz at slow (7.3%, trim 3, bank 6, 3.89 mW, both drift cases held with 0.20 and 0.34 V) and beyond 13.78 and 16.31 GHz at fast (trim 4), but at fast the calibration at 125 °C never set peak_hi up to code 6, and the power at −40 °C was 6.11 mW. M2's gate sat at a fixed 0.83 of vdd, about 0.39 V above the tank at fast against 0.24 V at slow, so M2 loaded the fast tank most.
+- **Attempt 4: M2's bias follows the threshold.** vb2 is now one weak-inversion Vgs (about 1.5 µA in a 4 µm nMOS diode) above the replica's tank-level node. In free runs at code 4 the fast tank at 125 °C swung 0.29 V, against 0.12 V with a first sizing (10 µA in a 1 µm diode, vb2 at 1.08 V), and the slow tank at code 3 swung 0.25 V. The ilfd bench then trimmed to code 5 at slow and at fast, because M2 now conducted more at slow (vb2 0.38 V above the tank against 0.24 V before).
+- **Attempt 5: M2's bias a tenth of the density.** The vb2 diode is 40 µm wide at the same 1.5 µA, which lowers vb2 by about 0.1 V at 125 °C and 0.07 V at −40 °C. Free runs at code 4 (schematic) swung 0.31 V at slow, 0.29 V at fast, 0.29 V at ss −40 °C and 0.35 V at ff 125 °C. The ilfd bench (schematic) then gave 14.29 to 15.73 GHz at slow (9.5%, trim 4, bank 6) and beyond 13.72 and 16.24 GHz at fast (trim 4, bank 9) with both drift cases held, but 6.03 mW at fast. M4 went from 56 to 52 units, about 0.28 mW less at fast, and the design was frozen there.
+- **Second transient of a session started latched.** In one ngspice session a second tran after an alter began with outp at −0.9 V and the tank stuck in one latched state, so the centring counted the CML divider's own oscillation (the same fb periods for three bank codes). The ilfd bench reloads the circuit (reset) and replays its settings before every lock run.
+- **Centring counts read high while the dividers settled.** Counted from a fresh start in each 14 ns run, fb ran 0.36% fast at slow and 0.17% fast at fast across the window, about half a bank step, although the ILFD itself had settled within 3 ns. The CML dividers take their clock through 216 fF and 20 kΩ (4.3 ns), so the chain's delay was still moving. Trim and centring now run as one transient that stops at each decision and resumes with the new code, as the logic steps the codes with everything running. Counting starts after 24 ns, and a window whose two halves differ by more than 0.15% is followed by the next, up to three.
+- **Trim tripped on the start-up kick.** The peak detector's hold node droops 5 mV a half period, so it kept the peak of the 1 mA start-up kick and set peak_hi at code 1. The trim run starts from a 0.5 mA kick, below the trip.
 - **Wrong peak-detector decisions.** The latch's kickback hit the high-impedance node behind the offset resistor. A 200 fF capacitor on that node fixed it.
 - **Trip point low.** The follower passes about 0.8 of the amplitude and the latch has an offset of its own. The offset resistor went from 25 kΩ to 16.6 kΩ.
 
@@ -92,6 +101,18 @@ Behavioural loop
 - **Oscillator ran slow.** At a 0.5 ps step the trapezoidal rule turned the quadrature pair slightly less than ωh a step, about 2.8 MHz slow, which moved lock by 5.6 mV. The runner raises f0 and KVCO by (ωh)²/12.
 - **No correction seen from a start 10 MHz off.** Over the first three cycles the frequency slip cancelled the proportional correction, and correction_right read 0. The start now lies within the 0.5% window that the transistor loop uses.
 
+Model bench
+-----------
+
+- **Model package hidden by the bench.** ``python3 benches/model.py`` puts benches/ first on the path, so ``from model import loop`` found the bench itself and failed on a circular import. model/ is now a package with its own ``__init__.py``.
+- **Cold start spent 40 to 66 time points a reference cycle.** The reference pulse source set four breakpoints a cycle, each followed by a restart from a tiny step, and the PFD's events forced points while the logic calibrated. The phase model now makes the reference as well, bounds its step to land just after each rising edge, and the pump's enable gates the PFD's inputs. A 34 µs run fell from 53 to 16 s of CPU.
+- **Edge times read from two samples.** With steps landing 0.5 ps after each edge and the previous point almost half a cycle earlier, a crossing interpolated between the two read up to 24 ps late. The phase model now gives the feedback lateness itself, and the bench samples it once a reference cycle.
+- **Lock never declared in the model.** The lock detector's samplers were delayed by the reset pulse alone, so they caught every pump pulse and phase_bad stayed set. Their delay now also holds the PFD's clock-to-output time, as the transistor lock detector's delay lines do.
+- **Band search ended far from its target.** The first search stopped as soon as the 1/f² fit chose the band just measured, so with a fit through two distant bands it could stop one band off. The search now takes measured bands as they are and stops only on a measured band that is nearest.
+- **Noise budget broken by the merges.** The noise decks wrote the port lists of bias, VCO, ILFD, pump and filter by hand, and each redesign added ports (ib_var, ib_tune, vbg, vdd25, ilfd_bank3, hold). Their instance lines follow the new lists, and the divider edge run lasts four reference periods, since the chain's first feedback edge now comes near 2.1 ns.
+- **No band reaches 15.3 GHz at slow.** With the merged circuits the highest band gives 15.09 GHz at 0.77 V, and the bench first stopped with no figure at slow. The case is now left out of the bandwidth rows and counted in unlocked_cases, whose own row fails, so the other rows at slow are still judged.
+- **ILFD too slow for the window at 125 °C.** The free-running ILFD at its top bank gave 8 rising crossings between 0.8 and 2.6 ns. The run lasts 3.0 ns.
+
 Transistor loop
 ---------------
 
@@ -104,6 +125,14 @@ Transistor loop
 - **Supply ramp left the bias off.** A whole-core start from a 1 ns supply ramp, tried because the operating point at slow had no solution, left the beta multiplier in its zero state and the VCO tail off. The bias's start-up needs a slower ramp than a 15 GHz run can afford, so the ramp was dropped; the whole-core run at slow now starts from the ordered operating-point settings, where the 0.01 S fixture or 1 GΩ from every node to ground converges, and passes.
 - **Whole loop far over its CPU budget.** A first run of the whole core took 85 s of CPU for 5 ns at 50 steps a VCO cycle, so 0.3 µs would take about 90 minutes a corner, three times the limit of a run. The loop bench makes the split run in CI, and ``make loop-full`` runs the whole transistor loop at tt.
 - **Whole transistor loop not settled in 0.3 µs.** ``make loop-full`` at tt (schematic) was run twice. The first run (7574 s of CPU) started from the two-point fit's preset of 0.7346 V; its VCO, read from the same record, lay 3.1 to 3.7 MHz below the fitted line at every instant, because the line through 0.5 and 0.7 V was extrapolated where the S-shaped tuning curve flattens. That put the preset about 7 mV (1%) below the transistor loop's own lock voltage, outside the 0.5% start that the loop bench requires, so the fit now adds a point at the first estimate and takes the lock voltage and the model's gain from the line through it and the nearer first point (0.7411 V and 469 MHz/V at tt). The second run (6561 s of CPU) started from that preset, within 0.3 MHz of its own lock, and still undershot: 150.06 ps at the start, −65.6 ps at 186 ns, −48.6 ps at 301 ns, so the largest error of the last ten cycles is 52.6 ps against 30 ps, with a wander of 1.72 ps, a ratio of 24.000 and 40.49 mW. The preset was therefore not the cause of the slow tail. The fitted-model settling run from the same preset undershoots by 4.7 ps only. Two differences between the model and the transistors are seen but not yet shown to be the cause: the transistor VCO's gain falls to about 360 MHz/V over the 0.74 to 0.84 V excursion, against 469 MHz/V at lock, and its varactors take vctrl through four resistors of about 20 kΩ each into their capacitance, a pole and a load on the filter that the model lacks. The bench also judged correction_right of the whole run over all its cycles, where vctrl has come back near its start, and read 0; it now judges it over the first ten cycles after the pump starts, as in the ten-cycle run, where both whole runs read 1.
+- **Settled figure taken while the error still drifted.** The settling run stopped at 0.3 µs, where its error at tt still drifted 0.59 ps every ten cycles, so the printed figure was the tail passing through zero. The run is now paused every 64 reference cycles and goes on until straight lines through the last 40 cycles and the 40 before them both drift less than 0.1 ps in ten cycles, up to 192 cycles, a cap set by the bench's CPU budget. It prints the drift where it stopped (row settling_drift) and the mean error of its last ten cycles as static_error_ps.
+- **Fitted model without the control port, the gain curve or the warm-up.** The fit measured the VCO 3 to 6 ns after start, inside the HBTs' warm-up, and the model carried a straight line and 0.3 pF at vctrl. At tt (scratch runs of the bench's functions, schematic) the 1 ns windows moved 4.7 and 1.4 MHz during the first 3 ns, the gain fell from 446 MHz/V at the lock voltage of 0.7413 V to 316 MHz/V 0.1 V above it, and the control port fitted 4.98 kΩ into 1.12 pF (a 28.5 MHz pole) with 10.5 fF at vctrl. The fit now takes each point once its window-to-window steps stay below 0.25 MHz, fits a cubic through four points from 0.5 V to 0.1 V above the lock voltage, and fits the port's admittance from an AC run at the lock voltage. The model carries all three.
+- **Model's own phase error at the settling run's step.** The trapezoidal rule turns a quadrature pair (ωh)²/12 slow, 0.6 MHz at the VCO with a 10 ps step, which moves lock by about 1.5 mV. The model's states now turn at a quarter of the output rate, which cuts that sixteenfold. Steps of 20 and 40 ps cost nearly as much as 10 ps, because the transistor edges set the step, and left 1 to 5 ps of edge noise on the phase error, so the run keeps 10 ps.
+- **Preset run spent a sixth of the transistor budget.** A separate run of 13.6 ns found the feedback phase before the ten-cycle run. The transistor run is now one interactive ngspice run: it pauses 1.7 cycles before the pump starts, reads the feedback edges, moves the reference source with alter at an instant where that makes no rising edge, and goes on. At tt it started 148.4 ps late against the 150 ps aimed at.
+- **Model's feedback edge five times faster than the divider's.** At tt the fitted-model settling run undershot to −16.6 ps, while the whole transistor loop had undershot to −65.6 ps, and over the forty transistor cycles the transistors moved vctrl about 28% further for a smaller phase error. The transistor divider's output rises in 106 ps (20 to 80%) into the PFD, lock detector and prescaler, and the model's in 19 ps. The PFD clocks on a slow edge later than at its midpoint, where the error is measured, so the pump acts on a larger error than the one printed. The model's edge now takes the rise time measured in the transistor run, which is therefore run first. With it (scratch runs of the bench's functions at tt, schematic, before the circuit merges) the settling run undershot to −59 ps, and against the transistor record the vctrl kick agreed within 1.3%, the ramp within 2.8%, the gain within 2.7% and the phase error within 2.2%.
+- **Control-port lag short in the model.** In the same comparison the transistor record's lag, fitted as a first-order lag between vctrl and the feedback edges, was 7.0 ns and the model's 5.3 ns, because the AC run sees the varactors at rest (4.98 kΩ into 1.12 pF). The fit's point at the lock estimate now steps vctrl by 0.1 V after the warm-up and fits the lag of the VCO's cycles on the tuning curve; the model keeps the AC run's feed resistance and takes its varactor capacitance from that lag.
+- **Fit points never warm with the new VCO.** After the circuit merges, the fit's first point at tt (band 8, 0.5 V, 14.37 GHz) still moved 0.43 MHz from one 1 ns window to the next after 24 ns, with the ILFD far from lock, and the point at the lock estimate (band 4, 0.701 V) drifted 0.5 to 0.9 MHz a nanosecond, falling slowly, for 12 ns. Starting both HBTs' thermal nodes at 5 K left the same drift, while the nodes themselves crept from 5.5 to 6.1 K. The points that only choose the band now accept 2 MHz a window, the others 1 MHz, a point runs at most 18 ns, and the bench prints the last window's step (fit_drift_mhz_ns). The preset band at tt moved from 8 to 4 (14.937 GHz at 0.6 V).
+- **Cubic through two points a millivolt apart.** In the first bench run after the merges (``signoff sim signoff/vielock.toml loop --corner tt``, schematic) the lock estimate fell at 0.701 V, next to the band point at 0.7 V, and the exact cubic through the four points gave 280 MHz/V at the lock voltage of 0.7034 V and 919 MHz/V 0.1 V above it, from a slope across 1 mV of window drift. Of two points closer than 30 mV the tuning curve now keeps the later one, whose warm-up limit is the stricter, and fits a quadratic through the other three. The settling run of that bench run used the first curve.
 
 Logic
 -----
@@ -112,3 +141,14 @@ Logic
 - **Standby checks raced the output flops.** The first run of the logic bench reported 16 failures in the standby cases. The checks sampled the enables on the same clock edge that updated them, and the wake check counted eight cycles from the wrong edge. The checks now sample on the falling edge and count the cycles from vco_en to div_en.
 - **Gate sweep that never reached the edge case.** In one run the sweep in 50 ps steps read 2048 in every window, since no gate fell within the 3 ps of jitter of a feedback edge. The sweep now ends with eight windows on the feedback edge at 10 ps of jitter, and it checks that the count moves there.
 - **Lock detector freeze short by three cycles.** Holding the freeze 32 cycles from the state change ignored only 29 cycles after cp_en rose, because cp_en leaves an output flop and phase_bad passes two synchroniser flops. The freeze is 35 cycles from the state change.
+
+Noise estimate
+--------------
+
+- **VCO 10 dB above its tank's own noise.** With the device noise read at the DC balance point, where both npn13G2 conduct at full gain, the tank saw 7.4e-22 A²/Hz, 19 times the coil's loss alone, and the VCO read −99.8 dBc/Hz at 1 MHz from white noise. At that point the base noise of both devices reaches the tank at the full gm, which a switching pair has only near its crossings. The noise is now read at 24 bias points through a settled cycle, with the tank and the bases held at their transient values, and weighted by the sensitivity at each point.
+- **First kick read eight times the others.** Its "before" window reached back into the start-up, where the frequency still moves. Every window now has the length of the kick spacing.
+- **Kicks bunched over 4 of the 6.3 rad of a cycle.** The step of 4 + 1/24 nominal cycles assumed 15.0 GHz, and the VCO ran at 14.95 GHz. A golden-ratio step spreads the kicks whatever the period.
+- **TSPC bias sweep stopped at the switching point.** The .dc sweep of the whole tspc_div2 failed with "Transient op failed, timestep too small" at 0.587 V on clk, where ck crosses mid-rail and the latch flips. The clock stages are copied alone from the corner's netlist, with the latch transistors kept as gate loads.
+- **Level converter's last stages at the rails.** At the converter's self-bias point the gate stage sat at 1.09 V and the output at 0 V, far from their thresholds. A copy of those two stages is swept from cn.
+- **Tail upconversion from kicks alone read low.** The cycle-averaged product of sensitivity and pair imbalance gave 1.3e11 rad/s/A, and a run with 200 µA more tail current gave 2.6e11 rad/s/A (41 MHz/mA). Kicks shorter than the amplitude's settling miss the amplitude-to-varactor path, so the measured pushing is used.
+- **VCO close-in noise set by the bias block's flicker (open).** At tt the VCO reads −61 dBc/Hz at 100 kHz and −86 dBc/Hz at 1 MHz, and the tail group dominates below 3 MHz. Its slow noise is the beta multiplier's flicker (xbias.xmp2, xmn1 and xmp1 lead), which the 330:4 tail mirror passes without a filter. An RC on the mirror gate would remove it. The VCO cell is unchanged here, and the estimate carries the term (320 fs of 402 fs).
