@@ -128,12 +128,6 @@ def clock(name, node, delay):
             f"{period / 2 - 30e-12:.6e} {period:.6e})\nr{name} {name}_src {node} 50")
 
 
-def pulse_vector(delay, vdd):
-    period = 1 / F_REF
-    return (f"[ 0 {vdd:.4f} {delay:.6e} 3e-11 3e-11 {period / 2 - 30e-12:.6e} "
-            f"{period:.6e} ]")
-
-
 def preset_fixture(vctrl0):
     # Bench fixture, not part of the IP: a 1 S conductance to the preset holds
     # vctrl through the operating point and is gone 1 ps into the run. An .ic
@@ -567,77 +561,37 @@ def settling_run(folder, fit, vdd, fb_rise):
     return record
 
 
-def switch_time(after, before, old_delay, new_delay):
-    # First instant, 100 ps or more from an edge of either waveform, at which
-    # the old and the new reference agree, so that moving it makes no edge. An
-    # alter across a step of the source stopped the new VCO's run at tt.
-    period = 1 / F_REF
-
-    def level(t, delay):
-        phase = (t - delay) % period
-        near = min(phase, abs(phase - period / 2), period - phase) < 100e-12
-        return phase < period / 2, near
-
-    for t in np.arange(after, before, 10e-12):
-        (old, old_near), (new, new_near) = level(t, old_delay), level(t, new_delay)
-        if old == new and not old_near and not new_near:
-            return float(t)
-    return None
-
-
-def reference_moves(after, before, old_delay, new_delay):
-    # One move where the waveforms agree somewhere in the window, else two
-    # half moves, each of which leaves them agreeing for half a period.
-    period = 1 / F_REF
-    moment = switch_time(after, before, old_delay, new_delay)
-    if moment is not None:
-        return [(moment, new_delay)]
-    shift = (new_delay - old_delay + period / 2) % period - period / 2
-    middle = old_delay + shift / 2
-    first = switch_time(after, before, old_delay, middle)
-    second = None if first is None else switch_time(first + 10e-12, before, middle, new_delay)
-    if second is None:
-        raise BenchError("no instant to move the reference before the pump starts")
-    return [(first, middle % period), (second, new_delay)]
-
-
 def transistor_run(folder, fit, vdd, vdd25, cycles=TRANSISTOR_CYCLES):
-    # The run starts with the reference at a guessed phase and the pump off.
-    # Nearly two cycles before the pump starts, the feedback edges so far give
-    # the phase of the first compared edge, and the reference source is moved
-    # so that its buffered edge leads it by START_ERROR. The edge one cycle
-    # earlier then falls before the pump starts.
+    # A first run with the pump off finds the feedback phase, and the second
+    # moves the reference so that its buffered edge leads the first compared
+    # feedback edge by START_ERROR. Moving the reference source with alter in
+    # one interactive run stopped the new VCO's run at tt (timestep too small
+    # at a varactor node), so the two runs stay separate.
     period = 1 / F_REF
     cp_enable = T_ENABLE - 0.2 * period
-    probe = cp_enable - 1.7 * period
-    longest = T_ENABLE + (cycles + 2) * period
     first_delay = 0.3e-9
     vectors = ("v(xcore.xref.ref) v(xcore.fb) v(vctrl) i(vvdd) i(vvdd25) "
                "v(xcore.xrf.vco_p) v(xcore.xrf.vco_n)")
-    session = Session(folder, "loop", core_deck(fit["preset"], fit["vctrl_lock"], first_delay,
-                                                cp_enable), vco_step(), longest, vectors)
-    try:
-        data = session.run_to(probe)
-        t = data["time"]
-        fb_edges = edges.crossings(t, data["v(xcore.fb)"], vdd / 2)
-        ref_edges = edges.crossings(t, data["v(xcore.xref.ref)"], vdd / 2)
-        if len(fb_edges) < 3 or len(ref_edges) < 1:
-            raise BenchError("no regular feedback before the pump starts")
-        fb_period = float(fb_edges[-1] - fb_edges[-2])
-        earliest = cp_enable + START_ERROR + 0.1 * period
-        target = fb_edges[-1] + math.ceil((earliest - fb_edges[-1]) / fb_period) * fb_period
-        sources = first_delay + 15e-12 + period * np.round((ref_edges - first_delay) / period)
-        buffer_delay = float(np.median(ref_edges - sources))
-        new_delay = (target - START_ERROR - buffer_delay - 15e-12) % period
-        moves = reference_moves(probe + 50e-12, cp_enable - 0.5 * period, first_delay, new_delay)
-        commands = []
-        for moment, delay in moves:
-            session.run_to(moment, commands)
-            commands = [f"alter @vref[pulse] = {pulse_vector(delay, vdd)}"]
-        stop = target - START_ERROR + (cycles + 0.5) * period
-        data = session.run_to(stop, commands)
-    finally:
-        session.close()
+    body, initial = core_deck(fit["preset"], fit["vctrl_lock"], first_delay, None)
+    earliest = cp_enable + START_ERROR + 0.1 * period
+    data = simulate(folder, "preset", (body, initial, tran_control(
+        vco_step(), earliest + 1.1 * period, "v(xcore.xref.ref) v(xcore.fb)", "preset.txt")),
+        "preset.txt")
+    t = data["time"]
+    fb_edges = edges.crossings(t, data["v(xcore.fb)"], vdd / 2)
+    ref_edges = edges.crossings(t, data["v(xcore.xref.ref)"], vdd / 2)
+    following = fb_edges[fb_edges > earliest]
+    if len(following) == 0 or len(ref_edges) == 0:
+        raise BenchError("no feedback or reference edge in the preset run")
+    target = float(following[0])
+    sources = first_delay + 15e-12 + period * np.round((ref_edges - first_delay) / period)
+    buffer_delay = float(np.median(ref_edges - sources))
+    new_delay = (target - START_ERROR - buffer_delay - 15e-12) % period
+
+    stop = target - START_ERROR + (cycles + 0.5) * period
+    body, initial = core_deck(fit["preset"], fit["vctrl_lock"], new_delay, cp_enable)
+    data = simulate(folder, "loop", (body, initial, tran_control(vco_step(), stop, vectors,
+                                                                  "loop.txt")), "loop.txt")
 
     record = run_record(data, "v(xcore.xref.ref)", "v(xcore.fb)", vdd, cp_enable)
     t = data["time"]
@@ -655,7 +609,7 @@ def transistor_run(folder, fit, vdd, vdd25, cycles=TRANSISTOR_CYCLES):
     power = -(vdd * data["i(vvdd)"] + vdd25 * data["i(vvdd25)"])
     record.update({
         "vco_edges": vco_edges,
-        "predicted_edge": target,
+        "target_edge": target,
         "fb_rise": float(np.median(rises)),
         "divide_ratio": edges.divide_ratio(vco_edges, fb_edges[fb_edges < vco_edges[-1]],
                                            cycles=min(cycles, len(fb_edges) - 2)),

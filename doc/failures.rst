@@ -114,7 +114,7 @@ Transistor loop
 - **Settled figure taken while the error still drifted.** The settling run stopped at 0.3 µs, where its error at tt still drifted 0.59 ps every ten cycles, so the printed figure was the tail passing through zero. The run is now paused every 64 reference cycles and goes on until straight lines through the last 40 cycles and the 40 before them both drift less than 0.1 ps in ten cycles, up to 192 cycles, a cap set by the bench's CPU budget. It prints the drift where it stopped (row settling_drift) and the mean error of its last ten cycles as static_error_ps.
 - **Fitted model without the control port, the gain curve or the warm-up.** The fit measured the VCO 3 to 6 ns after start, inside the HBTs' warm-up, and the model carried a straight line and 0.3 pF at vctrl. At tt (scratch runs of the bench's functions, schematic) the 1 ns windows moved 4.7 and 1.4 MHz during the first 3 ns, the gain fell from 446 MHz/V at the lock voltage of 0.7413 V to 316 MHz/V 0.1 V above it, and the control port fitted 4.98 kΩ into 1.12 pF (a 28.5 MHz pole) with 10.5 fF at vctrl. The fit now takes each point once its window-to-window steps stay below 0.25 MHz, fits a cubic through four points from 0.5 V to 0.1 V above the lock voltage, and fits the port's admittance from an AC run at the lock voltage. The model carries all three.
 - **Model's own phase error at the settling run's step.** The trapezoidal rule turns a quadrature pair (ωh)²/12 slow, 0.6 MHz at the VCO with a 10 ps step, which moves lock by about 1.5 mV. The model's states now turn at a quarter of the output rate, which cuts that sixteenfold. Steps of 20 and 40 ps cost nearly as much as 10 ps, because the transistor edges set the step, and left 1 to 5 ps of edge noise on the phase error, so the run keeps 10 ps.
-- **Preset run spent a sixth of the transistor budget.** A separate run of 13.6 ns found the feedback phase before the ten-cycle run. The transistor run is now one interactive ngspice run: it pauses 1.7 cycles before the pump starts, reads the feedback edges, moves the reference source with alter at an instant where that makes no rising edge, and goes on. At tt it started 148.4 ps late against the 150 ps aimed at.
+- **Reference moved with alter stopped the merged core.** To save the 13.6 ns preset run, the transistor run was made one interactive ngspice run that paused before the pump started, read the feedback edges and moved the reference source with alter. Before the merges it started 148.4 ps late at tt against the 150 ps aimed at. On the merged circuits at tt the run stopped right after the alter (timestep too small at the VCO's varactor node xvco.varp1), whether the move crossed a source edge or was made where both waveforms agreed. The transistor run is back to a preset run with the pump off and a second run with the reference moved.
 - **Model's feedback edge five times faster than the divider's.** At tt the fitted-model settling run undershot to −16.6 ps, while the whole transistor loop had undershot to −65.6 ps, and over the forty transistor cycles the transistors moved vctrl about 28% further for a smaller phase error. The transistor divider's output rises in 106 ps (20 to 80%) into the PFD, lock detector and prescaler, and the model's in 19 ps. The PFD clocks on a slow edge later than at its midpoint, where the error is measured, so the pump acts on a larger error than the one printed. The model's edge now takes the rise time measured in the transistor run, which is therefore run first. With it (scratch runs of the bench's functions at tt, schematic, before the circuit merges) the settling run undershot to −59 ps, and against the transistor record the vctrl kick agreed within 1.3%, the ramp within 2.8%, the gain within 2.7% and the phase error within 2.2%.
 - **Control-port lag short in the model.** In the same comparison the transistor record's lag, fitted as a first-order lag between vctrl and the feedback edges, was 7.0 ns and the model's 5.3 ns, because the AC run sees the varactors at rest (4.98 kΩ into 1.12 pF). The fit's point at the lock estimate now steps vctrl by 0.1 V after the warm-up and fits the lag of the VCO's cycles on the tuning curve; the model keeps the AC run's feed resistance and takes its varactor capacitance from that lag.
 - **Fit points never warm with the new VCO.** After the circuit merges, the fit's first point at tt (band 8, 0.5 V, 14.37 GHz) still moved 0.43 MHz from one 1 ns window to the next after 24 ns, with the ILFD far from lock, and the point at the lock estimate (band 4, 0.701 V) drifted 0.5 to 0.9 MHz a nanosecond, falling slowly, for 12 ns. Starting both HBTs' thermal nodes at 5 K left the same drift, while the nodes themselves crept from 5.5 to 6.1 K. The points that only choose the band now accept 2 MHz a window, the others 1 MHz, a point runs at most 18 ns, and the bench prints the last window's step (fit_drift_mhz_ns). The preset band at tt moved from 8 to 4 (14.937 GHz at 0.6 V).
