@@ -55,8 +55,8 @@ loop-full: netlist model
 # ILFD AT THE CROSSINGS
 # The slow process cold and the fast process hot, each one run of the ilfd bench.
 crossings-ilfd: netlist
-	signoff sim signoff/vielock.toml ilfd --corner slow --at temp=-40
-	signoff sim signoff/vielock.toml ilfd --corner fast --at temp=125
+	signoff sim signoff/vielock.toml ilfd --corner slow --at temp=-40 --out build/signoff/ilfd_slow_cold
+	signoff sim signoff/vielock.toml ilfd --corner fast --at temp=125 --out build/signoff/ilfd_fast_hot
 
 # EVERYTHING CI CHECKS
 check: netlist model test

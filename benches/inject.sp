@@ -5,8 +5,8 @@ ilfd injection currents at 15.1 GHz
 .param ainj=0.43
 * Codes that the ilfd bench's calibration leaves at each corner, picked by the
 * supply because the deck is not told its corner.
-.param bank={vdd < 1.17 ? 6 : (vdd > 1.23 ? 9 : 8)}
-.param tail={vdd < 1.17 ? 4 : (vdd > 1.23 ? 4 : 3)}
+.param bank={vdd < 1.17 ? 6 : (vdd > 1.23 ? 9 : 7)}
+.param tail=4
 .param b0={vdd*(bank-2*floor(bank/2))} b1={vdd*(floor(bank/2)-2*floor(bank/4))}
 .param b2={vdd*(floor(bank/4)-2*floor(bank/8))} b3={vdd*floor(bank/8)}
 

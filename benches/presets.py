@@ -3,7 +3,7 @@
 # The vco bench puts 15 GHz near vctrl 0.6 V in these bands. The ILFD codes
 # are those that the ilfd bench's trim and centring leave at each corner.
 PRESETS = {
-    "tt": {"band": 8, "ilfd_bank": 8, "ilfd_tail": 3},
+    "tt": {"band": 8, "ilfd_bank": 7, "ilfd_tail": 4},
     "slow": {"band": 4, "ilfd_bank": 6, "ilfd_tail": 4},
     "fast": {"band": 12, "ilfd_bank": 9, "ilfd_tail": 4},
 }

@@ -49,3 +49,27 @@ The ilfd bench does the same with the transistor peak detector and divider chain
 The lock edges follow by bisection, four steps from the centre towards ±9%, in 9 ns runs judged over the last 4 ns. A run counts as locked when the output stays within 0.01 cycle of a fixed phase against fin/3 and its frequency within 2·10⁻⁴. The VCO tank is stood in by a 50 Ω source a side at vdd25, scaled at the centre for 0.3 V zero-peak of the input tone on the M1 gates. The output adds 0.03 to 0.05 V of its own frequency there through the gate overlap, which is left out. Every reported edge is a frequency that locked.
 
 At the slow and fast corners, whose temperature is one end of the range, the bench also calibrates at the other end. Each set of codes then runs at the opposite end, at 24 × 625 MHz with 0.5% either side (the centring's worst landing), and must hold lock with at least 0.15 V zero-peak a side for the first CML stage.
+
+Results
+-------
+
+Figures of the ilfd bench on the schematic (``signoff sim signoff/vielock.toml ilfd --corner CORNER``). The edges at tt and fast are the ends of the ±9% bracket, so the range there is at least the figure given. CPU time is that of the bench's ngspice runs.
+
+==========================  =======  =======  =======
+Figure                      tt       slow     fast
+==========================  =======  =======  =======
+trim code                   4        4        4
+bank code                   7        6        9
+centre (GHz)                15.048   14.975   14.995
+lock low (GHz)              13.778   14.386   13.729
+lock high (GHz)             16.318   15.649   16.260
+largest bank step (%)       0.79     0.83     0.67
+power (mW)                  4.85     3.96     5.77
+M4 least Vsd (V)            0.461    0.348    0.518
+swing after cold trim (V)   n/a      0.171    0.344
+swing after hot trim (V)    n/a      0.316    0.289
+tank drift, −40 to 125 °C   n/a      −0.31%   0.29%
+CPU (s)                     225      356      354
+==========================  =======  =======  =======
+
+The drift cases held lock at both test frequencies at slow and fast. The inject bench (schematic, same codes, 15.1 GHz) gives an injection spread of 70.98°, 47.48° and 70.48° at tt, slow and fast, against 30° allowed.
