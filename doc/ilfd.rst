@@ -73,3 +73,21 @@ CPU (s)                     225      356      354
 ==========================  =======  =======  =======
 
 The drift cases held lock at both test frequencies at slow and fast. The inject bench (schematic, same codes, 15.1 GHz) gives an injection spread of 70.98°, 47.48° and 70.48° at tt, slow and fast, against 30° allowed.
+
+At the crossings (``make crossings-ilfd``, schematic) every row holds:
+
+==========================  ================  ================
+Figure                      ss, 1.14 V, −40   ff, 1.26 V, 125
+==========================  ================  ================
+trim code (highest)         0 (4)             3 (4)
+bank code                   5                 8
+lock low (GHz)              14.200            14.116
+lock high (GHz)             15.977            15.979
+power (mW)                  2.72              5.17
+M4 least Vsd (V)            0.348             0.533
+swing after cold trim (V)   0.170             0.345
+swing after hot trim (V)    0.316             0.291
+CPU (s)                     355               360
+==========================  ================  ================
+
+At ss and −40 °C peak_hi was set at code 0 with the locked tank at 0.22 V zero-peak, below the 0.25 V trip. The peak detector's trip is not characterised at this crossing.
