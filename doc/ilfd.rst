@@ -26,7 +26,7 @@ Tank and injectors
 - M1a/M1b are thick-oxide nMOS (48/0.45 µm), gates AC-coupled through 200 fF and biased at vb1 through 20 kΩ. They run ohmic at about 250 Ω each.
 - M2 (40/0.13 µm) sits across the tank, and its gate takes cm through 96 fF with 340 Ω to vb2. vb2 is one weak-inversion Vgs above the tank level (about 1.5 µA in a 40 µm diode on the replica's return node), so M2 conducts near each trough at every corner.
 - M4 (65/0.13 µm) takes cm through 96 fF with 340 Ω to vbp. A unit that is on takes its gate from M4's gate g4 through a transmission gate, so it carries the second harmonic too. A unit that is off has its gate parked at vdd and leaves only the switch junctions on g4.
-- The bank is 6, 12, 24 and 48 fF a side with nMOS switches of 2 to 16 µm, about 0.9% a step, and 29 fF is fixed across the tank. The MIM carries about half of the tank capacitance to keep the temperature drift low.
+- The bank is 6, 12, 24 and 48 fF a side with nMOS switches of 2 to 16 µm, about 0.9% a step, and 29 fF is fixed across the tank. About a third of the tank capacitance a side is MIM, which holds the temperature drift of the centre below 0.4% (see Results).
 
 Bias
 ----
