@@ -37,6 +37,7 @@ ILFD and peak detector
 - **Attempt 5: M2's bias a tenth of the density.** The vb2 diode is 40 µm wide at the same 1.5 µA, which lowers vb2 by about 0.1 V at 125 °C and 0.07 V at −40 °C. Free runs at code 4 (schematic) swung 0.31 V at slow, 0.29 V at fast, 0.29 V at ss −40 °C and 0.35 V at ff 125 °C. The ilfd bench (schematic) then gave 14.29 to 15.73 GHz at slow (9.5%, trim 4, bank 6) and beyond 13.72 and 16.24 GHz at fast (trim 4, bank 9) with both drift cases held, but 6.03 mW at fast. M4 went from 56 to 52 units, about 0.28 mW less at fast, and the design was frozen there.
 - **Injection phase 47 to 71° with the redesigned ILFD.** The inject bench at 15.1 GHz with the calibrated codes (schematic) gave 70.98° at tt, 47.48° at slow and 70.48° at fast. M1 now leads the output by 25 to 30° and carries most of the injection (248, 124 and 396 µA), while M2 lags by 17 to 45° and M4 by 1.5 to 16°. Moving C2 and C4 together, in hand runs at tt, did not close the gap: 48 and 48 fF gave 72.8°, 24 and 64 fF gave 61.0°, 192 and 192 fF gave 68.4°, and 384 and 96 fF gave 83.2°, each against 96 and 96 fF in the frozen design. The M2 and M4 paths lag further as C2 shrinks, so the common node behaves as a current-driven capacitance rather than a stiff source, and a fix needs a lead that does not depend on its impedance. The locking range holds at every corner despite the spread, and injection_phase stays pending.
 - **Trim stops at code 0 at ss, −40 °C (open).** At the slow process and −40 °C, in the crossings run and in the slow corner's cold calibration, peak_hi was set at code 0 while a free run at code 0 settles near 0.16 V zero-peak a side and the locked tank swings 0.22 V. The peak detector's trip is judged by its own bench at the three corners only, so its trip at this crossing is not known. The trim row passes, and the swing left at 125 °C after this trim is 0.17 V.
+- **VCO bench slower and its bands lower with the redesigned ILFD as load (open).** The wider M1 behind 200 fF loads the VCO tank more, so the band that puts 15 GHz near vctrl 0.6 V moved from 8 to 5 at tt and from 4 to 1 at slow, and at tt the band chosen at −40 °C locks at 1.001 V at 125 °C. The larger cell also made the vco bench at tt take 15.9 minutes (884 s of CPU), past its 15-minute limit. The rows stand in the pending list with the figures of a run with a longer limit.
 - **Second transient of a session started latched.** In one ngspice session a second tran after an alter began with outp at −0.9 V and the tank stuck in one latched state, so the centring counted the CML divider's own oscillation (the same fb periods for three bank codes). The ilfd bench reloads the circuit (reset) and replays its settings before every lock run.
 - **Centring counts read high while the dividers settled.** Counted from a fresh start in each 14 ns run, fb ran 0.36% fast at slow and 0.17% fast at fast across the window, about half a bank step, although the ILFD itself had settled within 3 ns. The CML dividers take their clock through 216 fF and 20 kΩ (4.3 ns), so the chain's delay was still moving. Trim and centring now run as one transient that stops at each decision and resumes with the new code, as the logic steps the codes with everything running. Counting starts after 24 ns, and a window whose two halves differ by more than 0.15% is followed by the next, up to three.
 - **Trim tripped on the start-up kick.** The peak detector's hold node droops 5 mV a half period, so it kept the peak of the 1 mA start-up kick and set peak_hi at code 1. The trim run starts from a 0.5 mA kick, below the trip.
