@@ -4,7 +4,7 @@
 # outside the lock window. The ILFD codes are those that the ilfd bench's trim
 # and centring leave at each corner.
 PRESETS = {
-    "tt": {"band": 4, "ilfd_bank": 8, "ilfd_tail": 3},
+    "tt": {"band": 4, "ilfd_bank": 7, "ilfd_tail": 4},
     "slow": {"band": 0, "ilfd_bank": 6, "ilfd_tail": 4},
     "fast": {"band": 8, "ilfd_bank": 9, "ilfd_tail": 4},
 }
