@@ -61,7 +61,9 @@ SETTLE_CHUNK = 64            # reference cycles between drift checks
 SETTLE_CYCLES_MAX = 192       # keeps the bench near its CPU budget
 DRIFT_WINDOW = 40            # reference cycles fitted for the drift
 DRIFT_LIMIT = 0.1e-12        # phase error drift allowed over ten reference cycles
-TRANSISTOR_CYCLES = 40
+# Forty cycles on transistors cost about 1950 s of CPU at tt and would take the
+# bench past its hour at slow, so twenty are run.
+TRANSISTOR_CYCLES = 20
 CORRECTION_CYCLES = 10
 PUMP_CYCLES = (4, 16)        # reference cycles over which the pump's charge is taken
 
@@ -261,7 +263,7 @@ xbias {BIAS_PORTS} bias
 xref {REF_PORTS} pll_ref_metered
 {preset_fixture(vctrl)}"""
     stop = (PUMP_CYCLES[1] + 1.5) * period
-    return (body, "", tran_control(SETTLE_STEP, stop, "v(xref.ref) v(fb) v(vctrl) i(v.xref.vmeter)",
+    return (body, "", tran_control(SETTLE_STEP, stop, "v(xref.ref) v(xref.fbsq) v(vctrl) i(v.xref.vmeter)",
                                    "pump.txt"))
 
 
@@ -457,17 +459,16 @@ def reference_delay(folder, preset, fit, vdd):
     return float(buffered[0] - 15e-12)
 
 
-def pump_charge(folder, preset, vctrl, buffer_delay, vdd):
-    # The feedback source leads by the reference buffer's delay, so that both
-    # edges reach the PFD together and the pump's pulses are of equal width.
-    # The residual offset is taken out at the nominal pump current.
+def pump_charge(folder, preset, vctrl, vdd):
+    # Both sources pass through equal buffers, so their edges reach the PFD
+    # together and the pump's pulses are of equal width. The residual offset
+    # is taken out at the nominal pump current.
     period = 1 / F_REF
     source = 0.3e-9
-    data = simulate(folder, "pump", pump_deck(preset, vctrl, source, source + buffer_delay),
-                    "pump.txt")
+    data = simulate(folder, "pump", pump_deck(preset, vctrl, source, source), "pump.txt")
     t = data["time"]
     ref_edges = edges.crossings(t, data["v(xref.ref)"], vdd / 2)
-    fb_edges = edges.crossings(t, data["v(fb)"], vdd / 2)
+    fb_edges = edges.crossings(t, data["v(xref.fbsq)"], vdd / 2)
     first, last = PUMP_CYCLES
     if len(ref_edges) <= last or len(fb_edges) <= last:
         raise BenchError("too few edges in the pump run")
@@ -515,7 +516,7 @@ def fit_oscillator(folder, preset, vdd):
     record["cvar_rest"] = record["cvar"]
     record["cvar"] = record["port_lag"] / record["rfeed"]
     record["buffer_delay"] = reference_delay(folder, chosen, record, vdd)
-    record.update(pump_charge(folder, chosen, record["vctrl_lock"], record["buffer_delay"], vdd))
+    record.update(pump_charge(folder, chosen, record["vctrl_lock"], vdd))
     return record
 
 
@@ -539,14 +540,14 @@ def settling_run(folder, fit, vdd, fb_rise):
     # cycles, or SETTLE_CYCLES_MAX.
     period = 1 / F_REF
     ref_delay = ((1 - MODEL_PHASE) * period - START_ERROR - fit["buffer_delay"] - 15e-12) % period
-    vectors = "v(xref.ref) v(fb) v(vctrl)"
+    vectors = "v(xref.ref) v(xref.fbsq) v(vctrl)"
     stop = T_SETTLE_ENABLE + (SETTLE_CYCLES_MAX + 0.5) * period
     session = Session(folder, "settle", settle_deck(fit["preset"], fit, ref_delay, fb_rise),
                       SETTLE_STEP, stop, vectors)
     try:
         for cycles in range(2 * SETTLE_CHUNK, SETTLE_CYCLES_MAX + 1, SETTLE_CHUNK):
             data = session.run_to(T_SETTLE_ENABLE + (cycles + 0.5) * period)
-            record = run_record(data, "v(xref.ref)", "v(fb)", vdd, T_SETTLE_ENABLE)
+            record = run_record(data, "v(xref.ref)", "v(xref.fbsq)", vdd, T_SETTLE_ENABLE)
             drift = edges.drift(record["errors"], DRIFT_WINDOW)
             if drift < DRIFT_LIMIT:
                 break
@@ -570,7 +571,7 @@ def transistor_run(folder, fit, vdd, vdd25, cycles=TRANSISTOR_CYCLES):
     period = 1 / F_REF
     cp_enable = T_ENABLE - 0.2 * period
     first_delay = 0.3e-9
-    vectors = ("v(xcore.xref.ref) v(xcore.fb) v(vctrl) i(vvdd) i(vvdd25) "
+    vectors = ("v(xcore.xref.ref) v(xcore.xref.fbsq) v(xcore.fb) v(vctrl) i(vvdd) i(vvdd25) "
                "v(xcore.xrf.vco_p) v(xcore.xrf.vco_n)")
     body, initial = core_deck(fit["preset"], fit["vctrl_lock"], first_delay, None)
     earliest = cp_enable + START_ERROR + 0.1 * period
@@ -593,7 +594,7 @@ def transistor_run(folder, fit, vdd, vdd25, cycles=TRANSISTOR_CYCLES):
     data = simulate(folder, "loop", (body, initial, tran_control(vco_step(), stop, vectors,
                                                                   "loop.txt")), "loop.txt")
 
-    record = run_record(data, "v(xcore.xref.ref)", "v(xcore.fb)", vdd, cp_enable)
+    record = run_record(data, "v(xcore.xref.ref)", "v(xcore.xref.fbsq)", vdd, cp_enable)
     t = data["time"]
     low = edges.crossings(t, data["v(xcore.fb)"], 0.2 * vdd)
     high = edges.crossings(t, data["v(xcore.fb)"], 0.8 * vdd)

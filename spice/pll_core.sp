@@ -7,16 +7,22 @@
 .subckt pll_ref ref_in fb vbg vctrl icp0 icp1 cp_en vctrl_preset lock_clr count_en
 + clk_ref8 fbcount0 fbcount1 fbcount2 phase_bad vdd vss
 xrefbuf ref_in ref vdd vss refbuf
+* The TSPC stage's output rises in about 106 ps against the reference
+* buffer's 23 ps, and the PFD clocked later on it, which left about -58 ps of
+* static error. A copy of the reference buffer squares the feedback, so both
+* PFD inputs arrive through the same two stages.
+xfbbuf fb fbsq vdd vss refbuf
 xpre_ref ref vdd ref8_q0 ref8_q1 clk_ref8 vdd vss prescaler
-xpre_fb fb count_en fbcount0 fbcount1 fbcount2 vdd vss prescaler
-xpfd ref fb up upb dn dnb vdd vss pfd
-xlockdet ref fb up dn lock_clr phase_bad vdd vss lockdet
+xpre_fb fbsq count_en fbcount0 fbcount1 fbcount2 vdd vss prescaler
+xpfd ref fbsq up upb dn dnb vdd vss pfd
+xlockdet ref fbsq up dn lock_clr phase_bad vdd vss lockdet
 xcp up upb dn dnb vcp vhold vbg icp0 icp1 cp_en vctrl_preset vdd vss cp
 xlpf vcp vhold vctrl vss lpf
 
 * estimated wire loads
 cw_ref ref vss 4f
 cw_fb fb vss 4f
+cw_fbsq fbsq vss 4f
 cw_up up vss 2f
 cw_dn dn vss 2f
 cw_vcp vcp vss 5f
