@@ -199,11 +199,14 @@ def device_spectra(table):
 
 def select(spectra, prefixes):
     # "xlpf." takes a whole instance, "xvco.xm2" one device
-    chosen = [path for path in spectra
-              if any(path == prefix.rstrip(".") or path.startswith(prefix.rstrip(".") + ".")
-                     for prefix in prefixes)]
-    if not chosen:
-        raise NoiseError(f"no device under {', '.join(prefixes)}")
+    def under(path, prefix):
+        return path == prefix.rstrip(".") or path.startswith(prefix.rstrip(".") + ".")
+
+    # a name that matches nothing is a netlist that moved on, never a silent zero
+    unmatched = [prefix for prefix in prefixes if not any(under(path, prefix) for path in spectra)]
+    if unmatched:
+        raise NoiseError(f"no device under {', '.join(unmatched)}")
+    chosen = [path for path in spectra if any(under(path, prefix) for prefix in prefixes)]
     return sum(spectra[path] for path in chosen)
 
 
@@ -622,9 +625,10 @@ VCO_GROUPS = {
     "pair_n": (["xvco.xq2"], False),
     "buffer": (["xbuf."], False),
 }
-ILFD_TAIL = ["xilfd.xm4"] + [f"xilfd.{kind}{unit}" for kind in ("xmu", "xms") for unit in range(6)]
+ILFD_TAIL = (["xilfd.xm4"] + [f"xilfd.xmu{unit}" for unit in range(6)]
+             + [f"xilfd.{name}" for name in ("xm5", "xmta", "xmtb", "xmtc", "xmtd", "xmtt", "xmvi")])
 ILFD_GROUPS = {
-    "tail": (ILFD_TAIL + ["xilfd.xm5", "xilfd.xm6", "xilfd.xm8", "xbias."], True),
+    "tail": (ILFD_TAIL + ["xbias."], True),
     "pair_p": (["xilfd.xm3a"], False),
     "pair_n": (["xilfd.xm3b"], False),
     "injector_p": (["xilfd.xm1a"], False),

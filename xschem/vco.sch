@@ -59,10 +59,10 @@ C {sg13g2_pr/cap_cmim.sym} 720 280 0 0 {name=C3 w=20.00e-6 l=20.00e-6 model=cap_
 C {lab_pin.sym} 720 250 0 0 {name=l21 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 720 310 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {600 fF, shorts the base bias at 15 GHz} 760 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 280 0 0 {name=C4 w=7.99e-6 l=7.99e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 280 0 0 {name=C4 w=7.30e-6 l=7.30e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 250 0 0 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1080 310 0 0 {name=l24 sig_type=std_logic lab=outn}
-T {96 fF fixed, centres the range so both corners reach 14.7 and 15.3 GHz} 1120 230 0 0 0.15 0.15 {}
+T {80 fF fixed, centres the range with the ILFD injectors as load so both corners reach 14.7 and 15.3 GHz} 1120 230 0 0 0.15 0.15 {}
 T {TAIL} -40 450 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M1 l=1u w=4u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 530 0 0 {name=l25 sig_type=std_logic lab=ib}
