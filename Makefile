@@ -7,7 +7,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 LOOP_RUN := build/signoff/vielock.sim.loop/spec/loop/tt
 LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
 
-.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim check clean
+.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim crossings crossings-ilfd check clean
 
 all: netlist model
 
@@ -77,6 +77,12 @@ CROSSING_CORNERS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
 crossings: netlist model
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  -j 4 --out build/crossings
+
+# ILFD AT THE CROSSINGS
+# The slow process cold and the fast process hot, each one run of the ilfd bench.
+crossings-ilfd: netlist
+	signoff sim signoff/vielock.toml ilfd --corner slow --at temp=-40
+	signoff sim signoff/vielock.toml ilfd --corner fast --at temp=125
 
 # EVERYTHING CI CHECKS
 check: netlist model test
