@@ -70,13 +70,13 @@ logic-cosim:
 
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench once at slow and cold, fast and hot at low
-# supply, and passives against transistors. Outside CI; results go to the README.
-CROSSING_BENCHES := vco inject peakdet divider cml_toggle pfd cp bias
+# supply, and passives against transistors. Outside CI, results in doc/crossings.rst.
+CROSSING_BENCHES := vco inject ilfd peakdet divider cml_toggle pfd cp bias
 CROSSING_CORNERS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
 
 crossings: netlist model
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-	  -j 4 --out build/crossings
+	  -j 2 --out build/crossings
 
 # ILFD AT THE CROSSINGS
 # The slow process cold and the fast process hot, each one run of the ilfd bench.

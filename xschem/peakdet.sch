@@ -14,6 +14,8 @@ C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
 T {Junction areas are left to the kit, which computes them from w and ng when as and ad are 0.} -400 360 0 0 0.3 0.3 {}
 T {The trip is set by the offset on R1 against the replica, so R1 and M6 track M9 and M10.} -400 390 0 0 0.3 0.3 {}
+T {The tank is AC-coupled to the followers and their gates sit at cmr, near 0.18 V. With the gates at the tank level (0.55 to 0.73 V)} -400 420 0 0 0.3 0.3 {}
+T {pkx rose above vdd at ss and -40 C, M6 and M9 left saturation and peak_hi stayed set at any amplitude.} -400 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
@@ -54,19 +56,19 @@ C {lab_pin.sym} -20 260 0 0 {name=l24 lab=pb}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 20 260 0 1 {name=l26 lab=vdd}
 T {10 uA pull-up of the hold node} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=0.5e-6 l=32.31e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=0.5e-6 l=33.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 230 0 0 {name=l27 lab=pkx}
 C {lab_pin.sym} 320 290 0 0 {name=l28 lab=pk}
-T {trip offset, 9 uA x 16.6k less the latch offset, the follower passes 0.8 of the amplitude} 360 300 0 0 0.2 0.2 {}
+T {trip offset, 10 uA x 17.1k less the latch offset, about 0.75 of the amplitude reaches pk} 360 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 290 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 620 260 0 0 {name=l30 lab=inp}
+C {lab_pin.sym} 620 260 0 0 {name=l30 lab=gp}
 C {lab_pin.sym} 660 230 0 1 {name=l31 lab=pk}
 C {lab_pin.sym} 660 260 0 1 {name=l32 lab=pk}
 T {trough followers, well at source, no body effect} 680 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 290 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 940 260 0 0 {name=l34 lab=inn}
+C {lab_pin.sym} 940 260 0 0 {name=l34 lab=gn}
 C {lab_pin.sym} 980 230 0 1 {name=l35 lab=pk}
 C {lab_pin.sym} 980 260 0 1 {name=l36 lab=pk}
 T {trough followers, well at source, no body effect} 1000 300 0 0 0.2 0.2 {}
@@ -79,17 +81,17 @@ C {lab_pin.sym} 1600 230 0 0 {name=l39 lab=pkx}
 C {lab_pin.sym} 1600 290 0 0 {name=l40 lab=vss}
 T {absorbs the latch kickback, matches C4} 1640 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R2 w=0.5e-6 l=38.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 490 0 0 {name=l41 lab=inp}
+C {lab_pin.sym} 0 490 0 0 {name=l41 lab=gp}
 C {lab_pin.sym} 0 550 0 0 {name=l42 lab=cmr}
-T {tank mid-point, 40k across the tank} 40 560 0 0 0.2 0.2 {}
+T {gate bias from cmr, 20k} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 520 0 0 {name=R3 w=0.5e-6 l=38.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 490 0 0 {name=l43 lab=inn}
+C {lab_pin.sym} 320 490 0 0 {name=l43 lab=gn}
 C {lab_pin.sym} 320 550 0 0 {name=l44 lab=cmr}
-T {tank mid-point, 40k across the tank} 360 560 0 0 0.2 0.2 {}
+T {gate bias from cmr, 20k} 360 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 520 0 0 {name=C3 model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 490 0 0 {name=l45 lab=cmr}
 C {lab_pin.sym} 640 550 0 0 {name=l46 lab=vss}
-T {strips the 2nd harmonic from the mid-point} 680 560 0 0 0.2 0.2 {}
+T {cmr filter} 680 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=M9 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 550 0 1 {name=l47 lab=rs}
 C {lab_pin.sym} 940 520 0 0 {name=l48 lab=pb}
@@ -101,7 +103,7 @@ C {lab_pin.sym} 1300 550 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1260 520 0 0 {name=l52 lab=cmr}
 C {lab_pin.sym} 1300 490 0 1 {name=l53 lab=rs}
 C {lab_pin.sym} 1300 520 0 1 {name=l54 lab=rs}
-T {replica of M7 at the DC level} 1320 560 0 0 0.2 0.2 {}
+T {replica of M7 at the gate bias} 1320 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 520 0 0 {name=C4 model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 490 0 0 {name=l55 lab=rs}
 C {lab_pin.sym} 1600 550 0 0 {name=l56 lab=vss}
@@ -228,3 +230,25 @@ C {capa.sym} 640 1560 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="estimate
 C {lab_pin.sym} 640 1530 0 0 {name=l135 lab=inn}
 C {lab_pin.sym} 640 1590 0 0 {name=l136 lab=vss}
 T {estimated wire load} 680 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 1560 0 0 {name=Cc1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1530 0 0 {name=l137 lab=inp}
+C {lab_pin.sym} 960 1590 0 0 {name=l138 lab=gp}
+T {150 fF, passes 0.95 of the swing} 1000 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 1560 0 0 {name=Cc2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 1530 0 0 {name=l139 lab=inn}
+C {lab_pin.sym} 1280 1590 0 0 {name=l140 lab=gn}
+T {150 fF, passes 0.95 of the swing} 1320 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1560 0 0 {name=R4 w=0.5e-6 l=132e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1530 0 0 {name=l141 lab=vdd}
+C {lab_pin.sym} 1600 1590 0 0 {name=l142 lab=cmr}
+T {cmr at 0.15 of vdd, 15 uA} 1640 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1820 0 0 {name=R5 w=0.5e-6 l=23.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1790 0 0 {name=l143 lab=cmr}
+C {lab_pin.sym} 0 1850 0 0 {name=l144 lab=nb}
+T {lower leg of the cmr divider} 40 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1820 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1790 0 1 {name=l145 lab=nb}
+C {lab_pin.sym} 300 1820 0 0 {name=l146 lab=en}
+C {lab_pin.sym} 340 1850 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 340 1820 0 1 {name=l148 lab=vss}
+T {cuts the divider when en is low} 360 1860 0 0 0.2 0.2 {}
