@@ -96,3 +96,9 @@ Logic
 - **Standby checks raced the output flops.** The first run of the logic bench reported 16 failures in the standby cases. The checks sampled the enables on the same clock edge that updated them, and the wake check counted eight cycles from the wrong edge. The checks now sample on the falling edge and count the cycles from vco_en to div_en.
 - **Gate sweep that never reached the edge case.** In one run the sweep in 50 ps steps read 2048 in every window, since no gate fell within the 3 ps of jitter of a feedback edge. The sweep now ends with eight windows on the feedback edge at 10 ps of jitter, and it checks that the count moves there.
 - **Lock detector freeze short by three cycles.** Holding the freeze 32 cycles from the state change ignored only 29 cycles after cp_en rose, because cp_en leaves an output flop and phase_bad passes two synchroniser flops. The freeze is 35 cycles from the state change.
+
+Crossings
+---------
+
+- **peak_hi set at every amplitude at ss and −40 °C.** The trough followers took their gates straight from the tank, so pk sat one pMOS Vsg (about 0.65 V there) above the tank level and pkx 0.15 V higher still. With the peakdet bench's 0.54 V tank pkx reached 1.09 V on a 1.14 V supply, and in the ilfd bench's operating point, where the tank sits at 0.73 V, it reached vdd. M6 and M9 left saturation, the trip offset fell to about 30 mV, and every step of the bisection from 0.15 V up found peak_hi set, so the bench stopped with trip_error. The followers are now AC-coupled through 150 fF, and their gates and the replica's gate sit at cmr, 0.15 of vdd from an rppd divider that en switches off. This leaves pkx at 0.86 V at ss and −40 °C and 0.60 V at ff and 125 °C. R1 went from 32.31 to 33.28 µm to recentre the trip, which hand runs of the bench put at 229.3 mV at fast and 269.9 mV at slow.
+- **Transient stopped when the prescaler is released at ff.** At fast_hot_low and fast_slow_passives ngspice stopped the divider bench with "Timestep too small" at 61.577 ns, the corner of the pre_en ramp where the release starts, blaming vdd5 or vss. At that instant fb is high, so the gating latch is opaque and nothing switches. The only movement is on l1, the node between M3 and M4, which floats with both off and is lifted about 0.2 V above vdd through M3's gate overlap as en rises. The same deck runs through with Gear integration, and with trap when the release starts 3 ps later, and the prescaler then stops and restarts as at the other corners. We take it as a failure of trap integration at that breakpoint, not of the prescaler, and neither the cell nor the bench was changed. The case stays in the pending list with the figures of the shifted hand runs.
