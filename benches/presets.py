@@ -7,4 +7,9 @@ PRESETS = {
     "slow": {"band": 4, "ilfd_bank": 6, "ilfd_tail": 4},
     "fast": {"band": 12, "ilfd_bank": 9, "ilfd_tail": 4},
 }
+
+# The crossings outside CI take the codes of the locked corner with the same process.
+PRESETS["slow_cold"] = PRESETS["slow_fast_passives"] = PRESETS["slow"]
+PRESETS["fast_hot_low"] = PRESETS["fast_slow_passives"] = PRESETS["fast"]
+
 ILFD_COIL_L = "6n"
