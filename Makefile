@@ -71,12 +71,13 @@ logic-cosim:
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench once at slow and cold, fast and hot at low
 # supply, and passives against transistors. Outside CI, results in doc/crossings.rst.
-CROSSING_BENCHES := vco inject ilfd peakdet divider cml_toggle pfd cp bias
+CROSSING_BENCHES := vco inject ilfd peakdet divider cml_toggle pfd cp pfdcp bias
 CROSSING_CORNERS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
 
+# The static phase error's 16 mismatch samples are left to CI at the three locked corners.
 crossings: netlist model
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-	  -j 2 --out build/crossings
+	  --samples 0 -j 2 --out build/crossings
 
 # ILFD AT THE CROSSINGS
 # The slow process cold and the fast process hot, each one run of the ilfd bench.
