@@ -124,6 +124,6 @@ Crossings
 ---------
 
 - **peak_hi set at every amplitude at ss and −40 °C.** The trough followers took their gates straight from the tank, so pk sat one pMOS Vsg (about 0.65 V there) above the tank level and pkx 0.15 V higher still. With the peakdet bench's 0.54 V tank pkx reached 1.09 V on a 1.14 V supply, and in the ilfd bench's operating point, where the tank sits at 0.73 V, it reached vdd. M6 and M9 left saturation, the trip offset fell to about 30 mV, and every step of the bisection from 0.15 V up found peak_hi set, so the bench stopped with trip_error. The followers are now AC-coupled through 150 fF, and their gates and the replica's gate sit at cmr, 0.15 of vdd from an rppd divider that en switches off. pkx then rests near 0.86 V at ss and −40 °C and 0.60 V at ff and 125 °C. R1 went from 32.31 to 33.28 µm to recentre the trip. The peakdet bench now gives 252.7 mV at tt, 269.9 mV at slow, 241.8 mV at fast, 242.6 mV at slow_cold and 249.6 mV at fast_hot_low.
-- **ILFD trim code above 4 after the detector mend.** Inside the ilfd bench the old detector had also run with M6 out of saturation at tt (pkx 1.13 V on 1.2 V over a 0.66 V tank), so it tripped below 0.25 V and the trim stopped at code 4. With the mended detector the ilfd bench stops at code 5 at tt and 6 at slow, and stays at 4 at fast. The drift swing at slow, with codes calibrated at −40 °C and run at 125 °C, rose from 0.171 to 0.322 V. The ILFD's base tail was not changed here, so ilfd_trim_code stays in the pending list.
-- **Trip at the passives crossings.** With the bench's ideal 50 µA the trip offset follows R1, so it reads 216.0 mV at slow_fast_passives and 291.8 mV at fast_slow_passives. The bias block's ib_pd does not hold 50 µA either: the bias bench gives 32.7 µA at slow_cold and 82.7 µA at fast_hot_low, and the peakdet bench fed with those currents trips at 176 mV and above 350 mV. Both cases are listed. A trip offset drawn from a current set by an rppd would follow R1, which the detector's ports do not offer today.
-- **Transient stopped when the prescaler is released at ff.** At fast_hot_low and fast_slow_passives ngspice stopped the divider bench with "Timestep too small" at 61.577 ns, the corner of the pre_en ramp where the release starts, blaming vdd5 or vss. At that instant fb is high, so the gating latch is opaque and nothing switches. The only movement is on l1, the node between M3 and M4, which floats with both off and is lifted about 0.2 V above vdd through M3's gate overlap as en rises. The same deck runs through with Gear integration, and with trap when the release starts 3 ps later, and the prescaler then stops and restarts as at the other corners. We take it as a failure of trap integration at that breakpoint, not of the prescaler, and neither the cell nor the bench was changed. The case stays in the pending list with the figures of the shifted hand runs.
+- **ILFD trim code above 4 after the detector mend.** Inside the ilfd bench the old detector had also run with M6 out of saturation at tt (pkx 1.13 V on 1.2 V over a 0.66 V tank in its operating point), which shrinks the trip offset, and the trim stopped at code 4 at every corner. With the mended detector the ilfd bench stops at code 5 at tt and 6 at slow, and stays at 4 at fast. The drift swing at slow, with codes calibrated at −40 °C and run at 125 °C, rose from 0.171 to 0.322 V. The ILFD's base tail was not changed here, so ilfd_trim_code stays in the pending list.
+- **Trip at the passives crossings.** With the bench's ideal 50 µA the trip offset follows R1, so it reads 216.0 mV at slow_fast_passives and 291.8 mV at fast_slow_passives. The bias block's ib_pd does not hold 50 µA either: the bias bench gives 32.7 µA at slow_cold and 82.7 µA at fast_hot_low, and the peakdet bench fed with those currents trips at 176 mV and not below 350 mV. At the passives crossings the bias currents (54.4 and 48.5 µA) move against rppd, and the same hand runs give 229.3 and 285.5 mV. Both cases are listed. A trip offset drawn from vbg across an rppd would follow R1, but the detector has no vbg port.
+- **Transient stopped when the prescaler is released at ff.** At fast_hot_low and fast_slow_passives ngspice stopped the divider bench with "Timestep too small" at 61.577 ns, the corner of the pre_en ramp where the release starts, naming vdd5#branch or vss#branch. At that instant fb is high, so the gating latch is opaque and nothing switches. The only movement is on l1, the node between M3 and M4, which floats with both off and is lifted about 0.2 V above vdd through M3's gate overlap as en rises. The same deck runs through with Gear integration, and with trap when the release starts 3 ps later, and the prescaler then stops and restarts as at the other corners. We take it as a failure of trap integration at that breakpoint, not of the prescaler, and neither the cell nor the bench was changed. The case stays in the pending list with the figures of the shifted hand runs.
