@@ -127,3 +127,5 @@ Crossings
 - **ILFD trim code above 4 after the detector mend.** Inside the ilfd bench the old detector had also run with M6 out of saturation at tt (pkx 1.13 V on 1.2 V over a 0.66 V tank in its operating point), which shrinks the trip offset, and the trim stopped at code 4 at every corner. With the mended detector the ilfd bench stops at code 5 at tt and 6 at slow, and stays at 4 at fast. The drift swing at slow, with codes calibrated at −40 °C and run at 125 °C, rose from 0.171 to 0.322 V. The ILFD's base tail was not changed here, so ilfd_trim_code stays in the pending list.
 - **Trip at the passives crossings.** With the bench's ideal 50 µA the trip offset follows R1, so it reads 216.0 mV at slow_fast_passives and 291.8 mV at fast_slow_passives. The bias block's ib_pd does not hold 50 µA either: the bias bench gives 32.7 µA at slow_cold and 82.7 µA at fast_hot_low, and the peakdet bench fed with those currents trips at 176 mV and not below 350 mV. At the passives crossings the bias currents (54.4 and 48.5 µA) move against rppd, and the same hand runs give 229.3 and 285.5 mV. Both cases are listed. A trip offset drawn from vbg across an rppd would follow R1, but the detector has no vbg port.
 - **Transient stopped when the prescaler is released at ff.** At fast_hot_low and fast_slow_passives ngspice stopped the divider bench with "Timestep too small" at 61.577 ns, the corner of the pre_en ramp where the release starts, naming vdd5#branch or vss#branch. At that instant fb is high, so the gating latch is opaque and nothing switches. The only movement is on l1, the node between M3 and M4, which floats with both off and is lifted about 0.2 V above vdd through M3's gate overlap as en rises. The same deck runs through with Gear integration, and with trap when the release starts 3 ps later, and the prescaler then stops and restarts as at the other corners. We take it as a failure of trap integration at that breakpoint, not of the prescaler, and neither the cell nor the bench was changed. The case stays in the pending list with the figures of the shifted hand runs.
+- **VCO rows at the crossings.** The vco bench misses vctrl drift, varactor stress, KVCO spread or band step ratio rows at each crossing, worst at slow_fast_passives (vctrl 0.106 to 1.098 V, stress 1.426 V, spread 15.1%, step ratio 1.335). The VCO is frozen and was not changed here, so the cases are listed.
+- **Lock detector not quiet at ss.** At slow_cold and slow_fast_passives the pfd bench reads ld_quiet 0, so phase_bad does not stay clear at offsets of 0 and 30 ps either way. The PFD rows and the late and early cases hold. The lock detector was not changed here, so the cases are listed.
