@@ -7,7 +7,11 @@ Vdrv vdrv 0 {vdd}
 Vdd3 vdd3 0 {vdd}
 
 * BIAS AND BANDGAP
-xbias vref ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 vdd3 0 bias
+Vdd25 vdd25 0 {vdd25}
+xbias vref ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 ib_var ib_tune vdd3 0 bias
+* the VCO's pMOS diodes take the varactor reference currents from vdd25
+XML7 ib_var ib_var vdd25 vdd25 sg13_hv_pmos w=16u l=2u ng=4
+XML8 ib_tune ib_tune vdd25 vdd25 sg13_hv_pmos w=16u l=2u ng=4
 * the other blocks' bias mirrors, as in the bias bench
 XML1 ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=1u ng=1
 XML2 ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=1u ng=1

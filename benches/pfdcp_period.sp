@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 Vdd25 vdd25 0 {vdd25}
 
 * BIAS AND BANDGAP
-xbias vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 vdd 0 bias
+xbias vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 ib_var ib_tune vdd 0 bias
 * the other blocks' bias mirrors, as in the bias bench
 XML2 ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=1u ng=1
 XML3 ib_ilfd ib_ilfd 0 0 sg13_lv_nmos w=4u l=1u ng=1
@@ -53,7 +53,7 @@ Cw_vcp vcp 0 5f
 
 * VCO CONTROL PORT
 * The VCO is disabled, so vctrl sees its feed resistors and varactors at their bias.
-xvco outp outn vctrl 0 0 0 0 ib_vco 0 vdd25 vdd 0 vco
+xvco outp outn vctrl 0 0 0 0 ib_vco ib_var ib_tune 0 vdd25 vdd 0 vco
 .include spice/coil.sp
 xcoil outp outn vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 
