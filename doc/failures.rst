@@ -129,3 +129,5 @@ Crossings
 - **Transient stopped when the prescaler is released at ff.** At fast_hot_low and fast_slow_passives ngspice stopped the divider bench with "Timestep too small" at 61.577 ns, the corner of the pre_en ramp where the release starts, naming vdd5#branch or vss#branch. At that instant fb is high, so the gating latch is opaque and nothing switches. The only movement is on l1, the node between M3 and M4, which floats with both off and is lifted about 0.2 V above vdd through M3's gate overlap as en rises. The same deck runs through with Gear integration, and with trap when the release starts 3 ps later, and the prescaler then stops and restarts as at the other corners. We take it as a failure of trap integration at that breakpoint, not of the prescaler, and neither the cell nor the bench was changed. The case stays in the pending list with the figures of the shifted hand runs.
 - **VCO rows at the crossings.** The vco bench misses vctrl drift, varactor stress, KVCO spread or band step ratio rows at each crossing, worst at slow_fast_passives (vctrl 0.106 to 1.098 V, stress 1.426 V, spread 15.1%, step ratio 1.335). The VCO is frozen and was not changed here, so the cases are listed.
 - **Lock detector not quiet at ss.** At slow_cold and slow_fast_passives the pfd bench reads ld_quiet 0, so phase_bad does not stay clear at offsets of 0 and 30 ps either way. The PFD rows and the late and early cases hold. The lock detector was not changed here, so the cases are listed.
+- **Injection phase at the crossings.** The inject bench reads 95.4° at slow_cold, 75.3° at fast_hot_low and 104.6° at slow_fast_passives against 30°. It takes its codes from the supply, so these runs used codes from another temperature or process. The ILFD was not changed here, so the cases are listed.
+- **Pump benches refused after the merges.** cp and pfdcp stopped at once with "Too few parameters for subcircuit type bias", because their bias and VCO instances lacked ib_var and ib_tune. The ports were added with their loads.
