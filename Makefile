@@ -9,7 +9,7 @@ LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
 NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
 NOISE_CELLS := "vco", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "refbuf", "pfd", "cp", "lpf", "bias"
 
-.PHONY: all netlist model model-loop test loop loop-full crossings-ilfd logic logic-synth logic-cosim noise check clean
+.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim crossings crossings-ilfd noise check clean
 
 all: netlist model
 
@@ -54,12 +54,6 @@ loop-full: netlist model
 	python3 benches/plot_loop.py $(LOOP_FULL_RUN)/loop.txt doc/plots/lock_transient_full.png \
 	  "Whole loop on transistors at tt, schematic"
 
-# ILFD AT THE CROSSINGS
-# The slow process cold and the fast process hot, each one run of the ilfd bench.
-crossings-ilfd: netlist
-	signoff sim signoff/vielock.toml ilfd --corner slow --at temp=-40 --out build/signoff/ilfd_slow_cold
-	signoff sim signoff/vielock.toml ilfd --corner fast --at temp=125 --out build/signoff/ilfd_fast_hot
-
 # LOGIC
 logic:
 	python3 benches/logic.py
@@ -78,13 +72,14 @@ logic-cosim:
 
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench once at slow and cold, fast and hot at low
-# supply, and passives against transistors. Outside CI; results go to the README.
-CROSSING_BENCHES := vco inject peakdet divider cml_toggle pfd cp bias
+# supply, and passives against transistors. Outside CI, results in doc/crossings.rst.
+CROSSING_BENCHES := vco inject ilfd peakdet divider cml_toggle pfd cp pfdcp bias
 CROSSING_CORNERS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
 
+# The static phase error's 16 mismatch samples are left to CI at the three locked corners.
 crossings: netlist model
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-	  -j 4 --out build/crossings
+	  --samples 0 -j 2 --out build/crossings
 
 # NOISE ESTIMATE AT TT
 # A scratch configuration gives the script the corner's models and cells. The
@@ -97,6 +92,12 @@ noise: netlist
 	signoff sim build/noise.toml noise --corner tt
 	python3 model/plot_noise.py $(NOISE_RUN)/noise.json doc/plots/phase_noise.png \
 	  "Output phase noise at tt, model estimate from schematic blocks (make noise)"
+
+# ILFD AT THE CROSSINGS
+# The slow process cold and the fast process hot, each one run of the ilfd bench.
+crossings-ilfd: netlist
+	signoff sim signoff/vielock.toml ilfd --corner slow --at temp=-40 --out build/signoff/ilfd_slow_cold
+	signoff sim signoff/vielock.toml ilfd --corner fast --at temp=125 --out build/signoff/ilfd_fast_hot
 
 # EVERYTHING CI CHECKS
 check: netlist model test

@@ -62,7 +62,8 @@ Xcoil outp outn vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 
 * ILFD AS THE LOAD, WITH ITS CODES AT THE CORNER
 Vilfd vddilfd 0 {{vdd}}
-Xilfd outp outn div3p div3n ilfdct {ilfd_bits} ibilfd vbg en vddilfd vdd25 0 ilfd
+Vilfd25 vdd25ilfd 0 {{vdd25}}
+Xilfd outp outn div3p div3n ilfdct {ilfd_bits} ibilfd vbg en vddilfd vdd25ilfd 0 ilfd
 Xcoilfd div3p div3n ilfdct 0 coil l={ilfd_coil_l} q=10 f0=5g cox=10f
 
 * BUFFER AND CLOCK TREE
