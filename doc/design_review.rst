@@ -135,3 +135,106 @@ A second reading of the plan and the specification found four more cases. Each w
      - serious
      - Standby is accepted in every state, and the codes stay valid only when the loop was locked on entry. The rule is in the sequencer notes.
      - logic bench, with the logic.
+
+Review of the first landing
+---------------------------
+
+The landed transistor loop was read as a designer would read it: netlists, benches, the CI record and the whole transistor run, with hand calculations and a few short runs of the landed decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The three injection currents summed to 86 to 118 µA against 1.4 to 1.6 mA of oscillation current on a 4 nH tank, about 2 to 3% of locking range where the row needs about 7% at the calibrated code.
+     - serious
+     - 6 nH coil, M1 widened to 48 µm and M2 to 40 µm, every tail unit that is on driven from M4's gate, a 4-bit bank. Five attempts are recorded in the failure notes.
+     - ilfd bench (trim and centring as the logic does them, lock edges by bisection), rows ilfd_lock_low and ilfd_lock_high at every corner; ``make crossings-ilfd``.
+   * - L2
+     - At code 6 the tank swung 162 mV at fast against a 240 mV trip, because M1's ohmic load rose as its gate sat at a fixed share of vdd25.
+     - serious
+     - M1's gate from a replica that holds its conductance against an rppd, and a larger base current in M4.
+     - ilfd bench, row ilfd_trim_code (at most code 4).
+   * - L3
+     - The band 7 to 8 step was 196 MHz against about 140 MHz elsewhere, and 165 K of drift took vctrl to 0.17 to 0.96 V.
+     - serious
+     - A falling varactor reference from the bias block into an rppd on the 2.5 V side drives a compensation varactor group, and the bank's upper bits were trimmed.
+     - vco bench, drift rows over the whole output range at every corner, and vco_band_step_ratio.
+   * - L4
+     - Four 19.6 kΩ feeds into the varactors cost about 13° of margin, and the loop calculation left out R3 and C3.
+     - serious
+     - 4 kΩ feeds (pole near 95 MHz at tt), a filter retuned to R1 6 kΩ, C1 80 pF, C2 0.2 pF, R3 1 kΩ, C3 0.1 pF, and the full filter impedance in model/loop.py with a hand-computed test.
+     - vco bench row vco_control_pole; model bench rows bandwidth_min, bandwidth_max and phase_margin at every corner with the measured control port.
+   * - L5
+     - KVCO at the lock point spanned 403 to 610 MHz/V over corners and landings.
+     - serious
+     - One tuning reference that follows the varactors' threshold, and the temperature compensation of L3.
+     - vco bench row vco_kvco_spread (±12%); the model's bandwidth rows with the band that the search chooses.
+   * - L6
+     - The settling run still drifted 0.59 ps every ten cycles where it took its settled figure, and its model lacked the control-port lag, the gain over the excursion and the pump's offset.
+     - serious
+     - The settling run goes on until its drift is below 0.1 ps over ten cycles and prints its static error; the fit measures the port's network and lag, a cubic tuning curve and the pump's charge a cycle.
+     - loop bench, rows lock_settled and settling_drift.
+   * - L7
+     - The pump delivered about 4 to 5 fC a cycle in lock, most of the 30 ps static error budget.
+     - serious
+     - Up driver matched to the down driver, sources, sinks and replicas twice as long and wide. The divider's 106 ps feedback edge, found later to add about −58 ps, is squared by a copy of the reference buffer.
+     - pfdcp bench, rows static_phase_error (16 samples at every corner) and pump_net_charge; loop bench, row lock_settled.
+   * - L8
+     - The preset settled through about 68 kΩ into 44 pF, some 12 µs to 10 mV.
+     - serious
+     - A unity-gain follower from vbg drives both the pump output and C1's node during preset.
+     - cp bench with the real bias, row preset_settling; planted fault preset_misses_c1.
+   * - L9
+     - The lock detector was tested quiet at ±20 ps while the static phase error may reach 30 ps.
+     - minor
+     - The quiet case moved to ±30 ps. No circuit change was needed.
+     - pfd bench, row lockdet_quiet at every corner.
+   * - L10
+     - Peak Vce reached 1.611 V at fast and no row judged it.
+     - serious
+     - 9% less tail at bands 0 to 7 and the tail from the bandgap.
+     - vco bench, row vco_vce_peak at every corner.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the tail from the beta multiplier and M1's overdrive held, a trim at 125 °C left 0.06 to 0.075 V at −40 °C.
+     - serious
+     - Tail from vbg over an rppd inside the ILFD, M1's conductance held against an rppd.
+     - ilfd bench drift rows (codes from one temperature end, run at the other, lock and at least 0.15 V left).
+   * - C2
+     - A 6 nH tank with little MIM drifts about 1.1% over temperature, and loss of lock reran only the band search.
+     - serious
+     - MIM kept in the tank and the bank, and loss of lock reruns trim, centre and band.
+     - ilfd bench drift rows; logic bench case for an ILFD that loses lock through drift.
+   * - C3
+     - A falling varactor reference on vdd needs 1.17 to 1.27 V at −40 °C.
+     - serious
+     - The falling current runs into an rppd on the 2.5 V side inside the VCO.
+     - vco bench drift rows at every corner's supply.
+   * - C4
+     - 90 ns of transistor loop costs 33 to 38 CPU-minutes, and a window before the first zero crossing passes a model without the port's lag.
+     - serious
+     - Agreement judged on the vctrl kick, the ramp, frequency against vctrl with its lag and the phase error (measure/agreement.py, with tests that a 25% gain error and a missing lag fail).
+     - loop bench; the model_agreement row stands in the pending list until the model bench's comparison runs in CI.
+   * - C5
+     - Six tail units on M4's AC-coupled gate, on or off, lowered its coupling from 0.53 to 0.38.
+     - serious
+     - A unit takes its gate from M4's gate only while on, and is parked off that node otherwise.
+     - inject bench (three injection currents) and the ilfd bench's range.
