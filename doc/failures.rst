@@ -36,6 +36,8 @@ VCO and buffer
 
   The slope peak of one reference is narrower than the window with the corners' shifts added, and the gate to substrate limit of 1.32 V keeps a second group from sitting high enough to widen it. The row stays pending at slow.
 
+- **VCO bands low with the redesigned ILFD as load.** The ILFD's 48 µm injectors behind 200 fF load the VCO tank more than the first cut, so the band that puts 15 GHz near 0.6 V moved from 8 to 5 at tt and from 4 to 1 at slow, and the highest band at slow reached about 15.1 GHz at 0.77 V. The fixed tank capacitor went from 96 fF to 80 fF. The vco bench (schematic, merged circuits) then read 14.00 to 16.42 GHz at tt, 13.40 to 15.84 GHz at slow and 14.60 to 16.96 GHz at fast, with 15 GHz in bands 8, 4 and 13. The drift rows that the earlier design met now miss at tt and slow (0.908 and 1.094 V with the band of −40 °C run at 125 °C, 0.157 V the other way at slow), so the compensation group needs retuning for the new load. They stand in the pending list.
+
 ILFD and peak detector
 ----------------------
 
@@ -133,6 +135,7 @@ Transistor loop
 - **Model's own phase error at the settling run's step.** The trapezoidal rule turns a quadrature pair (ωh)²/12 slow, 0.6 MHz at the VCO with a 10 ps step, which moves lock by about 1.5 mV. The model's states now turn at a quarter of the output rate, which cuts that sixteenfold. Steps of 20 and 40 ps cost nearly as much as 10 ps, because the transistor edges set the step, and left 1 to 5 ps of edge noise on the phase error, so the run keeps 10 ps.
 - **Reference moved with alter stopped the merged core.** To save the 13.6 ns preset run, the transistor run was made one interactive ngspice run that paused before the pump started, read the feedback edges and moved the reference source with alter. Before the merges it started 148.4 ps late at tt against the 150 ps aimed at. On the merged circuits at tt the run stopped right after the alter (timestep too small at the VCO's varactor node xvco.varp1), whether the move crossed a source edge or was made where both waveforms agreed. The transistor run is back to a preset run with the pump off and a second run with the reference moved.
 - **Model's feedback edge five times faster than the divider's.** At tt the fitted-model settling run undershot to −16.6 ps, while the whole transistor loop had undershot to −65.6 ps, and over the forty transistor cycles the transistors moved vctrl about 28% further for a smaller phase error. The transistor divider's output rises in 106 ps (20 to 80%) into the PFD, lock detector and prescaler, and the model's in 19 ps. The PFD clocks on a slow edge later than at its midpoint, where the error is measured, so the pump acts on a larger error than the one printed. The model's edge now takes the rise time measured in the transistor run, which is therefore run first. With it (scratch runs of the bench's functions at tt, schematic, before the circuit merges) the settling run undershot to −59 ps, and against the transistor record the vctrl kick agreed within 1.3%, the ramp within 2.8%, the gain within 2.7% and the phase error within 2.2%.
+- **Static error from the slow feedback edge.** With the model's edge as slow as the divider's, the settling run settled near −58 ps, and the whole transistor loop had ended at −48.6 ps, both beyond the 30 ps limit. The PFD, the lock detector and the feedback prescaler now take the feedback through a copy of the reference buffer, so both PFD inputs pass the same two stages and rise in about the same time. The bench measures the error between the two buffered edges. The loop rows at every corner judge the result in CI.
 - **Control-port lag short in the model.** In the same comparison the transistor record's lag, fitted as a first-order lag between vctrl and the feedback edges, was 7.0 ns and the model's 5.3 ns, because the AC run sees the varactors at rest (4.98 kΩ into 1.12 pF). The fit's point at the lock estimate now steps vctrl by 0.1 V after the warm-up and fits the lag of the VCO's cycles on the tuning curve; the model keeps the AC run's feed resistance and takes its varactor capacitance from that lag.
 - **Fit points never warm with the new VCO.** After the circuit merges, the fit's first point at tt (band 8, 0.5 V, 14.37 GHz) still moved 0.43 MHz from one 1 ns window to the next after 24 ns, with the ILFD far from lock, and the point at the lock estimate (band 4, 0.701 V) drifted 0.5 to 0.9 MHz a nanosecond, falling slowly, for 12 ns. Starting both HBTs' thermal nodes at 5 K left the same drift, while the nodes themselves crept from 5.5 to 6.1 K. The points that only choose the band now accept 2 MHz a window, the others 1 MHz, a point runs at most 18 ns, and the bench prints the last window's step (fit_drift_mhz_ns). The preset band at tt moved from 8 to 4 (14.937 GHz at 0.6 V).
 - **Cubic through two points a millivolt apart.** In the first bench run after the merges (``signoff sim signoff/vielock.toml loop --corner tt``, schematic) the lock estimate fell at 0.701 V, next to the band point at 0.7 V, and the exact cubic through the four points gave 280 MHz/V at the lock voltage of 0.7034 V and 919 MHz/V 0.1 V above it, from a slope across 1 mV of window drift. Of two points closer than 30 mV the tuning curve now keeps the later one, whose warm-up limit is the stricter, and fits a quadratic through the other three. The settling run of that bench run used the first curve.
