@@ -51,21 +51,19 @@ Random jitter, spur, static phase error, bandwidth, phase margin, cold start, re
 
 ### The closed loop
 
-The whole loop on transistors costs about 17 s of CPU for each nanosecond at 50 steps a VCO cycle; its complete 0.3 µs runs at tt took 6561 and 7574 s, about two hours each. The loop bench therefore makes the split run that the specification allows, at every corner:
+The whole loop on transistors costs 17 to 25 s of CPU for each nanosecond at 50 steps a VCO cycle, so the loop bench makes the split run that the specification allows, at every corner:
 
-- a fit run, the VCO with all its loads on transistors at 0.5 and 0.7 V and then at the lock voltage that those two points give, which gives the oscillator's frequency and gain at the corner and the lock voltage from the line through the last point and the nearer first one;
-- a settling run, in which a Verilog-A model of the oscillator and dividers, fitted by the first run, closes the loop through the transistor reference buffer, PFD, lock detector, pump, filter, bias and prescalers, from the lock voltage with the feedback 150 ps late;
-- ten reference cycles with every block on transistors, started from the lock voltage with the feedback 150 ps late, which give the divide ratio, the sign of the correction and the locked power.
+- a fit run, the VCO with all its loads on transistors, measured once its frequency has stopped moving from the HBTs' self-heating (under 1 MHz from one 1 ns window to the next), at four points that give a cubic tuning curve. An AC run gives the control port's network, a 0.1 V step of vctrl on the running VCO gives the port's lag, and a short pump run gives its charge a cycle at equal edges;
+- a settling run, in which a Verilog-A model of the oscillator and dividers, fitted by the first run and carrying the port's network, the curve and the measured feedback edge, closes the loop through the transistor reference side (reference buffer, feedback buffer, PFD, lock detector, pump, filter, bias and prescalers) from the feedback 150 ps late. It goes on until the error drifts less than 0.1 ps over ten cycles, up to 192 cycles, and prints its static error;
+- twenty reference cycles with every block on transistors from the same phase step, which give the divide ratio, the sign of the correction and the locked power.
 
-start_error_ps, settled_error_ps and wander_ps come from the settling run, and divide_ratio, correction_right (over the ten cycles) and power_mw from the transistor run. The bench prints which run made each figure. The whole core's operating point is tried with three settings in order (a 1 S fixture on vctrl, then 0.01 S, then 1 GΩ from every node to ground). At slow the first failed in both runs recorded: in the run of the table the second converged, and in an earlier run with a 12 mV higher preset only the third did. The bench took 1549 s of CPU at tt, 2019 s at slow and 1445 s at fast.
+The phase error is measured between the two buffered edges at the PFD inputs. The divider's own output rises in about 106 ps, and before the feedback was squared by a copy of the reference buffer the settling run settled near −58 ps and the whole transistor run ended at −48.6 ps.
 
-`make loop-full` runs the whole transistor loop at tt for 0.3 µs and draws doc/plots/lock_transient_full.png. Its run with the refined fit (6561 s of CPU, schematic) started 150.06 ps late from the refined preset of 0.7411 V, undershot to −65.6 ps at 186 ns and was still closing at −48.6 ps after 0.3 µs, so its largest error over the last ten cycles is 52.6 ps, beyond the 30 ps limit, with a wander of 1.72 ps, a ratio of 24.000 and 40.49 mW; the right correction over its first ten cycles was read from its record with the bench's own function, after the bench had judged it over the whole run. An earlier run from the two-point fit's preset of 0.7346 V ended the same way (48.7 ps). The split run's fitted model settles from the same preset with 4.7 ps of undershoot, so the whole loop's slow tail comes from the transistor oscillator or dividers; doc/failures.rst gives what was seen. The miss stands in signoff/pending as whole_loop_settling.
-
-![Whole transistor loop at tt, from the refined preset](doc/plots/lock_transient_full.png)
+`make loop-full` runs the whole transistor loop at tt for 0.3 µs. It was not run on the present circuits, because a run takes about two hours of CPU. Its last run, on the first-cut circuits before the feedback buffer, ended 52.6 ps from zero (doc/failures.rst), and whole_loop_settling stands in signoff/pending.
 
 ## Using it
 
-The project needs these tools on the PATH: `signoff` (the sign-off command, which judges every row), ngspice 45, xschem, OpenVAF, GNU make, and Python 3 with the packages in requirements.txt. The kit must lie under `$PDK_ROOT/ihp-sg13g2`. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools on the PATH: `signoff` (the sign-off command, which judges every row), ngspice 45, xschem, OpenVAF, Icarus Verilog (iverilog and vvp), GNU make, and Python 3 with the packages in requirements.txt. The kit must lie under `$PDK_ROOT/ihp-sg13g2`. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 On a fresh machine:
 
@@ -74,7 +72,16 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` netlists the cells, compiles the Verilog-A models, runs the unit tests and then `signoff run signoff/vielock.toml`. The unit tests alone are `make test`. `make loop` runs the loop bench at tt and draws doc/plots/lock_transient.png. `.ci/run` is what CI runs.
+`make check` netlists the cells, compiles the Verilog-A models, runs the unit tests and then `signoff run signoff/vielock.toml`. The unit tests alone are `make test`. `.ci/run` is what CI runs. Other targets, outside CI:
+
+| target | what it runs |
+|---|---|
+| `make loop` | the loop bench at tt, and doc/plots/lock_transient.png |
+| `make loop-full` | the whole transistor loop at tt for 0.3 µs (about two CPU-hours) |
+| `make noise` | the noise budget at tt, and doc/plots/phase_noise.png |
+| `make crossings` | each block's shortest bench at the four crossings (doc/crossings.rst) |
+| `make crossings-ilfd` | the ilfd bench at ss −40 °C and ff 125 °C |
+| `make logic`, `make logic-synth`, `make logic-cosim` | the logic bench, a Yosys synthesis that fails on any latch, and the RTL in ngspice through d_cosim |
 
 ## Repository
 
@@ -82,12 +89,13 @@ make check
 |---|---|
 | xschem/ | leaf cells and their symbols |
 | spice/ | the coil model and the PLL core above the leaf cells |
+| rtl/, tb/ | the SystemVerilog logic and its benches |
 | benches/ | ngspice decks and bench scripts |
-| model/ | Verilog-A oscillators and the behavioural loop |
-| measure/ | measurement code that the benches share (edges, phasors) |
+| model/ | Verilog-A oscillators, the behavioural loop and the noise budget |
+| measure/ | measurement code that the benches share |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, their inputs (tests/cases/) and planted faults (tests/faults/) |
-| doc/ | design review, failure notes, sequencer rules, plots |
+| doc/ | design notes (ILFD, pump, model, noise, sequencer), design review, crossings, failure notes, plots |
 
 ## Bench times
 
