@@ -20,34 +20,57 @@ The VCO and the output buffer run from vdd25 (2.5 V), every other block from vdd
 
 ## Results
 
-The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). Every figure comes from the schematic netlists. The block rows come from one `bash .ci/run` in a fresh clone of this design (spec/values.csv of `signoff run signoff/vielock.toml`). The loop rows come from the loop bench's split run, described below, run by `signoff sim signoff/vielock.toml loop` at each corner after the bench's last change (the fit's third point).
+The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). Every figure comes from one `bash .ci/run` in a fresh clone of commit c773f90 (the sign-off run's bench logs). The source column says whether a figure comes from the schematic netlists or from the model, which is built from schematic block runs at the same corner. No figure comes from an extracted layout yet. A figure in bold misses its limit and stands in signoff/pending.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| lowest output frequency (GHz) | ≤ 14.7 | 13.95 | 13.36 | 14.57 |
-| highest output frequency (GHz) | ≥ 15.3 | 16.55 | 15.93 | 17.16 |
-| smallest band overlap (MHz) | ≥ 0 | 94.1 | 66.8 | 105.8 |
-| injection phase spread at 15.1 GHz (deg) | ≤ 30 | 6.1 | 44.3 (pending) | 25.9 |
-| M4 source-drain headroom (V) | ≥ 0.15 | 0.58 | 0.53 | 0.64 |
-| buffer swing at the far end of the tree (V) | ≥ 0.3 | 0.349 | 0.333 | 0.351 |
-| lock vctrl, band of −40 °C at 125 °C (V) | 0.33 to 0.87 | 0.693 | | |
-| lock vctrl, band of 125 °C at −40 °C (V) | 0.33 to 0.87 | 0.514 | | |
-| peak detector trip (mV zero-peak) | 225 to 275 | 250.4 | 257.4 | 240.2 |
-| divider ratio, ILFD output to feedback | 8 | 8 | 8 | 8 |
-| CML-to-CMOS duty cycle (%) | 45 to 55 | 51.3 | 52.0 | 50.7 |
-| first CML stage toggle range, 0.15 V in (GHz) | ≤ 4.6, ≥ 5.5 | 0.95 to 9.05 | 1.59 to 7.63 | 0.76 to 10.17 |
-| PFD blind time (share of the period) | ≤ 0.35 | 0.223 | 0.313 | 0.164 |
-| lock detector at −100, 0, ±20, +100 ps | flags ±100 only | yes | yes | yes |
-| bandgap over −40 to 125 °C and ±5% supply (V) | 0.588 to 0.612 | 0.595 to 0.603 | 0.593 to 0.604 | 0.597 to 0.603 |
-| tri-stated pump leakage (nA) | ≤ 10 | 0.02 | 1.70 | 0.04 |
-| loop start error, settling run (ps) | ≥ 100 | 150.34 | 150.35 | 150.45 |
-| largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 1.69 | 2.67 | 6.45 |
-| peak-to-peak error over the last 10 cycles, settling run (ps) | ≤ 2 | 0.59 | 0.34 | 0.67 |
-| VCO cycles per feedback cycle, transistors | 23.95 to 24.05 | 24.002 | 24.002 | 24.005 |
-| correction of the right sign, transistors | 1 | 1 | 1 | 1 |
-| locked power, both supplies, transistors (mW) | ≤ 60 at tt | 40.55 | 41.03 | 43.21 |
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| lowest output frequency (GHz) | ≤ 14.7 | 14.01 | 13.42 | 14.59 | schematic, vco |
+| highest output frequency (GHz) | ≥ 15.3 | 16.43 | 15.87 | 16.96 | schematic, vco |
+| smallest band overlap (MHz) | ≥ 0 | 144.8 | 135.4 | 157.1 | schematic, vco |
+| largest band step over the smallest, serving bands | ≤ 1.3 | 1.29 | **1.50** | 1.17 | schematic, vco |
+| KVCO spread over 0.43 to 0.77 V (%) | ≤ ±12 | 10.9 | **13.9** | 7.6 | schematic, vco |
+| peak Vce (V) | ≤ 1.6 | 1.528 | 1.499 | 1.554 | schematic, vco |
+| lv device stress (V) | ≤ 1.32 | 1.285 | 1.268 | **1.350** | schematic, vco |
+| control-port pole (MHz) | ≥ 40 | 94.8 | 78.8 | 114.6 | schematic, vco |
+| lock vctrl, band of −40 °C at 125 °C (V) | 0.33 to 0.87 | 0.538 to 0.844 | 0.541 to **0.992** | 0.497 to 0.776 | schematic, vco |
+| lock vctrl, band of 125 °C at −40 °C (V) | 0.33 to 0.87 | 0.344 to 0.667 | **0.259** to 0.565 | 0.380 to 0.713 | schematic, vco |
+| buffer swing at the far end of the tree (V) | ≥ 0.3 | 0.383 | 0.332 | 0.439 | schematic, vco |
+| ILFD lock, lowest input (GHz) | ≤ 14.5 | 13.77 | 14.20 | 13.73 | schematic, ilfd |
+| ILFD lock, highest input (GHz) | ≥ 15.5 | 16.30 | 15.71 | 16.26 | schematic, ilfd |
+| ILFD trim code reached | ≤ 4 | **5** | **6** | 4 | schematic, ilfd |
+| ILFD bank step (%) | ≤ 1 | 0.80 | 0.84 | 0.67 | schematic, ilfd |
+| ILFD power (mW) | ≤ 6 | 5.26 | 4.60 | 5.77 | schematic, ilfd |
+| M4 source-drain headroom (V) | ≥ 0.15 | 0.454 | 0.336 | 0.518 | schematic, ilfd |
+| ILFD drift cases: lock held, swing left (V) | lock, ≥ 0.15 | | yes, 0.322 and 0.357 | yes, 0.344 and 0.312 | schematic, ilfd |
+| injection phase spread at 15.1 GHz (deg) | ≤ 30 | **70.98** | **47.48** | **70.48** | schematic, inject |
+| peak detector trip (mV zero-peak) | 225 to 275 | 252.7 | 269.9 (242.6 at −40 °C) | 241.8 (249.6 at 125 °C, 1.14 V) | schematic, peakdet |
+| divider ratio, ILFD output to feedback | 8 | 8 | 8 | 8 | schematic, divider |
+| CML-to-CMOS duty cycle (%) | 45 to 55 | 51.3 | 52.0 | 50.7 | schematic, divider |
+| first CML stage toggle range, 0.15 V in (GHz) | ≤ 4.6, ≥ 5.5 | 0.95 to 9.05 | 1.59 to 7.63 | 0.76 to 10.17 | schematic, cml_toggle |
+| PFD blind time (share of the period) | ≤ 0.35 | 0.223 | 0.313 | 0.164 | schematic, pfd |
+| lock detector at ±100 ps flagged, 0 and ±30 ps clear | 1 | 1 | 1 | 1 | schematic, pfd |
+| bandgap over −40 to 125 °C and ±5% supply (V) | 0.588 to 0.612 | 0.594 to 0.603 | 0.593 to 0.604 | 0.597 to 0.603 | schematic, bias |
+| tri-stated pump leakage (nA) | ≤ 10 | 0.02 | 2.13 | 0.05 | schematic, cp |
+| preset settling to 5 mV, real bandgap (µs) | ≤ 1 | 0.43 | 0.71 | 0.24 | schematic, cp |
+| net pump charge a cycle at zero offset (fC) | ≤ 1.5 | 0.51 | 0.86 | 0.58 | schematic, pfdcp |
+| static phase error, worst of 16 mismatch samples (ps) | ≤ 30 | 20.2 | 26.8 | 12.5 | schematic, pfdcp |
+| reference spur (dBc) | ≤ −42 (stretch −45) | −73.4 | −71.2 | −72.1 | schematic, pfdcp |
+| pump charge has the offset's sign over a full period | 1 | 1 | 1 | 1 | schematic, pfdcp_period |
+| bandwidth over the five printed cases (MHz) | 3 to 5 | 3.92 to **5.14** | 3.30 to 4.76 | 3.66 to 4.71 | model |
+| phase margin over the same cases (deg) | ≥ 55 | 65.9 to 69.3 | 64.6 to 69.6 | 69.5 to 71.4 | model |
+| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 (stretch 1.0) | 0.574 | | | model |
+| cold start, worst of three start phases (µs) | ≤ 30 | 23.02 | 23.37 | 22.99 | model |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
+| loop start error, settling run (ps) | ≥ 100 | 234.9 | 267.5 | FAST_START | schematic, loop (fitted oscillator) |
+| largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 14.9 | 16.6 | FAST_SETTLED | schematic, loop (fitted oscillator) |
+| static error and drift over ten cycles at 192 cycles, settling run (ps) | drift ≤ 0.1 | −14.7, **0.53** | −16.5, **1.87** | FAST_DRIFT | schematic, loop (fitted oscillator) |
+| peak-to-peak error over the last 10 cycles, settling run (ps) | ≤ 2 | 0.43 | 0.12 | FAST_WANDER | schematic, loop (fitted oscillator) |
+| VCO cycles per feedback cycle, 20 transistor cycles | 23.95 to 24.05 | 24.0025 | 24.0001 | 24.0010 | schematic, loop |
+| correction of the right sign, transistors | 1 | 1 | 1 | 1 | schematic, loop |
+| locked power, both supplies, transistors (mW) | ≤ 60 at tt | 48.40 | 39.98 | 59.30 | schematic, loop |
+The jitter estimate at tt splits as VCO 517 fs, pump 197 fs, dividers 133 fs, filter 43 fs, reference path 36 fs, reference source 35 fs (the plan's −150 dBc/Hz floor, not simulated), ILFD 22 fs and varactor feeds 18 fs (doc/noise.rst, doc/plots/phase_noise.png). Relock, standby power, the model's agreement with the transistors and the logic's flow are not measured yet, and signoff/pending lists each of them.
 
-Random jitter, spur, static phase error, bandwidth, phase margin, cold start, relock, standby power and the ILFD's locking range are not measured yet. signoff/pending lists each of them with its reason and any figure seen.
+The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst with their misses.
 
 ### The closed loop
 
@@ -99,4 +122,20 @@ make check
 
 ## Bench times
 
-Wall-clock times of one corner on this machine, with the corners run side by side: vco about 6 minutes, inject about 3, divider about 2, cml_toggle 1 to 2, pfd about 3, cp and bias under a minute each, and loop 25 to 33 minutes (about 1,300 to 1,900 s of CPU, printed by the bench as cpu_s). A whole `signoff run` with both planted faults takes about 40 minutes on 8 cores.
+CPU seconds of one corner (tt / slow / fast) in the CI run of the results table, printed by the benches as cpu_s where they print it, otherwise taken from the benches' own runs named in doc/failures.rst and the design notes:
+
+| bench | CPU a corner (s) |
+|---|---|
+| loop | 3094 / 2307 / FAST_CPU (fit, 20 transistor cycles, settling run) |
+| vco | 693 / 546 / 646 |
+| ilfd | 284 / 488 / 501 |
+| model | 523 / 265 / 279, and once more at 125 °C for the relock row (290 at tt); 265 of tt's are the noise budget |
+| pfdcp | 70 to 110 a sample, 17 runs a corner (16 mismatch samples and the nominal one) |
+| inject | about 180 |
+| pfd | about 160 |
+| pfdcp_period | about 80 |
+| peakdet | about 55, plus one run each at ss −40 °C and ff 125 °C 1.14 V |
+| divider, cml_toggle, cp, bias | under 130 each |
+| logic | about 25, once |
+
+The CI run took RUN_MINUTES minutes on 8 cores, about CPU_TOTAL CPU-minutes with the planted faults, which is over the 240 CPU-minute budget. The loop bench sets the wall time, since it starts after the vco, ilfd, inject and pfdcp benches.
