@@ -22,7 +22,7 @@ def main(source, target, title):
     data = edges.read_wrdata(source)
     t = data["time"]
     ref = vector(data, "ref)")
-    fb = vector(data, "fb)")
+    fb = vector(data, "fbsq)")
     threshold = 0.5 * max(ref)
     ref_edges = edges.crossings(t, ref, threshold)
     fb_edges = edges.crossings(t, fb, threshold)

@@ -82,6 +82,8 @@ The whole loop on transistors costs 17 to 25 s of CPU for each nanosecond at 50 
 
 The phase error is measured between the two buffered edges at the PFD inputs. The divider's own output rises in about 106 ps, and before the feedback was squared by a copy of the reference buffer the settling run settled near −58 ps and the whole transistor run ended at −48.6 ps.
 
+![Settling run at tt from the CI run](doc/plots/lock_transient.png)
+
 `make loop-full` runs the whole transistor loop at tt for 0.3 µs. It was not run on the present circuits, because a run takes about two hours of CPU. Its last run, on the first-cut circuits before the feedback buffer, ended 52.6 ps from zero (doc/failures.rst), and whole_loop_settling stands in signoff/pending.
 
 ## Using it
