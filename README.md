@@ -61,10 +61,10 @@ The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (
 | random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 (stretch 1.0) | 0.574 | | | model |
 | cold start, worst of three start phases (µs) | ≤ 30 | 23.02 | 23.37 | 22.99 | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
-| loop start error, settling run (ps) | ≥ 100 | 234.9 | 267.5 | FAST_START | schematic, loop (fitted oscillator) |
-| largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 14.9 | 16.6 | FAST_SETTLED | schematic, loop (fitted oscillator) |
-| static error and drift over ten cycles at 192 cycles, settling run (ps) | drift ≤ 0.1 | −14.7, **0.53** | −16.5, **1.87** | FAST_DRIFT | schematic, loop (fitted oscillator) |
-| peak-to-peak error over the last 10 cycles, settling run (ps) | ≤ 2 | 0.43 | 0.12 | FAST_WANDER | schematic, loop (fitted oscillator) |
+| loop start error, settling run (ps) | ≥ 100 | 234.9 | 267.5 | 212.3 | schematic, loop (fitted oscillator) |
+| largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 14.9 | 16.6 | 22.7 | schematic, loop (fitted oscillator) |
+| static error and drift over ten cycles at 192 cycles, settling run (ps) | drift ≤ 0.1 | −14.7, **0.53** | −16.5, **1.87** | −22.4, **0.57** | schematic, loop (fitted oscillator) |
+| peak-to-peak error over the last 10 cycles, settling run (ps) | ≤ 2 | 0.43 | 0.12 | 0.67 | schematic, loop (fitted oscillator) |
 | VCO cycles per feedback cycle, 20 transistor cycles | 23.95 to 24.05 | 24.0025 | 24.0001 | 24.0010 | schematic, loop |
 | correction of the right sign, transistors | 1 | 1 | 1 | 1 | schematic, loop |
 | locked power, both supplies, transistors (mW) | ≤ 60 at tt | 48.40 | 39.98 | 59.30 | schematic, loop |
@@ -128,7 +128,7 @@ CPU seconds of one corner (tt / slow / fast) in the CI run of the results table,
 
 | bench | CPU a corner (s) |
 |---|---|
-| loop | 3094 / 2307 / FAST_CPU (fit, 20 transistor cycles, settling run) |
+| loop | 3094 / 2307 / 3208 (fit, 20 transistor cycles, settling run) |
 | vco | 693 / 546 / 646 |
 | ilfd | 284 / 488 / 501 |
 | model | 523 / 265 / 279, and once more at 125 °C for the relock row (290 at tt); 265 of tt's are the noise budget |
