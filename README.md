@@ -53,7 +53,7 @@ The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (
 | tri-stated pump leakage (nA) | ≤ 10 | 0.02 | 2.13 | 0.05 | schematic, cp |
 | preset settling to 5 mV, real bandgap (µs) | ≤ 1 | 0.43 | 0.71 | 0.24 | schematic, cp |
 | net pump charge a cycle at zero offset (fC) | ≤ 1.5 | 0.51 | 0.86 | 0.58 | schematic, pfdcp |
-| static phase error, worst of 16 mismatch samples (ps) | ≤ 30 | 20.2 | 26.8 | 12.5 | schematic, pfdcp |
+| static phase error, worst of 16 mismatch samples (ps) | ≤ 30 | 20.2 | 26.8 | **12.5, 9 samples without an operating point** | schematic, pfdcp |
 | reference spur (dBc) | ≤ −42 (stretch −45) | −73.4 | −71.2 | −72.1 | schematic, pfdcp |
 | pump charge has the offset's sign over a full period | 1 | 1 | 1 | 1 | schematic, pfdcp_period |
 | bandwidth over the five printed cases (MHz) | 3 to 5 | 3.92 to **5.14** | 3.30 to 4.76 | 3.66 to 4.71 | model |
@@ -140,4 +140,4 @@ CPU seconds of one corner (tt / slow / fast) in the CI run of the results table,
 | divider, cml_toggle, cp, bias | under 130 each |
 | logic | about 25, once |
 
-The CI run took RUN_MINUTES minutes on 8 cores, about CPU_TOTAL CPU-minutes with the planted faults, which is over the 240 CPU-minute budget. The loop bench sets the wall time, since it starts after the vco, ilfd, inject and pfdcp benches.
+The CI run took 85 minutes on 8 cores and 386 CPU-minutes with the planted faults, with other simulations sharing the machine in its first quarter hour. Both are over the 60-minute and 240 CPU-minute budgets. The loop bench sets the wall time, since it starts after the vco, ilfd, inject and pfdcp benches.
