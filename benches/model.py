@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.loop import CLOCK_TREE, BenchError, env  # noqa: E402
 from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
 from measure import blocks, edges  # noqa: E402
 from model import loop as linear  # noqa: E402
@@ -51,23 +52,6 @@ SETTLE_DRIFT = 1e-12         # between the last two groups of SETTLE_CYCLES
 TRIP_CODE = 6                # peak_hi at the top tail code, the longest trim
 LOCKDET_MARGIN = 50e-12
 REF_EDGE = 0.2e-9            # first rising reference edge of the model
-
-CLOCK_TREE = "\n".join(
-    f"r{index}{side} {node} t{index}{side} 20\nc{index}{side} t{index}{side} 0 33.3f"
-    for side in "pn"
-    for index, node in enumerate((f"clk_out_{side}", f"t1{side}", f"t2{side}"), start=1)
-)
-
-
-class BenchError(Exception):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 # NETLIST PORTS
