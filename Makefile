@@ -44,7 +44,7 @@ test:
 # CLOSED LOOP AT TT
 loop: netlist model
 	signoff sim signoff/vielock.toml loop --corner tt
-	python3 benches/plot_loop.py $(LOOP_RUN)/settle.txt doc/plots/lock_transient.png \
+	python3 benches/plot_loop.py $(LOOP_RUN)/settle/settle.txt doc/plots/lock_transient.png \
 	  "Settling run at tt, schematic, fitted oscillator"
 
 # WHOLE TRANSISTOR LOOP AT TT

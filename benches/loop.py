@@ -2,7 +2,7 @@
 
 The whole loop on transistors takes 22 to 25 s of CPU for each nanosecond, so
 the bench makes the split run: a fit of the oscillator and dividers, a settling
-run with them replaced by the fitted model, and forty reference cycles with
+run with them replaced by the fitted model, and twenty reference cycles with
 every block on transistors from the same phase step. `make loop-full` runs the
 whole transistor loop.
 """
@@ -14,6 +14,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -65,6 +66,7 @@ DRIFT_LIMIT = 0.1e-12        # phase error drift allowed over ten reference cycl
 # bench past its hour at slow, so twenty are run.
 TRANSISTOR_CYCLES = 20
 CORRECTION_CYCLES = 10
+LANES = 2                    # ngspice runs side by side in the split run
 PUMP_CYCLES = (4, 16)        # reference cycles over which the pump's charge is taken
 
 CORE_PORTS = (
@@ -324,10 +326,11 @@ ATTEMPTS = (("noopiter", "1"), ("noopiter rshunt=1e9", "1"), ("noopiter", "0.01"
 FIXTURE = "i=(v(vctrl)-v(preset_source))*v(preset_control)"
 
 
-def operating_points(folder, name, body, initial):
-    """Yields each attempt's deck text with its nodesets, and its options."""
+def operating_points(folder, name, body, initial, first=None):
+    """Yields each attempt's deck text with its nodesets, and its options.
+    The attempt whose options are `first` goes first."""
     failures = []
-    for options, conductance in ATTEMPTS:
+    for options, conductance in sorted(ATTEMPTS, key=lambda attempt: attempt[0] != first):
         trial = body.replace(FIXTURE, f"i={conductance}*(v(vctrl)-v(preset_source))*v(preset_control)")
         (folder / f"{name}.op").unlink(missing_ok=True)
         (folder / f"{name}_op.sp").write_text(
@@ -344,16 +347,17 @@ def operating_points(folder, name, body, initial):
     raise BenchError(f"{name} failed in every attempt: " + "; ".join(failures))
 
 
-def simulate(folder, name, deck, output, scale="time"):
+def simulate(folder, name, deck, output, scale="time", first=None):
+    """The record of a deck's run, and the options of the attempt that ran."""
     body, initial, analysis = deck
-    for text, options, failures in operating_points(folder, name, body, initial):
+    for text, options, failures in operating_points(folder, name, body, initial, first):
         (folder / f"{name}.sp").write_text(
             text + analysis.replace(".options method=trap noopiter", f".options method=trap {options}")
             .replace(".options noopiter", f".options {options}"))
         (folder / output).unlink(missing_ok=True)
         try:
             ngspice(folder, name)
-            return edges.read_wrdata(folder / output, scale)
+            return edges.read_wrdata(folder / output, scale), options
         except (BenchError, ValueError) as error:
             failures.append(f"{options}: {error}")
 
@@ -425,8 +429,8 @@ def fit_point(folder, preset, band, name, vctrl, step=None, drift=FIT_DRIFT):
     # vctrl then moves to that voltage for T_LAG, for the control port's lag.
     stop = T_FIT
     while True:
-        data = simulate(folder, name, fit_deck(dict(preset, band=band), vctrl, stop, step),
-                        "fit.txt")
+        data, _ = simulate(folder, name, fit_deck(dict(preset, band=band), vctrl, stop, step),
+                           "fit.txt")
         rising = edges.crossings(data["time"], data["v(xrf.vco_p)"] - data["v(xrf.vco_n)"], 0.0)
         frequency, warm = oscillator.warm_frequency(rising[rising < stop], FIT_WINDOW, drift,
                                                     FIT_SETTLED_WINDOWS)
@@ -443,7 +447,7 @@ def fit_point(folder, preset, band, name, vctrl, step=None, drift=FIT_DRIFT):
 
 def port_network(folder, preset, vctrl):
     # The varactor feeds and the varactors seen from vctrl, at the lock voltage
-    data = simulate(folder, "port", port_deck(preset, vctrl), "port.txt", scale="frequency")
+    data, _ = simulate(folder, "port", port_deck(preset, vctrl), "port.txt", scale="frequency")
     return oscillator.rc_network(data["frequency"], data["yr"] + 1j * data["yi"])
 
 
@@ -451,7 +455,7 @@ def reference_delay(folder, preset, fit, vdd):
     # Delay of the reference buffer from the source's crossing to the PFD input.
     period = 1 / F_REF
     body, initial = settle_deck(preset, fit, 0, 100e-12)
-    data = simulate(folder, "refdelay", (body, initial, tran_control(
+    data, _ = simulate(folder, "refdelay", (body, initial, tran_control(
         SETTLE_STEP, 1.5 * period, "v(xref.ref) v(fb) v(vctrl)", "refdelay.txt")), "refdelay.txt")
     buffered = edges.crossings(data["time"], data["v(xref.ref)"], vdd / 2)
     if len(buffered) == 0:
@@ -465,7 +469,7 @@ def pump_charge(folder, preset, vctrl, vdd):
     # is taken out at the nominal pump current.
     period = 1 / F_REF
     source = 0.3e-9
-    data = simulate(folder, "pump", pump_deck(preset, vctrl, source, source), "pump.txt")
+    data, _ = simulate(folder, "pump", pump_deck(preset, vctrl, source, source), "pump.txt")
     t = data["time"]
     ref_edges = edges.crossings(t, data["v(xref.ref)"], vdd / 2)
     fb_edges = edges.crossings(t, data["v(xref.fbsq)"], vdd / 2)
@@ -479,31 +483,43 @@ def pump_charge(folder, preset, vctrl, vdd):
     return {"pump_charge": float(charge - ICP * offset), "pump_edge_offset": offset}
 
 
-def fit_oscillator(folder, preset, vdd):
-    """Band, tuning curve, control-port network, reference buffer delay and
-    pump charge at the corner; the model card and every run take it."""
+def fit_points(folders, preset, band, names, vctrls, drift, lanes):
+    # One point a folder, side by side in the lanes
+    jobs = [lanes.submit(fit_point, where, preset, band, name, vctrl, drift=drift)
+            for where, name, vctrl in zip(folders, names, vctrls)]
+    return [job.result() for job in jobs]
+
+
+def choose_band(folders, preset, lanes):
+    """Band in which 15 GHz falls inside the lock window, its two points and
+    the linear estimate of the lock voltage."""
     target = F_REF * N_DIV
     band = preset["band"]
     for _ in range(BAND_TRIES):
-        points = [fit_point(folder, preset, band, f"fit{band}_{index}", vctrl, drift=BAND_DRIFT)
-                  for index, vctrl in enumerate(BAND_POINTS)]
+        points = fit_points(folders, preset, band, [f"fit{band}_{index}" for index in range(2)],
+                            BAND_POINTS, BAND_DRIFT, lanes)
         (low, high) = points
         slope = (high["frequency"] - low["frequency"]) / (high["vctrl"] - low["vctrl"])
         if slope <= 0:
             raise BenchError(f"VCO gain is not positive in band {band}")
         estimate = low["vctrl"] + (target - low["frequency"]) / slope
         if LOCK_WINDOW[0] <= estimate <= LOCK_WINDOW[1]:
-            break
+            return band, points, estimate
         step = round((estimate - 0.6) / BAND_STEP_V) or (1 if estimate > 0.6 else -1)
         band = min(15, max(0, band - step))
-    else:
-        raise BenchError(f"no band puts the lock voltage in the window: {estimate:.3f} V "
-                         f"in band {band}")
+    raise BenchError(f"no band puts the lock voltage in the window: {estimate:.3f} V "
+                     f"in band {band}")
 
+
+def finish_fit(folder, preset, band, points, estimate, vdd):
+    """Tuning curve, control-port network, reference buffer delay and pump
+    charge in the chosen band; the model card and every run take it."""
+    target = F_REF * N_DIV
     chosen = dict(preset, band=band)
     stepped = fit_point(folder, chosen, band, f"fit{band}_lock", estimate, estimate + EXCURSION)
-    points += [stepped, fit_point(folder, chosen, band, f"fit{band}_step", estimate + EXCURSION)]
-    record = {"band": band, "preset": chosen, "points": points}
+    last = fit_point(folder, chosen, band, f"fit{band}_step", estimate + EXCURSION)
+    points = points + [stepped, last]
+    record = {"band": band, "preset": chosen, "points": points, "estimate": estimate}
     record.update(oscillator.tuning_curve([point["vctrl"] for point in points],
                                           [point["frequency"] for point in points], target))
 
@@ -562,20 +578,34 @@ def settling_run(folder, fit, vdd, fb_rise):
     return record
 
 
-def transistor_run(folder, fit, vdd, vdd25, cycles=TRANSISTOR_CYCLES):
-    # A first run with the pump off finds the feedback phase, and the second
-    # moves the reference so that its buffered edge leads the first compared
-    # feedback edge by START_ERROR. Moving the reference source with alter in
-    # one interactive run stopped the new VCO's run at tt (timestep too small
-    # at a varactor node), so the two runs stay separate.
+def feedback_rise(t, fb, vdd):
+    # 20 to 80% rise of the divider's output into its real load
+    low = edges.crossings(t, fb, 0.2 * vdd)
+    high = edges.crossings(t, fb, 0.8 * vdd)
+    after = np.searchsorted(high, low)
+    low = low[after < len(high)]
+    rises = high[after[after < len(high)]] - low
+    rises = rises[rises < 0.25 / F_REF]
+    if len(rises) < 3:
+        raise BenchError("no feedback edges to take their rise time from")
+    return float(np.median(rises))
+
+
+def cp_enable_time():
+    return T_ENABLE - 0.2 / F_REF
+
+
+def preset_phase(folder, preset, vctrl0, vdd):
+    """Reference delay that puts the buffered reference edge START_ERROR ahead
+    of the first compared feedback edge, from a run with the pump off."""
+    # Before the pump starts nothing of the reference reaches the oscillator
+    # and dividers, so the loop run repeats this run's feedback edges. Moving
+    # the reference with alter inside one run stopped the core at tt.
     period = 1 / F_REF
-    cp_enable = T_ENABLE - 0.2 * period
     first_delay = 0.3e-9
-    vectors = ("v(xcore.xref.ref) v(xcore.xref.fbsq) v(xcore.fb) v(vctrl) i(vvdd) i(vvdd25) "
-               "v(xcore.xrf.vco_p) v(xcore.xrf.vco_n)")
-    body, initial = core_deck(fit["preset"], fit["vctrl_lock"], first_delay, None)
-    earliest = cp_enable + START_ERROR + 0.1 * period
-    data = simulate(folder, "preset", (body, initial, tran_control(
+    body, initial = core_deck(preset, vctrl0, first_delay, None)
+    earliest = cp_enable_time() + START_ERROR + 0.1 * period
+    data, options = simulate(folder, "preset", (body, initial, tran_control(
         vco_step(), earliest + 1.1 * period, "v(xcore.xref.ref) v(xcore.fb)", "preset.txt")),
         "preset.txt")
     t = data["time"]
@@ -587,31 +617,36 @@ def transistor_run(folder, fit, vdd, vdd25, cycles=TRANSISTOR_CYCLES):
     target = float(following[0])
     sources = first_delay + 15e-12 + period * np.round((ref_edges - first_delay) / period)
     buffer_delay = float(np.median(ref_edges - sources))
-    new_delay = (target - START_ERROR - buffer_delay - 15e-12) % period
+    return {"ref_delay": (target - START_ERROR - buffer_delay - 15e-12) % period,
+            "target_edge": target, "fb_rise": feedback_rise(t, data["v(xcore.fb)"], vdd),
+            "options": options}
 
-    stop = target - START_ERROR + (cycles + 0.5) * period
-    body, initial = core_deck(fit["preset"], fit["vctrl_lock"], new_delay, cp_enable)
-    data = simulate(folder, "loop", (body, initial, tran_control(vco_step(), stop, vectors,
-                                                                  "loop.txt")), "loop.txt")
+
+def loop_run(folder, preset, vctrl0, phase, vdd, vdd25, cycles=TRANSISTOR_CYCLES):
+    """The whole core on transistors from the preset run's phase step."""
+    period = 1 / F_REF
+    cp_enable = cp_enable_time()
+    vectors = ("v(xcore.xref.ref) v(xcore.xref.fbsq) v(xcore.fb) v(vctrl) i(vvdd) i(vvdd25) "
+               "v(xcore.xrf.vco_p) v(xcore.xrf.vco_n)")
+    stop = phase["target_edge"] - START_ERROR + (cycles + 0.5) * period
+    body, initial = core_deck(preset, vctrl0, phase["ref_delay"], cp_enable)
+    # The preset run's deck differs only in its sources, so its operating
+    # point attempt is tried first.
+    data, _ = simulate(folder, "loop", (body, initial, tran_control(vco_step(), stop, vectors,
+                                                                     "loop.txt")), "loop.txt",
+                       first=phase["options"])
 
     record = run_record(data, "v(xcore.xref.ref)", "v(xcore.xref.fbsq)", vdd, cp_enable)
     t = data["time"]
-    low = edges.crossings(t, data["v(xcore.fb)"], 0.2 * vdd)
-    high = edges.crossings(t, data["v(xcore.fb)"], 0.8 * vdd)
-    after = np.searchsorted(high, low)
-    low = low[after < len(high)]
-    rises = high[after[after < len(high)]] - low
-    rises = rises[rises < 0.25 * period]
-    if len(rises) < 3:
-        raise BenchError("no feedback edges to take their rise time from")
     vco_edges = edges.crossings(t, data["v(xcore.xrf.vco_p)"] - data["v(xcore.xrf.vco_n)"], 0.0)
     fb_edges = record["fb_edges"]
     window = t >= record["errors"][0][0]
     power = -(vdd * data["i(vvdd)"] + vdd25 * data["i(vvdd25)"])
     record.update({
+        "vctrl0": vctrl0,
         "vco_edges": vco_edges,
-        "target_edge": target,
-        "fb_rise": float(np.median(rises)),
+        "target_edge": phase["target_edge"],
+        "fb_rise": feedback_rise(t, data["v(xcore.fb)"], vdd),
         "divide_ratio": edges.divide_ratio(vco_edges, fb_edges[fb_edges < vco_edges[-1]],
                                            cycles=min(cycles, len(fb_edges) - 2)),
         "correction": edges.correction_right(record["errors"], t, record["vctrl"],
@@ -619,6 +654,38 @@ def transistor_run(folder, fit, vdd, vdd25, cycles=TRANSISTOR_CYCLES):
         "power": float(np.trapezoid(power[window], t[window]) / (t[window][-1] - t[window][0])),
     })
     return record
+
+
+def split_run(folder, preset, vdd, vdd25, also=None):
+    """Fit, settling run and transistor run, two ngspice runs at a time.
+
+    `also`, if given, is called in the settling run's lane once that run ends,
+    and its result is returned as the fourth item.
+    """
+    folders = {name: folder / name for name in ("fit_low", "fit_high", "whole", "settle")}
+    for where in folders.values():
+        where.mkdir(exist_ok=True)
+        write_spiceinit(where)
+    with ThreadPoolExecutor(LANES) as lanes:
+        band, points, estimate = choose_band((folders["fit_low"], folders["fit_high"]), preset,
+                                             lanes)
+        chosen = dict(preset, band=band)
+
+        # The transistor run starts at the linear estimate of the lock voltage,
+        # so that its preset run can go side by side with the rest of the fit.
+        phase = lanes.submit(preset_phase, folders["whole"], chosen, estimate, vdd)
+        fit = lanes.submit(finish_fit, folders["fit_low"], preset, band, points, estimate, vdd)
+        phase = phase.result()
+        whole = lanes.submit(loop_run, folders["whole"], chosen, estimate, phase, vdd, vdd25)
+        fit = fit.result()
+
+        def settle_lane():
+            settled = settling_run(folders["settle"], fit, vdd, phase["fb_rise"])
+            return settled, also() if also else None
+
+        settled, extra = lanes.submit(settle_lane).result()
+        whole = whole.result()
+    return fit, whole, settled, extra
 
 
 # FIGURES
@@ -644,6 +711,27 @@ def print_fit(fit):
     print(f"pump_charge_fc = {fit['pump_charge'] * 1e15:.2f}")
 
 
+def print_transistor(whole):
+    print(f"run: {TRANSISTOR_CYCLES} reference cycles, every block on transistors")
+    print(f"start_error_transistor_ps = {abs(whole['errors'][0][1]) * 1e12:.2f}")
+    print(f"start_vctrl_v = {whole['vctrl0']:.4f}")
+    print(f"fb_rise_ps = {whole['fb_rise'] * 1e12:.1f}")
+    print(f"divide_ratio = {whole['divide_ratio']:.4f}")
+    print(f"correction_right = {whole['correction']}")
+    print(f"power_mw = {whole['power'] * 1e3:.2f}")
+
+
+def print_settling(settled):
+    print("run: settling, fitted oscillator and dividers, other blocks on transistors")
+    print(f"start_error_ps = {abs(settled['errors'][0][1]) * 1e12:.2f}")
+    print(f"settled_error_ps = {settled['settled_error_ps']:.3f}")
+    print(f"wander_ps = {settled['wander_ps']:.3f}")
+    print(f"static_error_ps = {settled['static_error'] * 1e12:.3f}")
+    print(f"drift_ps = {settled['drift'] * 1e12:.3f}")
+    print(f"settle_cycles = {settled['cycles']}")
+    print(f"settle_correction = {settled['correction']}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--full", action="store_true",
@@ -659,17 +747,22 @@ def main(argv=None):
         vdd25 = float(env("SIGNOFF_VDD25"))
         if corner not in PRESETS:
             raise BenchError(f"no preset codes for corner {corner}")
-        write_spiceinit(folder)
-
-        fit = fit_oscillator(folder, PRESETS[corner], vdd)
-        print_fit(fit)
-        spent = cpu_seconds()
-        print(f"fit_cpu_s = {spent:.0f}")
 
         if args.full:
-            whole = transistor_run(folder, fit, vdd, vdd25, cycles=round(0.3e-6 * F_REF))
+            folders = (folder / "fit_low", folder / "fit_high")
+            for where in (folder, *folders):
+                where.mkdir(exist_ok=True)
+                write_spiceinit(where)
+            with ThreadPoolExecutor(LANES) as lanes:
+                band, points, estimate = choose_band(folders, PRESETS[corner], lanes)
+            chosen = dict(PRESETS[corner], band=band)
+            phase = preset_phase(folder, chosen, estimate, vdd)
+            whole = loop_run(folder, chosen, estimate, phase, vdd, vdd25,
+                             cycles=round(0.3e-6 * F_REF))
             settled = edges.settle_figures(whole["errors"], last=10)
             print("run: whole loop on transistors")
+            print(f"band = {band}")
+            print(f"start_vctrl_v = {estimate:.4f}")
             print(f"start_error_ps = {abs(whole['errors'][0][1]) * 1e12:.2f}")
             print(f"settled_error_ps = {settled['settled_error_ps']:.3f}")
             print(f"wander_ps = {settled['wander_ps']:.3f}")
@@ -678,27 +771,10 @@ def main(argv=None):
             print(f"correction_right = {whole['correction']}")
             print(f"power_mw = {whole['power'] * 1e3:.2f}")
         else:
-            whole = transistor_run(folder, fit, vdd, vdd25)
-            print(f"run: {TRANSISTOR_CYCLES} reference cycles, every block on transistors")
-            print(f"start_error_transistor_ps = {abs(whole['errors'][0][1]) * 1e12:.2f}")
-            print(f"fb_rise_ps = {whole['fb_rise'] * 1e12:.1f}")
-            print(f"divide_ratio = {whole['divide_ratio']:.4f}")
-            print(f"correction_right = {whole['correction']}")
-            print(f"power_mw = {whole['power'] * 1e3:.2f}")
-            print(f"transistor_cpu_s = {cpu_seconds() - spent:.0f}")
-            spent = cpu_seconds()
-
-            settled = settling_run(folder, fit, vdd, whole["fb_rise"])
-            print("run: settling, fitted oscillator and dividers, other blocks on transistors")
-            print(f"start_error_ps = {abs(settled['errors'][0][1]) * 1e12:.2f}")
-            print(f"settled_error_ps = {settled['settled_error_ps']:.3f}")
-            print(f"wander_ps = {settled['wander_ps']:.3f}")
-            print(f"static_error_ps = {settled['static_error'] * 1e12:.3f}")
-            print(f"drift_ps = {settled['drift'] * 1e12:.3f}")
-            print(f"settle_cycles = {settled['cycles']}")
-            print(f"settle_correction = {settled['correction']}")
-            print(f"settle_cpu_s = {cpu_seconds() - spent:.0f}")
-
+            fit, whole, settled, _ = split_run(folder, PRESETS[corner], vdd, vdd25)
+            print_fit(fit)
+            print_transistor(whole)
+            print_settling(settled)
             compared = agreement.compare(settled, whole)
             for part, value in compared["parts"].items():
                 print(f"fit_agreement_{part}_pct = {value * 100:.1f}")

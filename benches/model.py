@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.loop import CLOCK_TREE, BenchError, env  # noqa: E402
 from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
-from measure import blocks, edges  # noqa: E402
+from measure import blocks, edges, oscillator  # noqa: E402
 from model import loop as linear  # noqa: E402
 from model import noise  # noqa: E402
 
@@ -30,8 +31,14 @@ BAND_STEP = 0.0075           # nominal, only to guess the first band to measure
 VCO_STEP = 1 / (15e9 * 50)
 VCO_STOP = 1.4e-9
 VCO_WINDOW = 0.6e-9          # after the start-up from the kick
+VCO_WARM_STOP = 10e-9
+VCO_WARM_WINDOW = 1e-9
+VCO_WARM_DRIFT = 1e6         # a window, as the loop bench's fit takes it
 CURVE_OFFSETS = (-0.08, 0.0, 0.08)
-PORT_FREQUENCY = 4e6         # near the loop's unity-gain frequency
+PORT_START = 2e-9            # step of vctrl once the VCO runs
+PORT_EDGE = 10e-12
+PORT_STEP = 0.02
+PORT_SETTLE = 10e-9
 
 # ILFD RUNS
 ILFD_STEP = 4e-12
@@ -41,6 +48,9 @@ ILFD_LOCK_SHARE = 0.04       # half the plan's 8% locking range, not measured he
 
 # PFD RUN
 PFD_STEP = 1e-12
+
+# PUMP RUNS
+PUMP_CAP_FREQUENCY = 1e9
 
 # COLD START
 START_PHASES = (0.0, 1 / 3, 2 / 3)      # feedback phase at reset, in cycles
@@ -149,8 +159,8 @@ def bias_block():
 
 
 # VCO
-def vco_circuit(preset, band, vctrl, ac=False):
-    source = f"vvctrl vctrl 0 dc {vctrl:.5f}" + (" ac 1" if ac else "")
+def vco_circuit(preset, band, vctrl, source=None):
+    source = f"vvctrl vctrl 0 {source or f'dc {vctrl:.5f}'}"
     vco = instance("vco", "vco", {"outp": "vco_p", "outn": "vco_n", "ib": "ib_vco", "en": "vdd",
                                   "vss": "0", **code_nets("band", band)})
     ilfd = instance("ilfd", "ilfd", {"injp": "vco_p", "injn": "vco_n", "outp": "div3_p",
@@ -180,8 +190,8 @@ cw_div3_n div3_n 0 5f
 """
 
 
-def vco_point(folder, preset, band, vctrl):
-    name = f"vco_b{band}_{vctrl:.3f}"
+def vco_point(folder, preset, band, vctrl, stop=VCO_STOP, name=None):
+    name = name or f"vco_b{band}_{vctrl:.3f}"
     title = f"vielock model, VCO band {band} at {vctrl:.3f} V"
     deck = header(title) + vco_circuit(preset, band, vctrl) + f"""
 .ic v(xvco.basep)={{0.83*vdd25+0.05}} v(xvco.basen)={{0.83*vdd25-0.05}}
@@ -190,7 +200,7 @@ def vco_point(folder, preset, band, vctrl):
 set wr_singlescale
 set wr_vecnames
 save v(vco_p) v(vco_n)
-tran {VCO_STEP:.4e} {VCO_STOP:.4e} 0 {VCO_STEP:.4e}
+tran {VCO_STEP:.4e} {stop:.4e} 0 {VCO_STEP:.4e}
 let vco = v(vco_p) - v(vco_n)
 wrdata {name}.txt vco
 quit
@@ -199,36 +209,60 @@ quit
 """
     ngspice(folder, name, deck)
     data = edges.read_wrdata(folder / f"{name}.txt")
-    return blocks.oscillation_frequency(data["time"], data["vco"], VCO_WINDOW, VCO_STEP)
+    if stop == VCO_STOP:
+        return blocks.oscillation_frequency(data["time"], data["vco"], VCO_WINDOW, VCO_STEP)
+    return data
+
+
+def warm_offset(folder, preset, band, vctrl):
+    # The short points end before the HBTs and the bias have warmed up, which
+    # left the model's VCO about 25 MHz fast of the transistor loop's at tt.
+    # One long run at the preset gives the offset that every point takes.
+    data = vco_point(folder, preset, band, vctrl, stop=VCO_WARM_STOP, name="vco_warm")
+    rising = edges.crossings(data["time"], data["vco"], 0.0)
+    warm, start = oscillator.warm_frequency(rising, VCO_WARM_WINDOW, VCO_WARM_DRIFT)
+    if warm is None:
+        raise BenchError(f"VCO in band {band} at {vctrl:.3f} V still drifts {start * 1e-6:.2f} MHz "
+                         f"a window after {VCO_WARM_STOP * 1e9:.0f} ns")
+    return warm - vco_point(folder, preset, band, vctrl)
 
 
 def vco_port(folder, preset, band, vctrl):
-    deck = header("vielock model, VCO control port") + vco_circuit(preset, band, vctrl, ac=True) + f"""
+    # The varactors under the oscillation's swing hold about a third more
+    # charge for a step of vctrl than at rest, where an AC run sees them, so
+    # the port is taken from a small step on the running VCO.
+    stop = PORT_START + PORT_SETTLE
+    source = (f"pwl(0 {vctrl:.5f} {PORT_START:.4e} {vctrl:.5f} {PORT_START + PORT_EDGE:.4e} "
+              f"{vctrl + PORT_STEP:.5f})")
+    deck = header("vielock model, VCO control port") + vco_circuit(preset, band, vctrl, source) + f"""
+.ic v(xvco.basep)={{0.83*vdd25+0.05}} v(xvco.basen)={{0.83*vdd25-0.05}}
+.options method=trap
 .control
-ac lin 1 {PORT_FREQUENCY:.4e} {PORT_FREQUENCY:.4e}
-let y = -i(vvctrl)
-let y_real = real(y)
-let y_imag = imag(y)
-echo "port_real = $&y_real"
-echo "port_imag = $&y_imag"
+set wr_singlescale
+set wr_vecnames
+save i(vvctrl)
+tran {VCO_STEP:.4e} {stop:.4e} 0 {VCO_STEP:.4e}
+let iport = -i(vvctrl)
+wrdata port.txt iport
 quit
 .endc
 .end
 """
-    log = ngspice(folder, "port", deck)
-    values = blocks.read_values(log, ["port_real", "port_imag"])
-    return blocks.port_network(PORT_FREQUENCY, complex(values["port_real"], values["port_imag"]))
+    ngspice(folder, "port", deck)
+    data = edges.read_wrdata(folder / "port.txt")
+    found = blocks.port_step(data["time"], data["iport"], PORT_START, PORT_STEP)
+    return found["r"], found["c"]
 
 
 class Tuning:
-    def __init__(self, folder, preset):
-        self.folder, self.preset = folder, preset
+    def __init__(self, folder, preset, offset=0.0):
+        self.folder, self.preset, self.offset = folder, preset, offset
         self.points = {}
 
     def frequency(self, band, vctrl):
         key = (band, round(vctrl, 4))
         if key not in self.points:
-            self.points[key] = vco_point(self.folder, self.preset, band, key[1])
+            self.points[key] = vco_point(self.folder, self.preset, band, key[1]) + self.offset
             print(f"f_band{band}_{round(key[1] * 1000):d}mv_ghz = {self.points[key] * 1e-9:.6g}")
         return self.points[key]
 
@@ -381,6 +415,13 @@ def pump_currents(folder, vctrl):
         if hold:
             lines += ["let current = i(vvhold)", f'echo "i_hold_{state} = $&current"']
             names.append(f"i_hold_{state}")
+    # Output capacitance, enabled with both switches off
+    lines += ["alter vup dc = 0", "alter vupb dc = $vh", "alter vdn dc = 0", "alter vdnb dc = $vh",
+              "alter ven dc = $vh", "alter vpreset dc = 0", f"alter vvcp dc = {vctrl:.5f}",
+              f"ac lin 1 {PUMP_CAP_FREQUENCY:.4e} {PUMP_CAP_FREQUENCY:.4e}",
+              f"let cap = imag(-i(vvcp)) / (2 * pi * {PUMP_CAP_FREQUENCY:.4e})",
+              'echo "c_out = $&cap"']
+    names.append("c_out")
     vdd = float(env("SIGNOFF_VDD"))
     deck = header(f"vielock model, pump currents at {vctrl:.3f} V") + f"""{bias_block()}
 vup up 0 0
@@ -389,7 +430,7 @@ vdn dn 0 0
 vdnb dnb 0 {{vdd}}
 ven en 0 {{vdd}}
 vpreset preset 0 0
-vvcp vcp 0 {vctrl:.5f}
+vvcp vcp 0 dc {vctrl:.5f} ac 1
 {f"vvhold hold 0 {vctrl:.5f}" if hold else ""}
 {pump}
 .control
@@ -406,7 +447,10 @@ quit
     up, dn = values["i_up"], -values["i_dn"]
     if up <= 0 or dn <= 0:
         raise BenchError(f"pump current of the wrong sign at {vctrl:.3f} V: up {up:.3e}, dn {dn:.3e} A")
-    result = {"up": up, "dn": dn, "both": values["i_both"], "leak": values["i_off"]}
+    if not 0 < values["c_out"] < 10e-12:
+        raise BenchError(f"pump output capacitance of {values['c_out']:.3e} F at {vctrl:.3f} V")
+    result = {"up": up, "dn": dn, "both": values["i_both"], "leak": values["i_off"],
+              "c_out": values["c_out"]}
     for node, prefix in (("out", "i_"), ("hold", "i_hold_")):
         if node == "hold" and not hold:
             result["preset_hold"] = (0.0, V_PRESET)
@@ -582,6 +626,7 @@ def loop_deck(measured, phase0, control, stop, vctrl0=0.0):
     up0, up1 = line_fit({v: p["up"] for v, p in pump.items()})
     dn0, dn1 = line_fit({v: p["dn"] for v, p in pump.items()})
     leak = float(np.mean([p["leak"] for p in pump.values()]))
+    c_out = float(np.mean([p["c_out"] for p in pump.values()]))
     preset = pump[V_PRESET]
     plant = " ".join(f"{name}={value:.9g}" for name, value in plant_parameters(measured).items())
     analog = ("band3 band2 band1 band0 ilfd_bank3 ilfd_bank2 ilfd_bank1 ilfd_bank0 "
@@ -642,6 +687,7 @@ bpreset_hold 0 zero i = v(vctrl_preset_a) / {{vdd}} * {preset['preset_hold'][0]:
 r1 vcp zero {filter_values['r1']:.6g}
 c1 zero 0 {filter_values['c1']:.6g}
 c2 vcp 0 {filter_values['c2']:.6g}
+cpump vcp 0 {c_out:.6g}
 r3 vcp vctrl {filter_values['r3']:.6g}
 c3 vctrl 0 {filter_values['c3']:.6g}
 rport vctrl vvar {network['r_port']:.6g}
@@ -739,40 +785,43 @@ def step_response(folder, measured, band, vctrl0, start_error, cycles):
             "enable": enable, "ndiv": N_DIV, "codes": codes}
 
 
+# CONDITIONS
+def moved_temperature(corner):
+    # A row with its own temperature runs the bench at the corner's process and
+    # supply with that temperature.
+    limits = tomllib.loads((ROOT / "signoff/vielock.limits.toml").read_text())
+    own = {entry["name"]: entry.get("temp") for entry in limits.get("corner", [])}
+    return corner in own and float(env("SIGNOFF_TEMP")) != float(own[corner])
+
+
 # SPLIT RUN AND AGREEMENT
-def split_run(folder, corner, measured):
+def loop_bench(folder, corner):
+    """The loop bench: the split run of benches/loop.py with the block runs in
+    its second lane, then the behavioural model from the transistor run's own
+    start, compared with the transistor record."""
     from benches import loop as split
     from measure import agreement
 
     vdd, vdd25 = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VDD25"))
-    runs = folder / "split"
-    runs.mkdir(exist_ok=True)
+    blocks_folder = folder / "blocks"
+    blocks_folder.mkdir(exist_ok=True)
+    write_spiceinit(blocks_folder)
     try:
-        split.write_spiceinit(runs)
-        fit = split.fit_oscillator(runs, PRESETS[corner], vdd)
-        split.print_fit(fit)
-        whole = split.transistor_run(runs, fit, vdd, vdd25)
-        print(f"run: {split.TRANSISTOR_CYCLES} reference cycles, every block on transistors")
-        print(f"start_error_transistor_ps = {abs(whole['errors'][0][1]) * 1e12:.2f}")
-        settled = split.settling_run(runs, fit, vdd, whole["fb_rise"])
+        fit, whole, settled, measured = split.split_run(
+            folder, PRESETS[corner], vdd, vdd25,
+            also=lambda: measure_blocks(blocks_folder, PRESETS[corner]))
     except split.BenchError as error:
         raise BenchError(str(error)) from None
-    print("run: settling, fitted oscillator and dividers, other blocks on transistors")
-    print(f"start_error_ps = {abs(settled['errors'][0][1]) * 1e12:.2f}")
-    print(f"settled_error_ps = {settled['settled_error_ps']:.3f}")
-    print(f"wander_ps = {settled['wander_ps']:.3f}")
-    print(f"static_error_ps = {settled['static_error'] * 1e12:.3f}")
-    print(f"drift_ps = {settled['drift'] * 1e12:.3f}")
+    split.print_fit(fit)
+    split.print_transistor(whole)
+    split.print_settling(settled)
     compared = agreement.compare(settled, whole)
     print(f"fit_agreement_pct = {compared['agreement'] * 100:.1f}")
-    print(f"divide_ratio = {whole['divide_ratio']:.4f}")
-    print(f"correction_right = {whole['correction']}")
-    print(f"power_mw = {whole['power'] * 1e3:.2f}")
 
     # The behavioural model from the transistor run's own start: its band, its
-    # preset vctrl and its start error.
+    # start vctrl and its start error.
     start = whole["errors"][0][1]
-    model = step_response(folder, measured, fit["preset"]["band"], fit["vctrl_lock"], start,
+    model = step_response(blocks_folder, measured, fit["band"], whole["vctrl0"], start,
                           len(whole["errors"]) + 2)
     compared = agreement.compare(model, whole)
     print("run: behavioural model from the transistor run's phase step, model against transistors")
@@ -791,12 +840,17 @@ def linear_case(pump, network, kvco, vctrl):
     icp = 0.5 * (interpolate({v: p["up"] for v, p in pump.items()}, vctrl)
                  + interpolate({v: p["dn"] for v, p in pump.items()}, vctrl))
     port = ((network["r_port"], network["c_port"]),)
-    unity, margin = linear.loop_margins(icp, kvco, N_DIV, port=port, **network["filter"])
+    # the pump's own output capacitance sits beside C2
+    values = dict(network["filter"])
+    values["c2"] += float(np.mean([p["c_out"] for p in pump.values()]))
+    unity, margin = linear.loop_margins(icp, kvco, N_DIV, port=port, **values)
     return {"icp": icp, "kvco": kvco, "vctrl": vctrl, "unity": unity, "margin": margin}
 
 
 def measure_blocks(folder, preset):
-    tuning = Tuning(folder, preset)
+    offset = warm_offset(folder, preset, preset["band"], V_PRESET)
+    print(f"vco_warm_offset_mhz = {offset * 1e-6:.2f}")
+    tuning = Tuning(folder, preset, offset)
     centre = tuning.search(N_DIV * F_REF, preset["band"])
     vctrl_centre, kvco_centre = tuning.lock(centre, N_DIV * F_REF)
     for vctrl in LOCK_WINDOW:
@@ -836,6 +890,13 @@ def main(argv=None):
         folder = Path(env("SIGNOFF_DIR"))
         if corner not in PRESETS:
             raise BenchError(f"no preset codes for corner {corner}")
+        if args.loop:
+            loop_bench(folder, corner)
+            print(f"cpu_s = {child_cpu():.0f}")
+            return 0
+        if moved_temperature(corner):
+            raise BenchError(f"{env('SIGNOFF_TEMP')} C is not the corner's own temperature; only "
+                             "relock_us is asked for there, and the relock run is not built yet")
         write_spiceinit(folder)
         print("run: block measurements, schematic")
         measured = measure_blocks(folder, PRESETS[corner])
@@ -852,6 +913,7 @@ def main(argv=None):
             tag = f"{round(vctrl * 100):d}"
             print(f"icp_up_{tag}_ua = {pump['up'] * 1e6:.4g}")
             print(f"icp_dn_{tag}_ua = {pump['dn'] * 1e6:.4g}")
+            print(f"pump_c_out_{tag}_ff = {pump['c_out'] * 1e15:.4g}")
         print(f"pfd_clock_to_q_ps = {pfd['clock_to_q'] * 1e12:.4g}")
         print(f"pfd_reset_pulse_ps = {pfd['pulse'] * 1e12:.4g}")
 
@@ -901,8 +963,6 @@ def main(argv=None):
             print(f"jitter_ps = {budget['jitter_ps']:.4g}")
             CPU_SECONDS["noise"] = child_cpu() - before
 
-        if args.loop:
-            split_run(folder, corner, measured)
 
         for kind, seconds in sorted(CPU_SECONDS.items()):
             print(f"cpu_{kind}_s = {seconds:.0f}")

@@ -84,7 +84,15 @@ The run starts with the filter discharged and releases rst_n at 20 ns. The cold 
 Against the transistors
 -----------------------
 
-With ``--loop`` the bench goes on to the loop bench's split run (benches/loop.py: the oscillator fit, the transistor run of 40 reference cycles and the settling run) and then runs the behavioural loop with fixed codes from the transistor run's own start: its band, its vctrl and its first phase error. measure/agreement.py compares the two over the transistor run's window and the bench prints agreement_pct. The loop bench in signoff/vielock.toml still runs benches/loop.py, because the one run of ``--loop`` at tt stopped in the oscillator fit.
+The loop bench in signoff/vielock.toml is this script with ``--loop``. It makes the split run of benches/loop.py (the oscillator fit, the transistor run of 20 reference cycles and the settling run), with the block runs in the settling run's lane, and then runs the behavioural loop with fixed codes from the transistor run's own start: its band, its start vctrl and its first phase error. measure/agreement.py compares the two over the transistor run's window and the bench prints agreement_pct, the worst of five parts:
+
+- the vctrl kick of the first three pump pulses,
+- the vctrl ramp over the rest of the window,
+- the VCO's gain against vctrl, fitted with a first-order lag,
+- that lag,
+- the phase error at each compared edge.
+
+A loop gain 25% off or a missing control-port lag fails the 20% row (tests/test_agreement.py).
 
 Results
 -------

@@ -119,6 +119,47 @@ def port_network(frequency, admittance):
     return resistance, capacitance
 
 
+def port_step(t, current, start, step):
+    """Series R and C of a port from the current that a voltage step of `step`
+    at `start` draws into it, fitted as a shunt capacitance and one series RC.
+    The current before the step is taken as the port's own and removed."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or len(t) < 3:
+        raise ValueError("time and current must be one-dimensional and of equal length")
+    if not np.all(np.isfinite(current)) or np.any(np.diff(t) <= 0):
+        raise ValueError("current is not finite or time does not rise")
+    if step == 0:
+        raise ValueError("step is zero")
+    before = (t < start) & (t >= start - 0.5e-9)
+    if np.count_nonzero(before) < 2 or t[-1] < start + 1e-9:
+        raise ValueError("the record does not span the step")
+    baseline = np.trapezoid(current[before], t[before]) / (t[before][-1] - t[before][0])
+    after = t >= start
+    time = t[after] - start
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (
+        current[after][1:] + current[after][:-1] - 2 * baseline))]) / step
+    if charge[-1] <= 0:
+        raise ValueError("the port took no charge with the step")
+
+    # The first 50 ps hold the source's edge.
+    fitted = time > 50e-12
+    best = None
+    for tau in np.geomspace(10e-12, time[-1], 400):
+        basis = np.column_stack([np.ones(np.count_nonzero(fitted)), 1 - np.exp(-time[fitted] / tau)])
+        values, *_ = np.linalg.lstsq(basis, charge[fitted], rcond=None)
+        error = float(np.max(np.abs(basis @ values - charge[fitted])))
+        if values[1] > 0 and values[0] >= 0 and (best is None or error < best[0]):
+            best = (error, tau, values)
+    if best is None:
+        raise ValueError("the step response fits no RC network")
+    error, tau, (shunt, capacitance) = best
+    if tau > 0.5 * time[-1]:
+        raise ValueError(f"the port's time constant {tau:.3g} s is not settled in the record")
+    return {"r": float(tau / capacitance), "c": float(capacitance), "cin": float(shunt),
+            "fit_error": error / charge[-1]}
+
+
 # PHASE ERROR
 def phase_edges(t, phase):
     # Times at which a phase in cycles passes a whole number, rising.
