@@ -245,12 +245,12 @@ C {sg13g2_pr/cap_cmim.sym} 1280 1560 0 0 {name=Cvb1 model=cap_cmim w=25.00e-6 l=
 C {lab_pin.sym} 1280 1530 0 0 {name=l133 lab=vb1}
 C {lab_pin.sym} 1280 1590 0 0 {name=l134 lab=vss}
 T {940 fF, AC ground for the gate feeds} 1320 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1560 0 0 {name=M4 l=0.13u w=65u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1560 0 0 {name=M4 l=0.13u w=82.5u ng=33 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1590 0 1 {name=l135 lab=ct}
 C {lab_pin.sym} 1580 1560 0 0 {name=l136 lab=g4}
 C {lab_pin.sym} 1620 1530 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 1620 1560 0 1 {name=l138 lab=vdd}
-T {tail, 52x Mvi} 1640 1600 0 0 0.2 0.2 {}
+T {tail, 66x Mvi, so the slow corner trips by code 4} 1640 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=Mu0 l=0.13u w=8.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 1 {name=l139 lab=ct}
 C {lab_pin.sym} -20 1820 0 0 {name=l140 lab=ug0}
