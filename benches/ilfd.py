@@ -32,7 +32,9 @@ FREE_STEP = 5e-12
 # starts from the kick.
 TRIM_FIRST = 8e-9
 TRIM_STEP = 4e-9
-CLOCK_LEAD = 0.5e-9
+# At ss the detector's latch takes about 0.5 ns to change state, so peak_hi is
+# sampled 1.4 ns after the clock edge.
+CLOCK_LEAD = 1.5e-9
 # The logic counts for 1.94 us with the prescaler read at the end. Here each
 # code is counted for 5 ns and the open fb cycle at each end is interpolated
 # from the edge times, which resolves far finer than the 0.9% bank step. The
