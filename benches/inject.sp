@@ -6,7 +6,7 @@ ilfd injection currents at 15.1 GHz
 * Codes that the ilfd bench's calibration leaves at each corner, picked by the
 * supply because the deck is not told its corner.
 .param bank={vdd < 1.17 ? 6 : (vdd > 1.23 ? 9 : 7)}
-.param tail=4
+.param tail={vdd < 1.17 ? 3 : 2}
 .param b0={vdd*(bank-2*floor(bank/2))} b1={vdd*(floor(bank/2)-2*floor(bank/4))}
 .param b2={vdd*(floor(bank/4)-2*floor(bank/8))} b3={vdd*floor(bank/8)}
 

@@ -4,9 +4,9 @@
 # outside the lock window. The ILFD codes are those that the ilfd bench's trim
 # and centring leave at each corner.
 PRESETS = {
-    "tt": {"band": 8, "ilfd_bank": 7, "ilfd_tail": 5},
-    "slow": {"band": 4, "ilfd_bank": 6, "ilfd_tail": 6},
-    "fast": {"band": 13, "ilfd_bank": 9, "ilfd_tail": 4},
+    "tt": {"band": 8, "ilfd_bank": 7, "ilfd_tail": 2},
+    "slow": {"band": 4, "ilfd_bank": 6, "ilfd_tail": 3},
+    "fast": {"band": 13, "ilfd_bank": 9, "ilfd_tail": 2},
 }
 
 # The crossings outside CI take the codes of the locked corner with the same process.

@@ -58,6 +58,21 @@ ILFD and peak detector
 - **Injection phase 47 to 71° with the redesigned ILFD.** The inject bench at 15.1 GHz with the calibrated codes (schematic) gave 70.98° at tt, 47.48° at slow and 70.48° at fast. M1 now leads the output by 25 to 30° and carries most of the injection (248, 124 and 396 µA), while M2 lags by 17 to 45° and M4 by 1.5 to 16°. Moving C2 and C4 together, in hand runs at tt, did not close the gap: 48 and 48 fF gave 72.8°, 24 and 64 fF gave 61.0°, 192 and 192 fF gave 68.4°, and 384 and 96 fF gave 83.2°, each against 96 and 96 fF in the frozen design. The M2 and M4 paths lag further as C2 shrinks, so the common node behaves as a current-driven capacitance rather than a stiff source, and a fix needs a lead that does not depend on its impedance. The locking range holds at every corner despite the spread, and injection_phase stays pending.
 - **Trim stops at code 0 at ss, −40 °C (open).** At the slow process and −40 °C, in the crossings run and in the slow corner's cold calibration, peak_hi was set at code 0 while a free run at code 0 settles near 0.16 V zero-peak a side and the locked tank swings 0.22 V. The peak detector's trip is judged by its own bench at the three corners only, so its trip at this crossing is not known. The trim row passes, and the swing left at 125 °C after this trim is 0.17 V.
 - **VCO bench slower and its bands lower with the redesigned ILFD as load (open).** The wider M1 behind 200 fF loads the VCO tank more, so the band that puts 15 GHz near vctrl 0.6 V moved from 8 to 5 at tt and from 4 to 1 at slow, and at tt the band chosen at −40 °C locks at 1.001 V at 125 °C. The larger cell also made the vco bench at tt take 15.9 minutes (884 s of CPU), past its 15-minute limit. The rows stand in the pending list with the figures of a run with a longer limit.
+- **Trim code 5 at tt and 6 at slow after the peak detector's mend.** Once the detector's followers were AC-coupled, peak_hi no longer set about two codes early, and the ilfd bench trimmed past the row's code 4. Free runs of the bench's calibration deck at bank 8, stepped as its trim steps them (clk_ref8 then 0.5 ns ahead of each step, M4 at 52 units, schematic), gave these swings, zero-peak a side:
+
+  ==================  =====  =====  =====  =====  =====  ==================
+  Case                66     73     80     87     94     peak_hi first set
+  ==================  =====  =====  =====  =====  =====  ==================
+  tt, 25 °C           0.226  0.253  0.278  0.301  0.322  87 units
+  slow, 125 °C        0.216  0.246  0.274  0.300  0.324  94 units
+  slow, −40 °C        0.223  0.250  0.274  0.296  0.316  87 units
+  fast, −40 °C        0.219  0.246  0.270  0.292  0.312  80 units
+  fast, 125 °C        0.255  0.287  0.317  0.347  0.374  80 units
+  ==================  =====  =====  =====  =====  =====  ==================
+
+  The columns are the tail in units of the 50 µA reference. Inside the tank and at this pace, peak_hi first set above 0.27 V in every case but fast at −40 °C (0.25 to 0.27 V), while the peakdet bench reads 252.7, 269.9 and 241.8 mV at tt, slow and fast. The slow corner at 125 °C needs more than 87 and at most 94 units, with about 3.4 mV of swing a unit near the trip. The tail also settles slowly after each step. Holding code 4 at tt, the ILFD's supply current rose from 3.83 mA 4 ns after the step to 3.93 mA after about 12 ns, and peak_hi set once the swing had crept to 0.283 V. The bench holds a code 4 ns where the logic holds 0.3 µs, so its trim errs high.
+- **Attempt 1 on the trim code: M4 at 66 units.** For code 4 to carry the 94 units that slow needs at 125 °C, M4 went from 52 to 66 units (82.5/0.13 µm) and the 0.35 mA units stayed. Each corner then reaches the trip with the same total tail as before or less, so the lock, headroom, drift and power rows were expected to hold. The ilfd bench (schematic) trimmed to code 2 at tt, 3 at slow and 2 at fast, with every ILFD row met at its corners. At tt the trim now stops at 80 units, where code 4 with the old base had not tripped, because fewer units switch on the way and the tail lags less. The figures are in the ILFD note (Results).
+- **Trim decided before the detector's latch had settled.** In the first run of attempt 1 the slow corner's calibration at −40 °C stopped at code 0, with a free-running swing near 0.22 V. peak_hi had come up high from the start-up before the first clock, and at ss the latch took about 0.5 ns to fall after clk_ref8 rose, so the sample 0.4 ns after the edge still read it high. At slow and 125 °C the trip at code 3 was read at 0.75 V, only 0.06 V above the bench's threshold. clk_ref8 now rises 1.5 ns before each step, and the cold calibration at slow trims to code 2, which raised the swing left at 125 °C from 0.242 to 0.297 V.
 - **Second transient of a session started latched.** In one ngspice session a second tran after an alter began with outp at −0.9 V and the tank stuck in one latched state, so the centring counted the CML divider's own oscillation (the same fb periods for three bank codes). The ilfd bench reloads the circuit (reset) and replays its settings before every lock run.
 - **Centring counts read high while the dividers settled.** Counted from a fresh start in each 14 ns run, fb ran 0.36% fast at slow and 0.17% fast at fast across the window, about half a bank step, although the ILFD itself had settled within 3 ns. The CML dividers take their clock through 216 fF and 20 kΩ (4.3 ns), so the chain's delay was still moving. Trim and centring now run as one transient that stops at each decision and resumes with the new code, as the logic steps the codes with everything running. Counting starts after 24 ns, and a window whose two halves differ by more than 0.15% is followed by the next, up to three.
 - **Trim tripped on the start-up kick.** The peak detector's hold node droops 5 mV a half period, so it kept the peak of the 1 mA start-up kick and set peak_hi at code 1. The trim run starts from a 0.5 mA kick, below the trip.

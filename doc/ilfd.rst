@@ -25,13 +25,13 @@ Tank and injectors
 
 - M1a/M1b are thick-oxide nMOS (48/0.45 µm), gates AC-coupled through 200 fF and biased at vb1 through 20 kΩ. They run ohmic at about 250 Ω each.
 - M2 (40/0.13 µm) sits across the tank, and its gate takes cm through 96 fF with 340 Ω to vb2. vb2 is one weak-inversion Vgs above the tank level (about 1.5 µA in a 40 µm diode on the replica's return node), so M2 conducts near each trough at every corner.
-- M4 (65/0.13 µm) takes cm through 96 fF with 340 Ω to vbp. A unit that is on takes its gate from M4's gate g4 through a transmission gate, so it carries the second harmonic too. A unit that is off has its gate parked at vdd and leaves only the switch junctions on g4.
+- M4 (82.5/0.13 µm) takes cm through 96 fF with 340 Ω to vbp. A unit that is on takes its gate from M4's gate g4 through a transmission gate, so it carries the second harmonic too. A unit that is off has its gate parked at vdd and leaves only the switch junctions on g4.
 - The bank is 6, 12, 24 and 48 fF a side with nMOS switches of 2 to 16 µm, about 0.9% a step, and 29 fF is fixed across the tank. About a third of the tank capacitance a side is MIM, which holds the temperature drift of the centre below 0.4% (see Results).
 
 Bias
 ----
 
-The tail current does not come from the beta multiplier. An amplifier holds vbg across Rt (12 kΩ rppd) through the pMOS Mvi, whose gate is vbp, so the tail is 52 units of 50 µA plus 7 units a tail bit, and it moves with rppd alone. The 2 pF on vbp is the loop's dominant pole.
+The tail current does not come from the beta multiplier. An amplifier holds vbg across Rt (12 kΩ rppd) through the pMOS Mvi, whose gate is vbp, so the tail is 66 units of 50 µA plus 7 units a tail bit, and it moves with rppd alone. The base is sized so that the slow corner at 125 °C reaches the peak detector's trip by code 4. The 2 pF on vbp is the loop's dominant pole.
 
 M1's conductance is held against an rppd. Two 20 µA copies of the tail reference feed Rref (6 kΩ) and the replica Mrep, one finger of M1, both returned to a diode near the tank's DC level. A two-stage amplifier sets vb1 so that Mrep matches Rref, which makes M1 1/24 of Rref over temperature. Its second stage is a thick-oxide nMOS with a 50 kΩ load to vdd25, compensated by 200 fF across it, and vb1 is decoupled by 940 fF.
 
@@ -42,7 +42,7 @@ The logic trims the tail from code 0 one unit at a time until peak_hi is set (0.
 
 The ilfd bench does the same with the transistor peak detector and divider chain. Trim and centring run in one transient that stops at each decision:
 
-- code 0 is held 8 ns, every further code 4 ns, with clk_ref8 rising 0.5 ns before each step;
+- code 0 is held 8 ns, every further code 4 ns, with clk_ref8 rising 1.5 ns before each step, so that the detector's latch has settled when peak_hi is read;
 - counting starts after 24 ns, each code settles 3 ns and is counted for 5 ns, with the open fb cycle at each end interpolated from edge times in place of the logic's 1.94 µs count;
 - a window whose halves differ by more than 0.15% is followed by the next one, and the bench fails after three such windows.
 
@@ -53,26 +53,28 @@ At the slow and fast corners, whose temperature is one end of the range, the ben
 Results
 -------
 
-Figures of the ilfd bench on the schematic (``signoff sim signoff/vielock.toml ilfd --corner CORNER``). The edges at tt and fast are the ends of the ±9% bracket, so the range there is at least the figure given. CPU time is that of the bench's ngspice runs.
+Figures of the ilfd bench on the schematic (``signoff sim signoff/vielock.toml ilfd --corner CORNER``, one corner a run, with M4 at 66 units). The edges at tt and fast are the ends of the ±9% bracket, so the range there is at least the figure given. At slow and fast the trim code of the calibration at the other temperature end is given in parentheses. CPU time is that of the bench's ngspice runs.
 
-==========================  =======  =======  =======
-Figure                      tt       slow     fast
-==========================  =======  =======  =======
-trim code                   4        4        4
-bank code                   7        6        9
-centre (GHz)                15.048   14.975   14.995
-lock low (GHz)              13.778   14.386   13.729
-lock high (GHz)             16.318   15.649   16.260
-largest bank step (%)       0.79     0.83     0.67
-power (mW)                  4.85     3.96     5.77
-M4 least Vsd (V)            0.461    0.348    0.518
-swing after cold trim (V)   n/a      0.171    0.344
-swing after hot trim (V)    n/a      0.316    0.289
-tank drift, −40 to 125 °C   n/a      −0.31%   0.29%
-CPU (s)                     225      356      354
-==========================  =======  =======  =======
+==========================  =======  ============  ============
+Figure                      tt       slow          fast
+==========================  =======  ============  ============
+trim code                   2        3 (2, −40)    2 (1, 125)
+bank code                   7        6             9
+centre (GHz)                15.026   14.957        14.965
+lock low (GHz)              13.758   14.284        13.702
+lock high (GHz)             16.294   15.714        16.227
+largest bank step (%)       0.79     0.83          0.67
+power (mW)                  4.84     4.27          5.75
+M4 least Vsd (V)            0.455    0.333         0.510
+swing after cold trim (V)   n/a      0.297         0.345
+swing after hot trim (V)    n/a      0.337         0.291
+tank drift, −40 to 125 °C   n/a      0.39%         0.18%
+CPU (s)                     203      302           344
+==========================  =======  ============  ============
 
-The drift cases held lock at both test frequencies at slow and fast. The inject bench (schematic, same codes, 15.1 GHz) gives an injection spread of 70.98°, 47.48° and 70.48° at tt, slow and fast, against 30° allowed.
+The drift cases held lock at both test frequencies at slow and fast. Inside the tank peak_hi sets at 0.27 to 0.32 V zero-peak a side at this pace, above the peakdet bench's figures, and the trim leaves 0.31 to 0.32 V once locked at the centre (Design failures, ILFD and peak detector).
+
+The inject bench (``signoff sim signoff/vielock.toml inject --corner CORNER``, schematic, the codes above, 15.1 GHz) gives an injection spread of 68.18°, 52.91° and 66.39° at tt, slow and fast, against 30° allowed. M1 delivers 244, 128 and 391 µA and leads the output by 30.4°, 36.1° and 26.7°, M2 delivers 109, 79 and 134 µA and lags by 37.8°, 16.8° and 39.6°, and M4 delivers 99, 64 and 128 µA and lags by 19.1°, 5.3° and 18.3°. The bench took 132, 133 and 140 s of CPU.
 
 At the crossings (``make crossings-ilfd``, schematic) every row holds:
 
