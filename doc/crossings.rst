@@ -222,7 +222,7 @@ Mends
 -----
 
 - **Peak detector stuck at ss and −40 °C.** The trough followers took their gates from the tank, so the hold node sat a pMOS Vsg above the tank level and pkx 0.15 V higher still. At slow_cold that put pkx at 1.09 V on a 1.14 V supply, M6 and M9 left saturation and peak_hi was set at every amplitude, so the bench stopped with trip_error. The followers are now AC-coupled through 150 fF, with their gates and the replica's gate at cmr, 0.15 of vdd from an rppd divider that en switches off. R1 went from 32.31 to 33.28 µm to recentre the trip. The peakdet bench then gives 252.7 mV at tt, 269.9 mV at slow and 241.8 mV at fast (``signoff sim signoff/vielock.toml peakdet --corner tt,slow,fast``, 251 s of CPU for the three), and the two crossings that differ from slow and fast only in temperature and supply are now rows of their own (peakdet_trip_slow_cold, peakdet_trip_fast_hot_low).
-- **ILFD after the detector mend.** The ilfd bench takes the peak detector, so it was run again at the three locked corners (``signoff sim benches/crossings.toml ilfd --corner C``). Every ILFD row holds at its corners except ilfd_trim_code, which reads 5 at tt and 6 at slow against at most 4 (4 at fast). Inside the tank the old detector had run with M6 out of saturation even at tt, so it tripped early, and the ILFD's own runs had stopped at code 4 at all three corners. The drift swing at slow, with codes from −40 °C run at 125 °C, rose from 0.171 to 0.322 V. Raising the ILFD's base tail is left to the ILFD, so the row is in the pending list.
+- **ILFD after the detector mend.** The ilfd bench takes the peak detector, so it was run again at the three locked corners (``signoff sim benches/crossings.toml ilfd --corner C``). Every ILFD row holds at its corners except ilfd_trim_code, which reads 5 at tt and 6 at slow against at most 4 (4 at fast). Inside the tank the old detector had run with M6 out of saturation even at tt, so it tripped early, and the ILFD's own runs had stopped at code 4 at all three corners. The drift swing at slow, with codes from −40 °C run at 125 °C, rose from 0.171 to 0.322 V. Raising the ILFD's base tail was left to the ILFD, where M4 went from 52 to 66 units and the trim now reads 2, 3 and 2 at tt, slow and fast (ILFD note, Results).
 
 ======  =========  =========  ==============  ===============  ==========  =======
 Corner  Trim code  Bank code  Lock low (GHz)  Lock high (GHz)  Power (mW)  CPU (s)

@@ -56,7 +56,7 @@ ILFD and peak detector
 - **Attempt 4: M2's bias follows the threshold.** vb2 is now one weak-inversion Vgs (about 1.5 µA in a 4 µm nMOS diode) above the replica's tank-level node. In free runs at code 4 the fast tank at 125 °C swung 0.29 V, against 0.12 V with a first sizing (10 µA in a 1 µm diode, vb2 at 1.08 V), and the slow tank at code 3 swung 0.25 V. The ilfd bench then trimmed to code 5 at slow and at fast, because M2 now conducted more at slow (vb2 0.38 V above the tank against 0.24 V before).
 - **Attempt 5: M2's bias a tenth of the density.** The vb2 diode is 40 µm wide at the same 1.5 µA, which lowers vb2 by about 0.1 V at 125 °C and 0.07 V at −40 °C. Free runs at code 4 (schematic) swung 0.31 V at slow, 0.29 V at fast, 0.29 V at ss −40 °C and 0.35 V at ff 125 °C. The ilfd bench (schematic) then gave 14.29 to 15.73 GHz at slow (9.5%, trim 4, bank 6) and beyond 13.72 and 16.24 GHz at fast (trim 4, bank 9) with both drift cases held, but 6.03 mW at fast. M4 went from 56 to 52 units, about 0.28 mW less at fast, and the design was frozen there.
 - **Injection phase 47 to 71° with the redesigned ILFD.** The inject bench at 15.1 GHz with the calibrated codes (schematic) gave 70.98° at tt, 47.48° at slow and 70.48° at fast. M1 now leads the output by 25 to 30° and carries most of the injection (248, 124 and 396 µA), while M2 lags by 17 to 45° and M4 by 1.5 to 16°. Moving C2 and C4 together, in hand runs at tt, did not close the gap: 48 and 48 fF gave 72.8°, 24 and 64 fF gave 61.0°, 192 and 192 fF gave 68.4°, and 384 and 96 fF gave 83.2°, each against 96 and 96 fF in the frozen design. The M2 and M4 paths lag further as C2 shrinks, so the common node behaves as a current-driven capacitance rather than a stiff source, and a fix needs a lead that does not depend on its impedance. The locking range holds at every corner despite the spread, and injection_phase stays pending.
-- **Trim stops at code 0 at ss, −40 °C (open).** At the slow process and −40 °C, in the crossings run and in the slow corner's cold calibration, peak_hi was set at code 0 while a free run at code 0 settles near 0.16 V zero-peak a side and the locked tank swings 0.22 V. The peak detector's trip is judged by its own bench at the three corners only, so its trip at this crossing is not known. The trim row passes, and the swing left at 125 °C after this trim is 0.17 V.
+- **Trim stopped at code 0 at ss, −40 °C.** At the slow process and −40 °C, in the crossings run and in the slow corner's cold calibration, peak_hi was set at code 0 while a free run at code 0 settles near 0.16 V zero-peak a side and the locked tank swings 0.22 V, and the swing left at 125 °C after this trim was 0.17 V. The detector's mend (Crossings note) moved the slow corner's cold calibration off code 0. With M4 at 66 units it stopped at code 0 once more, because the bench read peak_hi before the latch had settled (see the note on the trim decision below). With the later sample, the crossing run (``make crossings-ilfd``, schematic) trims to code 2 at −40 °C and leaves 0.296 V at 125 °C.
 - **VCO bench slower and its bands lower with the redesigned ILFD as load (open).** The wider M1 behind 200 fF loads the VCO tank more, so the band that puts 15 GHz near vctrl 0.6 V moved from 8 to 5 at tt and from 4 to 1 at slow, and at tt the band chosen at −40 °C locks at 1.001 V at 125 °C. The larger cell also made the vco bench at tt take 15.9 minutes (884 s of CPU), past its 15-minute limit. The rows stand in the pending list with the figures of a run with a longer limit.
 - **Trim code 5 at tt and 6 at slow after the peak detector's mend.** Once the detector's followers were AC-coupled, peak_hi no longer set about two codes early, and the ilfd bench trimmed past the row's code 4. Free runs of the bench's calibration deck at bank 8, stepped as its trim steps them (clk_ref8 then 0.5 ns ahead of each step, M4 at 52 units, schematic), gave these swings, zero-peak a side:
 
@@ -71,7 +71,7 @@ ILFD and peak detector
   ==================  =====  =====  =====  =====  =====  ==================
 
   The columns are the tail in units of the 50 µA reference. Inside the tank and at this pace, peak_hi first set above 0.27 V in every case but fast at −40 °C (0.25 to 0.27 V), while the peakdet bench reads 252.7, 269.9 and 241.8 mV at tt, slow and fast. The slow corner at 125 °C needs more than 87 and at most 94 units, with about 3.4 mV of swing a unit near the trip. The tail also settles slowly after each step. Holding code 4 at tt, the ILFD's supply current rose from 3.83 mA 4 ns after the step to 3.93 mA after about 12 ns, and peak_hi set once the swing had crept to 0.283 V. The bench holds a code 4 ns where the logic holds 0.3 µs, so its trim errs high.
-- **Attempt 1 on the trim code: M4 at 66 units.** For code 4 to carry the 94 units that slow needs at 125 °C, M4 went from 52 to 66 units (82.5/0.13 µm) and the 0.35 mA units stayed. Each corner then reaches the trip with the same total tail as before or less, so the lock, headroom, drift and power rows were expected to hold. The ilfd bench (schematic) trimmed to code 2 at tt, 3 at slow and 2 at fast, with every ILFD row met at its corners. At tt the trim now stops at 80 units, where code 4 with the old base had not tripped, because fewer units switch on the way and the tail lags less. The figures are in the ILFD note (Results).
+- **Attempt 1 on the trim code: M4 at 66 units.** For code 4 to carry the 94 units that slow needs at 125 °C, M4 went from 52 to 66 units (82.5/0.13 µm) and the 0.35 mA units stayed. Each corner then reaches the trip with the same total tail as before or less, so the lock, headroom, drift and power rows were expected to hold. With the bench's sampling mended (next note), the ilfd bench (``signoff sim signoff/vielock.toml ilfd --corner CORNER``, schematic) trimmed to code 2 at tt, 3 at slow (2 at −40 °C) and 2 at fast (1 at 125 °C), with every ILFD row met at its corners. At tt the trim now stops at 80 units, where code 4 with the old base had not tripped, because fewer units switch on the way and the tail lags less. The figures are in the ILFD note (Results).
 - **Trim decided before the detector's latch had settled.** In the first run of attempt 1 the slow corner's calibration at −40 °C stopped at code 0, with a free-running swing near 0.22 V. peak_hi had come up high from the start-up before the first clock, and at ss the latch took about 0.5 ns to fall after clk_ref8 rose, so the sample 0.4 ns after the edge still read it high. At slow and 125 °C the trip at code 3 was read at 0.75 V, only 0.06 V above the bench's threshold. clk_ref8 now rises 1.5 ns before each step, and the cold calibration at slow trims to code 2, which raised the swing left at 125 °C from 0.242 to 0.297 V.
 - **Second transient of a session started latched.** In one ngspice session a second tran after an alter began with outp at −0.9 V and the tank stuck in one latched state, so the centring counted the CML divider's own oscillation (the same fb periods for three bank codes). The ilfd bench reloads the circuit (reset) and replays its settings before every lock run.
 - **Centring counts read high while the dividers settled.** Counted from a fresh start in each 14 ns run, fb ran 0.36% fast at slow and 0.17% fast at fast across the window, about half a bank step, although the ILFD itself had settled within 3 ns. The CML dividers take their clock through 216 fF and 20 kΩ (4.3 ns), so the chain's delay was still moving. Trim and centring now run as one transient that stops at each decision and resumes with the new code, as the logic steps the codes with everything running. Counting starts after 24 ns, and a window whose two halves differ by more than 0.15% is followed by the next, up to three.

@@ -76,20 +76,18 @@ The drift cases held lock at both test frequencies at slow and fast. Inside the 
 
 The inject bench (``signoff sim signoff/vielock.toml inject --corner CORNER``, schematic, the codes above, 15.1 GHz) gives an injection spread of 68.18°, 52.91° and 66.39° at tt, slow and fast, against 30° allowed. M1 delivers 244, 128 and 391 µA and leads the output by 30.4°, 36.1° and 26.7°, M2 delivers 109, 79 and 134 µA and lags by 37.8°, 16.8° and 39.6°, and M4 delivers 99, 64 and 128 µA and lags by 19.1°, 5.3° and 18.3°. The bench took 132, 133 and 140 s of CPU.
 
-At the crossings (``make crossings-ilfd``, schematic) every row holds:
+At the crossings (``make crossings-ilfd``, schematic, M4 at 66 units) every row holds:
 
 ==========================  ================  ================
 Figure                      ss, 1.14 V, −40   ff, 1.26 V, 125
 ==========================  ================  ================
-trim code (highest)         0 (4)             3 (4)
-bank code                   5                 8
-lock low (GHz)              14.200            14.116
-lock high (GHz)             15.977            15.979
-power (mW)                  2.72              5.17
-M4 least Vsd (V)            0.348             0.533
-swing after cold trim (V)   0.170             0.345
-swing after hot trim (V)    0.316             0.291
-CPU (s)                     355               360
+trim code (highest)         2 (3)             1 (2)
+bank code                   6                 8
+lock low (GHz)              13.742            14.105
+lock high (GHz)             16.275            15.965
+power (mW)                  4.09              5.17
+M4 least Vsd (V)            0.333             0.523
+swing after cold trim (V)   0.296             0.346
+swing after hot trim (V)    0.336             0.292
+CPU (s)                     398               390
 ==========================  ================  ================
-
-At ss and −40 °C peak_hi was set at code 0 with the locked tank at 0.22 V zero-peak, below the 0.25 V trip. The peak detector's trip is not characterised at this crossing.
