@@ -72,7 +72,7 @@ tank drift, −40 to 125 °C   n/a      0.39%         0.18%
 CPU (s)                     203      302           344
 ==========================  =======  ============  ============
 
-The drift cases held lock at both test frequencies at slow and fast. Inside the tank peak_hi sets at 0.27 to 0.32 V zero-peak a side at this pace, above the peakdet bench's figures, and the trim leaves 0.31 to 0.32 V once locked at the centre (Design failures, ILFD and peak detector).
+The drift cases held lock at both test frequencies at slow and fast. Inside the tank peak_hi sets at 0.25 to 0.32 V zero-peak a side at this pace, above the peakdet bench's figures, and the trim leaves 0.31 to 0.32 V once locked at the centre (Design failures, ILFD and peak detector).
 
 The inject bench (``signoff sim signoff/vielock.toml inject --corner CORNER``, schematic, the codes above, 15.1 GHz) gives an injection spread of 68.18°, 52.91° and 66.39° at tt, slow and fast, against 30° allowed. M1 delivers 244, 128 and 391 µA and leads the output by 30.4°, 36.1° and 26.7°, M2 delivers 109, 79 and 134 µA and lags by 37.8°, 16.8° and 39.6°, and M4 delivers 99, 64 and 128 µA and lags by 19.1°, 5.3° and 18.3°. The bench took 132, 133 and 140 s of CPU.
 
