@@ -54,7 +54,7 @@ N_DIV = 24
 ICP = 200e-6                 # icp code 2
 STEPS_PER_CYCLE = 50
 START_ERROR = 150e-12        # feedback late at the first compared edge
-T_ENABLE = 12e-9             # pump enabled once the ILFD and dividers run
+T_ENABLE = 8e-9              # pump enabled once the ILFD and dividers run, from 4.6 to 5.8 ns
 T_SETTLE_ENABLE = 2.6e-9
 MODEL_PHASE = 0.75           # feedback low at the operating point
 SETTLE_STEP = 10e-12
@@ -324,6 +324,7 @@ def nodesets(path, skip):
 # whose nanoampere currents do not move the loop within a run.
 ATTEMPTS = (("noopiter", "1"), ("noopiter rshunt=1e9", "1"), ("noopiter", "0.01"))
 FIXTURE = "i=(v(vctrl)-v(preset_source))*v(preset_control)"
+CORE_ATTEMPT = "noopiter rshunt=1e9"
 
 
 def operating_points(folder, name, body, initial, first=None):
@@ -605,9 +606,10 @@ def preset_phase(folder, preset, vctrl0, vdd):
     first_delay = 0.3e-9
     body, initial = core_deck(preset, vctrl0, first_delay, None)
     earliest = cp_enable_time() + START_ERROR + 0.1 * period
+    # The plain attempt failed at tt and slow after about three minutes.
     data, options = simulate(folder, "preset", (body, initial, tran_control(
         vco_step(), earliest + 1.1 * period, "v(xcore.xref.ref) v(xcore.fb)", "preset.txt")),
-        "preset.txt")
+        "preset.txt", first=CORE_ATTEMPT)
     t = data["time"]
     fb_edges = edges.crossings(t, data["v(xcore.fb)"], vdd / 2)
     ref_edges = edges.crossings(t, data["v(xcore.xref.ref)"], vdd / 2)

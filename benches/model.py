@@ -809,7 +809,7 @@ def loop_bench(folder, corner):
     try:
         fit, whole, settled, measured = split.split_run(
             folder, PRESETS[corner], vdd, vdd25,
-            also=lambda: measure_blocks(blocks_folder, PRESETS[corner]))
+            also=lambda: measure_blocks(blocks_folder, PRESETS[corner], cases=False))
     except split.BenchError as error:
         raise BenchError(str(error)) from None
     split.print_fit(fit)
@@ -847,28 +847,32 @@ def linear_case(pump, network, kvco, vctrl):
     return {"icp": icp, "kvco": kvco, "vctrl": vctrl, "unity": unity, "margin": margin}
 
 
-def measure_blocks(folder, preset):
+def measure_blocks(folder, preset, cases=True):
     offset = warm_offset(folder, preset, preset["band"], V_PRESET)
     print(f"vco_warm_offset_mhz = {offset * 1e-6:.2f}")
     tuning = Tuning(folder, preset, offset)
     centre = tuning.search(N_DIV * F_REF, preset["band"])
     vctrl_centre, kvco_centre = tuning.lock(centre, N_DIV * F_REF)
-    for vctrl in LOCK_WINDOW:
+    for vctrl in LOCK_WINDOW if cases else ():
         tuning.frequency(centre, vctrl)
     curve = tuning.curve(centre)
 
     # A reference that no band can lock to has no bandwidth. Its case is left
     # out and counted in unlocked_cases, which has its own row.
     lock, missed = {"centre": (centre, vctrl_centre, kvco_centre)}, {}
-    for name, f_ref in zip(("ref_low", "ref_high"), REF_RANGE):
+    for name, f_ref in zip(("ref_low", "ref_high"), REF_RANGE if cases else ()):
         band = tuning.search(N_DIV * f_ref, centre)
         try:
             lock[name] = (band, *tuning.lock(band, N_DIV * f_ref))
         except (BenchError, ValueError) as error:
             missed[name] = f"{f_ref * 1e-6:.1f} MHz in, band {band}: {error}"
-    for name, vctrl in zip(("window_low", "window_high"), LOCK_WINDOW):
+    for name, vctrl in zip(("window_low", "window_high"), LOCK_WINDOW if cases else ()):
         nearest = sorted(curve, key=lambda point: abs(point[0] - vctrl))[:3]
         lock[name] = (centre, vctrl, blocks.slope_at(nearest, vctrl))
+
+    # the phase model's band slope needs a second band at the preset
+    if len(tuning.at_preset()) < 2:
+        tuning.frequency(centre + (1 if centre < 15 else -1), V_PRESET)
 
     port = vco_port(folder, preset, centre, vctrl_centre)
     pump = {vctrl: pump_currents(folder, vctrl) for vctrl in (LOCK_WINDOW[0], V_PRESET, LOCK_WINDOW[1])}

@@ -132,6 +132,9 @@ Model bench
 - **Noise budget broken by the merges.** The noise decks wrote the port lists of bias, VCO, ILFD, pump and filter by hand, and each redesign added ports (ib_var, ib_tune, vbg, vdd25, ilfd_bank3, hold). Their instance lines follow the new lists, and the divider edge run lasts four reference periods, since the chain's first feedback edge now comes near 2.1 ns.
 - **No band reaches 15.3 GHz at slow.** With the merged circuits the highest band gives 15.09 GHz at 0.77 V, and the bench first stopped with no figure at slow. The case is now left out of the bandwidth rows and counted in unlocked_cases, whose own row fails, so the other rows at slow are still judged.
 - **ILFD too slow for the window at 125 °C.** The free-running ILFD at its top bank gave 8 rising crossings between 0.8 and 2.6 ns. The run lasts 3.0 ns.
+- **Model against the transistors, first run: 27.6% (attempt 1).** The loop bench's first run as ``benches/model.py --loop`` at tt (``signoff sim signoff/vielock.toml loop --corner tt``, schematic, ILFD with the 52-unit tail) compared the behavioural loop from block runs with the 20 transistor cycles from the same start: kick 20.6%, ramp 27.6%, gain 5.1%, lag 24.8%, phase 20.1%. The model's control port came from an AC run at rest, 1.21 kΩ into 1.19 pF, and gave a lag of 1.47 ns against the transistors' 1.95 ns.
+- **Attempt 2, the port on the running VCO: 27.8%.** The varactors under the oscillation's swing take more charge for a step of vctrl than at rest. The port is now fitted to the current that a 20 mV step draws from the running VCO (measure.blocks.port_step), which gave 1.48 to 1.56 kΩ into 1.30 to 1.35 pF at tt. The lag then agreed within 3.5%, but the kick rose to 23.2% and the ramp stayed at 27.8% (scratch run of the bench's functions on the same transistor record). The phase error showed the model's VCO about 25 MHz fast of the transistor loop's: over 20 cycles the model's error fell 48 ps further.
+- **Attempt 3, a warm VCO and the pump's output capacitance: 20.2%.** The model's VCO points last 1.4 ns, inside the HBTs' and the bias's warm-up. One 10 ns run at the preset now gives the warm frequency, and every short point takes its offset (−18.9 MHz at tt). The pump's own output capacitance, 150 fF at vctrl 0.43 to 0.77 V from an AC run of the enabled pump with both switches off, now sits beside C2 in the model and in the linear loop. On the same transistor record the parts read kick 18.8%, ramp 20.2%, gain 4.4%, lag 3.6% and phase 6.1%. What is left is a vctrl that the transistors raise by about 12 mV a cycle from the fourth cycle on, against 6 to 8 mV in the model, at equal phase errors. Its cause is not shown yet. One candidate is the pump's enable, 0.32 ns before the first compared edge in the transistor run, whose settling a pump model of static currents does not carry. The bench's figures at the three corners are in the pending list.
 
 Transistor loop
 ---------------

@@ -17,12 +17,15 @@ Each run is its own small deck on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngsp
    * - VCO points
      - bias, VCO and coil, ILFD with its tank and first CML stage, buffer and clock tree; 1.4 ns at 50 steps a cycle, frequency from 0.6 ns
      - frequency against band and vctrl, corrected for the trapezoidal rule's (ωh)²/12
+   * - warm point
+     - the same circuit at the preset band and 0.6 V for 10 ns
+     - the frequency once 1 ns windows move less than 1 MHz, whose offset from the short point at the same code every VCO point takes
    * - control port
-     - the same circuit, AC at 4 MHz into vctrl
-     - one series R and C with the port's admittance at that frequency
+     - the same circuit, a 20 mV step of vctrl 2 ns into the run
+     - one series R and C fitted to the charge that the step draws from the running VCO
    * - pump
-     - bias and pump, output (and C1 node) held by sources, operating points
-     - up and down currents at 0.43, 0.6 and 0.77 V, tri-stated leakage, preset conductance and voltage
+     - bias and pump, output (and C1 node) held by sources, operating points and one AC point at 1 GHz
+     - up and down currents at 0.43, 0.6 and 0.77 V, tri-stated leakage, preset conductance and voltage, output capacitance with both switches off
    * - PFD
      - both reference buffers, PFD, pump and lock detector as load, equal edges
      - clock-to-up delay and reset pulse width

@@ -74,11 +74,12 @@ The crossings of the ranges (slow and cold, fast and hot at low supply, passives
 
 ### The closed loop
 
-The whole loop on transistors costs 17 to 25 s of CPU for each nanosecond at 50 steps a VCO cycle, so the loop bench makes the split run that the specification allows, at every corner:
+The whole loop on transistors costs 17 to 25 s of CPU for each nanosecond at 50 steps a VCO cycle, so the loop bench (`benches/model.py --loop`) makes the split run that the specification allows, at every corner, two ngspice runs at a time:
 
 - a fit run, the VCO with all its loads on transistors, measured once its frequency has stopped moving from the HBTs' self-heating (under 1 MHz from one 1 ns window to the next), at four points that give a cubic tuning curve. An AC run gives the control port's network, a 0.1 V step of vctrl on the running VCO gives the port's lag, and a short pump run gives its charge a cycle at equal edges;
-- a settling run, in which a Verilog-A model of the oscillator and dividers, fitted by the first run and carrying the port's network, the curve and the measured feedback edge, closes the loop through the transistor reference side (reference buffer, feedback buffer, PFD, lock detector, pump, filter, bias and prescalers) from the feedback 150 ps late. It goes on until the error drifts less than 0.1 ps over ten cycles, up to 192 cycles, and prints its static error;
-- twenty reference cycles with every block on transistors from the same phase step, which give the divide ratio, the sign of the correction and the locked power.
+- twenty reference cycles with every block on transistors, started at the fit's first estimate of the lock voltage from a phase step of about 150 ps, which give the divide ratio, the sign of the correction and the locked power. A first run with the pump off, beside the rest of the fit, places the reference;
+- a settling run beside it, in which a Verilog-A model of the oscillator and dividers, fitted by the first run and carrying the port's network, the curve and the measured feedback edge, closes the loop through the transistor reference side (reference buffer, feedback buffer, PFD, lock detector, pump, filter, bias and prescalers) from the feedback 150 ps late. It goes on until the error drifts less than 0.1 ps over ten cycles, up to 192 cycles, and prints its static error;
+- the model bench's block runs, and then the behavioural loop from the transistor run's own start, which the bench compares with the twenty transistor cycles (agreement_pct, doc/model.rst).
 
 The phase error is measured between the two buffered edges at the PFD inputs. The divider's own output rises in about 106 ps, and before the feedback was squared by a copy of the reference buffer the settling run settled near −58 ps and the whole transistor run ended at −48.6 ps.
 
