@@ -1,6 +1,6 @@
 PFD, pump and loop filter with the VCO control port, real bias and bandgap
 
-.param per=1.6n tedge=30p tstart=0.5n offset=0 step=15p vstart=0.6 settle=6
+.param per=1.6n tedge=30p tstart=0.5n offset=0 step=15p vstart=0.6 settle=3
 .options method=trap
 
 * SUPPLIES
@@ -66,14 +66,23 @@ set wr_vecnames
 option numdgt=12
 
 * WINDOWS
-* The pump settles over about five cycles after the start fixture lets go.
-* The two cycles before the step are on time and the second and third after
-* it late by step, each window closing 300 ps before a reference edge. A point
-* whose on-time charge still changes by more than drift_limit from one cycle
-* to the next is run again with twice the settling cycles.
+* The two cycles before the step are on time and the two after it late by
+* step, each window closing 300 ps before a reference edge. Cycle 0 holds the
+* PFD's start from its operating point and is never measured. A point whose
+* on-time charge still changes by more than drift_limit from one cycle to the
+* next is run again with more cycles before the step.
 set step = 15e-12
 set cycles = 2
 set drift_limit = 0.2e-15
+set settle_cycles = ( 3 6 12 )
+
+* OPERATING POINT ATTEMPTS
+* With ref and fb low the PFD's dynamic nodes and the disabled VCO's inner
+* nodes are held by leakage alone, which at -40 C is too small for Newton and
+* gmin stepping in some mismatch samples. The second attempt ties every node
+* to ground through 1 GOhm (rshunt). At the filter that draws below 0.9 nA,
+* about 0.0014 fC a cycle, against the 0.2 fC drift limit.
+set attempts = ( shunt plain )
 
 * ZERO-CHARGE OFFSET AT EACH VCTRL
 set index = 0
@@ -85,32 +94,50 @@ set slope_least = 1
 * the fixture between runs.
 foreach volts 0.33 0.43 0.6 0.77 0.87
   set settled = 0
-  foreach settle 6 12
+  foreach settle $settle_cycles
     if $settled eq 0
       let edge = 0.5e-9 + $settle * 1.6e-9 - 0.3e-9
       let on_start = edge - 2 * 1.6e-9
       let on_middle = edge - 1.6e-9
-      let late_start = edge + 1.6e-9
-      let late_stop = edge + 3 * 1.6e-9
+      let late_stop = edge + 2 * 1.6e-9
       set on_start = "$&on_start"
       set on_middle = "$&on_middle"
       set on_stop = "$&edge"
-      set late_start = "$&late_start"
       set late_stop = "$&late_stop"
-      alterparam vstart = $volts
-      alterparam settle = $settle
-      reset
-      tran 10p $late_stop
-      meas tran q_on integ i(vmeas) from=$on_start to=$on_stop
-      meas tran q_first integ i(vmeas) from=$on_start to=$on_middle
-      meas tran q_late integ i(vmeas) from=$late_start to=$late_stop
-      meas tran vend find v(vctrl) at=$on_stop
-      set charge_on = "$&q_on"
-      set charge_late = "$&q_late"
-      set vctrl_end = "$&vend"
-      let drift = abs(q_on - 2 * q_first)
-      set drift = "$&drift"
-      destroy all
+      set solved = 0
+      foreach attempt $attempts
+        if $solved eq 0
+          alterparam vstart = $volts
+          alterparam settle = $settle
+          reset
+          if $attempt eq shunt
+            option rshunt=1e9
+          end
+          tran 10p $late_stop
+          let ok = 0
+          meas tran q_on integ i(vmeas) from=$on_start to=$on_stop
+          meas tran q_first integ i(vmeas) from=$on_start to=$on_middle
+          meas tran q_late integ i(vmeas) from=$on_stop to=$late_stop
+          meas tran vend find v(vctrl) at=$on_stop
+          * a failed measure leaves its vector undefined, so ok stays 0
+          let ok = length(q_on) + length(q_first) + length(q_late) + length(vend)
+          if ok eq 4
+            set solved = 1
+            set charge_on = "$&q_on"
+            set charge_late = "$&q_late"
+            set vctrl_end = "$&vend"
+            let drift = abs(q_on - 2 * q_first)
+            set drift = "$&drift"
+          else
+            echo "pfdcp: run at $volts V failed in attempt $attempt"
+          end
+          destroy all
+        end
+      end
+      if $solved eq 0
+        echo "pfdcp: no run at $volts V in any attempt"
+        quit 1
+      end
       if $drift le $drift_limit
         set settled = 1
         set point_settle = $settle
@@ -134,6 +161,7 @@ foreach volts 0.33 0.43 0.6 0.77 0.87
   echo "charge_fc_$index = $&charge_fc"
   echo "slope_ua_$index = $&slope_ua"
   echo "vctrl_$index = $vctrl_end"
+  echo "settle_$index = $point_settle"
   if $drift > $drift_worst
     set drift_worst = $drift
   end
@@ -148,7 +176,6 @@ foreach volts 0.33 0.43 0.6 0.77 0.87
   if magnitude > $worst
     set worst = "$&magnitude"
     set worst_volts = $volts
-    set worst_settle = $point_settle
     let seconds = offset_ps * 1e-12
     set worst_offset = "$&seconds"
   end
@@ -163,24 +190,43 @@ let slope_min_ua = $slope_least * 1e6
 echo "slope_min_ua = $&slope_min_ua"
 
 * RIPPLE IN LOCK
-* At the worst vctrl and its zero-charge offset, for the spur.
-alterparam offset = $worst_offset
-alterparam step = 0
-alterparam vstart = $worst_volts
-alterparam settle = $worst_settle
-reset
-let edge = 0.5e-9 + $worst_settle * 1.6e-9 - 0.3e-9
-let lock_start = edge - 2 * 1.6e-9
-let lock_stop = edge + 3 * 1.6e-9
+* At the worst vctrl and its zero-charge offset, cycles 1 to 4 give the spur
+* and the residual charge. At tt the spur over cycles 5 to 8 read the same to
+* 0.01 dB.
+let lock_start = 0.5e-9 + 1.6e-9 - 0.3e-9
+let lock_stop = lock_start + 4 * 1.6e-9
 set lock_start = "$&lock_start"
 set lock_stop = "$&lock_stop"
-destroy all
-tran 10p $lock_stop
-meas tran q_lock integ i(vmeas) from=$lock_start to=$lock_stop
-let residual_fc = q_lock / 5 * 1e15
-echo "lock_residual_fc = $&residual_fc"
-echo "lock_vctrl = $worst_volts"
-wrdata pfdcp_lock.txt v(xvco.varp1) v(xvco.varp2)
+set solved = 0
+foreach attempt $attempts
+  if $solved eq 0
+    alterparam offset = $worst_offset
+    alterparam step = 0
+    alterparam vstart = $worst_volts
+    reset
+    if $attempt eq shunt
+      option rshunt=1e9
+    end
+    destroy all
+    tran 10p $lock_stop
+    let ok = 0
+    meas tran q_lock integ i(vmeas) from=$lock_start to=$lock_stop
+    let ok = length(q_lock)
+    if ok eq 1
+      set solved = 1
+      let residual_fc = q_lock / 4 * 1e15
+      echo "lock_residual_fc = $&residual_fc"
+      echo "lock_vctrl = $worst_volts"
+      wrdata pfdcp_lock.txt v(xvco.varp1) v(xvco.varp2)
+    else
+      echo "pfdcp: lock run failed in attempt $attempt"
+    end
+  end
+end
+if $solved eq 0
+  echo "pfdcp: no lock run in any attempt"
+  quit 1
+end
 .endc
 
 .end
