@@ -77,11 +77,12 @@ set drift_limit = 0.2e-15
 set settle_cycles = ( 3 6 12 )
 
 * OPERATING POINT ATTEMPTS
-* With ref and fb low the PFD's dynamic nodes and the disabled VCO's inner
-* nodes are held by leakage alone, which at -40 C is too small for Newton and
-* gmin stepping in some mismatch samples. The second attempt ties every node
-* to ground through 1 GOhm (rshunt). At the filter that draws below 0.9 nA,
-* about 0.0014 fC a cycle, against the 0.2 fC drift limit.
+* With ref and fb low the PFD's dynamic nodes (n2u, n2d) are held by leakage
+* alone, and at -40 C Newton, gmin and source stepping failed in 9 of 16
+* mismatch samples. Each run therefore first ties every node to ground through
+* 1 GOhm (rshunt). That draws below 0.9 nA at the filter, about 0.0014 fC a
+* cycle, and left every offset at tt the same to six digits. The plain deck is
+* the second attempt.
 set attempts = ( shunt plain )
 
 * ZERO-CHARGE OFFSET AT EACH VCTRL
