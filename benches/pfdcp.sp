@@ -54,6 +54,12 @@ xvco outp outn vctrl 0 0 0 0 ib_vco ib_var ib_tune 0 vdd25 vdd 0 vco
 .include spice/coil.sp
 xcoil outp outn vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 
+* PFD RESET STATE
+* With ref and fb low the PFD's dynamic nodes are held by leakage alone, so
+* the operating point is given the reset state. Without it 1 GOhm to ground
+* left up asserted in one fast sample, with hold 0.2 V above vctrl.
+.ic v(xpfd.n2u)={vdd} v(xpfd.n2d)={vdd}
+
 * START FIXTURE
 * Holds vctrl at vstart for the operating point and lets go within 1 ps.
 Vset vset 0 dc {vstart}
@@ -77,13 +83,11 @@ set drift_limit = 0.2e-15
 set settle_cycles = ( 3 6 12 )
 
 * OPERATING POINT ATTEMPTS
-* With ref and fb low the PFD's dynamic nodes (n2u, n2d) are held by leakage
-* alone, and at -40 C Newton, gmin and source stepping failed in 9 of 16
-* mismatch samples. Each run therefore first ties every node to ground through
-* 1 GOhm (rshunt). That draws below 0.9 nA at the filter, about 0.0014 fC a
-* cycle, and left every offset at tt the same to six digits. The plain deck is
-* the second attempt.
-set attempts = ( shunt plain )
+* At -40 C Newton, gmin and source stepping failed in 9 of 16 mismatch
+* samples, with NaN in the bias block. Each run therefore first ties every node
+* to ground through 1 GOhm (rshunt). That draws below 0.9 nA at the filter,
+* about 0.0014 fC a cycle. The plain deck is the second attempt.
+set shunts = ( 1e9 0 )
 
 * ZERO-CHARGE OFFSET AT EACH VCTRL
 set index = 0
@@ -106,13 +110,13 @@ foreach volts 0.33 0.43 0.6 0.77 0.87
       set on_stop = "$&edge"
       set late_stop = "$&late_stop"
       set solved = 0
-      foreach attempt $attempts
+      foreach shunt $shunts
         if $solved eq 0
           alterparam vstart = $volts
           alterparam settle = $settle
           reset
-          if $attempt eq shunt
-            option rshunt=1e9
+          if $shunt > 0
+            option rshunt=$shunt
           end
           tran 10p $late_stop
           let ok = 0
@@ -130,7 +134,7 @@ foreach volts 0.33 0.43 0.6 0.77 0.87
             let drift = abs(q_on - 2 * q_first)
             set drift = "$&drift"
           else
-            echo "pfdcp: run at $volts V failed in attempt $attempt"
+            echo "pfdcp: run at $volts V failed with rshunt $shunt"
           end
           destroy all
         end
@@ -199,14 +203,14 @@ let lock_stop = lock_start + 4 * 1.6e-9
 set lock_start = "$&lock_start"
 set lock_stop = "$&lock_stop"
 set solved = 0
-foreach attempt $attempts
+foreach shunt $shunts
   if $solved eq 0
     alterparam offset = $worst_offset
     alterparam step = 0
     alterparam vstart = $worst_volts
     reset
-    if $attempt eq shunt
-      option rshunt=1e9
+    if $shunt > 0
+      option rshunt=$shunt
     end
     destroy all
     tran 10p $lock_stop
@@ -220,7 +224,7 @@ foreach attempt $attempts
       echo "lock_vctrl = $worst_volts"
       wrdata pfdcp_lock.txt v(xvco.varp1) v(xvco.varp2)
     else
-      echo "pfdcp: lock run failed in attempt $attempt"
+      echo "pfdcp: lock run failed with rshunt $shunt"
     end
   end
 end

@@ -47,7 +47,7 @@ Ports
 Filter
 ------
 
-The filter was retuned with the VCO's control port counted, four 19.6 kΩ feeds into about 0.17 and 0.41 pF a side. With the planned Icp and KVCO the linear loop of model/loop.py gives 3.68 MHz and 64.0° of margin, and 3.01 to 4.44 MHz with at least 61.0° over loop gains of 0.80 to 1.24.
+The filter was retuned with the VCO's control port counted, four 19.6 kΩ feeds into about 0.17 and 0.41 pF a side. R1 was then lowered from 6.0 to 5.7 kΩ, because the VCO retune for the redesigned ILFD raised KVCO at the chosen band's lock point to about 700 MHz/V at tt, and the model bench read up to 5.14 MHz there. With the planned Icp and KVCO the linear loop of model/loop.py gives 3.53 MHz and 64.8° of margin, and 2.88 to 4.27 MHz with at least 62.0° over loop gains of 0.80 to 1.24. The measured loop is given in the behavioural model note (Results).
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +56,8 @@ The filter was retuned with the VCO's control port counted, four 19.6 kΩ feeds 
      - value
      - kit device
    * - R1
-     - 6.0 kΩ
-     - rppd, 1 × 23.08 µm
+     - 5.7 kΩ
+     - rppd, 1 × 21.91 µm
    * - C1
      - 80 pF
      - eight cap_cmim of 81.6 µm square
