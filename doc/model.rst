@@ -89,7 +89,7 @@ With ``--loop`` the bench goes on to the loop bench's split run (benches/loop.py
 Results
 -------
 
-Runs of ``signoff sim signoff/vielock.toml model --corner X`` on the merged circuits (VCO, ILFD, pump and filter after their redesigns), schematic block runs. The linear loop counts the measured control port.
+Runs of ``signoff sim signoff/vielock.toml model --corner X -j 1`` on the merged circuits with R1 at 5.7 kΩ, schematic block runs. The linear loop counts the measured control port.
 
 .. list-table::
    :header-rows: 1
@@ -99,36 +99,46 @@ Runs of ``signoff sim signoff/vielock.toml model --corner X`` on the merged circ
      - tt
      - slow
      - fast
-   * - bandwidth over the printed cases (MHz)
+   * - bandwidth over the five cases (MHz)
      - 3 to 5
-     - 3.89 to 4.75
-     - 3.41 to 4.85
-     - 3.61 to 4.84
+     - 3.745 to 4.926
+     - 3.157 to 4.568
+     - 3.496 to 4.498
    * - phase margin (deg)
      - ≥ 55
-     - 67.4 to 69.7
-     - 64.0 to 69.1
-     - 69.0 to 71.3
+     - 66.99 to 70.06
+     - 65.83 to 70.33
+     - 70.19 to 71.73
    * - cases with no locking band
      - 0
      - 0
-     - 1 (637.5 MHz)
      - 0
+     - 0
+   * - KVCO at the lock point over the cases (MHz/V)
+     -
+     - 517 to 705
+     - 447 to 670
+     - 458 to 616
    * - cold start (µs)
      - ≤ 30
+     - 23.01
      - 23.33
-     - 23.27
-     - 22.88
+     - 22.98
    * - random jitter, estimate (ps)
      - ≤ 1.3
-     - 0.483
+     - 0.587
      -
      -
+   * - R1 (kΩ)
+     -
+     - 5.697
+     - 6.382
+     - 5.092
    * - control port (kΩ, pF, pole MHz)
      -
-     - 1.20, 1.16, 114
-     - 1.33, 1.27, 94
-     - 1.12, 1.10, 130
+     - 1.21, 1.19, 110
+     - 1.32, 1.25, 96
+     - 1.10, 1.09, 133
    * - Icp at 0.6 V, up and down (µA)
      -
      - 199.0, 198.8
@@ -136,12 +146,14 @@ Runs of ``signoff sim signoff/vielock.toml model --corner X`` on the merged circ
      - 229.4, 228.9
    * - CPU (s)
      -
-     - 539, of which 265 in the noise budget
-     - 227
-     - 284
+     - 630, with the noise budget
+     - 388
+     - 498
 
-At slow the highest band (code 0) gives 14.99 GHz at 0.6 V and 15.09 GHz at 0.77 V, so no band locks 15.3 GHz and the 637.5 MHz case prints no bandwidth. The pump is enabled 22.27 µs after reset at every corner, the logic declares lock 2.42 µs later, and the phase has settled 0.6 to 1.0 µs after the pump starts. Earlier runs whose band search had measured other bands read 23.25 µs at tt and 23.02 µs at slow, since the model's 1/f² fit over the band code follows the bands measured.
+The pump is enabled 22.27 µs after reset at every corner, and the logic declares lock 2.42 µs later. Earlier runs whose band search had measured other bands read 23.25 µs at tt and 23.02 µs at slow, since the model's 1/f² fit over the band code follows the bands measured.
+
+R1 was 6.0 kΩ until the VCO retune for the redesigned ILFD raised KVCO at the chosen band's lock point to about 700 MHz/V at tt. The CI run of those circuits read 5.07 and 5.14 MHz in two tt cases, 3.30 to 4.76 MHz at slow and 3.66 to 4.71 MHz at fast. R1 at 5.7 kΩ lowers the loop gain by 5%.
 
 The first runs, before the merges and without the control port in the linear loop, gave 2.70 to 5.26 MHz and 70.2 to 71.3°, and a cold start of 22.75 to 23.04 µs.
 
-The planted fault (tests/faults/filter_r1_width.patch) draws R1 2 µm wide. In a run at tt before the VCO and ILFD merges it read R1 3.02 kΩ and 1.78 to 2.21 MHz, so bandwidth_min fails.
+The planted fault (tests/faults/filter_r1_width.patch) draws R1 2 µm wide. Applied with ``patch -p1`` to a copy of the project with R1 at 5.7 kΩ, the model bench at tt (``signoff sim signoff/vielock.toml model --corner tt -j 1``) read R1 2.865 kΩ and 2.04 to 2.67 MHz, so bandwidth_min fails.
