@@ -1,6 +1,6 @@
 PFD, pump and loop filter with the VCO control port, real bias and bandgap
 
-.param per=1.6n tedge=30p tstart=0.5n offset=0 step=15p vstart=0.6 settle=3
+.param per=1.6n tedge=30p tstart=0.5n offset=0 step=15p vstart=0.6 settle=6
 .options method=trap
 
 * SUPPLIES
@@ -72,15 +72,15 @@ set wr_vecnames
 option numdgt=12
 
 * WINDOWS
-* The two cycles before the step are on time and the two after it late by
-* step, each window closing 300 ps before a reference edge. Cycle 0 holds the
-* PFD's start from its operating point and is never measured. A point whose
-* on-time charge still changes by more than drift_limit from one cycle to the
-* next is run again with more cycles before the step.
+* The pump settles over about five cycles after the start fixture lets go.
+* The two cycles before the step are on time and the second and third after
+* it late by step, each window closing 300 ps before a reference edge. A point
+* whose on-time charge still changes by more than drift_limit from one cycle
+* to the next is run again with twice the settling cycles.
 set step = 15e-12
 set cycles = 2
 set drift_limit = 0.2e-15
-set settle_cycles = ( 3 6 12 )
+set settle_cycles = ( 6 12 )
 
 * OPERATING POINT ATTEMPTS
 * At -40 C Newton, gmin and source stepping failed in 9 of 16 mismatch
@@ -104,10 +104,12 @@ foreach volts 0.33 0.43 0.6 0.77 0.87
       let edge = 0.5e-9 + $settle * 1.6e-9 - 0.3e-9
       let on_start = edge - 2 * 1.6e-9
       let on_middle = edge - 1.6e-9
-      let late_stop = edge + 2 * 1.6e-9
+      let late_start = edge + 1.6e-9
+      let late_stop = edge + 3 * 1.6e-9
       set on_start = "$&on_start"
       set on_middle = "$&on_middle"
       set on_stop = "$&edge"
+      set late_start = "$&late_start"
       set late_stop = "$&late_stop"
       set solved = 0
       foreach shunt $shunts
@@ -122,7 +124,7 @@ foreach volts 0.33 0.43 0.6 0.77 0.87
           let ok = 0
           meas tran q_on integ i(vmeas) from=$on_start to=$on_stop
           meas tran q_first integ i(vmeas) from=$on_start to=$on_middle
-          meas tran q_late integ i(vmeas) from=$on_stop to=$late_stop
+          meas tran q_late integ i(vmeas) from=$late_start to=$late_stop
           meas tran vend find v(vctrl) at=$on_stop
           * a failed measure leaves its vector undefined, so ok stays 0
           let ok = length(q_on) + length(q_first) + length(q_late) + length(vend)
@@ -181,6 +183,7 @@ foreach volts 0.33 0.43 0.6 0.77 0.87
   if magnitude > $worst
     set worst = "$&magnitude"
     set worst_volts = $volts
+    set worst_settle = $point_settle
     let seconds = offset_ps * 1e-12
     set worst_offset = "$&seconds"
   end
@@ -195,11 +198,10 @@ let slope_min_ua = $slope_least * 1e6
 echo "slope_min_ua = $&slope_min_ua"
 
 * RIPPLE IN LOCK
-* At the worst vctrl and its zero-charge offset, cycles 1 to 4 give the spur
-* and the residual charge. At tt the spur over cycles 5 to 8 read the same to
-* 0.01 dB.
-let lock_start = 0.5e-9 + 1.6e-9 - 0.3e-9
-let lock_stop = lock_start + 4 * 1.6e-9
+* At the worst vctrl and its zero-charge offset, for the spur.
+let edge = 0.5e-9 + $worst_settle * 1.6e-9 - 0.3e-9
+let lock_start = edge - 2 * 1.6e-9
+let lock_stop = edge + 3 * 1.6e-9
 set lock_start = "$&lock_start"
 set lock_stop = "$&lock_stop"
 set solved = 0
@@ -208,6 +210,7 @@ foreach shunt $shunts
     alterparam offset = $worst_offset
     alterparam step = 0
     alterparam vstart = $worst_volts
+    alterparam settle = $worst_settle
     reset
     if $shunt > 0
       option rshunt=$shunt
@@ -219,7 +222,7 @@ foreach shunt $shunts
     let ok = length(q_lock)
     if ok eq 1
       set solved = 1
-      let residual_fc = q_lock / 4 * 1e15
+      let residual_fc = q_lock / 5 * 1e15
       echo "lock_residual_fc = $&residual_fc"
       echo "lock_vctrl = $worst_volts"
       wrdata pfdcp_lock.txt v(xvco.varp1) v(xvco.varp2)
