@@ -98,14 +98,14 @@ Pump, filter and bias
 - **One tt sample still drifting after five cycles.** Its charge at vctrl 0.43 V changed by 0.2007 fC from cycle 4 to cycle 5, just over the bench's 0.2 fC, and the run stopped. Such a point is now run again with twelve cycles before the step, where that sample drifts 0.03 fC.
 - **ngspice bus error in pfdcp at slow.** The deck altered the start fixture's source between runs without a reset, and one run crashed at the third vctrl. Every point now starts from a reset.
 - **No operating point in nine fast samples.** In the CI run on the merged circuits, pfdcp samples 3, 4, 5, 7, 9, 10, 11, 12 and 13 at fast stopped because Newton, gmin stepping and source stepping all failed, so static_phase_error had no figure at fast. Hand runs of the operating point alone (fast, the same seeds) failed at 0.43 and 0.6 V in sample 3 and at 0.6 V in sample 4, with NaN in the bias block. With 1 GΩ from every node to ground (rshunt=1e9) all 45 operating points of the nine samples converged. In sample 3 at 0.33 V that solution had up asserted and hold 0.2 V above vctrl, because with ref and fb low the PFD's dynamic nodes (n2u, n2d) are held by leakage alone and the shunt pulled them low. The run then drifted by 5.5 fC a cycle and the bench stopped. The deck now starts the PFD in reset with an .ic on those two nodes, and each run tries rshunt=1e9 first and the plain deck second. It stops only when both fail, and it checks every measure of a run before using it. A first version compared the attempt's name as a vector, so the shunt was never applied.
-- **pfdcp CPU time of 70 to 110 s a sample.** With 51 runs in CI the bench took about 76 CPU-minutes. Each run made six operating points (about 2.9 s each at tt) and six transients of 14.6 ns. A run at tt without mismatch that printed the charge of every cycle showed that on the present circuits most of the settling seen in the note on charge windows above falls in cycle 0, which differs from cycle 1 by 0.04 to 0.33 fC. From cycle 1 on the on-time charge changed by 0.01 to 0.06 fC a cycle (at most 0.17 fC from cycle 1 to cycle 5), within the bench's 0.2 fC limit. The spur over cycles 1 to 4 of the lock run agreed with that over cycles 5 to 8 within 0.01 dB. The feedback now steps after three cycles instead of six, the first two late cycles are taken instead of the second and third, and the lock run lasts five cycles instead of nine. Hand runs of the deck without mismatch, with the new windows but before the shunt and the reset .ic, with R1 at 6.0 kΩ and beside other jobs, gave:
+- **pfdcp CPU time of 70 to 110 s a sample.** With 51 runs in CI the bench took about 76 CPU-minutes. Each run made six operating points (about 2.9 s each at tt) and six transients of 14.6 ns. A run at tt without mismatch that printed the charge of every cycle showed cycle 0 differing from cycle 1 by 0.04 to 0.33 fC, and from cycle 1 on the on-time charge changing by 0.01 to 0.06 fC a cycle (0.17 fC at most from cycle 1 to cycle 5), within the bench's 0.2 fC limit. A first attempt therefore stepped the feedback after three cycles instead of six, took the first two late cycles instead of the second and third, and ended the lock run after cycle 4, where the spur read the same as over cycles 5 to 8 within 0.03 dB at every corner. Hand runs without mismatch, with R1 at 6.0 kΩ and beside other jobs, gave:
 
   .. list-table::
      :header-rows: 1
 
      * - corner
        - CPU before (s)
-       - CPU after (s)
+       - CPU, shorter windows (s)
        - largest offset change (ps)
        - net charge before and after (fC)
      * - tt
@@ -124,7 +124,7 @@ Pump, filter and bias
        - 0.68
        - 0.584, 0.545
 
-  The offsets moved mostly toward zero, because the on-time charge still grows slowly after cycle 1 and is now taken earlier. The largest move stays below the 1.1 ps that the 0.2 fC drift limit means on a 180 µA slope. The spur moved by 0.03 dB or less where the worst point stayed (slow, fast). The shunt and the reset .ic moved the tt offsets by at most 0.06 ps. Taking one late cycle instead of two saved only about 2 s at tt, so it was not kept. The target of 40 s a sample is not reached: at tt the six operating points alone took 9 to 18 s (with and without the shunt) and the rest goes to 49 ns of transient at the 10 ps step.
+  The offsets moved mostly toward zero, because the on-time charge still grows after cycle 1 and was taken earlier. In the mismatch samples the move was larger. With R1 at 5.7 kΩ, tt sample 14 read 20.04 ps with the old windows and 17.17 ps with the shorter ones (hand run and pfdcp with signoff sim, schematic), against about 1.1 ps that the 0.2 fC drift limit means on the slope, and the worst of 16 slow samples read 22.9 ps, where the CI run with the old windows and R1 at 6.0 kΩ read 26.8 ps. The shorter windows were therefore dropped. Taking one late cycle instead of two saved only about 2 s at tt. The bench keeps the operating-point attempts of the note above, where 1 GΩ to ground halves the CPU time of the six operating points at tt (9 to 12 s against 17.6 s, operating points alone). The target of 40 s a sample is not reached.
 
 Behavioural loop
 ----------------
