@@ -97,7 +97,8 @@ Pump, filter and bias
 - **Static phase error at slow, second attempt.** With the longer sources and sinks the worst of 16 samples at slow fell from 35.7 to 24.1 ps (pfdcp, schematic). One sample first stopped on the bench's check that the charge slope stays above half of Icp, at 99 µA and vctrl 0.77 V, because near zero offset the slope is the current of an up switch that has only begun to conduct. The check now stops a run only below a quarter of Icp, which still catches a pump that delivers no current, and the least slope is printed.
 - **One tt sample still drifting after five cycles.** Its charge at vctrl 0.43 V changed by 0.2007 fC from cycle 4 to cycle 5, just over the bench's 0.2 fC, and the run stopped. Such a point is now run again with twelve cycles before the step, where that sample drifts 0.03 fC.
 - **ngspice bus error in pfdcp at slow.** The deck altered the start fixture's source between runs without a reset, and one run crashed at the third vctrl. Every point now starts from a reset.
-- **No operating point in nine fast samples.** In the CI run on the merged circuits, pfdcp samples 3, 4, 5, 7, 9, 10, 11, 12 and 13 at fast stopped because Newton, gmin stepping and source stepping all failed, so static_phase_error had no figure at fast. Hand runs of the operating point alone (fast, the same seeds) failed at 0.43 and 0.6 V in sample 3 and at 0.6 V in sample 4, with NaN in the bias block. With 1 GΩ from every node to ground (rshunt=1e9) all 45 operating points of the nine samples converged. In sample 3 at 0.33 V that solution had up asserted and hold 0.2 V above vctrl, because with ref and fb low the PFD's dynamic nodes (n2u, n2d) are held by leakage alone and the shunt pulled them low. The run then drifted by 5.5 fC a cycle and the bench stopped. The deck now starts the PFD in reset with an .ic on those two nodes, and each run tries rshunt=1e9 first and the plain deck second. It stops only when both fail, and it checks every measure of a run before using it. A first version compared the attempt's name as a vector, so the shunt was never applied.
+- **No operating point in nine fast samples.** In the CI run on the merged circuits, pfdcp samples 3, 4, 5, 7, 9, 10, 11, 12 and 13 at fast stopped because Newton, gmin stepping and source stepping all failed, so static_phase_error had no figure at fast. Hand runs of the operating point alone (fast, the same seeds) failed at 0.43 and 0.6 V in sample 3 and at 0.6 V in sample 4, with NaN in the bias block. With 1 GΩ from every node to ground (rshunt=1e9) all 45 operating points of the nine samples converged. In sample 3 at 0.33 V that solution had up asserted and hold 0.2 V above vctrl, because with ref and fb low the PFD's dynamic nodes (n2u, n2d) are held by leakage alone and the shunt pulled them low. The run then drifted by 5.5 fC a cycle and the bench stopped. The deck now starts the PFD in reset with an .ic on those two nodes, and each run tries rshunt=1e9 first and the plain deck second. It stops only when both fail, and it checks every measure of a run before using it. A first version compared the attempt's name as a vector, so the shunt was never applied. With the attempts, pfdcp with signoff sim (R1 at 5.7 kΩ) gave a figure for every sample at every corner, and no run needed the second attempt: the worst of 16 samples read 20.0 ps at tt, 26.7 ps at slow and 12.5 ps at fast. tt sample 14 read 20.04 ps from the old deck and 20.03 ps from the new one.
+- **Bandwidth above 5 MHz at tt.** The VCO retune for the redesigned ILFD raised KVCO at the chosen band's lock point to about 700 MHz/V at tt, and the model bench in the CI run read 5.07 and 5.14 MHz in two tt cases, against 3.30 MHz at the lowest slow case. R1 went from 6.0 to 5.7 kΩ (rppd 21.91 µm), about 5% less loop gain. The model bench then read 3.745 to 4.926 MHz at tt, 3.157 to 4.568 MHz at slow and 3.496 to 4.498 MHz at fast, with at least 65.8° of margin (``signoff sim signoff/vielock.toml model --corner X -j 1``, schematic blocks).
 - **pfdcp CPU time of 70 to 110 s a sample.** With 51 runs in CI the bench took about 76 CPU-minutes. Each run made six operating points (about 2.9 s each at tt) and six transients of 14.6 ns. A run at tt without mismatch that printed the charge of every cycle showed cycle 0 differing from cycle 1 by 0.04 to 0.33 fC, and from cycle 1 on the on-time charge changing by 0.01 to 0.06 fC a cycle (0.17 fC at most from cycle 1 to cycle 5), within the bench's 0.2 fC limit. A first attempt therefore stepped the feedback after three cycles instead of six, took the first two late cycles instead of the second and third, and ended the lock run after cycle 4, where the spur read the same as over cycles 5 to 8 within 0.03 dB at every corner. Hand runs without mismatch, with R1 at 6.0 kΩ and beside other jobs, gave:
 
   .. list-table::
@@ -124,7 +125,7 @@ Pump, filter and bias
        - 0.68
        - 0.584, 0.545
 
-  The offsets moved mostly toward zero, because the on-time charge still grows after cycle 1 and was taken earlier. In the mismatch samples the move was larger. With R1 at 5.7 kΩ, tt sample 14 read 20.04 ps with the old windows and 17.17 ps with the shorter ones (hand run and pfdcp with signoff sim, schematic), against about 1.1 ps that the 0.2 fC drift limit means on the slope, and the worst of 16 slow samples read 22.9 ps, where the CI run with the old windows and R1 at 6.0 kΩ read 26.8 ps. The shorter windows were therefore dropped. Taking one late cycle instead of two saved only about 2 s at tt. The bench keeps the operating-point attempts of the note above, where 1 GΩ to ground halves the CPU time of the six operating points at tt (9 to 12 s against 17.6 s, operating points alone). The target of 40 s a sample is not reached.
+  The offsets moved mostly toward zero, because the on-time charge still grows after cycle 1 and was taken earlier. In the mismatch samples the move was larger. With R1 at 5.7 kΩ, tt sample 14 read 20.04 ps with the old windows and 17.17 ps with the shorter ones (hand run and pfdcp with signoff sim, schematic), against about 1.1 ps that the 0.2 fC drift limit means on the slope, and the worst of 16 slow samples read 22.9 ps, where the CI run with the old windows and R1 at 6.0 kΩ read 26.8 ps. The shorter windows were therefore dropped. Taking one late cycle instead of two saved only about 2 s at tt. The bench keeps the operating-point attempts of the note above, where 1 GΩ to ground halves the CPU time of the six operating points at tt (9 to 12 s against 17.6 s, operating points alone). With them and the old windows, pfdcp with signoff sim and R1 at 5.7 kΩ took 86.9 s of CPU a run at tt, 96.3 s at slow and 85.9 s at fast (17 runs a corner, beside other jobs), so the target of 40 s a sample is not reached.
 
 Behavioural loop
 ----------------

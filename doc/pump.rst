@@ -81,12 +81,12 @@ Net charge and static phase error
 
 In lock the pump's net charge comes from the reset overlap, in which both switches conduct for about 120 to 230 ps, from the switches' edges, and from mismatch between each side and its replica. We matched the turn-off of the up switch to that of the dn switch by the width of its driver's pull-up. The current sources and their replicas are long devices, because a 2 mV threshold difference between the source and its replica moved the zero-charge offset by about 19 ps at slow and vctrl 0.87 V, where the up source is near its compliance.
 
-The pfdcp bench finds the zero-charge offset at vctrl 0.33, 0.43, 0.6, 0.77 and 0.87 V. Each point is one run from the operating point, with the PFD starting in reset: the feedback is on time for six cycles and then late by 15 ps, and the charge of the two cycles before the step and of the second and third after it gives the slope and the offset. A point whose charge still changes by more than 0.2 fC from one cycle to the next is run again with twelve cycles before the step, and the bench stops with an error if it still drifts. Every run first seeks its operating point with 1 GΩ from every node to ground and then without, because the plain operating point failed in mismatch samples at fast. The slope is taken on the late side, where the up switch has only begun to conduct, so it lies below Icp (down to 111 µA at slow and 0.87 V). For a point whose offset is negative, where the dn current sets the slope, the figure is therefore on the high side, by up to about 5 ps in one tt sample, and the residual charge of the lock run shows by how much. The spur is taken from the ripple at the varactor nodes in a run at the worst point's offset, with the highest KVCO at the lock point measured on the first landing (610 MHz/V). pfdcp_period steps the offset through 100 to 700 ps either way for the sign of the mean charge, and finds the blind time by halving.
+The pfdcp bench finds the zero-charge offset at vctrl 0.33, 0.43, 0.6, 0.77 and 0.87 V. Each point is one run from the operating point, with the PFD starting in reset: the feedback is on time for six cycles and then late by 15 ps, and the charge of the two cycles before the step and of the second and third after it gives the slope and the offset. A point whose charge still changes by more than 0.2 fC from one cycle to the next is run again with twelve cycles before the step, and the bench stops with an error if it still drifts. Every run first seeks its operating point with 1 GΩ from every node to ground and then without, because the plain operating point failed in mismatch samples at fast. The slope is taken on the late side, where the up switch has only begun to conduct, so it lies below Icp (down to 117 µA at slow and 0.87 V without mismatch, and 107 µA in one sample). For a point whose offset is negative, where the dn current sets the slope, the figure is therefore on the high side, by up to about 5 ps in one tt sample, and the residual charge of the lock run shows by how much. The spur is taken from the ripple at the varactor nodes in a run at the worst point's offset, with the highest KVCO at the lock point measured on the first landing (610 MHz/V). pfdcp_period steps the offset through 100 to 700 ps either way for the sign of the mean charge, and finds the blind time by halving.
 
 Results
 -------
 
-All figures are from the schematic. The pfdcp rows hold 16 mismatch samples at each corner, and the other figures are taken without mismatch.
+All figures are from the schematic. The pfdcp rows come from ``signoff sim signoff/vielock.toml pfdcp --corner X --samples 16`` with R1 at 5.7 kΩ and hold 16 mismatch samples at each corner, and the other figures are taken without mismatch. The cp and pfdcp_period rows come from earlier runs with R1 at 6.0 kΩ. A rerun at tt with 5.7 kΩ (``signoff sim signoff/vielock.toml cp pfdcp_period --corner tt``) gave 199.0 µA, a blind time of 0.23 of the period, 0.42 µs of preset settling, an offset of −6.8 mV and 0.02 nA of leakage.
 
 .. list-table::
    :header-rows: 1
@@ -100,21 +100,21 @@ All figures are from the schematic. The pfdcp rows hold 16 mismatch samples at e
      - 173.7
      - 229.5
    * - net charge a cycle at zero offset, vctrl 0.33 to 0.87 V (pfdcp), fC
-     - −0.51 to 0.54
-     - −0.92 to 0.69
-     - 0.02 to 0.59
+     - −0.45 to 0.51
+     - −0.86 to 0.69
+     - 0.02 to 0.60
    * - static phase error, worst of 16 samples (pfdcp), ps
-     - 17.9
-     - 24.1
-     - 13.8
+     - 20.0
+     - 26.7
+     - 12.5
    * - 625 MHz spur (pfdcp), dBc
-     - −81.0
-     - −80.8
-     - −80.6
+     - −73.5
+     - −71.2
+     - −72.1
    * - least charge slope without mismatch (pfdcp), µA
-     - 150
-     - 111
-     - 185
+     - 151
+     - 117
+     - 181
    * - blind time (pfdcp_period), share of the period
      - 0.21
      - 0.30
