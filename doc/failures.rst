@@ -198,4 +198,4 @@ Crossings
 - **Lock detector not quiet at ss.** At slow_cold and slow_fast_passives the pfd bench reads ld_quiet 0, so phase_bad does not stay clear at offsets of 0 and 30 ps either way. The PFD rows and the late and early cases hold. The lock detector was not changed here, so the cases are listed.
 - **Injection phase at the crossings.** The inject bench reads 95.4° at slow_cold, 75.3° at fast_hot_low and 104.6° at slow_fast_passives against 30°. It takes its codes from the supply, so these runs used codes from another temperature or process. The ILFD was not changed here, so the cases are listed.
 - **Pump benches refused after the merges.** cp and pfdcp stopped at once with "Too few parameters for subcircuit type bias", because their bias and VCO instances lacked ib_var and ib_tune. The ports were added with their loads.
-- **Pump at the ss crossings.** At slow_cold the preset takes 1.697 µs to settle within 5 mV (0.711 µs at slow), and the pfdcp deck has no operating point, as gmin and source stepping both fail. At slow_fast_passives the net pump charge is 2.041 fC against 1.5 fC. The pump, filter and bias were not changed here, so the cases are listed.
+- **Pump at the ss crossings.** At slow_cold the preset takes 1.697 µs to settle within 5 mV (0.711 µs at slow), and the pfdcp deck has no operating point, as gmin and source stepping both fail. At slow_fast_passives the net pump charge is 2.041 fC against 1.5 fC. The pump, filter and bias were not changed here, so the cases are listed. With the operating-point attempts that pfdcp gained later, slow_cold runs and reads a net charge of 2.227 fC at 0.33 V.
