@@ -54,6 +54,12 @@ xvco outp outn vctrl 0 0 0 0 ib_vco ib_var ib_tune 0 vdd25 vdd 0 vco
 .include spice/coil.sp
 xcoil outp outn vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 
+* PFD RESET STATE
+* With ref and fb low the PFD's dynamic nodes are held by leakage alone, so
+* the operating point is given the reset state. Without it 1 GOhm to ground
+* left up asserted in one fast sample, with hold 0.2 V above vctrl.
+.ic v(xpfd.n2u)={vdd} v(xpfd.n2d)={vdd}
+
 * START FIXTURE
 * Holds vctrl at vstart for the operating point and lets go within 1 ps.
 Vset vset 0 dc {vstart}
@@ -74,6 +80,14 @@ option numdgt=12
 set step = 15e-12
 set cycles = 2
 set drift_limit = 0.2e-15
+set settle_cycles = ( 6 12 )
+
+* OPERATING POINT ATTEMPTS
+* At -40 C Newton, gmin and source stepping failed in 9 of 16 mismatch
+* samples, with NaN in the bias block. Each run therefore first ties every node
+* to ground through 1 GOhm (rshunt). That draws below 0.9 nA at the filter,
+* about 0.0014 fC a cycle. The plain deck is the second attempt.
+set shunts = ( 1e9 0 )
 
 * ZERO-CHARGE OFFSET AT EACH VCTRL
 set index = 0
@@ -85,7 +99,7 @@ set slope_least = 1
 * the fixture between runs.
 foreach volts 0.33 0.43 0.6 0.77 0.87
   set settled = 0
-  foreach settle 6 12
+  foreach settle $settle_cycles
     if $settled eq 0
       let edge = 0.5e-9 + $settle * 1.6e-9 - 0.3e-9
       let on_start = edge - 2 * 1.6e-9
@@ -97,20 +111,40 @@ foreach volts 0.33 0.43 0.6 0.77 0.87
       set on_stop = "$&edge"
       set late_start = "$&late_start"
       set late_stop = "$&late_stop"
-      alterparam vstart = $volts
-      alterparam settle = $settle
-      reset
-      tran 10p $late_stop
-      meas tran q_on integ i(vmeas) from=$on_start to=$on_stop
-      meas tran q_first integ i(vmeas) from=$on_start to=$on_middle
-      meas tran q_late integ i(vmeas) from=$late_start to=$late_stop
-      meas tran vend find v(vctrl) at=$on_stop
-      set charge_on = "$&q_on"
-      set charge_late = "$&q_late"
-      set vctrl_end = "$&vend"
-      let drift = abs(q_on - 2 * q_first)
-      set drift = "$&drift"
-      destroy all
+      set solved = 0
+      foreach shunt $shunts
+        if $solved eq 0
+          alterparam vstart = $volts
+          alterparam settle = $settle
+          reset
+          if $shunt > 0
+            option rshunt=$shunt
+          end
+          tran 10p $late_stop
+          let ok = 0
+          meas tran q_on integ i(vmeas) from=$on_start to=$on_stop
+          meas tran q_first integ i(vmeas) from=$on_start to=$on_middle
+          meas tran q_late integ i(vmeas) from=$late_start to=$late_stop
+          meas tran vend find v(vctrl) at=$on_stop
+          * a failed measure leaves its vector undefined, so ok stays 0
+          let ok = length(q_on) + length(q_first) + length(q_late) + length(vend)
+          if ok eq 4
+            set solved = 1
+            set charge_on = "$&q_on"
+            set charge_late = "$&q_late"
+            set vctrl_end = "$&vend"
+            let drift = abs(q_on - 2 * q_first)
+            set drift = "$&drift"
+          else
+            echo "pfdcp: run at $volts V failed with rshunt $shunt"
+          end
+          destroy all
+        end
+      end
+      if $solved eq 0
+        echo "pfdcp: no run at $volts V in any attempt"
+        quit 1
+      end
       if $drift le $drift_limit
         set settled = 1
         set point_settle = $settle
@@ -134,6 +168,7 @@ foreach volts 0.33 0.43 0.6 0.77 0.87
   echo "charge_fc_$index = $&charge_fc"
   echo "slope_ua_$index = $&slope_ua"
   echo "vctrl_$index = $vctrl_end"
+  echo "settle_$index = $point_settle"
   if $drift > $drift_worst
     set drift_worst = $drift
   end
@@ -164,23 +199,42 @@ echo "slope_min_ua = $&slope_min_ua"
 
 * RIPPLE IN LOCK
 * At the worst vctrl and its zero-charge offset, for the spur.
-alterparam offset = $worst_offset
-alterparam step = 0
-alterparam vstart = $worst_volts
-alterparam settle = $worst_settle
-reset
 let edge = 0.5e-9 + $worst_settle * 1.6e-9 - 0.3e-9
 let lock_start = edge - 2 * 1.6e-9
 let lock_stop = edge + 3 * 1.6e-9
 set lock_start = "$&lock_start"
 set lock_stop = "$&lock_stop"
-destroy all
-tran 10p $lock_stop
-meas tran q_lock integ i(vmeas) from=$lock_start to=$lock_stop
-let residual_fc = q_lock / 5 * 1e15
-echo "lock_residual_fc = $&residual_fc"
-echo "lock_vctrl = $worst_volts"
-wrdata pfdcp_lock.txt v(xvco.varp1) v(xvco.varp2)
+set solved = 0
+foreach shunt $shunts
+  if $solved eq 0
+    alterparam offset = $worst_offset
+    alterparam step = 0
+    alterparam vstart = $worst_volts
+    alterparam settle = $worst_settle
+    reset
+    if $shunt > 0
+      option rshunt=$shunt
+    end
+    destroy all
+    tran 10p $lock_stop
+    let ok = 0
+    meas tran q_lock integ i(vmeas) from=$lock_start to=$lock_stop
+    let ok = length(q_lock)
+    if ok eq 1
+      set solved = 1
+      let residual_fc = q_lock / 5 * 1e15
+      echo "lock_residual_fc = $&residual_fc"
+      echo "lock_vctrl = $worst_volts"
+      wrdata pfdcp_lock.txt v(xvco.varp1) v(xvco.varp2)
+    else
+      echo "pfdcp: lock run failed with rshunt $shunt"
+    end
+  end
+end
+if $solved eq 0
+  echo "pfdcp: no lock run in any attempt"
+  quit 1
+end
 .endc
 
 .end
