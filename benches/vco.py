@@ -20,9 +20,13 @@ RUN = os.environ['SIGNOFF_DIR']
 
 TARGET = 15.0e9
 STEP = 1.33e-12
-STOP = 1.4e-9
-# The swing has settled by 0.7 ns after the base kick. At tt, band 8 and 0.6 V this window reads
-# 3.5 MHz (6 mV of vctrl) below the mean from 2 to 5 ns, which the figures carry.
+# The ILFD at the corner's codes free-runs beside some bands, and its beat moves the VCO by up to
+# 30 MHz from one 0.6 ns window to the next (slow, band 3, 125 C). A 1.2 ns window leaves about
+# 5 MHz of it, and the lock window's points, whose differences give KVCO, average 3.2 ns.
+STOP = 2.0e-9
+LOCK_STOP = 4.0e-9
+# The swing has settled by 0.7 ns after the base kick. At slow, band 4 and 0.6 V the window to 2 ns
+# reads 3.4 MHz below the mean over 10 ns, which the figures carry.
 WINDOW = 0.8e-9
 TAU_THERMAL = 5.2e-9  # rth * cth of npn13G2 with Nx=4
 THERMAL_LIMIT = 1.0  # K still to come after a run, about 1 MHz
@@ -123,7 +127,7 @@ def ngspice(stem, text):
         sys.exit('ngspice failed on %s' % stem)
 
 
-def point(temp, band, vctrl):
+def point(temp, band, vctrl, stop=STOP):
     """Oscillator at one temperature, band and vctrl; reruns until self-heating has settled."""
     rise = thermal.get((temp, band), thermal.get(temp, RISE_GUESS))
     base = 0.83 * VDD25
@@ -131,7 +135,7 @@ def point(temp, band, vctrl):
         counter[0] += 1
         stem = 'p%03d' % counter[0]
         kick = KICK.format(base_p=base + 0.025, base_n=base - 0.175, rise='%.3f' % rise)
-        analysis = ([kick], ['tran %g %g' % (STEP, STOP), 'wrdata %s.txt %s' % (stem, ' '.join(PROBES))])
+        analysis = ([kick], ['tran %g %g' % (STEP, stop), 'wrdata %s.txt %s' % (stem, ' '.join(PROBES))])
         ngspice(stem, deck_text('vco tuning %s' % stem, temp, band, vctrl, analysis))
         result = measure(os.path.join(RUN, stem + '.txt'), band)
         left = result['settled'] - rise
@@ -272,7 +276,7 @@ preset = {TEMP: {b: point(TEMP, b, PRESET) for b in near}}
 
 # LOCK WINDOW ON THE BAND NEAREST 15 GHZ
 band = min(near, key=lambda b: abs(preset[TEMP][b]['f'] - TARGET))
-curve = [preset[TEMP][band]['f'] if vctrl == PRESET else point(TEMP, band, vctrl)['f'] for vctrl in LOCK_WINDOW]
+curve = [point(TEMP, band, vctrl, LOCK_STOP)['f'] for vctrl in LOCK_WINDOW]
 slopes = np.diff(curve) / np.diff(LOCK_WINDOW)
 vctrl15 = vctrl_at(LOCK_WINDOW, curve, TARGET)
 segment = min(max(int(np.searchsorted(LOCK_WINDOW, vctrl15)) - 1, 0), len(slopes) - 1)

@@ -59,10 +59,10 @@ C {sg13g2_pr/cap_cmim.sym} 720 280 0 0 {name=C3 w=20.00e-6 l=20.00e-6 model=cap_
 C {lab_pin.sym} 720 250 0 0 {name=l21 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 720 310 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {600 fF, shorts the base bias at 15 GHz} 760 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 280 0 0 {name=C4 w=7.30e-6 l=7.30e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 280 0 0 {name=C4 w=6.93e-6 l=6.93e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 250 0 0 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1080 310 0 0 {name=l24 sig_type=std_logic lab=outn}
-T {80 fF fixed, centres the range with the ILFD injectors as load so both corners reach 14.7 and 15.3 GHz} 1120 230 0 0 0.15 0.15 {}
+T {72 fF fixed, centres the range with the ILFD injectors and the compensation group as load} 1120 230 0 0 0.15 0.15 {}
 T {TAIL} -40 450 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M1 l=1u w=4u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 530 0 0 {name=l25 sig_type=std_logic lab=ib}
@@ -201,27 +201,27 @@ C {sg13g2_pr/cap_cmim.sym} 3280 1400 0 0 {name=CL2 w=50e-6 l=50e-6 model=cap_cmi
 C {lab_pin.sym} 3280 1370 0 0 {name=l327 sig_type=std_logic lab=vcomp}
 C {lab_pin.sym} 3280 1430 0 0 {name=l328 sig_type=std_logic lab=vss}
 T {matches CL0} 3320 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 840 0 0 {name=MV3 l=0.13u w=19u ng=19 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 840 0 0 {name=MV3 l=0.13u w=30u ng=30 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
 C {lab_pin.sym} 2220 810 0 0 {name=l329 sig_type=std_logic lab=varp3}
 C {lab_pin.sym} 2180 840 0 0 {name=l330 sig_type=std_logic lab=vcomp}
 C {lab_pin.sym} 2220 870 0 0 {name=l331 sig_type=std_logic lab=varp3}
 C {lab_pin.sym} 2220 840 0 0 {name=l332 sig_type=std_logic lab=vss}
 T {group 3, sized so that vcomp cancels the tank drift} 2240 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2560 840 0 0 {name=CV3 w=12.54e-6 l=12.54e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2560 840 0 0 {name=CV3 w=15.76e-6 l=15.76e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 2560 810 0 0 {name=l333 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2560 870 0 0 {name=l334 sig_type=std_logic lab=varp3}
-T {236 fF} 2600 790 0 0 0.15 0.15 {}
+T {373 fF} 2600 790 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2920 840 0 0 {name=RV3 w=1.0e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2920 810 0 0 {name=l335 sig_type=std_logic lab=varp3}
 C {lab_pin.sym} 2920 870 0 0 {name=l336 sig_type=std_logic lab=vmid}
 T {4 k like the tuning feeds, for their low noise} 2960 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 1120 0 0 {name=MW3 l=0.13u w=19u ng=19 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 1120 0 0 {name=MW3 l=0.13u w=30u ng=30 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
 C {lab_pin.sym} 2220 1090 0 0 {name=l337 sig_type=std_logic lab=varn3}
 C {lab_pin.sym} 2180 1120 0 0 {name=l338 sig_type=std_logic lab=vcomp}
 C {lab_pin.sym} 2220 1150 0 0 {name=l339 sig_type=std_logic lab=varn3}
 C {lab_pin.sym} 2220 1120 0 0 {name=l340 sig_type=std_logic lab=vss}
 T {matches MV3} 2240 1070 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2560 1120 0 0 {name=CW3 w=12.54e-6 l=12.54e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2560 1120 0 0 {name=CW3 w=15.76e-6 l=15.76e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 2560 1090 0 0 {name=l341 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2560 1150 0 0 {name=l342 sig_type=std_logic lab=varn3}
 T {matches CV3} 2600 1070 0 0 0.15 0.15 {}
