@@ -5,8 +5,8 @@
 # and centring leave at each corner.
 PRESETS = {
     "tt": {"band": 8, "ilfd_bank": 7, "ilfd_tail": 5},
-    "slow": {"band": 4, "ilfd_bank": 6, "ilfd_tail": 6},
-    "fast": {"band": 13, "ilfd_bank": 9, "ilfd_tail": 4},
+    "slow": {"band": 5, "ilfd_bank": 6, "ilfd_tail": 6},
+    "fast": {"band": 12, "ilfd_bank": 9, "ilfd_tail": 4},
 }
 
 # The crossings outside CI take the codes of the locked corner with the same process.
