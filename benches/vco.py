@@ -22,12 +22,14 @@ TARGET = 15.0e9
 STEP = 1.33e-12
 # The ILFD at the corner's codes free-runs beside some bands, and its beat moves the VCO by up to
 # 30 MHz from one 0.6 ns window to the next (slow, band 3, 125 C). A 1.2 ns window leaves about
-# 5 MHz of it, and the lock window's points, whose differences give KVCO, average 3.2 ns.
+# 5 MHz of it, and the lock window's points, whose differences give KVCO, average 3.2 ns. Where the
+# ILFD slips near its lock edge the points keep moving, so KVCO is also printed from the first 1.2 ns.
 STOP = 2.0e-9
 LOCK_STOP = 4.0e-9
 # The swing has settled by 0.7 ns after the base kick. At slow, band 4 and 0.6 V the window to 2 ns
 # reads 3.4 MHz below the mean over 10 ns, which the figures carry.
 WINDOW = 0.8e-9
+EARLY = 1.2e-9
 TAU_THERMAL = 5.2e-9  # rth * cth of npn13G2 with Nx=4
 THERMAL_LIMIT = 1.0  # K still to come after a run, about 1 MHz
 RISE_GUESS = 5.0  # K, settled self-heating of each core device at tt
@@ -185,8 +187,10 @@ def measure(path, band):
         sys.exit('garbled waveform ' + path)
     time = data[:, 0]
     keep = time >= WINDOW
+    early = time <= WINDOW + EARLY
     try:
         f = tuning.frequency(time, data[:, 1], WINDOW)
+        f_early = tuning.frequency(time[early], data[early, 1], WINDOW)
     except ValueError as error:
         sys.exit('no steady oscillation in %s: %s' % (path, error))
 
@@ -201,7 +205,7 @@ def measure(path, band):
     farp, farn = column('v(farp)'), column('v(farn)')
     stress, device = lv_stress(data[keep], band)
     return dict(
-        f=f,
+        f=f, f_early=f_early,
         swing=(outp.max() - outp.min()) / 2,
         vce=max((outp - emit).max(), (outn - emit).max()),
         tree=min(farp.max() - farp.min(), farn.max() - farn.min()) / 2,
@@ -276,8 +280,10 @@ preset = {TEMP: {b: point(TEMP, b, PRESET) for b in near}}
 
 # LOCK WINDOW ON THE BAND NEAREST 15 GHZ
 band = min(near, key=lambda b: abs(preset[TEMP][b]['f'] - TARGET))
-curve = [point(TEMP, band, vctrl, LOCK_STOP)['f'] for vctrl in LOCK_WINDOW]
+lock_points = [point(TEMP, band, vctrl, LOCK_STOP) for vctrl in LOCK_WINDOW]
+curve = [sample['f'] for sample in lock_points]
 slopes = np.diff(curve) / np.diff(LOCK_WINDOW)
+early_slopes = np.diff([sample['f_early'] for sample in lock_points]) / np.diff(LOCK_WINDOW)
 vctrl15 = vctrl_at(LOCK_WINDOW, curve, TARGET)
 segment = min(max(int(np.searchsorted(LOCK_WINDOW, vctrl15)) - 1, 0), len(slopes) - 1)
 with open(os.path.join(RUN, 'vco_tuning.csv'), 'a') as handle:
@@ -349,6 +355,7 @@ say('band_step_ratio_all', max(every) / min(every))
 say('kvco_min_mhz_v', slopes.min() / 1e6)
 say('kvco_max_mhz_v', slopes.max() / 1e6)
 say('kvco_spread_pct', tuning.kvco_spread_pct(slopes))
+say('kvco_spread_early_pct', tuning.kvco_spread_pct(early_slopes))
 say('vce_peak_v', max(r['vce'] for r in records))
 say('tank_swing_v', min(r['swing'] for r in records))
 stressed = max(records, key=lambda r: r['stress'])
