@@ -37,11 +37,11 @@ VCO and buffer
   The slope peak of one reference is narrower than the window with the corners' shifts added, and the gate to substrate limit of 1.32 V keeps a second group from sitting high enough to widen it. The row stays pending at slow.
 
 - **VCO bands low with the redesigned ILFD as load.** The ILFD's 48 µm injectors behind 200 fF load the VCO tank more than the first cut, so the band that puts 15 GHz near 0.6 V moved from 8 to 5 at tt and from 4 to 1 at slow, and the highest band at slow reached about 15.1 GHz at 0.77 V. The fixed tank capacitor went from 96 fF to 80 fF. The vco bench (schematic, merged circuits) then read 14.00 to 16.42 GHz at tt, 13.40 to 15.84 GHz at slow and 14.60 to 16.96 GHz at fast, with 15 GHz in bands 8, 4 and 13. The drift rows that the earlier design met now miss at tt and slow (0.908 and 1.094 V with the band of −40 °C run at 125 °C, 0.157 V the other way at slow), so the compensation group needs retuning for the new load. They stand in the pending list.
-- **ILFD beat in the frequency window.** At the corner's fixed codes the ILFD does not lock every band. At slow, band 3, 0.6 V and 125 °C it free-runs near 16.2 GHz/3 for the whole of a 6 ns run (scratch run, schematic), and its beat moves the VCO from window to window: 15.188, 15.247, 15.208, 15.240 and 15.210 GHz over successive 0.6 ns windows. The bench read each point from one 0.6 ns window, so the steps, the drift and the KVCO of the last CI run carried up to ±30 MHz of this beat. A 1.2 ns window (runs to 2 ns) leaves about ±5 MHz, and the lock window's points now run to 4 ns. This raised the vco bench's CPU time to 594, 744 and 737 s at slow, tt and fast.
-- **Band step ratio 1.50 at slow (no trim needed).** With the longer windows the steps follow the trend and the bit 2 step matches the bit 0 steps beside it (159.9 and 176.0 MHz against 162.9 and 178.2 MHz at 0.3 and 0.9 V). The row reads 1.269 at slow (140.4 to 178.2 MHz), 1.115 at tt and 1.184 at fast (``signoff sim signoff/vielock.toml vco --corner X -j 1``, schematic, after the compensation change below), so the band capacitors were left as they were.
+- **ILFD beat in the frequency window.** At the corner's fixed codes the ILFD does not lock every band. At slow, band 3, 0.6 V and 125 °C it free-runs near 16.2 GHz/3 for the whole of a 6 ns run (scratch run, schematic), and its beat moves the VCO from window to window: 15.188, 15.247, 15.208, 15.240 and 15.210 GHz over successive 0.6 ns windows. The bench read each point from one 0.6 ns window, so the steps, the drift and the KVCO of the last CI run carried up to ±30 MHz of this beat. A 1.2 ns window (runs to 2 ns) leaves about ±5 MHz, and the lock window's points now run to 4 ns. In two runs a corner on a shared machine the vco bench then took 594 and 805 s of CPU at slow, 744 and 948 s at tt, and 737 and 795 s at fast.
+- **Band step ratio 1.50 at slow (no trim needed).** With the longer windows the steps follow the trend and the bit 2 step matches the bit 0 steps beside it (159.9 and 176.0 MHz against 162.9 and 178.2 MHz at 0.3 and 0.9 V). The row reads 1.269 at slow (140.4 to 178.2 MHz), 1.115 at tt and 1.184 at fast (``signoff sim signoff/vielock.toml vco --corner X -j 1``, schematic, after the compensation change below), so the band capacitors were left as they were. Where the ILFD stays locked, at fast and −40 °C, the bit 3 step (127.2 and 144.6 MHz) lies between its neighbours (133.0 and 140.6, 125.7 and 132.0 MHz). Where it free-runs the steps still scatter by about ±8 MHz over 1.2 ns, which is what the ratio reads at the crossings.
 - **Drift rows at slow, compensation too weak for the new load.** In scratch runs with 1.2 ns windows, band 4 at slow, band 8 at tt and band 12 at fast fell 74, 46 and 14 MHz at 0.6 V from −40 to 125 °C. With the compensation group doubled (38 µm behind 472 fF) the drifts became −36, −15 and −19 MHz, so the group had been cancelling about 110, 61 and 33 MHz. Changing vcomp's slope did not help. RTC at 62 µm gave 95, 55 and 17 MHz, at 42 µm 80, 56 and 24 MHz, because vcomp then moves the group away from the steep part of its C-V curve. vmid 80 mV higher gave 67, 47 and 16 MHz. The group is now 30 µm behind 373 fF, 1.58 times its former size, and the fixed capacitor went from 80 to 72 fF to keep the bands in place. The scratch drifts became 26, 8 and −20 MHz. The vco bench (schematic) reads 0.489 to 0.785 V and 0.461 to 0.673 V at slow for the two drift cases, 0.477 to 0.760 V and 0.468 to 0.738 V at tt, and 0.435 to 0.726 V and 0.495 to 0.778 V at fast. 15 GHz now falls in bands 8, 5 and 12.
 - **Varactor channel stress at fast met as a side effect.** The larger compensation group adds loss to the tank, so its swing at fast, band 0, 0.9 V and −40 °C fell from 0.533 to 0.474 V (scratch runs), and vco_lv_stress reads 1.306 V at fast, 1.268 V at slow and 1.248 V at tt (vco bench, schematic). The same loss lowers the swing at tt, band 8 and 0.6 V from 0.388 to 0.361 V. The smallest tree swing at slow is 0.326 V.
-- **KVCO spread on the merged circuits (attempt 6).** With the circuit above, the vco bench (schematic) reads 20.96% at slow (band 5, 546 to 835 MHz/V), 13.76% at tt (band 8, 558 to 737 MHz/V) and 7.60% at fast (band 12). The figure depends on the window, because the ILFD at the fixed codes pulls the VCO. At tt the ILFD slips at the low end of band 8, and the points at 0.43 and 0.515 V keep falling (14.905 to 14.884 GHz at 0.43 V over 10 ns), so the spread reads 11.6% from 0.8 to 2 ns, 13.3% to 4 ns and 15.9% to 10 ns. With the former circuit the same points read 10.5%, 10.1% and 9.9%. The tank's lower swing narrows the ILFD's locking range, and we take this as the cause of the slips at tt. At slow the ILFD free-runs beside band 5, and the spread reads 12.6% over 1.2 ns and 15.6% over 5.2 ns, against 17.0% and 15.3% for band 4 with the former circuit, so the S-shaped curve at slow is unchanged at about ±15%. The row stays pending at tt and slow.
+- **KVCO spread on the merged circuits (attempt 6).** With the circuit above, the vco bench (schematic) reads 20.96% at slow (band 5, 546 to 835 MHz/V), 13.76% at tt (band 8, 558 to 737 MHz/V) and 7.60% at fast (band 12). The figure depends on the window, because the ILFD at the fixed codes pulls the VCO. At tt the ILFD slips at the low end of band 8, and the points at 0.43 and 0.515 V keep falling (14.905 to 14.884 GHz at 0.43 V over 10 ns), so the spread reads 11.6% from 0.8 to 2 ns, 13.3% to 4 ns and 15.9% to 10 ns. With the former circuit the same points read 10.5%, 10.1% and 9.9%. The tank's lower swing narrows the ILFD's locking range, and we take this as the cause of the slips at tt. At slow the ILFD free-runs beside band 5, and the spread reads 12.6% over 1.2 ns and 15.6% over 5.2 ns, against 17.0% and 15.3% for band 4 with the former circuit, so the S-shaped curve at slow is unchanged at about ±15%. The bench now also prints the spread from the first 1.2 ns of the same runs (kvco_spread_early_pct), 11.57% at tt and 12.57% at slow, so that the drift of the figure shows in every run. The row stays pending at tt and slow.
 
 ILFD and peak detector
 ----------------------
