@@ -6,6 +6,7 @@ import resource
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,8 +33,9 @@ VCO_STEP = 1 / (15e9 * 50)
 VCO_STOP = 1.4e-9
 VCO_WINDOW = 0.6e-9          # after the start-up from the kick
 VCO_WARM_STOP = 10e-9
-VCO_WARM_WINDOW = 1e-9
-VCO_WARM_DRIFT = 1e6         # a window, as the loop bench's fit takes it
+VCO_WARM_LONGEST = 20e-9
+VCO_WARM_WINDOW = 2e-9
+VCO_WARM_DRIFT = 4e6         # a window, 2 MHz a nanosecond
 CURVE_OFFSETS = (-0.08, 0.0, 0.08)
 PORT_START = 2e-9            # step of vctrl once the VCO runs
 PORT_EDGE = 10e-12
@@ -122,9 +124,6 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-CPU_SECONDS = {}  # ngspice CPU time by kind of deck
-
-
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -133,12 +132,9 @@ def child_cpu():
 def ngspice(folder, name, deck):
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
-    before = child_cpu()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
-    kind = name.split("_")[0]
-    CPU_SECONDS[kind] = CPU_SECONDS.get(kind, 0.0) + child_cpu() - before
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {name}, see {log}")
     return log
@@ -217,13 +213,22 @@ quit
 def warm_offset(folder, preset, band, vctrl):
     # The short points end before the HBTs and the bias have warmed up, which
     # left the model's VCO about 25 MHz fast of the transistor loop's at tt.
-    # One long run at the preset gives the offset that every point takes.
-    data = vco_point(folder, preset, band, vctrl, stop=VCO_WARM_STOP, name="vco_warm")
-    rising = edges.crossings(data["time"], data["vco"], 0.0)
-    warm, start = oscillator.warm_frequency(rising, VCO_WARM_WINDOW, VCO_WARM_DRIFT)
-    if warm is None:
-        raise BenchError(f"VCO in band {band} at {vctrl:.3f} V still drifts {start * 1e-6:.2f} MHz "
-                         f"a window after {VCO_WARM_STOP * 1e9:.0f} ns")
+    # One long run at the preset gives the offset that every point takes. The
+    # HBTs keep warming slowly for tens of nanoseconds, so the run is taken
+    # once 2 ns windows move less than VCO_WARM_DRIFT.
+    stop = VCO_WARM_STOP
+    while True:
+        data = vco_point(folder, preset, band, vctrl, stop=stop, name="vco_warm")
+        rising = edges.crossings(data["time"], data["vco"], 0.0)
+        warm, start = oscillator.warm_frequency(rising, VCO_WARM_WINDOW, VCO_WARM_DRIFT)
+        if warm is not None:
+            break
+        if stop >= VCO_WARM_LONGEST:
+            raise BenchError(f"VCO in band {band} at {vctrl:.3f} V still moves {start * 1e-6:.2f} MHz "
+                             f"a window after {stop * 1e9:.0f} ns")
+        stop *= 2
+    _, windows = oscillator.window_frequencies(rising, VCO_WARM_WINDOW)
+    print(f"vco_warm_drift_mhz_ns = {abs(windows[-1] - windows[-2]) / VCO_WARM_WINDOW * 1e-15:.2f}")
     return warm - vco_point(folder, preset, band, vctrl)
 
 
@@ -938,10 +943,25 @@ def main(argv=None):
         for bank, frequency in sorted(measured["ilfd"].items()):
             print(f"f_ilfd_bank{bank}_ghz = {frequency * 1e-9:.6g}")
 
-        # COLD START
-        print("run: cold start, behavioural loop with the logic, model")
+        # COLD START AND RANDOM JITTER
+        # The three cold starts and the noise budget run side by side. The
+        # specification states random jitter at the typical corner alone.
         rtl = compile_rtl(folder)
-        starts = [coldstart(folder, measured, rtl, phase) for phase in START_PHASES]
+        with ThreadPoolExecutor(2) as lanes:
+            starts = lanes.submit(lambda: [coldstart(folder, measured, rtl, phase)
+                                           for phase in START_PHASES])
+            budget = None
+            if corner == "tt" and float(env("SIGNOFF_TEMP")) == 25:
+                band, vctrl, kvco = measured["lock"]["centre"]
+                case = linear_case(measured["pump"], network, kvco, vctrl)
+                budget = lanes.submit(noise.jitter_budget, folder / "noise", {
+                    "icp": case["icp"], "kvco": kvco, "ndiv": N_DIV, "f_ref": F_REF, "vctrl": vctrl,
+                    **network["filter"], "port": ((network["r_port"], network["c_port"]),),
+                    "preset": dict(PRESETS[corner], band=band)})
+            starts = starts.result()
+            budget = budget and budget.result()
+
+        print("run: cold start, behavioural loop with the logic, model")
         for phase, start in zip(START_PHASES, starts):
             tag = round(phase * 100)
             print(f"coldstart_{tag}_pump_us = {start['enable'] * 1e6:.4g}")
@@ -951,25 +971,11 @@ def main(argv=None):
             print(f"coldstart_{tag}_drift_ps = {start['drift'] * 1e12:.3g}")
         print(f"coldstart_us = {max(start['settle'] for start in starts) * 1e6:.4g}")
 
-        # RANDOM JITTER
-        # The specification states random jitter at the typical corner alone.
-        if corner == "tt" and float(env("SIGNOFF_TEMP")) == 25:
-            before = child_cpu()
-            band, vctrl, kvco = measured["lock"]["centre"]
-            case = linear_case(measured["pump"], network, kvco, vctrl)
-            budget = noise.jitter_budget(folder / "noise", {
-                "icp": case["icp"], "kvco": kvco, "ndiv": N_DIV, "f_ref": F_REF, "vctrl": vctrl,
-                **network["filter"], "port": ((network["r_port"], network["c_port"]),),
-                "preset": dict(PRESETS[corner], band=band)})
+        if budget:
             print("run: noise estimate from .noise at bias points and impulse sensitivity, model")
             for name, value in budget["sources"].items():
                 print(f"jitter_{name}_fs = {value:.4g}")
             print(f"jitter_ps = {budget['jitter_ps']:.4g}")
-            CPU_SECONDS["noise"] = child_cpu() - before
-
-
-        for kind, seconds in sorted(CPU_SECONDS.items()):
-            print(f"cpu_{kind}_s = {seconds:.0f}")
         print(f"cpu_s = {child_cpu():.0f}")
     except (BenchError, noise.NoiseError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

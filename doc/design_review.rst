@@ -232,7 +232,7 @@ Review of the changed plan
      - 90 ns of transistor loop costs 33 to 38 CPU-minutes, and a window before the first zero crossing passes a model without the port's lag.
      - serious
      - Agreement judged on the vctrl kick, the ramp, frequency against vctrl with its lag and the phase error (measure/agreement.py, with tests that a 25% gain error and a missing lag fail).
-     - loop bench; the model_agreement row stands in the pending list until the model bench's comparison runs in CI.
+     - loop bench (benches/model.py --loop), row model_agreement at every corner; the attempts and their figures are in doc/failures.rst under Model bench.
    * - C5
      - Six tail units on M4's AC-coupled gate, on or off, lowered its coupling from 0.53 to 0.38.
      - serious
