@@ -119,7 +119,7 @@ A second reading of the plan and the specification found four more cases. Each w
      - The band is searched at one temperature and kept through bursts while the die warms or cools. If the search at −40 °C leaves vctrl near the top of the window, the tank's drift may take the lock point past the pump's compliance at 125 °C.
      - serious
      - The vco bench chooses the band at each temperature extreme and finds the lock vctrl at the other. At tt the band chosen at −40 °C locks at 0.693 V at 125 °C, and the band chosen at 125 °C locks at 0.514 V at −40 °C. The lock point moves about 0.18 V over the range, so a band search that ends near 0.77 V at −40 °C would leave vctrl near 0.95 V when hot. Temperature-compensated varactor bias is not built yet.
-     - vco bench, rows vctrl_cold_band_hot and vctrl_hot_band_cold (0.33 to 0.87 V). The worst residual of the band search stands in signoff/pending as vco_drift_compensation.
+     - vco bench, rows vctrl_cold_band_hot and vctrl_hot_band_cold (0.33 to 0.87 V) at every corner, over targets across the output range. With the falling varactor reference and the 30 µm compensation group they pass at every corner (0.421 to 0.828 V in the CI run of the README's table).
    * - S2
      - A lock detector that samples UP and DN only with the delayed reference cannot see an early feedback edge, because DN has already fallen when it samples.
      - serious

@@ -119,6 +119,8 @@ Pump, filter and bias
 - **ngspice bus error in pfdcp at slow.** The deck altered the start fixture's source between runs without a reset, and one run crashed at the third vctrl. Every point now starts from a reset.
 - **No operating point in nine fast samples.** In the CI run on the merged circuits, pfdcp samples 3, 4, 5, 7, 9, 10, 11, 12 and 13 at fast stopped because Newton, gmin stepping and source stepping all failed, so static_phase_error had no figure at fast. Hand runs of the operating point alone (fast, the same seeds) failed at 0.43 and 0.6 V in sample 3 and at 0.6 V in sample 4, with NaN in the bias block. With 1 GΩ from every node to ground (rshunt=1e9) all 45 operating points of the nine samples converged. In sample 3 at 0.33 V that solution had up asserted and hold 0.2 V above vctrl, because with ref and fb low the PFD's dynamic nodes (n2u, n2d) are held by leakage alone and the shunt pulled them low. The run then drifted by 5.5 fC a cycle and the bench stopped. The deck now starts the PFD in reset with an .ic on those two nodes, and each run tries rshunt=1e9 first and the plain deck second. It stops only when both fail, and it checks every measure of a run before using it. A first version compared the attempt's name as a vector, so the shunt was never applied. With the attempts, pfdcp with signoff sim (R1 at 5.7 kΩ) gave a figure for every sample at every corner, and no run needed the second attempt: the worst of 16 samples read 20.0 ps at tt, 26.7 ps at slow and 12.5 ps at fast. tt sample 14 read 20.04 ps from the old deck and 20.03 ps from the new one.
 - **Bandwidth above 5 MHz at tt.** The VCO retune for the redesigned ILFD raised KVCO at the chosen band's lock point to about 700 MHz/V at tt, and the model bench in the CI run read 5.07 and 5.14 MHz in two tt cases, against 3.30 MHz at the lowest slow case. R1 went from 6.0 to 5.7 kΩ (rppd 21.91 µm), about 5% less loop gain. The model bench then read 3.745 to 4.926 MHz at tt, 3.157 to 4.568 MHz at slow and 3.496 to 4.498 MHz at fast, with at least 65.8° of margin (``signoff sim signoff/vielock.toml model --corner X -j 1``, schematic blocks).
+- **Bandwidth above 5 MHz at slow.** After the VCO's compensation group grew to 30 µm, KVCO at slow's upper window end rose to about 835 MHz/V, and the model bench with R1 at 5.7 kΩ read 3.26 to 5.28 MHz at slow, 3.71 to 4.55 MHz at tt and 3.74 to 4.96 MHz at fast (``signoff sim signoff/vielock.toml model --corner tt,slow,fast --out build/model3``, schematic blocks). R1 went to 5.35 kΩ, which scales every case by about 0.94, to about 3.06 to 4.96 MHz at slow.
+- **Bandwidth at slow still above 5 MHz with R1 at 5.35 kΩ (third attempt).** The CI run of commit 5afabe4 (model bench, schematic blocks) read 3.086 to 5.045 MHz at slow, with KVCO from 468 MHz/V at the upper window end to 815 MHz/V in band 2 for the highest reference. That spread of 1.74 gives a bandwidth ratio of 1.63 against the window's 1.67, so an R1 that brings 5.045 MHz under 5 MHz puts 3.086 MHz at about 3.0 MHz. The three R1 values (6.0, 5.7 and 5.35 kΩ) move the whole span and cannot narrow it. The row needs the VCO's KVCO spread at slow brought back (vco_kvco_spread, 21% with the 30 µm compensation group against 13.9% with the 19 µm one), and stays pending with 5.045 MHz.
 - **pfdcp CPU time of 70 to 110 s a sample.** With 51 runs in CI the bench took about 76 CPU-minutes. Each run made six operating points (about 2.9 s each at tt) and six transients of 14.6 ns. A run at tt without mismatch that printed the charge of every cycle showed cycle 0 differing from cycle 1 by 0.04 to 0.33 fC, and from cycle 1 on the on-time charge changing by 0.01 to 0.06 fC a cycle (0.17 fC at most from cycle 1 to cycle 5), within the bench's 0.2 fC limit. A first attempt therefore stepped the feedback after three cycles instead of six, took the first two late cycles instead of the second and third, and ended the lock run after cycle 4, where the spur read the same as over cycles 5 to 8 within 0.03 dB at every corner. Hand runs without mismatch, with R1 at 6.0 kΩ and beside other jobs, gave:
 
   .. list-table::

@@ -100,7 +100,7 @@ A loop gain 25% off or a missing control-port lag fails the 20% row (tests/test_
 Results
 -------
 
-Runs of ``signoff sim signoff/vielock.toml model --corner X -j 1`` on the merged circuits with R1 at 5.7 kΩ, schematic block runs. The linear loop counts the measured control port.
+Figures from the model bench in one ``bash .ci/run`` in a fresh clone of commit 5afabe4 (R1 at 5.35 kΩ, the VCO with its 30 µm compensation group, the ILFD with its 66-unit tail), schematic block runs. The linear loop counts the measured control port and the pump's output capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -112,14 +112,14 @@ Runs of ``signoff sim signoff/vielock.toml model --corner X -j 1`` on the merged
      - fast
    * - bandwidth over the five cases (MHz)
      - 3 to 5
-     - 3.745 to 4.926
-     - 3.157 to 4.568
-     - 3.496 to 4.498
+     - 3.544 to 4.718
+     - 3.086 to **5.045**
+     - 3.517 to 4.314
    * - phase margin (deg)
      - ≥ 55
-     - 66.99 to 70.06
-     - 65.83 to 70.33
-     - 70.19 to 71.73
+     - 64.38 to 67.88
+     - 61.58 to 68.59
+     - 66.63 to 68.33
    * - cases with no locking band
      - 0
      - 0
@@ -127,29 +127,39 @@ Runs of ``signoff sim signoff/vielock.toml model --corner X -j 1`` on the merged
      - 0
    * - KVCO at the lock point over the cases (MHz/V)
      -
-     - 517 to 705
-     - 447 to 670
-     - 458 to 616
+     - 525 to 724
+     - 468 to 815
+     - 497 to 625
    * - cold start (µs)
      - ≤ 30
-     - 23.01
-     - 23.33
-     - 22.98
+     - 22.76
+     - 23.05
+     - 22.95
    * - random jitter, estimate (ps)
      - ≤ 1.3
-     - 0.587
+     - 0.613
      -
      -
+   * - warm offset of the VCO points (MHz)
+     -
+     - −19.97
+     - +32.60
+     - −27.67
    * - R1 (kΩ)
      -
-     - 5.697
-     - 6.382
-     - 5.092
-   * - control port (kΩ, pF, pole MHz)
+     - 5.353
+     - 5.996
+     - 4.785
+   * - control port on the running VCO (kΩ, pF)
      -
-     - 1.21, 1.19, 110
-     - 1.32, 1.25, 96
-     - 1.10, 1.09, 133
+     - 1.554, 1.354
+     - 1.526, 1.379
+     - 1.614, 1.304
+   * - pump output capacitance at 0.6 V (fF)
+     -
+     - 151.1
+     - 144.6
+     - 158.1
    * - Icp at 0.6 V, up and down (µA)
      -
      - 199.0, 198.8
@@ -157,14 +167,14 @@ Runs of ``signoff sim signoff/vielock.toml model --corner X -j 1`` on the merged
      - 229.4, 228.9
    * - CPU (s)
      -
-     - 630, with the noise budget
-     - 388
-     - 498
+     - 540, with the noise budget
+     - 294
+     - 377
 
-The pump is enabled 22.27 µs after reset at every corner, and the logic declares lock 2.42 µs later. Earlier runs whose band search had measured other bands read 23.25 µs at tt and 23.02 µs at slow, since the model's 1/f² fit over the band code follows the bands measured.
+At slow the five cases span KVCO from 468 to 815 MHz/V, a ratio of 1.74, and the bandwidth follows it to a ratio of 1.63 against the 1.67 that the 3 to 5 MHz window allows. No R1 centres that spread with margin (doc/failures.rst, Pump, filter and bias).
 
-R1 was 6.0 kΩ until the VCO retune for the redesigned ILFD raised KVCO at the chosen band's lock point to about 700 MHz/V at tt. The CI run of those circuits read 5.07 and 5.14 MHz in two tt cases, 3.30 to 4.76 MHz at slow and 3.66 to 4.71 MHz at fast. R1 at 5.7 kΩ lowers the loop gain by 5%.
+R1 was 6.0 kΩ until the VCO retune for the redesigned ILFD raised KVCO at the chosen band's lock point to about 700 MHz/V at tt (5.07 and 5.14 MHz in two tt cases), and 5.7 kΩ until the VCO's larger compensation group raised KVCO at slow's upper window end (5.28 MHz at slow).
 
 The first runs, before the merges and without the control port in the linear loop, gave 2.70 to 5.26 MHz and 70.2 to 71.3°, and a cold start of 22.75 to 23.04 µs.
 
-The planted fault (tests/faults/filter_r1_width.patch) draws R1 2 µm wide. Applied with ``patch -p1`` to a copy of the project with R1 at 5.7 kΩ, the model bench at tt (``signoff sim signoff/vielock.toml model --corner tt -j 1``) read R1 2.865 kΩ and 2.04 to 2.67 MHz, so bandwidth_min fails.
+The planted fault (tests/faults/filter_r1_width.patch) draws R1 2 µm wide. Applied with ``patch -p1`` to a copy of the project with R1 at 5.7 kΩ (before the move to 5.35 kΩ), the model bench at tt (``signoff sim signoff/vielock.toml model --corner tt -j 1``) read R1 2.865 kΩ and 2.04 to 2.67 MHz, so bandwidth_min fails.

@@ -47,7 +47,7 @@ Ports
 Filter
 ------
 
-The filter was retuned with the VCO's control port counted, four 19.6 kΩ feeds into about 0.17 and 0.41 pF a side. R1 was then lowered from 6.0 to 5.7 kΩ, because the VCO retune for the redesigned ILFD raised KVCO at the chosen band's lock point to about 700 MHz/V at tt, and the model bench read up to 5.14 MHz there. With the planned Icp and KVCO the linear loop of model/loop.py gives 3.53 MHz and 64.8° of margin, and 2.88 to 4.27 MHz with at least 62.0° over loop gains of 0.80 to 1.24. The measured loop is given in the behavioural model note (Results).
+The filter was retuned with the VCO's control port counted, four 19.6 kΩ feeds into about 0.17 and 0.41 pF a side. R1 was then lowered from 6.0 to 5.7 kΩ, because the VCO retune for the redesigned ILFD raised KVCO at the chosen band's lock point to about 700 MHz/V at tt, and the model bench read up to 5.14 MHz there. It went on to 5.35 kΩ when the VCO's larger compensation group raised KVCO at slow's upper window end, where the model bench read 5.28 MHz with 5.7 kΩ. With the planned Icp and KVCO the linear loop of model/loop.py gives 3.34 MHz and 65.6° of margin. The measured loop is given in the behavioural model note (Results).
 
 .. list-table::
    :header-rows: 1
@@ -56,8 +56,8 @@ The filter was retuned with the VCO's control port counted, four 19.6 kΩ feeds 
      - value
      - kit device
    * - R1
-     - 5.7 kΩ
-     - rppd, 1 × 21.91 µm
+     - 5.35 kΩ
+     - rppd, 1 × 20.57 µm
    * - C1
      - 80 pF
      - eight cap_cmim of 81.6 µm square
@@ -86,7 +86,7 @@ The pfdcp bench finds the zero-charge offset at vctrl 0.33, 0.43, 0.6, 0.77 and 
 Results
 -------
 
-All figures are from the schematic. The pfdcp rows come from ``signoff sim signoff/vielock.toml pfdcp --corner X --samples 16`` with R1 at 5.7 kΩ and hold 16 mismatch samples at each corner, and the other figures are taken without mismatch. The cp and pfdcp_period rows come from earlier runs with R1 at 6.0 kΩ. A rerun at tt with 5.7 kΩ (``signoff sim signoff/vielock.toml cp pfdcp_period --corner tt``) gave 199.0 µA, a blind time of 0.23 of the period, 0.42 µs of preset settling, an offset of −6.8 mV and 0.02 nA of leakage.
+All figures are from the schematic. The pfdcp rows below come from ``signoff sim signoff/vielock.toml pfdcp --corner X --samples 16`` with R1 at 5.7 kΩ (the CI figures with 5.35 kΩ are in the README) and hold 16 mismatch samples at each corner, and the other figures are taken without mismatch. The cp and pfdcp_period rows come from earlier runs with R1 at 6.0 kΩ. A rerun at tt with 5.7 kΩ (``signoff sim signoff/vielock.toml cp pfdcp_period --corner tt``) gave 199.0 µA, a blind time of 0.23 of the period, 0.42 µs of preset settling, an offset of −6.8 mV and 0.02 nA of leakage.
 
 .. list-table::
    :header-rows: 1

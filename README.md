@@ -20,29 +20,29 @@ The VCO and the output buffer run from vdd25 (2.5 V), every other block from vdd
 
 ## Results
 
-The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). Every figure comes from one `bash .ci/run` in a fresh clone of commit c773f90 (the sign-off run's bench logs). The source column says whether a figure comes from the schematic netlists or from the model, which is built from schematic block runs at the same corner. No figure comes from an extracted layout yet. A figure in bold misses its limit and stands in signoff/pending.
+The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). Every figure comes from one `bash .ci/run` in a fresh clone of commit 5afabe4 (the sign-off run's bench logs and values). The source column says whether a figure comes from the schematic netlists or from the model, which is built from schematic block runs at the same corner. No figure comes from an extracted layout yet. A figure in bold misses its limit and stands in signoff/pending.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lowest output frequency (GHz) | ≤ 14.7 | 14.01 | 13.42 | 14.59 | schematic, vco |
-| highest output frequency (GHz) | ≥ 15.3 | 16.43 | 15.87 | 16.96 | schematic, vco |
-| smallest band overlap (MHz) | ≥ 0 | 144.8 | 135.4 | 157.1 | schematic, vco |
-| largest band step over the smallest, serving bands | ≤ 1.3 | 1.29 | **1.50** | 1.17 | schematic, vco |
-| KVCO spread over 0.43 to 0.77 V (%) | ≤ ±12 | 10.9 | **13.9** | 7.6 | schematic, vco |
-| peak Vce (V) | ≤ 1.6 | 1.528 | 1.499 | 1.554 | schematic, vco |
-| lv device stress (V) | ≤ 1.32 | 1.285 | 1.268 | **1.350** | schematic, vco |
+| lowest output frequency (GHz) | ≤ 14.7 | 13.98 | 13.45 | 14.55 | schematic, vco |
+| highest output frequency (GHz) | ≥ 15.3 | 16.42 | 15.92 | 16.91 | schematic, vco |
+| smallest band overlap (MHz) | ≥ 0 | 153.1 | 133.0 | 163.8 | schematic, vco |
+| largest band step over the smallest, serving bands | ≤ 1.3 | 1.28 | 1.28 | 1.18 | schematic, vco |
+| KVCO spread over 0.43 to 0.77 V (%) | ≤ ±12 | **15.0** | **15.1** | 7.5 | schematic, vco |
+| peak Vce (V) | ≤ 1.6 | 1.520 | 1.493 | 1.544 | schematic, vco |
+| lv device stress (V) | ≤ 1.32 | 1.250 | 1.268 | 1.308 | schematic, vco |
 | control-port pole (MHz) | ≥ 40 | 94.8 | 78.8 | 114.6 | schematic, vco |
-| lock vctrl, band of −40 °C at 125 °C (V) | 0.33 to 0.87 | 0.538 to 0.844 | 0.541 to **0.992** | 0.497 to 0.776 | schematic, vco |
-| lock vctrl, band of 125 °C at −40 °C (V) | 0.33 to 0.87 | 0.344 to 0.667 | **0.259** to 0.565 | 0.380 to 0.713 | schematic, vco |
-| buffer swing at the far end of the tree (V) | ≥ 0.3 | 0.383 | 0.332 | 0.439 | schematic, vco |
-| ILFD lock, lowest input (GHz) | ≤ 14.5 | 13.77 | 14.20 | 13.73 | schematic, ilfd |
-| ILFD lock, highest input (GHz) | ≥ 15.5 | 16.30 | 15.71 | 16.26 | schematic, ilfd |
-| ILFD trim code reached | ≤ 4 | **5** | **6** | 4 | schematic, ilfd |
-| ILFD bank step (%) | ≤ 1 | 0.80 | 0.84 | 0.67 | schematic, ilfd |
-| ILFD power (mW) | ≤ 6 | 5.26 | 4.60 | 5.77 | schematic, ilfd |
-| M4 source-drain headroom (V) | ≥ 0.15 | 0.454 | 0.336 | 0.518 | schematic, ilfd |
-| ILFD drift cases: lock held, swing left (V) | lock, ≥ 0.15 | | yes, 0.322 and 0.357 | yes, 0.344 and 0.312 | schematic, ilfd |
-| injection phase spread at 15.1 GHz (deg) | ≤ 30 | **70.98** | **47.48** | **70.48** | schematic, inject |
+| lock vctrl, band of −40 °C at 125 °C (V) | 0.33 to 0.87 | 0.491 to 0.762 | 0.516 to 0.828 | 0.434 to 0.723 | schematic, vco |
+| lock vctrl, band of 125 °C at −40 °C (V) | 0.33 to 0.87 | 0.468 to 0.715 | 0.421 to 0.654 | 0.497 to 0.781 | schematic, vco |
+| buffer swing at the far end of the tree (V) | ≥ 0.3 | 0.377 | 0.326 | 0.433 | schematic, vco |
+| ILFD lock, lowest input (GHz) | ≤ 14.5 | 13.76 | 14.28 | 13.70 | schematic, ilfd |
+| ILFD lock, highest input (GHz) | ≥ 15.5 | 16.29 | 15.71 | 16.23 | schematic, ilfd |
+| ILFD trim code reached | ≤ 4 | 2 | 3 | 2 | schematic, ilfd |
+| ILFD bank step (%) | ≤ 1 | 0.79 | 0.83 | 0.67 | schematic, ilfd |
+| ILFD power (mW) | ≤ 6 | 4.84 | 4.27 | 5.75 | schematic, ilfd |
+| M4 source-drain headroom (V) | ≥ 0.15 | 0.455 | 0.333 | 0.510 | schematic, ilfd |
+| ILFD drift cases: lock held, swing left (V) | lock, ≥ 0.15 | | yes, 0.297 and 0.337 | yes, 0.345 and 0.291 | schematic, ilfd |
+| injection phase spread at 15.1 GHz (deg) | ≤ 30 | **68.18** | **52.91** | **66.39** | schematic, inject |
 | peak detector trip (mV zero-peak) | 225 to 275 | 252.7 | 269.9 (242.6 at −40 °C) | 241.8 (249.6 at 125 °C, 1.14 V) | schematic, peakdet |
 | divider ratio, ILFD output to feedback | 8 | 8 | 8 | 8 | schematic, divider |
 | CML-to-CMOS duty cycle (%) | 45 to 55 | 51.3 | 52.0 | 50.7 | schematic, divider |
@@ -51,24 +51,26 @@ The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (
 | lock detector at ±100 ps flagged, 0 and ±30 ps clear | 1 | 1 | 1 | 1 | schematic, pfd |
 | bandgap over −40 to 125 °C and ±5% supply (V) | 0.588 to 0.612 | 0.594 to 0.603 | 0.593 to 0.604 | 0.597 to 0.603 | schematic, bias |
 | tri-stated pump leakage (nA) | ≤ 10 | 0.02 | 2.13 | 0.05 | schematic, cp |
-| preset settling to 5 mV, real bandgap (µs) | ≤ 1 | 0.43 | 0.71 | 0.24 | schematic, cp |
-| net pump charge a cycle at zero offset (fC) | ≤ 1.5 | 0.51 | 0.86 | 0.58 | schematic, pfdcp |
-| static phase error, worst of 16 mismatch samples (ps) | ≤ 30 | 20.2 | 26.8 | **12.5, 9 samples without an operating point** | schematic, pfdcp |
-| reference spur (dBc) | ≤ −42 (stretch −45) | −73.4 | −71.2 | −72.1 | schematic, pfdcp |
+| preset settling to 5 mV, real bandgap (µs) | ≤ 1 | 0.42 | 0.70 | 0.24 | schematic, cp |
+| net pump charge a cycle at zero offset (fC) | ≤ 1.5 | 0.51 | 0.86 | 0.60 | schematic, pfdcp |
+| static phase error, worst of 16 mismatch samples (ps) | ≤ 30 | 19.9 | 26.6 | 12.4 | schematic, pfdcp |
+| reference spur (dBc) | ≤ −42 (stretch −45) | −73.5 | −71.3 | −72.1 | schematic, pfdcp |
 | pump charge has the offset's sign over a full period | 1 | 1 | 1 | 1 | schematic, pfdcp_period |
-| bandwidth over the five printed cases (MHz) | 3 to 5 | 3.92 to **5.14** | 3.30 to 4.76 | 3.66 to 4.71 | model |
-| phase margin over the same cases (deg) | ≥ 55 | 65.9 to 69.3 | 64.6 to 69.6 | 69.5 to 71.4 | model |
-| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 (stretch 1.0) | 0.574 | | | model |
-| cold start, worst of three start phases (µs) | ≤ 30 | 23.02 | 23.37 | 22.99 | model |
+| bandwidth over the five printed cases (MHz) | 3 to 5 | 3.54 to 4.72 | 3.09 to **5.05** | 3.52 to 4.31 | model |
+| phase margin over the same cases (deg) | ≥ 55 | 64.4 to 67.9 | 61.6 to 68.6 | 66.6 to 68.3 | model |
+| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 (stretch 1.0) | 0.613 | | | model |
+| cold start, worst of three start phases (µs) | ≤ 30 | 22.76 | 23.05 | 22.95 | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | loop start error, settling run (ps) | ≥ 100 | 234.9 | 267.5 | 212.3 | schematic, loop (fitted oscillator) |
-| largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 14.9 | 16.6 | 22.7 | schematic, loop (fitted oscillator) |
-| static error and drift over ten cycles at 192 cycles, settling run (ps) | drift ≤ 0.1 | −14.7, **0.53** | −16.5, **1.87** | −22.4, **0.57** | schematic, loop (fitted oscillator) |
-| peak-to-peak error over the last 10 cycles, settling run (ps) | ≤ 2 | 0.43 | 0.12 | 0.67 | schematic, loop (fitted oscillator) |
-| VCO cycles per feedback cycle, 20 transistor cycles | 23.95 to 24.05 | 24.0025 | 24.0001 | 24.0010 | schematic, loop |
+| largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 15.7 | 16.1 | 20.2 | schematic, loop (fitted oscillator) |
+| static error and drift over ten cycles at 192 cycles, settling run (ps) | drift ≤ 0.1 | −15.4, **0.64** | −15.8, **0.89** | −19.8, **0.84** | schematic, loop (fitted oscillator) |
+| peak-to-peak error over the last 10 cycles, settling run (ps) | ≤ 2 | 0.57 | 0.45 | 0.75 | schematic, loop (fitted oscillator) |
+| VCO cycles per feedback cycle, 20 transistor cycles | 23.95 to 24.05 | 24.0019 | 24.0002 | 24.0010 | schematic, loop |
 | correction of the right sign, transistors | 1 | 1 | 1 | 1 | schematic, loop |
-| locked power, both supplies, transistors (mW) | ≤ 60 at tt | 48.40 | 39.98 | 59.30 | schematic, loop |
-The jitter estimate at tt splits as VCO 517 fs, pump 197 fs, dividers 133 fs, filter 43 fs, reference path 36 fs, reference source 35 fs (the plan's −150 dBc/Hz floor, not simulated), ILFD 22 fs and varactor feeds 18 fs (doc/noise.rst, doc/plots/phase_noise.png). Relock, standby power, the model's agreement with the transistors and the logic's flow are not measured yet, and signoff/pending lists each of them.
+| locked power, both supplies, transistors (mW) | ≤ 60 at tt | 47.98 | 39.68 | 59.29 | schematic, loop |
+| model against the transistors on the same phase step (%) | ≤ 20 | 19.3 | **102.2** | **23.2** | model and schematic, loop |
+
+The jitter estimate comes from doc/noise.rst and doc/plots/phase_noise.png, whose split by source is from an earlier run at tt (0.574 ps in all). Relock, standby power and the logic's flow are not measured yet, and signoff/pending lists each of them.
 
 The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst with their misses.
 
@@ -125,20 +127,21 @@ make check
 
 ## Bench times
 
-CPU seconds of one corner (tt / slow / fast) in the CI run of the results table, printed by the benches as cpu_s where they print it, otherwise taken from the benches' own runs named in doc/failures.rst and the design notes:
+CPU seconds of one corner (tt / slow / fast) in the CI run of the results table, as the command benches print them (cpu_s). The deck benches print no CPU time, so their figure is the wall time of one single-threaded ngspice run in the same CI run, with up to 13 processes on 8 cores, an upper bound of its CPU:
 
 | bench | CPU a corner (s) |
 |---|---|
-| loop | 3094 / 2307 / 3208 (fit, 20 transistor cycles, settling run) |
-| vco | 693 / 546 / 646 |
-| ilfd | 284 / 488 / 501 |
-| model | 523 / 265 / 279, and once more at 125 °C for the relock row (290 at tt); 265 of tt's are the noise budget |
-| pfdcp | 70 to 110 a sample, 17 runs a corner (16 mismatch samples and the nominal one) |
-| inject | about 180 |
-| pfd | about 160 |
-| pfdcp_period | about 80 |
-| peakdet | about 55, plus one run each at ss −40 °C and ff 125 °C 1.14 V |
-| divider, cml_toggle, cp, bias | under 130 each |
+| loop | 2362 / 2219 / 2843 (fit, 20 transistor cycles and the settling run, two ngspice runs at a time, and the block runs of the model) |
+| vco | 660 / 522 / 630 |
+| ilfd | 170 / 298 / 306 |
+| model | 540 / 294 / 377 (tt with the noise budget); at 125 °C it runs again at slow (305) and stops at once at tt and fast, where only the relock row asks for it |
+| pfdcp | 70 on average, 85 at most, a run (wall), 17 runs a corner (16 mismatch samples and the nominal one) |
+| pfd | about 305 (wall) |
+| divider | about 260 (wall) |
+| inject | about 165 (wall) |
+| pfdcp_period | about 140 (wall) |
+| peakdet | about 100 (wall), plus one run each at ss −40 °C and ff 125 °C 1.14 V |
+| cml_toggle, cp, bias | about 85, 50 and 5 (wall) |
 | logic | about 25, once |
 
-The CI run took 85 minutes on 8 cores and 386 CPU-minutes with the planted faults, with other simulations sharing the machine in its first quarter hour. Both are over the 60-minute and 240 CPU-minute budgets. The loop bench sets the wall time, since it starts after the vco, ilfd, inject and pfdcp benches.
+The CI run took 60 minutes on 8 cores (11:23 to 12:23 UTC), with `make loop-full` running beside it on one more core: 46 minutes of specification rows, of which the loop bench took the last 31, and 14 minutes of planted faults, whose longest is the model bench at tt with its noise budget. Its CPU, summed from the figures above (the deck benches at their wall times) and the faults, is about 340 minutes, over the 240-minute budget. The loop bench takes about 40% of it, and the 51 pfdcp runs about 18%.
