@@ -262,4 +262,4 @@ fast_slow_passives  48.5        285.5
 - **Injection phase.** The inject bench takes its ILFD codes from the supply, the slow corner's (bank 6, tail 4) at 1.14 V and the fast corner's (bank 9, tail 4) at 1.26 V, so at fast_hot_low the ff ILFD runs with the slow corner's codes, and at the other crossings the codes were calibrated at another temperature. The spread reads 95.4° at slow_cold, 75.3° at fast_hot_low, 104.6° at slow_fast_passives and 19.1° at fast_slow_passives, against at most 30°. The row already misses at slow (44.3°), and the crossings stand in the pending list as crossing_inject.
 - **Pump.** At slow_cold the cp bench reads preset_settling 1.697 µs against 1 µs, where the same deck gives 0.711 µs at slow, and the pfdcp deck stopped because ngspice found no operating point. With the deck's operating-point attempts and R1 at 5.7 kΩ, pfdcp runs at slow_cold and reads a net charge of 2.227 fC at 0.33 V against 1.5 fC (``signoff sim benches/crossings.toml pfdcp --corner slow_cold --samples 0``, schematic). At slow_fast_passives pfdcp reads a net charge of 2.041 fC against 1.5 fC. The cases stand in the pending list as crossing_pump.
 - **Lock detector at ss.** At slow_cold and slow_fast_passives the pfd bench reads ld_quiet 0, so phase_bad does not stay clear at offsets of 0 and 30 ps either way. The PFD rows and the late and early cases hold. The case stands in the pending list as crossing_lockdet_ss.
-- **VCO.** The frozen VCO misses rows at all four crossings. At fast_slow_passives only the band step ratio is over (1.359 against 1.3). At slow_cold and slow_fast_passives the band chosen at one temperature end leaves vctrl outside 0.33 to 0.87 V at the other (1.054 and 0.169 V, 1.098 and 0.106 V), the varactor stress reaches 1.342 and 1.426 V against 1.32 V, and the KVCO spread is 22.9 and 15.1% against 12%. At fast_hot_low vctrl reaches 0.873 V, the stress 1.321 V and the band step ratio 1.452. The VCO was not changed here, and the cases stand in the pending list as crossing_vco.
+- **VCO.** The frozen VCO missed rows at all four crossings: at slow_cold and slow_fast_passives the band chosen at one temperature end left vctrl outside 0.33 to 0.87 V at the other (1.054 and 0.169 V, 1.098 and 0.106 V), the varactor stress reached 1.342 and 1.426 V, and the KVCO spread 22.9 and 15.1%. After the compensation group grew to 30 µm and the fixed capacitor went to 72 fF, the vco bench at the four crossings (``signoff sim benches/crossings.toml vco --corner X -j 1``, schematic, table above not rerun) misses vco_kvco_spread (18.86%) and vco_band_step_ratio (1.476) at slow_cold, vco_band_step_ratio (1.310) at fast_hot_low, vctrl_cold_band_hot_high (0.907 V) and vctrl_hot_band_cold_low (0.327 V) at slow_fast_passives, and vco_kvco_spread (13.07%) and vco_band_step_ratio (1.403) at fast_slow_passives. The varactor stress is met at all four (1.233 to 1.301 V). The cases stand in the pending list as crossing_vco.
