@@ -70,7 +70,7 @@ The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (
 | locked power, both supplies, transistors (mW) | ≤ 60 at tt | 47.98 | 39.68 | 59.29 | schematic, loop |
 | model against the transistors on the same phase step (%) | ≤ 20 | 19.3 | **102.2** | **23.2** | model and schematic, loop |
 
-The jitter estimate comes from doc/noise.rst and doc/plots/phase_noise.png, whose split by source is from an earlier run at tt (0.574 ps in all). Relock, standby power and the logic's flow are not measured yet, and signoff/pending lists each of them.
+The jitter estimate at tt in the same run splits as VCO 566 fs, pump 184 fs, dividers 131 fs, filter 44 fs, reference path 36 fs, reference source 33 fs (the plan's −150 dBc/Hz floor, not simulated), ILFD 22 fs and varactor feeds 19 fs. doc/noise.rst and doc/plots/phase_noise.png show the budget's method and an earlier `make noise` run with the planned loop values. Relock, standby power and the logic's flow are not measured yet, and signoff/pending lists each of them.
 
 The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst with their misses.
 
