@@ -87,7 +87,9 @@ The phase error is measured between the two buffered edges at the PFD inputs. Th
 
 ![Settling run at tt from the CI run](doc/plots/lock_transient.png)
 
-`make loop-full` runs the whole transistor loop at tt for 0.3 µs. It was not run on the present circuits, because a run takes about two hours of CPU. Its last run, on the first-cut circuits before the feedback buffer, ended 52.6 ps from zero (doc/failures.rst), and whole_loop_settling stands in signoff/pending.
+`make loop-full` runs the whole transistor loop at tt for 0.3 µs. Its run on commit 5afabe4 (schematic, 6368 s of CPU, beside the CI run) started 239.9 ps late at 0.6154 V in band 7 and ended with a largest error of 9.78 ps over its last ten cycles (limit 30), a wander of 0.26 ps, a ratio of 24.0000 and 47.95 mW, but its error still drifted 0.285 ps over ten cycles, above the 0.1 ps slope that the loop bench names, so whole_loop_settling stays in signoff/pending with that drift.
+
+![Whole loop on transistors at tt](doc/plots/lock_transient_full.png)
 
 ## Using it
 
@@ -105,7 +107,7 @@ make check
 | target | what it runs |
 |---|---|
 | `make loop` | the loop bench at tt, and doc/plots/lock_transient.png |
-| `make loop-full` | the whole transistor loop at tt for 0.3 µs (about two CPU-hours) |
+| `make loop-full` | the whole transistor loop at tt for 0.3 µs (about 6400 s of CPU), and doc/plots/lock_transient_full.png |
 | `make noise` | the noise budget at tt, and doc/plots/phase_noise.png |
 | `make crossings` | each block's shortest bench at the four crossings (doc/crossings.rst) |
 | `make crossings-ilfd` | the ilfd bench at ss −40 °C and ff 125 °C |
