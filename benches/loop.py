@@ -520,7 +520,7 @@ def finish_fit(folder, preset, band, points, estimate, vdd):
     stepped = fit_point(folder, chosen, band, f"fit{band}_lock", estimate, estimate + EXCURSION)
     last = fit_point(folder, chosen, band, f"fit{band}_step", estimate + EXCURSION)
     points = points + [stepped, last]
-    record = {"band": band, "preset": chosen, "points": points, "estimate": estimate}
+    record = {"band": band, "preset": chosen, "points": points}
     record.update(oscillator.tuning_curve([point["vctrl"] for point in points],
                                           [point["frequency"] for point in points], target))
 

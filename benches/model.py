@@ -186,8 +186,7 @@ cw_div3_n div3_n 0 5f
 """
 
 
-def vco_point(folder, preset, band, vctrl, stop=VCO_STOP, name=None):
-    name = name or f"vco_b{band}_{vctrl:.3f}"
+def vco_record(folder, preset, band, vctrl, stop, name):
     title = f"vielock model, VCO band {band} at {vctrl:.3f} V"
     deck = header(title) + vco_circuit(preset, band, vctrl) + f"""
 .ic v(xvco.basep)={{0.83*vdd25+0.05}} v(xvco.basen)={{0.83*vdd25-0.05}}
@@ -204,10 +203,12 @@ quit
 .end
 """
     ngspice(folder, name, deck)
-    data = edges.read_wrdata(folder / f"{name}.txt")
-    if stop == VCO_STOP:
-        return blocks.oscillation_frequency(data["time"], data["vco"], VCO_WINDOW, VCO_STEP)
-    return data
+    return edges.read_wrdata(folder / f"{name}.txt")
+
+
+def vco_point(folder, preset, band, vctrl):
+    data = vco_record(folder, preset, band, vctrl, VCO_STOP, f"vco_b{band}_{vctrl:.3f}")
+    return blocks.oscillation_frequency(data["time"], data["vco"], VCO_WINDOW, VCO_STEP)
 
 
 def warm_offset(folder, preset, band, vctrl):
@@ -218,7 +219,7 @@ def warm_offset(folder, preset, band, vctrl):
     # once 2 ns windows move less than VCO_WARM_DRIFT.
     stop = VCO_WARM_STOP
     while True:
-        data = vco_point(folder, preset, band, vctrl, stop=stop, name="vco_warm")
+        data = vco_record(folder, preset, band, vctrl, stop, "vco_warm")
         rising = edges.crossings(data["time"], data["vco"], 0.0)
         warm, start = oscillator.warm_frequency(rising, VCO_WARM_WINDOW, VCO_WARM_DRIFT)
         if warm is not None:
@@ -471,6 +472,10 @@ quit
     return result
 
 
+def pump_capacitance(pump):
+    return float(np.mean([point["c_out"] for point in pump.values()]))
+
+
 # FILTER
 def filter_values(folder):
     devices = subckt_devices("lpf")
@@ -631,7 +636,7 @@ def loop_deck(measured, phase0, control, stop, vctrl0=0.0):
     up0, up1 = line_fit({v: p["up"] for v, p in pump.items()})
     dn0, dn1 = line_fit({v: p["dn"] for v, p in pump.items()})
     leak = float(np.mean([p["leak"] for p in pump.values()]))
-    c_out = float(np.mean([p["c_out"] for p in pump.values()]))
+    c_out = pump_capacitance(pump)
     preset = pump[V_PRESET]
     plant = " ".join(f"{name}={value:.9g}" for name, value in plant_parameters(measured).items())
     analog = ("band3 band2 band1 band0 ilfd_bank3 ilfd_bank2 ilfd_bank1 ilfd_bank0 "
@@ -847,7 +852,7 @@ def linear_case(pump, network, kvco, vctrl):
     port = ((network["r_port"], network["c_port"]),)
     # the pump's own output capacitance sits beside C2
     values = dict(network["filter"])
-    values["c2"] += float(np.mean([p["c_out"] for p in pump.values()]))
+    values["c2"] += pump_capacitance(pump)
     unity, margin = linear.loop_margins(icp, kvco, N_DIV, port=port, **values)
     return {"icp": icp, "kvco": kvco, "vctrl": vctrl, "unity": unity, "margin": margin}
 

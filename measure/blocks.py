@@ -105,20 +105,6 @@ def nearest_band(model, target, codes=range(16)):
 
 
 # CONTROL PORT
-def port_network(frequency, admittance):
-    # One series R and C that give the port's admittance at this frequency.
-    if frequency <= 0:
-        raise ValueError("frequency must be positive")
-    if admittance == 0:
-        raise ValueError("port admittance is zero")
-    impedance = 1 / complex(admittance)
-    resistance = impedance.real
-    capacitance = -1 / (2 * math.pi * frequency * impedance.imag) if impedance.imag else -1
-    if resistance < 0 or capacitance <= 0:
-        raise ValueError(f"port is not a series R and C: Z = {impedance:.4g} ohm")
-    return resistance, capacitance
-
-
 def port_step(t, current, start, step):
     """Series R and C of a port from the current that a voltage step of `step`
     at `start` draws into it, fitted as a shunt capacitance and one series RC.

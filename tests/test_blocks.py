@@ -103,24 +103,6 @@ def test_band_model_rising_with_code_fails():
         blocks.band_model({8: 15e9})
 
 
-# CONTROL PORT
-def test_port_network_of_a_series_rc():
-    r, c, f = 20e3, 0.6e-12, 4e6
-    admittance = 1 / (r + 1 / (2j * math.pi * f * c))
-    assert blocks.port_network(f, admittance) == pytest.approx((r, c), rel=1e-9)
-
-
-def test_port_network_of_the_wrong_sign_fails():
-    r, c, f = 20e3, 0.6e-12, 4e6
-    admittance = 1 / (r + 1 / (2j * math.pi * f * c))
-    with pytest.raises(ValueError):
-        blocks.port_network(f, -admittance)
-    with pytest.raises(ValueError):
-        blocks.port_network(f, admittance.conjugate())
-    with pytest.raises(ValueError):
-        blocks.port_network(f, 0)
-
-
 # PHASE ERROR
 def decaying(start, tau_cycles, cycles, settled=0.0):
     return [(k * TREF, settled + start * math.exp(-k / tau_cycles)) for k in range(cycles)]
