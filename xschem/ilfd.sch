@@ -575,23 +575,3 @@ C {sg13g2_pr/cap_cmim.sym} 640 4160 0 0 {name=Cfix model=cap_cmim w=4.40e-6 l=4.
 C {lab_pin.sym} 640 4130 0 0 {name=l347 lab=outp}
 C {lab_pin.sym} 640 4190 0 0 {name=l348 lab=outn}
 T {fixed tank capacitance} 680 4200 0 0 0.2 0.2 {}
-C {capa.sym} 960 4160 0 0 {name=Cw1 m=1 value=4f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 960 4130 0 0 {name=l349 lab=outp}
-C {lab_pin.sym} 960 4190 0 0 {name=l350 lab=vss}
-T {estimated wire load} 1000 4200 0 0 0.2 0.2 {}
-C {capa.sym} 1280 4160 0 0 {name=Cw2 m=1 value=4f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1280 4130 0 0 {name=l351 lab=outn}
-C {lab_pin.sym} 1280 4190 0 0 {name=l352 lab=vss}
-T {estimated wire load} 1320 4200 0 0 0.2 0.2 {}
-C {capa.sym} 1600 4160 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 1600 4130 0 0 {name=l353 lab=cm}
-C {lab_pin.sym} 1600 4190 0 0 {name=l354 lab=vss}
-T {estimated wire load} 1640 4200 0 0 0.2 0.2 {}
-C {capa.sym} 0 4420 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 0 4390 0 0 {name=l355 lab=ct}
-C {lab_pin.sym} 0 4450 0 0 {name=l356 lab=vss}
-T {estimated wire load} 40 4460 0 0 0.2 0.2 {}
-C {capa.sym} 320 4420 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="estimated wire load"}
-C {lab_pin.sym} 320 4390 0 0 {name=l357 lab=g4}
-C {lab_pin.sym} 320 4450 0 0 {name=l358 lab=vss}
-T {estimated wire load} 360 4460 0 0 0.2 0.2 {}
