@@ -16,6 +16,12 @@ TEMP = float(os.environ['SIGNOFF_TEMP'])
 RUN = os.environ['SIGNOFF_DIR']
 ROOT = os.getcwd()
 
+# The drawn ILFD is signed off alone, without the peak detector and the
+# dividers, so the trim and the centring read its own outputs. The detector and
+# the first two CML stages still load it, from their schematics.
+ALONE = '--alone' in sys.argv[1:]
+LOADS = '.include {root}/build/netlist/peakdet.spice\n.include {root}/build/netlist/cml_div2.spice\n'
+
 REFERENCE = 625e6
 TARGET = 24 * REFERENCE
 GATE_AMPLITUDE = 0.3
@@ -53,11 +59,15 @@ BRACKET = 0.09
 BISECTIONS = 4
 # Half the largest allowed bank step, the worst landing of the centring
 DRIFT_MARGIN = 0.005
+# The centre of the peak detector's trip window, zero-peak per side, read over
+# the last nanosecond before each trim step
+TRIP_AMPLITUDE = 0.25
+TRIP_WINDOW = 1e-9
 
 CIRCUIT = """\
 .include {header}
 .include {netlist}
-.include {root}/spice/coil.sp
+{loads}.include {root}/spice/coil.sp
 
 * SUPPLIES
 vilfd vddilfd 0 {{vdd}}
@@ -129,13 +139,14 @@ class Simulator:
         self.name = name
         self.marker = '@@' + name + '@@'
         tails = '\n'.join('vt%d tail%d 0 0' % (unit, unit) for unit in range(CODES_MAX))
-        if calibration:
+        if calibration and not ALONE:
             clock = 'vclk ck 0 pulse(0 {vdd} %g 30p 30p %g %g)' % (TRIM_FIRST - CLOCK_LEAD, TRIM_STEP / 2, TRIM_STEP)
         else:
             clock = 'vclk ck 0 0'
         # a small kick in the calibration, because the peak detector would hold a large one
         deck = 'ilfd %s\n' % name + CIRCUIT.format(header=HEADER, netlist=NETLIST, root=ROOT, coil=ILFD_COIL_L,
-                                                    tails=tails, clock=clock, chain=CHAIN if calibration else '',
+                                                    tails=tails, clock=clock, chain=CHAIN if calibration and not ALONE else '',
+                                                    loads=LOADS.format(root=ROOT) if ALONE else '',
                                                     kick='0.5m' if calibration else '1m')
         with open(os.path.join(RUN, name + '.sp'), 'w') as handle:
             handle.write(deck)
@@ -251,19 +262,30 @@ def window(data, name, start):
 
 
 # CALIBRATION
+def tripped(simulator, moment):
+    if ALONE:
+        data = simulator.record(['v(outp)', 'v(outn)'])
+        try:
+            swing = min(ilfd.zero_peak(window(data, name, moment - TRIP_WINDOW)) for name in ('v(outp)', 'v(outn)'))
+        except ValueError as error:
+            simulator.fail(str(error))
+        return swing >= TRIP_AMPLITUDE
+    data = simulator.record(['v(peak_hi)'])
+    level = ilfd.sample(data['time'], data['v(peak_hi)'], moment - 0.1e-9)
+    if 0.4 * VDD < level <= 0.6 * VDD:
+        simulator.fail('peak_hi between levels at moment %g' % moment)
+    return level > 0.6 * VDD
+
+
 def trim(simulator):
-    """Raise the tail code one unit at a time until peak_hi is set."""
+    """Raise the tail code one unit at a time until the detector trips."""
     code = 0
     moment = TRIM_FIRST
     while True:
         simulator.codes(8, code)
         simulator.advance(FREE_STEP, moment, CAL_STOP)
-        data = simulator.record(['v(peak_hi)'])
-        level = ilfd.sample(data['time'], data['v(peak_hi)'], moment - 0.1e-9)
-        if level > 0.6 * VDD:
+        if tripped(simulator, moment):
             return code, moment
-        if level > 0.4 * VDD:
-            simulator.fail('peak_hi between levels at code %d' % code)
         if code == CODES_MAX:
             return TRIM_LIMIT, moment
         code += 1
@@ -274,6 +296,8 @@ def centre(simulator, tail, moment):
     """Count fb against the reference as the logic does, over the bank."""
     target = COUNT * REFERENCE
     frequencies = {}
+    # fb runs at an eighth of the output, which the drawn ILFD's bench counts itself
+    division = 8 if ALONE else 1
     clock = [max(moment, PREROLL - SETTLE)]
 
     def count(bank):
@@ -284,13 +308,17 @@ def centre(simulator, tail, moment):
             stop = start + COUNT
             simulator.advance(FREE_STEP, stop + 0.01e-9, CAL_STOP)
             clock[0] = stop
-            data = simulator.record(['v(fb)'])
-            edges = crossings(data['time'], data['v(fb)'], 0.5 * VDD)
+            if ALONE:
+                data = simulator.record(['v(outp)-v(outn)'])
+                edges = crossings(data['time'], data['v(outp)-v(outn)'], 0.0)
+            else:
+                data = simulator.record(['v(fb)'])
+                edges = crossings(data['time'], data['v(fb)'], 0.5 * VDD)
             # the window closes on the last fb edge before the run holds
             stop = edges[-1]
             middle = 0.5 * (start + stop)
             try:
-                cycles = ilfd.count_cycles(edges, start, stop)
+                cycles = ilfd.count_cycles(edges, start, stop) / division
                 drift = ilfd.count_cycles(edges, middle, stop) / ilfd.count_cycles(edges, start, middle) - 1
             except ValueError as error:
                 simulator.fail('bank %d: %s' % (bank, error))
@@ -386,7 +414,8 @@ def main():
     # bench within its CPU budget.
     calibrations = {TEMP: codes}
     ends = ((TEMPERATURES[0], TEMPERATURES[1], 'cold_cal_hot'), (TEMPERATURES[1], TEMPERATURES[0], 'hot_cal_cold'))
-    for calibrated, running, name in ends if TEMP in TEMPERATURES else ():
+    # The drawn ILFD alone is judged on its lock range only.
+    for calibrated, running, name in ends if TEMP in TEMPERATURES and not ALONE else ():
         if calibrated not in calibrations:
             calibrations[calibrated] = calibrate(calibrated, name)
         drift_codes = calibrations[calibrated]
@@ -402,7 +431,7 @@ def main():
         headroom += tester.headroom
 
     # tank drift over the temperature range, from a bank code counted at both ends
-    if TEMP in TEMPERATURES:
+    if TEMP in TEMPERATURES and not ALONE:
         cold, hot = calibrations[TEMPERATURES[0]]['frequencies'], calibrations[TEMPERATURES[1]]['frequencies']
         common = sorted(set(cold) & set(hot))
         if common:
