@@ -251,7 +251,7 @@ C {lab_pin.sym} 1580 1560 0 0 {name=l136 lab=g4}
 C {lab_pin.sym} 1620 1530 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 1620 1560 0 1 {name=l138 lab=vdd}
 T {tail, 66x Mvi, so the slow corner trips by code 4} 1640 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=Mu0 l=0.13u w=8.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=Mu0 l=0.13u w=8.76u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 1 {name=l139 lab=ct}
 C {lab_pin.sym} -20 1820 0 0 {name=l140 lab=ug0}
 C {lab_pin.sym} 20 1790 0 1 {name=l141 lab=vdd}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 1580 1820 0 0 {name=l160 lab=tail0}
 C {lab_pin.sym} 1620 1850 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 1620 1820 0 1 {name=l162 lab=vss}
 T {code inverter} 1640 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=Mu1 l=0.13u w=8.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=Mu1 l=0.13u w=8.76u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2110 0 1 {name=l163 lab=ct}
 C {lab_pin.sym} -20 2080 0 0 {name=l164 lab=ug1}
 C {lab_pin.sym} 20 2050 0 1 {name=l165 lab=vdd}
@@ -323,7 +323,7 @@ C {lab_pin.sym} 1580 2080 0 0 {name=l184 lab=tail1}
 C {lab_pin.sym} 1620 2110 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 1620 2080 0 1 {name=l186 lab=vss}
 T {code inverter} 1640 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=Mu2 l=0.13u w=8.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=Mu2 l=0.13u w=8.76u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l187 lab=ct}
 C {lab_pin.sym} -20 2340 0 0 {name=l188 lab=ug2}
 C {lab_pin.sym} 20 2310 0 1 {name=l189 lab=vdd}
@@ -359,7 +359,7 @@ C {lab_pin.sym} 1580 2340 0 0 {name=l208 lab=tail2}
 C {lab_pin.sym} 1620 2370 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 1620 2340 0 1 {name=l210 lab=vss}
 T {code inverter} 1640 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Mu3 l=0.13u w=8.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Mu3 l=0.13u w=8.76u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2630 0 1 {name=l211 lab=ct}
 C {lab_pin.sym} -20 2600 0 0 {name=l212 lab=ug3}
 C {lab_pin.sym} 20 2570 0 1 {name=l213 lab=vdd}
@@ -395,7 +395,7 @@ C {lab_pin.sym} 1580 2600 0 0 {name=l232 lab=tail3}
 C {lab_pin.sym} 1620 2630 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 1620 2600 0 1 {name=l234 lab=vss}
 T {code inverter} 1640 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=Mu4 l=0.13u w=8.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=Mu4 l=0.13u w=8.76u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2890 0 1 {name=l235 lab=ct}
 C {lab_pin.sym} -20 2860 0 0 {name=l236 lab=ug4}
 C {lab_pin.sym} 20 2830 0 1 {name=l237 lab=vdd}
@@ -431,7 +431,7 @@ C {lab_pin.sym} 1580 2860 0 0 {name=l256 lab=tail4}
 C {lab_pin.sym} 1620 2890 0 1 {name=l257 lab=vss}
 C {lab_pin.sym} 1620 2860 0 1 {name=l258 lab=vss}
 T {code inverter} 1640 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3120 0 0 {name=Mu5 l=0.13u w=8.75u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3120 0 0 {name=Mu5 l=0.13u w=8.76u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3150 0 1 {name=l259 lab=ct}
 C {lab_pin.sym} -20 3120 0 0 {name=l260 lab=ug5}
 C {lab_pin.sym} 20 3090 0 1 {name=l261 lab=vdd}

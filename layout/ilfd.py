@@ -1,0 +1,412 @@
+#!/opt/eda/bin/python3
+import os
+import re
+import subprocess
+import sys
+
+import klayout.db as kdb
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "layout")
+NETLIST = os.path.join(ROOT, "build", "netlist", "ilfd.spice")
+MAGICRC = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2.magicrc")
+
+PORTS = ("injp injn outp outn ct bank0 bank1 bank2 bank3 tail0 tail1 tail2 tail3 tail4 tail5 "
+         "ib vbg en vdd vdd25 vss").split()
+HEAVY = {"outp", "outn", "cm", "ct", "vdd", "vss"}
+TWIN = {"outp": "outn", "gp": "gn", "bp0": "bn0", "bp1": "bn1", "bp2": "bn2", "bp3": "bn3"}
+TWIN.update({value: key for key, value in TWIN.items()})
+RIGHT = {"outn", "gn", "bn0", "bn1", "bn2", "bn3"}
+
+# ROWS, BOTTOM TO TOP
+# An entry is instance, nets in the order d g s (MOS), top bottom (MIM) or
+# a b (rppd), and whether its wiring is mirrored. Bodies go to vss, n-wells to vdd.
+ROWS = [
+    ("caps_bias", False, [
+        ("Cf", "vdd vbp", 0), ("Cv2", "vb2 vss", 0), ("Cvb1", "vb1 vss", 0), ("Cc", "o1 vb1", 0)]),
+    ("bias_n", False, [
+        ("Mta", "y1 r ta", 0), ("Mtb", "vbp vbg ta", 0), ("Mtt", "ta ib nen", 0), ("M5", "ib ib vss", 0),
+        ("M7", "nen en vss", 0), ("Mds", "rs rs vss", 0), ("Md2", "vb2 vb2 rs", 0), ("Moa", "x1 ra oa", 0),
+        ("Mob", "o1 rb oa", 0), ("Mot", "oa ib nen", 0), ("Mrep", "rb vb1 rs", 0), ("Mo2", "vb1 o1 vss", 0)]),
+    ("bias_p", False, [
+        ("Mtc", "y1 y1 vdd", 0), ("Mtd", "vbp y1 vdd", 0), ("Mvi", "r vbp vdd", 0), ("M9", "vbp en vdd", 0),
+        ("Mra", "ra vbp vdd", 0), ("Mrb", "rb vbp vdd", 0), ("Moc", "x1 x1 vdd", 0), ("Mod", "o1 x1 vdd", 0),
+        ("Mv2", "vb2 vbp vdd", 0)]),
+    ("res_bias", False, [("Rt", "r vss", 0), ("Rref", "ra rs", 0), ("Rl2", "vdd25 vb1", 0)]),
+    ("tail_switch", False, [
+        entry for unit in range(6) for entry in (
+            (f"Mgn{unit}", f"g4 tail{unit} ug{unit}", 0), (f"Mgp{unit}", f"ug{unit} tb{unit} g4", 0),
+            (f"Mpk{unit}", f"ug{unit} tail{unit} vdd", 0), (f"Mip{unit}", f"tb{unit} tail{unit} vdd", 0),
+            (f"Min{unit}", f"tb{unit} tail{unit} vss", 0))]),
+    ("tail", True, [
+        ("Mu0", "ct ug0 vdd", 0), ("Mu1", "ct ug1 vdd", 0), ("Mu2", "ct ug2 vdd", 0), ("M4", "ct g4 vdd", 0),
+        ("Mu3", "ct ug3 vdd", 1), ("Mu4", "ct ug4 vdd", 1), ("Mu5", "ct ug5 vdd", 1)]),
+    ("bank_switch", False, [
+        *[(f"Mdp{bit}", f"bp{bit} bank{bit} vss", 0) for bit in range(4)],
+        *[(f"Mb{bit}", f"bp{bit} bank{bit} bn{bit}", 0) for bit in range(4)],
+        *[(f"Mdn{bit}", f"bn{bit} bank{bit} vss", 1) for bit in (3, 2, 1, 0)]]),
+    ("bank", True, [
+        *[(f"Cbp{bit}", f"outp bp{bit}", 0) for bit in (3, 2, 1, 0)],
+        ("Cfix", "outp outn", 0),
+        *[(f"Cbn{bit}", f"outn bn{bit}", 1) for bit in range(4)]]),
+    ("core", True, [
+        ("M1a", "outp gp cm", 0), ("M3a", "outp outn vss", 0), ("M2", "outp g2 outn", 0),
+        ("M3b", "outn outp vss", 1), ("M1b", "outn gn cm", 1)]),
+    ("core_caps", True, [
+        ("Cinp", "injp gp", 0), ("Rg1p", "gp vb1", 0), ("C2", "cm g2", 0), ("Rg2", "g2 vb2", 0),
+        ("Rg4", "g4 vbp", 1), ("C4", "cm g4", 1), ("Rg1n", "gn vb1", 1), ("Cinn", "injn gn", 1)]),
+]
+
+GRID = 0.005
+DEVICE_GAP = 0.6
+HV_GAP = 1.5
+TRACK_SPACE = 0.5
+ROW_SPACE = 1.5
+METALS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4"),
+          "via4": ("metal4", "metal5"), "via5": ("metal5", "metal6")}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def width(net):
+    return 1.0 if net in HEAVY else 0.4
+
+
+def track_width(net):
+    return 1.2 if net in HEAVY else 0.4
+
+
+def magic(script, name):
+    path = os.path.join(OUT, name + ".tcl")
+    with open(path, "w") as handle:
+        handle.write(script + "\nquit -noprompt\n")
+    with open(os.path.join(OUT, name + ".log"), "w") as log:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, path],
+                                cwd=OUT, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        sys.exit(f"magic failed in {name}, see {name}.log")
+
+
+# SIZES FROM THE SCHEMATIC
+def microns(value):
+    if value.endswith("u"):
+        return float(value[:-1])
+    return float(value) * (1e6 if "e-" in value else 1)
+
+
+def read_netlist():
+    devices = {}
+    for line in open(NETLIST):
+        fields = line.split()
+        if not fields or not fields[0].startswith("X"):
+            continue
+        params = {key: microns(value) for key, value in (field.split("=") for field in fields if "=" in field)}
+        model = [field for field in fields if "=" not in field][-1]
+        devices[fields[0][1:]] = (model, params)
+    return devices
+
+
+def gencell_args(model, params):
+    if model == "cap_cmim":
+        return f"w {snap(params['w'])} l {snap(params['l'])}"
+    if model == "rppd":
+        return f"w {snap(params['w'])} l {snap(params['l'])} bar 0"
+    fingers = int(params["ng"])
+    return (f"w {snap(params['w'] / fingers)} l {snap(params['l'])} nf {fingers} guard 1 "
+            "conn_gates 1")
+
+
+# DEVICE CELLS
+def build_devices(devices):
+    lines = ["load devices", "box 0 0 0 0"]
+    for name, (model, params) in devices.items():
+        lines += [f"magic::gencell sg13g2::{model} {name} {gencell_args(model, params)}",
+                  f"cellname rename [instance list celldef {name}] dev_{name}"]
+    lines += ["writeall force", "gds write devices.gds"]
+    magic("\n".join(lines), "devices")
+
+    layout = kdb.Layout()
+    layout.read(os.path.join(OUT, "devices.gds"))
+    cells = {}
+    for name in devices:
+        cell = layout.cell(f"dev_{name}")
+        shapes = {}
+        labels = []
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    labels.append((shape.text_string, shape.dtext.x, shape.dtext.y))
+                else:
+                    box = shape.dbbox()
+                    shapes.setdefault((info.layer, info.datatype), []).append(
+                        (box.left, box.bottom, box.right, box.top))
+        box = cell.dbbox()
+        cells[name] = {"box": (box.left, box.bottom, box.right, box.top), "shapes": shapes, "labels": labels}
+    return cells
+
+
+def inside(shape, x, y):
+    return shape[0] - 1e-6 <= x <= shape[2] + 1e-6 and shape[1] - 1e-6 <= y <= shape[3] + 1e-6
+
+
+def ring_corner(cell):
+    metal1 = cell["shapes"][(8, 0)]
+    top = max(metal1, key=lambda shape: (shape[3], shape[2] - shape[0]))
+    return top[0], top[3]
+
+
+# WIRING OF ONE DEVICE
+class Device:
+    def __init__(self, name, model, cell, nets, mirrored):
+        self.name, self.model, self.cell, self.mirrored = name, model, cell, mirrored
+        self.boxes = []     # (layer, x1, y1, x2, y2) in the device's frame, unmirrored
+        self.pins = []      # (net, x1, x2, y) vertical on metal4 from y upward
+        left, bottom, right, top = cell["box"]
+        nets = nets.split()
+        if model == "cap_cmim":
+            self.cap(nets, left, bottom, right, top)
+        elif model == "rppd":
+            self.resistor(nets, left, right)
+        else:
+            self.mos(nets, left, right)
+        xs = [x for box in self.boxes for x in box[1:5:2]] + [left, right]
+        xs += [x for pin in self.pins for x in pin[1:3]]
+        self.left, self.right = min(xs), max(xs)
+        self.bottom = bottom
+        self.top = max([top] + [box[4] for box in self.boxes])
+
+    def add(self, layer, x1, y1, x2, y2):
+        self.boxes.append((layer, snap(x1), snap(y1), snap(x2), snap(y2)))
+
+    def stack(self, vias, x1, y1, x2, y2):
+        for via in vias:
+            for metal in METALS[via]:
+                self.add(metal, x1, y1, x2, y2)
+            self.add(via, x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+
+    def mos(self, nets, left, right):
+        drain, gate, source = nets
+        body = "vdd" if "pmos" in self.model else "vss"
+        metal2 = self.cell["shapes"][(10, 0)]
+        strips = {"D": [], "S": []}
+        gate_bar = None
+        for text, x, y in self.cell["labels"]:
+            found = [shape for shape in metal2 if inside(shape, x, y)]
+            if text[0] in "DS" and found:
+                strips[text[0]].append(found[0])
+            elif text == "G" and found and (gate_bar is None or found[0][3] > gate_bar[3]):
+                gate_bar = found[0]
+        fingers = len(strips["D"]) + len(strips["S"]) - 1
+        low = max(strip[1] for strip in strips["D"] + strips["S"])
+        high = min(strip[3] for strip in strips["D"] + strips["S"])
+        if fingers == 1:
+            middle = (low + high) / 2
+            bar = min(0.4, high - low - 0.1)
+            bands = {"D": (middle - bar / 2, middle + bar / 2), "S": (middle - bar / 2, middle + bar / 2)}
+        else:
+            bar = 0.4
+            bands = {"D": (high - 0.05 - bar, high - 0.05), "S": (low + 0.05, low + 0.05 + bar)}
+
+        # source and drain straps on metal3, vertical just outside the cell
+        for kind, net, side in (("D", drain, -1), ("S", source, 1)):
+            y1, y2 = bands[kind]
+            wide = width(net)
+            if side < 0:
+                x1, x2 = left - 0.3 - wide, left - 0.3
+                self.add("metal3", x1, y1, max(strip[2] for strip in strips[kind]) + 0.05, y2)
+            else:
+                x1, x2 = right + 0.3, right + 0.3 + wide
+                self.add("metal3", min(strip[0] for strip in strips[kind]) - 0.05, y1, x2, y2)
+            for strip in strips[kind]:
+                self.add("via2", strip[0], y1 + 0.05, strip[2], y2 - 0.05)
+            self.add("metal4", x1, y1, x2, y2)
+            self.add("via3", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+            self.pins.append((net, snap(x1), snap(x2), snap(y1)))
+
+        # gate up over the ring, body on the ring's top left corner
+        ring_left, ring_top = ring_corner(self.cell)
+        centre = (gate_bar[0] + gate_bar[2]) / 2
+        wide = width(gate)
+        self.add("metal2", centre - 0.1, gate_bar[1], centre + 0.1, ring_top + 0.55)
+        self.stack(("via2", "via3"), centre - wide / 2, ring_top + 0.15, centre + wide / 2, ring_top + 0.55)
+        self.pins.append((gate, snap(centre - wide / 2), snap(centre + wide / 2), snap(ring_top + 0.15)))
+        self.stack(("via1", "via2", "via3"), ring_left, ring_top - 0.16, ring_left + 0.4, ring_top + 0.24)
+        self.pins.append((body, snap(ring_left), snap(ring_left + 0.4), snap(ring_top - 0.16)))
+
+    def cap(self, nets, left, bottom, right, top):
+        plate_top, plate_bottom = nets
+        wide = width(plate_bottom)
+        self.add("metal5", left - 1.8, -0.5, left, 0.5)
+        self.add("metal4", left - 1.6, -0.4, left - 1.6 + wide, 0.4)
+        self.add("via4", left - 1.55, -0.35, left - 1.65 + wide, 0.35)
+        self.pins.append((plate_bottom, snap(left - 1.6), snap(left - 1.6 + wide), -0.4))
+        wide = width(plate_top)
+        self.add("metal6", 0, -0.82, right + 2.6, 0.82)
+        self.add("via5", right + 1.1, -0.5, right + 2.1, 0.5)
+        self.add("metal5", right + 0.9, -0.6, right + 2.8 + wide, 0.6)
+        self.add("metal4", right + 2.6, -0.4, right + 2.6 + wide, 0.4)
+        self.add("via4", right + 2.65, -0.35, right + 2.55 + wide, 0.35)
+        self.pins.append((plate_top, snap(right + 2.6), snap(right + 2.6 + wide), -0.4))
+
+    def resistor(self, nets, left, right):
+        ends = {text: (x, y) for text, x, y in self.cell["labels"]}
+        x, y = ends["R1"]
+        wide = width(nets[0])
+        self.stack(("via1", "via2", "via3"), x - max(0.2, wide / 2), y - 0.2, x + max(0.2, wide / 2), y + 0.2)
+        self.pins.append((nets[0], snap(x - wide / 2), snap(x + wide / 2), snap(y - 0.2)))
+        x, y = ends["R2"]
+        wide = width(nets[1])
+        self.stack(("via1", "via2"), x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.add("metal3", x - 0.2, y - 0.2, right + 0.3 + wide, y + 0.2)
+        self.stack(("via3",), right + 0.3, y - 0.2, right + 0.3 + wide, y + 0.2)
+        self.pins.append((nets[1], snap(right + 0.3), snap(right + 0.3 + wide), snap(y - 0.2)))
+        ring_left, ring_top = ring_corner(self.cell)
+        self.stack(("via1", "via2", "via3"), ring_left, ring_top - 0.16, ring_left + 0.4, ring_top + 0.24)
+        self.pins.append(("vss", snap(ring_left), snap(ring_left + 0.4), snap(ring_top - 0.16)))
+
+    def placed(self, x, y):
+        sign = -1 if self.mirrored else 1
+        boxes = []
+        for layer, x1, y1, x2, y2 in self.boxes:
+            x1, x2 = sorted((sign * x1, sign * x2))
+            boxes.append((layer, snap(x + x1), snap(y + y1), snap(x + x2), snap(y + y2)))
+        pins = []
+        for net, x1, x2, y1 in self.pins:
+            x1, x2 = sorted((sign * x1, sign * x2))
+            pins.append((net, snap(x + x1), snap(x + x2), snap(y + y1)))
+        return boxes, pins
+
+    def extent(self):
+        if self.mirrored:
+            return -self.right, -self.left
+        return self.left, self.right
+
+
+# FLOORPLAN AND CHANNELS
+def floorplan(devices, cells):
+    instances, boxes, tracks, row_pins = [], [], {}, []
+    y = 0.0
+    for row_name, symmetric, entries in ROWS:
+        placed = [Device(name, devices[name][0], cells[name], nets, mirrored) for name, nets, mirrored in entries]
+        spans = []
+        for device in placed:
+            left, right = device.extent()
+            if symmetric:
+                left, right = -max(-left, right), max(-left, right)
+            spans.append((left, right))
+        gaps = [HV_GAP if "hv" in a.model or "hv" in b.model else DEVICE_GAP for a, b in zip(placed, placed[1:])]
+        total = sum(right - left for left, right in spans) + sum(gaps)
+        x = -total / 2
+        row_top = y
+        pins = []
+        for index, (device, (left, right)) in enumerate(zip(placed, spans)):
+            origin_x = snap(x - left)
+            origin_y = snap(y - device.bottom)
+            instances.append((device.name, origin_x, origin_y))
+            placed_boxes, placed_pins = device.placed(origin_x, origin_y)
+            boxes += placed_boxes
+            pins += placed_pins
+            row_top = max(row_top, origin_y + device.top)
+            x += right - left + (gaps[index] if index < len(gaps) else 0)
+
+        # one metal3 track a net above the row, twins side by side
+        nets = []
+        for net in sorted({pin[0] for pin in pins}, key=lambda net: (min(net, TWIN.get(net, net)), net)):
+            nets.append(net)
+        track_y = snap(row_top + 0.8)
+        row_tracks = {}
+        for net in nets:
+            wide = track_width(net)
+            row_tracks[net] = (track_y, snap(track_y + wide))
+            track_y = snap(track_y + wide + TRACK_SPACE)
+        for net, x1, x2, y1 in pins:
+            y2 = row_tracks[net][1]
+            if TWIN.get(net) in row_tracks:
+                y2 = max(y2, row_tracks[TWIN[net]][1])
+            boxes.append(("metal4", x1, y1, x2, y2))
+            boxes.append(("via3", x1 + 0.05, row_tracks[net][0] + 0.05, x2 - 0.05, row_tracks[net][1] - 0.05))
+        for net, (y1, y2) in row_tracks.items():
+            xs = [x for pin in pins if pin[0] == net for x in pin[1:3]]
+            tracks.setdefault(net, []).append([min(xs), y1, max(xs), y2])
+        y = snap(track_y + ROW_SPACE)
+    return instances, boxes, tracks
+
+
+# SPINES ON METAL4 JOIN THE TRACKS OF A NET ACROSS ROWS
+def spines(boxes, tracks):
+    left_edge = min(track[0] for rows in tracks.values() for track in rows)
+    right_edge = max(track[2] for rows in tracks.values() for track in rows)
+    edge = max(-left_edge, right_edge) + 1.0
+    shared = [net for net in tracks if len(tracks[net]) > 1]
+    order = sorted((net for net in shared if net not in RIGHT),
+                   key=lambda net: (0 if TWIN.get(net) in shared else 1, net))
+    offset = {"L": edge, "R": edge}
+    for net in order + sorted((net for net in shared if net in RIGHT), key=lambda net: order.index(TWIN[net])):
+        side = "R" if net in RIGHT else "L"
+        wide = track_width(net)
+        if side == "L":
+            x1, x2 = -offset[side] - wide, -offset[side]
+        else:
+            x1, x2 = offset[side], offset[side] + wide
+        offset[side] = snap(offset[side] + wide + TRACK_SPACE)
+        x1, x2 = snap(x1), snap(x2)
+        rows = tracks[net]
+        boxes.append(("metal4", x1, min(track[1] for track in rows), x2, max(track[3] for track in rows)))
+        for track in rows:
+            track[0], track[2] = min(track[0], x1), max(track[2], x2)
+            boxes.append(("via3", x1 + 0.05, track[1] + 0.05, x2 - 0.05, track[3] - 0.05))
+    for net, rows in tracks.items():
+        for x1, y1, x2, y2 in rows:
+            boxes.append(("metal3", x1, y1, x2, y2))
+
+
+def draw(instances, boxes, tracks):
+    lines = ["load ilfd", "box 0 0 0 0"]
+    for name, x, y in instances:
+        lines.append(f"getcell dev_{name} child 0 0 parent {x}um {y}um")
+    for layer in ("metal1", "metal2", "metal3", "metal4", "metal5", "metal6", "via1", "via2", "via3", "via4", "via5"):
+        for kind, x1, y1, x2, y2 in boxes:
+            if kind == layer:
+                lines.append(f"box {x1}um {y1}um {x2}um {y2}um")
+                lines.append(f"paint {layer}")
+    for index, net in enumerate(PORTS):
+        x1, y1, x2, y2 = tracks[net][0]
+        lines += [f"box {x1}um {y1}um {x1 + 0.4}um {y2}um", f"label {net} c metal3",
+                  f"port make {index + 1}"]
+    lines += ["select top cell", "drc check", "drc catchup", "puts \"magic drc [drc list count total]\"",
+              "save ilfd", "gds write ilfd_magic.gds"]
+    magic("\n".join(lines), "ilfd")
+
+
+# EXTBLOCK OVER EACH RPPD, WHICH MAGIC LEAVES OUT
+def add_extblock(devices):
+    layout = kdb.Layout()
+    layout.read(os.path.join(OUT, "ilfd_magic.gds"))
+    block = layout.layer(111, 0)
+    for name, (model, params) in devices.items():
+        if model != "rppd":
+            continue
+        cell = layout.cell(f"dev_{name}")
+        region = kdb.Region(cell.shapes(layout.layer(5, 0))) + kdb.Region(cell.shapes(layout.layer(128, 0)))
+        cell.shapes(block).insert(region.bbox().enlarged(int(0.18 / layout.dbu)))
+    layout.write(os.path.join(OUT, "ilfd.gds"))
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    for stale in os.listdir(OUT):
+        if stale.endswith(".mag"):
+            os.remove(os.path.join(OUT, stale))
+    devices = read_netlist()
+    cells = build_devices(devices)
+    instances, boxes, tracks = floorplan(devices, cells)
+    spines(boxes, tracks)
+    draw(instances, boxes, tracks)
+    add_extblock(devices)
+
+
+if __name__ == "__main__":
+    main()
