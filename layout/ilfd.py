@@ -115,7 +115,7 @@ def gencell_args(model, params):
         return f"w {snap(params['w'])} l {snap(params['l'])} bar 0"
     fingers = int(params["ng"])
     return (f"w {snap(params['w'] / fingers)} l {snap(params['l'])} nf {fingers} guard 1 "
-            "conn_gates 1")
+            f"conn_gates {int(fingers > 1)} gtc 0 glc 0 grc 0 full_metal 0 viasrc 0 viadrn 0 viagate 0")
 
 
 # DEVICE CELLS
@@ -164,6 +164,7 @@ class Device:
         self.name, self.model, self.cell, self.mirrored = name, model, cell, mirrored
         self.boxes = []     # (layer, x1, y1, x2, y2) in the device's frame, unmirrored
         self.pins = []      # (net, x1, x2, y) vertical on metal4 from y upward
+        self.edits = []     # magic commands on the device cell itself
         left, bottom, right, top = cell["box"]
         nets = nets.split()
         if model == "cap_cmim":
@@ -175,7 +176,7 @@ class Device:
         xs = [x for box in self.boxes for x in box[1:5:2]] + [left, right]
         xs += [x for pin in self.pins for x in pin[1:3]]
         self.left, self.right = min(xs), max(xs)
-        self.bottom = bottom
+        self.bottom = min([bottom] + [box[2] for box in self.boxes])
         self.top = max([top] + [box[4] for box in self.boxes])
 
     def add(self, layer, x1, y1, x2, y2):
@@ -190,51 +191,64 @@ class Device:
     def mos(self, nets, left, right):
         drain, gate, source = nets
         body = "vdd" if "pmos" in self.model else "vss"
-        metal2 = self.cell["shapes"][(10, 0)]
+        metal1 = self.cell["shapes"][(8, 0)]
         strips = {"D": [], "S": []}
-        gate_bar = None
+        gate_pad = None
         for text, x, y in self.cell["labels"]:
-            found = [shape for shape in metal2 if inside(shape, x, y)]
+            found = [shape for shape in metal1 if inside(shape, x, y)]
             if text[0] in "DS" and found:
                 strips[text[0]].append(found[0])
-            elif text == "G" and found and (gate_bar is None or found[0][3] > gate_bar[3]):
-                gate_bar = found[0]
-        fingers = len(strips["D"]) + len(strips["S"]) - 1
-        low = max(strip[1] for strip in strips["D"] + strips["S"])
-        high = min(strip[3] for strip in strips["D"] + strips["S"])
-        if fingers == 1:
-            middle = (low + high) / 2
-            bar = min(0.4, high - low - 0.1)
-            bands = {"D": (middle - bar / 2, middle + bar / 2), "S": (middle - bar / 2, middle + bar / 2)}
-        else:
-            bar = 0.4
-            bands = {"D": (high - 0.05 - bar, high - 0.05), "S": (low + 0.05, low + 0.05 + bar)}
+            elif text == "G" and found and (gate_pad is None or found[0][3] > gate_pad[3]):
+                gate_pad = found[0]
+        single = len(strips["D"]) + len(strips["S"]) == 2
+        top = min(strip[3] for strip in strips["D"] + strips["S"])
+        bottom = max(strip[1] for strip in strips["D"] + strips["S"])
+        bands = {"D": (top - 0.5, top), "S": (bottom, bottom + 0.5)}
 
-        # source and drain straps on metal3, vertical just outside the cell
+        # drain left, source right, each to a metal4 vertical just outside the cell
         for kind, net, side in (("D", drain, -1), ("S", source, 1)):
-            y1, y2 = bands[kind]
             wide = width(net)
+            x1, x2 = (left - 0.3 - wide, left - 0.3) if side < 0 else (right + 0.3, right + 0.3 + wide)
+            if single:
+                strip = strips[kind][0]
+                middle = (strip[1] + strip[3]) / 2
+                half = min(0.2, (strip[3] - strip[1]) / 2)
+                self.add("metal1", min(x1, strip[0]), middle - half, max(x2, strip[2]), middle + half)
+                self.stack(("via1", "via2", "via3"), x1, middle - 0.2, x2, middle + 0.2)
+                self.pins.append((net, snap(x1), snap(x2), snap(middle - 0.2)))
+                continue
+            y1, y2 = bands[kind]
+            centres = [(strip[0] + strip[2]) / 2 for strip in strips[kind]]
+            for centre in centres:
+                self.add("metal2", centre - 0.15, y1, centre + 0.15, y2)
+                self.add("via1", centre - 0.1, y1 + 0.05, centre + 0.1, y2 - 0.05)
+                self.add("via2", centre - 0.1, y1 + 0.05, centre + 0.1, y2 - 0.05)
             if side < 0:
-                x1, x2 = left - 0.3 - wide, left - 0.3
-                self.add("metal3", x1, y1, max(strip[2] for strip in strips[kind]) + 0.05, y2)
+                self.add("metal3", x1, y1, max(centres) + 0.15, y2)
             else:
-                x1, x2 = right + 0.3, right + 0.3 + wide
-                self.add("metal3", min(strip[0] for strip in strips[kind]) - 0.05, y1, x2, y2)
-            for strip in strips[kind]:
-                self.add("via2", strip[0], y1 + 0.05, strip[2], y2 - 0.05)
-            self.add("metal4", x1, y1, x2, y2)
-            self.add("via3", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+                self.add("metal3", min(centres) - 0.15, y1, x2, y2)
+            self.stack(("via3",), x1, y1, x2, y2)
             self.pins.append((net, snap(x1), snap(x2), snap(y1)))
 
-        # gate up over the ring, body on the ring's top left corner
-        ring_left, ring_top = ring_corner(self.cell)
-        centre = (gate_bar[0] + gate_bar[2]) / 2
+        # gate up through the open top of the ring, body from the ring's bottom left
+        ring = min(metal1, key=lambda shape: (shape[1], -shape[2]))
+        if single:
+            # The lower gate contact of a single finger is under Metal1's minimum area and
+            # has no room to grow, so it goes and its poly stays.
+            lower = [shape for shape in metal1 if shape[0] == gate_pad[0] and shape[2] == gate_pad[2]
+                     and shape[3] < bottom]
+            self.edits = [f"box {lower[0][0]}um {lower[0][1]}um {lower[0][2]}um {lower[0][3]}um",
+                          "erase pc", "erase m1", "paint poly"]
+        outer = self.cell["box"][3]
+        centre = (gate_pad[0] + gate_pad[2]) / 2
         wide = width(gate)
-        self.add("metal2", centre - 0.1, gate_bar[1], centre + 0.1, ring_top + 0.55)
-        self.stack(("via2", "via3"), centre - wide / 2, ring_top + 0.15, centre + wide / 2, ring_top + 0.55)
-        self.pins.append((gate, snap(centre - wide / 2), snap(centre + wide / 2), snap(ring_top + 0.15)))
-        self.stack(("via1", "via2", "via3"), ring_left, ring_top - 0.16, ring_left + 0.4, ring_top + 0.24)
-        self.pins.append((body, snap(ring_left), snap(ring_left + 0.4), snap(ring_top - 0.16)))
+        column = max(centre, ring[0] + 0.7 + wide / 2)
+        self.add("metal1", centre - 0.1, gate_pad[1], centre + 0.1, outer + 0.7)
+        self.add("metal1", centre - 0.1, outer + 0.3, column, outer + 0.7)
+        self.stack(("via1", "via2", "via3"), column - wide / 2, outer + 0.3, column + wide / 2, outer + 0.7)
+        self.pins.append((gate, snap(column - wide / 2), snap(column + wide / 2), snap(outer + 0.3)))
+        self.stack(("via1", "via2", "via3"), ring[0], ring[1] - 0.24, ring[0] + 0.4, ring[1] + 0.16)
+        self.pins.append((body, snap(ring[0]), snap(ring[0] + 0.4), snap(ring[1] - 0.24)))
 
     def cap(self, nets, left, bottom, right, top):
         plate_top, plate_bottom = nets
@@ -255,11 +269,11 @@ class Device:
         ends = {text: (x, y) for text, x, y in self.cell["labels"]}
         x, y = ends["R1"]
         wide = width(nets[0])
-        self.stack(("via1", "via2", "via3"), x - max(0.2, wide / 2), y - 0.2, x + max(0.2, wide / 2), y + 0.2)
+        self.stack(("via2", "via3"), x - max(0.2, wide / 2), y - 0.2, x + max(0.2, wide / 2), y + 0.2)
         self.pins.append((nets[0], snap(x - wide / 2), snap(x + wide / 2), snap(y - 0.2)))
         x, y = ends["R2"]
         wide = width(nets[1])
-        self.stack(("via1", "via2"), x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.stack(("via2",), x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self.add("metal3", x - 0.2, y - 0.2, right + 0.3 + wide, y + 0.2)
         self.stack(("via3",), right + 0.3, y - 0.2, right + 0.3 + wide, y + 0.2)
         self.pins.append((nets[1], snap(right + 0.3), snap(right + 0.3 + wide), snap(y - 0.2)))
@@ -305,7 +319,7 @@ def floorplan(devices, cells):
         for index, (device, (left, right)) in enumerate(zip(placed, spans)):
             origin_x = snap(x - left)
             origin_y = snap(y - device.bottom)
-            instances.append((device.name, origin_x, origin_y))
+            instances.append((device.name, origin_x, origin_y, device.edits))
             placed_boxes, placed_pins = device.placed(origin_x, origin_y)
             boxes += placed_boxes
             pins += placed_pins
@@ -364,8 +378,12 @@ def spines(boxes, tracks):
 
 
 def draw(instances, boxes, tracks):
-    lines = ["load ilfd", "box 0 0 0 0"]
-    for name, x, y in instances:
+    lines = []
+    for name, x, y, edits in instances:
+        if edits:
+            lines += [f"load dev_{name}"] + edits
+    lines += ["load ilfd", "box 0 0 0 0"]
+    for name, x, y, edits in instances:
         lines.append(f"getcell dev_{name} child 0 0 parent {x}um {y}um")
     for layer in ("metal1", "metal2", "metal3", "metal4", "metal5", "metal6", "via1", "via2", "via3", "via4", "via5"):
         for kind, x1, y1, x2, y2 in boxes:
