@@ -196,10 +196,18 @@ class Device:
         gate_pad = None
         for text, x, y in self.cell["labels"]:
             found = [shape for shape in metal1 if inside(shape, x, y)]
-            if text[0] in "DS" and found:
-                strips[text[0]].append(found[0])
-            elif text == "G" and found and (gate_pad is None or found[0][3] > gate_pad[3]):
+            if text == "G" and found and (gate_pad is None or found[0][3] > gate_pad[3]):
                 gate_pad = found[0]
+
+        # the generator may leave the last strip unlabelled, so strips are walked at the pitch
+        ends = sorted((x, y) for text, x, y in self.cell["labels"] if text[0] in "DS")
+        pitch = ends[1][0] - ends[0][0]
+        for index in range(1000):
+            x, y = ends[0][0] + index * pitch, ends[0][1]
+            hits = [shape for shape in metal1 if inside(shape, x, y)]
+            if not hits:
+                break
+            strips["DS"[index % 2]].append(hits[0])
         single = len(strips["D"]) + len(strips["S"]) == 2
         top = min(strip[3] for strip in strips["D"] + strips["S"])
         bottom = max(strip[1] for strip in strips["D"] + strips["S"])
@@ -416,7 +424,7 @@ def add_extblock(devices):
 def main():
     os.makedirs(OUT, exist_ok=True)
     for stale in os.listdir(OUT):
-        if stale.endswith(".mag"):
+        if stale.endswith((".mag", ".gds")):
             os.remove(os.path.join(OUT, stale))
     devices = read_netlist()
     cells = build_devices(devices)
