@@ -1,4 +1,5 @@
 #!/opt/eda/bin/python3
+import math
 import os
 import re
 import subprocess
@@ -312,6 +313,9 @@ def floorplan(devices, cells):
     instances, boxes, tracks, row_pins = [], [], {}, []
     y = 0.0
     for row_name, symmetric, entries in ROWS:
+        entries = [(piece, nets, mirrored) for name, nets, mirrored in entries
+                   for piece in ([name] if name in devices else sorted(key for key in devices
+                                                                       if key.startswith(name + "_")))]
         placed = [Device(name, devices[name][0], cells[name], nets, mirrored) for name, nets, mirrored in entries]
         spans = []
         for device in placed:
@@ -421,12 +425,24 @@ def add_extblock(devices):
     layout.write(os.path.join(OUT, "ilfd.gds"))
 
 
+# The generator stops at 30 um a side, so a larger MIM is drawn as equal squares in parallel.
+def split_caps(devices):
+    for name, (model, params) in list(devices.items()):
+        pieces = math.ceil(params["w"] * params["l"] / 900)
+        if model == "cap_cmim" and pieces > 1:
+            side = math.sqrt(params["w"] * params["l"] / pieces)
+            del devices[name]
+            for piece in range(pieces):
+                devices[f"{name}_{piece + 1}"] = (model, {"w": side, "l": side})
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     for stale in os.listdir(OUT):
         if stale.endswith((".mag", ".gds")):
             os.remove(os.path.join(OUT, stale))
     devices = read_netlist()
+    split_caps(devices)
     cells = build_devices(devices)
     instances, boxes, tracks = floorplan(devices, cells)
     spines(boxes, tracks)
