@@ -9,7 +9,7 @@ LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
 NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
 NOISE_CELLS := "vco", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "refbuf", "pfd", "cp", "lpf", "bias"
 
-.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim crossings crossings-ilfd noise check clean
+.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim crossings crossings-ilfd noise check clean layout layout-plot
 
 all: netlist model
 
@@ -98,6 +98,15 @@ noise: netlist
 crossings-ilfd: netlist
 	signoff sim signoff/vielock.toml ilfd --corner slow --at temp=-40 --out build/signoff/ilfd_slow_cold
 	signoff sim signoff/vielock.toml ilfd --corner fast --at temp=125 --out build/signoff/ilfd_fast_hot
+
+# ILFD LAYOUT
+layout: build/layout/ilfd.gds
+
+build/layout/ilfd.gds: layout/ilfd.py build/netlist/ilfd.spice
+	python3 layout/ilfd.py
+
+layout-plot: build/layout/ilfd.gds
+	python3 layout/plot.py $< doc/plots/ilfd_layout.png
 
 # EVERYTHING CI CHECKS
 check: netlist model test

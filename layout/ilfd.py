@@ -1,4 +1,4 @@
-#!/opt/eda/bin/python3
+#!/usr/bin/env python3
 import math
 import os
 import re

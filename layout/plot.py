@@ -1,4 +1,4 @@
-#!/opt/eda/bin/python3
+#!/usr/bin/env python3
 # Generates doc/plots/ilfd_layout.png from build/layout/ilfd.gds (make layout-plot).
 import sys
 
