@@ -14,8 +14,10 @@ MAGICRC = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "magic
 
 PORTS = ("injp injn outp outn ct bank0 bank1 bank2 bank3 tail0 tail1 tail2 tail3 tail4 tail5 "
          "ib vbg en vdd vdd25 vss").split()
-HEAVY = {"outp", "outn", "cm", "ct", "vdd", "vss"}
-TWIN = {"outp": "outn", "gp": "gn", "bp0": "bn0", "bp1": "bn1", "bp2": "bn2", "bp3": "bn3"}
+HEAVY = {"outp", "outn", "ct", "vdd", "vss"}
+CURRENT = r"M3a|M3b|M4|Mu\d"     # devices that carry the core's DC
+WIDE_TRACKS = {"ct": 2.0, "vdd": 2.0}
+TWIN = {"outp": "outn", "gp": "gn"}
 TWIN.update({value: key for key, value in TWIN.items()})
 RIGHT = {"outn", "gn", "bn0", "bn1", "bn2", "bn3"}
 
@@ -50,18 +52,18 @@ ROWS = [
         *[(f"Cbp{bit}", f"outp bp{bit}", 0) for bit in (3, 2, 1, 0)],
         ("Cfix", "outp outn", 0),
         *[(f"Cbn{bit}", f"outn bn{bit}", 1) for bit in range(4)]]),
-    ("core", True, [
-        ("M1a", "outp gp cm", 0), ("M3a", "outp outn vss", 0), ("M2", "outp g2 outn", 0),
-        ("M3b", "outn outp vss", 1), ("M1b", "outn gn cm", 1)]),
+    ("core", True, [("M3a", "outp outn vss", 0), ("M2", "outp g2 outn", 0), ("M3b", "outn outp vss", 1)]),
+    ("injectors", True, [("M1a", "outp gp cm", 0), ("C2", "cm g2", 0), ("C4", "cm g4", 1), ("M1b", "outn gn cm", 1)]),
     ("core_caps", True, [
-        ("Cinp", "injp gp", 0), ("Rg1p", "gp vb1", 0), ("C2", "cm g2", 0), ("Rg2", "g2 vb2", 0),
-        ("Rg4", "g4 vbp", 1), ("C4", "cm g4", 1), ("Rg1n", "gn vb1", 1), ("Cinn", "injn gn", 1)]),
+        ("Cinp", "injp gp", 0), ("Rg1p", "gp vb1", 0), ("Rg2", "g2 vb2", 0),
+        ("Rg4", "g4 vbp", 1), ("Rg1n", "gn vb1", 1), ("Cinn", "injn gn", 1)]),
 ]
 
 GRID = 0.005
 DEVICE_GAP = 0.6
 HV_GAP = 1.5
 TRACK_SPACE = 0.5
+TWIN_SPACE = 2.0
 ROW_SPACE = 1.5
 METALS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4"),
           "via4": ("metal4", "metal5"), "via5": ("metal5", "metal6")}
@@ -71,12 +73,8 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
-def width(net):
-    return 1.0 if net in HEAVY else 0.4
-
-
-def track_width(net):
-    return 1.2 if net in HEAVY else 0.4
+def width(net, device):
+    return 1.0 if net in HEAVY and re.fullmatch(CURRENT, device) else 0.4
 
 
 def magic(script, name):
@@ -216,7 +214,7 @@ class Device:
 
         # drain left, source right, each to a metal4 vertical just outside the cell
         for kind, net, side in (("D", drain, -1), ("S", source, 1)):
-            wide = width(net)
+            wide = width(net, self.name)
             x1, x2 = (left - 0.3 - wide, left - 0.3) if side < 0 else (right + 0.3, right + 0.3 + wide)
             if single:
                 strip = strips[kind][0]
@@ -250,7 +248,7 @@ class Device:
                           "erase pc", "erase m1", "paint poly"]
         outer = self.cell["box"][3]
         centre = (gate_pad[0] + gate_pad[2]) / 2
-        wide = width(gate)
+        wide = width(gate, self.name)
         column = max(centre, ring[0] + 0.7 + wide / 2)
         self.add("metal1", centre - 0.1, gate_pad[1], centre + 0.1, outer + 0.7)
         self.add("metal1", centre - 0.1, outer + 0.3, column, outer + 0.7)
@@ -261,12 +259,12 @@ class Device:
 
     def cap(self, nets, left, bottom, right, top):
         plate_top, plate_bottom = nets
-        wide = width(plate_bottom)
-        self.add("metal5", left - 1.8, -0.5, left, 0.5)
-        self.add("metal4", left - 1.6, -0.4, left - 1.6 + wide, 0.4)
-        self.add("via4", left - 1.55, -0.35, left - 1.65 + wide, 0.35)
-        self.pins.append((plate_bottom, snap(left - 1.6), snap(left - 1.6 + wide), -0.4))
-        wide = width(plate_top)
+        wide = width(plate_bottom, self.name)
+        self.add("metal5", left - 2.8 - wide, -0.5, left, 0.5)
+        self.add("metal4", left - 2.6 - wide, -0.4, left - 2.6, 0.4)
+        self.add("via4", left - 2.55 - wide, -0.35, left - 2.65, 0.35)
+        self.pins.append((plate_bottom, snap(left - 2.6 - wide), snap(left - 2.6), -0.4))
+        wide = width(plate_top, self.name)
         self.add("metal6", 0, -0.82, right + 2.6, 0.82)
         self.add("via5", right + 1.1, -0.5, right + 2.1, 0.5)
         self.add("metal5", right + 0.9, -0.6, right + 2.8 + wide, 0.6)
@@ -277,11 +275,11 @@ class Device:
     def resistor(self, nets, left, right):
         ends = {text: (x, y) for text, x, y in self.cell["labels"]}
         x, y = ends["R1"]
-        wide = width(nets[0])
+        wide = width(nets[0], self.name)
         self.stack(("via2", "via3"), x - max(0.2, wide / 2), y - 0.2, x + max(0.2, wide / 2), y + 0.2)
         self.pins.append((nets[0], snap(x - wide / 2), snap(x + wide / 2), snap(y - 0.2)))
         x, y = ends["R2"]
-        wide = width(nets[1])
+        wide = width(nets[1], self.name)
         self.stack(("via2",), x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self.add("metal3", x - 0.2, y - 0.2, right + 0.3 + wide, y + 0.2)
         self.stack(("via3",), right + 0.3, y - 0.2, right + 0.3 + wide, y + 0.2)
@@ -310,9 +308,14 @@ class Device:
 
 # FLOORPLAN AND CHANNELS
 def floorplan(devices, cells):
-    instances, boxes, tracks, row_pins = [], [], {}, []
+    instances, boxes, tracks, verticals = [], [], {}, []
+    net_rows = {}
+    for row, (row_name, symmetric, entries) in enumerate(ROWS):
+        for name, nets, mirrored in entries:
+            for net in nets.split() + ["vss", "vdd"]:
+                net_rows.setdefault(net, set()).add(row)
     y = 0.0
-    for row_name, symmetric, entries in ROWS:
+    for row, (row_name, symmetric, entries) in enumerate(ROWS):
         entries = [(piece, nets, mirrored) for name, nets, mirrored in entries
                    for piece in ([name] if name in devices else sorted(key for key in devices
                                                                        if key.startswith(name + "_")))]
@@ -338,54 +341,120 @@ def floorplan(devices, cells):
             row_top = max(row_top, origin_y + device.top)
             x += right - left + (gaps[index] if index < len(gaps) else 0)
 
-        # one metal3 track a net above the row, twins side by side
-        nets = []
-        for net in sorted({pin[0] for pin in pins}, key=lambda net: (min(net, TWIN.get(net, net)), net)):
-            nets.append(net)
+        # one metal3 track a net above the row, tank first and twins side by side but kept apart;
+        # a net's only pin in its top row needs no track there, as it goes down to the row below
+        alone = set()
+        for net, x1, x2, y1 in pins:
+            if ([pin[0] for pin in pins].count(net) == 1 and max(net_rows[net]) == row
+                    and row - 1 in tracks.get(net, {})):
+                below = tracks[net][row - 1][1]
+                if not any(other["x1"] < x2 + 0.3 and other["x2"] > x1 - 0.3 and other["y2"] > below
+                           for other in verticals):
+                    alone.add(net)
         track_y = snap(row_top + 0.8)
         row_tracks = {}
-        for net in nets:
-            wide = track_width(net)
+        previous = None
+        for net in sorted({pin[0] for pin in pins} - alone,
+                          key=lambda net: (net not in ("outp", "outn"), min(net, TWIN.get(net, net)), net)):
+            if previous and TWIN.get(previous) == net:
+                track_y = snap(track_y + TWIN_SPACE - TRACK_SPACE)
+            wide = max(pin[2] - pin[1] for pin in pins if pin[0] == net)
+            wide = max(wide, WIDE_TRACKS.get(net, 0) if wide > 0.4 else 0)
             row_tracks[net] = (track_y, snap(track_y + wide))
             track_y = snap(track_y + wide + TRACK_SPACE)
+            previous = net
         for net, x1, x2, y1 in pins:
+            if net in alone:
+                verticals.append({"net": net, "row": row, "x1": x1, "x2": x2, "y1": y1, "y2": snap(y1 + 0.4)})
+                continue
             y2 = row_tracks[net][1]
             if TWIN.get(net) in row_tracks:
                 y2 = max(y2, row_tracks[TWIN[net]][1])
-            boxes.append(("metal4", x1, y1, x2, y2))
-            boxes.append(("via3", x1 + 0.05, row_tracks[net][0] + 0.05, x2 - 0.05, row_tracks[net][1] - 0.05))
+            verticals.append({"net": net, "row": row, "x1": x1, "x2": x2, "y1": y1, "y2": y2})
         for net, (y1, y2) in row_tracks.items():
             xs = [x for pin in pins if pin[0] == net for x in pin[1:3]]
-            tracks.setdefault(net, []).append([min(xs), y1, max(xs), y2])
+            tracks.setdefault(net, {})[row] = [min(xs), y1, max(xs), y2]
         y = snap(track_y + ROW_SPACE)
-    return instances, boxes, tracks
+    return instances, boxes, tracks, verticals
+
+
+# NETS IN NEIGHBOURING ROWS
+# A pin's vertical of the upper row goes on down to the lower row's track where
+# it meets no other vertical. Other nets of several rows get spines.
+def links(tracks, verticals):
+    def clear(vertical, track):
+        return not any(other is not vertical and other["x1"] < vertical["x2"] + 0.3
+                       and other["x2"] > vertical["x1"] - 0.3 and other["y1"] < vertical["y1"]
+                       and other["y2"] > track[1] for other in verticals)
+
+    def link(vertical, track):
+        vertical["y1"] = track[1]
+        vertical["via"] = track
+        track[0], track[2] = min(track[0], vertical["x1"]), max(track[2], vertical["x2"])
+
+    for vertical in verticals:
+        rows = tracks[vertical["net"]]
+        if vertical["row"] not in rows:
+            if not clear(vertical, rows[vertical["row"] - 1]):
+                sys.exit(f"no way down for {vertical}")
+            link(vertical, rows[vertical["row"] - 1])
+
+    spined = []
+    for net, rows in tracks.items():
+        order = sorted(rows)
+        if len(order) < 2:
+            continue
+        if any(upper - lower != 1 for lower, upper in zip(order, order[1:])):
+            spined.append(net)
+            continue
+        for lower, upper in zip(order, order[1:]):
+            track = rows[lower]
+            centre = (track[0] + track[2]) / 2
+            candidates = sorted((vertical for vertical in verticals
+                                 if vertical["net"] == net and vertical["row"] == upper),
+                                key=lambda vertical: abs((vertical["x1"] + vertical["x2"]) / 2 - centre))
+            for vertical in candidates:
+                if clear(vertical, track):
+                    link(vertical, track)
+                    break
+            else:
+                spined.append(net)
+                break
+    return spined
 
 
 # SPINES ON METAL4 JOIN THE TRACKS OF A NET ACROSS ROWS
-def spines(boxes, tracks):
-    left_edge = min(track[0] for rows in tracks.values() for track in rows)
-    right_edge = max(track[2] for rows in tracks.values() for track in rows)
+def spines(boxes, tracks, verticals, spined):
+    left_edge = min(track[0] for rows in tracks.values() for track in rows.values())
+    right_edge = max(track[2] for rows in tracks.values() for track in rows.values())
     edge = max(-left_edge, right_edge) + 1.0
-    shared = [net for net in tracks if len(tracks[net]) > 1]
-    order = sorted((net for net in shared if net not in RIGHT),
-                   key=lambda net: (0 if TWIN.get(net) in shared else 1, net))
+    order = sorted((net for net in spined if net not in RIGHT),
+                   key=lambda net: (0 if TWIN.get(net) in spined else 1, net))
     offset = {"L": edge, "R": edge}
-    for net in order + sorted((net for net in shared if net in RIGHT), key=lambda net: order.index(TWIN[net])):
+    right = sorted((net for net in spined if net in RIGHT),
+                   key=lambda net: (order.index(TWIN[net]) if TWIN.get(net) in order else len(order), net))
+    for net in order + right:
         side = "R" if net in RIGHT else "L"
-        wide = track_width(net)
+        wide = max(track[3] - track[1] for track in tracks[net].values())
         if side == "L":
             x1, x2 = -offset[side] - wide, -offset[side]
         else:
             x1, x2 = offset[side], offset[side] + wide
         offset[side] = snap(offset[side] + wide + TRACK_SPACE)
         x1, x2 = snap(x1), snap(x2)
-        rows = tracks[net]
+        rows = tracks[net].values()
         boxes.append(("metal4", x1, min(track[1] for track in rows), x2, max(track[3] for track in rows)))
         for track in rows:
             track[0], track[2] = min(track[0], x1), max(track[2], x2)
             boxes.append(("via3", x1 + 0.05, track[1] + 0.05, x2 - 0.05, track[3] - 0.05))
+    for vertical in verticals:
+        x1, x2 = vertical["x1"], vertical["x2"]
+        boxes.append(("metal4", x1, vertical["y1"], x2, vertical["y2"]))
+        for track in (tracks[vertical["net"]].get(vertical["row"]), vertical.get("via")):
+            if track:
+                boxes.append(("via3", x1 + 0.05, track[1] + 0.05, x2 - 0.05, track[3] - 0.05))
     for net, rows in tracks.items():
-        for x1, y1, x2, y2 in rows:
+        for x1, y1, x2, y2 in rows.values():
             boxes.append(("metal3", x1, y1, x2, y2))
 
 
@@ -403,7 +472,7 @@ def draw(instances, boxes, tracks):
                 lines.append(f"box {x1}um {y1}um {x2}um {y2}um")
                 lines.append(f"paint {layer}")
     for index, net in enumerate(PORTS):
-        x1, y1, x2, y2 = tracks[net][0]
+        x1, y1, x2, y2 = tracks[net][min(tracks[net])]
         lines += [f"box {x1}um {y1}um {x1 + 0.4}um {y2}um", f"label {net} c metal3",
                   f"port make {index + 1}"]
     lines += ["select top cell", "drc check", "drc catchup", "puts \"magic drc [drc list count total]\"",
@@ -444,8 +513,8 @@ def main():
     devices = read_netlist()
     split_caps(devices)
     cells = build_devices(devices)
-    instances, boxes, tracks = floorplan(devices, cells)
-    spines(boxes, tracks)
+    instances, boxes, tracks, verticals = floorplan(devices, cells)
+    spines(boxes, tracks, verticals, links(tracks, verticals))
     draw(instances, boxes, tracks)
     add_extblock(devices)
 
