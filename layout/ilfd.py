@@ -36,14 +36,6 @@ ROWS = [
         ("Mra", "ra vbp vdd", 0), ("Mrb", "rb vbp vdd", 0), ("Moc", "x1 x1 vdd", 0), ("Mod", "o1 x1 vdd", 0),
         ("Mv2", "vb2 vbp vdd", 0)]),
     ("res_bias", False, [("Rt", "r vss", 0), ("Rref", "ra rs", 0), ("Rl2", "vdd25 vb1", 0)]),
-    ("tail_switch", False, [
-        entry for unit in range(6) for entry in (
-            (f"Mgn{unit}", f"g4 tail{unit} ug{unit}", 0), (f"Mgp{unit}", f"ug{unit} tb{unit} g4", 0),
-            (f"Mpk{unit}", f"ug{unit} tail{unit} vdd", 0), (f"Mip{unit}", f"tb{unit} tail{unit} vdd", 0),
-            (f"Min{unit}", f"tb{unit} tail{unit} vss", 0))]),
-    ("tail", True, [
-        ("Mu0", "ct ug0 vdd", 0), ("Mu1", "ct ug1 vdd", 0), ("Mu2", "ct ug2 vdd", 0), ("M4", "ct g4 vdd", 0),
-        ("Mu3", "ct ug3 vdd", 1), ("Mu4", "ct ug4 vdd", 1), ("Mu5", "ct ug5 vdd", 1)]),
     ("bank_switch", False, [
         *[(f"Mdp{bit}", f"bp{bit} bank{bit} vss", 0) for bit in range(4)],
         *[(f"Mb{bit}", f"bp{bit} bank{bit} bn{bit}", 0) for bit in range(4)],
@@ -53,10 +45,22 @@ ROWS = [
         ("Cfix", "outp outn", 0),
         *[(f"Cbn{bit}", f"outn bn{bit}", 1) for bit in range(4)]]),
     ("core", True, [("M3a", "outp outn vss", 0), ("M2", "outp g2 outn", 0), ("M3b", "outn outp vss", 1)]),
-    ("injectors", True, [("M1a", "outp gp cm", 0), ("C2", "cm g2", 0), ("C4", "cm g4", 1), ("M1b", "outn gn cm", 1)]),
+    ("injectors", True, [("C2", "cm g2", 0), ("M1a", "outp gp cm", 1), ("M1b", "outn gn cm", 0), ("C4", "cm g4", 1)]),
     ("core_caps", True, [
         ("Cinp", "injp gp", 0), ("Rg1p", "gp vb1", 0), ("Rg2", "g2 vb2", 0),
         ("Rg4", "g4 vbp", 1), ("Rg1n", "gn vb1", 1), ("Cinn", "injn gn", 1)]),
+    ("tail_switch", False, [
+        *[entry for unit in range(3) for entry in (
+            (f"Min{unit}", f"tb{unit} tail{unit} vss", 0), (f"Mip{unit}", f"tb{unit} tail{unit} vdd", 0),
+            (f"Mpk{unit}", f"ug{unit} tail{unit} vdd", 0))],
+        *[entry for unit in range(6) for entry in (
+            (f"Mgn{unit}", f"g4 tail{unit} ug{unit}", 0), (f"Mgp{unit}", f"ug{unit} tb{unit} g4", 0))],
+        *[entry for unit in range(3, 6) for entry in (
+            (f"Mpk{unit}", f"ug{unit} tail{unit} vdd", 0), (f"Mip{unit}", f"tb{unit} tail{unit} vdd", 0),
+            (f"Min{unit}", f"tb{unit} tail{unit} vss", 0))]]),
+    ("tail", True, [
+        ("Mu0", "ct ug0 vdd", 0), ("Mu1", "ct ug1 vdd", 0), ("Mu2", "ct ug2 vdd", 0), ("M4", "ct g4 vdd", 0),
+        ("Mu3", "ct ug3 vdd", 1), ("Mu4", "ct ug4 vdd", 1), ("Mu5", "ct ug5 vdd", 1)]),
 ]
 
 GRID = 0.005
@@ -348,7 +352,8 @@ def floorplan(devices, cells):
             if ([pin[0] for pin in pins].count(net) == 1 and max(net_rows[net]) == row
                     and row - 1 in tracks.get(net, {})):
                 below = tracks[net][row - 1][1]
-                if not any(other["x1"] < x2 + 0.3 and other["x2"] > x1 - 0.3 and other["y2"] > below
+                if not any(other["net"] != net and other["x1"] < x2 + 0.3 and other["x2"] > x1 - 0.3
+                           and other["y2"] > below
                            for other in verticals):
                     alone.add(net)
         track_y = snap(row_top + 0.8)
@@ -383,7 +388,7 @@ def floorplan(devices, cells):
 # it meets no other vertical. Other nets of several rows get spines.
 def links(tracks, verticals):
     def clear(vertical, track):
-        return not any(other is not vertical and other["x1"] < vertical["x2"] + 0.3
+        return not any(other["net"] != vertical["net"] and other["x1"] < vertical["x2"] + 0.3
                        and other["x2"] > vertical["x1"] - 0.3 and other["y1"] < vertical["y1"]
                        and other["y2"] > track[1] for other in verticals)
 
@@ -391,6 +396,15 @@ def links(tracks, verticals):
         vertical["y1"] = track[1]
         vertical["via"] = track
         track[0], track[2] = min(track[0], vertical["x1"]), max(track[2], vertical["x2"])
+
+        # a close vertical of the same net is merged with it, to leave no notch
+        for other in verticals:
+            if (other is not vertical and other["net"] == vertical["net"] and other["x1"] < vertical["x2"] + 0.3
+                    and other["x2"] > vertical["x1"] - 0.3 and other["y1"] < vertical["y2"]
+                    and other["y2"] > vertical["y1"]):
+                vertical.setdefault("fill", []).append(
+                    (min(other["x1"], vertical["x1"]), max(other["y1"], vertical["y1"]),
+                     max(other["x2"], vertical["x2"]), min(other["y2"], vertical["y2"])))
 
     for vertical in verticals:
         rows = tracks[vertical["net"]]
@@ -450,6 +464,7 @@ def spines(boxes, tracks, verticals, spined):
     for vertical in verticals:
         x1, x2 = vertical["x1"], vertical["x2"]
         boxes.append(("metal4", x1, vertical["y1"], x2, vertical["y2"]))
+        boxes += [("metal4", *fill) for fill in vertical.get("fill", [])]
         for track in (tracks[vertical["net"]].get(vertical["row"]), vertical.get("via")):
             if track:
                 boxes.append(("via3", x1 + 0.05, track[1] + 0.05, x2 - 0.05, track[3] - 0.05))
@@ -458,7 +473,7 @@ def spines(boxes, tracks, verticals, spined):
             boxes.append(("metal3", x1, y1, x2, y2))
 
 
-def draw(instances, boxes, tracks):
+def draw(instances, boxes, tracks, verticals):
     lines = []
     for name, x, y, edits in instances:
         if edits:
@@ -471,10 +486,15 @@ def draw(instances, boxes, tracks):
             if kind == layer:
                 lines.append(f"box {x1}um {y1}um {x2}um {y2}um")
                 lines.append(f"paint {layer}")
+    # each port on its widest track, where its widest vertical meets it
     for index, net in enumerate(PORTS):
-        x1, y1, x2, y2 = tracks[net][min(tracks[net])]
-        lines += [f"box {x1}um {y1}um {x1 + 0.4}um {y2}um", f"label {net} c metal3",
-                  f"port make {index + 1}"]
+        row = max(tracks[net], key=lambda row: (tracks[net][row][3] - tracks[net][row][1], -row))
+        x1, y1, x2, y2 = tracks[net][row]
+        crossing = [vertical for vertical in verticals if vertical["net"] == net and vertical["row"] == row]
+        if crossing:
+            widest = max(crossing, key=lambda vertical: vertical["x2"] - vertical["x1"])
+            x1, x2 = widest["x1"], widest["x2"]
+        lines += [f"box {x1}um {y1}um {x2}um {y2}um", f"label {net} c metal3", f"port make {index + 1}"]
     lines += ["select top cell", "drc check", "drc catchup", "puts \"magic drc [drc list count total]\"",
               "save ilfd", "gds write ilfd_magic.gds"]
     magic("\n".join(lines), "ilfd")
@@ -515,7 +535,7 @@ def main():
     cells = build_devices(devices)
     instances, boxes, tracks, verticals = floorplan(devices, cells)
     spines(boxes, tracks, verticals, links(tracks, verticals))
-    draw(instances, boxes, tracks)
+    draw(instances, boxes, tracks, verticals)
     add_extblock(devices)
 
 
