@@ -225,3 +225,24 @@ Crossings
 - **Injection phase at the crossings.** The inject bench reads 95.4° at slow_cold, 75.3° at fast_hot_low and 104.6° at slow_fast_passives against 30°. It takes its codes from the supply, so these runs used codes from another temperature or process. The ILFD was not changed here, so the cases are listed.
 - **Pump benches refused after the merges.** cp and pfdcp stopped at once with "Too few parameters for subcircuit type bias", because their bias and VCO instances lacked ib_var and ib_tune. The ports were added with their loads.
 - **Pump at the ss crossings.** At slow_cold the preset takes 1.697 µs to settle within 5 mV (0.711 µs at slow), and the pfdcp deck has no operating point, as gmin and source stepping both fail. At slow_fast_passives the net pump charge is 2.041 fC against 1.5 fC. The pump, filter and bias were not changed here, so the cases are listed. With the operating-point attempts that pfdcp gained later, slow_cold runs and reads a net charge of 2.227 fC at 0.33 V.
+
+ILFD layout
+-----------
+
+- **pSD too close to the gates (pSD.i, pSD.j).** With a gate contact at the top only, the generator's guard ring came 0.22 µm from the nFET gates against 0.30 µm, and the pFETs lost their pSD enclosure. Every transistor now has gate contacts at both ends.
+- **Metal2 of the generator's vias (M2.b, M2.d).** On fingers of 0.5 µm and less the generator's gate and strip vias left Metal2 0.15 µm apart and under 0.144 µm². The generator's vias are off. Our own via stacks sit on the strips in a drain band and a source band, and the gate leaves in Metal1 through the ring's open top side.
+- **Vias as large as the crossing (V1.c1, V2.c1, V3.c1, V4.c1).** Vias drawn over the whole crossing of two wires left no metal beyond them in either direction. Every via is now 0.05 µm inside both metals.
+- **Metal1 area of the unused gate contact (M1.d).** On a single finger the lower gate contact is 0.04 to 0.07 µm² with no room to grow, at 53 places. The script removes it and keeps its poly.
+- **Metal1 spacing in Mv2 (M1.b).** At 0.15 µm the gate bar that joins the gates came 0.145 µm from the strips. Gates are joined only on devices of several fingers.
+- **Via1 on the rppd ends (V1.a, V1.b).** The resistor cell carries its own Via1, and ours overlapped it. The stack on a resistor end starts at Via2.
+- **Open last finger (LVS).** The generator labels every strip but the last one of a device with an even count, so that strip was left unstrapped and 12 devices split in two (49 lv nMOS in the layout against 37). The strips are now found at the finger pitch.
+- **Cf at 900 µm² (LVS).** The MIM generator stops at 30 µm a side and drew Cf at 30 µm in place of 36.51 µm. Cf is drawn as two 25.815 µm squares in parallel, 1332.8 µm².
+- **Metal4 notch (M4.b).** Two verticals of g4 ended 0.1 µm apart. Close verticals of one net are joined.
+- **Tank wiring far above the estimate.** The schematic carried 4 fF of estimated wiring on outp and outn. Attempts, each from ``signoff extract signoff/ilfd.toml ilfd``, summing every wiring capacitance on the node:
+
+  1. Core and injectors in one row, every multi-row net on a spine at the cell's edge, 1.2 µm tracks: outp 72.5 fF, outn 65.8 fF, of which 15.1 fF between them.
+  2. Neighbouring rows joined through a pin's vertical, twin tracks 2 µm apart: outp 66.5 fF, outn 62.6 fF.
+  3. Injectors in their own row, 1 µm only on the wires that carry the core's DC, no track for a net's last lone pin: outp 52.0 fF, outn 50.4 fF.
+  4. Tail switch gates clustered and the tail rows moved next to C4 and Rg4: outp 50.6 fF, outn 49.2 fF, g4 from 81 to 42 fF.
+
+  About 12.6 fF lies between outp and outn inside M2 and the cross pair, and most of the rest goes to the substrate through the tracks and the drain straps of the 24-finger injectors.
