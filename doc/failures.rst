@@ -235,7 +235,7 @@ ILFD layout
 - **Metal1 area of the unused gate contact (M1.d).** On a single finger the lower gate contact is 0.04 to 0.07 µm² with no room to grow, at 53 places. The script removes it and keeps its poly.
 - **Metal1 spacing in Mv2 (M1.b).** At 0.15 µm the gate bar that joins the gates came 0.145 µm from the strips. Gates are joined only on devices of several fingers.
 - **Via1 on the rppd ends (V1.a, V1.b).** The resistor cell carries its own Via1, and ours overlapped it. The stack on a resistor end starts at Via2.
-- **Open last finger (LVS).** The generator labels every strip but the last one of a device with an even count, so that strip was left unstrapped and 12 devices split in two (49 lv nMOS in the layout against 37). The strips are now found at the finger pitch.
+- **Open last finger (LVS).** The generator labels every strip but the last one of a device with an even count, so that strip was left unstrapped and 15 devices split in two (49 lv nMOS in the layout against 37, 7 hv nMOS against 4). The strips are now found at the finger pitch.
 - **Cf at 900 µm² (LVS).** The MIM generator stops at 30 µm a side and drew Cf at 30 µm in place of 36.51 µm. Cf is drawn as two 25.815 µm squares in parallel, 1332.8 µm².
 - **Metal4 notch (M4.b).** Two verticals of g4 ended 0.1 µm apart. Close verticals of one net are joined.
 - **Tank wiring far above the estimate.** The schematic carried 4 fF of estimated wiring on outp and outn. Attempts, each from ``signoff extract signoff/ilfd.toml ilfd``, summing every wiring capacitance on the node:

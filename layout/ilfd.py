@@ -434,6 +434,14 @@ def links(tracks, verticals):
             else:
                 spined.append(net)
                 break
+
+    # mirrored verticals of twin nets run over the same height
+    for vertical in verticals:
+        for twin in verticals:
+            if (TWIN.get(vertical["net"]) == twin["net"] and twin["row"] == vertical["row"]
+                    and abs(twin["x1"] + vertical["x2"]) < 0.01):
+                low, high = min(vertical["y1"], twin["y1"]), max(vertical["y2"], twin["y2"])
+                vertical["y1"], vertical["y2"], twin["y1"], twin["y2"] = low, high, low, high
     return spined
 
 
