@@ -17,6 +17,7 @@ PORTS = ("injp injn outp outn ct bank0 bank1 bank2 bank3 tail0 tail1 tail2 tail3
 HEAVY = {"outp", "outn", "ct", "vdd", "vss"}
 CURRENT = r"M3a|M3b|M4|Mu\d"     # devices that carry the core's DC
 WIDE_TRACKS = {"ct": 2.0, "vdd": 2.0}
+LYING = {"Rt", "Rref", "Rl2"}
 TWIN = {"outp": "outn", "gp": "gn"}
 TWIN.update({value: key for key, value in TWIN.items()})
 RIGHT = {"outn", "gn", "bn0", "bn1", "bn2", "bn3"}
@@ -161,10 +162,21 @@ def ring_corner(cell):
     return top[0], top[3]
 
 
+def turned(box):
+    return box[1], -box[2], box[3], -box[0]
+
+
 # WIRING OF ONE DEVICE
 class Device:
     def __init__(self, name, model, cell, nets, mirrored):
-        self.name, self.model, self.cell, self.mirrored = name, model, cell, mirrored
+        self.name, self.model, self.mirrored = name, model, mirrored
+        self.orient = ""
+        if name in LYING:
+            # magic's 90 turns clockwise
+            self.orient = "90"
+            cell = {"box": turned(cell["box"]), "labels": [(text, y, -x) for text, x, y in cell["labels"]],
+                    "shapes": {layer: [turned(box) for box in boxes] for layer, boxes in cell["shapes"].items()}}
+        self.cell = cell
         self.boxes = []     # (layer, x1, y1, x2, y2) in the device's frame, unmirrored
         self.pins = []      # (net, x1, x2, y) vertical on metal4 from y upward
         self.edits = []     # magic commands on the device cell itself
@@ -285,9 +297,10 @@ class Device:
         x, y = ends["R2"]
         wide = width(nets[1], self.name)
         self.stack(("via2",), x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        self.add("metal3", x - 0.2, y - 0.2, right + 0.3 + wide, y + 0.2)
-        self.stack(("via3",), right + 0.3, y - 0.2, right + 0.3 + wide, y + 0.2)
-        self.pins.append((nets[1], snap(right + 0.3), snap(right + 0.3 + wide), snap(y - 0.2)))
+        x1, x2 = (left - 0.3 - wide, left - 0.3) if x < 0 else (right + 0.3, right + 0.3 + wide)
+        self.add("metal3", min(x1, x - 0.2), y - 0.2, max(x2, x + 0.2), y + 0.2)
+        self.stack(("via3",), x1, y - 0.2, x2, y + 0.2)
+        self.pins.append((nets[1], snap(x1), snap(x2), snap(y - 0.2)))
         ring_left, ring_top = ring_corner(self.cell)
         self.stack(("via1", "via2", "via3"), ring_left, ring_top - 0.16, ring_left + 0.4, ring_top + 0.24)
         self.pins.append(("vss", snap(ring_left), snap(ring_left + 0.4), snap(ring_top - 0.16)))
@@ -338,7 +351,7 @@ def floorplan(devices, cells):
         for index, (device, (left, right)) in enumerate(zip(placed, spans)):
             origin_x = snap(x - left)
             origin_y = snap(y - device.bottom)
-            instances.append((device.name, origin_x, origin_y, device.edits))
+            instances.append((device.name, device.orient, origin_x, origin_y, device.edits))
             placed_boxes, placed_pins = device.placed(origin_x, origin_y)
             boxes += placed_boxes
             pins += placed_pins
@@ -483,12 +496,12 @@ def spines(boxes, tracks, verticals, spined):
 
 def draw(instances, boxes, tracks, verticals):
     lines = []
-    for name, x, y, edits in instances:
+    for name, orient, x, y, edits in instances:
         if edits:
             lines += [f"load dev_{name}"] + edits
     lines += ["load ilfd", "box 0 0 0 0"]
-    for name, x, y, edits in instances:
-        lines.append(f"getcell dev_{name} child 0 0 parent {x}um {y}um")
+    for name, orient, x, y, edits in instances:
+        lines.append(f"getcell dev_{name} {orient} child 0 0 parent {x}um {y}um")
     for layer in ("metal1", "metal2", "metal3", "metal4", "metal5", "metal6", "via1", "via2", "via3", "via4", "via5"):
         for kind, x1, y1, x2, y2 in boxes:
             if kind == layer:
