@@ -393,6 +393,9 @@ def floorplan(devices, cells):
             xs = [x for pin in pins if pin[0] == net for x in pin[1:3]]
             tracks.setdefault(net, {})[row] = [min(xs), y1, max(xs), y2]
         y = snap(track_y + ROW_SPACE)
+    missing = set(devices) - {instance[0] for instance in instances}
+    if missing:
+        sys.exit(f"not placed: {' '.join(sorted(missing))}")
     return instances, boxes, tracks, verticals
 
 
