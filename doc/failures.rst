@@ -244,5 +244,7 @@ ILFD layout
   2. Neighbouring rows joined through a pin's vertical, twin tracks 2 µm apart: outp 66.5 fF, outn 62.6 fF.
   3. Injectors in their own row, 1 µm only on the wires that carry the core's DC, no track for a net's last lone pin: outp 52.0 fF, outn 50.4 fF.
   4. Tail switch gates clustered and the tail rows moved next to C4 and Rg4: outp 50.6 fF, outn 49.2 fF, g4 from 81 to 42 fF.
+  5. Mirrored verticals of outp and outn run over equal heights: outp 51.3 fF, outn 49.2 fF. The 2 fF left between them comes from M2, whose drain band lies next to its gate contacts (outp to g2 3.7 fF, outn to g2 2.0 fF).
+  6. Bank capacitors in the core row and Cfix among the injectors, with no bank row: outp 65.2 fF, outn 59.0 fF. This was undone.
 
-  About 12.6 fF lies between outp and outn inside M2 and the cross pair, and most of the rest goes to the substrate through the tracks and the drain straps of the 24-finger injectors.
+  About 12.6 fF lies between outp and outn, 5.5 fF of it between the strips of M2 alone (0.27 fF a pair in Magic's extraction of the bare device). Most of the rest goes to the substrate through the tracks, the verticals and the drain straps of the 24-finger injectors.
