@@ -248,4 +248,4 @@ ILFD layout
   6. Bank capacitors in the core row and Cfix among the injectors, with no bank row: outp 65.2 fF, outn 59.0 fF. This was undone.
 
   About 12.7 fF lies between outp and outn, 5.5 fF of it between the strips of M2 alone (0.27 fF a pair in Magic's extraction of the bare device). Most of the rest goes to the substrate through the tracks, the verticals and the drain straps of the 24-finger injectors.
-- **Extracted ILFD below its window.** The ilfd bench on the extracted cell at tt (a scratch copy of the models configuration whose ILFD cell carries the layout, ``signoff sim CONFIG ilfd --corner tt``, 452 s of CPU) trims at code 3 and centres at bank code 0 at 14.061 GHz, and holds lock from 13.033 to 15.010 GHz. The schematic centres at code 7 at 15.026 GHz. The tank gains the wiring above, the drain junctions that the extraction adds, and twice the 12.7 fF between outp and outn, which the bank cannot take back. The layout alone cannot close this, so the tank needs retuning with the extracted netlist (for example less fixed capacitance), and the extracted lock rows stay in the pending list.
+- **Extracted ILFD below its window.** The ilfd bench on the extracted cell at tt (a scratch copy of the models configuration whose ILFD cell carries the layout, ``signoff sim CONFIG ilfd --corner tt``, 452 s of CPU) trims at code 3 and centres at bank code 0 at 14.061 GHz, and holds lock from 13.033 to 15.010 GHz. The schematic centres at code 7 at 15.026 GHz. The tank gains the wiring above, with the 12.7 fF between outp and outn counted twice in the differential mode, and the bank cannot take that back. The layout alone cannot close this, so the tank needs retuning with the extracted netlist (for example less fixed capacitance), and the extracted lock rows stay in the pending list.
