@@ -497,6 +497,18 @@ def spines(boxes, tracks, verticals, spined):
             boxes.append(("metal3", x1, y1, x2, y2))
 
 
+# Vias of joined verticals on one track become one, so that no cut falls short of its neighbour.
+def merged(boxes, layer):
+    kept = []
+    for box in sorted((box for box in boxes if box[0] == layer), key=lambda box: (box[2], box[4], box[1])):
+        last = kept[-1] if kept else None
+        if layer.startswith("via") and last and last[2:5:2] == box[2:5:2] and box[1] - last[3] < 0.3:
+            kept[-1] = (layer, last[1], last[2], max(last[3], box[3]), last[4])
+        else:
+            kept.append(box)
+    return kept
+
+
 def draw(instances, boxes, tracks, verticals):
     lines = []
     for name, orient, x, y, edits in instances:
@@ -506,8 +518,7 @@ def draw(instances, boxes, tracks, verticals):
     for name, orient, x, y, edits in instances:
         lines.append(f"getcell dev_{name} {orient} child 0 0 parent {x}um {y}um")
     for layer in ("metal1", "metal2", "metal3", "metal4", "metal5", "metal6", "via1", "via2", "via3", "via4", "via5"):
-        for kind, x1, y1, x2, y2 in boxes:
-            if kind == layer:
+        for kind, x1, y1, x2, y2 in merged(boxes, layer):
                 lines.append(f"box {x1}um {y1}um {x2}um {y2}um")
                 lines.append(f"paint {layer}")
     # each port on its widest track, where its widest vertical meets it
@@ -520,7 +531,7 @@ def draw(instances, boxes, tracks, verticals):
             x1, x2 = widest["x1"], widest["x2"]
         lines += [f"box {x1}um {y1}um {x2}um {y2}um", f"label {net} c metal3", f"port make {index + 1}"]
     lines += ["select top cell", "drc check", "drc catchup", "puts \"magic drc [drc list count total]\"",
-              "save ilfd", "gds write ilfd_magic.gds"]
+              "writeall force", "gds write ilfd_magic.gds"]
     magic("\n".join(lines), "ilfd")
 
 
