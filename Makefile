@@ -109,8 +109,13 @@ layout-plot: build/layout/ilfd.gds
 	python3 layout/plot.py $< doc/plots/ilfd_layout.png
 
 # EVERYTHING CI CHECKS
-check: netlist model test
-	signoff run signoff/vielock.toml
+# Both configurations run, and the target fails if either fails.
+check: netlist model layout test
+	@mkdir -p build; status=0; \
+	for config in ilfd vielock; do \
+	  signoff run signoff/$$config.toml 2>&1 | tee build/signoff-$$config.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
