@@ -109,13 +109,15 @@ layout-plot: build/layout/ilfd.gds
 	python3 layout/plot.py $< doc/plots/ilfd_layout.png
 
 # EVERYTHING CI CHECKS
-# Both configurations run, and the target fails if either fails.
+# Both configurations run side by side, since the drawn ILFD's takes one core
+# for a few minutes, and the target fails if either fails.
 check: netlist model layout test
-	@mkdir -p build; status=0; \
-	for config in ilfd vielock; do \
-	  signoff run signoff/$$config.toml 2>&1 | tee build/signoff-$$config.log; \
-	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
-	done; exit $$status
+	@status=0; \
+	signoff run signoff/ilfd.toml > build/signoff-ilfd.log 2>&1 & drawn=$$!; \
+	signoff run signoff/vielock.toml 2>&1 | tee build/signoff-vielock.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	wait $$drawn || status=1; \
+	echo; cat build/signoff-ilfd.log; exit $$status
 
 clean:
 	rm -rf build
