@@ -43,7 +43,6 @@ ROWS = [
         *[(f"Mdn{bit}", f"bn{bit} bank{bit} vss", 1) for bit in (3, 2, 1, 0)]]),
     ("bank", True, [
         *[(f"Cbp{bit}", f"outp bp{bit}", 0) for bit in (3, 2, 1, 0)],
-        ("Cfix", "outp outn", 0),
         *[(f"Cbn{bit}", f"outn bn{bit}", 1) for bit in range(4)]]),
     ("core", True, [("M3a", "outp outn vss", 0), ("M2", "outp g2 outn", 0), ("M3b", "outn outp vss", 1)]),
     ("injectors", True, [("C2", "cm g2", 0), ("M1a", "outp gp cm", 1), ("M1b", "outn gn cm", 0), ("C4", "cm g4", 1)]),
@@ -265,7 +264,7 @@ class Device:
         outer = self.cell["box"][3]
         centre = (gate_pad[0] + gate_pad[2]) / 2
         wide = width(gate, self.name)
-        column = max(centre, ring[0] + 0.7 + wide / 2)
+        column = max(centre, ring[0] + 0.75 + wide / 2)
         self.add("metal1", centre - 0.1, gate_pad[1], centre + 0.1, outer + 0.7)
         self.add("metal1", centre - 0.1, outer + 0.3, column, outer + 0.7)
         self.stack(("via1", "via2", "via3"), column - wide / 2, outer + 0.3, column + wide / 2, outer + 0.7)
@@ -451,13 +450,19 @@ def links(tracks, verticals):
                 spined.append(net)
                 break
 
-    # mirrored verticals of twin nets run over the same height
+    def blocked(vertical, low, high):
+        return any(other["net"] != vertical["net"] and other["x1"] < vertical["x2"] + 0.3
+                   and other["x2"] > vertical["x1"] - 0.3 and other["y1"] < high and other["y2"] > low
+                   for other in verticals)
+
+    # mirrored verticals of twin nets run over the same height, where that meets no other net
     for vertical in verticals:
         for twin in verticals:
             if (TWIN.get(vertical["net"]) == twin["net"] and twin["row"] == vertical["row"]
                     and abs(twin["x1"] + vertical["x2"]) < 0.01):
                 low, high = min(vertical["y1"], twin["y1"]), max(vertical["y2"], twin["y2"])
-                vertical["y1"], vertical["y2"], twin["y1"], twin["y2"] = low, high, low, high
+                if not blocked(vertical, low, high) and not blocked(twin, low, high):
+                    vertical["y1"], vertical["y2"], twin["y1"], twin["y2"] = low, high, low, high
     return spined
 
 

@@ -29,13 +29,14 @@ T {Junction areas are left to the kit, which computes them from w and ng when as
 T {Bank plates float near 0 V when off, so the off switch never sees more than the tank swing.} -400 950 0 0 0.3 0.3 {}
 T {The tail is vbg over Rt, mirrored from Mvi. A unit that is on takes its gate from g4 and so carries the 2f injection, a unit that is off is parked at vdd.} -400 980 0 0 0.3 0.3 {}
 T {The replica loop holds M1 at 1/24 of Rref over temperature. vb1 and the stage-2 load sit on vdd25, so only thick-oxide devices, resistors and capacitors see it.} -400 1010 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3a l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Wide devices have fingers of about 8 um, because the extraction writes one device a finger and a finer split slows every bench that holds the ILFD. Gate RC stays far below the 5 GHz period.} -400 1040 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3a l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=outn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {cross pair, wide to keep ct low for M4} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M3b l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M3b l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=vss}
@@ -57,13 +58,13 @@ C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=Rg1n w=0.5e-6 l=38.92e-6 model=rppd body
 C {lab_pin.sym} 1600 -30 0 0 {name=l15 lab=gn}
 C {lab_pin.sym} 1600 30 0 0 {name=l16 lab=vb1}
 T {20k gate feed, corner far below 15 GHz} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M1a l=0.45u w=48u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M1a l=0.45u w=48u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=gp}
 C {lab_pin.sym} 20 290 0 1 {name=l19 lab=cm}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
 T {floating-source injector, thick oxide, ohmic near 250 ohm} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 260 0 0 {name=M1b l=0.45u w=48u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 260 0 0 {name=M1b l=0.45u w=48u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 300 260 0 0 {name=l22 lab=gn}
 C {lab_pin.sym} 340 290 0 1 {name=l23 lab=cm}
@@ -77,7 +78,7 @@ C {sg13g2_pr/rppd.sym} 960 260 0 0 {name=Rg2 w=4e-6 l=5.00e-6 model=rppd body=vs
 C {lab_pin.sym} 960 230 0 0 {name=l27 lab=g2}
 C {lab_pin.sym} 960 290 0 0 {name=l28 lab=vb2}
 T {340 ohm, sets the 2f lead on the M2 gate} 1000 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M2 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M2 l=0.13u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 1 {name=l29 lab=outp}
 C {lab_pin.sym} 1260 260 0 0 {name=l30 lab=g2}
 C {lab_pin.sym} 1300 290 0 1 {name=l31 lab=outn}
@@ -97,7 +98,7 @@ C {lab_pin.sym} 300 520 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 340 490 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 340 520 0 1 {name=l40 lab=vdd}
 T {about 1.5 uA into Md2} 360 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=Md2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=Md2 l=0.13u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 490 0 1 {name=l41 lab=vb2}
 C {lab_pin.sym} 620 520 0 0 {name=l42 lab=vb2}
 C {lab_pin.sym} 660 550 0 1 {name=l43 lab=rs}
@@ -113,19 +114,19 @@ C {lab_pin.sym} 1260 520 0 0 {name=l48 lab=ib}
 C {lab_pin.sym} 1300 550 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1300 520 0 1 {name=l50 lab=vss}
 T {50 uA diode from the bias block} 1320 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 1 {name=l51 lab=nen}
 C {lab_pin.sym} 1580 520 0 0 {name=l52 lab=en}
 C {lab_pin.sym} 1620 550 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1620 520 0 1 {name=l54 lab=vss}
 T {cuts the amplifier tails when en is low} 1640 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=Mta l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=Mta l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l55 lab=y1}
 C {lab_pin.sym} -20 780 0 0 {name=l56 lab=r}
 C {lab_pin.sym} 20 810 0 1 {name=l57 lab=ta}
 C {lab_pin.sym} 20 780 0 1 {name=l58 lab=vss}
 T {input pair, long for offset, near weak inversion at 0.6 V} 40 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 780 0 0 {name=Mtb l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 780 0 0 {name=Mtb l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 750 0 1 {name=l59 lab=vbp}
 C {lab_pin.sym} 300 780 0 0 {name=l60 lab=vbg}
 C {lab_pin.sym} 340 810 0 1 {name=l61 lab=ta}
@@ -190,20 +191,20 @@ C {lab_pin.sym} 20 1270 0 1 {name=l97 lab=rb}
 C {lab_pin.sym} -20 1300 0 0 {name=l98 lab=vb1}
 C {lab_pin.sym} 20 1330 0 1 {name=l99 lab=rs}
 C {lab_pin.sym} 20 1300 0 1 {name=l100 lab=vss}
-T {one finger of M1} 40 1340 0 0 0.2 0.2 {}
+T {M1 scaled by 1/24} 40 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1300 0 0 {name=Mds l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1270 0 1 {name=l101 lab=rs}
 C {lab_pin.sym} 300 1300 0 0 {name=l102 lab=rs}
 C {lab_pin.sym} 340 1330 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 340 1300 0 1 {name=l104 lab=vss}
 T {holds rs near the tank level} 360 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1300 0 0 {name=Moa l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1300 0 0 {name=Moa l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1270 0 1 {name=l105 lab=x1}
 C {lab_pin.sym} 620 1300 0 0 {name=l106 lab=ra}
 C {lab_pin.sym} 660 1330 0 1 {name=l107 lab=oa}
 C {lab_pin.sym} 660 1300 0 1 {name=l108 lab=vss}
 T {first stage pair} 680 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1300 0 0 {name=Mob l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1300 0 0 {name=Mob l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1270 0 1 {name=l109 lab=o1}
 C {lab_pin.sym} 940 1300 0 0 {name=l110 lab=rb}
 C {lab_pin.sym} 980 1330 0 1 {name=l111 lab=oa}
@@ -227,7 +228,7 @@ C {lab_pin.sym} -20 1560 0 0 {name=l122 lab=ib}
 C {lab_pin.sym} 20 1590 0 1 {name=l123 lab=nen}
 C {lab_pin.sym} 20 1560 0 1 {name=l124 lab=vss}
 T {25 uA tail} 40 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 1560 0 0 {name=Mo2 l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1560 0 0 {name=Mo2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1530 0 1 {name=l125 lab=vb1}
 C {lab_pin.sym} 300 1560 0 0 {name=l126 lab=o1}
 C {lab_pin.sym} 340 1590 0 1 {name=l127 lab=vss}
@@ -245,13 +246,13 @@ C {sg13g2_pr/cap_cmim.sym} 1280 1560 0 0 {name=Cvb1 model=cap_cmim w=25.00e-6 l=
 C {lab_pin.sym} 1280 1530 0 0 {name=l133 lab=vb1}
 C {lab_pin.sym} 1280 1590 0 0 {name=l134 lab=vss}
 T {940 fF, AC ground for the gate feeds} 1320 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1560 0 0 {name=M4 l=0.13u w=82.5u ng=33 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1560 0 0 {name=M4 l=0.13u w=82.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1590 0 1 {name=l135 lab=ct}
 C {lab_pin.sym} 1580 1560 0 0 {name=l136 lab=g4}
 C {lab_pin.sym} 1620 1530 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 1620 1560 0 1 {name=l138 lab=vdd}
 T {tail, 66x Mvi, so the slow corner trips by code 4} 1640 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=Mu0 l=0.13u w=8.76u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=Mu0 l=0.13u w=8.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 1 {name=l139 lab=ct}
 C {lab_pin.sym} -20 1820 0 0 {name=l140 lab=ug0}
 C {lab_pin.sym} 20 1790 0 1 {name=l141 lab=vdd}
@@ -287,7 +288,7 @@ C {lab_pin.sym} 1580 1820 0 0 {name=l160 lab=tail0}
 C {lab_pin.sym} 1620 1850 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 1620 1820 0 1 {name=l162 lab=vss}
 T {code inverter} 1640 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=Mu1 l=0.13u w=8.76u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=Mu1 l=0.13u w=8.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2110 0 1 {name=l163 lab=ct}
 C {lab_pin.sym} -20 2080 0 0 {name=l164 lab=ug1}
 C {lab_pin.sym} 20 2050 0 1 {name=l165 lab=vdd}
@@ -323,7 +324,7 @@ C {lab_pin.sym} 1580 2080 0 0 {name=l184 lab=tail1}
 C {lab_pin.sym} 1620 2110 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 1620 2080 0 1 {name=l186 lab=vss}
 T {code inverter} 1640 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=Mu2 l=0.13u w=8.76u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=Mu2 l=0.13u w=8.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l187 lab=ct}
 C {lab_pin.sym} -20 2340 0 0 {name=l188 lab=ug2}
 C {lab_pin.sym} 20 2310 0 1 {name=l189 lab=vdd}
@@ -359,7 +360,7 @@ C {lab_pin.sym} 1580 2340 0 0 {name=l208 lab=tail2}
 C {lab_pin.sym} 1620 2370 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 1620 2340 0 1 {name=l210 lab=vss}
 T {code inverter} 1640 2380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Mu3 l=0.13u w=8.76u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Mu3 l=0.13u w=8.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2630 0 1 {name=l211 lab=ct}
 C {lab_pin.sym} -20 2600 0 0 {name=l212 lab=ug3}
 C {lab_pin.sym} 20 2570 0 1 {name=l213 lab=vdd}
@@ -395,7 +396,7 @@ C {lab_pin.sym} 1580 2600 0 0 {name=l232 lab=tail3}
 C {lab_pin.sym} 1620 2630 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 1620 2600 0 1 {name=l234 lab=vss}
 T {code inverter} 1640 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=Mu4 l=0.13u w=8.76u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2860 0 0 {name=Mu4 l=0.13u w=8.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2890 0 1 {name=l235 lab=ct}
 C {lab_pin.sym} -20 2860 0 0 {name=l236 lab=ug4}
 C {lab_pin.sym} 20 2830 0 1 {name=l237 lab=vdd}
@@ -431,7 +432,7 @@ C {lab_pin.sym} 1580 2860 0 0 {name=l256 lab=tail4}
 C {lab_pin.sym} 1620 2890 0 1 {name=l257 lab=vss}
 C {lab_pin.sym} 1620 2860 0 1 {name=l258 lab=vss}
 T {code inverter} 1640 2900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3120 0 0 {name=Mu5 l=0.13u w=8.76u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3120 0 0 {name=Mu5 l=0.13u w=8.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3150 0 1 {name=l259 lab=ct}
 C {lab_pin.sym} -20 3120 0 0 {name=l260 lab=ug5}
 C {lab_pin.sym} 20 3090 0 1 {name=l261 lab=vdd}
@@ -501,7 +502,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 3640 0 0 {name=Cbn1 model=cap_cmim w=2.83e-6 l=2.83
 C {lab_pin.sym} 0 3610 0 0 {name=l301 lab=outn}
 C {lab_pin.sym} 0 3670 0 0 {name=l302 lab=bn1}
 T {bank, 12 fF} 40 3680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 3640 0 0 {name=Mb1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3640 0 0 {name=Mb1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 3610 0 1 {name=l303 lab=bp1}
 C {lab_pin.sym} 300 3640 0 0 {name=l304 lab=bank1}
 C {lab_pin.sym} 340 3670 0 1 {name=l305 lab=bn1}
@@ -527,7 +528,7 @@ C {sg13g2_pr/cap_cmim.sym} 1600 3640 0 0 {name=Cbn2 model=cap_cmim w=4.00e-6 l=4
 C {lab_pin.sym} 1600 3610 0 0 {name=l317 lab=outn}
 C {lab_pin.sym} 1600 3670 0 0 {name=l318 lab=bn2}
 T {bank, 24 fF} 1640 3680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=Mb2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=Mb2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3870 0 1 {name=l319 lab=bp2}
 C {lab_pin.sym} -20 3900 0 0 {name=l320 lab=bank2}
 C {lab_pin.sym} 20 3930 0 1 {name=l321 lab=bn2}
@@ -553,7 +554,7 @@ C {sg13g2_pr/cap_cmim.sym} 1280 3900 0 0 {name=Cbn3 model=cap_cmim w=5.66e-6 l=5
 C {lab_pin.sym} 1280 3870 0 0 {name=l333 lab=outn}
 C {lab_pin.sym} 1280 3930 0 0 {name=l334 lab=bn3}
 T {bank, 48 fF} 1320 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3900 0 0 {name=Mb3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3900 0 0 {name=Mb3 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 3870 0 1 {name=l335 lab=bp3}
 C {lab_pin.sym} 1580 3900 0 0 {name=l336 lab=bank3}
 C {lab_pin.sym} 1620 3930 0 1 {name=l337 lab=bn3}
@@ -571,7 +572,3 @@ C {lab_pin.sym} 300 4160 0 0 {name=l344 lab=bank3}
 C {lab_pin.sym} 340 4190 0 1 {name=l345 lab=vss}
 C {lab_pin.sym} 340 4160 0 1 {name=l346 lab=vss}
 T {grounds the plate when on} 360 4200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 4160 0 0 {name=Cfix model=cap_cmim w=4.40e-6 l=4.40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 4130 0 0 {name=l347 lab=outp}
-C {lab_pin.sym} 640 4190 0 0 {name=l348 lab=outn}
-T {fixed tank capacitance} 680 4200 0 0 0.2 0.2 {}
