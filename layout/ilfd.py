@@ -69,6 +69,9 @@ HV_GAP = 1.5
 TRACK_SPACE = 0.5
 TWIN_SPACE = 2.0
 ROW_SPACE = 1.5
+# M1's drains land on M2's drain and source verticals, and the feeds of g2 and g4
+# keep clear of M1's body pins
+PAIR_GAPS = {("M1a", "M1b"): 4.53, ("Rg2", "Rg4"): 2.4}
 METALS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4"),
           "via4": ("metal4", "metal5"), "via5": ("metal5", "metal6")}
 
@@ -342,7 +345,8 @@ def floorplan(devices, cells):
             if symmetric:
                 left, right = -max(-left, right), max(-left, right)
             spans.append((left, right))
-        gaps = [HV_GAP if "hv" in a.model or "hv" in b.model else DEVICE_GAP for a, b in zip(placed, placed[1:])]
+        gaps = [PAIR_GAPS.get((a.name, b.name), HV_GAP if "hv" in a.model or "hv" in b.model else DEVICE_GAP)
+                for a, b in zip(placed, placed[1:])]
         total = sum(right - left for left, right in spans) + sum(gaps)
         x = -total / 2
         row_top = y
