@@ -15,6 +15,7 @@ MAGICRC = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "magic
 PORTS = ("injp injn outp outn ct bank0 bank1 bank2 bank3 tail0 tail1 tail2 tail3 tail4 tail5 "
          "ib vbg en vdd vdd25 vss").split()
 HEAVY = {"outp", "outn", "ct", "vdd", "vss"}
+TANK = ("outp", "outn")
 CURRENT = r"M3a|M3b|M4|Mu\d"     # devices that carry the core's DC
 WIDE_TRACKS = {"ct": 2.0, "vdd": 2.0}
 LYING = {"Rt", "Rref", "Rl2"}
@@ -376,8 +377,8 @@ def floorplan(devices, cells):
         row_tracks = {}
         previous = None
         for net in sorted({pin[0] for pin in pins} - alone,
-                          key=lambda net: (net not in ("outp", "outn"), min(net, TWIN.get(net, net)), net)):
-            if previous and TWIN.get(previous) == net:
+                          key=lambda net: (net not in TANK, min(net, TWIN.get(net, net)), net)):
+            if previous and (TWIN.get(previous) == net or previous in TANK and net not in TANK):
                 track_y = snap(track_y + TWIN_SPACE - TRACK_SPACE)
             wide = max(pin[2] - pin[1] for pin in pins if pin[0] == net)
             wide = max(wide, WIDE_TRACKS.get(net, 0) if wide > 0.4 else 0)
