@@ -29,7 +29,7 @@ T {Junction areas are left to the kit, which computes them from w and ng when as
 T {Bank plates float near 0 V when off, so the off switch never sees more than the tank swing.} -400 950 0 0 0.3 0.3 {}
 T {The tail is vbg over Rt, mirrored from Mvi. A unit that is on takes its gate from g4 and so carries the 2f injection, a unit that is off is parked at vdd.} -400 980 0 0 0.3 0.3 {}
 T {The replica loop holds M1 at 1/24 of Rref over temperature. vb1 and the stage-2 load sit on vdd25, so only thick-oxide devices, resistors and capacitors see it.} -400 1010 0 0 0.3 0.3 {}
-T {Wide devices have fingers of about 8 um, because the extraction writes one device a finger and a finer split slows every bench that holds the ILFD. The poly of such a finger keeps gate RC under 4 ps, far below the 67 ps period of the input.} -400 1040 0 0 0.3 0.3 {}
+T {Wide devices have fingers of about 8 um, because the extraction writes one device a finger and a finer split slows every bench that holds the ILFD. The poly of such a finger gives at most about 5 ps of gate RC, far below the 67 ps period of the input.} -400 1040 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3a l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=outn}
