@@ -46,7 +46,7 @@ ROWS = [
         *[(f"Cbp{bit}", f"outp bp{bit}", 0) for bit in (3, 2, 1, 0)],
         *[(f"Cbn{bit}", f"outn bn{bit}", 1) for bit in range(4)]]),
     ("core", True, [("M3a", "vss outn outp", 0), ("M2", "outp g2 outn", 0), ("M3b", "vss outp outn", 1)]),
-    ("injectors", True, [("C2", "cm g2", 0), ("M1a", "outp gp cm", 1), ("M1b", "outn gn cm", 0), ("C4", "cm g4", 1)]),
+    ("injectors", True, [("C2", "cm g2", 0), ("M1a", "cm gp outp", 0), ("M1b", "cm gn outn", 1), ("C4", "cm g4", 1)]),
     ("core_caps", True, [
         ("Cinp", "injp gp", 0), ("Rg1p", "gp vb1", 0), ("Rg2", "g2 vb2", 0),
         ("Rg4", "g4 vbp", 1), ("Rg1n", "gn vb1", 1), ("Cinn", "injn gn", 1)]),
