@@ -26,6 +26,8 @@ RIGHT = {"outn", "gn", "bn0", "bn1", "bn2", "bn3"}
 # ROWS, BOTTOM TO TOP
 # An entry is instance, nets in the order d g s (MOS), top bottom (MIM) or
 # a b (rppd), and whether its wiring is mirrored. Bodies go to vss, n-wells to vdd.
+# M1 and M3 list d and s the other way round from the schematic, which puts
+# outp and outn on their inner strips and keeps them off the guard ring.
 ROWS = [
     ("caps_bias", False, [
         ("Cf", "vdd vbp", 0), ("Cv2", "vb2 vss", 0), ("Cvb1", "vb1 vss", 0), ("Cc", "o1 vb1", 0)]),
@@ -70,9 +72,7 @@ HV_GAP = 1.5
 TRACK_SPACE = 0.5
 TWIN_SPACE = 2.0
 ROW_SPACE = 1.5
-# M1's drains land on M2's drain and source verticals, and the feeds of g2 and g4
-# keep clear of M1's body pins
-PAIR_GAPS = {("M1a", "M1b"): 4.53, ("Rg2", "Rg4"): 2.4}
+PAIR_GAPS = {("M1a", "M1b"): 4.53}     # M1's tank pins land on M2's drain and source verticals
 METALS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4"),
           "via4": ("metal4", "metal5"), "via5": ("metal5", "metal6")}
 
