@@ -248,14 +248,16 @@ ILFD layout
   6. Bank capacitors in the core row and Cfix among the injectors, with no bank row: outp 65.2 fF, outn 59.0 fF. This was undone.
 
   About 12.7 fF lies between outp and outn, 5.5 fF of it between the strips of M2 alone (0.27 fF a pair in Magic's extraction of the bare device). Most of the rest goes to the substrate through the tracks, the verticals and the drain straps of the 24-finger injectors.
-- **Extracted ILFD below its window.** The ilfd bench on the extracted cell at tt (a scratch copy of the models configuration whose ILFD cell carries the layout, ``signoff sim CONFIG ilfd --corner tt``, 452 s of CPU) trims at code 3 and centres at bank code 0 at 14.061 GHz, and holds lock from 13.033 to 15.010 GHz. The schematic centres at code 7 at 15.026 GHz. The cause is the tank's wiring, about 50 fF a side against the schematic's estimate of 4 fF, with the 12.7 fF between outp and outn counted twice in the differential mode, and the bank cannot take that back. The same extracted netlist with Cfix deleted by hand centres at bank code 3 at 15.05 GHz at tt and locks from 13.95 to 16.16 GHz (trim code 2, 4.85 mW). Cfix is now removed from the schematic and the layout, and the wide devices have fewer fingers (below). The extracted tank then carries 40.8 fF of wiring on outp and 39.9 fF on outn, 8.8 fF of it between them (``signoff extract signoff/ilfd.toml ilfd``). The ilfd bench has not been rerun on this extraction.
+- **Extracted ILFD below its window.** The ilfd bench on the extracted cell at tt (a scratch copy of the models configuration whose ILFD cell carries the layout, ``signoff sim CONFIG ilfd --corner tt``, 452 s of CPU) trims at code 3 and centres at bank code 0 at 14.061 GHz, and holds lock from 13.033 to 15.010 GHz. The schematic centres at code 7 at 15.026 GHz. The cause is the tank's wiring, about 50 fF a side against the schematic's estimate of 4 fF, with the 12.7 fF between outp and outn counted twice in the differential mode, and the bank cannot take that back. The same extracted netlist with Cfix deleted by hand centres at bank code 3 at 15.05 GHz at tt and locks from 13.95 to 16.16 GHz (trim code 2, 4.85 mW). Cfix is now removed from the schematic and the layout, and the wide devices have fewer fingers (below). The extracted tank then carries 35.3 fF of wiring on outp and 34.4 fF on outn, 8.8 fF of it between them (``signoff extract signoff/ilfd.toml ilfd``). The ilfd bench has not been rerun on this extraction.
 - **Tank wiring with Cfix removed and wide fingers.** Attempts, each from ``signoff extract signoff/ilfd.toml ilfd``:
 
   7. Fingers of about 8 µm and no Cfix: outp 61.0 fF, outn 39.9 fF. M1a's drain no longer reached the core row's track past M2's body pin, so outp went round a spine at the cell's edge.
   8. M1a and M1b 4.53 µm apart, so that their drains land on M2's drain and source verticals, and Rg2 and Rg4 2.4 µm apart, so that g2 and g4 pass clear of M1's body pins: outp 41.2 fF, outn 39.6 fF, 8.8 fF between them. g2 took 1.54 fF from outp and 0.89 fF from outn, because its track ran 0.5 µm above the outp track.
   9. The first track above the tank's pair is kept 2 µm from it: outp 40.8 fF, outn 39.9 fF, 8.8 fF between them, g2 0.95 fF to outp and 0.92 fF to outn.
+  10. M3's drain and source exchanged in the layout, so that outp and outn take its inner strips and leave the guard ring to vss: outp 36.9 fF, outn 36.0 fF.
+  11. The same for M1, whose outer strips now carry cm: outp 35.3 fF, outn 34.4 fF, 8.8 fF between them, g2 0.86 fF to outp and 0.95 fF to outn, cm from 17.6 to 18.5 fF. With M1's body pins at the cell's outer side, Rg2 and Rg4 need no extra gap.
 
-  The drawn outp and outn are mirror images. From their drawn areas and perimeters with the extraction's substrate coefficients, about 20 fF a side goes to the substrate, 7.5 fF of it in the Metal1 strips of M1, M2 and M3, 6 fF in the Metal4 verticals between the bank, core and injector rows and 4.8 fF in the tracks. The other nets of the core moved from 25.2 to 17.6 fF (cm), 28.4 and 28.8 to 20.9 fF (gp, gn), 24.6 to 16.0 fF (g2) and 42.1 to 34.8 fF (g4), while ct stays near 44 fF.
+  The drawn outp and outn are mirror images, and the 0.9 fF between their totals comes from their neighbours. From the drawn areas and perimeters with the extraction's substrate coefficients, about 17 fF a side goes to the substrate, 6 fF of it in the Metal1 strips of M1, M2 and M3, 5.6 fF in the Metal4 verticals between the bank, core and injector rows and 4.3 fF in the tracks. Of the 8.8 fF between outp and outn, about 5.4 fF lies between the strips of M2. The other nets of the core moved from 25.2 to 18.5 fF (cm), 28.4 and 28.8 to 20.3 and 20.7 fF (gp, gn), 24.6 to 15.6 fF (g2) and 42.1 to 35.1 fF (g4), while ct stays near 44 fF.
 - **Extracted cell four times slower to simulate.** Magic's extraction writes one device a finger, so the first layout gave 267 devices against 99 in the schematic, and the inject deck took 55.8 s of CPU for a 4 ns transient on the extracted cell against 13.2 s on the schematic. Without any wiring capacitor it still took 50.5 s, so the device count was the cause. The wide devices now have fingers of about 8 µm and the schematic's ng follows the drawing, with w and l unchanged (the tail units are back at 8.75 µm, one finger). The extraction holds 133 devices against 98 in the schematic. The inject deck has not been rerun. With the kit's gate poly at 7 Ω a square (7.98 Ω at the high corner), a finger's gate RC is about 0.3 ps on M1 (8 µm by 0.45 µm, contacted at both ends), 1 ps on M3 (8 µm by 0.13 µm) and 5 ps on a tail unit (8.75 µm, contacted at one end).
 - **Gate column beside the body pin.** On the single 8.75 µm fingers of the tail units the gate column came 0.3 µm from the body pin's vertical, and the gate found no way down to the tail switch row. The column now keeps 0.35 µm.
 - **outp shorted to vss (LVS).** Lengthening twin verticals to equal heights ran M1a's drain over M2's body pin. Twin verticals are now lengthened only where no other net lies.
