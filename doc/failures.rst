@@ -257,7 +257,7 @@ ILFD layout
   10. M3's drain and source exchanged in the layout, so that outp and outn take its inner strips and leave the guard ring to vss: outp 36.9 fF, outn 36.0 fF.
   11. The same for M1, whose outer strips now carry cm: outp 35.3 fF, outn 34.4 fF, 8.8 fF between them, g2 0.86 fF to outp and 0.95 fF to outn, cm from 17.6 to 18.5 fF. With M1's body pins at the cell's outer side, Rg2 and Rg4 need no extra gap.
 
-  The drawn outp and outn are mirror images, and the 0.9 fF between their totals comes from their neighbours. From the drawn areas and perimeters with the extraction's substrate coefficients, about 17 fF a side goes to the substrate, 6 fF of it in the Metal1 strips of M1, M2 and M3, 5.6 fF in the Metal4 verticals between the bank, core and injector rows and 4.3 fF in the tracks. Of the 8.8 fF between outp and outn, about 5.4 fF lies between the strips of M2. The other nets of the core moved from 25.2 to 18.5 fF (cm), 28.4 and 28.8 to 20.3 and 20.7 fF (gp, gn), 24.6 to 15.6 fF (g2) and 42.1 to 35.1 fF (g4), while ct stays near 44 fF.
+  The drawn outp and outn are mirror images, and the 0.9 fF between their totals comes from their neighbours. From the drawn areas and perimeters with the extraction's substrate coefficients, about 17 fF a side goes to the substrate, 6 fF of it in the Metal1 strips of M1, M2 and M3, 5.6 fF in the Metal4 verticals between the bank, core and injector rows and 4.3 fF in the tracks. Of the 8.8 fF between outp and outn, 5.8 fF lies between the strips of M2 (1.16 fF a pair of 8 µm strips in Magic's extraction of the bare device). The other nets of the core moved from 25.2 to 18.5 fF (cm), 28.4 and 28.8 to 20.3 and 20.7 fF (gp, gn), 24.6 to 15.6 fF (g2) and 42.1 to 35.1 fF (g4), while ct stays near 44 fF.
 - **Extracted cell four times slower to simulate.** Magic's extraction writes one device a finger, so the first layout gave 267 devices against 99 in the schematic, and the inject deck took 55.8 s of CPU for a 4 ns transient on the extracted cell against 13.2 s on the schematic. Without any wiring capacitor it still took 50.5 s, so the device count was the cause. The wide devices now have fingers of about 8 µm and the schematic's ng follows the drawing, with w and l unchanged (the tail units are back at 8.75 µm, one finger). The extraction holds 133 devices against 98 in the schematic. The inject deck has not been rerun. With the kit's gate poly at 7 Ω a square (7.98 Ω at the high corner), a finger's gate RC is about 0.3 ps on M1 (8 µm by 0.45 µm, contacted at both ends), 1 ps on M3 (8 µm by 0.13 µm) and 5 ps on a tail unit (8.75 µm, contacted at one end).
 - **Gate column beside the body pin.** On the single 8.75 µm fingers of the tail units the gate column came 0.3 µm from the body pin's vertical, and the gate found no way down to the tail switch row. The column now keeps 0.35 µm.
 - **outp shorted to vss (LVS).** Lengthening twin verticals to equal heights ran M1a's drain over M2's body pin. Twin verticals are now lengthened only where no other net lies.
