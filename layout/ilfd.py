@@ -15,6 +15,7 @@ MAGICRC = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "magic
 PORTS = ("injp injn outp outn ct bank0 bank1 bank2 bank3 tail0 tail1 tail2 tail3 tail4 tail5 "
          "ib vbg en vdd vdd25 vss").split()
 HEAVY = {"outp", "outn", "ct", "vdd", "vss"}
+TANK = ("outp", "outn")
 CURRENT = r"M3a|M3b|M4|Mu\d"     # devices that carry the core's DC
 WIDE_TRACKS = {"ct": 2.0, "vdd": 2.0}
 LYING = {"Rt", "Rref", "Rl2"}
@@ -25,6 +26,8 @@ RIGHT = {"outn", "gn", "bn0", "bn1", "bn2", "bn3"}
 # ROWS, BOTTOM TO TOP
 # An entry is instance, nets in the order d g s (MOS), top bottom (MIM) or
 # a b (rppd), and whether its wiring is mirrored. Bodies go to vss, n-wells to vdd.
+# M1 and M3 list d and s the other way round from the schematic, which puts
+# outp and outn on their inner strips and keeps them off the guard ring.
 ROWS = [
     ("caps_bias", False, [
         ("Cf", "vdd vbp", 0), ("Cv2", "vb2 vss", 0), ("Cvb1", "vb1 vss", 0), ("Cc", "o1 vb1", 0)]),
@@ -43,10 +46,9 @@ ROWS = [
         *[(f"Mdn{bit}", f"bn{bit} bank{bit} vss", 1) for bit in (3, 2, 1, 0)]]),
     ("bank", True, [
         *[(f"Cbp{bit}", f"outp bp{bit}", 0) for bit in (3, 2, 1, 0)],
-        ("Cfix", "outp outn", 0),
         *[(f"Cbn{bit}", f"outn bn{bit}", 1) for bit in range(4)]]),
-    ("core", True, [("M3a", "outp outn vss", 0), ("M2", "outp g2 outn", 0), ("M3b", "outn outp vss", 1)]),
-    ("injectors", True, [("C2", "cm g2", 0), ("M1a", "outp gp cm", 1), ("M1b", "outn gn cm", 0), ("C4", "cm g4", 1)]),
+    ("core", True, [("M3a", "vss outn outp", 0), ("M2", "outp g2 outn", 0), ("M3b", "vss outp outn", 1)]),
+    ("injectors", True, [("C2", "cm g2", 0), ("M1a", "cm gp outp", 0), ("M1b", "cm gn outn", 1), ("C4", "cm g4", 1)]),
     ("core_caps", True, [
         ("Cinp", "injp gp", 0), ("Rg1p", "gp vb1", 0), ("Rg2", "g2 vb2", 0),
         ("Rg4", "g4 vbp", 1), ("Rg1n", "gn vb1", 1), ("Cinn", "injn gn", 1)]),
@@ -70,6 +72,7 @@ HV_GAP = 1.5
 TRACK_SPACE = 0.5
 TWIN_SPACE = 2.0
 ROW_SPACE = 1.5
+PAIR_GAPS = {("M1a", "M1b"): 4.53}     # M1's tank pins land on M2's drain and source verticals
 METALS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4"),
           "via4": ("metal4", "metal5"), "via5": ("metal5", "metal6")}
 
@@ -265,7 +268,7 @@ class Device:
         outer = self.cell["box"][3]
         centre = (gate_pad[0] + gate_pad[2]) / 2
         wide = width(gate, self.name)
-        column = max(centre, ring[0] + 0.7 + wide / 2)
+        column = max(centre, ring[0] + 0.75 + wide / 2)
         self.add("metal1", centre - 0.1, gate_pad[1], centre + 0.1, outer + 0.7)
         self.add("metal1", centre - 0.1, outer + 0.3, column, outer + 0.7)
         self.stack(("via1", "via2", "via3"), column - wide / 2, outer + 0.3, column + wide / 2, outer + 0.7)
@@ -343,7 +346,8 @@ def floorplan(devices, cells):
             if symmetric:
                 left, right = -max(-left, right), max(-left, right)
             spans.append((left, right))
-        gaps = [HV_GAP if "hv" in a.model or "hv" in b.model else DEVICE_GAP for a, b in zip(placed, placed[1:])]
+        gaps = [PAIR_GAPS.get((a.name, b.name), HV_GAP if "hv" in a.model or "hv" in b.model else DEVICE_GAP)
+                for a, b in zip(placed, placed[1:])]
         total = sum(right - left for left, right in spans) + sum(gaps)
         x = -total / 2
         row_top = y
@@ -373,8 +377,8 @@ def floorplan(devices, cells):
         row_tracks = {}
         previous = None
         for net in sorted({pin[0] for pin in pins} - alone,
-                          key=lambda net: (net not in ("outp", "outn"), min(net, TWIN.get(net, net)), net)):
-            if previous and TWIN.get(previous) == net:
+                          key=lambda net: (net not in TANK, min(net, TWIN.get(net, net)), net)):
+            if previous and (TWIN.get(previous) == net or previous in TANK and net not in TANK):
                 track_y = snap(track_y + TWIN_SPACE - TRACK_SPACE)
             wide = max(pin[2] - pin[1] for pin in pins if pin[0] == net)
             wide = max(wide, WIDE_TRACKS.get(net, 0) if wide > 0.4 else 0)
@@ -451,13 +455,19 @@ def links(tracks, verticals):
                 spined.append(net)
                 break
 
-    # mirrored verticals of twin nets run over the same height
+    def blocked(vertical, low, high):
+        return any(other["net"] != vertical["net"] and other["x1"] < vertical["x2"] + 0.3
+                   and other["x2"] > vertical["x1"] - 0.3 and other["y1"] < high and other["y2"] > low
+                   for other in verticals)
+
+    # mirrored verticals of twin nets run over the same height, where that meets no other net
     for vertical in verticals:
         for twin in verticals:
             if (TWIN.get(vertical["net"]) == twin["net"] and twin["row"] == vertical["row"]
                     and abs(twin["x1"] + vertical["x2"]) < 0.01):
                 low, high = min(vertical["y1"], twin["y1"]), max(vertical["y2"], twin["y2"])
-                vertical["y1"], vertical["y2"], twin["y1"], twin["y2"] = low, high, low, high
+                if not blocked(vertical, low, high) and not blocked(twin, low, high):
+                    vertical["y1"], vertical["y2"], twin["y1"], twin["y2"] = low, high, low, high
     return spined
 
 
