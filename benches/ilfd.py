@@ -57,6 +57,9 @@ LOCK_STOP = 9e-9
 LOCK_JUDGE = 5e-9
 BRACKET = 0.09
 BISECTIONS = 4
+# The drawn cell alone is judged on its edges only, so they are bisected two
+# steps further, to about 0.14%.
+ALONE_BISECTIONS = 6
 # Half the largest allowed bank step, the worst landing of the centring
 DRIFT_MARGIN = 0.005
 # The centre of the peak detector's trip window, zero-peak per side, read over
@@ -391,8 +394,9 @@ def main():
     tester = LockTester(simulator, codes)
     middle = 3 * codes['free_hz']
     if tester.calibrate_gate(middle):
-        low = ilfd.lock_edge(tester, middle, middle * (1 - BRACKET), BISECTIONS)
-        high = ilfd.lock_edge(tester, middle, middle * (1 + BRACKET), BISECTIONS)
+        steps = ALONE_BISECTIONS if ALONE else BISECTIONS
+        low = ilfd.lock_edge(tester, middle, middle * (1 - BRACKET), steps)
+        high = ilfd.lock_edge(tester, middle, middle * (1 + BRACKET), steps)
     else:
         low = high = middle
     simulator.close()

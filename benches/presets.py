@@ -4,9 +4,9 @@
 # outside the lock window. The ILFD codes are those that the ilfd bench's trim
 # and centring leave at each corner.
 PRESETS = {
-    "tt": {"band": 8, "ilfd_bank": 7, "ilfd_tail": 2},
-    "slow": {"band": 5, "ilfd_bank": 6, "ilfd_tail": 3},
-    "fast": {"band": 12, "ilfd_bank": 9, "ilfd_tail": 2},
+    "tt": {"band": 8, "ilfd_bank": 5, "ilfd_tail": 1},
+    "slow": {"band": 5, "ilfd_bank": 4, "ilfd_tail": 2},
+    "fast": {"band": 12, "ilfd_bank": 5, "ilfd_tail": 0},
 }
 
 # The crossings outside CI take the codes of the locked corner with the same process.

@@ -258,6 +258,9 @@ ILFD layout
   11. The same for M1, whose outer strips now carry cm: outp 35.3 fF, outn 34.4 fF, 8.8 fF between them, g2 0.86 fF to outp and 0.95 fF to outn, cm from 17.6 to 18.5 fF. With M1's body pins at the cell's outer side, Rg2 and Rg4 need no extra gap.
 
   The drawn outp and outn are mirror images, and the 0.9 fF between their totals comes from their neighbours. From the drawn areas and perimeters with the extraction's substrate coefficients, about 17 fF a side goes to the substrate, 6 fF of it in the Metal1 strips of M1, M2 and M3, 5.6 fF in the Metal4 verticals between the bank, core and injector rows and 4.3 fF in the tracks. Of the 8.8 fF between outp and outn, 5.8 fF lies between the strips of M2 (1.16 fF a pair of 8 µm strips in Magic's extraction of the bare device). The other nets of the core moved from 25.2 to 18.5 fF (cm), 28.4 and 28.8 to 20.3 and 20.7 fF (gp, gn), 24.6 to 15.6 fF (g2) and 42.1 to 35.1 fF (g4), while ct stays near 44 fF.
-- **Extracted cell four times slower to simulate.** Magic's extraction writes one device a finger, so the first layout gave 267 devices against 99 in the schematic, and the inject deck took 55.8 s of CPU for a 4 ns transient on the extracted cell against 13.2 s on the schematic. Without any wiring capacitor it still took 50.5 s, so the device count was the cause. The wide devices now have fingers of about 8 µm and the schematic's ng follows the drawing, with w and l unchanged (the tail units are back at 8.75 µm, one finger). The extraction holds 133 devices against 98 in the schematic. The inject deck has not been rerun. With the kit's gate poly at 7 Ω a square (7.98 Ω at the high corner), a finger's gate RC is about 0.3 ps on M1 (8 µm by 0.45 µm, contacted at both ends), 1 ps on M3 (8 µm by 0.13 µm) and 5 ps on a tail unit (8.75 µm, contacted at one end).
+- **Extracted cell four times slower to simulate.** Magic's extraction writes one device a finger, so the first layout gave 267 devices against 99 in the schematic, and the inject deck took 55.8 s of CPU for a 4 ns transient on the extracted cell against 13.2 s on the schematic. Without any wiring capacitor it still took 50.5 s, so the device count was the cause. The wide devices now have fingers of about 8 µm and the schematic's ng follows the drawing, with w and l unchanged (the tail units are back at 8.75 µm, one finger). The extraction held 133 devices against 98 in the schematic, and 167 once M3 and the bank switches went back to 2 µm fingers (below). The inject bench at tt then took 254 s of CPU on the extracted cell against 172 s on the schematic. With the kit's gate poly at 7 Ω a square (7.98 Ω at the high corner), a finger's gate RC is about 0.3 ps on M1 (8 µm by 0.45 µm, contacted at both ends), 1 ps on M3 (8 µm by 0.13 µm) and 5 ps on a tail unit (8.75 µm, contacted at one end).
+- **Cross pair on 8 µm fingers lost a tenth of the swing.** With the wide fingers, the ilfd bench on the extracted cell (``signoff sim signoff/vielock.toml ilfd --corner tt,slow,fast``) trimmed at codes 4, 6 and 3, and the fast corner drew 6.23 mW. At bank 7 and tail code 2 the free-running tank (20 to 25 ns, tt, hand runs with the 60 fF load of the inject bench) swung 0.287 V a side on the former schematic and 0.259 V on the new one. Cfix alone made no difference, and restoring the fingers of M1 and M2 gave 0.262 V, while restoring M3's gave 0.285 V. M3 on 16, 8, 6 and 4 fingers gave 0.285, 0.273, 0.267 and 0.259 V, because the kit's model of a wide finger carries less current at the same bias, so the cross pair limits the swing earlier. M3 is back on 2 µm fingers.
+- **Bank steps up to 1.4% with single-finger switches.** With Mb1 and Mb2 on one finger and Mb3 on two, the largest counted step was 1.22% at tt and 1.41% at slow (limit 1%), at the carry into bit 3. A single finger has a full drain on both sides, so the off capacitance of bits 1 and 2 grew against bit 3 and the binary weights no longer matched. The switches are back on 2 µm fingers, and the steps read 0.62%, 0.67% and 0.94%.
+- **Trim code 5 at slow on the drawn tank.** With M3 on 2 µm fingers the extracted cell trims at codes 2, 5 and 1, so the row's four codes are exceeded at slow, where the peak detector in the tank trips near 0.35 V a side (locked swing at code 5). The base tail went from 66 to 80 units of Mvi (M4 100 µm), which costs about 0.4 mW at fast.
 - **Gate column beside the body pin.** On the single 8.75 µm fingers of the tail units the gate column came 0.3 µm from the body pin's vertical, and the gate found no way down to the tail switch row. The column now keeps 0.35 µm.
 - **outp shorted to vss (LVS).** Lengthening twin verticals to equal heights ran M1a's drain over M2's body pin. Twin verticals are now lengthened only where no other net lies.

@@ -29,19 +29,19 @@ T {Junction areas are left to the kit, which computes them from w and ng when as
 T {Bank plates float near 0 V when off, so the off switch never sees more than the tank swing.} -400 950 0 0 0.3 0.3 {}
 T {The tail is vbg over Rt, mirrored from Mvi. A unit that is on takes its gate from g4 and so carries the 2f injection, a unit that is off is parked at vdd.} -400 980 0 0 0.3 0.3 {}
 T {The replica loop holds M1 at 1/24 of Rref over temperature. vb1 and the stage-2 load sit on vdd25, so only thick-oxide devices, resistors and capacitors see it.} -400 1010 0 0 0.3 0.3 {}
-T {Wide devices have fingers of about 8 um, because the extraction writes one device a finger and a finer split slows every bench that holds the ILFD. The poly of such a finger gives at most about 5 ps of gate RC, far below the 67 ps period of the input.} -400 1040 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3a l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {The injectors, M2, M4 and the bias devices have fingers of about 8 um, because the extraction writes one device a finger and a finer split slows every bench that holds the ILFD. The poly of such a finger gives at most about 5 ps of gate RC, far below the 67 ps period of the input.} -400 1040 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3a l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=outn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {cross pair, wide to keep ct low for M4} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M3b l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross pair, wide to keep ct low for M4, 2 um fingers since 8 um ones cost 10% of swing} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M3b l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=outp}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=vss}
-T {cross pair, wide to keep ct low for M4} 360 40 0 0 0.2 0.2 {}
+T {cross pair, wide to keep ct low for M4, 2 um fingers since 8 um ones cost 10% of swing} 360 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=Cinp model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 0 {name=l9 lab=injp}
 C {lab_pin.sym} 640 30 0 0 {name=l10 lab=gp}
@@ -246,12 +246,12 @@ C {sg13g2_pr/cap_cmim.sym} 1280 1560 0 0 {name=Cvb1 model=cap_cmim w=25.00e-6 l=
 C {lab_pin.sym} 1280 1530 0 0 {name=l133 lab=vb1}
 C {lab_pin.sym} 1280 1590 0 0 {name=l134 lab=vss}
 T {940 fF, AC ground for the gate feeds} 1320 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1560 0 0 {name=M4 l=0.13u w=82.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1560 0 0 {name=M4 l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1590 0 1 {name=l135 lab=ct}
 C {lab_pin.sym} 1580 1560 0 0 {name=l136 lab=g4}
 C {lab_pin.sym} 1620 1530 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 1620 1560 0 1 {name=l138 lab=vdd}
-T {tail, 66x Mvi, so the slow corner trips by code 4} 1640 1600 0 0 0.2 0.2 {}
+T {tail, 80x Mvi, so the slow corner trips by code 4 on the drawn tank} 1640 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=Mu0 l=0.13u w=8.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 1 {name=l139 lab=ct}
 C {lab_pin.sym} -20 1820 0 0 {name=l140 lab=ug0}
@@ -502,12 +502,12 @@ C {sg13g2_pr/cap_cmim.sym} 0 3640 0 0 {name=Cbn1 model=cap_cmim w=2.83e-6 l=2.83
 C {lab_pin.sym} 0 3610 0 0 {name=l301 lab=outn}
 C {lab_pin.sym} 0 3670 0 0 {name=l302 lab=bn1}
 T {bank, 12 fF} 40 3680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 3640 0 0 {name=Mb1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3640 0 0 {name=Mb1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 3610 0 1 {name=l303 lab=bp1}
 C {lab_pin.sym} 300 3640 0 0 {name=l304 lab=bank1}
 C {lab_pin.sym} 340 3670 0 1 {name=l305 lab=bn1}
 C {lab_pin.sym} 340 3640 0 1 {name=l306 lab=vss}
-T {bank switch, branch Q above 10} 360 3680 0 0 0.2 0.2 {}
+T {bank switch, branch Q above 10, 2 um fingers like its neighbours so that the off junctions scale with the bit} 360 3680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 3640 0 0 {name=Mdp1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 3610 0 1 {name=l307 lab=bp1}
 C {lab_pin.sym} 620 3640 0 0 {name=l308 lab=bank1}
@@ -528,12 +528,12 @@ C {sg13g2_pr/cap_cmim.sym} 1600 3640 0 0 {name=Cbn2 model=cap_cmim w=4.00e-6 l=4
 C {lab_pin.sym} 1600 3610 0 0 {name=l317 lab=outn}
 C {lab_pin.sym} 1600 3670 0 0 {name=l318 lab=bn2}
 T {bank, 24 fF} 1640 3680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=Mb2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=Mb2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3870 0 1 {name=l319 lab=bp2}
 C {lab_pin.sym} -20 3900 0 0 {name=l320 lab=bank2}
 C {lab_pin.sym} 20 3930 0 1 {name=l321 lab=bn2}
 C {lab_pin.sym} 20 3900 0 1 {name=l322 lab=vss}
-T {bank switch, branch Q above 10} 40 3940 0 0 0.2 0.2 {}
+T {bank switch, branch Q above 10, 2 um fingers like its neighbours so that the off junctions scale with the bit} 40 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 3900 0 0 {name=Mdp2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 3870 0 1 {name=l323 lab=bp2}
 C {lab_pin.sym} 300 3900 0 0 {name=l324 lab=bank2}
@@ -554,12 +554,12 @@ C {sg13g2_pr/cap_cmim.sym} 1280 3900 0 0 {name=Cbn3 model=cap_cmim w=5.66e-6 l=5
 C {lab_pin.sym} 1280 3870 0 0 {name=l333 lab=outn}
 C {lab_pin.sym} 1280 3930 0 0 {name=l334 lab=bn3}
 T {bank, 48 fF} 1320 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3900 0 0 {name=Mb3 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3900 0 0 {name=Mb3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 3870 0 1 {name=l335 lab=bp3}
 C {lab_pin.sym} 1580 3900 0 0 {name=l336 lab=bank3}
 C {lab_pin.sym} 1620 3930 0 1 {name=l337 lab=bn3}
 C {lab_pin.sym} 1620 3900 0 1 {name=l338 lab=vss}
-T {bank switch, branch Q above 10} 1640 3940 0 0 0.2 0.2 {}
+T {bank switch, branch Q above 10, 2 um fingers like its neighbours so that the off junctions scale with the bit} 1640 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4160 0 0 {name=Mdp3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4130 0 1 {name=l339 lab=bp3}
 C {lab_pin.sym} -20 4160 0 0 {name=l340 lab=bank3}
