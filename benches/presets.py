@@ -1,12 +1,13 @@
 """Codes that calibration leaves at each corner, shared by the loop and vco benches."""
 
 # The loop bench's fit starts from these bands and moves on when 15 GHz falls
-# outside the lock window. The ILFD codes are those that the ilfd bench's trim
+# outside the lock window. They are the bands that its fit settled on with the
+# drawn ILFD as the VCO's load. The ILFD codes are those that the ilfd bench's trim
 # and centring leave at each corner.
 PRESETS = {
-    "tt": {"band": 8, "ilfd_bank": 5, "ilfd_tail": 1},
-    "slow": {"band": 5, "ilfd_bank": 4, "ilfd_tail": 2},
-    "fast": {"band": 12, "ilfd_bank": 5, "ilfd_tail": 0},
+    "tt": {"band": 5, "ilfd_bank": 5, "ilfd_tail": 1},
+    "slow": {"band": 3, "ilfd_bank": 4, "ilfd_tail": 2},
+    "fast": {"band": 9, "ilfd_bank": 5, "ilfd_tail": 0},
 }
 
 # The crossings outside CI take the codes of the locked corner with the same process.

@@ -26,14 +26,14 @@ Tank and injectors
 - M1a/M1b are thick-oxide nMOS (48/0.45 µm), gates AC-coupled through 200 fF and biased at vb1 through 20 kΩ. They run ohmic at about 250 Ω each.
 - M2 (40/0.13 µm) sits across the tank, and its gate takes cm through 96 fF with 340 Ω to vb2. vb2 is one weak-inversion Vgs above the tank level (about 1.5 µA in a 40 µm diode on the replica's return node), so M2 conducts near each trough at every corner.
 - M4 (82.5/0.13 µm) takes cm through 96 fF with 340 Ω to vbp. A unit that is on takes its gate from M4's gate g4 through a transmission gate, so it carries the second harmonic too. A unit that is off has its gate parked at vdd and leaves only the switch junctions on g4.
-- The bank is 6, 12, 24 and 48 fF a side with nMOS switches of 2 to 16 µm, about 0.9% a step, and 29 fF is fixed across the tank. About a third of the tank capacitance a side is MIM, which holds the temperature drift of the centre below 0.4% (see Results).
+- The bank is 6, 12, 24 and 48 fF a side with nMOS switches of 2 to 16 µm on 2 µm fingers, about 0.6 to 0.9% a step. The drawn cell's wiring, about 40 fF a side with 10 fF between outp and outn, takes the place of the fixed capacitor that the schematic once carried across the tank.
 
 Bias
 ----
 
-The tail current does not come from the beta multiplier. An amplifier holds vbg across Rt (12 kΩ rppd) through the pMOS Mvi, whose gate is vbp, so the tail is 66 units of 50 µA plus 7 units a tail bit, and it moves with rppd alone. The base is sized so that the slow corner at 125 °C reaches the peak detector's trip by code 4. The 2 pF on vbp is the loop's dominant pole.
+The tail current does not come from the beta multiplier. An amplifier holds vbg across Rt (12 kΩ rppd) through the pMOS Mvi, whose gate is vbp, so the tail is 80 units of 50 µA plus 7 units a tail bit, and it moves with rppd alone. The base is sized so that the drawn cell at the slow corner reaches the peak detector's trip by code 4. The 2 pF on vbp is the loop's dominant pole.
 
-M1's conductance is held against an rppd. Two 20 µA copies of the tail reference feed Rref (6 kΩ) and the replica Mrep, one finger of M1, both returned to a diode near the tank's DC level. A two-stage amplifier sets vb1 so that Mrep matches Rref, which makes M1 1/24 of Rref over temperature. Its second stage is a thick-oxide nMOS with a 50 kΩ load to vdd25, compensated by 200 fF across it, and vb1 is decoupled by 940 fF.
+M1's conductance is held against an rppd. Two 20 µA copies of the tail reference feed Rref (6 kΩ) and the replica Mrep, M1 scaled by 1/24, both returned to a diode near the tank's DC level. A two-stage amplifier sets vb1 so that Mrep matches Rref, which makes M1 1/24 of Rref over temperature. Its second stage is a thick-oxide nMOS with a 50 kΩ load to vdd25, compensated by 200 fF across it, and vb1 is decoupled by 940 fF.
 
 Calibration
 -----------
@@ -48,7 +48,16 @@ The ilfd bench does the same with the transistor peak detector and divider chain
 
 The lock edges follow by bisection, four steps from the centre towards ±9%, in 9 ns runs judged over the last 4 ns. A run counts as locked when the output stays within 0.01 cycle of a fixed phase against fin/3 and its frequency within 2·10⁻⁴. The VCO tank is stood in by a 50 Ω source a side at vdd25, scaled at the centre for 0.3 V zero-peak of the input tone on the M1 gates. The output adds 0.03 to 0.05 V of its own frequency there through the gate overlap, which is left out. Every reported edge is a frequency that locked.
 
+The drawn cell is also signed off alone (``signoff run signoff/ilfd.toml``), without the peak detector and the divider chain, whose schematics still load the tank. There the trim stops at the first code whose tank swings 0.25 V zero-peak a side over the last nanosecond before the step, the centring counts the tank's own cycles (eight to an fb cycle), and the edges are bisected six steps, to about 0.14%.
+
 At the slow and fast corners, whose temperature is one end of the range, the bench also calibrates at the other end. Each set of codes then runs at the opposite end, at 24 × 625 MHz with 0.5% either side (the centring's worst landing), and must hold lock with at least 0.15 V zero-peak a side for the first CML stage.
+
+Layout
+------
+
+The cell is drawn by layout/ilfd.py (``make layout``), which places the kit's Magic device generators in rows and wires them with its own straps, Metal3 tracks above each row and Metal4 verticals between rows. From the bottom, the rows are the bias capacitors, the bias nMOS and pMOS, the bias resistors, the bank switches, the bank capacitors, the core (M3a, M2, M3b), the injectors (C2, M1a, M1b, C4), their coupling capacitors and gate resistors, the tail switches and the tail (the six units around M4). The coil stays outside as its pi model, and every port, outp, outn and ct among them, is labelled on metal in the top cell.
+
+The two halves are mirror images about the cell's axis: M1a and M1b, M3a and M3b, Cinp and Cinn, Rg1p and Rg1n and the bank's plates, with the gate lines gp and gn, the tank lines and the common node drawn on the same layers over equal lengths. outp and outn take the inner strips of M1 and M3, so the guard rings sit on cm and vss. The injectors, M2, M4 and the bias devices use fingers of about 8 µm, because the extraction writes one device a finger and every bench that holds the ILFD pays for each of them. M3 and the bank switches stay on 2 µm fingers (Design failures, ILFD layout). Magic writes rppd without its EXTBlock layer, so the script adds it to the GDS with KLayout.
 
 Results
 -------
