@@ -35,7 +35,12 @@ def warm_frequency(rising, window, drift, settled_windows=2):
 def tuning_curve(volts, hertz, target, spacing=0.03):
     """Cubic through the fit points, re-expanded about the voltage at which it
     meets the target frequency. Of two points closer than `spacing`, the later
-    one is kept, since a slope across a few millivolts is mostly drift."""
+    one is kept, since a slope across a few millivolts is mostly drift. The
+    curve still spans every point, so that a target just beyond a dropped end
+    point is found."""
+    if len(volts) < 2:
+        raise ValueError("need two or more distinct fit points")
+    span = (float(min(volts)), float(max(volts)))
     kept = []
     for index in reversed(range(len(volts))):
         if all(abs(volts[index] - volts[other]) >= spacing for other in kept):
@@ -53,10 +58,10 @@ def tuning_curve(volts, hertz, target, spacing=0.03):
     centre = np.interp(target, hertz, volts)
     poly = np.polynomial.Polynomial.fit(volts - centre, hertz, degree).convert()
     roots = [root.real + centre for root in (poly - target).roots() if abs(root.imag) < 1e-9]
-    roots = [root for root in roots if volts[0] <= root <= volts[-1]]
+    roots = [root for root in roots if span[0] <= root <= span[1]]
     if not roots:
         raise ValueError(f"{target * 1e-9:.4f} GHz is outside the fitted points "
-                         f"{volts[0]:.3f} to {volts[-1]:.3f} V")
+                         f"{span[0]:.3f} to {span[1]:.3f} V")
     vctrl_lock = min(roots, key=lambda root: abs(root - centre))
     taylor = poly(np.polynomial.Polynomial([vctrl_lock - centre, 1])).coef
     coefficients = np.pad(taylor, (0, 4 - len(taylor)))
@@ -66,8 +71,8 @@ def tuning_curve(volts, hertz, target, spacing=0.03):
         "kvco": float(coefficients[1]),
         "k2": float(coefficients[2]),
         "k3": float(coefficients[3]),
-        "vlow": float(volts[0]),
-        "vhigh": float(volts[-1]),
+        "vlow": span[0],
+        "vhigh": span[1],
     }
 
 

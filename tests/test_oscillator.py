@@ -66,6 +66,14 @@ def test_crowded_point_gives_way_to_the_later_one():
     assert result["k3"] == 0
 
 
+def test_target_beyond_a_dropped_end_point_found():
+    # the lowest point gives way to its later neighbour, and the target lies between them
+    volts = [0.64, 0.75, 0.655, 0.7]
+    result = oscillator.tuning_curve(volts, [curve(v) for v in volts], 15e9)
+    assert result["vctrl_lock"] == pytest.approx(0.65, abs=2e-3)
+    assert (result["vlow"], result["vhigh"]) == (0.64, 0.75)
+
+
 def test_target_outside_points_fails():
     volts = [0.5, 0.54, 0.58, 0.62]
     with pytest.raises(ValueError):
