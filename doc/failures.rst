@@ -194,6 +194,8 @@ Transistor loop
 - **Fit points never warm with the new VCO.** After the circuit merges, the fit's first point at tt (band 8, 0.5 V, 14.37 GHz) still moved 0.43 MHz from one 1 ns window to the next after 24 ns, with the ILFD far from lock, and the point at the lock estimate (band 4, 0.701 V) drifted 0.5 to 0.9 MHz a nanosecond, falling slowly, for 12 ns. Starting both HBTs' thermal nodes at 5 K left the same drift, while the nodes themselves crept from 5.5 to 6.1 K. The points that only choose the band now accept 2 MHz a window, the others 1 MHz, a point runs at most 18 ns, and the bench prints the last window's step (fit_drift_mhz_ns). The preset band at tt moved from 8 to 4 (14.937 GHz at 0.6 V).
 - **Cubic through two points a millivolt apart.** In the first bench run after the merges (``signoff sim signoff/vielock.toml loop --corner tt``, schematic) the lock estimate fell at 0.701 V, next to the band point at 0.7 V, and the exact cubic through the four points gave 280 MHz/V at the lock voltage of 0.7034 V and 919 MHz/V 0.1 V above it, from a slope across 1 mV of window drift. Of two points closer than 30 mV the tuning curve now keeps the later one, whose warm-up limit is the stricter, and fits a quadratic through the other three. The settling run of that bench run used the first curve.
 - **Whole transistor loop still drifting at 0.3 µs.** ``make loop-full`` on commit 5afabe4 (tt, schematic, 6368 s of CPU), with the feedback buffer and the merged circuits, started 239.9 ps late and ended with 9.78 ps over its last ten cycles (52.6 ps before the feedback buffer), a wander of 0.26 ps, a ratio of 24.0000 and 47.95 mW. Its error still drifted 0.285 ps over ten cycles, the tail of the R1 C1 time constant that the settling run's drift row also shows, so the run meets the 30 ps limit but is not taken as settled.
+- **Fit point drifted in the preset band with the drawn ILFD.** In the first CI run with the extracted ILFD (clean clone of ce5fa23) the loop bench stopped at slow: in band 5 at 0.5 V the VCO ran at 14.55 GHz, below the ILFD's reach, and the ILFD's beat moved the 1 ns windows by up to 27 MHz for 12 ns. The drawn ILFD's input loads the VCO more than the schematic's, so the vco bench put 15 GHz in bands 6, 3 and 10 against 8, 5 and 12 before, and the loop's fit settled on bands 5 and 9 at tt and fast. The presets now start the fit in bands 5, 3 and 9.
+- **Lock voltage just below a crowded fit point.** In the same run the loop bench stopped at tt, where 15 GHz fell in band 5 just under the linear estimate of 0.513 V. The tuning curve had dropped the band point at 0.5 V as crowded by the estimate, so its span started at 0.513 V and held no crossing. The curve now spans every fit point, and a dropped point only leaves the fit.
 
 Logic
 -----
@@ -262,5 +264,6 @@ ILFD layout
 - **Cross pair on 8 µm fingers lost a tenth of the swing.** With the wide fingers, the ilfd bench on the extracted cell (``signoff sim signoff/vielock.toml ilfd --corner tt,slow,fast``) trimmed at codes 4, 6 and 3, and the fast corner drew 6.23 mW. At bank 7 and tail code 2 the free-running tank (20 to 25 ns, tt, hand runs with the 60 fF load of the inject bench) swung 0.287 V a side on the former schematic and 0.259 V on the new one. Cfix alone made no difference, and restoring the fingers of M1 and M2 gave 0.262 V, while restoring M3's gave 0.285 V. M3 on 16, 8, 6 and 4 fingers gave 0.285, 0.273, 0.267 and 0.259 V, because the kit's model of a wide finger carries less current at the same bias, so the cross pair limits the swing earlier. M3 is back on 2 µm fingers.
 - **Bank steps up to 1.4% with single-finger switches.** With Mb1 and Mb2 on one finger and Mb3 on two, the largest counted step was 1.22% at tt and 1.41% at slow (limit 1%), at the carry into bit 3. A single finger has a full drain on both sides, so the off capacitance of bits 1 and 2 grew against bit 3 and the binary weights no longer matched. The switches are back on 2 µm fingers, and the steps read 0.62%, 0.67% and 0.94%.
 - **Trim code 5 at slow on the drawn tank.** With M3 on 2 µm fingers the extracted cell trims at codes 2, 5 and 1, so the row's four codes are exceeded at slow, where the peak detector in the tank trips near 0.35 V a side (locked swing at code 5). The base tail went from 66 to 80 units of Mvi (M4 100 µm), which costs about 0.4 mW at fast.
+- **Injection phase wider on the drawn cell.** Removing the schematic's estimated wiring (4 fF on outp and outn, 2 fF on cm and g4, 3 fF on ct) moved the inject bench at tt from 68.18° to 75.92° (schematic, M2 from −37.8° to −46.8°), and the drawn cell reads 87.30°, 81.20° and 85.07° at tt, slow and fast (CI run of 940d574, extracted ILFD, the codes of the presets). M1 now leads the output by 52 to 56° against 30° on the schematic, while M2 and M4 lag by 29 to 33° and 22 to 25°. The drawn cell adds 18.5 fF of wiring on cm and about 20 fF on each M1 gate, and the share of each in M1's lead was not separated. The row stays pending, as it was on the schematic.
 - **Gate column beside the body pin.** On the single 8.75 µm fingers of the tail units the gate column came 0.3 µm from the body pin's vertical, and the gate found no way down to the tail switch row. The column now keeps 0.35 µm.
 - **outp shorted to vss (LVS).** Lengthening twin verticals to equal heights ran M1a's drain over M2's body pin. Twin verticals are now lengthened only where no other net lies.
