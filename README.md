@@ -20,29 +20,31 @@ The VCO and the output buffer run from vdd25 (2.5 V), every other block from vdd
 
 ## Results
 
-The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). Every figure comes from one `bash .ci/run` in a fresh clone of commit 5afabe4 (the sign-off run's bench logs and values). The source column says whether a figure comes from the schematic netlists or from the model, which is built from schematic block runs at the same corner. No figure comes from an extracted layout yet. A figure in bold misses its limit and stands in signoff/pending.
+The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). Every figure comes from one `bash .ci/run` in a fresh clone of commit 940d574 (the sign-off run's bench logs and values). The source column says where a figure comes from: "extracted ILFD" marks a bench that simulates the ILFD's extracted layout with every other block as its schematic, "schematic" a bench without the ILFD, and "model" the behavioural loop, built from block runs at the same corner (the ILFD extracted, the rest schematic). A figure in bold misses its limit and stands in signoff/pending.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lowest output frequency (GHz) | ≤ 14.7 | 13.98 | 13.45 | 14.55 | schematic, vco |
-| highest output frequency (GHz) | ≥ 15.3 | 16.42 | 15.92 | 16.91 | schematic, vco |
-| smallest band overlap (MHz) | ≥ 0 | 153.1 | 133.0 | 163.8 | schematic, vco |
-| largest band step over the smallest, serving bands | ≤ 1.3 | 1.28 | 1.28 | 1.18 | schematic, vco |
-| KVCO spread over 0.43 to 0.77 V (%) | ≤ ±12 | **15.0** | **15.1** | 7.5 | schematic, vco |
-| peak Vce (V) | ≤ 1.6 | 1.520 | 1.493 | 1.544 | schematic, vco |
-| lv device stress (V) | ≤ 1.32 | 1.250 | 1.268 | 1.308 | schematic, vco |
-| control-port pole (MHz) | ≥ 40 | 94.8 | 78.8 | 114.6 | schematic, vco |
-| lock vctrl, band of −40 °C at 125 °C (V) | 0.33 to 0.87 | 0.491 to 0.762 | 0.516 to 0.828 | 0.434 to 0.723 | schematic, vco |
-| lock vctrl, band of 125 °C at −40 °C (V) | 0.33 to 0.87 | 0.468 to 0.715 | 0.421 to 0.654 | 0.497 to 0.781 | schematic, vco |
-| buffer swing at the far end of the tree (V) | ≥ 0.3 | 0.377 | 0.326 | 0.433 | schematic, vco |
-| ILFD lock, lowest input (GHz) | ≤ 14.5 | 13.76 | 14.28 | 13.70 | schematic, ilfd |
-| ILFD lock, highest input (GHz) | ≥ 15.5 | 16.29 | 15.71 | 16.23 | schematic, ilfd |
-| ILFD trim code reached | ≤ 4 | 2 | 3 | 2 | schematic, ilfd |
-| ILFD bank step (%) | ≤ 1 | 0.79 | 0.83 | 0.67 | schematic, ilfd |
-| ILFD power (mW) | ≤ 6 | 4.84 | 4.27 | 5.75 | schematic, ilfd |
-| M4 source-drain headroom (V) | ≥ 0.15 | 0.455 | 0.333 | 0.510 | schematic, ilfd |
-| ILFD drift cases: lock held, swing left (V) | lock, ≥ 0.15 | | yes, 0.297 and 0.337 | yes, 0.345 and 0.291 | schematic, ilfd |
-| injection phase spread at 15.1 GHz (deg) | ≤ 30 | **68.18** | **52.91** | **66.39** | schematic, inject |
+| lowest output frequency (GHz) | ≤ 14.7 | 13.80 | 13.31 | 14.34 | extracted ILFD, vco |
+| highest output frequency (GHz) | ≥ 15.3 | 16.12 | 15.68 | 16.58 | extracted ILFD, vco |
+| smallest band overlap (MHz) | ≥ 0 | 141.3 | 125.0 | 150.3 | extracted ILFD, vco |
+| largest band step over the smallest, serving bands | ≤ 1.3 | **1.33** | 1.19 | **1.32** | extracted ILFD, vco |
+| KVCO spread over 0.43 to 0.77 V (%) | ≤ ±12 | **13.4** | **19.9** | 8.5 | extracted ILFD, vco |
+| peak Vce (V) | ≤ 1.6 | 1.524 | 1.499 | 1.552 | extracted ILFD, vco |
+| lv device stress (V) | ≤ 1.32 | 1.280 | 1.268 | **1.342** | extracted ILFD, vco |
+| control-port pole (MHz) | ≥ 40 | 94.8 | 78.8 | 114.6 | extracted ILFD, vco |
+| lock vctrl, band of −40 °C at 125 °C (V) | 0.33 to 0.87 | 0.434 to 0.738 | 0.450 to 0.737 | 0.400 to 0.705 | extracted ILFD, vco |
+| lock vctrl, band of 125 °C at −40 °C (V) | 0.33 to 0.87 | 0.498 to 0.782 | 0.506 to 0.742 | 0.520 to 0.832 | extracted ILFD, vco |
+| buffer swing at the far end of the tree (V) | ≥ 0.3 | 0.388 | 0.340 | 0.433 | extracted ILFD, vco |
+| ILFD lock, lowest input (GHz) | ≤ 14.5 | 13.72 | 14.36 | 13.72 | extracted ILFD, ilfd |
+| ILFD lock, highest input (GHz) | ≥ 15.5 | 16.16 | 15.71 | 16.25 | extracted ILFD, ilfd |
+| ILFD trim code reached | ≤ 4 | 1 | 2 | 0 | extracted ILFD, ilfd |
+| ILFD bank step (%) | ≤ 1 | 0.61 | 0.68 | 0.52 | extracted ILFD, ilfd |
+| ILFD power (mW) | ≤ 6 | 5.17 | 4.44 | 5.69 | extracted ILFD, ilfd |
+| M4 source-drain headroom (V) | ≥ 0.15 | 0.435 | 0.322 | 0.504 | extracted ILFD, ilfd |
+| ILFD drift cases: lock held, swing left (V) | lock, ≥ 0.15 | | yes, 0.280 and 0.347 | yes, 0.322 and 0.305 | extracted ILFD, ilfd |
+| drawn ILFD alone, lock lowest input (GHz) | ≤ 14.5 | | 14.463 | | extracted, ilfd of signoff/ilfd.toml |
+| drawn ILFD alone, lock highest input (GHz) | ≥ 15.5 | | 15.689 | | extracted, ilfd of signoff/ilfd.toml |
+| injection phase spread at 15.1 GHz (deg) | ≤ 30 | **87.30** | **81.20** | **85.07** | extracted ILFD, inject |
 | peak detector trip (mV zero-peak) | 225 to 275 | 252.7 | 269.9 (242.6 at −40 °C) | 241.8 (249.6 at 125 °C, 1.14 V) | schematic, peakdet |
 | divider ratio, ILFD output to feedback | 8 | 8 | 8 | 8 | schematic, divider |
 | CML-to-CMOS duty cycle (%) | 45 to 55 | 51.3 | 52.0 | 50.7 | schematic, divider |
@@ -56,8 +58,8 @@ The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (
 | static phase error, worst of 16 mismatch samples (ps) | ≤ 30 | 19.9 | 26.6 | 12.4 | schematic, pfdcp |
 | reference spur (dBc) | ≤ −42 (stretch −45) | −73.5 | −71.3 | −72.1 | schematic, pfdcp |
 | pump charge has the offset's sign over a full period | 1 | 1 | 1 | 1 | schematic, pfdcp_period |
-| bandwidth over the five printed cases (MHz) | 3 to 5 | 3.54 to 4.72 | 3.09 to **5.05** | 3.52 to 4.31 | model |
-| phase margin over the same cases (deg) | ≥ 55 | 64.4 to 67.9 | 61.6 to 68.6 | 66.6 to 68.3 | model |
+| bandwidth over the five printed cases (MHz) | 3 to 5 | 3.30 to 4.66 | 3.01 to 4.70 | 3.11 to 4.32 | model |
+| phase margin over the same cases (deg) | ≥ 55 | 65.3 to 69.1 | 63.2 to 69.0 | 66.3 to 68.8 | model |
 | random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 (stretch 1.0) | 0.613 | | | model |
 | cold start, worst of three start phases (µs) | ≤ 30 | 22.76 | 23.05 | 22.95 | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
@@ -73,6 +75,14 @@ The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (
 The jitter estimate at tt in the same run splits as VCO 566 fs, pump 184 fs, dividers 131 fs, filter 44 fs, reference path 36 fs, reference source 33 fs (the plan's −150 dBc/Hz floor, not simulated), ILFD 22 fs and varactor feeds 19 fs. doc/noise.rst and doc/plots/phase_noise.png show the budget's method and an earlier `make noise` run with the planned loop values. Relock, standby power and the logic's flow are not measured yet, and signoff/pending lists each of them.
 
 The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst with their misses.
+
+### The drawn ILFD
+
+The ILFD is the one block that is drawn. layout/ilfd.py places the kit's Magic device generators in rows and wires them, with the two halves mirror images about the cell's axis (doc/ilfd.rst, Layout). The cell measures 194.96 × 267.26 µm, 52105 µm² (reported, not a limit). `signoff run signoff/ilfd.toml` passes DRC in the kit's KLayout deck, LVS with Magic and netgen, and the extraction, which carries 1252 fF of wiring capacitance and 167 devices against 98 in the schematic, since Magic writes one device a finger. Every bench of the IP that holds the ILFD (ilfd, inject, vco, model and loop) simulates this extracted netlist, and the table marks those figures "extracted ILFD". The other blocks are their schematics with estimated wiring between them.
+
+The drawn cell alone, without the peak detector and dividers (its tank still loaded by their schematics), trims and centres from its own waveform and holds lock from 14.463 to 15.689 GHz at slow (limits ≤ 14.5 and ≥ 15.5, CI run of 940d574, extracted). A planted slip in the drawing, one tail unit's gate strap left on the mirror net g4 (tests/faults/layout_tail_gate.patch), is caught by LVS.
+
+![The drawn ILFD](doc/plots/ilfd_layout.png)
 
 ### The closed loop
 
@@ -93,7 +103,7 @@ The phase error is measured between the two buffered edges at the PFD inputs. Th
 
 ## Using it
 
-The project needs these tools on the PATH: `signoff` (the sign-off command, which judges every row), ngspice 45, xschem, OpenVAF, Icarus Verilog (iverilog and vvp), GNU make, and Python 3 with the packages in requirements.txt. The kit must lie under `$PDK_ROOT/ihp-sg13g2`. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools on the PATH: `signoff` (the sign-off command, which judges every row), ngspice 45, xschem, OpenVAF, Icarus Verilog (iverilog and vvp), Magic, netgen, KLayout, GNU make, and Python 3 with the packages in requirements.txt (the layout script imports KLayout's Python module). The kit must lie under `$PDK_ROOT/ihp-sg13g2`. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 On a fresh machine:
 
@@ -102,7 +112,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` netlists the cells, compiles the Verilog-A models, runs the unit tests and then `signoff run signoff/vielock.toml`. The unit tests alone are `make test`. `.ci/run` is what CI runs. Other targets, outside CI:
+`make check` netlists the cells, compiles the Verilog-A models, draws the ILFD (`make layout`), runs the unit tests and then signs off both configurations side by side: `signoff run signoff/ilfd.toml` (the drawn ILFD alone: DRC, LVS, extraction, its lock rows at slow and its planted layout fault) and `signoff run signoff/vielock.toml` (every row of the IP). The unit tests alone are `make test`. `.ci/run` is what CI runs. Other targets, outside CI:
 
 | target | what it runs |
 |---|---|
@@ -111,6 +121,7 @@ make check
 | `make noise` | the noise budget at tt, and doc/plots/phase_noise.png |
 | `make crossings` | each block's shortest bench at the four crossings (doc/crossings.rst) |
 | `make crossings-ilfd` | the ilfd bench at ss −40 °C and ff 125 °C |
+| `make layout-plot` | doc/plots/ilfd_layout.png from the drawn ILFD |
 | `make logic`, `make logic-synth`, `make logic-cosim` | the logic bench, a Yosys synthesis that fails on any latch, and the RTL in ngspice through d_cosim |
 
 ## Repository
@@ -119,6 +130,7 @@ make check
 |---|---|
 | xschem/ | leaf cells and their symbols |
 | spice/ | the coil model and the PLL core above the leaf cells |
+| layout/ | the ILFD's layout script (Magic) and its plot |
 | rtl/, tb/ | the SystemVerilog logic and its benches |
 | benches/ | ngspice decks and bench scripts |
 | model/ | Verilog-A oscillators, the behavioural loop and the noise budget |
