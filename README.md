@@ -63,14 +63,14 @@ The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (
 | random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 (stretch 1.0) | 0.613 | | | model |
 | cold start, worst of three start phases (µs) | ≤ 30 | 22.76 | 23.05 | 22.95 | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
-| loop start error, settling run (ps) | ≥ 100 | 234.9 | 267.5 | 212.3 | schematic, loop (fitted oscillator) |
-| largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 15.7 | 16.1 | 20.2 | schematic, loop (fitted oscillator) |
-| static error and drift over ten cycles at 192 cycles, settling run (ps) | drift ≤ 0.1 | −15.4, **0.64** | −15.8, **0.89** | −19.8, **0.84** | schematic, loop (fitted oscillator) |
-| peak-to-peak error over the last 10 cycles, settling run (ps) | ≤ 2 | 0.57 | 0.45 | 0.75 | schematic, loop (fitted oscillator) |
-| VCO cycles per feedback cycle, 20 transistor cycles | 23.95 to 24.05 | 24.0019 | 24.0002 | 24.0010 | schematic, loop |
-| correction of the right sign, transistors | 1 | 1 | 1 | 1 | schematic, loop |
-| locked power, both supplies, transistors (mW) | ≤ 60 at tt | 47.98 | 39.68 | 59.29 | schematic, loop |
-| model against the transistors on the same phase step (%) | ≤ 20 | 19.3 | **102.2** | **23.2** | model and schematic, loop |
+| loop start error, settling run (ps) | ≥ 100 | 234.9 | 267.5 | 212.3 | extracted ILFD, loop (fitted oscillator) |
+| largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 19.3 | 23.5 | 23.6 | extracted ILFD, loop (fitted oscillator) |
+| static error and drift over ten cycles at 192 cycles, settling run (ps) | drift ≤ 0.1 | −19.0, **0.64** | −23.2, **5.14** | −23.2, **0.69** | extracted ILFD, loop (fitted oscillator) |
+| peak-to-peak error over the last 10 cycles, settling run (ps) | ≤ 2 | 0.57 | 0.75 | 0.83 | extracted ILFD, loop (fitted oscillator) |
+| VCO cycles per feedback cycle, 20 transistor cycles | 23.95 to 24.05 | 24.0022 | 23.9999 | 24.0008 | extracted ILFD, loop |
+| correction of the right sign, transistors | 1 | 1 | 1 | 1 | extracted ILFD, loop |
+| locked power, both supplies, transistors (mW) | ≤ 60 at tt | 48.33 | 39.86 | 59.26 | extracted ILFD, loop |
+| model against the transistors on the same phase step (%) | ≤ 20 | **22.2** | **90.4** | **26.5** | model and extracted ILFD, loop |
 
 The jitter estimate at tt in the same run splits as VCO 566 fs, pump 184 fs, dividers 131 fs, filter 44 fs, reference path 36 fs, reference source 33 fs (the plan's −150 dBc/Hz floor, not simulated), ILFD 22 fs and varactor feeds 19 fs. doc/noise.rst and doc/plots/phase_noise.png show the budget's method and an earlier `make noise` run with the planned loop values. Relock, standby power and the logic's flow are not measured yet, and signoff/pending lists each of them.
 
