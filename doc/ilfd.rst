@@ -62,30 +62,30 @@ The two halves are mirror images about the cell's axis: M1a and M1b, M3a and M3b
 Results
 -------
 
-Figures of the ilfd bench on the schematic (``signoff sim signoff/vielock.toml ilfd --corner CORNER``, one corner a run, with M4 at 66 units). The edges at tt and fast are the ends of the ±9% bracket, so the range there is at least the figure given. At slow and fast the trim code of the calibration at the other temperature end is given in parentheses. CPU time is that of the bench's ngspice runs.
+Figures of the ilfd bench on the extracted cell (CI run of 940d574, ``signoff run signoff/vielock.toml``, M4 at 80 units). The edges at tt and fast are the ends of the ±9% bracket, so the range there is at least the figure given. CPU time is that of the bench's ngspice runs.
 
 ==========================  =======  ============  ============
 Figure                      tt       slow          fast
 ==========================  =======  ============  ============
-trim code                   2        3 (2, −40)    2 (1, 125)
-bank code                   7        6             9
-centre (GHz)                15.026   14.957        14.965
-lock low (GHz)              13.758   14.284        13.702
-lock high (GHz)             16.294   15.714        16.227
-largest bank step (%)       0.79     0.83          0.67
-power (mW)                  4.84     4.27          5.75
-M4 least Vsd (V)            0.455    0.333         0.510
-swing after cold trim (V)   n/a      0.297         0.345
-swing after hot trim (V)    n/a      0.337         0.291
-tank drift, −40 to 125 °C   n/a      0.39%         0.18%
-CPU (s)                     203      302           344
+trim code                   1        2             0
+bank code                   5        4             5
+centre (GHz)                14.983   15.032        14.987
+lock low (GHz)              13.719   14.355        13.722
+lock high (GHz)             16.163   15.708        16.251
+largest bank step (%)       0.61     0.68          0.52
+power (mW)                  5.17     4.44          5.69
+M4 least Vsd (V)            0.435    0.322         0.504
+swing after cold trim (V)   n/a      0.280         0.322
+swing after hot trim (V)    n/a      0.347         0.305
+tank drift, −40 to 125 °C   n/a      0.21%         0.10%
+CPU (s)                     321      499           536
 ==========================  =======  ============  ============
 
-The drift cases held lock at both test frequencies at slow and fast. Inside the tank peak_hi sets at 0.25 to 0.32 V zero-peak a side at this pace, above the peakdet bench's figures, and the trim leaves 0.31 to 0.32 V once locked at the centre (Design failures, ILFD and peak detector).
+The drift cases held lock at both test frequencies at slow and fast. The drawn cell alone (``signoff run signoff/ilfd.toml``, same run) trims at code 0 at slow, centres at bank 4 (15.034 GHz) and holds lock from 14.463 to 15.689 GHz, in 375 s of CPU.
 
-The inject bench (``signoff sim signoff/vielock.toml inject --corner CORNER``, schematic, the codes above, 15.1 GHz) gives an injection spread of 68.18°, 52.91° and 66.39° at tt, slow and fast, against 30° allowed. M1 delivers 244, 128 and 391 µA and leads the output by 30.4°, 36.1° and 26.7°, M2 delivers 109, 79 and 134 µA and lags by 37.8°, 16.8° and 39.6°, and M4 delivers 99, 64 and 128 µA and lags by 19.1°, 5.3° and 18.3°. The bench took 132, 133 and 140 s of CPU.
+The inject bench (same run, extracted cell, the codes above, 15.1 GHz) gives an injection spread of 87.30°, 81.20° and 85.07° at tt, slow and fast, against 30° allowed. M1 delivers 160, 102 and 210 µA and leads the output by 55.6°, 52.4° and 51.7°, M2 delivers 169, 98 and 197 µA and lags by 31.7°, 28.7° and 33.3°, and M4 delivers 108, 69 and 142 µA and lags by 22.7°, 21.8° and 24.9°. The bench took 377, 350 and 375 s of CPU. On the schematic with its estimated wiring the spread was 68.18°, 52.91° and 66.39°.
 
-At the crossings (``make crossings-ilfd``, schematic, M4 at 66 units) every row holds:
+At the crossings (``make crossings-ilfd``, run on the schematic before the cell was drawn, with Cfix and M4 at 66 units) every row held:
 
 ==========================  ================  ================
 Figure                      ss, 1.14 V, −40   ff, 1.26 V, 125

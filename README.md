@@ -97,7 +97,7 @@ The phase error is measured between the two buffered edges at the PFD inputs. Th
 
 ![Settling run at tt from the CI run](doc/plots/lock_transient.png)
 
-`make loop-full` runs the whole transistor loop at tt for 0.3 µs. Its run on commit 5afabe4 (schematic, 6368 s of CPU, beside the CI run) started 239.9 ps late at 0.6154 V in band 7 and ended with a largest error of 9.78 ps over its last ten cycles (limit 30), a wander of 0.26 ps, a ratio of 24.0000 and 47.95 mW, but its error still drifted 0.285 ps over ten cycles, above the 0.1 ps slope that the loop bench names, so whole_loop_settling stays in signoff/pending with that drift.
+`make loop-full` runs the whole transistor loop at tt for 0.3 µs. Its last run, on commit 5afabe4 before the ILFD was drawn (schematic ILFD, 6368 s of CPU, beside the CI run), started 239.9 ps late at 0.6154 V in band 7 and ended with a largest error of 9.78 ps over its last ten cycles (limit 30), a wander of 0.26 ps, a ratio of 24.0000 and 47.95 mW, but its error still drifted 0.285 ps over ten cycles, above the 0.1 ps slope that the loop bench names, so whole_loop_settling stays in signoff/pending with that drift. It has not been run on the drawn ILFD.
 
 ![Whole loop on transistors at tt](doc/plots/lock_transient_full.png)
 
@@ -141,21 +141,23 @@ make check
 
 ## Bench times
 
-CPU seconds of one corner (tt / slow / fast) in the CI run of the results table, as the command benches print them (cpu_s). The deck benches print no CPU time, so their figure is the wall time of one single-threaded ngspice run in the same CI run, with up to 13 processes on 8 cores, an upper bound of its CPU:
+CPU seconds of one corner (tt / slow / fast) in the CI run of the results table (940d574), as the command benches print them (cpu_s). The deck benches print no CPU time, so their figure is the wall time of one single-threaded ngspice run in the CI run of 5afabe4, an upper bound of its CPU; their circuits have not changed since.
 
 | bench | CPU a corner (s) |
 |---|---|
-| loop | 2362 / 2219 / 2843 (fit, 20 transistor cycles and the settling run, two ngspice runs at a time, and the block runs of the model) |
-| vco | 660 / 522 / 630 |
-| ilfd | 170 / 298 / 306 |
-| model | 540 / 294 / 377 (tt with the noise budget); at 125 °C it runs again at slow (305) and stops at once at tt and fast, where only the relock row asks for it |
+| loop | 2769 / 2863 / 3311 (fit, 20 transistor cycles and the settling run, two ngspice runs at a time, and the block runs of the model) |
+| vco | 1127 / 919 / 1152 |
+| model | timed out at tt after 15 minutes in that run (limit now 30) / 524 / 592; at 125 °C it runs again at slow and stops at once at tt and fast, where only the relock row asks for it |
+| ilfd | 321 / 499 / 536 |
+| inject | 377 / 350 / 375 |
+| ilfd of signoff/ilfd.toml (drawn cell alone) | 375, at slow only |
 | pfdcp | 70 on average, 85 at most, a run (wall), 17 runs a corner (16 mismatch samples and the nominal one) |
 | pfd | about 305 (wall) |
 | divider | about 260 (wall) |
-| inject | about 165 (wall) |
 | pfdcp_period | about 140 (wall) |
 | peakdet | about 100 (wall), plus one run each at ss −40 °C and ff 125 °C 1.14 V |
 | cml_toggle, cp, bias | about 85, 50 and 5 (wall) |
 | logic | about 25, once |
+| drawn ILFD: `make layout`, DRC, LVS and extraction | about 8, 21, 3 and 2 (wall) |
 
-The CI run took 60 minutes on 8 cores (11:23 to 12:23 UTC), with `make loop-full` running beside it on one more core: 46 minutes of specification rows, of which the loop bench took the last 31, and 14 minutes of planted faults, whose longest is the model bench at tt with its noise budget. Its CPU, summed from the figures above (the deck benches at their wall times) and the faults, is about 340 minutes, over the 240-minute budget. The loop bench takes about 40% of it, and the 51 pfdcp runs about 18%.
+The CI run of 940d574 took about 78 minutes on 8 cores (17:02 to 18:20 UTC): 59 minutes of specification rows, of which the loop bench took about the last half, and 19 minutes of planted faults, while the drawn ILFD's configuration ran beside the rows for their first 7 minutes. That is over the 60-minute budget, and its CPU, summed as above, is about 460 minutes, over the 240-minute budget. The extracted ILFD made every bench that holds it slower (vco by about 70%, inject by about 120%, loop by about 20%), and the loop bench takes about a third of the whole.
