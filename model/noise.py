@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
-from measure import edges  # noqa: E402
+from measure import edges, netlist  # noqa: E402
 from model.loop import CONTROL_PORT, FILTER, NDIV, open_loop_gain  # noqa: E402
 
 # BAND AND GRID
@@ -625,16 +625,36 @@ VCO_GROUPS = {
     "pair_n": (["xvco.xq2"], False),
     "buffer": (["xbuf."], False),
 }
-ILFD_TAIL = (["xilfd.xm4"] + [f"xilfd.xmu{unit}" for unit in range(6)]
-             + [f"xilfd.{name}" for name in ("xm5", "xmta", "xmtb", "xmtc", "xmtd", "xmtt", "xmvi")])
-ILFD_GROUPS = {
-    "tail": (ILFD_TAIL + ["xbias."], True),
-    "pair_p": (["xilfd.xm3a"], False),
-    "pair_n": (["xilfd.xm3b"], False),
-    "injector_p": (["xilfd.xm1a"], False),
-    "injector_n": (["xilfd.xm1b"], False),
-    "direct": (["xilfd.xm2"], False),
+# The ILFD's devices are found by their nets, since an extracted cell names and
+# splits them in its own way.
+ILFD_DEVICES = {
+    "tail": [("sg13_lv_pmos", "g4", ("ct", "vdd"))]
+    + [("sg13_lv_pmos", f"ug{unit}", ("ct", "vdd")) for unit in range(6)]
+    + [("sg13_lv_nmos", "ib", ("ib", "vss")), ("sg13_lv_nmos", "r", ("y1", "ta")),
+       ("sg13_lv_nmos", "vbg", ("vbp", "ta")), ("sg13_lv_pmos", "y1", ("y1", "vdd")),
+       ("sg13_lv_pmos", "y1", ("vbp", "vdd")), ("sg13_lv_nmos", "ib", ("ta", "nen")),
+       ("sg13_lv_pmos", "vbp", ("r", "vdd"))],
+    "pair_p": [("sg13_lv_nmos", "outn", ("outp", "vss"))],
+    "pair_n": [("sg13_lv_nmos", "outp", ("outn", "vss"))],
+    "injector_p": [("sg13_hv_nmos", "gp", ("outp", "cm"))],
+    "injector_n": [("sg13_hv_nmos", "gn", ("outn", "cm"))],
+    "direct": [("sg13_lv_nmos", "g2", ("outp", "outn"))],
 }
+
+
+def ilfd_groups(text):
+    found = netlist.instances(text, "ilfd")
+    groups = {}
+    for group, devices in ILFD_DEVICES.items():
+        paths = []
+        for model, gate, channel in devices:
+            names = netlist.transistors(found, model, gate, channel)
+            if not names:
+                raise NoiseError(f"no {model} with gate {gate} between {channel[0]} and {channel[1]} in the ilfd cell")
+            paths += [f"xilfd.{name.lower()}" for name in names]
+        signed = group == "tail"
+        groups[group] = (paths + ["xbias."] if signed else paths, signed)
+    return groups
 
 
 def vco_phase_noise(folder, loop, preset):
@@ -676,7 +696,8 @@ def ilfd_phase_noise(folder, loop, preset):
     start = "istart div3_n div3_p pulse(0 1m 10p 10p 10p 20p)"
     free, info = oscillator(folder, "ilfd", body, ("div3_p", "div3_n"), ["div3_p", "div3_n"],
                             period, ILFD_KICKS, ILFD_SPACING, ILFD_SETTLE, ILFD_STEPS,
-                            ILFD_CHARGE, start, "ilfd_ct", ILFD_GROUPS)
+                            ILFD_CHARGE, start, "ilfd_ct",
+                            ilfd_groups(Path(env("SIGNOFF_NETLIST")).read_text()))
     corner = loop.get("ilfd_lock_half_hz", ILFD_LOCK_HALF_HZ)
     return free * OFFSETS ** 2 / (OFFSETS ** 2 + corner ** 2), info
 
