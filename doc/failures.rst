@@ -171,6 +171,7 @@ Model bench
 - **Model against the transistors, first run: 27.6% (attempt 1).** The loop bench's first run as ``benches/model.py --loop`` at tt (``signoff sim signoff/vielock.toml loop --corner tt``, schematic, ILFD with the 52-unit tail) compared the behavioural loop from block runs with the 20 transistor cycles from the same start: kick 20.6%, ramp 27.6%, gain 5.1%, lag 24.8%, phase 20.1%. The model's control port came from an AC run at rest, 1.21 kΩ into 1.19 pF, and gave a lag of 1.47 ns against the transistors' 1.95 ns.
 - **Attempt 2, the port on the running VCO: 27.8%.** The varactors under the oscillation's swing take more charge for a step of vctrl than at rest. The port is now fitted to the current that a 20 mV step draws from the running VCO (measure.blocks.port_step), which gave 1.48 to 1.56 kΩ into 1.30 to 1.35 pF at tt. The lag then agreed within 3.5%, but the kick rose to 23.2% and the ramp stayed at 27.8% (scratch run of the bench's functions on the same transistor record). The phase error showed the model's VCO about 25 MHz fast of the transistor loop's: over 20 cycles the model's error fell 48 ps further.
 - **Attempt 3, a warm VCO and the pump's output capacitance: 20.2%.** The model's VCO points last 1.4 ns, inside the HBTs' and the bias's warm-up. One 10 ns run at the preset now gives the warm frequency, and every short point takes its offset (−18.9 MHz at tt). The pump's own output capacitance, 150 fF at vctrl 0.43 to 0.77 V from an AC run of the enabled pump with both switches off, now sits beside C2 in the model and in the linear loop. On the same transistor record the parts read kick 18.8%, ramp 20.2%, gain 4.4%, lag 3.6% and phase 6.1%. What is left is a vctrl that the transistors raise by about 12 mV a cycle from the fourth cycle on, against 6 to 8 mV in the model, at equal phase errors. Its cause is not shown yet. One candidate is the pump's enable, 0.32 ns before the first compared edge in the transistor run, whose settling a pump model of static currents does not carry. The bench's figures at the three corners are in the pending list.
+- **Noise budget lost the ILFD's devices.** With the extracted ILFD the model bench at tt stopped with "no device under xilfd.xm3a", because the noise budget grouped the ILFD's noise by schematic device names, and the extraction names every finger apart (X0, X1 and so on). In the CI run of 940d574 it had already passed its 15-minute limit on the loaded machine before reaching that point. The groups are now found by each device's gate and channel nets in the cell's netlist, which gives the same 14 tail devices on the schematic and 23 fingers on the extracted cell, and the bench's limit is 30 minutes. A standalone run at tt then took 795 s of CPU and gave 0.635 ps.
 
 Transistor loop
 ---------------

@@ -20,7 +20,7 @@ The VCO and the output buffer run from vdd25 (2.5 V), every other block from vdd
 
 ## Results
 
-The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). Every figure comes from one `bash .ci/run` in a fresh clone of commit 940d574 (the sign-off run's bench logs and values). The source column says where a figure comes from: "extracted ILFD" marks a bench that simulates the ILFD's extracted layout with every other block as its schematic, "schematic" a bench without the ILFD, and "model" the behavioural loop, built from block runs at the same corner (the ILFD extracted, the rest schematic). A figure in bold misses its limit and stands in signoff/pending.
+The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). Every figure comes from one `bash .ci/run` in a fresh clone of commit 940d574 (the sign-off run's bench logs and values), except the model's figures at tt, which come from a standalone model run on commit 383e6bd (below). The source column says where a figure comes from: "extracted ILFD" marks a bench that simulates the ILFD's extracted layout with every other block as its schematic, "schematic" a bench without the ILFD, and "model" the behavioural loop, built from block runs at the same corner (the ILFD extracted, the rest schematic). A figure in bold misses its limit and stands in signoff/pending.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -58,10 +58,10 @@ The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (
 | static phase error, worst of 16 mismatch samples (ps) | ≤ 30 | 19.9 | 26.6 | 12.4 | schematic, pfdcp |
 | reference spur (dBc) | ≤ −42 (stretch −45) | −73.5 | −71.3 | −72.1 | schematic, pfdcp |
 | pump charge has the offset's sign over a full period | 1 | 1 | 1 | 1 | schematic, pfdcp_period |
-| bandwidth over the five printed cases (MHz) | 3 to 5 | 3.30 to 4.66 | 3.01 to 4.70 | 3.11 to 4.32 | model |
-| phase margin over the same cases (deg) | ≥ 55 | 65.3 to 69.1 | 63.2 to 69.0 | 66.3 to 68.8 | model |
-| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 (stretch 1.0) | 0.613 | | | model |
-| cold start, worst of three start phases (µs) | ≤ 30 | 22.76 | 23.05 | 22.95 | model |
+| bandwidth over the five printed cases (MHz) | 3 to 5 | 3.30 to 4.66 | 3.01 to 4.70 | 3.11 to 4.32 | model (tt from the standalone model run, same figures) |
+| phase margin over the same cases (deg) | ≥ 55 | 65.3 to 69.1 | 63.2 to 69.0 | 66.3 to 68.8 | model (tt from the standalone model run, same figures) |
+| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 (stretch 1.0) | 0.635 | | | model (standalone model run at tt, see below) |
+| cold start, worst of three start phases (µs) | ≤ 30 | 23.12 | 23.36 | 22.80 | model (tt from the standalone model run) |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | loop start error, settling run (ps) | ≥ 100 | 234.9 | 267.5 | 212.3 | extracted ILFD, loop (fitted oscillator) |
 | largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 19.3 | 23.5 | 23.6 | extracted ILFD, loop (fitted oscillator) |
@@ -72,7 +72,7 @@ The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (
 | locked power, both supplies, transistors (mW) | ≤ 60 at tt | 48.33 | 39.86 | 59.26 | extracted ILFD, loop |
 | model against the transistors on the same phase step (%) | ≤ 20 | **22.2** | **90.4** | **26.5** | model and extracted ILFD, loop |
 
-The jitter estimate at tt in the same run splits as VCO 566 fs, pump 184 fs, dividers 131 fs, filter 44 fs, reference path 36 fs, reference source 33 fs (the plan's −150 dBc/Hz floor, not simulated), ILFD 22 fs and varactor feeds 19 fs. doc/noise.rst and doc/plots/phase_noise.png show the budget's method and an earlier `make noise` run with the planned loop values. Relock, standby power and the logic's flow are not measured yet, and signoff/pending lists each of them.
+The model bench at tt did not finish in that CI run: it passed its 15-minute limit on the loaded machine, and its noise budget still named the ILFD's schematic devices, which the extracted cell does not have. With a 30-minute limit and the devices found by their nets (commit 383e6bd), a standalone run at tt (`signoff sim signoff/vielock.toml model --corner tt`, 795 s of CPU) gave the same bandwidth and margin cases as the CI run's log, a cold start of 23.12 µs and a jitter estimate of 0.635 ps, which splits as VCO 588 fs, pump 188 fs, dividers 132 fs, filter 45 fs, reference path 36 fs, reference source 33 fs (the plan's −150 dBc/Hz floor, not simulated), ILFD 21 fs and varactor feeds 19 fs. doc/noise.rst and doc/plots/phase_noise.png show the budget's method and an earlier `make noise` run with the planned loop values. Relock, standby power and the logic's flow are not measured yet, and signoff/pending lists each of them.
 
 The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst with their misses.
 
@@ -147,7 +147,7 @@ CPU seconds of one corner (tt / slow / fast) in the CI run of the results table 
 |---|---|
 | loop | 2769 / 2863 / 3311 (fit, 20 transistor cycles and the settling run, two ngspice runs at a time, and the block runs of the model) |
 | vco | 1127 / 919 / 1152 |
-| model | timed out at tt after 15 minutes in that run (limit now 30) / 524 / 592; at 125 °C it runs again at slow and stops at once at tt and fast, where only the relock row asks for it |
+| model | 795 (standalone run, see Results) / 524 / 592; at 125 °C it runs again at slow and stops at once at tt and fast, where only the relock row asks for it |
 | ilfd | 321 / 499 / 536 |
 | inject | 377 / 350 / 375 |
 | ilfd of signoff/ilfd.toml (drawn cell alone) | 375, at slow only |
