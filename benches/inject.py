@@ -25,14 +25,7 @@ COLUMNS = ["m1a", "m1b", "m2", "m4", "m3a", "m3b", "ref_m1a", "ref_m1b", "ref_m2
 
 # The channel currents are read from the devices themselves, which an extracted
 # cell names and splits in its own way, so each one is found by its nets.
-DEVICES = {
-    "m1a": ("sg13_hv_nmos", "gp", ("outp", "cm")),
-    "m1b": ("sg13_hv_nmos", "gn", ("outn", "cm")),
-    "m2": ("sg13_lv_nmos", "g2", ("outp", "outn")),
-    "m4": ("sg13_lv_pmos", "g4", ("ct", "vdd")),
-    "m3a": ("sg13_lv_nmos", "outn", ("outp", "vss")),
-    "m3b": ("sg13_lv_nmos", "outp", ("outn", "vss")),
-}
+DEVICES = netlist.ILFD_CORE
 REFERENCE_COPIES = ("m1a", "m1b", "m2", "m4")
 
 DECK = """ilfd injection currents at 15.1 GHz

@@ -54,3 +54,16 @@ def transistors(found, model, gate, channel):
         if control == gate and sorted((drain, source)) == sorted(channel):
             names.append(name)
     return names
+
+
+# ILFD
+# The core devices of the ilfd cell by model, gate and channel nets, which hold
+# on the schematic and on every extraction of it
+ILFD_CORE = {
+    "m1a": ("sg13_hv_nmos", "gp", ("outp", "cm")),
+    "m1b": ("sg13_hv_nmos", "gn", ("outn", "cm")),
+    "m2": ("sg13_lv_nmos", "g2", ("outp", "outn")),
+    "m4": ("sg13_lv_pmos", "g4", ("ct", "vdd")),
+    "m3a": ("sg13_lv_nmos", "outn", ("outp", "vss")),
+    "m3b": ("sg13_lv_nmos", "outp", ("outn", "vss")),
+}

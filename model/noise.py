@@ -627,18 +627,19 @@ VCO_GROUPS = {
 }
 # The ILFD's devices are found by their nets, since an extracted cell names and
 # splits them in its own way.
+CORE = netlist.ILFD_CORE
 ILFD_DEVICES = {
-    "tail": [("sg13_lv_pmos", "g4", ("ct", "vdd"))]
+    "tail": [CORE["m4"]]
     + [("sg13_lv_pmos", f"ug{unit}", ("ct", "vdd")) for unit in range(6)]
     + [("sg13_lv_nmos", "ib", ("ib", "vss")), ("sg13_lv_nmos", "r", ("y1", "ta")),
        ("sg13_lv_nmos", "vbg", ("vbp", "ta")), ("sg13_lv_pmos", "y1", ("y1", "vdd")),
        ("sg13_lv_pmos", "y1", ("vbp", "vdd")), ("sg13_lv_nmos", "ib", ("ta", "nen")),
        ("sg13_lv_pmos", "vbp", ("r", "vdd"))],
-    "pair_p": [("sg13_lv_nmos", "outn", ("outp", "vss"))],
-    "pair_n": [("sg13_lv_nmos", "outp", ("outn", "vss"))],
-    "injector_p": [("sg13_hv_nmos", "gp", ("outp", "cm"))],
-    "injector_n": [("sg13_hv_nmos", "gn", ("outn", "cm"))],
-    "direct": [("sg13_lv_nmos", "g2", ("outp", "outn"))],
+    "pair_p": [CORE["m3a"]],
+    "pair_n": [CORE["m3b"]],
+    "injector_p": [CORE["m1a"]],
+    "injector_n": [CORE["m1b"]],
+    "direct": [CORE["m2"]],
 }
 
 
