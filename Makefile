@@ -9,7 +9,7 @@ LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
 NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
 NOISE_CELLS := "vco", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "refbuf", "pfd", "cp", "lpf", "bias"
 
-.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim crossings crossings-ilfd noise check clean layout layout-plot
+.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim flow crossings crossings-ilfd noise check clean layout layout-plot
 
 all: netlist model
 
@@ -69,6 +69,11 @@ logic-cosim:
 	@mkdir -p build/cosim
 	iverilog -g2012 -o build/cosim/ctrl rtl/vielock_sync.sv rtl/vielock_count.sv rtl/vielock_ctrl.sv
 	cd build/cosim && ngspice -b ../../benches/logic_cosim.sp
+
+# LOGIC FLOW
+# The kit's stock OpenROAD flow on two cores, then timing at slow and fast.
+flow:
+	python3 flow/run.py
 
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench once at slow and cold, fast and hot at low

@@ -1,0 +1,41 @@
+read_db $::env(VIELOCK_ODB)
+read_liberty $::env(VIELOCK_LIB)
+set ::clock_tree_built 1
+read_sdc $::env(VIELOCK_SDC)
+
+# PARASITICS
+# Extracted here with the flow's own rules. Its 6_final.spef escapes the
+# brackets of the clock tree's net names, so read_spef drops those nets.
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(VIELOCK_RCX)
+
+# CELL COUNT
+set cells 0
+foreach inst [[ord::get_db_block] getInsts] {
+  set master [$inst getMaster]
+  if {[$master isFiller] || [$master getType] in {CORE_WELLTAP ENDCAP ENDCAP_PRE ENDCAP_POST}} {
+    continue
+  }
+  incr cells
+}
+puts "vielock cells $cells"
+
+if {$::env(VIELOCK_MODE) eq "timing"} {
+  # DERATE
+  set_timing_derate -late -cell_delay 1.05
+  set_timing_derate -late -net_delay 1.05
+  set_timing_derate -early -cell_delay 0.95
+  set_timing_derate -early -net_delay 0.95
+
+  report_checks -path_delay max -format full_clock_expanded -digits 4
+  report_checks -path_delay min -format full_clock_expanded -digits 4
+  report_check_types -max_slew -max_capacitance -max_fanout -violators
+  report_worst_slack -max -digits 4
+  report_worst_slack -min -digits 4
+} else {
+  # The counter's clock is taken at its locked rate, equal to clk_ref8.
+  create_clock -name clk_fb8 -period 12.8 [get_ports {fbcount[2]}]
+  set_propagated_clock [all_clocks]
+  set_power_activity -input -activity 0.1
+  report_power -digits 6
+}
