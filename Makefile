@@ -71,7 +71,7 @@ logic-cosim:
 	cd build/cosim && ngspice -b ../../benches/logic_cosim.sp
 
 # LOGIC FLOW
-# The kit's stock OpenROAD flow on two cores, then timing at slow and fast.
+# The kit's stock OpenROAD flow on one core, then timing at slow and fast.
 flow:
 	python3 flow/run.py
 

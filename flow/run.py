@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "vielock_ctrl"
-CORES = 2
+# Two threads cost about 50 s more CPU than one for the same layout.
+CORES = 1
 LIBRARIES = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
