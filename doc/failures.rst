@@ -206,6 +206,19 @@ Logic
 - **Gate sweep that never reached the edge case.** In one run the sweep in 50 ps steps read 2048 in every window, since no gate fell within the 3 ps of jitter of a feedback edge. The sweep now ends with eight windows on the feedback edge at 10 ps of jitter, and it checks that the count moves there.
 - **Lock detector freeze short by three cycles.** Holding the freeze 32 cycles from the state change ignored only 29 cycles after cp_en rose, because cp_en leaves an output flop and phase_bad passes two synchroniser flops. The freeze is 35 cycles from the state change.
 
+Logic flow
+----------
+
+- **Clock tree nets lost from the flow's SPEF.** Timing the final layout with 6_final.spef gave STA-1650 and STA-1648 warnings for every net of the clk_fb8 tree (``clkbuf_1_0__f_fbcount\[2\]`` and its like), because the SPEF escapes the brackets of the port's name and read_spef then finds no such net, so those nets were timed without wires. The script extracts the final layout in its own session with the flow's OpenRCX rules and fails on any warning there.
+- **Detailed routing above the CPU budget.** The first run (delay mapping, 35% utilisation, placement density 0.6, two cores) gave 1903 cells, met every timing row as read with its SPEF (2.667 ns and 0.236 ns at slow, 4.106 ns and 0.088 ns at fast) and routed clean, but took 1010 s of CPU, 767 s of it in the detailed router, whose first pass left 639 Metal2 shorts and spacing faults. Attempts, each a whole flow on one core of the shared machine:
+
+  1. Area mapping, 50% utilisation, density 0.6: 1511 cells after synthesis, 377 faults after the first pass and 413 s of CPU in the detailed router.
+  2. Area mapping, 35% utilisation, density 0.45, one free site beside each cell: 315, 79, 48 and 0 faults over four passes, 210 s in the router and 359 s for the whole flow. This is the present floorplan.
+  3. As 2 with two free sites: 401, 83, 47, 1 and 1 faults, no faster, stopped.
+  4. 40% utilisation, density 0.5, two free sites: 367 and 91 faults after two passes of a minute each, stopped.
+
+  The first three passes of the router cover the whole die and take about a minute each whatever the floorplan, so the bench stays near six minutes of CPU against a budget of five. Two threads added about 50 s of CPU for the same layout, so the flow runs on one core. In one pass of the router run by hand on the global route of attempt 2, 10 of 79 faults touch the supply nets next to the TopMetal1 stripes' via stacks and the rest lie between signal wires at pin access.
+
 Noise estimate
 --------------
 
