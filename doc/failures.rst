@@ -216,8 +216,10 @@ Logic flow
   2. Area mapping, 35% utilisation, density 0.45, one free site beside each cell: 315, 79, 48 and 0 faults over four passes, 210 s in the router and 359 s for the whole flow. This is the present floorplan.
   3. As 2 with two free sites: 401, 83, 47, 1 and 1 faults, no faster, stopped.
   4. 40% utilisation, density 0.5, two free sites: 367 and 91 faults after two passes of a minute each, stopped.
+  5. As 2, with global routing taking 50%, 40%, 20% and 20% off Metal2 to Metal5 in place of 30% off each: 295, 51, 42 and 0 faults, 203 s in the router.
+  6. As 2, with 70% off Metal2 and 30% off the others: 244, 30, 26, 2, 2 and 0 faults, 228 s in the router.
 
-  The first three passes of the router cover the whole die and take about a minute each whatever the floorplan, so the bench stays near six minutes of CPU against a budget of five. Two threads added about 50 s of CPU for the same layout, so the flow runs on one core. In one pass of the router run by hand on the global route of attempt 2, 10 of 79 faults touch the supply nets next to the TopMetal1 stripes' via stacks and the rest lie between signal wires at pin access.
+  The first three passes of the router cover the whole die and take about a minute each whatever the floorplan and the layer adjustment, so the bench stays near six minutes of CPU against a budget of five. Two bench runs of the same layout took 421 s of CPU on two threads and 404 s on one, so the flow runs on one core. In one pass of the router run by hand on the global route of attempt 2, 10 of 79 faults touch the supply nets next to the TopMetal1 stripes' via stacks and the rest lie between signal wires at pin access.
 
 Noise estimate
 --------------

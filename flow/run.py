@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "vielock_ctrl"
-# Two threads cost about 50 s more CPU than one for the same layout.
+# Two threads give the same layout for more CPU.
 CORES = 1
 LIBRARIES = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
