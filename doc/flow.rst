@@ -76,4 +76,4 @@ The hold figures come from the first to the second stage of the feedback count's
 
 The power is four times the plan's 0.5 mW budget for the logic. Flops take 51% of it and the clock tree 30%, mostly as internal power at the clock pins of the 213 flops, so it moves little with the activity. Hand runs of the power step on the same layout gave 2.01 mW at an activity of 0.02 and 2.23 mW at 0.2.
 
-The bench needs six to seven minutes of CPU against a budget of five. The detailed router takes 210 to 270 s of it, in three passes over the whole die of about a minute each, whatever the floorplan (Design failures, Logic flow). The same flow on two threads took 421 s.
+The bench needs 404 to 451 s of CPU against a budget of 300 s (the bench run above and a later ``make flow`` of the same layout, on a machine loaded by other runs). The detailed router takes 210 to 270 s of it, in three passes over the whole die of about a minute each, whatever the floorplan (Design failures, Logic flow). The same flow on two threads took 421 s.

@@ -49,5 +49,6 @@ set_output_delay -min 0.0 -clock clk_ref8 $bus_outputs
 
 # ANALOG OUTPUTS
 # Codes and enables go to bias switches and divider gates, which settle for
-# microseconds before anything acts on them, so they carry no timing.
+# microseconds before anything acts on them, so they carry no timing. lock_clr
+# is clk_ref8 gated by a flop, and the lock detector uses it by half periods.
 set_false_path -to [get_ports {band[*] ilfd_bank[*] ilfd_tail[*] icp[*] vco_en ilfd_en buf_en div_en count_en cp_en vctrl_preset lock_clr}]
