@@ -218,8 +218,9 @@ Logic flow
   4. 40% utilisation, density 0.5, two free sites: 367 and 91 faults after two passes of a minute each, stopped.
   5. As 2, with global routing taking 50%, 40%, 20% and 20% off Metal2 to Metal5 in place of 30% off each: 295, 51, 42 and 0 faults, 203 s in the router.
   6. As 2, with 70% off Metal2 and 30% off the others: 244, 30, 26, 2, 2 and 0 faults, 228 s in the router.
+  7. As 2, with vias allowed inside Metal1 pins only (VIA_IN_PIN_MIN_LAYER and VIA_IN_PIN_MAX_LAYER on Metal1): the router's pin access stopped with DRT-0073, no access point for the A pin of sg13g2_nand4_1.
 
-  The first three passes of the router cover the whole die and take about a minute each whatever the floorplan and the layer adjustment, so the bench stays near six minutes of CPU against a budget of five. Two bench runs of the same layout took 421 s of CPU on two threads and 404 s on one, so the flow runs on one core. In one pass of the router run by hand on the global route of attempt 2, 10 of 79 faults touch the supply nets next to the TopMetal1 stripes' via stacks and the rest lie between signal wires at pin access.
+  The first three passes of the router cover the whole die and take about a minute each whatever the floorplan and the layer adjustment, so the bench took 404 and 451 s of CPU in two runs against a budget of 300 s. Two bench runs of the same layout took 421 s of CPU on two threads and 404 s on one, so the flow runs on one core. In one pass of the router run by hand on the global route of attempt 2, 10 of 79 faults touch the supply nets next to the TopMetal1 stripes' via stacks and the rest lie between signal wires at pin access.
 
 Noise estimate
 --------------
