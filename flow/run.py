@@ -149,6 +149,8 @@ def main():
             route_log.read_text(), route_report.read_text() if route_report.is_file() else None)
         figures["cells"] = cell_count(text)
         figures["power_mw"] = total_power_mw(text)
+        text = analyse("standby", libraries / LIBRARIES["typ"], results, work, environment)
+        figures["standby_power_mw"] = total_power_mw(text)
     except ValueError as error:
         sys.exit("flow report: %s" % error)
 

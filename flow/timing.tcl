@@ -32,10 +32,15 @@ if {$::env(VIELOCK_MODE) eq "timing"} {
   report_check_types -max_slew -max_capacitance -max_fanout -violators
   report_worst_slack -max -digits 4
   report_worst_slack -min -digits 4
-} else {
+} elseif {$::env(VIELOCK_MODE) eq "power"} {
   # The counter's clock is taken at its locked rate, equal to clk_ref8.
   create_clock -name clk_fb8 -period 12.8 [get_ports {fbcount[2]}]
   set_propagated_clock [all_clocks]
   set_power_activity -input -activity 0.1
+  report_power -digits 6
+} else {
+  # In standby clk_ref8 still runs, clk_fb8 is stopped and the inputs rest.
+  set_propagated_clock [all_clocks]
+  set_power_activity -input -activity 0
   report_power -digits 6
 }
