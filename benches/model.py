@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from benches.loop import CLOCK_TREE, BenchError, env  # noqa: E402
 from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
 from measure import blocks, edges, oscillator  # noqa: E402
+from measure import wake as wake_figures  # noqa: E402
 from model import loop as linear  # noqa: E402
 from model import noise  # noqa: E402
 
@@ -64,6 +65,13 @@ SETTLE_DRIFT = 1e-12         # between the last two groups of SETTLE_CYCLES
 TRIP_CODE = 6                # peak_hi at the top tail code, the longest trim
 LOCKDET_MARGIN = 50e-12
 REF_EDGE = 0.2e-9            # first rising reference edge of the model
+
+# STANDBY AND WAKE
+STANDBY = 100e-6
+STANDBY_SHORTENED = 10e-6    # simulated, with the leakage scaled up to match
+STANDBY_START = COLDSTART_STOP
+RELOCK_STOP = 8e-6           # after the release
+LEAK_LEVELS = (LOCK_WINDOW[0], V_PRESET, LOCK_WINDOW[1])
 
 
 # NETLIST PORTS
@@ -155,20 +163,20 @@ def bias_block():
 
 
 # VCO
-def vco_circuit(preset, band, vctrl, source=None):
+def vco_circuit(preset, band, vctrl, source=None, enable="vdd"):
     source = f"vvctrl vctrl 0 {source or f'dc {vctrl:.5f}'}"
-    vco = instance("vco", "vco", {"outp": "vco_p", "outn": "vco_n", "ib": "ib_vco", "en": "vdd",
+    vco = instance("vco", "vco", {"outp": "vco_p", "outn": "vco_n", "ib": "ib_vco", "en": enable,
                                   "vss": "0", **code_nets("band", band)})
     ilfd = instance("ilfd", "ilfd", {"injp": "vco_p", "injn": "vco_n", "outp": "div3_p",
                                      "outn": "div3_n", "ct": "ilfd_ct", "ib": "ib_ilfd",
-                                     "en": "vdd", "vss": "0",
+                                     "en": enable, "vss": "0",
                                      **code_nets("bank", preset["ilfd_bank"]),
                                      **code_nets("tail", preset["ilfd_tail"], thermometer=True)})
     buffer = instance("buf", "buffer", {"inp": "vco_p", "inn": "vco_n", "outp": "clk_out_p",
-                                        "outn": "clk_out_n", "ib": "ib_buf", "en": "vdd",
+                                        "outn": "clk_out_n", "ib": "ib_buf", "en": enable,
                                         "vss": "0"})
     divider = instance("div1", "cml_div2", {"inp": "div3_p", "inn": "div3_n", "outp": "div6_p",
-                                            "outn": "div6_n", "ib": "ib_div1", "en": "vdd",
+                                            "outn": "div6_n", "ib": "ib_div1", "en": enable,
                                             "vss": "0"})
     return f"""{bias_block()}
 {source}
@@ -476,6 +484,45 @@ def pump_capacitance(pump):
     return float(np.mean([point["c_out"] for point in pump.values()]))
 
 
+# STANDBY LEAKAGE
+def standby_leakage(folder, preset, band):
+    # Pump, filter and VCO port each on their own sources, all at one level,
+    # with every enable low as in standby. A source's current is what its
+    # block pushes into the node.
+    pump = instance("cp", "cp", {"up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd", "out": "out_cp",
+                                 "hold": "hold_cp", "vref": "vbg", "icp0": "0", "icp1": "vdd",
+                                 "en": "0", "preset": "0", "vss": "0"})
+    loop_filter = instance("lpf", "lpf", {"vcp": "vcp_lpf", "hold": "hold_lpf",
+                                          "vctrl": "vctrl_lpf", "vss": "0"})
+    sources = {"pump": ("vout_cp", "vhold_cp"), "filter": ("vvcp_lpf", "vhold_lpf", "vvctrl_lpf"),
+               "port": ("vvctrl",)}
+    nodes = {"vout_cp": "out_cp", "vhold_cp": "hold_cp", "vvcp_lpf": "vcp_lpf",
+             "vhold_lpf": "hold_lpf", "vvctrl_lpf": "vctrl_lpf"}
+    lines, names = [], []
+    for level in LEAK_LEVELS:
+        tag = round(level * 100)
+        lines += [f"alter {source} dc = {level:.5f}" for source in (*nodes, "vvctrl")]
+        lines.append("op")
+        for block, members in sources.items():
+            lines.append(f"let current = {' + '.join(f'i({source})' for source in members)}")
+            lines.append(f'echo "{block}_{tag} = $&current"')
+            names.append(f"{block}_{tag}")
+    deck = header("vielock model, standby leakage") + vco_circuit(preset, band, V_PRESET, enable="0") \
+        + "\n".join(f"{source} {node} 0 dc {V_PRESET}" for source, node in nodes.items()) + f"""
+{pump}
+{loop_filter}
+.control
+""" + "\n".join(lines) + """
+quit
+.endc
+.end
+"""
+    log = ngspice(folder, "leakage", deck)
+    values = blocks.read_values(log, names)
+    return {level: {block: values[f"{block}_{round(level * 100)}"] for block in sources}
+            for level in LEAK_LEVELS}
+
+
 # FILTER
 def filter_values(folder):
     devices = subckt_devices("lpf")
@@ -580,15 +627,20 @@ def plant_parameters(measured):
     }
 
 
-def logic_section(rtl):
+def logic_section(rtl, standby=None):
     inputs = " ".join(bit for port in RTL_INPUTS for bit in bits(port))
     outputs = " ".join(bit for port in RTL_OUTPUTS for bit in bits(port))
-    zeros = [bit for port in ("standby", "cfg_addr[3:0]", "cfg_wdata[7:0]", "cfg_write")
-             for bit in bits(port)]
+    tied = ("cfg_addr[3:0]", "cfg_wdata[7:0]", "cfg_write") + (() if standby else ("standby",))
+    zeros = [bit for port in tied for bit in bits(port)]
+    pulse = ""
+    if standby:
+        start, end = standby
+        pulse = (f"vstandby standbysrc 0 pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {{vdd}} "
+                 f"{end:.6e} {{vdd}} {end + 100e-12:.6e} 0)\nastandby [standbysrc] [standby] sense\n")
     return f"""* RESET AND CLOCKS
 vrst rstsrc 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {{vdd}})
 arst [rstsrc] [rst_n] sense
-.model divider d_fdiv(div_factor = 8 high_cycles = 4 i_count = 0 rise_delay = 20p fall_delay = 20p)
+{pulse}.model divider d_fdiv(div_factor = 8 high_cycles = 4 i_count = 0 rise_delay = 20p fall_delay = 20p)
 aref8 refd clk_ref8 divider
 .model low d_pulldown(load = 1e-15)
 {chr(10).join(f"a{bit} {bit} low" for bit in zeros)}
@@ -631,16 +683,30 @@ acodes [{" ".join(f"{name}_s" for name in names)} cp_en_s] [{" ".join(names)} cp
 """
 
 
-def loop_deck(measured, phase0, control, stop, vctrl0=0.0):
+def leakage_section(leakage, scale):
+    # Leakage is linear in vctrl over the window. While the standby input is
+    # high it is scaled up by the shortening of the standby.
+    level = "v(standbysrc)" if scale != 1 else "0"
+    lines = ["* STANDBY LEAKAGE"]
+    for block, node in (("pump", "vcp"), ("filter", "vcp"), ("port", "vvar")):
+        offset, slope = line_fit({v: currents[block] for v, currents in leakage.items()})
+        lines.append(f"bleak_{block} 0 {node} i = ({offset:.6e} + {slope:.6e} * v({node}))"
+                     f" * (1 + {scale - 1:.6g} * {level} / {{vdd}})")
+    return "\n".join(lines) + "\n"
+
+
+def loop_deck(measured, phase0, control, stop, vctrl0=0.0, scale=1):
     network, pfd, pump = measured["network"], measured["pfd"], measured["pump"]
     up0, up1 = line_fit({v: p["up"] for v, p in pump.items()})
     dn0, dn1 = line_fit({v: p["dn"] for v, p in pump.items()})
-    leak = float(np.mean([p["leak"] for p in pump.values()]))
+    # the standby leakage, where measured, carries the pump's own
+    leakage = measured.get("leakage")
+    leak = 0.0 if leakage else float(np.mean([p["leak"] for p in pump.values()]))
     c_out = pump_capacitance(pump)
     preset = pump[V_PRESET]
     plant = " ".join(f"{name}={value:.9g}" for name, value in plant_parameters(measured).items())
     analog = ("band3 band2 band1 band0 ilfd_bank3 ilfd_bank2 ilfd_bank1 ilfd_bank0 "
-              "vco_en ilfd_en div_en cp_en vctrl_preset up dn locked")
+              "vco_en ilfd_en div_en cp_en vctrl_preset up dn locked fine")
     filter_values = network["filter"]
     return f"""vielock model, behavioural loop
 .param vdd = {float(env('SIGNOFF_VDD')):.4g}
@@ -654,6 +720,16 @@ ainputs [refsrc fb] [refd fbd] sense
 aone one high
 
 {control}
+* FINE STEPS
+* The PFD compares and the plant steps finely while the pump runs and through
+* the wake, where the dividers are still stopped. The dividers then restart at
+* the reference edge's own time, not at a coarse step.
+.model fine_not d_inverter(rise_delay = 1e-13 fall_delay = 1e-13)
+.model fine_and d_and(rise_delay = 1e-13 fall_delay = 1e-13)
+.model fine_or d_or(rise_delay = 1e-13 fall_delay = 1e-13)
+afine_stopped div_en div_stopped fine_not
+afine_waking [vco_en div_stopped] waking fine_and
+afine [cp_en waking] fine fine_or
 .model level dac_bridge(out_low = 0 out_high = {{vdd}} out_undef = {{vdd/2}} t_rise = 20p t_fall = 20p)
 alevels [{analog}] [{" ".join(f"{name}_a" for name in analog.split())}] level
 
@@ -661,11 +737,13 @@ alevels [{analog}] [{" ".join(f"{name}_a" for name in analog.split())}] level
 .model flop d_dff(clk_delay = {pfd['clock_to_q']:.4e} set_delay = 1p reset_delay = 1p ic = 0
 + rise_delay = 1e-13 fall_delay = 1e-13)
 .model reset_gate d_and(rise_delay = {max(pfd['pulse'] - 1e-12, 1e-12):.4e} fall_delay = 10p)
-* The pump's enable also gates the PFD's inputs, to save time points while
-* the logic calibrates. The logic reads phase_bad only once the pump is on.
+* The PFD's inputs are gated off while the logic calibrates, to save time
+* points, since the logic reads phase_bad only once the pump is on. They open
+* with the wake, because the real PFD sees the reference through the standby
+* and holds UP when the pump comes on.
 .model enable d_and(rise_delay = 1e-13 fall_delay = 1e-13)
-aref_gate [refd cp_en] ref enable
-afb_gate [fbd cp_en] fb_pfd enable
+aref_gate [refd fine] ref enable
+afb_gate [fbd fine] fb_pfd enable
 aup one ref NULL pfd_reset up NULL flop
 adn one fb_pfd NULL pfd_reset dn NULL flop
 apfd_reset [up dn] pfd_reset reset_gate
@@ -687,12 +765,13 @@ abad bad_set lock_clr one NULL NULL phase_bad NULL hold
 
 * PUMP AND PRESET
 bpump 0 vcp i = (({up0:.6e} + {up1:.6e} * v(vcp)) * v(up_a)
-+ - ({dn0:.6e} + {dn1:.6e} * v(vcp)) * v(dn_a)) / {{vdd}} + {leak:.4e}
++ - ({dn0:.6e} + {dn1:.6e} * v(vcp)) * v(dn_a)) * v(cp_en_a) / {{vdd}} / {{vdd}} + {leak:.4e}
 bpreset 0 vcp i = v(vctrl_preset_a) / {{vdd}} * {preset['preset_out'][0]:.5e}
 + * ({preset['preset_out'][1]:.5f} - v(vcp))
 bpreset_hold 0 zero i = v(vctrl_preset_a) / {{vdd}} * {preset['preset_hold'][0]:.5e}
 + * ({preset['preset_hold'][1]:.5f} - v(zero))
 
+{leakage_section(leakage, scale) if leakage else ""}
 * FILTER AND CONTROL PORT
 r1 vcp zero {filter_values['r1']:.6g}
 c1 zero 0 {filter_values['c1']:.6g}
@@ -706,7 +785,7 @@ cport vvar 0 {network['c_port']:.6g}
 
 * OSCILLATOR, ILFD AND DIVIDERS
 nplant vvar band3_a band2_a band1_a band0_a ilfd_bank3_a ilfd_bank2_a ilfd_bank1_a ilfd_bank0_a
-+ vco_en_a ilfd_en_a div_en_a cp_en_a refsrc fb error vdd plant
++ vco_en_a ilfd_en_a div_en_a fine_a refsrc fb error vdd plant
 
 .options method = trap
 .control
@@ -715,7 +794,8 @@ set wr_vecnames
 save error vctrl locked_a cp_en_a band3_a band2_a band1_a band0_a nplant#phase
 tran 1n {stop:.4e} 0 1n
 let phase = nplant#phase
-wrdata loop.txt error vctrl phase cp_en_a locked_a
+let band = (band3_a * 8 + band2_a * 4 + band1_a * 2 + band0_a) / {float(env('SIGNOFF_VDD')):.4g}
+wrdata loop.txt error vctrl phase cp_en_a locked_a band
 let vctrl_end = vctrl[length(vctrl) - 1]
 let band_end = (band3_a[length(time) - 1] * 8 + band2_a[length(time) - 1] * 4
 + + band1_a[length(time) - 1] * 2 + band0_a[length(time) - 1]) / {float(env('SIGNOFF_VDD')):.4g}
@@ -727,33 +807,50 @@ quit
 """
 
 
-def coldstart(folder, measured, rtl, phase0):
+def coldstart(folder, measured, rtl, phase0, wake=False):
+    # With wake, the locked loop then goes to standby, and the standby input
+    # falls STANDBY_SHORTENED later.
     name = f"coldstart_{round(phase0 * 100):d}"
     run = folder / name
     run.mkdir(exist_ok=True)
     (run / ".spiceinit").write_text((folder / ".spiceinit").read_text())
-    log = ngspice(run, name, loop_deck(measured, phase0, logic_section(rtl), COLDSTART_STOP))
-    ends = blocks.read_values(log, ["vctrl_end", "band_end"])
+    release = STANDBY_START + STANDBY_SHORTENED
+    stop = release + RELOCK_STOP if wake else COLDSTART_STOP
+    control = logic_section(rtl, (STANDBY_START, release) if wake else None)
+    scale = STANDBY / STANDBY_SHORTENED if wake else 1
+    log = ngspice(run, name, loop_deck(measured, phase0, control, stop, scale=scale))
+    # ngspice ends normally after this error of the logic's shim
+    if "time reversal" in log.read_text(errors="replace"):
+        raise BenchError(f"{name}: the logic saw time run backwards, see {log}")
+    blocks.read_values(log, ["vctrl_end", "band_end"])
     data = edges.read_wrdata(run / "loop.txt")
     t, vdd = data["time"], float(env("SIGNOFF_VDD"))
-    if t[-1] < 0.999 * COLDSTART_STOP:
+    if t[-1] < 0.999 * stop:
         raise BenchError(f"{name} ends at {t[-1]:.4g} s")
-    enabled = edges.crossings(t, data["cp_en_a"], vdd / 2)
+    cold = t <= COLDSTART_STOP
+    enabled = edges.crossings(t[cold], data["cp_en_a"][cold], vdd / 2)
     if len(enabled) == 0:
         raise BenchError(f"{name}: the logic never enables the pump")
-    # the model's own feedback lateness, once a reference cycle
-    first = math.ceil((enabled[0] - REF_EDGE) * F_REF)
-    ticks = REF_EDGE + np.arange(first, math.floor((t[-1] - REF_EDGE) * F_REF)) / F_REF
-    errors = list(zip(ticks, 1e-9 * np.interp(ticks, t, data["error"])))
+    errors = wake_figures.reference_errors(t, data["error"], enabled[0], COLDSTART_STOP, F_REF,
+                                           REF_EDGE)
     settled, drift = blocks.settled_value(errors, SETTLE_CYCLES)
     if abs(drift) > SETTLE_DRIFT:
         raise BenchError(f"{name}: phase error still drifts {drift * 1e12:.2f} ps "
-                         f"over {SETTLE_CYCLES} cycles at {t[-1] * 1e6:.1f} us")
-    locked = edges.crossings(t, data["locked_a"], vdd / 2)
-    return {"settle": blocks.settle_time(errors, SETTLE_BAND, start=RESET_RELEASE, last=SETTLE_CYCLES),
-            "enable": enabled[0] - RESET_RELEASE, "settled": settled, "drift": drift,
-            "locked": locked[0] - RESET_RELEASE if len(locked) else float("nan"),
-            "band": round(ends["band_end"]), "vctrl": ends["vctrl_end"]}
+                         f"over {SETTLE_CYCLES} cycles at {COLDSTART_STOP * 1e6:.1f} us")
+    locked = edges.crossings(t[cold], data["locked_a"][cold], vdd / 2)
+    band = float(np.interp(COLDSTART_STOP, t, data["band"]))
+    result = {"settle": blocks.settle_time(errors, SETTLE_BAND, start=RESET_RELEASE, last=SETTLE_CYCLES),
+              "enable": enabled[0] - RESET_RELEASE, "settled": settled, "drift": drift,
+              "locked": locked[0] - RESET_RELEASE if len(locked) else float("nan"),
+              "band": round(band), "vctrl": float(np.interp(COLDSTART_STOP, t, data["vctrl"]))}
+    if wake:
+        record = dict(data, cp_en=data["cp_en_a"], locked=data["locked_a"])
+        result["wake"] = wake_figures.relock(record, STANDBY_START, release, vdd, F_REF, REF_EDGE,
+                                             round(band), SETTLE_CYCLES, SETTLE_BAND)
+        if abs(result["wake"]["drift"]) > SETTLE_DRIFT:
+            raise BenchError(f"{name}: phase error still drifts {result['wake']['drift'] * 1e12:.2f} ps "
+                             f"over {SETTLE_CYCLES} cycles {RELOCK_STOP * 1e6:.1f} us after the wake")
+    return result
 
 
 # PHASE STEP
@@ -796,12 +893,22 @@ def step_response(folder, measured, band, vctrl0, start_error, cycles):
 
 
 # CONDITIONS
+def limits():
+    return tomllib.loads((ROOT / "signoff/vielock.limits.toml").read_text())
+
+
 def moved_temperature(corner):
     # A row with its own temperature runs the bench at the corner's process and
     # supply with that temperature.
-    limits = tomllib.loads((ROOT / "signoff/vielock.limits.toml").read_text())
-    own = {entry["name"]: entry.get("temp") for entry in limits.get("corner", [])}
+    own = {entry["name"]: entry.get("temp") for entry in limits().get("corner", [])}
     return corner in own and float(env("SIGNOFF_TEMP")) != float(own[corner])
+
+
+def relock_temperature():
+    row = next((entry for entry in limits().get("spec", []) if entry.get("name") == "relock"), None)
+    if row is None or "temp" not in row.get("at", {}):
+        raise BenchError("the limits have no relock row with its own temperature")
+    return float(row["at"]["temp"])
 
 
 # SPLIT RUN AND AGREEMENT
@@ -893,6 +1000,55 @@ def measure_blocks(folder, preset, cases=True):
             "pfd": pfd_timing(folder), "ilfd": ilfd}
 
 
+# PRINTED FIGURES
+def print_blocks(measured):
+    network, pfd = measured["network"], measured["pfd"]
+    for name, value in network["filter"].items():
+        scale = 1e-3 if name.startswith("r") else 1e12
+        print(f"{name}_{'kohm' if name.startswith('r') else 'pf'} = {value * scale:.4g}")
+    print(f"port_r_kohm = {network['r_port'] * 1e-3:.4g}")
+    print(f"port_c_pf = {network['c_port'] * 1e12:.4g}")
+    print(f"port_pole_mhz = {1e-6 / (2 * math.pi * network['r_port'] * network['c_port']):.4g}")
+    for vctrl, pump in measured["pump"].items():
+        tag = f"{round(vctrl * 100):d}"
+        print(f"icp_up_{tag}_ua = {pump['up'] * 1e6:.4g}")
+        print(f"icp_dn_{tag}_ua = {pump['dn'] * 1e6:.4g}")
+        print(f"pump_c_out_{tag}_ff = {pump['c_out'] * 1e15:.4g}")
+    print(f"pfd_clock_to_q_ps = {pfd['clock_to_q'] * 1e12:.4g}")
+    print(f"pfd_reset_pulse_ps = {pfd['pulse'] * 1e12:.4g}")
+
+    # LINEAR LOOP
+    print("run: linear loop from the block measurements, model")
+    for name, reason in measured["missed"].items():
+        print(f"model: no band locks the case {name}, {reason}", file=sys.stderr)
+    print(f"unlocked_cases = {len(measured['missed'])}")
+    for name, (band, vctrl, kvco) in measured["lock"].items():
+        case = linear_case(measured["pump"], network, kvco, vctrl)
+        print(f"case_{name}_band = {band}")
+        print(f"case_{name}_vctrl_v = {vctrl:.4f}")
+        print(f"case_{name}_kvco_mhz_v = {kvco * 1e-6:.4g}")
+        print(f"case_{name}_icp_ua = {case['icp'] * 1e6:.4g}")
+        print(f"bandwidth_mhz = {case['unity'] * 1e-6:.4g}")
+        print(f"phase_margin_deg = {case['margin']:.4g}")
+
+    for bank, frequency in sorted(measured["ilfd"].items()):
+        print(f"f_ilfd_bank{bank}_ghz = {frequency * 1e-9:.6g}")
+
+
+def print_leakage(measured):
+    network, pump = measured["network"], measured["pump"]
+    capacitance = (sum(network["filter"][name] for name in ("c1", "c2", "c3"))
+                   + network["c_port"] + pump_capacitance(pump))
+    found = wake_figures.leakage_drift(measured["leakage"], capacitance, STANDBY)
+    for level, currents in measured["leakage"].items():
+        tag = round(level * 100)
+        for block, current in currents.items():
+            print(f"leak_{block}_{tag}_na = {current * 1e9:.4g}")
+        print(f"leak_{tag}_na = {found['totals'][level] * 1e9:.4g}")
+    print(f"leak_na = {found['worst'] * 1e9:.4g}")
+    print(f"standby_drift_mv = {abs(found['drift']) * 1e3:.4g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Behavioural loop from block runs at one corner.")
     parser.add_argument("--loop", action="store_true",
@@ -908,55 +1064,33 @@ def main(argv=None):
             loop_bench(folder, corner)
             print(f"cpu_s = {child_cpu():.0f}")
             return 0
-        if moved_temperature(corner):
-            raise BenchError(f"{env('SIGNOFF_TEMP')} C is not the corner's own temperature; only "
-                             "relock_us is asked for there, and the relock run is not built yet")
+        # At the relock row's temperature the bench adds the standby leakage
+        # and a standby and wake to each cold start. Where that temperature is
+        # not the corner's own, only the relock figures are printed, since the
+        # other rows are judged at the corner's own temperature.
+        hot = float(env("SIGNOFF_TEMP")) == relock_temperature()
+        moved = moved_temperature(corner)
+        if moved and not hot:
+            raise BenchError(f"{env('SIGNOFF_TEMP')} C is not the corner's own temperature, "
+                             "and no row of this bench asks for it")
         write_spiceinit(folder)
         print("run: block measurements, schematic")
-        measured = measure_blocks(folder, PRESETS[corner])
-
-        # BLOCK FIGURES
-        network, pfd = measured["network"], measured["pfd"]
-        for name, value in network["filter"].items():
-            scale = 1e-3 if name.startswith("r") else 1e12
-            print(f"{name}_{'kohm' if name.startswith('r') else 'pf'} = {value * scale:.4g}")
-        print(f"port_r_kohm = {network['r_port'] * 1e-3:.4g}")
-        print(f"port_c_pf = {network['c_port'] * 1e12:.4g}")
-        print(f"port_pole_mhz = {1e-6 / (2 * math.pi * network['r_port'] * network['c_port']):.4g}")
-        for vctrl, pump in measured["pump"].items():
-            tag = f"{round(vctrl * 100):d}"
-            print(f"icp_up_{tag}_ua = {pump['up'] * 1e6:.4g}")
-            print(f"icp_dn_{tag}_ua = {pump['dn'] * 1e6:.4g}")
-            print(f"pump_c_out_{tag}_ff = {pump['c_out'] * 1e15:.4g}")
-        print(f"pfd_clock_to_q_ps = {pfd['clock_to_q'] * 1e12:.4g}")
-        print(f"pfd_reset_pulse_ps = {pfd['pulse'] * 1e12:.4g}")
-
-        # LINEAR LOOP
-        print("run: linear loop from the block measurements, model")
-        for name, reason in measured["missed"].items():
-            print(f"model: no band locks the case {name}, {reason}", file=sys.stderr)
-        print(f"unlocked_cases = {len(measured['missed'])}")
-        for name, (band, vctrl, kvco) in measured["lock"].items():
-            case = linear_case(measured["pump"], network, kvco, vctrl)
-            print(f"case_{name}_band = {band}")
-            print(f"case_{name}_vctrl_v = {vctrl:.4f}")
-            print(f"case_{name}_kvco_mhz_v = {kvco * 1e-6:.4g}")
-            print(f"case_{name}_icp_ua = {case['icp'] * 1e6:.4g}")
-            print(f"bandwidth_mhz = {case['unity'] * 1e-6:.4g}")
-            print(f"phase_margin_deg = {case['margin']:.4g}")
-
-        for bank, frequency in sorted(measured["ilfd"].items()):
-            print(f"f_ilfd_bank{bank}_ghz = {frequency * 1e-9:.6g}")
+        measured = measure_blocks(folder, PRESETS[corner], cases=not moved)
+        network = measured["network"]
+        if hot:
+            measured["leakage"] = standby_leakage(folder, PRESETS[corner], measured["lock"]["centre"][0])
+        if not moved:
+            print_blocks(measured)
 
         # COLD START AND RANDOM JITTER
         # The three cold starts and the noise budget run side by side. The
         # specification states random jitter at the typical corner alone.
         rtl = compile_rtl(folder)
         with ThreadPoolExecutor(2) as lanes:
-            starts = lanes.submit(lambda: [coldstart(folder, measured, rtl, phase)
+            starts = lanes.submit(lambda: [coldstart(folder, measured, rtl, phase, wake=hot)
                                            for phase in START_PHASES])
             budget = None
-            if corner == "tt" and float(env("SIGNOFF_TEMP")) == 25:
+            if corner == "tt" and not moved:
                 band, vctrl, kvco = measured["lock"]["centre"]
                 case = linear_case(measured["pump"], network, kvco, vctrl)
                 budget = lanes.submit(noise.jitter_budget, folder / "noise", {
@@ -966,15 +1100,30 @@ def main(argv=None):
             starts = starts.result()
             budget = budget and budget.result()
 
-        print("run: cold start, behavioural loop with the logic, model")
-        for phase, start in zip(START_PHASES, starts):
-            tag = round(phase * 100)
-            print(f"coldstart_{tag}_pump_us = {start['enable'] * 1e6:.4g}")
-            print(f"coldstart_{tag}_locked_us = {start['locked'] * 1e6:.4g}")
-            print(f"coldstart_{tag}_band = {start['band']}")
-            print(f"coldstart_{tag}_error_ps = {start['settled'] * 1e12:.3g}")
-            print(f"coldstart_{tag}_drift_ps = {start['drift'] * 1e12:.3g}")
-        print(f"coldstart_us = {max(start['settle'] for start in starts) * 1e6:.4g}")
+        if not moved:
+            print("run: cold start, behavioural loop with the logic, model")
+            for phase, start in zip(START_PHASES, starts):
+                tag = round(phase * 100)
+                print(f"coldstart_{tag}_pump_us = {start['enable'] * 1e6:.4g}")
+                print(f"coldstart_{tag}_locked_us = {start['locked'] * 1e6:.4g}")
+                print(f"coldstart_{tag}_band = {start['band']}")
+                print(f"coldstart_{tag}_error_ps = {start['settled'] * 1e12:.3g}")
+                print(f"coldstart_{tag}_drift_ps = {start['drift'] * 1e12:.3g}")
+            print(f"coldstart_us = {max(start['settle'] for start in starts) * 1e6:.4g}")
+
+        if hot:
+            print_leakage(measured)
+            print(f"run: cold start, {STANDBY * 1e6:.0f} us of standby and wake, "
+                  "behavioural loop with the logic, model")
+            for phase, start in zip(START_PHASES, starts):
+                tag, wake = round(phase * 100), start["wake"]
+                print(f"relock_{tag}_droop_mv = {wake['droop'] * 1e3:.4g}")
+                print(f"relock_{tag}_pump_us = {wake['enable'] * 1e6:.4g}")
+                print(f"relock_{tag}_start_error_ps = {wake['start_error'] * 1e12:.4g}")
+                print(f"relock_{tag}_locked_us = {wake['locked'] * 1e6:.4g}")
+                print(f"relock_{tag}_error_ps = {wake['settled'] * 1e12:.3g}")
+                print(f"relock_{tag}_drift_ps = {wake['drift'] * 1e12:.3g}")
+            print(f"relock_us = {max(start['wake']['settle'] for start in starts) * 1e6:.4g}")
 
         if budget:
             print("run: noise estimate from .noise at bias points and impulse sensitivity, model")

@@ -172,6 +172,11 @@ Model bench
 - **Attempt 2, the port on the running VCO: 27.8%.** The varactors under the oscillation's swing take more charge for a step of vctrl than at rest. The port is now fitted to the current that a 20 mV step draws from the running VCO (measure.blocks.port_step), which gave 1.48 to 1.56 kΩ into 1.30 to 1.35 pF at tt. The lag then agreed within 3.5%, but the kick rose to 23.2% and the ramp stayed at 27.8% (scratch run of the bench's functions on the same transistor record). The phase error showed the model's VCO about 25 MHz fast of the transistor loop's: over 20 cycles the model's error fell 48 ps further.
 - **Attempt 3, a warm VCO and the pump's output capacitance: 20.2%.** The model's VCO points last 1.4 ns, inside the HBTs' and the bias's warm-up. One 10 ns run at the preset now gives the warm frequency, and every short point takes its offset (−18.9 MHz at tt). The pump's own output capacitance, 150 fF at vctrl 0.43 to 0.77 V from an AC run of the enabled pump with both switches off, now sits beside C2 in the model and in the linear loop. On the same transistor record the parts read kick 18.8%, ramp 20.2%, gain 4.4%, lag 3.6% and phase 6.1%. What is left is a vctrl that the transistors raise by about 12 mV a cycle from the fourth cycle on, against 6 to 8 mV in the model, at equal phase errors. Its cause is not shown yet. One candidate is the pump's enable, 0.32 ns before the first compared edge in the transistor run, whose settling a pump model of static currents does not carry. The bench's figures at the three corners are in the pending list.
 - **Noise budget lost the ILFD's devices.** With the extracted ILFD the model bench at tt stopped with "no device under xilfd.xm3a", because the noise budget grouped the ILFD's noise by schematic device names, and the extraction names every finger apart (X0, X1 and so on). In the CI run of 940d574 it had already passed its 15-minute limit on the loaded machine before reaching that point. The groups are now found by each device's gate and channel nets in the cell's netlist, which gives the same 14 tail devices on the schematic and 23 fingers on the extracted cell, and the bench's limit is 30 minutes. A standalone run at tt then took 795 s of CPU and gave 0.635 ps.
+- **Feedback phase kept through a divider stop.** For the relock run the phase model's feedback phase stopped while div_en was low and went on from the same point on release, where the real dividers restart from their reset state at a fixed delay after the release. While the dividers are stopped the phase is now pulled to the nearest point at phase0 of a cycle, which is where it sits from the start of a cold start, so cold starts keep their start phase.
+- **Held phase rang under trapezoidal steps.** The first hold pulled with the start pin's conductance, a time constant near 1 ps, and under the 0.64 ns steps of the standby the phase rang by about ±0.008 of a cycle from step to step around its rest point, which for phase0 = 0 toggled the feedback output at every step. The hold now settles in about 1 ns.
+- **Dividers released at a coarse time point.** While the pump is off the phase model only bounds its step to 0.4 of a reference cycle, so in the first relock runs the dividers restarted at whatever time point followed the logic's edge, up to 0.64 ns late. The fine steps now cover the eight-cycle wake as well (vco_en high while div_en is low).
+- **PFD blind through the wake.** The pump's enable gated the PFD's inputs, so at the wake the model's PFD saw nothing until the pump came on and then compared the first feedback edge with the next reference edge. The real PFD sees the reference through the standby and holds UP when the pump is enabled, so the first correction can have the other sign. The PFD's inputs now open with the wake, and the pump's current is gated by its enable, which also keeps a flop left set at the standby's entry from pumping through it. The cold starts moved by up to 0.3 µs with this change, within the spread of their three start phases (scratch runs, hand values for the blocks).
+- **Logic outputs 1 ns after the clock edge.** d_cosim's output delay defaults to 1 ns, so in the model every logic output, div_en among them, comes about 1.3 ns after the reference edge. With a 20 ps delay ngspice printed "time reversal in Icarus Shim VPI" twice in a cold start and still ended normally. The delay stays at its default, the three reset states span the first feedback edge's delay over a whole cycle, and the bench now fails a loop run whose log holds that error.
 
 Transistor loop
 ---------------

@@ -72,17 +72,47 @@ model/vcoilfd.va holds the VCO, the ILFD and the dividers as one phase at the fe
 
 - The VCO frequency is the measured band frequency at 0.6 V, from the 1/f² fit over the code, plus the measured curve of the band for 15 GHz scaled by (f/f₁₅)³.
 - The ILFD's free-running frequency follows the same 1/f² fit over its bank. With the VCO on, the ILFD follows the VCO within its locking range and otherwise runs at the mean beat frequency of Adler's equation, so a far band is counted at a pulled frequency between the two.
-- The phase is a ramp, not a quadrature pair, so the trapezoidal rule adds no frequency error. The model also makes the reference, and bounds its own step so that a time point lands 0.5 ps after each rising edge while the pump is enabled.
+- The phase is a ramp, not a quadrature pair, so the trapezoidal rule adds no frequency error. The model also makes the reference, and bounds its own step so that a time point lands 0.5 ps after each rising edge while the pump is enabled or the logic wakes.
 - It gives the feedback lateness as a voltage (in ns), which the bench samples once a reference cycle.
+- While div_en or ilfd_en is low the dividers sit in their reset state, so the feedback phase is held at phase0 of a cycle and restarts from there on release.
 
 Left out of the model: the ILFD's phase shift inside its locking range (estimated at about 2 ps at the feedback for a 10 MHz step at 5 GHz), the VCO's amplitude and the HBTs' warm-up (about +7 MHz over 4 ns at tt, common to every VCO point). The locking range is the plan's 8% of the ILFD's centre, not a measured figure. The tail trim is taken at its longest: peak_hi rises 20 ns after the sixth unit is on.
 
 Cold start
 ----------
 
-The deck holds the phase model, the port network as a plain R and C, the filter of measured R and C, a behavioural pump whose currents follow the measured lines against vctrl, the preset as measured conductances to its measured voltage, and XSPICE logic for the reference prescaler, the gated feedback prescaler (fbcount), the PFD with the measured delays, and a lock detector that samples the pump pulses 50 ps past the reset pulse. The RTL (rtl/*.sv, compiled by iverilog) runs through d_cosim with every bridge delay set. The pump's enable also gates the PFD's inputs, which saves time points during calibration, and the logic reads phase_bad only once the pump is on.
+The deck holds the phase model, the port network as a plain R and C, the filter of measured R and C, a behavioural pump whose currents follow the measured lines against vctrl, the preset as measured conductances to its measured voltage, and XSPICE logic for the reference prescaler, the gated feedback prescaler (fbcount), the PFD with the measured delays, and a lock detector that samples the pump pulses 50 ps past the reset pulse. The RTL (rtl/*.sv, compiled by iverilog) runs through d_cosim with every bridge delay set, and d_cosim's own output delay at its default of 1 ns, since a shorter one made the logic see time run backwards. The PFD's inputs are closed while the logic calibrates, which saves time points, and the logic reads phase_bad only once the pump is on. They open with the pump's enable or with a wake, and the pump's current is gated by its enable.
 
 The run starts with the filter discharged and releases rst_n at 20 ns. The cold start is the time from that release until the feedback lateness stays within 20 ps of its settled value, the mean of the last 20 reference cycles. The bench fails when that mean moves by more than 1 ps against the 20 cycles before it. Three start phases of the feedback (0, 1/3 and 2/3 of a cycle) are run and the worst is printed.
+
+Standby and relock
+------------------
+
+The relock row is judged at 125 °C at every corner. At slow that is the corner's own temperature, so the normal run of the bench adds the standby leakage and a standby and wake to each cold start. At tt and fast signoff makes an extra run at 125 °C, in which the bench measures the blocks of the centre band only, then the leakage and the three runs below, and prints only the leakage and relock figures, because every other row is judged at the corner's own temperature.
+
+The leakage comes from one operating point at each of 0.43, 0.6 and 0.77 V. The pump (enable, up and down low, preset open) sits on sources at its output and C1 node, the filter on sources at its three nodes, and the VCO on a source at vctrl, with the enables of the VCO, ILFD, buffer and first divider low. Each source's current is what its block pushes into the node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - leak_pump_43_na, leak_filter_43_na, leak_port_43_na
+     - each block's current into the vctrl nodes at 0.43 V (likewise at 0.6 and 0.77 V)
+   * - leak_43_na
+     - their sum at 0.43 V
+   * - leak_na
+     - the largest sum in magnitude, own row standby_leakage (at most 10 nA at 125 °C)
+   * - standby_drift_mv
+     - that sum over 100 µs on C1, C2, C3, the control port and the pump's output capacitance
+
+The kit's rppd and cap_cmim models carry no DC leakage, so the filter reads zero. In the loop deck each block's leakage is a line in vctrl through the three levels, at vcp for the pump and the filter and at the varactor node for the port, and it replaces the pump's tri-state leakage of the pump run.
+
+Each cold start then goes on. The standby input rises at 32 µs, where the cold start has been judged, and falls 10 µs later. While it is high the leakage is scaled by ten, so vctrl moves by the charge of the full 100 µs in a tenth of the time. A run of the full 100 µs at tt (scratch run of the bench's functions, hand values for the blocks) read a relock of 0.352 µs and a droop of 4.78 mV, against 0.355 µs and 4.67 mV shortened, and took 50 s of CPU against 28 s.
+
+The logic wakes by its own sequence. The tails come on, the dividers are released eight clk_ref8 cycles later on a reference edge, and the pump is enabled on the same edge. The VCO restarts on its curve at the drooped vctrl. The dividers' reset phase is not measured here, so the three start phases of the cold start (0, 1/3 and 2/3 of a cycle) serve as three reset states, which spread the first feedback edge over a whole cycle. The warm-up of the VCO's HBTs after the tail returns (about 5 ns) is left out, as it is in the cold start.
+
+relock_us is the time from the fall of the standby input until the feedback lateness stays within 20 ps of its settled value, so it includes the input synchroniser and the eight-cycle wake. The settled value is the mean of the last 20 reference cycles of an 8 µs window after the release, and the bench fails when it moves by more than 1 ps against the 20 cycles before. The run also fails when the loop is not locked as the standby starts, when the band after the wake differs from the one before, or when the logic does not report lock again. The worst of the three runs is printed, and for each the droop of vctrl from the pump's disable to its enable (relock_0_droop_mv), the pump's enable after the release, the first compared error, the time of the lock flag, and the settled error and its drift.
 
 Against the transistors
 -----------------------

@@ -32,12 +32,14 @@ module vcoilfd(vvar, band3, band2, band1, band0, bank3, bank2, bank1, bank0,
     // REFERENCE AND OUTPUTS
     parameter real fref = 625e6 from (0:inf);
     parameter real tref = 0.2e-9;                   // first rising reference edge
-    parameter real phase0 = 0;                      // feedback start phase in cycles
+    parameter real phase0 = 0;                      // feedback phase of the reset state, in cycles
     parameter real sharp = 20 from (0:inf);
     parameter real late = 0.5e-12 from (0:inf);     // time point after each rising edge
+    parameter real holdrate = 1 from (0:inf);       // 1e-9 over the hold's time constant
 
     real level, band, bank, v, fband, fv, fi, fl, detune, fout, ffb, fraction;
-    real reference, to_ref, to_fb, bound, lag;
+    real reference, to_ref, to_fb, bound, lag, held;
+    integer running;
 
     analog begin
         level = 0.5 * V(vdd);
@@ -62,7 +64,8 @@ module vcoilfd(vvar, band3, band2, band1, band0, bank3, bank2, bank1, bank0,
                 fout = fv / 3 - (detune > 0 ? 1 : -1) * sqrt(detune * detune - fl * fl);
         end else
             fout = fi;
-        ffb = (V(ilfd_en) > level && V(div_en) > level) ? fout / ndiv : 0;
+        running = V(ilfd_en) > level && V(div_en) > level;
+        ffb = running ? fout / ndiv : 0;
 
         // PHASE IN FEEDBACK CYCLES
         // A ramp, not a quadrature pair, so that trapezoidal steps add no
@@ -70,6 +73,16 @@ module vcoilfd(vvar, band3, band2, band1, band0, bank3, bank2, bank1, bank0,
         I(phase) <+ 1e-9 * (ddt(V(phase)) - ffb);
         if ($abstime <= 0)
             I(phase) <+ 1e3 * (V(phase) - phase0);
+
+        // DIVIDERS STOPPED
+        // A stopped divider chain sits in its reset state, so the phase is
+        // pulled to the nearest point at phase0 of a cycle and restarts from
+        // there on release. The pull settles in about 1 ns, since a stiffer
+        // one rings under trapezoidal steps of half a nanosecond.
+        if (!running) begin
+            held = V(phase) - phase0;
+            I(phase) <+ holdrate * (held - floor(held + 0.5));
+        end
 
         // STEP CONTROL
         // The digital side sees each input only at time points, so with fine
