@@ -1043,9 +1043,9 @@ def print_leakage(measured):
     for level, currents in measured["leakage"].items():
         tag = round(level * 100)
         for block, current in currents.items():
-            print(f"leak_{block}_{tag}_na = {current * 1e9:.4g}")
-        print(f"leak_{tag}_na = {found['totals'][level] * 1e9:.4g}")
-    print(f"leak_na = {found['worst'] * 1e9:.4g}")
+            print(f"leak_{block}_{tag}_na = {current * 1e9:.3f}")
+        print(f"leak_{tag}_na = {found['totals'][level] * 1e9:.3f}")
+    print(f"leak_na = {found['worst'] * 1e9:.3f}")
     print(f"standby_drift_mv = {abs(found['drift']) * 1e3:.4g}")
 
 
@@ -1117,6 +1117,7 @@ def main(argv=None):
                   "behavioural loop with the logic, model")
             for phase, start in zip(START_PHASES, starts):
                 tag, wake = round(phase * 100), start["wake"]
+                print(f"relock_{tag}_us = {wake['settle'] * 1e6:.4g}")
                 print(f"relock_{tag}_droop_mv = {wake['droop'] * 1e3:.4g}")
                 print(f"relock_{tag}_pump_us = {wake['enable'] * 1e6:.4g}")
                 print(f"relock_{tag}_start_error_ps = {wake['start_error'] * 1e12:.4g}")
