@@ -706,7 +706,7 @@ def loop_deck(measured, phase0, control, stop, vctrl0=0.0, scale=1):
     preset = pump[V_PRESET]
     plant = " ".join(f"{name}={value:.9g}" for name, value in plant_parameters(measured).items())
     analog = ("band3 band2 band1 band0 ilfd_bank3 ilfd_bank2 ilfd_bank1 ilfd_bank0 "
-              "vco_en ilfd_en div_en cp_en vctrl_preset up dn locked fine")
+              "vco_en ilfd_en div_en cp_en vctrl_preset up_pump dn_pump locked fine")
     filter_values = network["filter"]
     return f"""vielock model, behavioural loop
 .param vdd = {float(env('SIGNOFF_VDD')):.4g}
@@ -747,6 +747,9 @@ afb_gate [fbd fine] fb_pfd enable
 aup one ref NULL pfd_reset up NULL flop
 adn one fb_pfd NULL pfd_reset dn NULL flop
 apfd_reset [up dn] pfd_reset reset_gate
+* the pump's switches follow its enable
+apump_up [up cp_en] up_pump enable
+apump_dn [dn cp_en] dn_pump enable
 
 
 * LOCK DETECTOR
@@ -764,8 +767,8 @@ abad_set [up_late dn_late] bad_set either
 abad bad_set lock_clr one NULL NULL phase_bad NULL hold
 
 * PUMP AND PRESET
-bpump 0 vcp i = (({up0:.6e} + {up1:.6e} * v(vcp)) * v(up_a)
-+ - ({dn0:.6e} + {dn1:.6e} * v(vcp)) * v(dn_a)) * v(cp_en_a) / {{vdd}} / {{vdd}} + {leak:.4e}
+bpump 0 vcp i = (({up0:.6e} + {up1:.6e} * v(vcp)) * v(up_pump_a)
++ - ({dn0:.6e} + {dn1:.6e} * v(vcp)) * v(dn_pump_a)) / {{vdd}} + {leak:.4e}
 bpreset 0 vcp i = v(vctrl_preset_a) / {{vdd}} * {preset['preset_out'][0]:.5e}
 + * ({preset['preset_out'][1]:.5f} - v(vcp))
 bpreset_hold 0 zero i = v(vctrl_preset_a) / {{vdd}} * {preset['preset_hold'][0]:.5e}

@@ -108,7 +108,7 @@ The leakage comes from one operating point at each of 0.43, 0.6 and 0.77 V. The 
 
 The kit's rppd and cap_cmim models carry no DC leakage, so the filter reads zero. In the loop deck each block's leakage is a line in vctrl through the three levels, at vcp for the pump and the filter and at the varactor node for the port, and it replaces the pump's tri-state leakage of the pump run.
 
-Each cold start then goes on. The standby input rises at 32 µs, where the cold start has been judged, and falls 10 µs later. While it is high the leakage is scaled by ten, so vctrl moves by the charge of the full 100 µs in a tenth of the time. A run of the full 100 µs at tt (scratch run of the bench's functions, hand values for the blocks) read a relock of 0.352 µs and a droop of 4.78 mV, against 0.355 µs and 4.67 mV shortened, and took 50 s of CPU against 28 s.
+Each cold start then goes on. The standby input rises at 32 µs, where the cold start has been judged, and falls 10 µs later. While it is high the leakage is scaled by ten, so vctrl moves by the charge of the full 100 µs in a tenth of the time. A run of the full 100 µs at tt (scratch run of the bench's functions, hand values for the blocks) read a relock of 0.8642 µs and a droop of 5.150 mV from reset phase 0, against 0.8674 µs and 5.044 mV shortened, and took 42 s of CPU against 30 s.
 
 The logic wakes by its own sequence. The tails come on, the dividers are released eight clk_ref8 cycles later on a reference edge, and the pump is enabled on the same edge. The VCO restarts on its curve at the drooped vctrl. The dividers' reset phase is not measured here, so the three start phases of the cold start (0, 1/3 and 2/3 of a cycle) serve as three reset states, which spread the first feedback edge over a whole cycle. The warm-up of the VCO's HBTs after the tail returns (about 5 ns) is left out, as it is in the cold start.
 
