@@ -70,7 +70,7 @@ REF_EDGE = 0.2e-9            # first rising reference edge of the model
 STANDBY = 100e-6
 STANDBY_SHORTENED = 10e-6    # simulated, with the leakage scaled up to match
 STANDBY_START = COLDSTART_STOP
-RELOCK_STOP = 8e-6           # after the release
+RELOCK_STOP = 4e-6           # after the release
 LEAK_LEVELS = (LOCK_WINDOW[0], V_PRESET, LOCK_WINDOW[1])
 
 

@@ -112,7 +112,7 @@ Each cold start then goes on. The standby input rises at 32 µs, where the cold 
 
 The logic wakes by its own sequence. The tails come on, the dividers are released eight clk_ref8 cycles later on a reference edge, and the pump is enabled on the same edge. The VCO restarts on its curve at the drooped vctrl. The dividers' reset phase is not measured here, so the three start phases of the cold start (0, 1/3 and 2/3 of a cycle) serve as three reset states, which spread the first feedback edge over a whole cycle. The warm-up of the VCO's HBTs after the tail returns (about 5 ns) is left out, as it is in the cold start.
 
-relock_us is the time from the fall of the standby input until the feedback lateness stays within 20 ps of its settled value, so it includes the input synchroniser and the eight-cycle wake. The settled value is the mean of the last 20 reference cycles of an 8 µs window after the release, and the bench fails when it moves by more than 1 ps against the 20 cycles before. The run also fails when the loop is not locked as the standby starts, when the band after the wake differs from the one before, or when the logic does not report lock again. The worst of the three runs is printed, and for each the droop of vctrl from the pump's disable to its enable (relock_0_droop_mv), the pump's enable after the release, the first compared error, the time of the lock flag, and the settled error and its drift.
+relock_us is the time from the fall of the standby input until the feedback lateness stays within 20 ps of its settled value, so it includes the input synchroniser and the eight-cycle wake. The settled value is the mean of the last 20 reference cycles of a 4 µs window after the release, and the bench fails when it moves by more than 1 ps against the 20 cycles before. The run also fails when the loop is not locked as the standby starts, when the band after the wake differs from the one before, or when the logic does not report lock again. The worst of the three runs is printed, and for each the droop of vctrl from the pump's disable to its enable (relock_0_droop_mv), the pump's enable after the release, the first compared error, the time of the lock flag, and the settled error and its drift.
 
 Against the transistors
 -----------------------
