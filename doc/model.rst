@@ -108,9 +108,9 @@ The leakage comes from one operating point at each of 0.43, 0.6 and 0.77 V. The 
 
 The kit's rppd and cap_cmim models carry no DC leakage, so the filter reads zero. In the loop deck each block's leakage is a line in vctrl through the three levels, at vcp for the pump and the filter and at the varactor node for the port, and it replaces the pump's tri-state leakage of the pump run.
 
-Each cold start then goes on. The standby input rises at 32 µs, where the cold start has been judged, and falls 10 µs later. While it is high the leakage is scaled by ten, so vctrl moves by the charge of the full 100 µs in a tenth of the time. A run of the full 100 µs at tt (scratch run of the bench's functions, hand values for the blocks) read a relock of 0.8642 µs and a droop of 5.150 mV from reset phase 0, against 0.8674 µs and 5.044 mV shortened, and took 42 s of CPU against 30 s.
+Each cold start then goes on. The standby input rises at 32 µs, where the cold start has been judged, and falls 10 µs later. While it is high the leakage is scaled by ten, so vctrl moves by the charge of the full 100 µs in a tenth of the time. A run of the full 100 µs at tt (scratch run of the bench's functions, hand values for the blocks) read a relock of 0.8706 µs and a droop of 4.778 mV from reset phase 0, against 0.8738 µs and 4.815 mV shortened, and took 50 s of CPU against 28 s.
 
-The logic wakes by its own sequence. The tails come on, the dividers are released eight clk_ref8 cycles later on a reference edge, and the pump is enabled on the same edge. The VCO restarts on its curve at the drooped vctrl. The dividers' reset phase is not measured here, so the three start phases of the cold start (0, 1/3 and 2/3 of a cycle) serve as three reset states, which spread the first feedback edge over a whole cycle. The warm-up of the VCO's HBTs after the tail returns (about 5 ns) is left out, as it is in the cold start.
+The logic wakes by its own sequence. The tails come on, the dividers are released eight clk_ref8 cycles later on a reference edge, and the pump is enabled on the same edge. In the model that edge reaches the dividers about 1 ns after the reference edge, through d_cosim's output delay. The VCO restarts on its curve at the drooped vctrl. The dividers' reset phase is not measured here, so the three start phases of the cold start (0, 1/3 and 2/3 of a cycle) serve as three reset states, which spread the first feedback edge over a whole cycle. The warm-up of the VCO's HBTs after the tail returns (about 5 ns) is left out, as it is in the cold start.
 
 relock_us is the time from the fall of the standby input until the feedback lateness stays within 20 ps of its settled value, so it includes the input synchroniser and the eight-cycle wake. The settled value is the mean of the last 20 reference cycles of a 4 µs window after the release, and the bench fails when it moves by more than 1 ps against the 20 cycles before. The run also fails when the loop is not locked as the standby starts, when the band after the wake differs from the one before, or when the logic does not report lock again. The worst of the three runs is printed, and for each the droop of vctrl from the pump's disable to its enable (relock_0_droop_mv), the pump's enable after the release, the first compared error, the time of the lock flag, and the settled error and its drift.
 
