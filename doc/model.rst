@@ -114,6 +114,61 @@ The logic wakes by its own sequence. The tails come on, the dividers are release
 
 relock_us is the time from the fall of the standby input until the feedback lateness stays within 20 ps of its settled value, so it includes the input synchroniser and the eight-cycle wake. The settled value is the mean of the last 20 reference cycles of a 4 µs window after the release, and the bench fails when it moves by more than 1 ps against the 20 cycles before. The run also fails when the loop is not locked as the standby starts, when the band after the wake differs from the one before, or when the logic does not report lock again. The worst of the three runs is printed, and for each the droop of vctrl from the pump's disable to its enable (relock_0_droop_mv), the pump's enable after the release, the first compared error, the time of the lock flag, and the settled error and its drift.
 
+Figures of ``signoff sim signoff/vielock.toml model --corner CORNER --at temp=125 -j 1`` on commit e937abd, with the blocks on their schematics and the ILFD extracted. The leakage comes from transistor runs and the relock from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at 125 °C
+     - limit
+     - tt
+     - slow
+     - fast
+   * - net leakage, worst level (nA)
+     - ≤ 10
+     - 3.359
+     - 2.769
+     - 4.429
+   * - pump leakage at 0.43, 0.6, 0.77 V (nA)
+     -
+     - 3.264, 2.560, 1.854
+     - 2.764, 2.128, 1.487
+     - 4.019, 3.138, 2.308
+   * - drift over 100 µs at the worst level (mV)
+     -
+     - 4.103
+     - 3.082
+     - 6.005
+   * - droop in the relock runs (mV)
+     -
+     - 2.73
+     - 2.80 to 2.88
+     - 5.31 to 5.42
+   * - relock from reset phase 0, 1/3, 2/3 (µs)
+     -
+     - 1.245, 0.725, 0.2114
+     - 0.8146, 0.453, 0.2066
+     - 0.8722, 0.6242, 0.2146
+   * - relock, worst (µs)
+     - ≤ 2
+     - 1.245
+     - 0.8146
+     - 0.8722
+   * - first compared error after the wake (ps)
+     -
+     - −567.6, 499.0, −34.3
+     - −567.7, 499.0, −34.4
+     - −567.7, 498.9, −34.4
+   * - CPU of the run (s)
+     -
+     - 550
+     - 570
+     - 551
+
+The control port adds at most 0.41 nA (fast, 0.43 V) and the filter nothing. The runs were made while the machine carried a load of 16 to 18 on 8 cores, so the CPU times read high. By the files' times about four fifths of each run goes to the block runs (the VCO's warm point and its control port above all) and one fifth to the three loop runs. At slow the run at 125 °C is the corner's normal run, and signoff runs it once as the corner and once for the relock row.
+
+Reset phase 0 relocks slowest. Its first feedback edge comes with the release, about 0.57 ns ahead of the next reference edge, so the PFD starts from a large error. How close the transistor dividers come to that case depends on their reset state and delay, which this bench does not measure.
+
 Against the transistors
 -----------------------
 
