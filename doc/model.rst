@@ -165,7 +165,7 @@ Figures of ``signoff sim signoff/vielock.toml model --corner CORNER --at temp=12
      - 570
      - 551
 
-The control port adds at most 0.41 nA (fast, 0.43 V) and the filter nothing. The runs were made while the machine carried a load of 16 to 18 on 8 cores, so the CPU times read high. By the files' times about four fifths of each run goes to the block runs (the VCO's warm point and its control port above all) and one fifth to the three loop runs. At slow the run at 125 °C is the corner's normal run, and signoff runs it once as the corner and once for the relock row.
+The control port adds at most 0.41 nA (fast, 0.43 V) and the filter nothing. The runs were made while the machine carried a load of 16 to 18 on 8 cores, so the CPU times read high. By the files' times about four fifths of each run goes to the block runs (the VCO's warm point and its control port above all) and one fifth to the three loop runs. At slow the run at 125 °C is the corner's normal run, and ``signoff sim`` at slow ran it twice, once as the corner and once for the relock row.
 
 Reset phase 0 relocks slowest. Its first feedback edge comes with the release, about 0.57 ns ahead of the next reference edge, so the PFD starts from a large error. How close the transistor dividers come to that case depends on their reset state and delay, which this bench does not measure.
 
