@@ -175,7 +175,7 @@ Model bench
 - **Feedback phase kept through a divider stop.** For the relock run the phase model's feedback phase stopped while div_en was low and went on from the same point on release, where the real dividers restart from their reset state at a fixed delay after the release. While the dividers are stopped the phase is now pulled to the nearest point at phase0 of a cycle, which is where it sits from the start of a cold start, so cold starts keep their start phase.
 - **Held phase rang under trapezoidal steps.** The first hold pulled with the start pin's conductance, a time constant near 1 ps, and under the 0.64 ns steps of the standby the phase rang by about ±0.008 of a cycle from step to step around its rest point, which for phase0 = 0 toggled the feedback output at every step. The hold now settles in about 1 ns.
 - **Dividers released at a coarse time point.** While the pump is off the phase model only bounds its step to 0.4 of a reference cycle, so in the first relock runs the dividers restarted at whatever time point followed the logic's edge, up to 0.64 ns late. The fine steps now cover the eight-cycle wake as well (vco_en high while div_en is low).
-- **PFD blind through the wake.** The pump's enable gated the PFD's inputs, so at the wake the model's PFD saw nothing until the pump came on and then compared the first feedback edge with the next reference edge. The real PFD sees the reference through the standby and holds UP when the pump is enabled, so the first correction can have the other sign. The PFD's inputs now open with the wake, and the pump's current is gated by its enable, which also keeps a flop left set at the standby's entry from pumping through it. With this change the cold start from phase 0 went from 22.93 to 22.63 µs (scratch runs of the bench's functions, hand values for the blocks).
+- **PFD blind through the wake.** The pump's enable gated the PFD's inputs, so at the wake the model's PFD saw nothing until the pump came on and then compared the first feedback edge with the next reference edge. The real PFD sees the reference through the standby and holds UP when the pump is enabled, so the first correction can have the other sign. The PFD's inputs now open with the wake, and the pump's current is gated by its enable, which also keeps a flop left set at the standby's entry from pumping through it. With this change the cold start from phase 0 went from 22.93 to 22.63 µs in scratch runs of the bench's functions with hand values for the blocks, while the bench's worst of three phases read 23.12 µs at tt, 23.39 µs at slow and 22.80 µs at fast (``signoff sim signoff/vielock.toml model --corner CORNER -j 1``, commits 07b5b38 and e937abd, model), against 23.12, 23.36 and 22.80 µs before.
 - **Logic outputs 1 ns after the clock edge.** d_cosim's output delay defaults to 1 ns, so in the model every logic output, div_en among them, comes about 1.3 ns after the reference edge. With a 20 ps delay ngspice printed "time reversal in Icarus Shim VPI" twice in a cold start and still ended normally. The delay stays at its default, the three reset states span the first feedback edge's delay over a whole cycle, and the bench now fails a loop run whose log holds that error.
 
 Transistor loop
