@@ -42,6 +42,18 @@ VCO and buffer
 - **Drift rows at slow, compensation too weak for the new load.** In scratch runs with 1.2 ns windows, band 4 at slow, band 8 at tt and band 12 at fast fell 74, 46 and 14 MHz at 0.6 V from −40 to 125 °C. With the compensation group doubled (38 µm behind 472 fF) the drifts became −36, −15 and −19 MHz, so the group had been cancelling about 110, 61 and 33 MHz. Changing vcomp's slope did not help. RTC at 62 µm gave 95, 55 and 17 MHz, at 42 µm 80, 56 and 24 MHz, because vcomp then moves the group away from the steep part of its C-V curve. vmid 80 mV higher gave 67, 47 and 16 MHz. The group is now 30 µm behind 373 fF, 1.58 times its former size, and the fixed capacitor went from 80 to 72 fF to keep the bands in place. The scratch drifts became 26, 8 and −20 MHz. The vco bench (schematic) reads 0.489 to 0.785 V and 0.461 to 0.673 V at slow for the two drift cases, 0.477 to 0.760 V and 0.468 to 0.738 V at tt, and 0.435 to 0.726 V and 0.495 to 0.778 V at fast. 15 GHz now falls in bands 8, 5 and 12.
 - **Varactor channel stress at fast met as a side effect.** The larger compensation group adds loss to the tank, so its swing at fast, band 0, 0.9 V and −40 °C fell from 0.533 to 0.474 V (scratch runs), and vco_lv_stress reads 1.306 V at fast, 1.268 V at slow and 1.248 V at tt (vco bench, schematic). The same loss lowers the swing at tt, band 8 and 0.6 V from 0.388 to 0.361 V. The smallest tree swing at slow is 0.326 V.
 - **KVCO spread on the merged circuits (attempt 6).** With the circuit above, the vco bench (schematic) reads 20.96% at slow (band 5, 546 to 835 MHz/V), 13.76% at tt (band 8, 558 to 737 MHz/V) and 7.60% at fast (band 12). The figure depends on the window, because the ILFD at the fixed codes pulls the VCO. At tt the ILFD slips at the low end of band 8, and the points at 0.43 and 0.515 V keep falling (14.905 to 14.884 GHz at 0.43 V over 10 ns), so the spread reads 11.6% from 0.8 to 2 ns, 13.3% to 4 ns and 15.9% to 10 ns. With the former circuit the same points read 10.5%, 10.1% and 9.9%. The tank's lower swing narrows the ILFD's locking range, and we take this as the cause of the slips at tt. At slow the ILFD free-runs beside band 5, and the spread reads 12.6% over 1.2 ns and 15.6% over 5.2 ns, against 17.0% and 15.3% for band 4 with the former circuit, so the S-shaped curve at slow is unchanged at about ±15%. The bench now also prints the spread from the first 1.2 ns of the same runs (kvco_spread_early_pct), 11.57% at tt and 12.57% at slow, so that the drift of the figure shows in every run. The row stays pending at tt and slow.
+- **Band step ratio 1.331 at tt with the drawn ILFD as load.** The vco bench at tt (``signoff sim signoff/vielock.toml vco --corner tt -j 1`` on e42e1b3, schematic VCO with the extracted ILFD as load) puts 15 GHz in band 6, and the serving bands are 3 to 9. The largest step is 3 to 4 at 0.9 V (166.6 MHz), where bit 2 turns on and bits 0 and 1 turn off. The smallest is 7 to 8 at 0.3 V (125.2 MHz), where bit 3 turns on. We found three causes.
+
+  1. Equal capacitance steps scale with f³. The centres of the serving steps run from 14.43 GHz (9 to 10 at 0.3 V) to 15.57 GHz (3 to 4 at 0.9 V), so a perfect bank would already give a ratio of 1.26. About 7% of it is the varactor share, because every band runs about 2% higher at 0.9 V than at 0.3 V. The serving bands always span 14.5 to 15.5 GHz plus one step and the tuning range, so a floor of 1.21 to 1.27 remains at every corner, depending on where the bands fall.
+  2. The bank weights are close to binary. A least-squares fit of 1/f² against the four bits gives 1 : 2.06 : 4.06 : 8.14 at 0.3 V and 1 : 2.01 : 4.09 : 8.19 at 0.9 V, so the trim for the switches' off capacitance still holds within 2.5%.
+  3. Two loads change between neighbouring bands. M5 adds M4's 0.47 mA to the tail for bands 8 to 15, so the swing rises 33 mV at band 8, and a larger swing raises the frequency, more at 0.3 V than at 0.9 V. The bit 3 step reads 125.2 and 144.1 MHz at the two ends, against 133.1 and 137.8 MHz (6 to 7) and 128.9 and 135.0 MHz (8 to 9) beside it. The ILFD at the corner's codes is locked at band 3 and 0.9 V (15.65 GHz), still pulling in at band 4 and 0.9 V (15.48 GHz) and slipping at bands 7 and 8 at 0.3 V (14.75 and 14.63 GHz), from reruns of the bench's decks with the ILFD output probed over 1.2 ns. At 0.9 V the fit's residuals run from −1.6 to −4.5 MHz at bands 0 to 4 up to +15 and +20 MHz at bands 9 and 8, which is the shape of a load that depends on frequency. The bit 2 step at 0.9 V reads 8% above its neighbours at tt, but not at slow (157.8 against 163.6 and 143.7 MHz) or fast (147.5 against 150.5 and 141.1 MHz) in the sign-off run of e42e1b3, so it comes from the ILFD's lock edge at tt and not from the bit 2 capacitor.
+
+  At fast the serving bands are 7 to 13. There the bit 3 step at 0.9 V is the largest (142.0 MHz) and the smallest steps are near 14.4 GHz at 0.3 V (107.9 MHz), with the bit 2 step (11 to 12) a few MHz above them. A trim of the bank therefore pulls the two corners apart. A smaller bit 2 step helps tt and lowers the smallest step at fast, and a smaller bit 3 step helps fast and lowers the smallest step at tt.
+- **Band step ratio, attempts at tt and fast.** Attempts 1 and 2 ran a copy of the vco bench that stops after the 32 end points, on the tt run's netlist with the bank edited (scratch runs, schematic VCO with the extracted ILFD as load). Attempt 3 ran the vco bench itself.
+
+  1. Bit 2 capacitors from 5.42 to 5.37 µm (1.8% less area). The bit 2 steps fell by 10 to 12 MHz and the bit 3 step rose by 11 to 12 MHz. The ratio read 1.209 at tt (128.8 to 155.7 MHz, the largest now the bit 3 step at 0.9 V) and 1.484 at fast (103.6 to 153.7 MHz, the bit 2 step 11 to 12 at 0.3 V against the bit 3 step at 0.9 V).
+  2. Bit 2 at 5.39 µm, bit 3 at 7.67 µm and M4 at 20 µm instead of 30 µm, so that the tail steps by 0.31 mA at band 8. The swing step at band 8 fell from 33 to 20 mV at tt, but the bit 3 step rose at both ends (by 8.8 and 5.8 MHz at tt, 7.8 and 5.4 MHz at fast), so its spread between the ends shrank by 3 MHz only. The ratio read 1.265 at tt (126.1 to 159.5 MHz) and 1.370 at fast (107.6 to 147.4 MHz, the bit 2 step 11 to 12 at 0.3 V against the bit 3 step at 0.9 V).
+  3. From the shifts of attempt 2 at both corners, bit 3 went on to 7.64 µm (1.3% less area than before the attempts), with bit 2 at 5.39 µm and M4 at 20 µm. A bit 3 step about 0.07 steps smaller balances the two corners, because the smallest step at tt and the largest at fast are both bit 3 steps. The vco bench (schematic VCO with the extracted ILFD as load) read 1.280 at tt (124.6 to 159.5 MHz, ``signoff sim signoff/vielock.toml vco --corner tt -j 1``), 1.189 at slow (141.0 to 167.6 MHz, the same command) and 1.283 at fast (107.4 to 137.8 MHz). At fast the command stopped at its 25-minute limit on a loaded machine after the end points, so the bench script was run again by hand with the environment that signoff gives it, and it read 1.283 again (1230 s of CPU). 15 GHz stays in bands 6, 3 and 10. Every other VCO row stays on the same side of its limit. At tt KVCO spread went from 13.43 to 13.41%, the drift rows moved by less than 0.008 V and the tank swing fell from 0.337 to 0.327 V with the smaller tail step. At slow and fast KVCO spread reads 19.95% and 8.64% and the varactor stress 1.268 and 1.342 V, against 19.9%, 8.5%, 1.268 V and 1.342 V in the CI run of 940d574. The margin to 1.3 is about 1.5% at tt and fast, against a scatter of a few MHz from the ILFD's beat, so a later change of the ILFD load or codes can break the row again.
 
 ILFD and peak detector
 ----------------------

@@ -82,12 +82,12 @@ C {lab_pin.sym} 700 560 0 0 {name=l34 sig_type=std_logic lab=en}
 C {lab_pin.sym} 740 590 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 740 560 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {wide so en alone biases it, keeps M2 below 1.32 V, off when en is low} 760 510 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 560 0 0 {name=M4 l=1u w=30u ng=30 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 560 0 0 {name=M4 l=1u w=20u ng=20 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1100 530 0 0 {name=l361 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 1060 560 0 0 {name=l362 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1100 590 0 0 {name=l363 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 560 0 0 {name=l364 sig_type=std_logic lab=vss}
-T {0.47 mA more for bands 8 to 15, where the tank is lossier, and less swing on the varactors at the low codes} 1120 510 0 0 0.15 0.15 {}
+T {0.31 mA more for bands 8 to 15, where the tank is lossier, kept small because the swing step at band 8 shifts the band step into it} 1120 510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 560 0 0 {name=M5 l=0.13u w=20u ng=10 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1460 530 0 0 {name=l365 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1420 560 0 0 {name=l366 sig_type=std_logic lab=band3}
@@ -343,11 +343,11 @@ C {lab_pin.sym} 1780 2240 0 0 {name=l120 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 1820 2270 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 2240 0 0 {name=l122 sig_type=std_logic lab=vss}
 T {small inverter, static load} 1840 2190 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2520 0 0 {name=CB2 w=5.42e-6 l=5.42e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2520 0 0 {name=CB2 w=5.39e-6 l=5.39e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2490 0 0 {name=l123 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 2550 0 0 {name=l124 sig_type=std_logic lab=bankp2}
-T {bit 2, trimmed to four steps of bit 0} 40 2470 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 360 2520 0 0 {name=CC2 w=5.42e-6 l=5.42e-6 model=cap_cmim m=1 spiceprefix=X}
+T {bit 2, 1% under four steps of bit 0, because the ILFD load stretches its step at the top of the range at tt} 40 2470 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 360 2520 0 0 {name=CC2 w=5.39e-6 l=5.39e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 360 2490 0 0 {name=l125 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 360 2550 0 0 {name=l126 sig_type=std_logic lab=bankn2}
 T {matches CB2} 400 2470 0 0 0.15 0.15 {}
@@ -385,11 +385,11 @@ C {lab_pin.sym} 700 2800 0 0 {name=l144 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 740 2830 0 0 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 2800 0 0 {name=l146 sig_type=std_logic lab=vss}
 T {small inverter, static load} 760 2750 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 2800 0 0 {name=CB3 w=7.69e-6 l=7.69e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 2800 0 0 {name=CB3 w=7.64e-6 l=7.64e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 2770 0 0 {name=l147 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1080 2830 0 0 {name=l148 sig_type=std_logic lab=bankp3}
-T {bit 3, trimmed to eight steps of bit 0} 1120 2750 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 2800 0 0 {name=CC3 w=7.69e-6 l=7.69e-6 model=cap_cmim m=1 spiceprefix=X}
+T {bit 3, 1.3% under eight steps of bit 0, so that its step at fast and 0.9 V stays within 1.3 times the smallest} 1120 2750 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 2800 0 0 {name=CC3 w=7.64e-6 l=7.64e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 2770 0 0 {name=l149 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1440 2830 0 0 {name=l150 sig_type=std_logic lab=bankn3}
 T {matches CB3} 1480 2750 0 0 0.15 0.15 {}
