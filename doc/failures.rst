@@ -46,7 +46,7 @@ VCO and buffer
 
   1. Equal capacitance steps scale with f³. The centres of the serving steps run from 14.43 GHz (9 to 10 at 0.3 V) to 15.57 GHz (3 to 4 at 0.9 V), so a perfect bank would already give a ratio of 1.26. About 7% of it is the varactor share, because every band runs about 2% higher at 0.9 V than at 0.3 V. The serving bands always span 14.5 to 15.5 GHz plus one step and the tuning range, so a floor of 1.21 to 1.27 remains at every corner, depending on where the bands fall.
   2. The bank weights are close to binary. A least-squares fit of 1/f² against the four bits gives 1 : 2.06 : 4.06 : 8.14 at 0.3 V and 1 : 2.01 : 4.09 : 8.19 at 0.9 V, so the trim for the switches' off capacitance still holds within 2.5%.
-  3. Two loads change between neighbouring bands. M5 adds M4's 0.47 mA to the tail for bands 8 to 15, so the swing rises 33 mV at band 8, and a larger swing raises the frequency, more at 0.3 V than at 0.9 V. The bit 3 step reads 125.2 and 144.1 MHz at the two ends, against 133.1 and 137.8 MHz (6 to 7) and 128.9 and 135.0 MHz (8 to 9) beside it. The ILFD at the corner's codes is locked at band 3 and 0.9 V (15.65 GHz), still pulling in at band 4 and 0.9 V (15.48 GHz) and slipping at bands 7 and 8 at 0.3 V (14.75 and 14.63 GHz), from reruns of the bench's decks with the ILFD output probed over 1.2 ns. At 0.9 V the fit's residuals run from −1.6 to −4.5 MHz at bands 0 to 4 up to +15 and +20 MHz at bands 9 and 8, which is the shape of a load that depends on frequency. The bit 2 step at 0.9 V reads 8% above its neighbours at tt, but not at slow (157.8 against 163.6 and 143.7 MHz) or fast (147.5 against 150.5 and 141.1 MHz) in the sign-off run of e42e1b3, so it comes from the ILFD's lock edge at tt and not from the bit 2 capacitor.
+  3. Two loads change between neighbouring bands. M5 adds M4's 0.47 mA to the tail for bands 8 to 15, so the swing rises 33 mV at band 8, and a larger swing raises the frequency, more at 0.3 V than at 0.9 V. The bit 3 step reads 125.2 and 144.1 MHz at the two ends, against 133.1 and 137.8 MHz (6 to 7) and 128.9 and 135.0 MHz (8 to 9) beside it. The ILFD at the corner's codes is locked at band 3 and 0.9 V (15.65 GHz), still pulling in at band 4 and 0.9 V (15.48 GHz) and slipping at bands 7 and 8 at 0.3 V (14.75 and 14.63 GHz), from reruns of the bench's decks with the ILFD output probed over 1.2 ns. At 0.9 V the fit's residuals run from −1.6 to −4.5 MHz at bands 0 to 4 up to +15 and +20 MHz at bands 9 and 8, which is the shape of a load that depends on frequency. The bit 2 step at 0.9 V reads 166.6 MHz at tt against 152.6 and 137.1 MHz beside it, but follows its neighbours at slow (157.8 against 163.6 and 143.7 MHz) or fast (147.5 against 150.5 and 141.1 MHz) in the sign-off run of e42e1b3, so it comes from the ILFD's lock edge at tt and not from the bit 2 capacitor.
 
   At fast the serving bands are 7 to 13. There the bit 3 step at 0.9 V is the largest (142.0 MHz) and the smallest steps are near 14.4 GHz at 0.3 V (107.9 MHz), with the bit 2 step (11 to 12) a few MHz above them. A trim of the bank therefore pulls the two corners apart. A smaller bit 2 step helps tt and lowers the smallest step at fast, and a smaller bit 3 step helps fast and lowers the smallest step at tt.
 - **Band step ratio, attempts at tt and fast.** Attempts 1 and 2 ran a copy of the vco bench that stops after the 32 end points, on the tt run's netlist with the bank edited (scratch runs, schematic VCO with the extracted ILFD as load). Attempt 3 ran the vco bench itself.
