@@ -198,7 +198,7 @@ The landed transistor loop was read as a designer would read it: netlists, bench
    * - L10
      - Peak Vce reached 1.611 V at fast and no row judged it.
      - serious
-     - 9% less tail at bands 0 to 7 and the tail from the bandgap.
+     - 6.7% less tail at bands 0 to 7 and the tail from the bandgap.
      - vco bench, row vco_vce_peak at every corner.
 
 Review of the changed plan
