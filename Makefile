@@ -58,16 +58,20 @@ loop-full: netlist model
 logic:
 	python3 benches/logic.py
 
-# Yosys must read and synthesise the RTL with no latch.
+# Yosys must read and synthesise the RTL with no latch. The clock gates'
+# latches are the kit's integrated cell, read from its Liberty as a black box.
+STDCELL_LIB := $(FLOW_HOME)/platforms/$(PDK)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
 logic-synth:
 	@mkdir -p build/logic
+	@test -f $(STDCELL_LIB) || { echo "no Liberty at $(STDCELL_LIB)"; exit 1; }
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log \
-	  -p 'read_slang rtl/*.sv; synth -top vielock_ctrl; select -assert-none t:$$_DLATCH*; stat'
+	  -p 'read_liberty -lib $(STDCELL_LIB); read_slang -D SYNTHESIS rtl/*.sv; synth -top vielock_ctrl; select -assert-none t:$$_DLATCH*; select -assert-count 4 t:sg13g2_lgcp_1; stat'
 
 # The ctrl register reads 17 after reset, preset rises near 78 ns and ilfd_en near 1.09 us.
 logic-cosim:
 	@mkdir -p build/cosim
-	iverilog -g2012 -o build/cosim/ctrl rtl/vielock_sync.sv rtl/vielock_count.sv rtl/vielock_ctrl.sv
+	iverilog -g2012 -o build/cosim/ctrl rtl/vielock_gate.sv rtl/vielock_sync.sv rtl/vielock_count.sv rtl/vielock_ctrl.sv
 	cd build/cosim && ngspice -b ../../benches/logic_cosim.sp
 
 # LOGIC FLOW

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/vielock_sync.sv", "rtl/vielock_count.sv", "rtl/vielock_ctrl.sv"]
+RTL = ["rtl/vielock_gate.sv", "rtl/vielock_sync.sv", "rtl/vielock_count.sv", "rtl/vielock_ctrl.sv"]
 BENCHES = {
     "selfcheck": ["tb/vielock_plant.sv", "tb/vielock_tb.sv"],
     "reset": ["tb/vielock_reset_tb.sv"],

@@ -7,7 +7,7 @@ RTL := $(abspath $(FLOW_SOURCE)/../rtl)
 
 # SOURCES
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(RTL)/vielock_sync.sv $(RTL)/vielock_count.sv $(RTL)/vielock_ctrl.sv
+export VERILOG_FILES = $(RTL)/vielock_gate.sv $(RTL)/vielock_sync.sv $(RTL)/vielock_count.sv $(RTL)/vielock_ctrl.sv
 export SDC_FILE = $(FLOW_SOURCE)/vielock_ctrl.sdc
 
 # Area mapping leaves 1511 cells against 1911, and 12.8 ns has room for it.

@@ -7,6 +7,7 @@ module vielock_count (
   input  logic        start,
   input  logic        allow,
   input  logic        long_window,  // 256 cycles, else 128
+  input  logic        run,          // low while the prescaler is held stopped
   output logic        idle,
   output logic        count_en,
   output logic        done,
@@ -31,13 +32,21 @@ module vielock_count (
       edges_gray <= (edges_binary + 10'd1) ^ ((edges_binary + 10'd1) >> 1);
     end
 
+  // CLOCK GATE
+  // The synchroniser stops with the rest while the prescaler is held, so it
+  // keeps a stale count. It runs again at least 8 cycles before the next
+  // count starts, which flushes it.
+  logic count_clock;
+
+  vielock_gate gate (.clk(clk), .enable(run || !idle || done), .gated(count_clock));
+
   // CROSSING INTO CLK_REF8
   logic [9:0] gray_sync;
   logic [2:0] stage_sync;
   logic [9:0] edges_now;
 
   vielock_sync #(.WIDTH(13)) fb_sync (
-    .clk(clk), .rst_n(rst_n), .d({edges_gray, fbcount}), .q({gray_sync, stage_sync})
+    .clk(count_clock), .rst_n(rst_n), .d({edges_gray, fbcount}), .q({gray_sync, stage_sync})
   );
 
   always_comb
@@ -61,7 +70,7 @@ module vielock_count (
   assign stage_end = {10'd0, stage_sync ^ 3'b100};
   assign stage_begin = {10'd0, start_stage ^ 3'b100};
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge count_clock or negedge rst_n)
     if (!rst_n) begin
       phase <= IDLE;
       cycles <= '0;

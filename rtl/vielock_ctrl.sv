@@ -105,6 +105,7 @@ module vielock_ctrl (
   vielock_count counter (
     .clk(clk_ref8), .rst_n(reset_n), .fbcount(fbcount),
     .start(count_start), .allow(count_allow), .long_window(state == S_LOCKED),
+    .run(state != S_STANDBY && state != S_OFF),
     .idle(count_idle), .count_en(count_en), .done(count_done), .result(count_result)
   );
 
@@ -137,7 +138,17 @@ module vielock_ctrl (
   assign lock_lost = (state == S_LOCKED)
                   && ((bad_sync && bad_run == UNLOCK_CYCLES) || (count_done && background_off));
 
-  always_ff @(posedge clk_ref8 or negedge reset_n)
+  // The sequencer's clock stops only where none of its registers can change,
+  // in a settled standby or while disabled. It wakes on the standby release.
+  logic sequencer_hold, sequencer_enable, sequencer_clock;
+
+  assign sequencer_hold = (state == S_STANDBY && standby_request && ctrl_enable)
+                       || (state == S_OFF && !ctrl_enable && codes_invalid);
+  assign sequencer_enable = !sequencer_hold || count_done || timer != 0 || cfg_write;
+
+  vielock_gate sequencer_gate (.clk(clk_ref8), .enable(sequencer_enable), .gated(sequencer_clock));
+
+  always_ff @(posedge sequencer_clock or negedge reset_n)
     if (!reset_n) begin
       state <= S_BIAS;
       timer <= BIAS_CYCLES - 12'd1;
@@ -384,7 +395,11 @@ module vielock_ctrl (
     end
 
   // REGISTER WRITES
-  always_ff @(posedge clk_ref8 or negedge reset_n)
+  logic register_clock;
+
+  vielock_gate register_gate (.clk(clk_ref8), .enable(cfg_write || start_request), .gated(register_clock));
+
+  always_ff @(posedge register_clock or negedge reset_n)
     if (!reset_n) begin
       ctrl_enable <= 1'b1;
       ctrl_standby <= 1'b0;
@@ -465,10 +480,36 @@ module vielock_ctrl (
   // OUTPUTS
   // Every enable and code leaves a flop, so the analog blocks never see a decoding glitch.
   logic [2:0] tail_select;
+  logic [5:0] enables_next;
+  logic [3:0] band_next, bank_next;
+  logic [5:0] tail_next;
+  logic output_change, output_clock;
 
   assign tail_select = ctrl_manual ? manual_tail : tail_units;
 
-  always_ff @(posedge clk_ref8 or negedge reset_n)
+  always_comb
+    case (state)
+      S_BIAS:                          enables_next = 6'b000001;
+      S_TRIM, S_CENTRE:                enables_next = 6'b010101;
+      S_BAND, S_PRESET:                enables_next = 6'b111101;
+      S_ACQUIRE, S_LOCKWAIT, S_LOCKED,
+      S_HOLD:                          enables_next = 6'b111110;
+      S_WAKE:                          enables_next = 6'b111000;
+      S_FAILED:                        enables_next = band_failed ? 6'b111101 : 6'b010101;
+      default:                         enables_next = 6'b000000;
+    endcase
+
+  assign band_next = ctrl_manual ? manual_band : band_code;
+  assign bank_next = ctrl_manual ? manual_bank : bank_code;
+  assign tail_next = 6'((7'd1 << tail_select) - 7'd1);
+
+  // Clocked only on a change
+  assign output_change = {enables_next, state == S_LOCKED, band_next, bank_next, tail_next, icp_code}
+                      != {vco_en, ilfd_en, buf_en, div_en, cp_en, vctrl_preset, locked, band, ilfd_bank, ilfd_tail, icp};
+
+  vielock_gate output_gate (.clk(clk_ref8), .enable(output_change), .gated(output_clock));
+
+  always_ff @(posedge output_clock or negedge reset_n)
     if (!reset_n) begin
       {vco_en, ilfd_en, buf_en, div_en, cp_en, vctrl_preset} <= '0;
       locked <= 1'b0;
@@ -477,21 +518,11 @@ module vielock_ctrl (
       ilfd_tail <= '0;
       icp <= 2'd2;
     end else begin
-      case (state)
-        S_BIAS:                          {vco_en, ilfd_en, buf_en, div_en, cp_en, vctrl_preset} <= 6'b000001;
-        S_TRIM, S_CENTRE:                {vco_en, ilfd_en, buf_en, div_en, cp_en, vctrl_preset} <= 6'b010101;
-        S_BAND, S_PRESET:                {vco_en, ilfd_en, buf_en, div_en, cp_en, vctrl_preset} <= 6'b111101;
-        S_ACQUIRE, S_LOCKWAIT, S_LOCKED,
-        S_HOLD:                          {vco_en, ilfd_en, buf_en, div_en, cp_en, vctrl_preset} <= 6'b111110;
-        S_WAKE:                          {vco_en, ilfd_en, buf_en, div_en, cp_en, vctrl_preset} <= 6'b111000;
-        S_FAILED:                        {vco_en, ilfd_en, buf_en, div_en, cp_en, vctrl_preset}
-                                           <= band_failed ? 6'b111101 : 6'b010101;
-        default:                         {vco_en, ilfd_en, buf_en, div_en, cp_en, vctrl_preset} <= 6'b000000;
-      endcase
+      {vco_en, ilfd_en, buf_en, div_en, cp_en, vctrl_preset} <= enables_next;
       locked <= (state == S_LOCKED);
-      band <= ctrl_manual ? manual_band : band_code;
-      ilfd_bank <= ctrl_manual ? manual_bank : bank_code;
-      ilfd_tail <= 6'((7'd1 << tail_select) - 7'd1);
+      band <= band_next;
+      ilfd_bank <= bank_next;
+      ilfd_tail <= tail_next;
       icp <= icp_code;
     end
 
