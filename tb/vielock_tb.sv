@@ -396,6 +396,60 @@ module vielock_tb;
     end_case();
   endtask
 
+  // STANDBY WITH THE CLOCKS GATED
+  function automatic bit gates_open();
+    return dut.sequencer_gate.enable || dut.register_gate.enable || dut.output_gate.enable
+        || dut.counter.gate.enable;
+  endfunction
+
+  task automatic wait_gates_closed(input string where);
+    int waited = 0;
+    while (gates_open() && waited < 2200) begin
+      @(negedge clk_ref8);
+      waited++;
+    end
+    check(!gates_open(), $sformatf("clock gates still open %0d cycles into %s", waited, where));
+  endtask
+
+  task automatic case_standby_gated();
+    bit reached;
+    real taken;
+    logic [1:0] kept_icp;
+    logic [3:0] kept_band;
+    begin_case("standby_gated");
+    cold_start(625e6, reached);
+    check(reached, "cold start");
+    kept_icp = icp;
+    kept_band = band;
+
+    // writes reach the outputs while the gates are closed
+    standby = 1'b1;
+    wait_gates_closed("standby");
+    write_register(4'd3, {6'b000000, ~kept_icp});
+    cycles(3);
+    check(icp == ~kept_icp, "pump current written in standby");
+    write_register(4'd3, {6'b000000, kept_icp});
+    cycles(3);
+    check(icp == kept_icp, "pump current restored in standby");
+    check(!gates_open(), "clock gates closed again after the writes");
+    check(band == kept_band && !vco_en && !div_en, "codes and enables kept in standby");
+
+    // release by the pin
+    standby = 1'b0;
+    visited = '0;
+    wait_locked(RELOCK_LIMIT, taken, reached);
+    check(reached && !visited[S_TRIM], "relock without calibration after the pin's release");
+
+    // software standby, left by a register write
+    write_register(4'd0, 8'h13);
+    wait_gates_closed("software standby");
+    write_register(4'd0, 8'h11);
+    visited = '0;
+    wait_locked(RELOCK_LIMIT, taken, reached);
+    check(reached && !visited[S_TRIM], "relock without calibration after a register write");
+    end_case();
+  endtask
+
   // SOFTWARE STANDBY AND ENABLE
   task automatic case_register_standby();
     bit reached;
@@ -685,6 +739,7 @@ module vielock_tb;
     case_standby("standby_wake", S_WAKE, 1'b0);
     case_standby("standby_hold", S_HOLD, 1'b0);
     case_register_standby();
+    case_standby_gated();
 
     case_gate_sweep();
     case_frequency("frequency_high", 0.002);
