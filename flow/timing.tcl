@@ -42,5 +42,16 @@ if {$::env(VIELOCK_MODE) eq "timing"} {
   # In standby clk_ref8 still runs, clk_fb8 is stopped and the inputs rest.
   set_propagated_clock [all_clocks]
   set_power_activity -input -activity 0
+
+  # CLOCK GATES
+  # Vectorless activity cannot tell that the sequencer sits in standby, so the
+  # enables are set low, as the logic bench checks once standby has settled.
+  set gates [get_cells -filter "ref_name == sg13g2_lgcp_1" *]
+  if {[llength $gates] != 4} {
+    error "[llength $gates] clock gates in the layout, 4 in the RTL"
+  }
+  foreach gate $gates {
+    set_power_activity -pins [get_pins [get_full_name $gate]/GATE] -activity 0 -duty 0
+  }
   report_power -digits 6
 }

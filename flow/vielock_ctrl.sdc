@@ -12,6 +12,9 @@ create_clock -name clk_fb8 -period 10.0 [get_ports {fbcount[2]}]
 
 set_clock_transition 0.15 [all_clocks]
 
+# The clock gates are the kit's integrated cell, whose Liberty carries the
+# enable's setup and hold against CLK, so they need no clock gating check here.
+
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
