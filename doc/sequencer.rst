@@ -1,11 +1,12 @@
 Sequencer and calibration
 =========================
 
-The logic, vielock_ctrl, runs from clk_ref8 (78.125 MHz at a 625 MHz reference) behind the reference prescaler. It trims and centres the ILFD, searches the VCO band, detects lock and loss of lock, puts the core into standby and back, and holds the register block. It is synthesisable SystemVerilog in three files:
+The logic, vielock_ctrl, runs from clk_ref8 (78.125 MHz at a 625 MHz reference) behind the reference prescaler. It trims and centres the ILFD, searches the VCO band, detects lock and loss of lock, puts the core into standby and back, and holds the register block. It is synthesisable SystemVerilog in four files:
 
 - rtl/vielock_ctrl.sv holds the sequencer, the registers and the output flops.
 - rtl/vielock_count.sv gates the feedback prescaler and reads it.
 - rtl/vielock_sync.sv is the two-flop synchroniser used for every asynchronous input.
+- rtl/vielock_gate.sv is the clock gate, the kit's sg13g2_lgcp_1 in synthesis and a latch and AND gate in simulation.
 
 Every file carries ```timescale 1ps/1ps``, which ngspice's d_cosim needs to move the outputs. With Icarus behind d_cosim the module has 21 input and 41 output bits, taken in port order with each vector's bits listed from the top bit down (cfg_rdata7 first). ``make logic-cosim`` runs a start-up deck (benches/logic_cosim.sp) that shows this order. In it vctrl_preset rose at 78 ns, ilfd_en at 1.09 µs and the ctrl register read 17.
 
@@ -110,6 +111,27 @@ A standby request, from the pin or from the ctrl register, is accepted in every 
 
 A standby never sets the loss-of-lock bit. Clearing the enable bit stops the core like standby and marks the codes invalid.
 
+Clock gating
+------------
+
+Almost no register changes in standby, so four latch-based clock gates stop clk_ref8 to the groups that hold still. Each enable is high whenever a register of its group could change, so the outputs follow exactly the same cycles as with a free-running clock.
+
+================ ========================================== ==============================================
+group            registers                                  clock enabled while
+================ ========================================== ==============================================
+sequencer        state, timer, codes, searches, status,     not in a settled standby or a disabled off
+                 last count                                 state, or a count ends, the timer runs or a
+                                                            register is written
+counter          gate, window and result, and the feedback  not in standby or off, or a count is still
+                 count's synchroniser                       closing
+registers        ctrl, manual codes, icp                    cfg_write is high or a start request clears
+outputs          enables, codes, locked                     the next value differs from the present one
+================ ========================================== ==============================================
+
+The reset and input synchronisers and the falling-edge flop of lock_clr stay on clk_ref8. The standby release therefore reaches the sequencer's enable through standby_sync, and a write to the ctrl register opens the register group in standby. The feedback count's synchroniser stops with the counter and keeps a stale sample while the prescaler is held. It runs again at least 8 cycles before any count starts after a wake or a cold start, which flushes it.
+
+The timer counts down to zero after a standby entry, so the sequencer's gate closes at most 2047 cycles (26 µs) into standby. The standby_gated case checks that all four gates are then closed, and that writes and both ways out of standby still work.
+
 Manual codes
 ------------
 
@@ -186,6 +208,7 @@ band_fail_slow     VCO too slow in every band: band failed at band 0
 band_fail_fast     VCO too fast in every band: band failed at band 15
 standby_*          standby in bias, trim, centre and band counts, acquire, lock wait, lock, failed, manual preset, wake and freeze: enables, codes kept, codes-invalid bit, vctrl held; the wake from lock (8 cycles to the dividers, relock within 2 µs, no calibration) or the cold start after it
 register_standby   software standby and the enable bit
+standby_gated      standby from lock held until every clock gate has closed: pump current written and restored in standby, relock without calibration after the pin's release, then the same for a software standby left by a register write
 gate_sweep         in lock, the gate delay swept over the feedback period in 50 ps steps, then a dwell on the feedback edge with 10 ps of jitter: no loss of lock, counts 2047 to 2049, and the count moves
 frequency_high     feedback 0.2% fast with a quiet lock detector: loss of lock from the count, recalibration
 frequency_low      the same, 0.2% slow
@@ -201,4 +224,4 @@ reset_band         the same during a band count
 
 The planted fault tests/faults/background_exact_count.patch calls any count other than 2048 a loss of lock. The bench catches it in the cold-start cases and the gate sweep.
 
-``make logic-synth`` runs Yosys (read_slang, synth) and fails if any latch is inferred.
+``make logic-synth`` runs Yosys (read_slang with SYNTHESIS defined, synth) with the kit's typical Liberty read as black boxes. It fails if any latch is inferred or if the netlist does not hold exactly four sg13g2_lgcp_1 gates.

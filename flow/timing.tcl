@@ -40,18 +40,33 @@ if {$::env(VIELOCK_MODE) eq "timing"} {
   report_power -digits 6
 } else {
   # In standby clk_ref8 still runs, clk_fb8 is stopped and the inputs rest.
+  # A clock's activity overrides its port's, so clk_fb8 is removed.
+  delete_clock [get_clocks clk_fb8]
   set_propagated_clock [all_clocks]
   set_power_activity -input -activity 0
 
   # CLOCK GATES
   # Vectorless activity cannot tell that the sequencer sits in standby, so the
   # enables are set low, as the logic bench checks once standby has settled.
+  # It also gives a register's output the activity of its D input whether the
+  # clock runs or not, so the flops behind a closed gate are set still.
   set gates [get_cells -filter "ref_name == sg13g2_lgcp_1" *]
   if {[llength $gates] != 4} {
     error "[llength $gates] clock gates in the layout, 4 in the RTL"
   }
+  set registers [all_registers -cells]
+  set held 0
   foreach gate $gates {
-    set_power_activity -pins [get_pins [get_full_name $gate]/GATE] -activity 0 -duty 0
+    set_power_activity -pins [get_pins -of_objects $gate -filter "direction == input && name == GATE"] \
+      -activity 0 -duty 0
+    set gated_clock [get_pins -of_objects $gate -filter "direction == output"]
+    foreach cell [get_fanout -from $gated_clock -flat -only_cells] {
+      if {[lsearch -exact $registers $cell] >= 0} {
+        set_power_activity -pins [get_pins -of_objects $cell -filter "direction == output"] -activity 0 -duty 0.5
+        incr held
+      }
+    }
   }
+  puts "vielock gated flops $held"
   report_power -digits 6
 }
