@@ -1,7 +1,7 @@
 Logic flow
 ==========
 
-The logic (vielock_ctrl with vielock_count and vielock_sync) is placed and routed by the kit's stock OpenROAD-flow-scripts on the ihp-sg13g2 platform. flow/run.py runs the flow from the RTL to a routed and filled layout, then times the final layout at the slow and fast Liberty and estimates its power. ``make flow`` runs it into build/flow, and the flow bench runs it in its own folder. Both use one core.
+The logic (vielock_ctrl with vielock_count, vielock_sync and vielock_gate) is placed and routed by the kit's stock OpenROAD-flow-scripts on the ihp-sg13g2 platform. flow/run.py runs the flow from the RTL to a routed and filled layout, then times the final layout at the slow and fast Liberty and estimates its power. ``make flow`` runs it into build/flow, and the flow bench runs it in its own folder. Both use one core.
 
 ============================= ================================================
 file                          contents
@@ -54,26 +54,35 @@ flow/run.py then times 6_final.odb in a fresh openroad session for each corner, 
 
 Power is taken at the typical Liberty (typ_1p20V_25C), with both clocks at 78.125 MHz (clk_fb8 as in lock) and every data input toggling once in ten cycles (activity 0.1).
 
+Standby power is taken with clk_ref8 running, clk_fb8 removed and every input at rest. Vectorless propagation does not know that the sequencer sits in standby, and it gives a flop's output the activity of its D input even when its clock is stopped. The analysis therefore sets the enables of the four clock gates low and holds the outputs of the 185 flops behind them still. The logic bench checks that every enable is low once standby has settled (standby_gated).
+
+The clock gates are sg13g2_lgcp_1, which the platform lists as dont_use, so synthesis and repair never pick it but the RTL instances stay. Their enables are timed against CLK by the setup and hold arcs of the cell's Liberty. In hand runs on the layout below, the worst enable had 8.11 ns of setup slack at slow and 0.150 ns of hold slack at fast (register_gate, from cfg_write).
+
 Results
 -------
 
-Routed layout with extracted parasitics, from ``signoff sim signoff/vielock.toml flow`` on commit b982840, one core.
+Routed layout, from ``make flow`` on commit 7f43f74, one core, beside another flow run on the shared machine.
 
 ========================== ============ ======================================
 figure                     value        note
 ========================== ============ ======================================
-setup slack, slow          2.381 ns     cfg_addr[2] to cfg_rdata[0]
-hold slack, slow           0.255 ns     the counter's synchroniser
-setup slack, fast          3.958 ns     cfg_addr[2] to cfg_rdata[0]
-hold slack, fast           0.108 ns     the counter's synchroniser
-route violations           0
-cells                      1695         without fill
-power, typical             2.11 mW      activity 0.1
-CPU time                   404 s        one core, shared machine
+setup slack, slow          2.352 ns
+hold slack, slow           0.171 ns
+setup slack, fast          3.945 ns
+hold slack, fast           0.061 ns
+route violations           0            after 10 passes of the router
+cells                      1791         without fill
+power, typical             2.41 mW      activity 0.1
+standby power, typical     0.229 mW     clk_ref8 only, clock gates closed
+CPU time                   715 s        one core, shared machine
 ========================== ============ ======================================
 
-The hold figures come from the first to the second stage of the feedback count's synchroniser, a direct path from one flop to the next.
+The same flow on the RTL without clock gates (commit 7454df0, run beside the one above) gave 2.11 mW and 2.04 mW in standby, with its standby analysis then still counting clk_fb8 at 100 MHz and every flop's output as active. Its timing was 2.381 and 0.255 ns at slow and 3.958 and 0.108 ns at fast with 1695 cells.
 
-The power is four times the plan's 0.5 mW budget for the logic. Flops take 51% of it and the clock tree 30%, mostly as internal power at the clock pins of the 213 flops, so it moves little with the activity. Hand runs of the power step on the same layout gave 2.01 mW at an activity of 0.02 and 2.23 mW at 0.2.
+In standby the clk_ref8 tree takes 0.19 mW of the 0.229 mW. It feeds the four clock gates, the nine flops that stay clocked (reset and input synchronisers, the lock_clr flop) and 18 delay buffers that the clock tree inserts to balance the ungated flops against the gated ones. The gated flops themselves take no clock power there.
 
-The bench needs 404 to 451 s of CPU against a budget of 300 s (the bench run above and a later ``make flow`` of the same layout, on a machine loaded by other runs). The detailed router takes 210 to 270 s of it, in three passes over the whole die of about a minute each, whatever the floorplan (Design failures, Logic flow). The same flow on two threads took 421 s.
+The locked power rose from 2.11 to 2.41 mW. Vectorless propagation finds every enable mostly high, and the gates, the output comparator and the delay buffers add their own power. In lock the register and output groups are closed on most cycles, which this analysis does not see.
+
+The power step reads no wire capacitance. report_parasitic_annotation finds 1812 unannotated drivers after extract_parasitics on this layout, so the figures above hold pin capacitance only, and the timing figures are affected in the same way. Hand runs that write the extracted SPEF and read it back (the clk_fb8 tree's nets are then lost, see Design failures, Logic flow) gave 0.242 mW in standby and 2.64 mW locked on this layout, and 2.21 mW and 2.30 mW on the layout without clock gates.
+
+The detailed router took 562 s of the run. After the fourth pass one Metal3 spacing fault stayed between the fbcount[2] port's wire and the VDD ring at the die's edge, and six more passes were needed to clear it. The layout without clock gates routed clean after four passes in 282 s, so the bench's CPU depends on where the router lands more than on the gates.
