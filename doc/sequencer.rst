@@ -114,7 +114,7 @@ A standby never sets the loss-of-lock bit. Clearing the enable bit stops the cor
 Clock gating
 ------------
 
-Almost no register changes in standby, so four latch-based clock gates stop clk_ref8 to the groups that hold still. Each enable is high whenever a register of its group could change, so the outputs follow exactly the same cycles as with a free-running clock.
+Almost no register changes in standby, so four latch-based clock gates stop clk_ref8 to the groups that hold still. Each enable is high whenever a register of its group could change, the feedback count's synchroniser aside (below). The outputs therefore change on exactly the same cycles as with a free-running clock. A hand run of the self-checking bench and the reset test, with every output port printed on each change, gave the same settled values at every time step with and without the gates.
 
 ================ ========================================== ==============================================
 group            registers                                  clock enabled while
