@@ -61,7 +61,7 @@ The clock gates are sg13g2_lgcp_1, which the platform lists as dont_use, so synt
 Results
 -------
 
-Routed layout, from ``make flow`` on commit 7f43f74, one core, beside another flow run on the shared machine.
+Routed layout, from ``make flow`` on commit 7f43f74, one core, beside another flow run on the shared machine. ``signoff sim signoff/vielock.toml flow`` on commit b698c37, with the same RTL and flow files, gave the same figures in 685 s of CPU.
 
 ========================== ============ ======================================
 figure                     value        note
