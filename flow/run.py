@@ -76,6 +76,20 @@ def total_power_mw(text):
     return total * 1e3
 
 
+def unannotated(text):
+    """Drivers that report_parasitic_annotation lists without parasitics, less
+    the clock tree's dummy loads and the input ports, which an extraction
+    annotates whenever they drive a wire."""
+    found = re.findall(r"^Found (\d+) unannotated drivers\.\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError("%d parasitic annotation reports" % len(found))
+    listing = text.split(found[0] + " unannotated drivers.", 1)[1].splitlines()[1:int(found[0]) + 1]
+    names = [line.strip() for line in listing]
+    if len(names) != int(found[0]) or not all(names):
+        raise ValueError("the annotation report lists %d of %s drivers" % (len(names), found[0]))
+    return [name for name in names if "/" in name and not re.fullmatch(r"clkload\d+/Y", name)]
+
+
 # RUNS
 def run_logged(command, log, work, environment):
     with open(log, "w") as stream:
@@ -98,12 +112,19 @@ def analyse(mode, library, results, work, environment):
         "VIELOCK_MODE": mode,
     })
     log = work / ("%s_%s.log" % (mode, library.name.split("_")[2]))
+    environment["VIELOCK_SPEF"] = str(log.with_suffix(".spef"))
     command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "timing.tcl")]
     text = run_logged(command, log, work, environment)
     problems = re.findall(r"^\[(?:ERROR|WARNING) [A-Z]+-\d+\].*$", text, re.MULTILINE)
     if problems:
         sys.stderr.write("\n".join(problems[:20]) + "\n")
         sys.exit("openroad warned in %s" % log)
+    try:
+        bare = unannotated(text)
+    except ValueError as error:
+        sys.exit("%s: %s" % (log, error))
+    if bare:
+        sys.exit("drivers without parasitics in %s: %s" % (log, " ".join(bare[:10])))
     return text
 
 

@@ -4,10 +4,22 @@ set ::clock_tree_built 1
 read_sdc $::env(VIELOCK_SDC)
 
 # PARASITICS
-# Extracted here with the flow's own rules. Its 6_final.spef escapes the
-# brackets of the clock tree's net names, so read_spef drops those nets.
+# Extracted here with the flow's own rules, written and read back, since
+# extract_parasitics alone leaves the timer with pin capacitance. The clock
+# tree's buffers carry fbcount[2] in their names, whose escaped brackets
+# read_spef cannot match, so they are renamed first.
+set block [ord::get_db_block]
+foreach object [concat [$block getNets] [$block getInsts]] {
+  set name [$object getName]
+  if {[regexp {^clk(buf|net)_.*\[} $name]} {
+    $object rename [string map {[ _ ] _} $name]
+  }
+}
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(VIELOCK_RCX)
+write_spef $::env(VIELOCK_SPEF)
+read_spef $::env(VIELOCK_SPEF)
+report_parasitic_annotation -report_unannotated
 
 # CELL COUNT
 set cells 0

@@ -81,3 +81,14 @@ def test_total_power_in_milliwatts():
 def test_bad_power_report_fails(name):
     with pytest.raises(ValueError):
         run.total_power_mw(case(name))
+
+
+# PARASITIC ANNOTATION
+def test_unannotated_drivers_keep_cells_only():
+    assert run.unannotated(case("flow_annotation.log")) == ["_0412_/Y"]
+
+
+@pytest.mark.parametrize("name", ["flow_annotation_cut.log", "flow_timing.log"])
+def test_bad_annotation_report_fails(name):
+    with pytest.raises(ValueError):
+        run.unannotated(case(name))
