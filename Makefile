@@ -9,7 +9,7 @@ LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
 NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
 NOISE_CELLS := "vco", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "refbuf", "pfd", "cp", "lpf", "bias"
 
-.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim crossings crossings-ilfd noise check clean layout layout-plot
+.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim crossings crossings-ilfd noise check clean layout layout-plot standby
 
 all: netlist model
 
@@ -53,6 +53,10 @@ loop-full: netlist model
 	signoff sim benches/loop_full.toml loop_full --corner tt
 	python3 benches/plot_loop.py $(LOOP_FULL_RUN)/loop.txt doc/plots/lock_transient_full.png \
 	  "Whole loop on transistors at tt, schematic"
+
+# STANDBY AND WAKE AT TT
+standby: netlist model layout
+	signoff sim signoff/vielock.toml standby --corner tt -j 1
 
 # LOGIC
 logic:

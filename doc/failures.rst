@@ -268,3 +268,8 @@ ILFD layout
 - **Injection phase wider on the drawn cell.** Removing the schematic's estimated wiring (4 fF on outp and outn, 2 fF on cm and g4, 3 fF on ct) moved the inject bench at tt from 68.18° to 75.92° (schematic, M2 from −37.8° to −46.8°), and the drawn cell reads 87.30°, 81.20° and 85.07° at tt, slow and fast (CI run of 940d574, extracted ILFD, the codes of the presets). M1 now leads the output by 52 to 56° against 30° on the schematic, while M2 and M4 lag by 29 to 33° and 22 to 25°. The drawn cell adds 18.5 fF of wiring on cm and about 20 fF on each M1 gate, and the share of each in M1's lead was not separated. The row stays pending, as it was on the schematic.
 - **Gate column beside the body pin.** On the single 8.75 µm fingers of the tail units the gate column came 0.3 µm from the body pin's vertical, and the gate found no way down to the tail switch row. The column now keeps 0.35 µm.
 - **outp shorted to vss (LVS).** Lengthening twin verticals to equal heights ran M1a's drain over M2's body pin. Twin verticals are now lengthened only where no other net lies.
+
+Standby
+-------
+
+- **Standby power over the limit.** The core takes 2.360 mW in standby at tt against 2 mW (standby bench, schematic with the extracted ILFD, every code and enable at the levels that the RTL holds in standby). The plan gave the VCO, buffer and ILFD leakage alone and 1.0 mW to the rest. The split by block is pump 0.550 mW, VCO 0.694 mW, buffer 0.425 mW, bias 0.367 mW, ILFD 0.121 mW, reference buffer 0.068 mW, reference prescaler 0.098 mW and lockdet 0.036 mW. The pump keeps its 200 µA source and sink running into the dump node while it is tri-stated, so that cp_en steers a settled current, and its replica and dump amplifiers stay biased. The VCO and buffer keep their base dividers on vdd25, and the VCO its bank and varactor bias networks on vdd, with their tails off. The bench also read 1.964 mW at slow and 2.857 mW at fast. Meeting the row needs at least 0.36 mW less. The pump's source and sink could be switched off in standby, but cp_en rises with div_en at the release, so the pump would then start its current at the first comparison. A separate enable from the logic that rises with the tails would avoid that. The VCO's and buffer's dividers would need a switch to ground under the tails' enable, which must then settle within the eight-cycle wait. No change has been tried yet, and the row stays pending with this figure.

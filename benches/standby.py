@@ -1,0 +1,401 @@
+"""Standby power of the core at the logic's own standby levels, and the wake at tt.
+
+The RTL runs in Icarus from reset to lock at the corner's preset codes, enters
+standby and wakes. The levels it holds in standby drive the transistor core
+through kit standard cells, and at tt the wake's enable edges follow on the
+core's own clk_ref8 at the cycles that the RTL gave. The whole core costs about
+20 s of CPU a nanosecond, so the wake run cuts the logic's idle wait of eight
+clk_ref8 cycles to WAIT_CYCLES, and checks that the swings and the VCO
+frequency have stopped moving before the dividers are released.
+"""
+
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import loop  # noqa: E402
+from benches.presets import PRESETS  # noqa: E402
+from measure import edges, oscillator  # noqa: E402
+from measure import standby as measure  # noqa: E402
+
+RTL = ["rtl/vielock_sync.sv", "rtl/vielock_count.sv", "rtl/vielock_ctrl.sv",
+       "tb/vielock_plant.sv", "tb/vielock_standby_tb.sv"]
+
+# Lock voltages of the loop bench's fit at the presets' bands, so that the
+# filter holds what the loop left in it.
+VCTRL_HELD = {"tt": 0.58, "slow": 0.71, "fast": 0.73}
+
+# STANDBY RUN
+REF_DELAY = 0.2e-9
+RESET_END = 0.5e-9           # logic flops reset, so the enables start low
+STANDBY_STEP = 100e-12
+STANDBY_CYCLES = 3           # clk_ref8 cycles run, the last two whole ones averaged
+STANDBY_CYCLES_MAX = 16
+CURRENT_TOLERANCE = 0.01     # last two cycle means
+
+# WAKE RUN
+WAIT_CYCLES = 2              # the logic waits 8; see the module's docstring
+WAKE_AFTER = 1.0e-9          # earliest clk_ref8 edge for the tails' enable
+AFTER_RELEASE = 8            # reference cycles run after the dividers' release
+SWING_TOLERANCE = 0.05       # of the final swing, for wake_ready
+FINAL_WINDOW = 2e-9          # before the release, for the final swings
+SWING_SLOPE = 0.01e9         # largest relative swing change a second over FINAL_WINDOW
+FREQUENCY_WINDOW = 1e-9
+FREQUENCY_DRIFT = 1e6        # largest VCO step from one window to the next, as the loop's fit
+ILFD_CYCLES = 5              # ILFD periods of three VCO periods in a row, for lock
+EDGE_SLIP = 0.5e-9           # enable edge against its clk_ref8 edge
+CORRECTION_CYCLES = 3
+FB_COUNT_TOLERANCE = 0.1     # VCO periods in a feedback period
+KICK_CURRENT = 1.5e-6        # for 20 ps, about the tanks' kT/C charge
+
+METERED = ("vco", "coil", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "prescaler",
+           "refbuf", "pfd", "lockdet", "cp", "bias")
+LOGIC_CELLS = ("sg13g2_buf_1", "sg13g2_dfrbpq_1", "sg13g2_and2_1")
+ENABLES = ("vco_en", "ilfd_en", "buf_en", "div_en", "count_en", "cp_en", "vctrl_preset")
+LOGIC_INPUTS = ("peak_hi", "phase_bad", "fbcount0", "fbcount1", "fbcount2")
+
+
+class BenchError(Exception):
+    pass
+
+
+# LOGIC IN ICARUS
+def run_logic(folder, preset):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on the PATH")
+    image = folder / "standby_tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / path) for path in RTL],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError("iverilog failed: " + compiled.stderr[-2000:])
+    run = subprocess.run(["vvp", "-n", str(image), f"+band={preset['band']}",
+                          f"+bank={preset['ilfd_bank']}", f"+tail={preset['ilfd_tail']}"],
+                         capture_output=True, text=True)
+    (folder / "standby_tb.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"vvp exited with {run.returncode}, see standby_tb.log")
+    try:
+        return measure.read_icarus(run.stdout)
+    except ValueError as error:
+        raise BenchError(f"standby testbench: {error}") from None
+
+
+def check_levels(levels, preset):
+    kept = {"band": preset["band"], "ilfd_bank": preset["ilfd_bank"],
+            "ilfd_tail": (1 << preset["ilfd_tail"]) - 1}
+    for name, value in kept.items():
+        if levels[name] != value:
+            raise BenchError(f"{name} reads {levels[name]} in standby, the preset is {value}")
+    if (levels["lock_clr_high"], levels["lock_clr_low"]) != (1, 0):
+        raise BenchError("lock_clr does not follow clk_ref8 in standby")
+
+
+# DECK PIECES
+def logic_cells():
+    library = Path(loop.env("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not library.is_file():
+        raise BenchError(f"{library} is missing")
+    text = library.read_text()
+    blocks = []
+    for cell in LOGIC_CELLS:
+        found = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
+        if not found:
+            raise BenchError(f"no {cell} in the kit's standard cells")
+        blocks.append(found.group(0))
+    return "\n".join(blocks)
+
+
+def code_bits(levels):
+    bits = {}
+    for name, width in (("band", 4), ("ilfd_bank", 4), ("ilfd_tail", 6), ("icp", 2)):
+        for index in range(width):
+            bits[f"{name}{index}"] = (levels[name] >> index) & 1
+    return bits
+
+
+def logic_drive(levels, enable_steps):
+    """The logic's outputs as kit cells on their own supply: codes from buffers,
+    enables from reset flops clocked by clk_ref8, whose D inputs step at the
+    given times, and lock_clr from clk_ref8 through an AND with its enable high."""
+    lines = ["vvdd_logic vdd_logic 0 {vdd}",
+             f"vlogic_reset logic_reset_n 0 pwl(0 0 {RESET_END:.4e} 0 {RESET_END + 50e-12:.4e} {{vdd}})"]
+    for name, bit in code_bits(levels).items():
+        lines.append(f"xdrive_{name} {name} {'vdd_logic' if bit else '0'} vdd_logic 0 sg13g2_buf_1")
+    for name in ENABLES:
+        points = [(0.0, levels[name])] + enable_steps.get(name, [])
+        pwl = " ".join(f"{time:.6e} {{vdd*{value}}} {time + 50e-12:.6e} {{vdd*{value}}}"
+                       if index == 0 else
+                       f"{time:.6e} {{vdd*{points[index - 1][1]}}} {time + 50e-12:.6e} {{vdd*{value}}}"
+                       for index, (time, value) in enumerate(points))
+        lines.append(f"vd_{name} d_{name} 0 pwl({pwl})")
+        lines.append(f"xflop_{name} {name} clk_ref8 d_{name} logic_reset_n vdd_logic 0 sg13g2_dfrbpq_1")
+    lines.append("xclear lock_clr clk_ref8 vdd_logic vdd_logic 0 sg13g2_and2_1")
+    for name in LOGIC_INPUTS:
+        lines.append(f"xload_{name} sample_{name} clk_ref8 {name} logic_reset_n vdd_logic 0 sg13g2_dfrbpq_1")
+    return "\n".join(lines)
+
+
+def metered(text):
+    """The core's netlist with a 0 V ammeter in each supply pin of each block."""
+    lines, meters = [], []
+    joined = re.sub(r"\n\+", " ", text)
+    subckt = None
+    for line in joined.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            subckt = fields[1]
+        cell = [field for field in fields if "=" not in field][-1:] if fields else []
+        if fields and fields[0].startswith("x") and cell and cell[0] in METERED:
+            instance = fields[0]
+            for supply in ("vdd", "vdd25"):
+                if supply in fields[1:-1]:
+                    meter = f"vmeter_{instance}_{supply}"
+                    fields = [f"{supply}_{instance}" if field == supply and index > 0 else field
+                              for index, field in enumerate(fields)]
+                    lines.append(f"{meter} {supply} {supply}_{instance} 0")
+                    meters.append((subckt, meter, supply))
+            line = " ".join(fields)
+        lines.append(line)
+    return "\n".join(lines) + "\n", meters
+
+
+def meter_vector(subckt, meter):
+    path = {"pll_core": "xcore.", "pll_ref": "xcore.xref.", "pll_rf": "xcore.xrf."}
+    return f"i(v.{path[subckt.replace('_kicked', '')]}{meter})"
+
+
+def kicked(text, kick_time):
+    # The two tanks each take a small charge when the tails come on, because a
+    # transient has no noise and a symmetric tank would never start.
+    kick = (f"ikick_vco vco_p vco_n pulse(0 {KICK_CURRENT:.3e} {kick_time:.6e} 5p 5p 15p 1)\n"
+            f"ikick_ilfd div3_p div3_n pulse(0 {KICK_CURRENT:.3e} {kick_time:.6e} 5p 5p 15p 1)\n")
+    text, count = re.subn(r"^\.ends pll_rf\s*$", kick + ".ends pll_rf", text, flags=re.M)
+    if count != 1:
+        raise BenchError("spice/pll_core.sp no longer has the pll_rf that the wake run kicks")
+    return text
+
+
+def deck(levels, vctrl, enable_steps=None, kick_time=None):
+    core = (ROOT / "spice/pll_core.sp").read_text()
+    if kick_time is not None:
+        core = kicked(core, kick_time)
+    core, meters = metered(core)
+    body = f"""* vielock standby
+.include {loop.env('SIGNOFF_HEADER')}
+.include {loop.env('SIGNOFF_NETLIST')}
+.include {ROOT}/spice/coil.sp
+{core}
+{logic_cells()}
+.param ilfd_coil_l={loop.ILFD_COIL_L}
+vvdd vdd 0 {{vdd}}
+vvdd25 vdd25 0 {{vdd25}}
+{loop.clock("ref", "ref_in", REF_DELAY)}
+xcore {loop.CORE_PORTS} pll_core
+{loop.CLOCK_TREE}
+{logic_drive(levels, enable_steps or {})}
+{loop.preset_fixture(vctrl)}"""
+    return body, meters
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+# RUNS
+def standby_run(folder, levels, vctrl, vdd, vdd25):
+    body, meters = deck(levels, vctrl)
+    vectors = "v(clk_ref8) v(vctrl) i(vvdd) i(vvdd25) " + " ".join(
+        meter_vector(subckt, meter) for subckt, meter, _ in meters)
+    cycles = STANDBY_CYCLES
+    while True:
+        stop = RESET_END + (cycles + 0.05) * 8 / loop.F_REF
+        data, _ = loop.simulate(folder, "standby", (body, "",
+                                loop.tran_control(STANDBY_STEP, stop, vectors, "standby.txt")),
+                                "standby.txt", first=loop.CORE_ATTEMPT)
+        t = data["time"]
+        clock = edges.crossings(t, data["v(clk_ref8)"], 0.5 * vdd)
+        clock = clock[clock > RESET_END]
+        try:
+            currents = {supply: -measure.settled_average(t, data[f"i(v{supply})"], clock[-3:],
+                                                         2, CURRENT_TOLERANCE)
+                        for supply in ("vdd", "vdd25")}
+        except ValueError as error:
+            if cycles >= STANDBY_CYCLES_MAX:
+                raise BenchError(f"standby current after {cycles} cycles: {error}") from None
+            cycles *= 2
+            continue
+        blocks = {}
+        for subckt, meter, supply in meters:
+            block = meter[len("vmeter_x"):-len(supply) - 1]
+            current = np.mean(measure.cycle_averages(t, data[meter_vector(subckt, meter)], clock[-3:]))
+            blocks[block] = blocks.get(block, 0.0) + current * (vdd if supply == "vdd" else vdd25)
+        return data, clock, currents, blocks, (clock[-3], clock[-1])
+
+
+def enable_steps(schedule, clock):
+    """D steps of each enable flop, half a cycle before the clk_ref8 edge that takes them."""
+    period = 8 / loop.F_REF
+    candidates = clock[clock > max(WAKE_AFTER, RESET_END + 0.5 * period)]
+    if not len(candidates):
+        raise BenchError("no clk_ref8 edge in the standby run to wake on")
+    start = candidates[0]
+    steps, releases = {}, {}
+    for name, value, cycle in schedule:
+        if name not in ENABLES:
+            raise BenchError(f"{name} changes in the wake, and the run holds it")
+        edge = start + cycle * period
+        steps.setdefault(name, []).append((edge - 0.5 * period, value))
+        releases[name] = edge
+    return steps, releases
+
+
+def wake_run(folder, levels, schedule, clock, vctrl, vdd):
+    steps, expected = enable_steps(schedule, clock)
+    tails = expected["vco_en"]
+    release = expected["div_en"]
+    stop = release + (AFTER_RELEASE + 0.5) / loop.F_REF
+    vectors = ("v(xcore.xrf.vco_p) v(xcore.xrf.vco_n) v(xcore.xrf.div3_p) v(xcore.xrf.div3_n) "
+               "v(t3p) v(t3n) v(clk_ref8) v(vco_en) v(div_en) v(cp_en) v(xcore.xref.ref) "
+               "v(xcore.xref.fbsq) v(vctrl) i(vvdd) i(vvdd25)")
+    body, _ = deck(levels, vctrl, steps, tails + 0.2e-9)
+    data, _ = loop.simulate(folder, "wake", (body, "", loop.tran_control(loop.vco_step(), stop, vectors,
+                                                                         "wake.txt")),
+                            "wake.txt", first=loop.CORE_ATTEMPT)
+    t = data["time"]
+    for name, edge in expected.items():
+        rises = edges.crossings(t, data[f"v({name})"], 0.5 * vdd) if f"v({name})" in data else None
+        if rises is None:
+            continue
+        if not len(rises) or abs(rises[0] - edge) > EDGE_SLIP:
+            raise BenchError(f"{name} did not follow the clk_ref8 edge at {edge * 1e9:.3f} ns")
+    return data
+
+
+def wake_figures(data, vdd):
+    t = data["time"]
+    tails = edges.crossings(t, data["v(vco_en)"], 0.5 * vdd)[0]
+    release = edges.crossings(t, data["v(div_en)"], 0.5 * vdd)[0]
+    before = t <= release
+    figures = {"wake_run_wait_ns": (release - tails) * 1e9}
+
+    # SWINGS BEFORE THE RELEASE
+    signals = {"vco": data["v(xcore.xrf.vco_p)"] - data["v(xcore.xrf.vco_n)"],
+               "ilfd": data["v(xcore.xrf.div3_p)"] - data["v(xcore.xrf.div3_n)"],
+               "buffer": data["v(t3p)"] - data["v(t3n)"]}
+    ready = []
+    for name, signal in signals.items():
+        starts, amplitudes = measure.swing(t[before], signal[before])
+        final = float(np.mean(amplitudes[starts >= release - FINAL_WINDOW]))
+        slope = measure.relative_slope(starts, amplitudes, FINAL_WINDOW)
+        if slope > SWING_SLOPE:
+            raise BenchError(f"{name} swing still moves {slope * 1e-9:.2%} a ns before the release")
+        settled = measure.settle_time(starts, amplitudes, final, SWING_TOLERANCE)
+        figures[f"wake_{name}_swing_v"] = final
+        figures[f"wake_{name}_settled_ns"] = (settled - tails) * 1e9
+        ready.append(settled)
+
+    # FREQUENCY AND ILFD LOCK
+    vco_edges = edges.crossings(t[before], signals["vco"][before], 0.0)
+    vco_edges = vco_edges[vco_edges > tails]
+    starts, frequencies = oscillator.window_frequencies(vco_edges - tails, FREQUENCY_WINDOW)
+    steps = np.abs(np.diff(frequencies))
+    if len(steps) < 2 or np.max(steps[-2:]) >= FREQUENCY_DRIFT:
+        raise BenchError(f"VCO frequency still moves before the release: steps {steps[-2:] * 1e-6} MHz")
+    moving = np.nonzero(steps >= FREQUENCY_DRIFT)[0]
+    warm = starts[moving[-1] + 1] + FREQUENCY_WINDOW if len(moving) else starts[0]
+    figures["wake_vco_ghz"] = float(frequencies[-1] * 1e-9)
+    figures["wake_vco_warm_ns"] = float(warm * 1e9)
+    ready.append(tails + warm)
+    ilfd_edges = edges.crossings(t[before], signals["ilfd"][before], 0.0)
+    ilfd_edges = ilfd_edges[(ilfd_edges > vco_edges[0]) & (ilfd_edges < vco_edges[-1])]
+    locked = measure.divided_from(vco_edges, ilfd_edges, 3, cycles=ILFD_CYCLES)
+    figures["wake_ilfd_locked_ns"] = (locked - tails) * 1e9
+    ready.append(locked)
+    figures["wake_ready_ns"] = (max(ready) - tails) * 1e9
+
+    # FIRST CYCLES AFTER THE RELEASE
+    after = t >= release - 0.5 / loop.F_REF
+    ref_edges = edges.crossings(t[after], data["v(xcore.xref.ref)"][after], 0.5 * vdd)
+    fb_edges = edges.crossings(t[after], data["v(xcore.xref.fbsq)"][after], 0.5 * vdd)
+    fb_edges = fb_edges[fb_edges > release]
+    vco_all = edges.crossings(t, signals["vco"], 0.0)
+    _, counts = measure.edge_counts(vco_all, fb_edges)
+    figures["wake_fb_edges"] = len(fb_edges)
+    figures["wake_fb_count_min"] = float(np.min(counts))
+    figures["wake_fb_count_max"] = float(np.max(counts))
+    figures["wake_fb_count_right"] = int(bool(np.all(np.abs(counts - loop.N_DIV) < FB_COUNT_TOLERANCE)))
+    figures["wake_first_fb_ns"] = (fb_edges[0] - release) * 1e9
+    errors = edges.phase_errors(ref_edges, fb_edges)
+    figures["wake_start_error_ps"] = errors[0][1] * 1e12
+    figures["wake_error_last_ps"] = errors[-1][1] * 1e12
+    figures["wake_correction_right"] = edges.correction_right(errors, t, data["v(vctrl)"],
+                                                              CORRECTION_CYCLES)
+    figures["wake_vctrl_step_mv"] = float(
+        (np.interp(errors[CORRECTION_CYCLES][0], t, data["v(vctrl)"])
+         - np.interp(release, t, data["v(vctrl)"])) * 1e3)
+    return figures
+
+
+# MAIN
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--no-wake", action="store_true", help="standby power only")
+    arguments = parser.parse_args(argv)
+    try:
+        corner = loop.env("SIGNOFF_CORNER")
+        folder = Path(loop.env("SIGNOFF_DIR"))
+        vdd = float(loop.env("SIGNOFF_VDD"))
+        vdd25 = float(loop.env("SIGNOFF_VDD25"))
+        if corner not in PRESETS or corner not in VCTRL_HELD:
+            raise BenchError(f"no preset codes or held vctrl for corner {corner}")
+        preset = PRESETS[corner]
+        folder.mkdir(parents=True, exist_ok=True)
+        loop.write_spiceinit(folder)
+
+        # STANDBY LEVELS FROM THE RTL
+        levels, changes = run_logic(folder, preset)
+        check_levels(levels, preset)
+        schedule, wait = measure.wake_schedule(changes)
+        print(f"standby_enables = {sum(levels[name] for name in ENABLES)}")
+        print(f"wake_wait_cycles = {wait}")
+
+        # STANDBY POWER
+        data, clock, currents, blocks, window = standby_run(folder, levels, VCTRL_HELD[corner], vdd, vdd25)
+        print(f"standby_window_start_ns = {window[0] * 1e9:.2f}")
+        print(f"standby_window_end_ns = {window[1] * 1e9:.2f}")
+        print(f"vdd_mw = {vdd * currents['vdd'] * 1e3:.4f}")
+        print(f"vdd25_mw = {vdd25 * currents['vdd25'] * 1e3:.4f}")
+        print(f"power_mw = {(vdd * currents['vdd'] + vdd25 * currents['vdd25']) * 1e3:.4f}")
+        for block, power in blocks.items():
+            print(f"{block}_mw = {power * 1e3:.4f}")
+        print(f"unmetered_mw = {(vdd * currents['vdd'] + vdd25 * currents['vdd25'] - sum(blocks.values())) * 1e3:.4f}")
+        print(f"standby_cpu_s = {cpu_seconds():.0f}")
+
+        # WAKE AT TT
+        if corner == "tt" and not arguments.no_wake:
+            short = measure.shorten(schedule, wait, WAIT_CYCLES)
+            wake = wake_run(folder, levels, short, clock, VCTRL_HELD[corner], vdd)
+            figures = wake_figures(wake, vdd)
+            if figures["wake_ready_ns"] > figures["wake_run_wait_ns"]:
+                raise BenchError(f"not settled at the release: ready at {figures['wake_ready_ns']:.2f} ns")
+            for name, value in figures.items():
+                print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    except BenchError as error:
+        sys.exit(f"standby bench: {error}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    main()

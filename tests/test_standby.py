@@ -1,0 +1,147 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import standby  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def log(name):
+    return (CASES / f"standby_{name}.log").read_text()
+
+
+# ICARUS LOG
+def test_levels_and_wake_from_log():
+    levels, changes = standby.read_icarus(log("good"))
+    assert levels["band"] == 5 and levels["ilfd_bank"] == 5 and levels["ilfd_tail"] == 1
+    assert levels["icp"] == 2
+    assert all(levels[name] == 0 for name in ("vco_en", "ilfd_en", "buf_en", "div_en", "cp_en"))
+    assert (levels["lock_clr_high"], levels["lock_clr_low"]) == (1, 0)
+    assert ("vco_en", 1, 3) in changes and ("div_en", 1, 11) in changes
+
+
+@pytest.mark.parametrize("name", ["empty", "garbled", "missing", "unfinished", "no_relock"])
+def test_bad_logs_fail(name):
+    with pytest.raises(ValueError):
+        standby.read_icarus(log(name))
+
+
+def test_schedule_from_tails():
+    _, changes = standby.read_icarus(log("good"))
+    schedule, wait = standby.wake_schedule(changes)
+    assert wait == 8
+    assert ("cp_en", 1, 8) in schedule and ("ilfd_en", 1, 0) in schedule
+
+
+def test_tails_apart_fail():
+    _, changes = standby.read_icarus(log("tails_apart"))
+    with pytest.raises(ValueError):
+        standby.wake_schedule(changes)
+
+
+def test_schedule_in_either_order():
+    changes = [("div_en", 1, 11), ("vco_en", 1, 3), ("buf_en", 1, 3), ("ilfd_en", 1, 3)]
+    schedule, wait = standby.wake_schedule(changes)
+    assert wait == 8 and schedule[0] == ("div_en", 1, 8)
+    _, wait = standby.wake_schedule(list(reversed(changes)))
+    assert wait == 8
+
+
+def test_shorten_moves_only_later_changes():
+    schedule = [("vco_en", 1, 0), ("div_en", 1, 8), ("cp_en", 1, 8), ("count_en", 1, 40)]
+    assert standby.shorten(schedule, 8, 2) == [("vco_en", 1, 0), ("div_en", 1, 2), ("cp_en", 1, 2),
+                                               ("count_en", 1, 34)]
+    with pytest.raises(ValueError):
+        standby.shorten(schedule, 8, 9)
+
+
+# SUPPLY CURRENT
+def test_cycle_averages_known_answer():
+    # 1 mA for the first quarter of each 10 ns cycle over 0.2 mA, so 0.4 mA
+    t = np.arange(0, 40e-9, 1e-12)
+    current = 0.2e-3 + 0.8e-3 * ((t % 10e-9) < 2.5e-9)
+    means = standby.cycle_averages(t, current, [5e-9, 15e-9, 25e-9, 35e-9])
+    assert np.allclose(means, 0.4e-3, rtol=1e-3)
+
+
+def test_settled_average_and_drift():
+    t = np.arange(0, 40e-9, 1e-12)
+    edges = [5e-9, 15e-9, 25e-9, 35e-9]
+    assert standby.settled_average(t, np.full_like(t, 2e-3), edges) == pytest.approx(2e-3)
+    for ramp in (1e5, -1e5):
+        with pytest.raises(ValueError):
+            standby.settled_average(t, 1e-3 + ramp * t, edges)
+
+
+def test_edges_outside_record_fail():
+    t = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(ValueError):
+        standby.cycle_averages(t, np.ones_like(t), [5e-9, 15e-9, 25e-9])
+
+
+# SWING
+def test_swing_per_side():
+    # 0.3 V zero-peak per side is 0.6 V zero-peak differential
+    t = np.arange(0, 2e-9, 0.5e-12)
+    starts, amplitudes = standby.swing(t, 0.6 * np.sin(2 * np.pi * 5e9 * t))
+    assert np.allclose(amplitudes, 0.3, rtol=2e-3)
+    assert np.allclose(np.diff(starts), 0.2e-9, rtol=1e-3)
+
+
+def test_flat_signal_fails():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        standby.swing(t, np.full_like(t, 0.1))
+
+
+def test_settle_time_of_rising_and_falling_envelopes():
+    times = np.arange(20) * 1e-9
+    rising = 0.5 * (1 - np.exp(-times / 2e-9))
+    falling = 0.5 * (1 + np.exp(-times / 2e-9))
+    # within 5% once exp(-t/2 ns) < 0.05, after 6 ns
+    assert standby.settle_time(times, rising, 0.5) == pytest.approx(6e-9)
+    assert standby.settle_time(times, falling, 0.5) == pytest.approx(6e-9)
+
+
+def test_settle_time_unsettled_fails():
+    times = np.arange(10) * 1e-9
+    with pytest.raises(ValueError):
+        standby.settle_time(times, 0.1 * times / 1e-9, 0.5)
+
+
+def test_relative_slope():
+    times = np.arange(0, 3e-9, 0.1e-9)
+    values = 0.5 * (1 + 0.02e9 * times)
+    assert standby.relative_slope(times, values, 2e-9) == pytest.approx(0.02e9 / 1.04, rel=0.02)
+    assert standby.relative_slope(times, values[::-1], 2e-9) == pytest.approx(0.02e9 / 1.01, rel=0.02)
+
+
+# DIVISION
+def test_divided_from_known_start():
+    fast = np.arange(0, 300) * (1 / 15e9)
+    # free-running 2% slow for 20 periods, then locked at exactly three periods
+    free = np.arange(20) * 3.06 / 15e9
+    locked = free[-1] + np.arange(1, 60) * 3 / 15e9
+    slow = np.concatenate((free, locked))
+    assert standby.divided_from(fast, slow, 3) == pytest.approx(free[-1])
+
+
+def test_divide_by_four_is_not_three():
+    fast = np.arange(0, 300) * (1 / 15e9)
+    slow = np.arange(0, 60) * 4 / 15e9
+    with pytest.raises(ValueError):
+        standby.divided_from(fast, slow, 3)
+
+
+def test_edge_counts_of_a_divided_clock():
+    fast = np.arange(0, 200) * (1 / 15e9) + 3e-12
+    slow = np.arange(1, 8) * 24 / 15e9
+    _, counts = standby.edge_counts(fast, slow)
+    assert np.allclose(counts, 24)
+    with pytest.raises(ValueError):
+        standby.edge_counts(fast, slow[:1])
