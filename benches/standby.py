@@ -44,19 +44,20 @@ STANDBY_CYCLES_MAX = 16
 CURRENT_TOLERANCE = 0.01     # last two cycle means
 
 # WAKE RUN
-WAIT_CYCLES = 2              # the logic waits 8; see the module's docstring
+WAIT_CYCLES = 1              # the logic waits 8; see the module's docstring
 WAKE_AFTER = 1.0e-9          # earliest clk_ref8 edge for the tails' enable
-AFTER_RELEASE = 8            # reference cycles run after the dividers' release
+AFTER_RELEASE = 7            # reference cycles run after the dividers' release
 SWING_TOLERANCE = 0.05       # of the final swing, for wake_ready
 FINAL_WINDOW = 2e-9          # before the release, for the final swings
 SWING_SLOPE = 0.01e9         # largest relative swing change a second over FINAL_WINDOW
 FREQUENCY_WINDOW = 1e-9
 FREQUENCY_DRIFT = 1e6        # largest VCO step from one window to the next, as the loop's fit
 ILFD_CYCLES = 5              # ILFD periods of three VCO periods in a row, for lock
-EDGE_SLIP = 0.5e-9           # enable edge against its clk_ref8 edge
+EDGE_SLIP = 1e-9             # enable leaving ground after its clk_ref8 edge
 CORRECTION_CYCLES = 3
 FB_COUNT_TOLERANCE = 0.1     # VCO periods in a feedback period
 KICK_CURRENT = 1.5e-6        # for 20 ps, about the tanks' kT/C charge
+KICK_PERIOD = 1e-9
 
 METERED = ("vco", "coil", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "prescaler",
            "refbuf", "pfd", "lockdet", "cp", "bias")
@@ -176,10 +177,11 @@ def meter_vector(subckt, meter):
 
 
 def kicked(text, kick_time):
-    # The two tanks each take a small charge when the tails come on, because a
-    # transient has no noise and a symmetric tank would never start.
-    kick = (f"ikick_vco vco_p vco_n pulse(0 {KICK_CURRENT:.3e} {kick_time:.6e} 5p 5p 15p 1)\n"
-            f"ikick_ilfd div3_p div3_n pulse(0 {KICK_CURRENT:.3e} {kick_time:.6e} 5p 5p 15p 1)\n")
+    # A transient has no noise and a symmetric tank would never start, so both
+    # tanks take a small charge every nanosecond from the tails' edge on. One
+    # kick was not enough, because the enables rise over several nanoseconds.
+    pulse = f"pulse(0 {KICK_CURRENT:.3e} {kick_time:.6e} 5p 5p 15p {KICK_PERIOD:.3e})"
+    kick = f"ikick_vco vco_p vco_n {pulse}\nikick_ilfd div3_p div3_n {pulse}\n"
     text, count = re.subn(r"^\.ends pll_rf\s*$", kick + ".ends pll_rf", text, flags=re.M)
     if count != 1:
         raise BenchError("spice/pll_core.sp no longer has the pll_rf that the wake run kicks")
@@ -275,20 +277,27 @@ def wake_run(folder, levels, schedule, clock, vctrl, vdd):
                             "wake.txt", first=loop.CORE_ATTEMPT)
     t = data["time"]
     for name, edge in expected.items():
-        rises = edges.crossings(t, data[f"v({name})"], 0.5 * vdd) if f"v({name})" in data else None
-        if rises is None:
+        if f"v({name})" not in data:
             continue
-        if not len(rises) or abs(rises[0] - edge) > EDGE_SLIP:
+        rises = edges.crossings(t, data[f"v({name})"], 0.1 * vdd)
+        if not len(rises) or not 0 < rises[0] - edge < EDGE_SLIP:
             raise BenchError(f"{name} did not follow the clk_ref8 edge at {edge * 1e9:.3f} ns")
     return data
 
 
 def wake_figures(data, vdd):
+    # Times count from the clk_ref8 edges that take the enables, as the
+    # logic's wait does, so the enables' own slopes are inside wake_ready.
     t = data["time"]
-    tails = edges.crossings(t, data["v(vco_en)"], 0.5 * vdd)[0]
+    clock = edges.crossings(t, data["v(clk_ref8)"], 0.5 * vdd)
+    tails = clock[clock < edges.crossings(t, data["v(vco_en)"], 0.1 * vdd)[0]][-1]
+    release = clock[clock < edges.crossings(t, data["v(div_en)"], 0.1 * vdd)[0]][-1]
+    figures = {"wake_run_wait_ns": (release - tails) * 1e9}
+    for name in ("vco_en", "div_en"):
+        figures[f"wake_{name}_mid_ns"] = (edges.crossings(t, data[f"v({name})"], 0.5 * vdd)[0]
+                                          - (tails if name == "vco_en" else release)) * 1e9
     release = edges.crossings(t, data["v(div_en)"], 0.5 * vdd)[0]
     before = t <= release
-    figures = {"wake_run_wait_ns": (release - tails) * 1e9}
 
     # SWINGS BEFORE THE RELEASE
     signals = {"vco": data["v(xcore.xrf.vco_p)"] - data["v(xcore.xrf.vco_n)"],
@@ -307,9 +316,15 @@ def wake_figures(data, vdd):
         ready.append(settled)
 
     # FREQUENCY AND ILFD LOCK
+    # Windows start once the VCO swings half its final value, so that none is
+    # taken before it oscillates.
     vco_edges = edges.crossings(t[before], signals["vco"][before], 0.0)
-    vco_edges = vco_edges[vco_edges > tails]
-    starts, frequencies = oscillator.window_frequencies(vco_edges - tails, FREQUENCY_WINDOW)
+    starts, amplitudes = measure.swing(t[before], signals["vco"][before])
+    running = starts[np.nonzero(amplitudes >= 0.5 * figures["wake_vco_swing_v"])[0][0]]
+    vco_edges = vco_edges[vco_edges > running]
+    starts, frequencies = oscillator.window_frequencies(vco_edges - running + FREQUENCY_WINDOW,
+                                                        FREQUENCY_WINDOW)
+    starts = starts + running - FREQUENCY_WINDOW - tails
     steps = np.abs(np.diff(frequencies))
     if len(steps) < 2 or np.max(steps[-2:]) >= FREQUENCY_DRIFT:
         raise BenchError(f"VCO frequency still moves before the release: steps {steps[-2:] * 1e-6} MHz")
@@ -352,6 +367,7 @@ def wake_figures(data, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--no-wake", action="store_true", help="standby power only")
+    parser.add_argument("--wait", type=int, default=WAIT_CYCLES, help="clk_ref8 cycles before the release")
     arguments = parser.parse_args(argv)
     try:
         corner = loop.env("SIGNOFF_CORNER")
@@ -385,7 +401,7 @@ def main(argv=None):
 
         # WAKE AT TT
         if corner == "tt" and not arguments.no_wake:
-            short = measure.shorten(schedule, wait, WAIT_CYCLES)
+            short = measure.shorten(schedule, wait, arguments.wait)
             wake = wake_run(folder, levels, short, clock, VCTRL_HELD[corner], vdd)
             figures = wake_figures(wake, vdd)
             if figures["wake_ready_ns"] > figures["wake_run_wait_ns"]:
