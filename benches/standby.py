@@ -1,16 +1,4 @@
-"""Standby power of the core at the logic's own standby levels, and the wake at tt.
-
-The RTL runs in Icarus from reset to lock at the corner's preset codes, enters
-standby and wakes. The levels it holds in standby drive the transistor core
-through kit standard cells, and at tt the wake's enable edges follow on the
-core's own clk_ref8 at the cycles that the RTL gave. The whole core costs about
-20 s of CPU a nanosecond, so the wake run cuts the logic's idle wait of eight
-clk_ref8 cycles to WAIT_CYCLES, and checks that the swings and the VCO
-frequency have stopped moving before the dividers are released.
-"""
-
 import argparse
-import os
 import re
 import resource
 import shutil
@@ -44,7 +32,10 @@ STANDBY_CYCLES_MAX = 16
 CURRENT_TOLERANCE = 0.01     # last two cycle means
 
 # WAKE RUN
-WAIT_CYCLES = 1              # the logic waits 8; see the module's docstring
+# The whole core costs about 20 s of CPU a nanosecond, so the run cuts the
+# logic's idle wait of eight clk_ref8 cycles to WAIT_CYCLES. It fails unless the
+# swings and the VCO's frequency have stopped moving before the release.
+WAIT_CYCLES = 1
 WAKE_AFTER = 1.0e-9          # earliest clk_ref8 edge for the tails' enable
 AFTER_RELEASE = 7            # reference cycles run after the dividers' release
 SWING_TOLERANCE = 0.05       # of the final swing, for wake_ready

@@ -272,6 +272,6 @@ ILFD layout
 Standby
 -------
 
-- **Standby power over the limit.** The core takes 2.360 mW in standby at tt against 2 mW (standby bench, schematic with the extracted ILFD, every code and enable at the levels that the RTL holds in standby). The plan gave the VCO, buffer and ILFD leakage alone and 1.0 mW to the rest. The split by block is pump 0.550 mW, VCO 0.694 mW, buffer 0.425 mW, bias 0.367 mW, ILFD 0.121 mW, reference buffer 0.068 mW, reference prescaler 0.098 mW and lockdet 0.036 mW. The pump keeps its 200 µA source and sink running into the dump node while it is tri-stated, so that cp_en steers a settled current, and its replica and dump amplifiers stay biased. The VCO and buffer keep their base dividers on vdd25, and the VCO its bank and varactor bias networks on vdd, with their tails off. The bench also read 1.964 mW at slow and 2.857 mW at fast. Meeting the row needs at least 0.36 mW less. The pump's source and sink could be switched off in standby, but cp_en rises with div_en at the release, so the pump would then start its current at the first comparison. A separate enable from the logic that rises with the tails would avoid that. The VCO's and buffer's dividers would need a switch to ground under the tails' enable, which must then settle within the eight-cycle wait. No change has been tried yet, and the row stays pending with this figure.
+- **Standby power over the limit.** The core takes 2.364 mW in standby at tt against 2 mW (standby bench, schematic with the extracted ILFD, every code and enable at the levels that the RTL holds in standby). The plan gave the VCO, buffer and ILFD leakage alone and 1.0 mW to the rest. The split by block is pump 0.550 mW, VCO 0.694 mW, buffer 0.425 mW, bias 0.367 mW, ILFD 0.121 mW, reference buffer 0.069 mW, reference prescaler 0.100 mW and lockdet 0.037 mW. The pump keeps its 200 µA source and sink running into the dump node while it is tri-stated, so that cp_en steers a settled current, and its replica and dump amplifiers stay biased. The VCO and buffer keep their base dividers on vdd25, and the VCO its bank and varactor bias networks on vdd, with their tails off. The bench also read 1.964 mW at slow and 2.857 mW at fast. Meeting the row needs at least 0.36 mW less. The pump's source and sink could be switched off in standby, but cp_en rises with div_en at the release, so the pump would then start its current at the first comparison. A separate enable from the logic that rises with the tails would avoid that. The VCO's and buffer's dividers would need a switch to ground under the tails' enable, which must then settle within the eight-cycle wait. No change has been tried yet, and the row stays pending with this figure.
 - **The ILFD never started in the first wake run.** Each tank took a single kick 0.2 ns after the tails' clk_ref8 edge, but vco_en, driven by an sg13g2_dfrbpq_1 into the VCO's enable switch, crossed mid-rail only 5.5 ns after that edge. The VCO started once its tail was up, while the ILFD showed only 20 mV of the VCO's own frequency, because its kick had decayed before its tail came on (hand run of the bench's deck at tt with a one-cycle wait, schematic with the extracted ILFD). The pump was then enabled with no feedback edge and drove vctrl from 0.58 to 1.12 V in about 10 ns. The tanks now take a kick every nanosecond.
 - **Slow enable edge.** The VCO's enable switch loads vco_en heavily enough that a drive-1 flop takes 5.5 ns to mid-rail. The logic's output for vco_en should be buffered, or the wake loses that time. wake_ready counts from the clk_ref8 edge, so it includes the slope.

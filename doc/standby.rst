@@ -1,0 +1,61 @@
+Standby and wake
+================
+
+In standby the logic clears vco_en, ilfd_en and buf_en, stops the dividers (div_en and count_en low), tri-states the pump (cp_en low) and opens the preset switch (vctrl_preset low). Every code is kept and the filter holds vctrl. The bias block, the bandgap, the reference buffer and the reference prescaler stay on, because the logic runs from clk_ref8. On wake the logic enables the three tails, waits eight clk_ref8 cycles, then raises div_en and cp_en together on a clk_ref8 edge, which is a reference edge.
+
+The standby bench (benches/standby.py) measures the core's power in that state at every corner, and the wake on transistors at tt. The logic's own power is not in a transistor deck. It comes from the flow.
+
+Bench
+-----
+
+The levels come from the RTL itself. tb/vielock_standby_tb.sv runs vielock_ctrl in Icarus around the behavioural core of tb/vielock_plant.sv. It writes the corner's preset codes as manual codes, waits for lock, raises the standby pin and prints every output in standby. It then releases the pin and prints each output change with the clk_ref8 cycle that made it. The bench checks that the codes in standby are the presets, that lock_clr still follows clk_ref8, and that the logic locks again after the wake.
+
+The transistor deck drives the core as the logic would, with kit standard cells on a supply of their own (vdd_logic, not counted):
+
+- each code from an sg13g2_buf_1 whose input is tied to the level printed by Icarus;
+- each enable from an sg13g2_dfrbpq_1 clocked by the core's own clk_ref8, reset for the first 0.5 ns, whose D input steps half a cycle before the edge that must take it;
+- lock_clr from an sg13g2_and2_1 of clk_ref8 and a high enable, as in the RTL;
+- peak_hi, phase_bad and fbcount[2:0] each loaded by an sg13g2_dfrbpq_1, as the synchronisers load them.
+
+The reference comes through 50 Ω with 30 ps edges, the clock tree loads the buffer, and vctrl starts at the lock voltage of the loop bench's fit at the corner (0.58, 0.71 and 0.73 V at tt, slow and fast) and is then held by the filter alone.
+
+Each block's supply pin gets a 0 V ammeter in a copy of the core netlist, so the bench prints a split by block as well as by supply. The supply currents are averaged over whole clk_ref8 cycles, because the reference path draws a current that repeats with clk_ref8. The run lasts three clk_ref8 cycles and the figure is the mean of the last two. They must agree within 1%, or the run is doubled (up to 16 cycles) and the bench fails if they still do not.
+
+Wake run
+--------
+
+At tt the bench runs the wake on the whole core. The D inputs of the enable flops follow the schedule that Icarus printed, counted in clk_ref8 cycles from the tails' enable, and the flops move on the clk_ref8 edges of the standby run at the same corner. The bench fails if an enable does not leave ground within 1 ns of its edge. Times in the wake are counted from these clk_ref8 edges, as the logic counts its wait, so the enables' own slopes fall inside the figures.
+
+The whole core costs about 20 s of CPU a nanosecond, so the logic's wait of eight cycles (102.4 ns) is cut to one (12.8 ns) in this run. That is allowed only because the bench shows that the wake has settled before the release. Over the 2 ns before the release, no swing may move by more than 1% a nanosecond, and the VCO's frequency may not step by 1 MHz or more from one 1 ns window to the next (the loop bench's warm-up limit). Otherwise the bench fails. The idle cycles that are cut change nothing in the core but the HBTs' temperature, whose drift is below that limit.
+
+A transient has no noise, so each tank takes a charge of 0.03 fC (1.5 µA for 20 ps) every nanosecond from 0.2 ns after the tails' clk_ref8 edge. That is about the charge of the tank's own kT/C noise. A larger charge would start the oscillators sooner and shorten wake_ready.
+
+wake_ready_ns is the time from the tails' enable until all of these hold:
+
+- the VCO, ILFD and buffer swings (zero-peak per side, the buffer's at the far end of the clock tree) stay within 5% of their mean over the last 2 ns before the release;
+- the VCO's frequency has stopped moving (the 1 MHz steps above);
+- the ILFD divides by three, that is every ILFD period spans three VCO periods within 0.01 of a period, for at least five periods up to the release.
+
+After the release the bench runs eight reference cycles. It counts the VCO periods in every feedback period at the PFD's input, and takes the start phase error from the first feedback edge against its nearest reference edge. wake_correction_right is 1 when vctrl has moved over the first three compared cycles in the direction that shrinks that error and the error has shrunk.
+
+Results
+-------
+
+Standby power at tt is 2.364 mW against the specification's 2 mW, so the row is not met. The figure comes from the schematic with the extracted ILFD, standby bench at tt (``signoff sim signoff/vielock.toml standby --corner tt``), averaged over 7.53 to 33.13 ns. Runs of the standby part alone read 1.964 mW at slow and 2.857 mW at fast, which the row does not judge.
+
+================================ =========== =====================================================
+block                            power (mW)  what draws it
+================================ =========== =====================================================
+VCO                              0.694       dividers and bias networks on vdd25 and vdd, tail off
+pump                             0.550       source and sink into the dump node, amplifiers
+buffer                           0.425       base divider on vdd25, tail off
+bias and bandgap                 0.367       on by design
+ILFD                             0.121       vdd25, tail off
+reference prescaler              0.100       toggles at 625 MHz
+reference buffer                 0.069       toggles at 625 MHz
+lockdet                          0.037       cleared every clk_ref8 cycle
+every other block                below 0.001
+total (vdd 1.255, vdd25 1.108)   2.364
+================================ =========== =====================================================
+
+The plan gave the VCO, buffer and ILFD leakage alone in standby. Together with the pump's running source and sink they take 1.79 mW of the 2.36 mW. The failure notes give the changes that the row needs.
