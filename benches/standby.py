@@ -277,6 +277,7 @@ def wake_run(folder, levels, schedule, clock, vctrl, vdd):
 
 
 def wake_figures(data, vdd):
+    """Figures of the wake run, and what kept any of them from being taken."""
     # Times count from the clk_ref8 edges that take the enables, as the
     # logic's wait does, so the enables' own slopes are inside wake_ready.
     t = data["time"]
@@ -284,25 +285,26 @@ def wake_figures(data, vdd):
     tails = clock[clock < edges.crossings(t, data["v(vco_en)"], 0.1 * vdd)[0]][-1]
     release = clock[clock < edges.crossings(t, data["v(div_en)"], 0.1 * vdd)[0]][-1]
     figures = {"wake_run_wait_ns": (release - tails) * 1e9}
-    for name in ("vco_en", "div_en"):
-        figures[f"wake_{name}_mid_ns"] = (edges.crossings(t, data[f"v({name})"], 0.5 * vdd)[0]
-                                          - (tails if name == "vco_en" else release)) * 1e9
+    figures["wake_vco_en_mid_ns"] = (edges.crossings(t, data["v(vco_en)"], 0.5 * vdd)[0] - tails) * 1e9
+    figures["wake_div_en_mid_ns"] = (edges.crossings(t, data["v(div_en)"], 0.5 * vdd)[0] - release) * 1e9
     release = edges.crossings(t, data["v(div_en)"], 0.5 * vdd)[0]
     before = t <= release
+    problems, ready = [], []
 
     # SWINGS BEFORE THE RELEASE
     signals = {"vco": data["v(xcore.xrf.vco_p)"] - data["v(xcore.xrf.vco_n)"],
                "ilfd": data["v(xcore.xrf.div3_p)"] - data["v(xcore.xrf.div3_n)"],
                "buffer": data["v(t3p)"] - data["v(t3n)"]}
-    ready = []
     for name, signal in signals.items():
         starts, amplitudes = measure.swing(t[before], signal[before])
         final = float(np.mean(amplitudes[starts >= release - FINAL_WINDOW]))
         slope = measure.relative_slope(starts, amplitudes, FINAL_WINDOW)
-        if slope > SWING_SLOPE:
-            raise BenchError(f"{name} swing still moves {slope * 1e-9:.2%} a ns before the release")
-        settled = measure.settle_time(starts, amplitudes, final, SWING_TOLERANCE)
         figures[f"wake_{name}_swing_v"] = final
+        figures[f"wake_{name}_slope_pct_ns"] = slope * 1e-9 * 100
+        if slope > SWING_SLOPE:
+            problems.append(f"{name} swing still moves {slope * 1e-9:.2%} a ns before the release")
+            continue
+        settled = measure.settle_time(starts, amplitudes, final, SWING_TOLERANCE)
         figures[f"wake_{name}_settled_ns"] = (settled - tails) * 1e9
         ready.append(settled)
 
@@ -317,28 +319,43 @@ def wake_figures(data, vdd):
                                                         FREQUENCY_WINDOW)
     starts = starts + running - FREQUENCY_WINDOW - tails
     steps = np.abs(np.diff(frequencies))
-    if len(steps) < 2 or np.max(steps[-2:]) >= FREQUENCY_DRIFT:
-        raise BenchError(f"VCO frequency still moves before the release: steps {steps[-2:] * 1e-6} MHz")
-    moving = np.nonzero(steps >= FREQUENCY_DRIFT)[0]
-    warm = starts[moving[-1] + 1] + FREQUENCY_WINDOW if len(moving) else starts[0]
     figures["wake_vco_ghz"] = float(frequencies[-1] * 1e-9)
-    figures["wake_vco_warm_ns"] = float(warm * 1e9)
-    ready.append(tails + warm)
+    figures["wake_vco_step_mhz"] = float(steps[-1] * 1e-6) if len(steps) else float("nan")
+    if len(steps) < 2 or np.max(steps[-2:]) >= FREQUENCY_DRIFT:
+        problems.append(f"VCO frequency still steps {figures['wake_vco_step_mhz']:.1f} MHz a ns "
+                        "before the release")
+    else:
+        moving = np.nonzero(steps >= FREQUENCY_DRIFT)[0]
+        warm = starts[moving[-1] + 1] + FREQUENCY_WINDOW if len(moving) else starts[0]
+        figures["wake_vco_warm_ns"] = float(warm * 1e9)
+        ready.append(tails + warm)
     ilfd_edges = edges.crossings(t[before], signals["ilfd"][before], 0.0)
     ilfd_edges = ilfd_edges[(ilfd_edges > vco_edges[0]) & (ilfd_edges < vco_edges[-1])]
-    locked = measure.divided_from(vco_edges, ilfd_edges, 3, cycles=ILFD_CYCLES)
-    figures["wake_ilfd_locked_ns"] = (locked - tails) * 1e9
-    ready.append(locked)
-    figures["wake_ready_ns"] = (max(ready) - tails) * 1e9
+    _, counts = measure.edge_counts(vco_edges, ilfd_edges)
+    figures["wake_ilfd_ratio"] = float(np.mean(counts[-ILFD_CYCLES:]))
+    try:
+        locked = measure.divided_from(vco_edges, ilfd_edges, 3, cycles=ILFD_CYCLES)
+        figures["wake_ilfd_locked_ns"] = (locked - tails) * 1e9
+        ready.append(locked)
+    except ValueError as error:
+        problems.append(f"ILFD not locked at the release: {error}")
+    if not problems:
+        figures["wake_ready_ns"] = (max(ready) - tails) * 1e9
+        if max(ready) > release:
+            problems.append(f"not settled at the release: ready at {figures['wake_ready_ns']:.2f} ns")
 
     # FIRST CYCLES AFTER THE RELEASE
     after = t >= release - 0.5 / loop.F_REF
     ref_edges = edges.crossings(t[after], data["v(xcore.xref.ref)"][after], 0.5 * vdd)
     fb_edges = edges.crossings(t[after], data["v(xcore.xref.fbsq)"][after], 0.5 * vdd)
     fb_edges = fb_edges[fb_edges > release]
+    figures["wake_fb_edges"] = len(fb_edges)
+    figures["wake_vctrl_end_v"] = float(data["v(vctrl)"][-1])
+    if len(fb_edges) < CORRECTION_CYCLES + 2:
+        problems.append(f"{len(fb_edges)} feedback edges after the release")
+        return figures, problems
     vco_all = edges.crossings(t, signals["vco"], 0.0)
     _, counts = measure.edge_counts(vco_all, fb_edges)
-    figures["wake_fb_edges"] = len(fb_edges)
     figures["wake_fb_count_min"] = float(np.min(counts))
     figures["wake_fb_count_max"] = float(np.max(counts))
     figures["wake_fb_count_right"] = int(bool(np.all(np.abs(counts - loop.N_DIV) < FB_COUNT_TOLERANCE)))
@@ -351,7 +368,7 @@ def wake_figures(data, vdd):
     figures["wake_vctrl_step_mv"] = float(
         (np.interp(errors[CORRECTION_CYCLES][0], t, data["v(vctrl)"])
          - np.interp(release, t, data["v(vctrl)"])) * 1e3)
-    return figures
+    return figures, problems
 
 
 # MAIN
@@ -394,11 +411,12 @@ def main(argv=None):
         if corner == "tt" and not arguments.no_wake:
             short = measure.shorten(schedule, wait, arguments.wait)
             wake = wake_run(folder, levels, short, clock, VCTRL_HELD[corner], vdd)
-            figures = wake_figures(wake, vdd)
-            if figures["wake_ready_ns"] > figures["wake_run_wait_ns"]:
-                raise BenchError(f"not settled at the release: ready at {figures['wake_ready_ns']:.2f} ns")
+            figures, problems = wake_figures(wake, vdd)
             for name, value in figures.items():
                 print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+            print(f"wake_cpu_s = {cpu_seconds():.0f}")
+            if problems:
+                raise BenchError("; ".join(problems))
     except BenchError as error:
         sys.exit(f"standby bench: {error}")
     print(f"cpu_s = {cpu_seconds():.0f}")
