@@ -415,8 +415,10 @@ def main(argv=None):
             for name, value in figures.items():
                 print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
             print(f"wake_cpu_s = {cpu_seconds():.0f}")
-            if problems:
-                raise BenchError("; ".join(problems))
+            # A figure that could not be taken is left out, so its row reads no value
+            # and fails, while the standby power of the same run still counts.
+            for problem in problems:
+                print(f"wake not measured: {problem}")
     except BenchError as error:
         sys.exit(f"standby bench: {error}")
     print(f"cpu_s = {cpu_seconds():.0f}")

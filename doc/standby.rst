@@ -59,3 +59,24 @@ total (vdd 1.255, vdd25 1.108)   2.364
 ================================ =========== =====================================================
 
 The plan gave the VCO, buffer and ILFD leakage alone in standby. Together with the pump's running source and sink they take 1.79 mW of the 2.36 mW. The failure notes give the changes that the row needs.
+The wake at tt does not settle in the one-cycle wait of the run, so wake_ready, the feedback count and the correction are not measured, and their rows are pending. The figures below come from the schematic with the extracted ILFD, standby bench at tt with the wait cut to one clk_ref8 cycle (``signoff sim signoff/vielock.toml standby --corner tt``).
+
+=================================================== ==================
+figure                                              value
+=================================================== ==================
+vco_en at mid-rail after its clk_ref8 edge          5.52 ns
+div_en at mid-rail after its clk_ref8 edge          0.34 ns
+VCO swing 12.8 ns after the tails' edge             0.495 V, −2.3%/ns
+buffer swing at the clock tree's far end            0.543 V, −2.2%/ns
+ILFD swing                                          22 mV (not running)
+VCO frequency at vctrl 0.58 V                       15.54 GHz, +37 MHz/ns
+feedback edges in seven reference cycles            0
+vctrl at the end of the run                         1.13 V
+=================================================== ==================
+
+The VCO starts within about 2 ns of vco_en reaching mid-rail, peaks at 0.50 V and then falls slowly while its frequency keeps rising, from 15.14 GHz 2 ns after vco_en reaches mid-rail to 15.55 GHz at the release 5 ns later, and further once the pump raises vctrl. The ILFD does not start at all, although each tank takes a kick every nanosecond. Its output carries only the VCO's own frequency. With no ILFD output the dividers give no feedback edge, and the pump, enabled at the release, drives vctrl towards the rail. A wake on transistors therefore needs the ILFD to start under the VCO's injection before the release, and the failure notes record what is known so far.
+
+CPU time
+--------
+
+The standby part takes 122 s of CPU at tt, 111 s at fast and 142 s at slow (that slow run lasted 3.8 clk_ref8 cycles, where the bench now runs 3.05). The whole bench at tt took 1598 s of CPU on a machine loaded with about twice as many processes as cores, so about 1476 s for the wake's 32 ns, over the 15 minutes aimed at. The wake costs about 46 s of CPU a nanosecond on that machine, against 17 to 25 s measured for the loop on an idle one.
