@@ -74,7 +74,7 @@ feedback edges in seven reference cycles            0
 vctrl at the end of the run                         1.13 V
 =================================================== ==================
 
-The VCO starts within about 2 ns of vco_en reaching mid-rail, peaks at 0.50 V and then falls slowly while its frequency keeps rising, from 15.14 GHz 2 ns after vco_en reaches mid-rail to 15.55 GHz at the release 5 ns later, and further once the pump raises vctrl. The ILFD does not start at all, although each tank takes a kick every nanosecond. Its output carries only the VCO's own frequency. With no ILFD output the dividers give no feedback edge, and the pump, enabled at the release, drives vctrl towards the rail. A run with a two-cycle wait (the bench's script with ``--wait 2``) gave the same picture. The VCO settled to 0.380 V from 20.9 ns after the tails' edge, at 15.56 GHz, and the buffer to 0.448 V from 20.4 ns, while the ILFD still carried 17 mV at 25.6 ns. Its tail comes up slowly because M4's bias node, held at vdd in standby, has to come down across its filter capacitor after ilfd_en. The failure notes give the details. Whether the ILFD locks within the logic's full eight cycles has not been run.
+The VCO starts within about 2 ns of vco_en reaching mid-rail, peaks at 0.50 V and then falls slowly while its frequency keeps rising, from 15.14 GHz 2 ns after vco_en reaches mid-rail to 15.55 GHz at the release 5 ns later, and further once the pump raises vctrl. The ILFD does not start at all, although each tank takes a kick every nanosecond. Its output carries only the VCO's own frequency. With no ILFD output the dividers give no feedback edge, and the pump, enabled at the release, drives vctrl towards the rail. A run with a two-cycle wait (the bench's script with ``--wait 2``) gave the same picture. The VCO settled to 0.380 V from 20.9 ns after the tails' edge, at 15.56 GHz, and the buffer to 0.448 V from 20.4 ns, while the ILFD still carried 17 mV at 25.6 ns. Its tail comes up slowly, most likely because M4's bias node, held at vdd in standby, has to come down across its filter capacitor after ilfd_en. The failure notes give the details. Whether the ILFD locks within the logic's full eight cycles has not been run.
 
 CPU time
 --------
