@@ -260,7 +260,7 @@ def wake_run(folder, levels, schedule, clock, vctrl, vdd):
     release = expected["div_en"]
     stop = release + (AFTER_RELEASE + 0.5) / loop.F_REF
     vectors = ("v(xcore.xrf.vco_p) v(xcore.xrf.vco_n) v(xcore.xrf.div3_p) v(xcore.xrf.div3_n) "
-               "v(t3p) v(t3n) v(clk_ref8) v(vco_en) v(div_en) v(cp_en) v(xcore.xref.ref) "
+               "v(t3p) v(t3n) v(clk_ref8) v(vco_en) v(ilfd_en) v(div_en) v(cp_en) v(xcore.xref.ref) "
                "v(xcore.xref.fbsq) v(vctrl) i(vvdd) i(vvdd25)")
     body, _ = deck(levels, vctrl, steps, tails + 0.2e-9)
     data, _ = loop.simulate(folder, "wake", (body, "", loop.tran_control(loop.vco_step(), stop, vectors,
@@ -320,8 +320,10 @@ def wake_figures(data, vdd):
     starts = starts + running - FREQUENCY_WINDOW - tails
     steps = np.abs(np.diff(frequencies))
     figures["wake_vco_ghz"] = float(frequencies[-1] * 1e-9)
-    figures["wake_vco_step_mhz"] = float(steps[-1] * 1e-6) if len(steps) else float("nan")
-    if len(steps) < 2 or np.max(steps[-2:]) >= FREQUENCY_DRIFT:
+    if len(steps) < 2:
+        problems.append("fewer than three 1 ns windows of the running VCO before the release")
+    elif np.max(steps[-2:]) >= FREQUENCY_DRIFT:
+        figures["wake_vco_step_mhz"] = float(np.max(steps[-2:]) * 1e-6)
         problems.append(f"VCO frequency still steps {figures['wake_vco_step_mhz']:.1f} MHz a ns "
                         "before the release")
     else:

@@ -275,4 +275,4 @@ Standby
 - **Standby power over the limit.** The core takes 2.364 mW in standby at tt against 2 mW (standby bench, schematic with the extracted ILFD, every code and enable at the levels that the RTL holds in standby). The plan gave the VCO, buffer and ILFD leakage alone and 1.0 mW to the rest. The split by block is pump 0.550 mW, VCO 0.694 mW, buffer 0.425 mW, bias 0.367 mW, ILFD 0.121 mW, reference buffer 0.069 mW, reference prescaler 0.100 mW and lockdet 0.037 mW. The pump keeps its 200 µA source and sink running into the dump node while it is tri-stated, so that cp_en steers a settled current, and its replica and dump amplifiers stay biased. The VCO and buffer keep their base dividers on vdd25, and the VCO its bank and varactor bias networks on vdd, with their tails off. The bench also read 1.964 mW at slow and 2.857 mW at fast. Meeting the row needs at least 0.36 mW less. The pump's source and sink could be switched off in standby, but cp_en rises with div_en at the release, so the pump would then start its current at the first comparison. A separate enable from the logic that rises with the tails would avoid that. The VCO's and buffer's dividers would need a switch to ground under the tails' enable, which must then settle within the eight-cycle wait. No change has been tried yet, and the row stays pending with this figure.
 - **The ILFD never started in the first wake run.** Each tank took a single kick 0.2 ns after the tails' clk_ref8 edge, but vco_en, driven by an sg13g2_dfrbpq_1 into the VCO's enable switch, crossed mid-rail only 5.5 ns after that edge. The VCO started once its tail was up, while the ILFD showed only 20 mV of the VCO's own frequency, because its kick had decayed before its tail came on (hand run of the bench's deck at tt with a one-cycle wait, schematic with the extracted ILFD). The pump was then enabled with no feedback edge and drove vctrl from 0.58 to 1.12 V in about 10 ns. The tanks now take a kick every nanosecond.
 - **Slow enable edge.** The VCO's enable switch loads vco_en heavily enough that a drive-1 flop takes 5.5 ns to mid-rail. The logic's output for vco_en should be buffered, or the wake loses that time. wake_ready counts from the clk_ref8 edge, so it includes the slope.
-- **The ILFD does not start within two clk_ref8 cycles of the wake.** With a kick on each tank every nanosecond, the ILFD still carried only 22 mV at the VCO's own frequency 12.8 ns after the tails' edge (standby bench at tt, one-cycle wait), and 17 mV 25.6 ns after it (the bench's script run directly with ``--wait 2`` on the same header and netlist, schematic with the extracted ILFD). A short hand run of the bench's deck that saved the ILFD's nodes shows why. ilfd_en is up 0.5 ns after its edge, but 6 ns later the ILFD draws only about 25 µA from vdd and its centre tap sits at −0.19 V. The likely cause is in the netlist. In standby M9 holds M4's gate bias (vbp) at vdd, and on wake vbp has to come down across Cf (a 36.5 µm square MIM) from the bias current alone. vbp itself was not saved in that run. Whether it is up within the logic's eight cycles (102.4 ns) was not run, because that run costs about 80 minutes of CPU. In the same two-cycle run the VCO settled to 0.380 V (within 5% from 20.9 ns after the tails' edge) at 15.56 GHz and vctrl 0.58 V, and the buffer to 0.448 V (from 20.4 ns). The fix is either a faster start of M4's bias (for example a stronger pull of vbp to its operating point for the first cycles of the wake) or a wake that waits for the ILFD, and the bench then needs its wait set to cover it.
+- **The ILFD does not start within two clk_ref8 cycles of the wake.** With a kick on each tank every nanosecond, the ILFD still carried only 22 mV at the VCO's own frequency 12.8 ns after the tails' edge (standby bench at tt, one-cycle wait), and 17 mV 25.6 ns after it (the bench's script run directly with ``--wait 2`` on the same header and netlist, schematic with the extracted ILFD). A short hand run of the bench's deck that saved the ILFD's nodes shows why. ilfd_en is up 0.5 ns after its edge, but 6 ns later the ILFD draws only about 25 µA from vdd and its centre tap sits at −0.19 V. The likely cause is in the netlist. In standby M9 holds M4's gate bias (vbp) at vdd, and on wake vbp has to come down across Cf (a 36.5 µm square MIM) from the bias current alone. vbp itself was not saved in that run. Whether it is up within the logic's eight cycles (102.4 ns) was not run, because that run costs about 80 minutes of CPU. In the same two-cycle run the VCO's swing settled to 0.380 V (within 5% from 20.9 ns after the tails' edge) at 15.56 GHz and vctrl 0.58 V, with the frequency still stepping up to 1.5 MHz a nanosecond, and the buffer to 0.448 V (from 20.4 ns). The fix is either a faster start of M4's bias (for example a stronger pull of vbp to its operating point for the first cycles of the wake) or a wake that waits for the ILFD, and the bench then needs its wait set to cover it.

@@ -69,12 +69,12 @@ div_en at mid-rail after its clk_ref8 edge          0.34 ns
 VCO swing 12.8 ns after the tails' edge             0.495 V, −2.3%/ns
 buffer swing at the clock tree's far end            0.543 V, −2.2%/ns
 ILFD swing                                          22 mV (not running)
-VCO frequency at vctrl 0.58 V                       15.54 GHz, +37 MHz/ns
+VCO frequency at vctrl 0.58 V                       15.54 GHz, +56 MHz/ns
 feedback edges in seven reference cycles            0
 vctrl at the end of the run                         1.13 V
 =================================================== ==================
 
-The VCO starts within about 2 ns of vco_en reaching mid-rail, peaks at 0.50 V and then falls slowly while its frequency keeps rising, from 15.14 GHz 2 ns after vco_en reaches mid-rail to 15.55 GHz at the release 5 ns later, and further once the pump raises vctrl. The ILFD does not start at all, although each tank takes a kick every nanosecond. Its output carries only the VCO's own frequency. With no ILFD output the dividers give no feedback edge, and the pump, enabled at the release, drives vctrl towards the rail. A run with a two-cycle wait (the bench's script with ``--wait 2``) gave the same picture. The VCO settled to 0.380 V from 20.9 ns after the tails' edge, at 15.56 GHz, and the buffer to 0.448 V from 20.4 ns, while the ILFD still carried 17 mV at 25.6 ns. Its tail comes up slowly, most likely because M4's bias node, held at vdd in standby, has to come down across its filter capacitor after ilfd_en. The failure notes give the details. Whether the ILFD locks within the logic's full eight cycles has not been run.
+The VCO starts within about 2 ns of vco_en reaching mid-rail, peaks at 0.50 V and then falls slowly while its frequency keeps rising, from 15.14 GHz 2 ns after vco_en reaches mid-rail to 15.55 GHz at the release 5 ns later, and further once the pump raises vctrl. The ILFD does not start at all, although each tank takes a kick every nanosecond. Its output carries only the VCO's own frequency. With no ILFD output the dividers give no feedback edge, and the pump, enabled at the release, drives vctrl towards the rail. A run with a two-cycle wait (the bench's script with ``--wait 2``) gave the same picture. The VCO's swing settled to 0.380 V from 20.9 ns after the tails' edge, at 15.56 GHz still stepping up to 1.5 MHz a nanosecond, and the buffer to 0.448 V from 20.4 ns, while the ILFD still carried 17 mV at 25.6 ns. Its tail comes up slowly, most likely because M4's bias node, held at vdd in standby, has to come down across its filter capacitor after ilfd_en. The failure notes give the details. Whether the ILFD locks within the logic's full eight cycles has not been run.
 
 CPU time
 --------
