@@ -33,8 +33,9 @@ CURRENT_TOLERANCE = 0.01     # last two cycle means
 
 # WAKE RUN
 # The whole core costs about 20 s of CPU a nanosecond, so the run cuts the
-# logic's idle wait of eight clk_ref8 cycles to WAIT_CYCLES. It fails unless the
-# swings and the VCO's frequency have stopped moving before the release.
+# logic's idle wait of eight clk_ref8 cycles to WAIT_CYCLES. wake_ready is left
+# out unless the swings and the VCO's frequency have stopped moving before the
+# release.
 WAIT_CYCLES = 1
 WAKE_AFTER = 1.0e-9          # earliest clk_ref8 edge for the tails' enable
 AFTER_RELEASE = 7            # reference cycles run after the dividers' release
