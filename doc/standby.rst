@@ -26,17 +26,17 @@ Wake run
 
 At tt the bench runs the wake on the whole core. The D inputs of the enable flops follow the schedule that Icarus printed, counted in clk_ref8 cycles from the tails' enable, and the flops move on the clk_ref8 edges of the standby run at the same corner. The bench fails if an enable does not leave ground within 1 ns of its edge. Times in the wake are counted from these clk_ref8 edges, as the logic counts its wait, so the enables' own slopes fall inside the figures.
 
-The whole core costs about 20 s of CPU a nanosecond, so the logic's wait of eight cycles (102.4 ns) is cut to one (12.8 ns) in this run. That is allowed only because the bench shows that the wake has settled before the release. Over the 2 ns before the release, no swing may move by more than 1% a nanosecond, and the VCO's frequency may not step by 1 MHz or more from one 1 ns window to the next (the loop bench's warm-up limit). Otherwise wake_ready is left out of the bench's output and its row fails, while the standby power of the same run still counts. The idle cycles that are cut change nothing in the core but the HBTs' temperature, whose drift is below that limit.
+The whole core costs about 20 s of CPU a nanosecond, so the logic's wait of eight cycles (102.4 ns) is cut to one (12.8 ns) in this run. That is allowed only because the bench shows that the wake has settled before the release. Over the 2 ns before the release, no swing may move by more than 1% a nanosecond, and the VCO's frequency may not step by 1 MHz or more from one 1 ns window to the next (the loop bench's warm-up limit). Otherwise wake_ready is left out of the bench's output and its row fails, while the standby power of the same run still counts. No logic output changes in the cycles that are cut.
 
 A transient has no noise, so each tank takes a charge of 0.03 fC (1.5 µA for 20 ps) every nanosecond from 0.2 ns after the tails' clk_ref8 edge. That is about the charge of the tank's own kT/C noise. A larger charge would start the oscillators sooner and shorten wake_ready.
 
-wake_ready_ns is the time from the tails' enable until all of these hold:
+wake_ready_ns is the time from the tails' clk_ref8 edge until all of these hold:
 
 - the VCO, ILFD and buffer swings (zero-peak per side, the buffer's at the far end of the clock tree) stay within 5% of their mean over the last 2 ns before the release;
 - the VCO's frequency has stopped moving (the 1 MHz steps above);
 - the ILFD divides by three, that is every ILFD period spans three VCO periods within 0.01 of a period, for at least five periods up to the release.
 
-After the release the bench runs eight reference cycles. It counts the VCO periods in every feedback period at the PFD's input, and takes the start phase error from the first feedback edge against its nearest reference edge. wake_correction_right is 1 when vctrl has moved over the first three compared cycles in the direction that shrinks that error and the error has shrunk.
+After the release the bench runs seven reference cycles. It counts the VCO periods in every feedback period at the PFD's input, and takes the start phase error from the first feedback edge against its nearest reference edge. wake_correction_right is 1 when vctrl has moved over the first three compared cycles in the direction that shrinks that error and the error has shrunk.
 
 Results
 -------
