@@ -45,7 +45,7 @@ test:
 loop: netlist model
 	signoff sim signoff/vielock.toml loop --corner tt
 	python3 benches/plot_loop.py $(LOOP_RUN)/settle/settle.txt doc/plots/lock_transient.png \
-	  "Settling run at tt, schematic, fitted oscillator"
+	  "Settling run at tt, fitted oscillator, extracted ILFD (make loop)"
 
 # WHOLE TRANSISTOR LOOP AT TT
 # About 100 minutes, too long for CI, so its result is recorded in the README.
@@ -101,14 +101,14 @@ crossings: netlist model
 # NOISE ESTIMATE AT TT
 # A scratch configuration gives the script the corner's models and cells. The
 # model bench runs the same estimate in CI.
-noise: netlist
+noise: netlist layout
 	@mkdir -p build
 	@printf '%s\n' 'include = "signoff/vielock.toml"' 'name = "noise"' '' '[[bench]]' \
 	  'name = "noise"' 'command = "python3 model/noise.py"' \
 	  'cell = [$(NOISE_CELLS)]' 'minutes = 10' > build/noise.toml
 	signoff sim build/noise.toml noise --corner tt
 	python3 model/plot_noise.py $(NOISE_RUN)/noise.json doc/plots/phase_noise.png \
-	  "Output phase noise at tt, model estimate from schematic blocks (make noise)"
+	  "Output phase noise at tt, model estimate, schematic blocks and extracted ILFD (make noise)"
 
 # ILFD AT THE CROSSINGS
 # The slow process cold and the fast process hot, each one run of the ilfd bench.

@@ -3,7 +3,7 @@ Standby and wake
 
 In standby the logic clears vco_en, ilfd_en and buf_en, stops the dividers (div_en and count_en low), tri-states the pump (cp_en low) and opens the preset switch (vctrl_preset low). Every code is kept and the filter holds vctrl. The bias block, the bandgap, the reference buffer and the reference prescaler stay on, because the logic runs from clk_ref8. On wake the logic enables the three tails, waits eight clk_ref8 cycles, then raises div_en and cp_en together on a clk_ref8 edge, which is a reference edge.
 
-The standby bench (benches/standby.py) measures the core's power in that state at every corner, and the wake on transistors at tt. The logic's own power is not in a transistor deck. It comes from the flow.
+The standby bench (benches/standby.py) measures the core's power in that state at every corner. The same script runs the wake on transistors at tt with the logic's full wait (``make wake``, benches/wake.toml), which takes over an hour of CPU and so stays outside CI. The logic's own power is not in a transistor deck. It comes from the flow.
 
 Bench
 -----
@@ -24,9 +24,9 @@ Each block's supply pin gets a 0 V ammeter in a copy of the core netlist, so the
 Wake run
 --------
 
-At tt the bench runs the wake on the whole core. The D inputs of the enable flops follow the schedule that Icarus printed, counted in clk_ref8 cycles from the tails' enable, and the flops move on the clk_ref8 edges of the standby run at the same corner. The bench fails if an enable does not leave ground within 1 ns of its edge. Times in the wake are counted from these clk_ref8 edges, as the logic counts its wait, so the enables' own slopes fall inside the figures.
+``make wake`` runs the wake on the whole core at tt. The D inputs of the enable flops follow the schedule that Icarus printed, counted in clk_ref8 cycles from the tails' enable, and the flops move on the clk_ref8 edges of the standby run at the same corner. The bench fails if an enable does not leave ground within 1 ns of its edge. Times in the wake are counted from these clk_ref8 edges, as the logic counts its wait, so the enables' own slopes fall inside the figures.
 
-The whole core costs about 20 s of CPU a nanosecond, so the logic's wait of eight cycles (102.4 ns) is cut to one (12.8 ns) in this run. That is allowed only because the bench shows that the wake has settled before the release. Over the 2 ns before the release, no swing may move by more than 1% a nanosecond, and the VCO's frequency may not step by 1 MHz or more from one 1 ns window to the next (the loop bench's warm-up limit). Otherwise wake_ready is left out of the bench's output and its row fails, while the standby power of the same run still counts. No logic output changes in the cycles that are cut.
+The run keeps the logic's wait of eight cycles (102.4 ns). ``--wait`` can cut it for a scratch run, which is allowed only where the wake has settled before the release. Over the 2 ns before the release, no swing may move by more than 1% a nanosecond, and the VCO's frequency may not step by 1 MHz or more from one 1 ns window to the next (the loop bench's warm-up limit). Otherwise wake_ready is left out of the bench's output and its row fails, while the standby power of the same run still counts. No logic output changes in the cycles that are cut.
 
 A transient has no noise, so each tank takes a charge of 0.03 fC (1.5 µA for 20 ps) every nanosecond from 0.2 ns after the tails' clk_ref8 edge. That is about the charge of the tank's own kT/C noise. A larger charge would start the oscillators sooner and shorten wake_ready.
 

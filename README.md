@@ -20,61 +20,10 @@ The VCO and the output buffer run from vdd25 (2.5 V), every other block from vdd
 
 ## Results
 
-The table gives each row at the three corners: tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). Every figure comes from one `bash .ci/run` in a fresh clone of commit 940d574 (the sign-off run's bench logs and values), except the model's figures at tt, which come from a standalone model run on commit 383e6bd (below). The source column says where a figure comes from: "extracted ILFD" marks a bench that simulates the ILFD's extracted layout with every other block as its schematic, "schematic" a bench without the ILFD, and "model" the behavioural loop, built from block runs at the same corner (the ILFD extracted, the rest schematic). A figure in bold misses its limit and stands in signoff/pending.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the IP's ports, registers and operating conditions and every row of the sign-off at each corner, with the source and run of each figure. The table below holds the specification's own rows, with the same figures. The corners are tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). The source column names the bench and the netlist that it simulated: "extracted" marks a bench that simulates the ILFD's extracted layout with every other block as its schematic, and the model's figures come from the behavioural loop built from block runs at the same corner. A figure in bold misses its limit and stands in signoff/pending with its reason.
 
-| row | limit | tt | slow | fast | source |
-|---|---|---|---|---|---|
-| lowest output frequency (GHz) | ≤ 14.7 | 13.80 | 13.31 | 14.34 | extracted ILFD, vco |
-| highest output frequency (GHz) | ≥ 15.3 | 16.12 | 15.68 | 16.58 | extracted ILFD, vco |
-| smallest band overlap (MHz) | ≥ 0 | 141.3 | 125.0 | 150.3 | extracted ILFD, vco |
-| largest band step over the smallest, serving bands | ≤ 1.3 | **1.33** | 1.19 | **1.32** | extracted ILFD, vco |
-| KVCO spread over 0.43 to 0.77 V (%) | ≤ ±12 | **13.4** | **19.9** | 8.5 | extracted ILFD, vco |
-| peak Vce (V) | ≤ 1.6 | 1.524 | 1.499 | 1.552 | extracted ILFD, vco |
-| lv device stress (V) | ≤ 1.32 | 1.280 | 1.268 | **1.342** | extracted ILFD, vco |
-| control-port pole (MHz) | ≥ 40 | 94.8 | 78.8 | 114.6 | extracted ILFD, vco |
-| lock vctrl, band of −40 °C at 125 °C (V) | 0.33 to 0.87 | 0.434 to 0.738 | 0.450 to 0.737 | 0.400 to 0.705 | extracted ILFD, vco |
-| lock vctrl, band of 125 °C at −40 °C (V) | 0.33 to 0.87 | 0.498 to 0.782 | 0.506 to 0.742 | 0.520 to 0.832 | extracted ILFD, vco |
-| buffer swing at the far end of the tree (V) | ≥ 0.3 | 0.388 | 0.340 | 0.433 | extracted ILFD, vco |
-| ILFD lock, lowest input (GHz) | ≤ 14.5 | 13.72 | 14.36 | 13.72 | extracted ILFD, ilfd |
-| ILFD lock, highest input (GHz) | ≥ 15.5 | 16.16 | 15.71 | 16.25 | extracted ILFD, ilfd |
-| ILFD trim code reached | ≤ 4 | 1 | 2 | 0 | extracted ILFD, ilfd |
-| ILFD bank step (%) | ≤ 1 | 0.61 | 0.68 | 0.52 | extracted ILFD, ilfd |
-| ILFD power (mW) | ≤ 6 | 5.17 | 4.44 | 5.69 | extracted ILFD, ilfd |
-| M4 source-drain headroom (V) | ≥ 0.15 | 0.435 | 0.322 | 0.504 | extracted ILFD, ilfd |
-| ILFD drift cases: lock held, swing left (V) | lock, ≥ 0.15 | | yes, 0.280 and 0.347 | yes, 0.322 and 0.305 | extracted ILFD, ilfd |
-| drawn ILFD alone, lock lowest input (GHz) | ≤ 14.5 | | 14.463 | | extracted, ilfd of signoff/ilfd.toml |
-| drawn ILFD alone, lock highest input (GHz) | ≥ 15.5 | | 15.689 | | extracted, ilfd of signoff/ilfd.toml |
-| injection phase spread at 15.1 GHz (deg) | ≤ 30 | **87.30** | **81.20** | **85.07** | extracted ILFD, inject |
-| peak detector trip (mV zero-peak) | 225 to 275 | 252.7 | 269.9 (242.6 at −40 °C) | 241.8 (249.6 at 125 °C, 1.14 V) | schematic, peakdet |
-| divider ratio, ILFD output to feedback | 8 | 8 | 8 | 8 | schematic, divider |
-| CML-to-CMOS duty cycle (%) | 45 to 55 | 51.3 | 52.0 | 50.7 | schematic, divider |
-| first CML stage toggle range, 0.15 V in (GHz) | ≤ 4.6, ≥ 5.5 | 0.95 to 9.05 | 1.59 to 7.63 | 0.76 to 10.17 | schematic, cml_toggle |
-| PFD blind time (share of the period) | ≤ 0.35 | 0.223 | 0.313 | 0.164 | schematic, pfd |
-| lock detector at ±100 ps flagged, 0 and ±30 ps clear | 1 | 1 | 1 | 1 | schematic, pfd |
-| bandgap over −40 to 125 °C and ±5% supply (V) | 0.588 to 0.612 | 0.594 to 0.603 | 0.593 to 0.604 | 0.597 to 0.603 | schematic, bias |
-| tri-stated pump leakage (nA) | ≤ 10 | 0.02 | 2.13 | 0.05 | schematic, cp |
-| preset settling to 5 mV, real bandgap (µs) | ≤ 1 | 0.42 | 0.70 | 0.24 | schematic, cp |
-| net pump charge a cycle at zero offset (fC) | ≤ 1.5 | 0.51 | 0.86 | 0.60 | schematic, pfdcp |
-| static phase error, worst of 16 mismatch samples (ps) | ≤ 30 | 19.9 | 26.6 | 12.4 | schematic, pfdcp |
-| reference spur (dBc) | ≤ −42 (stretch −45) | −73.5 | −71.3 | −72.1 | schematic, pfdcp |
-| pump charge has the offset's sign over a full period | 1 | 1 | 1 | 1 | schematic, pfdcp_period |
-| bandwidth over the five printed cases (MHz) | 3 to 5 | 3.30 to 4.66 | 3.01 to 4.70 | 3.11 to 4.32 | model (tt from the standalone model run, same figures) |
-| phase margin over the same cases (deg) | ≥ 55 | 65.3 to 69.1 | 63.2 to 69.0 | 66.3 to 68.8 | model (tt from the standalone model run, same figures) |
-| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 (stretch 1.0) | 0.635 | | | model (standalone model run at tt, see below) |
-| cold start, worst of three start phases (µs) | ≤ 30 | 23.12 | 23.36 | 22.80 | model (tt from the standalone model run) |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
-| loop start error, settling run (ps) | ≥ 100 | 234.9 | 267.5 | 212.3 | extracted ILFD, loop (fitted oscillator) |
-| largest error over the last 10 cycles, settling run (ps) | ≤ 30 | 19.3 | 23.5 | 23.6 | extracted ILFD, loop (fitted oscillator) |
-| static error and drift over ten cycles at 192 cycles, settling run (ps) | drift ≤ 0.1 | −19.0, **0.64** | −23.2, **5.14** | −23.2, **0.69** | extracted ILFD, loop (fitted oscillator) |
-| peak-to-peak error over the last 10 cycles, settling run (ps) | ≤ 2 | 0.57 | 0.75 | 0.83 | extracted ILFD, loop (fitted oscillator) |
-| VCO cycles per feedback cycle, 20 transistor cycles | 23.95 to 24.05 | 24.0022 | 23.9999 | 24.0008 | extracted ILFD, loop |
-| correction of the right sign, transistors | 1 | 1 | 1 | 1 | extracted ILFD, loop |
-| locked power, both supplies, transistors (mW) | ≤ 60 at tt | 48.33 | 39.86 | 59.26 | extracted ILFD, loop |
-| model against the transistors on the same phase step (%) | ≤ 20 | **22.2** | **90.4** | **26.5** | model and extracted ILFD, loop |
-
-The model bench at tt did not finish in that CI run: it passed its 15-minute limit on the loaded machine, and its noise budget still named the ILFD's schematic devices, which the extracted cell does not have. With a 30-minute limit and the devices found by their nets (commit 383e6bd), a standalone run at tt (`signoff sim signoff/vielock.toml model --corner tt`, 795 s of CPU) gave the same bandwidth and margin cases as the CI run's log, a cold start of 23.12 µs and a jitter estimate of 0.635 ps, which splits as VCO 588 fs, pump 188 fs, dividers 132 fs, filter 45 fs, reference path 36 fs, reference source 33 fs (the plan's −150 dBc/Hz floor, not simulated), ILFD 21 fs and varactor feeds 19 fs. doc/noise.rst and doc/plots/phase_noise.png show the budget's method and an earlier `make noise` run with the planned loop values. Relock, standby power and the logic's flow are not measured yet, and signoff/pending lists each of them.
-
-The crossings of the ranges (slow and cold, fast and hot at low supply, passives against transistors) are in doc/crossings.rst with their misses.
+<!-- RESULTS -->
+<!-- END OF RESULTS -->
 
 ### The drawn ILFD
 
