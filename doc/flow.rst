@@ -50,7 +50,7 @@ Corners
 
 The flow repairs both corners in one session (CORNERS slow fast, with the kit's slow_1p08V_125C and fast_1p32V_m40C Liberty). The clock tree is built with clusters of at most 8 sinks, because the Liberty's fanout limit of 8 binds the tree too, and a buffer distance of 100 µm. Timing is repaired after the tree in POST_CTS_TCL on propagated clocks, with 0.2 ns of setup and 0.1 ns of hold margin, in place of the flow's own repair.
 
-flow/run.py then times 6_final.odb in a fresh openroad session for each corner, with that corner's Liberty alone, propagated clocks, parasitics extracted with the flow's OpenRCX rules and a 5% derate on cell and net delays (1.05 late, 0.95 early). The flow's 6_final.spef is not read, because it escapes the brackets in the clock tree's net names and read_spef then drops those nets. A warning or error in these sessions fails the bench, as does a missing router report.
+flow/run.py then times 6_final.odb in a fresh openroad session for each corner, with that corner's Liberty alone, propagated clocks, parasitics extracted with the flow's OpenRCX rules and a 5% derate on cell and net delays (1.05 late, 0.95 early). The flow's 6_final.spef is not read, because it escapes the brackets in the clock tree's net names and read_spef then drops those nets. The script extracts the wiring itself, with those names renamed, and reads it back. A warning or error in these sessions fails the bench, as does a missing router report.
 
 Power is taken at the typical Liberty (typ_1p20V_25C), with both clocks at 78.125 MHz (clk_fb8 as in lock) and every data input toggling once in ten cycles (activity 0.1).
 
@@ -61,28 +61,28 @@ The clock gates are sg13g2_lgcp_1, which the platform lists as dont_use, so synt
 Results
 -------
 
-Routed layout, from ``make flow`` on commit 7f43f74, one core, beside another flow run on the shared machine. ``signoff sim signoff/vielock.toml flow`` on commit b698c37, with the same RTL and flow files, gave the same figures in 685 s of CPU.
+Routed layout, from ``make flow`` on commit 4b10d48, one core, with the extracted wiring read back into the timer.
 
 ========================== ============ ======================================
 figure                     value        note
 ========================== ============ ======================================
-setup slack, slow          2.352 ns
-hold slack, slow           0.171 ns
-setup slack, fast          3.945 ns
-hold slack, fast           0.061 ns
+setup slack, slow          2.019 ns
+hold slack, slow           0.266 ns
+setup slack, fast          3.817 ns
+hold slack, fast           0.111 ns
 route violations           0            after 10 passes of the router
 cells                      1791         without fill
-power, typical             2.41 mW      activity 0.1
-standby power, typical     0.229 mW     clk_ref8 only, clock gates closed
-CPU time                   715 s        one core, shared machine
+power, typical             2.64 mW      activity 0.1
+standby power, typical     0.242 mW     clk_ref8 only, clock gates closed
+CPU time                   572 s        one core
 ========================== ============ ======================================
 
-The same flow on the RTL without clock gates (commit 7454df0, run beside the one above) gave 2.11 mW and 2.04 mW in standby, with its standby analysis then still counting clk_fb8 at 100 MHz and every flop's output as active. Its timing was 2.381 and 0.255 ns at slow and 3.958 and 0.108 ns at fast with 1695 cells.
+The same flow on the RTL without clock gates (commit 7454df0, pin capacitance only) gave 2.11 mW and 2.04 mW in standby, with its standby analysis then still counting clk_fb8 at 100 MHz and every flop's output as active. Its timing was 2.381 and 0.255 ns at slow and 3.958 and 0.108 ns at fast with 1695 cells.
 
-In standby the clk_ref8 tree takes 0.19 mW of the 0.229 mW. It feeds the four clock gates, the nine flops that stay clocked (reset and input synchronisers, the lock_clr flop) and 18 delay buffers that the clock tree inserts to balance the ungated flops against the gated ones. The gated flops themselves take no clock power there.
+In standby the clk_ref8 tree takes most of the power (0.19 mW of 0.229 mW with pin capacitance only). It feeds the four clock gates, the nine flops that stay clocked (reset and input synchronisers, the lock_clr flop) and 18 delay buffers that the clock tree inserts to balance the ungated flops against the gated ones. The gated flops themselves take no clock power there.
 
-The locked power rose from 2.11 to 2.41 mW. Vectorless propagation finds every enable mostly high, and the gates, the output comparator and the delay buffers add their own power. In lock the register and output groups are closed on most cycles, which this analysis does not see.
+With pin capacitance only, the locked power rose from 2.11 to 2.41 mW with the gates. Vectorless propagation finds every enable mostly high, and the gates, the output comparator and the delay buffers add their own power. In lock the register and output groups are closed on most cycles, which this analysis does not see.
 
-The power step reads no wire capacitance. report_parasitic_annotation finds 1812 unannotated drivers after extract_parasitics on this layout, so the figures above hold pin capacitance only, and the timing figures are affected in the same way. Hand runs that write the extracted SPEF and read it back (the clk_fb8 tree's nets are then lost, see Design failures, Logic flow) gave 0.242 mW in standby and 2.64 mW locked on this layout, and 2.21 mW and 2.30 mW on the layout without clock gates.
+Until commit 4b10d48 the timing and power steps read no wire capacitance. extract_parasitics leaves its result in the database, where the timer does not see it, and report_parasitic_annotation found 1812 unannotated drivers, so the figures of commit 7f43f74 (2.352 and 0.171 ns at slow, 3.945 and 0.061 ns at fast, 2.41 mW, 0.229 mW in standby) held pin capacitance only. The script now writes the extracted SPEF and reads it back, after renaming the clock tree's buffers and nets whose names carry fbcount[2], and the bench fails if any cell output is left without parasitics. The clock tree's dummy loads and the unused input cfg_wdata[7] drive no wire and stay unannotated.
 
 The detailed router took 562 s of the run. After the fourth pass one Metal3 spacing fault stayed between the fbcount[2] port's wire and the VDD ring at the die's edge, and six more passes were needed to clear it. The layout without clock gates routed clean after four passes in 282 s, so the bench's CPU depends on where the router lands more than on the gates.

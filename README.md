@@ -50,9 +50,13 @@ The phase error is measured between the two buffered edges at the PFD inputs. Th
 
 ![Whole loop on transistors at tt](doc/plots/lock_transient_full.png)
 
+### Standby, relock and the logic
+
+The standby bench takes the codes and enables that the RTL holds in standby from an Icarus run and applies them to the transistor core at every corner (doc/standby.rst). The model bench measures the leakage of the vctrl node on transistors at 125 °C and runs standby and wake through the RTL in its behavioural loop, which gives relock_us (doc/model.rst). The logic goes through the kit's stock OpenROAD flow by flow/run.py, whose timing at the slow and fast Liberty with a 5% derate, router violations and power are rows of the sign-off (doc/flow.rst). The logic gates its clock in standby, which took its standby power from 2.04 to 0.24 mW in the flow's estimate.
+
 ## Using it
 
-The project needs these tools on the PATH: `signoff` (the sign-off command, which judges every row), ngspice 45, xschem, OpenVAF, Icarus Verilog (iverilog and vvp), Magic, netgen, KLayout, GNU make, and Python 3 with the packages in requirements.txt (the layout script imports KLayout's Python module). The kit must lie under `$PDK_ROOT/ihp-sg13g2`. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs these tools on the PATH: `signoff` (the sign-off command, which judges every row), ngspice 45, xschem, OpenVAF, Icarus Verilog (iverilog and vvp), Magic, netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts in `$FLOW_HOME`, GNU make, and Python 3 with the packages in requirements.txt (the layout script imports KLayout's Python module). The kit must lie under `$PDK_ROOT/ihp-sg13g2`. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 On a fresh machine:
 
@@ -71,6 +75,9 @@ make check
 | `make crossings` | each block's shortest bench at the four crossings (doc/crossings.rst) |
 | `make crossings-ilfd` | the ilfd bench at ss −40 °C and ff 125 °C |
 | `make layout-plot` | doc/plots/ilfd_layout.png from the drawn ILFD |
+| `make flow` | the logic through the kit's OpenROAD flow, its timing at slow and fast and its power (doc/flow.rst) |
+| `make standby` | the standby bench at tt |
+| `make wake` | the wake from standby on transistors at tt with the logic's full wait (over an hour of CPU, doc/standby.rst) |
 | `make logic`, `make logic-synth`, `make logic-cosim` | the logic bench, a Yosys synthesis that fails on any latch, and the RTL in ngspice through d_cosim |
 
 ## Repository
