@@ -40,7 +40,7 @@ def check_log(text, name):
 def simulate(bench, work):
     image = work / (bench + ".vvp")
     log = work / (bench + ".log")
-    compile_command = ["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / path) for path in RTL + BENCHES[bench]]
+    compile_command = ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(image)] + [str(ROOT / path) for path in RTL + BENCHES[bench]]
     compiled = subprocess.run(compile_command, capture_output=True, text=True)
     if compiled.returncode != 0:
         sys.stderr.write(compiled.stdout + compiled.stderr)

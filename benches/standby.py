@@ -68,7 +68,7 @@ def run_logic(folder, preset):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on the PATH")
     image = folder / "standby_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / path) for path in RTL],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(image)] + [str(ROOT / path) for path in RTL],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError("iverilog failed: " + compiled.stderr[-2000:])
