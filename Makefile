@@ -108,7 +108,7 @@ noise: netlist layout
 	  'cell = [$(NOISE_CELLS)]' 'minutes = 10' > build/noise.toml
 	signoff sim build/noise.toml noise --corner tt
 	python3 model/plot_noise.py $(NOISE_RUN)/noise.json doc/plots/phase_noise.png \
-	  "Output phase noise at tt, model estimate, schematic blocks and extracted ILFD (make noise)"
+	  "Phase noise at tt, model, schematic blocks, extracted ILFD"
 
 # ILFD AT THE CROSSINGS
 # The slow process cold and the fast process hot, each one run of the ilfd bench.

@@ -106,7 +106,7 @@ Plots
 
 .. figure:: plots/phase_noise.png
 
-   Output phase noise at tt by source, model estimate from .noise runs of the schematic blocks with the extracted ILFD (make noise).
+   Output phase noise at tt by source, a model estimate from .noise and impulse-sensitivity runs of the schematic blocks with the extracted ILFD, closed with the plan's loop values (make noise on commit 68c8af3, 0.707 ps rms from 10 kHz to 40 MHz). The model bench closes the same estimate with the loop measured at the corner, which gives the jitter row.
 
 .. figure:: plots/ilfd_layout.png
 

@@ -239,6 +239,7 @@ Logic flow
   7. As 2, with vias allowed inside Metal1 pins only (VIA_IN_PIN_MIN_LAYER and VIA_IN_PIN_MAX_LAYER on Metal1): the router's pin access stopped with DRT-0073, no access point for the A pin of sg13g2_nand4_1.
 
   The first three passes of the router cover the whole die and take about a minute each whatever the floorplan and the layer adjustment, so the bench took 404 and 451 s of CPU in two runs against a budget of 300 s. Two bench runs of the same layout took 421 s of CPU on two threads and 404 s on one, so the flow runs on one core. In one pass of the router run by hand on the global route of attempt 2, 10 of 79 faults touch the supply nets next to the TopMetal1 stripes' via stacks and the rest lie between signal wires at pin access.
+- **Timing and power without wiring.** The script's own extraction stayed in the database, where the timer does not read it, so report_parasitic_annotation found 1812 of the drivers without parasitics and every timing and power figure held pin capacitance only (2.352 and 0.171 ns at slow, 3.945 and 0.061 ns at fast, 2.41 mW, 0.229 mW in standby, commit 7f43f74). The script now writes the extracted SPEF and reads it back, after renaming the clock tree's buffers and nets whose names carry fbcount[2], and fails when a cell output is left without parasitics. With the wiring, make flow on commit 4b10d48 gave 2.019 and 0.266 ns at slow, 3.817 and 0.111 ns at fast, 2.64 mW and 0.242 mW in standby.
 
 Noise estimate
 --------------
@@ -250,6 +251,7 @@ Noise estimate
 - **Level converter's last stages at the rails.** At the converter's self-bias point the gate stage sat at 1.09 V and the output at 0 V, far from their thresholds. A copy of those two stages is swept from cn.
 - **Tail upconversion from kicks alone read low.** The cycle-averaged product of sensitivity and pair imbalance gave 1.3e11 rad/s/A, and a run with 200 µA more tail current gave 2.6e11 rad/s/A (41 MHz/mA). Kicks shorter than the amplitude's settling miss the amplitude-to-varactor path, so the measured pushing is used.
 - **VCO close-in noise set by the bias block's flicker (open).** At tt the VCO reads −61 dBc/Hz at 100 kHz and −86 dBc/Hz at 1 MHz, and the tail group dominates below 3 MHz. Its slow noise is the beta multiplier's flicker (xbias.xmp2, xmn1 and xmp1 lead), which the 330:4 tail mirror passes without a filter. An RC on the mirror gate would remove it. The VCO cell is unchanged here, and the estimate carries the term (320 fs of 402 fs).
+
 Crossings
 ---------
 

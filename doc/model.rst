@@ -81,7 +81,7 @@ Left out of the model: the ILFD's phase shift inside its locking range (estimate
 Cold start
 ----------
 
-The deck holds the phase model, the port network as a plain R and C, the filter of measured R and C, a behavioural pump whose currents follow the measured lines against vctrl, the preset as measured conductances to its measured voltage, and XSPICE logic for the reference prescaler, the gated feedback prescaler (fbcount), the PFD with the measured delays, and a lock detector that samples the pump pulses 50 ps past the reset pulse. The RTL (rtl/*.sv, compiled by iverilog) runs through d_cosim with every bridge delay set, and d_cosim's own output delay at its default of 1 ns, since a shorter one made the logic see time run backwards. The PFD's inputs are closed while the logic calibrates, which saves time points, and the logic reads phase_bad only once the pump is on. They open with the pump's enable or with a wake, and the pump's current is gated by its enable.
+The deck holds the phase model, the port network as a plain R and C, the filter of measured R and C, a behavioural pump whose currents follow the measured lines against vctrl, the preset as measured conductances to its measured voltage, and XSPICE logic for the reference prescaler, the gated feedback prescaler (fbcount), the PFD with the measured delays, and a lock detector that samples the pump pulses 50 ps past the reset pulse. The RTL (``rtl/*.sv``, compiled by iverilog) runs through d_cosim with every bridge delay set, and d_cosim's own output delay at its default of 1 ns, since a shorter one made the logic see time run backwards. The PFD's inputs are closed while the logic calibrates, which saves time points, and the logic reads phase_bad only once the pump is on. They open with the pump's enable or with a wake, and the pump's current is gated by its enable.
 
 The run starts with the filter discharged and releases rst_n at 20 ns. The cold start is the time from that release until the feedback lateness stays within 20 ps of its settled value, the mean of the last 20 reference cycles. The bench fails when that mean moves by more than 1 ps against the 20 cycles before it. Three start phases of the feedback (0, 1/3 and 2/3 of a cycle) are run and the worst is printed.
 
