@@ -143,10 +143,11 @@ def read_values(paths):
 
 
 def corner_of(where):
-    corner = re.split(r"[ ,@(]", where.strip())[0]
-    if corner not in CORNERS:
+    """The corner of a place such as 'slow' or 'tt, temp=125'."""
+    found = re.match(r"(tt|slow|fast)(?![a-z])", where.strip())
+    if not found:
         raise DatasheetError(f"unknown place {where!r}")
-    return corner
+    return found.group(1)
 
 
 def limit_text(spec):
