@@ -104,10 +104,15 @@ SECTIONS = [
     ]),
 ]
 
+# What each bench simulates. The configuration of kind models marks every
+# figure "schematic", also where a bench holds the ILFD's extracted layout.
+EXTRACTED = "schematic, extracted ILFD"
 SOURCES = {
-    "model": "model", "loop": "loop", "vco": "vco", "ilfd": "ilfd", "inject": "inject",
-    "flow": "flow", "logic": "RTL, logic", "standby": "standby",
+    "vco": EXTRACTED, "ilfd": EXTRACTED, "inject": EXTRACTED, "loop": EXTRACTED, "standby": EXTRACTED,
+    "model": "behavioural loop from schematic blocks and the extracted ILFD",
+    "flow": "routed layout", "logic": "RTL in Icarus",
 }
+ALONE = "extracted ILFD alone"
 
 
 class DatasheetError(Exception):
@@ -123,13 +128,13 @@ def rows_of(configs):
 
 
 def read_values(paths):
-    """Worst value of each row at each place, from signoff's values.csv files."""
+    """Every value of each row at each place, from signoff's values.csv files."""
     values = {}
     for path in paths:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-                raise DatasheetError(f"{path} has no row, where, value and netlist columns")
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise DatasheetError(f"{path} has no row, where and value columns")
             for record in reader:
                 try:
                     value = float(record["value"])
@@ -138,7 +143,7 @@ def read_values(paths):
                                          f"{record['value']!r}") from None
                 if math.isnan(value):
                     raise DatasheetError(f"{path}: {record['row']} at {record['where']} is nan")
-                values[record["row"], record["where"]] = (value, record["netlist"])
+                values.setdefault((record["row"], record["where"]), []).append(value)
     return values
 
 
@@ -178,7 +183,10 @@ def meets(spec, value):
 def number(value):
     if value == int(value) and abs(value) < 1e4:
         return f"{int(value)}"
-    return f"{value:.4g}"
+    # Four digits, or six where four would hide a small offset from an integer
+    # (a divide ratio of 24.0022).
+    short = f"{value:.4g}"
+    return f"{value:.6g}" if float(short) == round(value) else short
 
 
 def cell(entries):
@@ -191,19 +199,19 @@ def cell(entries):
     return f"**{text}**" if missed else text
 
 
-def source(specs, netlists):
+def source(specs):
     bench = specs[0]["figure"].split(".")[0]
-    kinds = sorted(netlists)
-    return f"{SOURCES.get(bench, bench)} ({', '.join(kinds)})" if kinds else SOURCES.get(bench, bench)
+    if specs[0]["config"] == "signoff/ilfd.limits.toml":
+        return f"{bench}, {ALONE}"
+    return f"{bench}, {SOURCES.get(bench, 'schematic')}"
 
 
 def line_cells(specs, values):
-    by_corner, netlists = {corner: [] for corner in CORNERS}, set()
+    by_corner = {corner: [] for corner in CORNERS}
     for spec in specs:
-        for (row, where), (value, netlist) in values.items():
+        for (row, where), found in values.items():
             if row == spec["name"]:
-                by_corner[corner_of(where)].append((spec, value))
-                netlists.add(netlist)
+                by_corner[corner_of(where)] += [(spec, value) for value in found]
     judged = {corner for spec in specs for corner in spec.get("corners", CORNERS)}
     cells = []
     for corner in CORNERS:
@@ -211,7 +219,7 @@ def line_cells(specs, values):
         if not text and corner in judged:
             text = "not measured"
         cells.append(text)
-    return cells, netlists
+    return cells
 
 
 def results_table(rows, values):
@@ -226,10 +234,10 @@ def results_table(rows, values):
                   "   * - row", "     - limit", "     - tt", "     - slow", "     - fast", "     - source"]
         for label, names in entries:
             specs = [rows[name] for name in names]
-            cells, netlists = line_cells(specs, values)
+            cells = line_cells(specs, values)
             lines += [f"   * - {label}", f"     - {joined_limit(specs)}"]
             lines += [f"     - {text}".rstrip() for text in cells]
-            lines += [f"     - {source(specs, netlists)}"]
+            lines += [f"     - {source(specs)}"]
     return lines
 
 
@@ -241,9 +249,9 @@ def summary_table(rows, values):
             specs = [rows[name] for name in names]
             if not all(spec["config"] in SPECIFICATION for spec in specs):
                 continue
-            cells, netlists = line_cells(specs, values)
+            cells = line_cells(specs, values)
             lines.append(f"| {label} | {joined_limit(specs)} | {' | '.join(cells)} | "
-                         f"{source(specs, netlists)} |")
+                         f"{source(specs)} |")
     return lines
 
 

@@ -81,12 +81,539 @@ Results
 Every row of the sign-off is listed below at the three corners, with its limit. A figure in bold misses its limit, and signoff/pending gives the reason, the runs and the attempts made. The source column names the bench and the netlist that it simulated. "extracted" marks a bench that holds the ILFD's extracted layout, with every other block as its schematic. "schematic" marks a bench without the ILFD. Rows of the model bench come from the behavioural loop, whose parameters are measured on those netlists at the same corner, and rows of the flow bench from the logic's routed layout. The relock and standby leakage rows are taken at 125 °C at each corner's process and supplies. Rows on the drawn ILFD alone (its lock range at slow) come from the ILFD's own configuration.
 
 .. RESULTS
+
+The tables below are written by doc/datasheet.py from the values of the CI run of commit f4a6e2d (.ci/run in a fresh clone).
+
+Oscillator
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - source
+   * - lowest output frequency (GHz)
+     - ≤ 14.7
+     - 13.81
+     - 13.32
+     - 14.35
+     - vco, schematic, extracted ILFD
+   * - highest output frequency (GHz)
+     - ≥ 15.3
+     - 16.13
+     - 15.68
+     - 16.58
+     - vco, schematic, extracted ILFD
+   * - smallest band overlap (MHz)
+     - ≥ 0
+     - 143.1
+     - 127.038
+     - 152.9
+     - vco, schematic, extracted ILFD
+   * - largest band step over the smallest, serving bands
+     - ≤ 1.3
+     - 1.28
+     - 1.189
+     - 1.283
+     - vco, schematic, extracted ILFD
+   * - KVCO spread over the lock window (%)
+     - ≤ 12
+     - **13.41**
+     - **19.95**
+     - 8.636
+     - vco, schematic, extracted ILFD
+   * - peak Vce (V)
+     - ≤ 1.6
+     - 1.52
+     - 1.499
+     - 1.547
+     - vco, schematic, extracted ILFD
+   * - lv device stress (V)
+     - ≤ 1.32
+     - 1.28
+     - 1.268
+     - **1.342**
+     - vco, schematic, extracted ILFD
+   * - control-port pole (MHz)
+     - ≥ 40
+     - 94.77
+     - 78.77
+     - 114.6
+     - vco, schematic, extracted ILFD
+   * - lock vctrl, band of −40 °C at 125 °C (V)
+     - 0.33 to 0.87
+     - 0.4322 to 0.7299
+     - 0.4485 to 0.7355
+     - 0.4228 to 0.697
+     - vco, schematic, extracted ILFD
+   * - lock vctrl, band of 125 °C at −40 °C (V)
+     - 0.33 to 0.87
+     - 0.5041 to 0.7816
+     - 0.5052 to 0.7266
+     - 0.5158 to 0.8293
+     - vco, schematic, extracted ILFD
+   * - buffer swing at the far end of the tree (V)
+     - ≥ 0.3
+     - 0.3888
+     - 0.3382
+     - 0.4328
+     - vco, schematic, extracted ILFD
+
+ILFD and dividers
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - source
+   * - ILFD lock, lowest input (GHz)
+     - ≤ 14.5
+     - 13.72
+     - 14.36
+     - 13.72
+     - ilfd, schematic, extracted ILFD
+   * - ILFD lock, highest input (GHz)
+     - ≥ 15.5
+     - 16.16
+     - 15.71
+     - 16.25
+     - ilfd, schematic, extracted ILFD
+   * - drawn ILFD alone, lowest input (GHz)
+     - ≤ 14.5
+     -
+     - 14.46
+     -
+     - ilfd, extracted ILFD alone
+   * - drawn ILFD alone, highest input (GHz)
+     - ≥ 15.5
+     -
+     - 15.69
+     -
+     - ilfd, extracted ILFD alone
+   * - ILFD trim code reached
+     - ≤ 4
+     - 1
+     - 2
+     - 0
+     - ilfd, schematic, extracted ILFD
+   * - ILFD bank step (%)
+     - ≤ 1
+     - 0.6091
+     - 0.6812
+     - 0.5244
+     - ilfd, schematic, extracted ILFD
+   * - ILFD power (mW)
+     - ≤ 6
+     - 5.173
+     - 4.445
+     - 5.688
+     - ilfd, schematic, extracted ILFD
+   * - M4 source-drain headroom (V)
+     - ≥ 0.15
+     - 0.4349
+     - 0.322
+     - 0.5041
+     - ilfd, schematic, extracted ILFD
+   * - calibrated cold, locks hot
+     - 1
+     -
+     - 1
+     - 1
+     - ilfd, schematic, extracted ILFD
+   * - calibrated cold, swing hot (V)
+     - ≥ 0.15
+     -
+     - 0.2801
+     - 0.3217
+     - ilfd, schematic, extracted ILFD
+   * - calibrated hot, locks cold
+     - 1
+     -
+     - 1
+     - 1
+     - ilfd, schematic, extracted ILFD
+   * - calibrated hot, swing cold (V)
+     - ≥ 0.15
+     -
+     - 0.3469
+     - 0.3049
+     - ilfd, schematic, extracted ILFD
+   * - injection phase spread at 15.1 GHz (deg)
+     - ≤ 30
+     - **87.3**
+     - **81.2**
+     - **85.07**
+     - inject, schematic, extracted ILFD
+   * - peak detector trip (mV zero-peak)
+     - 225 to 275
+     - 252.7
+     - 269.9
+     - 241.8
+     - peakdet, schematic
+   * - peak detector trip, slow at −40 °C (mV)
+     - 225 to 275
+     -
+     - 242.6
+     -
+     - peakdet, schematic
+   * - peak detector trip, fast at 125 °C and 1.14 V (mV)
+     - 225 to 275
+     -
+     -
+     - 249.6
+     - peakdet, schematic
+   * - divider ratio, ILFD output to feedback
+     - 8
+     - 8
+     - 8
+     - 8
+     - divider, schematic
+   * - CML-to-CMOS duty cycle (%)
+     - 45 to 55
+     - 51.29
+     - 52
+     - 50.73
+     - divider, schematic
+   * - prescaler ratio
+     - 8
+     - 8
+     - 8
+     - 8
+     - divider, schematic
+   * - prescaler gate glitch-free
+     - 1
+     - 1
+     - 1
+     - 1
+     - divider, schematic
+   * - first CML stage toggles from (GHz)
+     - ≤ 4.6
+     - 0.9484
+     - 1.589
+     - 0.7562
+     - cml_toggle, schematic
+   * - first CML stage toggles up to (GHz)
+     - ≥ 5.5
+     - 9.055
+     - 7.633
+     - 10.17
+     - cml_toggle, schematic
+
+PFD, pump, filter and bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - source
+   * - PFD blind time (share of the period)
+     - ≤ 0.35
+     - 0.2227
+     - 0.3125
+     - 0.1641
+     - pfd, schematic
+   * - PFD without dead zone
+     - 1
+     - 1
+     - 1
+     - 1
+     - pfd, schematic
+   * - lock detector flags 100 ps late
+     - 1
+     - 1
+     - 1
+     - 1
+     - pfd, schematic
+   * - lock detector flags 100 ps early
+     - 1
+     - 1
+     - 1
+     - 1
+     - pfd, schematic
+   * - lock detector clear at 0 and ±30 ps
+     - 1
+     - 1
+     - 1
+     - 1
+     - pfd, schematic
+   * - bandgap over temperature and supply (V)
+     - 0.588 to 0.612
+     - 0.5943 to 0.603
+     - 0.5927 to 0.6038
+     - 0.5969 to 0.6034
+     - bias, schematic
+   * - bias and bandgap start
+     - 1
+     - 1
+     - 1
+     - 1
+     - bias, schematic
+   * - tri-stated pump leakage (nA)
+     - ≤ 10
+     - 0.01916
+     - 2.128
+     - 0.04673
+     - cp, schematic
+   * - preset settling to 5 mV (µs)
+     - ≤ 1
+     - 0.4224
+     - 0.7041
+     - 0.2379
+     - cp, schematic
+   * - net pump charge a cycle at zero offset (fC)
+     - ≤ 1.5
+     - 0.5109
+     - 0.8612
+     - 0.5972
+     - pfdcp, schematic
+   * - pump charge has the offset's sign
+     - 1
+     - 1
+     - 1
+     - 1
+     - pfdcp_period, schematic
+   * - pump blind time over a full period (share)
+     - ≤ 0.35
+     - 0.2266
+     - 0.3047
+     - 0.1562
+     - pfdcp_period, schematic
+   * - static phase error (ps)
+     - ≤ 30
+     - 1.747 to 19.88
+     - 5.267 to 26.62
+     - 1.959 to 12.4
+     - pfdcp, schematic
+   * - reference spur (dBc)
+     - ≤ -42
+     - -73.47
+     - -71.25
+     - -72.09
+     - pfdcp, schematic
+   * - reference spur, stretch (dBc)
+     - ≤ -45 (stretch)
+     - -73.47
+     - -71.25
+     - -72.09
+     - pfdcp, schematic
+
+Loop
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - source
+   * - reference cases that no band locks
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, behavioural loop from schematic blocks and the extracted ILFD
+   * - bandwidth (MHz)
+     - 3 to 5
+     - 3.244 to 4.628
+     - 3.015 to 4.4
+     - 3.167 to 4.365
+     - model, behavioural loop from schematic blocks and the extracted ILFD
+   * - phase margin (deg)
+     - ≥ 55
+     - 64.07 to 68.2
+     - 64.26 to 69
+     - 66.62 to 68.96
+     - model, behavioural loop from schematic blocks and the extracted ILFD
+   * - random jitter, 10 kHz to 40 MHz (ps rms, estimate)
+     - ≤ 1.3
+     - 0.556
+     -
+     -
+     - model, behavioural loop from schematic blocks and the extracted ILFD
+   * - random jitter, stretch (ps rms, estimate)
+     - ≤ 1 (stretch)
+     - 0.556
+     -
+     -
+     - model, behavioural loop from schematic blocks and the extracted ILFD
+   * - cold start (µs)
+     - ≤ 30
+     - 23.15
+     - 23.3
+     - 22.8
+     - model, behavioural loop from schematic blocks and the extracted ILFD
+   * - relock after standby, at 125 °C (µs)
+     - ≤ 2
+     - 1.2
+     - 0.8162
+     - 1.064
+     - model, behavioural loop from schematic blocks and the extracted ILFD
+   * - loop start error (ps)
+     - ≥ 100
+     - 234.9
+     - 267.5
+     - 212.3
+     - loop, schematic, extracted ILFD
+   * - largest error over the last 10 cycles (ps)
+     - ≤ 30
+     - 19.56
+     - 23.42
+     - 22.36
+     - loop, schematic, extracted ILFD
+   * - peak-to-peak error over the last 10 cycles (ps)
+     - ≤ 2
+     - 0.575
+     - 0.706
+     - 0.83
+     - loop, schematic, extracted ILFD
+   * - drift of the error over ten cycles (ps)
+     - ≤ 0.1
+     - **0.641**
+     - **5.036**
+     - **0.816**
+     - loop, schematic, extracted ILFD
+   * - VCO cycles per feedback cycle
+     - 23.95 to 24.05
+     - 24.0022
+     - 23.9999
+     - 24.0008
+     - loop, schematic, extracted ILFD
+   * - correction of the right sign
+     - 1
+     - 1
+     - 1
+     - 1
+     - loop, schematic, extracted ILFD
+   * - model against the transistors (%)
+     - ≤ 20
+     - **23.2**
+     - **90.4**
+     - **24.8**
+     - loop, schematic, extracted ILFD
+
+Power
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - source
+   * - locked power, both supplies (mW)
+     - ≤ 60
+     - 48.33
+     -
+     -
+     - loop, schematic, extracted ILFD
+   * - standby power, both supplies (mW)
+     - ≤ 2
+     - **2.364**
+     -
+     -
+     - standby, schematic, extracted ILFD
+   * - leakage of the vctrl node in standby, at 125 °C (nA)
+     - ≤ 10
+     - 3.359
+     - 2.769
+     - 4.429
+     - model, behavioural loop from schematic blocks and the extracted ILFD
+
+Logic
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - source
+   * - logic bench failures
+     - 0
+     - 0
+     -
+     -
+     - logic, RTL in Icarus
+   * - unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - logic, RTL in Icarus
+   * - worst setup slack, slow (ns)
+     - ≥ 0
+     - 2.019
+     -
+     -
+     - flow, routed layout
+   * - worst hold slack, slow (ns)
+     - ≥ 0
+     - 0.2659
+     -
+     -
+     - flow, routed layout
+   * - worst setup slack, fast (ns)
+     - ≥ 0
+     - 3.817
+     -
+     -
+     - flow, routed layout
+   * - worst hold slack, fast (ns)
+     - ≥ 0
+     - 0.1114
+     -
+     -
+     - flow, routed layout
+   * - routing violations
+     - 0
+     - 0
+     -
+     -
+     - flow, routed layout
+
 .. END OF RESULTS
 
 Power
 -----
 
-The transistor benches hold every analog block and none of the logic, whose power comes from the flow bench (typical Liberty, routed layout with its extracted wiring). In lock the logic adds its power to the loop bench's figure, and in standby to the standby bench's. The notes after the tables give the sums.
+The transistor benches hold every analog block and none of the logic, whose power comes from the flow bench (typical Liberty, routed layout with its extracted wiring, inputs toggling once in ten cycles in lock and at rest in standby).
+
+=========== =========================== ============ ======== =====
+state at tt analog blocks (transistors) logic (flow) sum      limit
+=========== =========================== ============ ======== =====
+locked      48.33 mW (loop bench)       2.64 mW      50.97 mW 60 mW
+standby     2.364 mW (standby bench)    0.242 mW     2.606 mW 2 mW
+=========== =========================== ============ ======== =====
+
+The standby row misses on the analog blocks alone. The tri-stated pump keeps its 200 µA source and sink running into the dump node (0.550 mW), and the VCO (0.694 mW) and the buffer (0.425 mW) keep their base dividers and bias networks on with their tails off. Switching those off in standby is the change that the row needs, and it has not been made. The bias block (0.367 mW) stays on by design. The logic gates its clock in standby, which took its share from 2.04 to 0.24 mW.
+
+Relock
+------
+
+The relock row is measured in the model bench at 125 °C at each corner's process and supplies. The leakage of the vctrl node comes from transistor runs of the tri-stated pump, the filter and the VCO's control port at that corner, and discharges the filter for 100 µs of standby. The time runs from the fall of the standby input, so it holds the synchroniser and the logic's wait of eight cycles, until the phase error stays within 20 ps of its settled value, and the worst of three reset phases of the dividers is given. A transistor run of the wake at tt with the logic's full wait (``make wake`` on commit f69a1a4, schematic with the extracted ILFD) does not show what the model assumes at the release. The ILFD runs free and the dividers give no feedback edge, so the relock figures stand on the model alone until the wake is mended. The standby note gives that run.
 
 Area
 ----

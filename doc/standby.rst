@@ -59,24 +59,28 @@ total (vdd 1.255, vdd25 1.108)   2.364
 ================================ =========== =====================================================
 
 The plan gave the VCO, buffer and ILFD leakage alone in standby. Together with the pump's running source and sink they take 1.79 mW of the 2.36 mW. The failure notes give the changes that the row needs.
-The wake at tt does not settle in the one-cycle wait of the run, so wake_ready, the feedback count and the correction are not measured, and their rows are pending. The figures below come from the schematic with the extracted ILFD, standby bench at tt with the wait cut to one clk_ref8 cycle (``signoff sim signoff/vielock.toml standby --corner tt``).
+The wake with the logic's full wait does not relock. The figures below come from the schematic with the extracted ILFD, ``make wake`` on commit f69a1a4 (``signoff sim benches/wake.toml wake --corner tt``, 4807 s of CPU).
 
 =================================================== ==================
 figure                                              value
 =================================================== ==================
 vco_en at mid-rail after its clk_ref8 edge          5.52 ns
 div_en at mid-rail after its clk_ref8 edge          0.34 ns
-VCO swing 12.8 ns after the tails' edge             0.495 V, −2.3%/ns
-buffer swing at the clock tree's far end            0.543 V, −2.2%/ns
-ILFD swing                                          22 mV (not running)
-VCO frequency at vctrl 0.58 V                       15.54 GHz, +56 MHz/ns
+wait from the tails' edge to the release            102.4 ns
+VCO swing at the release                            0.362 V, −1.90%/ns
+VCO frequency at the release, vctrl 0.58 V          15.43 GHz, +12.1 MHz/ns
+ILFD swing at the release                           0.99 V, settled from 88.4 ns
+VCO periods in an ILFD period at the release        3.20
+buffer swing at the clock tree's far end            0.401 V, settled from 34.3 ns
 feedback edges in seven reference cycles            0
 vctrl at the end of the run                         1.13 V
 =================================================== ==================
 
-The VCO starts within about 2 ns of vco_en reaching mid-rail, peaks at 0.50 V and then falls slowly while its frequency keeps rising, from 15.14 GHz 2 ns after vco_en reaches mid-rail to 15.55 GHz at the release 5 ns later, and further once the pump raises vctrl. The ILFD does not start at all, although each tank takes a kick every nanosecond. Its output carries only the VCO's own frequency. With no ILFD output the dividers give no feedback edge, and the pump, enabled at the release, drives vctrl towards the rail. A run with a two-cycle wait (the bench's script with ``--wait 2``) gave the same picture. The VCO's swing settled to 0.380 V from 20.9 ns after the tails' edge, at 15.56 GHz still stepping up to 1.5 MHz a nanosecond, and the buffer to 0.448 V from 20.4 ns, while the ILFD still carried 17 mV at 25.6 ns. Its tail comes up slowly, most likely because M4's bias node, held at vdd in standby, has to come down across its filter capacitor after ilfd_en. The failure notes give the details. Whether the ILFD locks within the logic's full eight cycles has not been run.
+The ILFD's tail comes up slowly, and its swing settles only 14 ns before the release, while the VCO is still warming up and moving 12 MHz a nanosecond. At the release the ILFD runs free at 3.2 VCO periods, so it is not locked, and the divider chain gives no feedback edge at the PFD in the seven reference cycles that follow. The pump, enabled at the release, then drives vctrl towards the rail. wake_ready, the feedback count and the correction therefore have no value, and the wake stands in the pending list. The model's relock run assumes an ILFD locked and dividers counting at the release, which the transistors do not show. The ILFD's tail bias (M4's gate node, held at vdd in standby and brought down across its filter capacitor after ilfd_en) and the VCO's warm-up are the first suspects. No design change has been tried.
+
+Runs with the wait cut to one and two clk_ref8 cycles (the bench's ``--wait``, on the same netlist) gave no ILFD output at all. In the one-cycle run the VCO swung 0.495 V 12.8 ns after the tails' edge, falling 2.3% a ns, at 15.54 GHz, and the ILFD carried 22 mV at the VCO's own frequency. In the two-cycle run the VCO settled at 0.380 V from 20.9 ns and the ILFD still carried 17 mV at 25.6 ns.
 
 CPU time
 --------
 
-The standby part takes 122 s of CPU at tt, 111 s at fast and 142 s at slow (that slow run lasted 3.8 clk_ref8 cycles, where the bench now runs 3.05). The whole bench at tt took 1598 s of CPU on a machine loaded with about twice as many processes as cores, so about 1476 s for the wake's 32 ns, over the 15 minutes aimed at. The wake costs about 46 s of CPU a nanosecond on that machine, against 17 to 25 s measured for the loop on an idle one.
+The standby part takes 105 s of CPU at tt in the CI run of commit f4a6e2d. The wake with the full wait took 4807 s of CPU at tt (``make wake``), about 40 s a simulated nanosecond on a machine shared with a sign-off run, against 17 to 25 s measured for the loop on an idle one.

@@ -23,13 +23,51 @@ The VCO and the output buffer run from vdd25 (2.5 V), every other block from vdd
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the IP's ports, registers and operating conditions and every row of the sign-off at each corner, with the source and run of each figure. The table below holds the specification's own rows, with the same figures. The corners are tt (1.2 V, 2.5 V, 25 °C), slow (ss, wcs passives and HBT, 1.14 V, 2.375 V, 125 °C) and fast (ff, bcs, 1.26 V, 2.625 V, −40 °C). The source column names the bench and the netlist that it simulated: "extracted" marks a bench that simulates the ILFD's extracted layout with every other block as its schematic, and the model's figures come from the behavioural loop built from block runs at the same corner. A figure in bold misses its limit and stands in signoff/pending with its reason.
 
 <!-- RESULTS -->
+
+The table below is written by doc/datasheet.py from the values of the CI run of commit f4a6e2d (.ci/run in a fresh clone).
+
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| lowest output frequency (GHz) | ≤ 14.7 | 13.81 | 13.32 | 14.35 | vco, schematic, extracted ILFD |
+| highest output frequency (GHz) | ≥ 15.3 | 16.13 | 15.68 | 16.58 | vco, schematic, extracted ILFD |
+| smallest band overlap (MHz) | ≥ 0 | 143.1 | 127.038 | 152.9 | vco, schematic, extracted ILFD |
+| ILFD lock, lowest input (GHz) | ≤ 14.5 | 13.72 | 14.36 | 13.72 | ilfd, schematic, extracted ILFD |
+| ILFD lock, highest input (GHz) | ≥ 15.5 | 16.16 | 15.71 | 16.25 | ilfd, schematic, extracted ILFD |
+| drawn ILFD alone, lowest input (GHz) | ≤ 14.5 |  | 14.46 |  | ilfd, extracted ILFD alone |
+| drawn ILFD alone, highest input (GHz) | ≥ 15.5 |  | 15.69 |  | ilfd, extracted ILFD alone |
+| injection phase spread at 15.1 GHz (deg) | ≤ 30 | **87.3** | **81.2** | **85.07** | inject, schematic, extracted ILFD |
+| static phase error (ps) | ≤ 30 | 1.747 to 19.88 | 5.267 to 26.62 | 1.959 to 12.4 | pfdcp, schematic |
+| reference spur (dBc) | ≤ -42 | -73.47 | -71.25 | -72.09 | pfdcp, schematic |
+| reference spur, stretch (dBc) | ≤ -45 (stretch) | -73.47 | -71.25 | -72.09 | pfdcp, schematic |
+| bandwidth (MHz) | 3 to 5 | 3.244 to 4.628 | 3.015 to 4.4 | 3.167 to 4.365 | model, behavioural loop from schematic blocks and the extracted ILFD |
+| phase margin (deg) | ≥ 55 | 64.07 to 68.2 | 64.26 to 69 | 66.62 to 68.96 | model, behavioural loop from schematic blocks and the extracted ILFD |
+| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 | 0.556 |  |  | model, behavioural loop from schematic blocks and the extracted ILFD |
+| random jitter, stretch (ps rms, estimate) | ≤ 1 (stretch) | 0.556 |  |  | model, behavioural loop from schematic blocks and the extracted ILFD |
+| cold start (µs) | ≤ 30 | 23.15 | 23.3 | 22.8 | model, behavioural loop from schematic blocks and the extracted ILFD |
+| relock after standby, at 125 °C (µs) | ≤ 2 | 1.2 | 0.8162 | 1.064 | model, behavioural loop from schematic blocks and the extracted ILFD |
+| loop start error (ps) | ≥ 100 | 234.9 | 267.5 | 212.3 | loop, schematic, extracted ILFD |
+| largest error over the last 10 cycles (ps) | ≤ 30 | 19.56 | 23.42 | 22.36 | loop, schematic, extracted ILFD |
+| peak-to-peak error over the last 10 cycles (ps) | ≤ 2 | 0.575 | 0.706 | 0.83 | loop, schematic, extracted ILFD |
+| VCO cycles per feedback cycle | 23.95 to 24.05 | 24.0022 | 23.9999 | 24.0008 | loop, schematic, extracted ILFD |
+| correction of the right sign | 1 | 1 | 1 | 1 | loop, schematic, extracted ILFD |
+| model against the transistors (%) | ≤ 20 | **23.2** | **90.4** | **24.8** | loop, schematic, extracted ILFD |
+| locked power, both supplies (mW) | ≤ 60 | 48.33 |  |  | loop, schematic, extracted ILFD |
+| standby power, both supplies (mW) | ≤ 2 | **2.364** |  |  | standby, schematic, extracted ILFD |
+| logic bench failures | 0 | 0 |  |  | logic, RTL in Icarus |
+| unknown outputs after reset | 0 | 0 |  |  | logic, RTL in Icarus |
+| worst setup slack, slow (ns) | ≥ 0 | 2.019 |  |  | flow, routed layout |
+| worst hold slack, slow (ns) | ≥ 0 | 0.2659 |  |  | flow, routed layout |
+| worst setup slack, fast (ns) | ≥ 0 | 3.817 |  |  | flow, routed layout |
+| worst hold slack, fast (ns) | ≥ 0 | 0.1114 |  |  | flow, routed layout |
+| routing violations | 0 | 0 |  |  | flow, routed layout |
+
 <!-- END OF RESULTS -->
 
 ### The drawn ILFD
 
 The ILFD is the one block that is drawn. layout/ilfd.py places the kit's Magic device generators in rows and wires them, with the two halves mirror images about the cell's axis (doc/ilfd.rst, Layout). The cell measures 194.96 × 267.26 µm, 52105 µm² (reported, not a limit). `signoff run signoff/ilfd.toml` passes DRC in the kit's KLayout deck, LVS with Magic and netgen, and the extraction, which carries 1252 fF of wiring capacitance and 167 devices against 98 in the schematic, since Magic writes one device a finger. Every bench of the IP that holds the ILFD (ilfd, inject, vco, model and loop) simulates this extracted netlist, and the table marks those figures "extracted ILFD". The other blocks are their schematics with estimated wiring between them.
 
-The drawn cell alone, without the peak detector and dividers (its tank still loaded by their schematics), trims and centres from its own waveform and holds lock from 14.463 to 15.689 GHz at slow (limits ≤ 14.5 and ≥ 15.5, CI run of 940d574, extracted). A planted slip in the drawing, one tail unit's gate strap left on the mirror net g4 (tests/faults/layout_tail_gate.patch), is caught by LVS.
+The drawn cell alone, without the peak detector and dividers (its tank still loaded by their schematics), trims and centres from its own waveform and holds lock from 14.463 to 15.689 GHz at slow (limits ≤ 14.5 and ≥ 15.5, CI run of f4a6e2d, extracted). A planted slip in the drawing, one tail unit's gate strap left on the mirror net g4 (tests/faults/layout_tail_gate.patch), is caught by LVS.
 
 ![The drawn ILFD](doc/plots/ilfd_layout.png)
 
@@ -44,11 +82,11 @@ The whole loop on transistors costs 17 to 25 s of CPU for each nanosecond at 50 
 
 The phase error is measured between the two buffered edges at the PFD inputs. The divider's own output rises in about 106 ps, and before the feedback was squared by a copy of the reference buffer the settling run settled near −58 ps and the whole transistor run ended at −48.6 ps.
 
-![Settling run at tt from the CI run](doc/plots/lock_transient.png)
+![Settling run at tt, loop bench on commit c33a6d5, extracted ILFD](doc/plots/lock_transient.png)
 
-`make loop-full` runs the whole transistor loop at tt for 0.3 µs. Its last run, on commit 5afabe4 before the ILFD was drawn (schematic ILFD, 6368 s of CPU, beside the CI run), started 239.9 ps late at 0.6154 V in band 7 and ended with a largest error of 9.78 ps over its last ten cycles (limit 30), a wander of 0.26 ps, a ratio of 24.0000 and 47.95 mW, but its error still drifted 0.285 ps over ten cycles, above the 0.1 ps slope that the loop bench names, so whole_loop_settling stays in signoff/pending with that drift. It has not been run on the drawn ILFD.
+`make loop-full` runs the whole transistor loop at tt for 0.3 µs. Its last run, on commit 5afabe4 before the ILFD was drawn (schematic ILFD, 6368 s of CPU, beside the CI run), started 239.9 ps late at 0.6154 V in band 7 and ended with a largest error of 9.78 ps over its last ten cycles (limit 30), a wander of 0.26 ps, a ratio of 24.0000 and 47.95 mW, but its error still drifted 0.285 ps over ten cycles, above the 0.1 ps slope that the loop bench names, so whole_loop_settling stays in signoff/pending with that drift. It has not been run on the drawn ILFD to its end: a start on the drawn ILFD was stopped after 23 minutes of CPU, on a machine shared with four design runs, where it could not finish in the time left.
 
-![Whole loop on transistors at tt](doc/plots/lock_transient_full.png)
+![Whole loop on transistors at tt, schematic ILFD (commit 5afabe4)](doc/plots/lock_transient_full.png)
 
 ### Standby, relock and the logic
 
@@ -97,23 +135,25 @@ make check
 
 ## Bench times
 
-CPU seconds of one corner (tt / slow / fast) in the CI run of the results table (940d574), as the command benches print them (cpu_s). The deck benches print no CPU time, so their figure is the wall time of one single-threaded ngspice run in the CI run of 5afabe4, an upper bound of its CPU; their circuits have not changed since.
+CPU seconds of one corner (tt / slow / fast) in the CI run of the results table (commit f4a6e2d), as the command benches print them (cpu_s), on a machine that also ran `make wake` on one core. The deck benches print no CPU time, so their figure is the wall time of one single-threaded ngspice run in the CI run of 5afabe4, an upper bound of its CPU; their circuits have not changed since.
 
 | bench | CPU a corner (s) |
 |---|---|
-| loop | 2769 / 2863 / 3311 (fit, 20 transistor cycles and the settling run, two ngspice runs at a time, and the block runs of the model) |
-| vco | 1127 / 919 / 1152 |
-| model | 795 (standalone run, see Results) / 524 / 592; at 125 °C it runs again at slow and stops at once at tt and fast, where only the relock row asks for it |
-| ilfd | 321 / 499 / 536 |
-| inject | 377 / 350 / 375 |
-| ilfd of signoff/ilfd.toml (drawn cell alone) | 375, at slow only |
+| loop | 2616 / 2653 / 3286 (fit, 20 transistor cycles and the settling run, two ngspice runs at a time, and the block runs of the model) |
+| vco | 1007 / 827 / 1018 |
+| model | 694 / 466 / 459; at 125 °C (relock) 385 at tt, 407 at fast, and at slow the whole run again, 463 |
+| ilfd | 314 / 474 / 510 |
+| inject | 363 / 341 / 318 |
+| standby | 105 at tt (standby power alone; the wake is `make wake`) |
+| flow | 672, once, on one core |
+| ilfd of signoff/ilfd.toml (drawn cell alone) | 356, at slow only |
 | pfdcp | 70 on average, 85 at most, a run (wall), 17 runs a corner (16 mismatch samples and the nominal one) |
 | pfd | about 305 (wall) |
 | divider | about 260 (wall) |
 | pfdcp_period | about 140 (wall) |
 | peakdet | about 100 (wall), plus one run each at ss −40 °C and ff 125 °C 1.14 V |
 | cml_toggle, cp, bias | about 85, 50 and 5 (wall) |
-| logic | about 25, once |
+| logic | about 20, once |
 | drawn ILFD: `make layout`, DRC, LVS and extraction | about 8, 21, 3 and 2 (wall) |
 
-The CI run of 940d574 took about 78 minutes on 8 cores (17:02 to 18:20 UTC): 59 minutes of specification rows, of which the loop bench took about the last half, and 19 minutes of planted faults, while the drawn ILFD's configuration ran beside the rows for their first 7 minutes. That is over the 60-minute budget, and its CPU, summed as above, is about 460 minutes, over the 240-minute budget. The extracted ILFD made every bench that holds it slower (vco by about 70%, inject by about 120%, loop by about 20%), and the loop bench takes about a third of the whole.
+@CITIME@
