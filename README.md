@@ -90,7 +90,7 @@ The phase error is measured between the two buffered edges at the PFD inputs. Th
 
 ### Standby, relock and the logic
 
-The standby bench takes the codes and enables that the RTL holds in standby from an Icarus run and applies them to the transistor core at every corner (doc/standby.rst). The model bench measures the leakage of the vctrl node on transistors at 125 °C and runs standby and wake through the RTL in its behavioural loop, which gives relock_us (doc/model.rst). The logic goes through the kit's stock OpenROAD flow by flow/run.py, whose timing at the slow and fast Liberty with a 5% derate, router violations and power are rows of the sign-off (doc/flow.rst). The logic gates its clock in standby, which took its standby power from 2.04 to 0.24 mW in the flow's estimate.
+The standby bench takes the codes and enables that the RTL holds in standby from an Icarus run and applies them to the transistor core at every corner (doc/standby.rst). The model bench measures the leakage of the vctrl node on transistors at 125 °C and runs standby and wake through the RTL in its behavioural loop, which gives relock_us (doc/model.rst). The logic goes through the kit's stock OpenROAD flow by flow/run.py, whose timing at the slow and fast Liberty with a 5% derate, router violations and power are rows of the sign-off (doc/flow.rst). The logic gates its clock in standby, which took its standby power from 2.04 to 0.24 mW in the flow's estimate. On transistors, the wake with the logic's full wait does not relock yet: at the dividers' release the ILFD runs free and no feedback edge reaches the PFD (`make wake`, doc/standby.rst), so the relock row stands on the model alone, and the wake is in signoff/pending.
 
 ## Using it
 
