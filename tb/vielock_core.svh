@@ -18,3 +18,13 @@ vielock_plant plant (
   .clk_ref8, .peak_hi, .phase_bad, .fbcount, .band, .ilfd_bank, .ilfd_tail,
   .vco_en, .ilfd_en, .buf_en, .div_en, .count_en, .cp_en, .vctrl_preset, .lock_clr
 );
+
+// REGISTER BUS
+task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+  @(negedge clk_ref8);
+  cfg_addr = address;
+  cfg_wdata = data;
+  cfg_write = 1'b1;
+  @(negedge clk_ref8);
+  cfg_write = 1'b0;
+endtask

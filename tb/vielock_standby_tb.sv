@@ -15,15 +15,6 @@ module vielock_standby_tb;
   assign outputs = {band, ilfd_bank, ilfd_tail, icp, vco_en, ilfd_en, buf_en, div_en, count_en,
                     cp_en, vctrl_preset, lock_clr};
 
-  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
-    @(negedge clk_ref8);
-    cfg_addr = address;
-    cfg_wdata = data;
-    cfg_write = 1'b1;
-    @(negedge clk_ref8);
-    cfg_write = 1'b0;
-  endtask
-
   task automatic print_levels(input string label);
     $display("%s band = %0d", label, band);
     $display("%s ilfd_bank = %0d", label, ilfd_bank);

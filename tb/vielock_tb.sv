@@ -58,15 +58,6 @@ module vielock_tb;
   endtask
 
   // REGISTER BUS
-  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
-    @(negedge clk_ref8);
-    cfg_addr = address;
-    cfg_wdata = data;
-    cfg_write = 1'b1;
-    @(negedge clk_ref8);
-    cfg_write = 1'b0;
-  endtask
-
   task automatic read_register(input logic [3:0] address, output logic [7:0] data);
     @(negedge clk_ref8);
     cfg_addr = address;
