@@ -156,4 +156,4 @@ CPU seconds of one corner (tt / slow / fast) in the CI run of the results table 
 | logic | about 20, once |
 | drawn ILFD: `make layout`, DRC, LVS and extraction | about 8, 21, 3 and 2 (wall) |
 
-@CITIME@
+The CI run of f4a6e2d took 81 minutes on 8 cores (23:35 to 00:56 UTC), with `make wake` on one more core for its first 50 minutes: 64 minutes of specification rows, of which the loop bench's three corners took the last 40, then 17 minutes of planted faults, while the drawn ILFD's configuration ran beside the rows. That is over the 60-minute budget, and its CPU, summed as above with the faults' runs, is about 450 minutes, over the 240-minute budget. The ilfd bench needs up to 510 s of CPU a corner, so its time limit is 20 minutes, to leave room on a loaded machine.
