@@ -6,7 +6,7 @@ module vielock_count (
   input  logic [2:0]  fbcount,      // fbcount[2] is clk_fb8
   input  logic        start,
   input  logic        allow,
-  input  logic        long_window,  // 256 cycles, else 128
+  input  logic [8:0]  window,       // cycles the gate stays open, less one
   input  logic        run,          // low while the prescaler is held stopped
   output logic        idle,
   output logic        count_en,
@@ -88,7 +88,7 @@ module vielock_count (
             start_edges <= edges_now;
             start_stage <= stage_sync;
             count_en <= 1'b1;
-            cycles <= long_window ? 9'd255 : 9'd127;
+            cycles <= window;
             phase <= OPEN;
           end
         OPEN:

@@ -33,6 +33,7 @@ module vielock_ctrl (
   localparam logic [11:0] PRESET_CYCLES = 12'd79;    // manual codes, filter preset settles
   localparam logic [11:0] ACQUIRE_CYCLES = 12'd157;  // 2.0 us
   localparam logic [11:0] WAKE_CYCLES = 12'd8;
+  localparam logic [11:0] RELEASE_CYCLES = 12'd2;    // dividers run a whole cycle before the first gate
   localparam logic [11:0] FREEZE_CYCLES = 12'd35;    // 32 after cp_en, plus its flop and the synchroniser
   localparam logic [11:0] LOCK_TIMEOUT = 12'd2047;   // 26 us without lock counts as a loss
   localparam logic [5:0] LOCK_CYCLES = 6'd32;
@@ -46,9 +47,18 @@ module vielock_ctrl (
   localparam logic [13:0] BAND_TOLERANCE = 14'd10;      // 1%, vctrl about 0.3 V from the preset
   localparam logic [2:0] TAIL_UNITS = 3'd6;
 
+  // A one-cycle gate whose edge sits on a feedback edge reads one off at either
+  // end, so each wake count may read 7 to 9. Both gates sit at nearly the same
+  // feedback phase, so a sum outside 15 to 17 is a rate one count off in every
+  // cycle (7/8 or 9/8 of the reference) and fails.
+  localparam logic [12:0] WAKE_LOW = 13'd7;
+  localparam logic [12:0] WAKE_HIGH = 13'd9;
+  localparam logic [12:0] WAKE_SUM_LOW = 13'd15;
+  localparam logic [12:0] WAKE_SUM_HIGH = 13'd17;
+
   typedef enum logic [3:0] {
     S_OFF, S_BIAS, S_TRIM, S_CENTRE, S_BAND, S_PRESET, S_ACQUIRE, S_LOCKWAIT,
-    S_LOCKED, S_FAILED, S_STANDBY, S_WAKE, S_HOLD
+    S_LOCKED, S_FAILED, S_STANDBY, S_WAKE, S_HOLD, S_CHECK
   } state_t;
 
   // RESET SYNCHRONISER
@@ -93,18 +103,23 @@ module vielock_ctrl (
   logic [12:0] known_count;
   logic [5:0] clean_run;
   logic [1:0] bad_run;
+  logic check_second;
+  logic [3:0] check_first;
 
   // COUNTER
   logic count_start, count_allow, count_idle, count_done;
   logic [12:0] count_result;
+  logic [8:0] count_window;
 
-  assign count_allow = (state == S_CENTRE) || (state == S_BAND) || (state == S_LOCKED);
-  assign count_start = ((state == S_CENTRE || state == S_BAND) && !measuring && timer == 0)
+  assign count_allow = (state == S_CENTRE) || (state == S_BAND) || (state == S_LOCKED)
+                    || (state == S_CHECK);
+  assign count_start = ((state == S_CENTRE || state == S_BAND || state == S_CHECK) && !measuring && timer == 0)
                      || (state == S_LOCKED);
+  assign count_window = (state == S_LOCKED) ? 9'd255 : (state == S_CHECK) ? 9'd0 : 9'd127;
 
   vielock_count counter (
     .clk(clk_ref8), .rst_n(reset_n), .fbcount(fbcount),
-    .start(count_start), .allow(count_allow), .long_window(state == S_LOCKED),
+    .start(count_start), .allow(count_allow), .window(count_window),
     .run(state != S_STANDBY && state != S_OFF),
     .idle(count_idle), .count_en(count_en), .done(count_done), .result(count_result)
   );
@@ -126,6 +141,14 @@ module vielock_ctrl (
                      || (count_error == known_error && search_trial < known_code);
   assign search_trial = (state == S_BAND) ? band_code : bank_code;
   assign search_keep = count_high ? search_trial : search_result;
+
+  // WAKE COUNT
+  logic [12:0] check_sum;
+  logic check_good;
+
+  assign check_sum = count_result + {9'd0, check_first};
+  assign check_good = count_result >= WAKE_LOW && count_result <= WAKE_HIGH
+                   && (!check_second || (check_sum >= WAKE_SUM_LOW && check_sum <= WAKE_SUM_HIGH));
 
   // SEQUENCER
   logic standby_request;
@@ -163,6 +186,8 @@ module vielock_ctrl (
       known_count <= '0;
       clean_run <= '0;
       bad_run <= '0;
+      check_second <= 1'b0;
+      check_first <= '0;
       lol_sticky <= 1'b0;
       trim_failed <= 1'b0;
       centre_failed <= 1'b0;
@@ -377,8 +402,40 @@ module vielock_ctrl (
 
           S_WAKE:
             if (timer == 0) begin
-              state <= S_HOLD;
-              timer <= FREEZE_CYCLES - 12'd1;
+              state <= S_CHECK;
+              timer <= RELEASE_CYCLES - 12'd1;
+              measuring <= 1'b0;
+              check_second <= 1'b0;
+            end
+
+          // Two one-cycle counts of the feedback before the pump is enabled. A
+          // failed count runs the calibrations from the trim, since the bias
+          // stayed on through standby.
+          S_CHECK:
+            if (count_start && count_idle) begin
+              measuring <= 1'b1;
+            end else if (count_done) begin
+              measuring <= 1'b0;
+              if (!check_good) begin
+                codes_invalid <= 1'b1;
+                trim_failed <= 1'b0;
+                centre_failed <= 1'b0;
+                band_failed <= 1'b0;
+                if (ctrl_manual) begin
+                  state <= S_PRESET;
+                  timer <= PRESET_CYCLES - 12'd1;
+                end else begin
+                  state <= S_TRIM;
+                  timer <= TRIM_CYCLES - 12'd1;
+                  tail_units <= '0;
+                end
+              end else if (!check_second) begin
+                check_second <= 1'b1;
+                check_first <= count_result[3:0];
+              end else begin
+                state <= S_HOLD;
+                timer <= FREEZE_CYCLES - 12'd1;
+              end
             end
 
           // Pump on, lock detector still frozen
@@ -437,7 +494,8 @@ module vielock_ctrl (
   always_comb
     case (state)
       S_BIAS, S_TRIM, S_CENTRE, S_BAND, S_PRESET: phase = 2'd1;
-      S_ACQUIRE, S_LOCKWAIT, S_WAKE, S_HOLD:      phase = 2'd2;
+      S_ACQUIRE, S_LOCKWAIT, S_WAKE, S_CHECK,
+      S_HOLD:                                      phase = 2'd2;
       S_LOCKED:                                    phase = 2'd3;
       default:                                     phase = 2'd0;
     endcase
@@ -495,6 +553,7 @@ module vielock_ctrl (
       S_ACQUIRE, S_LOCKWAIT, S_LOCKED,
       S_HOLD:                          enables_next = 6'b111110;
       S_WAKE:                          enables_next = 6'b111000;
+      S_CHECK:                         enables_next = 6'b111100;
       S_FAILED:                        enables_next = band_failed ? 6'b111101 : 6'b010101;
       default:                         enables_next = 6'b000000;
     endcase

@@ -33,6 +33,9 @@ module vielock_plant (
   real lock_offset = 300.0;      // ps from a reference edge to the feedback edge in lock
   real jitter = 3.0;             // ps peak, uniform
   real freq_error = 0.0;         // feedback offset in a loop that the lock detector misses
+  real fb_scale = 1.0;           // feedback rate outside lock against a healthy divider chain
+  bit  dead_dividers = 1'b0;     // dividers released but silent
+  real divider_start = 1000.0;   // ps from div_en to the dividers' first output
   bit  quiet_lockdet = 1'b0;
   int  forced_bad = 0;           // clk_ref8 cycles of forced phase_bad
   int  seed = 7;
@@ -49,7 +52,6 @@ module vielock_plant (
   real f_free, f_vco, f_fb;
   bit  ilfd_locked = 1'b0;
   bit  phase_locked = 1'b0;
-  bit  fb_running = 1'b0;
   real pump_on_time = 0.0;
   int  tail_units;
 
@@ -59,6 +61,18 @@ module vielock_plant (
 
   function automatic real band_frequency();
     return vco_top / (1.0 + band_step * band);
+  endfunction
+
+  // DIVIDER CLOCK GATE
+  // f_fb is the rate the chain would give, and the feedback runs only while the
+  // dividers' clock is released.
+  logic dividers_on = 1'b0;
+
+  always @(div_en)
+    dividers_on <= #(divider_start) div_en;
+
+  function automatic bit fb_running();
+    return dividers_on && f_fb > 0.0;
   endfunction
 
   // REFERENCE AND ITS PRESCALER
@@ -101,18 +115,18 @@ module vielock_plant (
     f_vco = vco_at_preset + kvco * (vctrl - 0.6);
     ilfd_locked = vco_en && ilfd_en && magnitude(f_vco / 3.0 - f_free) <= 0.5 * ilfd_range * f_free;
 
-    if (!ilfd_en || !div_en)
+    if (!ilfd_en || dead_dividers)
       f_fb = 0.0;
     else if (!vco_en)
-      f_fb = f_free / 8.0;
+      f_fb = fb_scale * f_free / 8.0;
     else if (ilfd_locked)
-      f_fb = f_vco / 24.0;
+      f_fb = fb_scale * f_vco / 24.0;
     else
-      f_fb = (f_free + pull * (f_vco / 3.0 - f_free)) / 8.0;
+      f_fb = fb_scale * (f_free + pull * (f_vco / 3.0 - f_free)) / 8.0;
 
     if (vctrl_preset) begin
       vctrl = vctrl + (0.6 - vctrl) * (1.0 - $exp(-step / PRESET_TAU));
-    end else if (cp_en && f_fb > 0.0) begin
+    end else if (cp_en && fb_running()) begin
       if (ilfd_locked)
         vctrl_target = 0.6 + (24.0 * f_ref - vco_at_preset) / kvco;
       else
@@ -126,7 +140,7 @@ module vielock_plant (
 
     if (!cp_en)
       pump_on_time = $realtime * 1e-12;
-    phase_locked = cp_en && ilfd_locked
+    phase_locked = cp_en && fb_running() && ilfd_locked
                 && vctrl_target > RAIL_LOW && vctrl_target < RAIL_HIGH
                 && magnitude(vctrl - vctrl_target) < 0.002
                 && $realtime * 1e-12 - pump_on_time > PHASE_SETTLE;
@@ -134,7 +148,6 @@ module vielock_plant (
       f_fb = f_ref;
     else if (phase_locked)
       f_fb = f_ref * (1.0 + freq_error);
-    fb_running = (f_fb > 0.0);
 
     if (forced_bad > 0)
       forced_bad = forced_bad - 1;
@@ -149,13 +162,13 @@ module vielock_plant (
 
   initial
     forever begin
-      if (fb_running && phase_locked && freq_error == 0.0) begin
+      if (fb_running() && phase_locked && freq_error == 0.0) begin
         @(posedge ref_clk);
         edge_jitter = jitter * $dist_uniform(seed, -1000, 1000) / 1000.0;
         #(lock_offset + edge_jitter) fb = 1'b1;
         #(0.5e12 / f_ref) fb = 1'b0;
         fb_next = $realtime;
-      end else if (fb_running) begin
+      end else if (fb_running()) begin
         if (fb_next < $realtime)
           fb_next = $realtime;
         fb_next = fb_next + 0.5e12 / f_fb;

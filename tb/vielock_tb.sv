@@ -7,13 +7,15 @@ module vielock_tb;
   // STATE CODES, AS IN THE RTL
   localparam int S_OFF = 0, S_BIAS = 1, S_TRIM = 2, S_CENTRE = 3, S_BAND = 4, S_PRESET = 5,
                  S_ACQUIRE = 6, S_LOCKWAIT = 7, S_LOCKED = 8, S_FAILED = 9, S_STANDBY = 10,
-                 S_WAKE = 11, S_HOLD = 12;
+                 S_WAKE = 11, S_HOLD = 12, S_CHECK = 13;
 
   // Every wait in the bench is bounded, and this limit stops a bench that runs away.
   localparam int CYCLE_LIMIT = 600000;
   localparam real COLD_START_LIMIT = 30e-6;
   localparam real RELOCK_LIMIT = 2e-6;
   localparam int GLITCH_CYCLES = 4;
+  localparam int WAKE_RECORD = 40;        // clk_ref8 cycles of a wake's schedule
+  localparam int FAILED_WAKE_LIMIT = 30;  // clk_ref8 cycles from the tails to the trim
 
   // BOOKKEEPING
   int failures = 0;
@@ -80,6 +82,9 @@ module vielock_tb;
     plant.lock_offset = 300.0;
     plant.jitter = 3.0;
     plant.freq_error = 0.0;
+    plant.fb_scale = 1.0;
+    plant.dead_dividers = 1'b0;
+    plant.divider_start = 1000.0;
     plant.quiet_lockdet = 1'b0;
     plant.forced_bad = 0;
   endtask
@@ -296,7 +301,7 @@ module vielock_tb;
     end
 
     // reach the state
-    if (target == S_WAKE || target == S_HOLD) begin
+    if (target == S_WAKE || target == S_CHECK || target == S_HOLD) begin
       wait_locked(COLD_START_LIMIT, taken, reached);
       standby = 1'b1;
       cycles(50);
@@ -304,11 +309,15 @@ module vielock_tb;
     end
     wait_state(target, 4000, reached);
     check(reached, "state reached");
-    if (mid_count) begin
+    if (mid_count && target == S_CHECK) begin
+      @(posedge count_en);
+      @(negedge count_en);
+    end else if (mid_count) begin
       wait (count_en);
       cycles(40);
     end
     was_locked = (dut.state == S_LOCKED);
+    check(dut.state == target, $sformatf("standby requested in state %0d", dut.state));
 
     // enter standby
     standby = 1'b1;
@@ -342,7 +351,12 @@ module vielock_tb;
         delay++;
       end
       check(delay == 8, $sformatf("dividers released %0d cycles after the tails", delay));
-      check_enables(6'b111110, "wake, dividers and pump together");
+      check_enables(6'b111100, "wake, dividers before the pump");
+      while (!cp_en && delay < 40) begin
+        @(negedge clk_ref8);
+        delay++;
+      end
+      check_enables(6'b111110, "wake, pump after the feedback count");
       wait_locked(RELOCK_LIMIT, taken, reached);
       check(taken * plant.f_ref / 8.0 >= 64.0,
             $sformatf("lock declared %.0f cycles after the pump, before the freeze and 32 clean cycles",
@@ -365,6 +379,131 @@ module vielock_tb;
       check(visited[S_TRIM] && visited[S_CENTRE] && visited[S_BAND], "wake runs every calibration");
       check_codes();
     end
+    end_case();
+  endtask
+
+  // WAKE SCHEDULE
+  // Cycles count the falling edges of clk_ref8 from the one after the tails rose.
+  int wake_div, wake_cp, wake_gates, wake_gate_end, wake_trim;
+  int wake_counts[$];
+  int fb_held = 0;
+  realtime last_rise, div_lag, cp_lag;
+
+  always @(posedge clk_ref8) last_rise = $realtime;
+  always @(posedge div_en) div_lag = $realtime - last_rise;
+  always @(posedge cp_en) cp_lag = $realtime - last_rise;
+  always @(posedge plant.fb) if (!div_en) fb_held++;
+
+  always @(negedge clk_ref8)
+    if (dut.count_done && dut.state == S_CHECK)
+      wake_counts.push_back(dut.count_result);
+
+  task automatic record_wake();
+    int cycle = -1;
+    logic was_div = 1'b0, was_cp = 1'b0, was_count = 1'b0;
+    wake_div = -1;
+    wake_cp = -1;
+    wake_gates = 0;
+    wake_gate_end = -1;
+    wake_trim = -1;
+    wake_counts.delete();
+    for (int waited = 0; waited < WAKE_RECORD + 10 && cycle < WAKE_RECORD; waited++) begin
+      @(negedge clk_ref8);
+      if (cycle >= 0)
+        cycle++;
+      else if (vco_en) begin
+        cycle = 0;
+        fb_held = 0;
+      end
+      if (cycle >= 0) begin
+        if (div_en && !was_div) wake_div = cycle;
+        if (cp_en && !was_cp) wake_cp = cycle;
+        if (count_en && !was_count) wake_gates++;
+        if (!count_en && was_count) wake_gate_end = cycle;
+        if (dut.state == S_TRIM && wake_trim < 0) wake_trim = cycle;
+        {was_div, was_cp, was_count} = {div_en, cp_en, count_en};
+      end
+    end
+  endtask
+
+  function automatic string counts_text();
+    string text = "none";
+    foreach (wake_counts[index])
+      if (index == 0)
+        text = $sformatf("%0d", wake_counts[index]);
+      else
+        text = $sformatf("%s and %0d", text, wake_counts[index]);
+    return text;
+  endfunction
+
+  task automatic sleep_from_lock();
+    standby = 1'b1;
+    cycles(50);
+  endtask
+
+  task automatic case_wake();
+    bit reached;
+    real taken;
+    logic [3:0] kept_band, kept_bank;
+    logic [7:0] status;
+    begin_case("wake_healthy");
+    cold_start(625e6, reached);
+    check(reached, "cold start");
+    kept_band = band;
+    kept_bank = ilfd_bank;
+    sleep_from_lock();
+    @(negedge clk_ref8);
+    standby = 1'b0;
+    visited = '0;
+    record_wake();
+    check(wake_div == 8, $sformatf("div_en %0d cycles after the tails", wake_div));
+    check(fb_held == 0, $sformatf("%0d feedback edges before div_en", fb_held));
+    check(wake_gates == 2 && wake_counts.size() == 2, $sformatf("%0d gates, counts %s", wake_gates, counts_text()));
+    foreach (wake_counts[index])
+      check(wake_counts[index] == 8, $sformatf("wake count %0d reads %0d", index, wake_counts[index]));
+    check(wake_cp > wake_gate_end && wake_gate_end > wake_div,
+          $sformatf("cp_en at %0d, count gate closed at %0d", wake_cp, wake_gate_end));
+    check(div_lag < 1000.0 && cp_lag < 1000.0,
+          $sformatf("div_en %.0f ps and cp_en %.0f ps after a rising clk_ref8 edge", div_lag, cp_lag));
+    $display("  wake: div_en at %0d, counts %s, gate closed at %0d, cp_en at %0d cycles from the tails",
+             wake_div, counts_text(), wake_gate_end, wake_cp);
+    wait_locked(RELOCK_LIMIT, taken, reached);
+    check(reached, "locked again");
+    check(WAKE_RECORD - wake_cp + taken * plant.f_ref / 8.0 >= 64.0, "lock declared after the freeze and 32 clean cycles");
+    check(!visited[S_TRIM] && !visited[S_BIAS] && band == kept_band && ilfd_bank == kept_bank,
+          "no calibration, codes kept");
+    read_register(4'd4, status);
+    check(status == 8'hC1, $sformatf("status %h, expected c1", status));
+    end_case();
+  endtask
+
+  task automatic case_wake_fault(input string name, input real scale, input bit dead);
+    bit reached;
+    real taken;
+    logic [7:0] status;
+    begin_case(name);
+    cold_start(625e6, reached);
+    check(reached, "cold start");
+    sleep_from_lock();
+    plant.fb_scale = scale;
+    plant.dead_dividers = dead;
+    @(negedge clk_ref8);
+    standby = 1'b0;
+    visited = '0;
+    record_wake();
+    check(wake_div == 8, $sformatf("div_en %0d cycles after the tails", wake_div));
+    check(wake_cp < 0 && !visited[S_HOLD], "pump never enabled");
+    check(wake_trim > wake_div && wake_trim <= FAILED_WAKE_LIMIT,
+          $sformatf("trim %0d cycles after the tails", wake_trim));
+    check(!visited[S_BIAS] && !visited[S_LOCKWAIT], "no bias wait and no lock wait");
+    read_register(4'd4, status);
+    check(status[5] && !status[1], $sformatf("status %h: codes invalid, no loss of lock", status));
+    $display("  %s: counts %s, trim at %0d cycles from the tails", name, counts_text(), wake_trim);
+    plant.fb_scale = 1.0;
+    plant.dead_dividers = 1'b0;
+    wait_locked(COLD_START_LIMIT, taken, reached);
+    check(reached && visited[S_CENTRE] && visited[S_BAND], "cold start after the failed wake locks");
+    check_codes();
     end_case();
   endtask
 
@@ -709,7 +848,13 @@ module vielock_tb;
     case_standby("standby_failed", S_FAILED, 1'b0);
     case_standby("standby_preset", S_PRESET, 1'b0);
     case_standby("standby_wake", S_WAKE, 1'b0);
+    case_standby("standby_check", S_CHECK, 1'b1);
     case_standby("standby_hold", S_HOLD, 1'b0);
+    case_wake();
+    case_wake_fault("wake_no_feedback", 1.0, 1'b1);
+    case_wake_fault("wake_slow_feedback", 7.0 / 8.0, 1'b0);
+    case_wake_fault("wake_fast_feedback", 9.0 / 8.0, 1'b0);
+    case_wake_fault("wake_ilfd_by_4", 0.75, 1'b0);
     case_register_standby();
     case_standby_gated();
 
