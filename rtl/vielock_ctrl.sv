@@ -409,8 +409,8 @@ module vielock_ctrl (
             end
 
           // Two one-cycle counts of the feedback before the pump is enabled. A
-          // failed count runs the calibrations from the trim, since the bias
-          // stayed on through standby.
+          // failed count starts at the trim (or the manual preset), since the
+          // bias stayed on through standby.
           S_CHECK:
             if (count_start && count_idle) begin
               measuring <= 1'b1;
