@@ -223,6 +223,7 @@ Logic
 - **Gate sweep that never reached the edge case.** In one run the sweep in 50 ps steps read 2048 in every window, since no gate fell within the 3 ps of jitter of a feedback edge. The sweep now ends with eight windows on the feedback edge at 10 ps of jitter, and it checks that the count moves there.
 - **Lock detector freeze short by three cycles.** Holding the freeze 32 cycles from the state change ignored only 29 cycles after cp_en rose, because cp_en leaves an output flop and phase_bad passes two synchroniser flops. The freeze is 35 cycles from the state change.
 - **Standby power of 2.04 mW in the logic.** The flow's standby analysis (clk_ref8 running, inputs at rest, typical Liberty) gave 2.04 mW against the 0.4 mW that the plan allows the logic in standby. Every one of the 213 flops took clk_ref8, although almost none of them changes there. Their clock pins took 1.04 mW and the clock tree 0.65 mW. The same analysis also counted clk_fb8 at 100 MHz and gave every flop's output the activity of its D input, so it overstated the combinational part. The logic now has four clock gates (sg13g2_lgcp_1) on the sequencer, the counter with its synchroniser, the register block and the output flops, and the analysis removes clk_fb8 and holds the gated flops still. ``make flow`` on commit 7f43f74 gave 0.229 mW in standby. Of that, 0.12 mW is 18 delay buffers that the clock tree inserts on the branches that keep running. A run with clock_tree_synthesis -delay_buffer_derate 0 (through CTS_ARGS) still inserted all 18 and was stopped before routing.
+- **Standby during the wake's count never reached.** In the first run of the wake cases standby_check failed its first check, because the case set up a wake from lock only for the wait and freeze states and otherwise waited for the count state from a cold start, which never passes through it. The case now wakes from lock before it waits for the count, and enters standby after the first gate has closed.
 
 Logic flow
 ----------

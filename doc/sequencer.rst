@@ -84,7 +84,7 @@ In the logic bench (RTL around the behavioural core) the cold start took 24.1 µ
 Counting
 --------
 
-A count opens count_en for exactly 128 cycles (256 in lock). The prescaler's own input gate latches count_en while its input is low, so it starts and stops on whole feedback cycles. We read the result in two parts:
+A count opens count_en for exactly 128 cycles (256 in lock, one in a wake). The prescaler's own input gate latches count_en while its input is low, so it starts and stops on whole feedback cycles. We read the result in two parts:
 
 - A 10-bit counter clocked by clk_fb8 counts its rising edges. It is kept in Gray code and crosses into clk_ref8 through two flops, so a sample taken while it moves is off by one at most.
 - The three prescaler stages are read through the same synchroniser, once the gate has been shut for four cycles.
@@ -106,10 +106,40 @@ Standby
 A standby request, from the pin or from the ctrl register, is accepted in every state. It clears vco_en, ilfd_en, buf_en, div_en, cp_en, vctrl_preset and count_en, and keeps every code. The filter then holds vctrl.
 
 - The codes stay valid only when the loop was locked on entry. Otherwise they are marked invalid, so the next wake runs a cold start. This covers standby during a calibration count, during acquisition and during a wake.
-- A wake with valid codes enables the tails, waits 8 cycles, then releases the dividers and enables the pump on the same clk_ref8 edge.
-- The lock detector is ignored from standby entry until 32 cycles after cp_en rises. The sequencer waits 35 cycles from the wake state, which counts the output flop and the synchroniser. Lock is then declared after 32 clean cycles. In the logic bench (standby_locked) locked rose 1.02 µs after standby was released.
+- A wake with valid codes runs the wake sequence below. A wake with invalid codes runs a cold start from the bias wait.
+- A standby request during any step of the wake is taken at once, like in every other state. The loop was not locked on entry, so the codes are marked invalid.
 
 A standby never sets the loss-of-lock bit. Clearing the enable bit stops the core like standby and marks the codes invalid.
+
+Wake
+----
+
+On the standby release the sequencer enters the wake state, and the next clk_ref8 edge raises vco_en, ilfd_en and buf_en together. In the core ilfd_en also biases the two CML dividers and the level converter, and vco_en turns on the pump's legs, so every bias settles while the dividers' clock is still held. Eight cycles later div_en rises on a clk_ref8 edge and releases tspc_div2, and with it the feedback. The feedback prescaler then counts two separate one-cycle gates, the first opened one whole cycle after div_en so that the dividers' first cycles stay out of it. The pump is enabled only if both counts pass:
+
+- each count reads 7 to 9, since a gate edge on a feedback edge reads one off at either end;
+- the two counts add up to 15 to 17. Both gates open a whole number of reference cycles apart, at nearly the same feedback phase, so a rate that is off by one count in every cycle (7/8 or 9/8 of the reference) reads 14 or 18 and fails.
+
+A divider chain that gives no edge reads 0, and an ILFD that divides by four reads 6. With the feedback at the right rate cp_en rises on the clk_ref8 edge after the second count is judged, and the lock detector is ignored until 32 cycles after that edge. The sequencer waits 35 cycles from the hold state, which counts the output flop and the synchroniser, and lock is then declared after 32 clean cycles.
+
+Cycles are counted from the clk_ref8 edge that raises the tails. The tails rise on the third edge after the standby pin falls, behind the two-flop synchroniser.
+
+====== ========== ========================= ===================================================
+cycle  state      vco ilfd buf div cnt cp   event
+====== ========== ========================= ===================================================
+0      wake       1   1    1   0   0   0    tails, dividers' bias and pump legs on
+8      check      1   1    1   1   0   0    dividers' clock released
+9      check      1   1    1   1   1   0    first gate, open for one cycle
+15     check      1   1    1   1   0   0    first count judged
+16     check      1   1    1   1   1   0    second gate, open for one cycle
+17     check      1   1    1   1   0   0    end of the count
+22     hold       1   1    1   1   0   0    second count and sum judged
+23     hold       1   1    1   1   0   1    pump enabled, lock detector ignored for 32 cycles
+57     lock wait  1   1    1   1   0   1    lock after 32 clean cycles
+====== ========== ========================= ===================================================
+
+A count that fails marks the codes invalid and starts a cold start at once, on cycle 15 if the first count fails and on cycle 22 otherwise. The pump is never enabled, and the loss-of-lock bit is left as it was. The cold start begins at the trim (at the preset with manual codes) and skips the bias wait, because the bias block, the bandgap and both prescalers stay on through standby. It reruns every calibration rather than the band search alone, because a wrong count means that the ILFD does not divide by three at the kept codes. Its centre may have drifted, and the centring count needs the ILFD's amplitude from a fresh trim.
+
+In the logic bench (``make logic`` on commit ff8bba0, RTL around the behavioural core) the healthy wake read 8 and 8, and locked rose 1.22 µs after standby was released.
 
 Clock gating
 ------------
@@ -190,7 +220,8 @@ The self-checking bench closes the loops around tb/vielock_plant.sv, a behaviour
 - ILFD free-running frequency against bank (5.25 GHz at bank 0, 1% a code), with a locking range of 8% and a drift term.
 - VCO frequency against band and vctrl (15.9 GHz at band 0, 0.75% a band, 500 MHz/V).
 - An ILFD left unlocked by the VCO, counted at a frequency pulled 35% of the way towards the VCO's third.
-- The feedback prescaler with its latched gate, a gate delay, and 3 ps of feedback jitter in lock.
+- The feedback prescaler with its latched gate, a gate delay, and 3 ps of feedback jitter in lock. The dividers' output starts 1 ns after div_en rises, and every count reaches the logic through the prescaler's stages (fbcount) and clk_fb8.
+- Wake faults: dividers that give no edge, and a feedback rate scaled against the healthy one outside lock.
 - vctrl preset, a loop that settles vctrl after the pump is enabled, lockdet flags from the phase state, and forced flags for a slip.
 
 Every wait is bounded, and a run that passes 600000 cycles stops without a figure, which the bench script reports as a failure to run.
@@ -206,7 +237,12 @@ centre_fail_slow   ILFD too slow at every bank: centre failed at bank 0
 centre_fail_fast   ILFD too fast at every bank: centre failed at bank 15
 band_fail_slow     VCO too slow in every band: band failed at band 0
 band_fail_fast     VCO too fast in every band: band failed at band 15
-standby_*          standby in bias, trim, centre and band counts, acquire, lock wait, lock, failed, manual preset, wake and freeze: enables, codes kept, codes-invalid bit, vctrl held; the wake from lock (8 cycles to the dividers, relock within 2 µs, no calibration) or the cold start after it
+standby_*          standby in bias, trim, centre and band counts, acquire, lock wait, lock, failed, manual preset, and in the wake's wait, count and freeze: enables, codes kept, codes-invalid bit, vctrl held; the wake from lock (8 cycles to the dividers, the pump after them, relock within 2 µs, no calibration) or the cold start after it
+wake_healthy       wake from lock: div_en 8 cycles after the tails with no feedback edge before it, two counts of 8, cp_en after the count, div_en and cp_en on rising clk_ref8 edges, lock after the freeze and 32 clean cycles, status c1
+wake_no_feedback   dividers silent after div_en: pump never enabled, trim within 30 cycles of the tails without the bias wait, codes invalid, no loss-of-lock bit, cold start locks
+wake_slow_feedback the same with the feedback at 7/8 of its rate (counts 7 and 7)
+wake_fast_feedback the same at 9/8 (counts 9 and 9)
+wake_ilfd_by_4     the same with the ILFD dividing by four (count 6)
 register_standby   software standby and the enable bit
 standby_gated      standby from lock held until every clock gate has closed: pump current written and restored in standby, relock without calibration after the pin's release, then the same for a software standby left by a register write
 gate_sweep         in lock, the gate delay swept over the feedback period in 50 ps steps, then a dwell on the feedback edge with 10 ps of jitter: no loss of lock, counts 2047 to 2049, and the count moves
