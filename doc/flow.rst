@@ -54,28 +54,30 @@ flow/run.py then times 6_final.odb in a fresh openroad session for each corner, 
 
 Power is taken at the typical Liberty (typ_1p20V_25C), with both clocks at 78.125 MHz (clk_fb8 as in lock) and every data input toggling once in ten cycles (activity 0.1).
 
-Standby power is taken with clk_ref8 running, clk_fb8 removed and every input at rest. Vectorless propagation does not know that the sequencer sits in standby, and it gives a flop's output the activity of its D input even when its clock is stopped. The analysis therefore sets the enables of the four clock gates low and holds the outputs of the 185 flops behind them still. The logic bench checks that every enable is low once standby has settled (standby_gated).
+Standby power is taken with clk_ref8 running, clk_fb8 removed and every input at rest. Vectorless propagation does not know that the sequencer sits in standby, and it gives a flop's output the activity of its D input even when its clock is stopped. The analysis therefore sets the enables of the four clock gates low and holds the outputs of the 190 flops behind them still. The logic bench checks that every enable is low once standby has settled (standby_gated).
 
 The clock gates are sg13g2_lgcp_1, which the platform lists as dont_use, so synthesis and repair never pick it but the RTL instances stay. Their enables are timed against CLK by the setup and hold arcs of the cell's Liberty. In hand runs on the layout below, the worst enable had 8.11 ns of setup slack at slow and 0.150 ns of hold slack at fast (register_gate, from cfg_write).
 
 Results
 -------
 
-Routed layout, from ``make flow`` on commit 4b10d48, one core, with the extracted wiring read back into the timer.
+Routed layout, from ``make flow`` on commit ff8bba0 (the RTL with the wake's feedback count), one core, with the extracted wiring read back into the timer.
 
 ========================== ============ ======================================
 figure                     value        note
 ========================== ============ ======================================
-setup slack, slow          2.019 ns
-hold slack, slow           0.266 ns
-setup slack, fast          3.817 ns
-hold slack, fast           0.111 ns
-route violations           0            after 10 passes of the router
-cells                      1791         without fill
-power, typical             2.64 mW      activity 0.1
-standby power, typical     0.242 mW     clk_ref8 only, clock gates closed
-CPU time                   572 s        one core
+setup slack, slow          1.242 ns     cfg_addr to cfg_rdata
+hold slack, slow           0.196 ns
+setup slack, fast          3.502 ns
+hold slack, fast           0.066 ns     cfg_write to manual_band
+route violations           0            after 4 passes of the router
+cells                      1974         without fill
+power, typical             2.78 mW      activity 0.1
+standby power, typical     0.238 mW     clk_ref8 only, clock gates closed
+CPU time                   433 s        one core
 ========================== ============ ======================================
+
+The run before the wake's count (commit 4b10d48) gave 2.019 and 0.266 ns at slow, 3.817 and 0.111 ns at fast, 1791 cells, 2.64 mW and 0.242 mW in standby. At both corners the worst setup and hold paths start at the register bus's input ports, and none starts or ends at a sequencer flop. The worst setup path (cfg_addr to cfg_rdata) passes four hold buffers in series (sg13g2_dlygate4sd3_1).
 
 The same flow on the RTL without clock gates (commit 7454df0, pin capacitance only) gave 2.11 mW and 2.04 mW in standby, with its standby analysis then still counting clk_fb8 at 100 MHz and every flop's output as active. Its timing was 2.381 and 0.255 ns at slow and 3.958 and 0.108 ns at fast with 1695 cells.
 
