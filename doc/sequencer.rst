@@ -243,6 +243,7 @@ wake_no_feedback   dividers silent after div_en: pump never enabled, trim within
 wake_slow_feedback the same with the feedback at 7/8 of its rate (counts 7 and 7)
 wake_fast_feedback the same at 9/8 (counts 9 and 9)
 wake_ilfd_by_4     the same with the ILFD dividing by four (count 6)
+wake_manual        manual codes, dividers silent after div_en: the manual preset runs again without a trim, lock, status c1
 register_standby   software standby and the enable bit
 standby_gated      standby from lock held until every clock gate has closed: pump current written and restored in standby, relock without calibration after the pin's release, then the same for a software standby left by a register write
 gate_sweep         in lock, the gate delay swept over the feedback period in 50 ps steps, then a dwell on the feedback edge with 10 ps of jitter: no loss of lock, counts 2047 to 2049, and the count moves

@@ -507,6 +507,33 @@ module vielock_tb;
     end_case();
   endtask
 
+  task automatic case_wake_manual();
+    bit reached;
+    real taken;
+    logic [7:0] status;
+    begin_case("wake_manual");
+    default_core(625e6);
+    reset_dut();
+    write_register(4'd1, 8'(nearest_band(24.0 * plant.f_ref)));
+    write_register(4'd2, {1'b0, 3'd3, 4'(nearest_bank(8.0 * plant.f_ref))});
+    write_register(4'd0, 8'h19);
+    wait_locked(COLD_START_LIMIT, taken, reached);
+    check(reached, "manual codes lock");
+    sleep_from_lock();
+    plant.dead_dividers = 1'b1;
+    @(negedge clk_ref8);
+    standby = 1'b0;
+    visited = '0;
+    record_wake();
+    check(wake_cp < 0 && visited[S_PRESET] && !visited[S_TRIM], "failed wake runs the manual preset, no trim");
+    plant.dead_dividers = 1'b0;
+    wait_locked(COLD_START_LIMIT, taken, reached);
+    check(reached, "locked again after the preset");
+    read_register(4'd4, status);
+    check(status == 8'hC1, $sformatf("status %h, expected c1", status));
+    end_case();
+  endtask
+
   // STANDBY WITH THE CLOCKS GATED
   function automatic bit gates_open();
     return dut.sequencer_gate.enable || dut.register_gate.enable || dut.output_gate.enable
@@ -855,6 +882,7 @@ module vielock_tb;
     case_wake_fault("wake_slow_feedback", 7.0 / 8.0, 1'b0);
     case_wake_fault("wake_fast_feedback", 9.0 / 8.0, 1'b0);
     case_wake_fault("wake_ilfd_by_4", 0.75, 1'b0);
+    case_wake_manual();
     case_register_standby();
     case_standby_gated();
 
