@@ -30,15 +30,16 @@ RIGHT = {"outn", "gn", "bn0", "bn1", "bn2", "bn3"}
 # outp and outn on their inner strips and keeps them off the guard ring.
 ROWS = [
     ("caps_bias", False, [
-        ("Cf", "vdd vbp", 0), ("Cv2", "vb2 vss", 0), ("Cvb1", "vb1 vss", 0), ("Cc", "o1 vb1", 0)]),
+        ("Cf", "vdd vbp", 0), ("Cv2", "vb2 vss", 0), ("Cvb1", "vb1 vss", 0), ("Cc", "o1 vb1", 0), ("Cw", "enb vbp", 0)]),
     ("bias_n", False, [
-        ("Mta", "y1 r ta", 0), ("Mtb", "vbp vbg ta", 0), ("Mtt", "ta ib nen", 0), ("M5", "ib ib vss", 0),
-        ("M7", "nen en vss", 0), ("Mds", "rs rs vss", 0), ("Md2", "vb2 vb2 rs", 0), ("Moa", "x1 ra oa", 0),
-        ("Mob", "o1 rb oa", 0), ("Mot", "oa ib nen", 0), ("Mrep", "rb vb1 rs", 0), ("Mo2", "vb1 o1 vss", 0)]),
+        ("Mta", "y1 r ta", 0), ("Mtb", "vbp vbg ta", 0), ("Mtt", "ta ib vss", 0), ("M5", "ib ib vss", 0),
+        ("M7", "vb4 en vbp", 0), ("Mds", "rs rs vss", 0), ("Md2", "vb2 vb2 rs", 0), ("Moa", "x1 ra oa", 0),
+        ("Mob", "o1 rb oa", 0), ("Mot", "oa ib vss", 0), ("Mrep", "rb vb1 rs", 0), ("Mo2", "vb1 o1 vss", 0),
+        ("Mwn", "enb en vss", 0)]),
     ("bias_p", False, [
-        ("Mtc", "y1 y1 vdd", 0), ("Mtd", "vbp y1 vdd", 0), ("Mvi", "r vbp vdd", 0), ("M9", "vbp en vdd", 0),
+        ("Mtc", "y1 y1 vdd", 0), ("Mtd", "vbp y1 vdd", 0), ("Mvi", "r vbp vdd", 0), ("M9", "vb4 en vdd", 0),
         ("Mra", "ra vbp vdd", 0), ("Mrb", "rb vbp vdd", 0), ("Moc", "x1 x1 vdd", 0), ("Mod", "o1 x1 vdd", 0),
-        ("Mv2", "vb2 vbp vdd", 0)]),
+        ("Mv2", "vb2 vbp vdd", 0), ("Mwp", "enb en vdd", 0)]),
     ("res_bias", False, [("Rt", "r vss", 0), ("Rref", "ra rs", 0), ("Rl2", "vdd25 vb1", 0)]),
     ("bank_switch", False, [
         *[(f"Mdp{bit}", f"bp{bit} bank{bit} vss", 0) for bit in range(4)],
@@ -51,7 +52,7 @@ ROWS = [
     ("injectors", True, [("C2", "cm g2", 0), ("M1a", "cm gp outp", 0), ("M1b", "cm gn outn", 1), ("C4", "cm g4", 1)]),
     ("core_caps", True, [
         ("Cinp", "injp gp", 0), ("Rg1p", "gp vb1", 0), ("Rg2", "g2 vb2", 0),
-        ("Rg4", "g4 vbp", 1), ("Rg1n", "gn vb1", 1), ("Cinn", "injn gn", 1)]),
+        ("Rg4", "g4 vb4", 1), ("Rg1n", "gn vb1", 1), ("Cinn", "injn gn", 1)]),
     ("tail_switch", False, [
         *[entry for unit in range(3) for entry in (
             (f"Min{unit}", f"tb{unit} tail{unit} vss", 0), (f"Mip{unit}", f"tb{unit} tail{unit} vdd", 0),

@@ -90,8 +90,8 @@ C {lab_pin.sym} 1600 290 0 0 {name=l34 lab=g4}
 T {with Rg4 a high-pass near 10 GHz} 1640 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=Rg4 w=4e-6 l=5.00e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 490 0 0 {name=l35 lab=g4}
-C {lab_pin.sym} 0 550 0 0 {name=l36 lab=vbp}
-T {340 ohm into the decoupled vbp, same lead as Rg2} 40 560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 550 0 0 {name=l36 lab=vb4}
+T {340 ohm to vbp through M7, same lead as Rg2, since M4's own gate capacitance is the 2f ground} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=Mv2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 550 0 1 {name=l37 lab=vb2}
 C {lab_pin.sym} 300 520 0 0 {name=l38 lab=vbp}
@@ -115,11 +115,11 @@ C {lab_pin.sym} 1300 550 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1300 520 0 1 {name=l50 lab=vss}
 T {50 uA diode from the bias block} 1320 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 490 0 1 {name=l51 lab=nen}
+C {lab_pin.sym} 1620 490 0 1 {name=l51 lab=vb4}
 C {lab_pin.sym} 1580 520 0 0 {name=l52 lab=en}
-C {lab_pin.sym} 1620 550 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 1620 550 0 1 {name=l53 lab=vbp}
 C {lab_pin.sym} 1620 520 0 1 {name=l54 lab=vss}
-T {cuts the amplifier tails when en is low} 1640 560 0 0 0.2 0.2 {}
+T {joins M4's gate line to vbp when en is high and opens it in standby, so the tail loop keeps vbp; nMOS, since vbp sits a pMOS Vgs below vdd} 1640 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=Mta l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l55 lab=y1}
 C {lab_pin.sym} -20 780 0 0 {name=l56 lab=r}
@@ -147,9 +147,9 @@ T {mirror load} 1000 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 780 0 0 {name=Mtt l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 1 {name=l71 lab=ta}
 C {lab_pin.sym} 1260 780 0 0 {name=l72 lab=ib}
-C {lab_pin.sym} 1300 810 0 1 {name=l73 lab=nen}
+C {lab_pin.sym} 1300 810 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1300 780 0 1 {name=l74 lab=vss}
-T {25 uA tail} 1320 820 0 0 0.2 0.2 {}
+T {25 uA tail, also on in standby so that vbp holds} 1320 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=Mvi l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 810 0 1 {name=l75 lab=r}
 C {lab_pin.sym} 1580 780 0 0 {name=l76 lab=vbp}
@@ -165,11 +165,11 @@ C {lab_pin.sym} 320 1010 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 320 1070 0 0 {name=l82 lab=vbp}
 T {2 pF, dominant pole of the loop, filters the tail gates} 360 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1040 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 1070 0 1 {name=l83 lab=vbp}
+C {lab_pin.sym} 660 1070 0 1 {name=l83 lab=vb4}
 C {lab_pin.sym} 620 1040 0 0 {name=l84 lab=en}
 C {lab_pin.sym} 660 1010 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 660 1040 0 1 {name=l86 lab=vdd}
-T {parks every tail device off when en is low} 680 1080 0 0 0.2 0.2 {}
+T {parks M4 and the units that are on at vdd when en is low, the only devices standby turns off} 680 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1040 0 0 {name=Mra l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1070 0 1 {name=l87 lab=ra}
 C {lab_pin.sym} 940 1040 0 0 {name=l88 lab=vbp}
@@ -225,9 +225,9 @@ T {mirror load} 1640 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=Mot l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l121 lab=oa}
 C {lab_pin.sym} -20 1560 0 0 {name=l122 lab=ib}
-C {lab_pin.sym} 20 1590 0 1 {name=l123 lab=nen}
+C {lab_pin.sym} 20 1590 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 20 1560 0 1 {name=l124 lab=vss}
-T {25 uA tail} 40 1600 0 0 0.2 0.2 {}
+T {25 uA tail, also on in standby so that vb1 holds} 40 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 1560 0 0 {name=Mo2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1530 0 1 {name=l125 lab=vb1}
 C {lab_pin.sym} 300 1560 0 0 {name=l126 lab=o1}
@@ -572,3 +572,19 @@ C {lab_pin.sym} 300 4160 0 0 {name=l344 lab=bank3}
 C {lab_pin.sym} 340 4190 0 1 {name=l345 lab=vss}
 C {lab_pin.sym} 340 4160 0 1 {name=l346 lab=vss}
 T {grounds the plate when on} 360 4200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4420 0 0 {name=Mwp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4390 0 1 {name=l400 lab=vdd}
+C {lab_pin.sym} -20 4420 0 0 {name=l401 lab=en}
+C {lab_pin.sym} 20 4450 0 1 {name=l402 lab=enb}
+C {lab_pin.sym} 20 4420 0 1 {name=l403 lab=vdd}
+T {drives Cw} 40 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 4420 0 0 {name=Mwn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 4390 0 1 {name=l404 lab=enb}
+C {lab_pin.sym} 300 4420 0 0 {name=l405 lab=en}
+C {lab_pin.sym} 340 4450 0 1 {name=l406 lab=vss}
+C {lab_pin.sym} 340 4420 0 1 {name=l407 lab=vss}
+T {drives Cw} 360 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 4420 0 0 {name=Cw model=cap_cmim w=10.50e-6 l=10.50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 4390 0 0 {name=l408 lab=enb}
+C {lab_pin.sym} 640 4450 0 0 {name=l409 lab=vbp}
+T {165 fF, its 1.2 V step at the release takes from vbp about the charge that M4's gate and the on units give it, so vbp holds} 680 4460 0 0 0.2 0.2 {}
