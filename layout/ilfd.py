@@ -30,7 +30,7 @@ RIGHT = {"outn", "gn", "bn0", "bn1", "bn2", "bn3"}
 # outp and outn on their inner strips and keeps them off the guard ring.
 ROWS = [
     ("caps_bias", False, [
-        ("Cf", "vdd vbp", 0), ("Cv2", "vb2 vss", 0), ("Cvb1", "vb1 vss", 0), ("Cc", "o1 vb1", 0), ("Cw", "enb vbp", 0)]),
+        ("Cf", "vdd vbp", 0), ("Cv2", "vb2 vss", 0), ("Cvb1", "vb1 vss", 0), ("Cc", "o1 vb1", 0), ("Cw", "enb vbp", 0), ("Cv4", "vdd vb4", 0)]),
     ("bias_n", False, [
         ("Mta", "y1 r ta", 0), ("Mtb", "vbp vbg ta", 0), ("Mtt", "ta ib vss", 0), ("M5", "ib ib vss", 0),
         ("M7", "vb4 en vbp", 0), ("Mds", "rs rs vss", 0), ("Md2", "vb2 vb2 rs", 0), ("Moa", "x1 ra oa", 0),

@@ -91,7 +91,7 @@ T {with Rg4 a high-pass near 10 GHz} 1640 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=Rg4 w=4e-6 l=5.00e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 490 0 0 {name=l35 lab=g4}
 C {lab_pin.sym} 0 550 0 0 {name=l36 lab=vb4}
-T {340 ohm to vbp through M7, same lead as Rg2, since M4's own gate capacitance is the 2f ground} 40 560 0 0 0.2 0.2 {}
+T {340 ohm into the decoupled vb4, same lead as Rg2} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=Mv2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 550 0 1 {name=l37 lab=vb2}
 C {lab_pin.sym} 300 520 0 0 {name=l38 lab=vbp}
@@ -584,7 +584,11 @@ C {lab_pin.sym} 300 4420 0 0 {name=l405 lab=en}
 C {lab_pin.sym} 340 4450 0 1 {name=l406 lab=vss}
 C {lab_pin.sym} 340 4420 0 1 {name=l407 lab=vss}
 T {drives Cw} 360 4460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 4420 0 0 {name=Cw model=cap_cmim w=10.50e-6 l=10.50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 4420 0 0 {name=Cw model=cap_cmim w=16.50e-6 l=16.50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 4390 0 0 {name=l408 lab=enb}
 C {lab_pin.sym} 640 4450 0 0 {name=l409 lab=vbp}
-T {165 fF, its 1.2 V step at the release takes from vbp about the charge that M4's gate and the on units give it, so vbp holds} 680 4460 0 0 0.2 0.2 {}
+T {410 fF, its 1.2 V step at the release takes from vbp about the charge that vb4, M4's gate and the on units give it, so vbp holds} 680 4460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 4420 0 0 {name=Cv4 model=cap_cmim w=12.90e-6 l=12.90e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 4390 0 0 {name=l410 lab=vdd}
+C {lab_pin.sym} 960 4450 0 0 {name=l411 lab=vb4}
+T {250 fF, AC ground for Rg4 beside the resistance of M7} 1000 4460 0 0 0.2 0.2 {}
