@@ -95,6 +95,10 @@ ILFD and peak detector
 - **Trim tripped on the start-up kick.** The peak detector's hold node droops 5 mV a half period, so it kept the peak of the 1 mA start-up kick and set peak_hi at code 1. The trim run starts from a 0.5 mA kick, below the trip.
 - **Wrong peak-detector decisions.** The latch's kickback hit the high-impedance node behind the offset resistor. A 200 fF capacitor on that node fixed it.
 - **Trip point low.** The follower passes about 0.8 of the amplitude and the latch has an offset of its own. The offset resistor went from 25 kΩ to 16.6 kΩ.
+- **Standby cut the ILFD's bias loops.** en drove M9, which parked vbp at vdd, and M7, which cut both amplifier tails, so vb1 fell to 0.32 V and vb2 to 0.08 V in standby. After the release the injectors were dead for over 100 ns and the ILFD ran free (3.20 VCO periods a period in the transistor wake), and in standby o1 floated high, so Mo2 drew about 50 µA through Rl2. Standby now parks only M4's gate line, and the loops stay on (ILFD, Standby).
+- **Attempt 1: gate line switched, no charge return.** M7 became a series switch from vbp to M4's gate line vb4, and M9 parked vb4 alone. The loops held vb1 and vb2 within 0.04% through standby, but at the release vb4, g4 and the unit that was on gave their charge to vbp, which rose by 96 mV (22%), and the swing settled within 5% and the output divided by three only 42 ns after the release (a scratch run of the same deck as benches/ilfd_wake.py at tt, on the schematic before Cw was added). Cw, driven from the inverted enable, returns that charge.
+- **Attempt 2: Cw at 165 fF, M4's lag 8° larger.** The block alone (benches/ilfd_wake.py at tt on the extracted cell of commit ff9958d) divided by three 6.5 ns after the release and its swing settled in 18.6 ns, with vbp still lifted by 11.6%. The inject bench at tt (extracted) read a spread of 89.57° against 87.30°, because M4 lagged by 31.1° against 22.7°: M7's resistance, about 265 Ω, sat in series with Rg4 where vbp's 2 pF had been. Cv4 (250 fF) now decouples vb4 to vdd, and Cw went to 410 fF to return Cv4's charge as well.
+- **Standby share about twice the plan's (open).** The cell draws 128.7 µA from vdd and 15.7 µA from vdd25 in standby at tt, 0.194 mW against the plan's 0.1 mW, and every part of it holds a bias that the wake needs (ILFD, Standby). The plan's figure would need the reference, the replica copies and the amplifier tails scaled down together, which moves the tail's mirror ratio and the replica's match, so it was not tried.
 
 Dividers
 --------

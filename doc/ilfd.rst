@@ -16,7 +16,7 @@ bank0 to bank3        in         binary cmim bank, a set bit lowers the frequenc
 tail0 to tail5        in         thermometric tail units, 0.35 mA each
 ib                    inout      50 µA from the bias block, for the amplifier tails
 vbg                   in         0.6 V bandgap, high impedance
-en                    in         enable, low parks every tail device off
+en                    in         enable, low parks M4 and the tail units that are on
 vdd, vdd25, vss       inout      supplies, vdd25 only for the M1 bias amplifier's output
 ====================  =========  ==========================================================
 
@@ -25,7 +25,7 @@ Tank and injectors
 
 - M1a/M1b are thick-oxide nMOS (48/0.45 µm), gates AC-coupled through 200 fF and biased at vb1 through 20 kΩ. They run ohmic at about 250 Ω each.
 - M2 (40/0.13 µm) sits across the tank, and its gate takes cm through 96 fF with 340 Ω to vb2. vb2 is one weak-inversion Vgs above the tank level (about 1.5 µA in a 40 µm diode on the replica's return node), so M2 conducts near each trough at every corner.
-- M4 (82.5/0.13 µm) takes cm through 96 fF with 340 Ω to vbp. A unit that is on takes its gate from M4's gate g4 through a transmission gate, so it carries the second harmonic too. A unit that is off has its gate parked at vdd and leaves only the switch junctions on g4.
+- M4 (100/0.13 µm) takes cm through 96 fF with 340 Ω to its gate line vb4, which the nMOS switch M7 joins to vbp. vb4 is decoupled to vdd by 250 fF (Cv4), because M7's resistance alone, about 265 Ω, added 8° of lag to M4's injection. A unit that is on takes its gate from M4's gate g4 through a transmission gate, so it carries the second harmonic too. A unit that is off has its gate parked at vdd and leaves only the switch junctions on g4.
 - The bank is 6, 12, 24 and 48 fF a side with nMOS switches of 2 to 16 µm on 2 µm fingers, about 0.6 to 0.9% a step. The drawn cell's wiring, about 40 fF a side with 10 fF between outp and outn, takes the place of the fixed capacitor that the schematic once carried across the tank.
 
 Bias
@@ -34,6 +34,33 @@ Bias
 The tail current does not come from the beta multiplier. An amplifier holds vbg across Rt (12 kΩ rppd) through the pMOS Mvi, whose gate is vbp, so the tail is 80 units of 50 µA plus 7 units a tail bit, and it moves with rppd alone. The base is sized so that the drawn cell at the slow corner reaches the peak detector's trip by code 4. The 2 pF on vbp is the loop's dominant pole.
 
 M1's conductance is held against an rppd. Two 20 µA copies of the tail reference feed Rref (6 kΩ) and the replica Mrep, M1 scaled by 1/24, both returned to a diode near the tank's DC level. A two-stage amplifier sets vb1 so that Mrep matches Rref, which makes M1 1/24 of Rref over temperature. Its second stage is a thick-oxide nMOS with a 50 kΩ load to vdd25, compensated by 200 fF across it, and vb1 is decoupled by 940 fF.
+
+Standby
+-------
+
+Standby (en low) turns off the tail and nothing else. M9 parks M4's gate line vb4 at vdd, and with it g4 and the gate of every tail unit that is on, while the nMOS switch M7 opens vb4 from vbp. The tail loop, the replica loop and M2's bias stay on, so vbp, vb1 and vb2 keep their running voltages and the injectors are biased when en rises. The amplifiers' tails are no longer switched. o1 therefore stays regulated, and Rl2 carries only the second stage's running current, which holds vb1.
+
+When en rises, vb4 falls from vdd to vbp, and Cv4, M4's gate and the units that are on give up their charge to vbp. Without a return path, and before Cv4 was added, this lifted vbp by 96 mV on the schematic (Design failures, ILFD and peak detector). Cw (410 fF) sits between vbp and enb, the inverted enable, and takes about the same charge back as enb falls by vdd.
+
+The wake of the block alone is run by benches/ilfd_wake.py at tt with the preset codes (bank 5, one tail unit), the peak detector and two CML stages as loads, and the ilfd bench's 50 Ω source scaled for 0.3 V zero-peak at the M1 gates at 15.1 GHz. The deck starts from the standby operating point and raises en after 5 ns. The figures below come from the extracted cell (``python3 benches/ilfd_wake.py build/signoff/ilfd/netlists/ilfd.spice`` after ``signoff run signoff/ilfd.toml``, commit f9d1e08, 309 s of CPU). Times are counted from the rise of en. A node counts as settled once it stays within 3% of its mean over the last 5 ns of the 60 ns run, and the output divides by three once its zero crossings hold their phase against a third of the input within 0.01 cycle to the end of the run. vb1 still moves by 6 mV (0.4%) over the last 10 ns.
+
+=========================================  =======================
+Figure                                     extracted, tt
+=========================================  =======================
+standby current, vdd and vdd25 (µA)        128.7 and 15.7
+standby power (mW)                         0.194
+vb1 in standby and settled (V)             1.724 and 1.723
+vb2 in standby and settled (V)             1.014 and 1.015
+vbp in standby and settled (V)             0.4438 and 0.4437
+largest excursion of vb1, vb2, vbp (%)     5.0, 3.8, 5.6
+vb1, vb2, vbp within 3% from (ns)          14.9, 5.4, 8.1
+outp swing within 5% of 0.309 V (ns)       20.2
+divides by exactly three from (ns)         5.5
+=========================================  =======================
+
+The tank's common level rises from 0 V to about 0.67 V at the release. This step reaches vb1 through the M1 gates and vb2 through C2, and the loops take it out within the times above. A larger Cw (250 fF in place of 165 fF, before Cv4) halved vbp's excursion but left vb1's and vb2's unchanged.
+
+The standby current stays in the loops: Mvi's 50 µA reference, the two 20 µA copies, the two amplifier tails, Mv2's 1.5 µA and Rl2's 16 µA from vdd25. That is 0.194 mW, about twice the plan's 0.1 mW (Design failures, ILFD and peak detector).
 
 Calibration
 -----------
@@ -82,6 +109,8 @@ CPU (s)                     321      499           536
 ==========================  =======  ============  ============
 
 The drift cases held lock at both test frequencies at slow and fast. The drawn cell alone (``signoff run signoff/ilfd.toml``, same run) trims at code 0 at slow, centres at bank 4 (15.034 GHz) and holds lock from 14.463 to 15.689 GHz, in 375 s of CPU.
+
+With the standby change (Standby above), the ilfd bench at tt on the extracted cell (``signoff sim signoff/vielock.toml ilfd --corner tt -j 1``, commit f9d1e08, 323 s of CPU) again trims to code 1 and centres at bank 5 (14.984 GHz), and locks from 13.719 to 16.163 GHz at 5.18 mW with 0.436 V across M4. The drawn cell alone (``signoff run signoff/ilfd.toml``, same commit) holds lock from 14.458 to 15.684 GHz at slow. The inject bench at tt (same commit) reads a spread of 87.59°, with M1 at +55.5°, M2 at −32.1° and M4 at −24.0° (106 µA). The slow and fast corners were not rerun.
 
 The inject bench (same run, extracted cell, the codes above, 15.1 GHz) gives an injection spread of 87.30°, 81.20° and 85.07° at tt, slow and fast, against 30° allowed. M1 delivers 160, 102 and 210 µA and leads the output by 55.6°, 52.4° and 51.7°, M2 delivers 169, 98 and 197 µA and lags by 31.7°, 28.7° and 33.3°, and M4 delivers 108, 69 and 142 µA and lags by 22.7°, 21.8° and 24.9°. The bench took 377, 350 and 375 s of CPU. On the schematic with its estimated wiring the spread was 68.18°, 52.91° and 66.39°.
 
