@@ -110,9 +110,9 @@ CPU (s)                     321      499           536
 
 The drift cases held lock at both test frequencies at slow and fast. The drawn cell alone (``signoff run signoff/ilfd.toml``, same run) trims at code 0 at slow, centres at bank 4 (15.034 GHz) and holds lock from 14.463 to 15.689 GHz, in 375 s of CPU.
 
-With the standby change (Standby above), the ilfd bench at tt on the extracted cell (``signoff sim signoff/vielock.toml ilfd --corner tt -j 1``, commit f9d1e08, 323 s of CPU) again trims to code 1 and centres at bank 5 (14.984 GHz), and locks from 13.719 to 16.163 GHz at 5.18 mW with 0.436 V across M4. The drawn cell alone (``signoff run signoff/ilfd.toml``, same commit) holds lock from 14.458 to 15.684 GHz at slow. The inject bench at tt (same commit) reads a spread of 87.59°, with M1 at +55.5°, M2 at −32.1° and M4 at −24.0° (106 µA). The slow and fast corners were not rerun.
-
 The inject bench (same run, extracted cell, the codes above, 15.1 GHz) gives an injection spread of 87.30°, 81.20° and 85.07° at tt, slow and fast, against 30° allowed. M1 delivers 160, 102 and 210 µA and leads the output by 55.6°, 52.4° and 51.7°, M2 delivers 169, 98 and 197 µA and lags by 31.7°, 28.7° and 33.3°, and M4 delivers 108, 69 and 142 µA and lags by 22.7°, 21.8° and 24.9°. The bench took 377, 350 and 375 s of CPU. On the schematic with its estimated wiring the spread was 68.18°, 52.91° and 66.39°.
+
+With the standby change (Standby above), the ilfd bench at tt on the extracted cell (``signoff sim signoff/vielock.toml ilfd --corner tt -j 1``, commit f9d1e08, 323 s of CPU) again trims to code 1 and centres at bank 5 (14.984 GHz), and locks from 13.719 to 16.163 GHz at 5.18 mW with 0.436 V across M4. The drawn cell alone (``signoff run signoff/ilfd.toml``, same commit) holds lock from 14.458 to 15.684 GHz at slow. The inject bench at tt (same commit) reads a spread of 87.59°, with M1 at +55.5°, M2 at −32.1° and M4 at −24.0° (106 µA). The slow and fast corners were not rerun.
 
 At the crossings (``make crossings-ilfd``, run on the schematic before the cell was drawn, with Cfix and M4 at 66 units) every row held:
 
