@@ -14,8 +14,11 @@ from measure import ilfd  # noqa: E402
 from measure.edges import crossings, read_wrdata  # noqa: E402
 
 MODELS = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'ngspice', 'models')
-VDD = 1.2
-VDD25 = 2.5
+CORNERS = {
+    'tt': dict(mos='tt', passives='typ', vdd=1.2, vdd25=2.5, temp=25),
+    'slow': dict(mos='ss', passives='wcs', vdd=1.14, vdd25=2.375, temp=125),
+    'fast': dict(mos='ff', passives='bcs', vdd=1.26, vdd25=2.625, temp=-40),
+}
 FREQUENCY = 15.1e9
 GATE_AMPLITUDE = 0.3
 WAKE = 5e-9
@@ -28,12 +31,12 @@ SLIP = 0.01           # output cycles against fin/3
 NODES = ('vb1', 'vb2', 'vbp')
 
 DECK = """ilfd wake
-.lib {models}/cornerMOSlv.lib mos_tt
-.lib {models}/cornerMOShv.lib mos_tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
+.lib {models}/cornerMOSlv.lib mos_{mos}
+.lib {models}/cornerMOShv.lib mos_{mos}
+.lib {models}/cornerRES.lib res_{passives}
+.lib {models}/cornerCAP.lib cap_{passives}
 .param vdd={vdd} vdd25={vdd25}
-.temp 25
+.temp {temp}
 .include {netlist}
 .include {root}/build/netlist/peakdet.spice
 .include {root}/build/netlist/cml_div2.spice
@@ -84,13 +87,14 @@ quit
 """
 
 
-def simulate(netlist, run, amplitude):
-    preset = PRESETS['tt']
-    codes = ''.join('vb%d bank%d 0 %g\n' % (bit, bit, VDD if preset['ilfd_bank'] >> bit & 1 else 0)
+def simulate(netlist, run, amplitude, corner):
+    preset = PRESETS[corner]
+    supply = CORNERS[corner]
+    codes = ''.join('vb%d bank%d 0 %g\n' % (bit, bit, supply['vdd'] if preset['ilfd_bank'] >> bit & 1 else 0)
                     for bit in range(4))
-    codes += ''.join('vt%d tail%d 0 %g\n' % (unit, unit, VDD if unit < preset['ilfd_tail'] else 0)
+    codes += ''.join('vt%d tail%d 0 %g\n' % (unit, unit, supply['vdd'] if unit < preset['ilfd_tail'] else 0)
                      for unit in range(6))
-    deck = DECK.format(models=MODELS, vdd=VDD, vdd25=VDD25, netlist=os.path.abspath(netlist), root=ROOT,
+    deck = DECK.format(models=MODELS, **supply, netlist=os.path.abspath(netlist), root=ROOT,
                        wake=WAKE, release=WAKE + 50e-12, amplitude=amplitude, frequency=FREQUENCY,
                        codes=codes, coil=ILFD_COIL_L, step=STEP, stop=STOP)
     with open(os.path.join(run, 'wake.sp'), 'w') as handle:
@@ -118,8 +122,11 @@ def settled_after(time, values, final, band):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument('netlist', help='ILFD netlist, extracted or schematic')
-    parser.add_argument('--run', default=os.path.join(ROOT, 'build', 'ilfd_wake'))
+    parser.add_argument('--corner', choices=sorted(CORNERS), default='tt')
+    parser.add_argument('--run')
     args = parser.parse_args()
+    args.run = args.run or os.path.join(ROOT, 'build', 'ilfd_wake', args.corner)
+    vdd, vdd25 = CORNERS[args.corner]['vdd'], CORNERS[args.corner]['vdd25']
     os.makedirs(args.run, exist_ok=True)
     spiceinit = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'ngspice', '.spiceinit')
     with open(spiceinit) as source, open(os.path.join(args.run, '.spiceinit'), 'w') as copy:
@@ -128,7 +135,7 @@ def main():
     # the source is scaled once for 0.3 V zero-peak at the M1 gates, as the ilfd bench scales it
     amplitude = 0.45
     for _ in range(2):
-        data = simulate(args.netlist, args.run, amplitude)
+        data = simulate(args.netlist, args.run, amplitude, args.corner)
         time = data['time']
         gate = ilfd.tone(time, data['v(xilfd.gp)'], FREQUENCY, STOP - FINAL)
         if abs(gate / GATE_AMPLITUDE - 1) < 0.02:
@@ -142,7 +149,7 @@ def main():
         return data[name][keep].mean()
 
     results = {'gate_amp_v': gate}
-    standby = -(mean('i(vilfd)', WAKE - 1e-9, WAKE) * VDD + mean('i(vv25)', WAKE - 1e-9, WAKE) * VDD25)
+    standby = -(mean('i(vilfd)', WAKE - 1e-9, WAKE) * vdd + mean('i(vv25)', WAKE - 1e-9, WAKE) * vdd25)
     results['standby_vdd_ua'] = -mean('i(vilfd)', WAKE - 1e-9, WAKE) * 1e6
     results['standby_vdd25_ua'] = -mean('i(vv25)', WAKE - 1e-9, WAKE) * 1e6
     results['standby_mw'] = standby * 1e3
