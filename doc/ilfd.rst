@@ -60,7 +60,7 @@ divides by exactly three from (ns)         5.5
 
 The tank's common level rises from 0 V to about 0.67 V at the release. This step reaches vb1 through the M1 gates and vb2 through C2, and the loops take it out within the times above. A larger Cw (250 fF in place of 165 fF, before Cv4) halved vbp's excursion but left vb1's and vb2's unchanged.
 
-The same deck at slow and fast (``--corner slow`` and ``--corner fast``, same netlist and commit, 290 and 300 s of CPU) divides by three 8.8 and 4.1 ns after the release, and the swing settles within 5% after 34 and 15 ns. At slow, vb1 returns within 3% only after 23 ns, and the swing follows it. At fast, vb1 rings at about 50 MHz, is within 3% after 12 ns and ends the run 0.4% above its standby value. Standby takes 0.153 mW at slow and 0.240 mW at fast.
+The same deck at slow and fast (``--corner slow`` and ``--corner fast``, added in commit 1b98875, on the same extracted netlist, 290 and 300 s of CPU) divides by three 8.8 and 4.1 ns after the release, and the swing settles within 5% after 34 and 15 ns. At slow, vb1 returns within 3% only after 23 ns, and the swing follows it. At fast, vb1 rings at about 50 MHz, is within 3% after 12 ns and ends the run 0.4% above its standby value. Standby takes 0.153 mW at slow and 0.240 mW at fast.
 
 The standby current stays in the loops: Mvi's 50 µA reference, the two 20 µA copies, the two amplifier tails, Mv2's 1.5 µA and Rl2's 16 µA from vdd25. That is 0.194 mW, about twice the plan's 0.1 mW (Design failures, ILFD and peak detector).
 
