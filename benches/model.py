@@ -166,6 +166,7 @@ def bias_block():
 def vco_circuit(preset, band, vctrl, source=None, enable="vdd"):
     source = f"vvctrl vctrl 0 {source or f'dc {vctrl:.5f}'}"
     vco = instance("vco", "vco", {"outp": "vco_p", "outn": "vco_n", "ib": "ib_vco", "en": enable,
+                                  "bias_en": enable,
                                   "vss": "0", **code_nets("band", band)})
     ilfd = instance("ilfd", "ilfd", {"injp": "vco_p", "injn": "vco_n", "outp": "div3_p",
                                      "outn": "div3_n", "ct": "ilfd_ct", "ib": "ib_ilfd",
@@ -324,7 +325,7 @@ def ilfd_point(folder, preset, bank):
                                      "en": "vdd", "vss": "0", **code_nets("bank", bank),
                                      **code_nets("tail", preset["ilfd_tail"], thermometer=True)})
     vco = instance("vco", "vco", {"outp": "vco_p", "outn": "vco_n", "ib": "ib_vco", "en": "0",
-                                  "vss": "0", **code_nets("band", preset["band"])})
+                                  "bias_en": "0", "vss": "0", **code_nets("band", preset["band"])})
     divider = instance("div1", "cml_div2", {"inp": "div3_p", "inn": "div3_n", "outp": "div6_p",
                                             "outn": "div6_n", "ib": "ib_div1", "en": "vdd",
                                             "vss": "0"})

@@ -50,7 +50,7 @@ Cw_vcp vcp 0 5f
 
 * VCO CONTROL PORT
 * The VCO is disabled, so vctrl sees its feed resistors and varactors at their bias.
-xvco outp outn vctrl 0 0 0 0 ib_vco ib_var ib_tune 0 vdd25 vdd 0 vco
+xvco outp outn vctrl 0 0 0 0 ib_vco ib_var ib_tune 0 0 vdd25 vdd 0 vco
 .include spice/coil.sp
 xcoil outp outn vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 

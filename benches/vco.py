@@ -63,7 +63,7 @@ Vbias vddbias 0 {{vdd}}
 Xbias vbg ibvco ibbuf ibilfd ibpd ibdiv1 ibdiv2 ibvar ibtune vddbias 0 bias
 
 * VCO AND COIL
-Xvco outp outn vctrl band0 band1 band2 band3 ibvco ibvar ibtune en vdd25 vdd 0 vco
+Xvco outp outn vctrl band0 band1 band2 band3 ibvco ibvar ibtune en en vdd25 vdd 0 vco
 Xcoil outp outn vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 
 * ILFD AS THE LOAD, WITH ITS CODES AT THE CORNER

@@ -435,7 +435,7 @@ def vco_body(loop, preset, load):
     return (header("vielock VCO with its loads") + probe + f"""{BIAS}
 {code_lines(preset, {"vco_en": 1, "buf_en": 1})}
 vvctrl vctrl 0 {loop['vctrl']:.4f}
-xvco vco_p vco_n vctrl band0 band1 band2 band3 ib_vco ib_var ib_tune vco_en vdd25 vdd 0 basep basen emit vco_probe
+xvco vco_p vco_n vctrl band0 band1 band2 band3 ib_vco ib_var ib_tune vco_en vco_en vdd25 vdd 0 basep basen emit vco_probe
 xcoil_vco vco_p vco_n vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 xbuf vco_p vco_n clk_out_p clk_out_n ib_buf buf_en vdd25 0 buffer
 {CLOCK_TREE}
@@ -620,7 +620,8 @@ def window_frequency(t, v, start, stop):
 
 # slow noise sources: device paths, and whether the tail's sign applies
 VCO_GROUPS = {
-    "tail": (["xvco.xm1", "xvco.xm2", "xvco.xm3", "xbias."], True),
+    "tail": (["xvco.xm1", "xvco.xm2", "xvco.xm3", "xvco.xmf1", "xvco.xrf", "xvco.xmf3", "xvco.xmf4",
+              "xvco.xmep2", "xbias."], True),
     "pair_p": (["xvco.xq1"], False),
     "pair_n": (["xvco.xq2"], False),
     "buffer": (["xbuf."], False),
@@ -744,7 +745,7 @@ rhold vcp vhold 1e12 noisy=0
 vhold vhold 0 {loop['vctrl']:.4f}
 xlpf vcp hold vctrl 0 lpf
 cw_vcp vcp 0 5f
-xvco vco_p vco_n vctrl band0 band1 band2 band3 ib_vco ib_var ib_tune vco_en vdd25 vdd 0 vco
+xvco vco_p vco_n vctrl band0 band1 band2 band3 ib_vco ib_var ib_tune vco_en vco_en vdd25 vdd 0 vco
 xcoil_vco vco_p vco_n vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 """ + control(noise_command("v(vctrl)", "ipump", "filter.raw", "dec 10 1k 1g")
               + noise_command("v(xvco.varp1)", "ipump", "feed1.raw", "dec 10 1k 1g")

@@ -53,14 +53,20 @@ C {sg13g2_pr/rppd.sym} 720 280 0 0 {name=R5 w=0.5e-6 l=9.5e-6 model=rppd body=vs
 C {lab_pin.sym} 720 250 0 0 {name=l21 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 720 310 0 0 {name=l22 sig_type=std_logic lab=vbase}
 T {bases at 0.67 vdd25, leaves the cascode and tail 0.8 V} 760 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1080 280 0 0 {name=R6 w=0.5e-6 l=18.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 280 0 0 {name=R6 w=0.5e-6 l=18.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 250 0 0 {name=l23 sig_type=std_logic lab=vbase}
-C {lab_pin.sym} 1080 310 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {lower leg, 160 uA so the base current barely moves the bias} 1120 230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1080 310 0 0 {name=l24 sig_type=std_logic lab=vlow}
+T {lower leg, 160 uA so the base current barely moves the bias, 0.22 um shorter for the switch under it} 1120 230 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 280 0 0 {name=C3 w=20.00e-6 l=20.00e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 250 0 0 {name=l25 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 1440 310 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {bias decoupling} 1480 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 280 0 0 {name=M4 l=0.45u w=40u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1820 250 0 0 {name=l43 sig_type=std_logic lab=vlow}
+C {lab_pin.sym} 1780 280 0 0 {name=l44 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1820 310 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 280 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {opens the divider in standby, hv because vlow rises to vdd25} 1840 230 0 0 0.15 0.15 {}
 T {TAIL} -40 450 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M1 l=1u w=4u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 530 0 0 {name=l27 sig_type=std_logic lab=ib}

@@ -15,6 +15,7 @@ C {iopin.sym} -400 280 0 0 {name=p8 lab=ib}
 C {iopin.sym} -400 290 0 0 {name=p13 lab=ib_var}
 C {iopin.sym} -400 305 0 0 {name=p14 lab=ib_tune}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=en}
+C {iopin.sym} -400 340 0 0 {name=p15 lab=bias_en}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vdd25}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=vss}
@@ -51,10 +52,10 @@ C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=R3 w=1.0e-6 l=15.5e-6 model=rppd body=vss
 C {lab_pin.sym} 0 250 0 0 {name=l17 sig_type=std_logic lab=vdd25}
 C {lab_pin.sym} 0 310 0 0 {name=l18 sig_type=std_logic lab=vbase}
 T {bases at 0.83 vdd25 to hold the peak Vce near 1.6 V} 40 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 360 280 0 0 {name=R4 w=0.5e-6 l=37.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 280 0 0 {name=R4 w=0.5e-6 l=37.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 250 0 0 {name=l19 sig_type=std_logic lab=vbase}
-C {lab_pin.sym} 360 310 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {lower leg, 100 uA in the divider} 400 230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 360 310 0 0 {name=l20 sig_type=std_logic lab=vlow}
+T {lower leg, 100 uA in the divider, 0.23 um shorter for the switch under it} 400 230 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 720 280 0 0 {name=C3 w=20.00e-6 l=20.00e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 720 250 0 0 {name=l21 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 720 310 0 0 {name=l22 sig_type=std_logic lab=vss}
@@ -72,19 +73,19 @@ C {lab_pin.sym} 20 560 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {diode, l=1u keeps ib above 0.45 V at fast} 40 510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 560 0 0 {name=M2 l=1u w=300u ng=300 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 380 530 0 0 {name=l29 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 340 560 0 0 {name=l30 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 340 560 0 0 {name=l30 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 380 590 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 560 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {300 fingers against 4 in M1, 4.7 mA from 63 uA} 400 510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 560 0 0 {name=M3 l=0.45u w=1800u ng=360 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 740 530 0 0 {name=l33 sig_type=std_logic lab=emit}
-C {lab_pin.sym} 700 560 0 0 {name=l34 sig_type=std_logic lab=en}
+C {lab_pin.sym} 700 560 0 0 {name=l34 sig_type=std_logic lab=ens}
 C {lab_pin.sym} 740 590 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 740 560 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wide so en alone biases it, keeps M2 below 1.32 V, off when en is low} 760 510 0 0 0.15 0.15 {}
+T {wide so the enable alone biases it, keeps M2 below 1.32 V, off in standby} 760 510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 560 0 0 {name=M4 l=1u w=20u ng=20 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1100 530 0 0 {name=l361 sig_type=std_logic lab=tailb}
-C {lab_pin.sym} 1060 560 0 0 {name=l362 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1060 560 0 0 {name=l362 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 1100 590 0 0 {name=l363 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 560 0 0 {name=l364 sig_type=std_logic lab=vss}
 T {0.31 mA more for bands 8 to 15, where the tank is lossier, kept small because the swing step at band 8 shifts the band step into it} 1120 510 0 0 0.15 0.15 {}
@@ -243,19 +244,19 @@ C {lab_pin.sym} 4020 1400 0 0 {name=l377 sig_type=std_logic lab=vss}
 T {threshold diode under RTC, so the compensation group keeps its bias against its threshold at every process corner} 4040 1350 0 0 0.15 0.15 {}
 T {BANK SWITCH OFFSET} 2160 1570 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 2200 1680 0 0 {name=RF0 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 1650 0 0 {name=l345 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 1650 0 0 {name=l345 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 2200 1710 0 0 {name=l346 sig_type=std_logic lab=bias0}
-T {lifts an on switch to 0.2 V so that its gate stays within 1.32 V of the swing} 2240 1630 0 0 0.15 0.15 {}
+T {lifts an on switch to 0.2 V so that its gate stays within 1.32 V of the swing, on vddb so that it is off in standby} 2240 1630 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2200 1960 0 0 {name=RF1 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 1930 0 0 {name=l347 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 1930 0 0 {name=l347 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 2200 1990 0 0 {name=l348 sig_type=std_logic lab=bias1}
 T {matches RF0} 2240 1910 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2200 2240 0 0 {name=RF2 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 2210 0 0 {name=l349 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 2210 0 0 {name=l349 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 2200 2270 0 0 {name=l350 sig_type=std_logic lab=bias2}
 T {matches RF0} 2240 2190 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2200 2520 0 0 {name=RF3 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 2490 0 0 {name=l351 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 2490 0 0 {name=l351 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 2200 2550 0 0 {name=l352 sig_type=std_logic lab=bias3}
 T {matches RF0} 2240 2470 0 0 0.15 0.15 {}
 T {BAND BANK} -40 1570 0 0 0.4 0.4 {}
@@ -290,7 +291,7 @@ C {lab_pin.sym} 0 1930 0 0 {name=l89 sig_type=std_logic lab=bias0}
 C {lab_pin.sym} 0 1990 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {lower half} 40 1910 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1960 0 0 {name=MP0 l=0.13u w=1u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 380 1930 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 1930 0 0 {name=l91 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 340 1960 0 0 {name=l92 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 380 1990 0 0 {name=l93 sig_type=std_logic lab=bandb0}
 C {lab_pin.sym} 380 1960 0 0 {name=l94 sig_type=std_logic lab=vdd}
@@ -332,7 +333,7 @@ C {lab_pin.sym} 1080 2210 0 0 {name=l113 sig_type=std_logic lab=bias1}
 C {lab_pin.sym} 1080 2270 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {lower half} 1120 2190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 2240 0 0 {name=MP1 l=0.13u w=1u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1460 2210 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 2210 0 0 {name=l115 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 1420 2240 0 0 {name=l116 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 1460 2270 0 0 {name=l117 sig_type=std_logic lab=bandb1}
 C {lab_pin.sym} 1460 2240 0 0 {name=l118 sig_type=std_logic lab=vdd}
@@ -374,7 +375,7 @@ C {lab_pin.sym} 0 2770 0 0 {name=l137 sig_type=std_logic lab=bias2}
 C {lab_pin.sym} 0 2830 0 0 {name=l138 sig_type=std_logic lab=vss}
 T {lower half} 40 2750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 2800 0 0 {name=MP2 l=0.13u w=1u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 380 2770 0 0 {name=l139 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 2770 0 0 {name=l139 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 340 2800 0 0 {name=l140 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 380 2830 0 0 {name=l141 sig_type=std_logic lab=bandb2}
 C {lab_pin.sym} 380 2800 0 0 {name=l142 sig_type=std_logic lab=vdd}
@@ -416,7 +417,7 @@ C {lab_pin.sym} 1080 3050 0 0 {name=l161 sig_type=std_logic lab=bias3}
 C {lab_pin.sym} 1080 3110 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {lower half} 1120 3030 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 3080 0 0 {name=MP3 l=0.13u w=1u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1460 3050 0 0 {name=l163 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 3050 0 0 {name=l163 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 1420 3080 0 0 {name=l164 sig_type=std_logic lab=band3}
 C {lab_pin.sym} 1460 3110 0 0 {name=l165 sig_type=std_logic lab=bandb3}
 C {lab_pin.sym} 1460 3080 0 0 {name=l166 sig_type=std_logic lab=vdd}
@@ -444,4 +445,75 @@ C {capa.sym} 1080 3360 0 0 {name=Cw4 value=3f m=1 footprint=1206 device="estimat
 C {lab_pin.sym} 1080 3330 0 0 {name=l177 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1080 3390 0 0 {name=l178 sig_type=std_logic lab=vss}
 T {vctrl along the varactor row} 1120 3310 0 0 0.15 0.15 {}
+T {ENABLE BUFFER} -40 3530 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MEP1 l=0.13u w=4u ng=2 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 3610 0 0 {name=l401 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 3640 0 0 {name=l402 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 3670 0 0 {name=l403 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 3640 0 0 {name=l404 sig_type=std_logic lab=vdd}
+T {first stage, light load on the logic's enable} 40 3590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 3640 0 0 {name=MEN1 l=0.13u w=2u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 380 3610 0 0 {name=l405 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 340 3640 0 0 {name=l406 sig_type=std_logic lab=en}
+C {lab_pin.sym} 380 3670 0 0 {name=l407 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 3640 0 0 {name=l408 sig_type=std_logic lab=vss}
+T {matches MEP1} 400 3590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 3640 0 0 {name=MEP2 l=0.13u w=48u ng=12 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 740 3610 0 0 {name=l409 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 3640 0 0 {name=l410 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 740 3670 0 0 {name=l411 sig_type=std_logic lab=ens}
+C {lab_pin.sym} 740 3640 0 0 {name=l412 sig_type=std_logic lab=vdd}
+T {drives the 4 pF gate of M3 through mid-rail in about 0.2 ns} 760 3590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 3640 0 0 {name=MEN2 l=0.13u w=24u ng=6 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1100 3610 0 0 {name=l413 sig_type=std_logic lab=ens}
+C {lab_pin.sym} 1060 3640 0 0 {name=l414 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1100 3670 0 0 {name=l415 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 3640 0 0 {name=l416 sig_type=std_logic lab=vss}
+T {matches MEP2} 1120 3590 0 0 0.15 0.15 {}
+T {STANDBY SWITCHES} -40 3810 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3920 0 0 {name=MSB l=0.45u w=40u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 3890 0 0 {name=l417 sig_type=std_logic lab=vlow}
+C {lab_pin.sym} -20 3920 0 0 {name=l418 sig_type=std_logic lab=ens}
+C {lab_pin.sym} 20 3950 0 0 {name=l419 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3920 0 0 {name=l420 sig_type=std_logic lab=vss}
+T {opens the base divider in standby, hv because vlow rises to vdd25} 40 3870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 3920 0 0 {name=MSH l=0.13u w=20u ng=4 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 380 3890 0 0 {name=l421 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 3920 0 0 {name=l422 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 380 3950 0 0 {name=l423 sig_type=std_logic lab=vddb}
+C {lab_pin.sym} 380 3920 0 0 {name=l424 sig_type=std_logic lab=vdd}
+T {cuts the bank offsets and band inverters in standby, they settle within a few ns of the wake} 400 3870 0 0 0.15 0.15 {}
+T {TAIL FILTER} -40 4090 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MF1 l=0.13u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 4170 0 0 {name=l425 sig_type=std_logic lab=ib}
+C {lab_pin.sym} -20 4200 0 0 {name=l426 sig_type=std_logic lab=bias_en}
+C {lab_pin.sym} 20 4230 0 0 {name=l427 sig_type=std_logic lab=ibr}
+C {lab_pin.sym} 20 4200 0 0 {name=l428 sig_type=std_logic lab=vss}
+T {opens in standby and the bias wait, on the diode's side so that its charge goes mostly into M1} 40 4150 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 360 4200 0 0 {name=RF w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 360 4170 0 0 {name=l429 sig_type=std_logic lab=ibr}
+C {lab_pin.sym} 360 4230 0 0 {name=l430 sig_type=std_logic lab=ibf}
+T {1.5 M, with CF a corner near 9 kHz, and its own noise at 1 MHz below M1's} 400 4150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 720 4200 0 0 {name=CF w=73e-6 l=73e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 720 4170 0 0 {name=l431 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 720 4230 0 0 {name=l432 sig_type=std_logic lab=vss}
+T {8 pF, with the 4 pF of the M2 and M4 gates} 760 4150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 4200 0 0 {name=MF2 l=0.13u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1100 4170 0 0 {name=l433 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 1060 4200 0 0 {name=l434 sig_type=std_logic lab=bias_en}
+C {lab_pin.sym} 1100 4230 0 0 {name=l435 sig_type=std_logic lab=ibs}
+C {lab_pin.sym} 1100 4200 0 0 {name=l436 sig_type=std_logic lab=vss}
+T {bypass of RF while bias_en is high and en low (trim and centre), so that CF is charged before the band search} 1120 4150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 4200 0 0 {name=MF3 l=0.13u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1460 4170 0 0 {name=l437 sig_type=std_logic lab=ibs}
+C {lab_pin.sym} 1420 4200 0 0 {name=l438 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1460 4230 0 0 {name=l439 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 1460 4200 0 0 {name=l440 sig_type=std_logic lab=vss}
+T {second half of the bypass, opens as en rises} 1480 4150 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4200 0 0 {name=MF4 l=1u w=106u ng=53 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1820 4170 0 0 {name=l441 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1780 4200 0 0 {name=l442 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 1820 4230 0 0 {name=l443 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1820 4200 0 0 {name=l444 sig_type=std_logic lab=vss}
+T {charge dummy: its channel forms as enb falls and takes from ibf the charge that M2 gives back as its drain leaves 0 V} 1840 4150 0 0 0.15 0.15 {}
 T {MOS junction areas come from w and ng (as and ad are left at 0)} -400 -200 0 0 0.3 0.3 {}

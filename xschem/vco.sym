@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 280 60 280 {}
-L 4 -60 -20 -60 280 {}
-L 4 60 -20 60 280 {}
+L 4 -60 300 60 300 {}
+L 4 -60 -20 -60 300 {}
+L 4 60 -20 60 300 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=outp dir=inout}
 L 7 -80 0 -60 0 {}
 T {outp} -55 -6 0 0 0.2 0.2 {}
@@ -44,14 +44,17 @@ T {ib_tune} -55 174 0 0 0.2 0.2 {}
 B 5 -62.5 197.5 -57.5 202.5 {name=en dir=inout}
 L 7 -80 200 -60 200 {}
 T {en} -55 194 0 0 0.2 0.2 {}
-B 5 -62.5 217.5 -57.5 222.5 {name=vdd25 dir=inout}
+B 5 -62.5 217.5 -57.5 222.5 {name=bias_en dir=inout}
 L 7 -80 220 -60 220 {}
-T {vdd25} -55 214 0 0 0.2 0.2 {}
-B 5 -62.5 237.5 -57.5 242.5 {name=vdd dir=inout}
+T {bias_en} -55 214 0 0 0.2 0.2 {}
+B 5 -62.5 237.5 -57.5 242.5 {name=vdd25 dir=inout}
 L 7 -80 240 -60 240 {}
-T {vdd} -55 234 0 0 0.2 0.2 {}
-B 5 -62.5 257.5 -57.5 262.5 {name=vss dir=inout}
+T {vdd25} -55 234 0 0 0.2 0.2 {}
+B 5 -62.5 257.5 -57.5 262.5 {name=vdd dir=inout}
 L 7 -80 260 -60 260 {}
-T {vss} -55 254 0 0 0.2 0.2 {}
-T {@symname} -20 290 0 0 0.2 0.2 {}
+T {vdd} -55 254 0 0 0.2 0.2 {}
+B 5 -62.5 277.5 -57.5 282.5 {name=vss dir=inout}
+L 7 -80 280 -60 280 {}
+T {vss} -55 274 0 0 0.2 0.2 {}
+T {@symname} -20 310 0 0 0.2 0.2 {}
 T {@name} -20 -40 0 0 0.2 0.2 {}
