@@ -620,8 +620,8 @@ def window_frequency(t, v, start, stop):
 
 # slow noise sources: device paths, and whether the tail's sign applies
 VCO_GROUPS = {
-    "tail": (["xvco.xm1", "xvco.xm2", "xvco.xm3", "xvco.xmf1", "xvco.xrf", "xvco.xmf3", "xvco.xmf4",
-              "xvco.xmep2", "xbias."], True),
+    "tail": (["xvco.xm1", "xvco.xm2", "xvco.xm3", "xvco.xrf", "xvco.xmf3", "xvco.xmf4", "xvco.xmep2",
+              "xbias."], True),
     "pair_p": (["xvco.xq1"], False),
     "pair_n": (["xvco.xq2"], False),
     "buffer": (["xbuf."], False),

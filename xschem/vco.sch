@@ -446,25 +446,25 @@ C {lab_pin.sym} 1080 3330 0 0 {name=l177 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1080 3390 0 0 {name=l178 sig_type=std_logic lab=vss}
 T {vctrl along the varactor row} 1120 3310 0 0 0.15 0.15 {}
 T {ENABLE BUFFER} -40 3530 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MEP1 l=0.13u w=4u ng=2 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MEP1 l=0.13u w=8u ng=4 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 3610 0 0 {name=l401 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 3640 0 0 {name=l402 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 3670 0 0 {name=l403 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 3640 0 0 {name=l404 sig_type=std_logic lab=vdd}
 T {first stage, light load on the logic's enable} 40 3590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 3640 0 0 {name=MEN1 l=0.13u w=2u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 3640 0 0 {name=MEN1 l=0.13u w=4u ng=2 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 380 3610 0 0 {name=l405 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 340 3640 0 0 {name=l406 sig_type=std_logic lab=en}
 C {lab_pin.sym} 380 3670 0 0 {name=l407 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 3640 0 0 {name=l408 sig_type=std_logic lab=vss}
 T {matches MEP1} 400 3590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 3640 0 0 {name=MEP2 l=0.13u w=48u ng=12 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 3640 0 0 {name=MEP2 l=0.13u w=96u ng=24 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 740 3610 0 0 {name=l409 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 3640 0 0 {name=l410 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 740 3670 0 0 {name=l411 sig_type=std_logic lab=ens}
 C {lab_pin.sym} 740 3640 0 0 {name=l412 sig_type=std_logic lab=vdd}
-T {drives the 4 pF gate of M3 through mid-rail in about 0.2 ns} 760 3590 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 3640 0 0 {name=MEN2 l=0.13u w=24u ng=6 model=sg13_lv_nmos spiceprefix=X m=1}
+T {drives the 4 pF gate of M3 through mid-rail within about 0.25 ns of en} 760 3590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 3640 0 0 {name=MEN2 l=0.13u w=48u ng=12 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1100 3610 0 0 {name=l413 sig_type=std_logic lab=ens}
 C {lab_pin.sym} 1060 3640 0 0 {name=l414 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1100 3670 0 0 {name=l415 sig_type=std_logic lab=vss}
@@ -484,26 +484,20 @@ C {lab_pin.sym} 380 3950 0 0 {name=l423 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 380 3920 0 0 {name=l424 sig_type=std_logic lab=vdd}
 T {cuts the bank offsets and band inverters in standby, they settle within a few ns of the wake} 400 3870 0 0 0.15 0.15 {}
 T {TAIL FILTER} -40 4090 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MF1 l=0.13u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 20 4170 0 0 {name=l425 sig_type=std_logic lab=ib}
-C {lab_pin.sym} -20 4200 0 0 {name=l426 sig_type=std_logic lab=bias_en}
-C {lab_pin.sym} 20 4230 0 0 {name=l427 sig_type=std_logic lab=ibr}
-C {lab_pin.sym} 20 4200 0 0 {name=l428 sig_type=std_logic lab=vss}
-T {opens in standby and the bias wait, on the diode's side so that its charge goes mostly into M1} 40 4150 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 360 4200 0 0 {name=RF w=0.5e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=9 m=1}
-C {lab_pin.sym} 360 4170 0 0 {name=l429 sig_type=std_logic lab=ibr}
+C {sg13g2_pr/rhigh.sym} 360 4200 0 0 {name=RF w=0.5e-6 l=42e-6 model=rhigh body=vss spiceprefix=X b=1 m=1}
+C {lab_pin.sym} 360 4170 0 0 {name=l429 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 360 4230 0 0 {name=l430 sig_type=std_logic lab=ibf}
-T {1.5 M, with CF a corner near 9 kHz, and its own noise at 1 MHz below M1's} 400 4150 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 720 4200 0 0 {name=CF w=73e-6 l=73e-6 model=cap_cmim m=1 spiceprefix=X}
+T {250 k, corner near 26 kHz with CF, kept small because M2's gate leakage of about 3 nA flows through it} 400 4150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 720 4200 0 0 {name=CF w=115e-6 l=115e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 720 4170 0 0 {name=l431 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 720 4230 0 0 {name=l432 sig_type=std_logic lab=vss}
-T {8 pF, with the 4 pF of the M2 and M4 gates} 760 4150 0 0 0.15 0.15 {}
+T {20 pF, large so that RF stays small for the leakage and its noise at 1 MHz stays low} 760 4150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 4200 0 0 {name=MF2 l=0.13u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1100 4170 0 0 {name=l433 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1060 4200 0 0 {name=l434 sig_type=std_logic lab=bias_en}
 C {lab_pin.sym} 1100 4230 0 0 {name=l435 sig_type=std_logic lab=ibs}
 C {lab_pin.sym} 1100 4200 0 0 {name=l436 sig_type=std_logic lab=vss}
-T {bypass of RF while bias_en is high and en low (trim and centre), so that CF is charged before the band search} 1120 4150 0 0 0.15 0.15 {}
+T {bypasses RF while bias_en is high and en low (trim and centre), so that CF is charged before the band search} 1120 4150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 4200 0 0 {name=MF3 l=0.13u w=1u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1460 4170 0 0 {name=l437 sig_type=std_logic lab=ibs}
 C {lab_pin.sym} 1420 4200 0 0 {name=l438 sig_type=std_logic lab=enb}
