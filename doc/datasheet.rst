@@ -608,7 +608,7 @@ locked      48.33 mW (loop bench)       2.64 mW      50.97 mW 60 mW
 standby     2.364 mW (standby bench)    0.242 mW     2.606 mW 2 mW
 =========== =========================== ============ ======== =====
 
-The standby row misses on the analog blocks alone. The tri-stated pump keeps its 200 µA source and sink running into the dump node (0.550 mW), and the VCO (0.694 mW) and the buffer (0.425 mW) keep their base dividers and bias networks on with their tails off. Switching those off in standby is the change that the row needs, and it has not been made. The bias block (0.367 mW) stays on by design. The logic gates its clock in standby, which took its share from 2.04 to 0.24 mW.
+The standby row misses on the analog blocks alone. The tri-stated pump keeps its 200 µA source and sink running into the dump node (0.550 mW), and the VCO (0.694 mW) and the buffer (0.425 mW) kept their base dividers and bias networks on with their tails off. The VCO and the buffer now switch those off with their tails, which leaves 0.294 mW in the VCO and leakage in the buffer in a hand run at tt (standby note), and the standby bench has not been rerun since. The bias block (0.367 mW) stays on by design. The logic gates its clock in standby, which took its share from 2.04 to 0.24 mW.
 
 Relock
 ------

@@ -80,6 +80,33 @@ The ILFD's tail comes up slowly, and its swing settles only 14 ns before the rel
 
 Runs with the wait cut to one and two clk_ref8 cycles (the bench's ``--wait``, on the same netlist) gave no ILFD output at all. In the one-cycle run the VCO swung 0.495 V 12.8 ns after the tails' edge, falling 2.3% a ns, at 15.54 GHz, and the ILFD carried 22 mV at the VCO's own frequency. In the two-cycle run the VCO settled at 0.380 V from 20.9 ns and the ILFD still carried 17 mV at 25.6 ns.
 
+VCO and buffer in standby
+-------------------------
+
+The table above predates this change. The VCO and the buffer now keep only what the wake needs while their tails are off:
+
+- An hv nMOS under the lower leg of each base divider (MSB in the VCO, M4 in the buffer) opens with the tail, and the bases float up to vdd25. R4 and R6 are 0.23 and 0.22 µm shorter, so the running bases sit within 0.2 mV of their former level.
+- The VCO's bank offsets and band inverters run from vddb, which a pMOS header (MSH) cuts in standby.
+- A two-stage buffer in the VCO drives M3's 4 pF gate, so vco_en itself sees only about 25 fF.
+- The varactor references stay on, because vtune and vcomp set the frequency and sit behind 3.7 pF each.
+
+The tail mirror's gate (ibf) is fed from the diode through RF (rhigh, 250 kΩ) and held by CF (cmim, 20 pF). With the mirror's own gates the corner is about 26 kHz, two decades below the loop's unity-gain frequency. M2's thin-oxide gate leaks about 3 nA, which drops 0.63 mV across RF while running and limits RF. It also rules out a switch that opens in standby, because the first cut's open filter (1.5 MΩ into 12 pF) lost 25 mV in 100 µs. The filter therefore stays on the diode, which the bias block keeps biased, and settles 0.87 mV below it in standby. Its one switch is a bypass (MF2 and MF3) that shorts RF while bias_en, the ILFD's enable, is high and en is low, that is during trim and centring. CF is then within 0.7 mV of the diode 1.9 µs after bias_en rises, well before the band search, which starts at least 9.7 µs later. At the wake M2's drain leaves 0 V and its channel gives charge back to the gate. MF4, a 106 µm dummy whose source and drain follow the inverted enable, takes that charge back.
+
+The figures below come from hand runs at tt on commit e75e9e8 (schematic VCO, buffer, bias block and ILFD, with the coils and the clock tree as in the vco bench). The standby currents are an operating point with both enables low. The wake runs the VCO at band 5 and vctrl 0.58 V from a warm start, takes en and bias_en low at 20 ns for 20 ns, and compares 1 ns windows after the wake with the last 2 ns before standby (15.492 GHz, still falling 0.8 MHz/ns).
+
+In standby the VCO draws 0.294 mW, all of it the varactor references on vdd25 (0.694 mW before), and the buffer 0.06 µW (0.425 mW before). M3's gate crosses mid-rail 237 ps after en at the wake and 461 ps after it at standby entry, against 5.5 ns when the logic drove it.
+
+=========================================== ============== ==================
+after the wake                              ILFD held on   ILFD with the VCO
+=========================================== ============== ==================
+frequency at 20 ns, against before standby  −0.19%         −1.22%
+frequency at 40 ns                          −0.06%         −0.84%
+frequency at 80 ns                          −0.03%         −0.16%
+ibf against its level before standby        within 0.4 mV  within 0.6 mV
+=========================================== ============== ==================
+
+With the ILFD held on, the VCO comes back with a time constant of about 12 ns, and from 40 ns on its frequency wanders by about ±5 MHz, as it did before standby. ibf and the bases are back within 0.4 and 1.2 mV at 20 ns, and the HBTs are within 0.25 K of their temperature, so the slow part was not found in the VCO's tail or bases. The varactor references behind their 3.7 pF are the likely cause, which these runs did not probe. With the ILFD taken to standby as well, its restart pulls the VCO much further and for longer, which the wake run above also shows.
+
 CPU time
 --------
 
