@@ -76,7 +76,7 @@ C {lab_pin.sym} 380 530 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 340 560 0 0 {name=l30 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 380 590 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 560 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {300 fingers against 4 in M1, 4.7 mA from 63 uA} 400 510 0 0 0.15 0.15 {}
+T {300 fingers against 4 in M1, 4.7 mA from 63 uA, gate on the filtered ibf} 400 510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 560 0 0 {name=M3 l=0.45u w=1800u ng=360 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 740 530 0 0 {name=l33 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 700 560 0 0 {name=l34 sig_type=std_logic lab=ens}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1100 530 0 0 {name=l361 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 1060 560 0 0 {name=l362 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 1100 590 0 0 {name=l363 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 560 0 0 {name=l364 sig_type=std_logic lab=vss}
-T {0.31 mA more for bands 8 to 15, where the tank is lossier, kept small because the swing step at band 8 shifts the band step into it} 1120 510 0 0 0.15 0.15 {}
+T {0.31 mA more for bands 8 to 15, where the tank is lossier, kept small because the swing step at band 8 shifts the band step into it, gate on ibf} 1120 510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 560 0 0 {name=M5 l=0.13u w=20u ng=10 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1460 530 0 0 {name=l365 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1420 560 0 0 {name=l366 sig_type=std_logic lab=band3}
@@ -295,7 +295,7 @@ C {lab_pin.sym} 380 1930 0 0 {name=l91 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 340 1960 0 0 {name=l92 sig_type=std_logic lab=band0}
 C {lab_pin.sym} 380 1990 0 0 {name=l93 sig_type=std_logic lab=bandb0}
 C {lab_pin.sym} 380 1960 0 0 {name=l94 sig_type=std_logic lab=vdd}
-T {small inverter, static load} 400 1910 0 0 0.15 0.15 {}
+T {small inverter on vddb, static load} 400 1910 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1960 0 0 {name=MN0 l=0.13u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 740 1930 0 0 {name=l95 sig_type=std_logic lab=bandb0}
 C {lab_pin.sym} 700 1960 0 0 {name=l96 sig_type=std_logic lab=band0}
@@ -337,7 +337,7 @@ C {lab_pin.sym} 1460 2210 0 0 {name=l115 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 1420 2240 0 0 {name=l116 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 1460 2270 0 0 {name=l117 sig_type=std_logic lab=bandb1}
 C {lab_pin.sym} 1460 2240 0 0 {name=l118 sig_type=std_logic lab=vdd}
-T {small inverter, static load} 1480 2190 0 0 0.15 0.15 {}
+T {small inverter on vddb, static load} 1480 2190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2240 0 0 {name=MN1 l=0.13u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1820 2210 0 0 {name=l119 sig_type=std_logic lab=bandb1}
 C {lab_pin.sym} 1780 2240 0 0 {name=l120 sig_type=std_logic lab=band1}
@@ -379,7 +379,7 @@ C {lab_pin.sym} 380 2770 0 0 {name=l139 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 340 2800 0 0 {name=l140 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 380 2830 0 0 {name=l141 sig_type=std_logic lab=bandb2}
 C {lab_pin.sym} 380 2800 0 0 {name=l142 sig_type=std_logic lab=vdd}
-T {small inverter, static load} 400 2750 0 0 0.15 0.15 {}
+T {small inverter on vddb, static load} 400 2750 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2800 0 0 {name=MN2 l=0.13u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 740 2770 0 0 {name=l143 sig_type=std_logic lab=bandb2}
 C {lab_pin.sym} 700 2800 0 0 {name=l144 sig_type=std_logic lab=band2}
@@ -421,7 +421,7 @@ C {lab_pin.sym} 1460 3050 0 0 {name=l163 sig_type=std_logic lab=vddb}
 C {lab_pin.sym} 1420 3080 0 0 {name=l164 sig_type=std_logic lab=band3}
 C {lab_pin.sym} 1460 3110 0 0 {name=l165 sig_type=std_logic lab=bandb3}
 C {lab_pin.sym} 1460 3080 0 0 {name=l166 sig_type=std_logic lab=vdd}
-T {small inverter, static load} 1480 3030 0 0 0.15 0.15 {}
+T {small inverter on vddb, static load} 1480 3030 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 3080 0 0 {name=MN3 l=0.13u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1820 3050 0 0 {name=l167 sig_type=std_logic lab=bandb3}
 C {lab_pin.sym} 1780 3080 0 0 {name=l168 sig_type=std_logic lab=band3}
@@ -509,5 +509,5 @@ C {lab_pin.sym} 1820 4170 0 0 {name=l441 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1780 4200 0 0 {name=l442 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 1820 4230 0 0 {name=l443 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1820 4200 0 0 {name=l444 sig_type=std_logic lab=vss}
-T {charge dummy: its channel forms as enb falls and takes from ibf the charge that M2 gives back as its drain leaves 0 V} 1840 4150 0 0 0.15 0.15 {}
+T {charge dummy, its channel forms as enb falls and takes back the charge that M2 gives its gate as its drain leaves 0 V, width set at tt so that ibf keeps its level across standby} 1840 4150 0 0 0.15 0.15 {}
 T {MOS junction areas come from w and ng (as and ad are left at 0)} -400 -200 0 0 0.3 0.3 {}
