@@ -253,7 +253,7 @@ Noise estimate
 - **TSPC bias sweep stopped at the switching point.** The .dc sweep of the whole tspc_div2 failed with "Transient op failed, timestep too small" at 0.587 V on clk, where ck crosses mid-rail and the latch flips. The clock stages are copied alone from the corner's netlist, with the latch transistors kept as gate loads.
 - **Level converter's last stages at the rails.** At the converter's self-bias point the gate stage sat at 1.09 V and the output at 0 V, far from their thresholds. A copy of those two stages is swept from cn.
 - **Tail upconversion from kicks alone read low.** The cycle-averaged product of sensitivity and pair imbalance gave 1.3e11 rad/s/A, and a run with 200 µA more tail current gave 2.6e11 rad/s/A (41 MHz/mA). Kicks shorter than the amplitude's settling miss the amplitude-to-varactor path, so the measured pushing is used.
-- **VCO close-in noise set by the bias block's flicker (open).** At tt the VCO reads −61 dBc/Hz at 100 kHz and −86 dBc/Hz at 1 MHz, and the tail group dominates below 3 MHz. Its slow noise is the beta multiplier's flicker (xbias.xmp2, xmn1 and xmp1 lead), which the 330:4 tail mirror passes without a filter. An RC on the mirror gate would remove it. The VCO cell is unchanged here, and the estimate carries the term (320 fs of 402 fs).
+- **VCO close-in noise set by the bias block's flicker (fixed).** At tt the VCO reads −61 dBc/Hz at 100 kHz and −86 dBc/Hz at 1 MHz, and the tail group dominates below 3 MHz. Its slow noise is the beta multiplier's flicker (xbias.xmp2, xmn1 and xmp1 lead), which the 330:4 tail mirror passes without a filter. An RC on the mirror gate (250 kΩ, 20 pF) now removes it, and the same estimate on af1a105 reads −102.0 dBc/Hz at 1 MHz and 89 fs from the VCO (230 fs in total), against −81.6 dBc/Hz and 674 fs (707 fs) on f67229d in the same session.
 
 Crossings
 ---------

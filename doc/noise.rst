@@ -63,7 +63,7 @@ A DC bias point gives each stage its full intrinsic gain, which a real edge does
 Results at tt
 -------------
 
-From ``make noise`` (model estimate from schematic blocks, planned loop values: Icp 200 µA, KVCO 500 MHz/V, R1 6.4 kΩ, C1 40 pF, C2 1 pF, R3 1 kΩ, C3 1 pF).
+From ``make noise`` on commit af1a105 (``signoff sim build/noise.toml noise --corner tt -j 1``, model estimate from schematic blocks and the extracted ILFD, planned loop values: Icp 200 µA, KVCO 500 MHz/V, R1 5.35 kΩ, C1 80 pF, C2 0.2 pF, R3 1 kΩ, C3 0.1 pF).
 
 .. list-table::
    :header-rows: 1
@@ -71,25 +71,25 @@ From ``make noise`` (model estimate from schematic blocks, planned loop values: 
    * - source
      - jitter (fs)
    * - pump
-     - 196
-   * - VCO
-     - 320
+     - 157
    * - dividers
-     - 131
+     - 128
+   * - VCO
+     - 89
+   * - filter resistors
+     - 39
    * - reference buffer
      - 35
    * - reference source (assumed floor)
-     - 32
-   * - filter resistors
-     - 30
-   * - varactor feeds
      - 29
    * - ILFD
-     - 13
+     - 19
+   * - varactor feeds
+     - 16
    * - total (limit 1300, stretch 1000)
-     - 402
+     - 230
 
-The run takes about 3 CPU-minutes. The VCO alone gives −86 dBc/Hz at 1 MHz, and −61 dBc/Hz at 100 kHz from the tail. The tail's slow noise is the bias block's flicker, which the 330:4 tail mirror passes unfiltered. The measured pushing is 41 MHz/mA, and the cycle-averaged sensitivity gives half of that.
+The run took 319 s of CPU. The VCO alone gives −102.0 dBc/Hz at 1 MHz and −67.9 dBc/Hz at 100 kHz from the tail, and the measured pushing is 82 MHz/mA. The tail mirror's gate is filtered by 250 kΩ and 20 pF (corner near 26 kHz), so the bias block's flicker no longer sets the VCO's noise near the loop bandwidth, and the 1 MHz figure is now the VCO's white part. The same estimate on the cell before the filter (commit f67229d, same machine) gave −81.6 dBc/Hz at 1 MHz, −57.8 dBc/Hz at 100 kHz from the tail, 674 fs from the VCO and 707 fs in total. The filter's resistor and the dummy and bypass devices on its node count in the tail group.
 
 .. image:: plots/phase_noise.png
 
