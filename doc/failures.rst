@@ -56,7 +56,7 @@ VCO and buffer
   3. From the shifts of attempt 2 at both corners, bit 3 went on to 7.64 µm (1.3% less area than before the attempts), with bit 2 at 5.39 µm and M4 at 20 µm. A bit 3 step about 0.07 steps smaller balances the two corners, because the smallest step at tt and the largest at fast are both bit 3 steps. The vco bench (schematic VCO with the extracted ILFD as load) read 1.280 at tt (124.6 to 159.5 MHz, ``signoff sim signoff/vielock.toml vco --corner tt -j 1``), 1.189 at slow (141.0 to 167.6 MHz, the same command) and 1.283 at fast (107.4 to 137.8 MHz). At fast the command stopped at its 25-minute limit on a loaded machine after the end points, so the bench script was run again by hand with the environment that signoff gives it, and it read 1.283 again (1230 s of CPU). 15 GHz stays in bands 6, 3 and 10. Every other VCO row stays on the same side of its limit. At tt KVCO spread went from 13.43 to 13.41%, the drift rows moved by less than 0.008 V and the tank swing fell from 0.337 to 0.327 V with the smaller tail step. At slow and fast KVCO spread reads 19.95% and 8.64% and the varactor stress 1.268 and 1.342 V, against 19.9%, 8.5%, 1.268 V and 1.342 V in the CI run of 940d574. The margin to 1.3 is about 1.5% at tt and fast, against a scatter of a few MHz from the ILFD's beat, so a later change of the ILFD load or codes can break the row again.
 - **Tail filter switch open in standby (first cut).** The first filter put an nMOS switch from the diode in series with 1.5 MΩ of rhigh into 8 pF, opened by bias_en in standby. M2's thin-oxide gate leaks about 3.2 nA at tt (operating point with ibf forced), so the open filter fell 2.8 mV in 10 µs and 24.5 mV in 100 µs (hand run at tt, schematic), and the same current dropped 4.6 mV across the resistor while running, a step that ibf would have settled through during the band search after the charge bypass opened. RF is now 250 kΩ straight from the diode into 20 pF, with no series switch. The filter stays on the diode, which the bias block keeps biased, and settles 0.87 mV below it in standby.
 - **Enable buffer too weak (first cut).** With 48 and 24 µm in its last stage, M3's gate crossed mid-rail 362 ps after en at the wake and 785 ps after it at standby entry (hand run at tt, schematic). Doubling both stages gave 237 and 461 ps.
-- **VCO not within 0.1% 20 ns after a wake (open).** In a hand run at tt on e75e9e8 (band 5, vctrl 0.58 V, 20 ns of standby, schematic VCO, buffer and ILFD) the VCO reads −0.19%, −0.06% and −0.03% at 20, 40 and 80 ns after the wake with the ILFD held on, and −1.22%, −0.84% and −0.16% with the ILFD taken to standby too. ibf, the bases and the HBTs' temperature are back by 20 ns, so the remaining 12 ns settling lies elsewhere in the VCO (the varactor references are the suspects, not probed), and the larger part belongs to the ILFD's restart.
+- **VCO not within 0.1% 20 ns after a wake (open).** In a hand run at tt on e75e9e8 (band 5, vctrl 0.58 V, 20 ns of standby, schematic VCO, buffer and ILFD) the VCO reads −0.19%, −0.06% and −0.03% at 20, 40 and 80 ns after the wake with the ILFD held on, and −1.22%, −0.84% and −0.16% with the ILFD taken to standby too. With the base divider and bank offsets kept on (switches shorted) the run with the ILFD held on reads −0.16% and −0.09% at 20 and 30 ns, against −0.22% and −0.15% with them switched, so the divider's return costs about 0.06% there. ibf and the varactor references stay within 0.5 mV, so the rest is not in the tail or the references, and the larger part with the ILFD in standby belongs to the ILFD's restart.
 
 ILFD and peak detector
 ----------------------

@@ -105,7 +105,7 @@ frequency at 80 ns                          −0.03%         −0.16%
 ibf against its level before standby        within 0.4 mV  within 0.6 mV
 =========================================== ============== ==================
 
-With the ILFD held on, the VCO comes back with a time constant of about 12 ns, and from 40 ns on its frequency wanders by about ±5 MHz, as it did before standby. ibf and the bases are back within 0.4 and 1.2 mV at 20 ns, and the HBTs are within 0.25 K of their temperature, so the slow part was not found in the VCO's tail or bases. The varactor references behind their 3.7 pF are the likely cause, which these runs did not probe. With the ILFD taken to standby as well, its restart pulls the VCO much further and for longer, which the wake run above also shows.
+With the ILFD held on, the VCO comes back with a time constant of about 12 ns, and from 40 ns on its frequency wanders by about ±5 MHz, as it did before standby. Two shorter hand runs (10 ns running, 20 ns of standby, 40 ns after the wake, ILFD held on) separate the cause. With the cell as built the VCO reads −0.42%, −0.22%, −0.15% and −0.09% at 10, 20, 30 and 40 ns, and with MSB and MSH replaced by shorts, so that the base divider and the bank offsets stay on, −0.44%, −0.16%, −0.09% and −0.09%. The base divider's return is worth about 0.06% at 20 to 30 ns (vbase 21 mV high at 10 ns, back within 2.5 mV at 20 ns). vtune, vcomp and vmid stay within 0.5 mV and ibf within 0.1 mV in both runs, so the rest of the settling is not in the tail or the references. With the ILFD taken to standby as well, its restart pulls the VCO much further and for longer, which the wake run above also shows.
 
 The vco bench at tt on e75e9e8 (``signoff sim signoff/vielock.toml vco --corner tt -j 2``, schematic VCO with the extracted ILFD, 1062 s of CPU) still meets every row: range 13.87 to 16.18 GHz, KVCO spread 10.04%, band step ratio 1.234, peak Vce 1.524 V, lv stress 1.292 V, control-port pole 94.8 MHz and buffer swing 0.391 V, against 13.81 to 16.13 GHz, 13.41%, 1.280, 1.52 V, 1.280 V, 94.8 MHz and 0.389 V in the CI run of f4a6e2d. That run predates other changes as well, so the differences are not all this change's.
 
