@@ -46,12 +46,12 @@ Vpre2 preset2s 0 dc {vdd}
 Rpre2 preset2s preset2 1k
 
 * PUMP WITH FORCED OUTPUT
-Xforced up upb dn dnb out1 hold1 vref icp0 icp1 en1 preset1 vdd1 0 cp
+Xforced up upb dn dnb out1 hold1 vref icp0 icp1 en1 preset1 vdd1 vdd1 0 cp
 Vout out1 0 dc 0.6
 Vhold hold1 0 dc 0.6
 
 * PUMP WITH FILTER, PRESET
-Xfiltered up upb dn dnb out2 hold2 vref icp0 icp1 en2 preset2 vdd2 0 cp
+Xfiltered up upb dn dnb out2 hold2 vref icp0 icp1 en2 preset2 vdd2 vdd2 0 cp
 Xfilter out2 hold2 vctrl 0 lpf
 * VCO control port, four 19.6 k feeds into about 0.17 and 0.41 pF a side, estimate
 Rfeed1 vctrl var1 9.8k

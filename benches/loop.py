@@ -83,7 +83,7 @@ RF_PORTS = (
     "clk_ref8 peak_hi vdd vdd25 0"
 )
 REF_PORTS = (
-    "ref_in fb vbg vctrl icp0 icp1 cp_en vctrl_preset lock_clr count_en "
+    "ref_in fb vbg vctrl icp0 icp1 cp_en vco_en vctrl_preset lock_clr count_en "
     "clk_ref8 fbcount0 fbcount1 fbcount2 phase_bad vdd 0"
 )
 BIAS_PORTS = "vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 ib_var ib_tune vdd 0"

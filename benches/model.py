@@ -364,7 +364,8 @@ def pfd_timing(folder):
     period = 1 / F_REF
     pfd = instance("pfd", "pfd", {"vss": "0"})
     pump = instance("cp", "cp", {"out": "vcp", "hold": "vcp", "vref": "vbg", "icp0": "0",
-                                 "icp1": "vdd", "en": "vdd", "preset": "0", "vss": "0"})
+                                 "icp1": "vdd", "en": "vdd", "preset": "0", "legs_en": "vdd",
+                                 "vss": "0"})
     lockdet = instance("lockdet", "lockdet", {"clr": "0", "vss": "0"})
     deck = header("vielock model, PFD reset pulse") + f"""{bias_block()}
 vref refsrc 0 pulse(0 {{vdd}} 1n 30p 30p {period / 2 - 30e-12:.5e} {period:.5e})
@@ -412,7 +413,7 @@ def pump_currents(folder, vctrl):
     # gets its own source there, at the same voltage as the output.
     hold = "hold" in subckt_ports("cp")
     pump = instance("cp", "cp", {"out": "vcp", "vref": "vbg", "icp0": "0", "icp1": "vdd",
-                                 "en": "en", "preset": "preset", "vss": "0"})
+                                 "en": "en", "preset": "preset", "legs_en": "vdd", "vss": "0"})
     states = {"up": (1, 0, 1, 0), "dn": (0, 1, 1, 0), "both": (1, 1, 1, 0), "off": (0, 0, 0, 0),
               "preset_low": (0, 0, 0, 1), "preset_high": (0, 0, 0, 1)}
     lines, names = [], []
@@ -491,7 +492,7 @@ def standby_leakage(folder, preset, band):
     # block pushes into the node.
     pump = instance("cp", "cp", {"up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd", "out": "out_cp",
                                  "hold": "hold_cp", "vref": "vbg", "icp0": "0", "icp1": "vdd",
-                                 "en": "0", "preset": "0", "vss": "0"})
+                                 "en": "0", "preset": "0", "legs_en": "0", "vss": "0"})
     loop_filter = instance("lpf", "lpf", {"vcp": "vcp_lpf", "hold": "hold_lpf",
                                           "vctrl": "vctrl_lpf", "vss": "0"})
     sources = {"pump": ("vout_cp", "vhold_cp"), "filter": ("vvcp_lpf", "vhold_lpf", "vvctrl_lpf"),

@@ -45,7 +45,7 @@ Rc1 vdd icp1 1k
 Ren vdd en 1k
 Rpre preset 0 1k
 
-xcp up upb dn dnb cpout hold vbg icp0 icp1 en preset vdd 0 cp
+xcp up upb dn dnb cpout hold vbg icp0 icp1 en preset vdd vdd 0 cp
 * ammeter for the pump charge
 Vmeas cpout vcp 0
 xlpf vcp hold vctrl 0 lpf

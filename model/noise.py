@@ -722,7 +722,7 @@ vicp0 icp0 0 {{vdd*{icp0}}}
 vicp1 icp1 0 {{vdd*{icp1}}}
 ven en 0 {{vdd}}
 vpreset preset 0 0
-xcp up upb dn dnb out out vbg icp0 icp1 en preset vdd 0 cp
+xcp up upb dn dnb out out vbg icp0 icp1 en preset vdd vdd 0 cp
 vhold out 0 dc {loop['vctrl']:.4f} ac 1
 hsense sense 0 vhold 1
 """ + control(noise_command("v(sense)", "vhold", f"pump_{state}.raw"))

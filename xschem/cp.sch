@@ -15,6 +15,7 @@ C {ipin.sym} -600 -360 0 0 {name=p7 lab=icp0}
 C {ipin.sym} -600 -320 0 0 {name=p8 lab=icp1}
 C {ipin.sym} -600 -280 0 0 {name=p9 lab=en}
 C {ipin.sym} -600 -240 0 0 {name=p10 lab=preset}
+C {ipin.sym} -600 -220 0 0 {name=p14 lab=legs_en}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -600 -160 0 0 {name=p12 lab=vss}
 T {The kit computes junction areas from w and ng when as and ad are left at 0.} -600 -720 0 0 0.2 0.2 {}
@@ -90,6 +91,18 @@ C {lab_pin.sym} 2500 260 0 0 {name=l44 sig_type=std_logic lab=icp1}
 C {lab_pin.sym} 2540 290 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2540 260 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {static, minimum size} 2560 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 260 0 0 {name=MPILE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2900 230 0 0 {name=l400 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2860 260 0 0 {name=l401 sig_type=std_logic lab=legs_en}
+C {lab_pin.sym} 2900 290 0 0 {name=l402 sig_type=std_logic lab=legs_enb}
+C {lab_pin.sym} 2900 260 0 0 {name=l403 sig_type=std_logic lab=vdd}
+T {static, minimum size} 2920 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3240 260 0 0 {name=MNILE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3260 230 0 0 {name=l404 sig_type=std_logic lab=legs_enb}
+C {lab_pin.sym} 3220 260 0 0 {name=l405 sig_type=std_logic lab=legs_en}
+C {lab_pin.sym} 3260 290 0 0 {name=l406 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3260 260 0 0 {name=l407 sig_type=std_logic lab=vss}
+T {static, minimum size} 3280 300 0 0 0.15 0.15 {}
 T {SWITCH DRIVERS} -60 410 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPD1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l47 sig_type=std_logic lab=vdd}
@@ -277,7 +290,7 @@ T {PUMP} -60 1450 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MPSRC l=1u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1560 0 0 {name=l166 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 1590 0 0 {name=l167 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 1590 0 0 {name=l167 sig_type=std_logic lab=asw}
 C {lab_pin.sym} 20 1560 0 0 {name=l168 sig_type=std_logic lab=vdd}
 T {wide for 0.2 V headroom at out 0.9 V, long so that its mismatch with MPRSRC stays near 1 mV} 40 1600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1560 0 0 {name=MPOUT l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -293,7 +306,7 @@ C {lab_pin.sym} 740 1590 0 0 {name=l175 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 740 1560 0 0 {name=l176 sig_type=std_logic lab=vdd}
 T {same as MPOUT} 760 1600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1560 0 0 {name=MNSINK l=4u w=256u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 1530 0 0 {name=l177 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1100 1530 0 0 {name=l177 sig_type=std_logic lab=bsw}
 C {lab_pin.sym} 1060 1560 0 0 {name=l178 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1100 1590 0 0 {name=l179 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 1560 0 0 {name=l180 sig_type=std_logic lab=vss}
@@ -322,7 +335,7 @@ T {REPLICA} -60 1710 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPRSRC l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 0 {name=l193 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1820 0 0 {name=l194 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 1850 0 0 {name=l195 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 20 1850 0 0 {name=l195 sig_type=std_logic lab=rasw}
 C {lab_pin.sym} 20 1820 0 0 {name=l196 sig_type=std_logic lab=vdd}
 T {quarter of MPSRC} 40 1860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1820 0 0 {name=MPRSW l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -338,7 +351,7 @@ C {lab_pin.sym} 740 1850 0 0 {name=l203 sig_type=std_logic lab=rb2}
 C {lab_pin.sym} 740 1820 0 0 {name=l204 sig_type=std_logic lab=vss}
 T {quarter of MNOUT, always on} 760 1860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1820 0 0 {name=MNRSINK l=4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 1790 0 0 {name=l205 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 1100 1790 0 0 {name=l205 sig_type=std_logic lab=rbsw}
 C {lab_pin.sym} 1060 1820 0 0 {name=l206 sig_type=std_logic lab=ncp}
 C {lab_pin.sym} 1100 1850 0 0 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 1820 0 0 {name=l208 sig_type=std_logic lab=vss}
@@ -477,17 +490,17 @@ T {PRESET BUFFER} -60 3010 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MNBI1 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3090 0 0 {name=l301 sig_type=std_logic lab=bd}
 C {lab_pin.sym} -20 3120 0 0 {name=l302 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 20 3150 0 0 {name=l303 sig_type=std_logic lab=bs}
+C {lab_pin.sym} 20 3150 0 0 {name=l303 sig_type=std_logic lab=bsw}
 C {lab_pin.sym} 20 3120 0 0 {name=l304 sig_type=std_logic lab=vss}
 T {nMOS pair, wide so its tail keeps headroom at 0.6 V in} 40 3160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 3120 0 0 {name=MNBI2 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 3090 0 0 {name=l305 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 340 3120 0 0 {name=l306 sig_type=std_logic lab=pre}
-C {lab_pin.sym} 380 3150 0 0 {name=l307 sig_type=std_logic lab=bs}
+C {lab_pin.sym} 380 3150 0 0 {name=l307 sig_type=std_logic lab=bsw}
 C {lab_pin.sym} 380 3120 0 0 {name=l308 sig_type=std_logic lab=vss}
 T {same as MNBI1, follower feedback} 400 3160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 3120 0 0 {name=MNBS l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 3090 0 0 {name=l309 sig_type=std_logic lab=bs}
+C {lab_pin.sym} 740 3090 0 0 {name=l309 sig_type=std_logic lab=bsw}
 C {lab_pin.sym} 700 3120 0 0 {name=l310 sig_type=std_logic lab=preset}
 C {lab_pin.sym} 740 3150 0 0 {name=l311 sig_type=std_logic lab=bt}
 C {lab_pin.sym} 740 3120 0 0 {name=l312 sig_type=std_logic lab=vss}
@@ -545,3 +558,28 @@ C {capa.sym} 1440 3380 0 0 {name=CW4 m=1 value=20f footprint=1206 device="estima
 C {lab_pin.sym} 1440 3350 0 0 {name=l345 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1440 3410 0 0 {name=l346 sig_type=std_logic lab=vss}
 T {estimated wire load, route to C1} 1480 3420 0 0 0.15 0.15 {}
+T {LEG SWITCHES} -60 3530 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MPSEN l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3610 0 0 {name=l408 sig_type=std_logic lab=asw}
+C {lab_pin.sym} -20 3640 0 0 {name=l409 sig_type=std_logic lab=legs_enb}
+C {lab_pin.sym} 20 3670 0 0 {name=l410 sig_type=std_logic lab=a}
+C {lab_pin.sym} 20 3640 0 0 {name=l411 sig_type=std_logic lab=vdd}
+T {opens the source leg in standby, twice MPOUT for 20 mV at 250 uA} 40 3680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 3640 0 0 {name=MNSEN l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 3610 0 0 {name=l412 sig_type=std_logic lab=b}
+C {lab_pin.sym} 340 3640 0 0 {name=l413 sig_type=std_logic lab=legs_en}
+C {lab_pin.sym} 380 3670 0 0 {name=l414 sig_type=std_logic lab=bsw}
+C {lab_pin.sym} 380 3640 0 0 {name=l415 sig_type=std_logic lab=vss}
+T {opens the sink leg in standby; twice MNOUT} 400 3680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 3640 0 0 {name=MPRSEN l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 3610 0 0 {name=l416 sig_type=std_logic lab=rasw}
+C {lab_pin.sym} 700 3640 0 0 {name=l417 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 3670 0 0 {name=l418 sig_type=std_logic lab=ra2}
+C {lab_pin.sym} 740 3640 0 0 {name=l419 sig_type=std_logic lab=vdd}
+T {quarter of MPSEN, always on, so the replica sees the same drop} 760 3680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 3640 0 0 {name=MNRSEN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 3610 0 0 {name=l420 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 1060 3640 0 0 {name=l421 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 3670 0 0 {name=l422 sig_type=std_logic lab=rbsw}
+C {lab_pin.sym} 1100 3640 0 0 {name=l423 sig_type=std_logic lab=vss}
+T {quarter of MNSEN, always on} 1120 3680 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 260 60 260 {}
-L 4 -60 -20 -60 260 {}
-L 4 60 -20 60 260 {}
+L 4 -60 280 60 280 {}
+L 4 -60 -20 -60 280 {}
+L 4 60 -20 60 280 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=up dir=in}
 L 7 -80 0 -60 0 {}
 T {up} -55 -6 0 0 0.15 0.15 {}
@@ -44,11 +44,14 @@ T {en} -55 174 0 0 0.15 0.15 {}
 B 5 -82.5 197.5 -77.5 202.5 {name=preset dir=in}
 L 7 -80 200 -60 200 {}
 T {preset} -55 194 0 0 0.15 0.15 {}
-B 5 -82.5 217.5 -77.5 222.5 {name=vdd dir=inout}
+B 5 -82.5 217.5 -77.5 222.5 {name=legs_en dir=in}
 L 7 -80 220 -60 220 {}
-T {vdd} -55 214 0 0 0.15 0.15 {}
-B 5 -82.5 237.5 -77.5 242.5 {name=vss dir=inout}
+T {legs_en} -55 214 0 0 0.15 0.15 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=vdd dir=inout}
 L 7 -80 240 -60 240 {}
-T {vss} -55 234 0 0 0.15 0.15 {}
-T {@symname} -30 270 0 0 0.2 0.2 {}
+T {vdd} -55 234 0 0 0.15 0.15 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=vss dir=inout}
+L 7 -80 260 -60 260 {}
+T {vss} -55 254 0 0 0.15 0.15 {}
+T {@symname} -30 290 0 0 0.2 0.2 {}
 T {@name} -30 -40 0 0 0.2 0.2 {}

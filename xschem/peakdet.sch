@@ -19,7 +19,7 @@ T {pkx rose above vdd at ss and -40 C, M6 and M9 left saturation and peak_hi sta
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=nd1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {50 uA diode, holds ib near 0.6 V} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -252,3 +252,9 @@ C {lab_pin.sym} 300 1820 0 0 {name=l146 lab=en}
 C {lab_pin.sym} 340 1850 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 340 1820 0 1 {name=l148 lab=vss}
 T {cuts the divider when en is low} 360 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1820 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1790 0 1 {name=l149 lab=nd1}
+C {lab_pin.sym} 620 1820 0 0 {name=l150 lab=en}
+C {lab_pin.sym} 660 1850 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 660 1820 0 1 {name=l152 lab=vss}
+T {cuts the bias block's 50 uA when en is low, same as M3 so that M2 still copies M1} 680 1860 0 0 0.2 0.2 {}
