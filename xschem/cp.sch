@@ -490,17 +490,17 @@ T {PRESET BUFFER} -60 3010 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MNBI1 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3090 0 0 {name=l301 sig_type=std_logic lab=bd}
 C {lab_pin.sym} -20 3120 0 0 {name=l302 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 20 3150 0 0 {name=l303 sig_type=std_logic lab=bsw}
+C {lab_pin.sym} 20 3150 0 0 {name=l303 sig_type=std_logic lab=bs}
 C {lab_pin.sym} 20 3120 0 0 {name=l304 sig_type=std_logic lab=vss}
 T {nMOS pair, wide so its tail keeps headroom at 0.6 V in} 40 3160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 3120 0 0 {name=MNBI2 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 3090 0 0 {name=l305 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 340 3120 0 0 {name=l306 sig_type=std_logic lab=pre}
-C {lab_pin.sym} 380 3150 0 0 {name=l307 sig_type=std_logic lab=bsw}
+C {lab_pin.sym} 380 3150 0 0 {name=l307 sig_type=std_logic lab=bs}
 C {lab_pin.sym} 380 3120 0 0 {name=l308 sig_type=std_logic lab=vss}
 T {same as MNBI1, follower feedback} 400 3160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 3120 0 0 {name=MNBS l=0.13u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 3090 0 0 {name=l309 sig_type=std_logic lab=bsw}
+C {lab_pin.sym} 740 3090 0 0 {name=l309 sig_type=std_logic lab=bs}
 C {lab_pin.sym} 700 3120 0 0 {name=l310 sig_type=std_logic lab=preset}
 C {lab_pin.sym} 740 3150 0 0 {name=l311 sig_type=std_logic lab=bt}
 C {lab_pin.sym} 740 3120 0 0 {name=l312 sig_type=std_logic lab=vss}
