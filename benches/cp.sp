@@ -41,12 +41,14 @@ Rc1 icp1s icp1 1k
 Ven1 en1s 0 dc {vdd}
 Ren1 en1s en1 1k
 Rpre1 preset1 0 1k
+* legs_en is high but in the standby point and the legs' wake
+Vlegs1 legs1 0 dc {vdd} pwl(0 0 100n 0 100.1n {vdd})
 Ren2 en2 0 1k
 Vpre2 preset2s 0 dc {vdd}
 Rpre2 preset2s preset2 1k
 
 * PUMP WITH FORCED OUTPUT
-Xforced up upb dn dnb out1 hold1 vref icp0 icp1 en1 preset1 vdd1 vdd1 0 cp
+Xforced up upb dn dnb out1 hold1 vref icp0 icp1 en1 preset1 legs1 vdd1 0 cp
 Vout out1 0 dc 0.6
 Vhold hold1 0 dc 0.6
 
@@ -117,6 +119,35 @@ end
 echo "leak_na = $&leak"
 alter vup dc = 0
 alter vdn dc = 0
+
+* STANDBY
+* Legs off, tri-stated, at out 0.6 V
+alter vlegs1 dc = 0
+op
+let standby = -i(vdd1) * $vh * 1e3
+let leak = (abs(i(vout)) + abs(i(vhold))) * 1e9
+echo "cp_standby_mw = $&standby"
+echo "leak_standby_na = $&leak"
+
+* LEGS' WAKE
+* The tri-stated pump's supply current after legs_en rises at 100 ns, against
+* its mean over the last 50 ns, from the standby operating point. Gear, because
+* trap rings on the supply current.
+option method=gear
+tran 0.1n 400n 0 0.1n
+meas tran ifinal avg i(vdd1) from=350n to=400n
+let error = abs(i(vdd1) - ifinal)
+let tlast = 0
+meas tran tlast when error=2u cross=last
+if tlast > 100n
+  let settle = (tlast - 100n) * 1e9
+  echo "legs_settle_ns = $&settle"
+else
+  echo "legs_settle_ns = no crossing"
+end
+option method=trap
+alter vlegs1 dc = $vh
+destroy all
 
 * PRESET
 * From an empty filter (0) and from one at vdd (1), the settling time is the last
