@@ -1,7 +1,7 @@
 Pump, filter and preset
 =======================
 
-The pump steers a 200 µA source and sink between the filter (out) and a dump node that a unity-gain buffer holds at out. A replica branch, a quarter of each side, sits at the same voltage as out, and its amplifier sets the source's gate so that the replica's up and down currents match there. The sink mirrors a reference current of 0.6 V across an rppd, so Icp·R1 follows the bandgap and not the resistor. The switch drivers gate up and dn with the enable, which tri-states the pump.
+The pump steers a 200 µA source and sink between the filter (out) and a dump node that a unity-gain buffer holds at out. A replica branch, a quarter of each side, sits at the same voltage as out, and its amplifier sets the source's gate so that the replica's up and down currents match there. The sink mirrors a reference current of 0.6 V across an rppd, so Icp·R1 follows the bandgap and not the resistor. The switch drivers gate up and dn with the enable, which tri-states the pump. A second enable, legs_en, stops the source and sink in standby.
 
 The filter is third order. C1 is reached from outside the filter on its own port (hold), so that the preset can charge it directly.
 
@@ -39,6 +39,10 @@ Ports
      - en, preset
      - in
      - cp_en and vctrl_preset
+   * - cp
+     - legs_en
+     - in
+     - source and sink legs on, vco_en in the core
    * - lpf
      - vcp, hold, vctrl
      - inout
@@ -75,6 +79,28 @@ Preset
 ------
 
 While vctrl_preset is asserted, a follower with a 400 µA tail copies vbg and two switches connect it to out and to hold. Through R1 alone C1 would take about 2 µs, so hold is driven directly. The follower's tail is off outside the preset, and its load is parked off.
+
+Standby
+-------
+
+With legs_en low, MPSEN opens between the source and its two switches, and MNSEN between the sink and its switches. The source's drain rises to vdd and the sink's falls to ground, so neither leg carries current, while their gates stay biased. The tri-stated switches stay as they are, with a and b on the dump node, which the buffer holds at out. The replica carries a quarter-size copy of each switch, always on, so it still sees the legs' drops.
+
+The currents that stay on in standby each hold a node that the wake needs:
+
+================================== ============ ==========================================================
+current                            µA           holds
+================================== ============ ==========================================================
+reference amplifier and unit       35           pr, the code legs' gate
+code legs into MNC                 100          ncp, the sink's and the replica sink's gate (icp 10)
+replica branch                     50           rep at out, and so the replica's current
+replica amplifier                  20           vbp, the source's gate
+dump buffer                        40           dump at out, so the off switches see no voltage
+amplifier bias (RB, MNB1)          20           nb and pb
+================================== ============ ==========================================================
+
+The dump buffer is what keeps the filter's leakage low. Without it, a and b would sit at the rails and the off switches would leak into out.
+
+In the core legs_en is vco_en, which rises with the tails eight clk_ref8 cycles before div_en and at least ten before cp_en. When legs_en rises, the channel charge of MNSINK and MPSRC moves as their drains leave the rails. It kicks ncp up by about 36 mV and vbp down by about 48 mV, and the replica amplifier rings as it recovers. The cp bench takes the tri-stated pump's supply current after legs_en rises at out 0.6 V, and gives the last time it lies more than 2 µA (1% of Icp) from its final value (legs_settle_ns). A hand run of that deck with 0 V sources in the legs gave the source within 1% of its final current 71 ns after legs_en and within 0.1% after 109 ns, and the sink within 1% after 25 ns and 0.1% after 52 ns (tt, schematic).
 
 Net charge and static phase error
 ---------------------------------
