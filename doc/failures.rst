@@ -95,6 +95,7 @@ ILFD and peak detector
 - **Trim tripped on the start-up kick.** The peak detector's hold node droops 5 mV a half period, so it kept the peak of the 1 mA start-up kick and set peak_hi at code 1. The trim run starts from a 0.5 mA kick, below the trip.
 - **Wrong peak-detector decisions.** The latch's kickback hit the high-impedance node behind the offset resistor. A 200 fF capacitor on that node fixed it.
 - **Trip point low.** The follower passes about 0.8 of the amplitude and the latch has an offset of its own. The offset resistor went from 25 kΩ to 16.6 kΩ.
+- **Peak detector's trip moved by its standby switch.** The first switch that cuts the bias block's 50 µA in standby sat in M1's source, sized as M3 so that the copy would match. It removed the drop that M3 alone put under M2, and the copy rose, so the trip read 278.5 mV at tt (at most 275) and 287.1 mV at 125 °C and 1.14 V (peakdet bench, tt, schematic). The switch now sits between ib and the diode, and the trip reads 252.7 mV at tt.
 
 Dividers
 --------
@@ -104,6 +105,7 @@ Dividers
 - **Clock bias too high.** A 12 kΩ replica resistor put the clock pair in triode. It is 4.2 kΩ.
 - **Slow transient aborted at an enable edge.** The 50 Ω enable source drove only gate capacitance, a sub-picosecond node. The bench adds a 10 fF estimated route load.
 - **Latches stuck at their balance point.** The decks set .ic on the latch outputs.
+- **Short first feedback period after div_en.** With the CML stages and cml2cmos on ilfd_en, only the TSPC stage's clock gate waits for div_en, and that gate passes the rest of a div12 pulse that is already high. In hand runs of the chain from standby (tt, schematic, a 5 GHz source of 0.15 V for the ILFD, the bias block's own outputs, ilfd_en at 1 ns and div_en at 60 ns plus 0 to 0.7 ns in 0.1 ns steps), the CML stages ran from about 30 ns and fb stayed still until div_en. When div_en rose 24, 124 and 224 ps after a div12 rise, the first fb period was 1560, 1461 and 1361 ps (23.4, 21.9 and 20.4 VCO periods), and at 324 ps the gated clock made a 47 ps runt that did not toggle fb. At the four other phases the first period was 1600 ps (24 VCO periods). A gate that takes div_en only while div12 is low would mend it. No fix has been tried yet.
 
 PFD and lock detector
 ---------------------
