@@ -559,19 +559,19 @@ C {lab_pin.sym} 1440 3350 0 0 {name=l345 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1440 3410 0 0 {name=l346 sig_type=std_logic lab=vss}
 T {estimated wire load, route to C1} 1480 3420 0 0 0.15 0.15 {}
 T {LEG SWITCHES} -60 3530 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MPSEN l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MPSEN l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3610 0 0 {name=l408 sig_type=std_logic lab=asw}
 C {lab_pin.sym} -20 3640 0 0 {name=l409 sig_type=std_logic lab=legs_enb}
 C {lab_pin.sym} 20 3670 0 0 {name=l410 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 3640 0 0 {name=l411 sig_type=std_logic lab=vdd}
-T {opens the source leg in standby, twice MPOUT for 20 mV at 250 uA} 40 3680 0 0 0.15 0.15 {}
+T {opens the source leg in standby, as MPOUT, because a wider switch loads node a and moved the net charge} 40 3680 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 3640 0 0 {name=MNSEN l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 3610 0 0 {name=l412 sig_type=std_logic lab=b}
 C {lab_pin.sym} 340 3640 0 0 {name=l413 sig_type=std_logic lab=legs_en}
 C {lab_pin.sym} 380 3670 0 0 {name=l414 sig_type=std_logic lab=bsw}
 C {lab_pin.sym} 380 3640 0 0 {name=l415 sig_type=std_logic lab=vss}
-T {opens the sink leg in standby; twice MNOUT} 400 3680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 3640 0 0 {name=MPRSEN l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {opens the sink leg in standby, twice MNOUT} 400 3680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 3640 0 0 {name=MPRSEN l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 3610 0 0 {name=l416 sig_type=std_logic lab=rasw}
 C {lab_pin.sym} 700 3640 0 0 {name=l417 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 3670 0 0 {name=l418 sig_type=std_logic lab=ra2}
