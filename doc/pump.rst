@@ -100,7 +100,7 @@ amplifier bias (RB, MNB1)          20           nb and pb
 
 The dump buffer is what keeps the filter's leakage low. Without it, a and b would sit at the rails and the off switches would leak into out.
 
-In the core legs_en is vco_en, which rises with the tails eight clk_ref8 cycles before div_en and at least ten before cp_en. When legs_en rises, the channel charge of MNSINK and MPSRC moves as their drains leave the rails. It kicks ncp up by about 36 mV and vbp down by about 48 mV, and the replica amplifier rings as it recovers. The cp bench takes the tri-stated pump's supply current after legs_en rises at out 0.6 V, and gives the last time it lies more than 2 µA (1% of Icp) from its final value (legs_settle_ns). A hand run of that deck with 0 V sources in the legs gave the source within 1% of its final current 71 ns after legs_en and within 0.1% after 109 ns, and the sink within 1% after 25 ns and 0.1% after 52 ns (tt, schematic).
+In the core legs_en is vco_en, which rises with the tails eight clk_ref8 cycles before div_en and at least ten before cp_en. When legs_en rises, the channel charge of MNSINK and MPSRC moves as their drains leave the rails. It kicks ncp up by about 36 mV and vbp down by about 48 mV, and the replica amplifier rings as it recovers. The cp bench takes the tri-stated pump's supply current after legs_en rises at out 0.6 V, and gives the last time it lies more than 2 µA (1% of Icp) from its final value (legs_settle_ns). A hand run of that deck with 0 V sources in the legs gave the source within 1% of its final current 72 ns after legs_en and within 0.1% after 109 ns, and the sink within 1% after 26 ns and 0.1% after 52 ns (tt, schematic, commit c34280b).
 
 Net charge and static phase error
 ---------------------------------
@@ -157,3 +157,5 @@ All figures are from the schematic. The pfdcp rows below come from ``signoff sim
      - 0.02
      - 2.1
      - 0.05
+
+The leg switches were checked at tt alone, on the schematic. The cp bench (``signoff sim signoff/vielock.toml cp --corner tt``, commit c34280b) gives 197.5 µA at out 0.6 V, 1.5 µA less than before because of the sink switch's drop, a mismatch of 0.83% at out 0.3 V, 0.019 nA of leakage tri-stated with the legs on and with them off, 0.310 mW in standby against 0.547 mW tri-stated with the legs on, and 74 ns for legs_settle_ns. pfdcp without mismatch (``--samples 0``, same commit) gives a net charge at zero offset of −0.67 to 0.54 fC over vctrl 0.33 to 0.87 V, where the same run without the leg switches gave −0.46 to 0.51 fC, and a spur of −72.6 dBc. pfdcp_period gives the right charge sign and a blind time of 0.227 of the period. A hand run of the cp bench's deck at 125 °C, tri-stated with the legs off, gave 3.8 nA into out and hold at 0.3 V and 2.6 nA at 0.6 V, the same as with the legs on. The slow and fast corners and the mismatch samples were not run with the leg switches.
