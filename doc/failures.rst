@@ -164,7 +164,7 @@ Pump, filter and bias
   The offsets moved mostly toward zero, because the on-time charge still grows after cycle 1 and was taken earlier. In the mismatch samples the move was larger. With R1 at 5.7 kΩ, tt sample 14 read 20.04 ps with the old windows and 17.17 ps with the shorter ones (hand run and pfdcp with signoff sim, schematic), against about 1.1 ps that the 0.2 fC drift limit means on the slope, and the worst of 16 slow samples read 22.9 ps, where the CI run with the old windows and R1 at 6.0 kΩ read 26.8 ps. The shorter windows were therefore dropped. Taking one late cycle instead of two saved only about 2 s at tt. The bench keeps the operating-point attempts of the note above, where 1 GΩ to ground halves the CPU time of the six operating points at tt (9 to 12 s against 17.6 s, operating points alone). With them and the old windows, pfdcp with signoff sim and R1 at 5.7 kΩ took 86.9 s of CPU a run at tt, 96.3 s at slow and 85.9 s at fast (17 runs a corner, beside other jobs), so the target of 40 s a sample is not reached.
 - **Sink switch tied to the preset buffer's tail.** The first netlist with the leg switches named the sink's new drain node bs, which the preset buffer's tail already used. The cp bench at tt read a mismatch of 47% at out 0.3 V, because the sink fed the buffer's pair. The node is now bsw.
 - **Net charge moved by the source's leg switch.** With MPSEN at 48 µm, twice MPOUT, pfdcp without mismatch at tt read −0.84 to 0.74 fC at zero offset over vctrl 0.33 to 0.87 V, against −0.46 to 0.51 fC without the switch. At 96 µm it read −1.00 to 0.85 fC, and with MNSEN cut to 12 µm as well it read up to 1.00 fC at 0.87 V. The switch's drain loads node a, which MPOUT and MPDUMP steer. MPSEN is now 24 µm, as MPOUT, with MNSEN at 24 µm, and the run reads −0.67 to 0.54 fC.
-- **Source switch on the supply side.** To keep node a as it was, MPSEN was tried between vdd and MPSRC's source, with its quarter copy under MPRSRC. pfdcp without mismatch at tt then read +0.97 to +1.23 fC at zero offset over the whole vctrl range, and legs_settle_ns rose from 74 to 94 ns (cp bench, tt). The switch went back to MPSRC's drain. At slow the drain-side switch reads −1.17 to 0.25 fC (pfdcp ``--samples 0``, commit c34280b), where the pump note's table gives −0.86 to 0.69 fC from an earlier run without it, so static_phase_error at slow with mismatch has less margin and was not measured.
+- **Source switch on the supply side.** To keep node a as it was, MPSEN was tried between vdd and MPSRC's source, with its quarter copy under MPRSRC. pfdcp without mismatch at tt then read +0.97 to +1.23 fC at zero offset over the whole vctrl range, and legs_settle_ns rose from 74 to 94 ns (cp bench, tt). The switch went back to MPSRC's drain. At slow the drain-side switch reads −1.17 to 0.25 fC (pfdcp ``--samples 0``, commit c34280b), where the pump note's table gives −0.86 to 0.69 fC from an earlier run without it, and static_phase_error at slow reads 20.4 ps, worst of 16 samples (``signoff sim signoff/vielock.toml pfdcp --corner slow``, same commit).
 - **Charge compensation of the legs' wake kicks.** When legs_en rises, the channel charge of MNSINK and MPSRC kicks ncp by about +36 mV and vbp by about −48 mV, and the replica amplifier rings for about 100 ns. MIM capacitors from ncp to legs_enb and from vbp to a second inverter's output were tried in hand runs of the cp bench's deck with ammeters in the legs (tt, schematic). The best pair (0.15 pF and 0.1 pF) took the source's settling to 1% from 71 to 45 ns and to 0.1% from 109 to 94 ns, and larger values made it worse, because the compensation arrives a few nanoseconds after the kick. The gain depends on the channel charge at each corner, so the capacitors were left out and the pump relies on the eight-cycle wait before div_en.
 
 Behavioural loop

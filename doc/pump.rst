@@ -158,4 +158,4 @@ All figures are from the schematic. The pfdcp rows below come from ``signoff sim
      - 2.1
      - 0.05
 
-The leg switches were checked at tt alone, on the schematic. The cp bench (``signoff sim signoff/vielock.toml cp --corner tt``, commit c34280b) gives 197.5 µA at out 0.6 V, 1.5 µA less than without the switches, a mismatch of 0.83% at out 0.3 V, 0.019 nA of leakage tri-stated with the legs on and with them off, 0.310 mW in standby against 0.547 mW tri-stated with the legs on, and 74 ns for legs_settle_ns. pfdcp without mismatch (``--samples 0``, same commit) gives a net charge at zero offset of −0.67 to 0.54 fC over vctrl 0.33 to 0.87 V, where the same run without the leg switches gave −0.46 to 0.51 fC, and a spur of −72.6 dBc. pfdcp_period gives the right charge sign and a blind time of 0.227 of the period. A hand run of the cp bench's deck at 125 °C, tri-stated with the legs off, gave 3.8 nA into out and hold at 0.3 V and 2.6 nA at 0.6 V, the same as with the legs on. At slow the same commit gives 172.2 µA, a mismatch of 0.75% at out 0.3 V and −0.13% at 0.9 V, 2.1 nA of leakage, 0.250 mW in standby and 64 ns for legs_settle_ns (cp bench), and −1.17 to 0.25 fC at zero offset without mismatch (pfdcp ``--samples 0``). The fast corner and the mismatch samples were not run with the leg switches.
+The leg switches were checked at tt alone, on the schematic. The cp bench (``signoff sim signoff/vielock.toml cp --corner tt``, commit c34280b) gives 197.5 µA at out 0.6 V, 1.5 µA less than without the switches, a mismatch of 0.83% at out 0.3 V, 0.019 nA of leakage tri-stated with the legs on and with them off, 0.310 mW in standby against 0.547 mW tri-stated with the legs on, and 74 ns for legs_settle_ns. pfdcp without mismatch (``--samples 0``, same commit) gives a net charge at zero offset of −0.67 to 0.54 fC over vctrl 0.33 to 0.87 V, where the same run without the leg switches gave −0.46 to 0.51 fC, and a spur of −72.6 dBc. pfdcp_period gives the right charge sign and a blind time of 0.227 of the period. A hand run of the cp bench's deck at 125 °C, tri-stated with the legs off, gave 3.8 nA into out and hold at 0.3 V and 2.6 nA at 0.6 V, the same as with the legs on. At slow the same commit gives 172.2 µA, a mismatch of 0.75% at out 0.3 V and −0.13% at 0.9 V, 2.1 nA of leakage, 0.250 mW in standby and 64 ns for legs_settle_ns (cp bench), and −1.17 to 0.25 fC at zero offset without mismatch (pfdcp ``--samples 0``). With 16 mismatch samples at slow (``signoff sim signoff/vielock.toml pfdcp --corner slow``) the worst static phase error is 20.4 ps and the spur −71.8 dBc. The fast corner and the tt mismatch samples were not run with the leg switches.
