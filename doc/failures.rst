@@ -102,6 +102,7 @@ ILFD and peak detector
 - **Attempt 1: gate line switched, no charge return.** M7 became a series switch from vbp to M4's gate line vb4, and M9 parked vb4 alone. The loops held vb1 and vb2 within 0.04% through standby, but at the release vb4, g4 and the unit that was on gave their charge to vbp, which rose by 96 mV (22%), and the swing settled within 5% and the output divided by three only 42 ns after the release (a scratch run of the same deck as benches/ilfd_wake.py at tt, on the schematic before Cw was added). Cw, driven from the inverted enable, returns that charge.
 - **Attempt 2: Cw at 165 fF, M4's lag 8° larger.** The block alone (benches/ilfd_wake.py at tt on the extracted cell of commit ff9958d) divided by three 6.5 ns after the release and its swing settled in 18.6 ns, with vbp still lifted by 11.6%. The inject bench at tt (extracted) read a spread of 89.57° against 87.30°, because M4 lagged by 31.1° against 22.7°: M7's resistance, about 265 Ω, sat in series with Rg4 where vbp's 2 pF had been. Cv4 (250 fF) now decouples vb4 to vdd, and Cw went to 410 fF to return Cv4's charge as well.
 - **Standby share about twice the plan's (open).** The cell draws 128.7 µA from vdd and 15.7 µA from vdd25 in standby at tt, 0.194 mW against the plan's 0.1 mW, and every part of it holds a bias that the wake needs (ILFD, Standby). The plan's figure would need the reference, the replica copies and the amplifier tails scaled down together, which moves the tail's mirror ratio and the replica's match, so it was not tried.
+- **Peak detector's trip moved by its standby switch.** The first switch that cuts the bias block's 50 µA in standby sat in M1's source, sized as M3 so that the copy would match. It removed the drop that M3 alone put under M2, and the copy rose, so the trip read 278.5 mV at tt (at most 275) and 287.1 mV at 125 °C and 1.14 V (peakdet bench, tt, schematic). The switch now sits between ib and the diode, and the trip reads 252.7 mV at tt.
 
 Dividers
 --------
@@ -111,6 +112,7 @@ Dividers
 - **Clock bias too high.** A 12 kΩ replica resistor put the clock pair in triode. It is 4.2 kΩ.
 - **Slow transient aborted at an enable edge.** The 50 Ω enable source drove only gate capacitance, a sub-picosecond node. The bench adds a 10 fF estimated route load.
 - **Latches stuck at their balance point.** The decks set .ic on the latch outputs.
+- **Short first feedback period after div_en.** With the CML stages and cml2cmos on ilfd_en, only the TSPC stage's clock gate waits for div_en, and that gate passes the rest of a div12 pulse that is already high. In hand runs of the chain from standby (tt, schematic, a 5 GHz source of 0.15 V for the ILFD, the bias block's own outputs, ilfd_en at 1 ns and div_en at 60 ns plus 0 to 0.7 ns in 0.1 ns steps), the CML stages ran from about 30 ns and fb stayed still until div_en. When div_en rose 24, 124 and 224 ps after a div12 rise, the first fb period was 1560, 1461 and 1361 ps (23.4, 21.9 and 20.4 VCO periods), and at 324 ps the gated clock made a 47 ps runt that did not toggle fb. At the four other phases the first period was 1600 ps (24 VCO periods). A gate that takes div_en only while div12 is low would mend it. No fix has been tried yet.
 
 PFD and lock detector
 ---------------------
@@ -167,6 +169,10 @@ Pump, filter and bias
        - 0.584, 0.545
 
   The offsets moved mostly toward zero, because the on-time charge still grows after cycle 1 and was taken earlier. In the mismatch samples the move was larger. With R1 at 5.7 kΩ, tt sample 14 read 20.04 ps with the old windows and 17.17 ps with the shorter ones (hand run and pfdcp with signoff sim, schematic), against about 1.1 ps that the 0.2 fC drift limit means on the slope, and the worst of 16 slow samples read 22.9 ps, where the CI run with the old windows and R1 at 6.0 kΩ read 26.8 ps. The shorter windows were therefore dropped. Taking one late cycle instead of two saved only about 2 s at tt. The bench keeps the operating-point attempts of the note above, where 1 GΩ to ground halves the CPU time of the six operating points at tt (9 to 12 s against 17.6 s, operating points alone). With them and the old windows, pfdcp with signoff sim and R1 at 5.7 kΩ took 86.9 s of CPU a run at tt, 96.3 s at slow and 85.9 s at fast (17 runs a corner, beside other jobs), so the target of 40 s a sample is not reached.
+- **Sink switch tied to the preset buffer's tail.** The first netlist with the leg switches named the sink's new drain node bs, which the preset buffer's tail already used. The cp bench at tt read a mismatch of 47% at out 0.3 V, because the sink fed the buffer's pair. The node is now bsw.
+- **Net charge moved by the source's leg switch.** With MPSEN at 48 µm, twice MPOUT, pfdcp without mismatch at tt read −0.84 to 0.74 fC at zero offset over vctrl 0.33 to 0.87 V, against −0.46 to 0.51 fC without the switch. At 96 µm it read −1.00 to 0.85 fC, and with MNSEN cut to 12 µm as well it read up to 1.00 fC at 0.87 V. The switch's drain loads node a, which MPOUT and MPDUMP steer. MPSEN is now 24 µm, as MPOUT, with MNSEN at 24 µm, and the run reads −0.67 to 0.54 fC.
+- **Source switch on the supply side.** To keep node a as it was, MPSEN was tried between vdd and MPSRC's source, with its quarter copy under MPRSRC. pfdcp without mismatch at tt then read +0.97 to +1.23 fC at zero offset over the whole vctrl range, and legs_settle_ns rose from 74 to 94 ns (cp bench, tt). The switch went back to MPSRC's drain. At slow the drain-side switch reads −1.17 to 0.25 fC (pfdcp ``--samples 0``, commit c34280b), where the pump note's table gives −0.86 to 0.69 fC from an earlier run without it, and static_phase_error at slow reads 20.4 ps, worst of 16 samples (``signoff sim signoff/vielock.toml pfdcp --corner slow``, same commit).
+- **Charge compensation of the legs' wake kicks.** When legs_en rises, the channel charge of MNSINK and MPSRC kicks ncp by about +36 mV and vbp by about −48 mV, and the replica amplifier rings for about 100 ns. MIM capacitors from ncp to legs_enb and from vbp to a second inverter's output were tried in hand runs of the cp bench's deck with ammeters in the legs (tt, schematic). The best pair (0.15 pF and 0.1 pF) took the source's settling to 1% from 71 to 45 ns and to 0.1% from 109 to 94 ns, and larger values made it worse, because the compensation arrives a few nanoseconds after the kick. The gain depends on the channel charge at each corner, so the capacitors were left out and the pump relies on the eight-cycle wait before div_en.
 
 Behavioural loop
 ----------------
