@@ -366,12 +366,12 @@ def simulate(folder, name, deck, output, scale="time", first=None):
 class Session:
     """An interactive ngspice transient that is paused, read and resumed."""
 
-    def __init__(self, folder, name, deck, step, stop, vectors):
+    def __init__(self, folder, name, deck, step, stop, vectors, first=None):
         self.folder, self.name, self.vectors = folder, name, vectors
         self.stop, self.chunk = stop, 0
         body, initial = deck
         self.process = None
-        for text, options, failures in operating_points(folder, name, body, initial):
+        for text, options, failures in operating_points(folder, name, body, initial, first):
             (folder / f"{name}.sp").write_text(text + f".options method=trap {options}\n.end\n")
             self.log = open(folder / f"{name}.log", "w")
             self.process = subprocess.Popen(

@@ -12,24 +12,32 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import loop  # noqa: E402
+from benches import standby_logic  # noqa: E402
 from benches.presets import PRESETS  # noqa: E402
 from measure import edges, oscillator  # noqa: E402
 from measure import standby as measure  # noqa: E402
 
-RTL = ["rtl/vielock_gate.sv", "rtl/vielock_sync.sv", "rtl/vielock_count.sv", "rtl/vielock_ctrl.sv",
-       "tb/vielock_plant.sv", "tb/vielock_standby_tb.sv"]
+TESTBENCH = ["tb/vielock_plant.sv", "tb/vielock_standby_tb.sv"]
 
 # Lock voltages of the loop bench's fit at the presets' bands, so that the
 # filter holds what the loop left in it.
 VCTRL_HELD = {"tt": 0.58, "slow": 0.71, "fast": 0.73}
 
 # STANDBY RUN
+# The core starts locked and running, and the enable flops take the standby
+# levels on the first clk_ref8 edge after STANDBY_REQUEST. The step limit is
+# the standby's, and the oscillators before the entry run at the steps that
+# the truncation error sets.
 REF_DELAY = 0.2e-9
-RESET_END = 0.5e-9           # logic flops reset, so the enables start low
+RESET_END = 0.5e-9           # logic flops reset, so the enables start at their reset levels
+STANDBY_REQUEST = 2e-9
 STANDBY_STEP = 100e-12
-STANDBY_CYCLES = 3           # clk_ref8 cycles run, the last two whole ones averaged
-STANDBY_CYCLES_MAX = 16
-CURRENT_TOLERANCE = 0.01     # last two cycle means
+ILFD_KICK = "pulse(0 0.5m 0 10p 10p 40p 1)"
+RUNNING_WINDOW = 1e-9        # before the entry, for the running swings
+SETTLE_FIRST = 3             # whole clk_ref8 cycles after the entry before the first test
+SETTLED_CYCLES = 2           # averaged, each within CURRENT_TOLERANCE of their mean
+STANDBY_CYCLES_MAX = 8
+CURRENT_TOLERANCE = 0.01
 
 # WAKE RUN
 # The whole core costs about 20 s of CPU a nanosecond. --wait can cut the
@@ -53,7 +61,7 @@ KICK_PERIOD = 1e-9
 
 METERED = ("vco", "coil", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "prescaler",
            "refbuf", "pfd", "lockdet", "cp", "bias")
-LOGIC_CELLS = ("sg13g2_buf_1", "sg13g2_dfrbpq_1", "sg13g2_and2_1")
+LOGIC_CELLS = ("sg13g2_buf_1", "sg13g2_dfrbpq_1", "sg13g2_dfrbp_1", "sg13g2_and2_1")
 ENABLES = ("vco_en", "ilfd_en", "buf_en", "div_en", "count_en", "cp_en", "vctrl_preset")
 LOGIC_INPUTS = ("peak_hi", "phase_bad", "fbcount0", "fbcount1", "fbcount2")
 
@@ -68,7 +76,8 @@ def run_logic(folder, preset):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on the PATH")
     image = folder / "standby_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(image)] + [str(ROOT / path) for path in RTL],
+    sources = [str(path) for path in standby_logic.rtl_files()] + [str(ROOT / path) for path in TESTBENCH]
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(image)] + sources,
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError("iverilog failed: " + compiled.stderr[-2000:])
@@ -79,17 +88,18 @@ def run_logic(folder, preset):
     if run.returncode != 0:
         raise BenchError(f"vvp exited with {run.returncode}, see standby_tb.log")
     try:
-        return measure.read_icarus(run.stdout)
+        levels, changes = measure.read_icarus(run.stdout)
+        return measure.read_locked(run.stdout), levels, changes
     except ValueError as error:
         raise BenchError(f"standby testbench: {error}") from None
 
 
-def check_levels(levels, preset):
+def check_levels(levels, preset, state="standby"):
     kept = {"band": preset["band"], "ilfd_bank": preset["ilfd_bank"],
             "ilfd_tail": (1 << preset["ilfd_tail"]) - 1}
     for name, value in kept.items():
         if levels[name] != value:
-            raise BenchError(f"{name} reads {levels[name]} in standby, the preset is {value}")
+            raise BenchError(f"{name} reads {levels[name]} in {state}, the preset is {value}")
     if (levels["lock_clr_high"], levels["lock_clr_low"]) != (1, 0):
         raise BenchError("lock_clr does not follow clk_ref8 in standby")
 
@@ -120,19 +130,27 @@ def code_bits(levels):
 def logic_drive(levels, enable_steps):
     """The logic's outputs as kit cells on their own supply: codes from buffers,
     enables from reset flops clocked by clk_ref8, whose D inputs step at the
-    given times, and lock_clr from clk_ref8 through an AND with its enable high."""
+    given times, and lock_clr from clk_ref8 through an AND with its enable high.
+    An enable that starts high takes the inverted output of its flop, with D
+    inverted, so that the reset sets its starting level."""
     lines = ["vvdd_logic vdd_logic 0 {vdd}",
              f"vlogic_reset logic_reset_n 0 pwl(0 0 {RESET_END:.4e} 0 {RESET_END + 50e-12:.4e} {{vdd}})"]
     for name, bit in code_bits(levels).items():
         lines.append(f"xdrive_{name} {name} {'vdd_logic' if bit else '0'} vdd_logic 0 sg13g2_buf_1")
     for name in ENABLES:
+        inverted = levels[name] == 1
         points = [(0.0, levels[name])] + enable_steps.get(name, [])
+        points = [(time, 1 - value if inverted else value) for time, value in points]
         pwl = " ".join(f"{time:.6e} {{vdd*{value}}} {time + 50e-12:.6e} {{vdd*{value}}}"
                        if index == 0 else
                        f"{time:.6e} {{vdd*{points[index - 1][1]}}} {time + 50e-12:.6e} {{vdd*{value}}}"
                        for index, (time, value) in enumerate(points))
         lines.append(f"vd_{name} d_{name} 0 pwl({pwl})")
-        lines.append(f"xflop_{name} {name} clk_ref8 d_{name} logic_reset_n vdd_logic 0 sg13g2_dfrbpq_1")
+        if inverted:
+            lines.append(f"xflop_{name} q_{name} {name} clk_ref8 d_{name} logic_reset_n vdd_logic 0 "
+                         "sg13g2_dfrbp_1")
+        else:
+            lines.append(f"xflop_{name} {name} clk_ref8 d_{name} logic_reset_n vdd_logic 0 sg13g2_dfrbpq_1")
     lines.append("xclear lock_clr clk_ref8 vdd_logic vdd_logic 0 sg13g2_and2_1")
     for name in LOGIC_INPUTS:
         lines.append(f"xload_{name} sample_{name} clk_ref8 {name} logic_reset_n vdd_logic 0 sg13g2_dfrbpq_1")
@@ -168,6 +186,15 @@ def meter_vector(subckt, meter):
     return f"i(v.{path[subckt.replace('_kicked', '')]}{meter})"
 
 
+def started(text):
+    # The ILFD's tank takes one charge at the start, as the model bench's does.
+    kick = f"ikick_ilfd div3_p div3_n {ILFD_KICK}\n"
+    text, count = re.subn(r"^\.ends pll_rf\s*$", kick + ".ends pll_rf", text, flags=re.M)
+    if count != 1:
+        raise BenchError("spice/pll_core.sp no longer has the pll_rf that the standby run starts")
+    return text
+
+
 def kicked(text, kick_time):
     # A transient has no noise and a symmetric tank would never start, so both
     # tanks take a small charge every nanosecond from the tails' edge on. One
@@ -180,10 +207,12 @@ def kicked(text, kick_time):
     return text
 
 
-def deck(levels, vctrl, enable_steps=None, kick_time=None):
+def deck(levels, vctrl, enable_steps=None, kick_time=None, running=False):
     core = (ROOT / "spice/pll_core.sp").read_text()
     if kick_time is not None:
         core = kicked(core, kick_time)
+    if running:
+        core = started(core)
     core, meters = metered(core)
     body = f"""* vielock standby
 .include {loop.env('SIGNOFF_HEADER')}
@@ -208,34 +237,112 @@ def cpu_seconds():
 
 
 # RUNS
-def standby_run(folder, levels, vctrl, vdd, vdd25):
-    body, meters = deck(levels, vctrl)
-    vectors = "v(clk_ref8) v(vctrl) i(vvdd) i(vvdd25) " + " ".join(
-        meter_vector(subckt, meter) for subckt, meter, _ in meters)
-    cycles = STANDBY_CYCLES
-    while True:
-        stop = RESET_END + (cycles + 0.05) * 8 / loop.F_REF
-        data, _ = loop.simulate(folder, "standby", (body, "",
-                                loop.tran_control(STANDBY_STEP, stop, vectors, "standby.txt")),
-                                "standby.txt", first=loop.CORE_ATTEMPT)
-        t = data["time"]
-        clock = edges.crossings(t, data["v(clk_ref8)"], 0.5 * vdd)
-        clock = clock[clock > RESET_END]
+def standby_run(folder, locked, levels, vctrl, vdd, vdd25):
+    """The core running locked, then in standby from the first clk_ref8 edge
+    after STANDBY_REQUEST, until the supply power has settled."""
+    steps = {name: [(STANDBY_REQUEST, levels[name])] for name in ENABLES if levels[name] != locked[name]}
+    body, meters = deck(locked, vctrl, steps, running=True)
+    supplies = {"vdd": vdd, "vdd25": vdd25}
+    vectors = ("v(clk_ref8) v(vctrl) i(vvdd) i(vvdd25) v(xcore.xrf.vco_p) v(xcore.xrf.vco_n) "
+               "v(xcore.xrf.div3_p) v(xcore.xrf.div3_n) " + " ".join(f"v({name})" for name in steps)
+               + " " + " ".join(meter_vector(subckt, meter) for subckt, meter, _ in meters))
+    period = 8 / loop.F_REF
+    stop = STANDBY_REQUEST + (STANDBY_CYCLES_MAX + 1.1) * period
+    session = loop.Session(folder, "standby", (body, loop.kick("xcore.xrf.")), STANDBY_STEP, stop, vectors,
+                           first=loop.CORE_ATTEMPT)
+    try:
+        until = STANDBY_REQUEST + (SETTLE_FIRST + 1.05) * period
+        while True:
+            data = session.run_to(until)
+            t = data["time"]
+            clock = edges.crossings(t, data["v(clk_ref8)"], 0.5 * vdd)
+            clock = clock[clock > STANDBY_REQUEST]
+            if not len(clock):
+                raise BenchError("no clk_ref8 edge after the standby request")
+            entry = clock[0]
+            power = sum(-data[f"i(v{supply})"] * value for supply, value in supplies.items())
+            try:
+                means = measure.cycle_averages(t, power, clock)
+                first = measure.settled_start(means, SETTLED_CYCLES, CURRENT_TOLERANCE)
+                break
+            except ValueError as error:
+                if len(clock) - 1 >= STANDBY_CYCLES_MAX:
+                    raise BenchError(f"standby power after {len(clock) - 1} clk_ref8 cycles: {error}") from None
+                until += period
+    finally:
+        session.close()
+
+    for name, [(_, level)] in steps.items():
+        moved = edges.crossings(t, data[f"v({name})"], 0.5 * vdd, rising=bool(level))
+        if not len(moved) or not 0 < moved[0] - entry < EDGE_SLIP:
+            raise BenchError(f"{name} did not take its standby level on the clk_ref8 edge at {entry * 1e9:.3f} ns")
+    running = {}
+    before = (t > entry - RUNNING_WINDOW) & (t < entry)
+    for name, (positive, negative) in {"vco": ("vco_p", "vco_n"), "ilfd": ("div3_p", "div3_n")}.items():
+        signal = data[f"v(xcore.xrf.{positive})"] - data[f"v(xcore.xrf.{negative})"]
         try:
-            currents = {supply: -measure.settled_average(t, data[f"i(v{supply})"], clock[-3:],
-                                                         2, CURRENT_TOLERANCE)
-                        for supply in ("vdd", "vdd25")}
-        except ValueError as error:
-            if cycles >= STANDBY_CYCLES_MAX:
-                raise BenchError(f"standby current after {cycles} cycles: {error}") from None
-            cycles *= 2
-            continue
-        blocks = {}
-        for subckt, meter, supply in meters:
-            block = meter[len("vmeter_x"):-len(supply) - 1]
-            current = np.mean(measure.cycle_averages(t, data[meter_vector(subckt, meter)], clock[-3:]))
-            blocks[block] = blocks.get(block, 0.0) + current * (vdd if supply == "vdd" else vdd25)
-        return data, clock, currents, blocks, (clock[-3], clock[-1])
+            running[name] = float(np.mean(measure.swing(t[before], signal[before])[1]))
+        except ValueError:
+            raise BenchError(f"{name} not running in the {RUNNING_WINDOW * 1e9:.0f} ns before the standby") from None
+
+    window = clock[-SETTLED_CYCLES - 1:]
+    blocks = {}
+    for subckt, meter, supply in meters:
+        block = meter[len("vmeter_x"):-len(supply) - 1]
+        current = np.mean(measure.cycle_averages(t, data[meter_vector(subckt, meter)], window))
+        blocks[block] = blocks.get(block, 0.0) + current * supplies[supply]
+    currents = {supply: -float(np.mean(measure.cycle_averages(t, data[f"i(v{supply})"], window)))
+                for supply in supplies}
+    return {"clock": clock, "entry": entry, "window": (window[0], window[-1]), "currents": currents,
+            "blocks": blocks, "running": running, "settled_cycle": first + 1,
+            "spread": measure.spread(means[-SETTLED_CYCLES:]),
+            "vctrl": (float(np.interp(entry, t, data["v(vctrl)"])), float(data["v(vctrl)"][-1]))}
+
+
+def logic_run(folder, vdd):
+    """The logic's gate netlist on its own supply, from reset into a settled standby."""
+    try:
+        design = standby_logic.synthesise(folder)
+        library = Path(loop.env("PDK_ROOT")) / standby_logic.STDCELL_SPICE
+        if not library.is_file():
+            raise BenchError(f"{library} is missing")
+        body = standby_logic.deck(loop.env("SIGNOFF_HEADER"), design, library.read_text())
+    except standby_logic.LogicError as error:
+        raise BenchError(f"logic: {error}") from None
+    outputs = standby_logic.outputs_read()
+    vectors = "v(clk_ref8) i(vlogic) " + " ".join(f"v({name})" for name in outputs)
+    stop = standby_logic.edge_time(standby_logic.CYCLES_MAX + 1) + 0.05e-9
+    session = loop.Session(folder, "logic", (body, ""), standby_logic.STEP, stop, vectors)
+    try:
+        until = standby_logic.edge_time(standby_logic.CYCLES) + 0.05e-9
+        while True:
+            data = session.run_to(until)
+            t = data["time"]
+            clock = edges.crossings(t, data["v(clk_ref8)"], 0.5 * vdd)
+            try:
+                means = measure.cycle_averages(t, -data["i(vlogic)"] * vdd, clock)
+                first = measure.settled_start(means, standby_logic.SETTLED_CYCLES, standby_logic.TOLERANCE)
+                break
+            except ValueError as error:
+                if len(clock) >= standby_logic.CYCLES_MAX:
+                    raise BenchError(f"logic power after {len(clock)} clk_ref8 edges: {error}") from None
+                until += standby_logic.CHUNK * standby_logic.PERIOD
+    finally:
+        session.close()
+
+    # OUTPUTS IN STANDBY
+    end = clock[-1] - 0.25 * standby_logic.PERIOD
+    high = {name: bool(np.interp(end, t, data[f"v({name})"]) > 0.5 * vdd) for name in outputs}
+    status = sum(high[f"cfg_rdata{index}"] << index for index in range(8))
+    if status != standby_logic.STATUS_STANDBY:
+        raise BenchError(f"logic status reads {status:#04x} at the end, standby is "
+                         f"{standby_logic.STATUS_STANDBY:#04x}")
+    raised = [name for name in standby_logic.ENABLES if high[name]]
+    if raised:
+        raise BenchError("logic enables high in standby: " + ", ".join(raised))
+    cycles = standby_logic.SETTLED_CYCLES
+    return {"power": float(np.mean(means[-cycles:])), "window": (clock[-cycles - 1], clock[-1]),
+            "settled_edge": first + 1, "edges": len(clock), "spread": measure.spread(means[-cycles:])}
 
 
 def enable_steps(schedule, clock):
@@ -392,28 +499,52 @@ def main(argv=None):
         loop.write_spiceinit(folder)
 
         # STANDBY LEVELS FROM THE RTL
-        levels, changes = run_logic(folder, preset)
+        locked, levels, changes = run_logic(folder, preset)
+        check_levels(locked, preset, "lock")
         check_levels(levels, preset)
         schedule, wait = measure.wake_schedule(changes)
         print(f"standby_enables = {sum(levels[name] for name in ENABLES)}")
+        print(f"locked_enables = {sum(locked[name] for name in ENABLES)}")
         print(f"wake_wait_cycles = {wait}")
 
-        # STANDBY POWER
-        data, clock, currents, blocks, window = standby_run(folder, levels, VCTRL_HELD[corner], vdd, vdd25)
-        print(f"standby_window_start_ns = {window[0] * 1e9:.2f}")
-        print(f"standby_window_end_ns = {window[1] * 1e9:.2f}")
+        # ANALOG STANDBY POWER
+        before = cpu_seconds()
+        analog = standby_run(folder, locked, levels, VCTRL_HELD[corner], vdd, vdd25)
+        currents, blocks = analog["currents"], analog["blocks"]
+        analog_power = vdd * currents["vdd"] + vdd25 * currents["vdd25"]
+        print(f"standby_entry_ns = {analog['entry'] * 1e9:.2f}")
+        print(f"running_vco_swing_v = {analog['running']['vco']:.4f}")
+        print(f"running_ilfd_swing_v = {analog['running']['ilfd']:.4f}")
+        print(f"vctrl_entry_v = {analog['vctrl'][0]:.4f}")
+        print(f"vctrl_end_v = {analog['vctrl'][1]:.4f}")
+        print(f"standby_settled_cycle = {analog['settled_cycle']}")
+        print(f"standby_window_start_ns = {analog['window'][0] * 1e9:.2f}")
+        print(f"standby_window_end_ns = {analog['window'][1] * 1e9:.2f}")
+        print(f"standby_spread_pct = {analog['spread'] * 100:.3f}")
         print(f"vdd_mw = {vdd * currents['vdd'] * 1e3:.4f}")
         print(f"vdd25_mw = {vdd25 * currents['vdd25'] * 1e3:.4f}")
-        print(f"power_mw = {(vdd * currents['vdd'] + vdd25 * currents['vdd25']) * 1e3:.4f}")
         for block, power in blocks.items():
             print(f"{block}_mw = {power * 1e3:.4f}")
-        print(f"unmetered_mw = {(vdd * currents['vdd'] + vdd25 * currents['vdd25'] - sum(blocks.values())) * 1e3:.4f}")
-        print(f"standby_cpu_s = {cpu_seconds():.0f}")
+        print(f"unmetered_mw = {(analog_power - sum(blocks.values())) * 1e3:.4f}")
+        print(f"analog_mw = {analog_power * 1e3:.4f}")
+        print(f"standby_cpu_s = {cpu_seconds() - before:.0f}")
+
+        # LOGIC STANDBY POWER
+        before = cpu_seconds()
+        logic = logic_run(folder, vdd)
+        print(f"logic_settled_edge = {logic['settled_edge']}")
+        print(f"logic_edges = {logic['edges']}")
+        print(f"logic_window_start_ns = {logic['window'][0] * 1e9:.2f}")
+        print(f"logic_window_end_ns = {logic['window'][1] * 1e9:.2f}")
+        print(f"logic_spread_pct = {logic['spread'] * 100:.3f}")
+        print(f"logic_mw = {logic['power'] * 1e3:.4f}")
+        print(f"logic_cpu_s = {cpu_seconds() - before:.0f}")
+        print(f"power_mw = {(analog_power + logic['power']) * 1e3:.4f}")
 
         # WAKE AT TT
         if corner == "tt" and not arguments.no_wake:
             short = measure.shorten(schedule, wait, arguments.wait)
-            wake = wake_run(folder, levels, short, clock, VCTRL_HELD[corner], vdd)
+            wake = wake_run(folder, levels, short, analog["clock"], VCTRL_HELD[corner], vdd)
             figures, problems = wake_figures(wake, vdd)
             for name, value in figures.items():
                 print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
@@ -422,7 +553,7 @@ def main(argv=None):
             # and fails, while the standby power of the same run still counts.
             for problem in problems:
                 print(f"wake not measured: {problem}")
-    except BenchError as error:
+    except (BenchError, loop.BenchError) as error:
         sys.exit(f"standby bench: {error}")
     print(f"cpu_s = {cpu_seconds():.0f}")
 

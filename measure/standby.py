@@ -38,6 +38,23 @@ def read_icarus(text):
     return levels, changes
 
 
+def read_locked(text):
+    """Output levels in lock, from the standby testbench's log."""
+    levels = {}
+    for line in text.splitlines():
+        if line.startswith("locked ") and not line.startswith("locked after "):
+            found = re.fullmatch(r"locked (\w+) = (\d+)\s*", line)
+            if not found:
+                raise ValueError(f"garbled line: {line!r}")
+            if found.group(1) in levels:
+                raise ValueError(f"{found.group(1)} printed twice in lock")
+            levels[found.group(1)] = int(found.group(2))
+    missing = [name for name in OUTPUTS if name not in levels]
+    if missing:
+        raise ValueError("no locked level of " + ", ".join(missing))
+    return levels
+
+
 def wake_schedule(changes):
     """Each change as (name, value, cycle) with cycles counted from the tails' enable,
     and the wait in clk_ref8 cycles from there to the next change."""
@@ -89,6 +106,25 @@ def settled_average(t, current, edges, cycles=2, tolerance=0.01):
     if abs(last - before) > tolerance * max(abs(last), abs(before)):
         raise ValueError(f"supply current still moves: {before:.4e} then {last:.4e} A")
     return float(np.mean(means[-cycles:]))
+
+
+def settled_start(means, cycles=2, tolerance=0.01):
+    """Index of the first cycle from which every cycle mean lies within
+    `tolerance` of the mean of the last `cycles`, which must all do so."""
+    means = np.asarray(means, dtype=float)
+    if len(means) < cycles or cycles < 2:
+        raise ValueError(f"{len(means)} whole clock cycles, need {max(cycles, 2)}")
+    final = np.mean(means[-cycles:])
+    outside = np.nonzero(np.abs(means - final) > tolerance * abs(final))[0]
+    if len(outside) and outside[-1] >= len(means) - cycles:
+        raise ValueError(f"cycle means still move: {', '.join(f'{value:.4e}' for value in means[-cycles:])}")
+    return int(outside[-1] + 1) if len(outside) else 0
+
+
+def spread(means):
+    """Largest difference between cycle means as a share of their mean."""
+    means = np.asarray(means, dtype=float)
+    return float((np.max(means) - np.min(means)) / abs(np.mean(means)))
 
 
 # SWING AND FREQUENCY

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from benches import standby_logic  # noqa: E402
 from measure import standby  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -29,6 +31,21 @@ def test_levels_and_wake_from_log():
 def test_bad_logs_fail(name):
     with pytest.raises(ValueError):
         standby.read_icarus(log(name))
+
+
+def test_locked_levels_from_log():
+    locked = standby.read_locked(log("good"))
+    assert locked["band"] == 5 and locked["ilfd_tail"] == 1
+    assert all(locked[name] == 1 for name in ("vco_en", "ilfd_en", "buf_en", "div_en", "cp_en"))
+    assert locked["vctrl_preset"] == 0
+
+
+def test_locked_levels_missing_fail():
+    text = "\n".join(line for line in log("good").splitlines() if not line.startswith("locked cp_en"))
+    with pytest.raises(ValueError):
+        standby.read_locked(text)
+    with pytest.raises(ValueError):
+        standby.read_locked(log("good").replace("locked icp = 2", "locked icp = two"))
 
 
 def test_schedule_from_tails():
@@ -76,6 +93,25 @@ def test_settled_average_and_drift():
     for ramp in (1e5, -1e5):
         with pytest.raises(ValueError):
             standby.settled_average(t, 1e-3 + ramp * t, edges)
+
+
+def test_settled_start_of_a_decay():
+    # 1 mW plus 1 mW decaying by half each cycle: within 1% from cycle 7 on
+    means = 1e-3 + 1e-3 * 0.5 ** np.arange(12)
+    assert standby.settled_start(means, 2, 0.01) == 7
+    assert standby.settled_start(np.full(4, 2e-3), 2, 0.01) == 0
+
+
+def test_settled_start_still_moving_fails():
+    means = 1e-3 + 1e-3 * 0.5 ** np.arange(6)
+    with pytest.raises(ValueError):
+        standby.settled_start(means, 2, 0.01)
+    with pytest.raises(ValueError):
+        standby.settled_start([1e-3], 2, 0.01)
+
+
+def test_spread():
+    assert standby.spread([0.99e-3, 1.01e-3]) == pytest.approx(0.02)
 
 
 def test_edges_outside_record_fail():
@@ -145,3 +181,67 @@ def test_edge_counts_of_a_divided_clock():
     assert np.allclose(counts, 24)
     with pytest.raises(ValueError):
         standby.edge_counts(fast, slow[:1])
+
+
+# LOGIC GATE NETLIST
+def gate_case():
+    design = json.loads((CASES / "standby_gates.json").read_text())
+    pins = standby_logic.cell_pins((CASES / "standby_cells.spice").read_text())
+    return design, pins
+
+
+def test_rtl_files_from_the_flow():
+    files = standby_logic.rtl_files(CASES / "standby_config.mk")
+    assert [path.name for path in files] == ["vielock_gate.sv", "vielock_ctrl.sv"]
+    assert all(path.parent == ROOT / "rtl" for path in files)
+
+
+def test_rtl_files_unread_fail():
+    with pytest.raises(standby_logic.LogicError):
+        standby_logic.rtl_files(CASES / "standby_config_unread.mk")
+
+
+def test_gate_netlist_pin_order():
+    design, pins = gate_case()
+    text, ports = standby_logic.gate_netlist(design, pins)
+    assert ports == ["clk_ref8", "code0", "code1", "vco_en", "buf_en", "lock_clr"]
+    lines = text.splitlines()
+    assert lines[0] == ".subckt vielock_ctrl clk_ref8 code0 code1 vco_en buf_en lock_clr vdd vss"
+    cells = {line.split()[-1]: line.split()[1:-1] for line in lines if line.startswith("x")}
+    assert cells["sg13g2_dfrbpq_1"] == ["vco_en", "clk_ref8", "n7", "n8", "vdd", "vss"]
+    assert cells["sg13g2_and2_1"] == ["lock_clr", "clk_ref8", "code0", "vdd", "vss"]
+    assert cells["sg13g2_nand2_1"] == ["n7", "code1", "vdd", "vdd", "vss"]
+    assert "vjoin_buf_en buf_en vco_en 0" in lines
+    assert lines[-1] == ".ends vielock_ctrl"
+
+
+@pytest.mark.parametrize("fault", ["unknown_cell", "missing_pin", "extra_pin", "undriven"])
+def test_gate_netlist_faults_fail(fault):
+    design, pins = gate_case()
+    cells = design["modules"]["vielock_ctrl"]["cells"]
+    if fault == "unknown_cell":
+        cells["gate"]["type"] = "sg13g2_and9_1"
+    elif fault == "missing_pin":
+        del cells["gate"]["connections"]["B"]
+    elif fault == "extra_pin":
+        cells["gate"]["connections"]["C"] = [3]
+    else:
+        cells["gate"]["connections"]["B"] = "x"
+    with pytest.raises(standby_logic.LogicError):
+        standby_logic.gate_netlist(design, pins)
+
+
+def test_stimulus_drives_inputs_and_loads_outputs():
+    ports = (["clk_ref8", "rst_n", "standby", "cfg_write", "peak_hi", "phase_bad", "locked", "lock_clr"]
+             + [f"cfg_addr{index}" for index in range(4)] + [f"cfg_wdata{index}" for index in range(8)]
+             + [f"fbcount{index}" for index in range(3)])
+    text = standby_logic.stimulus(ports)
+    assert "xload_locked load_locked locked vdd_load 0 sg13g2_inv_1" in text
+    assert "xload_rst_n" not in text
+    # the write lands before edge 3 and is gone before edge 4
+    write = next(line for line in text.splitlines() if line.startswith("vcfg_write "))
+    times = [float(value) for value in write.split("(")[1].split()[2::2]]
+    assert standby_logic.edge_time(2) < times[0] < standby_logic.edge_time(3) - 0.5 * standby_logic.PERIOD
+    assert standby_logic.edge_time(3) < times[-1] < standby_logic.edge_time(4)
+    with pytest.raises(standby_logic.LogicError):
+        standby_logic.stimulus(ports[1:])

@@ -1,0 +1,249 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "vielock_ctrl"
+PLATFORM = "ihp-sg13g2"
+LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+TIE_CELLS = "-hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO"
+# The flow's own list, which also keeps the clock gate out of abc's choice.
+DONT_USE = ("sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2")
+CLOCK_GATES = 4
+LOAD_CELL = "sg13g2_inv_1"
+
+# STIMULUS
+# Cycle k is the k-th rising clk_ref8 edge, counted from 1. The reset
+# synchroniser lets the registers go at edge 2, the start request written at
+# edge 3 puts the sequencer into trim at edge 4 with the shortest timer of any
+# state (TRIM_CYCLES), and the standby pin, synchronised over edges 3 and 4,
+# takes it into standby at edge 5. The sequencer's clock stops once that timer
+# has run out.
+PERIOD = 12.8e-9
+FIRST_EDGE = 2e-9
+EDGE = 50e-12
+RESET_RELEASE = 1e-9
+WRITE_EDGE = 3
+CTRL_WRITE = 0x15            # enable, start, relock, automatic codes
+STATUS_ADDRESS = 4
+STATUS_STANDBY = 0x20        # phase 0 (idle), codes invalid, no failure, not locked
+CYCLES = 32                  # edges run before the first settling test
+CHUNK = 4                    # edges added while the current still moves
+CYCLES_MAX = 48
+SETTLED_CYCLES = 3           # whole cycles averaged
+TOLERANCE = 0.01             # of their mean, for every cycle averaged
+STEP = 50e-12
+
+OUTPUT_WIDTHS = {"band": 4, "ilfd_bank": 4, "ilfd_tail": 6, "icp": 2}
+ENABLES = ("vco_en", "ilfd_en", "buf_en", "div_en", "count_en", "cp_en", "vctrl_preset")
+
+
+class LogicError(Exception):
+    pass
+
+
+# RTL AND SYNTHESIS
+def rtl_files(config=ROOT / "flow/config.mk"):
+    """The logic's sources, from the flow's VERILOG_FILES."""
+    text = re.sub(r"\\\n", " ", Path(config).read_text())
+    found = re.search(r"^(?:export\s+)?VERILOG_FILES\s*[:?]?=\s*(.*)$", text, re.M)
+    if not found:
+        raise LogicError(f"no VERILOG_FILES in {config}")
+    files = []
+    for word in found.group(1).split():
+        path = word.replace("$(RTL)", str(ROOT / "rtl"))
+        if "$" in path or not path.endswith((".sv", ".v")):
+            raise LogicError(f"cannot read {word!r} in VERILOG_FILES")
+        files.append(Path(path))
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise LogicError("missing RTL: " + ", ".join(missing))
+    return files
+
+
+def liberty():
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise LogicError("FLOW_HOME is not set")
+    path = Path(home) / "platforms" / PLATFORM / "lib" / LIBERTY
+    if not path.is_file():
+        raise LogicError(f"{path} is missing")
+    return path
+
+
+def synthesise(folder):
+    """The logic mapped on the kit's cells, as Yosys's JSON netlist."""
+    if shutil.which("yosys") is None:
+        raise LogicError("yosys is not on the PATH")
+    lib = liberty()
+    dont_use = " ".join(f"-dont_use {cell}" for cell in DONT_USE)
+    output = folder / "logic.json"
+    script = "; ".join([
+        f"read_liberty -lib {lib}",
+        "read_slang -D SYNTHESIS " + " ".join(str(path) for path in rtl_files()),
+        f"synth -top {TOP} -flatten",
+        "select -assert-none t:$_DLATCH*",
+        f"select -assert-count {CLOCK_GATES} t:sg13g2_lgcp_1",
+        f"dfflibmap -liberty {lib} -dont_use sg13g2_dfrbp_2",
+        f"abc -liberty {lib} {dont_use}",
+        f"hilomap -singleton {TIE_CELLS}",
+        "opt_clean -purge",
+        "stat",
+        f"write_json {output}",
+    ])
+    output.unlink(missing_ok=True)
+    run = subprocess.run(["yosys", "-q", "-l", str(folder / "logic_synth.log"), "-p", script],
+                         capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
+    if run.returncode != 0 or not output.is_file():
+        raise LogicError("yosys failed, see logic_synth.log: " + (run.stderr or run.stdout)[-1000:])
+    return json.loads(output.read_text())
+
+
+# GATE NETLIST AS SPICE
+def cell_pins(text):
+    """Pin order of each .subckt in a SPICE library."""
+    pins = {}
+    for found in re.finditer(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I):
+        pins[found.group(1)] = found.group(2).split()
+    return pins
+
+
+def port_nodes(name, bits):
+    return [name] if len(bits) == 1 else [f"{name}{index}" for index in range(len(bits))]
+
+
+def gate_netlist(design, pins, top=TOP):
+    """The top module of a Yosys JSON netlist as a .subckt of kit cells, with
+    its ports, then vdd and vss, and bus ports split into name0, name1 and so on."""
+    module = design["modules"].get(top)
+    if module is None:
+        raise LogicError(f"no module {top} in the netlist")
+    nodes = {}
+    ports = []
+    for name, port in module["ports"].items():
+        for node, bit in zip(port_nodes(name, port["bits"]), port["bits"]):
+            if not isinstance(bit, int):
+                raise LogicError(f"port {name} is tied to {bit!r}")
+            if bit in nodes:
+                # Two ports on one net, joined by a zero-volt source below.
+                continue
+            nodes[bit] = node
+        ports += port_nodes(name, port["bits"])
+
+    def node(bit):
+        if bit == "0":
+            return "vss"
+        if bit == "1":
+            return "vdd"
+        if not isinstance(bit, int):
+            raise LogicError(f"undriven bit {bit!r} in the netlist")
+        return nodes.get(bit, f"n{bit}")
+
+    lines = [f".subckt {top} " + " ".join(ports) + " vdd vss"]
+    for name, port in module["ports"].items():
+        for alias, bit in zip(port_nodes(name, port["bits"]), port["bits"]):
+            if nodes[bit] != alias:
+                lines.append(f"vjoin_{alias} {alias} {nodes[bit]} 0")
+    for index, (name, cell) in enumerate(sorted(module["cells"].items())):
+        kind = cell["type"]
+        if kind not in pins:
+            raise LogicError(f"{kind} is not a kit cell with a SPICE model")
+        connections = {pin: bits for pin, bits in cell["connections"].items()}
+        wide = [pin for pin, bits in connections.items() if len(bits) != 1]
+        if wide:
+            raise LogicError(f"{kind} has multi-bit pins {wide}")
+        nets = []
+        for pin in pins[kind]:
+            if pin == "VDD":
+                nets.append("vdd")
+            elif pin == "VSS":
+                nets.append("vss")
+            elif pin in connections:
+                nets.append(node(connections.pop(pin)[0]))
+            else:
+                raise LogicError(f"{name}: pin {pin} of {kind} is not connected")
+        if connections:
+            raise LogicError(f"{name}: {kind} has no pin {sorted(connections)} in its SPICE model")
+        lines.append(f"x{index} " + " ".join(nets) + f" {kind}")
+    lines.append(f".ends {top}")
+    return "\n".join(lines) + "\n", ports
+
+
+def library_cells(text, names):
+    blocks = []
+    for cell in sorted(set(names)):
+        found = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S)
+        if not found:
+            raise LogicError(f"no {cell} in the kit's standard cells")
+        blocks.append(found.group(0))
+    return "\n".join(blocks) + "\n"
+
+
+# DECK
+def edge_time(cycle):
+    return FIRST_EDGE + (cycle - 1) * PERIOD
+
+
+def step_source(name, node, level0, changes):
+    """A PWL from level0 (in units of vdd) with each change as (time, level)."""
+    points = [f"0 {{vdd*{level0}}}"]
+    level = level0
+    for time, new in changes:
+        points.append(f"{time:.6e} {{vdd*{level}}} {time + EDGE:.6e} {{vdd*{new}}}")
+        level = new
+    return f"v{name} {node} 0 pwl({' '.join(points)})"
+
+
+def stimulus(ports):
+    """Sources on every input and a kit load on every output, with the logic
+    alone on vdd_logic."""
+    write_at = edge_time(WRITE_EDGE - 1) + 0.25 * PERIOD
+    write_end = edge_time(WRITE_EDGE) + 0.25 * PERIOD
+    lines = [
+        "vlogic vdd_logic 0 {vdd}",
+        "vload vdd_load 0 {vdd}",
+        f"vclk clk_ref8 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
+        f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+        step_source("rst_n", "rst_n", 0, [(RESET_RELEASE, 1)]),
+        step_source("standby", "standby", 0, [(write_at, 1)]),
+        step_source("cfg_write", "cfg_write", 0, [(write_at, 1), (write_end, 0)]),
+    ]
+    for index in range(4):
+        bit = (STATUS_ADDRESS >> index) & 1
+        lines.append(step_source(f"cfg_addr{index}", f"cfg_addr{index}", 0,
+                                 [(write_end, bit)] if bit else []))
+    for index in range(8):
+        lines.append(f"vcfg_wdata{index} cfg_wdata{index} 0 {{vdd*{(CTRL_WRITE >> index) & 1}}}")
+    for name in ("peak_hi", "phase_bad", "fbcount0", "fbcount1", "fbcount2"):
+        lines.append(f"v{name} {name} 0 0")
+    inputs = {"clk_ref8", "rst_n", "standby", "cfg_write", "peak_hi", "phase_bad"}
+    inputs |= {f"cfg_addr{index}" for index in range(4)} | {f"cfg_wdata{index}" for index in range(8)}
+    inputs |= {f"fbcount{index}" for index in range(3)}
+    if not inputs <= set(ports):
+        raise LogicError("the logic lacks inputs " + ", ".join(sorted(inputs - set(ports))))
+    for port in ports:
+        if port not in inputs:
+            lines.append(f"xload_{port} load_{port} {port} vdd_load 0 {LOAD_CELL}")
+    lines.append(f"xlogic {' '.join(ports)} vdd_logic 0 {TOP}")
+    return "\n".join(lines) + "\n"
+
+
+def outputs_read():
+    names = [f"cfg_rdata{index}" for index in range(8)] + list(ENABLES)
+    names += [f"{name}{index}" for name, width in OUTPUT_WIDTHS.items() for index in range(width)]
+    return names + ["lock_clr", "locked"]
+
+
+def deck(header, design, kit_text):
+    pins = cell_pins(kit_text)
+    subckt, ports = gate_netlist(design, pins)
+    used = set(re.findall(r" (sg13g2_\w+)$", subckt, re.M)) | {LOAD_CELL}
+    return f"""* vielock logic in standby, gate netlist on the kit's cells
+.include {header}
+{library_cells(kit_text, used)}
+{subckt}
+{stimulus(ports)}"""

@@ -1,0 +1,1 @@
+export VERILOG_FILES = $(RTL)/vielock_gate.sv $(EXTRA_FILES)
