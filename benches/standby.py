@@ -300,35 +300,36 @@ def standby_run(folder, locked, levels, vctrl, vdd, vdd25):
 
 
 def logic_run(folder, vdd):
-    """The logic's gate netlist on its own supply, from reset into a settled standby."""
+    """The logic's gate netlist on its own supply, started in its settled standby."""
     try:
         design = standby_logic.synthesise(folder)
+        states = standby_logic.standby_state(folder, design)
         library = Path(loop.env("PDK_ROOT")) / standby_logic.STDCELL_SPICE
         if not library.is_file():
             raise BenchError(f"{library} is missing")
-        body = standby_logic.deck(loop.env("SIGNOFF_HEADER"), design, library.read_text())
+        kit = library.read_text()
+        body = standby_logic.deck(loop.env("SIGNOFF_HEADER"), design, kit)
+        initial = standby_logic.initial_state(design, states, vdd, kit)
     except standby_logic.LogicError as error:
         raise BenchError(f"logic: {error}") from None
     outputs = standby_logic.outputs_read()
     vectors = "v(clk_ref8) i(vlogic) " + " ".join(f"v({name})" for name in outputs)
-    stop = standby_logic.edge_time(standby_logic.CYCLES_MAX + 1) + 0.05e-9
-    session = loop.Session(folder, "logic", (body, ""), standby_logic.STEP, stop, vectors)
+    stop = standby_logic.edge_time(standby_logic.CYCLES + 1) + 0.05e-9
+    analysis = loop.tran_control(standby_logic.STEP, stop, vectors, "logic.txt").replace(
+        f"0 {standby_logic.STEP:.4e}\n", f"0 {standby_logic.MAX_STEP:.4e}\n")
+    (folder / "logic.sp").write_text(body + initial + analysis)
+    (folder / "logic.txt").unlink(missing_ok=True)
+    loop.ngspice(folder, "logic")
+    data = edges.read_wrdata(folder / "logic.txt")
+    t = data["time"]
+    if t[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"logic run stopped at {t[-1] * 1e9:.2f} ns")
+    clock = edges.crossings(t, data["v(clk_ref8)"], 0.5 * vdd)
+    means = measure.cycle_averages(t, -data["i(vlogic)"] * vdd, clock)
     try:
-        until = standby_logic.edge_time(standby_logic.CYCLES) + 0.05e-9
-        while True:
-            data = session.run_to(until)
-            t = data["time"]
-            clock = edges.crossings(t, data["v(clk_ref8)"], 0.5 * vdd)
-            try:
-                means = measure.cycle_averages(t, -data["i(vlogic)"] * vdd, clock)
-                first = measure.settled_start(means, standby_logic.SETTLED_CYCLES, standby_logic.TOLERANCE)
-                break
-            except ValueError as error:
-                if len(clock) >= standby_logic.CYCLES_MAX:
-                    raise BenchError(f"logic power after {len(clock)} clk_ref8 edges: {error}") from None
-                until += standby_logic.CHUNK * standby_logic.PERIOD
-    finally:
-        session.close()
+        first = measure.settled_start(means, standby_logic.SETTLED_CYCLES, standby_logic.TOLERANCE)
+    except ValueError as error:
+        raise BenchError(f"logic power after {len(means)} clk_ref8 cycles: {error}") from None
 
     # OUTPUTS IN STANDBY
     end = clock[-1] - 0.25 * standby_logic.PERIOD
@@ -342,7 +343,8 @@ def logic_run(folder, vdd):
         raise BenchError("logic enables high in standby: " + ", ".join(raised))
     cycles = standby_logic.SETTLED_CYCLES
     return {"power": float(np.mean(means[-cycles:])), "window": (clock[-cycles - 1], clock[-1]),
-            "settled_edge": first + 1, "edges": len(clock), "spread": measure.spread(means[-cycles:])}
+            "settled_cycle": first + 1, "cycles": len(means), "spread": measure.spread(means[-cycles:]),
+            "flops": len(states), "flops_high": sum(states.values())}
 
 
 def enable_steps(schedule, clock):
@@ -532,8 +534,10 @@ def main(argv=None):
         # LOGIC STANDBY POWER
         before = cpu_seconds()
         logic = logic_run(folder, vdd)
-        print(f"logic_settled_edge = {logic['settled_edge']}")
-        print(f"logic_edges = {logic['edges']}")
+        print(f"logic_flops = {logic['flops']}")
+        print(f"logic_flops_high = {logic['flops_high']}")
+        print(f"logic_cycles = {logic['cycles']}")
+        print(f"logic_settled_cycle = {logic['settled_cycle']}")
         print(f"logic_window_start_ns = {logic['window'][0] * 1e9:.2f}")
         print(f"logic_window_end_ns = {logic['window'][1] * 1e9:.2f}")
         print(f"logic_spread_pct = {logic['spread'] * 100:.3f}")

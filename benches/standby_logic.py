@@ -17,12 +17,13 @@ CLOCK_GATES = 4
 LOAD_CELL = "sg13g2_inv_1"
 
 # STIMULUS
-# Cycle k is the k-th rising clk_ref8 edge, counted from 1. The reset
+# Edge k is the k-th rising clk_ref8 edge, counted from 1. The reset
 # synchroniser lets the registers go at edge 2, the start request written at
 # edge 3 puts the sequencer into trim at edge 4 with the shortest timer of any
 # state (TRIM_CYCLES), and the standby pin, synchronised over edges 3 and 4,
 # takes it into standby at edge 5. The sequencer's clock stops once that timer
-# has run out.
+# has run out, near edge 28. These edges run on the netlist's function in
+# Icarus, and the transistor run starts from the flop states after them.
 PERIOD = 12.8e-9
 FIRST_EDGE = 2e-9
 EDGE = 50e-12
@@ -31,12 +32,16 @@ WRITE_EDGE = 3
 CTRL_WRITE = 0x15            # enable, start, relock, automatic codes
 STATUS_ADDRESS = 4
 STATUS_STANDBY = 0x20        # phase 0 (idle), codes invalid, no failure, not locked
-CYCLES = 32                  # edges run before the first settling test
-CHUNK = 4                    # edges added while the current still moves
-CYCLES_MAX = 48
-SETTLED_CYCLES = 3           # whole cycles averaged
-TOLERANCE = 0.01             # of their mean, for every cycle averaged
-STEP = 50e-12
+PRE_EDGES = 36               # in Icarus, into the settled standby
+CHECK_CYCLES = 4             # last cycles in Icarus in which no gated clock may move
+GATED_CLOCKS = ("sequencer_clock", "register_clock", "output_clock", "counter.count_clock")
+
+# TRANSISTOR RUN
+CYCLES = 4                   # whole cycles run
+SETTLED_CYCLES = 2           # averaged, each within TOLERANCE of their mean
+TOLERANCE = 0.01
+STEP = 100e-12
+MAX_STEP = 1.6e-9            # between edges, where nothing moves
 
 OUTPUT_WIDTHS = {"band": 4, "ilfd_bank": 4, "ilfd_tail": 6, "icp": 2}
 ENABLES = ("vco_en", "ilfd_en", "buf_en", "div_en", "count_en", "cp_en", "vctrl_preset")
@@ -92,8 +97,10 @@ def synthesise(folder):
         f"abc -liberty {lib} {dont_use}",
         f"hilomap -singleton {TIE_CELLS}",
         "opt_clean -purge",
+        "rename -enumerate",
         "stat",
         f"write_json {output}",
+        f"write_verilog -noattr {folder / 'logic.v'}",
     ])
     output.unlink(missing_ok=True)
     run = subprocess.run(["yosys", "-q", "-l", str(folder / "logic_synth.log"), "-p", script],
@@ -101,6 +108,186 @@ def synthesise(folder):
     if run.returncode != 0 or not output.is_file():
         raise LogicError("yosys failed, see logic_synth.log: " + (run.stderr or run.stdout)[-1000:])
     return json.loads(output.read_text())
+
+
+# FUNCTION IN ICARUS
+# Icarus cannot read the kit's own Verilog models, so the cells' functions come
+# from the Liberty through Yosys. The clock gate is a latch with an AND, as its
+# Liberty and the RTL's model describe it.
+CLOCK_GATE_MODEL = """module sg13g2_lgcp_1 (GCLK, CLK, GATE);
+  output GCLK;
+  input CLK, GATE;
+  reg held;
+  always @(CLK or GATE)
+    if (!CLK)
+      held <= GATE;
+  assign GCLK = CLK & held;
+endmodule
+"""
+
+
+def functional_cells(folder):
+    output = folder / "logic_cells.v"
+    run = subprocess.run(["yosys", "-q", "-p", f"read_liberty -ignore_miss_func {liberty()}; "
+                          f"write_verilog -noattr {output}"], capture_output=True, text=True)
+    if run.returncode != 0 or not output.is_file():
+        raise LogicError("yosys could not write the cells' functions: " + run.stderr[-500:])
+    text = re.sub(r"^module sg13g2_lgcp_1\b.*?^endmodule\s*$", "", output.read_text(), flags=re.M | re.S)
+    output.write_text(text + CLOCK_GATE_MODEL)
+    return output
+
+
+def picoseconds(time):
+    return int(round(time * 1e12))
+
+
+def testbench(design, top=TOP):
+    """Icarus testbench that drives the netlist as the transistor stimulus does
+    up to PRE_EDGES and dumps its last CHECK_CYCLES cycles."""
+    ports = design["modules"][top]["ports"]
+    lines = ["`timescale 1ps/1ps", "module logic_standby_tb;"]
+    for name, port in ports.items():
+        width = len(port["bits"])
+        kind = "reg" if port["direction"] == "input" else "wire"
+        lines.append(f"  {kind} {f'[{width - 1}:0] ' if width > 1 else ''}{name};")
+    lines.append(f"  {top} dut (" + ", ".join(f".{name}({name})" for name in ports) + ");")
+    write_at = edge_time(WRITE_EDGE - 1) + 0.25 * PERIOD
+    write_end = edge_time(WRITE_EDGE) + 0.25 * PERIOD
+    events = sorted([(RESET_RELEASE, "rst_n = 1;"), (write_at, "standby = 1; cfg_write = 1;"),
+                     (write_end, f"cfg_write = 0; cfg_addr = {STATUS_ADDRESS};")])
+    lines += ["  initial begin",
+              "    clk_ref8 = 0; rst_n = 0; standby = 0; cfg_write = 0; cfg_addr = 0;",
+              f"    cfg_wdata = {CTRL_WRITE}; peak_hi = 0; phase_bad = 0; fbcount = 0;"]
+    now = 0
+    for time, action in events:
+        lines.append(f"    #{picoseconds(time) - now} {action}")
+        now = picoseconds(time)
+    lines += ["  end",
+              "  initial begin",
+              f"    #{picoseconds(FIRST_EDGE)};",
+              f"    forever begin clk_ref8 = 1; #{picoseconds(PERIOD / 2)}; clk_ref8 = 0; "
+              f"#{picoseconds(PERIOD / 2)}; end",
+              "  end",
+              "  initial begin",
+              f"    #{picoseconds(edge_time(PRE_EDGES - CHECK_CYCLES) + 0.5 * PERIOD)};",
+              '    $dumpfile("logic_standby.vcd");',
+              "    $dumpvars(0, dut);",
+              f"    #{picoseconds(CHECK_CYCLES * PERIOD)};",
+              "    $dumpall;",
+              "    $finish;",
+              "  end",
+              "endmodule", ""]
+    return "\n".join(lines)
+
+
+def read_vcd(text):
+    """Each variable as (scope, name) with its values over the dump, as a list
+    of (time, value) strings."""
+    codes, values, scope = {}, {}, []
+    time = 0
+    body = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if not body:
+            if words[0] == "$scope":
+                scope.append(words[2].lstrip("\\"))
+            elif words[0] == "$upscope":
+                scope.pop()
+            elif words[0] == "$var":
+                key = (".".join(scope), words[4].lstrip("\\"))
+                codes.setdefault(words[3], []).append(key)
+                values[key] = []
+            elif words[0] == "$enddefinitions":
+                body = True
+            continue
+        if words[0].startswith("#"):
+            time = int(words[0][1:])
+        elif words[0][0] in "01xz" and not words[0].startswith("$"):
+            for key in codes.get(words[0][1:], []):
+                values[key].append((time, words[0][0]))
+        elif words[0][0] == "b" and len(words) == 2:
+            for key in codes.get(words[1], []):
+                values[key].append((time, words[0][1:]))
+    if not body:
+        raise LogicError("the dump has no definitions")
+    return values
+
+
+def flop_states(design, values, top=TOP):
+    """Stored bit of every flop at the end of the dump, by cell name."""
+    states = {}
+    for name, cell in design["modules"][top]["cells"].items():
+        if not cell["type"].startswith("sg13g2_dfrbp"):
+            continue
+        found = [history for (scope, variable), history in values.items()
+                 if scope.split(".")[-1] == name and variable == "IQ"]
+        if len(found) != 1 or not found[0]:
+            raise LogicError(f"no stored state of flop {name} in the dump")
+        last = found[0][-1][1]
+        if last not in "01":
+            raise LogicError(f"flop {name} holds {last!r}")
+        states[name] = int(last)
+    return states
+
+
+def moving_clocks(values):
+    """Gated clocks of the logic that change inside the dump."""
+    moving = []
+    for (scope, variable), history in values.items():
+        if scope.count(".") == 1 and variable in GATED_CLOCKS and len({value for _, value in history}) > 1:
+            moving.append(variable)
+    return sorted(moving)
+
+
+def standby_state(folder, design):
+    """Flop states in the settled standby, from Icarus."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise LogicError(f"{tool} is not on the PATH")
+    cells = functional_cells(folder)
+    (folder / "logic_standby_tb.v").write_text(testbench(design))
+    image = folder / "logic_standby.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(folder / "logic.v"), str(cells),
+                               str(folder / "logic_standby_tb.v")], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise LogicError("iverilog failed on the gate netlist: " + compiled.stderr[-1000:])
+    dump = folder / "logic_standby.vcd"
+    dump.unlink(missing_ok=True)
+    run = subprocess.run(["vvp", "-n", image.name], cwd=folder, capture_output=True, text=True)
+    if run.returncode != 0 or not dump.is_file():
+        raise LogicError("vvp failed on the gate netlist: " + (run.stderr or run.stdout)[-1000:])
+    values = read_vcd(dump.read_text())
+    moving = moving_clocks(values)
+    if moving:
+        raise LogicError(f"gated clocks still move after edge {PRE_EDGES - CHECK_CYCLES}: " + ", ".join(moving))
+    found = {variable for (scope, variable) in values if scope.count(".") == 1}
+    missing = [clock for clock in GATED_CLOCKS if clock not in found]
+    if missing:
+        raise LogicError("no gated clock " + ", ".join(missing) + " in the netlist")
+    return flop_states(design, values)
+
+
+def initial_state(design, states, vdd, pins_text, top=TOP):
+    """.ic lines that put every flop's slave latch and output in its state.
+    The kit flop drives Q from net5 through two inverters, and net2 is net5's complement."""
+    layout = re.search(r"^\.subckt sg13g2_dfrbpq_1 .*?^\.ends", pins_text, re.M | re.S)
+    if not layout or not all(re.search(pattern, layout.group(0), re.M) for pattern in (
+            r"^XN15 Q net1 VSS", r"^XN14 net1 net5 VSS", r"^XN12 net2 net5 ")):
+        raise LogicError("sg13g2_dfrbpq_1 no longer has the latch nodes net5 and net2")
+    lines = []
+    for name, value in sorted(states.items()):
+        if design["modules"][top]["cells"][name]["type"] != "sg13g2_dfrbpq_1":
+            raise LogicError(f"{name} is not an sg13g2_dfrbpq_1")
+        path = f"xlogic.{instance(name)}"
+        high, low = (vdd, 0.0) if value else (0.0, vdd)
+        lines.append(f".ic v({path}.net5)={high} v({path}.net2)={low} v({path}.net1)={low}")
+    return "\n".join(lines) + "\n"
+
+
+def instance(name):
+    return "x" + re.sub(r"\W", "_", name.lstrip("\\"))
 
 
 # GATE NETLIST AS SPICE
@@ -148,7 +335,7 @@ def gate_netlist(design, pins, top=TOP):
         for alias, bit in zip(port_nodes(name, port["bits"]), port["bits"]):
             if nodes[bit] != alias:
                 lines.append(f"vjoin_{alias} {alias} {nodes[bit]} 0")
-    for index, (name, cell) in enumerate(sorted(module["cells"].items())):
+    for name, cell in sorted(module["cells"].items()):
         kind = cell["type"]
         if kind not in pins:
             raise LogicError(f"{kind} is not a kit cell with a SPICE model")
@@ -168,7 +355,7 @@ def gate_netlist(design, pins, top=TOP):
                 raise LogicError(f"{name}: pin {pin} of {kind} is not connected")
         if connections:
             raise LogicError(f"{name}: {kind} has no pin {sorted(connections)} in its SPICE model")
-        lines.append(f"x{index} " + " ".join(nets) + f" {kind}")
+        lines.append(f"{instance(name)} " + " ".join(nets) + f" {kind}")
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n", ports
 
@@ -199,23 +386,19 @@ def step_source(name, node, level0, changes):
 
 
 def stimulus(ports):
-    """Sources on every input and a kit load on every output, with the logic
-    alone on vdd_logic."""
-    write_at = edge_time(WRITE_EDGE - 1) + 0.25 * PERIOD
-    write_end = edge_time(WRITE_EDGE) + 0.25 * PERIOD
+    """Sources on every input at their standby levels, clk_ref8 from edge 1,
+    and a kit load on every output, with the logic alone on vdd_logic."""
     lines = [
         "vlogic vdd_logic 0 {vdd}",
         "vload vdd_load 0 {vdd}",
         f"vclk clk_ref8 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
         f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
-        step_source("rst_n", "rst_n", 0, [(RESET_RELEASE, 1)]),
-        step_source("standby", "standby", 0, [(write_at, 1)]),
-        step_source("cfg_write", "cfg_write", 0, [(write_at, 1), (write_end, 0)]),
+        "vrst_n rst_n 0 {vdd}",
+        "vstandby standby 0 {vdd}",
+        "vcfg_write cfg_write 0 0",
     ]
     for index in range(4):
-        bit = (STATUS_ADDRESS >> index) & 1
-        lines.append(step_source(f"cfg_addr{index}", f"cfg_addr{index}", 0,
-                                 [(write_end, bit)] if bit else []))
+        lines.append(f"vcfg_addr{index} cfg_addr{index} 0 {{vdd*{(STATUS_ADDRESS >> index) & 1}}}")
     for index in range(8):
         lines.append(f"vcfg_wdata{index} cfg_wdata{index} 0 {{vdd*{(CTRL_WRITE >> index) & 1}}}")
     for name in ("peak_hi", "phase_bad", "fbcount0", "fbcount1", "fbcount2"):

@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -208,6 +209,7 @@ def test_gate_netlist_pin_order():
     lines = text.splitlines()
     assert lines[0] == ".subckt vielock_ctrl clk_ref8 code0 code1 vco_en buf_en lock_clr vdd vss"
     cells = {line.split()[-1]: line.split()[1:-1] for line in lines if line.startswith("x")}
+    assert "xflop vco_en clk_ref8 n7 n8 vdd vss sg13g2_dfrbpq_1" in lines
     assert cells["sg13g2_dfrbpq_1"] == ["vco_en", "clk_ref8", "n7", "n8", "vdd", "vss"]
     assert cells["sg13g2_and2_1"] == ["lock_clr", "clk_ref8", "code0", "vdd", "vss"]
     assert cells["sg13g2_nand2_1"] == ["n7", "code1", "vdd", "vdd", "vss"]
@@ -238,10 +240,49 @@ def test_stimulus_drives_inputs_and_loads_outputs():
     text = standby_logic.stimulus(ports)
     assert "xload_locked load_locked locked vdd_load 0 sg13g2_inv_1" in text
     assert "xload_rst_n" not in text
-    # the write lands before edge 3 and is gone before edge 4
-    write = next(line for line in text.splitlines() if line.startswith("vcfg_write "))
-    times = [float(value) for value in write.split("(")[1].split()[2::2]]
-    assert standby_logic.edge_time(2) < times[0] < standby_logic.edge_time(3) - 0.5 * standby_logic.PERIOD
-    assert standby_logic.edge_time(3) < times[-1] < standby_logic.edge_time(4)
+    assert "vstandby standby 0 {vdd}" in text and "vcfg_addr2 cfg_addr2 0 {vdd*1}" in text
     with pytest.raises(standby_logic.LogicError):
         standby_logic.stimulus(ports[1:])
+
+
+def test_testbench_writes_between_edges_2_and_3():
+    design, _ = gate_case()
+    text = standby_logic.testbench(design)
+    delays = [int(value) for value in re.findall(r"#(\d+) ", text)]
+    # rst_n, then the write and standby, then the write's end
+    write_at = delays[0] + delays[1]
+    write_end = write_at + delays[2]
+    assert standby_logic.edge_time(2) * 1e12 < write_at < (standby_logic.edge_time(3) - 6.4e-9) * 1e12
+    assert standby_logic.edge_time(3) * 1e12 < write_end < standby_logic.edge_time(4) * 1e12
+    assert "vielock_ctrl dut (.clk_ref8(clk_ref8), .code(code)" in text
+
+
+def vcd_case():
+    return standby_logic.read_vcd((CASES / "standby_logic.vcd").read_text())
+
+
+def test_vcd_flop_states_and_clocks():
+    values = vcd_case()
+    design, _ = gate_case()
+    assert standby_logic.flop_states(design, values) == {"flop": 1}
+    assert standby_logic.moving_clocks(values) == ["sequencer_clock"]
+
+
+def test_vcd_unknown_flop_fails():
+    values = vcd_case()
+    values[("tb.dut.flop", "IQ")].append((900, "x"))
+    design, _ = gate_case()
+    with pytest.raises(standby_logic.LogicError):
+        standby_logic.flop_states(design, values)
+    del values[("tb.dut.flop", "IQ")]
+    with pytest.raises(standby_logic.LogicError):
+        standby_logic.flop_states(design, values)
+
+
+def test_initial_state_sets_latch_nodes():
+    design, _ = gate_case()
+    kit = (CASES / "standby_dfrbpq.spice").read_text()
+    lines = standby_logic.initial_state(design, {"flop": 1}, 1.2, kit)
+    assert lines.strip() == ".ic v(xlogic.xflop.net5)=1.2 v(xlogic.xflop.net2)=0.0 v(xlogic.xflop.net1)=0.0"
+    with pytest.raises(standby_logic.LogicError):
+        standby_logic.initial_state(design, {"flop": 1}, 1.2, kit.replace("XN14 net1 net5", "XN14 net1 net9"))
