@@ -303,20 +303,22 @@ def logic_run(folder, vdd):
     """The logic's gate netlist on its own supply, started in its settled standby."""
     try:
         design = standby_logic.synthesise(folder)
-        states = standby_logic.standby_state(folder, design)
+        states, levels = standby_logic.standby_state(folder, design)
         library = Path(loop.env("PDK_ROOT")) / standby_logic.STDCELL_SPICE
         if not library.is_file():
             raise BenchError(f"{library} is missing")
         kit = library.read_text()
         body = standby_logic.deck(loop.env("SIGNOFF_HEADER"), design, kit)
-        initial = standby_logic.initial_state(design, states, vdd, kit)
+        initial = standby_logic.initial_state(design, states, vdd, kit, levels)
     except standby_logic.LogicError as error:
         raise BenchError(f"logic: {error}") from None
     outputs = standby_logic.outputs_read()
     vectors = "v(clk_ref8) i(vlogic) " + " ".join(f"v({name})" for name in outputs)
     stop = standby_logic.edge_time(standby_logic.CYCLES + 1) + 0.05e-9
+    # Every node starts near its level, so the operating point goes straight to Newton's iteration.
     analysis = loop.tran_control(standby_logic.STEP, stop, vectors, "logic.txt").replace(
-        f"0 {standby_logic.STEP:.4e}\n", f"0 {standby_logic.MAX_STEP:.4e}\n")
+        f"0 {standby_logic.STEP:.4e}\n", f"0 {standby_logic.MAX_STEP:.4e}\n").replace(
+        ".options method=trap noopiter", ".options method=trap")
     (folder / "logic.sp").write_text(body + initial + analysis)
     (folder / "logic.txt").unlink(missing_ok=True)
     loop.ngspice(folder, "logic")

@@ -182,8 +182,8 @@ def testbench(design, top=TOP):
 
 def read_vcd(text):
     """Each variable as (scope, name) with its values over the dump, as a list
-    of (time, value) strings."""
-    codes, values, scope = {}, {}, []
+    of (time, value) strings, vectors widened to their declared width."""
+    codes, values, widths, scope = {}, {}, {}, []
     time = 0
     body = False
     for line in text.splitlines():
@@ -199,6 +199,7 @@ def read_vcd(text):
                 key = (".".join(scope), words[4].lstrip("\\"))
                 codes.setdefault(words[3], []).append(key)
                 values[key] = []
+                widths[key] = int(words[2])
             elif words[0] == "$enddefinitions":
                 body = True
             continue
@@ -209,7 +210,9 @@ def read_vcd(text):
                 values[key].append((time, words[0][0]))
         elif words[0][0] == "b" and len(words) == 2:
             for key in codes.get(words[1], []):
-                values[key].append((time, words[0][1:]))
+                bits = words[0][1:]
+                fill = bits[0] if bits[0] in "xz" else "0"
+                values[key].append((time, bits.rjust(widths[key], fill)))
     if not body:
         raise LogicError("the dump has no definitions")
     return values
@@ -266,12 +269,33 @@ def standby_state(folder, design):
     missing = [clock for clock in GATED_CLOCKS if clock not in found]
     if missing:
         raise LogicError("no gated clock " + ", ".join(missing) + " in the netlist")
-    return flop_states(design, values)
+    return flop_states(design, values), net_levels(design, values)
 
 
-def initial_state(design, states, vdd, pins_text, top=TOP):
-    """.ic lines that put every flop's slave latch and output in its state.
-    The kit flop drives Q from net5 through two inverters, and net2 is net5's complement."""
+def net_levels(design, values, top=TOP):
+    """Logic level of every named bit of the netlist at the end of the dump."""
+    module = design["modules"][top]
+    scopes = {scope for scope, _ in values if scope.count(".") == 1}
+    if len(scopes) != 1:
+        raise LogicError("the dump does not hold the netlist's top alone")
+    scope = scopes.pop()
+    levels = {}
+    for name, net in module["netnames"].items():
+        history = values.get((scope, name))
+        if not history:
+            continue
+        # a vector's string runs from its top bit
+        for bit, level in zip(net["bits"], reversed(history[-1][1])):
+            if isinstance(bit, int) and level in "01":
+                levels[bit] = int(level)
+    return levels
+
+
+def initial_state(design, states, vdd, pins_text, levels=None, top=TOP):
+    """.ic lines that put every flop's slave latch and output in its state,
+    and every net at its logic level, so that the operating point only has to
+    find the nodes inside the cells. The kit flop drives Q from net5 through
+    two inverters, and net2 is net5's complement."""
     layout = re.search(r"^\.subckt sg13g2_dfrbpq_1 .*?^\.ends", pins_text, re.M | re.S)
     if not layout or not all(re.search(pattern, layout.group(0), re.M) for pattern in (
             r"^XN15 Q net1 VSS", r"^XN14 net1 net5 VSS", r"^XN12 net2 net5 ")):
@@ -283,6 +307,10 @@ def initial_state(design, states, vdd, pins_text, top=TOP):
         path = f"xlogic.{instance(name)}"
         high, low = (vdd, 0.0) if value else (0.0, vdd)
         lines.append(f".ic v({path}.net5)={high} v({path}.net2)={low} v({path}.net1)={low}")
+    for bit, level in sorted((levels or {}).items()):
+        node = net_node(design, bit, top)
+        if node is not None:
+            lines.append(f".ic v({node})={vdd if level else 0.0}")
     return "\n".join(lines) + "\n"
 
 
@@ -297,6 +325,16 @@ def cell_pins(text):
     for found in re.finditer(r"^\.subckt\s+(\S+)\s+(.*)$", text, re.M | re.I):
         pins[found.group(1)] = found.group(2).split()
     return pins
+
+
+def net_node(design, bit, top=TOP):
+    """The deck's node of a bit of the logic, or None for an input, which its source sets."""
+    for name, port in design["modules"][top]["ports"].items():
+        if bit in port["bits"]:
+            if port["direction"] == "input":
+                return None
+            return port_nodes(name, port["bits"])[port["bits"].index(bit)]
+    return f"xlogic.n{bit}"
 
 
 def port_nodes(name, bits):

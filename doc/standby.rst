@@ -3,23 +3,48 @@ Standby and wake
 
 In standby the logic clears vco_en, ilfd_en and buf_en, stops the dividers (div_en and count_en low), tri-states the pump (cp_en low) and opens the preset switch (vctrl_preset low). Every code is kept and the filter holds vctrl. The bias block, the bandgap, the reference buffer and the reference prescaler stay on, because the logic runs from clk_ref8. On wake the logic enables the three tails, waits eight clk_ref8 cycles, then raises div_en and cp_en together on a clk_ref8 edge, which is a reference edge.
 
-The standby bench (benches/standby.py) measures the core's power in that state at every corner. The same script runs the wake on transistors at tt with the logic's full wait (``make wake``, benches/wake.toml), which takes over an hour of CPU and so stays outside CI. The logic's own power is not in a transistor deck. It comes from the flow.
+The standby bench (benches/standby.py) measures the core's power in that state at every corner, entered from a running lock, and adds the logic's own supply from its gate netlist on the kit's transistors. The same script runs the wake on transistors at tt with the logic's full wait (``make wake``, benches/wake.toml), which takes over an hour of CPU and so stays outside CI.
 
 Bench
 -----
 
-The levels come from the RTL itself. tb/vielock_standby_tb.sv runs vielock_ctrl in Icarus around the behavioural core of tb/vielock_plant.sv. It writes the corner's preset codes as manual codes, waits for lock, raises the standby pin and prints every output in standby. It then releases the pin and prints each output change with the clk_ref8 cycle that made it. The bench checks that the codes in standby are the presets, that lock_clr still follows clk_ref8, and that the logic locks again after the wake.
+The levels come from the RTL itself. tb/vielock_standby_tb.sv runs vielock_ctrl in Icarus around the behavioural core of tb/vielock_plant.sv. It writes the corner's preset codes as manual codes, waits for lock and prints every output in lock. It then raises the standby pin and prints every output in standby, releases the pin and prints each output change with the clk_ref8 cycle that made it. The bench checks that the codes in lock and in standby are the presets, that lock_clr still follows clk_ref8, and that the logic locks again after the wake. The RTL files come from the flow's list (VERILOG_FILES in flow/config.mk), for this testbench and for the synthesis below.
 
-The transistor deck drives the core as the logic would, with kit standard cells on a supply of their own (vdd_logic, not counted):
+Analog blocks
+~~~~~~~~~~~~~
+
+The transistor deck starts the core locked and running, then puts it in standby as the logic would. The logic's outputs come from kit standard cells on a supply of their own (vdd_logic, not counted, since the logic's own run below counts it):
 
 - each code from an sg13g2_buf_1 whose input is tied to the level printed by Icarus;
-- each enable from an sg13g2_dfrbpq_1 clocked by the core's own clk_ref8, reset for the first 0.5 ns, whose D input steps half a cycle before the edge that must take it;
+- each enable from a flop clocked by the core's own clk_ref8 and reset for the first 0.5 ns, so that the reset sets the level of lock. An enable that is low in lock takes Q of an sg13g2_dfrbpq_1, and one that is high takes Q_N of an sg13g2_dfrbp_1 with its D inverted;
 - lock_clr from an sg13g2_and2_1 of clk_ref8 and a high enable, as in the RTL;
 - peak_hi, phase_bad and fbcount[2:0] each loaded by an sg13g2_dfrbpq_1, as the synchronisers load them.
 
-The reference comes through 50 Ω with 30 ps edges, the clock tree loads the buffer, and vctrl starts at the lock voltage of the loop bench's fit at the corner (0.58, 0.71 and 0.73 V at tt, slow and fast) and is then held by the filter alone.
+At the operating point the enables are those of lock (vco_en, ilfd_en, buf_en, div_en, count_en and cp_en high, vctrl_preset low), and vctrl sits at the lock voltage of the loop bench's fit at the corner (0.58, 0.71 and 0.73 V at tt, slow and fast). The filter holds it once the preset fixture lets go 1 ps into the run. The VCO starts from a kick on its bases (.ic, as in the loop bench) and the ILFD's tank takes one pulse of 0.5 mA for 40 ps, as in the model bench. The reference comes through 50 Ω with 30 ps edges and the clock tree loads the buffer.
 
-Each block's supply pin gets a 0 V ammeter in a copy of the core netlist, so the bench prints a split by block as well as by supply. The supply currents are averaged over whole clk_ref8 cycles, because the reference path draws a current that repeats with clk_ref8. The run lasts three clk_ref8 cycles and the figure is the mean of the last two. They must agree within 1%, or the run is doubled (up to 16 cycles) and the bench fails if they still do not.
+The D inputs of the enable flops step to the standby levels at 2 ns, so the first clk_ref8 edge after that (about 7.5 ns at tt) enters standby. The bench fails if an enable does not move within 1 ns of that edge, or if the VCO or the ILFD does not swing in the nanosecond before it. The run keeps the standby's step limit of 100 ps throughout, so the oscillators before the entry run at the steps that the truncation error sets. Their frequency is not measured, only their swing, which the bench prints.
+
+Each block's supply pin gets a 0 V ammeter in a copy of the core netlist, so the bench prints a split by block as well as by supply. Power is averaged over whole clk_ref8 cycles from the entry edge, because the reference path draws a current that repeats with clk_ref8. The run is an interactive ngspice session that goes on one cycle at a time. It has settled when each of the last two cycle means lies within 1% of their mean, and that mean is the figure. The bench fails if this is not met within eight cycles of the entry. It also prints the first cycle from which every later cycle lies within the 1%.
+
+Logic
+~~~~~
+
+The logic is synthesised as ``make logic-synth`` does it (Yosys with read_slang and the kit's typical Liberty), then mapped to the kit's cells with dfflibmap and abc, the flow's don't-use cells and its tie cells. The result has 1321 cells, among them 213 flops and the four clock gates. This is the netlist before placement: it has no clock tree, no buffers from timing repair and no wire load, which the flow's estimate includes. Each cell is placed as its SPICE subcircuit from the kit, with the pins in the subcircuit's order.
+
+The transistor run starts in the settled standby, because reaching it from reset costs about 28 clk_ref8 cycles and the netlist's 1321 cells take about 2 s of CPU a time step (three cycles from reset took 680 s at tt). The cycles up to there therefore run on the netlist's own function in Icarus, with the cells' functions from the Liberty through Yosys and the clock gate as a latch and an AND. The stimulus takes the shortest route that the RTL allows:
+
+- rst_n is released before clk_ref8 edge 1, and the reset synchroniser lets the registers go at edge 2;
+- ctrl is written with enable, start and relock on edge 3 while the standby pin rises, so the sequencer enters trim at edge 4 with the shortest timer of any state (24 cycles);
+- the synchronised standby pin moves it to standby at edge 5, with the codes marked invalid;
+- the timer runs out near edge 28, and the sequencer's clock gate then closes.
+
+Icarus runs 36 edges, and the bench fails if any gated clock (sequencer, registers, outputs, counter) moves in the last four. Every flop's stored bit is then set in the transistor netlist by .ic on its slave latch and output stage, with clk_ref8 low. In that state the sequencer is in standby with the timer at zero, ctrl is enabled with automatic codes, the counter is idle, every enable is low, both synchronisers hold their settled inputs (standby high, peak_hi and phase_bad low) and clear_enable is high. The status register reads 0x20 (idle, codes invalid).
+
+The clock gating is that of a standby entered from lock. Each gate closes on its own condition, none of which depends on how standby was reached: the sequencer's in standby with the request present once the timer is zero, the registers' without a write or start request, the outputs' once the outputs hold their standby levels, and the counter's while it is idle and told not to run. clk_ref8 then moves only the reset synchroniser (two flops), the input synchroniser (six), clear_enable (one, on the falling edge through an inverter), the clock pins of the four gates and lock_clr's AND gate, and Icarus shows no other net moving. The register contents differ from those of a standby entered from lock (codes invalid, band and bank 8, no tail units, other counts), which changes only the leakage. Note that a standby entered within 26 µs of lock keeps the sequencer's clock running until the lock timer has run out.
+
+In the transistor run the inputs sit at their standby levels (ctrl write off, status selected), clk_ref8 is an ideal 78.125 MHz source with 50 ps edges, and each output drives an sg13g2_inv_1 on a supply of its own. The run lasts four clk_ref8 cycles from edge 1. The bench fails unless each of the last two cycle means lies within 1% of their mean, which is the logic's figure, and unless the status register reads 0x20 and every enable is low at the end.
+
+The bench prints the analog total (analog_mw, both supplies), each block's share, the logic's (logic_mw) and their sum (power_mw), and the CPU of each part.
 
 Wake run
 --------

@@ -279,6 +279,15 @@ def test_vcd_unknown_flop_fails():
         standby_logic.flop_states(design, values)
 
 
+def test_net_levels_widen_vectors():
+    design, _ = gate_case()
+    levels = standby_logic.net_levels(design, vcd_case())
+    assert levels == {7: 1, 8: 0, 5: 1, 3: 1, 4: 1}
+    lines = standby_logic.initial_state(design, {}, 1.2, (CASES / "standby_dfrbpq.spice").read_text(), levels)
+    # inputs are left to their sources
+    assert lines.split("\n")[:3] == [".ic v(vco_en)=1.2", ".ic v(xlogic.n7)=1.2", ".ic v(xlogic.n8)=0.0"]
+
+
 def test_initial_state_sets_latch_nodes():
     design, _ = gate_case()
     kit = (CASES / "standby_dfrbpq.spice").read_text()
