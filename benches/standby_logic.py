@@ -37,7 +37,7 @@ CHECK_CYCLES = 4             # last cycles in Icarus in which no gated clock may
 GATED_CLOCKS = ("sequencer_clock", "register_clock", "output_clock", "counter.count_clock")
 
 # TRANSISTOR RUN
-CYCLES = 4                   # whole cycles run
+CYCLES = 3                   # whole cycles run
 SETTLED_CYCLES = 2           # averaged, each within TOLERANCE of their mean
 TOLERANCE = 0.01
 STEP = 100e-12

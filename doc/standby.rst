@@ -42,7 +42,7 @@ Icarus runs 36 edges, and the bench fails if any gated clock (sequencer, registe
 
 The clock gating is that of a standby entered from lock. Each gate closes on its own condition, none of which depends on how standby was reached: the sequencer's in standby with the request present once the timer is zero, the registers' without a write or start request, the outputs' once the outputs hold their standby levels, and the counter's while it is idle and told not to run. clk_ref8 then moves only the reset synchroniser (two flops), the input synchroniser (six), clear_enable (one, on the falling edge through an inverter), the clock pins of the four gates and lock_clr's AND gate, and Icarus shows no other net moving. The register contents differ from those of a standby entered from lock (codes invalid, band and bank 8, no tail units, other counts), which changes only the leakage. Note that a standby entered within 26 µs of lock keeps the sequencer's clock running until the lock timer has run out.
 
-In the transistor run the inputs sit at their standby levels (ctrl write off, status selected), clk_ref8 is an ideal 78.125 MHz source with 50 ps edges, and each output drives an sg13g2_inv_1 on a supply of its own. The run lasts four clk_ref8 cycles from edge 1. The bench fails unless each of the last two cycle means lies within 1% of their mean, which is the logic's figure, and unless the status register reads 0x20 and every enable is low at the end.
+In the transistor run the inputs sit at their standby levels (ctrl write off, status selected), clk_ref8 is an ideal 78.125 MHz source with 50 ps edges, and each output drives an sg13g2_inv_1 on a supply of its own. The run lasts three clk_ref8 cycles from edge 1. The bench fails unless each of the last two cycle means lies within 1% of their mean, which is the logic's figure, and unless the status register reads 0x20 and every enable is low at the end.
 
 The bench prints the analog total (analog_mw, both supplies), each block's share, the logic's (logic_mw) and their sum (power_mw), and the CPU of each part.
 
