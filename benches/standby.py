@@ -100,7 +100,7 @@ def check_levels(levels, preset, state="standby"):
     for name, value in kept.items():
         if levels[name] != value:
             raise BenchError(f"{name} reads {levels[name]} in {state}, the preset is {value}")
-    if (levels["lock_clr_high"], levels["lock_clr_low"]) != (1, 0):
+    if state == "standby" and (levels["lock_clr_high"], levels["lock_clr_low"]) != (1, 0):
         raise BenchError("lock_clr does not follow clk_ref8 in standby")
 
 

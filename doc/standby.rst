@@ -66,7 +66,7 @@ After the release the bench runs seven reference cycles. It counts the VCO perio
 Results
 -------
 
-Standby power at tt is 2.364 mW against the specification's 2 mW, so the row is not met. The figure comes from the schematic with the extracted ILFD, standby bench at tt (``signoff sim signoff/vielock.toml standby --corner tt``), averaged over 7.53 to 33.13 ns. Runs of the standby part alone read 1.964 mW at slow and 2.857 mW at fast, which the row does not judge.
+Standby power at tt was 2.364 mW against the specification's 2 mW, so the row was not met. The figure comes from the schematic with the extracted ILFD, from the earlier form of the standby bench at tt (``signoff sim signoff/vielock.toml standby --corner tt``), which started the core in standby and left the logic's supply out, averaged over 7.53 to 33.13 ns. Runs of the standby part alone read 1.964 mW at slow and 2.857 mW at fast, which the row does not judge.
 
 ================================ =========== =====================================================
 block                            power (mW)  what draws it
