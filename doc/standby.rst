@@ -20,9 +20,9 @@ The transistor deck starts the core locked and running, then puts it in standby 
 - lock_clr from an sg13g2_and2_1 of clk_ref8 and a high enable, as in the RTL;
 - peak_hi, phase_bad and fbcount[2:0] each loaded by an sg13g2_dfrbpq_1, as the synchronisers load them.
 
-At the operating point the enables are those of lock (vco_en, ilfd_en, buf_en, div_en, count_en and cp_en high, vctrl_preset low), and vctrl sits at the lock voltage of the loop bench's fit at the corner (0.58, 0.71 and 0.73 V at tt, slow and fast). The filter holds it once the preset fixture lets go 1 ps into the run. The VCO starts from a kick on its bases (.ic, as in the loop bench) and the ILFD's tank takes one pulse of 0.5 mA for 40 ps, as in the model bench. The reference comes through 50 Ω with 30 ps edges and the clock tree loads the buffer.
+At the operating point the enables are those of lock (vco_en, ilfd_en, buf_en, div_en, count_en and cp_en high, vctrl_preset low), and vctrl sits at the lock voltage of the loop bench's fit at the corner (0.58, 0.71 and 0.73 V at tt, slow and fast). The running core has no phase lock, and a first run showed its pump driving vctrl from 0.58 to 0.82 V before the entry. The bench's preset fixture (1 S to the lock voltage) therefore holds vctrl for as long as cp_en is high, as a locked loop would, and lets go as cp_en falls at the entry. The filter alone holds vctrl in standby. The VCO starts from a kick on its bases (.ic, as in the loop bench) and the ILFD's tank takes one pulse of 0.5 mA for 40 ps, as in the model bench. The reference comes through 50 Ω with 30 ps edges and the clock tree loads the buffer.
 
-The D inputs of the enable flops step to the standby levels at 2 ns, so the first clk_ref8 edge after that (about 7.5 ns at tt) enters standby. The bench fails if an enable does not move within 1 ns of that edge, or if the VCO or the ILFD does not swing in the nanosecond before it. The run keeps the standby's step limit of 100 ps throughout, so the oscillators before the entry run at the steps that the truncation error sets. Their frequency is not measured, only their swing, which the bench prints.
+The D inputs of the enable flops step to the standby levels at 2 ns, so the first clk_ref8 edge after that (about 7.5 ns at tt) enters standby. The bench fails if an enable does not leave its rail (90% of vdd) within 1 ns of that edge, or if the VCO or the ILFD does not swing in the nanosecond before it. vco_en takes about 3 ns more to reach mid-rail, because of its load. The run keeps the standby's step limit of 100 ps throughout, so the oscillators before the entry run at the steps that the truncation error sets. Their frequency is not measured, only their swing, which the bench prints.
 
 Each block's supply pin gets a 0 V ammeter in a copy of the core netlist, so the bench prints a split by block as well as by supply. Power is averaged over whole clk_ref8 cycles from the entry edge, because the reference path draws a current that repeats with clk_ref8. The run is an interactive ngspice session that goes on one cycle at a time. It has settled when each of the last two cycle means lies within 1% of their mean, and that mean is the figure. The bench fails if this is not met within eight cycles of the entry. It also prints the first cycle from which every later cycle lies within the 1%.
 
