@@ -215,14 +215,6 @@ def deck(levels, vctrl, enable_steps=None, kick_time=None, running=False):
         core = started(core)
     core, meters = metered(core)
     fixture = loop.preset_fixture(vctrl)
-    if running:
-        # A locked loop keeps vctrl at its lock voltage, while this one has no
-        # phase lock and its pump would drive vctrl away, so the fixture holds
-        # vctrl for as long as cp_en is high.
-        fixture, count = re.subn(r"^vpreset_control preset_control 0 .*$",
-                                 "bpreset_control preset_control 0 v=v(cp_en)/{vdd}", fixture, flags=re.M)
-        if count != 1:
-            raise BenchError("the loop bench's preset fixture has no control source")
     body = f"""* vielock standby
 .include {loop.env('SIGNOFF_HEADER')}
 .include {loop.env('SIGNOFF_NETLIST')}
