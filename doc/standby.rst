@@ -20,7 +20,7 @@ The transistor deck starts the core locked and running, then puts it in standby 
 - lock_clr from an sg13g2_and2_1 of clk_ref8 and a high enable, as in the RTL;
 - peak_hi, phase_bad and fbcount[2:0] each loaded by an sg13g2_dfrbpq_1, as the synchronisers load them.
 
-At the operating point the enables are those of lock (vco_en, ilfd_en, buf_en, div_en, count_en and cp_en high, vctrl_preset low), and vctrl sits at the lock voltage of the loop bench's fit at the corner (0.58, 0.71 and 0.73 V at tt, slow and fast). The running core has no phase lock, and a first run showed its pump driving vctrl from 0.58 to 0.82 V before the entry. The bench's preset fixture (1 S to the lock voltage) therefore holds vctrl for as long as cp_en is high, as a locked loop would, and lets go as cp_en falls at the entry. The filter alone holds vctrl in standby. The VCO starts from a kick on its bases (.ic, as in the loop bench) and the ILFD's tank takes one pulse of 0.5 mA for 40 ps, as in the model bench. The reference comes through 50 Ω with 30 ps edges and the clock tree loads the buffer.
+At the operating point the enables are those of lock (vco_en, ilfd_en, buf_en, div_en, count_en and cp_en high, vctrl_preset low), and vctrl sits at the lock voltage of the loop bench's fit at the corner (0.58, 0.71 and 0.73 V at tt, slow and fast). The preset fixture lets go 1 ps into the run. The running core has no phase lock, so its pump drives vctrl from 0.58 to about 0.82 V at tt before the entry, and the filter then holds that voltage in standby. The bench prints vctrl at the entry and at the end. Holding vctrl with the fixture while cp_en is high stopped the run at 0.58 ns with a time step too small on the VCO's varactor node, so the bench does not do it yet. The VCO starts from a kick on its bases (.ic, as in the loop bench) and the ILFD's tank takes one pulse of 0.5 mA for 40 ps, as in the model bench. The reference comes through 50 Ω with 30 ps edges and the clock tree loads the buffer.
 
 The D inputs of the enable flops step to the standby levels at 2 ns, so the first clk_ref8 edge after that (about 7.5 ns at tt) enters standby. The bench fails if an enable does not leave its rail (90% of vdd) within 1 ns of that edge, or if the VCO or the ILFD does not swing in the nanosecond before it. vco_en takes about 3 ns more to reach mid-rail, because of its load. The run keeps the standby's step limit of 100 ps throughout, so the oscillators before the entry run at the steps that the truncation error sets. Their frequency is not measured, only their swing, which the bench prints.
 
