@@ -46,7 +46,7 @@ CURRENT_TOLERANCE = 0.01
 # the release.
 WAIT_CYCLES = 8
 WAKE_AFTER = 1.0e-9          # earliest clk_ref8 edge for the tails' enable
-AFTER_RELEASE = 7            # reference cycles run after the dividers' release
+AFTER_PUMP = 20              # reference cycles run after the pump's enable
 SWING_TOLERANCE = 0.05       # of the final swing, for wake_ready
 FINAL_WINDOW = 2e-9          # before the release, for the final swings
 SWING_SLOPE = 0.01e9         # largest relative swing change a second over FINAL_WINDOW
@@ -54,7 +54,7 @@ FREQUENCY_WINDOW = 1e-9
 FREQUENCY_DRIFT = 1e6        # largest VCO step from one window to the next, as the loop's fit
 ILFD_CYCLES = 5              # ILFD periods of three VCO periods in a row, for lock
 EDGE_SLIP = 1e-9             # enable leaving ground after its clk_ref8 edge
-CORRECTION_CYCLES = 3
+CORRECTION_CYCLES = 20       # reference cycles from the pump's enable over which the error must shrink
 FB_COUNT_TOLERANCE = 0.1     # VCO periods in a feedback period
 KICK_CURRENT = 1.5e-6        # for 20 ps, about the tanks' kT/C charge
 KICK_PERIOD = 1e-9
@@ -372,8 +372,9 @@ def enable_steps(schedule, clock):
 def wake_run(folder, levels, schedule, clock, vctrl, vdd):
     steps, expected = enable_steps(schedule, clock)
     tails = expected["vco_en"]
-    release = expected["div_en"]
-    stop = release + (AFTER_RELEASE + 0.5) / loop.F_REF
+    if "cp_en" not in expected:
+        raise BenchError("the logic's wake never enables the pump")
+    stop = expected["cp_en"] + (AFTER_PUMP + 0.5) / loop.F_REF
     vectors = ("v(xcore.xrf.vco_p) v(xcore.xrf.vco_n) v(xcore.xrf.div3_p) v(xcore.xrf.div3_n) "
                "v(t3p) v(t3n) v(clk_ref8) v(vco_en) v(ilfd_en) v(div_en) v(cp_en) v(xcore.xref.ref) "
                "v(xcore.xref.fbsq) v(vctrl) i(vvdd) i(vvdd25)")
@@ -462,14 +463,17 @@ def wake_figures(data, vdd):
             problems.append(f"not settled at the release: ready at {figures['wake_ready_ns']:.2f} ns")
 
     # FIRST CYCLES AFTER THE RELEASE
+    # Every feedback period must span 24 VCO periods, and so every clk_ref8
+    # cycle from the release hold eight of them, from the release on.
     after = t >= release - 0.5 / loop.F_REF
     ref_edges = edges.crossings(t[after], data["v(xcore.xref.ref)"][after], 0.5 * vdd)
     fb_edges = edges.crossings(t[after], data["v(xcore.xref.fbsq)"][after], 0.5 * vdd)
     fb_edges = fb_edges[fb_edges > release]
     figures["wake_fb_edges"] = len(fb_edges)
     figures["wake_vctrl_end_v"] = float(data["v(vctrl)"][-1])
-    if len(fb_edges) < CORRECTION_CYCLES + 2:
-        problems.append(f"{len(fb_edges)} feedback edges after the release")
+    pump = edges.crossings(t, data["v(cp_en)"], 0.5 * vdd)
+    if len(fb_edges) < 3 or not len(pump):
+        problems.append(f"{len(fb_edges)} feedback edges after the release, pump enabled {len(pump)} times")
         return figures, problems
     vco_all = edges.crossings(t, signals["vco"], 0.0)
     _, counts = measure.edge_counts(vco_all, fb_edges)
@@ -477,14 +481,22 @@ def wake_figures(data, vdd):
     figures["wake_fb_count_max"] = float(np.max(counts))
     figures["wake_fb_count_right"] = int(bool(np.all(np.abs(counts - loop.N_DIV) < FB_COUNT_TOLERANCE)))
     figures["wake_first_fb_ns"] = (fb_edges[0] - release) * 1e9
+    eighths = clock[clock >= release - 0.5 / loop.F_REF]
+    per_cycle = [int(np.sum((fb_edges >= start) & (fb_edges < end))) for start, end in zip(eighths, eighths[1:])]
+    figures["wake_fb_per_ref8_min"] = min(per_cycle)
+    figures["wake_fb_per_ref8_max"] = max(per_cycle)
+
+    # THE PUMP'S FIRST CORRECTIONS
     errors = edges.phase_errors(ref_edges, fb_edges)
+    errors = [(tick, error) for tick, error in errors if tick > pump[0]]
+    figures["wake_pump_after_release_ns"] = (pump[0] - release) * 1e9
     figures["wake_start_error_ps"] = errors[0][1] * 1e12
     figures["wake_error_last_ps"] = errors[-1][1] * 1e12
     figures["wake_correction_right"] = edges.correction_right(errors, t, data["v(vctrl)"],
                                                               CORRECTION_CYCLES)
     figures["wake_vctrl_step_mv"] = float(
         (np.interp(errors[CORRECTION_CYCLES][0], t, data["v(vctrl)"])
-         - np.interp(release, t, data["v(vctrl)"])) * 1e3)
+         - np.interp(pump[0], t, data["v(vctrl)"])) * 1e3)
     return figures, problems
 
 
@@ -537,18 +549,22 @@ def main(argv=None):
         print(f"standby_cpu_s = {cpu_seconds() - before:.0f}")
 
         # LOGIC STANDBY POWER
+        # The wake run's own rows are the wake's, so it leaves the logic out.
+        if not arguments.no_wake:
+            print("logic standby power not run: the wake run judges the wake alone")
         before = cpu_seconds()
-        logic = logic_run(folder, vdd)
-        print(f"logic_flops = {logic['flops']}")
-        print(f"logic_flops_high = {logic['flops_high']}")
-        print(f"logic_cycles = {logic['cycles']}")
-        print(f"logic_settled_cycle = {logic['settled_cycle']}")
-        print(f"logic_window_start_ns = {logic['window'][0] * 1e9:.2f}")
-        print(f"logic_window_end_ns = {logic['window'][1] * 1e9:.2f}")
-        print(f"logic_spread_pct = {logic['spread'] * 100:.3f}")
-        print(f"logic_mw = {logic['power'] * 1e3:.4f}")
-        print(f"logic_cpu_s = {cpu_seconds() - before:.0f}")
-        print(f"power_mw = {(analog_power + logic['power']) * 1e3:.4f}")
+        logic = logic_run(folder, vdd) if arguments.no_wake else None
+        if logic is not None:
+            print(f"logic_flops = {logic['flops']}")
+            print(f"logic_flops_high = {logic['flops_high']}")
+            print(f"logic_cycles = {logic['cycles']}")
+            print(f"logic_settled_cycle = {logic['settled_cycle']}")
+            print(f"logic_window_start_ns = {logic['window'][0] * 1e9:.2f}")
+            print(f"logic_window_end_ns = {logic['window'][1] * 1e9:.2f}")
+            print(f"logic_spread_pct = {logic['spread'] * 100:.3f}")
+            print(f"logic_mw = {logic['power'] * 1e3:.4f}")
+            print(f"logic_cpu_s = {cpu_seconds() - before:.0f}")
+            print(f"power_mw = {(analog_power + logic['power']) * 1e3:.4f}")
 
         # WAKE AT TT
         if corner == "tt" and not arguments.no_wake:
