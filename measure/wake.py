@@ -74,3 +74,87 @@ def relock(record, standby, release, vdd, f_ref, first_edge, band, last, settle_
             "settled": settled, "drift": drift,
             "droop": float(np.interp(enabled[0], t, record["vctrl"])) - sleep,
             "start_error": next((error for tick, error in errors if tick > enabled[0]), None)}
+
+
+# HELD NODES
+def held_drift(current, conductance, capacitance, duration):
+    """Move of a node over duration, from the current that the circuit pushes
+    into it at its running voltage, its conductance to the rest (the current's
+    fall a volt) and its capacitance: (I/G)(1 - exp(-G t/C)), which is I t/C for
+    an isolated node."""
+    if capacitance <= 0 or duration <= 0:
+        raise ValueError("capacitance and duration must be positive")
+    if not all(math.isfinite(value) for value in (current, conductance, capacitance)):
+        raise ValueError("current, conductance or capacitance is not finite")
+    rate = conductance * duration / capacitance
+    if abs(rate) < 1e-9:
+        return current * duration / capacitance
+    return current * duration / capacitance * -math.expm1(-rate) / rate
+
+
+# FREQUENCY AT THE RELEASE
+def frequency_at(rising, end, window, windows):
+    """Frequency of the last window that ends at `end`, and the slope (Hz/s)
+    of a straight line through the last `windows` window frequencies."""
+    rising = np.asarray(rising, dtype=float)
+    if windows < 2:
+        raise ValueError("a slope needs two windows")
+    frequencies = []
+    for index in range(windows):
+        stop = end - index * window
+        inside = rising[(rising >= stop - window) & (rising < stop)]
+        if len(inside) < 3:
+            raise ValueError(f"the oscillator does not run from {(stop - window) * 1e9:.2f} ns")
+        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    frequencies = np.array(frequencies[::-1])
+    centres = end - window * (np.arange(windows)[::-1] + 0.5)
+    return float(frequencies[-1]), float(np.polyfit(centres, frequencies, 1)[0])
+
+
+def window_offsets(rising, start, end, window, reference):
+    """Start of each whole window from start to end, and its frequency against reference."""
+    rising = np.asarray(rising, dtype=float)
+    starts = np.arange(start, end - window * 0.999, window)
+    if len(starts) == 0:
+        raise ValueError("no whole window between start and end")
+    offsets = []
+    for begin in starts:
+        inside = rising[(rising >= begin) & (rising < begin + window)]
+        if len(inside) < 3:
+            offsets.append(-1.0)
+        else:
+            offsets.append((len(inside) - 1) / (inside[-1] - inside[0]) / reference - 1)
+    return starts, np.array(offsets)
+
+
+def settled_from(starts, offsets, tolerance):
+    """First window start after which every offset stays within tolerance."""
+    outside = np.nonzero(np.abs(np.asarray(offsets)) > tolerance)[0]
+    if len(outside) and outside[-1] == len(offsets) - 1:
+        raise ValueError(f"the last window is {offsets[-1]:.3%} off, more than {tolerance:.3%}")
+    return float(starts[outside[-1] + 1] if len(outside) else starts[0])
+
+
+def worst_ratio(counts, ratio, periods):
+    """Of the last `periods` counts, the one farthest from ratio."""
+    counts = np.asarray(counts, dtype=float)
+    if len(counts) < periods:
+        raise ValueError(f"{len(counts)} periods, need {periods}")
+    last = counts[-periods:]
+    return float(last[np.argmax(np.abs(last - ratio))])
+
+
+# FEEDBACK COUNT
+def cycle_counts(t, q0, level, clock_edges):
+    """Transitions of the prescaler's first stage, one a feedback cycle, in
+    each interval of clock_edges."""
+    t = np.asarray(t, dtype=float)
+    q0 = np.asarray(q0, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if len(clock_edges) < 2:
+        raise ValueError("need two clock edges")
+    if clock_edges[0] < t[0] or clock_edges[-1] > t[-1]:
+        raise ValueError("the clock edges lie outside the record")
+    flips = np.sort(np.concatenate([edges.crossings(t, q0, level),
+                                    edges.crossings(t, q0, level, rising=False)]))
+    return np.diff(np.searchsorted(flips, clock_edges))

@@ -120,3 +120,106 @@ def test_broken_wakes_fail(case):
             "band_before": lambda: record()}[case]()
     with pytest.raises(ValueError):
         figures(data, band=4 if case == "band_before" else 5)
+
+
+# HELD NODES
+def test_isolated_node_drifts_linearly():
+    # 1 nA on 10 pF for 100 us
+    assert wake.held_drift(1e-9, 0.0, 10e-12, 100e-6) == pytest.approx(10e-3)
+    assert wake.held_drift(-1e-9, 1e-18, 10e-12, 100e-6) == pytest.approx(-10e-3, rel=1e-6)
+
+
+def test_biased_node_settles_to_its_standby_level():
+    # 1 uA into 1 uS is 1 V away; 1 pF makes 1 us, so 100 us reaches it
+    assert wake.held_drift(1e-6, 1e-6, 1e-12, 100e-6) == pytest.approx(1.0)
+    # after one time constant
+    assert wake.held_drift(1e-6, 1e-6, 100e-12, 100e-6) == pytest.approx(1 - math.exp(-1))
+
+
+@pytest.mark.parametrize("bad", [(1e-9, 0.0, 0.0, 1e-4), (1e-9, 0.0, 1e-12, 0.0),
+                                 (math.nan, 0.0, 1e-12, 1e-4), (1e-9, math.inf, 1e-12, 1e-4)])
+def test_bad_held_nodes_fail(bad):
+    with pytest.raises(ValueError):
+        wake.held_drift(*bad)
+
+
+# FREQUENCY AT THE RELEASE
+def chirp_edges(f0, slope, stop):
+    # rising edges of a frequency f0 + slope t
+    t = np.linspace(0, stop, 200001)
+    cycles = f0 * t + 0.5 * slope * t * t
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, t)
+
+
+def test_frequency_and_slope_of_a_chirp():
+    rising = chirp_edges(15e9, 2e15, 10e-9)
+    frequency, slope = wake.frequency_at(rising, 8e-9, 1e-9, 4)
+    assert frequency == pytest.approx(15e9 + 2e15 * 7.5e-9, rel=1e-5)
+    assert slope == pytest.approx(2e15, rel=0.02)
+
+
+def test_stopped_oscillator_has_no_frequency():
+    rising = chirp_edges(15e9, 0.0, 4e-9)
+    with pytest.raises(ValueError):
+        wake.frequency_at(rising, 8e-9, 1e-9, 4)
+    with pytest.raises(ValueError):
+        wake.frequency_at(rising, 4e-9, 1e-9, 1)
+
+
+def test_settling_of_window_offsets():
+    # 1% low at the start, decaying with 5 ns
+    t = np.linspace(0, 40e-9, 400001)
+    frequency = 15e9 * (1 - 0.01 * np.exp(-t / 5e-9))
+    cycles = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))])
+    rising = np.interp(np.arange(1, int(cycles[-1])), cycles, t)
+    starts, offsets = wake.window_offsets(rising, 0.0, 40e-9, 1e-9, 15e9)
+    assert len(starts) == 40
+    ready = wake.settled_from(starts, offsets, 1e-3)
+    # a window's mean is within 0.1% once exp(-t/5 ns) < 0.1, about 11.5 ns
+    assert 9e-9 <= ready <= 12.5e-9
+    with pytest.raises(ValueError):
+        wake.settled_from(starts[:5], offsets[:5], 1e-3)
+
+
+def test_window_without_edges_counts_as_stopped():
+    rising = chirp_edges(15e9, 0.0, 3e-9) + 2e-9
+    starts, offsets = wake.window_offsets(rising, 0.0, 5e-9, 1e-9, 15e9)
+    assert offsets[0] == -1.0 and offsets[1] == -1.0
+    assert wake.settled_from(starts, offsets, 1e-3) == pytest.approx(2e-9)
+
+
+def test_worst_ratio_takes_the_farthest_period():
+    assert wake.worst_ratio([2.6, 3.0, 3.002, 2.995, 3.0, 3.001], 3, 5) == pytest.approx(2.995)
+    assert wake.worst_ratio([3.0, 3.0, 3.2, 3.0, 3.0], 3, 5) == pytest.approx(3.2)
+    with pytest.raises(ValueError):
+        wake.worst_ratio([3.0, 3.0], 3, 5)
+
+
+# FEEDBACK COUNT
+def prescaler_stage(f_fb, start, stop, step=1e-12):
+    # first stage toggles on each feedback rising edge from start on
+    t = np.arange(0, stop, step)
+    flips = np.floor(np.clip(t - start, 0, None) * f_fb + (t >= start))
+    return t, 1.2 * (flips % 2)
+
+
+def test_eight_feedback_cycles_a_reference_cycle():
+    period = 12.8e-9
+    t, q0 = prescaler_stage(625e6, 5e-9 + 0.3e-9, 5e-9 + 2 * period + 1e-9)
+    counts = wake.cycle_counts(t, q0, 0.6, [5e-9, 5e-9 + period, 5e-9 + 2 * period])
+    assert list(counts) == [8, 8]
+
+
+def test_slow_feedback_counts_fewer():
+    period = 12.8e-9
+    t, q0 = prescaler_stage(625e6 * 0.8, 5.3e-9, 5e-9 + 2 * period + 1e-9)
+    counts = wake.cycle_counts(t, q0, 0.6, [5e-9, 5e-9 + period, 5e-9 + 2 * period])
+    assert all(count < 8 for count in counts)
+
+
+def test_count_outside_the_record_fails():
+    t, q0 = prescaler_stage(625e6, 1e-9, 10e-9)
+    with pytest.raises(ValueError):
+        wake.cycle_counts(t, q0, 0.6, [1e-9, 13.8e-9])
+    with pytest.raises(ValueError):
+        wake.cycle_counts(t, q0, 0.6, [1e-9])

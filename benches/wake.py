@@ -1,0 +1,547 @@
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import loop, standby  # noqa: E402
+from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
+from measure import edges, oscillator, tuning  # noqa: E402
+from measure import standby as cycles  # noqa: E402
+from measure import wake as measure  # noqa: E402
+
+F_REF = loop.F_REF
+REF8_PERIOD = 8 / F_REF
+STEP = loop.vco_step()       # 50 steps a VCO cycle, as every fit of the VCO
+
+# HELD NODES
+# Nodes that set a frequency or an injection and must keep their voltage
+# through standby, as (cell instance, net, what it is).
+HELD = (
+    ("xvco", "tail_bias", "VCO filtered tail bias"),
+    ("xvco", "vtune", "VCO varactor reference, groups 1 and 2"),
+    ("xvco", "vcomp", "VCO varactor reference, group 3"),
+    ("xvco", "vmid", "VCO varactor channel feed, group 3"),
+    ("xilfd", "vb1", "ILFD replica loop, M1 bias"),
+    ("xilfd", "vb2", "ILFD M2 bias"),
+    ("xilfd", "vbp", "ILFD tail loop"),
+)
+CELLS = {"xvco": "vco", "xilfd": "ilfd"}
+STANDBY_TIME = 100e-6
+LEAK_FREQUENCY = 1e3         # AC probe for each held node's conductance and capacitance
+
+# RUNNING STATE
+# Both core HBTs of the VCO and of the buffer start at their settled
+# self-heating. The run is repeated from the extrapolated final rise while
+# more than THERMAL_LEFT is still to come, about 1 MHz a kelvin.
+TAU_THERMAL = 5.2e-9
+RISE_GUESS = {"vco": 6.3, "buffer": 7.9}   # K, settled at tt
+THERMAL_LEFT = 1.0
+THERMAL_TRIES = 3
+BEFORE_STOP = 4e-9
+FREQUENCY_WINDOW = 1e-9
+BEFORE_DRIFT = 0.5e6         # largest step of the last two 1 ns windows before standby
+
+# WAKE RUN
+CLOCK_DELAY = 1.5e-9 - 15e-12   # first clk_ref8 edge, which takes the tails' enable
+KICK_START = 0.1e-9
+COUNT_CYCLES = 2             # clk_ref8 cycles counted after the release
+ILFD_CYCLES = 5              # ILFD periods of three VCO periods before the release
+ILFD_TOLERANCE = 0.01        # VCO periods in an ILFD period
+OFFSET_LIMIT = 1e-3          # of the frequency before standby, for wake_ready
+PAUSE_AFTER = 0.3e-9         # after each clk_ref8 edge, where the run is checked
+COUNT_MARGIN = 0.3e-9
+
+# EARLY RELEASE
+# A wake that has settled long before the logic's release is released on the
+# next clk_ref8 edge instead, to save CPU. It must be within EARLY_OFFSET of
+# its frequency before standby, move less than SLOPE_LIMIT over the last
+# SLOPE_WINDOWS windows, and the ILFD must divide by three. Its offset at the
+# logic's own release is then taken as the offset at the run's release plus
+# the slope over the cycles left out, which a first-order warm-up never exceeds.
+EARLY_OFFSET = 0.5e-3
+SLOPE_LIMIT = 0.05e6 / 1e-9  # 0.05 MHz a ns, 5 MHz over the whole wait
+SLOPE_WINDOWS = 4
+
+ENABLES = ("vco_en", "ilfd_en", "buf_en", "div_en", "count_en", "cp_en", "vctrl_preset")
+BIAS_PORTS = "vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 ib_var ib_tune vdd 0"
+RUNNING = {"vco_en": 1, "ilfd_en": 1, "buf_en": 1, "div_en": 1, "count_en": 1, "cp_en": 0,
+           "vctrl_preset": 0}
+THERMAL_NODES = {"vco": ("xrf.xvco.xq1.t", "xrf.xvco.xq2.t"),
+                 "buffer": ("xrf.xbuf.xq1.t", "xrf.xbuf.xq2.t")}
+
+
+class BenchError(Exception):
+    pass
+
+
+# NETLIST
+def subckt_nets(netlist, cell):
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.I | re.S)
+    if not found:
+        raise BenchError(f"no .subckt {cell} in {netlist}")
+    nets = set()
+    for line in found.group(0).splitlines():
+        fields = line.split()
+        if fields and fields[0][0] not in "*.":
+            nets.update(field for field in fields[1:] if "=" not in field)
+    return nets
+
+
+def held_nodes(netlist):
+    """Held nodes present in the cells, and the names of those missing."""
+    present, missing = [], []
+    nets = {cell: subckt_nets(netlist, cell) for cell in set(CELLS.values())}
+    for instance, net, about in HELD:
+        if net in nets[CELLS[instance]]:
+            present.append((f"xrf.{instance}.{net}", about))
+        else:
+            missing.append(f"{net} ({about}) is not a net of the {CELLS[instance]} cell")
+    return present, missing
+
+
+def rf_subckt():
+    # pll_rf as the core has it, so that the enables reach the blocks exactly
+    # as they are wired there, with both tanks kicked every nanosecond.
+    text = (ROOT / "spice/pll_core.sp").read_text()
+    found = re.search(r"^\.subckt pll_rf .*?^\.ends pll_rf\s*$", text, re.M | re.S)
+    if not found:
+        raise BenchError("no pll_rf in spice/pll_core.sp")
+    try:
+        block = standby.kicked(found.group(0), KICK_START)
+    except standby.BenchError as error:
+        raise BenchError(str(error)) from None
+    ports = re.sub(r"\n\+", " ", block).splitlines()[0].split()[2:]
+    return block, ports
+
+
+# DECK
+def static_drive(preset, enables):
+    """Codes and enables as ideal levels, the enables through kit buffers."""
+    lines = ["vvdd_logic vdd_logic 0 {vdd}"]
+    for index in range(4):
+        lines.append(f"vband{index} band{index} 0 {{vdd*{(preset['band'] >> index) & 1}}}")
+        lines.append(f"vbank{index} ilfd_bank{index} 0 {{vdd*{(preset['ilfd_bank'] >> index) & 1}}}")
+    for index in range(6):
+        lines.append(f"vtail{index} ilfd_tail{index} 0 {{vdd*{int(index < preset['ilfd_tail'])}}}")
+    for name, level in enables.items():
+        lines.append(f"vd_{name} d_{name} 0 {{vdd*{level}}}")
+        lines.append(f"xdrive_{name} {name} d_{name} vdd_logic 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+def deck(vctrl, drive, initial, holds=(), extra=""):
+    """Front end with the bias block, vctrl held, an ideal clk_ref8, a
+    feedback prescaler and the given drive of codes and enables. holds are
+    held nodes forced to a voltage until 1 ps."""
+    block, ports = rf_subckt()
+    fixture = []
+    if holds:
+        fixture.append("vhold_control hold_control 0 pwl(0 1 1p 0)")
+    for index, (node, voltage) in enumerate(holds):
+        fixture.append(f"vhold_target{index} hold_target{index} 0 {voltage:.6f}")
+        fixture.append(f"bhold{index} {node} 0 i=(v({node})-v(hold_target{index}))*v(hold_control)")
+    top = f"""xbias {BIAS_PORTS} bias
+xrf {' '.join('0' if port == 'vss' else port for port in ports)} pll_rf
+xpre_fb fb vdd fbcount0 fbcount1 fbcount2 vdd 0 prescaler
+cw_fb fb 0 8f
+{loop.CLOCK_TREE}
+"""
+    core, meters = standby.metered(block)
+    top, top_meters = standby.metered(top)
+    text = f"""* vielock front-end wake
+.include {loop.env('SIGNOFF_HEADER')}
+.include {loop.env('SIGNOFF_NETLIST')}
+.include {ROOT}/spice/coil.sp
+{standby.logic_cells()}
+.param ilfd_coil_l={ILFD_COIL_L}
+vvdd vdd 0 {{vdd}}
+vvdd25 vdd25 0 {{vdd25}}
+vclk clk_ref8 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} 30p 30p {REF8_PERIOD / 2 - 30e-12:.6e} {REF8_PERIOD:.6e})
+vphase_bad phase_bad 0 0
+vvctrl vctrl 0 {vctrl:.5f}
+{drive}
+{chr(10).join(fixture)}
+{extra}
+{core}
+{top}
+"""
+    meters = [("xrf." + meter, supply) for _, meter, supply in meters]
+    meters += [(meter, supply) for _, meter, supply in top_meters]
+    return (text, initial), meters
+
+
+def meter_vector(meter):
+    return f"i(v.{meter})" if "." in meter else f"i({meter})"
+
+
+def tran(stop, vectors, output):
+    return loop.tran_control(STEP, stop, " ".join(vectors), output)
+
+
+def cpu_seconds():
+    return loop.cpu_seconds()
+
+
+# RUNNING STATE
+def thermal_initial(rises):
+    nodes = [f"v({node})={rises[block]:.4f}" for block, pair in THERMAL_NODES.items() for node in pair]
+    return loop.kick("xrf.") + " " + " ".join(nodes)
+
+
+def before_run(folder, preset, vctrl, held, vdd, vdd25):
+    """The running front end, warm, before standby, and its figures."""
+    rises = dict(RISE_GUESS)
+    for _ in range(THERMAL_TRIES):
+        body, meters = deck(vctrl, static_drive(preset, RUNNING), thermal_initial(rises))
+        vectors = ["v(xrf.vco_p)", "v(xrf.vco_n)", "v(xrf.div3_p)", "v(xrf.div3_n)", "v(t3p)", "v(t3n)",
+                   "i(vvdd)", "i(vvdd25)"]
+        vectors += [f"v({node})" for pair in THERMAL_NODES.values() for node in pair]
+        vectors += [f"v({node})" for node, _ in held] + [meter_vector(meter) for meter, _ in meters]
+        data, _ = loop.simulate(folder, "before", (*body, tran(BEFORE_STOP, vectors, "before.txt")),
+                                "before.txt")
+        t = data["time"]
+        late = t >= BEFORE_STOP - 2 * FREQUENCY_WINDOW
+        left = {}
+        for block, pair in THERMAL_NODES.items():
+            rise = np.mean([data[f"v({node})"] for node in pair], axis=0)
+            settled = tuning.settled_rise(t[late], rise[late], TAU_THERMAL)
+            left[block] = settled - float(rise[-1])
+            rises[block] = settled
+        if max(abs(value) for value in left.values()) <= THERMAL_LEFT:
+            break
+    else:
+        raise BenchError("self-heating still moves " + ", ".join(
+            f"{block} {value:.2f} K" for block, value in left.items()) + f" after {THERMAL_TRIES} runs")
+
+    figures = {f"before_{block}_rise_k": float(rises[block]) for block in THERMAL_NODES}
+    signals = differential(data)
+    rising = edges.crossings(t, signals["vco"], 0.0)
+    frequency, slope = measure.frequency_at(rising, BEFORE_STOP, FREQUENCY_WINDOW, 2)
+    step = abs(slope) * FREQUENCY_WINDOW
+    if step > BEFORE_DRIFT:
+        raise BenchError(f"the running VCO still steps {step * 1e-6:.2f} MHz a window before standby")
+    figures.update(before_vco_ghz=frequency * 1e-9, before_vco_step_mhz=step * 1e-6)
+    end = t >= BEFORE_STOP - FREQUENCY_WINDOW
+    for name, signal in signals.items():
+        figures[f"before_{name}_swing_v"] = swing(t[end], signal[end])
+    ilfd = edges.crossings(t, signals["ilfd"], 0.0)
+    _, counts = cycles.edge_counts(rising, ilfd[(ilfd > rising[0]) & (ilfd < rising[-1])])
+    figures["before_ilfd_ratio"] = measure.worst_ratio(counts, 3, ILFD_CYCLES)
+
+    # POWER BY BLOCK
+    supply = {"vdd": vdd, "vdd25": vdd25}
+    window = (BEFORE_STOP - 2 * FREQUENCY_WINDOW, BEFORE_STOP)
+    power = {}
+    for meter, net in meters:
+        block = meter.split(".")[-1][len("vmeter_x"):-len(net) - 1]
+        current = cycles.cycle_averages(t, data[meter_vector(meter)], window)[0]
+        power[block] = power.get(block, 0.0) + current * supply[net]
+    total = -sum(cycles.cycle_averages(t, data[f"i(v{net})"], window)[0] * supply[net] for net in supply)
+    figures.update({f"before_{block}_mw": value * 1e3 for block, value in power.items()})
+    figures["before_power_mw"] = total * 1e3
+    running = {node: float(np.mean(data[f"v({node})"][end])) for node, _ in held}
+    return frequency, running, rises, figures
+
+
+def differential(data, path="xrf."):
+    return {"vco": data[f"v({path}vco_p)"] - data[f"v({path}vco_n)"],
+            "ilfd": data[f"v({path}div3_p)"] - data[f"v({path}div3_n)"],
+            "buffer": data["v(t3p)"] - data["v(t3n)"]}
+
+
+def swing(t, signal):
+    _, amplitudes = cycles.swing(t, signal)
+    return float(np.mean(amplitudes))
+
+
+# STANDBY LEAKAGE
+def leakage(folder, vctrl, levels, running):
+    """Current that the standby circuit pushes into each held node at its
+    running voltage, and the node's conductance and capacitance."""
+    nodes = list(running)
+    sources = "\n".join(f"vleak{index} {node} 0 dc {running[node]:.6f} ac 0"
+                         for index, node in enumerate(nodes))
+    body, _ = deck(vctrl, standby.logic_drive(levels, {}), "", extra=sources)
+    lines = ["op"]
+    for index in range(len(nodes)):
+        lines += [f"let a{index} = i(vleak{index})", f'echo "leak{index}_a = $&a{index}"']
+    names = [f"leak{index}_a" for index in range(len(nodes))]
+    omega = 2 * math.pi * LEAK_FREQUENCY
+    for index in range(len(nodes)):
+        lines += [f"alter vleak{index} acmag = 1", f"ac lin 1 {LEAK_FREQUENCY:g} {LEAK_FREQUENCY:g}",
+                  f"let g{index} = -real(i(vleak{index}))", f"let c{index} = -imag(i(vleak{index}))/{omega:.6e}",
+                  f'echo "leak{index}_s = $&g{index}"', f'echo "leak{index}_f = $&c{index}"',
+                  f"alter vleak{index} acmag = 0"]
+        names += [f"leak{index}_s", f"leak{index}_f"]
+    failures = []
+    for options in ("noopiter", "", "rshunt=1e12"):
+        (folder / "leakage.sp").write_text(body[0] + f".options {options}\n.control\n" + "\n".join(lines)
+                                           + "\nquit\n.endc\n.end\n")
+        try:
+            loop.ngspice(folder, "leakage")
+            values = measure_values(folder / "leakage.log", names)
+            break
+        except (loop.BenchError, ValueError) as error:
+            failures.append(f"{options or 'plain'}: {error}")
+    else:
+        raise BenchError("leakage operating point failed: " + "; ".join(failures))
+    return {node: {"current": values[f"leak{index}_a"], "conductance": values[f"leak{index}_s"],
+                   "capacitance": values[f"leak{index}_f"], "options": options}
+            for index, node in enumerate(nodes)}
+
+
+def measure_values(path, names):
+    from measure import blocks
+    return blocks.read_values(path, names)
+
+
+# WAKE RUN
+def wake_schedule(levels_changes):
+    levels, changes = levels_changes
+    schedule, wait = cycles.wake_schedule(changes)
+    releases = [cycle for name, value, cycle in schedule if name == "div_en" and value == 1]
+    if releases != [wait]:
+        raise BenchError(f"div_en does not rise alone at the first change after the tails: {schedule}")
+    return schedule, wait
+
+
+def ready_check(data, before):
+    """Whether the wake is proven settled at the end of the record: the ILFD
+    divides by three, the VCO is within EARLY_OFFSET of its frequency before
+    standby and moves less than SLOPE_LIMIT."""
+    t = data["time"]
+    signals = differential(data)
+    rising = edges.crossings(t, signals["vco"], 0.0)
+    ilfd = edges.crossings(t, signals["ilfd"], 0.0)
+    end = float(t[-1])
+    try:
+        frequency, slope = measure.frequency_at(rising, end, FREQUENCY_WINDOW, SLOPE_WINDOWS)
+        cycles.divided_from(rising, ilfd[(ilfd > rising[0]) & (ilfd < rising[-1])], 3,
+                            ILFD_TOLERANCE, ILFD_CYCLES)
+    except ValueError:
+        return False
+    offset = frequency / before - 1
+    return abs(offset) <= EARLY_OFFSET and abs(slope) <= SLOPE_LIMIT
+
+
+def wake_run(folder, vctrl, levels, schedule, wait, holds, before, vdd, full_wait):
+    if wait < 2:
+        raise BenchError(f"a wait of {wait} clk_ref8 cycles leaves no pause before the release")
+    tails = CLOCK_DELAY + 15e-12
+    steps = {}
+    for name, value, cycle in schedule:
+        if cycle == 0:
+            steps.setdefault(name, []).append((standby.RESET_END + 0.1e-9, value))
+    drive = standby.logic_drive(levels, steps)
+    drive, count = re.subn(r"^vd_div_en d_div_en 0 pwl\(.*\)$", "vd_div_en d_div_en 0 dc 0", drive,
+                           flags=re.M)
+    if count != 1:
+        raise BenchError("no div_en flop in the logic's drive")
+    body, meters = deck(vctrl, drive, "", holds)
+    vectors = ["v(xrf.vco_p)", "v(xrf.vco_n)", "v(xrf.div3_p)", "v(xrf.div3_n)", "v(t3p)", "v(t3n)",
+               "v(clk_ref8)", "v(vco_en)", "v(div_en)", "v(fb)", "v(fbcount0)", "v(fbcount1)",
+               "v(fbcount2)", "i(vvdd)", "i(vvdd25)"]
+    vectors += [f"v({node})" for pair in THERMAL_NODES.values() for node in pair]
+    vectors += [f"v({node})" for node, _ in holds]
+    stop = tails + (wait + COUNT_CYCLES) * REF8_PERIOD + COUNT_MARGIN
+    session = loop.Session(folder, "wake", body, STEP, stop, " ".join(vectors))
+    if session.process is None:
+        raise BenchError("the wake run found no operating point")
+    try:
+        release = wait
+        alter = [f"alter vd_div_en dc = {vdd:.4f}"]
+        for cycle in range(1, wait):
+            data = session.run_to(tails + cycle * REF8_PERIOD + PAUSE_AFTER)
+            last = cycle == wait - 1
+            if last or (not full_wait and ready_check(data, before)):
+                release = cycle + 1
+                break
+        release_edge = tails + release * REF8_PERIOD
+        data = session.run_to(release_edge + COUNT_CYCLES * REF8_PERIOD + COUNT_MARGIN, alter)
+    finally:
+        session.close()
+    return data, tails, release_edge, release
+
+
+# WAKE FIGURES
+def wake_figures(data, tails, release_edge, release_cycle, wait, before, vdd):
+    """Figures of the wake run, and what kept any of them from being taken."""
+    t = data["time"]
+    signals = differential(data)
+    figures = {"wake_logic_wait_cycles": wait, "wake_run_wait_cycles": release_cycle}
+    problems = []
+
+    # ENABLES ON THEIR EDGES
+    for name, edge in (("vco_en", tails), ("div_en", release_edge)):
+        rises = edges.crossings(t, data[f"v({name})"], 0.5 * vdd)
+        if not len(rises) or not 0 < rises[0] - edge < 1e-9:
+            problems.append(f"{name} does not rise within 1 ns of its clk_ref8 edge at {edge * 1e9:.3f} ns")
+        else:
+            figures[f"wake_{name}_mid_ns"] = (rises[0] - edge) * 1e9
+
+    # VCO AND ILFD AT THE RELEASE
+    before_release = t <= release_edge
+    rising = edges.crossings(t[before_release], signals["vco"][before_release], 0.0)
+    ilfd = edges.crossings(t[before_release], signals["ilfd"][before_release], 0.0)
+    try:
+        frequency, slope = measure.frequency_at(rising, release_edge, FREQUENCY_WINDOW, SLOPE_WINDOWS)
+        offset = frequency / before - 1
+        left_out = (wait - release_cycle) * REF8_PERIOD
+        figures.update(wake_vco_ghz=frequency * 1e-9, wake_vco_offset_run_pct=offset * 100,
+                       wake_vco_slope_mhz_ns=slope * 1e-15,
+                       wake_vco_offset_pct=(abs(offset) + abs(slope) * left_out / before) * 100)
+    except ValueError as error:
+        problems.append(f"VCO frequency at the release: {error}")
+    try:
+        inside = ilfd[(ilfd > rising[0]) & (ilfd < rising[-1])]
+        _, counts = cycles.edge_counts(rising, inside)
+        figures["wake_ilfd_ratio"] = measure.worst_ratio(counts, 3, ILFD_CYCLES)
+        figures["wake_ilfd_ratio_mean"] = float(np.mean(counts[-ILFD_CYCLES:]))
+    except (ValueError, IndexError) as error:
+        problems.append(f"ILFD ratio at the release: {error}")
+    end = before_release & (t >= release_edge - FREQUENCY_WINDOW)
+    for name, signal in signals.items():
+        try:
+            figures[f"wake_{name}_swing_v"] = swing(t[end], signal[end])
+        except ValueError as error:
+            problems.append(f"{name} swing at the release: {error}")
+
+    # READY
+    try:
+        starts, offsets = measure.window_offsets(rising, tails, release_edge, FREQUENCY_WINDOW, before)
+        vco_ready = measure.settled_from(starts, offsets, OFFSET_LIMIT)
+        figures["wake_vco_ready_ns"] = (vco_ready - tails) * 1e9
+        inside = ilfd[(ilfd > rising[0]) & (ilfd < rising[-1])]
+        ilfd_ready = cycles.divided_from(rising, inside, 3, ILFD_TOLERANCE, ILFD_CYCLES)
+        figures["wake_ilfd_ready_ns"] = (ilfd_ready - tails) * 1e9
+        figures["wake_ready_ns"] = (max(vco_ready, ilfd_ready) - tails) * 1e9
+    except (ValueError, IndexError) as error:
+        problems.append(f"not ready at the release: {error}")
+
+    # FEEDBACK COUNT
+    clock = edges.crossings(t, data["v(clk_ref8)"], 0.5 * vdd)
+    counted = clock[clock > release_edge - 0.1e-9][:COUNT_CYCLES + 1]
+    try:
+        counts = measure.cycle_counts(t, data["v(fbcount0)"], 0.5 * vdd, counted)
+        for index, count in enumerate(counts, start=1):
+            figures[f"wake_fb_cycles_{index}"] = int(count)
+        figures["wake_fb_count"] = int(len(counts) == COUNT_CYCLES and all(count == 8 for count in counts))
+    except ValueError as error:
+        problems.append(f"feedback count: {error}")
+    return figures, problems
+
+
+# WHOLE BENCH
+def run(folder, corner, vctrl, full_wait=False, say=print):
+    """Every run of the bench at one corner: its figures, what could not be
+    measured, and the held nodes that the cells lack."""
+    vdd = float(loop.env("SIGNOFF_VDD"))
+    vdd25 = float(loop.env("SIGNOFF_VDD25"))
+    if corner not in PRESETS:
+        raise BenchError(f"no preset codes for corner {corner}")
+    preset = PRESETS[corner]
+    folder.mkdir(parents=True, exist_ok=True)
+    loop.write_spiceinit(folder)
+    held, missing = held_nodes(loop.env("SIGNOFF_NETLIST"))
+    figures = {"wake_held_missing": len(missing)}
+
+    # STANDBY AND WAKE LEVELS FROM THE RTL
+    try:
+        levels, changes = standby.run_logic(folder, preset)
+        standby.check_levels(levels, preset)
+    except standby.BenchError as error:
+        raise BenchError(str(error)) from None
+    try:
+        schedule, wait = wake_schedule((levels, changes))
+    except ValueError as error:
+        raise BenchError(f"wake schedule: {error}") from None
+    say(f"run: front end running warm, {BEFORE_STOP * 1e9:.0f} ns, thermal nodes preset")
+    before, running, rises, found = before_run(folder, preset, vctrl, held, vdd, vdd25)
+    figures.update(found)
+    figures["before_cpu_s"] = cpu_seconds()
+
+    # HELD NODES AFTER 100 US OF STANDBY
+    leaks = leakage(folder, vctrl, levels, running)
+    holds = []
+    for node, about in held:
+        leak = leaks[node]
+        drift = measure.held_drift(leak["current"], leak["conductance"], leak["capacitance"], STANDBY_TIME)
+        tag = node.replace("xrf.x", "").replace(".", "_")
+        figures[f"held_{tag}_v"] = running[node]
+        figures[f"held_{tag}_na"] = leak["current"] * 1e9
+        figures[f"held_{tag}_us"] = leak["conductance"] * 1e6
+        figures[f"held_{tag}_pf"] = leak["capacitance"] * 1e12
+        figures[f"held_{tag}_drift_mv"] = drift * 1e3
+        holds.append((node, running[node] + drift))
+    figures["leakage_cpu_s"] = cpu_seconds() - figures["before_cpu_s"]
+
+    # WAKE
+    say(f"run: short standby, wake on the RTL's schedule, {COUNT_CYCLES} clk_ref8 cycles counted")
+    data, tails, release_edge, release_cycle = wake_run(folder, vctrl, levels, schedule, wait, holds,
+                                                        before, vdd, full_wait)
+    found, problems = wake_figures(data, tails, release_edge, release_cycle, wait, before, vdd)
+    figures.update(found)
+    figures["wake_cpu_s"] = cpu_seconds() - figures["before_cpu_s"] - figures["leakage_cpu_s"]
+    return figures, problems, missing
+
+
+def front_end(folder, corner, temperature, vctrl=None):
+    """The bench's runs at one corner and temperature, for the model's relock.
+    Keys: f_before_hz, f_release_hz, offset (at the run's release, signed),
+    offset_bound (at the logic's release), slope_hz_s, ilfd_ratio, ready_s
+    (None when not ready), fb_count_right, release_cycles, missing (held nodes
+    the cells lack)."""
+    if float(loop.env("SIGNOFF_TEMP")) != float(temperature):
+        raise BenchError(f"the deck's header is at {loop.env('SIGNOFF_TEMP')} C, not {temperature} C")
+    figures, problems, missing = run(Path(folder), corner, vctrl or standby.VCTRL_HELD[corner],
+                                     say=lambda text: None)
+    needed = ("before_vco_ghz", "wake_vco_ghz", "wake_vco_offset_run_pct", "wake_vco_offset_pct",
+              "wake_vco_slope_mhz_ns", "wake_ilfd_ratio", "wake_fb_count")
+    absent = [name for name in needed if name not in figures]
+    if absent:
+        raise BenchError("front-end wake without " + ", ".join(absent) + ": " + "; ".join(problems))
+    return {"f_before_hz": figures["before_vco_ghz"] * 1e9, "f_release_hz": figures["wake_vco_ghz"] * 1e9,
+            "offset": figures["wake_vco_offset_run_pct"] / 100,
+            "offset_bound": figures["wake_vco_offset_pct"] / 100,
+            "slope_hz_s": figures["wake_vco_slope_mhz_ns"] * 1e15,
+            "ilfd_ratio": figures["wake_ilfd_ratio"],
+            "ready_s": figures["wake_ready_ns"] * 1e-9 if "wake_ready_ns" in figures else None,
+            "fb_count_right": figures["wake_fb_count"], "release_cycles": figures["wake_run_wait_cycles"],
+            "missing": missing}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Front-end wake from standby at one corner.")
+    parser.add_argument("--full-wait", action="store_true",
+                        help="release on the logic's own edge even when the wake settles earlier")
+    arguments = parser.parse_args(argv)
+    sys.stdout.reconfigure(line_buffering=True)
+    try:
+        corner = loop.env("SIGNOFF_CORNER")
+        if corner not in standby.VCTRL_HELD:
+            raise BenchError(f"no held vctrl for corner {corner}")
+        figures, problems, missing = run(Path(loop.env("SIGNOFF_DIR")), corner, standby.VCTRL_HELD[corner],
+                                         arguments.full_wait)
+    except (BenchError, loop.BenchError, ValueError) as error:
+        print(f"wake: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.0f}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+    # A figure that could not be taken is left out, so that its row reads no
+    # value, and the bench fails.
+    for reason in missing + problems:
+        print(f"wake: {reason}", file=sys.stderr)
+    return 1 if missing or problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
