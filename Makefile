@@ -60,7 +60,7 @@ standby: netlist model layout
 
 # The wake on transistors at tt with the logic's full wait, over an hour of CPU.
 wake: netlist model layout
-	signoff sim benches/wake.toml wake --corner tt -j 1
+	signoff sim benches/wake.toml wake_core --corner tt -j 1
 
 # LOGIC
 logic:

@@ -36,13 +36,17 @@ STANDBY_TIME = 100e-6
 LEAK_FREQUENCY = 1e3         # AC probe for each held node's conductance and capacitance
 
 # RUNNING STATE
-# Both core HBTs of the VCO and of the buffer start at their settled
-# self-heating. The run is repeated from the extrapolated final rise while
-# more than THERMAL_LEFT is still to come, about 1 MHz a kelvin.
+# The core HBTs of the VCO and of the buffer start at their settled
+# self-heating, and both base-bias nodes at their running level, because the
+# kick's operating point leaves them off by tens of millivolts, which settle
+# with about 3 ns and pull the VCO by several MHz. The run is repeated from
+# the extrapolated rise and the last nanosecond's base levels while more than
+# THERMAL_LEFT is still to come or the VCO still steps by BEFORE_DRIFT.
 TAU_THERMAL = 5.2e-9
-RISE_GUESS = {"vco": 6.3, "buffer": 7.9}   # K, settled at tt
+RISE_GUESS = {"vco": 6.4, "buffer": 7.95}   # K, settled at tt
+VBASE_GUESS = {"xrf.xvco.vbase": 0.8176}    # of vdd25, running at tt
 THERMAL_LEFT = 1.0
-THERMAL_TRIES = 3
+PRESET_TRIES = 3
 BEFORE_STOP = 4e-9
 FREQUENCY_WINDOW = 1e-9
 BEFORE_DRIFT = 0.5e6         # largest step of the last two 1 ns windows before standby
@@ -50,7 +54,7 @@ BEFORE_DRIFT = 0.5e6         # largest step of the last two 1 ns windows before 
 # WAKE RUN
 CLOCK_DELAY = 1.5e-9 - 15e-12   # first clk_ref8 edge, which takes the tails' enable
 KICK_START = 0.1e-9
-COUNT_CYCLES = 2             # clk_ref8 cycles counted after the release
+COUNT_CYCLES = 2             # clk_ref8 cycles counted from the release
 ILFD_CYCLES = 5              # ILFD periods of three VCO periods before the release
 ILFD_TOLERANCE = 0.01        # VCO periods in an ILFD period
 OFFSET_LIMIT = 1e-3          # of the frequency before standby, for wake_ready
@@ -63,7 +67,7 @@ COUNT_MARGIN = 0.3e-9
 # its frequency before standby, move less than SLOPE_LIMIT over the last
 # SLOPE_WINDOWS windows, and the ILFD must divide by three. Its offset at the
 # logic's own release is then taken as the offset at the run's release plus
-# the slope over the cycles left out, which a first-order warm-up never exceeds.
+# the slope over the cycles left out, which a decaying warm-up never exceeds.
 EARLY_OFFSET = 0.5e-3
 SLOPE_LIMIT = 0.05e6 / 1e-9  # 0.05 MHz a ns, 5 MHz over the whole wait
 SLOPE_WINDOWS = 4
@@ -72,6 +76,7 @@ ENABLES = ("vco_en", "ilfd_en", "buf_en", "div_en", "count_en", "cp_en", "vctrl_
 BIAS_PORTS = "vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 ib_var ib_tune vdd 0"
 RUNNING = {"vco_en": 1, "ilfd_en": 1, "buf_en": 1, "div_en": 1, "count_en": 1, "cp_en": 0,
            "vctrl_preset": 0}
+BASE_NODES = ("xrf.xvco.vbase", "xrf.xbuf.vbase")
 THERMAL_NODES = {"vco": ("xrf.xvco.xq1.t", "xrf.xvco.xq2.t"),
                  "buffer": ("xrf.xbuf.xq1.t", "xrf.xbuf.xq2.t")}
 
@@ -190,45 +195,49 @@ def cpu_seconds():
 
 
 # RUNNING STATE
-def thermal_initial(rises):
+def preset_initial(rises, bases):
     nodes = [f"v({node})={rises[block]:.4f}" for block, pair in THERMAL_NODES.items() for node in pair]
+    nodes += [f"v({node})={level:.5f}" for node, level in bases.items()]
     return loop.kick("xrf.") + " " + " ".join(nodes)
 
 
 def before_run(folder, preset, vctrl, held, vdd, vdd25):
     """The running front end, warm, before standby, and its figures."""
     rises = dict(RISE_GUESS)
-    for _ in range(THERMAL_TRIES):
-        body, meters = deck(vctrl, static_drive(preset, RUNNING), thermal_initial(rises))
+    bases = {node: share * vdd25 for node, share in VBASE_GUESS.items()}
+    for attempt in range(PRESET_TRIES):
+        body, meters = deck(vctrl, static_drive(preset, RUNNING), preset_initial(rises, bases))
         vectors = ["v(xrf.vco_p)", "v(xrf.vco_n)", "v(xrf.div3_p)", "v(xrf.div3_n)", "v(t3p)", "v(t3n)",
                    "i(vvdd)", "i(vvdd25)"]
         vectors += [f"v({node})" for pair in THERMAL_NODES.values() for node in pair]
+        vectors += [f"v({node})" for node in BASE_NODES]
         vectors += [f"v({node})" for node, _ in held] + [meter_vector(meter) for meter, _ in meters]
         data, _ = loop.simulate(folder, "before", (*body, tran(BEFORE_STOP, vectors, "before.txt")),
                                 "before.txt")
         t = data["time"]
         late = t >= BEFORE_STOP - 2 * FREQUENCY_WINDOW
+        end = t >= BEFORE_STOP - FREQUENCY_WINDOW
         left = {}
         for block, pair in THERMAL_NODES.items():
             rise = np.mean([data[f"v({node})"] for node in pair], axis=0)
             settled = tuning.settled_rise(t[late], rise[late], TAU_THERMAL)
             left[block] = settled - float(rise[-1])
             rises[block] = settled
-        if max(abs(value) for value in left.values()) <= THERMAL_LEFT:
+        bases = {node: float(np.mean(data[f"v({node})"][end])) for node in BASE_NODES}
+        signals = differential(data)
+        rising = edges.crossings(t, signals["vco"], 0.0)
+        frequency, slope = measure.frequency_at(rising, BEFORE_STOP, FREQUENCY_WINDOW, 2)
+        step = abs(slope) * FREQUENCY_WINDOW
+        if max(abs(value) for value in left.values()) <= THERMAL_LEFT and step <= BEFORE_DRIFT:
             break
     else:
-        raise BenchError("self-heating still moves " + ", ".join(
-            f"{block} {value:.2f} K" for block, value in left.items()) + f" after {THERMAL_TRIES} runs")
+        raise BenchError(f"the running VCO still steps {step * 1e-6:.2f} MHz a window, self-heating "
+                         + ", ".join(f"{block} {value:.2f} K" for block, value in left.items())
+                         + f" to come, after {PRESET_TRIES} runs")
 
     figures = {f"before_{block}_rise_k": float(rises[block]) for block in THERMAL_NODES}
-    signals = differential(data)
-    rising = edges.crossings(t, signals["vco"], 0.0)
-    frequency, slope = measure.frequency_at(rising, BEFORE_STOP, FREQUENCY_WINDOW, 2)
-    step = abs(slope) * FREQUENCY_WINDOW
-    if step > BEFORE_DRIFT:
-        raise BenchError(f"the running VCO still steps {step * 1e-6:.2f} MHz a window before standby")
-    figures.update(before_vco_ghz=frequency * 1e-9, before_vco_step_mhz=step * 1e-6)
-    end = t >= BEFORE_STOP - FREQUENCY_WINDOW
+    figures.update(before_vco_ghz=frequency * 1e-9, before_vco_step_mhz=step * 1e-6,
+                   before_runs=attempt + 1)
     for name, signal in signals.items():
         figures[f"before_{name}_swing_v"] = swing(t[end], signal[end])
     ilfd = edges.crossings(t, signals["ilfd"], 0.0)
@@ -462,7 +471,7 @@ def run(folder, corner, vctrl, full_wait=False, say=print):
         schedule, wait = wake_schedule((levels, changes))
     except ValueError as error:
         raise BenchError(f"wake schedule: {error}") from None
-    say(f"run: front end running warm, {BEFORE_STOP * 1e9:.0f} ns, thermal nodes preset")
+    say(f"run: front end running, {BEFORE_STOP * 1e9:.0f} ns from thermal and base-bias presets")
     before, running, rises, found = before_run(folder, preset, vctrl, held, vdd, vdd25)
     figures.update(found)
     figures["before_cpu_s"] = cpu_seconds()

@@ -3,7 +3,7 @@ Standby and wake
 
 In standby the logic clears vco_en, ilfd_en and buf_en, stops the dividers (div_en and count_en low), tri-states the pump (cp_en low) and opens the preset switch (vctrl_preset low). Every code is kept and the filter holds vctrl. The bias block, the bandgap, the reference buffer and the reference prescaler stay on, because the logic runs from clk_ref8. On wake the logic enables the three tails, waits eight clk_ref8 cycles, then raises div_en and cp_en together on a clk_ref8 edge, which is a reference edge.
 
-The standby bench (benches/standby.py) measures the core's power in that state at every corner. The same script runs the wake on transistors at tt with the logic's full wait (``make wake``, benches/wake.toml), which takes over an hour of CPU and so stays outside CI. The logic's own power is not in a transistor deck. It comes from the flow.
+The standby bench (benches/standby.py) measures the core's power in that state at every corner. The same script runs the wake of the whole core on transistors at tt with the logic's full wait (``make wake``, bench wake_core of benches/wake.toml), which takes over an hour of CPU and so stays outside CI. The logic's own power is not in a transistor deck. It comes from the flow.
 
 Bench
 -----
@@ -37,6 +37,37 @@ wake_ready_ns is the time from the tails' clk_ref8 edge until all of these hold:
 - the ILFD divides by three, that is every ILFD period spans three VCO periods within 0.01 of a period, for at least five periods up to the release.
 
 After the release the bench runs seven reference cycles. It counts the VCO periods in every feedback period at the PFD's input, and takes the start phase error from the first feedback edge against its nearest reference edge. wake_correction_right is 1 when vctrl has moved over the first three compared cycles in the direction that shrinks that error and the error has shrunk.
+
+Wake bench
+----------
+
+The wake bench (benches/wake.py, ``signoff sim signoff/vielock.toml wake --corner tt -j 1``) runs the front end alone at every corner, so that the wake can be judged in CI. Its deck holds the bias block, pll_rf as spice/pll_core.sp wires it (VCO, coils, buffer, ILFD, peak detector and the divider chain down to fb), a feedback prescaler on fb, the clock-tree load of the loop bench, the corner's preset codes and vctrl held at the same lock voltages as the standby bench. clk_ref8 is an ideal 78.125 MHz source, since no PFD or pump is in the deck. The ILFD is the extracted cell, and every other block its schematic.
+
+The bench makes three runs at the corner:
+
+- A running run of 4 ns with every enable high, started warm: the HBTs' thermal nodes (VCO and buffer) are preset to their settled rise, and the base-bias nodes of the VCO and the buffer to their running level. Without the latter the kick's operating point leaves the VCO's base bias about 20 mV high, and it pulls the VCO by about 10 MHz as it settles over several nanoseconds. The rise is extrapolated from the last 2 ns with the thermal time constant of 5.2 ns, the base levels are the last nanosecond's means, and the run is repeated from them (three runs at most) while more than 1 K is still to come or the VCO's frequency steps by more than 0.5 MHz from one 1 ns window to the next. It gives the VCO's frequency before standby (the last 1 ns window, which may step by at most 0.5 MHz from the one before), the swings, the ILFD's ratio, each block's power and the voltage of each held node.
+- An operating point in standby with every held node held at its running voltage, which gives the current that the standby circuit pushes into the node, and an AC point at 1 kHz, which gives the node's conductance G and capacitance C.
+- The wake, which starts from the standby operating point with each held node forced, until 1 ps, to its running voltage moved by 100 µs of standby.
+
+A node's move over 100 µs is (I/G)(1 − exp(−G·t/C)), so an isolated node drifts by I·t/C and a biased one settles to its standby level. The held nodes are the VCO's filtered tail bias (the net tail_bias of the vco cell), its varactor references (vtune, vcomp and vmid), and the ILFD's replica and tail loops and M2's bias (vb1, vbp and vb2). A held node that a cell does not have is named on the bench's output, counted in wake_held_missing, and fails the bench.
+
+The wake run drives the enables from the logic's standby levels and its wake schedule in Icarus, through the same kit cells as the standby bench. The tails take the first clk_ref8 edge, 1.5 ns into the run, and div_en the edge that the RTL gives it (eight cycles later). The prescaler is enabled throughout, so it counts from the first feedback edge. Both tanks take the standby bench's charge every nanosecond.
+
+Each clk_ref8 cycle costs about 300 s of CPU, so the run is paused 0.3 ns after each clk_ref8 edge and checked. Once the ILFD divides by three over five periods, the VCO is within 0.05% of its frequency before standby, and its frequency has moved less than 0.05 MHz a ns over the last 4 ns, div_en is raised on the next clk_ref8 edge instead of the logic's. At that slope the cycles left out move the frequency by less than 5 MHz, and a warm-up that decays never moves it faster later. The bench prints the cycles that it ran (wake_run_wait_cycles) beside the logic's (wake_logic_wait_cycles), and takes wake_vco_offset_pct at the logic's own release as the offset at its release plus the slope over the cycles left out. ``--full-wait`` keeps the logic's wait.
+
+The figures are:
+
+======================= ==============================================================================
+figure                  taken as
+======================= ==============================================================================
+wake_vco_offset_pct     VCO frequency in the 1 ns before the release against that before standby
+wake_vco_slope_mhz_ns   straight line through the last four 1 ns windows before the release
+wake_ilfd_ratio         of the five ILFD periods before the release, the one farthest from three VCO periods
+wake_ready_ns           tails' edge until the VCO stays within 0.1% of its frequency before standby and every ILFD period spans three VCO periods within 0.01, for five periods or more
+wake_fb_count           1 when each of the two clk_ref8 cycles from the release edge holds eight transitions of the prescaler's first stage
+======================= ==============================================================================
+
+A figure that cannot be taken is left out of the output with its reason, so its row fails and the bench exits with an error. ``wake.front_end`` returns the same runs' offset and slope, so that the model bench can start its relock from them at the relock row's temperature.
 
 Results
 -------
