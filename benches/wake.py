@@ -36,18 +36,24 @@ STANDBY_TIME = 100e-6
 LEAK_FREQUENCY = 1e3         # AC probe for each held node's conductance and capacitance
 
 # RUNNING STATE
-# The core HBTs of the VCO and of the buffer start at their settled
-# self-heating, and both base-bias nodes at their running level, because the
-# kick's operating point leaves them off by tens of millivolts, which settle
-# with about 3 ns and pull the VCO by several MHz. The run is repeated from
-# the extrapolated rise and the last nanosecond's base levels while more than
-# THERMAL_LEFT is still to come or the VCO still steps by BEFORE_DRIFT.
+# The run starts warm and then runs long enough. The core HBTs of the VCO and
+# of the buffer start at their settled self-heating, and both base-bias
+# networks at their running levels, because the operating point leaves them
+# off by tens of millivolts, which pull the VCO by several MHz as they settle.
+# The VCO's bases take their kick as 10 mV either side of their running
+# level: the usual 50 mV kick puts the whole tail through one HBT at the
+# operating point and heats it 0.6 K above the other. The operating point
+# still dissipates more than the running VCO, and the ILFD's replica loop
+# settles over tens of nanoseconds, so the VCO steps by about 1.5 MHz a ns
+# after 4 ns. The frequency before standby is taken after 10 ns, where the
+# last two 1 ns windows must differ by less than BEFORE_DRIFT.
 TAU_THERMAL = 5.2e-9
-RISE_GUESS = {"vco": 6.4, "buffer": 7.95}   # K, settled at tt
-VBASE_GUESS = {"xrf.xvco.vbase": 0.8176}    # of vdd25, running at tt
+RISE_GUESS = {"vco": 6.45, "buffer": 7.95}   # K, settled at tt
+LEVEL_GUESS = {"xrf.xvco.vbase": 0.8184, "xrf.xbuf.vbase": 0.6420,
+               "xrf.xvco.basep": 0.8152, "xrf.xvco.basen": 0.8152}   # of vdd25, running at tt
+BASE_KICK = 0.01
 THERMAL_LEFT = 1.0
-PRESET_TRIES = 3
-BEFORE_STOP = 4e-9
+BEFORE_STOP = 10e-9
 FREQUENCY_WINDOW = 1e-9
 BEFORE_DRIFT = 0.5e6         # largest step of the last two 1 ns windows before standby
 
@@ -76,7 +82,7 @@ ENABLES = ("vco_en", "ilfd_en", "buf_en", "div_en", "count_en", "cp_en", "vctrl_
 BIAS_PORTS = "vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 ib_var ib_tune vdd 0"
 RUNNING = {"vco_en": 1, "ilfd_en": 1, "buf_en": 1, "div_en": 1, "count_en": 1, "cp_en": 0,
            "vctrl_preset": 0}
-BASE_NODES = ("xrf.xvco.vbase", "xrf.xbuf.vbase")
+LEVEL_NODES = ("xrf.xvco.vbase", "xrf.xbuf.vbase", "xrf.xvco.basep", "xrf.xvco.basen")
 THERMAL_NODES = {"vco": ("xrf.xvco.xq1.t", "xrf.xvco.xq2.t"),
                  "buffer": ("xrf.xbuf.xq1.t", "xrf.xbuf.xq2.t")}
 
@@ -195,49 +201,45 @@ def cpu_seconds():
 
 
 # RUNNING STATE
-def preset_initial(rises, bases):
+def preset_initial(rises, levels):
+    kick = {"xrf.xvco.basep": BASE_KICK, "xrf.xvco.basen": -BASE_KICK}
     nodes = [f"v({node})={rises[block]:.4f}" for block, pair in THERMAL_NODES.items() for node in pair]
-    nodes += [f"v({node})={level:.5f}" for node, level in bases.items()]
-    return loop.kick("xrf.") + " " + " ".join(nodes)
+    nodes += [f"v({node})={level + kick.get(node, 0.0):.5f}" for node, level in levels.items()]
+    return ".ic " + " ".join(nodes)
 
 
 def before_run(folder, preset, vctrl, held, vdd, vdd25):
     """The running front end, warm, before standby, and its figures."""
     rises = dict(RISE_GUESS)
-    bases = {node: share * vdd25 for node, share in VBASE_GUESS.items()}
-    for attempt in range(PRESET_TRIES):
-        body, meters = deck(vctrl, static_drive(preset, RUNNING), preset_initial(rises, bases))
-        vectors = ["v(xrf.vco_p)", "v(xrf.vco_n)", "v(xrf.div3_p)", "v(xrf.div3_n)", "v(t3p)", "v(t3n)",
-                   "i(vvdd)", "i(vvdd25)"]
-        vectors += [f"v({node})" for pair in THERMAL_NODES.values() for node in pair]
-        vectors += [f"v({node})" for node in BASE_NODES]
-        vectors += [f"v({node})" for node, _ in held] + [meter_vector(meter) for meter, _ in meters]
-        data, _ = loop.simulate(folder, "before", (*body, tran(BEFORE_STOP, vectors, "before.txt")),
-                                "before.txt")
-        t = data["time"]
-        late = t >= BEFORE_STOP - 2 * FREQUENCY_WINDOW
-        end = t >= BEFORE_STOP - FREQUENCY_WINDOW
-        left = {}
-        for block, pair in THERMAL_NODES.items():
-            rise = np.mean([data[f"v({node})"] for node in pair], axis=0)
-            settled = tuning.settled_rise(t[late], rise[late], TAU_THERMAL)
-            left[block] = settled - float(rise[-1])
-            rises[block] = settled
-        bases = {node: float(np.mean(data[f"v({node})"][end])) for node in BASE_NODES}
-        signals = differential(data)
-        rising = edges.crossings(t, signals["vco"], 0.0)
-        frequency, slope = measure.frequency_at(rising, BEFORE_STOP, FREQUENCY_WINDOW, 2)
-        step = abs(slope) * FREQUENCY_WINDOW
-        if max(abs(value) for value in left.values()) <= THERMAL_LEFT and step <= BEFORE_DRIFT:
-            break
-    else:
-        raise BenchError(f"the running VCO still steps {step * 1e-6:.2f} MHz a window, self-heating "
-                         + ", ".join(f"{block} {value:.2f} K" for block, value in left.items())
-                         + f" to come, after {PRESET_TRIES} runs")
+    levels = {node: share * vdd25 for node, share in LEVEL_GUESS.items()}
+    body, meters = deck(vctrl, static_drive(preset, RUNNING), preset_initial(rises, levels))
+    vectors = ["v(xrf.vco_p)", "v(xrf.vco_n)", "v(xrf.div3_p)", "v(xrf.div3_n)", "v(t3p)", "v(t3n)",
+               "i(vvdd)", "i(vvdd25)"]
+    vectors += [f"v({node})" for pair in THERMAL_NODES.values() for node in pair]
+    vectors += [f"v({node})" for node in LEVEL_NODES]
+    vectors += [f"v({node})" for node, _ in held] + [meter_vector(meter) for meter, _ in meters]
+    data, _ = loop.simulate(folder, "before", (*body, tran(BEFORE_STOP, vectors, "before.txt")),
+                            "before.txt")
+    t = data["time"]
+    late = t >= BEFORE_STOP - 2 * FREQUENCY_WINDOW
+    end = t >= BEFORE_STOP - FREQUENCY_WINDOW
+    left, problems = {}, []
+    for block, pair in THERMAL_NODES.items():
+        rise = np.mean([data[f"v({node})"] for node in pair], axis=0)
+        rises[block] = tuning.settled_rise(t[late], rise[late], TAU_THERMAL)
+        left[block] = rises[block] - float(rise[-1])
+    signals = differential(data)
+    rising = edges.crossings(t, signals["vco"], 0.0)
+    frequency, slope = measure.frequency_at(rising, BEFORE_STOP, FREQUENCY_WINDOW, 2)
+    step = abs(slope) * FREQUENCY_WINDOW
+    if max(abs(value) for value in left.values()) > THERMAL_LEFT or step > BEFORE_DRIFT:
+        problems.append(f"the running VCO still steps {step * 1e-6:.2f} MHz a window before standby, "
+                        "self-heating " + ", ".join(f"{block} {value:.2f} K" for block, value in left.items())
+                        + " to come")
 
     figures = {f"before_{block}_rise_k": float(rises[block]) for block in THERMAL_NODES}
-    figures.update(before_vco_ghz=frequency * 1e-9, before_vco_step_mhz=step * 1e-6,
-                   before_runs=attempt + 1)
+    figures.update(before_vco_ghz=frequency * 1e-9, before_vco_step_mhz=step * 1e-6)
+    figures.update({f"before_{block}_left_k": value for block, value in left.items()})
     for name, signal in signals.items():
         figures[f"before_{name}_swing_v"] = swing(t[end], signal[end])
     ilfd = edges.crossings(t, signals["ilfd"], 0.0)
@@ -256,7 +258,7 @@ def before_run(folder, preset, vctrl, held, vdd, vdd25):
     figures.update({f"before_{block}_mw": value * 1e3 for block, value in power.items()})
     figures["before_power_mw"] = total * 1e3
     running = {node: float(np.mean(data[f"v({node})"][end])) for node, _ in held}
-    return frequency, running, rises, figures
+    return frequency, running, figures, problems
 
 
 def differential(data, path="xrf."):
@@ -472,7 +474,7 @@ def run(folder, corner, vctrl, full_wait=False, say=print):
     except ValueError as error:
         raise BenchError(f"wake schedule: {error}") from None
     say(f"run: front end running, {BEFORE_STOP * 1e9:.0f} ns from thermal and base-bias presets")
-    before, running, rises, found = before_run(folder, preset, vctrl, held, vdd, vdd25)
+    before, running, found, before_problems = before_run(folder, preset, vctrl, held, vdd, vdd25)
     figures.update(found)
     figures["before_cpu_s"] = cpu_seconds()
 
@@ -496,6 +498,7 @@ def run(folder, corner, vctrl, full_wait=False, say=print):
     data, tails, release_edge, release_cycle = wake_run(folder, vctrl, levels, schedule, wait, holds,
                                                         before, vdd, full_wait)
     found, problems = wake_figures(data, tails, release_edge, release_cycle, wait, before, vdd)
+    problems = before_problems + problems
     figures.update(found)
     figures["wake_cpu_s"] = cpu_seconds() - figures["before_cpu_s"] - figures["leakage_cpu_s"]
     return figures, problems, missing
