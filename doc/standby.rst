@@ -45,7 +45,7 @@ The wake bench (benches/wake.py, ``signoff sim signoff/vielock.toml wake --corne
 
 The bench makes three runs at the corner:
 
-- A running run of 4 ns with every enable high, started warm: the HBTs' thermal nodes (VCO and buffer) are preset to their settled rise, and the base-bias nodes of the VCO and the buffer to their running level. Without the latter the kick's operating point leaves the VCO's base bias about 20 mV high, and it pulls the VCO by about 10 MHz as it settles over several nanoseconds. The rise is extrapolated from the last 2 ns with the thermal time constant of 5.2 ns, the base levels are the last nanosecond's means, and the run is repeated from them (three runs at most) while more than 1 K is still to come or the VCO's frequency steps by more than 0.5 MHz from one 1 ns window to the next. It gives the VCO's frequency before standby (the last 1 ns window, which may step by at most 0.5 MHz from the one before), the swings, the ILFD's ratio, each block's power and the voltage of each held node.
+- A running run of 10 ns with every enable high, started warm and then run long enough. The HBTs' thermal nodes (VCO and buffer) start at their settled rise at tt, and the base-bias networks of the VCO and the buffer at their running levels, with the VCO's bases 10 mV either side of theirs as the start-up kick. Without these presets the operating point leaves the VCO's base bias about 20 mV high, and a kick of 50 mV puts the whole tail through one HBT and heats it 0.6 K above the other. Both pull the VCO by several MHz as they settle. The operating point still dissipates more than the running VCO and the ILFD's replica loop settles slowly, so the VCO still steps by about 1.5 MHz a ns after 4 ns. The frequency before standby is the last 1 ns window, which must differ from the one before by less than 0.5 MHz, and the thermal rise extrapolated with the time constant of 5.2 ns must have less than 1 K still to come. The run also gives the swings, the ILFD's ratio, each block's power and the voltage of each held node.
 - An operating point in standby with every held node held at its running voltage, which gives the current that the standby circuit pushes into the node, and an AC point at 1 kHz, which gives the node's conductance G and capacitance C.
 - The wake, which starts from the standby operating point with each held node forced, until 1 ps, to its running voltage moved by 100 µs of standby.
 
