@@ -87,7 +87,7 @@ THERMAL_NODES = {"vco": ("xrf.xvco.xq1.t", "xrf.xvco.xq2.t"),
                  "buffer": ("xrf.xbuf.xq1.t", "xrf.xbuf.xq2.t")}
 
 
-class BenchError(Exception):
+class BenchError(loop.BenchError):
     pass
 
 
@@ -507,26 +507,22 @@ def run(folder, corner, vctrl, full_wait=False, say=print):
 def front_end(folder, corner, temperature, vctrl=None):
     """The bench's runs at one corner and temperature, for the model's relock.
     Keys: f_before_hz, f_release_hz, offset (at the run's release, signed),
-    offset_bound (at the logic's release), slope_hz_s, ilfd_ratio, ready_s
-    (None when not ready), fb_count_right, release_cycles, missing (held nodes
-    the cells lack)."""
+    offset_bound (at the logic's release), slope_hz_s, ilfd_ratio, ready_s,
+    fb_count_right, release_cycles. Raises BenchError when a held node is
+    missing or any figure could not be taken."""
     if float(loop.env("SIGNOFF_TEMP")) != float(temperature):
         raise BenchError(f"the deck's header is at {loop.env('SIGNOFF_TEMP')} C, not {temperature} C")
     figures, problems, missing = run(Path(folder), corner, vctrl or standby.VCTRL_HELD[corner],
                                      say=lambda text: None)
-    needed = ("before_vco_ghz", "wake_vco_ghz", "wake_vco_offset_run_pct", "wake_vco_offset_pct",
-              "wake_vco_slope_mhz_ns", "wake_ilfd_ratio", "wake_fb_count")
-    absent = [name for name in needed if name not in figures]
-    if absent:
-        raise BenchError("front-end wake without " + ", ".join(absent) + ": " + "; ".join(problems))
+    if problems or missing:
+        raise BenchError("front-end wake: " + "; ".join(missing + problems))
     return {"f_before_hz": figures["before_vco_ghz"] * 1e9, "f_release_hz": figures["wake_vco_ghz"] * 1e9,
             "offset": figures["wake_vco_offset_run_pct"] / 100,
             "offset_bound": figures["wake_vco_offset_pct"] / 100,
             "slope_hz_s": figures["wake_vco_slope_mhz_ns"] * 1e15,
             "ilfd_ratio": figures["wake_ilfd_ratio"],
-            "ready_s": figures["wake_ready_ns"] * 1e-9 if "wake_ready_ns" in figures else None,
-            "fb_count_right": figures["wake_fb_count"], "release_cycles": figures["wake_run_wait_cycles"],
-            "missing": missing}
+            "ready_s": figures["wake_ready_ns"] * 1e-9, "fb_count_right": figures["wake_fb_count"],
+            "release_cycles": figures["wake_run_wait_cycles"]}
 
 
 def main(argv=None):
@@ -541,7 +537,7 @@ def main(argv=None):
             raise BenchError(f"no held vctrl for corner {corner}")
         figures, problems, missing = run(Path(loop.env("SIGNOFF_DIR")), corner, standby.VCTRL_HELD[corner],
                                          arguments.full_wait)
-    except (BenchError, loop.BenchError, ValueError) as error:
+    except (loop.BenchError, ValueError) as error:
         print(f"wake: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")
         return 1
