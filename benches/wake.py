@@ -230,7 +230,7 @@ def before_run(folder, preset, vctrl, held, vdd, vdd25):
         left[block] = rises[block] - float(rise[-1])
     signals = differential(data)
     rising = edges.crossings(t, signals["vco"], 0.0)
-    frequency, slope = measure.frequency_at(rising, BEFORE_STOP, FREQUENCY_WINDOW, 2)
+    frequency, slope = measure.frequency_at(rising, BEFORE_STOP, FREQUENCY_WINDOW, 2, 3)
     step = abs(slope) * FREQUENCY_WINDOW
     if max(abs(value) for value in left.values()) > THERMAL_LEFT or step > BEFORE_DRIFT:
         problems.append(f"the running VCO still steps {step * 1e-6:.2f} MHz a window before standby, "
@@ -333,7 +333,7 @@ def ready_check(data, before):
     ilfd = edges.crossings(t, signals["ilfd"], 0.0)
     end = float(t[-1])
     try:
-        frequency, slope = measure.frequency_at(rising, end, FREQUENCY_WINDOW, SLOPE_WINDOWS)
+        frequency, slope = measure.frequency_at(rising, end, FREQUENCY_WINDOW, SLOPE_WINDOWS, 3)
         cycles.divided_from(rising, ilfd[(ilfd > rising[0]) & (ilfd < rising[-1])], 3,
                             ILFD_TOLERANCE, ILFD_CYCLES)
     except ValueError:
@@ -402,7 +402,7 @@ def wake_figures(data, tails, release_edge, release_cycle, wait, before, vdd):
     rising = edges.crossings(t[before_release], signals["vco"][before_release], 0.0)
     ilfd = edges.crossings(t[before_release], signals["ilfd"][before_release], 0.0)
     try:
-        frequency, slope = measure.frequency_at(rising, release_edge, FREQUENCY_WINDOW, SLOPE_WINDOWS)
+        frequency, slope = measure.frequency_at(rising, release_edge, FREQUENCY_WINDOW, SLOPE_WINDOWS, 3)
         offset = frequency / before - 1
         left_out = (wait - release_cycle) * REF8_PERIOD
         figures.update(wake_vco_ghz=frequency * 1e-9, wake_vco_offset_run_pct=offset * 100,
@@ -426,7 +426,7 @@ def wake_figures(data, tails, release_edge, release_cycle, wait, before, vdd):
 
     # READY
     try:
-        starts, offsets = measure.window_offsets(rising, tails, release_edge, FREQUENCY_WINDOW, before)
+        starts, offsets = measure.window_offsets(rising, tails, release_edge, FREQUENCY_WINDOW, before, 3)
         vco_ready = measure.settled_from(starts, offsets, OFFSET_LIMIT)
         figures["wake_vco_ready_ns"] = (vco_ready - tails) * 1e9
         inside = ilfd[(ilfd > rising[0]) & (ilfd < rising[-1])]

@@ -93,9 +93,19 @@ def held_drift(current, conductance, capacitance, duration):
 
 
 # FREQUENCY AT THE RELEASE
-def frequency_at(rising, end, window, windows):
+def whole_periods(inside, multiple):
+    """Frequency over the largest whole number of `multiple` periods among the edges."""
+    periods = (len(inside) - 1) // multiple * multiple
+    if periods < 1:
+        return None
+    return periods / (inside[periods] - inside[0])
+
+
+def frequency_at(rising, end, window, windows, multiple=1):
     """Frequency of the last window that ends at `end`, and the slope (Hz/s)
-    of a straight line through the last `windows` window frequencies."""
+    of a straight line through the last `windows` window frequencies. Each
+    window spans a whole number of `multiple` periods, so that a pull that
+    repeats every `multiple` periods (the ILFD's) does not bias it."""
     rising = np.asarray(rising, dtype=float)
     if windows < 2:
         raise ValueError("a slope needs two windows")
@@ -103,16 +113,17 @@ def frequency_at(rising, end, window, windows):
     for index in range(windows):
         stop = end - index * window
         inside = rising[(rising >= stop - window) & (rising < stop)]
-        if len(inside) < 3:
+        if len(inside) < 3 or whole_periods(inside, multiple) is None:
             raise ValueError(f"the oscillator does not run from {(stop - window) * 1e9:.2f} ns")
-        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+        frequencies.append(whole_periods(inside, multiple))
     frequencies = np.array(frequencies[::-1])
     centres = end - window * (np.arange(windows)[::-1] + 0.5)
     return float(frequencies[-1]), float(np.polyfit(centres, frequencies, 1)[0])
 
 
-def window_offsets(rising, start, end, window, reference):
-    """Start of each whole window from start to end, and its frequency against reference."""
+def window_offsets(rising, start, end, window, reference, multiple=1):
+    """Start of each whole window from start to end, and its frequency
+    against reference, over whole numbers of `multiple` periods."""
     rising = np.asarray(rising, dtype=float)
     starts = np.arange(start, end - window * 0.999, window)
     if len(starts) == 0:
@@ -120,10 +131,8 @@ def window_offsets(rising, start, end, window, reference):
     offsets = []
     for begin in starts:
         inside = rising[(rising >= begin) & (rising < begin + window)]
-        if len(inside) < 3:
-            offsets.append(-1.0)
-        else:
-            offsets.append((len(inside) - 1) / (inside[-1] - inside[0]) / reference - 1)
+        frequency = whole_periods(inside, multiple) if len(inside) >= 3 else None
+        offsets.append(-1.0 if frequency is None else frequency / reference - 1)
     return starts, np.array(offsets)
 
 

@@ -223,3 +223,15 @@ def test_count_outside_the_record_fails():
         wake.cycle_counts(t, q0, 0.6, [1e-9, 13.8e-9])
     with pytest.raises(ValueError):
         wake.cycle_counts(t, q0, 0.6, [1e-9])
+
+
+def test_whole_ilfd_periods_remove_the_pull():
+    # periods of 64, 66 and 67 ps repeating, as an ILFD pulls the VCO every third cycle
+    periods = np.tile([64e-12, 66e-12, 67e-12], 200)
+    rising = np.concatenate([[0.0], np.cumsum(periods)])
+    true = 3 / 197e-12
+    frequency, slope = wake.frequency_at(rising, 30e-9, 1e-9, 4, multiple=3)
+    assert frequency == pytest.approx(true, rel=1e-9)
+    assert abs(slope) < 1e6 / 1e-9
+    _, offsets = wake.window_offsets(rising, 0.0, 30e-9, 1e-9, true, multiple=3)
+    assert np.max(np.abs(offsets)) < 1e-9
