@@ -33,7 +33,7 @@ HELD = (
 )
 CELLS = {"xvco": "vco", "xilfd": "ilfd"}
 STANDBY_TIME = 100e-6
-LEAK_FREQUENCY = 1e3         # AC probe for each held node's conductance and capacitance
+LEAK_STEP = 0.5e-6           # largest step of the standby run
 
 # RUNNING STATE
 # The run starts warm and then runs long enough. The core HBTs of the VCO and
@@ -147,7 +147,7 @@ def static_drive(preset, enables):
     return "\n".join(lines)
 
 
-def deck(vctrl, drive, initial, holds=(), extra=""):
+def deck(vctrl, drive, initial, holds=(), extra="", clock=True, ammeters=False):
     """Front end with the bias block, vctrl held, an ideal clk_ref8, a
     feedback prescaler and the given drive of codes and enables. holds are
     held nodes forced to a voltage until 1 ps."""
@@ -157,7 +157,11 @@ def deck(vctrl, drive, initial, holds=(), extra=""):
         fixture.append("vhold_control hold_control 0 pwl(0 1 1p 0)")
     for index, (node, voltage) in enumerate(holds):
         fixture.append(f"vhold_target{index} hold_target{index} 0 {voltage:.6f}")
-        fixture.append(f"bhold{index} {node} 0 i=(v({node})-v(hold_target{index}))*v(hold_control)")
+        held = node
+        if ammeters:
+            held = f"hold_node{index}"
+            fixture.append(f"vhold_meter{index} {node} {held} 0")
+        fixture.append(f"bhold{index} {held} 0 i=(v({held})-v(hold_target{index}))*v(hold_control)")
     top = f"""xbias {BIAS_PORTS} bias
 xrf {' '.join('0' if port == 'vss' else port for port in ports)} pll_rf
 xpre_fb fb vdd fbcount0 fbcount1 fbcount2 vdd 0 prescaler
@@ -166,6 +170,10 @@ cw_fb fb 0 8f
 """
     core, meters = standby.metered(block)
     top, top_meters = standby.metered(top)
+    clock_source = "vclk clk_ref8 0 0"
+    if clock:
+        clock_source = (f"vclk clk_ref8 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} 30p 30p "
+                        f"{REF8_PERIOD / 2 - 30e-12:.6e} {REF8_PERIOD:.6e})")
     text = f"""* vielock front-end wake
 .include {loop.env('SIGNOFF_HEADER')}
 .include {loop.env('SIGNOFF_NETLIST')}
@@ -174,7 +182,7 @@ cw_fb fb 0 8f
 .param ilfd_coil_l={ILFD_COIL_L}
 vvdd vdd 0 {{vdd}}
 vvdd25 vdd25 0 {{vdd25}}
-vclk clk_ref8 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} 30p 30p {REF8_PERIOD / 2 - 30e-12:.6e} {REF8_PERIOD:.6e})
+{clock_source}
 vphase_bad phase_bad 0 0
 vvctrl vctrl 0 {vctrl:.5f}
 {drive}
@@ -275,42 +283,54 @@ def swing(t, signal):
 # STANDBY LEAKAGE
 def leakage(folder, vctrl, levels, running):
     """Current that the standby circuit pushes into each held node at its
-    running voltage, and the node's conductance and capacitance."""
+    running voltage, and the node's move over STANDBY_TIME of standby."""
+    # The nodes start at their running voltage, held through an ammeter until
+    # 1 ps, and the standby then runs for STANDBY_TIME with clk_ref8 stopped,
+    # which nothing in standby needs and which would hold the step to a few
+    # nanoseconds. An AC admittance was tried first and read a negative
+    # capacitance on vb1, whose loop is open in standby.
     nodes = list(running)
-    sources = "\n".join(f"vleak{index} {node} 0 dc {running[node]:.6f} ac 0"
-                         for index, node in enumerate(nodes))
-    body, _ = deck(vctrl, standby.logic_drive(levels, {}), "", extra=sources)
-    lines = ["op"]
-    for index in range(len(nodes)):
-        lines += [f"let a{index} = i(vleak{index})", f'echo "leak{index}_a = $&a{index}"']
-    names = [f"leak{index}_a" for index in range(len(nodes))]
-    omega = 2 * math.pi * LEAK_FREQUENCY
-    for index in range(len(nodes)):
-        lines += [f"alter vleak{index} acmag = 1", f"ac lin 1 {LEAK_FREQUENCY:g} {LEAK_FREQUENCY:g}",
-                  f"let g{index} = -real(i(vleak{index}))", f"let c{index} = -imag(i(vleak{index}))/{omega:.6e}",
-                  f'echo "leak{index}_s = $&g{index}"', f'echo "leak{index}_f = $&c{index}"',
-                  f"alter vleak{index} acmag = 0"]
-        names += [f"leak{index}_s", f"leak{index}_f"]
+    holds = [(node, running[node]) for node in nodes]
+    body, _ = deck(vctrl, standby.logic_drive(levels, {}), "", holds, clock=False, ammeters=True)
+    vectors = [f"v({node})" for node in nodes] + [f"i(vhold_meter{index})" for index in range(len(nodes))]
+    analysis = f""".control
+set wr_singlescale
+set wr_vecnames
+save {' '.join(vectors)}
+tran {LEAK_STEP:.4e} {STANDBY_TIME:.6e} 0 {LEAK_STEP:.4e}
+wrdata leakage.txt {' '.join(vectors)}
+quit
+.endc
+.end
+"""
+    # A first operating point with 1 Gohm on every node gives nodesets to the
+    # measuring deck, which has no shunt, since 1 Gohm would leak 0.6 nA.
+    (folder / "leakage.op").unlink(missing_ok=True)
+    (folder / "leakage_guess.sp").write_text(body[0] + f".options {loop.CORE_ATTEMPT}\n.control\nsave all\n"
+                                             "op\nprint all > leakage.op\nquit\n.endc\n.end\n")
+    try:
+        loop.ngspice(folder, "leakage_guess")
+        guesses = loop.nodesets(folder / "leakage.op", set(nodes))
+    except loop.BenchError as error:
+        raise BenchError(f"standby operating point for the leakage: {error}") from None
     failures = []
-    for options in ("noopiter", "", "rshunt=1e12"):
-        (folder / "leakage.sp").write_text(body[0] + f".options {options}\n.control\n" + "\n".join(lines)
-                                           + "\nquit\n.endc\n.end\n")
+    for options in ("", "noopiter", "rshunt=1e12"):
+        (folder / "leakage.sp").write_text(body[0] + guesses + (f"\n.options {options}\n" if options else "\n")
+                                           + analysis)
+        (folder / "leakage.txt").unlink(missing_ok=True)
         try:
             loop.ngspice(folder, "leakage")
-            values = measure_values(folder / "leakage.log", names)
+            data = edges.read_wrdata(folder / "leakage.txt")
+            if data["time"][-1] < STANDBY_TIME * (1 - 1e-6):
+                raise ValueError(f"the standby run stopped at {data['time'][-1]:.4e} s")
             break
         except (loop.BenchError, ValueError) as error:
             failures.append(f"{options or 'plain'}: {error}")
     else:
-        raise BenchError("leakage operating point failed: " + "; ".join(failures))
-    return {node: {"current": values[f"leak{index}_a"], "conductance": values[f"leak{index}_s"],
-                   "capacitance": values[f"leak{index}_f"], "options": options}
+        raise BenchError("standby leakage run failed: " + "; ".join(failures))
+    return {node: {"current": float(data[f"i(vhold_meter{index})"][0]),
+                   "drift": float(data[f"v({node})"][-1]) - running[node], "options": options}
             for index, node in enumerate(nodes)}
-
-
-def measure_values(path, names):
-    from measure import blocks
-    return blocks.read_values(path, names)
 
 
 # WAKE RUN
@@ -391,11 +411,13 @@ def wake_figures(data, tails, release_edge, release_cycle, wait, before, vdd):
 
     # ENABLES ON THEIR EDGES
     for name, edge in (("vco_en", tails), ("div_en", release_edge)):
-        rises = edges.crossings(t, data[f"v({name})"], 0.5 * vdd)
-        if not len(rises) or not 0 < rises[0] - edge < 1e-9:
-            problems.append(f"{name} does not rise within 1 ns of its clk_ref8 edge at {edge * 1e9:.3f} ns")
+        leaves = edges.crossings(t, data[f"v({name})"], 0.1 * vdd)
+        middle = edges.crossings(t, data[f"v({name})"], 0.5 * vdd)
+        if not len(leaves) or not len(middle) or not 0 < leaves[0] - edge < 1e-9:
+            problems.append(f"{name} does not leave ground within 1 ns of its clk_ref8 edge at "
+                            f"{edge * 1e9:.3f} ns")
         else:
-            figures[f"wake_{name}_mid_ns"] = (rises[0] - edge) * 1e9
+            figures[f"wake_{name}_mid_ns"] = (middle[0] - edge) * 1e9
 
     # VCO AND ILFD AT THE RELEASE
     before_release = t <= release_edge
@@ -482,15 +504,11 @@ def run(folder, corner, vctrl, full_wait=False, say=print):
     leaks = leakage(folder, vctrl, levels, running)
     holds = []
     for node, about in held:
-        leak = leaks[node]
-        drift = measure.held_drift(leak["current"], leak["conductance"], leak["capacitance"], STANDBY_TIME)
         tag = node.replace("xrf.x", "").replace(".", "_")
         figures[f"held_{tag}_v"] = running[node]
-        figures[f"held_{tag}_na"] = leak["current"] * 1e9
-        figures[f"held_{tag}_us"] = leak["conductance"] * 1e6
-        figures[f"held_{tag}_pf"] = leak["capacitance"] * 1e12
-        figures[f"held_{tag}_drift_mv"] = drift * 1e3
-        holds.append((node, running[node] + drift))
+        figures[f"held_{tag}_na"] = leaks[node]["current"] * 1e9
+        figures[f"held_{tag}_drift_mv"] = leaks[node]["drift"] * 1e3
+        holds.append((node, running[node] + leaks[node]["drift"]))
     figures["leakage_cpu_s"] = cpu_seconds() - figures["before_cpu_s"]
 
     # WAKE

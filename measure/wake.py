@@ -76,22 +76,6 @@ def relock(record, standby, release, vdd, f_ref, first_edge, band, last, settle_
             "start_error": next((error for tick, error in errors if tick > enabled[0]), None)}
 
 
-# HELD NODES
-def held_drift(current, conductance, capacitance, duration):
-    """Move of a node over duration, from the current that the circuit pushes
-    into it at its running voltage, its conductance to the rest (the current's
-    fall a volt) and its capacitance: (I/G)(1 - exp(-G t/C)), which is I t/C for
-    an isolated node."""
-    if capacitance <= 0 or duration <= 0:
-        raise ValueError("capacitance and duration must be positive")
-    if not all(math.isfinite(value) for value in (current, conductance, capacitance)):
-        raise ValueError("current, conductance or capacitance is not finite")
-    rate = conductance * duration / capacitance
-    if abs(rate) < 1e-9:
-        return current * duration / capacitance
-    return current * duration / capacitance * -math.expm1(-rate) / rate
-
-
 # FREQUENCY AT THE RELEASE
 def whole_periods(inside, multiple):
     """Frequency over the largest whole number of `multiple` periods among the edges."""

@@ -122,27 +122,6 @@ def test_broken_wakes_fail(case):
         figures(data, band=4 if case == "band_before" else 5)
 
 
-# HELD NODES
-def test_isolated_node_drifts_linearly():
-    # 1 nA on 10 pF for 100 us
-    assert wake.held_drift(1e-9, 0.0, 10e-12, 100e-6) == pytest.approx(10e-3)
-    assert wake.held_drift(-1e-9, 1e-18, 10e-12, 100e-6) == pytest.approx(-10e-3, rel=1e-6)
-
-
-def test_biased_node_settles_to_its_standby_level():
-    # 1 uA into 1 uS is 1 V away; 1 pF makes 1 us, so 100 us reaches it
-    assert wake.held_drift(1e-6, 1e-6, 1e-12, 100e-6) == pytest.approx(1.0)
-    # after one time constant
-    assert wake.held_drift(1e-6, 1e-6, 100e-12, 100e-6) == pytest.approx(1 - math.exp(-1))
-
-
-@pytest.mark.parametrize("bad", [(1e-9, 0.0, 0.0, 1e-4), (1e-9, 0.0, 1e-12, 0.0),
-                                 (math.nan, 0.0, 1e-12, 1e-4), (1e-9, math.inf, 1e-12, 1e-4)])
-def test_bad_held_nodes_fail(bad):
-    with pytest.raises(ValueError):
-        wake.held_drift(*bad)
-
-
 # FREQUENCY AT THE RELEASE
 def chirp_edges(f0, slope, stop):
     # rising edges of a frequency f0 + slope t
