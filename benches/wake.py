@@ -117,15 +117,17 @@ def held_nodes(netlist):
     return present, missing
 
 
-def rf_subckt():
+def rf_subckt(kick=True):
     # pll_rf as the core has it, so that the enables reach the blocks exactly
     # as they are wired there, with both tanks kicked every nanosecond.
     text = (ROOT / "spice/pll_core.sp").read_text()
     found = re.search(r"^\.subckt pll_rf .*?^\.ends pll_rf\s*$", text, re.M | re.S)
     if not found:
         raise BenchError("no pll_rf in spice/pll_core.sp")
+    block = found.group(0)
     try:
-        block = standby.kicked(found.group(0), KICK_START)
+        if kick:
+            block = standby.kicked(block, KICK_START)
     except standby.BenchError as error:
         raise BenchError(str(error)) from None
     ports = re.sub(r"\n\+", " ", block).splitlines()[0].split()[2:]
@@ -151,7 +153,7 @@ def deck(vctrl, drive, initial, holds=(), extra="", clock=True, ammeters=False):
     """Front end with the bias block, vctrl held, an ideal clk_ref8, a
     feedback prescaler and the given drive of codes and enables. holds are
     held nodes forced to a voltage until 1 ps."""
-    block, ports = rf_subckt()
+    block, ports = rf_subckt(kick=clock)
     fixture = []
     if holds:
         fixture.append("vhold_control hold_control 0 pwl(0 1 1p 0)")
@@ -285,10 +287,10 @@ def leakage(folder, vctrl, levels, running):
     """Current that the standby circuit pushes into each held node at its
     running voltage, and the node's move over STANDBY_TIME of standby."""
     # The nodes start at their running voltage, held through an ammeter until
-    # 1 ps, and the standby then runs for STANDBY_TIME with clk_ref8 stopped,
-    # which nothing in standby needs and which would hold the step to a few
-    # nanoseconds. An AC admittance was tried first and read a negative
-    # capacitance on vb1, whose loop is open in standby.
+    # 1 ps, and the standby then runs for STANDBY_TIME with clk_ref8 and the
+    # tanks' kicks stopped, which nothing in standby needs and which would
+    # hold the step to a nanosecond. A linear estimate from the node's AC
+    # admittance fails where a loop is open in standby (vb1 read -28 nF).
     nodes = list(running)
     holds = [(node, running[node]) for node in nodes]
     body, _ = deck(vctrl, standby.logic_drive(levels, {}), "", holds, clock=False, ammeters=True)
@@ -303,19 +305,10 @@ quit
 .endc
 .end
 """
-    # A first operating point with 1 Gohm on every node gives nodesets to the
-    # measuring deck, which has no shunt, since 1 Gohm would leak 0.6 nA.
-    (folder / "leakage.op").unlink(missing_ok=True)
-    (folder / "leakage_guess.sp").write_text(body[0] + f".options {loop.CORE_ATTEMPT}\n.control\nsave all\n"
-                                             "op\nprint all > leakage.op\nquit\n.endc\n.end\n")
-    try:
-        loop.ngspice(folder, "leakage_guess")
-        guesses = loop.nodesets(folder / "leakage.op", set(nodes))
-    except loop.BenchError as error:
-        raise BenchError(f"standby operating point for the leakage: {error}") from None
     failures = []
-    for options in ("", "noopiter", "rshunt=1e12"):
-        (folder / "leakage.sp").write_text(body[0] + guesses + (f"\n.options {options}\n" if options else "\n")
+    # No attempt shunts every node with 1 Gohm, which would leak 0.6 nA.
+    for options in ("noopiter", "", "rshunt=1e12"):
+        (folder / "leakage.sp").write_text(body[0] + (f"\n.options {options}\n" if options else "\n")
                                            + analysis)
         (folder / "leakage.txt").unlink(missing_ok=True)
         try:
