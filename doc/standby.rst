@@ -46,21 +46,21 @@ The wake bench (benches/wake.py, ``signoff sim signoff/vielock.toml wake --corne
 The bench makes three runs at the corner:
 
 - A running run of 10 ns with every enable high, started warm and then run long enough. The HBTs' thermal nodes (VCO and buffer) start at their settled rise at tt, and the base-bias networks of the VCO and the buffer at their running levels, with the VCO's bases 10 mV either side of theirs as the start-up kick. Without these presets the operating point leaves the VCO's base bias about 20 mV high, and a kick of 50 mV puts the whole tail through one HBT and heats it 0.6 K above the other. Both pull the VCO by several MHz as they settle. The operating point still dissipates more than the running VCO and the ILFD's replica loop settles slowly, so the VCO still steps by about 1.5 MHz a ns after 4 ns. The frequency before standby is the last 1 ns window, which must differ from the one before by less than 0.5 MHz, and the thermal rise extrapolated with the time constant of 5.2 ns must have less than 1 K still to come. The run also gives the swings, the ILFD's ratio, each block's power and the voltage of each held node.
-- An operating point in standby with every held node held at its running voltage, which gives the current that the standby circuit pushes into the node, and an AC point at 1 kHz, which gives the node's conductance G and capacitance C.
-- The wake, which starts from the standby operating point with each held node forced, until 1 ps, to its running voltage moved by 100 µs of standby.
+- A standby run of 100 µs with the logic's standby levels, which starts with every held node held at its running voltage through an ammeter until 1 ps. The ammeter's current at the start is the current that the standby circuit pushes into the node, and the node's voltage after 100 µs gives its move. clk_ref8 and the tanks' kicks are stopped in this run, because nothing in standby needs them and they would hold the step to a nanosecond, and no node is shunted, because 1 GΩ on every node would leak about 0.6 nA. A linear estimate from each node's AC admittance was tried first, and read a negative capacitance on vb1, whose loop is open in standby.
+- The wake, which starts from the standby operating point with each held node forced, until 1 ps, to its voltage at the end of the standby run.
 
-A node's move over 100 µs is (I/G)(1 − exp(−G·t/C)), so an isolated node drifts by I·t/C and a biased one settles to its standby level. The held nodes are the VCO's filtered tail bias (the net tail_bias of the vco cell), its varactor references (vtune, vcomp and vmid), and the ILFD's replica and tail loops and M2's bias (vb1, vbp and vb2). A held node that a cell does not have is named on the bench's output, counted in wake_held_missing, and fails the bench.
+The held nodes are the VCO's filtered tail bias (the net tail_bias of the vco cell), its varactor references (vtune, vcomp and vmid), and the ILFD's replica and tail loops and M2's bias (vb1, vbp and vb2). A held node that a cell does not have is named on the bench's output, counted in wake_held_missing, and fails the bench.
 
 The wake run drives the enables from the logic's standby levels and its wake schedule in Icarus, through the same kit cells as the standby bench. The tails take the first clk_ref8 edge, 1.5 ns into the run, and div_en the edge that the RTL gives it (eight cycles later). The prescaler is enabled throughout, so it counts from the first feedback edge. Both tanks take the standby bench's charge every nanosecond.
 
 Each clk_ref8 cycle costs about 300 s of CPU, so the run is paused 0.3 ns after each clk_ref8 edge and checked. Once the ILFD divides by three over five periods, the VCO is within 0.05% of its frequency before standby, and its frequency has moved less than 0.05 MHz a ns over the last 4 ns, div_en is raised on the next clk_ref8 edge instead of the logic's. At that slope the cycles left out move the frequency by less than 5 MHz, and a warm-up that decays never moves it faster later. The bench prints the cycles that it ran (wake_run_wait_cycles) beside the logic's (wake_logic_wait_cycles), and takes wake_vco_offset_pct at the logic's own release as the offset at its release plus the slope over the cycles left out. ``--full-wait`` keeps the logic's wait.
 
-The figures are:
+Every frequency is taken over a whole number of ILFD periods (three VCO periods each) within its 1 ns window, because the ILFD pulls the VCO once every three periods and a window that ends part way through biases the figure by about a MHz. The figures are:
 
 ======================= ==============================================================================
 figure                  taken as
 ======================= ==============================================================================
-wake_vco_offset_pct     VCO frequency in the 1 ns before the release against that before standby
+wake_vco_offset_pct     VCO frequency in the 1 ns before the release against that before standby, plus the slope over any cycles left out
 wake_vco_slope_mhz_ns   straight line through the last four 1 ns windows before the release
 wake_ilfd_ratio         of the five ILFD periods before the release, the one farthest from three VCO periods
 wake_ready_ns           tails' edge until the VCO stays within 0.1% of its frequency before standby and every ILFD period spans three VCO periods within 0.01, for five periods or more
