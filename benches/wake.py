@@ -64,19 +64,9 @@ COUNT_CYCLES = 2             # clk_ref8 cycles counted from the release
 ILFD_CYCLES = 5              # ILFD periods of three VCO periods before the release
 ILFD_TOLERANCE = 0.01        # VCO periods in an ILFD period
 OFFSET_LIMIT = 1e-3          # of the frequency before standby, for wake_ready
-PAUSE_AFTER = 0.3e-9         # after each clk_ref8 edge, where the run is checked
 COUNT_MARGIN = 0.3e-9
 
-# EARLY RELEASE
-# A wake that has settled long before the logic's release is released on the
-# next clk_ref8 edge instead, to save CPU. It must be within EARLY_OFFSET of
-# its frequency before standby, move less than SLOPE_LIMIT over the last
-# SLOPE_WINDOWS windows, and the ILFD must divide by three. Its offset at the
-# logic's own release is then taken as the offset at the run's release plus
-# the slope over the cycles left out, which a decaying warm-up never exceeds.
-EARLY_OFFSET = 0.5e-3
-SLOPE_LIMIT = 0.05e6 / 1e-9  # 0.05 MHz a ns, 5 MHz over the whole wait
-SLOPE_WINDOWS = 4
+SLOPE_WINDOWS = 4            # 1 ns windows for the VCO's slope at the release
 
 ENABLES = ("vco_en", "ilfd_en", "buf_en", "div_en", "count_en", "cp_en", "vctrl_preset")
 BIAS_PORTS = "vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 ib_var ib_tune vdd 0"
@@ -336,70 +326,35 @@ def wake_schedule(levels_changes):
     return schedule, wait
 
 
-def ready_check(data, before):
-    """Whether the wake is proven settled at the end of the record: the ILFD
-    divides by three, the VCO is within EARLY_OFFSET of its frequency before
-    standby and moves less than SLOPE_LIMIT."""
-    t = data["time"]
-    signals = differential(data)
-    rising = edges.crossings(t, signals["vco"], 0.0)
-    ilfd = edges.crossings(t, signals["ilfd"], 0.0)
-    end = float(t[-1])
-    try:
-        frequency, slope = measure.frequency_at(rising, end, FREQUENCY_WINDOW, SLOPE_WINDOWS, 3)
-        cycles.divided_from(rising, ilfd[(ilfd > rising[0]) & (ilfd < rising[-1])], 3,
-                            ILFD_TOLERANCE, ILFD_CYCLES)
-    except ValueError:
-        return False
-    offset = frequency / before - 1
-    return abs(offset) <= EARLY_OFFSET and abs(slope) <= SLOPE_LIMIT
-
-
-def wake_run(folder, vctrl, levels, schedule, wait, holds, before, vdd, full_wait):
-    if wait < 2:
-        raise BenchError(f"a wait of {wait} clk_ref8 cycles leaves no pause before the release")
+def wake_run(folder, vctrl, levels, schedule, wait, holds):
+    # The run keeps the logic's whole wait. Pausing it at each clk_ref8 edge
+    # to release the dividers early once the wake had settled failed: ngspice
+    # stopped on resuming with "timestep too small" in the buffer's HBT.
     tails = CLOCK_DELAY + 15e-12
     steps = {}
     for name, value, cycle in schedule:
-        if cycle == 0:
-            steps.setdefault(name, []).append((standby.RESET_END + 0.1e-9, value))
-    drive = standby.logic_drive(levels, steps)
-    drive, count = re.subn(r"^vd_div_en d_div_en 0 pwl\(.*\)$", "vd_div_en d_div_en 0 dc 0", drive,
-                           flags=re.M)
-    if count != 1:
-        raise BenchError("no div_en flop in the logic's drive")
-    body, meters = deck(vctrl, drive, "", holds)
+        if cycle == 0 or name == "div_en":
+            edge = tails + cycle * REF8_PERIOD
+            steps.setdefault(name, []).append((max(edge - 0.5 * REF8_PERIOD, standby.RESET_END + 0.1e-9),
+                                               value))
+    body, _ = deck(vctrl, standby.logic_drive(levels, steps), "", holds)
     vectors = ["v(xrf.vco_p)", "v(xrf.vco_n)", "v(xrf.div3_p)", "v(xrf.div3_n)", "v(t3p)", "v(t3n)",
                "v(clk_ref8)", "v(vco_en)", "v(div_en)", "v(fb)", "v(fbcount0)", "v(fbcount1)",
                "v(fbcount2)", "i(vvdd)", "i(vvdd25)"]
     vectors += [f"v({node})" for pair in THERMAL_NODES.values() for node in pair]
     vectors += [f"v({node})" for node, _ in holds]
-    stop = tails + (wait + COUNT_CYCLES) * REF8_PERIOD + COUNT_MARGIN
-    session = loop.Session(folder, "wake", body, STEP, stop, " ".join(vectors))
-    if session.process is None:
-        raise BenchError("the wake run found no operating point")
-    try:
-        release = wait
-        alter = [f"alter vd_div_en dc = {vdd:.4f}"]
-        for cycle in range(1, wait):
-            data = session.run_to(tails + cycle * REF8_PERIOD + PAUSE_AFTER)
-            last = cycle == wait - 1
-            if last or (not full_wait and ready_check(data, before)):
-                release = cycle + 1
-                break
-        release_edge = tails + release * REF8_PERIOD
-        data = session.run_to(release_edge + COUNT_CYCLES * REF8_PERIOD + COUNT_MARGIN, alter)
-    finally:
-        session.close()
-    return data, tails, release_edge, release
+    release_edge = tails + wait * REF8_PERIOD
+    stop = release_edge + COUNT_CYCLES * REF8_PERIOD + COUNT_MARGIN
+    data, _ = loop.simulate(folder, "wake", (*body, tran(stop, vectors, "wake.txt")), "wake.txt")
+    return data, tails, release_edge
 
 
 # WAKE FIGURES
-def wake_figures(data, tails, release_edge, release_cycle, wait, before, vdd):
+def wake_figures(data, tails, release_edge, before, vdd):
     """Figures of the wake run, and what kept any of them from being taken."""
     t = data["time"]
     signals = differential(data)
-    figures = {"wake_logic_wait_cycles": wait, "wake_run_wait_cycles": release_cycle}
+    figures = {"wake_wait_ns": (release_edge - tails) * 1e9}
     problems = []
 
     # ENABLES ON THEIR EDGES
@@ -419,10 +374,8 @@ def wake_figures(data, tails, release_edge, release_cycle, wait, before, vdd):
     try:
         frequency, slope = measure.frequency_at(rising, release_edge, FREQUENCY_WINDOW, SLOPE_WINDOWS, 3)
         offset = frequency / before - 1
-        left_out = (wait - release_cycle) * REF8_PERIOD
-        figures.update(wake_vco_ghz=frequency * 1e-9, wake_vco_offset_run_pct=offset * 100,
-                       wake_vco_slope_mhz_ns=slope * 1e-15,
-                       wake_vco_offset_pct=(abs(offset) + abs(slope) * left_out / before) * 100)
+        figures.update(wake_vco_ghz=frequency * 1e-9, wake_vco_offset_signed_pct=offset * 100,
+                       wake_vco_offset_pct=abs(offset) * 100, wake_vco_slope_mhz_ns=slope * 1e-15)
     except ValueError as error:
         problems.append(f"VCO frequency at the release: {error}")
     try:
@@ -465,7 +418,7 @@ def wake_figures(data, tails, release_edge, release_cycle, wait, before, vdd):
 
 
 # WHOLE BENCH
-def run(folder, corner, vctrl, full_wait=False, say=print):
+def run(folder, corner, vctrl, say=print):
     """Every run of the bench at one corner: its figures, what could not be
     measured, and the held nodes that the cells lack."""
     vdd = float(loop.env("SIGNOFF_VDD"))
@@ -506,9 +459,8 @@ def run(folder, corner, vctrl, full_wait=False, say=print):
 
     # WAKE
     say(f"run: short standby, wake on the RTL's schedule, {COUNT_CYCLES} clk_ref8 cycles counted")
-    data, tails, release_edge, release_cycle = wake_run(folder, vctrl, levels, schedule, wait, holds,
-                                                        before, vdd, full_wait)
-    found, problems = wake_figures(data, tails, release_edge, release_cycle, wait, before, vdd)
+    data, tails, release_edge = wake_run(folder, vctrl, levels, schedule, wait, holds)
+    found, problems = wake_figures(data, tails, release_edge, before, vdd)
     problems = before_problems + problems
     figures.update(found)
     figures["wake_cpu_s"] = cpu_seconds() - figures["before_cpu_s"] - figures["leakage_cpu_s"]
@@ -517,9 +469,8 @@ def run(folder, corner, vctrl, full_wait=False, say=print):
 
 def front_end(folder, corner, temperature, vctrl=None):
     """The bench's runs at one corner and temperature, for the model's relock.
-    Keys: f_before_hz, f_release_hz, offset (at the run's release, signed),
-    offset_bound (at the logic's release), slope_hz_s, ilfd_ratio, ready_s,
-    fb_count_right, release_cycles. Raises BenchError when a held node is
+    Keys: f_before_hz, f_release_hz, offset (signed, of f_before_hz),
+    slope_hz_s (at the release), ilfd_ratio, ready_s, fb_count_right. Raises BenchError when a held node is
     missing or any figure could not be taken."""
     if float(loop.env("SIGNOFF_TEMP")) != float(temperature):
         raise BenchError(f"the deck's header is at {loop.env('SIGNOFF_TEMP')} C, not {temperature} C")
@@ -528,26 +479,20 @@ def front_end(folder, corner, temperature, vctrl=None):
     if problems or missing:
         raise BenchError("front-end wake: " + "; ".join(missing + problems))
     return {"f_before_hz": figures["before_vco_ghz"] * 1e9, "f_release_hz": figures["wake_vco_ghz"] * 1e9,
-            "offset": figures["wake_vco_offset_run_pct"] / 100,
-            "offset_bound": figures["wake_vco_offset_pct"] / 100,
+            "offset": figures["wake_vco_offset_signed_pct"] / 100,
             "slope_hz_s": figures["wake_vco_slope_mhz_ns"] * 1e15,
             "ilfd_ratio": figures["wake_ilfd_ratio"],
-            "ready_s": figures["wake_ready_ns"] * 1e-9, "fb_count_right": figures["wake_fb_count"],
-            "release_cycles": figures["wake_run_wait_cycles"]}
+            "ready_s": figures["wake_ready_ns"] * 1e-9, "fb_count_right": figures["wake_fb_count"]}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Front-end wake from standby at one corner.")
-    parser.add_argument("--full-wait", action="store_true",
-                        help="release on the logic's own edge even when the wake settles earlier")
-    arguments = parser.parse_args(argv)
+    argparse.ArgumentParser(description="Front-end wake from standby at one corner.").parse_args(argv)
     sys.stdout.reconfigure(line_buffering=True)
     try:
         corner = loop.env("SIGNOFF_CORNER")
         if corner not in standby.VCTRL_HELD:
             raise BenchError(f"no held vctrl for corner {corner}")
-        figures, problems, missing = run(Path(loop.env("SIGNOFF_DIR")), corner, standby.VCTRL_HELD[corner],
-                                         arguments.full_wait)
+        figures, problems, missing = run(Path(loop.env("SIGNOFF_DIR")), corner, standby.VCTRL_HELD[corner])
     except (loop.BenchError, ValueError) as error:
         print(f"wake: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")
