@@ -53,14 +53,14 @@ The held nodes are the VCO's filtered tail bias (the net tail_bias of the vco ce
 
 The wake run drives the enables from the logic's standby levels and its wake schedule in Icarus, through the same kit cells as the standby bench. The tails take the first clk_ref8 edge, 1.5 ns into the run, and div_en the edge that the RTL gives it (eight cycles later). The prescaler is enabled throughout, so it counts from the first feedback edge. Both tanks take the standby bench's charge every nanosecond.
 
-Each clk_ref8 cycle costs about 300 s of CPU, so the run is paused 0.3 ns after each clk_ref8 edge and checked. Once the ILFD divides by three over five periods, the VCO is within 0.05% of its frequency before standby, and its frequency has moved less than 0.05 MHz a ns over the last 4 ns, div_en is raised on the next clk_ref8 edge instead of the logic's. At that slope the cycles left out move the frequency by less than 5 MHz, and a warm-up that decays never moves it faster later. The bench prints the cycles that it ran (wake_run_wait_cycles) beside the logic's (wake_logic_wait_cycles), and takes wake_vco_offset_pct at the logic's own release as the offset at its release plus the slope over the cycles left out. ``--full-wait`` keeps the logic's wait.
+The run keeps the logic's whole wait of eight clk_ref8 cycles (102.4 ns) and then counts two more, about 130 ns in all. Each clk_ref8 cycle costs about 300 s of CPU, so a run that releases the dividers once the wake has settled was tried: it was paused after each clk_ref8 edge and checked, and div_en's D input was raised with ``alter`` at the pause. ngspice stopped on the first resume with "timestep too small" in the buffer's HBT, so the bench runs the whole wait in one transient.
 
 Every frequency is taken over a whole number of ILFD periods (three VCO periods each) within its 1 ns window, because the ILFD pulls the VCO once every three periods and a window that ends part way through biases the figure by about a MHz. The figures are:
 
 ======================= ==============================================================================
 figure                  taken as
 ======================= ==============================================================================
-wake_vco_offset_pct     VCO frequency in the 1 ns before the release against that before standby, plus the slope over any cycles left out
+wake_vco_offset_pct     VCO frequency in the 1 ns before the release against that before standby
 wake_vco_slope_mhz_ns   straight line through the last four 1 ns windows before the release
 wake_ilfd_ratio         of the five ILFD periods before the release, the one farthest from three VCO periods
 wake_ready_ns           tails' edge until the VCO stays within 0.1% of its frequency before standby and every ILFD period spans three VCO periods within 0.01, for five periods or more
