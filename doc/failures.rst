@@ -315,4 +315,4 @@ Standby
 - **No relock on transistors with the full wait.** ``make wake`` on commit f69a1a4 (tt, schematic with the extracted ILFD, 4807 s of CPU) released the dividers 102.4 ns after the tails' enable with the ILFD swinging 0.99 V but dividing by 3.20, the VCO still warming up (12.1 MHz a ns, swing falling 1.90% a ns), and no feedback edge at the PFD in the seven reference cycles after the release, while the pump drove vctrl to 1.13 V. The model's relock run assumes a locked ILFD and counting dividers at the release. The ILFD's slow tail bias after ilfd_en and the VCO's warm-up are the first suspects. No change has been tried, and the case is listed.
 - **Front-end wake bench: the running VCO still moved after 4 ns.** The wake bench's running run of 4 ns with the HBTs' thermal nodes preset stepped 2.1 MHz from one 1 ns window to the next at tt, and again 2.15 MHz after three runs, each started from the thermal rise extrapolated from the last. Saved runs showed three causes. The operating point with the bases kicked 50 mV apart puts the whole tail through one HBT, which heats it 0.6 K above the other. The kick's operating point also leaves the VCO's base bias (vbase, on a 20 µm square MIM) about 20 mV high. The ILFD's replica loop (vb1) keeps moving 2 to 5 mV a ns, and presetting it to its last value made the step 2.37 MHz. The running run now presets the thermal nodes, both base-bias networks and the VCO's bases with a 10 mV kick, and lasts 10 ns, where a 10 ns scratch run of the old deck stepped 0.4 MHz.
 - **Front-end wake bench: leakage from the AC admittance.** The first version took each held node's conductance and capacitance from a 1 kHz AC point in standby and moved the node by (I/G)(1 − exp(−G·t/C)). At tt vb1 read −28 nF, because its loop is open in standby, and the bench stopped. Each AC point also redid the standby operating point, which took minutes. The bench now runs 100 µs of standby itself from the running voltages (39 s of CPU at tt) and reads the move at its end.
-- **Front-end wake bench: early release.** To save CPU the wake run was paused 0.3 ns after each clk_ref8 edge and checked, so that div_en could rise on the next edge once the wake had settled. On the first resume, at 14.6 ns, ngspice stopped with "timestep too small" in the buffer's HBT (q.xrf.xbuf.xq2), after about 330 s of CPU. The run now keeps the logic's whole wait in one transient, which costs about 50 minutes of CPU a corner.
+- **Front-end wake bench: early release.** To save CPU the wake run was paused 0.3 ns after each clk_ref8 edge and checked, so that div_en could rise on the next edge once the wake had settled. On the first resume, at 14.6 ns, ngspice stopped with "timestep too small" in the buffer's HBT (q.xrf.xbuf.xq2), after about 330 s of CPU. The run now keeps the logic's whole wait in one transient, about 130 ns at 24 s of CPU a ns (tt), so the bench takes about 58 minutes of CPU a corner.
