@@ -3,7 +3,7 @@ Standby and wake
 
 In standby the logic clears vco_en, ilfd_en and buf_en, stops the dividers (div_en and count_en low), tri-states the pump (cp_en low) and opens the preset switch (vctrl_preset low). Every code is kept and the filter holds vctrl. The bias block, the bandgap, the reference buffer and the reference prescaler stay on, because the logic runs from clk_ref8. On wake the logic enables the three tails, waits eight clk_ref8 cycles, then raises div_en and cp_en together on a clk_ref8 edge, which is a reference edge.
 
-The standby bench (benches/standby.py) measures the core's power in that state at every corner, entered from a running lock, and adds the logic's own supply from its gate netlist on the kit's transistors. The same script runs the wake on transistors at tt with the logic's full wait (``make wake``, benches/wake.toml), which takes over an hour of CPU and so stays outside CI.
+The standby bench (benches/standby.py) measures the core's power in that state at every corner, entered from a running lock, and adds the logic's own supply from its gate netlist on the kit's cells. The same script runs the wake of the whole core on transistors at tt with the logic's full wait (``make wake``, bench wake_core of benches/wake.toml), which takes over an hour of CPU and so stays outside CI.
 
 Bench
 -----
@@ -62,6 +62,37 @@ wake_ready_ns is the time from the tails' clk_ref8 edge until all of these hold:
 - the ILFD divides by three, that is every ILFD period spans three VCO periods within 0.01 of a period, for at least five periods up to the release.
 
 After the release the bench runs seven reference cycles. It counts the VCO periods in every feedback period at the PFD's input, and takes the start phase error from the first feedback edge against its nearest reference edge. wake_correction_right is 1 when vctrl has moved over the first three compared cycles in the direction that shrinks that error and the error has shrunk.
+
+Wake bench
+----------
+
+The wake bench (benches/wake.py, ``signoff sim signoff/vielock.toml wake --corner tt -j 1``) runs the front end alone at every corner, so that the wake can be judged in CI. Its deck holds the bias block, pll_rf as spice/pll_core.sp wires it (VCO, coils, buffer, ILFD, peak detector and the divider chain down to fb), a feedback prescaler on fb, the clock-tree load of the loop bench, the corner's preset codes and vctrl held at the same lock voltages as the standby bench. clk_ref8 is an ideal 78.125 MHz source, since no PFD or pump is in the deck. The ILFD is the extracted cell, and every other block its schematic.
+
+The bench makes three runs at the corner:
+
+- A running run of 10 ns with every enable high, started warm and then run long enough. The HBTs' thermal nodes (VCO and buffer) start at their settled rise at tt, and the base-bias networks of the VCO and the buffer at their running levels, with the VCO's bases 10 mV either side of theirs as the start-up kick. Without these presets the operating point leaves the VCO's base bias about 20 mV high, and a kick of 50 mV puts the whole tail through one HBT and heats it 0.6 K above the other. Both pull the VCO by several MHz as they settle. The operating point still dissipates more than the running VCO and the ILFD's replica loop settles slowly, so the VCO still steps by about 1.5 MHz a ns after 4 ns. The frequency before standby is the last 1 ns window, which must differ from the one before by less than 0.5 MHz, and the thermal rise extrapolated with the time constant of 5.2 ns must have less than 1 K still to come. The run also gives the swings, the ILFD's ratio, each block's power and the voltage of each held node.
+- A standby run of 100 µs with the logic's standby levels, which starts with every held node held at its running voltage through an ammeter until 1 ps. The ammeter's current at the start is the current that the standby circuit pushes into the node, and the node's voltage after 100 µs gives its move. clk_ref8 and the tanks' kicks are stopped in this run, because nothing in standby needs them and they would hold the step to a nanosecond, and no node is shunted, because 1 GΩ on every node would leak about 0.6 nA. A linear estimate from each node's AC admittance was tried first, and read a negative capacitance on vb1, whose loop is open in standby.
+- The wake, which starts from the standby operating point with each held node forced, until 1 ps, to its voltage at the end of the standby run.
+
+The held nodes are the VCO's filtered tail bias (the net tail_bias of the vco cell), its varactor references (vtune, vcomp and vmid), and the ILFD's replica and tail loops and M2's bias (vb1, vbp and vb2). A held node that a cell does not have is named on the bench's output, counted in wake_held_missing, and fails the bench.
+
+The wake run drives the enables from the logic's standby levels and its wake schedule in Icarus, through the same kit cells as the standby bench. The tails take the first clk_ref8 edge, 1.5 ns into the run, and div_en the edge that the RTL gives it (eight cycles later). The prescaler is enabled throughout, so it counts from the first feedback edge. Both tanks take the standby bench's charge every nanosecond.
+
+The run keeps the logic's whole wait of eight clk_ref8 cycles (102.4 ns) and then counts two more, about 130 ns in all. Each clk_ref8 cycle costs about 300 s of CPU, so a run that releases the dividers once the wake has settled was tried: it was paused after each clk_ref8 edge and checked, and div_en's D input was raised with ``alter`` at the pause. ngspice stopped on the first resume with "timestep too small" in the buffer's HBT, so the bench runs the whole wait in one transient.
+
+Every frequency is taken over a whole number of ILFD periods (three VCO periods each) within its 1 ns window, because the ILFD pulls the VCO once every three periods and a window that ends part way through biases the figure by about a MHz. The figures are:
+
+======================= ==============================================================================
+figure                  taken as
+======================= ==============================================================================
+wake_vco_offset_pct     VCO frequency in the 1 ns before the release against that before standby
+wake_vco_slope_mhz_ns   straight line through the last four 1 ns windows before the release
+wake_ilfd_ratio         of the five ILFD periods before the release, the one farthest from three VCO periods
+wake_ready_ns           tails' edge until the VCO stays within 0.1% of its frequency before standby and every ILFD period spans three VCO periods within 0.01, for five periods or more
+wake_fb_count           1 when each of the two clk_ref8 cycles from the release edge holds eight transitions of the prescaler's first stage
+======================= ==============================================================================
+
+A figure that cannot be taken is left out of the output with its reason, so its row fails and the bench exits with an error. ``wake.front_end`` returns the same runs' offset and slope, so that the model bench can start its relock from them at the relock row's temperature.
 
 Results
 -------
