@@ -303,26 +303,39 @@ def standby_run(folder, locked, levels, vctrl, vdd, vdd25):
 
 
 def logic_run(folder, vdd):
-    """The logic's gate netlist on its own supply, started in its settled standby."""
+    """The logic in its settled standby: the cells with a moving input on
+    transistors, the others at their Liberty leakage."""
     try:
         design = standby_logic.synthesise(folder)
-        states, levels = standby_logic.standby_state(folder, design)
-        library = Path(loop.env("PDK_ROOT")) / standby_logic.STDCELL_SPICE
-        if not library.is_file():
-            raise BenchError(f"{library} is missing")
-        kit = library.read_text()
-        body = standby_logic.deck(loop.env("SIGNOFF_HEADER"), design, kit)
-        initial = standby_logic.initial_state(design, states, vdd, kit, levels)
+        states, levels, moving = standby_logic.standby_state(folder, design)
+        status, raised = standby_logic.standby_outputs(design, levels)
+        if status != standby_logic.STATUS_STANDBY:
+            raise BenchError(f"logic status reads {status:#04x} in Icarus, standby is "
+                             f"{standby_logic.STATUS_STANDBY:#04x}")
+        if raised:
+            raise BenchError("logic enables high in standby: " + ", ".join(raised))
+        cone, still = standby_logic.moving_cone(design, moving)
+        library = standby_logic.liberty_leakage(standby_logic.liberty().read_text())
+        leakage, averaged = standby_logic.still_leakage(design, still, levels, library)
+
+        kit_library = Path(loop.env("PDK_ROOT")) / standby_logic.STDCELL_SPICE
+        if not kit_library.is_file():
+            raise BenchError(f"{kit_library} is missing")
+        kit = kit_library.read_text()
+        part = standby_logic.cone_design(design, cone, levels)
+        body = standby_logic.cone_deck(loop.env("SIGNOFF_HEADER"), part, kit)
+        cone_states = {name: value for name, value in states.items() if name in cone}
+        cone_bits = {bit for cell in part["modules"][standby_logic.TOP]["cells"].values()
+                     for bits in cell["connections"].values() for bit in bits if isinstance(bit, int)}
+        initial = standby_logic.initial_state(part, cone_states, vdd, kit,
+                                              {bit: level for bit, level in levels.items() if bit in cone_bits})
     except standby_logic.LogicError as error:
         raise BenchError(f"logic: {error}") from None
-    outputs = standby_logic.outputs_read()
-    vectors = "v(clk_ref8) i(vlogic) " + " ".join(f"v({name})" for name in outputs)
+
+    vectors = "v(clk_ref8) i(vlogic) i(vclk)"
     stop = standby_logic.edge_time(standby_logic.CYCLES + 1) + 0.05e-9
-    # Every node starts near its level, so the operating point goes straight to Newton's iteration.
-    analysis = loop.tran_control(standby_logic.STEP, stop, vectors, "logic.txt").replace(
-        f"0 {standby_logic.STEP:.4e}\n", f"0 {standby_logic.MAX_STEP:.4e}\n").replace(
-        ".options method=trap noopiter", ".options method=trap")
-    (folder / "logic.sp").write_text(body + initial + analysis)
+    (folder / "logic.sp").write_text(body + initial + loop.tran_control(standby_logic.STEP, stop, vectors,
+                                                                        "logic.txt"))
     (folder / "logic.txt").unlink(missing_ok=True)
     loop.ngspice(folder, "logic")
     data = edges.read_wrdata(folder / "logic.txt")
@@ -330,26 +343,29 @@ def logic_run(folder, vdd):
     if t[-1] < stop * (1 - 1e-6):
         raise BenchError(f"logic run stopped at {t[-1] * 1e9:.2f} ns")
     clock = edges.crossings(t, data["v(clk_ref8)"], 0.5 * vdd)
+
     means = measure.cycle_averages(t, -data["i(vlogic)"] * vdd, clock)
     try:
         first = measure.settled_start(means, standby_logic.SETTLED_CYCLES, standby_logic.TOLERANCE)
     except ValueError as error:
         raise BenchError(f"logic power after {len(means)} clk_ref8 cycles: {error}") from None
-
-    # OUTPUTS IN STANDBY
-    end = clock[-1] - 0.25 * standby_logic.PERIOD
-    high = {name: bool(np.interp(end, t, data[f"v({name})"]) > 0.5 * vdd) for name in outputs}
-    status = sum(high[f"cfg_rdata{index}"] << index for index in range(8))
-    if status != standby_logic.STATUS_STANDBY:
-        raise BenchError(f"logic status reads {status:#04x} at the end, standby is "
-                         f"{standby_logic.STATUS_STANDBY:#04x}")
-    raised = [name for name in standby_logic.ENABLES if high[name]]
-    if raised:
-        raise BenchError("logic enables high in standby: " + ", ".join(raised))
     cycles = standby_logic.SETTLED_CYCLES
-    return {"power": float(np.mean(means[-cycles:])), "window": (clock[-cycles - 1], clock[-1]),
-            "settled_cycle": first + 1, "cycles": len(means), "spread": measure.spread(means[-cycles:]),
-            "flops": len(states), "flops_high": sum(states.values())}
+    window = clock[-cycles - 1:]
+
+    # The clock's driver draws from its own supply the charge that each rising
+    # edge puts into the cone's clock pins. That charge is taken signed over a
+    # quarter period either side of the edge, because a rectified whole-cycle
+    # sum would count trap's ringing on the ideal source.
+    current = -data["i(vclk)"]
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))))
+    quarter = standby_logic.PERIOD / 4
+    pins = [np.interp(edge + quarter, t, charge) - np.interp(edge - quarter, t, charge) for edge in window[:-1]]
+    pins_power = float(np.mean(pins)) * vdd / standby_logic.PERIOD
+    return {"dynamic": float(np.mean(means[-cycles:])) + pins_power, "clock_pins": pins_power, "leakage": leakage,
+            "window": (window[0], window[-1]), "settled_cycle": first + 1, "cycles": len(means),
+            "spread": measure.spread(means[-cycles:]), "cone": len(cone), "still": len(still),
+            "averaged": averaged, "moving": len(moving), "flops": len(states),
+            "cone_flops": len(cone_states)}
 
 
 def enable_steps(schedule, clock):
@@ -539,16 +555,27 @@ def main(argv=None):
         # LOGIC STANDBY POWER
         before = cpu_seconds()
         logic = logic_run(folder, vdd)
-        print(f"logic_flops = {logic['flops']}")
-        print(f"logic_flops_high = {logic['flops_high']}")
+        logic_power = logic["dynamic"] + logic["leakage"]
+        print(f"logic_moving_bits = {logic['moving']}")
+        print(f"logic_cone_cells = {logic['cone']}")
+        print(f"logic_cone_flops = {logic['cone_flops']}")
+        print(f"logic_still_cells = {logic['still']}")
+        print(f"logic_still_cells_average_leakage = {logic['averaged']}")
         print(f"logic_cycles = {logic['cycles']}")
         print(f"logic_settled_cycle = {logic['settled_cycle']}")
         print(f"logic_window_start_ns = {logic['window'][0] * 1e9:.2f}")
         print(f"logic_window_end_ns = {logic['window'][1] * 1e9:.2f}")
         print(f"logic_spread_pct = {logic['spread'] * 100:.3f}")
-        print(f"logic_mw = {logic['power'] * 1e3:.4f}")
-        print(f"logic_cpu_s = {cpu_seconds() - before:.0f}")
-        print(f"power_mw = {(analog_power + logic['power']) * 1e3:.4f}")
+        print(f"logic_clock_pins_mw = {logic['clock_pins'] * 1e3:.5f}")
+        print(f"logic_dynamic_mw = {logic['dynamic'] * 1e3:.5f}")
+        print(f"logic_leakage_mw = {logic['leakage'] * 1e3:.5f}")
+        print(f"logic_mw = {logic_power * 1e3:.5f}")
+        print(f"logic_cpu_s = {cpu_seconds() - before:.1f}")
+        print("note: logic_dynamic_mw is the moving cone on the kit's transistors, logic_leakage_mw the "
+              "typical Liberty's leakage of every other cell at its standby state")
+        print("note: the logic is the synthesised netlist before placement, with no clock tree and no "
+              "wire load, which logic_mw leaves out")
+        print(f"power_mw = {(analog_power + logic_power) * 1e3:.4f}")
 
         # WAKE AT TT
         if corner == "tt" and not arguments.no_wake:

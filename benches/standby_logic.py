@@ -14,6 +14,7 @@ TIE_CELLS = "-hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO"
 # The flow's own list, which also keeps the clock gate out of abc's choice.
 DONT_USE = ("sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1", "sg13g2_dfrbp_2")
 CLOCK_GATES = 4
+CLOCK = "clk_ref8"
 LOAD_CELL = "sg13g2_inv_1"
 
 # STIMULUS
@@ -36,14 +37,12 @@ PRE_EDGES = 36               # in Icarus, into the settled standby
 CHECK_CYCLES = 4             # last cycles in Icarus in which no gated clock may move
 GATED_CLOCKS = ("sequencer_clock", "register_clock", "output_clock", "counter.count_clock")
 
-# TRANSISTOR RUN
-CYCLES = 3                   # whole cycles run
+# TRANSISTOR RUN OF THE MOVING CONE
+CYCLES = 5                   # whole cycles run
 SETTLED_CYCLES = 2           # averaged, each within TOLERANCE of their mean
 TOLERANCE = 0.01
-STEP = 100e-12
-MAX_STEP = 1.6e-9            # between edges, where nothing moves
+STEP = 20e-12
 
-OUTPUT_WIDTHS = {"band": 4, "ilfd_bank": 4, "ilfd_tail": 6, "icp": 2}
 ENABLES = ("vco_en", "ilfd_en", "buf_en", "div_en", "count_en", "cp_en", "vctrl_preset")
 
 
@@ -269,16 +268,20 @@ def standby_state(folder, design):
     missing = [clock for clock in GATED_CLOCKS if clock not in found]
     if missing:
         raise LogicError("no gated clock " + ", ".join(missing) + " in the netlist")
-    return flop_states(design, values), net_levels(design, values)
+    return flop_states(design, values), net_levels(design, values), moving_bits(design, values)
+
+
+def top_scope(values):
+    scopes = {scope for scope, _ in values if scope.count(".") == 1}
+    if len(scopes) != 1:
+        raise LogicError("the dump does not hold the netlist's top alone")
+    return scopes.pop()
 
 
 def net_levels(design, values, top=TOP):
     """Logic level of every named bit of the netlist at the end of the dump."""
     module = design["modules"][top]
-    scopes = {scope for scope, _ in values if scope.count(".") == 1}
-    if len(scopes) != 1:
-        raise LogicError("the dump does not hold the netlist's top alone")
-    scope = scopes.pop()
+    scope = top_scope(values)
     levels = {}
     for name, net in module["netnames"].items():
         history = values.get((scope, name))
@@ -413,58 +416,237 @@ def edge_time(cycle):
     return FIRST_EDGE + (cycle - 1) * PERIOD
 
 
-def step_source(name, node, level0, changes):
-    """A PWL from level0 (in units of vdd) with each change as (time, level)."""
-    points = [f"0 {{vdd*{level0}}}"]
-    level = level0
-    for time, new in changes:
-        points.append(f"{time:.6e} {{vdd*{level}}} {time + EDGE:.6e} {{vdd*{new}}}")
-        level = new
-    return f"v{name} {node} 0 pwl({' '.join(points)})"
+# MOVING CONE
+def moving_bits(design, values, top=TOP):
+    """Bits of the netlist that change at any time inside the dump."""
+    scope = top_scope(values)
+    moving = set()
+    for name, net in design["modules"][top]["netnames"].items():
+        history = values.get((scope, name))
+        if not history:
+            continue
+        for index, bit in enumerate(net["bits"]):
+            # a vector's string runs from its top bit
+            if isinstance(bit, int) and len({value[-1 - index] for _, value in history}) > 1:
+                moving.add(bit)
+    return moving
 
 
-def stimulus(ports):
-    """Sources on every input at their standby levels, clk_ref8 from edge 1,
-    and a kit load on every output, with the logic alone on vdd_logic."""
+def cell_pins_by_direction(cell, name):
+    directions = cell.get("port_directions")
+    if not directions or set(directions) != set(cell["connections"]):
+        raise LogicError(f"{name}: the netlist gives no direction for every pin")
+    inputs = {pin: bits[0] for pin, bits in cell["connections"].items() if directions[pin] == "input"}
+    outputs = {pin: bits[0] for pin, bits in cell["connections"].items() if directions[pin] == "output"}
+    return inputs, outputs
+
+
+def moving_cone(design, moving, top=TOP):
+    """Cells with an input on a moving bit, and the cells whose inputs all hold."""
+    module = design["modules"][top]
+    cone, still = [], []
+    drivers = {}
+    for name, cell in module["cells"].items():
+        inputs, outputs = cell_pins_by_direction(cell, name)
+        for bit in outputs.values():
+            drivers[bit] = name
+        (cone if moving & set(inputs.values()) else still).append(name)
+
+    # Every moving bit is driven from the cone or is the clock, or the cone misses a source.
+    clock = module["ports"][CLOCK]["bits"][0]
+    outside = sorted(bit for bit in moving if bit != clock and drivers.get(bit) not in cone)
+    if outside:
+        raise LogicError("moving bits driven from outside the cone: " + ", ".join(map(str, outside[:10])))
+    return sorted(cone), sorted(still)
+
+
+def cone_design(design, cone, levels, top=TOP):
+    """The cone as a netlist of its own, with the clock as its one input,
+    every output port it drives as a port, and every other input tied to
+    its standby level."""
+    module = design["modules"][top]
+    driven = set()
+    for name in cone:
+        driven |= set(cell_pins_by_direction(module["cells"][name], name)[1].values())
+    clock = module["ports"][CLOCK]["bits"][0]
+
+    def tied(bit):
+        if not isinstance(bit, int) or bit in driven or bit == clock:
+            return bit
+        if bit not in levels:
+            raise LogicError(f"bit {bit} has no level in the dump")
+        return str(levels[bit])
+
+    cells = {}
+    for name in cone:
+        cell = module["cells"][name]
+        cells[name] = dict(cell, connections={pin: [tied(bits[0])] for pin, bits in cell["connections"].items()})
+    ports = {CLOCK: {"direction": "input", "bits": [clock]}}
+    for name, port in module["ports"].items():
+        if port["direction"] != "output":
+            continue
+        for node, bit in zip(port_nodes(name, port["bits"]), port["bits"]):
+            if bit in driven:
+                ports[node] = {"direction": "output", "bits": [bit]}
+    return {"modules": {top: {"ports": ports, "cells": cells, "netnames": {}}}}
+
+
+def cone_stimulus(ports):
+    """clk_ref8 from edge 1, the cone alone on vdd_logic, and a kit load on
+    every output on its own supply."""
     lines = [
         "vlogic vdd_logic 0 {vdd}",
         "vload vdd_load 0 {vdd}",
-        f"vclk clk_ref8 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
+        f"vclk {CLOCK} 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
         f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
-        "vrst_n rst_n 0 {vdd}",
-        "vstandby standby 0 {vdd}",
-        "vcfg_write cfg_write 0 0",
     ]
-    for index in range(4):
-        lines.append(f"vcfg_addr{index} cfg_addr{index} 0 {{vdd*{(STATUS_ADDRESS >> index) & 1}}}")
-    for index in range(8):
-        lines.append(f"vcfg_wdata{index} cfg_wdata{index} 0 {{vdd*{(CTRL_WRITE >> index) & 1}}}")
-    for name in ("peak_hi", "phase_bad", "fbcount0", "fbcount1", "fbcount2"):
-        lines.append(f"v{name} {name} 0 0")
-    inputs = {"clk_ref8", "rst_n", "standby", "cfg_write", "peak_hi", "phase_bad"}
-    inputs |= {f"cfg_addr{index}" for index in range(4)} | {f"cfg_wdata{index}" for index in range(8)}
-    inputs |= {f"fbcount{index}" for index in range(3)}
-    if not inputs <= set(ports):
-        raise LogicError("the logic lacks inputs " + ", ".join(sorted(inputs - set(ports))))
     for port in ports:
-        if port not in inputs:
+        if port != CLOCK:
             lines.append(f"xload_{port} load_{port} {port} vdd_load 0 {LOAD_CELL}")
     lines.append(f"xlogic {' '.join(ports)} vdd_logic 0 {TOP}")
     return "\n".join(lines) + "\n"
 
 
-def outputs_read():
-    names = [f"cfg_rdata{index}" for index in range(8)] + list(ENABLES)
-    names += [f"{name}{index}" for name, width in OUTPUT_WIDTHS.items() for index in range(width)]
-    return names + ["lock_clr", "locked"]
-
-
-def deck(header, design, kit_text):
+def cone_deck(header, cone, kit_text):
     pins = cell_pins(kit_text)
-    subckt, ports = gate_netlist(design, pins)
+    subckt, ports = gate_netlist(cone, pins)
+    if ports[0] != CLOCK:
+        raise LogicError(f"the cone's first port is {ports[0]}, not {CLOCK}")
     used = set(re.findall(r" (sg13g2_\w+)$", subckt, re.M)) | {LOAD_CELL}
-    return f"""* vielock logic in standby, gate netlist on the kit's cells
+    return f"""* vielock logic in standby, moving cone on the kit's cells
 .include {header}
 {library_cells(kit_text, used)}
 {subckt}
-{stimulus(ports)}"""
+{cone_stimulus(ports)}"""
+
+
+def standby_outputs(design, levels, top=TOP):
+    """Status read and the enables that are high, from the dump's levels."""
+    ports = design["modules"][top]["ports"]
+
+    def level(name, index=0):
+        bit = ports[name]["bits"][index]
+        if bit not in levels:
+            raise LogicError(f"{name}[{index}] has no level in the dump")
+        return levels[bit]
+
+    status = sum(level("cfg_rdata", index) << index for index in range(len(ports["cfg_rdata"]["bits"])))
+    return status, [name for name in ENABLES if level(name)]
+
+
+# LEAKAGE FROM THE LIBERTY
+def liberty_leakage(text):
+    """Per cell, (cell_leakage_power, [(when, value)]) in watts."""
+    unit = re.search(r'leakage_power_unit\s*:\s*"?(\d+)([munpf]?)W"?', text)
+    if not unit:
+        raise LogicError("the Liberty gives no leakage_power_unit")
+    scale = float(unit.group(1)) * {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}[unit.group(2)]
+    starts = [(found.start(), found.group(1)) for found in re.finditer(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", text, re.M)]
+    cells = {}
+    for (start, name), (end, _) in zip(starts, starts[1:] + [(len(text), None)]):
+        body = text[start:end]
+        total = re.search(r"cell_leakage_power\s*:\s*([-+\d.eE]+)", body)
+        if not total:
+            raise LogicError(f"{name} has no cell_leakage_power in the Liberty")
+        states = []
+        for group in re.finditer(r"leakage_power\s*\(\s*\)\s*\{(.*?)\}", body, re.S):
+            value = re.search(r"value\s*:\s*([-+\d.eE]+)", group.group(1))
+            when = re.search(r'when\s*:\s*"([^"]*)"', group.group(1))
+            if not value or not when:
+                raise LogicError(f"{name} has a leakage_power group without value or when")
+            states.append((when.group(1), float(value.group(1)) * scale))
+        cells[name] = (float(total.group(1)) * scale, states)
+    return cells
+
+
+def boolean(expression, pins):
+    """Value of a Liberty boolean expression (! and ' for not, & * or a space
+    for and, | + for or, ^ for xor) with each pin's level from `pins`."""
+    tokens = re.findall(r"[A-Za-z_]\w*|[01]|[!'&*|+^()]", expression)
+    if "".join(tokens) != re.sub(r"\s", "", expression):
+        raise LogicError(f"cannot read {expression!r}")
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def primary():
+        token = take() if peek() is not None else None
+        if token == "!":
+            value = not primary()
+        elif token == "(":
+            value = either()
+            if take() != ")":
+                raise LogicError(f"unbalanced {expression!r}")
+        elif token in ("0", "1"):
+            value = token == "1"
+        elif token and re.match(r"[A-Za-z_]", token):
+            if token not in pins:
+                raise LogicError(f"{token} in {expression!r} has no level")
+            value = bool(pins[token])
+        else:
+            raise LogicError(f"cannot read {expression!r}")
+        while peek() == "'":
+            take()
+            value = not value
+        return value
+
+    def both():
+        value = primary()
+        while peek() in ("&", "*") or (peek() is not None and peek() not in ("|", "+", "^", ")")):
+            if peek() in ("&", "*"):
+                take()
+            value = primary() and value
+        return value
+
+    def either():
+        value = both()
+        while peek() in ("|", "+", "^"):
+            operator = take()
+            other = both()
+            value = (value != other) if operator == "^" else (value or other)
+        return value
+
+    value = either()
+    if position != len(tokens):
+        raise LogicError(f"cannot read {expression!r}")
+    return value
+
+
+def cell_leakage(library, kind, pins):
+    """Leakage of one cell in the state `pins`, and whether the Liberty gave it for that state."""
+    if kind not in library:
+        raise LogicError(f"{kind} is not in the Liberty")
+    total, states = library[kind]
+    if not states:
+        return total, False
+    matches = [value for when, value in states if boolean(when, pins)]
+    if len(matches) > 1:
+        raise LogicError(f"{kind}: {len(matches)} leakage states match {pins}")
+    return (matches[0], True) if matches else (total, False)
+
+
+def still_leakage(design, names, levels, library, top=TOP):
+    """Liberty leakage of the cells `names` at their levels, summed, and the
+    count of cells that took cell_leakage_power."""
+    cells = design["modules"][top]["cells"]
+    total = 0.0
+    averaged = 0
+    for name in names:
+        cell = cells[name]
+        pins = {}
+        for pin, bits in cell["connections"].items():
+            bit = bits[0]
+            if bit in ("0", "1"):
+                pins[pin] = int(bit)
+            elif bit in levels:
+                pins[pin] = levels[bit]
+        power, by_state = cell_leakage(library, cell["type"], pins)
+        total += power
+        averaged += not by_state
+    return total, averaged
