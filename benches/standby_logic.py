@@ -572,11 +572,13 @@ def boolean(expression, pins):
 
     def take():
         nonlocal position
+        if position >= len(tokens):
+            raise LogicError(f"{expression!r} ends early")
         position += 1
         return tokens[position - 1]
 
     def primary():
-        token = take() if peek() is not None else None
+        token = take()
         if token == "!":
             value = not primary()
         elif token == "(":

@@ -3,7 +3,7 @@ Standby and wake
 
 In standby the logic clears vco_en, ilfd_en and buf_en, stops the dividers (div_en and count_en low), tri-states the pump (cp_en low) and opens the preset switch (vctrl_preset low). Every code is kept and the filter holds vctrl. The bias block, the bandgap, the reference buffer and the reference prescaler stay on, because the logic runs from clk_ref8. On wake the logic enables the three tails, waits eight clk_ref8 cycles, then raises div_en and cp_en together on a clk_ref8 edge, which is a reference edge.
 
-The standby bench (benches/standby.py) measures the core's power in that state at every corner, entered from a running lock, and adds the logic's own supply from its gate netlist on the kit's transistors. The same script runs the wake on transistors at tt with the logic's full wait (``make wake``, benches/wake.toml), which takes over an hour of CPU and so stays outside CI.
+The standby bench (benches/standby.py) measures the core's power in that state at every corner, entered from a running lock, and adds the logic's own supply from its gate netlist, with the cells that still switch on the kit's transistors and the others at their Liberty leakage. The same script runs the wake on transistors at tt with the logic's full wait (``make wake``, benches/wake.toml), which takes over an hour of CPU and so stays outside CI.
 
 Bench
 -----
@@ -29,22 +29,25 @@ Each block's supply pin gets a 0 V ammeter in a copy of the core netlist, so the
 Logic
 ~~~~~
 
-The logic is synthesised as ``make logic-synth`` does it (Yosys with read_slang and the kit's typical Liberty), then mapped to the kit's cells with dfflibmap and abc, the flow's don't-use cells and its tie cells. The result has 1321 cells, among them 213 flops and the four clock gates. This is the netlist before placement: it has no clock tree, no buffers from timing repair and no wire load, which the flow's estimate includes. Each cell is placed as its SPICE subcircuit from the kit, with the pins in the subcircuit's order.
+The logic is synthesised as ``make logic-synth`` does it (Yosys with read_slang and the kit's typical Liberty), then mapped to the kit's cells with dfflibmap and abc, the flow's don't-use cells and its tie cells. The result has 1411 cells, among them 218 flops and the four clock gates. This is the netlist before placement. It has no clock tree, no buffers from timing repair and no wire load. The flow's routed design has 18 clock buffers on the branches that keep running in standby, and the flow's standby analysis (commit 7f43f74, pin capacitance only) puts them at 0.12 mW. The bench does not count them, and its logic figure is low by that share.
 
-The transistor run starts in the settled standby, because reaching it from reset costs about 28 clk_ref8 cycles and the netlist's 1321 cells take about 2 s of CPU a time step (three cycles from reset took 680 s at tt). The cycles up to there therefore run on the netlist's own function in Icarus, with the cells' functions from the Liberty through Yosys and the clock gate as a latch and an AND. The stimulus takes the shortest route that the RTL allows:
+Reaching the settled standby from reset takes about 28 clk_ref8 cycles, so those cycles run on the netlist's own function in Icarus, with the cells' functions from the Liberty through Yosys and the clock gate as a latch and an AND. The stimulus takes the shortest route that the RTL allows:
 
 - rst_n is released before clk_ref8 edge 1, and the reset synchroniser lets the registers go at edge 2;
 - ctrl is written with enable, start and relock on edge 3 while the standby pin rises, so the sequencer enters trim at edge 4 with the shortest timer of any state (24 cycles);
 - the synchronised standby pin moves it to standby at edge 5, with the codes marked invalid;
 - the timer runs out near edge 28, and the sequencer's clock gate then closes.
 
-Icarus runs 36 edges, and the bench fails if any gated clock (sequencer, registers, outputs, counter) moves in the last four. Every flop's stored bit is then set in the transistor netlist by .ic on its slave latch and output stage, with clk_ref8 low. In that state the sequencer is in standby with the timer at zero, ctrl is enabled with automatic codes, the counter is idle, every enable is low, both synchronisers hold their settled inputs (standby high, peak_hi and phase_bad low) and clear_enable is high. The status register reads 0x20 (idle, codes invalid).
+Icarus runs 36 edges and dumps the last four cycles. The bench fails if any gated clock (sequencer, registers, outputs, counter) moves in them, if the status register does not read 0x20 (idle, codes invalid) at the end, or if an enable is high. In that state the sequencer is in standby with the timer at zero, ctrl is enabled with automatic codes, the counter is idle, both synchronisers hold their settled inputs (standby high, peak_hi and phase_bad low) and clear_enable is high.
 
-The clock gating is that of a standby entered from lock. Each gate closes on its own condition, none of which depends on how standby was reached: the sequencer's in standby with the request present once the timer is zero, the registers' without a write or start request, the outputs' once the outputs hold their standby levels, and the counter's while it is idle and told not to run. clk_ref8 then moves only the reset synchroniser (two flops), the input synchroniser (six), clear_enable (one, on the falling edge through an inverter), the clock pins of the four gates and lock_clr's AND gate, and Icarus shows no other net moving. The register contents differ from those of a standby entered from lock (codes invalid, band and bank 8, no tail units, other counts), which changes only the leakage. Note that a standby entered within 26 µs of lock keeps the sequencer's clock running until the lock timer has run out.
+The clock gating is that of a standby entered from lock. Each gate closes on its own condition, none of which depends on how standby was reached: the sequencer's in standby with the request present once the timer is zero, the registers' without a write or start request, the outputs' once the outputs hold their standby levels, and the counter's while it is idle and told not to run. The register contents differ from those of a standby entered from lock (codes invalid, band and bank 8, no tail units, other counts), which changes only the leakage. Note that a standby entered within 26 µs of lock keeps the sequencer's clock running until the lock timer has run out.
 
-In the transistor run the inputs sit at their standby levels (ctrl write off, status selected), clk_ref8 is an ideal 78.125 MHz source with 50 ps edges, and each output drives an sg13g2_inv_1 on a supply of its own. The run lasts three clk_ref8 cycles from edge 1. The bench fails unless each of the last two cycle means lies within 1% of their mean, which is the logic's figure, and unless the status register reads 0x20 and every enable is low at the end.
+The logic's supply then comes in two parts.
 
-The bench prints the analog total (analog_mw, both supplies), each block's share, the logic's (logic_mw) and their sum (power_mw), and the CPU of each part.
+- The moving cone. Every net that changes in the four dumped cycles is a moving net, and every cell with an input on one is in the cone. In this standby three nets move (clk_ref8, the clock inverter's output and lock_clr), and the cone holds 15 cells: the reset synchroniser (two flops), the input synchroniser (six), clear_enable (one flop, clocked through the inverter), the inverter, the four clock gates and lock_clr's AND gate. The bench fails if a moving net is driven from outside the cone. The cone is simulated on the kit's SPICE cells on a supply of its own, with every other input tied to its level from Icarus, each flop's latch and every cone net set by .ic, lock_clr loaded by an sg13g2_inv_1 on another supply, and clk_ref8 an ideal 78.125 MHz source with 50 ps edges. The run lasts five clk_ref8 cycles at a 20 ps step. Its figure is the mean over the last two cycles, which must each lie within 1% of it, as for the analog run. To that is added the charge that each rising clk_ref8 edge puts into the cone's clock pins, taken from the source's current over a quarter period either side of the edge and counted at vdd, since the clock's own driver draws it from its supply.
+- The cells whose inputs all hold draw only leakage, which comes from the kit's typical Liberty (sg13g2_stdcell_typ_1p20V_25C). Each cell takes the leakage_power entry whose when condition matches its pins' levels from Icarus, outputs included. A cell with no state table (the tie cell) takes its cell_leakage_power, and the bench prints how many did. It fails if two states match or a pin in a condition has no level.
+
+The cone's own leakage is inside its transistor run, so no cell is counted twice. The bench prints the analog total (analog_mw, both supplies), each block's share, logic_dynamic_mw (the cone, clock pins included), logic_leakage_mw, their sum logic_mw, the cell count of each part, power_mw (analog and logic together) and the CPU of each part.
 
 Wake run
 --------

@@ -233,18 +233,6 @@ def test_gate_netlist_faults_fail(fault):
         standby_logic.gate_netlist(design, pins)
 
 
-def test_stimulus_drives_inputs_and_loads_outputs():
-    ports = (["clk_ref8", "rst_n", "standby", "cfg_write", "peak_hi", "phase_bad", "locked", "lock_clr"]
-             + [f"cfg_addr{index}" for index in range(4)] + [f"cfg_wdata{index}" for index in range(8)]
-             + [f"fbcount{index}" for index in range(3)])
-    text = standby_logic.stimulus(ports)
-    assert "xload_locked load_locked locked vdd_load 0 sg13g2_inv_1" in text
-    assert "xload_rst_n" not in text
-    assert "vstandby standby 0 {vdd}" in text and "vcfg_addr2 cfg_addr2 0 {vdd*1}" in text
-    with pytest.raises(standby_logic.LogicError):
-        standby_logic.stimulus(ports[1:])
-
-
 def test_testbench_writes_between_edges_2_and_3():
     design, _ = gate_case()
     text = standby_logic.testbench(design)
@@ -295,3 +283,119 @@ def test_initial_state_sets_latch_nodes():
     assert lines.strip() == ".ic v(xlogic.xflop.net5)=1.2 v(xlogic.xflop.net2)=0.0 v(xlogic.xflop.net1)=0.0"
     with pytest.raises(standby_logic.LogicError):
         standby_logic.initial_state(design, {"flop": 1}, 1.2, kit.replace("XN14 net1 net5", "XN14 net1 net9"))
+
+
+# MOVING CONE
+def cone_case():
+    design = json.loads((CASES / "standby_cone.json").read_text())
+    values = standby_logic.read_vcd((CASES / "standby_cone.vcd").read_text())
+    return design, values
+
+
+def test_moving_bits_and_cone():
+    design, values = cone_case()
+    moving = standby_logic.moving_bits(design, values)
+    assert moving == {2, 4, 6}
+    cone, still = standby_logic.moving_cone(design, moving)
+    assert cone == ["clear_flop", "clear_gate", "clock_inverter"]
+    assert still == ["enable_flop", "held_nand", "tie"]
+
+
+def test_moving_bit_from_a_still_cell_fails():
+    design, values = cone_case()
+    values[("tb.dut", "held")].append((250, "1"))
+    moving = standby_logic.moving_bits(design, values)
+    assert 7 in moving
+    with pytest.raises(standby_logic.LogicError):
+        standby_logic.moving_cone(design, moving)
+
+
+def test_cone_without_pin_directions_fails():
+    design, values = cone_case()
+    del design["modules"]["vielock_ctrl"]["cells"]["held_nand"]["port_directions"]["B"]
+    with pytest.raises(standby_logic.LogicError):
+        standby_logic.moving_cone(design, standby_logic.moving_bits(design, values))
+
+
+def test_cone_ties_held_inputs_to_their_levels():
+    design, values = cone_case()
+    levels = standby_logic.net_levels(design, values)
+    cone, _ = standby_logic.moving_cone(design, standby_logic.moving_bits(design, values))
+    part = standby_logic.cone_design(design, cone, levels)
+    module = part["modules"]["vielock_ctrl"]
+    assert list(module["ports"]) == ["clk_ref8", "lock_clr"]
+    assert module["cells"]["clear_flop"]["connections"] == {"CLK": [4], "D": ["1"], "RESET_B": ["1"], "Q": [5]}
+    assert module["cells"]["clear_gate"]["connections"] == {"A": [2], "B": [5], "X": [6]}
+    pins = standby_logic.cell_pins((CASES / "standby_cells.spice").read_text())
+    pins["sg13g2_inv_1"] = ["A", "Y", "VDD", "VSS"]
+    text, ports = standby_logic.gate_netlist(part, pins)
+    assert "xclear_flop n5 n4 vdd vdd vdd vss sg13g2_dfrbpq_1" in text
+    assert "xload_lock_clr load_lock_clr lock_clr vdd_load 0 sg13g2_inv_1" in standby_logic.cone_stimulus(ports)
+    del levels[3]
+    with pytest.raises(standby_logic.LogicError):
+        standby_logic.cone_design(design, cone, levels)
+
+
+def test_status_and_enables_from_levels():
+    design, values = cone_case()
+    ports = design["modules"]["vielock_ctrl"]["ports"]
+    ports["cfg_rdata"] = {"direction": "output", "bits": [3, 9, 5]}
+    for name in standby_logic.ENABLES[1:]:
+        ports[name] = {"direction": "output", "bits": [9]}
+    levels = standby_logic.net_levels(design, values)
+    assert standby_logic.standby_outputs(design, levels) == (0b101, [])
+    levels[9] = 1
+    assert standby_logic.standby_outputs(design, levels)[1] == list(standby_logic.ENABLES)
+
+
+# LIBERTY LEAKAGE
+def leakage_case():
+    return standby_logic.liberty_leakage((CASES / "standby_leakage.lib").read_text())
+
+
+def test_liberty_leakage_by_state():
+    library = leakage_case()
+    assert library["sg13g2_tiehi"] == (pytest.approx(0.5e-9), [])
+    assert standby_logic.cell_leakage(library, "sg13g2_inv_1", {"A": 1, "Y": 0}) == (pytest.approx(3e-9), True)
+    assert standby_logic.cell_leakage(library, "sg13g2_inv_1", {"A": 0, "Y": 1}) == (pytest.approx(1e-9), True)
+    # no state matches, so the cell's own figure
+    assert standby_logic.cell_leakage(library, "sg13g2_inv_1", {"A": 1, "Y": 1}) == (pytest.approx(2e-9), False)
+    assert standby_logic.cell_leakage(library, "sg13g2_nand2_1", {"A": 1, "B": 0}) == (pytest.approx(6e-9), True)
+    assert standby_logic.cell_leakage(library, "sg13g2_nand2_1", {"A": 0, "B": 0}) == (pytest.approx(4e-9), True)
+    assert standby_logic.cell_leakage(library, "sg13g2_nand2_1", {"A": 0, "B": 1}) == (pytest.approx(7e-9), True)
+
+
+@pytest.mark.parametrize("expression, value", [
+    ("!A&B", False), ("A B", True), ("A*!B'", True), ("(A|B)^A", False), ("!(A&!A)", True), ("A+0", True)])
+def test_boolean(expression, value):
+    assert standby_logic.boolean(expression, {"A": 1, "B": 1}) is value
+
+
+@pytest.mark.parametrize("expression", ["A&C", "A&", "(A", "A%B", "A)"])
+def test_boolean_unread_fails(expression):
+    with pytest.raises(standby_logic.LogicError):
+        standby_logic.boolean(expression, {"A": 1, "B": 1})
+
+
+def test_liberty_leakage_faults_fail():
+    library = leakage_case()
+    library["sg13g2_inv_1"][1].append(("A", 9e-9))
+    with pytest.raises(standby_logic.LogicError):
+        standby_logic.cell_leakage(library, "sg13g2_inv_1", {"A": 1, "Y": 0})
+    with pytest.raises(standby_logic.LogicError):
+        standby_logic.cell_leakage(library, "sg13g2_and9_1", {})
+    text = (CASES / "standby_leakage.lib").read_text()
+    with pytest.raises(standby_logic.LogicError):
+        standby_logic.liberty_leakage(text.replace('leakage_power_unit : "1nW";', ""))
+    with pytest.raises(standby_logic.LogicError):
+        standby_logic.liberty_leakage(text.replace("cell_leakage_power : 0.5;", ""))
+
+
+def test_still_leakage_sum():
+    design, values = cone_case()
+    levels = standby_logic.net_levels(design, values)
+    _, still = standby_logic.moving_cone(design, standby_logic.moving_bits(design, values))
+    total, averaged = standby_logic.still_leakage(design, still, levels, leakage_case())
+    # nand2 at A=B=1 (7 nW), flop in its listed state (12 nW), tie cell (0.5 nW)
+    assert total == pytest.approx(19.5e-9)
+    assert averaged == 1
