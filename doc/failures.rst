@@ -328,5 +328,5 @@ Standby
 - **The ILFD does not start within two clk_ref8 cycles of the wake.** With a kick on each tank every nanosecond, the ILFD still carried only 22 mV at the VCO's own frequency 12.8 ns after the tails' edge (standby bench at tt, one-cycle wait), and 17 mV 25.6 ns after it (the bench's script run directly with ``--wait 2`` on the same header and netlist, schematic with the extracted ILFD). A short hand run of the bench's deck that saved the ILFD's nodes shows why. ilfd_en is up 0.5 ns after its edge, but 6 ns later the ILFD draws only about 25 µA from vdd and its centre tap sits at −0.19 V. The likely cause is in the netlist. In standby M9 holds M4's gate bias (vbp) at vdd, and on wake vbp has to come down across Cf (a 36.5 µm square MIM) from the bias current alone. vbp itself was not saved in that run. Whether it is up within the logic's eight cycles (102.4 ns) was not run, because that run costs about 80 minutes of CPU. In the same two-cycle run the VCO's swing settled to 0.380 V (within 5% from 20.9 ns after the tails' edge) at 15.56 GHz and vctrl 0.58 V, with the frequency still stepping up to 1.5 MHz a nanosecond, and the buffer to 0.448 V (from 20.4 ns). The fix is either a faster start of M4's bias (for example a stronger pull of vbp to its operating point for the first cycles of the wake) or a wake that waits for the ILFD, and the bench then needs its wait set to cover it.
 - **No relock on transistors with the full wait.** ``make wake`` on commit f69a1a4 (tt, schematic with the extracted ILFD, 4807 s of CPU) released the dividers 102.4 ns after the tails' enable with the ILFD swinging 0.99 V but dividing by 3.20, the VCO still warming up (12.1 MHz a ns, swing falling 1.90% a ns), and no feedback edge at the PFD in the seven reference cycles after the release, while the pump drove vctrl to 1.13 V. The model's relock run assumes a locked ILFD and counting dividers at the release. The ILFD's slow tail bias after ilfd_en and the VCO's warm-up are the first suspects. No change has been tried, and the case is listed.
 - **The logic's gate netlist from reset cost too much CPU.** A transistor run of the synthesised logic (1321 kit cells) from reset took 680 s of CPU for three clk_ref8 cycles at tt, 309 s of it in an operating point found only by gmin stepping, and reaching the settled standby takes about 28 cycles. The standby bench now walks those cycles on the netlist's function in Icarus and starts the transistor run from the resulting state, with every net and every flop's latch set by .ic, so that the operating point converges by Newton's iteration alone.
-- **The whole gate netlist on transistors did not finish.** Started in the settled standby from the Icarus state, the transistor run of all 1321 cells of the synthesised logic cost about 2 s of CPU a time step and had not finished its three clk_ref8 cycles after 14 minutes of CPU, when the standby bench reached its 25-minute time-out at tt (commit e6f819b), so the bench gave no logic figure and no power_mw. Almost all of that work went into cells whose inputs never move in standby. The bench now simulates only the moving cone (the 15 cells with an input on a net that changes in the settled standby) on transistors and takes the other cells' leakage from the typical Liberty at their standby states. The whole-netlist run was removed, and the bench's time limit is back to 15 minutes.
+- **The whole gate netlist on transistors did not finish.** Started in the settled standby from the Icarus state, the transistor run of all 1321 cells of the logic as then synthesised cost about 2 s of CPU a time step and had not finished its three clk_ref8 cycles after 14 minutes of CPU, when the standby bench reached its 25-minute time-out at tt, so the bench gave no logic figure and no power_mw. Almost all of that work went into cells whose inputs never move in standby. The bench now simulates only the moving cone (the 15 cells with an input on a net that changes in the settled standby) on transistors and takes the other cells' leakage from the typical Liberty at their standby states. The whole-netlist run was removed, and the bench's time limit is back to 15 minutes.
 - **vctrl drifts in the running part of the standby run.** The core runs locked for about 7.5 ns before the entry, but without phase lock, so its pump drives vctrl from 0.58 to 0.82 V at tt and the standby starts there. Holding vctrl with the preset fixture while cp_en is high stopped the transient at 0.58 ns with a time step too small on the VCO's varactor node (standby bench at tt, commit 25c3828). The fixture still lets go at 1 ps, and the bench prints vctrl at the entry.
