@@ -54,6 +54,7 @@ PFD_STEP = 1e-12
 
 # PUMP RUNS
 PUMP_CAP_FREQUENCY = 1e9
+PUMP_COMPLIANCE = (0.2, 0.95)   # where the pump node goes in acquisition and wake
 
 # COLD START
 START_PHASES = (0.0, 1 / 3, 2 / 3)      # feedback phase at reset, in cycles
@@ -71,6 +72,14 @@ STANDBY = 100e-6
 STANDBY_SHORTENED = 10e-6    # simulated, with the leakage scaled up to match
 STANDBY_START = COLDSTART_STOP
 RELOCK_STOP = 4e-6           # after the release
+RELOCK_PHASES = tuple(step / 8 for step in range(8))   # the dividers' restart phase, in feedback cycles
+WAKE_PERIOD = STANDBY_SHORTENED + RELOCK_STOP
+WAKE_WAIT = 8 * 8 / F_REF    # the logic's eight clk_ref8 cycles from the tails to the dividers' release
+WAKE_EDGE = 1e-9             # tails' enable in the VCO's wake run
+WAKE_RUN = 40e-9             # run after the tails' enable
+WAKE_FIT_START = 10e-9       # first 1 ns window of the decay fit, after the start-up
+WAKE_TAUS = np.geomspace(2e-9, 200e-9, 100)
+KICK = "pulse(0 1.5u {start:.4e} 1p 1p 20p 1n)"   # about the tank's kT/C charge every ns
 LEAK_LEVELS = (LOCK_WINDOW[0], V_PRESET, LOCK_WINDOW[1])
 
 
@@ -221,6 +230,11 @@ def vco_point(folder, preset, band, vctrl):
 
 
 def warm_offset(folder, preset, band, vctrl):
+    warm = warm_frequency(folder, preset, band, vctrl)
+    return warm, warm - vco_point(folder, preset, band, vctrl)
+
+
+def warm_frequency(folder, preset, band, vctrl):
     # The short points end before the HBTs and the bias have warmed up, which
     # left the model's VCO about 25 MHz fast of the transistor loop's at tt.
     # One long run at the preset gives the offset that every point takes. The
@@ -239,7 +253,63 @@ def warm_offset(folder, preset, band, vctrl):
         stop *= 2
     _, windows = oscillator.window_frequencies(rising, VCO_WARM_WINDOW)
     print(f"vco_warm_drift_mhz_ns = {abs(windows[-1] - windows[-2]) / VCO_WARM_WINDOW * 1e-15:.2f}")
-    return warm - vco_point(folder, preset, band, vctrl)
+    return warm
+
+
+def wake_fit(starts, offsets):
+    """a + b exp(-t / tau) through the windows' offsets, by least squares over
+    a grid of tau: (a, b, tau, rms)."""
+    best = None
+    for tau in WAKE_TAUS:
+        basis = np.column_stack([np.ones_like(starts), np.exp(-starts / tau)])
+        (a, b), *_ = np.linalg.lstsq(basis, offsets, rcond=None)
+        rms = float(np.sqrt(np.mean((basis @ (a, b) - offsets) ** 2)))
+        if best is None or rms < best[3]:
+            best = (float(a), float(b), float(tau), rms)
+    return best
+
+
+def vco_wake(folder, preset, band, vctrl, before):
+    """The VCO's frequency after a wake, relative to its warm frequency
+    `before`, as offset = a + b exp(-t / tau) from the tails' enable:
+    {"a", "b", "tau", "rms", "last", "offset" and "slope" at the release}."""
+    # The run starts from the standby operating point with every enable low
+    # and the HBTs at ambient, which is where a long standby leaves them, and
+    # the tails come on at WAKE_EDGE. A decay fitted to its windows carries
+    # the offset on to the logic's release and through the relock.
+    stop = WAKE_EDGE + WAKE_RUN
+    circuit = vco_circuit(preset, band, vctrl, enable="enable")
+    deck = header(f"vielock model, VCO wake in band {band} at {vctrl:.3f} V") + circuit + f"""
+venable enable 0 pwl(0 0 {WAKE_EDGE:.4e} 0 {WAKE_EDGE + 50e-12:.4e} {{vdd}})
+ikick_vco vco_p vco_n {KICK.format(start=WAKE_EDGE + 0.2e-9)}
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vco_p) v(vco_n)
+tran {VCO_STEP:.4e} {stop:.4e} 0 {VCO_STEP:.4e}
+let vco = v(vco_p) - v(vco_n)
+wrdata vco_wake.txt vco
+quit
+.endc
+.end
+"""
+    ngspice(folder, "vco_wake", deck)
+    data = edges.read_wrdata(folder / "vco_wake.txt")
+    if data["time"][-1] < 0.999 * stop:
+        raise BenchError(f"the VCO's wake run ends at {data['time'][-1] * 1e9:.2f} ns")
+    rising = edges.crossings(data["time"], data["vco"], 0.0)
+    rising = rising[rising > WAKE_EDGE]
+    starts, frequencies = oscillator.window_frequencies(rising - WAKE_EDGE, 1e-9)
+    fitted = starts >= WAKE_FIT_START
+    if np.count_nonzero(fitted) < 10:
+        raise BenchError(f"the VCO runs for {len(frequencies)} windows of its wake run")
+    centres = starts[fitted] + 0.5e-9
+    offsets = frequencies[fitted] / before - 1
+    a, b, tau, rms = wake_fit(centres, offsets)
+    decay = b * math.exp(-WAKE_WAIT / tau)
+    return {"a": a, "b": b, "tau": tau, "rms": rms, "last": float(offsets[-1]),
+            "offset": a + decay, "slope": -decay / tau}
 
 
 def vco_port(folder, preset, band, vctrl):
@@ -409,7 +479,7 @@ quit
 
 
 # PUMP
-def pump_currents(folder, vctrl):
+def pump_currents(folder, vctrl, compliance=False):
     # A pump that also drives the filter's C1 node (hold) during the preset
     # gets its own source there, at the same voltage as the output.
     hold = "hold" in subckt_ports("cp")
@@ -459,11 +529,13 @@ quit
     log = ngspice(folder, f"pump_{vctrl:.3f}", deck)
     values = blocks.read_values(log, names)
 
-    # i(vvcp) is the current that the source takes from the pump's output
+    # i(vvcp) is the current that the source takes from the pump's output.
+    # Near the rails a leg may have collapsed, which is what the compliance
+    # points are for, so only the window's points must source and sink.
     up, dn = values["i_up"], -values["i_dn"]
-    if up <= 0 or dn <= 0:
+    if not compliance and (up <= 0 or dn <= 0):
         raise BenchError(f"pump current of the wrong sign at {vctrl:.3f} V: up {up:.3e}, dn {dn:.3e} A")
-    if not 0 < values["c_out"] < 10e-12:
+    if not compliance and not 0 < values["c_out"] < 10e-12:
         raise BenchError(f"pump output capacitance of {values['c_out']:.3e} F at {vctrl:.3f} V")
     result = {"up": up, "dn": dn, "both": values["i_both"], "leak": values["i_off"],
               "c_out": values["c_out"]}
@@ -483,7 +555,19 @@ quit
 
 
 def pump_capacitance(pump):
-    return float(np.mean([point["c_out"] for point in pump.values()]))
+    return float(np.mean([point["c_out"] for vctrl, point in pump.items() if vctrl not in PUMP_COMPLIANCE]))
+
+
+def pump_table(pump, leg, vdd):
+    # The measured points, with the leg's current reaching zero at its own
+    # rail and held flat beyond the last point at the other.
+    levels = sorted(pump)
+    points = [(level, pump[level][leg]) for level in levels]
+    if leg == "up":
+        points = [(0.0, points[0][1])] + points + [(vdd, 0.0)]
+    else:
+        points = [(0.0, 0.0)] + points + [(vdd, points[-1][1])]
+    return ", ".join(f"{level:.4g}, {current:.6e}" for level, current in points)
 
 
 # STANDBY LEAKAGE
@@ -629,16 +713,16 @@ def plant_parameters(measured):
     }
 
 
-def logic_section(rtl, standby=None):
+def logic_section(rtl, standby=()):
     inputs = " ".join(bit for port in RTL_INPUTS for bit in bits(port))
     outputs = " ".join(bit for port in RTL_OUTPUTS for bit in bits(port))
     tied = ("cfg_addr[3:0]", "cfg_wdata[7:0]", "cfg_write") + (() if standby else ("standby",))
     zeros = [bit for port in tied for bit in bits(port)]
     pulse = ""
     if standby:
-        start, end = standby
-        pulse = (f"vstandby standbysrc 0 pwl(0 0 {start:.6e} 0 {start + 100e-12:.6e} {{vdd}} "
-                 f"{end:.6e} {{vdd}} {end + 100e-12:.6e} 0)\nastandby [standbysrc] [standby] sense\n")
+        points = " ".join(f"{start:.6e} 0 {start + 100e-12:.6e} {{vdd}} {end:.6e} {{vdd}} {end + 100e-12:.6e} 0"
+                          for start, end in standby)
+        pulse = f"vstandby standbysrc 0 pwl(0 0 {points})\nastandby [standbysrc] [standby] sense\n"
     return f"""* RESET AND CLOCKS
 vrst rstsrc 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {{vdd}})
 arst [rstsrc] [rst_n] sense
@@ -697,13 +781,42 @@ def leakage_section(leakage, scale):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(measured, phase0, control, stop, vctrl0=0.0, scale=1):
+def shift_section(shift, vdd):
+    # After a standby the VCO runs off its frequency before the standby by
+    # the decay that the VCO's wake run fitted, counted from the tails'
+    # enable. age is that time in volts, and falls back to zero within a few
+    # nanoseconds while the VCO is off.
+    if shift is None:
+        return "vshift shift 0 0\n"
+    return f"""* WAKE OFFSET
+aslept one standby NULL NULL slept NULL flop
+aslept_level [slept] [slept_a] level
+bage 0 age i = v(slept_a) * v(vco_en_a) / {vdd * vdd:.6g} - (1 - v(vco_en_a) / {vdd:.6g}) * v(age) * 1e9
+cage age 0 1
+rage age 0 1e15
+bshift shift 0 v = v(slept_a) / {vdd:.6g} * ({shift['a']:.6e} + {shift['b']:.6e} * exp(-v(age) / {shift['tau']:.6e}))
+"""
+
+
+def restart_source(phase0):
+    # One restart phase, or a list of (time, phase) with each phase held from
+    # its time on
+    if isinstance(phase0, (int, float)):
+        return f"vrestart restart 0 {phase0:.6f}"
+    previous = phase0[0][1]
+    points = [f"0 {previous:.6f}"]
+    for time, phase in phase0[1:]:
+        points += [f"{time:.6e} {previous:.6f}", f"{time + 1e-9:.6e} {phase:.6f}"]
+        previous = phase
+    return f"vrestart restart 0 pwl({' '.join(points)})"
+
+
+def loop_deck(measured, phase0, control, stop, vctrl0=0.0, scale=1, shift=None):
     network, pfd, pump = measured["network"], measured["pfd"], measured["pump"]
-    up0, up1 = line_fit({v: p["up"] for v, p in pump.items()})
-    dn0, dn1 = line_fit({v: p["dn"] for v, p in pump.items()})
+    vdd = float(env("SIGNOFF_VDD"))
     # the standby leakage, where measured, carries the pump's own
     leakage = measured.get("leakage")
-    leak = 0.0 if leakage else float(np.mean([p["leak"] for p in pump.values()]))
+    leak = 0.0 if leakage else float(np.mean([p["leak"] for v, p in pump.items() if v not in PUMP_COMPLIANCE]))
     c_out = pump_capacitance(pump)
     preset = pump[V_PRESET]
     plant = " ".join(f"{name}={value:.9g}" for name, value in plant_parameters(measured).items())
@@ -712,7 +825,8 @@ def loop_deck(measured, phase0, control, stop, vctrl0=0.0, scale=1):
     filter_values = network["filter"]
     return f"""vielock model, behavioural loop
 .param vdd = {float(env('SIGNOFF_VDD')):.4g}
-.model plant vcoilfd ({plant} fref={F_REF:.6g} tref={REF_EDGE:.4g} phase0={phase0})
+.model plant vcoilfd ({plant} fref={F_REF:.6g} tref={REF_EDGE:.4g})
+{restart_source(phase0)}
 vvdd vdd 0 {{vdd}}
 
 * CLOCKS
@@ -769,14 +883,17 @@ abad_set [up_late dn_late] bad_set either
 abad bad_set lock_clr one NULL NULL phase_bad NULL hold
 
 * PUMP AND PRESET
-bpump 0 vcp i = (({up0:.6e} + {up1:.6e} * v(vcp)) * v(up_pump_a)
-+ - ({dn0:.6e} + {dn1:.6e} * v(vcp)) * v(dn_pump_a)) / {{vdd}} + {leak:.4e}
+* Each leg's current is piecewise linear in the pump node, through the
+* measured points from 0.2 to 0.95 V, so the compliance limits a pulse.
+bpump 0 vcp i = (pwl(v(vcp), {pump_table(pump, "up", vdd)}) * v(up_pump_a)
++ - pwl(v(vcp), {pump_table(pump, "dn", vdd)}) * v(dn_pump_a)) / {{vdd}} + {leak:.4e}
 bpreset 0 vcp i = v(vctrl_preset_a) / {{vdd}} * {preset['preset_out'][0]:.5e}
 + * ({preset['preset_out'][1]:.5f} - v(vcp))
 bpreset_hold 0 zero i = v(vctrl_preset_a) / {{vdd}} * {preset['preset_hold'][0]:.5e}
 + * ({preset['preset_hold'][1]:.5f} - v(zero))
 
 {leakage_section(leakage, scale) if leakage else ""}
+{shift_section(shift, vdd)}
 * FILTER AND CONTROL PORT
 r1 vcp zero {filter_values['r1']:.6g}
 c1 zero 0 {filter_values['c1']:.6g}
@@ -790,7 +907,7 @@ cport vvar 0 {network['c_port']:.6g}
 
 * OSCILLATOR, ILFD AND DIVIDERS
 nplant vvar band3_a band2_a band1_a band0_a ilfd_bank3_a ilfd_bank2_a ilfd_bank1_a ilfd_bank0_a
-+ vco_en_a ilfd_en_a div_en_a fine_a refsrc fb error vdd plant
++ vco_en_a ilfd_en_a div_en_a fine_a shift restart refsrc fb error vdd plant
 
 .options method = trap
 .control
@@ -812,18 +929,24 @@ quit
 """
 
 
-def coldstart(folder, measured, rtl, phase0, wake=False):
-    # With wake, the locked loop then goes to standby, and the standby input
-    # falls STANDBY_SHORTENED later.
+def coldstart(folder, measured, rtl, phase0, wakes=()):
+    # With wakes, the locked loop then goes through one standby and wake for
+    # each entry, the dividers waiting at that entry's restart phase. Each
+    # standby input falls STANDBY_SHORTENED after it rises, and the next
+    # rises RELOCK_STOP after that.
     name = f"coldstart_{round(phase0 * 100):d}"
     run = folder / name
     run.mkdir(exist_ok=True)
     (run / ".spiceinit").write_text((folder / ".spiceinit").read_text())
-    release = STANDBY_START + STANDBY_SHORTENED
-    stop = release + RELOCK_STOP if wake else COLDSTART_STOP
-    control = logic_section(rtl, (STANDBY_START, release) if wake else None)
-    scale = STANDBY / STANDBY_SHORTENED if wake else 1
-    log = ngspice(run, name, loop_deck(measured, phase0, control, stop, scale=scale))
+    sleeps = [(STANDBY_START + step * WAKE_PERIOD, STANDBY_START + step * WAKE_PERIOD + STANDBY_SHORTENED)
+              for step in range(len(wakes))]
+    stop = sleeps[-1][1] + RELOCK_STOP if wakes else COLDSTART_STOP
+    control = logic_section(rtl, sleeps)
+    scale = STANDBY / STANDBY_SHORTENED if wakes else 1
+    shift = measured["wake_shift"] if wakes else None
+    restart = [(0.0, phase0)] + [(sleep, phase) for (sleep, _), phase in zip(sleeps, wakes)]
+    log = ngspice(run, name, loop_deck(measured, restart if wakes else phase0, control, stop,
+                                       scale=scale, shift=shift))
     # ngspice ends normally after this error of the logic's shim
     if "time reversal" in log.read_text(errors="replace"):
         raise BenchError(f"{name}: the logic saw time run backwards, see {log}")
@@ -847,14 +970,21 @@ def coldstart(folder, measured, rtl, phase0, wake=False):
     result = {"settle": blocks.settle_time(errors, SETTLE_BAND, start=RESET_RELEASE, last=SETTLE_CYCLES),
               "enable": enabled[0] - RESET_RELEASE, "settled": settled, "drift": drift,
               "locked": locked[0] - RESET_RELEASE if len(locked) else float("nan"),
-              "band": round(band), "vctrl": float(np.interp(COLDSTART_STOP, t, data["vctrl"]))}
-    if wake:
-        record = dict(data, cp_en=data["cp_en_a"], locked=data["locked_a"])
-        result["wake"] = wake_figures.relock(record, STANDBY_START, release, vdd, F_REF, REF_EDGE,
-                                             round(band), SETTLE_CYCLES, SETTLE_BAND)
-        if abs(result["wake"]["drift"]) > SETTLE_DRIFT:
-            raise BenchError(f"{name}: phase error still drifts {result['wake']['drift'] * 1e12:.2f} ps "
+              "band": round(band), "vctrl": float(np.interp(COLDSTART_STOP, t, data["vctrl"])),
+              "wakes": []}
+
+    # Each wake is judged on its own stretch of the record, up to the next standby.
+    record = dict(data, cp_en=data["cp_en_a"], locked=data["locked_a"])
+    for step, (sleep, release) in enumerate(sleeps):
+        end = sleeps[step + 1][0] if step + 1 < len(sleeps) else stop
+        keep = (t >= sleep - 2 * WAKE_WAIT) & (t <= end)
+        part = {key: np.asarray(values)[keep] for key, values in record.items()}
+        wake = wake_figures.relock(part, sleep, release, vdd, F_REF, REF_EDGE, round(band),
+                                   SETTLE_CYCLES, SETTLE_BAND)
+        if abs(wake["drift"]) > SETTLE_DRIFT:
+            raise BenchError(f"{name}, wake {step}: phase error still drifts {wake['drift'] * 1e12:.2f} ps "
                              f"over {SETTLE_CYCLES} cycles {RELOCK_STOP * 1e6:.1f} us after the wake")
+        result["wakes"].append(wake)
     return result
 
 
@@ -970,7 +1100,7 @@ def linear_case(pump, network, kvco, vctrl):
 
 
 def measure_blocks(folder, preset, cases=True):
-    offset = warm_offset(folder, preset, preset["band"], V_PRESET)
+    warm, offset = warm_offset(folder, preset, preset["band"], V_PRESET)
     print(f"vco_warm_offset_mhz = {offset * 1e-6:.2f}")
     tuning = Tuning(folder, preset, offset)
     centre = tuning.search(N_DIV * F_REF, preset["band"])
@@ -998,10 +1128,11 @@ def measure_blocks(folder, preset, cases=True):
 
     port = vco_port(folder, preset, centre, vctrl_centre)
     pump = {vctrl: pump_currents(folder, vctrl) for vctrl in (LOCK_WINDOW[0], V_PRESET, LOCK_WINDOW[1])}
+    pump.update({vctrl: pump_currents(folder, vctrl, compliance=True) for vctrl in PUMP_COMPLIANCE})
     network = {"filter": filter_values(folder), "r_port": port[0], "c_port": port[1]}
     bank_bits = sum(1 for port in subckt_ports("ilfd") if re.fullmatch(r"bank\d", port))
     ilfd = {bank: ilfd_point(folder, preset, bank) for bank in (0, 2 ** bank_bits - 1)}
-    return {"tuning": tuning, "lock": lock, "missed": missed, "pump": pump, "network": network,
+    return {"warm": warm, "tuning": tuning, "lock": lock, "missed": missed, "pump": pump, "network": network,
             "pfd": pfd_timing(folder), "ilfd": ilfd}
 
 
@@ -1084,16 +1215,20 @@ def main(argv=None):
         network = measured["network"]
         if hot:
             measured["leakage"] = standby_leakage(folder, PRESETS[corner], measured["lock"]["centre"][0])
+            measured["wake_shift"] = vco_wake(folder, PRESETS[corner], PRESETS[corner]["band"], V_PRESET,
+                                              measured["warm"])
         if not moved:
             print_blocks(measured)
 
         # COLD START AND RANDOM JITTER
-        # The three cold starts and the noise budget run side by side. The
-        # specification states random jitter at the typical corner alone.
+        # The cold starts and the noise budget share two lanes. At the relock
+        # row's temperature the first cold start goes on through a standby
+        # and a wake for each of eight restart phases of the dividers, spread
+        # over the reference period. The specification states random jitter
+        # at the typical corner alone.
+        phases = START_PHASES[:1] if moved else START_PHASES
         rtl = compile_rtl(folder)
         with ThreadPoolExecutor(2) as lanes:
-            starts = lanes.submit(lambda: [coldstart(folder, measured, rtl, phase, wake=hot)
-                                           for phase in START_PHASES])
             budget = None
             if corner == "tt" and not moved:
                 band, vctrl, kvco = measured["lock"]["centre"]
@@ -1102,12 +1237,15 @@ def main(argv=None):
                     "icp": case["icp"], "kvco": kvco, "ndiv": N_DIV, "f_ref": F_REF, "vctrl": vctrl,
                     **network["filter"], "port": ((network["r_port"], network["c_port"]),),
                     "preset": dict(PRESETS[corner], band=band)})
-            starts = starts.result()
+            starts = [lanes.submit(coldstart, folder, measured, rtl, phase,
+                                   RELOCK_PHASES if hot and phase == phases[0] else ())
+                      for phase in phases]
+            starts = [start.result() for start in starts]
             budget = budget and budget.result()
 
         if not moved:
             print("run: cold start, behavioural loop with the logic, model")
-            for phase, start in zip(START_PHASES, starts):
+            for phase, start in zip(phases, starts):
                 tag = round(phase * 100)
                 print(f"coldstart_{tag}_pump_us = {start['enable'] * 1e6:.4g}")
                 print(f"coldstart_{tag}_locked_us = {start['locked'] * 1e6:.4g}")
@@ -1118,10 +1256,19 @@ def main(argv=None):
 
         if hot:
             print_leakage(measured)
-            print(f"run: cold start, {STANDBY * 1e6:.0f} us of standby and wake, "
-                  "behavioural loop with the logic, model")
-            for phase, start in zip(START_PHASES, starts):
-                tag, wake = round(phase * 100), start["wake"]
+            shift = measured["wake_shift"]
+            print("run: wake of the VCO with its loads from standby, schematic")
+            print(f"wake_run_last_pct = {shift['last'] * 100:.4g}")
+            print(f"wake_fit_final_pct = {shift['a'] * 100:.4g}")
+            print(f"wake_fit_tau_ns = {shift['tau'] * 1e9:.4g}")
+            print(f"wake_fit_rms_pct = {shift['rms'] * 100:.3g}")
+            print(f"wake_offset_pct = {shift['offset'] * 100:.4g}")
+            print(f"wake_slope_pct_us = {shift['slope'] * 1e-6 * 100:.4g}")
+            print(f"run: cold start, then {len(RELOCK_PHASES)} times {STANDBY * 1e6:.0f} us of standby "
+                  "and a wake, behavioural loop with the logic, model")
+            wakes = starts[0]["wakes"]
+            for phase, wake in zip(RELOCK_PHASES, wakes):
+                tag = round(phase * 100)
                 print(f"relock_{tag}_us = {wake['settle'] * 1e6:.4g}")
                 print(f"relock_{tag}_droop_mv = {wake['droop'] * 1e3:.4g}")
                 print(f"relock_{tag}_pump_us = {wake['enable'] * 1e6:.4g}")
@@ -1129,7 +1276,7 @@ def main(argv=None):
                 print(f"relock_{tag}_locked_us = {wake['locked'] * 1e6:.4g}")
                 print(f"relock_{tag}_error_ps = {wake['settled'] * 1e12:.3g}")
                 print(f"relock_{tag}_drift_ps = {wake['drift'] * 1e12:.3g}")
-            print(f"relock_us = {max(start['wake']['settle'] for start in starts) * 1e6:.4g}")
+            print(f"relock_us = {max(wake['settle'] for wake in wakes) * 1e6:.4g}")
 
         if budget:
             print("run: noise estimate from .noise at bias points and impulse sensitivity, model")

@@ -81,16 +81,16 @@ Left out of the model: the ILFD's phase shift inside its locking range (estimate
 Cold start
 ----------
 
-The deck holds the phase model, the port network as a plain R and C, the filter of measured R and C, a behavioural pump whose currents follow the measured lines against vctrl, the preset as measured conductances to its measured voltage, and XSPICE logic for the reference prescaler, the gated feedback prescaler (fbcount), the PFD with the measured delays, and a lock detector that samples the pump pulses 50 ps past the reset pulse. The RTL (``rtl/*.sv``, compiled by iverilog) runs through d_cosim with every bridge delay set, and d_cosim's own output delay at its default of 1 ns, since a shorter one made the logic see time run backwards. The PFD's inputs are closed while the logic calibrates, which saves time points, and the logic reads phase_bad only once the pump is on. They open with the pump's enable or with a wake, and the pump's current is gated by its enable.
+The deck holds the phase model, the port network as a plain R and C, the filter of measured R and C, a behavioural pump whose source and sink currents are piecewise linear in the pump node through the measured points at 0.2, 0.43, 0.6, 0.77 and 0.95 V (each leg falling to zero at its own rail and held flat past the last point at the other), so that the pump's compliance limits a pulse, the preset as measured conductances to its measured voltage, and XSPICE logic for the reference prescaler, the gated feedback prescaler (fbcount), the PFD with the measured delays, and a lock detector that samples the pump pulses 50 ps past the reset pulse. The RTL (``rtl/*.sv``, compiled by iverilog) runs through d_cosim with every bridge delay set, and d_cosim's own output delay at its default of 1 ns, since a shorter one made the logic see time run backwards. The PFD's inputs are closed while the logic calibrates, which saves time points, and the logic reads phase_bad only once the pump is on. They open with the pump's enable or with a wake, and the pump's current is gated by its enable.
 
 The run starts with the filter discharged and releases rst_n at 20 ns. The cold start is the time from that release until the feedback lateness stays within 20 ps of its settled value, the mean of the last 20 reference cycles. The bench fails when that mean moves by more than 1 ps against the 20 cycles before it. Three start phases of the feedback (0, 1/3 and 2/3 of a cycle) are run and the worst is printed.
 
 Standby and relock
 ------------------
 
-The relock row is judged at 125 °C at every corner. At slow that is the corner's own temperature, so the normal run of the bench adds the standby leakage and a standby and wake to each cold start. At tt and fast signoff makes an extra run at 125 °C, in which the bench measures the blocks of the centre band only, then the leakage and the three runs below, and prints only the leakage and relock figures, because every other row is judged at the corner's own temperature.
+The relock row is judged at 125 °C at every corner. At slow that is the corner's own temperature, so the normal run of the bench adds the standby leakage, the VCO's wake and eight standbys and wakes after the first cold start. At tt and fast signoff makes an extra run at 125 °C, in which the bench measures the blocks of the centre band only, then the leakage, the VCO's wake and one cold start with its eight wakes, and prints only the leakage, wake and relock figures, because every other row is judged at the corner's own temperature.
 
-The leakage comes from one operating point at each of 0.43, 0.6 and 0.77 V. The pump (enable, up and down low, preset open) sits on sources at its output and C1 node, the filter on sources at its three nodes, and the VCO on a source at vctrl, with the enables of the VCO, ILFD, buffer and first divider low. Each source's current is what its block pushes into the node.
+The leakage comes from one operating point at each of 0.43, 0.6 and 0.77 V. The pump (enable, legs, up and down low, preset open) sits on sources at its output and C1 node, the filter on sources at its three nodes, and the VCO on a source at vctrl, with the enables of the VCO, ILFD, buffer and first divider low. Each source's current is what its block pushes into the node.
 
 .. list-table::
    :header-rows: 1
@@ -108,13 +108,27 @@ The leakage comes from one operating point at each of 0.43, 0.6 and 0.77 V. The 
 
 The kit's rppd and cap_cmim models carry no DC leakage, so the filter reads zero. In the loop deck each block's leakage is a line in vctrl through the three levels, at vcp for the pump and the filter and at the varactor node for the port, and it replaces the pump's tri-state leakage of the pump run.
 
-Each cold start then goes on. The standby input rises at 32 µs, where the cold start has been judged, and falls 10 µs later. While it is high the leakage is scaled by ten, so vctrl moves by the charge of the full 100 µs in a tenth of the time. A run of the full 100 µs at tt (scratch run of the bench's functions, hand values for the blocks) read a relock of 0.8706 µs and a droop of 4.778 mV from reset phase 0, against 0.8738 µs and 4.815 mV shortened, and took 50 s of CPU against 28 s.
+The VCO's wake is a transistor run of the VCO with its loads (extracted ILFD, buffer with the clock tree, first divider) at the preset band and 0.6 V. It starts from the standby operating point, with every enable low and the HBTs at ambient, which is where a long standby leaves them, and the enables rise 1 ns into the run. Each tank takes the standby bench's charge of 0.03 fC every nanosecond. The frequency of each 1 ns window from 10 to 40 ns after the enables, against the VCO's warm frequency of the same band and vctrl from the warm run, is fitted as a + b·exp(−t/τ), with τ taken from a grid of 2 to 200 ns. The fit carries the offset on to the logic's release, 102.4 ns after the tails, and through the relock. A hand run of the same deck at tt and 25 °C (commit of the VCO's tail filter, 50 ns after the enables) read −0.78% at 9 ns, −0.35% at 20 ns, −0.17% at 30 ns and −0.10% at 46 ns, and the fit from 10 to 40 ns gave a = −0.043%, τ = 12.3 ns and an rms error of 0.0045%.
 
-The logic wakes by its own sequence. The tails come on, the dividers are released eight clk_ref8 cycles later on a reference edge, and the pump is enabled on the same edge. In the model that edge reaches the dividers about 1 ns after the reference edge, through d_cosim's output delay. The VCO restarts on its curve at the drooped vctrl. The dividers' reset phase is not measured here, so the three start phases of the cold start (0, 1/3 and 2/3 of a cycle) serve as three reset states, which spread the first feedback edge over a whole cycle. The warm-up of the VCO's HBTs after the tail returns (about 5 ns) is left out, as it is in the cold start.
+.. list-table::
+   :header-rows: 1
 
-relock_us is the time from the fall of the standby input until the feedback lateness stays within 20 ps of its settled value, so it includes the input synchroniser and the eight-cycle wake. The settled value is the mean of the last 20 reference cycles of a 4 µs window after the release, and the bench fails when it moves by more than 1 ps against the 20 cycles before. The run also fails when the loop is not locked as the standby starts, when the band after the wake differs from the one before, or when the logic does not report lock again. The worst of the three runs is printed, and for each the droop of vctrl from the pump's disable to its enable (relock_0_droop_mv), the pump's enable after the release, the first compared error, the time of the lock flag, and the settled error and its drift.
+   * - figure
+     - meaning
+   * - wake_run_last_pct
+     - the VCO's offset in the run's last window, against its warm frequency
+   * - wake_fit_final_pct, wake_fit_tau_ns, wake_fit_rms_pct
+     - a, τ and the fit's rms error
+   * - wake_offset_pct, wake_slope_pct_us
+     - the fitted offset and its slope at the logic's release
 
-Figures of ``signoff sim signoff/vielock.toml model --corner CORNER --at temp=125 -j 1`` on commit e937abd, with the blocks on their schematics and the ILFD extracted. The leakage comes from transistor runs and the relock from the model.
+The first cold start then goes on through eight standbys and wakes. The first standby input rises at 32 µs, where the cold start has been judged, each stays high for 10 µs, and the next rises 4 µs after the last fell. While it is high the leakage is scaled by ten, so vctrl moves by the charge of the full 100 µs in a tenth of the time. A run of the full 100 µs at tt (scratch run of the bench's functions, hand values for the blocks) read a relock of 0.8706 µs and a droop of 4.778 mV, against 0.8738 µs and 4.815 mV shortened, and took 50 s of CPU against 28 s.
+
+The logic wakes by its own sequence (doc/sequencer.rst, Wake). The tails come on, the dividers are released eight clk_ref8 cycles later on a reference edge, two one-cycle counts of the feedback prescaler must each read about eight, and the pump is enabled 23 cycles after the tails. From the first standby on, the VCO runs off the frequency that its curve gives by the fitted offset, counted from the tails' enable. The dividers wait, while stopped, at a restart phase that steps by an eighth of a reference cycle from one standby to the next (0 to 7/8), so the eight wakes spread the first feedback edge over a whole reference period. The dividers' own restart phase on transistors depends on where div_en falls in the CML stages' cycle, which this bench does not model.
+
+relock_us is the time from the fall of the standby input until the feedback lateness stays within 20 ps of its settled value, so it includes the input synchroniser, the eight-cycle wait and the count. The settled value is the mean of the last 20 reference cycles of the 4 µs after the release, and the bench fails when it moves by more than 1 ps against the 20 cycles before. A wake also fails when the loop is not locked as its standby starts, when the band after the wake differs from the one before, or when the logic does not report lock again. The worst of the eight wakes is printed, and for each the droop of vctrl from the pump's disable to its enable (relock_0_droop_mv), the pump's enable after the release, the first compared error, the time of the lock flag, and the settled error and its drift.
+
+The figures below are those of an earlier form of the relock, on commit e937abd (``signoff sim signoff/vielock.toml model --corner CORNER --at temp=125 -j 1``, blocks on their schematics and the ILFD extracted), with three wakes after three cold starts, the pump and dividers enabled together eight cycles after the tails and no VCO offset at the wake. The datasheet gives the figures of the present form from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +181,7 @@ Figures of ``signoff sim signoff/vielock.toml model --corner CORNER --at temp=12
 
 The control port adds at most 0.41 nA (fast, 0.43 V) and the filter nothing. The runs were made while the machine carried a load of 16 to 18 on 8 cores, so the CPU times read high. By the files' times about four fifths of each run goes to the block runs (the VCO's warm point and its control port above all) and one fifth to the three loop runs. At slow the run at 125 °C is the corner's normal run, and ``signoff sim`` at slow ran it twice, once as the corner and once for the relock row.
 
-Reset phase 0 relocks slowest. Its first feedback edge comes with the release, about 0.57 ns ahead of the next reference edge, so the PFD starts from a large error. How close the transistor dividers come to that case depends on their reset state and delay, which this bench does not measure.
+In that earlier form reset phase 0 relocked slowest. Its first feedback edge came with the release, about 0.57 ns ahead of the next reference edge, so the PFD started from a large error.
 
 Against the transistors
 -----------------------

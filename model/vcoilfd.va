@@ -4,12 +4,15 @@
 // VCO, ILFD and feedback dividers as one phase at the feedback rate, for runs
 // of many microseconds. The ILFD follows the VCO inside its locking range and
 // is pulled outside it, with the mean beat frequency of Adler's equation.
+// shift moves the VCO's frequency by V(shift) of itself, for the wake's
+// offset and drift measured on transistors. V(restart) is the feedback phase,
+// in cycles, at which stopped dividers wait for their release.
 module vcoilfd(vvar, band3, band2, band1, band0, bank3, bank2, bank1, bank0,
-               vco_en, ilfd_en, div_en, fine, ref, fb, error, vdd);
+               vco_en, ilfd_en, div_en, fine, shift, restart, ref, fb, error, vdd);
     inout vvar, band3, band2, band1, band0, bank3, bank2, bank1, bank0;
-    inout vco_en, ilfd_en, div_en, fine, ref, fb, error, vdd;
+    inout vco_en, ilfd_en, div_en, fine, shift, restart, ref, fb, error, vdd;
     electrical vvar, band3, band2, band1, band0, bank3, bank2, bank1, bank0;
-    electrical vco_en, ilfd_en, div_en, fine, ref, fb, error, vdd;
+    electrical vco_en, ilfd_en, div_en, fine, shift, restart, ref, fb, error, vdd;
     electrical phase;
 
     // VCO
@@ -32,7 +35,6 @@ module vcoilfd(vvar, band3, band2, band1, band0, bank3, bank2, bank1, bank0,
     // REFERENCE AND OUTPUTS
     parameter real fref = 625e6 from (0:inf);
     parameter real tref = 0.2e-9;                   // first rising reference edge
-    parameter real phase0 = 0;                      // feedback phase of the reset state, in cycles
     parameter real sharp = 20 from (0:inf);
     parameter real late = 0.5e-12 from (0:inf);     // time point after each rising edge
     parameter real holdrate = 1 from (0:inf);       // 1e-9 over the hold's time constant
@@ -53,7 +55,8 @@ module vcoilfd(vvar, band3, band2, band1, band0, bank3, bank2, bank1, bank0,
         // changing tank does.
         v = min(max(V(vvar), vmin), vmax);
         fband = fvco / sqrt(1 + bandslope * (band - bandc));
-        fv = fband + pow(fband / fvco, 3) * (k1 * (v - v0) + k2 * (v - v0) * (v - v0));
+        fv = (fband + pow(fband / fvco, 3) * (k1 * (v - v0) + k2 * (v - v0) * (v - v0)))
+             * (1 + V(shift));
         fi = filfd / sqrt(1 + bankslope * (bank - bankc));
         fl = lockshare * fi;
         if (V(vco_en) > level) begin
@@ -69,18 +72,19 @@ module vcoilfd(vvar, band3, band2, band1, band0, bank3, bank2, bank1, bank0,
 
         // PHASE IN FEEDBACK CYCLES
         // A ramp, not a quadrature pair, so that trapezoidal steps add no
-        // frequency error. Its operating point is pinned at phase0.
+        // frequency error. Its operating point is pinned at the restart phase.
         I(phase) <+ 1e-9 * (ddt(V(phase)) - ffb);
         if ($abstime <= 0)
-            I(phase) <+ 1e3 * (V(phase) - phase0);
+            I(phase) <+ 1e3 * (V(phase) - V(restart));
 
         // DIVIDERS STOPPED
         // A stopped divider chain sits in its reset state, so the phase is
-        // pulled to the nearest point at phase0 of a cycle and restarts from
-        // there on release. The pull settles in about 1 ns, since a stiffer
-        // one rings under trapezoidal steps of half a nanosecond.
+        // pulled to the nearest point at the restart phase of a cycle and
+        // restarts from there on release. The pull settles in about 1 ns,
+        // since a stiffer one rings under trapezoidal steps of half a
+        // nanosecond.
         if (!running) begin
-            held = V(phase) - phase0;
+            held = V(phase) - V(restart);
             I(phase) <+ holdrate * (held - floor(held + 0.5));
         end
 
