@@ -9,7 +9,7 @@ LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
 NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
 NOISE_CELLS := "vco", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "refbuf", "pfd", "cp", "lpf", "bias"
 
-.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim flow crossings crossings-ilfd noise check clean layout layout-plot standby wake
+.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim flow crossings crossings-ilfd noise check clean layout layout-plot standby wake wake-front
 
 all: netlist model
 
@@ -61,6 +61,10 @@ standby: netlist model layout
 # The wake on transistors at tt with the logic's full wait, over an hour of CPU.
 wake: netlist model layout
 	signoff sim benches/wake.toml wake_core --corner tt -j 1
+
+# The front end's wake at every corner, about an hour of CPU a corner.
+wake-front: netlist model layout
+	signoff sim benches/wake.toml wake --corner tt,slow,fast -j 3
 
 # LOGIC
 logic:

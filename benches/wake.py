@@ -467,24 +467,6 @@ def run(folder, corner, vctrl, say=print):
     return figures, problems, missing
 
 
-def front_end(folder, corner, temperature, vctrl=None):
-    """The bench's runs at one corner and temperature, for the model's relock.
-    Keys: f_before_hz, f_release_hz, offset (signed, of f_before_hz),
-    slope_hz_s (at the release), ilfd_ratio, ready_s, fb_count_right. Raises BenchError when a held node is
-    missing or any figure could not be taken."""
-    if float(loop.env("SIGNOFF_TEMP")) != float(temperature):
-        raise BenchError(f"the deck's header is at {loop.env('SIGNOFF_TEMP')} C, not {temperature} C")
-    figures, problems, missing = run(Path(folder), corner, vctrl or standby.VCTRL_HELD[corner],
-                                     say=lambda text: None)
-    if problems or missing:
-        raise BenchError("front-end wake: " + "; ".join(missing + problems))
-    return {"f_before_hz": figures["before_vco_ghz"] * 1e9, "f_release_hz": figures["wake_vco_ghz"] * 1e9,
-            "offset": figures["wake_vco_offset_signed_pct"] / 100,
-            "slope_hz_s": figures["wake_vco_slope_mhz_ns"] * 1e15,
-            "ilfd_ratio": figures["wake_ilfd_ratio"],
-            "ready_s": figures["wake_ready_ns"] * 1e-9, "fb_count_right": figures["wake_fb_count"]}
-
-
 def main(argv=None):
     argparse.ArgumentParser(description="Front-end wake from standby at one corner.").parse_args(argv)
     sys.stdout.reconfigure(line_buffering=True)

@@ -93,13 +93,6 @@ SECTIONS = [
         ("standby power, both supplies (mW)", ["standby_power"]),
         ("leakage of the vctrl node in standby, at 125 °C (nA)", ["standby_leakage"]),
     ]),
-    ("Wake from standby", [
-        ("VCO offset at the dividers' release (%)", ["wake_vco_offset"]),
-        ("VCO periods in an ILFD period before the release", ["wake_ilfd_ratio_low", "wake_ilfd_ratio_high"]),
-        ("eight feedback cycles in each of two clk_ref8 cycles", ["wake_fb_count"]),
-        ("tails' edge to a settled VCO and ILFD (ns)", ["wake_front_ready"]),
-        ("held nodes missing from the cells", ["wake_held_nodes"]),
-    ]),
     ("Logic", [
         ("logic bench failures", ["logic_bench"]),
         ("unknown outputs after reset", ["logic_reset"]),

@@ -95,7 +95,7 @@ wake_ready_ns           tails' edge until the VCO stays within 0.1% of its frequ
 wake_fb_count           1 when each of the two clk_ref8 cycles from the release edge holds eight transitions of the prescaler's first stage
 ======================= ==============================================================================
 
-A figure that cannot be taken is left out of the output with its reason, so its row fails and the bench exits with an error. ``wake.front_end`` returns the same runs' offset and slope, so that the model bench can start its relock from them at the relock row's temperature.
+A figure that cannot be taken is left out of the output with its reason, so its row fails and the bench exits with an error.
 
 Results
 -------
