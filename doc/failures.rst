@@ -202,6 +202,8 @@ Model bench
 - **Dividers released at a coarse time point.** While the pump is off the phase model only bounds its step to 0.4 of a reference cycle, so in the first relock runs the dividers restarted at whatever time point followed the logic's edge, up to 0.64 ns late. The fine steps now cover the eight-cycle wake as well (vco_en high while div_en is low).
 - **PFD blind through the wake.** The pump's enable gated the PFD's inputs, so at the wake the model's PFD saw nothing until the pump came on and then compared the first feedback edge with the next reference edge. The real PFD sees the reference through the standby and holds UP when the pump is enabled, so the first correction can have the other sign. The PFD's inputs now open with the wake, and the pump's current is gated by its enable, which also keeps a flop left set at the standby's entry from pumping through it. With this change the cold start from phase 0 went from 22.93 to 22.63 µs in scratch runs of the bench's functions with hand values for the blocks, while the bench's worst of three phases read 23.12 µs at tt, 23.39 µs at slow and 22.80 µs at fast (``signoff sim signoff/vielock.toml model --corner CORNER -j 1``, commits 07b5b38 and e937abd, model), against 23.12, 23.36 and 22.80 µs before.
 - **Logic outputs 1 ns after the clock edge.** d_cosim's output delay defaults to 1 ns, so in the model every logic output, div_en among them, comes about 1.3 ns after the reference edge. With a 20 ps delay ngspice printed "time reversal in Icarus Shim VPI" twice in a cold start and still ended normally. The delay stays at its default, the three reset states span the first feedback edge's delay over a whole cycle, and the bench now fails a loop run whose log holds that error.
+- **Relock with the wake's drift carried on linearly.** The first form of the relock's VCO offset took the offset and slope over the last eight 1 ns windows of a 50 ns wake run and carried them on in a straight line. At tt and 25 °C (hand run of the bench's functions on the VCO with its tail filter) the run ended at −0.101% with a slope of +0.79% a µs, still the tail of a decay with a time constant of about 12 ns. A line through that slope puts the VCO 1.5% high 2 µs after the release, which no transistor run shows. The offset is now a fitted a + b·exp(−t/τ), which gave −0.043% as its final value and an rms error of 0.0045%.
+- **Eight relock phases as eight cold starts.** Eight runs of a cold start each followed by one wake cost about eight times the three runs before, since most of a run's time points fall after the pump's first enable (386 000 of 417 000 in the cold start and relock of the tt run at 125 °C on commit e937abd). One cold start now goes on through eight standbys and wakes, with the dividers' restart phase stepped by an eighth of a cycle at each standby, and that run at tt and 125 °C took about 160 s of CPU (scratch run of the bench's functions), against about 45 s for each of the three runs before by the files' times.
 
 Transistor loop
 ---------------
@@ -333,3 +335,6 @@ Standby
 - **Front-end wake bench: the running VCO still moved after 4 ns.** The wake bench's running run of 4 ns with the HBTs' thermal nodes preset stepped 2.1 MHz from one 1 ns window to the next at tt, and again 2.15 MHz after three runs, each started from the thermal rise extrapolated from the last. Saved runs showed three causes. The operating point with the bases kicked 50 mV apart puts the whole tail through one HBT, which heats it 0.6 K above the other. The kick's operating point also leaves the VCO's base bias (vbase, on a 20 µm square MIM) about 20 mV high. The ILFD's replica loop (vb1) keeps moving 2 to 5 mV a ns, and presetting it to its last value made the step 2.37 MHz. The running run now presets the thermal nodes, both base-bias networks and the VCO's bases with a 10 mV kick, and lasts 10 ns, where a 10 ns scratch run of the old deck stepped 0.4 MHz.
 - **Front-end wake bench: leakage from the AC admittance.** The first version took each held node's conductance and capacitance from a 1 kHz AC point in standby and moved the node by (I/G)(1 − exp(−G·t/C)). At tt vb1 read −28 nF, because its loop is open in standby, and the bench stopped. Each AC point also redid the standby operating point, which took minutes. The bench now runs 100 µs of standby itself from the running voltages (39 s of CPU at tt) and reads the move at its end.
 - **Front-end wake bench: early release.** To save CPU the wake run was paused 0.3 ns after each clk_ref8 edge and checked, so that div_en could rise on the next edge once the wake had settled. On the first resume, at 14.6 ns, ngspice stopped with "timestep too small" in the buffer's HBT (q.xrf.xbuf.xq2), after about 330 s of CPU. The run now keeps the logic's whole wait in one transient, about 130 ns at 24 s of CPU a ns (tt), so the bench takes about 58 minutes of CPU a corner.
+- **Standby power, fixed.** The pump's legs now switch on legs_en (vco_en), the VCO's and buffer's base dividers and the VCO's bank offsets switch with their tails, the peak detector's 50 µA is cut at its diode and the ILFD keeps only its bias loops. The standby bench, now entered from a running lock and with the logic counted, read 1.319 mW at tt (analog 1.292 mW, logic 0.027 mW without its clock tree) on commit 77999ba (``signoff sim signoff/vielock.toml standby --corner tt -j 1``, schematic with the extracted ILFD).
+- **Whole-core wake stopped at the buffer.** ``make wake`` on commit 87d835c (tt, schematic with the extracted ILFD, every standby change merged) stopped 1.2 ns after the tails' enable, 9.03 ns into its wake transient, with "timestep too small" in the output buffer's HBT xq2. In standby the buffer's base divider is open at its lower leg, so its bases float to 2.4998 V and its emitters to 2.00 V, and at the wake they fall while the tail comes on. A copy of the same deck with Gear integration ran past 12 ns, so the stop is the trapezoidal rule on that fast fall, but the standby state is also wrong in itself: the lv tail switch under the emitters sees 2.0 V, above the 1.32 V that an lv device may see, and the VCO's emitters sit at 2.02 V in the same way.
+- **Front-end wake bench too dear for CI.** Its wake keeps the logic's whole wait in one transient, about 130 ns at 24 s of CPU a nanosecond, so a corner costs about 58 minutes of CPU and the three corners about 175, against CI's whole budget of 200. The bench runs outside CI (``make wake-front``) until its cost comes down, for example by counting the feedback in a lighter deck of the divider chain alone.
