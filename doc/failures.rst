@@ -336,5 +336,5 @@ Standby
 - **Front-end wake bench: leakage from the AC admittance.** The first version took each held node's conductance and capacitance from a 1 kHz AC point in standby and moved the node by (I/G)(1 − exp(−G·t/C)). At tt vb1 read −28 nF, because its loop is open in standby, and the bench stopped. Each AC point also redid the standby operating point, which took minutes. The bench now runs 100 µs of standby itself from the running voltages (39 s of CPU at tt) and reads the move at its end.
 - **Front-end wake bench: early release.** To save CPU the wake run was paused 0.3 ns after each clk_ref8 edge and checked, so that div_en could rise on the next edge once the wake had settled. On the first resume, at 14.6 ns, ngspice stopped with "timestep too small" in the buffer's HBT (q.xrf.xbuf.xq2), after about 330 s of CPU. The run now keeps the logic's whole wait in one transient, about 130 ns at 24 s of CPU a ns (tt), so the bench takes about 58 minutes of CPU a corner.
 - **Standby power, fixed.** The pump's legs now switch on legs_en (vco_en), the VCO's and buffer's base dividers and the VCO's bank offsets switch with their tails, the peak detector's 50 µA is cut at its diode and the ILFD keeps only its bias loops. The standby bench, now entered from a running lock and with the logic counted, read 1.319 mW at tt (analog 1.292 mW, logic 0.027 mW without its clock tree) on commit 77999ba (``signoff sim signoff/vielock.toml standby --corner tt -j 1``, schematic with the extracted ILFD).
-- **Whole-core wake stopped at the buffer.** ``make wake`` on commit 87d835c (tt, schematic with the extracted ILFD, every standby change merged) stopped 1.2 ns after the tails' enable, 9.03 ns into its wake transient, with "timestep too small" in the output buffer's HBT xq2. In standby the buffer's base divider is open at its lower leg, so its bases float to 2.4998 V and its emitters to 2.00 V, and at the wake they fall while the tail comes on. A copy of the same deck with Gear integration ran past 12 ns, so the stop is the trapezoidal rule on that fast fall, but the standby state is also wrong in itself: the lv tail switch under the emitters sees 2.0 V, above the 1.32 V that an lv device may see, and the VCO's emitters sit at 2.02 V in the same way.
+- **Whole-core wake stopped at the buffer.** ``make wake`` on commit 27b9391 (tt, schematic with the extracted ILFD, every standby change merged) stopped 1.2 ns after the tails' enable, 9.03 ns into its wake transient, with "timestep too small" in the output buffer's HBT xq2. In standby the buffer's base divider is open at its lower leg, so its bases float to 2.4998 V and its emitters to 2.00 V, and at the wake they fall while the tail comes on. A copy of the same deck with Gear integration ran past 12 ns, so the stop is the trapezoidal rule on that fast fall, but the standby state is also wrong in itself: the lv tail switch under the emitters sees 2.0 V, above the 1.32 V that an lv device may see, and the VCO's emitters sit at 2.02 V in the same way.
 - **Front-end wake bench too dear for CI.** Its wake keeps the logic's whole wait in one transient, about 130 ns at 24 s of CPU a nanosecond, so a corner costs about 58 minutes of CPU and the three corners about 175, against CI's whole budget of 200. The bench runs outside CI (``make wake-front``) until its cost comes down, for example by counting the feedback in a lighter deck of the divider chain alone.
