@@ -338,3 +338,4 @@ Standby
 - **Standby power, fixed.** The pump's legs now switch on legs_en (vco_en), the VCO's and buffer's base dividers and the VCO's bank offsets switch with their tails, the peak detector's 50 µA is cut at its diode and the ILFD keeps only its bias loops. The standby bench, now entered from a running lock and with the logic counted, read 1.319 mW at tt (analog 1.292 mW, logic 0.027 mW without its clock tree) on commit 77999ba (``signoff sim signoff/vielock.toml standby --corner tt -j 1``, schematic with the extracted ILFD).
 - **Whole-core wake stopped at the buffer.** ``make wake`` on commit 27b9391 (tt, schematic with the extracted ILFD, every standby change merged) stopped 1.2 ns after the tails' enable, 9.03 ns into its wake transient, with "timestep too small" in the output buffer's HBT xq2. In standby the buffer's base divider is open at its lower leg, so its bases float to 2.4998 V and its emitters to 2.00 V, and at the wake they fall while the tail comes on. A copy of the same deck with Gear integration ran past 12 ns, so the stop is the trapezoidal rule on that fast fall, but the standby state is also wrong in itself: the lv tail switch under the emitters sees 2.0 V, above the 1.32 V that an lv device may see, and the VCO's emitters sit at 2.02 V in the same way.
 - **Front-end wake bench too dear for CI.** Its wake keeps the logic's whole wait in one transient, about 130 ns at 24 s of CPU a nanosecond, so a corner costs about 58 minutes of CPU and the three corners about 175, against CI's whole budget of 200. The bench runs outside CI (``make wake-front``) until its cost comes down, for example by counting the feedback in a lighter deck of the divider chain alone.
+- **Base dividers switched at the top, not merged.** An hv pMOS header above each base divider of the VCO and the buffer, its gate pulled up to vdd25 by 500 kΩ and pulled down by an hv nMOS on the enable, put the bases at vss in standby and removed the lv stress on the tail switches. The header's gate then turned off with a time constant near 100 ns, and the standby bench, which averages from 13 ns after the entry, read 0.426 mW in the buffer, 0.560 mW in the VCO and 2.0005 mW in all (``signoff sim signoff/vielock.toml standby --corner tt -j 1`` on a branch of commit c1535fc, 488 s of CPU). A gate driven through two small hv inverters was tried next and taken back the same session. The bottom switches stay, with their floating bases and the lv stress noted above, until a header that turns off within a few ns is sized and the wake rerun.

@@ -1,7 +1,22 @@
 Standby and wake
 ================
 
-In standby the logic clears vco_en, ilfd_en and buf_en, stops the dividers (div_en and count_en low), tri-states the pump (cp_en low) and opens the preset switch (vctrl_preset low). Every code is kept and the filter holds vctrl. The bias block, the bandgap, the reference buffer and the reference prescaler stay on, because the logic runs from clk_ref8. On wake the logic enables the three tails, waits eight clk_ref8 cycles, then raises div_en and cp_en together on a clk_ref8 edge, which is a reference edge.
+In standby the logic clears every enable: vco_en, ilfd_en and buf_en (the tails), div_en and count_en, cp_en and vctrl_preset. Every code is kept and the filter holds vctrl. In the circuits ilfd_en also switches the bias of the two CML dividers and the level converter, vco_en the pump's source and sink legs, and each tail's enable the base divider of its HBT pair. What stays on holds a node that the wake or the logic needs:
+
+=========================== ============================================= ================================================
+block                       what stays on                                 what it holds
+=========================== ============================================= ================================================
+bias block and bandgap      beta multiplier, bandgap, output mirrors      every bias current and vbg, ready at the wake
+VCO                         varactor references (vtune, vcomp, vmid)      the varactors' bias, so the frequency returns
+VCO                         mirror diode from the bias block              the filtered tail bias ibf, on the diode
+ILFD                        replica loop, tail loop, M2's bias            vb1, vbp and vb2, so the injectors are biased
+pump                        reference and replica amplifiers, dump buffer the legs' gate biases and the dump node at vctrl
+reference buffer, prescaler the reference path                            clk_ref8, the logic's clock
+lock detector               its flops, cleared each clk_ref8 cycle        nothing the wake needs, its current follows ref
+logic                       synchronisers and clock gates on clk_ref8     the standby request and the wake's timing
+=========================== ============================================= ================================================
+
+On wake the logic raises the three tails on a clk_ref8 edge, which also turns on the dividers' bias and the pump's legs. Eight clk_ref8 cycles later it raises div_en on a reference edge, which releases the clock of the TSPC stage. Two one-cycle counts of the feedback prescaler follow, and the pump is enabled 23 cycles after the tails only if each count reads 7 to 9 and both 15 to 17. Otherwise the codes are marked invalid and the calibrations run at once (doc/sequencer.rst, Wake).
 
 The standby bench (benches/standby.py) measures the core's power in that state at every corner, entered from a running lock, and adds the logic's own supply from its gate netlist, with the cells that still switch on the kit's transistors and the others at their Liberty leakage. The same script runs the wake of the whole core on transistors at tt with the logic's full wait (``make wake``, bench wake_core of benches/wake.toml), which takes over an hour of CPU and so stays outside CI.
 

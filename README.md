@@ -90,7 +90,7 @@ The phase error is measured between the two buffered edges at the PFD inputs. Th
 
 ### Standby, relock and the logic
 
-The standby bench takes the codes and enables that the RTL holds in standby from an Icarus run and applies them to the transistor core at every corner (doc/standby.rst). The model bench measures the leakage of the vctrl node on transistors at 125 °C and runs standby and wake through the RTL in its behavioural loop, which gives relock_us (doc/model.rst). The logic goes through the kit's stock OpenROAD flow by flow/run.py, whose timing at the slow and fast Liberty with a 5% derate, router violations and power are rows of the sign-off (doc/flow.rst). The logic gates its clock in standby, which took its standby power from 2.04 to 0.24 mW in the flow's estimate. On transistors, the wake with the logic's full wait does not relock yet: at the dividers' release the ILFD runs free and no feedback edge reaches the PFD (`make wake`, doc/standby.rst), so the relock row stands on the model alone, and the wake is in signoff/pending.
+In standby the VCO, ILFD and buffer tails, the pump's legs, the base dividers and the peak detector's bias are off, while the ILFD's bias loops, the VCO's varactor references and filtered tail bias, the bias block and the reference path stay on, each for a node that the wake needs (doc/standby.rst). The standby bench enters standby from a running lock on the transistor core at every corner and adds the logic's supply, with the cells that still switch in standby on the kit's transistors and the rest at their Liberty leakage. The wake turns on the tails and the dividers' bias together, releases the dividers' clock eight clk_ref8 cycles later, and enables the pump only after two one-cycle counts of the feedback read about eight each (doc/sequencer.rst). The model bench measures the leakage of the vctrl node and the VCO's wake on transistors at 125 °C, and runs eight standbys and wakes through the RTL in its behavioural loop, which gives relock_us (doc/model.rst). The front end's wake on transistors at every corner (`make wake-front`) and the whole core's wake at tt (`make wake`) each take about an hour of CPU or more, so they run outside CI, and neither has run to its end on the present circuits (signoff/pending). The logic goes through the kit's stock OpenROAD flow by flow/run.py, whose timing at the slow and fast Liberty with a 5% derate, router violations and power are rows of the sign-off (doc/flow.rst).
 
 ## Using it
 
@@ -115,7 +115,8 @@ make check
 | `make layout-plot` | doc/plots/ilfd_layout.png from the drawn ILFD |
 | `make flow` | the logic through the kit's OpenROAD flow, its timing at slow and fast and its power (doc/flow.rst) |
 | `make standby` | the standby bench at tt |
-| `make wake` | the wake from standby on transistors at tt with the logic's full wait (over an hour of CPU, doc/standby.rst) |
+| `make wake` | the whole core's wake from standby on transistors at tt with the logic's full wait, on to twenty reference cycles after the pump's enable (about two hours of CPU, doc/standby.rst) |
+| `make wake-front` | the wake bench: the front end from a running state through standby and back at every corner (about an hour of CPU a corner, doc/standby.rst) |
 | `make logic`, `make logic-synth`, `make logic-cosim` | the logic bench, a Yosys synthesis that fails on any latch, and the RTL in ngspice through d_cosim |
 
 ## Repository
