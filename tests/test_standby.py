@@ -246,7 +246,7 @@ def test_testbench_writes_between_edges_2_and_3():
 
 
 def vcd_case():
-    return standby_logic.read_vcd((CASES / "standby_logic.vcd").read_text())
+    return standby_logic.read_vcd((CASES / "standby_logic_dump.txt").read_text())
 
 
 def test_vcd_flop_states_and_clocks():
@@ -288,7 +288,7 @@ def test_initial_state_sets_latch_nodes():
 # MOVING CONE
 def cone_case():
     design = json.loads((CASES / "standby_cone.json").read_text())
-    values = standby_logic.read_vcd((CASES / "standby_cone.vcd").read_text())
+    values = standby_logic.read_vcd((CASES / "standby_cone_dump.txt").read_text())
     return design, values
 
 
