@@ -73,7 +73,7 @@ Xilfd outp outn div3p div3n ilfdct {ilfd_bits} ibilfd vbg en vddilfd vdd25ilfd 0
 Xcoilfd div3p div3n ilfdct 0 coil l={ilfd_coil_l} q=10 f0=5g cox=10f
 
 * BUFFER AND CLOCK TREE
-Xbuffer outp outn bufp bufn ibbuf en vdd25b 0 buffer
+Xbuffer outp outn bufp bufn ibbuf en vdd25b vdd 0 buffer
 * converter clock tree, outside the IP, 60 ohm and 100 fF a side
 R1p bufp tree1p 20
 C1p tree1p 0 33.3f

@@ -36,7 +36,7 @@ cw_vcp vcp vss 5f
 + vdd vdd25 vss
 xvco vco_p vco_n vctrl band0 band1 band2 band3 ib_vco ib_var ib_tune vco_en ilfd_en vdd25 vdd vss vco
 xcoil_vco vco_p vco_n vdd25 vss coil l=0.45n q=10 f0=15g cox=5f
-xbuf vco_p vco_n clk_out_p clk_out_n ib_buf buf_en vdd25 vss buffer
+xbuf vco_p vco_n clk_out_p clk_out_n ib_buf buf_en vdd25 vdd vss buffer
 
 xilfd vco_p vco_n div3_p div3_n ilfd_ct ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_bank3
 + ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5 ib_ilfd vbg ilfd_en vdd vdd25 vss ilfd

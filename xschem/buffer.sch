@@ -11,7 +11,8 @@ C {iopin.sym} -400 120 0 0 {name=p4 lab=outn}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=ib}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=en}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd25}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
+C {iopin.sym} -400 280 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 320 0 0 {name=p8 lab=vss}
 T {PAIR AND LOADS} -40 -110 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 Nx=8 model=npn13G2 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=outn}
@@ -49,24 +50,61 @@ C {sg13g2_pr/rppd.sym} 360 280 0 0 {name=R4 w=1.0e-6 l=11.4e-6 model=rppd body=v
 C {lab_pin.sym} 360 250 0 0 {name=l19 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 360 310 0 0 {name=l20 sig_type=std_logic lab=basen}
 T {matches R3} 400 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 720 280 0 0 {name=R5 w=0.5e-6 l=9.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 250 0 0 {name=l21 sig_type=std_logic lab=vdd25}
+C {sg13g2_pr/rppd.sym} 720 280 0 0 {name=R5 w=0.5e-6 l=9.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 250 0 0 {name=l21 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 720 310 0 0 {name=l22 sig_type=std_logic lab=vbase}
-T {bases at 0.67 vdd25, leaves the cascode and tail 0.8 V} 760 230 0 0 0.15 0.15 {}
+T {bases at 0.67 vdd25, leaves the cascode and tail 0.8 V, 0.48 um shorter for the header above it} 760 230 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1080 280 0 0 {name=R6 w=0.5e-6 l=18.68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 250 0 0 {name=l23 sig_type=std_logic lab=vbase}
-C {lab_pin.sym} 1080 310 0 0 {name=l24 sig_type=std_logic lab=vlow}
-T {lower leg, 160 uA so the base current barely moves the bias, 0.22 um shorter for the switch under it} 1120 230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1080 310 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {lower leg, 160 uA so the base current barely moves the bias, to vss so that the bases fall to 0 V in standby} 1120 230 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 280 0 0 {name=C3 w=20.00e-6 l=20.00e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 250 0 0 {name=l25 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 1440 310 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {bias decoupling} 1480 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 280 0 0 {name=M4 l=0.45u w=40u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1820 250 0 0 {name=l43 sig_type=std_logic lab=vlow}
-C {lab_pin.sym} 1780 280 0 0 {name=l44 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1820 310 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 280 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {opens the divider in standby, hv because vlow rises to vdd25} 1840 230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 280 0 0 {name=M4 l=0.45u w=40u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1820 250 0 0 {name=l43 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 1780 280 0 0 {name=l44 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} 1820 310 0 0 {name=l45 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 1820 280 0 0 {name=l46 sig_type=std_logic lab=vdd25}
+T {header of the base divider, off in standby so that the bases and emitters fall to 0 V and the lv switch M3 sees no more than its 1.32 V} 1840 230 0 0 0.15 0.15 {}
+T {STANDBY LEVEL SHIFTER} -40 1010 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=M5 l=0.13u w=1u ng=1 model=sg13_lv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 1090 0 0 {name=l47 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1120 0 0 {name=l48 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 1150 0 0 {name=l49 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 1120 0 0 {name=l50 sig_type=std_logic lab=vdd}
+T {inverter for the shifter's second input, small, drives two gates} 40 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1120 0 0 {name=M6 l=0.13u w=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 380 1090 0 0 {name=l51 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 340 1120 0 0 {name=l52 sig_type=std_logic lab=en}
+C {lab_pin.sym} 380 1150 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 1120 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {matches M5} 400 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1120 0 0 {name=M7 l=0.45u w=2u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 740 1090 0 0 {name=l55 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} 700 1120 0 0 {name=l56 sig_type=std_logic lab=en}
+C {lab_pin.sym} 740 1150 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 1120 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {level shifter to vdd25 for the header, four times M9 so that 1.14 V at ss flips it} 760 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1120 0 0 {name=M8 l=0.45u w=2u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1100 1090 0 0 {name=l59 sig_type=std_logic lab=sbl}
+C {lab_pin.sym} 1060 1120 0 0 {name=l60 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1100 1150 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 1120 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {matches M7} 1120 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1120 0 0 {name=M9 l=0.45u w=0.5u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1460 1090 0 0 {name=l63 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 1420 1120 0 0 {name=l64 sig_type=std_logic lab=sbl}
+C {lab_pin.sym} 1460 1150 0 0 {name=l65 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} 1460 1120 0 0 {name=l66 sig_type=std_logic lab=vdd25}
+T {cross-coupled load, small, no static current} 1480 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1120 0 0 {name=M10 l=0.45u w=0.5u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1820 1090 0 0 {name=l67 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 1780 1120 0 0 {name=l68 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} 1820 1150 0 0 {name=l69 sig_type=std_logic lab=sbl}
+C {lab_pin.sym} 1820 1120 0 0 {name=l70 sig_type=std_logic lab=vdd25}
+T {matches M9} 1840 1070 0 0 0.15 0.15 {}
 T {TAIL} -40 450 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M1 l=1u w=4u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 530 0 0 {name=l27 sig_type=std_logic lab=ib}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 160 60 160 {}
-L 4 -60 -20 -60 160 {}
-L 4 60 -20 60 160 {}
+L 4 -60 180 60 180 {}
+L 4 -60 -20 -60 180 {}
+L 4 60 -20 60 180 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=inp dir=inout}
 L 7 -80 0 -60 0 {}
 T {inp} -55 -6 0 0 0.2 0.2 {}
@@ -32,8 +32,11 @@ T {en} -55 94 0 0 0.2 0.2 {}
 B 5 -62.5 117.5 -57.5 122.5 {name=vdd25 dir=inout}
 L 7 -80 120 -60 120 {}
 T {vdd25} -55 114 0 0 0.2 0.2 {}
-B 5 -62.5 137.5 -57.5 142.5 {name=vss dir=inout}
+B 5 -62.5 137.5 -57.5 142.5 {name=vdd dir=inout}
 L 7 -80 140 -60 140 {}
-T {vss} -55 134 0 0 0.2 0.2 {}
-T {@symname} -20 170 0 0 0.2 0.2 {}
+T {vdd} -55 134 0 0 0.2 0.2 {}
+B 5 -62.5 157.5 -57.5 162.5 {name=vss dir=inout}
+L 7 -80 160 -60 160 {}
+T {vss} -55 154 0 0 0.2 0.2 {}
+T {@symname} -20 190 0 0 0.2 0.2 {}
 T {@name} -20 -40 0 0 0.2 0.2 {}

@@ -48,14 +48,14 @@ C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R2 w=1.0e-6 l=11.4e-6 model=rppd body=vs
 C {lab_pin.sym} 1800 -30 0 0 {name=l15 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 1800 30 0 0 {name=l16 sig_type=std_logic lab=basen}
 T {matches R1} 1840 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=R3 w=1.0e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 250 0 0 {name=l17 sig_type=std_logic lab=vdd25}
+C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=R3 w=1.0e-6 l=14.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 250 0 0 {name=l17 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 0 310 0 0 {name=l18 sig_type=std_logic lab=vbase}
-T {bases at 0.83 vdd25 to hold the peak Vce near 1.6 V} 40 230 0 0 0.15 0.15 {}
+T {bases at 0.83 vdd25 to hold the peak Vce near 1.6 V, 0.75 um shorter for the header above it} 40 230 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 360 280 0 0 {name=R4 w=0.5e-6 l=37.67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 250 0 0 {name=l19 sig_type=std_logic lab=vbase}
-C {lab_pin.sym} 360 310 0 0 {name=l20 sig_type=std_logic lab=vlow}
-T {lower leg, 100 uA in the divider, 0.23 um shorter for the switch under it} 400 230 0 0 0.15 0.15 {}
+C {lab_pin.sym} 360 310 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {lower leg, 100 uA in the divider, to vss so that the bases fall to 0 V in standby} 400 230 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 720 280 0 0 {name=C3 w=20.00e-6 l=20.00e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 720 250 0 0 {name=l21 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 720 310 0 0 {name=l22 sig_type=std_logic lab=vss}
@@ -471,12 +471,36 @@ C {lab_pin.sym} 1100 3670 0 0 {name=l415 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 3640 0 0 {name=l416 sig_type=std_logic lab=vss}
 T {matches MEP2} 1120 3590 0 0 0.15 0.15 {}
 T {STANDBY SWITCHES} -40 3810 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3920 0 0 {name=MSB l=0.45u w=40u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 20 3890 0 0 {name=l417 sig_type=std_logic lab=vlow}
-C {lab_pin.sym} -20 3920 0 0 {name=l418 sig_type=std_logic lab=ens}
-C {lab_pin.sym} 20 3950 0 0 {name=l419 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 3920 0 0 {name=l420 sig_type=std_logic lab=vss}
-T {opens the base divider in standby, hv because vlow rises to vdd25} 40 3870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3920 0 0 {name=MSB l=0.45u w=40u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 3890 0 0 {name=l417 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} -20 3920 0 0 {name=l418 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} 20 3950 0 0 {name=l419 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 20 3920 0 0 {name=l420 sig_type=std_logic lab=vdd25}
+T {header of the base divider, off in standby so that the bases and emitters fall to 0 V, about 0.2 k on} 40 3870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4000 0 0 {name=MLN1 l=0.45u w=2u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 3970 0 0 {name=l445 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} -20 4000 0 0 {name=l446 sig_type=std_logic lab=ens}
+C {lab_pin.sym} 20 4030 0 0 {name=l447 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 4000 0 0 {name=l448 sig_type=std_logic lab=vss}
+T {level shifter to vdd25 for the header, four times MLP1 so that 1.14 V at ss flips it} 40 3950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 4000 0 0 {name=MLN2 l=0.45u w=2u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 380 3970 0 0 {name=l449 sig_type=std_logic lab=sbl}
+C {lab_pin.sym} 340 4000 0 0 {name=l450 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 380 4030 0 0 {name=l451 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 4000 0 0 {name=l452 sig_type=std_logic lab=vss}
+T {matches MLN1} 400 3950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 4000 0 0 {name=MLP1 l=0.45u w=0.5u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 740 3970 0 0 {name=l453 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 700 4000 0 0 {name=l454 sig_type=std_logic lab=sbl}
+C {lab_pin.sym} 740 4030 0 0 {name=l455 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} 740 4000 0 0 {name=l456 sig_type=std_logic lab=vdd25}
+T {cross-coupled load, small, no static current} 760 3950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 4000 0 0 {name=MLP2 l=0.45u w=0.5u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1100 3970 0 0 {name=l457 sig_type=std_logic lab=vdd25}
+C {lab_pin.sym} 1060 4000 0 0 {name=l458 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} 1100 4030 0 0 {name=l459 sig_type=std_logic lab=sbl}
+C {lab_pin.sym} 1100 4000 0 0 {name=l460 sig_type=std_logic lab=vdd25}
+T {matches MLP1} 1120 3950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 3920 0 0 {name=MSH l=0.13u w=20u ng=4 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 380 3890 0 0 {name=l421 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 3920 0 0 {name=l422 sig_type=std_logic lab=enb}
