@@ -433,7 +433,7 @@ def run(folder, corner, vctrl, say=print):
 
     # STANDBY AND WAKE LEVELS FROM THE RTL
     try:
-        levels, changes = standby.run_logic(folder, preset)
+        _, levels, changes = standby.run_logic(folder, preset)
         standby.check_levels(levels, preset)
     except standby.BenchError as error:
         raise BenchError(str(error)) from None

@@ -105,6 +105,12 @@ C {lab_pin.sym} 1780 1120 0 0 {name=l68 sig_type=std_logic lab=sbh}
 C {lab_pin.sym} 1820 1150 0 0 {name=l69 sig_type=std_logic lab=sbl}
 C {lab_pin.sym} 1820 1120 0 0 {name=l70 sig_type=std_logic lab=vdd25}
 T {matches M9} 1840 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2160 1120 0 0 {name=M11 l=0.45u w=1u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 2180 1090 0 0 {name=l71 sig_type=std_logic lab=emit}
+C {lab_pin.sym} 2140 1120 0 0 {name=l72 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} 2180 1150 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 1120 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {pulls the emitters to 0 V in standby, where M3 leaves them floating with the bases at 0 V, so no reverse bias on the HBTs' base-emitter junctions} 2200 1070 0 0 0.15 0.15 {}
 T {TAIL} -40 450 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M1 l=1u w=4u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 530 0 0 {name=l27 sig_type=std_logic lab=ib}

@@ -501,6 +501,12 @@ C {lab_pin.sym} 1060 4000 0 0 {name=l458 sig_type=std_logic lab=sbh}
 C {lab_pin.sym} 1100 4030 0 0 {name=l459 sig_type=std_logic lab=sbl}
 C {lab_pin.sym} 1100 4000 0 0 {name=l460 sig_type=std_logic lab=vdd25}
 T {matches MLP1} 1120 3950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 4000 0 0 {name=MSE l=0.45u w=1u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1460 3970 0 0 {name=l461 sig_type=std_logic lab=emit}
+C {lab_pin.sym} 1420 4000 0 0 {name=l462 sig_type=std_logic lab=sbh}
+C {lab_pin.sym} 1460 4030 0 0 {name=l463 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 4000 0 0 {name=l464 sig_type=std_logic lab=vss}
+T {pulls the emitters to 0 V in standby, where M3 leaves them floating near 1.4 V with the bases at 0 V, so no reverse bias on the HBTs' base-emitter junctions} 1480 3950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 3920 0 0 {name=MSH l=0.13u w=20u ng=4 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 380 3890 0 0 {name=l421 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 3920 0 0 {name=l422 sig_type=std_logic lab=enb}
