@@ -249,29 +249,37 @@ def standby_run(folder, locked, levels, vctrl, vdd, vdd25):
                + " " + " ".join(meter_vector(subckt, meter) for subckt, meter, _ in meters))
     period = 8 / loop.F_REF
     stop = STANDBY_REQUEST + (STANDBY_CYCLES_MAX + 1.1) * period
-    session = loop.Session(folder, "standby", (body, loop.kick("xcore.xrf.")), STANDBY_STEP, stop, vectors,
-                           first=loop.CORE_ATTEMPT)
-    try:
-        until = STANDBY_REQUEST + (SETTLE_FIRST + 1.05) * period
-        while True:
-            data = session.run_to(until)
-            t = data["time"]
-            clock = edges.crossings(t, data["v(clk_ref8)"], 0.5 * vdd)
-            clock = clock[clock > STANDBY_REQUEST]
-            if not len(clock):
-                raise BenchError("no clk_ref8 edge after the standby request")
-            entry = clock[0]
-            power = sum(-data[f"i(v{supply})"] * value for supply, value in supplies.items())
-            try:
-                means = measure.cycle_averages(t, power, clock)
-                first = measure.settled_start(means, SETTLED_CYCLES, CURRENT_TOLERANCE)
-                break
-            except ValueError as error:
-                if len(clock) - 1 >= STANDBY_CYCLES_MAX:
-                    raise BenchError(f"standby power after {len(clock) - 1} clk_ref8 cycles: {error}") from None
-                until += period
-    finally:
-        session.close()
+    # One transient to the last cycle that the bench may need. A run paused
+    # after SETTLE_FIRST cycles and resumed stopped on resuming, with "timestep
+    # too small" at the VCO's base, once the bases fell to 0 V in standby.
+    data, _ = loop.simulate(folder, "standby", (body, loop.kick("xcore.xrf."),
+                                                loop.tran_control(STANDBY_STEP, stop, vectors, "standby.txt")),
+                            "standby.txt", first=loop.CORE_ATTEMPT)
+    full_t = data["time"]
+    if full_t[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"standby stopped at {full_t[-1]:.4e} s, short of {stop:.4e} s")
+    clock = edges.crossings(full_t, data["v(clk_ref8)"], 0.5 * vdd)
+    clock = clock[clock > STANDBY_REQUEST]
+    if not len(clock):
+        raise BenchError("no clk_ref8 edge after the standby request")
+    entry = clock[0]
+    power = sum(-data[f"i(v{supply})"] * value for supply, value in supplies.items())
+    # The figure is taken at the first cycle count at which the last cycles
+    # have settled, as a run paused cycle by cycle would have taken it.
+    for cycles in range(SETTLE_FIRST, STANDBY_CYCLES_MAX + 1):
+        edges_now = clock[:cycles + 1]
+        try:
+            means = measure.cycle_averages(full_t, power, edges_now)
+            first = measure.settled_start(means, SETTLED_CYCLES, CURRENT_TOLERANCE)
+            break
+        except ValueError as error:
+            last_error = error
+    else:
+        raise BenchError(f"standby power after {STANDBY_CYCLES_MAX} clk_ref8 cycles: {last_error}")
+    clock = edges_now
+    keep = full_t <= clock[-1] + 0.05 * period
+    data = {name: values[keep] for name, values in data.items()}
+    t = data["time"]
 
     # The enables leave their rail within EDGE_SLIP, while vco_en's load takes it
     # about 3 ns more to mid-rail.
