@@ -142,6 +142,7 @@ Pump, filter and bias
 - **Bandwidth above 5 MHz at tt.** The VCO retune for the redesigned ILFD raised KVCO at the chosen band's lock point to about 700 MHz/V at tt, and the model bench in the CI run read 5.07 and 5.14 MHz in two tt cases, against 3.30 MHz at the lowest slow case. R1 went from 6.0 to 5.7 kΩ (rppd 21.91 µm), about 5% less loop gain. The model bench then read 3.745 to 4.926 MHz at tt, 3.157 to 4.568 MHz at slow and 3.496 to 4.498 MHz at fast, with at least 65.8° of margin (``signoff sim signoff/vielock.toml model --corner X -j 1``, schematic blocks).
 - **Bandwidth above 5 MHz at slow.** After the VCO's compensation group grew to 30 µm, KVCO at slow's upper window end rose to about 835 MHz/V, and the model bench with R1 at 5.7 kΩ read 3.26 to 5.28 MHz at slow, 3.71 to 4.55 MHz at tt and 3.74 to 4.96 MHz at fast (``signoff sim signoff/vielock.toml model --corner tt,slow,fast --out build/model3``, schematic blocks). R1 went to 5.35 kΩ, which scales every case by about 0.94, to about 3.06 to 4.96 MHz at slow.
 - **Bandwidth at slow still above 5 MHz with R1 at 5.35 kΩ (third attempt).** The CI run of commit 5afabe4 (model bench, schematic blocks) read 3.086 to 5.045 MHz at slow, with KVCO from 468 MHz/V at the upper window end to 815 MHz/V in band 2 for the highest reference. That spread of 1.74 gives a bandwidth ratio of 1.63 against the window's 1.67, so an R1 that brings 5.045 MHz under 5 MHz puts 3.086 MHz at about 3.0 MHz. The three R1 values (6.0, 5.7 and 5.35 kΩ) move the whole span and cannot narrow it. The row needs the VCO's KVCO spread at slow brought back (vco_kvco_spread, 21% with the 30 µm compensation group against 13.9% with the 19 µm one), and stays pending with 5.045 MHz.
+- **Bandwidth below 3 MHz at slow and fast.** With the pump's compliance measured at five control voltages and the VCO's filtered tail, the model bench read 2.751 to 4.182 MHz at slow, 3.143 to 4.123 MHz at tt and 2.998 to 4.173 MHz at fast (``signoff sim signoff/vielock.toml model --corner X -j 1`` on commit 8276cff for slow and e635462 for tt and fast, schematic blocks), the lowest at the window's upper end (vctrl 0.77 V), where KVCO reads 418, 466 and 425 MHz/V. The CI run of 8276cff failed on bandwidth_min for that reason, and its planted fault filter_r1_width could then catch nothing. The spread (1.52 at slow) now fits the window's 1.67, so R1 went from 5.35 to 6.1 kΩ (rppd 23.45 µm), which scales every case by about 1.14, to about 3.1 to 4.8 MHz at every corner.
 - **pfdcp CPU time of 70 to 110 s a sample.** With 51 runs in CI the bench took about 76 CPU-minutes. Each run made six operating points (about 2.9 s each at tt) and six transients of 14.6 ns. A run at tt without mismatch that printed the charge of every cycle showed cycle 0 differing from cycle 1 by 0.04 to 0.33 fC, and from cycle 1 on the on-time charge changing by 0.01 to 0.06 fC a cycle (0.17 fC at most from cycle 1 to cycle 5), within the bench's 0.2 fC limit. A first attempt therefore stepped the feedback after three cycles instead of six, took the first two late cycles instead of the second and third, and ended the lock run after cycle 4, where the spur read the same as over cycles 5 to 8 within 0.03 dB at every corner. Hand runs without mismatch, with R1 at 6.0 kΩ and beside other jobs, gave:
 
   .. list-table::
@@ -339,3 +340,5 @@ Standby
 - **Whole-core wake stopped at the buffer.** ``make wake`` on commit 27b9391 (tt, schematic with the extracted ILFD, every standby change merged) stopped 1.2 ns after the tails' enable, 9.03 ns into its wake transient, with "timestep too small" in the output buffer's HBT xq2. In standby the buffer's base divider is open at its lower leg, so its bases float to 2.4998 V and its emitters to 2.00 V, and at the wake they fall while the tail comes on. A copy of the same deck with Gear integration ran past 12 ns, so the stop is the trapezoidal rule on that fast fall, but the standby state is also wrong in itself: the lv tail switch under the emitters sees 2.0 V, above the 1.32 V that an lv device may see, and the VCO's emitters sit at 2.02 V in the same way.
 - **Front-end wake bench too dear for CI.** Its wake keeps the logic's whole wait in one transient, about 130 ns at 24 s of CPU a nanosecond, so a corner costs about 58 minutes of CPU and the three corners about 175, against CI's whole budget of 200. The bench runs outside CI (``make wake-front``) until its cost comes down, for example by counting the feedback in a lighter deck of the divider chain alone.
 - **Base dividers switched at the top, not merged.** An hv pMOS header above each base divider of the VCO and the buffer, its gate pulled up to vdd25 by 500 kΩ and pulled down by an hv nMOS on the enable, put the bases at vss in standby and removed the lv stress on the tail switches. The header's gate then turned off with a time constant near 100 ns, and the standby bench, which averages from 13 ns after the entry, read 0.426 mW in the buffer, 0.560 mW in the VCO and 2.0005 mW in all (``signoff sim signoff/vielock.toml standby --corner tt -j 1`` on a branch of commit c1535fc, 488 s of CPU). A gate driven through two small hv inverters was tried next and taken back the same session. The bottom switches stay, with their floating bases and the lv stress noted above, until a header that turns off within a few ns is sized and the wake rerun.
+- **Base dividers switched at the top by a level shifter (fixed).** Each header's gate now comes from a cross-coupled hv level shifter on vdd25, which turns it off about 1.3 ns after the enable falls with no static current (hand run of the shifter and the VCO's divider at tt, ss at −40 and 125 °C, and ff). In the first transient with it the emitters stayed near 1.4 V after the bases had fallen to 0 V, because the open tail switch leaves the emitter node floating, which reverse-biases the HBTs' base-emitter junctions by about 1.4 V. A 1/0.45 µm hv nMOS on each emitter node, on the shifter's output, takes them to 0 V. The standby bench at tt then read 1.3274 mW (analog 1.3002 mW, VCO 0.2948 mW, buffer 0.0006 mW, logic 0.0273 mW; ``signoff sim signoff/vielock.toml standby --corner tt -j 1`` on the tree of commit afb5168 before its filter change, which carries no current in standby; schematic with the extracted ILFD, 314 s of CPU). standby_lv_stress leaves the pending list.
+- **Standby bench stopped on resuming.** With the bases falling to 0 V, the standby bench's interactive run, paused after three clk_ref8 cycles of standby and resumed because the power had not settled (1.53 and 1.30 mW in its second and third cycles), stopped at once on resuming with "timestep too small" at the VCO's base (commit 67e0a90 at tt). A pause in ngspice interrupts the Newton iteration in progress ("Too many iterations without convergence" at the pause), and the resume then starts from that point. The bench now runs one transient to eight cycles after the entry and takes the figure from the first cycle count at which the power has settled, as before.

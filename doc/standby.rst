@@ -39,7 +39,7 @@ At the operating point the enables are those of lock (vco_en, ilfd_en, buf_en, d
 
 The D inputs of the enable flops step to the standby levels at 2 ns, so the first clk_ref8 edge after that (about 7.5 ns at tt) enters standby. The bench fails if an enable does not leave its rail (90% of vdd) within 1 ns of that edge, or if the VCO or the ILFD does not swing in the nanosecond before it. vco_en takes about 3 ns more to reach mid-rail, because of its load. The run keeps the standby's step limit of 100 ps throughout, so the oscillators before the entry run at the steps that the truncation error sets. Their frequency is not measured, only their swing, which the bench prints.
 
-Each block's supply pin gets a 0 V ammeter in a copy of the core netlist, so the bench prints a split by block as well as by supply. Power is averaged over whole clk_ref8 cycles from the entry edge, because the reference path draws a current that repeats with clk_ref8. The run is an interactive ngspice session that goes on one cycle at a time. It has settled when each of the last two cycle means lies within 1% of their mean, and that mean is the figure. The bench fails if this is not met within eight cycles of the entry. It also prints the first cycle from which every later cycle lies within the 1%.
+Each block's supply pin gets a 0 V ammeter in a copy of the core netlist, so the bench prints a split by block as well as by supply. Power is averaged over whole clk_ref8 cycles from the entry edge, because the reference path draws a current that repeats with clk_ref8. The run is one transient to eight cycles after the entry. The bench then takes the first cycle count, from three on, at which each of the last two cycle means lies within 1% of their mean, and that mean is the figure, as a run paused cycle by cycle would have taken it. The bench fails if this is not met within eight cycles of the entry. A session paused after three cycles and resumed, as the bench first ran, stopped on resuming once the VCO's bases fell to 0 V in standby (Design failures, Standby). It also prints the first cycle from which every later cycle lies within the 1%.
 
 Logic
 ~~~~~
@@ -159,7 +159,8 @@ VCO and buffer in standby
 
 The table above predates this change. The VCO and the buffer now keep only what the wake needs while their tails are off:
 
-- An hv nMOS under the lower leg of each base divider (MSB in the VCO, M4 in the buffer) opens with the tail, and the bases float up to vdd25. R4 and R6 are 0.23 and 0.22 µm shorter, so the running bases sit within 0.2 mV of their former level.
+- An hv pMOS header above each base divider (MSB in the VCO, M4 in the buffer, 40/0.45 µm) opens with the tail, and the lower leg, now tied to vss, takes the bases to 0 V. A cross-coupled hv level shifter in each cell (MLN1, MLN2, MLP1 and MLP2 in the VCO, M7 to M10 in the buffer, with a small inverter M5 and M6 for the buffer's complement on a new vdd pin) drives the header's gate to vdd25 in standby with no static current. It turns the header off about 1.3 ns after the enable falls and on about 0.6 ns after it rises, and the bases then fall with a time constant of about 12 ns in the VCO and 6 ns in the buffer and rise within about 6 ns of the wake (hand run of the shifter with the VCO's divider at tt, ss and ff). A small hv nMOS on each emitter node (MSE in the VCO, M11 in the buffer, 1/0.45 µm) pulls the emitters to 0 V in standby, where the open tail switch would leave them floating near 1.4 V over bases at 0 V. R3 and R5 are 0.75 and 0.48 µm shorter for the header's resistance, so the running bases sit within 3 mV of their level before the change (operating point at tt: 2.0455 and 1.6107 V against 2.0450 and 1.6078 V).
+- An earlier form opened each divider at its lower leg with an hv nMOS, which let the bases float up to vdd25 and the emitters to about 2 V, above the 1.32 V that the buffer's lv tail switch may see; a header whose gate was pulled up through 500 kΩ turned off too slowly (Design failures, Standby).
 - The VCO's bank offsets and band inverters run from vddb, which a pMOS header (MSH) cuts in standby.
 - A two-stage buffer in the VCO drives M3's 4 pF gate, so vco_en itself sees only about 25 fF.
 - The varactor references stay on, because vtune and vcomp set the frequency and sit behind 3.7 pF each.
