@@ -232,7 +232,7 @@ Review of the changed plan
      - 90 ns of transistor loop costs 33 to 38 CPU-minutes, and a window before the first zero crossing passes a model without the port's lag.
      - serious
      - Agreement judged on the vctrl kick, the ramp, frequency against vctrl with its lag and the phase error (measure/agreement.py, with tests that a 25% gain error and a missing lag fail).
-     - loop bench (benches/model.py --loop), row model_agreement at every corner; the attempts and their figures are in doc/failures.rst under Model bench.
+     - loop bench (benches/model.py --loop), row model_agreement at every corner; the attempts and their figures are in Design failures, under Model bench.
    * - C5
      - Six tail units on M4's AC-coupled gate, on or off, lowered its coupling from 0.53 to 0.38.
      - serious
@@ -256,20 +256,20 @@ The built design was read across the whole IP for one kind of fault at a time: t
    * - B1
      - Standby switched off the ILFD's replica and tail loops, so vb1 fell to 0.32 V and vb2 to 0.08 V, the injectors were dead at the release and the ILFD ran free at 3.2 VCO periods a period in the transistor wake.
      - serious
-     - Standby parks only M4's gate line (M7 a series switch, M9 parks vb4) and the tail units on it. The replica loop, the tail loop and M2's bias stay on, and Cw returns the charge that the gate line gives back at the release (doc/ilfd.rst, Standby).
+     - Standby parks only M4's gate line (M7 a series switch, M9 parks vb4) and the tail units on it. The replica loop, the tail loop and M2's bias stay on, and Cw returns the charge that the gate line gives back at the release (ILFD, Standby).
      - wake bench at every corner (ILFD ratio at the release and the time until it divides by three), benches/ilfd_wake.py for the block alone, and ``make wake``.
    * - B2
      - The wake raised div_en and cp_en on the same edge, so the pump ran with no feedback edge and only the 2047-cycle lock wait ended a failed wake.
      - serious
-     - The dividers' bias comes on with the tails (ilfd_en) and div_en gates only the TSPC stage's clock, eight clk_ref8 cycles after the tails. Two one-cycle counts of the feedback prescaler must read 7 to 9 each and 15 to 17 together before cp_en, or the codes are marked invalid and the calibrations rerun at once (doc/sequencer.rst, Wake).
+     - The dividers' bias comes on with the tails (ilfd_en) and div_en gates only the TSPC stage's clock, eight clk_ref8 cycles after the tails. Two one-cycle counts of the feedback prescaler must read 7 to 9 each and 15 to 17 together before cp_en, or the codes are marked invalid and the calibrations rerun at once (Sequencer and calibration, Wake).
      - logic bench cases wake_healthy, wake_no_feedback, wake_slow_feedback, wake_fast_feedback, wake_ilfd_by_4, wake_manual and standby_check; the wake bench's feedback count; ``make wake``.
    * - B3
      - Standby read 2.364 mW at tt against 2 mW, in currents that the wake does not need: the pump's legs into the dump node, the VCO's and buffer's base dividers, the peak detector's bias and Mo2 through Rl2.
      - serious
-     - The pump's legs switch on legs_en (vco_en), the base dividers and the VCO's bank offsets switch with their tails, the peak detector's 50 µA is cut at its diode, and the ILFD's o1 stays regulated by its loop. The logic's own supply is counted in the figure (doc/standby.rst).
+     - The pump's legs switch on legs_en (vco_en), the base dividers switch with their tails through a level-shifted header, with bases and emitters pulled to 0 V, the VCO's bank offsets switch with its tail, the peak detector's 50 µA is cut at its diode, and the ILFD's o1 stays regulated by its loop. The logic's own supply is counted in the figure (Standby and wake).
      - standby bench at tt, entered from a running state, each block's share and the logic printed apart; row standby_power.
    * - B5
      - The VCO's tail mirror passed the bias block's flicker noise unfiltered: −86 dBc/Hz at 1 MHz in the noise budget's run.
      - serious
-     - M2's and M4's gates take a filtered node, 250 kΩ into 20 pF (about 26 kHz), bypassed while the ILFD calibrates so that it is charged before the band search. The filter stays on its diode through standby, because an open filter would lose 24.5 mV in 100 µs to M2's gate leakage. vco_en reaches the tail switch through a local two-stage buffer (doc/failures.rst, VCO and buffer).
+     - M2's and M4's gates take a filtered node, 250 kΩ into 20 pF (about 26 kHz), bypassed while the ILFD calibrates so that it is charged before the band search. The filter stays on its diode through standby, because an open filter would lose 24.5 mV in 100 µs to M2's gate leakage. vco_en reaches the tail switch through a local two-stage buffer (Design failures, VCO and buffer).
      - ``make noise`` (VCO term and total), vco bench at every corner, wake bench (VCO offset at the release).

@@ -124,7 +124,7 @@ The VCO's wake is a transistor run of the VCO with its loads (extracted ILFD, bu
 
 The first cold start then goes on through eight standbys and wakes. The first standby input rises at 32 µs, where the cold start has been judged, each stays high for 10 µs, and the next rises 4 µs after the last fell. While it is high the leakage is scaled by ten, so vctrl moves by the charge of the full 100 µs in a tenth of the time. A run of the full 100 µs at tt (scratch run of the bench's functions, hand values for the blocks) read a relock of 0.8706 µs and a droop of 4.778 mV, against 0.8738 µs and 4.815 mV shortened, and took 50 s of CPU against 28 s.
 
-The logic wakes by its own sequence (doc/sequencer.rst, Wake). The tails come on, the dividers are released eight clk_ref8 cycles later on a reference edge, two one-cycle counts of the feedback prescaler must each read about eight, and the pump is enabled 23 cycles after the tails. From the first standby on, the VCO runs off the frequency that its curve gives by the fitted offset, counted from the tails' enable. The dividers wait, while stopped, at a restart phase that steps by an eighth of a reference cycle from one standby to the next (0 to 7/8), so the eight wakes spread the first feedback edge over a whole reference period. The dividers' own restart phase on transistors depends on where div_en falls in the CML stages' cycle, which this bench does not model.
+The logic wakes by its own sequence (Sequencer and calibration, Wake). The tails come on, the dividers are released eight clk_ref8 cycles later on a reference edge, two one-cycle counts of the feedback prescaler must each read about eight, and the pump is enabled 23 cycles after the tails. From the first standby on, the VCO runs off the frequency that its curve gives by the fitted offset, counted from the tails' enable. The dividers wait, while stopped, at a restart phase that steps by an eighth of a reference cycle from one standby to the next (0 to 7/8), so the eight wakes spread the first feedback edge over a whole reference period. The dividers' own restart phase on transistors depends on where div_en falls in the CML stages' cycle, which this bench does not model.
 
 relock_us is the time from the fall of the standby input until the feedback lateness stays within 20 ps of its settled value, so it includes the input synchroniser, the eight-cycle wait and the count. The settled value is the mean of the last 20 reference cycles of the 4 µs after the release, and the bench fails when it moves by more than 1 ps against the 20 cycles before. A wake also fails when the loop is not locked as its standby starts, when the band after the wake differs from the one before, or when the logic does not report lock again. The worst of the eight wakes is printed, and for each the droop of vctrl from the pump's disable to its enable (relock_0_droop_mv), the pump's enable after the release, the first compared error, the time of the lock flag, and the settled error and its drift.
 
@@ -270,7 +270,7 @@ Figures from the model bench in one ``bash .ci/run`` in a fresh clone of commit 
      - 294
      - 377
 
-At slow the five cases span KVCO from 468 to 815 MHz/V, a ratio of 1.74, and the bandwidth follows it to a ratio of 1.63 against the 1.67 that the 3 to 5 MHz window allows. No R1 centres that spread with margin (doc/failures.rst, Pump, filter and bias).
+At slow the five cases span KVCO from 468 to 815 MHz/V, a ratio of 1.74, and the bandwidth follows it to a ratio of 1.63 against the 1.67 that the 3 to 5 MHz window allows. No R1 centres that spread with margin (Design failures, Pump, filter and bias).
 
 R1 was 6.0 kΩ until the VCO retune for the redesigned ILFD raised KVCO at the chosen band's lock point to about 700 MHz/V at tt (5.07 and 5.14 MHz in two tt cases), and 5.7 kΩ until the VCO's larger compensation group raised KVCO at slow's upper window end (5.28 MHz at slow).
 

@@ -16,7 +16,7 @@ lock detector               its flops, cleared each clk_ref8 cycle        nothin
 logic                       synchronisers and clock gates on clk_ref8     the standby request and the wake's timing
 =========================== ============================================= ================================================
 
-On wake the logic raises the three tails on a clk_ref8 edge, which also turns on the dividers' bias and the pump's legs. Eight clk_ref8 cycles later it raises div_en on a reference edge, which releases the clock of the TSPC stage. Two one-cycle counts of the feedback prescaler follow, and the pump is enabled 23 cycles after the tails only if each count reads 7 to 9 and both 15 to 17. Otherwise the codes are marked invalid and the calibrations run at once (doc/sequencer.rst, Wake).
+On wake the logic raises the three tails on a clk_ref8 edge, which also turns on the dividers' bias and the pump's legs. Eight clk_ref8 cycles later it raises div_en on a reference edge, which releases the clock of the TSPC stage. Two one-cycle counts of the feedback prescaler follow, and the pump is enabled 23 cycles after the tails only if each count reads 7 to 9 and both 15 to 17. Otherwise the codes are marked invalid and the calibrations run at once (Sequencer and calibration, Wake).
 
 The standby bench (benches/standby.py) measures the core's power in that state at every corner, entered from a running lock, and adds the logic's own supply from its gate netlist, with the cells that still switch on the kit's transistors and the others at their Liberty leakage. The same script runs the wake of the whole core on transistors at tt with the logic's full wait (``make wake``, bench wake_core of benches/wake.toml), which takes over an hour of CPU and so stays outside CI.
 
