@@ -437,7 +437,7 @@ def vco_body(loop, preset, load):
 vvctrl vctrl 0 {loop['vctrl']:.4f}
 xvco vco_p vco_n vctrl band0 band1 band2 band3 ib_vco ib_var ib_tune vco_en vco_en vdd25 vdd 0 basep basen emit vco_probe
 xcoil_vco vco_p vco_n vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
-xbuf vco_p vco_n clk_out_p clk_out_n ib_buf buf_en vdd25 0 buffer
+xbuf vco_p vco_n clk_out_p clk_out_n ib_buf buf_en vdd25 vdd 0 buffer
 {CLOCK_TREE}
 cilfd_p vco_p 0 {capacitance:.4e}
 cilfd_n vco_n 0 {capacitance:.4e}
