@@ -17,7 +17,7 @@ SOURCE = ROOT / "model" / "vco.va"
 
 # PLANNED LOOP
 NDIV = 24
-FILTER = {"r1": 5.35e3, "c1": 80e-12, "c2": 0.2e-12, "r3": 1e3, "c3": 0.1e-12}
+FILTER = {"r1": 6.1e3, "c1": 80e-12, "c2": 0.2e-12, "r3": 1e3, "c3": 0.1e-12}
 # VCO control port: each varactor group sits behind its own 19.6 k feed, one
 # group of each size a side. The VCO's gain is shared among the feeds in
 # proportion to their varactor capacitance.

@@ -75,8 +75,8 @@ def test_loading_of_r3_and_port_costs_margin():
     _, no_port = loop.loop_margins(port=())
     assert full < no_port - 5
     unity, margin = loop.loop_margins()
-    assert unity == pytest.approx(3.345e6, rel=2e-3)
-    assert margin == pytest.approx(65.59, abs=0.05)
+    assert unity == pytest.approx(3.735e6, rel=2e-3)
+    assert margin == pytest.approx(63.69, abs=0.05)
 
 
 # BAD INPUT
