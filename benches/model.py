@@ -76,7 +76,8 @@ RELOCK_PHASES = tuple(step / 8 for step in range(8))   # the dividers' restart p
 WAKE_PERIOD = STANDBY_SHORTENED + RELOCK_STOP
 WAKE_WAIT = 8 * 8 / F_REF    # the logic's eight clk_ref8 cycles from the tails to the dividers' release
 WAKE_EDGE = 1e-9             # tails' enable in the VCO's wake run
-WAKE_RUN = 40e-9             # run after the tails' enable
+WAKE_RUN = WAKE_WAIT + 4e-9   # run after the tails' enable, past the release, so that the fit
+                             # does not carry the offset out to it
 WAKE_FIT_START = 10e-9       # first 1 ns window of the decay fit, after the start-up
 WAKE_TAUS = np.geomspace(2e-9, 200e-9, 100)
 KICK = "pulse(0 1.5u {start:.4e} 1p 1p 20p 1n)"   # about the tank's kT/C charge every ns

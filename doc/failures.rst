@@ -205,6 +205,7 @@ Model bench
 - **Logic outputs 1 ns after the clock edge.** d_cosim's output delay defaults to 1 ns, so in the model every logic output, div_en among them, comes about 1.3 ns after the reference edge. With a 20 ps delay ngspice printed "time reversal in Icarus Shim VPI" twice in a cold start and still ended normally. The delay stays at its default, the three reset states span the first feedback edge's delay over a whole cycle, and the bench now fails a loop run whose log holds that error.
 - **Relock with the wake's drift carried on linearly.** The first form of the relock's VCO offset took the offset and slope over the last eight 1 ns windows of a 50 ns wake run and carried them on in a straight line. At tt and 25 °C (hand run of the bench's functions on the VCO with its tail filter) the run ended at −0.101% with a slope of +0.79% a µs, still the tail of a decay with a time constant of about 12 ns. A line through that slope puts the VCO 1.5% high 2 µs after the release, which no transistor run shows. The offset is now a fitted a + b·exp(−t/τ), which gave −0.043% as its final value and an rms error of 0.0045%.
 - **Eight relock phases as eight cold starts.** Eight runs of a cold start each followed by one wake cost about eight times the three runs before, since most of a run's time points fall after the pump's first enable (386 000 of 417 000 in the cold start and relock of the tt run at 125 °C on commit e937abd). One cold start now goes on through eight standbys and wakes, with the dividers' restart phase stepped by an eighth of a cycle at each standby, and that run at tt and 125 °C took about 160 s of CPU (scratch run of the bench's functions), against about 45 s for each of the three runs before by the files' times.
+- **Relock over 2 µs at slow from a fit carried too far.** With the base dividers switched by their headers, the model bench at slow read relock 2.335 µs at 125 °C (``signoff sim signoff/vielock.toml model --corner slow -j 1`` on commit afb5168), where it read 1.088 µs on 8276cff. Its VCO wake run ended 40 ns after the enables, and the fit of a + b·exp(−t/τ) over 10 to 40 ns took τ = 166 ns and a final offset of +1.93%, with 0.42% and 9.1% a µs at the release. Hand runs of the same deck to 80 ns on both netlists (slow, 125 °C) show why: with the bases coming back from 0 V the VCO reads 14.865, 14.875, 14.898 and 14.917 GHz at 10, 20, 30 and 40 ns, against 14.836, 14.886, 14.906 and 14.922 GHz with the old bottom switches, and both then rise slowly to 14.947 and 14.945 GHz at 78 ns. The faster start and the flatter 10 to 20 ns of the new cell bend the curve, and a single decay fitted to 30 ns of it runs away. The wake run now lasts to 4 ns past the release, so the offset at the release comes from inside the run.
 
 Transistor loop
 ---------------

@@ -108,7 +108,7 @@ The leakage comes from one operating point at each of 0.43, 0.6 and 0.77 V. The 
 
 The kit's rppd and cap_cmim models carry no DC leakage, so the filter reads zero. In the loop deck each block's leakage is a line in vctrl through the three levels, at vcp for the pump and the filter and at the varactor node for the port, and it replaces the pump's tri-state leakage of the pump run.
 
-The VCO's wake is a transistor run of the VCO with its loads (extracted ILFD, buffer with the clock tree, first divider) at the preset band and 0.6 V. It starts from the standby operating point, with every enable low and the HBTs at ambient, which is where a long standby leaves them, and the enables rise 1 ns into the run. Each tank takes the standby bench's charge of 0.03 fC every nanosecond. The frequency of each 1 ns window from 10 to 40 ns after the enables, against the VCO's warm frequency of the same band and vctrl from the warm run, is fitted as a + b·exp(−t/τ), with τ taken from a grid of 2 to 200 ns. The fit carries the offset on to the logic's release, 102.4 ns after the tails, and through the relock. A hand run of the same deck at tt and 25 °C (commit of the VCO's tail filter, 50 ns after the enables) read −0.78% at 9 ns, −0.35% at 20 ns, −0.17% at 30 ns and −0.10% at 46 ns, and the fit from 10 to 40 ns gave a = −0.043%, τ = 12.3 ns and an rms error of 0.0045%.
+The VCO's wake is a transistor run of the VCO with its loads (extracted ILFD, buffer with the clock tree, first divider) at the preset band and 0.6 V. It starts from the standby operating point, with every enable low and the HBTs at ambient, which is where a long standby leaves them, and the enables rise 1 ns into the run. Each tank takes the standby bench's charge of 0.03 fC every nanosecond. The run lasts to 4 ns past the logic's release, 102.4 ns after the tails. The frequency of each 1 ns window from 10 ns after the enables to the run's end, against the VCO's warm frequency of the same band and vctrl from the warm run, is fitted as a + b·exp(−t/τ), with τ taken from a grid of 2 to 200 ns. The fit gives the offset at the release from inside the run, and carries it on through the relock. The run first ended 40 ns after the enables. Once the base dividers came back from 0 V, the frequency rose fast for the first 10 ns and then slowly, so the fit over 10 to 40 ns at slow and 125 °C took τ = 166 ns and carried the offset to +1.93%, where a hand run of the same deck to 80 ns read −0.10% at 78 ns (Design failures, Model bench). A hand run of the same deck at tt and 25 °C (commit of the VCO's tail filter, 50 ns after the enables) read −0.78% at 9 ns, −0.35% at 20 ns, −0.17% at 30 ns and −0.10% at 46 ns, and the fit from 10 to 40 ns gave a = −0.043%, τ = 12.3 ns and an rms error of 0.0045%.
 
 .. list-table::
    :header-rows: 1
