@@ -31,6 +31,8 @@ from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
 BAND_POINTS = (0.5, 0.7)
 EXCURSION = 0.1              # above the lock voltage, where a late feedback drives vctrl
 LOCK_WINDOW = (0.43, 0.77)
+WINDOW_EDGE = 0.02            # an estimate this close to the window's end takes the next band, since the
+                             # cubic through the lock points may put the lock just outside the window
 BAND_STEP_V = 0.22           # vctrl moved by one band step, a higher code is slower
 BAND_TRIES = 3
 T_FIT = 6e-9
@@ -504,7 +506,7 @@ def choose_band(folders, preset, lanes):
         if slope <= 0:
             raise BenchError(f"VCO gain is not positive in band {band}")
         estimate = low["vctrl"] + (target - low["frequency"]) / slope
-        if LOCK_WINDOW[0] <= estimate <= LOCK_WINDOW[1]:
+        if LOCK_WINDOW[0] + WINDOW_EDGE <= estimate <= LOCK_WINDOW[1] - WINDOW_EDGE:
             return band, points, estimate
         step = round((estimate - 0.6) / BAND_STEP_V) or (1 if estimate > 0.6 else -1)
         band = min(15, max(0, band - step))
