@@ -232,6 +232,8 @@ Transistor loop
 - **Fit point drifted in the preset band with the drawn ILFD.** In the first CI run with the extracted ILFD (clean clone of ce5fa23) the loop bench stopped at slow: in band 5 at 0.5 V the VCO ran at 14.55 GHz, below the ILFD's reach, and the ILFD's beat moved the 1 ns windows by up to 27 MHz for 12 ns. The drawn ILFD's input loads the VCO more than the schematic's, so the vco bench put 15 GHz in bands 6, 3 and 10 against 8, 5 and 12 before, and the loop's fit settled on bands 5 and 9 at tt and fast. The presets now start the fit in bands 5, 3 and 9.
 - **Lock voltage just below a crowded fit point.** In the same run the loop bench stopped at tt, where 15 GHz fell in band 5 just under the linear estimate of 0.513 V. The tuning curve had dropped the band point at 0.5 V as crowded by the estimate, so its span started at 0.513 V and held no crossing. The curve now spans every fit point, and a dropped point only leaves the fit.
 
+- **Lock estimate at the window's edge at fast.** After the base dividers' headers, the loop bench at fast estimated the lock in the preset band 9 at 0.4335 V from its points at 0.5 and 0.7 V, inside the window of 0.43 to 0.77 V, but the cubic through the four fit points put 15 GHz below 0.4335 V and the bench stopped ("15.0000 GHz is outside the fitted points 0.434 to 0.700 V", ``signoff sim signoff/vielock.toml loop --corner fast -j 1`` on commit afb5168). An estimate within 20 mV of either end of the window now takes the next band, as one outside it did, so the fit's points bracket the lock.
+
 Logic
 -----
 
