@@ -634,7 +634,7 @@ ILFD_DEVICES = {
     + [("sg13_lv_pmos", f"ug{unit}", ("ct", "vdd")) for unit in range(6)]
     + [("sg13_lv_nmos", "ib", ("ib", "vss")), ("sg13_lv_nmos", "r", ("y1", "ta")),
        ("sg13_lv_nmos", "vbg", ("vbp", "ta")), ("sg13_lv_pmos", "y1", ("y1", "vdd")),
-       ("sg13_lv_pmos", "y1", ("vbp", "vdd")), ("sg13_lv_nmos", "ib", ("ta", "nen")),
+       ("sg13_lv_pmos", "y1", ("vbp", "vdd")), ("sg13_lv_nmos", "ib", ("ta", "vss")),
        ("sg13_lv_pmos", "vbp", ("r", "vdd"))],
     "pair_p": [CORE["m3a"]],
     "pair_n": [CORE["m3b"]],
