@@ -272,6 +272,8 @@ Noise estimate
 - **Tail upconversion from kicks alone read low.** The cycle-averaged product of sensitivity and pair imbalance gave 1.3e11 rad/s/A, and a run with 200 µA more tail current gave 2.6e11 rad/s/A (41 MHz/mA). Kicks shorter than the amplitude's settling miss the amplitude-to-varactor path, so the measured pushing is used.
 - **VCO close-in noise set by the bias block's flicker (fixed).** At tt the VCO reads −61 dBc/Hz at 100 kHz and −86 dBc/Hz at 1 MHz, and the tail group dominates below 3 MHz. Its slow noise is the beta multiplier's flicker (xbias.xmp2, xmn1 and xmp1 lead), which the 330:4 tail mirror passes without a filter. An RC on the mirror gate (250 kΩ, 20 pF) now removes it, and the same estimate on af1a105 reads −102.0 dBc/Hz at 1 MHz and 89 fs from the VCO (230 fs in total), against −81.6 dBc/Hz and 674 fs (707 fs) on f67229d in the same session.
 
+- **Noise estimate stopped on the ILFD's standby change.** The estimate finds the ILFD's tail devices by their nets, and still looked for the tail loop's current source between ta and nen, the node of the enable switch that standby no longer opens. The model bench at tt then stopped before its figures, so the CI run of commit 8276cff read no random_jitter and no bandwidth at tt. The source is now looked for between ta and vss.
+
 Crossings
 ---------
 
