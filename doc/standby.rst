@@ -84,7 +84,7 @@ After the release the bench runs seven reference cycles. It counts the VCO perio
 Wake bench
 ----------
 
-The wake bench (benches/wake.py, ``signoff sim signoff/vielock.toml wake --corner tt -j 1``) runs the front end alone at every corner, so that the wake can be judged in CI. Its deck holds the bias block, pll_rf as spice/pll_core.sp wires it (VCO, coils, buffer, ILFD, peak detector and the divider chain down to fb), a feedback prescaler on fb, the clock-tree load of the loop bench, the corner's preset codes and vctrl held at the same lock voltages as the standby bench. clk_ref8 is an ideal 78.125 MHz source, since no PFD or pump is in the deck. The ILFD is the extracted cell, and every other block its schematic.
+The wake bench (benches/wake.py, bench wake of benches/wake.toml, ``make wake-front``) runs the front end alone at every corner. At about 30 minutes of CPU a corner it runs outside CI (Results). Its deck holds the bias block, pll_rf as spice/pll_core.sp wires it (VCO, coils, buffer, ILFD, peak detector and the divider chain down to fb), a feedback prescaler on fb, the clock-tree load of the loop bench, the corner's preset codes and vctrl held at the same lock voltages as the standby bench. clk_ref8 is an ideal 78.125 MHz source, since no PFD or pump is in the deck. The ILFD is the extracted cell, and every other block its schematic.
 
 The bench makes three runs at the corner:
 
@@ -92,7 +92,7 @@ The bench makes three runs at the corner:
 - A standby run of 100 µs with the logic's standby levels, which starts with every held node held at its running voltage through an ammeter until 1 ps. The ammeter's current at the start is the current that the standby circuit pushes into the node, and the node's voltage after 100 µs gives its move. clk_ref8 and the tanks' kicks are stopped in this run, because nothing in standby needs them and they would hold the step to a nanosecond, and no node is shunted, because 1 GΩ on every node would leak about 0.6 nA. A linear estimate from each node's AC admittance was tried first, and read a negative capacitance on vb1, whose loop is open in standby.
 - The wake, which starts from the standby operating point with each held node forced, until 1 ps, to its voltage at the end of the standby run.
 
-The held nodes are the VCO's filtered tail bias (the net tail_bias of the vco cell), its varactor references (vtune, vcomp and vmid), and the ILFD's replica and tail loops and M2's bias (vb1, vbp and vb2). A held node that a cell does not have is named on the bench's output, counted in wake_held_missing, and fails the bench.
+The held nodes are the VCO's filtered tail bias (ibf), its varactor references (vtune, vcomp and vmid), and the ILFD's replica and tail loops and M2's bias (vb1, vbp and vb2). A held node that a cell does not have is named on the bench's output, counted in wake_held_missing, and fails the bench.
 
 The wake run drives the enables from the logic's standby levels and its wake schedule in Icarus, through the same kit cells as the standby bench. The tails take the first clk_ref8 edge, 1.5 ns into the run, and div_en the edge that the RTL gives it (eight cycles later). The prescaler is enabled throughout, so it counts from the first feedback edge. Both tanks take the standby bench's charge every nanosecond.
 

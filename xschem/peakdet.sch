@@ -17,14 +17,14 @@ T {The trip is set by the offset on R1 against the replica, so R1 and M6 track M
 T {The tank is AC-coupled to the followers and their gates sit at cmr, near 0.18 V. With the gates at the tank level (0.55 to 0.73 V)} -400 420 0 0 0.3 0.3 {}
 T {pkx rose above vdd at ss and -40 C, M6 and M9 left saturation and peak_hi stayed set at any amplitude.} -400 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibd}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ds}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {50 uA diode, holds ibd near 0.6 V} 40 40 0 0 0.2 0.2 {}
+T {50 uA diode, holds ib near 0.6 V, its source on M31 as M2's on M3} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=pb}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=ibd}
+C {lab_pin.sym} 300 0 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=nen}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=vss}
 T {1:1 copy of ib into the pMOS diode} 360 40 0 0 0.2 0.2 {}
@@ -56,10 +56,10 @@ C {lab_pin.sym} -20 260 0 0 {name=l24 lab=pb}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 20 260 0 1 {name=l26 lab=vdd}
 T {10 uA pull-up of the hold node} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=0.5e-6 l=33.28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=0.5e-6 l=28.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 230 0 0 {name=l27 lab=pkx}
 C {lab_pin.sym} 320 290 0 0 {name=l28 lab=pk}
-T {trip offset, 10 uA x 17.1k less the latch offset, about 0.75 of the amplitude reaches pk} 360 300 0 0 0.2 0.2 {}
+T {trip offset, M6 current x 15.1k less the latch offset, about 0.75 of the amplitude reaches pk; 0.87 of its length before M1 had its source switch, which raised M2 to M1's current} 360 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 290 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 620 260 0 0 {name=l30 lab=gp}
@@ -253,8 +253,8 @@ C {lab_pin.sym} 340 1850 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 340 1820 0 1 {name=l148 lab=vss}
 T {cuts the divider when en is low} 360 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1820 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1790 0 1 {name=l149 lab=ib}
+C {lab_pin.sym} 660 1790 0 1 {name=l149 lab=ds}
 C {lab_pin.sym} 620 1820 0 0 {name=l150 lab=en}
-C {lab_pin.sym} 660 1850 0 1 {name=l151 lab=ibd}
+C {lab_pin.sym} 660 1850 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 660 1820 0 1 {name=l152 lab=vss}
-T {cuts the bias block's 50 uA when en is low, outside the diode so that M2 still copies M1 as before} 680 1860 0 0 0.2 0.2 {}
+T {cuts the bias block's 50 uA when en is low, under M1's source and matching M3 under M2, so that both see the same drop; in series with the diode's drain it had only vdd less the diode's 0.75 V on its gate and starved the diode at ss and -40 C} 680 1860 0 0 0.2 0.2 {}
