@@ -115,49 +115,57 @@ A figure that cannot be taken is left out of the output with its reason, so its 
 Results
 -------
 
-Standby power at tt was 2.364 mW against the specification's 2 mW, so the row was not met. The figure comes from the schematic with the extracted ILFD, from the earlier form of the standby bench at tt (``signoff sim signoff/vielock.toml standby --corner tt``), which started the core in standby and left the logic's supply out, averaged over 7.53 to 33.13 ns. Runs of the standby part alone read 1.964 mW at slow and 2.857 mW at fast, which the row does not judge.
+Standby power
+~~~~~~~~~~~~~
+
+Standby power at tt is 1.3274 mW against the specification's 2 mW: analog blocks 1.3002 mW (vdd 0.9513 mW, vdd25 0.3489 mW) and logic 0.0273 mW (``signoff sim signoff/vielock.toml standby --corner tt -j 1`` on the tree of commit afb5168 before its filter change, schematic with the extracted ILFD, 314 s of CPU). The mean is that of the third and fourth clk_ref8 cycles after the entry (33.13 to 58.73 ns), which lie within 0.675% of each other. vctrl read 0.8506 V at the entry and 0.7802 V at the end.
 
 ================================ =========== =====================================================
 block                            power (mW)  what draws it
 ================================ =========== =====================================================
-VCO                              0.694       dividers and bias networks on vdd25 and vdd, tail off
-pump                             0.550       source and sink into the dump node, amplifiers
-buffer                           0.425       base divider on vdd25, tail off
-bias and bandgap                 0.367       on by design
-ILFD                             0.121       vdd25, tail off
-reference prescaler              0.100       toggles at 625 MHz
-reference buffer                 0.069       toggles at 625 MHz
-lockdet                          0.037       cleared every clk_ref8 cycle
+pump                             0.2968      reference and replica amplifiers, dump buffer
+VCO                              0.2948      varactor references on vdd25
+bias and bandgap                 0.2944      on by design
+ILFD                             0.1830      replica loop, tail loop and M2's bias
+reference prescaler              0.1002      toggles at 625 MHz
+reference buffer                 0.0686      toggles at 625 MHz
+lockdet                          0.0371      cleared every clk_ref8 cycle
+logic                            0.0273      moving cone on transistors, the rest at Liberty leakage
+VCO coil                         0.0126      the collectors' current while the bases fall
+peak detector                    0.0093      leakage with its 50 µA cut
+first CML divider                0.0022      leakage
+buffer                           0.0006      leakage
 every other block                below 0.001
-total (vdd 1.255, vdd25 1.108)   2.364
+total                            1.3274
 ================================ =========== =====================================================
 
-The plan gave the VCO, buffer and ILFD leakage alone in standby. Together with the pump's running source and sink they take 1.79 mW of the 2.36 mW. The failure notes give the changes that the row needs.
-The wake with the logic's full wait does not relock. The figures below come from the schematic with the extracted ILFD, ``make wake`` on commit f69a1a4 (``signoff sim benches/wake.toml wake --corner tt``, 4807 s of CPU).
+The earlier form of the standby bench read 2.364 mW at tt, with the pump's legs, the base dividers and the peak detector's bias running (Design failures, Standby).
+
+Front-end wake
+~~~~~~~~~~~~~~
+
+The wake bench at tt meets every row (``signoff sim benches/wake.toml wake --corner tt -j 1`` on commit 67e0a90, schematic with the extracted ILFD, 1769 s of CPU, of which 1639 s in the wake run):
 
 =================================================== ==================
-figure                                              value
+figure                                              tt
 =================================================== ==================
-vco_en at mid-rail after its clk_ref8 edge          5.52 ns
-div_en at mid-rail after its clk_ref8 edge          0.34 ns
-wait from the tails' edge to the release            102.4 ns
-VCO swing at the release                            0.362 V, −1.90%/ns
-VCO frequency at the release, vctrl 0.58 V          15.43 GHz, +12.1 MHz/ns
-ILFD swing at the release                           0.99 V, settled from 88.4 ns
-VCO periods in an ILFD period at the release        3.20
-buffer swing at the clock tree's far end            0.401 V, settled from 34.3 ns
-feedback edges in seven reference cycles            0
-vctrl at the end of the run                         1.13 V
+VCO before standby                                  15.1121 GHz, stepping 0.47 MHz a ns
+VCO at the release                                  15.1197 GHz, +0.039 MHz a ns
+wake_vco_offset_pct (at most 0.1)                   0.050
+wake_ilfd_ratio (2.99 to 3.01)                      3.00002
+feedback cycles in the two clk_ref8 cycles          8 and 8
+wake_ready_ns (at most 75)                          33.0 (VCO 33.0, ILFD 6.1)
+vco_en and div_en at mid-rail after their edges     0.19 and 0.15 ns
+swings at the release: VCO, ILFD, buffer            0.362, 0.307, 0.405 V
+held nodes' move over 100 µs of standby             ibf 0.63 mV, vtune 0.38 mV, vcomp 0.00 mV, vmid −0.19 mV, vb1 2.75 mV, vb2 9.02 mV, vbp 1.54 mV
 =================================================== ==================
 
-The ILFD's tail comes up slowly, and its swing settles only 14 ns before the release, while the VCO is still warming up and moving 12 MHz a nanosecond. At the release the ILFD runs free at 3.2 VCO periods, so it is not locked, and the divider chain gives no feedback edge at the PFD in the seven reference cycles that follow. The pump, enabled at the release, then drives vctrl towards the rail. wake_ready, the feedback count and the correction therefore have no value, and the wake stands in the pending list. The model's relock run assumes an ILFD locked and dividers counting at the release, which the transistors do not show. The ILFD's tail bias (M4's gate node, held at vdd in standby and brought down across its filter capacitor after ilfd_en) and the VCO's warm-up are the first suspects. No design change has been tried.
-
-Runs with the wait cut to one and two clk_ref8 cycles (the bench's ``--wait``, on the same netlist) gave no ILFD output at all. In the one-cycle run the VCO swung 0.495 V 12.8 ns after the tails' edge, falling 2.3% a ns, at 15.54 GHz, and the ILFD carried 22 mV at the VCO's own frequency. In the two-cycle run the VCO settled at 0.380 V from 20.9 ns and the ILFD still carried 17 mV at 25.6 ns.
+The ILFD divides by three 6.1 ns after the tails' edge, since its bias loops stay on, and the VCO is within 0.1% of its frequency before standby 33 ns after it, against the logic's wait of 102.4 ns. vb2 moves most in standby, 9.0 mV over 100 µs from about 0.49 µA of leakage into it, which the wake run starts from.
 
 VCO and buffer in standby
 -------------------------
 
-The table above predates this change. The VCO and the buffer now keep only what the wake needs while their tails are off:
+The VCO and the buffer keep only what the wake needs while their tails are off:
 
 - An hv pMOS header above each base divider (MSB in the VCO, M4 in the buffer, 40/0.45 µm) opens with the tail, and the lower leg, now tied to vss, takes the bases to 0 V. A cross-coupled hv level shifter in each cell (MLN1, MLN2, MLP1 and MLP2 in the VCO, M7 to M10 in the buffer, with a small inverter M5 and M6 for the buffer's complement on a new vdd pin) drives the header's gate to vdd25 in standby with no static current. It turns the header off about 1.3 ns after the enable falls and on about 0.6 ns after it rises, and the bases then fall with a time constant of about 12 ns in the VCO and 6 ns in the buffer and rise within about 6 ns of the wake (hand run of the shifter with the VCO's divider at tt, ss and ff). A small hv nMOS on each emitter node (MSE in the VCO, M11 in the buffer, 1/0.45 µm) pulls the emitters to 0 V in standby, where the open tail switch would leave them floating near 1.4 V over bases at 0 V. R3 and R5 are 0.75 and 0.48 µm shorter for the header's resistance, so the running bases sit within 3 mV of their level before the change (operating point at tt: 2.0455 and 1.6107 V against 2.0450 and 1.6078 V).
 - An earlier form opened each divider at its lower leg with an hv nMOS, which let the bases float up to vdd25 and the emitters to about 2 V, above the 1.32 V that the buffer's lv tail switch may see; a header whose gate was pulled up through 500 kΩ turned off too slowly (Design failures, Standby).
