@@ -195,4 +195,4 @@ The vco bench at tt on e75e9e8 (``signoff sim signoff/vielock.toml vco --corner 
 CPU time
 --------
 
-The standby part took 105 s of CPU at tt in the CI run of commit f4a6e2d, when it started in standby. Entered from a running lock, the analog run took 560 s at tt (standby bench on commit e6f819b, machine shared with other runs), most of it in the 7.5 ns before the entry, where the oscillators set steps of about 6 ps. A transistor run of the whole gate netlist had not finished three cycles after 14 minutes of CPU, when the bench reached its former 25-minute time-out. The logic's part as it stands (synthesis, Icarus and the moving cone's five cycles) took 30 s of CPU at tt, and the whole bench 511 s with the analog run at 480 s (``signoff sim signoff/vielock.toml standby --corner tt -j 1`` on commit 77999ba, machine shared with other runs). Synthesis and Icarus alone take about 5 s. The wake with the full wait took 4807 s of CPU at tt (``make wake``), about 40 s a simulated nanosecond on a machine shared with a sign-off run, against 17 to 25 s measured for the loop on an idle one.
+The standby bench took 314 s of CPU at tt, 299 s in the analog run and 15 s in the logic (commit afb5168's tree, on a machine shared with other runs), most of it in the 7.5 ns before the entry, where the oscillators set steps of a few ps. The front-end wake bench took 1769 s at tt, 1639 s of it in the wake's 130 ns. The whole core's wake with the full wait (``make wake``) took 4807 s of CPU at tt on commit f69a1a4, about 40 s a simulated nanosecond on a machine shared with a sign-off run. The two wake benches stay outside CI for their cost.
