@@ -128,6 +128,36 @@ The logic wakes by its own sequence (Sequencer and calibration, Wake). The tails
 
 relock_us is the time from the fall of the standby input until the feedback lateness stays within 20 ps of its settled value, so it includes the input synchroniser, the eight-cycle wait and the count. The settled value is the mean of the last 20 reference cycles of the 4 µs after the release, and the bench fails when it moves by more than 1 ps against the 20 cycles before. A wake also fails when the loop is not locked as its standby starts, when the band after the wake differs from the one before, or when the logic does not report lock again. The worst of the eight wakes is printed, and for each the droop of vctrl from the pump's disable to its enable (relock_0_droop_mv), the pump's enable after the release, the first compared error, the time of the lock flag, and the settled error and its drift.
 
+With the present circuits (the VCO's base dividers switched by their headers, R1 at 6.1 kΩ) the model bench at 125 °C reads, worst of the eight wakes and with the wake run to 4 ns past the release (``signoff sim signoff/vielock.toml model --corner X -j 1`` on commit 81874f0 at tt, 55ae55e at slow and e29fdfd at fast, schematic blocks and extracted ILFD):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - VCO offset at the release, fitted (%)
+     - −0.039
+     - −0.029
+     - −0.035
+   * - fit: final offset (%), τ (ns), rms (%)
+     - −0.034, 17.8, 0.013
+     - +0.005, 29.7, 0.020
+     - −0.033, 13.5, 0.009
+   * - relock, worst of eight restart phases (µs)
+     - 0.858
+     - 0.783
+     - 0.872
+   * - relock, best of eight (µs)
+     - 0.277
+     - 0.349
+     - 0.253
+   * - CPU of the 125 °C run (s)
+     - 599
+     - 646
+     - 654
+
 The figures below are those of an earlier form of the relock, on commit e937abd (``signoff sim signoff/vielock.toml model --corner CORNER --at temp=125 -j 1``, blocks on their schematics and the ILFD extracted), with three wakes after three cold starts, the pump and dividers enabled together eight cycles after the tails and no VCO offset at the wake. The datasheet gives the figures of the present form from the CI run.
 
 .. list-table::
