@@ -144,23 +144,25 @@ The earlier form of the standby bench read 2.364 mW at tt, with the pump's legs,
 Front-end wake
 ~~~~~~~~~~~~~~
 
-The wake bench at tt meets every row (``signoff sim benches/wake.toml wake --corner tt -j 1`` on commit 67e0a90, schematic with the extracted ILFD, 1769 s of CPU, of which 1639 s in the wake run):
+The wake bench meets every row at tt, misses the feedback count at slow and the VCO's offset at fast (``signoff sim benches/wake.toml wake --corner X -j 1``, schematic with the extracted ILFD, on commit 67e0a90 at tt and e29fdfd at slow and fast; 1769, 2284 and 2558 s of CPU):
 
-=================================================== ==================
-figure                                              tt
-=================================================== ==================
-VCO before standby                                  15.1121 GHz, stepping 0.47 MHz a ns
-VCO at the release                                  15.1197 GHz, +0.039 MHz a ns
-wake_vco_offset_pct (at most 0.1)                   0.050
-wake_ilfd_ratio (2.99 to 3.01)                      3.00002
-feedback cycles in the two clk_ref8 cycles          8 and 8
-wake_ready_ns (at most 75)                          33.0 (VCO 33.0, ILFD 6.1)
-vco_en and div_en at mid-rail after their edges     0.19 and 0.15 ns
-swings at the release: VCO, ILFD, buffer            0.362, 0.307, 0.405 V
-held nodes' move over 100 µs of standby             ibf 0.63 mV, vtune 0.38 mV, vcomp 0.00 mV, vmid −0.19 mV, vb1 2.75 mV, vb2 9.02 mV, vbp 1.54 mV
-=================================================== ==================
+=================================================== ==================== ==================== ====================
+figure                                              tt                   slow                 fast
+=================================================== ==================== ==================== ====================
+VCO before standby (GHz), step a ns                 15.1121, 0.47 MHz    15.0103, 0.09 MHz    15.1541, 0.78 MHz
+VCO at the release (GHz), slope a ns                15.1197, +0.04 MHz   15.0146, +0.13 MHz   15.1851, −0.13 MHz
+wake_vco_offset_pct (at most 0.1)                   0.050                0.029                **0.204** (no row)
+wake_ilfd_ratio (2.99 to 3.01)                      3.00002              3.00005              2.99993
+feedback cycles in the two clk_ref8 cycles          8 and 8              **7** and 8          8 and 8
+wake_ready_ns (at most 75): VCO, ILFD               33.0: 33.0, 6.1      56.0: 56.0, 8.5      none: VCO not ready
+vco_en and div_en at mid-rail after their edges     0.19 and 0.15 ns     0.26 and 0.21 ns     0.14 and 0.11 ns
+swings at the release: VCO, ILFD, buffer (V)        0.362, 0.307, 0.405  0.309, 0.302, 0.350  0.462, 0.301, 0.461
+move over 100 µs: ibf, vtune, vcomp, vmid (mV)      0.63, 0.38, 0.00,    0.76, 0.22, 0.09,    −0.33, 0.92, 0.37,
+                                                    −0.19                −0.27                0.02
+move over 100 µs: vb1, vb2, vbp (mV)                2.75, 9.02, 1.54     7.10, 9.58, 2.10     −11.79, 5.32, 0.43
+=================================================== ==================== ==================== ====================
 
-The ILFD divides by three 6.1 ns after the tails' edge, since its bias loops stay on, and the VCO is within 0.1% of its frequency before standby 33 ns after it, against the logic's wait of 102.4 ns. vb2 moves most in standby, 9.0 mV over 100 µs from about 0.49 µA of leakage into it, which the wake run starts from.
+The ILFD divides by three within 9 ns of the tails' edge at every corner, since its bias loops stay on. At tt and slow the VCO is within 0.1% of its frequency before standby 33 and 56 ns after the edge, against the logic's wait of 102.4 ns. At slow the first window counts seven feedback cycles: the TSPC stage's output is parked high, so its first rising edge comes 1.73 ns after the release, after the first period, which the logic's count of 7 to 9 accepts but the row does not. At fast the VCO settles 0.204% above its frequency before standby and stays there from 50 ns on, with ibf 1.8 mV and vb1 8.5 mV below their running levels 120 ns into the wake, while the running run before standby had not yet settled (it still fell 0.78 MHz a ns, above the bench's 0.5). Both misses are in the pending list and in the failure notes.
 
 VCO and buffer in standby
 -------------------------
