@@ -398,7 +398,9 @@ def wake_run(folder, levels, schedule, clock, vctrl, vdd):
     tails = expected["vco_en"]
     if "cp_en" not in expected:
         raise BenchError("the logic's wake never enables the pump")
-    stop = expected["cp_en"] + (AFTER_PUMP + 0.5) / loop.F_REF
+    # The correction is judged on CORRECTION_CYCLES errors after the first, so
+    # the run takes one reference cycle more than AFTER_PUMP.
+    stop = expected["cp_en"] + (AFTER_PUMP + 1.5) / loop.F_REF
     vectors = ("v(xcore.xrf.vco_p) v(xcore.xrf.vco_n) v(xcore.xrf.div3_p) v(xcore.xrf.div3_n) "
                "v(t3p) v(t3n) v(clk_ref8) v(vco_en) v(ilfd_en) v(div_en) v(cp_en) v(xcore.xref.ref) "
                "v(xcore.xref.fbsq) v(vctrl) i(vvdd) i(vvdd25)")
@@ -516,8 +518,12 @@ def wake_figures(data, vdd):
     figures["wake_pump_after_release_ns"] = (pump[0] - release) * 1e9
     figures["wake_start_error_ps"] = errors[0][1] * 1e12
     figures["wake_error_last_ps"] = errors[-1][1] * 1e12
-    figures["wake_correction_right"] = edges.correction_right(errors, t, data["v(vctrl)"],
-                                                              CORRECTION_CYCLES)
+    try:
+        figures["wake_correction_right"] = edges.correction_right(errors, t, data["v(vctrl)"],
+                                                                  CORRECTION_CYCLES)
+    except ValueError as error:
+        problems.append(f"pump's corrections: {error}")
+        return figures, problems
     figures["wake_vctrl_step_mv"] = float(
         (np.interp(errors[CORRECTION_CYCLES][0], t, data["v(vctrl)"])
          - np.interp(pump[0], t, data["v(vctrl)"])) * 1e3)

@@ -164,6 +164,28 @@ move over 100 µs: vb1, vb2, vbp (mV)                2.75, 9.02, 1.54     7.10, 
 
 The ILFD divides by three within 9 ns of the tails' edge at every corner, since its bias loops stay on. At tt and slow the VCO is within 0.1% of its frequency before standby 33 and 56 ns after the edge, against the logic's wait of 102.4 ns. At slow the first window counts seven feedback cycles: the TSPC stage's output is parked high, so its first rising edge comes 1.73 ns after the release, after the first period, which the logic's count of 7 to 9 accepts but the row does not. At fast the VCO settles 0.204% above its frequency before standby and stays there from 50 ns on, with ibf 1.8 mV and vb1 8.5 mV below their running levels 120 ns into the wake, while the running run before standby had not yet settled (it still fell 0.78 MHz a ns, above the bench's 0.5). Both misses are in the pending list and in the failure notes.
 
+Whole-core wake
+~~~~~~~~~~~~~~~
+
+``make wake`` on commit afb5168 (``signoff sim benches/wake.toml wake_core --corner tt -j 1``, schematic with the extracted ILFD, about two hours of CPU on a shared machine) ran the whole core through standby and the logic's full wait to 20.5 reference cycles after cp_en. Its figures, the last taken from the saved record over 19 cycles because the run ended one cycle short of the bench's 21 errors:
+
+=================================================== ==================
+figure                                              tt
+=================================================== ==================
+vco_en and div_en at mid-rail after their edges     0.35 and 0.23 ns
+VCO, ILFD and buffer swings settled (5%)            5.8, 23.7 and 42.3 ns
+VCO within 1 MHz a window                           94.5 ns
+ILFD dividing by three                              6.3 ns (ratio 2.999996)
+wake_ready (at most 102.4 ns)                       94.5 ns
+feedback periods after the release                  23.98 to 24.00 VCO periods, 8 a clk_ref8 cycle
+first feedback edge after the release               1.35 ns
+pump enabled after the release                      192.1 ns
+phase error at the pump's enable, 19 cycles later   −721 ps, −727 ps
+vctrl over those 19 cycles                          −372 mV
+=================================================== ==================
+
+The dividers count right from the release. The correction is not shown: the run holds vctrl at 0.58 V, which in the preset band puts the VCO 0.79% above 15 GHz, so the pump first slows the VCO while the phase error stays where it started (Design failures, Standby).
+
 VCO and buffer in standby
 -------------------------
 
