@@ -219,4 +219,4 @@ The vco bench at tt on e75e9e8 (``signoff sim signoff/vielock.toml vco --corner 
 CPU time
 --------
 
-The standby bench took 314 s of CPU at tt, 299 s in the analog run and 15 s in the logic (commit afb5168's tree, on a machine shared with other runs), most of it in the 7.5 ns before the entry, where the oscillators set steps of a few ps. The front-end wake bench took 1769 s at tt, 1639 s of it in the wake's 130 ns. The whole core's wake with the full wait (``make wake``) took 4807 s of CPU at tt on commit f69a1a4, about 40 s a simulated nanosecond on a machine shared with a sign-off run. The two wake benches stay outside CI for their cost.
+The standby bench took 314 s of CPU at tt, 299 s in the analog run and 15 s in the logic (commit afb5168's tree, on a machine shared with other runs), most of it in the 7.5 ns before the entry, where the oscillators set steps of a few ps. The front-end wake bench took 1769 s at tt, 1639 s of it in the wake's 130 ns. The whole core's wake with the full wait (``make wake``) took 4807 s of CPU at tt on commit f69a1a4, about 40 s a simulated nanosecond on a machine shared with a sign-off run, and on commit afb5168 its wake transient of 335 ns ran 110 minutes on one core of a machine shared with up to eight other runs (the bench stopped before printing its CPU). The two wake benches stay outside CI for their cost.
