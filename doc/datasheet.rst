@@ -82,7 +82,7 @@ Every row of the sign-off is listed below at the three corners, with its limit. 
 
 .. RESULTS
 
-The tables below are written by doc/datasheet.py from the values of the CI run of commit f4a6e2d (.ci/run in a fresh clone).
+The tables below are written by doc/datasheet.py from the values of the CI run of commit 47dc282 (.ci/run in a fresh clone).
 
 Oscillator
 ~~~~~~~~~~
@@ -98,45 +98,45 @@ Oscillator
      - source
    * - lowest output frequency (GHz)
      - ≤ 14.7
-     - 13.81
-     - 13.32
-     - 14.35
+     - 13.88
+     - 13.35
+     - 14.42
      - vco, schematic, extracted ILFD
    * - highest output frequency (GHz)
      - ≥ 15.3
-     - 16.13
-     - 15.68
-     - 16.58
+     - 16.18
+     - 15.69
+     - 16.64
      - vco, schematic, extracted ILFD
    * - smallest band overlap (MHz)
      - ≥ 0
-     - 143.1
-     - 127.038
-     - 152.9
+     - 151.7
+     - 130.8
+     - 147.1
      - vco, schematic, extracted ILFD
    * - largest band step over the smallest, serving bands
      - ≤ 1.3
-     - 1.28
-     - 1.189
-     - 1.283
+     - 1.24
+     - 1.247
+     - **1.484**
      - vco, schematic, extracted ILFD
    * - KVCO spread over the lock window (%)
      - ≤ 12
-     - **13.41**
-     - **19.95**
-     - 8.636
+     - 9.859
+     - **21.34**
+     - 9.173
      - vco, schematic, extracted ILFD
    * - peak Vce (V)
      - ≤ 1.6
-     - 1.52
-     - 1.499
-     - 1.547
+     - 1.523
+     - 1.506
+     - 1.549
      - vco, schematic, extracted ILFD
    * - lv device stress (V)
      - ≤ 1.32
-     - 1.28
+     - 1.294
      - 1.268
-     - **1.342**
+     - **1.354**
      - vco, schematic, extracted ILFD
    * - control-port pole (MHz)
      - ≥ 40
@@ -146,21 +146,21 @@ Oscillator
      - vco, schematic, extracted ILFD
    * - lock vctrl, band of −40 °C at 125 °C (V)
      - 0.33 to 0.87
-     - 0.4322 to 0.7299
-     - 0.4485 to 0.7355
-     - 0.4228 to 0.697
+     - 0.4796 to 0.7629
+     - 0.5119 to 0.8348
+     - 0.4223 to 0.7244
      - vco, schematic, extracted ILFD
    * - lock vctrl, band of 125 °C at −40 °C (V)
      - 0.33 to 0.87
-     - 0.5041 to 0.7816
-     - 0.5052 to 0.7266
-     - 0.5158 to 0.8293
+     - 0.5155 to 0.7197
+     - 0.4538 to 0.6895
+     - 0.5061 to 0.8121
      - vco, schematic, extracted ILFD
    * - buffer swing at the far end of the tree (V)
      - ≥ 0.3
-     - 0.3888
-     - 0.3382
-     - 0.4328
+     - 0.3914
+     - 0.3418
+     - 0.4416
      - vco, schematic, extracted ILFD
 
 ILFD and dividers
@@ -177,15 +177,15 @@ ILFD and dividers
      - source
    * - ILFD lock, lowest input (GHz)
      - ≤ 14.5
-     - 13.72
-     - 14.36
-     - 13.72
+     - 13.73
+     - 14.35
+     - 13.73
      - ilfd, schematic, extracted ILFD
    * - ILFD lock, highest input (GHz)
      - ≥ 15.5
-     - 16.16
-     - 15.71
-     - 16.25
+     - 16.17
+     - 15.7
+     - 16.26
      - ilfd, schematic, extracted ILFD
    * - drawn ILFD alone, lowest input (GHz)
      - ≤ 14.5
@@ -196,30 +196,30 @@ ILFD and dividers
    * - drawn ILFD alone, highest input (GHz)
      - ≥ 15.5
      -
-     - 15.69
+     - 15.68
      -
      - ilfd, extracted ILFD alone
    * - ILFD trim code reached
      - ≤ 4
-     - 1
+     - 0
      - 2
      - 0
      - ilfd, schematic, extracted ILFD
    * - ILFD bank step (%)
      - ≤ 1
-     - 0.6091
-     - 0.6812
-     - 0.5244
+     - 0.6134
+     - 0.6766
+     - 0.521
      - ilfd, schematic, extracted ILFD
    * - ILFD power (mW)
      - ≤ 6
-     - 5.173
-     - 4.445
-     - 5.688
+     - 4.786
+     - 4.452
+     - 5.708
      - ilfd, schematic, extracted ILFD
    * - M4 source-drain headroom (V)
      - ≥ 0.15
-     - 0.4349
+     - 0.4447
      - 0.322
      - 0.5041
      - ilfd, schematic, extracted ILFD
@@ -232,8 +232,8 @@ ILFD and dividers
    * - calibrated cold, swing hot (V)
      - ≥ 0.15
      -
-     - 0.2801
-     - 0.3217
+     - 0.2784
+     - 0.3207
      - ilfd, schematic, extracted ILFD
    * - calibrated hot, locks cold
      - 1
@@ -244,20 +244,20 @@ ILFD and dividers
    * - calibrated hot, swing cold (V)
      - ≥ 0.15
      -
-     - 0.3469
-     - 0.3049
+     - 0.3464
+     - 0.3046
      - ilfd, schematic, extracted ILFD
    * - injection phase spread at 15.1 GHz (deg)
      - ≤ 30
-     - **87.3**
-     - **81.2**
-     - **85.07**
+     - **87.59**
+     - **80.12**
+     - **85.79**
      - inject, schematic, extracted ILFD
    * - peak detector trip (mV zero-peak)
      - 225 to 275
-     - 252.7
-     - 269.9
-     - 241.8
+     - 248.047
+     - 265.2
+     - 236.3
      - peakdet, schematic
    * - peak detector trip, slow at −40 °C (mV)
      - 225 to 275
@@ -269,7 +269,7 @@ ILFD and dividers
      - 225 to 275
      -
      -
-     - 249.6
+     - 243.4
      - peakdet, schematic
    * - divider ratio, ILFD output to feedback
      - 8
@@ -366,19 +366,19 @@ PFD, pump, filter and bias
      - ≤ 10
      - 0.01916
      - 2.128
-     - 0.04673
+     - 0.04672
      - cp, schematic
    * - preset settling to 5 mV (µs)
      - ≤ 1
-     - 0.4224
-     - 0.7041
-     - 0.2379
+     - 0.427
+     - 0.7116
+     - 0.2397
      - cp, schematic
    * - net pump charge a cycle at zero offset (fC)
      - ≤ 1.5
-     - 0.5109
-     - 0.8612
-     - 0.5972
+     - 0.6655
+     - 1.165
+     - 1.149
      - pfdcp, schematic
    * - pump charge has the offset's sign
      - 1
@@ -394,21 +394,21 @@ PFD, pump, filter and bias
      - pfdcp_period, schematic
    * - static phase error (ps)
      - ≤ 30
-     - 1.747 to 19.88
-     - 5.267 to 26.62
-     - 1.959 to 12.4
+     - 4.483 to 17.79
+     - 6.629 to 20.62
+     - 5.045 to 15.95
      - pfdcp, schematic
    * - reference spur (dBc)
      - ≤ -42
-     - -73.47
-     - -71.25
-     - -72.09
+     - -72.59
+     - -71.72
+     - -71.29
      - pfdcp, schematic
    * - reference spur, stretch (dBc)
      - ≤ -45 (stretch)
-     - -73.47
-     - -71.25
-     - -72.09
+     - -72.59
+     - -71.72
+     - -71.29
      - pfdcp, schematic
 
 Loop
@@ -431,39 +431,39 @@ Loop
      - model, behavioural loop from schematic blocks and the extracted ILFD
    * - bandwidth (MHz)
      - 3 to 5
-     - 3.244 to 4.628
-     - 3.015 to 4.4
-     - 3.167 to 4.365
+     - 3.515 to 4.577
+     - 3.077 to 4.644
+     - 3.379 to 4.65
      - model, behavioural loop from schematic blocks and the extracted ILFD
    * - phase margin (deg)
      - ≥ 55
-     - 64.07 to 68.2
-     - 64.26 to 69
-     - 66.62 to 68.96
+     - 63.07 to 66.82
+     - 61.02 to 67.47
+     - 63.13 to 66.94
      - model, behavioural loop from schematic blocks and the extracted ILFD
    * - random jitter, 10 kHz to 40 MHz (ps rms, estimate)
      - ≤ 1.3
-     - 0.556
+     - 0.2552
      -
      -
      - model, behavioural loop from schematic blocks and the extracted ILFD
    * - random jitter, stretch (ps rms, estimate)
      - ≤ 1 (stretch)
-     - 0.556
+     - 0.2552
      -
      -
      - model, behavioural loop from schematic blocks and the extracted ILFD
    * - cold start (µs)
      - ≤ 30
-     - 23.15
-     - 23.3
-     - 22.8
+     - 22.82
+     - 23.44
+     - 22.84
      - model, behavioural loop from schematic blocks and the extracted ILFD
    * - relock after standby, at 125 °C (µs)
      - ≤ 2
-     - 1.2
-     - 0.8162
-     - 1.064
+     - 0.8578
+     - 0.781
+     - 0.8722
      - model, behavioural loop from schematic blocks and the extracted ILFD
    * - loop start error (ps)
      - ≥ 100
@@ -473,27 +473,27 @@ Loop
      - loop, schematic, extracted ILFD
    * - largest error over the last 10 cycles (ps)
      - ≤ 30
-     - 19.56
-     - 23.42
-     - 22.36
+     - 10.35
+     - 15.35
+     - 12.79
      - loop, schematic, extracted ILFD
    * - peak-to-peak error over the last 10 cycles (ps)
      - ≤ 2
-     - 0.575
-     - 0.706
-     - 0.83
+     - 0.352
+     - 0.154
+     - 0.663
      - loop, schematic, extracted ILFD
    * - drift of the error over ten cycles (ps)
      - ≤ 0.1
-     - **0.641**
-     - **5.036**
-     - **0.816**
+     - **0.453**
+     - **1.793**
+     - **0.795**
      - loop, schematic, extracted ILFD
    * - VCO cycles per feedback cycle
      - 23.95 to 24.05
-     - 24.0022
-     - 23.9999
-     - 24.0008
+     - 24.0019
+     - 24.0005
+     - 24.0013
      - loop, schematic, extracted ILFD
    * - correction of the right sign
      - 1
@@ -503,9 +503,9 @@ Loop
      - loop, schematic, extracted ILFD
    * - model against the transistors (%)
      - ≤ 20
-     - **23.2**
-     - **90.4**
-     - **24.8**
+     - **33.5**
+     - **109.7**
+     - **42.8**
      - loop, schematic, extracted ILFD
 
 Power
@@ -522,13 +522,13 @@ Power
      - source
    * - locked power, both supplies (mW)
      - ≤ 60
-     - 48.33
+     - 48.24
      -
      -
      - loop, schematic, extracted ILFD
    * - standby power, both supplies (mW)
      - ≤ 2
-     - **2.364**
+     - 1.323
      -
      -
      - standby, schematic, extracted ILFD
@@ -536,7 +536,7 @@ Power
      - ≤ 10
      - 3.359
      - 2.769
-     - 4.429
+     - 4.427
      - model, behavioural loop from schematic blocks and the extracted ILFD
 
 Logic
@@ -565,25 +565,25 @@ Logic
      - logic, RTL in Icarus
    * - worst setup slack, slow (ns)
      - ≥ 0
-     - 2.019
+     - 1.242
      -
      -
      - flow, routed layout
    * - worst hold slack, slow (ns)
      - ≥ 0
-     - 0.2659
+     - 0.1955
      -
      -
      - flow, routed layout
    * - worst setup slack, fast (ns)
      - ≥ 0
-     - 3.817
+     - 3.502
      -
      -
      - flow, routed layout
    * - worst hold slack, fast (ns)
      - ≥ 0
-     - 0.1114
+     - 0.0658
      -
      -
      - flow, routed layout

@@ -24,41 +24,41 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the IP's ports, reg
 
 <!-- RESULTS -->
 
-The table below is written by doc/datasheet.py from the values of the CI run of commit f4a6e2d (.ci/run in a fresh clone).
+The table below is written by doc/datasheet.py from the values of the CI run of commit 47dc282 (.ci/run in a fresh clone).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lowest output frequency (GHz) | ≤ 14.7 | 13.81 | 13.32 | 14.35 | vco, schematic, extracted ILFD |
-| highest output frequency (GHz) | ≥ 15.3 | 16.13 | 15.68 | 16.58 | vco, schematic, extracted ILFD |
-| smallest band overlap (MHz) | ≥ 0 | 143.1 | 127.038 | 152.9 | vco, schematic, extracted ILFD |
-| ILFD lock, lowest input (GHz) | ≤ 14.5 | 13.72 | 14.36 | 13.72 | ilfd, schematic, extracted ILFD |
-| ILFD lock, highest input (GHz) | ≥ 15.5 | 16.16 | 15.71 | 16.25 | ilfd, schematic, extracted ILFD |
+| lowest output frequency (GHz) | ≤ 14.7 | 13.88 | 13.35 | 14.42 | vco, schematic, extracted ILFD |
+| highest output frequency (GHz) | ≥ 15.3 | 16.18 | 15.69 | 16.64 | vco, schematic, extracted ILFD |
+| smallest band overlap (MHz) | ≥ 0 | 151.7 | 130.8 | 147.1 | vco, schematic, extracted ILFD |
+| ILFD lock, lowest input (GHz) | ≤ 14.5 | 13.73 | 14.35 | 13.73 | ilfd, schematic, extracted ILFD |
+| ILFD lock, highest input (GHz) | ≥ 15.5 | 16.17 | 15.7 | 16.26 | ilfd, schematic, extracted ILFD |
 | drawn ILFD alone, lowest input (GHz) | ≤ 14.5 |  | 14.46 |  | ilfd, extracted ILFD alone |
-| drawn ILFD alone, highest input (GHz) | ≥ 15.5 |  | 15.69 |  | ilfd, extracted ILFD alone |
-| injection phase spread at 15.1 GHz (deg) | ≤ 30 | **87.3** | **81.2** | **85.07** | inject, schematic, extracted ILFD |
-| static phase error (ps) | ≤ 30 | 1.747 to 19.88 | 5.267 to 26.62 | 1.959 to 12.4 | pfdcp, schematic |
-| reference spur (dBc) | ≤ -42 | -73.47 | -71.25 | -72.09 | pfdcp, schematic |
-| reference spur, stretch (dBc) | ≤ -45 (stretch) | -73.47 | -71.25 | -72.09 | pfdcp, schematic |
-| bandwidth (MHz) | 3 to 5 | 3.244 to 4.628 | 3.015 to 4.4 | 3.167 to 4.365 | model, behavioural loop from schematic blocks and the extracted ILFD |
-| phase margin (deg) | ≥ 55 | 64.07 to 68.2 | 64.26 to 69 | 66.62 to 68.96 | model, behavioural loop from schematic blocks and the extracted ILFD |
-| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 | 0.556 |  |  | model, behavioural loop from schematic blocks and the extracted ILFD |
-| random jitter, stretch (ps rms, estimate) | ≤ 1 (stretch) | 0.556 |  |  | model, behavioural loop from schematic blocks and the extracted ILFD |
-| cold start (µs) | ≤ 30 | 23.15 | 23.3 | 22.8 | model, behavioural loop from schematic blocks and the extracted ILFD |
-| relock after standby, at 125 °C (µs) | ≤ 2 | 1.2 | 0.8162 | 1.064 | model, behavioural loop from schematic blocks and the extracted ILFD |
+| drawn ILFD alone, highest input (GHz) | ≥ 15.5 |  | 15.68 |  | ilfd, extracted ILFD alone |
+| injection phase spread at 15.1 GHz (deg) | ≤ 30 | **87.59** | **80.12** | **85.79** | inject, schematic, extracted ILFD |
+| static phase error (ps) | ≤ 30 | 4.483 to 17.79 | 6.629 to 20.62 | 5.045 to 15.95 | pfdcp, schematic |
+| reference spur (dBc) | ≤ -42 | -72.59 | -71.72 | -71.29 | pfdcp, schematic |
+| reference spur, stretch (dBc) | ≤ -45 (stretch) | -72.59 | -71.72 | -71.29 | pfdcp, schematic |
+| bandwidth (MHz) | 3 to 5 | 3.515 to 4.577 | 3.077 to 4.644 | 3.379 to 4.65 | model, behavioural loop from schematic blocks and the extracted ILFD |
+| phase margin (deg) | ≥ 55 | 63.07 to 66.82 | 61.02 to 67.47 | 63.13 to 66.94 | model, behavioural loop from schematic blocks and the extracted ILFD |
+| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 | 0.2552 |  |  | model, behavioural loop from schematic blocks and the extracted ILFD |
+| random jitter, stretch (ps rms, estimate) | ≤ 1 (stretch) | 0.2552 |  |  | model, behavioural loop from schematic blocks and the extracted ILFD |
+| cold start (µs) | ≤ 30 | 22.82 | 23.44 | 22.84 | model, behavioural loop from schematic blocks and the extracted ILFD |
+| relock after standby, at 125 °C (µs) | ≤ 2 | 0.8578 | 0.781 | 0.8722 | model, behavioural loop from schematic blocks and the extracted ILFD |
 | loop start error (ps) | ≥ 100 | 234.9 | 267.5 | 212.3 | loop, schematic, extracted ILFD |
-| largest error over the last 10 cycles (ps) | ≤ 30 | 19.56 | 23.42 | 22.36 | loop, schematic, extracted ILFD |
-| peak-to-peak error over the last 10 cycles (ps) | ≤ 2 | 0.575 | 0.706 | 0.83 | loop, schematic, extracted ILFD |
-| VCO cycles per feedback cycle | 23.95 to 24.05 | 24.0022 | 23.9999 | 24.0008 | loop, schematic, extracted ILFD |
+| largest error over the last 10 cycles (ps) | ≤ 30 | 10.35 | 15.35 | 12.79 | loop, schematic, extracted ILFD |
+| peak-to-peak error over the last 10 cycles (ps) | ≤ 2 | 0.352 | 0.154 | 0.663 | loop, schematic, extracted ILFD |
+| VCO cycles per feedback cycle | 23.95 to 24.05 | 24.0019 | 24.0005 | 24.0013 | loop, schematic, extracted ILFD |
 | correction of the right sign | 1 | 1 | 1 | 1 | loop, schematic, extracted ILFD |
-| model against the transistors (%) | ≤ 20 | **23.2** | **90.4** | **24.8** | loop, schematic, extracted ILFD |
-| locked power, both supplies (mW) | ≤ 60 | 48.33 |  |  | loop, schematic, extracted ILFD |
-| standby power, both supplies (mW) | ≤ 2 | **2.364** |  |  | standby, schematic, extracted ILFD |
+| model against the transistors (%) | ≤ 20 | **33.5** | **109.7** | **42.8** | loop, schematic, extracted ILFD |
+| locked power, both supplies (mW) | ≤ 60 | 48.24 |  |  | loop, schematic, extracted ILFD |
+| standby power, both supplies (mW) | ≤ 2 | 1.323 |  |  | standby, schematic, extracted ILFD |
 | logic bench failures | 0 | 0 |  |  | logic, RTL in Icarus |
 | unknown outputs after reset | 0 | 0 |  |  | logic, RTL in Icarus |
-| worst setup slack, slow (ns) | ≥ 0 | 2.019 |  |  | flow, routed layout |
-| worst hold slack, slow (ns) | ≥ 0 | 0.2659 |  |  | flow, routed layout |
-| worst setup slack, fast (ns) | ≥ 0 | 3.817 |  |  | flow, routed layout |
-| worst hold slack, fast (ns) | ≥ 0 | 0.1114 |  |  | flow, routed layout |
+| worst setup slack, slow (ns) | ≥ 0 | 1.242 |  |  | flow, routed layout |
+| worst hold slack, slow (ns) | ≥ 0 | 0.1955 |  |  | flow, routed layout |
+| worst setup slack, fast (ns) | ≥ 0 | 3.502 |  |  | flow, routed layout |
+| worst hold slack, fast (ns) | ≥ 0 | 0.0658 |  |  | flow, routed layout |
 | routing violations | 0 | 0 |  |  | flow, routed layout |
 
 <!-- END OF RESULTS -->
@@ -136,18 +136,18 @@ make check
 
 ## Bench times
 
-CPU seconds of one corner (tt / slow / fast) in the CI run of the results table (commit f4a6e2d), as the command benches print them (cpu_s), on a machine that also ran `make wake` on one core. The deck benches print no CPU time, so their figure is the wall time of one single-threaded ngspice run in the CI run of 5afabe4, an upper bound of its CPU; their circuits have not changed since.
+CPU seconds of one corner (tt / slow / fast) in the CI run of the results table (commit 47dc282), as the command benches print them (cpu_s). The deck benches print no CPU time, so their figure is the wall time of one single-threaded ngspice run in the CI run of 5afabe4, an upper bound of its CPU.
 
 | bench | CPU a corner (s) |
 |---|---|
-| loop | 2616 / 2653 / 3286 (fit, 20 transistor cycles and the settling run, two ngspice runs at a time, and the block runs of the model) |
-| vco | 1007 / 827 / 1018 |
-| model | 694 / 466 / 459; at 125 °C (relock) 385 at tt, 407 at fast, and at slow the whole run again, 463 |
-| ilfd | 314 / 474 / 510 |
-| inject | 363 / 341 / 318 |
-| standby | 105 at tt (standby power alone; the wake is `make wake`) |
-| flow | 672, once, on one core |
-| ilfd of signoff/ilfd.toml (drawn cell alone) | 356, at slow only |
+| loop | 1344 / 1298 / 1548 (fit, 20 transistor cycles and the settling run, two ngspice runs at a time, and the block runs of the model) |
+| vco | 571 / 477 / 578 |
+| model | 388 / 662 / 276; at 125 °C (relock, with the VCO's wake run past the release) 617 / 671 / 662 |
+| ilfd | 136 / 240 / 231 |
+| inject | 155 / 152 / 164 |
+| standby | 352 at tt (standby power alone, one transient; the wake is `make wake`) |
+| flow | 199, once, on one core |
+| ilfd of signoff/ilfd.toml (drawn cell alone) | 160, at slow only |
 | pfdcp | 70 on average, 85 at most, a run (wall), 17 runs a corner (16 mismatch samples and the nominal one) |
 | pfd | about 305 (wall) |
 | divider | about 260 (wall) |
@@ -157,4 +157,4 @@ CPU seconds of one corner (tt / slow / fast) in the CI run of the results table 
 | logic | about 20, once |
 | drawn ILFD: `make layout`, DRC, LVS and extraction | about 8, 21, 3 and 2 (wall) |
 
-The CI run of f4a6e2d took 81 minutes on 8 cores (23:35 to 00:56 UTC), with `make wake` on one more core for its first 50 minutes: 64 minutes of specification rows, of which the loop bench's three corners took the last 40, then 17 minutes of planted faults, while the drawn ILFD's configuration ran beside the rows. That is over the 60-minute budget, and its CPU, summed as above with the faults' runs, is about 450 minutes, over the 240-minute budget. The ilfd bench needs up to 510 s of CPU a corner, so its time limit is 20 minutes, to leave room on a loaded machine.
+The CI run of 47dc282 took 46 minutes on 8 cores (17:00 to 17:46 UTC, .ci/run in a fresh clone with an empty HOME, nothing else running): 35 minutes of specification rows and 11 minutes of planted faults, with the drawn ILFD's configuration beside the rows. The command benches alone printed about 181 minutes of CPU, and the deck benches and the faults' runs come on top, so CI is over the budget of 40 minutes on 8 cores and of 200 CPU-minutes in all. The ilfd bench needs up to 240 s of CPU a corner, and its time limit of 20 minutes leaves room on a loaded machine.
