@@ -18,7 +18,7 @@ logic                       synchronisers and clock gates on clk_ref8     the st
 
 On wake the logic raises the three tails on a clk_ref8 edge, which also turns on the dividers' bias and the pump's legs. Eight clk_ref8 cycles later it raises div_en on a reference edge, which releases the clock of the TSPC stage. Two one-cycle counts of the feedback prescaler follow, and the pump is enabled 23 cycles after the tails only if each count reads 7 to 9 and both 15 to 17. Otherwise the codes are marked invalid and the calibrations run at once (Sequencer and calibration, Wake).
 
-The standby bench (benches/standby.py) measures the core's power in that state at every corner, entered from a running lock, and adds the logic's own supply from its gate netlist, with the cells that still switch on the kit's transistors and the others at their Liberty leakage. The same script runs the wake of the whole core on transistors at tt with the logic's full wait (``make wake``, bench wake_core of benches/wake.toml), which takes over an hour of CPU and so stays outside CI.
+The standby bench (benches/standby.py) measures the core's power in that state, entered from a running lock (at tt in CI, where the row is judged; the bench runs at any corner), and adds the logic's own supply from its gate netlist, with the cells that still switch on the kit's transistors and the others at their Liberty leakage. The same script runs the wake of the whole core on transistors at tt with the logic's full wait (``make wake``, bench wake_core of benches/wake.toml), which takes over an hour of CPU and so stays outside CI.
 
 Bench
 -----
@@ -84,7 +84,7 @@ After the release the bench runs seven reference cycles. It counts the VCO perio
 Wake bench
 ----------
 
-The wake bench (benches/wake.py, bench wake of benches/wake.toml, ``make wake-front``) runs the front end alone at every corner. At about 30 minutes of CPU a corner it runs outside CI (Results). Its deck holds the bias block, pll_rf as spice/pll_core.sp wires it (VCO, coils, buffer, ILFD, peak detector and the divider chain down to fb), a feedback prescaler on fb, the clock-tree load of the loop bench, the corner's preset codes and vctrl held at the same lock voltages as the standby bench. clk_ref8 is an ideal 78.125 MHz source, since no PFD or pump is in the deck. The ILFD is the extracted cell, and every other block its schematic.
+The wake bench (benches/wake.py, bench wake of benches/wake.toml, ``make wake-front``) runs the front end alone at every corner. At 30 to 43 minutes of CPU a corner it runs outside CI (Results). Its deck holds the bias block, pll_rf as spice/pll_core.sp wires it (VCO, coils, buffer, ILFD, peak detector and the divider chain down to fb), a feedback prescaler on fb, the clock-tree load of the loop bench, the corner's preset codes and vctrl held at the same lock voltages as the standby bench. clk_ref8 is an ideal 78.125 MHz source, since no PFD or pump is in the deck. The ILFD is the extracted cell, and every other block its schematic.
 
 The bench makes three runs at the corner:
 
