@@ -295,38 +295,38 @@ quit
 .endc
 .end
 """
-    failures = []
     # The standby operating point found no solution from scratch at slow and
     # fast (the bias block's HBTs), so the run takes the nodesets of an
     # operating point found as the core runs find theirs; that search may
     # shunt the nodes, the transient itself never does, since 1 Gohm on every
     # node would leak 0.6 nA.
-    found = None
+    failures = []
     try:
         for text, _, _ in loop.operating_points(folder, "leakage", body[0], body[1]):
             for options in ("noopiter", "", "rshunt=1e12"):
-                (folder / "leakage.sp").write_text(text + (f"\n.options {options}\n" if options else "\n")
-                                                   + analysis)
-                (folder / "leakage.txt").unlink(missing_ok=True)
-                try:
-                    loop.ngspice(folder, "leakage")
-                    data = edges.read_wrdata(folder / "leakage.txt")
-                    if data["time"][-1] < STANDBY_TIME * (1 - 1e-6):
-                        raise ValueError(f"the standby run stopped at {data['time'][-1]:.4e} s")
-                    found = options
-                    break
-                except (loop.BenchError, ValueError) as error:
-                    failures.append(f"{options or 'plain'}: {error}")
-            if found is not None:
-                break
+                data = standby_transient(folder, text, options, analysis, failures)
+                if data is not None:
+                    return {node: {"current": float(data[f"i(vhold_meter{index})"][0]),
+                                   "drift": float(data[f"v({node})"][-1]) - running[node], "options": options}
+                            for index, node in enumerate(nodes)}
     except loop.BenchError as error:
         failures.append(str(error))
-    if found is None:
-        raise BenchError("standby leakage run failed: " + "; ".join(failures))
-    options = found
-    return {node: {"current": float(data[f"i(vhold_meter{index})"][0]),
-                   "drift": float(data[f"v({node})"][-1]) - running[node], "options": options}
-            for index, node in enumerate(nodes)}
+    raise BenchError("standby leakage run failed: " + "; ".join(failures))
+
+
+def standby_transient(folder, text, options, analysis, failures):
+    """The standby run with the given options, or None with its failure noted."""
+    (folder / "leakage.sp").write_text(text + (f"\n.options {options}\n" if options else "\n") + analysis)
+    (folder / "leakage.txt").unlink(missing_ok=True)
+    try:
+        loop.ngspice(folder, "leakage")
+        data = edges.read_wrdata(folder / "leakage.txt")
+        if data["time"][-1] < STANDBY_TIME * (1 - 1e-6):
+            raise ValueError(f"the standby run stopped at {data['time'][-1]:.4e} s")
+        return data
+    except (loop.BenchError, ValueError) as error:
+        failures.append(f"{options or 'plain'}: {error}")
+        return None
 
 
 # WAKE RUN

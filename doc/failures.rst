@@ -104,7 +104,7 @@ ILFD and peak detector
 - **Standby share about twice the plan's (open).** The cell draws 128.7 µA from vdd and 15.7 µA from vdd25 in standby at tt, 0.194 mW against the plan's 0.1 mW, and every part of it holds a bias that the wake needs (ILFD, Standby). The plan's figure would need the reference, the replica copies and the amplifier tails scaled down together, which moves the tail's mirror ratio and the replica's match, so it was not tried.
 - **Peak detector's trip moved by its standby switch.** The first switch that cuts the bias block's 50 µA in standby sat in M1's source, sized as M3 so that the copy would match. It removed the drop that M3 alone put under M2, and the copy rose, so the trip read 278.5 mV at tt (at most 275) and 287.1 mV at 125 °C and 1.14 V (peakdet bench, tt, schematic). The switch now sits between ib and the diode, and the trip reads 252.7 mV at tt.
 
-- **Peak detector starved at ss and −40 °C by its standby switch.** The switch that cuts the bias block's 50 µA in standby (M31, 2/0.13 µm) sat in series with M1's diode, between ib and the diode's drain, so its gate had only vdd less the diode's voltage, about 0.4 V at ss and −40 °C with 1.14 V. It starved the diode, the detector read high at every amplitude of the bisection, and the bench printed trip_error (``signoff sim signoff/vielock.toml peakdet --corner slow`` on commit afb5168, peakdet_trip_slow_cold). M31 now sits under M1's source, where it matches M3 under M2, so both halves of the mirror see the same drop. M2 then carries M1's current in full instead of about 0.78 of it, which raised the trip to 266 to 298 mV over the corners and temperatures of the bench, and R1 went from 33.28 to 28.95 µm, which gives 236 to 265 mV (tt 248 mV; ``signoff sim signoff/vielock.toml peakdet --corner slow,tt,fast -j 3``, schematic).
+- **Peak detector starved at ss and −40 °C by its standby switch.** The switch that cuts the bias block's 50 µA in standby (M31, 2/0.13 µm) sat in series with M1's diode, between ib and the diode's drain, so its gate had only vdd less the diode's voltage, which at ss, −40 °C and 1.14 V was too little for 50 µA (the node voltages were not saved). It starved the diode, the detector read high at every amplitude of the bisection, and the bench printed trip_error (``signoff sim signoff/vielock.toml peakdet --corner slow`` on commit afb5168, peakdet_trip_slow_cold). M31 now sits under M1's source, where it matches M3 under M2, so both halves of the mirror see the same drop. M2 then carries M1's current in full instead of about 0.78 of it, which raised the trip to 266 to 298 mV over the corners and temperatures of the bench, and R1 went from 33.28 to 28.95 µm, which gives 236 to 265 mV (tt 248 mV; ``signoff sim signoff/vielock.toml peakdet --corner slow,tt,fast -j 3``, schematic).
 
 Dividers
 --------

@@ -257,4 +257,4 @@ C {lab_pin.sym} 660 1790 0 1 {name=l149 lab=ds}
 C {lab_pin.sym} 620 1820 0 0 {name=l150 lab=en}
 C {lab_pin.sym} 660 1850 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 660 1820 0 1 {name=l152 lab=vss}
-T {cuts the bias block's 50 uA when en is low, under M1's source and matching M3 under M2, so that both see the same drop; in series with the diode's drain it had only vdd less the diode's 0.75 V on its gate and starved the diode at ss and -40 C} 680 1860 0 0 0.2 0.2 {}
+T {cuts the bias block's 50 uA when en is low, under M1's source and matching M3 under M2, so that both see the same drop; in series with the diode's drain it had only vdd less the diode's voltage on its gate and starved the diode at ss and -40 C} 680 1860 0 0 0.2 0.2 {}
