@@ -19,9 +19,21 @@ from measure import standby as measure  # noqa: E402
 
 TESTBENCH = ["tb/vielock_plant.sv", "tb/vielock_standby_tb.sv"]
 
-# Lock voltages of the loop bench's fit at the presets' bands, so that the
-# filter holds what the loop left in it.
-VCTRL_HELD = {"tt": 0.58, "slow": 0.71, "fast": 0.73}
+# The band and the lock voltage where the loop bench locks at each corner
+# (its fit on commits e29fdfd at tt and slow and c4c7e9e at fast), so that the
+# core runs, sleeps and wakes at the lock that the loop held. The presets'
+# bands are only where the loop bench's band search starts, and at tt and fast
+# 15 GHz lies in the next band up.
+LOCKED = {"tt": {"band": 6, "vctrl": 0.596},
+          "slow": {"band": 3, "vctrl": 0.684},
+          "fast": {"band": 10, "vctrl": 0.642}}
+
+
+def locked_codes(corner):
+    """Codes and held vctrl of the lock at a corner."""
+    if corner not in PRESETS or corner not in LOCKED:
+        raise BenchError(f"no preset codes or lock for corner {corner}")
+    return dict(PRESETS[corner], band=LOCKED[corner]["band"]), LOCKED[corner]["vctrl"]
 
 # STANDBY RUN
 # The core starts locked and running, and the enable flops take the standby
@@ -541,9 +553,7 @@ def main(argv=None):
         folder = Path(loop.env("SIGNOFF_DIR"))
         vdd = float(loop.env("SIGNOFF_VDD"))
         vdd25 = float(loop.env("SIGNOFF_VDD25"))
-        if corner not in PRESETS or corner not in VCTRL_HELD:
-            raise BenchError(f"no preset codes or held vctrl for corner {corner}")
-        preset = PRESETS[corner]
+        preset, vctrl = locked_codes(corner)
         folder.mkdir(parents=True, exist_ok=True)
         loop.write_spiceinit(folder)
 
@@ -558,7 +568,7 @@ def main(argv=None):
 
         # ANALOG STANDBY POWER
         before = cpu_seconds()
-        analog = standby_run(folder, locked, levels, VCTRL_HELD[corner], vdd, vdd25)
+        analog = standby_run(folder, locked, levels, vctrl, vdd, vdd25)
         currents, blocks = analog["currents"], analog["blocks"]
         analog_power = vdd * currents["vdd"] + vdd25 * currents["vdd25"]
         print(f"standby_entry_ns = {analog['entry'] * 1e9:.2f}")
@@ -606,7 +616,7 @@ def main(argv=None):
         # WAKE AT TT
         if corner == "tt" and not arguments.no_wake:
             short = measure.shorten(schedule, wait, arguments.wait)
-            wake = wake_run(folder, levels, short, analog["clock"], VCTRL_HELD[corner], vdd)
+            wake = wake_run(folder, levels, short, analog["clock"], vctrl, vdd)
             figures, problems = wake_figures(wake, vdd)
             for name, value in figures.items():
                 print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

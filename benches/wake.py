@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import loop, standby  # noqa: E402
-from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
+from benches.presets import ILFD_COIL_L  # noqa: E402
 from measure import edges, oscillator, tuning  # noqa: E402
 from measure import standby as cycles  # noqa: E402
 from measure import wake as measure  # noqa: E402
@@ -431,14 +431,15 @@ def wake_figures(data, tails, release_edge, before, vdd):
 
 
 # WHOLE BENCH
-def run(folder, corner, vctrl, say=print):
-    """Every run of the bench at one corner: its figures, what could not be
-    measured, and the held nodes that the cells lack."""
+def run(folder, corner, say=print):
+    """Every run of the bench at one corner, at the loop's lock: its figures,
+    what could not be measured, and the held nodes that the cells lack."""
     vdd = float(loop.env("SIGNOFF_VDD"))
     vdd25 = float(loop.env("SIGNOFF_VDD25"))
-    if corner not in PRESETS:
-        raise BenchError(f"no preset codes for corner {corner}")
-    preset = PRESETS[corner]
+    try:
+        preset, vctrl = standby.locked_codes(corner)
+    except standby.BenchError as error:
+        raise BenchError(str(error)) from None
     folder.mkdir(parents=True, exist_ok=True)
     loop.write_spiceinit(folder)
     held, missing = held_nodes(loop.env("SIGNOFF_NETLIST"))
@@ -485,9 +486,7 @@ def main(argv=None):
     sys.stdout.reconfigure(line_buffering=True)
     try:
         corner = loop.env("SIGNOFF_CORNER")
-        if corner not in standby.VCTRL_HELD:
-            raise BenchError(f"no held vctrl for corner {corner}")
-        figures, problems, missing = run(Path(loop.env("SIGNOFF_DIR")), corner, standby.VCTRL_HELD[corner])
+        figures, problems, missing = run(Path(loop.env("SIGNOFF_DIR")), corner)
     except (loop.BenchError, ValueError) as error:
         print(f"wake: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.0f}")
