@@ -12,7 +12,8 @@ C {opin.sym} -400 -40 0 0 {name=p5 lab=q2}
 C {iopin.sym} -400 0 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p7 lab=vss}
 T {Junction areas are left at 0, so the PDK model computes them from w and ng.} -400 -260 0 0 0.25 0.25 {}
-T {en is latched while in is low and ANDed with in by the clock gate of x1, so a stop or a restart never cuts a pulse.} -400 -290 0 0 0.25 0.25 {}
+T {en is latched while in is low and ANDed with in by the clock gate in front of x1, so a stop or a restart never cuts a pulse.} -400 -290 0 0 0.25 0.25 {}
+T {x1 runs with its own en high, because that en parks its output low, which would move the count at a stop.} -400 -350 0 0 0.25 0.25 {}
 T {x2 and x3 are clocked by the qb of the stage before, so q2 q1 q0 counts up.} -400 -320 0 0 0.25 0.25 {}
 T {ENABLE LATCH} -120 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -89,13 +90,13 @@ C {lab_pin.sym} 980 400 0 1 {name=l48 lab=vss}
 T {feedback clocked inverter, weaker than the input side} 1000 340 0 0 0.2 0.2 {}
 T {DIVIDERS} -120 560 0 0 0.3 0.3 {}
 C {xschem/tspc_div2.sym} 0 600 0 0 {name=x1}
-C {lab_pin.sym} -80 590 0 0 {name=l49 lab=in}
-C {lab_pin.sym} -80 610 0 0 {name=l50 lab=enl}
+C {lab_pin.sym} -80 590 0 0 {name=l49 lab=gck}
+C {lab_pin.sym} -80 610 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 80 590 0 1 {name=l51 lab=q0}
 C {lab_pin.sym} 80 610 0 1 {name=l52 lab=qb0}
 C {lab_pin.sym} -20 550 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 20 650 0 1 {name=l54 lab=vss}
-T {divide by 2, gated by enl} -40 520 0 0 0.2 0.2 {}
+T {divide by 2, on the gated clock} -40 520 0 0 0.2 0.2 {}
 C {xschem/tspc_div2.sym} 320 600 0 0 {name=x2}
 C {lab_pin.sym} 240 590 0 0 {name=l55 lab=qb0}
 C {lab_pin.sym} 240 610 0 0 {name=l56 lab=vdd}
@@ -112,3 +113,40 @@ C {lab_pin.sym} 720 610 0 1 {name=l64 lab=qb2}
 C {lab_pin.sym} 620 550 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 660 650 0 1 {name=l66 lab=vss}
 T {divide by 8} 600 520 0 0 0.2 0.2 {}
+T {CLOCK GATE} -120 760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 830 0 1 {name=l97 lab=gckb}
+C {lab_pin.sym} -20 800 0 0 {name=l98 lab=in}
+C {lab_pin.sym} 20 770 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 20 800 0 1 {name=l100 lab=vdd}
+T {clock NAND, as the TSPC stage's own} 40 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 800 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 830 0 1 {name=l101 lab=gckb}
+C {lab_pin.sym} 300 800 0 0 {name=l102 lab=enl}
+C {lab_pin.sym} 340 770 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 340 800 0 1 {name=l104 lab=vdd}
+T {clock NAND, as the TSPC stage's own} 360 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 800 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 830 0 1 {name=l105 lab=g1}
+C {lab_pin.sym} 620 800 0 0 {name=l106 lab=enl}
+C {lab_pin.sym} 660 770 0 1 {name=l107 lab=gckb}
+C {lab_pin.sym} 660 800 0 1 {name=l108 lab=vss}
+T {clock NAND, stacked pair, enl on top so that the stack node sits at vss through a stop; with in on top the slow divider transient stopped at the restart} 680 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 830 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 940 800 0 0 {name=l110 lab=in}
+C {lab_pin.sym} 980 770 0 1 {name=l111 lab=g1}
+C {lab_pin.sym} 980 800 0 1 {name=l112 lab=vss}
+T {clock NAND, stacked pair, in at the foot} 1000 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 800 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 830 0 1 {name=l113 lab=gck}
+C {lab_pin.sym} 1260 800 0 0 {name=l114 lab=gckb}
+C {lab_pin.sym} 1300 770 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 1300 800 0 1 {name=l116 lab=vdd}
+T {drives only x1's clock input} 1320 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 830 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 1580 800 0 0 {name=l118 lab=gckb}
+C {lab_pin.sym} 1620 770 0 1 {name=l119 lab=gck}
+C {lab_pin.sym} 1620 800 0 1 {name=l120 lab=vss}
+T {drives only x1's clock input} 1640 740 0 0 0.2 0.2 {}
