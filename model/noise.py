@@ -1005,12 +1005,12 @@ cw_ref ref 0 4f
 
     # TSPC clock stages, which also load the level converter below
     clock_stages, outer = stage_copy("tspc_div2", ["ckb", "ck"])
-    if outer != ["clk", "vdd", "vss", "ckb", "ck", "enl"]:
+    if outer != ["clk", "en", "vdd", "vss", "ckb", "ck"]:
         raise NoiseError(f"tspc_div2 clock stages have ports {outer}")
     body = header("vielock TSPC clock stages at their threshold") + clock_stages
     body += """vin clk 0 dc __BIAS__ ac 1
 ven div_en 0 {vdd}
-xtspc clk vdd 0 ckb ck div_en tspc_div2_stages
+xtspc clk div_en vdd 0 ckb ck tspc_div2_stages
 """
     stages = stage_list("xtspc", "tspc_div2", (("ckb", "ckb"), ("ck", "ck")))
     tspc = static_stage_noise(folder, "tspc", body, "vin", "ck", stages, vdd / 2)
@@ -1021,7 +1021,7 @@ xtspc clk vdd 0 ckb ck div_en tspc_div2_stages
 vin_n inn 0 dc 0.8
 ven div_en 0 {vdd}
 xconv inp inn div12 div_en vdd 0 cml2cmos
-xtspc div12 vdd 0 ckb ck div_en tspc_div2_stages
+xtspc div12 div_en vdd 0 ckb ck tspc_div2_stages
 """
     stages = stage_list("xconv", "cml2cmos", (("xconv.bn", "bn"), ("xconv.cn", "cn")))
     front = static_stage_noise(folder, "conv", body, "vin_p", None, stages, 0.8)
@@ -1034,7 +1034,7 @@ xtspc div12 vdd 0 ckb ck div_en tspc_div2_stages
             + output_stages + f"""vin cn 0 dc __BIAS__ ac 1
 ven div_en 0 {{vdd}}
 xconv {' '.join(names[port] for port in outer)} cml2cmos_stages
-xtspc div12 vdd 0 ckb ck div_en tspc_div2_stages
+xtspc div12 div_en vdd 0 ckb ck tspc_div2_stages
 """)
     stages = stage_list("xconv", "cml2cmos", (("g", "g"), ("div12", "out")))
     back = static_stage_noise(folder, "conv_out", body, "vin", "div12", stages, vdd / 2)

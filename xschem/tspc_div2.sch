@@ -13,17 +13,16 @@ C {iopin.sym} -400 0 0 0 {name=p6 lab=vss}
 T {Junction areas are left at 0, so the PDK model computes them from w and ng.} -400 -260 0 0 0.25 0.25 {}
 T {Capacitors named Cw are estimated wire loads.} -400 -290 0 0 0.25 0.25 {}
 T {Both keepers are long and narrow, so the clocked stages overpower them.} -400 -320 0 0 0.25 0.25 {}
-T {en is latched while clk is low, so a release or a stop never cuts a clock pulse.} -400 -350 0 0 0.25 0.25 {}
 T {CLOCK GATE} -120 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ckb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {clock NAND, holds ck low with enl low} 40 -60 0 0 0.2 0.2 {}
+T {clock NAND, holds ck low with en low} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 30 0 1 {name=l5 lab=ckb}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=enl}
+C {lab_pin.sym} 300 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 340 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=vdd}
 T {clock NAND} 360 -60 0 0 0.2 0.2 {}
@@ -35,7 +34,7 @@ C {lab_pin.sym} 660 0 0 1 {name=l12 lab=vss}
 T {clock NAND, stacked pair} 680 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=m1}
-C {lab_pin.sym} 940 0 0 0 {name=l14 lab=enl}
+C {lab_pin.sym} 940 0 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=vss}
 T {clock NAND, stacked pair} 1000 -60 0 0 0.2 0.2 {}
@@ -127,10 +126,10 @@ C {lab_pin.sym} 660 600 0 1 {name=l72 lab=vdd}
 T {weak half keeper, holds y high while ck is high} 680 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 630 0 1 {name=l93 lab=z}
-C {lab_pin.sym} 940 600 0 0 {name=l94 lab=enl}
+C {lab_pin.sym} 940 600 0 0 {name=l94 lab=en}
 C {lab_pin.sym} 980 570 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 980 600 0 1 {name=l96 lab=vdd}
-T {parks z high and q low while enl is low, so that q rises at the first clock edge after en; half the width of the first try, to load z less, and still about twice M20} 1000 540 0 0 0.2 0.2 {}
+T {parks z high and q low while en is low, so that q rises at the first clock edge after en; half the width of the first try, to load z less, and still about twice M20} 1000 540 0 0 0.2 0.2 {}
 T {OUTPUTS} -120 760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M22p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l73 lab=q}
@@ -162,76 +161,3 @@ C {lab_pin.sym} 1280 830 0 0 {name=l90 lab=vss}
 C {capa.sym} 1600 800 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="estimated wire load"}
 C {lab_pin.sym} 1600 770 0 0 {name=l91 lab=qb}
 C {lab_pin.sym} 1600 830 0 0 {name=l92 lab=vss}
-T {ENABLE LATCH} -120 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=M30p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -370 0 1 {name=l200 lab=clkb}
-C {lab_pin.sym} -20 -400 0 0 {name=l201 lab=clk}
-C {lab_pin.sym} 20 -430 0 1 {name=l202 lab=vdd}
-C {lab_pin.sym} 20 -400 0 1 {name=l203 lab=vdd}
-T {latch clock, small to load clk little} 40 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -400 0 0 {name=M30n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -370 0 1 {name=l204 lab=vss}
-C {lab_pin.sym} 300 -400 0 0 {name=l205 lab=clk}
-C {lab_pin.sym} 340 -430 0 1 {name=l206 lab=clkb}
-C {lab_pin.sym} 340 -400 0 1 {name=l207 lab=vss}
-T {latch clock, small to load clk little} 360 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -400 0 0 {name=M31 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -370 0 1 {name=l208 lab=e1}
-C {lab_pin.sym} 620 -400 0 0 {name=l209 lab=en}
-C {lab_pin.sym} 660 -430 0 1 {name=l210 lab=vdd}
-C {lab_pin.sym} 660 -400 0 1 {name=l211 lab=vdd}
-T {input clocked inverter, as the prescaler's} 680 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -400 0 0 {name=M32 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -370 0 1 {name=l212 lab=lb}
-C {lab_pin.sym} 940 -400 0 0 {name=l213 lab=clk}
-C {lab_pin.sym} 980 -430 0 1 {name=l214 lab=e1}
-C {lab_pin.sym} 980 -400 0 1 {name=l215 lab=vdd}
-T {input clocked inverter, open while clk is low} 1000 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -400 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -370 0 1 {name=l216 lab=e2}
-C {lab_pin.sym} 1260 -400 0 0 {name=l217 lab=clkb}
-C {lab_pin.sym} 1300 -430 0 1 {name=l218 lab=lb}
-C {lab_pin.sym} 1300 -400 0 1 {name=l219 lab=vss}
-T {input clocked inverter, open while clk is low} 1320 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -370 0 1 {name=l220 lab=vss}
-C {lab_pin.sym} 1580 -400 0 0 {name=l221 lab=en}
-C {lab_pin.sym} 1620 -430 0 1 {name=l222 lab=e2}
-C {lab_pin.sym} 1620 -400 0 1 {name=l223 lab=vss}
-T {input clocked inverter, as the prescaler's} 1640 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M35p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -170 0 1 {name=l224 lab=enl}
-C {lab_pin.sym} -20 -200 0 0 {name=l225 lab=lb}
-C {lab_pin.sym} 20 -230 0 1 {name=l226 lab=vdd}
-C {lab_pin.sym} 20 -200 0 1 {name=l227 lab=vdd}
-T {latched enable, minimum size} 40 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -200 0 0 {name=M35n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -170 0 1 {name=l228 lab=vss}
-C {lab_pin.sym} 300 -200 0 0 {name=l229 lab=lb}
-C {lab_pin.sym} 340 -230 0 1 {name=l230 lab=enl}
-C {lab_pin.sym} 340 -200 0 1 {name=l231 lab=vss}
-T {latched enable, minimum size} 360 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -200 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -170 0 1 {name=l232 lab=e3}
-C {lab_pin.sym} 620 -200 0 0 {name=l233 lab=enl}
-C {lab_pin.sym} 660 -230 0 1 {name=l234 lab=vdd}
-C {lab_pin.sym} 660 -200 0 1 {name=l235 lab=vdd}
-T {feedback clocked inverter, weaker than the input side} 680 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -200 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -170 0 1 {name=l236 lab=lb}
-C {lab_pin.sym} 940 -200 0 0 {name=l237 lab=clkb}
-C {lab_pin.sym} 980 -230 0 1 {name=l238 lab=e3}
-C {lab_pin.sym} 980 -200 0 1 {name=l239 lab=vdd}
-T {feedback clocked inverter, holds while clk is high} 1000 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -200 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -170 0 1 {name=l240 lab=e4}
-C {lab_pin.sym} 1260 -200 0 0 {name=l241 lab=clk}
-C {lab_pin.sym} 1300 -230 0 1 {name=l242 lab=lb}
-C {lab_pin.sym} 1300 -200 0 1 {name=l243 lab=vss}
-T {feedback clocked inverter, holds while clk is high} 1320 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=M39 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -170 0 1 {name=l244 lab=vss}
-C {lab_pin.sym} 1580 -200 0 0 {name=l245 lab=enl}
-C {lab_pin.sym} 1620 -230 0 1 {name=l246 lab=e4}
-C {lab_pin.sym} 1620 -200 0 1 {name=l247 lab=vss}
-T {feedback clocked inverter, weaker than the input side} 1640 -260 0 0 0.2 0.2 {}
