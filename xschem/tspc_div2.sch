@@ -129,7 +129,7 @@ C {lab_pin.sym} 980 630 0 1 {name=l93 lab=z}
 C {lab_pin.sym} 940 600 0 0 {name=l94 lab=en}
 C {lab_pin.sym} 980 570 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 980 600 0 1 {name=l96 lab=vdd}
-T {parks z high and q low while en is low, so that q rises at the first clock edge after en; half the width of the first try, to load z less, and still about twice M20} 1000 540 0 0 0.2 0.2 {}
+T {parks z high and q low while en is low, so that q rises at the first clock edge after en; 0.5 um loads z less than the 1 um first try and still overpowers M20 at ss and ff} 1000 540 0 0 0.2 0.2 {}
 T {OUTPUTS} -120 760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M22p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l73 lab=q}
