@@ -131,7 +131,7 @@ C {lab_pin.sym} 660 830 0 1 {name=l105 lab=g1}
 C {lab_pin.sym} 620 800 0 0 {name=l106 lab=enl}
 C {lab_pin.sym} 660 770 0 1 {name=l107 lab=gckb}
 C {lab_pin.sym} 660 800 0 1 {name=l108 lab=vss}
-T {clock NAND, stacked pair, enl on top so that the stack node sits at vss through a stop; with in on top the slow divider transient stopped at the restart} 680 740 0 0 0.2 0.2 {}
+T {clock NAND, stacked pair, enl on top; with in on top the divider transient at slow stopped at the restart (timestep too small)} 680 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 830 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 940 800 0 0 {name=l110 lab=in}
