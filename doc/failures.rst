@@ -349,6 +349,10 @@ Standby
 - **Base dividers switched at the top, not merged.** An hv pMOS header above each base divider of the VCO and the buffer, its gate pulled up to vdd25 by 500 kΩ and pulled down by an hv nMOS on the enable, put the bases at vss in standby and removed the lv stress on the tail switches. The header's gate then turned off with a time constant near 100 ns, and the standby bench, which averages from 13 ns after the entry, read 0.426 mW in the buffer, 0.560 mW in the VCO and 2.0005 mW in all (``signoff sim signoff/vielock.toml standby --corner tt -j 1`` on a branch of commit c1535fc, 488 s of CPU). A gate driven through two small hv inverters was tried next and taken back the same session. The bottom switches stay, with their floating bases and the lv stress noted above, until a header that turns off within a few ns is sized and the wake rerun.
 - **Base dividers switched at the top by a level shifter (fixed).** Each header's gate now comes from a cross-coupled hv level shifter on vdd25, which turns it off about 1.3 ns after the enable falls with no static current (hand run of the shifter and the VCO's divider at tt, ss at −40 and 125 °C, and ff). In the first transient with it the emitters stayed near 1.4 V after the bases had fallen to 0 V, because the open tail switch leaves the emitter node floating, which reverse-biases the HBTs' base-emitter junctions by about 1.4 V. A 1/0.45 µm hv nMOS on each emitter node, on the shifter's output, takes them to 0 V. The standby bench at tt then read 1.3274 mW (analog 1.3002 mW, VCO 0.2948 mW, buffer 0.0006 mW, logic 0.0273 mW; ``signoff sim signoff/vielock.toml standby --corner tt -j 1`` on the tree of commit afb5168 before its filter change, which carries no current in standby; schematic with the extracted ILFD, 314 s of CPU). standby_lv_stress leaves the pending list.
 - **Standby bench stopped on resuming.** With the bases falling to 0 V, the standby bench's interactive run, paused after three clk_ref8 cycles of standby and resumed because the power had not settled (1.53 and 1.30 mW in its second and third cycles), stopped at once on resuming with "timestep too small" at the VCO's base (commit 67e0a90 at tt). A pause in ngspice interrupts the Newton iteration in progress ("Too many iterations without convergence" at the pause), and the resume then starts from that point. The bench now runs one transient to eight cycles after the entry and takes the figure from the first cycle count at which the power has settled, as before.
-- **Whole-core wake: dividers right, corrections not shown (open).** ``make wake`` on commit afb5168 (tt, schematic with the extracted ILFD) ran the whole core from a running state through standby and the logic's full wait to 20.5 reference cycles after cp_en. The VCO, ILFD and buffer were ready 94.5 ns after the tails' edge, 7.9 ns inside the wait, the ILFD divided by three from 6.3 ns, and every feedback period after the release spanned 23.98 to 24.00 VCO periods, eight to a clk_ref8 cycle. The bench then failed on its last figure: correction_right needs 21 phase errors after cp_en and the run gave 20, so the bench stopped with a ValueError instead of listing the figure as not taken. The run now lasts one reference cycle more and a short record is listed as a problem. Judged over 19 cycles from the saved record, the correction reads 0: the run holds vctrl at 0.58 V, the standby bench's lock voltage, which in the preset band puts the VCO at 15.118 GHz, 0.79% above 15 GHz, so the pump first removes that frequency error (vctrl down 372 mV, feedback period from 1.587 to 1.603 ns) while the phase error stays between −721 and −727 ps. A real wake resumes at the vctrl that the loop held, so the bench needs the lock voltage of its own band before the correction can be judged.
-- **First feedback edge after the release late at slow (open).** The front-end wake bench at slow (``signoff sim benches/wake.toml wake --corner slow -j 1`` on commit e29fdfd) counted 7 and 8 feedback cycles in the two clk_ref8 cycles from the release, where its row asks for 8 in each. The TSPC stage's output was parked high by the clock gate, so its first transition after div_en falls 1.02 ns after the release and its first rising edge comes at 1.73 ns, beyond the first 1.6 ns period, and the eighth rising edge of the first window lands 0.12 ns after its end. At tt and fast the first rising edge came in time. The logic accepts 7 to 9 a cycle, so the wake itself would go on. An attempt parked the output low while en is low (a 1/0.13 µm pMOS pulling z to vdd), but the divider bench at tt then read prescaler_gate 0: the prescaler counted one edge more at its second stop, where the feedback edges moved by 2 to 3 ps (``signoff sim signoff/vielock.toml divider --corner tt,slow,fast -j 3`` on commit 2584393), so it was reverted. The prescaler's gate margin at that stop needs looking at before the park is tried again.
+- **Whole-core wake: dividers right, corrections not shown (fixed).** ``make wake`` on commit afb5168 (tt, schematic with the extracted ILFD) ran the whole core from a running state through standby and the logic's full wait to 20.5 reference cycles after cp_en. The VCO, ILFD and buffer were ready 94.5 ns after the tails' edge, 7.9 ns inside the wait, the ILFD divided by three from 6.3 ns, and every feedback period after the release spanned 23.98 to 24.00 VCO periods, eight to a clk_ref8 cycle. The bench then failed on its last figure: correction_right needs 21 phase errors after cp_en and the run gave 20, so the bench stopped with a ValueError instead of listing the figure as not taken. The run now lasts one reference cycle more and a short record is listed as a problem. Judged over 19 cycles from the saved record, the correction reads 0: the run holds vctrl at 0.58 V, the standby bench's lock voltage, which in the preset band puts the VCO at 15.118 GHz, 0.79% above 15 GHz, so the pump first removes that frequency error (vctrl down 372 mV, feedback period from 1.587 to 1.603 ns) while the phase error stays between −721 and −727 ps. A real wake resumes at the vctrl that the loop held, so the bench needs the lock voltage of its own band before the correction can be judged. The standby and wake benches now take the band and vctrl where the loop bench locks (band 6 at 0.596 V at tt). ``make wake`` on commit e745572 then met all three rows: ready 42.8 ns after the tails, 8 feedback cycles in every clk_ref8 cycle, and a phase error of 458 ps at the pump's enable falling to 247 ps 20 cycles later while vctrl rose 221 mV (6898 s of CPU).
+- **First feedback edge after the release late at slow.** The front-end wake bench at slow (``signoff sim benches/wake.toml wake --corner slow -j 1`` on commit e29fdfd) counted 7 and 8 feedback cycles in the two clk_ref8 cycles from the release, where its row asks for 8 in each. The TSPC stage's output was parked high by the clock gate, so after the release it first had to fall (1.02 ns) and then rise (1.73 ns), beyond the first 1.6 ns period, and the eighth rising edge of the first window landed 0.12 ns after its end. When that edge comes depends on the phase of div12 against clk_ref8, so a parked-high output gives 7 or 8 by chance at any corner. The logic accepts 7 to 9 a cycle, so the wake itself would go on. Attempts:
+
+  1. A 1/0.13 µm pMOS pulling the stage's z to vdd while en is low, so that the output parks low. The divider bench at tt then read prescaler_gate 0 (``signoff sim signoff/vielock.toml divider --corner tt,slow,fast -j 3`` on commit 2584393), and the change was reverted. Reading the saved record of the same bench later showed why. The prescaler's first stage x1 is the same tspc_div2 cell, with the latched count enable on its en, so the park also acted inside the prescaler at every stop: at the second stop (fb high) q0 fell at 76.760 ns, 0.21 ns after the gated clock's last fall and with no clock edge, and the count rippled from 7 to 0. The first stop had met q0 already low. It was not a timing window of the prescaler's gate.
+  2. The park again, at 0.5/0.13 µm (M24), and the prescaler gating x1's clock with its own NAND and inverter (M12 to M17), with x1's en tied high so that its park never acts. The divider rows hold at every corner (tt delay 470.9 against 469.6 ps, prescaler 13 µW more, fb to q0 66 to 95 ps longer), and the front-end wake bench counted 8 and 8 at slow and tt, with the first transition of the prescaler 0.99 and 0.70 ns after the release edge (``signoff sim benches/wake.toml wake --corner X -j 1`` on commit 01ee452, 2030 and 1979 s of CPU). With in on top of the NAND's stack, the divider transient at slow stopped at 61.577 ns with "timestep too small", so enl sits on top. This is kept.
+  3. A latch inside the TSPC stage that takes en only while clk is low, so that a release never cuts a clock pulse. The first feedback period became whole (1.60 ns against 1.54 ns in a hand run at slow with en released while clk was high), but the first edge came up to one div12 period later (0.74 ns in that run), which uses most of the count's margin at slow, and the divider transient at tt stopped at the prescaler's restart with "timestep too small" (commit cab7a73). It was reverted. A release while div12 is high still shortens the first feedback period (1.31 ns at slow in attempt 2's run), which the logic's count, opened a whole cycle after the release, does not see.
 - **VCO 0.2% high after the wake at fast (open).** In the same bench at fast (−40 °C) the VCO ran at 15.1851 GHz at the release against 15.1541 GHz before standby, 0.204%, flat from 50 ns after the tails to the end of the run, while the running run before standby still fell from 15.160 to 15.155 GHz over 2 to 8 ns. 120 ns into the wake, the VCO's filtered tail bias ibf sat 1.8 mV below its running level and the ILFD's vb1 8.5 mV below its own, both returning slowly; ibf's filter has a time constant of about 5 µs, and the charge dummy MF4 was sized at tt. No change has been tried.

@@ -167,24 +167,24 @@ The ILFD divides by three within 9 ns of the tails' edge at every corner, since 
 Whole-core wake
 ~~~~~~~~~~~~~~~
 
-``make wake`` on commit afb5168 (``signoff sim benches/wake.toml wake_core --corner tt -j 1``, schematic with the extracted ILFD, about two hours of CPU on a shared machine) ran the whole core through standby and the logic's full wait to 20.5 reference cycles after cp_en. Its figures, the last taken from the saved record over 19 cycles because the run ended one cycle short of the bench's 21 errors:
+``make wake`` on commit e745572 (``signoff sim benches/wake.toml wake_core --corner tt -j 1``, schematic with the extracted ILFD, 6898 s of CPU) ran the whole core at the loop's lock (band 6, vctrl 0.596 V) through standby and the logic's full wait to 21.5 reference cycles after cp_en:
 
 =================================================== ==================
 figure                                              tt
 =================================================== ==================
 vco_en and div_en at mid-rail after their edges     0.35 and 0.23 ns
-VCO, ILFD and buffer swings settled (5%)            5.8, 23.7 and 42.3 ns
-VCO within 1 MHz a window                           94.5 ns
-ILFD dividing by three                              6.3 ns (ratio 2.999996)
-wake_ready (at most 102.4 ns)                       94.5 ns
-feedback periods after the release                  23.98 to 24.00 VCO periods, 8 a clk_ref8 cycle
-first feedback edge after the release               1.35 ns
+VCO, ILFD and buffer swings settled (5%)            5.8, 23.9 and 42.8 ns
+VCO within 1 MHz a window                           38.5 ns (14.994 GHz at the release)
+ILFD dividing by three                              6.1 ns (ratio 3.0000)
+wake_ready (at most 102.4 ns)                       42.8 ns
+feedback periods after the release                  23.998 to 24.013 VCO periods, 8 a clk_ref8 cycle
+first feedback edge after the release               0.97 ns
 pump enabled after the release                      192.1 ns
-phase error at the pump's enable, 19 cycles later   −721 ps, −727 ps
-vctrl over those 19 cycles                          −372 mV
+phase error at the pump's enable, 20 cycles later   458 ps, 247 ps
+vctrl over those 20 cycles                          +221 mV
 =================================================== ==================
 
-The dividers count right from the release. The correction is not shown: the run holds vctrl at 0.58 V, which in the preset band puts the VCO 0.79% above 15 GHz, so the pump first slows the VCO while the phase error stays where it started (Design failures, Standby).
+Every row of the run is met: the ILFD divides by three from 6.1 ns, the dividers count eight feedback cycles in every clk_ref8 cycle, and the pump's first corrections shrink the start error. The run predates the TSPC stage's park and the prescaler's own clock gate (Design failures, Standby), which the front-end wake bench covers at every corner, and ``make wake`` has not been rerun on them. The first run of the bench, on commit afb5168, held vctrl at 0.58 V in the presets' band 5, where the VCO ran 0.79% fast, so the pump spent its first cycles slowing the VCO while the phase error stayed near −721 ps (Design failures, Standby).
 
 VCO and buffer in standby
 -------------------------
