@@ -541,3 +541,17 @@ C {lab_pin.sym} 1820 4230 0 0 {name=l443 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1820 4200 0 0 {name=l444 sig_type=std_logic lab=vss}
 T {charge dummy, its channel forms as enb falls and takes back the charge that M2 gives its gate as its drain leaves 0 V, width set at tt so that ibf keeps its level across standby} 1840 4150 0 0 0.15 0.15 {}
 T {MOS junction areas come from w and ng (as and ad are left at 0)} -400 -200 0 0 0.3 0.3 {}
+T {BAND LINES} -40 4370 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 360 4480 0 0 {name=CD0 w=26e-6 l=26e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 360 4450 0 0 {name=l465 sig_type=std_logic lab=band0}
+C {lab_pin.sym} 360 4510 0 0 {name=l466 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 4480 0 0 {name=CD1 w=26e-6 l=26e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 720 4450 0 0 {name=l467 sig_type=std_logic lab=band1}
+C {lab_pin.sym} 720 4510 0 0 {name=l468 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1080 4480 0 0 {name=CD2 w=26e-6 l=26e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 4450 0 0 {name=l469 sig_type=std_logic lab=band2}
+C {lab_pin.sym} 1080 4510 0 0 {name=l470 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1440 4480 0 0 {name=CD3 w=26e-6 l=26e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 1440 4450 0 0 {name=l471 sig_type=std_logic lab=band3}
+C {lab_pin.sym} 1440 4510 0 0 {name=l472 sig_type=std_logic lab=vss}
+T {about 1 pF each, so that the switch and tail gates sit at RF ground whatever drives the code: through a logic cell's output alone the running VCO read 0.23% above its frequency with ideal code sources (fast)} 1800 4470 0 0 0.15 0.15 {}
