@@ -45,15 +45,17 @@ LEAK_STEP = 0.5e-6           # largest step of the standby run
 # operating point and heats it 0.6 K above the other. The operating point
 # still dissipates more than the running VCO, and the ILFD's replica loop
 # settles over tens of nanoseconds, so the VCO steps by about 1.5 MHz a ns
-# after 4 ns. The frequency before standby is taken after 10 ns, where the
-# last two 1 ns windows must differ by less than BEFORE_DRIFT.
+# after 4 ns. The frequency before standby is taken at the end of the first of
+# BEFORE_STOPS where the last two 1 ns windows differ by less than
+# BEFORE_DRIFT, each a run from the start; at fast the replica loop still rings
+# at 10 ns and the step falls below 0.2 MHz from 14 ns.
 TAU_THERMAL = 5.2e-9
 RISE_GUESS = {"vco": 6.45, "buffer": 7.95}   # K, settled at tt
 LEVEL_GUESS = {"xrf.xvco.vbase": 0.8184, "xrf.xbuf.vbase": 0.6420,
                "xrf.xvco.basep": 0.8152, "xrf.xvco.basen": 0.8152}   # of vdd25, running at tt
 BASE_KICK = 0.01
 THERMAL_LEFT = 1.0
-BEFORE_STOP = 10e-9
+BEFORE_STOPS = (10e-9, 14e-9, 20e-9)
 FREQUENCY_WINDOW = 1e-9
 BEFORE_DRIFT = 0.5e6         # largest step of the last two 1 ns windows before standby
 
@@ -208,8 +210,8 @@ def preset_initial(rises, levels):
     return ".ic " + " ".join(nodes)
 
 
-def before_run(folder, preset, vctrl, held, vdd, vdd25):
-    """The running front end, warm, before standby, and its figures."""
+def before_run(folder, preset, vctrl, held, vdd, vdd25, stop):
+    """The running front end, warm, run to stop before standby, and its figures."""
     rises = dict(RISE_GUESS)
     levels = {node: share * vdd25 for node, share in LEVEL_GUESS.items()}
     body, meters = deck(vctrl, static_drive(preset, RUNNING), preset_initial(rises, levels))
@@ -218,11 +220,11 @@ def before_run(folder, preset, vctrl, held, vdd, vdd25):
     vectors += [f"v({node})" for pair in THERMAL_NODES.values() for node in pair]
     vectors += [f"v({node})" for node in LEVEL_NODES]
     vectors += [f"v({node})" for node, _ in held] + [meter_vector(meter) for meter, _ in meters]
-    data, _ = loop.simulate(folder, "before", (*body, tran(BEFORE_STOP, vectors, "before.txt")),
+    data, _ = loop.simulate(folder, "before", (*body, tran(stop, vectors, "before.txt")),
                             "before.txt")
     t = data["time"]
-    late = t >= BEFORE_STOP - 2 * FREQUENCY_WINDOW
-    end = t >= BEFORE_STOP - FREQUENCY_WINDOW
+    late = t >= stop - 2 * FREQUENCY_WINDOW
+    end = t >= stop - FREQUENCY_WINDOW
     left, problems = {}, []
     for block, pair in THERMAL_NODES.items():
         rise = np.mean([data[f"v({node})"] for node in pair], axis=0)
@@ -230,7 +232,7 @@ def before_run(folder, preset, vctrl, held, vdd, vdd25):
         left[block] = rises[block] - float(rise[-1])
     signals = differential(data)
     rising = edges.crossings(t, signals["vco"], 0.0)
-    frequency, slope = measure.frequency_at(rising, BEFORE_STOP, FREQUENCY_WINDOW, 2, 3)
+    frequency, slope = measure.frequency_at(rising, stop, FREQUENCY_WINDOW, 2, 3)
     step = abs(slope) * FREQUENCY_WINDOW
     if max(abs(value) for value in left.values()) > THERMAL_LEFT or step > BEFORE_DRIFT:
         problems.append(f"the running VCO still steps {step * 1e-6:.2f} MHz a window before standby, "
@@ -238,7 +240,7 @@ def before_run(folder, preset, vctrl, held, vdd, vdd25):
                         + " to come")
 
     figures = {f"before_{block}_rise_k": float(rises[block]) for block in THERMAL_NODES}
-    figures.update(before_vco_ghz=frequency * 1e-9, before_vco_step_mhz=step * 1e-6)
+    figures.update(before_vco_ghz=frequency * 1e-9, before_vco_step_mhz=step * 1e-6, before_stop_ns=stop * 1e9)
     figures.update({f"before_{block}_left_k": value for block, value in left.items()})
     for name, signal in signals.items():
         figures[f"before_{name}_swing_v"] = swing(t[end], signal[end])
@@ -248,7 +250,7 @@ def before_run(folder, preset, vctrl, held, vdd, vdd25):
 
     # POWER BY BLOCK
     supply = {"vdd": vdd, "vdd25": vdd25}
-    window = (BEFORE_STOP - 2 * FREQUENCY_WINDOW, BEFORE_STOP)
+    window = (stop - 2 * FREQUENCY_WINDOW, stop)
     power = {}
     for meter, net in meters:
         block = meter.split(".")[-1][len("vmeter_x"):-len(net) - 1]
@@ -455,8 +457,11 @@ def run(folder, corner, say=print):
         schedule, wait = wake_schedule((levels, changes))
     except ValueError as error:
         raise BenchError(f"wake schedule: {error}") from None
-    say(f"run: front end running, {BEFORE_STOP * 1e9:.0f} ns from thermal and base-bias presets")
-    before, running, found, before_problems = before_run(folder, preset, vctrl, held, vdd, vdd25)
+    for stop in BEFORE_STOPS:
+        say(f"run: front end running, {stop * 1e9:.0f} ns from thermal and base-bias presets")
+        before, running, found, before_problems = before_run(folder, preset, vctrl, held, vdd, vdd25, stop)
+        if not before_problems:
+            break
     figures.update(found)
     figures["before_cpu_s"] = cpu_seconds()
 
