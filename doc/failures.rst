@@ -355,4 +355,5 @@ Standby
   1. A 1/0.13 µm pMOS pulling the stage's z to vdd while en is low, so that the output parks low. The divider bench at tt then read prescaler_gate 0 (``signoff sim signoff/vielock.toml divider --corner tt,slow,fast -j 3`` on commit 2584393), and the change was reverted. Reading the saved record of the same bench later showed why. The prescaler's first stage x1 is the same tspc_div2 cell, with the latched count enable on its en, so the park also acted inside the prescaler at every stop: at the second stop (fb high) q0 fell at 76.760 ns, 0.21 ns after the gated clock's last fall and with no clock edge, and the count rippled from 7 to 0. The first stop had met q0 already low. It was not a timing window of the prescaler's gate.
   2. The park again, at 0.5/0.13 µm (M24), and the prescaler gating x1's clock with its own NAND and inverter (M12 to M17), with x1's en tied high so that its park never acts. The divider rows hold at every corner (tt delay 470.9 against 469.6 ps, prescaler 13 µW more, fb to q0 66 to 95 ps longer), and the front-end wake bench counted 8 and 8 at slow and tt, with the first transition of the prescaler 0.99 and 0.70 ns after the release edge (``signoff sim benches/wake.toml wake --corner X -j 1`` on commit 01ee452, 2030 and 1979 s of CPU). With in on top of the NAND's stack, the divider transient at slow stopped at 61.577 ns with "timestep too small", so enl sits on top. This is kept.
   3. A latch inside the TSPC stage that takes en only while clk is low, so that a release never cuts a clock pulse. The first feedback period became whole (1.60 ns against 1.54 ns in a hand run at slow with en released while clk was high), but the first edge came up to one div12 period later (0.74 ns in that run), which uses most of the count's margin at slow, and the divider transient at tt stopped at the prescaler's restart with "timestep too small" (commit cab7a73). It was reverted. A release while div12 is high still shortens the first feedback period (1.31 ns at slow in attempt 2's run), which the logic's count, opened a whole cycle after the release, does not see.
-- **VCO 0.2% high after the wake at fast (open).** In the same bench at fast (−40 °C) the VCO ran at 15.1851 GHz at the release against 15.1541 GHz before standby, 0.204%, flat from 50 ns after the tails to the end of the run, while the running run before standby still fell from 15.160 to 15.155 GHz over 2 to 8 ns. 120 ns into the wake, the VCO's filtered tail bias ibf sat 1.8 mV below its running level and the ILFD's vb1 8.5 mV below its own, both returning slowly; ibf's filter has a time constant of about 5 µs, and the charge dummy MF4 was sized at tt. No change has been tried.
+- **VCO 0.2% high after the wake at fast: the code drive, not a held node (fixed).** The front-end wake bench at fast read the VCO 0.204% above its frequency before standby at the release on commit e29fdfd (band 9, 0.73 V), and +0.200% on commit e745572 (band 10, 0.642 V, 15.0187 against 14.9888 GHz, ``signoff sim benches/wake.toml wake --corner fast -j 1``, 2608 s of CPU). Hand runs of copies of the bench's decks at fast ruled out the held nodes. With ibf held at its running level through the wake the VCO read 15.019 GHz, and with vtune, vcomp, vmid, vb1, vb2 and vbp held at their running means 15.020 GHz. The thermal nodes and the VCO's base bias matched their running values within 0.03 K and 0.02 mV. A running run carried to 60 ns settled at 14.987 GHz, and showed that the "8.5 mV low" vb1 was a peak of the replica loop's ring (±9 mV about 1.591 V). The running run drives the band codes from ideal sources and the wake run through sg13g2_buf_1 cells. With its codes through the same cells the running VCO read 15.022 GHz (+0.235%), and the ILFD's codes made no difference. Nothing in the VCO held the band lines at RF ground, so the switch and tail gates on them followed the tank through a logic cell's output resistance. The band lines are now decoupled inside the VCO by 1 pF each (CD0 to CD3, 26 µm square MIM), which brought a hand run with buffered codes to +0.012%. The wake bench then read −0.0155% and ready 33 ns at fast (2326 s of CPU) and −0.056% and ready 53 ns at tt (1919 s), on commit a1244d5, and the vco bench meets and misses the same rows as before at every corner (584, 431 and 600 s of CPU at tt, slow and fast). The vco and loop benches drive the codes from ideal sources, so the capacitors do not change their figures, and the logic's flops now see the same VCO as those fits.
+- **Front-end wake bench: running run not settled at fast.** At fast the running run still stepped 0.71 MHz from one 1 ns window to the next at 10 ns (limit 0.5), so the bench gave no row there, on commits e745572 and a1244d5 alike. The 60 ns hand run showed the step at 0.37 MHz at 12 ns and below 0.2 MHz from 14 ns. The running run is now made again from the start at 14 and then 20 ns while the step is above the limit.

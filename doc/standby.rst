@@ -35,7 +35,7 @@ The transistor deck starts the core locked and running, then puts it in standby 
 - lock_clr from an sg13g2_and2_1 of clk_ref8 and a high enable, as in the RTL;
 - peak_hi, phase_bad and fbcount[2:0] each loaded by an sg13g2_dfrbpq_1, as the synchronisers load them.
 
-At the operating point the enables are those of lock (vco_en, ilfd_en, buf_en, div_en, count_en and cp_en high, vctrl_preset low), and vctrl sits at the lock voltage of the loop bench's fit at the corner (0.58, 0.71 and 0.73 V at tt, slow and fast). The preset fixture lets go 1 ps into the run. The running core has no phase lock, so its pump drives vctrl from 0.58 to about 0.82 V at tt before the entry, and the filter then holds that voltage in standby. The bench prints vctrl at the entry and at the end. Holding vctrl with the fixture while cp_en is high stopped the run at 0.58 ns with a time step too small on the VCO's varactor node, so the bench does not do it yet. The VCO starts from a kick on its bases (.ic, as in the loop bench) and the ILFD's tank takes one pulse of 0.5 mA for 40 ps, as in the model bench. The reference comes through 50 Ω with 30 ps edges and the clock tree loads the buffer.
+At the operating point the enables are those of lock (vco_en, ilfd_en, buf_en, div_en, count_en and cp_en high, vctrl_preset low), and the band and vctrl are those where the loop bench locks at the corner (band 6 at 0.596 V, band 3 at 0.684 V and band 10 at 0.642 V at tt, slow and fast). The presets' bands are only where the loop bench's band search starts. The preset fixture lets go 1 ps into the run. The running core has no phase lock, so its pump drives vctrl from 0.596 to about 0.87 V at tt before the entry, and the filter then holds that voltage in standby. The bench prints vctrl at the entry and at the end. Holding vctrl with the fixture while cp_en is high stopped the run at 0.58 ns with a time step too small on the VCO's varactor node, so the bench does not do it yet. The VCO starts from a kick on its bases (.ic, as in the loop bench) and the ILFD's tank takes one pulse of 0.5 mA for 40 ps, as in the model bench. The reference comes through 50 Ω with 30 ps edges and the clock tree loads the buffer.
 
 The D inputs of the enable flops step to the standby levels at 2 ns, so the first clk_ref8 edge after that (about 7.5 ns at tt) enters standby. The bench fails if an enable does not leave its rail (90% of vdd) within 1 ns of that edge, or if the VCO or the ILFD does not swing in the nanosecond before it. vco_en takes about 3 ns more to reach mid-rail, because of its load. The run keeps the standby's step limit of 100 ps throughout, so the oscillators before the entry run at the steps that the truncation error sets. Their frequency is not measured, only their swing, which the bench prints.
 
@@ -84,17 +84,17 @@ After the release the bench runs seven reference cycles. It counts the VCO perio
 Wake bench
 ----------
 
-The wake bench (benches/wake.py, bench wake of benches/wake.toml, ``make wake-front``) runs the front end alone at every corner. At 30 to 43 minutes of CPU a corner it runs outside CI (Results). Its deck holds the bias block, pll_rf as spice/pll_core.sp wires it (VCO, coils, buffer, ILFD, peak detector and the divider chain down to fb), a feedback prescaler on fb, the clock-tree load of the loop bench, the corner's preset codes and vctrl held at the same lock voltages as the standby bench. clk_ref8 is an ideal 78.125 MHz source, since no PFD or pump is in the deck. The ILFD is the extracted cell, and every other block its schematic.
+The wake bench (benches/wake.py, bench wake of benches/wake.toml, ``make wake-front``) runs the front end alone at every corner. At 30 to 43 minutes of CPU a corner it runs outside CI (Results). Its deck holds the bias block, pll_rf as spice/pll_core.sp wires it (VCO, coils, buffer, ILFD, peak detector and the divider chain down to fb), a feedback prescaler on fb, the clock-tree load of the loop bench, the ILFD's preset codes, and the band and vctrl of the loop's lock, as in the standby bench. clk_ref8 is an ideal 78.125 MHz source, since no PFD or pump is in the deck. The ILFD is the extracted cell, and every other block its schematic.
 
 The bench makes three runs at the corner:
 
-- A running run of 10 ns with every enable high, started warm and then run long enough. The HBTs' thermal nodes (VCO and buffer) start at their settled rise at tt, and the base-bias networks of the VCO and the buffer at their running levels, with the VCO's bases 10 mV either side of theirs as the start-up kick. Without these presets the operating point leaves the VCO's base bias about 20 mV high, and a kick of 50 mV puts the whole tail through one HBT and heats it 0.6 K above the other. Both pull the VCO by several MHz as they settle. The operating point still dissipates more than the running VCO and the ILFD's replica loop settles slowly, so the VCO still steps by about 1.5 MHz a ns after 4 ns. The frequency before standby is the last 1 ns window, which must differ from the one before by less than 0.5 MHz, and the thermal rise extrapolated with the time constant of 5.2 ns must have less than 1 K still to come. The run also gives the swings, the ILFD's ratio, each block's power and the voltage of each held node.
+- A running run with every enable high, started warm and then run long enough. The HBTs' thermal nodes (VCO and buffer) start at their settled rise at tt, and the base-bias networks of the VCO and the buffer at their running levels, with the VCO's bases 10 mV either side of theirs as the start-up kick. Without these presets the operating point leaves the VCO's base bias about 20 mV high, and a kick of 50 mV puts the whole tail through one HBT and heats it 0.6 K above the other. Both pull the VCO by several MHz as they settle. The operating point still dissipates more than the running VCO and the ILFD's replica loop settles slowly, so the VCO still steps by about 1.5 MHz a ns after 4 ns. The frequency before standby is the last 1 ns window, which must differ from the one before by less than 0.5 MHz, and the thermal rise extrapolated with the time constant of 5.2 ns must have less than 1 K still to come. The run lasts 10 ns, and is made again from the start at 14 and then 20 ns while either test fails. At fast the ILFD's replica loop still rings at 10 ns (vb1 ±9 mV about its level, with a period near 16 ns), and the step falls below 0.2 MHz from 14 ns. The run also gives the swings, the ILFD's ratio, each block's power and the voltage of each held node.
 - A standby run of 100 µs with the logic's standby levels, which starts with every held node held at its running voltage through an ammeter until 1 ps. The ammeter's current at the start is the current that the standby circuit pushes into the node, and the node's voltage after 100 µs gives its move. clk_ref8 and the tanks' kicks are stopped in this run, because nothing in standby needs them and they would hold the step to a nanosecond, and no node is shunted, because 1 GΩ on every node would leak about 0.6 nA. A linear estimate from each node's AC admittance was tried first, and read a negative capacitance on vb1, whose loop is open in standby.
 - The wake, which starts from the standby operating point with each held node forced, until 1 ps, to its voltage at the end of the standby run.
 
 The held nodes are the VCO's filtered tail bias (ibf), its varactor references (vtune, vcomp and vmid), and the ILFD's replica and tail loops and M2's bias (vb1, vbp and vb2). A held node that a cell does not have is named on the bench's output, counted in wake_held_missing, and fails the bench.
 
-The wake run drives the enables from the logic's standby levels and its wake schedule in Icarus, through the same kit cells as the standby bench. The tails take the first clk_ref8 edge, 1.5 ns into the run, and div_en the edge that the RTL gives it (eight cycles later). The prescaler is enabled throughout, so it counts from the first feedback edge. Both tanks take the standby bench's charge every nanosecond.
+The wake run drives the enables and the codes from the logic's standby levels and its wake schedule in Icarus, through the same kit cells as the standby bench, while the running run drives the codes from ideal sources. The tails take the first clk_ref8 edge, 1.5 ns into the run, and div_en the edge that the RTL gives it (eight cycles later). The prescaler is enabled throughout, so it counts from the first feedback edge. Both tanks take the standby bench's charge every nanosecond.
 
 The run keeps the logic's whole wait of eight clk_ref8 cycles (102.4 ns) and then counts two more, about 130 ns in all. Each clk_ref8 cycle costs about 300 s of CPU, so a run that releases the dividers once the wake has settled was tried: it was paused after each clk_ref8 edge and checked, and div_en's D input was raised with ``alter`` at the pause. ngspice stopped on the first resume with "timestep too small" in the buffer's HBT, so the bench runs the whole wait in one transient.
 
@@ -118,28 +118,28 @@ Results
 Standby power
 ~~~~~~~~~~~~~
 
-Standby power at tt is 1.3274 mW against the specification's 2 mW: analog blocks 1.3002 mW (vdd 0.9513 mW, vdd25 0.3489 mW) and logic 0.0273 mW (``signoff sim signoff/vielock.toml standby --corner tt -j 1`` on the tree of commit afb5168 before its filter change, schematic with the extracted ILFD, 314 s of CPU). The mean is that of the third and fourth clk_ref8 cycles after the entry (33.13 to 58.73 ns), which lie within 0.675% of each other. vctrl read 0.8506 V at the entry and 0.7802 V at the end.
+Standby power at tt is 1.3361 mW against the specification's 2 mW: analog blocks 1.3088 mW (vdd 0.9595 mW, vdd25 0.3493 mW) and logic 0.0273 mW (``signoff sim signoff/vielock.toml standby --corner tt -j 1`` on commit 095e590, schematic with the extracted ILFD, 369 s of CPU). The mean is that of the third and fourth clk_ref8 cycles after the entry (33.23 to 58.83 ns), which lie within 0.627% of each other. vctrl read 0.8705 V at the entry and 0.7965 V at the end.
 
 ================================ =========== =====================================================
 block                            power (mW)  what draws it
 ================================ =========== =====================================================
-pump                             0.2968      reference and replica amplifiers, dump buffer
-VCO                              0.2948      varactor references on vdd25
-bias and bandgap                 0.2944      on by design
-ILFD                             0.1830      replica loop, tail loop and M2's bias
-reference prescaler              0.1002      toggles at 625 MHz
-reference buffer                 0.0686      toggles at 625 MHz
-lockdet                          0.0371      cleared every clk_ref8 cycle
+pump                             0.2957      reference and replica amplifiers, dump buffer
+VCO                              0.2947      varactor references on vdd25
+bias and bandgap                 0.2925      on by design
+ILFD                             0.1808      replica loop, tail loop and M2's bias
+reference prescaler              0.1139      toggles at 625 MHz
+reference buffer                 0.0684      toggles at 625 MHz
+lockdet                          0.0373      cleared every clk_ref8 cycle
 logic                            0.0273      moving cone on transistors, the rest at Liberty leakage
-VCO coil                         0.0126      the collectors' current while the bases fall
+VCO coil                         0.0128      the collectors' current while the bases fall
 peak detector                    0.0093      leakage with its 50 µA cut
 first CML divider                0.0022      leakage
 buffer                           0.0006      leakage
 every other block                below 0.001
-total                            1.3274
+total                            1.3361
 ================================ =========== =====================================================
 
-The earlier form of the standby bench read 2.364 mW at tt, with the pump's legs, the base dividers and the peak detector's bias running (Design failures, Standby).
+The reference prescaler draws 13.7 µW more than before its own clock gate in front of its first stage (1.3225 mW in all on commit e745572). The VCO's band lines gained 1 pF each after this run, which carries no current in standby. The earlier form of the standby bench read 2.364 mW at tt, with the pump's legs, the base dividers and the peak detector's bias running (Design failures, Standby).
 
 Front-end wake
 ~~~~~~~~~~~~~~
