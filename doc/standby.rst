@@ -144,25 +144,26 @@ The reference prescaler draws 13.7 µW more than before its own clock gate in fr
 Front-end wake
 ~~~~~~~~~~~~~~
 
-The wake bench meets every row at tt, misses the feedback count at slow and the VCO's offset at fast (``signoff sim benches/wake.toml wake --corner X -j 1``, schematic with the extracted ILFD, on commit 67e0a90 at tt and e29fdfd at slow and fast; 1769, 2284 and 2558 s of CPU):
+The wake bench meets every row at every corner (``signoff sim benches/wake.toml wake --corner X -j 1``, schematic with the extracted ILFD, on commit 0d8b77c; 1944, 2075 and 2580 s of CPU at tt, slow and fast):
 
 =================================================== ==================== ==================== ====================
 figure                                              tt                   slow                 fast
 =================================================== ==================== ==================== ====================
-VCO before standby (GHz), step a ns                 15.1121, 0.47 MHz    15.0103, 0.09 MHz    15.1541, 0.78 MHz
-VCO at the release (GHz), slope a ns                15.1197, +0.04 MHz   15.0146, +0.13 MHz   15.1851, −0.13 MHz
-wake_vco_offset_pct (at most 0.1)                   0.050                0.029                **0.204** (no row)
-wake_ilfd_ratio (2.99 to 3.01)                      3.00002              3.00005              2.99993
-feedback cycles in the two clk_ref8 cycles          8 and 8              **7** and 8          8 and 8
-wake_ready_ns (at most 75): VCO, ILFD               33.0: 33.0, 6.1      56.0: 56.0, 8.5      none: VCO not ready
+running run, VCO before standby (GHz), last step    10 ns, 14.9883,      10 ns, 14.9968,      14 ns, 14.9873,
+                                                    0.40 MHz             0.11 MHz             0.14 MHz
+VCO at the release (GHz), slope a ns                14.9819, +0.03 MHz   14.9904, +0.13 MHz   14.9864, −0.09 MHz
+wake_vco_offset_pct (at most 0.1)                   0.042 (low)          0.042 (low)          0.006 (low)
+wake_ilfd_ratio (2.99 to 3.01)                      3.00008              3.00007              2.99998
+feedback cycles in the two clk_ref8 cycles          8 and 8              8 and 8              8 and 8
+wake_ready_ns (at most 75): VCO, ILFD               49: 49, 6.9          71: 71, 8.1          32: 32, 4.7
 vco_en and div_en at mid-rail after their edges     0.19 and 0.15 ns     0.26 and 0.21 ns     0.14 and 0.11 ns
-swings at the release: VCO, ILFD, buffer (V)        0.362, 0.307, 0.405  0.309, 0.302, 0.350  0.462, 0.301, 0.461
-move over 100 µs: ibf, vtune, vcomp, vmid (mV)      0.63, 0.38, 0.00,    0.76, 0.22, 0.09,    −0.33, 0.92, 0.37,
-                                                    −0.19                −0.27                0.02
-move over 100 µs: vb1, vb2, vbp (mV)                2.75, 9.02, 1.54     7.10, 9.58, 2.10     −11.79, 5.32, 0.43
+swings at the release: VCO, ILFD, buffer (V)        0.355, 0.301, 0.406  0.306, 0.300, 0.349  0.451, 0.294, 0.464
+move over 100 µs: ibf, vtune, vcomp, vmid (mV)      0.62, 0.41, 0.00,    0.75, 0.27, 0.09,    −0.35, 0.82, 0.38,
+                                                    −0.18                −0.26                0.12
+move over 100 µs: vb1, vb2, vbp (mV)                2.77, 9.06, 1.54     7.09, 9.57, 2.10     −4.01, 4.16, −0.02
 =================================================== ==================== ==================== ====================
 
-The ILFD divides by three within 9 ns of the tails' edge at every corner, since its bias loops stay on. At tt and slow the VCO is within 0.1% of its frequency before standby 33 and 56 ns after the edge, against the logic's wait of 102.4 ns. At slow the first window counts seven feedback cycles: the TSPC stage's output is parked high, so its first rising edge comes 1.73 ns after the release, after the first period, which the logic's count of 7 to 9 accepts but the row does not. At fast the VCO settles 0.204% above its frequency before standby and stays there from 50 ns on, with ibf 1.8 mV and vb1 8.5 mV below their running levels 120 ns into the wake, while the running run before standby had not yet settled (it still fell 0.78 MHz a ns, above the bench's 0.5). Both misses are in the pending list and in the failure notes.
+The ILFD divides by three within 9 ns of the tails' edge at every corner, since its bias loops stay on. The VCO comes back from below and is within 0.1% of its frequency before standby 32 to 71 ns after the edge, against the logic's wait of 102.4 ns. At slow that leaves 31 ns of the wait and 4 ns of the row's 75 ns. The TSPC stage now parks its output low, so the first feedback edge after the release is a rising one (0.99 ns to the prescaler's first transition at slow in the run of commit 01ee452), and the VCO's band lines carry 1 pF each, so the logic's code drive no longer pulls the VCO (Design failures, Standby). Before these two changes the bench counted 7 and 8 feedback cycles at slow and read the VCO 0.20% high at fast.
 
 Whole-core wake
 ~~~~~~~~~~~~~~~
@@ -184,7 +185,7 @@ phase error at the pump's enable, 20 cycles later   458 ps, 247 ps
 vctrl over those 20 cycles                          +221 mV
 =================================================== ==================
 
-Every row of the run is met: the ILFD divides by three from 6.1 ns, the dividers count eight feedback cycles in every clk_ref8 cycle, and the pump's first corrections shrink the start error. The run predates the TSPC stage's park and the prescaler's own clock gate (Design failures, Standby), which the front-end wake bench covers at every corner, and ``make wake`` has not been rerun on them. The first run of the bench, on commit afb5168, held vctrl at 0.58 V in the presets' band 5, where the VCO ran 0.79% fast, so the pump spent its first cycles slowing the VCO while the phase error stayed near −721 ps (Design failures, Standby).
+Every row of the run is met: the ILFD divides by three from 6.1 ns, the dividers count eight feedback cycles in every clk_ref8 cycle, and the pump's first corrections shrink the start error. The run predates the TSPC stage's park, the prescaler's own clock gate and the band lines' capacitors (Design failures, Standby), which the front-end wake bench covers at every corner, and ``make wake`` has not been rerun on them. The first run of the bench, on commit afb5168, held vctrl at 0.58 V in the presets' band 5, where the VCO ran 0.79% fast, so the pump spent its first cycles slowing the VCO while the phase error stayed near −721 ps (Design failures, Standby).
 
 VCO and buffer in standby
 -------------------------

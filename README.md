@@ -90,7 +90,7 @@ The phase error is measured between the two buffered edges at the PFD inputs. Th
 
 ### Standby, relock and the logic
 
-In standby the VCO, ILFD and buffer tails, the pump's legs, the base dividers and the peak detector's bias are off, while the ILFD's bias loops, the VCO's varactor references and filtered tail bias, the bias block and the reference path stay on, each for a node that the wake needs (doc/standby.rst). The standby bench enters standby from a running lock on the transistor core at tt and adds the logic's supply, with the cells that still switch in standby on the kit's transistors and the rest at their Liberty leakage. The wake turns on the tails and the dividers' bias together, releases the dividers' clock eight clk_ref8 cycles later, and enables the pump only after two one-cycle counts of the feedback read about eight each (doc/sequencer.rst). The model bench measures the leakage of the vctrl node and the VCO's wake on transistors at 125 °C, and runs eight standbys and wakes through the RTL in its behavioural loop, which gives relock_us (doc/model.rst). The front end's wake on transistors at every corner (`make wake-front`, 30 to 43 minutes of CPU a corner) and the whole core's wake at tt (`make wake`, about two hours) run outside CI for their cost. The front end meets every wake row at tt; at slow its first clk_ref8 cycle after the release counts seven feedback cycles, which the logic accepts but the row does not, and at fast the VCO comes back 0.204% above its frequency before standby (doc/standby.rst, Results; signoff/pending). In standby the VCO's and buffer's base dividers are cut by hv headers driven through level shifters, so their bases and emitters sit at 0 V. The logic goes through the kit's stock OpenROAD flow by flow/run.py, whose timing at the slow and fast Liberty with a 5% derate, router violations and power are rows of the sign-off (doc/flow.rst).
+In standby the VCO, ILFD and buffer tails, the pump's legs, the base dividers and the peak detector's bias are off, while the ILFD's bias loops, the VCO's varactor references and filtered tail bias, the bias block and the reference path stay on, each for a node that the wake needs (doc/standby.rst). The standby bench enters standby from a running lock on the transistor core at tt and adds the logic's supply, with the cells that still switch in standby on the kit's transistors and the rest at their Liberty leakage. The wake turns on the tails and the dividers' bias together, releases the dividers' clock eight clk_ref8 cycles later, and enables the pump only after two one-cycle counts of the feedback read about eight each (doc/sequencer.rst). The model bench measures the leakage of the vctrl node and the VCO's wake on transistors at 125 °C, and runs eight standbys and wakes through the RTL in its behavioural loop, which gives relock_us (doc/model.rst). The front end's wake on transistors at every corner (`make wake-front`, 32 to 43 minutes of CPU a corner) and the whole core's wake at tt (`make wake`, about two hours) run outside CI for their cost. The front end meets every wake row at every corner, and the whole core's wake at tt meets its rows, with the pump's first corrections shrinking the start error (doc/standby.rst, Results). Both runs stay outside CI for their cost; the front end's rows are listed in signoff/pending with their figures. In standby the VCO's and buffer's base dividers are cut by hv headers driven through level shifters, so their bases and emitters sit at 0 V. The logic goes through the kit's stock OpenROAD flow by flow/run.py, whose timing at the slow and fast Liberty with a 5% derate, router violations and power are rows of the sign-off (doc/flow.rst).
 
 ## Using it
 
@@ -116,7 +116,7 @@ make check
 | `make flow` | the logic through the kit's OpenROAD flow, its timing at slow and fast and its power (doc/flow.rst) |
 | `make standby` | the standby bench at tt |
 | `make wake` | the whole core's wake from standby on transistors at tt with the logic's full wait, on to twenty reference cycles after the pump's enable (about two hours of CPU, doc/standby.rst) |
-| `make wake-front` | the wake bench: the front end from a running state through standby and back at every corner (30 to 43 minutes of CPU a corner, doc/standby.rst) |
+| `make wake-front` | the wake bench: the front end from a running state through standby and back at every corner (32 to 43 minutes of CPU a corner, doc/standby.rst) |
 | `make logic`, `make logic-synth`, `make logic-cosim` | the logic bench, a Yosys synthesis that fails on any latch, and the RTL in ngspice through d_cosim |
 
 ## Repository
