@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.presets import PRESETS  # noqa: E402
-from measure import netlist, phasor  # noqa: E402
+from measure import injection, netlist, phasor  # noqa: E402
 
 HEADER = os.environ['SIGNOFF_HEADER']
 NETLIST = os.environ['SIGNOFF_NETLIST']
@@ -20,13 +20,16 @@ ROOT = os.getcwd()
 INPUT_HZ = 15.1e9
 PERIODS = 20
 MIN_INJECTION_A = 1e-6
-COLUMNS = ["m1a", "m1b", "m2", "m4", "m3a", "m3b", "ref_m1a", "ref_m1b", "ref_m2", "ref_m4",
-           "outp", "outn", "cm", "ref_cm"]
+TAIL_UNITS = 6
 
 # The channel currents are read from the devices themselves, which an extracted
 # cell names and splits in its own way, so each one is found by its nets.
-DEVICES = netlist.ILFD_CORE
-REFERENCE_COPIES = ("m1a", "m1b", "m2", "m4")
+DEVICES = dict(netlist.ILFD_CORE)
+DEVICES.update({"mu%d" % unit: ("sg13_lv_pmos", "ug%d" % unit, ("ct", "vdd")) for unit in range(TAIL_UNITS)})
+INJECTORS = ("m1a", "m1b", "m2", "m4")
+# The earlier reading, against a copy with its inputs at DC, is printed at tt
+# beside the odd part, so that the record shows what the change of method moved.
+HELD_REFERENCE = CORNER == "tt"
 
 DECK = """ilfd injection currents at 15.1 GHz
 .include {header}
@@ -70,19 +73,21 @@ xdut injp injn outp outn ct bank0 bank1 bank2 bank3 tail0 tail1 tail2 tail3 tail
 .include {root}/spice/coil.sp
 xcoil outp outn ct 0 coil l=6n q=10 f0=5g cox=10f
 
-* REFERENCE COPY WITHOUT INPUT
-* The same cell with its inputs held at DC and its tank nodes forced to the
-* DUT's waveforms carries only the currents that do not depend on the input.
-* The difference between the two copies is the injection current.
+* REFERENCE COPY WITH THE INPUT INVERTED
+* The same cell with its tank nodes forced to the DUT's waveforms and its input
+* inverted. Half the difference of the two copies is the part of each current
+* that is odd in the input.
 eoutp routp 0 outp 0 1
 eoutn routn 0 outn 0 1
 ect rct 0 ct 0 1
-vrinp rinp 0 {{vdd25}}
-vrinn rinn 0 {{vdd25}}
+vrinp rsp 0 dc {{vdd25}} sin({{vdd25}} {{ainj}} {{fin}} 0 0 180)
+vrinn rsn 0 dc {{vdd25}} sin({{vdd25}} {{ainj}} {{fin}} 0 0 0)
+rrsp rsp rinp 50
+rrsn rsn rinn 50
 vvddr vddr 0 {{vdd}}
 iribs vddr rib 50u
 xref rinp rinn routp routn rct bank0 bank1 bank2 bank3 tail0 tail1 tail2 tail3 tail4 tail5 rib vbg en vddr vdd25 0 ilfd
-
+{held}
 * first cml_div2 input (48 fF from the divider bench), peakdet input and wiring, estimated
 cloadp outp 0 60f
 cloadn outn 0 60f
@@ -94,7 +99,7 @@ ikick 0 outp pulse(0 1m 10p 10p 10p 50p 1)
 set num_threads=1
 option method=trap
 save v(outp) v(outn) v(ct) v(xdut.gp) v(xdut.gn) i(vvdd) v(vdd)
-save v(xdut.cm) v(xref.cm) v(routp) v(routn)
+save v(xdut.cm) v(xref.cm) v(routp) v(routn){held_save}
 save v(bank0) v(bank1) v(bank2) v(bank3) v(tail0) v(tail1) v(tail2) v(tail3) v(tail4) v(tail5)
 {saves}
 tran 1.2p 44n 0 1.2p
@@ -148,21 +153,47 @@ let outp = v(outp)
 let outn = v(outn)
 let cm = v(xdut.cm)
 let ref_cm = v(xref.cm)
+{held_let}
 set wr_singlescale
 set wr_vecnames
-wrdata inject_currents.txt m1a m1b m2 m4 m3a m3b ref_m1a ref_m1b ref_m2 ref_m4 outp outn cm ref_cm
+wrdata inject_currents.txt {columns}
 .endc
 .end
 """
 
+HELD = """\
+* REFERENCE COPY WITH ITS INPUTS AT DC (EARLIER READING)
+vdinp dinp 0 {vdd25}
+vdinn dinn 0 {vdd25}
+vvddd vddd 0 {vdd}
+idibs vddd dib 50u
+xdc dinp dinn routp routn rct bank0 bank1 bank2 bank3 tail0 tail1 tail2 tail3 tail4 tail5 dib vbg en vddd vdd25 0 ilfd
+"""
 
-def probes(text):
+
+def copies(tail):
+    units = tuple("mu%d" % unit for unit in range(tail))
+    found = [("xdut", "", {name: DEVICES[name] for name in tuple(netlist.ILFD_CORE) + units})]
+    injectors = {name: DEVICES[name] for name in INJECTORS + units}
+    found.append(("xref", "ref_", injectors))
+    if HELD_REFERENCE:
+        found.append(("xdc", "dc_", injectors))
+    return found
+
+
+def columns(tail):
+    names = []
+    for _, prefix, devices in copies(tail):
+        names += [prefix + name for name in devices]
+    names += ["outp", "outn", "cm", "ref_cm"] + (["dc_cm"] if HELD_REFERENCE else [])
+    return names
+
+
+def probes(text, tail):
     found = netlist.instances(text, "ilfd")
     saves, lets = [], []
-    for copy, prefix in (("xdut", ""), ("xref", "ref_")):
-        for column, (model, gate, channel) in DEVICES.items():
-            if copy == "xref" and column not in REFERENCE_COPIES:
-                continue
+    for copy, prefix, devices in copies(tail):
+        for column, (model, gate, channel) in devices.items():
             names = netlist.transistors(found, model, gate, channel)
             if not names:
                 raise SystemExit("no %s with gate %s between %s and %s in the ilfd cell" % ((model, gate) + channel))
@@ -170,10 +201,6 @@ def probes(text):
             saves.append("save " + " ".join(terms))
             lets.append("let %s%s = %s" % (prefix, column, " + ".join(terms)))
     return "\n".join(saves), "\n".join(lets)
-
-
-def sign(value):
-    return 1.0 if value >= 0 else -1.0
 
 
 def locked_frequency(time, differential, frequency, periods):
@@ -192,56 +219,51 @@ def locked_frequency(time, differential, frequency, periods):
     return measured
 
 
-def phases(folder):
-    data = phasor.read_columns(folder / "inject_currents.txt", COLUMNS)
-    time = data["time"]
-    outp, outn = data["outp"], data["outn"]
-
-    # signed currents delivered into the tank, (into outp - into outn) / 2
-    def floating(prefix, cm):
-        return [(b * sign(n - c) - a * sign(p - c)) / 2
-                for a, b, p, n, c in zip(data[prefix + "m1a"], data[prefix + "m1b"], outp, outn, data[cm])]
-
-    def direct(prefix):
-        return [-i * sign(p - n) for i, p, n in zip(data[prefix + "m2"], outp, outn)]
-
-    # the pair steers the tail's input-driven part into the tank
-    steering = [(b - a) / (a + b) if a + b > 0 else 0.0 for a, b in zip(data["m3a"], data["m3b"])]
-
-    injection = {
-        "m1": [x - y for x, y in zip(floating("", "cm"), floating("ref_", "ref_cm"))],
-        "m2": [x - y for x, y in zip(direct(""), direct("ref_"))],
-        "m4": [(x - y) * s / 2 for x, y, s in zip(data["m4"], data["ref_m4"], steering)],
-    }
-
-    frequency = INPUT_HZ / 3
-    locked_frequency(time, [p - n for p, n in zip(outp, outn)], frequency, PERIODS)
-    phasors = {name: phasor.fundamental(time, wave, frequency, PERIODS) for name, wave in injection.items()}
-    output = phasor.fundamental(time, [p - n for p, n in zip(outp, outn)], frequency, PERIODS)
-
-    for name, value in phasors.items():
-        print(f"i_{name}_ua = {abs(value) * 1e6:.2f}")
-
+def spread(phasors):
     # An injector whose gate follows a node that the reference copy also sees
     # (ct, say) shows no input-dependent current, and the angle of that residue
     # is numerical noise. A missing path cannot line up, so it counts as the
     # widest spread.
     if any(abs(value) < MIN_INJECTION_A for value in phasors.values()):
-        print("spread_deg = 180.00")
-    else:
-        print(f"spread_deg = {phasor.spread_deg(phasors.values()):.2f}")
+        return 180.0
+    return phasor.spread_deg(phasors.values())
 
+
+def phases(folder, tail):
+    data = phasor.read_columns(folder / "inject_currents.txt", columns(tail))
+    time = data["time"]
+    differential = [p - n for p, n in zip(data["outp"], data["outn"])]
+    frequency = INPUT_HZ / 3
+    locked_frequency(time, differential, frequency, PERIODS)
+    output = phasor.fundamental(time, differential, frequency, PERIODS)
+
+    def fundamentals(waves):
+        return {name: phasor.fundamental(time, wave, frequency, PERIODS) for name, wave in waves.items()}
+
+    phasors = fundamentals(injection.injections(data, "ref_", tail))
     for name, value in phasors.items():
-        relative = math.degrees(cmath.phase(value / output))
-        print(f"{name}_to_output_deg = {relative:.1f}")
+        print(f"i_{name}_ua = {abs(value) * 1e6:.2f}")
+    print(f"spread_deg = {spread(phasors):.2f}")
+    for name, value in phasors.items():
+        print(f"{name}_to_output_deg = {math.degrees(cmath.phase(value / output)):.1f}")
 
+    if HELD_REFERENCE:
+        # M4 alone, as the earlier reading took it
+        held = fundamentals(injection.held_injections(data, "dc_", 0))
+        print(f"spread_dc_reference_deg = {spread(held):.2f}")
+        for name, value in held.items():
+            print(f"{name}_to_output_dc_reference_deg = {math.degrees(cmath.phase(value / output)):.1f}")
 
 
 def main():
-    saves, lets = probes(Path(NETLIST).read_text())
     codes = PRESETS[CORNER]
+    tail = codes["ilfd_tail"]
+    saves, lets = probes(Path(NETLIST).read_text(), tail)
     deck = DECK.format(header=HEADER, netlist=NETLIST, root=ROOT, saves=saves, lets=lets,
-                       bank=codes["ilfd_bank"], tail=codes["ilfd_tail"])
+                       bank=codes["ilfd_bank"], tail=tail, columns=" ".join(columns(tail)),
+                       held=HELD if HELD_REFERENCE else "",
+                       held_save=" v(xdc.cm)" if HELD_REFERENCE else "",
+                       held_let="let dc_cm = v(xdc.cm)" if HELD_REFERENCE else "")
     (RUN / "inject.sp").write_text(deck)
     with open(RUN / "inject.log", "w") as log:
         code = subprocess.call(["ngspice", "-b", "inject.sp"], cwd=RUN, stdout=log, stderr=subprocess.STDOUT)
@@ -250,7 +272,7 @@ def main():
         raise SystemExit("ngspice ended with code %d; see inject.log" % code)
     for name, value in figures:
         print("%s = %s" % (name, value))
-    phases(RUN)
+    phases(RUN, tail)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("cpu_s = %.1f" % (usage.ru_utime + usage.ru_stime))
 
