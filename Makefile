@@ -7,9 +7,10 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 LOOP_RUN := build/signoff/vielock.sim.loop/spec/loop/tt
 LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
 NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
+VCO_FULL_RUN := build/signoff/vco_full.sim.vco_full/spec/vco_full
 NOISE_CELLS := "vco", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "refbuf", "pfd", "cp", "lpf", "bias"
 
-.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim flow crossings crossings-ilfd noise check clean layout layout-plot standby wake wake-front
+.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim flow crossings crossings-ilfd noise check clean layout layout-plot standby wake wake-front vco-full
 
 all: netlist model
 
@@ -53,6 +54,18 @@ loop-full: netlist model
 	signoff sim benches/loop_full.toml loop_full --corner tt
 	python3 benches/plot_loop.py $(LOOP_FULL_RUN)/loop.txt doc/plots/lock_transient_full.png \
 	  "Whole loop on transistors at tt, schematic"
+
+# EVERY VCO BAND
+# CI sweeps only the bands around the output range and the two end bands. This
+# sweeps all sixteen at every corner, about ten minutes of CPU a corner, and
+# leaves vco_tuning.csv and the figures in each corner's folder of the run.
+vco-full: netlist layout
+	@mkdir -p build
+	@printf '%s\n' 'include = "signoff/vielock.toml"' 'name = "vco_full"' '' '[[bench]]' \
+	  'name = "vco_full"' 'command = "python3 benches/vco.py --full"' \
+	  'cell = ["vco", "buffer", "ilfd", "bias"]' 'minutes = 40' > build/vco_full.toml
+	signoff sim build/vco_full.toml vco_full --corner tt,slow,fast -j 3
+	python3 benches/plot_vco.py $(VCO_FULL_RUN)/tt/vco_tuning.csv
 
 # STANDBY AND WAKE AT TT
 standby: netlist model layout

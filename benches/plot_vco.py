@@ -10,9 +10,9 @@ import matplotlib.pyplot as plt
 if len(sys.argv) > 1:
     source = sys.argv[1]
 else:
-    found = glob.glob('build/signoff/**/vco/tt/vco_tuning.csv', recursive=True)
+    found = glob.glob('build/signoff/**/vco_full/tt/vco_tuning.csv', recursive=True)
     if not found:
-        sys.exit('no vco_tuning.csv from a tt run of the vco bench')
+        sys.exit('no vco_tuning.csv from a tt run of make vco-full')
     source = max(found, key=os.path.getmtime)
 
 curves = {}

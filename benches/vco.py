@@ -7,7 +7,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches.presets import ILFD_COIL_L, PRESETS  # noqa: E402
-from measure import tuning  # noqa: E402
+from measure import ilfd, tuning  # noqa: E402
+
+FULL = '--full' in sys.argv[1:]
 
 CORNER = os.environ['SIGNOFF_CORNER']
 VDD = float(os.environ['SIGNOFF_VDD'])
@@ -22,14 +24,11 @@ TARGET = 15.0e9
 STEP = 1.33e-12
 # The ILFD at the corner's codes free-runs beside some bands, and its beat moves the VCO by up to
 # 30 MHz from one 0.6 ns window to the next (slow, band 3, 125 C). A 1.2 ns window leaves about
-# 5 MHz of it, and the lock window's points, whose differences give KVCO, average 3.2 ns. Where the
-# ILFD slips near its lock edge the points keep moving, so KVCO is also printed from the first 1.2 ns.
+# 5 MHz of it. KVCO is taken with the ILFD disabled, so that its pulling stays out of the slopes.
 STOP = 2.0e-9
-LOCK_STOP = 4.0e-9
 # The swing has settled by 0.7 ns after the base kick. At slow, band 4 and 0.6 V the window to 2 ns
 # reads 3.4 MHz below the mean over 10 ns, which the figures carry.
 WINDOW = 0.8e-9
-EARLY = 1.2e-9
 TAU_THERMAL = 5.2e-9  # rth * cth of npn13G2 with Nx=4
 THERMAL_LIMIT = 1.0  # K still to come after a run, about 1 MHz
 RISE_GUESS = 5.0  # K, settled self-heating of each core device at tt
@@ -38,9 +37,15 @@ PRESET = 0.6
 LOCK_WINDOW = [0.43, 0.515, 0.6, 0.685, 0.77]
 COUNT_ERROR = 15e6  # one feedback cycle of the 128-cycle band count, at the output
 OUTPUT_RANGE = (14.7e9, 15.3e9)
+SERVED_RANGE = (14.5e9, 15.5e9)  # output range with a band step of margin
+BANDS = 16
+# The pump's up leg pulls vctrl towards vdd, and the wake has taken it past 1.1 V, so the
+# stress is swept up to the rail.
+STRESS_VCTRLS = list(np.linspace(0.9, VDD, 4)[1:])
 ILFD_CODES = PRESETS[CORNER]
-ILFD_BITS = ' '.join(['vdd' if ILFD_CODES['ilfd_bank'] >> bit & 1 else '0' for bit in range(4)]
-                     + ['vdd' if bit < ILFD_CODES['ilfd_tail'] else '0' for bit in range(6)])
+ILFD_BANK = ['vdd' if ILFD_CODES['ilfd_bank'] >> bit & 1 else '0' for bit in range(4)]
+ILFD_ON = ' '.join(ILFD_BANK + ['vdd' if bit < ILFD_CODES['ilfd_tail'] else '0' for bit in range(6)])
+ILFD_OFF = ' '.join(ILFD_BANK + ['0'] * 6)
 
 CIRCUIT = """\
 .include {header}
@@ -67,9 +72,11 @@ Xvco outp outn vctrl band0 band1 band2 band3 ibvco ibvar ibtune en en vdd25 vdd 
 Xcoil outp outn vdd25 0 coil l=0.45n q=10 f0=15g cox=5f
 
 * ILFD AS THE LOAD, WITH ITS CODES AT THE CORNER
+* Disabled, its main tail and tail units are off while its tank and injectors still load the VCO.
 Vilfd vddilfd 0 {{vdd}}
 Vilfd25 vdd25ilfd 0 {{vdd25}}
-Xilfd outp outn div3p div3n ilfdct {ilfd_bits} ibilfd vbg en vddilfd vdd25ilfd 0 ilfd
+Vilfden ilfden 0 {ilfd_en}
+Xilfd outp outn div3p div3n ilfdct {ilfd_bits} ibilfd vbg ilfden vddilfd vdd25ilfd 0 ilfd
 Xcoilfd div3p div3n ilfdct 0 coil l={ilfd_coil_l} q=10 f0=5g cox=10f
 
 * BUFFER AND CLOCK TREE
@@ -96,7 +103,8 @@ C3n farn 0 33.3f
 KICK = '.ic v(xvco.basep)={base_p} v(xvco.basen)={base_n} v(xvco.xq1.t)={rise} v(xvco.xq2.t)={rise}'
 
 PROBES = ['v(outp)-v(outn)', 'v(outp)', 'v(outn)', 'v(xvco.emit)', 'v(farp)', 'v(farn)', 'i(Vcore)', 'i(Vbuffer)',
-          'i(Vdd)', 'v(xvco.xq1.t)', 'v(xvco.xq2.t)', 'v(vdd)', 'v(xvco.vtune)', 'v(xvco.vcomp)']
+          'i(Vdd)', 'v(xvco.xq1.t)', 'v(xvco.xq2.t)', 'v(vdd)', 'v(xvco.vtune)', 'v(xvco.vcomp)',
+          'v(xilfd.gp)', 'v(xilfd.gn)']
 PROBES += ['v(xvco.var%s%d)' % (side, group) for group in (1, 2, 3) for side in 'pn']
 PROBES += ['v(xvco.bankp%d)' % bit for bit in range(4)] + ['v(xvco.bankn%d)' % bit for bit in range(4)]
 COLUMN = {name: index + 1 for index, name in enumerate(PROBES)}
@@ -106,9 +114,10 @@ records = []
 counter = [0]
 
 
-def deck_text(title, temp, band, vctrl, analysis):
-    lines = [title, CIRCUIT.format(header=HEADER, netlist=NETLIST, root=ROOT, ilfd_bits=ILFD_BITS,
-                                   ilfd_coil_l=ILFD_COIL_L)]
+def deck_text(title, temp, band, vctrl, analysis, loaded=True):
+    lines = [title, CIRCUIT.format(header=HEADER, netlist=NETLIST, root=ROOT, ilfd_coil_l=ILFD_COIL_L,
+                                   ilfd_bits=ILFD_ON if loaded else ILFD_OFF,
+                                   ilfd_en='{vdd}' if loaded else '0')]
     lines += analysis[0]
     lines += ['.control', 'set num_threads=1', 'set wr_singlescale', 'option method=trap', 'option temp=%g' % temp]
     for bit in range(4):
@@ -129,7 +138,7 @@ def ngspice(stem, text):
         sys.exit('ngspice failed on %s' % stem)
 
 
-def point(temp, band, vctrl, stop=STOP):
+def point(temp, band, vctrl, loaded=True):
     """Oscillator at one temperature, band and vctrl; reruns until self-heating has settled."""
     rise = thermal.get((temp, band), thermal.get(temp, RISE_GUESS))
     base = 0.83 * VDD25
@@ -137,8 +146,8 @@ def point(temp, band, vctrl, stop=STOP):
         counter[0] += 1
         stem = 'p%03d' % counter[0]
         kick = KICK.format(base_p=base + 0.025, base_n=base - 0.175, rise='%.3f' % rise)
-        analysis = ([kick], ['tran %g %g' % (STEP, stop), 'wrdata %s.txt %s' % (stem, ' '.join(PROBES))])
-        ngspice(stem, deck_text('vco tuning %s' % stem, temp, band, vctrl, analysis))
+        analysis = ([kick], ['tran %g %g' % (STEP, STOP), 'wrdata %s.txt %s' % (stem, ' '.join(PROBES))])
+        ngspice(stem, deck_text('vco tuning %s' % stem, temp, band, vctrl, analysis, loaded))
         result = measure(os.path.join(RUN, stem + '.txt'), band)
         left = result['settled'] - rise
         if abs(left) <= THERMAL_LIMIT:
@@ -147,7 +156,7 @@ def point(temp, band, vctrl, stop=STOP):
     else:
         sys.exit('self-heating still moving %.2f K at %g C, band %d, %.3f V' % (left, temp, band, vctrl))
     thermal[temp] = thermal[temp, band] = result['settled']
-    result.update(temp=temp, band=band, vctrl=vctrl, left=left, stem=stem)
+    result.update(temp=temp, band=band, vctrl=vctrl, left=left, stem=stem, loaded=loaded)
     records.append(result)
     return result
 
@@ -187,10 +196,10 @@ def measure(path, band):
         sys.exit('garbled waveform ' + path)
     time = data[:, 0]
     keep = time >= WINDOW
-    early = time <= WINDOW + EARLY
     try:
         f = tuning.frequency(time, data[:, 1], WINDOW)
-        f_early = tuning.frequency(time[early], data[early, 1], WINDOW)
+        # the input tone alone, without the ILFD's output feedthrough onto the gates
+        gates = [ilfd.tone(time, data[:, COLUMN['v(xilfd.g%s)' % side]], f, WINDOW) for side in 'pn']
     except ValueError as error:
         sys.exit('no steady oscillation in %s: %s' % (path, error))
 
@@ -205,7 +214,7 @@ def measure(path, band):
     farp, farn = column('v(farp)'), column('v(farn)')
     stress, device = lv_stress(data[keep], band)
     return dict(
-        f=f, f_early=f_early,
+        f=f, gate=min(gates),
         swing=(outp.max() - outp.min()) / 2,
         vce=max((outp - emit).max(), (outn - emit).max()),
         tree=min(farp.max() - farp.min(), farn.max() - farn.min()) / 2,
@@ -264,29 +273,46 @@ def vctrl_at(vctrls, freqs, target):
 
 
 # BANDS AT THE TUNING ENDS
+# CI sweeps the bands around the output range, walking out from the corner's calibrated band,
+# and the two end bands. The full sweep takes every band.
 ends = {}
-for band in range(16):
+
+
+def band_middle(b):
     for vctrl in (0.3, 0.9):
-        ends[band, vctrl] = point(TEMP, band, vctrl)['f']
+        if (b, vctrl) not in ends:
+            ends[b, vctrl] = point(TEMP, b, vctrl)['f']
+    return (ends[b, 0.3] + ends[b, 0.9]) / 2
+
+
+if FULL:
+    swept = list(range(BANDS))
+else:
+    swept = tuning.bands_around(band_middle, PRESETS[CORNER]['band'], *SERVED_RANGE, BANDS)
+    swept = sorted(set(swept) | {0, BANDS - 1})
+middle = {b: band_middle(b) for b in swept}
+pairs = [b for b in swept if b + 1 in middle]
 with open(os.path.join(RUN, 'vco_tuning.csv'), 'w') as handle:
     handle.write('band,vctrl,f_ghz\n')
-    for (band, vctrl), f in sorted(ends.items()):
-        handle.write('%d,%.3f,%.5f\n' % (band, vctrl, f / 1e9))
+    for (b, vctrl), f in sorted(ends.items()):
+        handle.write('%d,%.3f,%.5f\n' % (b, vctrl, f / 1e9))
 
 # PRESET POINT OF THE BANDS NEAR THE OUTPUT RANGE
-middle = {b: (ends[b, 0.3] + ends[b, 0.9]) / 2 for b in range(16)}
-near = [b for b in range(16) if OUTPUT_RANGE[0] - 0.17e9 <= middle[b] <= OUTPUT_RANGE[1] + 0.17e9]
+near = [b for b in swept if OUTPUT_RANGE[0] - 0.17e9 <= middle[b] <= OUTPUT_RANGE[1] + 0.17e9]
 preset = {TEMP: {b: point(TEMP, b, PRESET) for b in near}}
 
-# LOCK WINDOW ON THE BAND NEAREST 15 GHZ
+# KVCO OVER THE LOCK WINDOW, ILFD DISABLED
+# At fixed codes the ILFD pulls the VCO by a different amount at each point, and beats with it
+# where it free-runs, so the slopes are taken on the band nearest 15 GHz with the ILFD disabled.
 band = min(near, key=lambda b: abs(preset[TEMP][b]['f'] - TARGET))
-lock_points = [point(TEMP, band, vctrl, LOCK_STOP) for vctrl in LOCK_WINDOW]
+lock_points = [point(TEMP, band, vctrl, loaded=False) for vctrl in LOCK_WINDOW]
 curve = [sample['f'] for sample in lock_points]
 slopes = np.diff(curve) / np.diff(LOCK_WINDOW)
-early_slopes = np.diff([sample['f_early'] for sample in lock_points]) / np.diff(LOCK_WINDOW)
 vctrl15 = vctrl_at(LOCK_WINDOW, curve, TARGET)
 segment = min(max(int(np.searchsorted(LOCK_WINDOW, vctrl15)) - 1, 0), len(slopes) - 1)
-with open(os.path.join(RUN, 'vco_tuning.csv'), 'a') as handle:
+load_shift = preset[TEMP][band]['f'] - lock_points[LOCK_WINDOW.index(PRESET)]['f']
+with open(os.path.join(RUN, 'vco_kvco.csv'), 'w') as handle:
+    handle.write('band,vctrl,f_ghz\n')
     for vctrl, f in zip(LOCK_WINDOW, curve):
         handle.write('%d,%.3f,%.5f\n' % (band, vctrl, f / 1e9))
 
@@ -311,7 +337,9 @@ for chosen, locked in ((TEMPS[0], TEMPS[1]), (TEMPS[1], TEMPS[0])):
     candidates = {b: preset[chosen][b]['f'] for b in near}
     outside = {}
     for edge, neighbour in ((near[0], near[0] - 1), (near[-1], near[-1] + 1)):
-        if 0 <= neighbour < 16:
+        if 0 <= neighbour < BANDS:
+            if neighbour not in middle:
+                sys.exit('band %d beside the output range was not swept' % neighbour)
             outside[neighbour] = middle[neighbour] + candidates[edge] - middle[edge]
     landings = tuning.search_landings({**candidates, **outside}, *OUTPUT_RANGE, COUNT_ERROR)
     if any(b in outside for b, _, _ in landings):
@@ -333,34 +361,59 @@ for chosen, locked in ((TEMPS[0], TEMPS[1]), (TEMPS[1], TEMPS[0])):
         extremes.append((vctrl + (target - measured) / slope, b, target, vctrl, measured))
     drift[chosen] = extremes
 
+# STRESS UP TO THE PUMP'S RAIL
+# The varactor channels carry vctrl and their share of the swing, so the band that is worst at
+# 0.9 V is taken on to the corner's vdd.
+top_points = [r for r in records if r['loaded'] and r['temp'] == TEMP and r['vctrl'] == 0.9]
+stress_band = max(top_points, key=lambda r: r['stress'])['band']
+for vctrl in STRESS_VCTRLS:
+    point(TEMP, stress_band, vctrl)
+
+# GATE DRIVE OF THE ILFD
+# Every tuning point at the corner temperature on a band whose range meets the output range.
+serving_output = [b for b in swept if ends[b, 0.3] <= OUTPUT_RANGE[1] and ends[b, 0.9] >= OUTPUT_RANGE[0]]
+drive = [r for r in records if r['loaded'] and r['temp'] == TEMP and r['band'] in serving_output
+         and r['vctrl'] <= 0.9]
+if not drive:
+    sys.exit('no band meets the output range')
+weakest = min(drive, key=lambda r: r['gate'])
+
 # CONTROL PORT
 network = control_port(band)
 
 # FIGURES
-allf = list(ends.values()) + curve
-say('f_low_ghz', min(allf) / 1e9)
-say('f_high_ghz', max(allf) / 1e9)
+loaded = [r for r in records if r['loaded']]
+say('f_low_ghz', min(ends.values()) / 1e9)
+say('f_high_ghz', max(ends.values()) / 1e9)
 # a higher band code adds capacitance and lowers the frequency
-say('overlap_min_mhz', min(ends[b + 1, 0.9] - ends[b, 0.3] for b in range(15)) / 1e6)
+say('overlap_min_mhz', min(ends[b + 1, 0.9] - ends[b, 0.3] for b in pairs) / 1e6)
 # Equal capacitance steps scale with f cubed, so the steps are compared among the bands that serve
-# the output range at this corner, and over the whole bank for information.
-steps = {b: [ends[b, vctrl] - ends[b + 1, vctrl] for vctrl in (0.3, 0.9)] for b in range(15)}
-serving = [b for b in range(15) if OUTPUT_RANGE[0] - 0.2e9 <= middle[b + 1] and middle[b] <= OUTPUT_RANGE[1] + 0.2e9]
+# the output range at this corner, and over the whole bank in the full sweep for information.
+steps = {b: [ends[b, vctrl] - ends[b + 1, vctrl] for vctrl in (0.3, 0.9)] for b in pairs}
+serving = [b for b in pairs if SERVED_RANGE[0] <= middle[b + 1] and middle[b] <= SERVED_RANGE[1]]
 used = [step for b in serving for step in steps[b]]
-every = [step for b in range(15) for step in steps[b]]
 say('band_step_min_mhz', min(used) / 1e6)
 say('band_step_max_mhz', max(used) / 1e6)
 say('band_step_ratio', max(used) / min(used))
-say('band_step_ratio_all', max(every) / min(every))
+if FULL:
+    every = [step for b in pairs for step in steps[b]]
+    say('band_step_ratio_all', max(every) / min(every))
 say('kvco_min_mhz_v', slopes.min() / 1e6)
 say('kvco_max_mhz_v', slopes.max() / 1e6)
 say('kvco_spread_pct', tuning.kvco_spread_pct(slopes))
-say('kvco_spread_early_pct', tuning.kvco_spread_pct(early_slopes))
-say('vce_peak_v', max(r['vce'] for r in records))
-say('tank_swing_v', min(r['swing'] for r in records))
-stressed = max(records, key=lambda r: r['stress'])
+say('ilfd_load_shift_mhz', load_shift / 1e6)
+say('vce_peak_v', max(r['vce'] for r in loaded))
+say('tank_swing_v', min(r['swing'] for r in loaded))
+stressed = max(loaded, key=lambda r: r['stress'])
 say('lv_stress_v', stressed['stress'])
-say('buffer_swing_v', min(r['tree'] for r in records))
+say('lv_stress_vctrl_v', stressed['vctrl'])
+say('lv_stress_band', stressed['band'])
+say('gate_amp_min_v', weakest['gate'])
+say('gate_tank_swing_v', weakest['swing'])
+say('gate_band', weakest['band'])
+say('gate_vctrl_v', weakest['vctrl'])
+say('gate_f_ghz', weakest['f'] / 1e9)
+say('buffer_swing_v', min(r['tree'] for r in loaded))
 middle_point = preset[TEMP][band]
 say('vco_power_mw', (middle_point['core'] * VDD25 + middle_point['logic'] * VDD) * 1e3)
 say('buffer_power_mw', middle_point['buffer'] * VDD25 * 1e3)
@@ -379,15 +432,16 @@ say('vctrl_cold_band_hot_max_v', drift[TEMPS[0]][1][0])
 say('vctrl_hot_band_cold_min_v', drift[TEMPS[1]][0][0])
 say('vctrl_hot_band_cold_max_v', drift[TEMPS[1]][1][0])
 say('thermal_left_max_k', max(abs(r['left']) for r in records))
+say('bands', len(swept))
 say('points', len(records))
 say('cpu_s', resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime)
 
 with open(os.path.join(RUN, 'vco_points.csv'), 'w') as handle:
-    handle.write('run,temp,band,vctrl,f_ghz,swing_v,vce_v,lv_v,lv_device,thermal_left_k\n')
+    handle.write('run,temp,band,vctrl,ilfd,f_ghz,swing_v,gate_v,vce_v,lv_v,lv_device,thermal_left_k\n')
     for r in records:
-        handle.write('%s,%g,%d,%.4f,%.5f,%.4f,%.4f,%.4f,%s,%.3f\n' % (
-            r['stem'], r['temp'], r['band'], r['vctrl'], r['f'] / 1e9, r['swing'], r['vce'], r['stress'],
-            r['device'], r['left']))
+        handle.write('%s,%g,%d,%.4f,%s,%.5f,%.4f,%.4f,%.4f,%.4f,%s,%.3f\n' % (
+            r['stem'], r['temp'], r['band'], r['vctrl'], 'on' if r['loaded'] else 'off', r['f'] / 1e9,
+            r['swing'], r['gate'], r['vce'], r['stress'], r['device'], r['left']))
 with open(os.path.join(RUN, 'vco_drift.csv'), 'w') as handle:
     handle.write('chosen_c,locked_c,band,target_ghz,vctrl_v,run_vctrl_v,run_f_ghz\n')
     for chosen, extremes in drift.items():

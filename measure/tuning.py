@@ -47,6 +47,25 @@ def kvco_spread_pct(slopes):
     return 100 * (slopes.max() - slopes.min()) / (slopes.max() + slopes.min())
 
 
+# BAND SWEEP
+def bands_around(middle, start, low, high, count):
+    """Contiguous bands from the last one above high to the first one below low, walking out
+    from start. middle(band) gives a band's mid frequency, which falls as the code rises, and
+    is called once a band."""
+    if not 0 <= start < count or high < low:
+        raise ValueError('start outside the bank or an empty range')
+    seen = {start: middle(start)}
+    band = start
+    while band > 0 and seen[band] <= high:
+        band -= 1
+        seen[band] = middle(band)
+    band = start
+    while band < count - 1 and seen[band] >= low:
+        band += 1
+        seen[band] = middle(band)
+    return sorted(seen)
+
+
 # BAND SEARCH
 def search_landings(preset_freq, low, high, count_error, targets=241):
     """Bands that the band search can end on for targets from low to high.

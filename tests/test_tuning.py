@@ -92,6 +92,39 @@ def test_kvco_spread_rejects_a_negative_slope():
         tuning.kvco_spread_pct([500e6, -10e6])
 
 
+# BAND SWEEP
+BANK = [15.9e9 - 0.15e9 * band for band in range(16)]
+
+
+def test_bands_around_reach_one_band_beyond_each_end():
+    calls = []
+
+    def middle(band):
+        calls.append(band)
+        return BANK[band]
+
+    # 15.45 GHz (band 3) down to 14.55 GHz (band 9), with 2 and 10 beyond
+    assert tuning.bands_around(middle, 5, 14.5e9, 15.5e9, 16) == list(range(2, 11))
+    assert sorted(calls) == list(range(2, 11))
+
+
+def test_bands_around_from_a_start_outside_the_range():
+    for start in (0, 13):
+        assert tuning.bands_around(BANK.__getitem__, start, 14.5e9, 15.5e9, 16) == \
+            list(range(min(start, 2), max(start, 10) + 1))
+
+
+def test_bands_around_stop_at_the_bank_ends():
+    assert tuning.bands_around(BANK.__getitem__, 5, 13e9, 17e9, 16) == list(range(16))
+
+
+def test_bands_around_need_a_start_in_the_bank():
+    with pytest.raises(ValueError):
+        tuning.bands_around(BANK.__getitem__, 16, 14.5e9, 15.5e9, 16)
+    with pytest.raises(ValueError):
+        tuning.bands_around(BANK.__getitem__, 5, 15.5e9, 14.5e9, 16)
+
+
 # BAND SEARCH
 def test_landings_follow_the_nearest_band():
     bands = {7: 15.14e9, 8: 15.0e9, 9: 14.86e9}
