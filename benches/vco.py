@@ -308,7 +308,9 @@ band = min(near, key=lambda b: abs(preset[TEMP][b]['f'] - TARGET))
 lock_points = [point(TEMP, band, vctrl, loaded=False) for vctrl in LOCK_WINDOW]
 curve = [sample['f'] for sample in lock_points]
 slopes = np.diff(curve) / np.diff(LOCK_WINDOW)
-vctrl15 = vctrl_at(LOCK_WINDOW, curve, TARGET)
+# Disabled, the ILFD's outputs fall to about 0.1 V, so its injectors' channels stay fully on and
+# load the tank more (172 MHz lower at tt). The lock point is read from the band's loaded curve.
+vctrl15 = vctrl_at([0.3, PRESET, 0.9], [ends[band, 0.3], preset[TEMP][band]['f'], ends[band, 0.9]], TARGET)
 segment = min(max(int(np.searchsorted(LOCK_WINDOW, vctrl15)) - 1, 0), len(slopes) - 1)
 load_shift = preset[TEMP][band]['f'] - lock_points[LOCK_WINDOW.index(PRESET)]['f']
 with open(os.path.join(RUN, 'vco_kvco.csv'), 'w') as handle:
