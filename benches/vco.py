@@ -372,12 +372,12 @@ for vctrl in STRESS_VCTRLS:
     point(TEMP, stress_band, vctrl)
 
 # GATE DRIVE OF THE ILFD
-# Every tuning point at the corner temperature on a band whose range meets the output range.
-serving_output = [b for b in swept if ends[b, 0.3] <= OUTPUT_RANGE[1] and ends[b, 0.9] >= OUTPUT_RANGE[0]]
-drive = [r for r in records if r['loaded'] and r['temp'] == TEMP and r['band'] in serving_output
-         and r['vctrl'] <= 0.9]
+# Every tuning point at the corner temperature that lies in the output range, so each band that
+# serves the range is taken where it serves it.
+drive = [r for r in records if r['loaded'] and r['temp'] == TEMP and r['vctrl'] <= 0.9
+         and OUTPUT_RANGE[0] <= r['f'] <= OUTPUT_RANGE[1]]
 if not drive:
-    sys.exit('no band meets the output range')
+    sys.exit('no tuning point in the output range')
 weakest = min(drive, key=lambda r: r['gate'])
 
 # CONTROL PORT
