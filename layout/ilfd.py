@@ -51,7 +51,7 @@ ROWS = [
     ("core", True, [("M3a", "vss outn outp", 0), ("M2", "outp g2 outn", 0), ("M3b", "vss outp outn", 1)]),
     ("injectors", True, [("C2", "cm g2", 0), ("M1a", "cm gp outp", 0), ("M1b", "cm gn outn", 1), ("C4", "cm g4", 1)]),
     ("core_caps", True, [
-        ("Cinp", "injp gp", 0), ("Rg1p", "gp vb1", 0), ("Rg2", "g2 vb2", 0),
+        ("Cinp", "injp gp", 0), ("Rg1p", "gp vb1", 0), ("Rg2", "g2 vb2", 0), ("Rcm", "cm ct", 0),
         ("Rg4", "g4 vb4", 1), ("Rg1n", "gn vb1", 1), ("Cinn", "injn gn", 1)]),
     ("tail_switch", False, [
         *[entry for unit in range(3) for entry in (

@@ -58,13 +58,13 @@ C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=Rg1n w=0.5e-6 l=38.92e-6 model=rppd body
 C {lab_pin.sym} 1600 -30 0 0 {name=l15 lab=gn}
 C {lab_pin.sym} 1600 30 0 0 {name=l16 lab=vb1}
 T {20k gate feed, corner far below 15 GHz} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M1a l=0.45u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=M1a l=0.45u w=48u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=gp}
 C {lab_pin.sym} 20 290 0 1 {name=l19 lab=cm}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
 T {floating-source injector, thick oxide, ohmic near 250 ohm} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 260 0 0 {name=M1b l=0.45u w=24u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 260 0 0 {name=M1b l=0.45u w=48u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l21 lab=outn}
 C {lab_pin.sym} 300 260 0 0 {name=l22 lab=gn}
 C {lab_pin.sym} 340 290 0 1 {name=l23 lab=cm}
@@ -78,7 +78,7 @@ C {sg13g2_pr/rppd.sym} 960 260 0 0 {name=Rg2 w=4e-6 l=5.00e-6 model=rppd body=vs
 C {lab_pin.sym} 960 230 0 0 {name=l27 lab=g2}
 C {lab_pin.sym} 960 290 0 0 {name=l28 lab=vb2}
 T {340 ohm, sets the 2f lead on the M2 gate} 1000 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M2 l=0.13u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M2 l=0.13u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 1 {name=l29 lab=outp}
 C {lab_pin.sym} 1260 260 0 0 {name=l30 lab=g2}
 C {lab_pin.sym} 1300 290 0 1 {name=l31 lab=outn}
@@ -92,6 +92,10 @@ C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=Rg4 w=4e-6 l=5.00e-6 model=rppd body=vss 
 C {lab_pin.sym} 0 490 0 0 {name=l35 lab=g4}
 C {lab_pin.sym} 0 550 0 0 {name=l36 lab=vb4}
 T {340 ohm into the decoupled vb4, same lead as Rg2} 40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 260 0 0 {name=Rcm w=4e-6 l=1.87e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 230 0 0 {name=l412 lab=cm}
+C {lab_pin.sym} 1920 290 0 0 {name=l413 lab=ct}
+T {120 ohm, a real load on cm so that its 2f lags less behind the M1 conductance} 1960 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=Mv2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 550 0 1 {name=l37 lab=vb2}
 C {lab_pin.sym} 300 520 0 0 {name=l38 lab=vbp}
@@ -186,7 +190,7 @@ C {sg13g2_pr/rppd.sym} 1600 1040 0 0 {name=Rref w=1e-6 l=23.35e-6 model=rppd bod
 C {lab_pin.sym} 1600 1010 0 0 {name=l95 lab=ra}
 C {lab_pin.sym} 1600 1070 0 0 {name=l96 lab=rs}
 T {6k, 24x the ohmic load of M1} 1640 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=Mrep l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=Mrep l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l97 lab=rb}
 C {lab_pin.sym} -20 1300 0 0 {name=l98 lab=vb1}
 C {lab_pin.sym} 20 1330 0 1 {name=l99 lab=rs}
