@@ -550,14 +550,14 @@ C {lab_pin.sym} 620 3900 0 0 {name=l328 lab=bank2}
 C {lab_pin.sym} 660 3930 0 1 {name=l329 lab=vss}
 C {lab_pin.sym} 660 3900 0 1 {name=l330 lab=vss}
 T {grounds the plate when on} 680 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 3900 0 0 {name=Cbp3 model=cap_cmim w=5.66e-6 l=5.66e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 3900 0 0 {name=Cbp3 model=cap_cmim w=5.17e-6 l=5.17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 3870 0 0 {name=l331 lab=outp}
 C {lab_pin.sym} 960 3930 0 0 {name=l332 lab=bp3}
-T {bank, 48 fF} 1000 3940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 3900 0 0 {name=Cbn3 model=cap_cmim w=5.66e-6 l=5.66e-6 m=1 spiceprefix=X}
+T {bank, 40 fF, below binary because the top bit's switch and plate add about 8 fF that the lower bits lack, so the step from 7 to 8 is one LSB} 1000 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 3900 0 0 {name=Cbn3 model=cap_cmim w=5.17e-6 l=5.17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 3870 0 0 {name=l333 lab=outn}
 C {lab_pin.sym} 1280 3930 0 0 {name=l334 lab=bn3}
-T {bank, 48 fF} 1320 3940 0 0 0.2 0.2 {}
+T {bank, 40 fF, below binary because the top bit's switch and plate add about 8 fF that the lower bits lack, so the step from 7 to 8 is one LSB} 1320 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3900 0 0 {name=Mb3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 3870 0 1 {name=l335 lab=bp3}
 C {lab_pin.sym} 1580 3900 0 0 {name=l336 lab=bank3}
