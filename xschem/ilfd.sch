@@ -45,11 +45,11 @@ T {cross pair, wide to keep ct low for M4, 2 um fingers since 8 um ones cost 10%
 C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=Cinp model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 0 {name=l9 lab=injp}
 C {lab_pin.sym} 640 30 0 0 {name=l10 lab=gp}
-T {200 fF, passes about 0.6 of the input to the gate} 680 40 0 0 0.2 0.2 {}
+T {200 fF, passes about 0.77 of the VCO's swing to the gate} 680 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=Cinn model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 -30 0 0 {name=l11 lab=injn}
 C {lab_pin.sym} 960 30 0 0 {name=l12 lab=gn}
-T {200 fF, passes about 0.6 of the input to the gate} 1000 40 0 0 0.2 0.2 {}
+T {200 fF, passes about 0.77 of the VCO's swing to the gate} 1000 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=Rg1p w=0.5e-6 l=38.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=gp}
 C {lab_pin.sym} 1280 30 0 0 {name=l14 lab=vb1}
@@ -73,7 +73,7 @@ T {floating-source injector, thick oxide, ohmic near 250 ohm} 360 300 0 0 0.2 0.
 C {sg13g2_pr/cap_cmim.sym} 640 260 0 0 {name=C2 model=cap_cmim w=8.00e-6 l=8.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 230 0 0 {name=l25 lab=cm}
 C {lab_pin.sym} 640 290 0 0 {name=l26 lab=g2}
-T {with Rg2 a high-pass near 10 GHz} 680 300 0 0 0.2 0.2 {}
+T {96 fF, with Rg2 a high-pass near 5 GHz, so g2 leads cm by about 16 deg at 2f} 680 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 260 0 0 {name=Rg2 w=4e-6 l=5.00e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 230 0 0 {name=l27 lab=g2}
 C {lab_pin.sym} 960 290 0 0 {name=l28 lab=vb2}
@@ -87,7 +87,7 @@ T {direct injector across the tank} 1320 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 260 0 0 {name=C4 model=cap_cmim w=8.00e-6 l=8.00e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 230 0 0 {name=l33 lab=cm}
 C {lab_pin.sym} 1600 290 0 0 {name=l34 lab=g4}
-T {with Rg4 a high-pass near 10 GHz} 1640 300 0 0 0.2 0.2 {}
+T {96 fF, with Rg4 a high-pass near 5 GHz, but M4's gate is large and g4 leads cm by only about 10 deg at 2f} 1640 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=Rg4 w=4e-6 l=5.00e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 490 0 0 {name=l35 lab=g4}
 C {lab_pin.sym} 0 550 0 0 {name=l36 lab=vb4}
@@ -95,7 +95,7 @@ T {340 ohm into the decoupled vb4, same lead as Rg2} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 260 0 0 {name=Rcm w=4e-6 l=1.87e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 230 0 0 {name=l412 lab=cm}
 C {lab_pin.sym} 1920 290 0 0 {name=l413 lab=ct}
-T {120 ohm, a real load on cm so that its 2f lags less behind the M1 conductance} 1960 300 0 0 0.2 0.2 {}
+T {120 ohm, a real load on cm against its capacitance, so that the 2f at cm lags less and M1 turns towards M2 and M4; ct is an AC ground for the part odd in the input} 1960 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=Mv2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 550 0 1 {name=l37 lab=vb2}
 C {lab_pin.sym} 300 520 0 0 {name=l38 lab=vbp}
@@ -553,11 +553,11 @@ T {grounds the plate when on} 680 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 3900 0 0 {name=Cbp3 model=cap_cmim w=5.17e-6 l=5.17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 3870 0 0 {name=l331 lab=outp}
 C {lab_pin.sym} 960 3930 0 0 {name=l332 lab=bp3}
-T {bank, 40 fF, below binary because the top bit's switch and plate add about 8 fF that the lower bits lack, so the step from 7 to 8 is one LSB} 1000 3940 0 0 0.2 0.2 {}
+T {bank, 40 fF, under binary weight because at 48 fF the step from code 7 to 8 read 1.1%, about two LSBs} 1000 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 3900 0 0 {name=Cbn3 model=cap_cmim w=5.17e-6 l=5.17e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 3870 0 0 {name=l333 lab=outn}
 C {lab_pin.sym} 1280 3930 0 0 {name=l334 lab=bn3}
-T {bank, 40 fF, below binary because the top bit's switch and plate add about 8 fF that the lower bits lack, so the step from 7 to 8 is one LSB} 1320 3940 0 0 0.2 0.2 {}
+T {bank, 40 fF, under binary weight because at 48 fF the step from code 7 to 8 read 1.1%, about two LSBs} 1320 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3900 0 0 {name=Mb3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 3870 0 1 {name=l335 lab=bp3}
 C {lab_pin.sym} 1580 3900 0 0 {name=l336 lab=bank3}
