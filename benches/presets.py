@@ -5,9 +5,9 @@
 # drawn ILFD as the VCO's load. The ILFD codes are those that the ilfd bench's trim
 # and centring leave at each corner.
 PRESETS = {
-    "tt": {"band": 5, "ilfd_bank": 5, "ilfd_tail": 1},
-    "slow": {"band": 3, "ilfd_bank": 4, "ilfd_tail": 2},
-    "fast": {"band": 9, "ilfd_bank": 5, "ilfd_tail": 0},
+    "tt": {"band": 5, "ilfd_bank": 8, "ilfd_tail": 0},
+    "slow": {"band": 3, "ilfd_bank": 5, "ilfd_tail": 2},
+    "fast": {"band": 9, "ilfd_bank": 9, "ilfd_tail": 0},
 }
 
 # The crossings outside CI take the codes of the locked corner with the same process.
