@@ -24,9 +24,10 @@ Tank and injectors
 ------------------
 
 - M1a/M1b are thick-oxide nMOS (48/0.45 µm), gates AC-coupled through 200 fF and biased at vb1 through 20 kΩ. They run ohmic at about 250 Ω each.
-- M2 (40/0.13 µm) sits across the tank, and its gate takes cm through 96 fF with 340 Ω to vb2. vb2 is one weak-inversion Vgs above the tank level (about 1.5 µA in a 40 µm diode on the replica's return node), so M2 conducts near each trough at every corner.
+- M2 (40/0.13 µm) sits across the tank, and its gate takes cm through 96 fF with 340 Ω to vb2. vb2 is one weak-inversion Vgs above the tank level (about 1.5 µA in a 40 µm diode on the replica's return node). With the tank swinging, M2 is in weak inversion only near the zero crossings and conducts most of the cycle, hardest at each trough. At tt it carries more than a tenth of its 1.2 mA peak over 84% of the cycle.
+- Rcm (120 Ω rppd) joins cm to ct. It gives cm a real load against its capacitance, so that the second harmonic there lags less (Injection phase below). ct sits near cm's DC level, so Rcm carries only about 0.15 mA of DC.
 - M4 (100/0.13 µm) takes cm through 96 fF with 340 Ω to its gate line vb4, which the nMOS switch M7 joins to vbp. vb4 is decoupled to vdd by 250 fF (Cv4), because M7's resistance alone, about 265 Ω, added 8° of lag to M4's injection. A unit that is on takes its gate from M4's gate g4 through a transmission gate, so it carries the second harmonic too. A unit that is off has its gate parked at vdd and leaves only the switch junctions on g4.
-- The bank is 6, 12, 24 and 48 fF a side with nMOS switches of 2 to 16 µm on 2 µm fingers, about 0.6 to 0.9% a step. The drawn cell's wiring, about 40 fF a side with 10 fF between outp and outn, takes the place of the fixed capacitor that the schematic once carried across the tank.
+- The bank is 6, 12, 24 and 40 fF a side with nMOS switches of 2 to 16 µm on 2 µm fingers. The ilfd bench reads its largest step at 0.58 to 0.68% over the corners. The top bit sits under its binary weight, because at 48 fF the step from code 7 to 8 read 1.12% at tt, about two steps of the lower bits. The drawn cell's wiring, about 40 fF a side with 10 fF between outp and outn, takes the place of the fixed capacitor that the schematic once carried across the tank.
 
 Bias
 ----
@@ -81,15 +82,63 @@ The drawn cell is also signed off alone (``signoff run signoff/ilfd.toml``), wit
 
 At the slow and fast corners, whose temperature is one end of the range, the bench also calibrates at the other end. Each set of codes then runs at the opposite end, at 24 × 625 MHz with 0.5% either side (the centring's worst landing), and must hold lock with at least 0.15 V zero-peak a side for the first CML stage.
 
+Injection phase
+---------------
+
+The inject bench takes the part of each injector's current that is odd in the input, at 5.033 GHz with 15.1 GHz in. On the drawn cell the three phasors stay 75 to 92° apart against the 30° that the specification asks for. We traced the spread to the common node cm with short single-block decks at tt.
+
+- With cm floating, the odd part of M1's injection is its gate's input swing times the second harmonic of the tank's common level less the even part of cm. The even part comes from the square law, as cm dips by about v²/2Vov at each output peak. The odd part of cm, which drives M2 and M4 through C2 and C4, is the pair's mixing current. Both flow into the same impedance, 1/(2G0 + Y), with G0 one M1's conductance and Y the rest of cm's admittance at 2f.
+- A lag φ of that impedance therefore turns M1 forward and M2 and M4 back, and the spread is about 2φ less the lead of the gate networks.
+- Before Rcm, at tt and at rest, cm saw 9.3 + j11.9 mS at 10.07 GHz, so φ was 52°. Of its 190 fF, about 70 fF was M1's own channel, 37 fF the C2 path, 48 fF the C4 path and 20 fF wiring. In the running tank M1's conductance falls, because its Vds swings 0.32 V against 0.23 V of overdrive, and the even part of cm sat 68° behind the phase that the square law alone gives.
+- M2 and M4 act as linear mixers despite M2's weak-inversion bias. Each odd phasor sits 180° plus about 7° behind the odd 2f at its gate, and g2 and g4 lead cm by about 16° and 10°.
+
+Every change that lowers φ or adds lead also lowers the odd injection, by roughly 10 to 15% of its sum for every 10° of spread in our hand runs, and the lock range at slow had about 28% of its injection to spare. With C2 and C4 driven from an ideal copy of cm, M1's channel and the wiring alone still leave 96° with the 48 µm M1 and 74° with 24 µm. A half-width M1 at 0.47 V of overdrive lost half the lock range at slow. Rcm cost the least injection for its gain and is kept. The spread stays open.
+
+==============================  ============  ============  ============
+Figure                          tt            slow          fast
+==============================  ============  ============  ============
+codes (bank, tail)              8, 0          5, 2          9, 0
+spread (°)                      84.63         75.36         92.31
+M1 to output (°), (µA)          +59.4, 58     +54.0, 37     +65.3, 84
+M2 to output (°), (µA)          −25.2, 142    −21.4, 93     −26.6, 198
+M4 to output (°), (µA)          −24.7, 85     −20.4, 58     −27.1, 111
+CPU (s)                         250           169           166
+==============================  ============  ============  ============
+
+These come from ``signoff sim signoff/vielock.toml inject --corner X -j 1`` on commit 93c5d78. At tt the earlier reading, against a copy with its inputs at DC, gives 60.12° on the same run. At the slow corner's lower lock edge (14.5 GHz in, a hand run of the bench's deck with the input moved) the spread widens to 119.4°, with M2 at −95.2° and M4 at −75.6°, because M2 and M4 turn with the detuning faster than M1.
+
 Layout
 ------
 
-The cell is drawn by layout/ilfd.py (``make layout``), which places the kit's Magic device generators in rows and wires them with its own straps, Metal3 tracks above each row and Metal4 verticals between rows. From the bottom, the rows are the bias capacitors, the bias nMOS and pMOS, the bias resistors, the bank switches, the bank capacitors, the core (M3a, M2, M3b), the injectors (C2, M1a, M1b, C4), their coupling capacitors and gate resistors, the tail switches and the tail (the six units around M4). The coil stays outside as its pi model, and every port, outp, outn and ct among them, is labelled on metal in the top cell.
+The cell is drawn by layout/ilfd.py (``make layout``), which places the kit's Magic device generators in rows and wires them with its own straps, Metal3 tracks above each row and Metal4 verticals between rows. From the bottom, the rows are the bias capacitors, the bias nMOS and pMOS, the bias resistors, the bank switches, the bank capacitors, the core (M3a, M2, M3b), the injectors (C2, M1a, M1b, C4), their coupling capacitors, gate resistors and Rcm, the tail switches and the tail (the six units around M4). The coil stays outside as its pi model, and every port, outp, outn and ct among them, is labelled on metal in the top cell.
 
 The two halves are mirror images about the cell's axis: M1a and M1b, M3a and M3b, Cinp and Cinn, Rg1p and Rg1n and the bank's plates, with the gate lines gp and gn, the tank lines and the common node drawn on the same layers over equal lengths. outp and outn take the inner strips of M1 and M3, so the guard rings sit on cm and vss. The injectors, M2, M4 and the bias devices use fingers of about 8 µm, because the extraction writes one device a finger and every bench that holds the ILFD pays for each of them. M3 and the bank switches stay on 2 µm fingers (Design failures, ILFD layout). Magic writes rppd without its EXTBlock layer, so the script adds it to the GDS with KLayout.
 
 Results
 -------
+
+Figures of the ilfd bench on the extracted cell with Rcm and the 40 fF top bit (``signoff sim signoff/vielock.toml ilfd --corner X -j 1``, commit 9623df9). The edges at tt and fast are the ends of the ±9% bracket.
+
+==========================  =======  ============  ============
+Figure                      tt       slow          fast
+==========================  =======  ============  ============
+trim code                   0        2             0
+bank code                   8        5             9
+centre (GHz)                15.002   15.007        14.960
+lock low (GHz)              13.905   14.416        13.698
+lock high (GHz)             16.014   15.682        16.223
+largest bank step (%)       0.67     0.68          0.58
+power (mW)                  4.79     4.45          5.71
+M4 least Vsd (V)            0.485    0.386         0.571
+swing after cold trim (V)   n/a      0.278         0.320
+swing after hot trim (V)    n/a      0.334         0.289
+tank drift, −40 to 125 °C   n/a      0.55%         0.32%
+CPU (s)                     140      204           225
+==========================  =======  ============  ============
+
+The drift cases held lock at both test frequencies at slow and fast. The drawn cell alone (``signoff run signoff/ilfd.toml``, commit c297788, SIGNOFF PASS with the planted layout fault caught) trims at code 0 at slow, centres at bank 5 (14.995 GHz) and holds lock from 14.447 to 15.586 GHz, in 152 s of CPU.
+
+The figures below predate Rcm and the 40 fF top bit.
 
 Figures of the ilfd bench on the extracted cell (CI run of 940d574, ``signoff run signoff/vielock.toml``, M4 at 80 units). The edges at tt and fast are the ends of the ±9% bracket, so the range there is at least the figure given. CPU time is that of the bench's ngspice runs.
 

@@ -95,7 +95,7 @@ T {340 ohm into the decoupled vb4, same lead as Rg2} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 260 0 0 {name=Rcm w=4e-6 l=1.87e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 230 0 0 {name=l412 lab=cm}
 C {lab_pin.sym} 1920 290 0 0 {name=l413 lab=ct}
-T {120 ohm, a real load on cm against its capacitance, so that the 2f at cm lags less and M1 turns towards M2 and M4; ct is an AC ground for the part odd in the input} 1960 300 0 0 0.2 0.2 {}
+T {120 ohm, a real load on cm against its capacitance, so that the 2f at cm lags less and M1 turns towards M2 and M4; ct sits near cm's DC level} 1960 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=Mv2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 550 0 1 {name=l37 lab=vb2}
 C {lab_pin.sym} 300 520 0 0 {name=l38 lab=vbp}
