@@ -25,7 +25,7 @@ Tank and injectors
 
 - M1a/M1b are thick-oxide nMOS (48/0.45 µm), gates AC-coupled through 200 fF and biased at vb1 through 20 kΩ. They run ohmic at about 250 Ω each.
 - M2 (40/0.13 µm) sits across the tank, and its gate takes cm through 96 fF with 340 Ω to vb2. vb2 is one weak-inversion Vgs above the tank level (about 1.5 µA in a 40 µm diode on the replica's return node). With the tank swinging, M2 is in weak inversion only near the zero crossings and conducts most of the cycle, hardest at each trough. At tt it carries more than a tenth of its 1.2 mA peak over 84% of the cycle.
-- Rcm (120 Ω rppd) joins cm to ct. It gives cm a real load against its capacitance, so that the second harmonic there lags less (Injection phase below). ct sits near cm's DC level, so Rcm carries only about 0.15 mA of DC.
+- Rcm (120 Ω rppd) joins cm to ct. It gives cm a real load against its capacitance, so that the second harmonic there lags less (Injection phase below). ct sits near cm's DC level, so Rcm carries only about 70 µA of DC at rest.
 - M4 (100/0.13 µm) takes cm through 96 fF with 340 Ω to its gate line vb4, which the nMOS switch M7 joins to vbp. vb4 is decoupled to vdd by 250 fF (Cv4), because M7's resistance alone, about 265 Ω, added 8° of lag to M4's injection. A unit that is on takes its gate from M4's gate g4 through a transmission gate, so it carries the second harmonic too. A unit that is off has its gate parked at vdd and leaves only the switch junctions on g4.
 - The bank is 6, 12, 24 and 40 fF a side with nMOS switches of 2 to 16 µm on 2 µm fingers. The ilfd bench reads its largest step at 0.58 to 0.68% over the corners. The top bit sits under its binary weight, because at 48 fF the step from code 7 to 8 read 1.12% at tt, about two steps of the lower bits. The drawn cell's wiring, about 40 fF a side with 10 fF between outp and outn, takes the place of the fixed capacitor that the schematic once carried across the tank.
 
@@ -92,7 +92,7 @@ The inject bench takes the part of each injector's current that is odd in the in
 - Before Rcm, at tt and at rest, cm saw 9.3 + j11.9 mS at 10.07 GHz, so φ was 52°. Of its 190 fF, about 70 fF was M1's own channel, 37 fF the C2 path, 48 fF the C4 path and 20 fF wiring. In the running tank M1's conductance falls, because its Vds swings 0.32 V against 0.23 V of overdrive, and the even part of cm sat 68° behind the phase that the square law alone gives.
 - M2 and M4 act as linear mixers despite M2's weak-inversion bias. Each odd phasor sits 180° plus about 7° behind the odd 2f at its gate, and g2 and g4 lead cm by about 16° and 10°.
 
-Every change that lowers φ or adds lead also lowers the odd injection, by roughly 10 to 15% of its sum for every 10° of spread in our hand runs, and the lock range at slow had about 28% of its injection to spare. With C2 and C4 driven from an ideal copy of cm, M1's channel and the wiring alone still leave 96° with the 48 µm M1 and 74° with 24 µm. A half-width M1 at 0.47 V of overdrive lost half the lock range at slow. Rcm cost the least injection for its gain and is kept. The spread stays open.
+Every change that lowers φ or adds lead also lowers the odd injection, by roughly 10 to 15% of its sum for every 10° of spread in our hand runs, and the lock range at slow had about 28% of its injection to spare. With C2 and C4 driven from an ideal copy of cm, M1's channel and the wiring alone still leave 96° with the 48 µm M1 and 74° with 24 µm. A half-width M1 at 0.47 V of overdrive lost half the lock range at slow. Rcm cost the least injection for its gain and is kept. With it, cm sees 15.5 + j13.3 mS at rest (φ of 41°). The spread stays open.
 
 ==============================  ============  ============  ============
 Figure                          tt            slow          fast
