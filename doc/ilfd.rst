@@ -105,7 +105,7 @@ M4 to output (°), (µA)          −24.7, 85     −20.4, 58     −27.1, 111
 CPU (s)                         250           169           166
 ==============================  ============  ============  ============
 
-These come from ``signoff sim signoff/vielock.toml inject --corner X -j 1`` on commit 93c5d78. At tt the earlier reading, against a copy with its inputs at DC, gives 60.12° on the same run. At the slow corner's lower lock edge (14.5 GHz in, a hand run of the bench's deck with the input moved) the spread widens to 119.4°, with M2 at −95.2° and M4 at −75.6°, because M2 and M4 turn with the detuning faster than M1. The schematic, without the drawn wiring, runs too fast to lock at 15.1 GHz at the codes above, and at code 15 it reads 110.4°, 109.9° and 109.7° at tt, slow and fast (hand runs).
+These come from ``signoff sim signoff/vielock.toml inject --corner X -j 1`` on commit 93c5d78. At tt the earlier reading, against a copy with its inputs at DC, gives 60.12° on the same run. At the slow corner's lower lock edge (14.5 GHz in, a hand run of the bench's deck with the input moved) the spread widens to 119.4°, with M2 at −95.2° and M4 at −75.6°, because M2 and M4 turn with the detuning faster than M1. The schematic, without the drawn wiring, runs at 5.21 GHz at tt's code 8 and does not lock at 15.1 GHz, and at code 15 it reads 110.4°, 109.9° and 109.7° at tt, slow and fast (hand runs).
 
 Layout
 ------
