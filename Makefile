@@ -94,7 +94,7 @@ flow:
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench once at slow and cold, fast and hot at low
 # supply, and passives against transistors. Outside CI, results in doc/crossings.rst.
-CROSSING_BENCHES := vco inject ilfd peakdet divider cml_toggle pfd cp pfdcp bias
+CROSSING_BENCHES := vco inject ilfd peakdet peakdet_bias divider cml_toggle pfd cp pfdcp bias
 CROSSING_CORNERS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
 
 # The static phase error's 16 mismatch samples are left to CI at the three locked corners.

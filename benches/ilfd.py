@@ -105,7 +105,7 @@ xilfd injp injn outp outn ct bank0 bank1 bank2 bank3 tail0 tail1 tail2 tail3 tai
 xcoil outp outn ct 0 coil l={coil} q=10 f0=5g cox=10f
 
 * PEAK DETECTOR
-xpeakdet outp outn clk peak_hi ibpd en vdd 0 peakdet
+xpeakdet outp outn clk peak_hi ibpd vbg en vdd 0 peakdet
 {clock}
 rclk ck clk 200
 cpeak peak_hi 0 5f

@@ -64,7 +64,7 @@ rsn sn injn 50
 xilfd injp injn outp outn ct bank0 bank1 bank2 bank3 tail0 tail1 tail2 tail3 tail4 tail5
 + ibilfd vbg en vddilfd vdd25 0 ilfd
 xcoil outp outn ct 0 coil l={coil} q=10 f0=5g cox=10f
-xpeakdet outp outn clk peak_hi ibpd en vdd 0 peakdet
+xpeakdet outp outn clk peak_hi ibpd vbg en vdd 0 peakdet
 vclk clk 0 0
 cpeak peak_hi 0 5f
 xdiv1 outp outn div6p div6n ibdiv1 en vdd 0 cml_div2

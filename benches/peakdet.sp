@@ -5,6 +5,9 @@ peakdet trip amplitude
 .param tankdc=0.54
 vvdd vdd 0 {vdd}
 iib vdd ib 50u
+* bandgap stand-in with its own output resistance
+vbgs vbgs 0 0.6
+rbg vbgs vbg 68k
 ven en 0 {vdd}
 vinp sp 0 dc {tankdc} sin({tankdc} {amp} 5.0333g 0 0 0)
 vinn sn 0 dc {tankdc} sin({tankdc} {amp} 5.0333g 0 0 180)
@@ -15,7 +18,7 @@ rsn sn inn 50
 vclk ck 0 pulse(0 {vdd} 6.4n 30p 30p 6.37n 12.8n)
 rclk ck clk 200
 
-xdut inp inn clk peak_hi ib en vdd 0 peakdet
+xdut inp inn clk peak_hi ib vbg en vdd 0 peakdet
 * logic input estimate
 cload peak_hi 0 5f
 

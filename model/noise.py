@@ -457,7 +457,7 @@ rinj_p vtank inj_p 14 noisy=0
 rinj_n vtank inj_n 14 noisy=0
 {ILFD}
 {ILFD_COIL}
-xpeakdet div3_p div3_n 0 peak_hi ib_pd ilfd_en vdd 0 peakdet
+xpeakdet div3_p div3_n 0 peak_hi ib_pd vbg ilfd_en vdd 0 peakdet
 xdiv1 div3_p div3_n div6_p div6_n ib_div1 div_en vdd 0 cml_div2
 cw_div3_p div3_p 0 5f
 cw_div3_n div3_n 0 5f

@@ -41,7 +41,7 @@ xbuf vco_p vco_n clk_out_p clk_out_n ib_buf buf_en vdd25 vdd vss buffer
 xilfd vco_p vco_n div3_p div3_n ilfd_ct ilfd_bank0 ilfd_bank1 ilfd_bank2 ilfd_bank3
 + ilfd_tail0 ilfd_tail1 ilfd_tail2 ilfd_tail3 ilfd_tail4 ilfd_tail5 ib_ilfd vbg ilfd_en vdd vdd25 vss ilfd
 xcoil_ilfd div3_p div3_n ilfd_ct vss coil l={ilfd_coil_l} q=10 f0=5g cox=10f
-xpeakdet div3_p div3_n clk_ref8 peak_hi ib_pd ilfd_en vdd vss peakdet
+xpeakdet div3_p div3_n clk_ref8 peak_hi ib_pd vbg ilfd_en vdd vss peakdet
 
 * The CML stages' bias comes on with the ILFD, and only the TSPC stage waits
 * for div_en, which gates the chain's clock.

@@ -9,11 +9,13 @@ C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=clk}
 C {opin.sym} -400 120 0 0 {name=p4 lab=peak_hi}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=ib}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=en}
+C {ipin.sym} -400 200 0 0 {name=p9 lab=vbg}
+C {ipin.sym} -400 220 0 0 {name=p6 lab=en}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vss}
 T {Junction areas are left to the kit, which computes them from w and ng when as and ad are 0.} -400 360 0 0 0.3 0.3 {}
 T {The trip is set by the offset on R1 against the replica, so R1 and M6 track M9 and M10.} -400 390 0 0 0.3 0.3 {}
+T {M6 carries vbg over R6, so the offset is vbg times R1 over R6. R6 must be drawn beside R1, at the same width and in the same direction.} -400 330 0 0 0.3 0.3 {}
 T {The tank is AC-coupled to the followers and their gates sit at cmr, near 0.18 V. With the gates at the tank level (0.55 to 0.73 V)} -400 420 0 0 0.3 0.3 {}
 T {pkx rose above vdd at ss and -40 C, M6 and M9 left saturation and peak_hi stayed set at any amplitude.} -400 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -21,45 +23,45 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ds}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {50 uA diode, holds ib near 0.6 V, its source on M31 as M2's on M3} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=pb}
+T {50 uA diode from the bias block, its source on M31 as M2's on M3} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=0.5u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=ta}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=nen}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=vss}
-T {1:1 copy of ib into the pMOS diode} 360 40 0 0 0.2 0.2 {}
+T {amplifier tail, a tenth of ib, about 5 uA} 360 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=nen}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=vss}
-T {cuts the copy when en is low} 680 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=M4 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 30 0 1 {name=l13 lab=pb}
+T {cuts the tail when en is low} 680 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 30 0 1 {name=l13 lab=rf}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=pb}
 C {lab_pin.sym} 980 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=vdd}
-T {pMOS diode, 5:1 to each 10 uA source} 1000 40 0 0 0.2 0.2 {}
+T {10 uA into R6, as M6 and M9, 1 um long so that the copies agree within 4% with pkx 0.26 V above rf} 1000 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 1 {name=l17 lab=pb}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 1300 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=vdd}
 T {parks the sources off when en is low} 1320 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C1 model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C1 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 1600 30 0 0 {name=l22 lab=pb}
-T {bias filter} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 30 0 0 {name=l22 lab=pz}
+T {1 pF, dominant pole of the reference loop} 1640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l23 lab=pkx}
 C {lab_pin.sym} -20 260 0 0 {name=l24 lab=pb}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 20 260 0 1 {name=l26 lab=vdd}
 T {10 uA pull-up of the hold node} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=0.5e-6 l=28.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=0.5e-6 l=29.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 230 0 0 {name=l27 lab=pkx}
 C {lab_pin.sym} 320 290 0 0 {name=l28 lab=pk}
-T {trip offset, M6 current x 15.1k less the latch offset, about 0.75 of the amplitude reaches pk; 0.87 of its length before M1 had its source switch, which raised M2 to M1's current} 360 300 0 0 0.2 0.2 {}
+T {trip offset, vbg x R1/R6, about 155 mV, less the latch offset; about 0.75 of the amplitude reaches pk, and the length centres the trip over the corners} 360 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=M7 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 290 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 620 260 0 0 {name=l30 lab=gp}
@@ -92,7 +94,7 @@ C {sg13g2_pr/cap_cmim.sym} 640 520 0 0 {name=C3 model=cap_cmim w=8.16e-6 l=8.16e
 C {lab_pin.sym} 640 490 0 0 {name=l45 lab=cmr}
 C {lab_pin.sym} 640 550 0 0 {name=l46 lab=vss}
 T {cmr filter} 680 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=M9 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 550 0 1 {name=l47 lab=rs}
 C {lab_pin.sym} 940 520 0 0 {name=l48 lab=pb}
 C {lab_pin.sym} 980 490 0 1 {name=l49 lab=vdd}
@@ -257,4 +259,36 @@ C {lab_pin.sym} 660 1790 0 1 {name=l149 lab=ds}
 C {lab_pin.sym} 620 1820 0 0 {name=l150 lab=en}
 C {lab_pin.sym} 660 1850 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 660 1820 0 1 {name=l152 lab=vss}
-T {cuts the bias block's 50 uA when en is low, under M1's source and matching M3 under M2, so that both see the same drop; in series with the diode's drain it had only vdd less the diode's voltage on its gate and starved the diode at ss and -40 C} 680 1860 0 0 0.2 0.2 {}
+T {cuts the bias block's 50 uA when en is low; under M1's source, because in series with the drain its gate had too little drive for 50 uA at ss and -40 C} 680 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 1820 0 0 {name=R6 w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 1790 0 0 {name=l153 lab=rf}
+C {lab_pin.sym} 960 1850 0 0 {name=l154 lab=vss}
+T {59k, vbg over R6 sets M4's 10 uA; R1's width, so that the trip follows vbg and not the sheet} 1000 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1820 0 0 {name=M32 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1790 0 1 {name=l155 lab=y}
+C {lab_pin.sym} 1260 1820 0 0 {name=l156 lab=rf}
+C {lab_pin.sym} 1300 1850 0 1 {name=l157 lab=ta}
+C {lab_pin.sym} 1300 1820 0 1 {name=l158 lab=vss}
+T {input pair, long for offset, weak inversion so that ta keeps room for the tail at 0.6 V} 1320 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1820 0 0 {name=M33 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1790 0 1 {name=l159 lab=pb}
+C {lab_pin.sym} 1580 1820 0 0 {name=l160 lab=vbg}
+C {lab_pin.sym} 1620 1850 0 1 {name=l161 lab=ta}
+C {lab_pin.sym} 1620 1820 0 1 {name=l162 lab=vss}
+T {input pair, long for offset, weak inversion so that ta keeps room for the tail at 0.6 V} 1640 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=M34 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2110 0 1 {name=l163 lab=y}
+C {lab_pin.sym} -20 2080 0 0 {name=l164 lab=y}
+C {lab_pin.sym} 20 2050 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 20 2080 0 1 {name=l166 lab=vdd}
+T {mirror load at M4's current density, so that y sits at pb and the loop has no built-in offset} 40 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2080 0 0 {name=M35 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 2110 0 1 {name=l167 lab=pb}
+C {lab_pin.sym} 300 2080 0 0 {name=l168 lab=y}
+C {lab_pin.sym} 340 2050 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 340 2080 0 1 {name=l170 lab=vdd}
+T {mirror load, as M34} 360 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 2080 0 0 {name=R7 w=0.5e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 2050 0 0 {name=l171 lab=pz}
+C {lab_pin.sym} 640 2110 0 0 {name=l172 lab=pb}
+T {2.5k, a zero near the loop's crossover; without it rf rang after a step at ff} 680 2120 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 170 60 170 {}
-L 4 -60 -10 -60 170 {}
-L 4 60 -10 60 170 {}
+L 4 -60 190 60 190 {}
+L 4 -60 -10 -60 190 {}
+L 4 60 -10 60 190 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=inp dir=in}
 L 4 -80 10 -60 10 {}
 T {inp} -55 4 0 0 0.2 0.2 {}
@@ -26,14 +26,17 @@ T {peak_hi} -55 64 0 0 0.2 0.2 {}
 B 5 -82.5 87.5 -77.5 92.5 {name=ib dir=inout}
 L 4 -80 90 -60 90 {}
 T {ib} -55 84 0 0 0.2 0.2 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=en dir=in}
+B 5 -82.5 107.5 -77.5 112.5 {name=vbg dir=in}
 L 4 -80 110 -60 110 {}
-T {en} -55 104 0 0 0.2 0.2 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=vdd dir=inout}
+T {vbg} -55 104 0 0 0.2 0.2 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=en dir=in}
 L 4 -80 130 -60 130 {}
-T {vdd} -55 124 0 0 0.2 0.2 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=vss dir=inout}
+T {en} -55 124 0 0 0.2 0.2 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=vdd dir=inout}
 L 4 -80 150 -60 150 {}
-T {vss} -55 144 0 0 0.2 0.2 {}
-T {@symname} -40 180 0 0 0.2 0.2 {}
+T {vdd} -55 144 0 0 0.2 0.2 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=vss dir=inout}
+L 4 -80 170 -60 170 {}
+T {vss} -55 164 0 0 0.2 0.2 {}
+T {@symname} -40 200 0 0 0.2 0.2 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}
