@@ -4,19 +4,24 @@ peakdet trip amplitude, fed from the bias block
 .param amp=0.25
 .param tankdc=0.54
 vvdd vdd 0 {vdd}
-vvdd25 vdd25 0 {vdd25}
 
 * BIAS BLOCK
 * The other outputs feed the consumers' diodes, as in the bias bench, so that
 * the block carries its whole load.
-xbias vbg ib_vco ib_buf ib_ilfd ib ib_div1 ib_div2 ib_var ib_tune vdd 0 bias
+xbias vbg ib_vco ib_buf ib_ilfd ib_pd ib_div1 ib_div2 ib_var ib_tune vdd 0 bias
+vpd ib_pd ib 0
 xml1 ib_vco ib_vco 0 0 sg13_lv_nmos w=4u l=1u ng=1
 xml2 ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=1u ng=1
 xml3 ib_ilfd ib_ilfd 0 0 sg13_lv_nmos w=4u l=1u ng=1
 xml5 ib_div1 ib_div1 0 0 sg13_lv_nmos w=4u l=1u ng=1
 xml6 ib_div2 ib_div2 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xml7 ib_var ib_var vdd25 vdd25 sg13_hv_pmos w=16u l=2u ng=4
-xml8 ib_tune ib_tune vdd25 vdd25 sg13_hv_pmos w=16u l=2u ng=4
+* The varactor references sink from the VCO's diode level through 10k. With
+* the VCO's thick-oxide pMOS diodes from vdd25, or with a bare source, trap
+* stopped at the clock's falling edge with a step too small on that branch.
+vvar var 0 1.3
+rvar var ib_var 10k
+vtune tune 0 1.3
+rtune tune ib_tune 10k
 * pump reference input and preset switch, estimate
 cref vbg 0 0.2p
 ven en 0 {vdd}
@@ -36,6 +41,12 @@ cload peak_hi 0 5f
 .control
 set num_threads=1
 option method=trap
+op
+let ib_pd_ua = 1e6*i(vpd)
+let vbg_v = v(vbg)
+echo "ib_pd_ua = $&ib_pd_ua"
+echo "vbg_v = $&vbg_v"
+destroy all
 let low = 0.15
 let high = 0.35
 let count = 0
