@@ -41,6 +41,9 @@ cload peak_hi 0 5f
 .control
 set num_threads=1
 option method=trap
+* At ff and 125 C, with the default tolerance, the second step stopped at the
+* clock's falling edge (12.8 ns) with a step too small on vdd.
+option reltol=1e-4
 op
 let ib_pd_ua = 1e6*i(vpd)
 let vbg_v = v(vbg)
