@@ -38,12 +38,14 @@ xdut inp inn clk peak_hi ib vbg en vdd 0 peakdet
 * logic input estimate
 cload peak_hi 0 5f
 
+* At ff, with the default tolerance, the step at 0.3 V stopped at the clock's
+* falling edge (12.8 ns) with a step too small. The option stays a netlist
+* line, because reset drops one set in the control block.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 option method=trap
-* At ff and 125 C, with the default tolerance, the second step stopped at the
-* clock's falling edge (12.8 ns) with a step too small on vdd.
-option reltol=1e-4
 op
 let ib_pd_ua = 1e6*i(vpd)
 let vbg_v = v(vbg)
