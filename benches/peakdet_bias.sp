@@ -39,8 +39,8 @@ xdut inp inn clk peak_hi ib vbg en vdd 0 peakdet
 cload peak_hi 0 5f
 
 * At ff, with the default tolerance, the step at 0.3 V stopped at the clock's
-* falling edge (12.8 ns) with a step too small. The option stays a netlist
-* line, because reset drops one set in the control block.
+* falling edge (12.8 ns) with a step too small. Set in the control block, the
+* same option did not prevent it, so it is a netlist line.
 .option reltol=1e-4
 
 .control
