@@ -79,24 +79,24 @@ Figures carry the names that the benches print, and CPU is the user and system t
      - 157
    * - peakdet
      - slow_cold
-     - trip_mv 242.6
+     - trip_mv 239.45
      - none
-     - 56
+     - 115
    * - peakdet
      - fast_hot_low
-     - trip_mv 249.6
+     - trip_mv 257.42
      - none
-     - 56
+     - 127
    * - peakdet
      - slow_fast_passives
-     - trip_mv 216
-     - peakdet_trip_low 216 mV
-     - 57
+     - trip_mv 247.27
+     - none
+     - 119
    * - peakdet
      - fast_slow_passives
-     - trip_mv 291.8
-     - peakdet_trip_high 291.8 mV
-     - 54
+     - trip_mv 249.61
+     - none
+     - 121
    * - divider
      - slow_cold
      - ratio 8, duty_pct 51.9, gate_ok 1, div_power_mw 3.261
@@ -234,9 +234,21 @@ fast    4          9          13.730          16.261           5.766       441
 
 At slow and fast the bench also calibrates at the other end of the temperature range, and at slow that calibration runs at ss, 1.14 V and −40 °C with wcs passives, which is slow_cold. The drift rows hold both ways (lock 1, least swing 0.322 and 0.357 V). The ilfd bench was not run at the crossings themselves, because its four runs would not have finished in the time left after the other benches.
 - **Pump benches after the merges.** The cp, pfdcp and pfdcp_period decks still instantiated the bias block and the VCO with the ports they had before the varactor reference currents (ib_var, ib_tune) were added, so ngspice refused them at every corner. They now carry the two ports, with the VCO as their load in pfdcp and pfdcp_period, and with the VCO's pMOS diodes from vdd25 as in the bias bench in cp.
+- **Peak detector from vbg.** The trip offset is now vbg times R1 over a matched rppd (R6), so it follows neither the sheet resistance nor the bias current. The peakdet rows above are from commit f47779b (``signoff sim benches/crossings.toml peakdet --corner C --samples 0 -j 1``, schematic). Fed from the bias block's own ib_pd and vbg (bench peakdet_bias, ``signoff sim benches/crossings.toml peakdet_bias --corner C --samples 0 -j 1``, commit 78e5905, schematic), the detector reads the trips below, where with the bench's ideal 50 µA it had read 216.0 and 291.8 mV at the passives crossings, and with the bias block's current 176 mV at slow_cold and no trip below 350 mV at fast_hot_low.
+
+==================  ==========  =======  =========  =======
+Crossing            ib_pd (µA)  vbg (V)  Trip (mV)  CPU (s)
+==================  ==========  =======  =========  =======
+slow_cold           32.50       0.6037   240.23     95
+fast_hot_low        82.22       0.5950   258.20     83
+slow_fast_passives  53.99       0.5995   247.27     80
+fast_slow_passives  48.32       0.5980   248.83     98
+==================  ==========  =======  =========  =======
 
 Open cases
 ----------
+
+- **Bias currents in the RF benches.** The bias block's ib outputs run from 32.7 µA at slow_cold to 82.7 µA at fast_hot_low, while the divider, ilfd and inject benches take 50 µA from an ideal source. The peak detector no longer depends on it (Mends above), and the other three were not rerun with the bias block's current.
 
 - **Divider at fast_hot_low and fast_slow_passives.** ngspice stops the divider bench with "Timestep too small" at 61.577 ns, the corner of the pre_en ramp where the prescaler's first release starts. fb is high there, the gating latch is opaque and nothing switches. The only node that moves is l1 between M3 and M4, which floats with both off and is lifted about 0.2 V above vdd through M3's gate overlap. The same deck runs through with Gear integration, and with trap when the release starts 3 ps later. We take it as a failure of trap at that breakpoint, not of the prescaler, and changed neither the cell nor the bench. The shifted hand runs give the figures below.
 
@@ -246,18 +258,6 @@ Crossing            Ratio  Prescaler ratio  gate_ok  Duty (%)  Delay (ps)  Power
 fast_hot_low        8      8                1        50.84     420.9       3.463       166
 fast_slow_passives  8      8                1        50.70     384.2       4.229       191
 ==================  =====  ===============  =======  ========  ==========  ==========  =======
-
-- **Peak detector at the passives crossings.** With the bench's ideal 50 µA the trip offset follows R1, so the trip reads 216.0 mV at slow_fast_passives and 291.8 mV at fast_slow_passives.
-- **Bias currents.** The bias block's ib outputs run from 32.7 µA at slow_cold to 82.7 µA at fast_hot_low, while the peakdet, divider, ilfd and inject benches take 50 µA from an ideal source. Hand runs of the peakdet bench with the bias block's ib_pd give the trips below. A trip offset drawn from vbg across an rppd would follow R1, but the detector has no vbg port.
-
-==================  ==========  =================
-Crossing            ib_pd (µA)  Trip (mV)
-==================  ==========  =================
-slow_cold           32.7        176.2
-fast_hot_low        82.7        no trip below 350
-slow_fast_passives  54.4        229.3
-fast_slow_passives  48.5        285.5
-==================  ==========  =================
 
 - **Injection phase.** The inject bench takes its ILFD codes from the supply, the slow corner's (bank 6, tail 4) at 1.14 V and the fast corner's (bank 9, tail 4) at 1.26 V, so at fast_hot_low the ff ILFD runs with the slow corner's codes, and at the other crossings the codes were calibrated at another temperature. The spread reads 95.4° at slow_cold, 75.3° at fast_hot_low, 104.6° at slow_fast_passives and 19.1° at fast_slow_passives, against at most 30°. The row already misses at slow (44.3°), and the crossings stand in the pending list as crossing_inject.
 - **Pump.** At slow_cold the cp bench reads preset_settling 1.697 µs against 1 µs, where the same deck gives 0.711 µs at slow, and the pfdcp deck stopped because ngspice found no operating point. With the deck's operating-point attempts and R1 at 5.7 kΩ, pfdcp runs at slow_cold and reads a net charge of 2.227 fC at 0.33 V against 1.5 fC (``signoff sim benches/crossings.toml pfdcp --corner slow_cold --samples 0``, schematic). At slow_fast_passives pfdcp reads a net charge of 2.041 fC against 1.5 fC. The cases stand in the pending list as crossing_pump.

@@ -106,6 +106,14 @@ ILFD and peak detector
 
 - **Peak detector starved at ss and −40 °C by its standby switch.** The switch that cuts the bias block's 50 µA in standby (M31, 2/0.13 µm) sat in series with M1's diode, between ib and the diode's drain, so its gate had only vdd less the diode's voltage, which at ss, −40 °C and 1.14 V was too little for 50 µA (the node voltages were not saved). It starved the diode, the detector read high at every amplitude of the bisection, and the bench printed trip_error (``signoff sim signoff/vielock.toml peakdet --corner slow`` on commit afb5168, peakdet_trip_slow_cold). M31 now sits under M1's source, where it matches M3 under M2, so both halves of the mirror see the same drop. M2 then carries M1's current in full instead of about 0.78 of it, which raised the trip to 266 to 298 mV over the corners and temperatures of the bench, and R1 went from 33.28 to 28.95 µm, which gives 236 to 265 mV (tt 248 mV; ``signoff sim signoff/vielock.toml peakdet --corner slow,tt,fast -j 3``, schematic).
 
+- **Injection phase read with the odd part of each current (open).** The inject bench now takes half the difference between the driven copy and a reference copy with the input inverted, which removes every term even in the input. On the drawn cell of b892662 it read 118.22° at tt (M1 +89.6°, M2 −24.0°, M4 −28.6°; ``signoff sim signoff/vielock.toml inject --corner tt -j 1`` on adc9d91), where the earlier reading against a reference with its inputs at DC read 87.61° in the same run. Short decks at tt traced the spread to the common node cm. The odd part of M1's current is its gate's input swing times the even 2f on cm against the tank's common level, while the odd 2f on cm drives M2 and M4, and both pass through cm's own impedance, 9.3 + j11.9 mS at 10.07 GHz (about 70 fF of M1's channel, 37 and 48 fF in the C2 and C4 paths and 20 fF of wiring). Its lag turns M1 forward and M2 and M4 back by about the same angle. With C2 and C4 driven from an ideal copy of cm the spread still read 96.1° with the 48 µm M1 and 74.5° with 24 µm (hand runs of the bench's deck, extracted cell, tt), so sizing alone does not reach 30°.
+- **Attempt 1: M1 at 24 µm with about 0.47 V of overdrive.** M1a and M1b went to 24/0.45 µm, Mrep to 1 µm and M2 to 48 µm to keep the injection (commit ddaf040). The spread read 107.1°, 92.4° and 115.1° at tt, slow and fast (extracted cell, bank 7), while the lock range at slow shrank to 14.672 to 15.432 GHz and the largest bank step rose to 1.14% at tt and 1.23% at slow. Reverted.
+- **Attempt 2: Rcm, 120 Ω from cm to ct.** A real load on cm turns M1 back at less cost in injection than smaller C2 and C4 or smaller Rg2 and Rg4 (−39° for −15% of the summed injection at slow, against −24° for −49% with C2 and C4 at 24 fF at tt). With the sizes of b892662 and Rcm (commit 6c2ea32) the spread read 84.8°, 74.0° and 93.8°, and every ILFD row held at slow and fast, but at tt the centring landed on code 7, where the step to code 8 read 1.12%.
+- **Attempt 3: the bank's top bit at 40 fF.** At tt fb read 312.29 MHz at code 7 and 308.84 MHz at code 8, two steps of the lower bits. Cbp3 and Cbn3 went from 48 to 40 fF (commit 9623df9). Every ILFD row holds at every corner (codes 8/0, 5/2 and 9/0, largest steps 0.67, 0.68 and 0.58%), the cell alone locks from 14.447 to 15.586 GHz at slow, and the inject bench reads 84.63°, 75.36° and 92.31° (commit 93c5d78, extracted cell). This design is kept, and injection_phase stays open with these figures.
+
+- **Trip followed the beta multiplier's current.** The trip offset was ib/5 across R1, and the bias block's ib_pd runs from 32.7 µA at slow_cold to 82.7 µA at fast_hot_low, so the detector tripped at 176 mV at one end and not below 350 mV at the other, while the bench's ideal 50 µA left it following rppd alone (216.0 and 291.8 mV at the passives crossings). M4 is now the output of a loop that holds vbg across R6, a 59 kΩ rppd of R1's width, and M6 and M9 copy it, so the offset is vbg times R1 over R6. The bias block's 50 µA only biases the loop's 5 µA amplifier tail, and the detector draws about 50 µA from vdd instead of 85 µA. M4, M6 and M9 went to 4/1 µm, because at 2/0.5 µm M6 carried 5% less than M4 at ss and −40 °C. A 2.5 kΩ rppd in series with C1 (1 pF) removed a 15% ring after a step at ff, and R1 went from 28.95 to 29.8 µm to centre the trip. The peakdet bench reads 248.8, 250.4 and 248.8 mV at tt, slow and fast, 239.5 mV at slow and −40 °C and 257.4 mV at fast, 125 °C and 1.14 V (``signoff sim signoff/vielock.toml peakdet --corner X -j 1`` on f47779b, schematic).
+- **Bench from the bias block stopped at the clock edge.** The peakdet_bias deck stopped with "Timestep too small" at 12.8 ns, where clk falls. With the VCO's pMOS diodes from vdd25 as loads it failed at five corners, and with 10 kΩ feeds on the varactor references it still failed at fast_hot_low and fast_slow_passives, with Gear as well. reltol=1e-4 set inside the control block did not prevent it, but as a netlist line it did, and all seven corners run (commit 78e5905).
+
 Dividers
 --------
 
