@@ -131,3 +131,53 @@ swing after cold trim (V)   0.296             0.346
 swing after hot trim (V)    0.336             0.292
 CPU (s)                     398               390
 ==========================  ================  ================
+
+Injection phases
+----------------
+
+The inject bench reads the part of each injector's current that is odd in the input. We reran its deck by hand on the extracted cell of adc9d91 at tt, bank 5 and tail 1, with cm, g2, g4 and the M1 gates added to its output, and split cm's and the gates' second harmonic into the parts that are even and odd in the input in the same way.
+
+In the square-law triode model the odd part of M1's differential current is −β·g·(vc − vcm), where g is the odd half of the gate drive (3f) and vc − vcm the even part of the voltage from the tank's common level to cm. The even second harmonic on cm is M1's own rectification of the tank swing, a current of about −β·v²/4 into cm, across cm's impedance Zcm. The odd second harmonic on cm is M1's mixing current β·g·v across the same Zcm, and M2 and M4 take it through C2/Rg2 and C4/Rg4 with a lead δ. M1 therefore follows φ − θz, and M2 and M4 follow φ + θz + δ, where φ is the input's phase against the output and θz the angle of Zcm at 2f. The lock phase drops out of the spread. One bank code (5 to 6) moved φ by 2.4° and the three phasors by 2.3 to 3.6°, and at tt
+
+    M1 − M2 ≈ 23° − 2·θz − δ2
+
+held within 1° for the cell as drawn, with 50 Ω on cm and with Rg2 and Rg4 at 100 Ω.
+
+As drawn, θz is −53° and δ2 is 16°. M1's channels give cm about 10 mS against 13.3 mS of capacitance, of which M1's own junctions and gates take 6.9 mS, the C4 branch 3.8 mS and the C2 branch 2.6 mS. A resistive path on cm turns θz towards 0°, but cm's swing falls with the magnitude of Zcm, and a larger lead costs gate swing:
+
+============================  ===========  ==============  ==============  ===================
+Figure (tt, bank 5)           as drawn     50 Ω and 2 pF   Rg2, Rg4        1.0 nH, 6 Ω, 2 pF
+                                           on cm           at 100 Ω        on cm, Rg at 100 Ω
+============================  ===========  ==============  ==============  ===================
+θz (°)                        −53.3        −34.0           −55.2           +2.7
+δ2 (°)                        16.1         16.0            39.9            39.9
+cm, odd 2f (mV)               69.0         34.3            62.0            76.9
+M1 (µA, °)                    102, +89.6   39, +68.8       93, +73.8       57, +53.8
+M2 (µA, °)                    237, −24.0   94, −6.3        125, −19.8      161, +36.6
+M4 (µA, °)                    106, −28.6   48, −0.6        74, −34.2       132, +50.7
+spread (°)                    118.2        75.1            108.0           17.3
+sum of the phasors (µA)       313          157             204             348
+============================  ===========  ==============  ==============  ===================
+
+On cm, 50 Ω took 43° off the spread and halved the injection. Rg2 and Rg4 at 100 Ω took 10° off and a third of the injection, because M4's gate, with the tail units on it, gains less lead than M2's. At the present overdrive M1's own capacitance keeps θz more negative than about −39° however wide M1 is made, because its conductance and its capacitance both grow with its width. A coil in series with a MIM from cm to vss, about 1 nH at Q 10, cancels cm's capacitance near 2f, so that θz is near 0° and cm's swing grows. With the larger lead of Rg2 and Rg4 at 100 Ω, the three then lie within 17° at bank 5. The square-law terms no longer describe M1 there, because its 4f term and a term in g·v² of about 50 µA near φ − 35° carry much of its phasor.
+
+The coil raises the free-running frequency by about 2% (three bank codes), so we added 14 fF to each tank node to keep the centre. The trial ran on the extracted cell with the coil as an ideal 1.0 nH and 6 Ω in series with 2 pF, Rg2 and Rg4 at 100 Ω and the two tank capacitors added to its netlist. The ilfd bench and the inject deck were run by hand, the latter at the codes that the centring picked:
+
+==========================  ===========  ===========  ===========
+Figure                      tt           slow         fast
+==========================  ===========  ===========  ===========
+trim code, bank code        0, 5         2, 3         0, 7
+lock low (GHz)              13.721       14.294       13.781
+lock high (GHz)             15.913       15.649       16.321
+largest bank step (%)       0.61         1.19         0.98
+power (mW)                  4.78         4.46         5.70
+M4 least Vsd (V)            0.462        0.338        0.524
+tank drift, −40 to 125 °C   n/a          1.39%        1.92%
+M1 (µA, °)                  53, +60.8    46, +53.6    56, +66.5
+M2 (µA, °)                  156, +56.7   81, +57.6    200, +57.7
+M4 (µA, °)                  146, +64.0   96, +63.6    180, +63.6
+spread (°)                  7.3          10.0         8.7
+sum of the phasors (µA)     355          222          436
+==========================  ===========  ===========  ===========
+
+The bank step at slow falls between codes 3 and 4, and it belongs to the drawn bank rather than to the coil. Free-running on the cell as drawn, code 3 to 4 moves 1.25% at slow and code 7 to 8 moves 1.17% at tt, while code 6 to 7 moves only 0.21%. The centring as drawn lands where it counts neither pair. The coil also lets the tank drift five to fifteen times more over temperature at one code, and the codes calibrated at one end still held lock at the other.
