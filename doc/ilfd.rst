@@ -180,6 +180,6 @@ spread (°)                  7.3          10.0         8.7
 sum of the phasors (µA)     355          222          436
 ==========================  ===========  ===========  ===========
 
-With Rg2 and Rg4 as rppd of 4 × 1.3 µm (102 Ω) and 5 fF of coil oxide at each end, the spread at tt and bank 5 read 8.2°. A coil of 1.2 nH read 23.8° there and one of 0.85 nH 20.3°, with M1 down to 29 µA, so the coil must hold its value within about 15%.
+At the codes that the inject bench presets now (bank 5, 4 and 5) the spread read 7.3°, 21.0° and 10.8°. With Rg2 and Rg4 as rppd of 4 × 1.3 µm (102 Ω) and 5 fF of coil oxide at each end, the spread at tt and bank 5 read 8.2°. A coil of 1.2 nH read 23.8° there and one of 0.85 nH 20.3°, with M1 down to 29 µA, so the coil must hold its value within about 15%.
 
 The bank step at slow falls between codes 3 and 4, and it belongs to the drawn bank rather than to the coil. Free-running on the cell as drawn, code 3 to 4 moves 1.25% at slow and code 7 to 8 moves 1.17% at tt, while code 6 to 7 moves only 0.21%. The centring as drawn lands where it counts neither pair. The coil also lets the tank drift five to fifteen times more over temperature at one code, and the codes calibrated at one end still held lock at the other.
