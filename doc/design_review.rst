@@ -242,7 +242,7 @@ Review of the changed plan
 Review of the built design
 --------------------------
 
-The built design was read across the whole IP for one kind of fault at a time: the RF blocks, standby and wake, the loop and its model, and the logic with its flow. The rows below are the findings on standby and wake, with the change made for each and the run that covers it.
+The built design was read across the whole IP for one kind of fault at a time: the RF blocks, standby and wake, the loop and its model, and the logic with its flow. The rows below are the findings on standby and wake and on the RF blocks, with the change made for each and the run that covers it. A row whose fix did not meet its limit says so, and its figures stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -273,3 +273,18 @@ The built design was read across the whole IP for one kind of fault at a time: t
      - serious
      - M2's and M4's gates take a filtered node, 250 kΩ into 20 pF (about 26 kHz), bypassed while the ILFD calibrates so that it is charged before the band search. The filter stays on its diode through standby, because an open filter would lose 24.5 mV in 100 µs to M2's gate leakage. vco_en reaches the tail switch through a local two-stage buffer (Design failures, VCO and buffer).
      - ``make noise`` (VCO term and total), vco bench at every corner, wake bench (VCO offset at the release).
+   * - B6
+     - The floating-source injector switched instead of mixing, and the three injections read 87.3, 81.2 and 85.1° apart at tt, slow and fast (at most 30°).
+     - serious
+     - The phasors were traced to the common node cm: M1's odd injection follows its even 2f and M2's and M4's follow its odd 2f, both through cm's own impedance, so its lag turns them apart (ILFD, Injection phase and Common node trials). M1 at 0.47 V of overdrive was tried and reverted; Rcm (120 Ω from cm to ct) and a 40 fF top bank bit were kept, and every ILFD row holds at every corner. The spread still reads 84.6, 75.4 and 92.3°. A coil on cm met the limit in hand runs but was not adopted (Design failures, ILFD and peak detector).
+     - inject bench at every corner on the re-extracted cell, the ilfd bench's rows, ``signoff run signoff/ilfd.toml``; the fault m2_gate_wrong_phase now patches the drawn cell too. injection_phase and the fault stand in signoff/pending.
+   * - B7
+     - The inject bench subtracted a copy with DC inputs, which kept every term even in the input (46% of M1's reading and 30% of M2's at tt), and read M4 without the tail units that are on.
+     - serious
+     - The reference copy is driven with the input inverted and its tank nodes forced to the DUT's, and the injection is half the difference (measure/injection.py). M4 is summed with the units that are on. At tt the earlier reading is printed beside the new one.
+     - inject bench at every corner; tests/test_injection.py plants an even-order term, an inverted sign and a unit that is on.
+   * - B9
+     - The peak detector's trip was ib/5 across R1, and ib runs from 32.7 to 82.7 µA at the crossings, so the trip moved from 176 mV to above 350 mV.
+     - serious
+     - The detector's reference is vbg held across R6, an rppd of R1's width, by a small loop, so the trip is vbg times R1 over R6. The detector draws about 50 µA from vdd instead of 85 µA.
+     - peakdet bench at every corner (rows peakdet_trip_low, peakdet_trip_high and the two temperature rows) and at the crossings, and the peakdet_bias deck of benches/crossings.toml fed from the bias block's own ib_pd and vbg at the four crossings.
