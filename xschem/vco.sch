@@ -60,10 +60,10 @@ C {sg13g2_pr/cap_cmim.sym} 720 280 0 0 {name=C3 w=20.00e-6 l=20.00e-6 model=cap_
 C {lab_pin.sym} 720 250 0 0 {name=l21 sig_type=std_logic lab=vbase}
 C {lab_pin.sym} 720 310 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {600 fF, shorts the base bias at 15 GHz} 760 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 280 0 0 {name=C4 w=6.93e-6 l=6.93e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 280 0 0 {name=C4 w=6.75e-6 l=6.75e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 250 0 0 {name=l23 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1080 310 0 0 {name=l24 sig_type=std_logic lab=outn}
-T {72 fF fixed, centres the range with the ILFD injectors and the compensation group as load} 1120 230 0 0 0.15 0.15 {}
+T {68 fF fixed, centres the range with the ILFD injectors and the compensation group as load} 1120 230 0 0 0.15 0.15 {}
 T {TAIL} -40 450 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=M1 l=1u w=4u ng=4 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 530 0 0 {name=l25 sig_type=std_logic lab=ib}
@@ -71,24 +71,24 @@ C {lab_pin.sym} -20 560 0 0 {name=l26 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 590 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 560 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {diode, l=1u keeps ib above 0.45 V at fast} 40 510 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 560 0 0 {name=M2 l=1u w=300u ng=300 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 560 0 0 {name=M2 l=1u w=324u ng=324 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 380 530 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 340 560 0 0 {name=l30 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 380 590 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 560 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {300 fingers against 4 in M1, 4.7 mA from 63 uA, gate on the filtered ibf} 400 510 0 0 0.15 0.15 {}
+T {324 fingers against 4 in M1, 5.1 mA from 63 uA, gate on the filtered ibf. 8% above 300 for more ILFD drive, as far as the peak Vce at fast and band 0 allows} 400 510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 560 0 0 {name=M3 l=0.45u w=1800u ng=360 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 740 530 0 0 {name=l33 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 700 560 0 0 {name=l34 sig_type=std_logic lab=ens}
 C {lab_pin.sym} 740 590 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 740 560 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {wide so the enable alone biases it, keeps M2 below 1.32 V, off in standby} 760 510 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 560 0 0 {name=M4 l=1u w=20u ng=20 model=sg13_lv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 560 0 0 {name=M4 l=1u w=22u ng=22 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1100 530 0 0 {name=l361 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 1060 560 0 0 {name=l362 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 1100 590 0 0 {name=l363 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 560 0 0 {name=l364 sig_type=std_logic lab=vss}
-T {0.31 mA more for bands 8 to 15, where the tank is lossier, kept small because the swing step at band 8 shifts the band step into it, gate on ibf} 1120 510 0 0 0.15 0.15 {}
+T {0.34 mA more for bands 8 to 15, scaled with M2, where the tank is lossier, kept small because the swing step at band 8 shifts the band step into it, gate on ibf} 1120 510 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 560 0 0 {name=M5 l=0.13u w=20u ng=10 model=sg13_lv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1460 530 0 0 {name=l365 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1420 560 0 0 {name=l366 sig_type=std_logic lab=band3}
@@ -96,27 +96,27 @@ C {lab_pin.sym} 1460 590 0 0 {name=l367 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} 1460 560 0 0 {name=l368 sig_type=std_logic lab=vss}
 T {switches M4 with band3} 1480 510 0 0 0.15 0.15 {}
 T {VARACTORS} -40 730 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 840 0 0 {name=MV1 l=0.13u w=10u ng=10 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 840 0 0 {name=MV1 l=0.5u w=4.5u ng=4 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
 C {lab_pin.sym} 20 810 0 0 {name=l37 sig_type=std_logic lab=varp1}
 C {lab_pin.sym} -20 840 0 0 {name=l38 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 20 870 0 0 {name=l39 sig_type=std_logic lab=varp1}
 C {lab_pin.sym} 20 840 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {group 1, 10 um} 40 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 360 840 0 0 {name=CV1 w=10.00e-6 l=10.00e-6 model=cap_cmim m=1 spiceprefix=X}
+T {group 1, 4.5/0.5 um. The long channel has a threshold about 0.19 V below group 2's, so its C-V step lies above group 2's and holds KVCO at the top of the lock window} 40 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 360 840 0 0 {name=CV1 w=5.00e-6 l=5.00e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 360 810 0 0 {name=l41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 360 870 0 0 {name=l42 sig_type=std_logic lab=varp1}
-T {150 fF, sets the slope and keeps the drain swing inside the lv limit} 400 790 0 0 0.15 0.15 {}
+T {38 fF, small against the group's depletion capacitance, so its channels stay within 1.32 V at vctrl 0.9 V} 400 790 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 720 840 0 0 {name=RV1 w=1.0e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 810 0 0 {name=l43 sig_type=std_logic lab=varp1}
 C {lab_pin.sym} 720 870 0 0 {name=l44 sig_type=std_logic lab=vctrl}
 T {4 k from vctrl puts the pole near 100 MHz, and the p and n sides cancel at vctrl} 760 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 840 0 0 {name=MW1 l=0.13u w=10u ng=10 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 840 0 0 {name=MW1 l=0.5u w=4.5u ng=4 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
 C {lab_pin.sym} 1100 810 0 0 {name=l45 sig_type=std_logic lab=varn1}
 C {lab_pin.sym} 1060 840 0 0 {name=l46 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 1100 870 0 0 {name=l47 sig_type=std_logic lab=varn1}
 C {lab_pin.sym} 1100 840 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {matches MV1} 1120 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 840 0 0 {name=CW1 w=10.00e-6 l=10.00e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 840 0 0 {name=CW1 w=5.00e-6 l=5.00e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 810 0 0 {name=l49 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1440 870 0 0 {name=l50 sig_type=std_logic lab=varn1}
 T {matches CV1} 1480 790 0 0 0.15 0.15 {}
@@ -124,27 +124,27 @@ C {sg13g2_pr/rppd.sym} 1800 840 0 0 {name=RW1 w=1.0e-6 l=15.5e-6 model=rppd body
 C {lab_pin.sym} 1800 810 0 0 {name=l51 sig_type=std_logic lab=varn1}
 C {lab_pin.sym} 1800 870 0 0 {name=l52 sig_type=std_logic lab=vctrl}
 T {matches RV1} 1840 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 1120 0 0 {name=MV2 l=0.13u w=28u ng=28 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 1120 0 0 {name=MV2 l=0.13u w=50u ng=50 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
 C {lab_pin.sym} 20 1090 0 0 {name=l53 sig_type=std_logic lab=varp2}
-C {lab_pin.sym} -20 1120 0 0 {name=l54 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} -20 1120 0 0 {name=l54 sig_type=std_logic lab=vtune2}
 C {lab_pin.sym} 20 1150 0 0 {name=l55 sig_type=std_logic lab=varp2}
 C {lab_pin.sym} 20 1120 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {group 2, 28 um} 40 1070 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 360 1120 0 0 {name=CV2 w=15.28e-6 l=15.28e-6 model=cap_cmim m=1 spiceprefix=X}
+T {group 2, 50 um, gate on vtune2 so that its step lies below group 1's} 40 1070 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 360 1120 0 0 {name=CV2 w=10.80e-6 l=10.80e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 360 1090 0 0 {name=l57 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 360 1150 0 0 {name=l58 sig_type=std_logic lab=varp2}
-T {350 fF, sets the slope and keeps the drain swing inside the lv limit} 400 1070 0 0 0.15 0.15 {}
+T {175 fF. With the wider varactor about 0.65 of the swing reaches the channels, so they stay within 1.32 V at vctrl 0.9 V} 400 1070 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 720 1120 0 0 {name=RV2 w=1.0e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1090 0 0 {name=l59 sig_type=std_logic lab=varp2}
 C {lab_pin.sym} 720 1150 0 0 {name=l60 sig_type=std_logic lab=vctrl}
 T {4 k from vctrl puts the pole near 100 MHz, and the p and n sides cancel at vctrl} 760 1070 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 1120 0 0 {name=MW2 l=0.13u w=28u ng=28 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1080 1120 0 0 {name=MW2 l=0.13u w=50u ng=50 model=sg13_lv_nmos spiceprefix=X rfmode=1 m=1}
 C {lab_pin.sym} 1100 1090 0 0 {name=l61 sig_type=std_logic lab=varn2}
-C {lab_pin.sym} 1060 1120 0 0 {name=l62 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 1060 1120 0 0 {name=l62 sig_type=std_logic lab=vtune2}
 C {lab_pin.sym} 1100 1150 0 0 {name=l63 sig_type=std_logic lab=varn2}
 C {lab_pin.sym} 1100 1120 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {matches MV2} 1120 1070 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 1120 0 0 {name=CW2 w=15.28e-6 l=15.28e-6 model=cap_cmim m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 1120 0 0 {name=CW2 w=10.80e-6 l=10.80e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 1440 1090 0 0 {name=l65 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1440 1150 0 0 {name=l66 sig_type=std_logic lab=varn2}
 T {matches CV2} 1480 1070 0 0 0.15 0.15 {}
@@ -165,10 +165,10 @@ C {lab_pin.sym} 340 1400 0 0 {name=l306 sig_type=std_logic lab=ib_tune}
 C {lab_pin.sym} 380 1430 0 0 {name=l307 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 380 1400 0 0 {name=l308 sig_type=std_logic lab=vdd25}
 T {1:1, fed from vdd25 so the references can sit above vdd} 400 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 720 1400 0 0 {name=RT w=0.5e-6 l=10.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 1400 0 0 {name=RT w=0.5e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1370 0 0 {name=l309 sig_type=std_logic lab=ntrack}
 C {lab_pin.sym} 720 1430 0 0 {name=l310 sig_type=std_logic lab=vmid}
-T {with MD above it, vtune near 1.2 V at 25 C} 760 1350 0 0 0.15 0.15 {}
+T {with MD and RTS above it, vtune near 1.2 V at 25 C, shortened by the length of RTS} 760 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1080 1400 0 0 {name=RB w=0.5e-6 l=21.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 1370 0 0 {name=l311 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 1080 1430 0 0 {name=l312 sig_type=std_logic lab=vss}
@@ -231,8 +231,8 @@ C {lab_pin.sym} 2920 1090 0 0 {name=l343 sig_type=std_logic lab=varn3}
 C {lab_pin.sym} 2920 1150 0 0 {name=l344 sig_type=std_logic lab=vmid}
 T {matches RV3} 2960 1070 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3640 1400 0 0 {name=MD l=0.13u w=4u ng=2 model=sg13_lv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 3660 1370 0 0 {name=l370 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 3620 1400 0 0 {name=l371 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 3660 1370 0 0 {name=l370 sig_type=std_logic lab=vtune2}
+C {lab_pin.sym} 3620 1400 0 0 {name=l371 sig_type=std_logic lab=vtune2}
 C {lab_pin.sym} 3660 1430 0 0 {name=l372 sig_type=std_logic lab=ntrack}
 C {lab_pin.sym} 3660 1400 0 0 {name=l373 sig_type=std_logic lab=vss}
 T {diode of the varactors' own device and source voltage, so vtune follows their threshold over process and temperature} 3680 1350 0 0 0.15 0.15 {}
@@ -242,6 +242,14 @@ C {lab_pin.sym} 3980 1400 0 0 {name=l375 sig_type=std_logic lab=ncomp}
 C {lab_pin.sym} 4020 1430 0 0 {name=l376 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4020 1400 0 0 {name=l377 sig_type=std_logic lab=vss}
 T {threshold diode under RTC, so the compensation group keeps its bias against its threshold at every process corner} 4040 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 4360 1400 0 0 {name=RTS w=0.5e-6 l=9.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4360 1370 0 0 {name=l378 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 4360 1430 0 0 {name=l379 sig_type=std_logic lab=vtune2}
+T {vtune2 0.18 V below vtune for group 2, from the ladder's own current} 4400 1350 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 4720 1400 0 0 {name=CL3 w=30e-6 l=30e-6 model=cap_cmim m=1 spiceprefix=X}
+C {lab_pin.sym} 4720 1370 0 0 {name=l380 sig_type=std_logic lab=vtune2}
+C {lab_pin.sym} 4720 1430 0 0 {name=l381 sig_type=std_logic lab=vss}
+T {1.35 pF, holds group 2's gates at 30 GHz} 4760 1350 0 0 0.15 0.15 {}
 T {BANK SWITCH OFFSET} 2160 1570 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 2200 1680 0 0 {name=RF0 w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1650 0 0 {name=l345 sig_type=std_logic lab=vddb}
