@@ -24,7 +24,8 @@ STEP = loop.vco_step()       # 50 steps a VCO cycle, as every fit of the VCO
 # through standby, as (cell instance, net, what it is).
 HELD = (
     ("xvco", "ibf", "VCO filtered tail bias"),
-    ("xvco", "vtune", "VCO varactor reference, groups 1 and 2"),
+    ("xvco", "vtune", "VCO varactor reference, group 1"),
+    ("xvco", "vtune2", "VCO varactor reference, group 2"),
     ("xvco", "vcomp", "VCO varactor reference, group 3"),
     ("xvco", "vmid", "VCO varactor channel feed, group 3"),
     ("xilfd", "vb1", "ILFD replica loop, M1 bias"),

@@ -3,18 +3,18 @@ Standby and wake
 
 In standby the logic clears every enable: vco_en, ilfd_en and buf_en (the tails), div_en and count_en, cp_en and vctrl_preset. Every code is kept and the filter holds vctrl. In the circuits ilfd_en also switches the bias of the two CML dividers and the level converter, vco_en the pump's source and sink legs, and each tail's enable the base divider of its HBT pair. What stays on holds a node that the wake or the logic needs:
 
-=========================== ============================================= ================================================
-block                       what stays on                                 what it holds
-=========================== ============================================= ================================================
-bias block and bandgap      beta multiplier, bandgap, output mirrors      every bias current and vbg, ready at the wake
-VCO                         varactor references (vtune, vcomp, vmid)      the varactors' bias, so the frequency returns
-VCO                         mirror diode from the bias block              the filtered tail bias ibf, on the diode
-ILFD                        replica loop, tail loop, M2's bias            vb1, vbp and vb2, so the injectors are biased
-pump                        reference and replica amplifiers, dump buffer the legs' gate biases and the dump node at vctrl
-reference buffer, prescaler the reference path                            clk_ref8, the logic's clock
-lock detector               its flops, cleared each clk_ref8 cycle        nothing the wake needs, its current follows ref
-logic                       synchronisers and clock gates on clk_ref8     the standby request and the wake's timing
-=========================== ============================================= ================================================
+=========================== ================================================ ================================================
+block                       what stays on                                    what it holds
+=========================== ================================================ ================================================
+bias block and bandgap      beta multiplier, bandgap, output mirrors         every bias current and vbg, ready at the wake
+VCO                         varactor references (vtune, vtune2, vcomp, vmid) the varactors' bias, so the frequency returns
+VCO                         mirror diode from the bias block                 the filtered tail bias ibf, on the diode
+ILFD                        replica loop, tail loop, M2's bias               vb1, vbp and vb2, so the injectors are biased
+pump                        reference and replica amplifiers, dump buffer    the legs' gate biases and the dump node at vctrl
+reference buffer, prescaler the reference path                               clk_ref8, the logic's clock
+lock detector               its flops, cleared each clk_ref8 cycle           nothing the wake needs, its current follows ref
+logic                       synchronisers and clock gates on clk_ref8        the standby request and the wake's timing
+=========================== ================================================ ================================================
 
 On wake the logic raises the three tails on a clk_ref8 edge, which also turns on the dividers' bias and the pump's legs. Eight clk_ref8 cycles later it raises div_en on a reference edge, which releases the clock of the TSPC stage. Two one-cycle counts of the feedback prescaler follow, and the pump is enabled 23 cycles after the tails only if each count reads 7 to 9 and both 15 to 17. Otherwise the codes are marked invalid and the calibrations run at once (Sequencer and calibration, Wake).
 
@@ -92,7 +92,7 @@ The bench makes three runs at the corner:
 - A standby run of 100 µs with the logic's standby levels, which starts with every held node held at its running voltage through an ammeter until 1 ps. The ammeter's current at the start is the current that the standby circuit pushes into the node, and the node's voltage after 100 µs gives its move. clk_ref8 and the tanks' kicks are stopped in this run, because nothing in standby needs them and they would hold the step to a nanosecond, and no node is shunted, because 1 GΩ on every node would leak about 0.6 nA. A linear estimate from each node's AC admittance was tried first, and read a negative capacitance on vb1, whose loop is open in standby.
 - The wake, which starts from the standby operating point with each held node forced, until 1 ps, to its voltage at the end of the standby run.
 
-The held nodes are the VCO's filtered tail bias (ibf), its varactor references (vtune, vcomp and vmid), and the ILFD's replica and tail loops and M2's bias (vb1, vbp and vb2). A held node that a cell does not have is named on the bench's output, counted in wake_held_missing, and fails the bench.
+The held nodes are the VCO's filtered tail bias (ibf), its varactor references (vtune, vtune2, vcomp and vmid), and the ILFD's replica and tail loops and M2's bias (vb1, vbp and vb2). A held node that a cell does not have is named on the bench's output, counted in wake_held_missing, and fails the bench.
 
 The wake run drives the enables and the codes from the logic's standby levels and its wake schedule in Icarus, through the same kit cells as the standby bench, while the running run drives the codes from ideal sources. The tails take the first clk_ref8 edge, 1.5 ns into the run, and div_en the edge that the RTL gives it (eight cycles later). The prescaler is enabled throughout, so it counts from the first feedback edge. Both tanks take the standby bench's charge every nanosecond.
 
