@@ -58,6 +58,21 @@ VCO and buffer
 - **Enable buffer too weak (first cut).** With 48 and 24 µm in its last stage, M3's gate crossed mid-rail 362 ps after en at the wake and 785 ps after it at standby entry (hand run at tt, schematic). Doubling both stages gave 237 and 461 ps.
 - **VCO not within 0.1% 20 ns after a wake (open).** In a hand run at tt on e75e9e8 (band 5, vctrl 0.58 V, 20 ns of standby, schematic VCO, buffer and ILFD) the VCO reads −0.19%, −0.06% and −0.03% at 20, 40 and 80 ns after the wake with the ILFD held on, and −1.22%, −0.84% and −0.16% with the ILFD taken to standby too. With the base divider and bank offsets kept on (switches shorted) the run with the ILFD held on reads −0.16% and −0.09% at 20 and 30 ns, against −0.22% and −0.15% with them switched, so the divider's return costs about 0.06% there. ibf and the varactor references stay within 0.5 mV, so the rest is not in the tail or the references, and the larger part with the ILFD in standby belongs to the ILFD's restart.
 
+- **KVCO over the lock window with one C-V step (fixed).** Both varactor groups sat on vtune with the same threshold, so the slope peaked once and the spread read 21.3% at slow. The gate-to-bulk limit keeps the gates at or below vtune, but a longer channel has a lower threshold (at Vsb 0.6 V the gate for 0.1 µA a square is 1.122 V at 0.13 µm and 0.936 V at 0.5 µm). Group 1 is now 4.5/0.5 µm behind 5 µm coupling capacitors, so its step sits above the window's middle, and group 2 is 50 µm behind 10.8 µm capacitors on vtune2, which RTS holds 0.18 V below vtune (RT shortened by as much, CL3 decoupling vtune2). C4 went to 6.75 µm and the tail to 324 µm (commit d47f8b5). With the ILFD running at its codes the vco bench read 7.11%, 11.75% and 11.22% at tt, slow and fast, and the stress at vctrl 0.9 V 1.267, 1.258 and 1.296 V. The fast curve rises over the window and the slow curve falls, so the margin is thin at both.
+- **Varactor stress and KVCO pull against each other.** Halving the coupling capacitors' area and doubling the varactors (scratch runs of the vco bench's circuit) brought the stress at fast from 1.353 to 1.223 V, but the ILFD-off KVCO spread went from 11.7 to 18.4% at tt, 8.2 to 17.1% at fast and 18.9 to 22.5% at slow, because a smaller share of the swing sharpens the C-V step.
+- **Varactor stress at the pump's rail (open).** The channels sit at vctrl, so at 1.26 V only 60 mV of swing fits below 1.32 V. With vctrl swept to the corner's vdd the channels reach 1.717 V at fast, 1.597 V at tt and 1.47 V at slow in band 0 (scratch runs on d47f8b5). A swing share near 0.11 would need roughly 80 times wider varactors. The rail case needs vctrl clamped near 0.92 V, the top of the pump's compliance, or a buffered varactor feed, neither of which was tried.
+- **ILFD gate drive short at slow (open).** The injector gates see 0.69, 0.66 and 0.64 of the tank tone at slow, tt and fast, so 0.3 V zero-peak needs about 0.44 V of tank tone at slow. Four attempts, in scratch runs with the extracted 48 µm ILFD as load unless stated:
+
+  1. Tail 1.5 times (M2 450 µm). Slow reached 0.323 V at the gates (band 3, 0.6 V), but the peak Vce at fast read 1.710 V (band 0, 0.9 V). Bases raised by a shorter R3 brought it to 1.64 and 1.52 V only by forward-biasing base to collector by up to 0.80 V.
+  2. Part of the tail steered between the core's emitter and vdd25 by the filtered emitter against a replica HBT. The emitter's mean rose only about 0.35 V per volt of swing, and fast still swung 0.72 to 0.79 V.
+  3. Tail steered by a peak detector of HBT followers on the tank against a replica follower. The detector moved 0.165 V between fast band 0 (0.71 V swing) and slow band 6 (0.44 V), while the pair steers fully over about 0.2 V, so about three times more gain with settling under 1 ns would be needed.
+  4. Tail 8% larger (M2 324 µm, M4 22 µm), the most that the peak Vce at fast allows (1.562 V, vco bench on d47f8b5). The gates get 0.216, 0.250 and 0.313 V at 15 GHz at slow, tt and fast, against 0.201, 0.234 and 0.290 V before. This is kept.
+
+  The tail runs 4.06 mA at slow and 5.85 mA at fast from the bias block's current, and the swing per milliampere is the same at both (0.079 V/mA). The sum of peak Vce and base-to-collector voltage is Vbe plus twice the swing, so no base bias helps. A tail near 6.4 mA at every corner would just meet both limits, which needs an amplitude loop that settles within a bench point or a trimmed tail current.
+- **Band step ratio at fast met by band placement.** On d47f8b5 the vco bench reads 1.209 at fast because the middle of band 7 moved to 15.521 GHz, just outside the serving bands. The bit 3 step (7 to 8) still reads 136.9 and 154.3 MHz at 0.3 and 0.9 V, and at slow_fast_passives it lies inside the serving bands and the ratio reads 1.450.
+- **Tail code 0 does not stop the ILFD.** M4's base tail stays on at code 0, the fast corner's calibrated code, so the ILFD still oscillates beside the VCO. The vco bench now takes its KVCO points with the ILFD's en low and tail code 0, where its tank, bank and injectors still load the VCO and lower it by 172, 129 and 168 MHz at 0.6 V (tt, slow, fast, vco bench on 29d93ad). A locked ILFD was not used, because at tt's codes it free-runs near 15.7/3 GHz at 0.43 V in band 7 (hand run of the tt deck to 6 ns), so it cannot be held in lock over the window.
+- **Fewer bands in CI.** The vco bench walks out from the corner's preset band to one band beyond 14.5 and 15.5 GHz and adds bands 0 and 15, which cut the points from 62, 53 and 57 to 55, 42 and 50, all 2 ns runs. The whole bank's smallest overlap (151.7 MHz at tt, 130.8 MHz at slow on 29d93ad) lies outside those bands, so ``make vco-full`` gives the whole bank's overlap and step ratio.
+
 ILFD and peak detector
 ----------------------
 
