@@ -268,6 +268,11 @@ The built design was read across the whole IP for one kind of fault at a time: t
      - serious
      - The pump's legs switch on legs_en (vco_en), the base dividers switch with their tails through a level-shifted header, with bases and emitters pulled to 0 V, the VCO's bank offsets switch with its tail, the peak detector's 50 µA is cut at its diode, and the ILFD's o1 stays regulated by its loop. The logic's own supply is counted in the figure (Standby and wake).
      - standby bench at tt, entered from a running state, each block's share and the logic printed apart; row standby_power.
+   * - B4
+     - The ilfd bench scaled its source for 0.3 V zero-peak at the M1 gates, while the VCO's tank swung 0.33, 0.24 and 0.42 V at tt, slow and fast and the gates saw about 0.18 V at slow.
+     - serious
+     - The VCO's tail is 8% larger, the most that the fast corner's peak Vce allows, which gives the gates 0.240, 0.203 and 0.299 V at tt, slow and fast. The gate drive stays short, because the tail spreads 4.06 to 5.85 mA between slow and fast (Design failures, VCO and buffer, four attempts). The ilfd bench's lock edges with the VCO's own gate swing at each corner are a make target.
+     - vco bench, row ilfd_gate_drive at every corner (in signoff/pending); ``make ilfd-vco-drive``.
    * - B5
      - The VCO's tail mirror passed the bias block's flicker noise unfiltered: −86 dBc/Hz at 1 MHz in the noise budget's run.
      - serious
@@ -283,6 +288,11 @@ The built design was read across the whole IP for one kind of fault at a time: t
      - serious
      - The reference copy is driven with the input inverted and its tank nodes forced to the DUT's, and the injection is half the difference (measure/injection.py). M4 is summed with the units that are on. At tt the earlier reading is printed beside the new one.
      - inject bench at every corner; tests/test_injection.py plants an even-order term, an inverted sign and a unit that is on.
+   * - B8
+     - The varactor channels carried vctrl plus the whole tank swing (1.342 V at fast at 0.9 V), both groups sat on vtune with one C-V step (KVCO spread 13.4 and 19.9% at tt and slow), and the ILFD at fixed codes pulled the VCO during the measurement.
+     - serious
+     - Group 1 is a 0.5 µm channel on vtune and group 2 a wide 0.13 µm channel on vtune2, 0.18 V lower, so the two C-V steps sit apart, behind smaller coupling capacitors. KVCO is measured with the ILFD disabled. The stress is measured up to the corner's vdd, where it still misses, since the channels sit at vctrl (Design failures, VCO and buffer).
+     - vco bench at every corner: vco_kvco_spread and vco_band_step_ratio met; vco_lv_stress in signoff/pending; the full sweep of every band is ``make vco-full``.
    * - B9
      - The peak detector's trip was ib/5 across R1, and ib runs from 32.7 to 82.7 µA at the crossings, so the trip moved from 176 mV to above 350 mV.
      - serious
