@@ -10,10 +10,10 @@ C {iopin.sym} -600 -520 0 0 {name=p3 lab=vctrl}
 C {iopin.sym} -600 -480 0 0 {name=p4 lab=vss}
 T {The kit computes junction areas from w and ng when as and ad are left at 0.} -600 -720 0 0 0.2 0.2 {}
 T {ZERO} -60 -110 0 0 0.35 0.35 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=23.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=19.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=hold}
-T {6.1 k incl. heads, w as the pump reference, sets 3.08 to 4.65 MHz over the corners with KVCO 418 to 663 MHz/V} 40 40 0 0 0.15 0.15 {}
+T {5.15 k incl. heads, w as the pump reference, sets about 3.2 to 4.7 MHz over the corners with KVCO 501 to 778 MHz/V} 40 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=C1a model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l3 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 360 30 0 0 {name=l4 sig_type=std_logic lab=vss}
