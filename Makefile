@@ -9,7 +9,7 @@ LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
 NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
 NOISE_CELLS := "vco", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "refbuf", "pfd", "cp", "lpf", "bias"
 
-.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim flow crossings crossings-ilfd noise check clean layout layout-plot standby wake wake-front
+.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim flow crossings crossings-ilfd ilfd-vco-drive noise check clean layout layout-plot standby wake wake-front
 
 all: netlist model
 
@@ -119,6 +119,12 @@ noise: netlist layout
 crossings-ilfd: netlist
 	signoff sim signoff/vielock.toml ilfd --corner slow --at temp=-40 --out build/signoff/ilfd_slow_cold
 	signoff sim signoff/vielock.toml ilfd --corner fast --at temp=125 --out build/signoff/ilfd_fast_hot
+
+# ILFD WITH THE VCO'S GATE SWING
+# The ilfd bench's lock edges again at the swing that the VCO gives the M1
+# gates, one corner after another, outside CI for its CPU.
+ilfd-vco-drive: netlist layout
+	signoff sim benches/ilfd_vco.toml ilfd_vco --corner tt,slow,fast -j 1 --out build/signoff/ilfd_vco_drive
 
 # ILFD LAYOUT
 layout: build/layout/ilfd.gds

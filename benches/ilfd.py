@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benches.presets import ILFD_COIL_L  # noqa: E402
+from benches.presets import ILFD_COIL_L, VCO_GATE_AMPLITUDE  # noqa: E402
 from measure import ilfd  # noqa: E402
 from measure.edges import crossings, read_wrdata  # noqa: E402
 
@@ -13,6 +13,7 @@ NETLIST = os.environ['SIGNOFF_NETLIST']
 VDD = float(os.environ['SIGNOFF_VDD'])
 VDD25 = float(os.environ['SIGNOFF_VDD25'])
 TEMP = float(os.environ['SIGNOFF_TEMP'])
+CORNER = os.environ['SIGNOFF_CORNER']
 RUN = os.environ['SIGNOFF_DIR']
 ROOT = os.getcwd()
 
@@ -20,7 +21,11 @@ ROOT = os.getcwd()
 # dividers, so the trim and the centring read its own outputs. The detector and
 # the first two CML stages still load it, from their schematics.
 ALONE = '--alone' in sys.argv[1:]
-LOADS = '.include {root}/build/netlist/peakdet.spice\n.include {root}/build/netlist/cml_div2.spice\n'
+SCHEMATICS = ('peakdet', 'cml_div2') if ALONE else ()
+
+# Outside CI the lock edges are run a second time with the gate swing that the
+# VCO gives at the corner. The drift cases are left to CI's run.
+VCO_DRIVE = '--vco-drive' in sys.argv[1:]
 
 REFERENCE = 625e6
 TARGET = 24 * REFERENCE
@@ -138,7 +143,7 @@ cfb fb 0 5f"""
 class Simulator:
     """One ngspice in pipe mode, so that the kit is read once a session."""
 
-    def __init__(self, name, calibration=False):
+    def __init__(self, name, calibration=False, schematics=SCHEMATICS):
         self.name = name
         self.marker = '@@' + name + '@@'
         tails = '\n'.join('vt%d tail%d 0 0' % (unit, unit) for unit in range(CODES_MAX))
@@ -146,11 +151,11 @@ class Simulator:
             clock = 'vclk ck 0 pulse(0 {vdd} %g 30p 30p %g %g)' % (TRIM_FIRST - CLOCK_LEAD, TRIM_STEP / 2, TRIM_STEP)
         else:
             clock = 'vclk ck 0 0'
+        loads = ''.join('.include %s/build/netlist/%s.spice\n' % (ROOT, cell) for cell in schematics)
         # a small kick in the calibration, because the peak detector would hold a large one
         deck = 'ilfd %s\n' % name + CIRCUIT.format(header=HEADER, netlist=NETLIST, root=ROOT, coil=ILFD_COIL_L,
                                                     tails=tails, clock=clock, chain=CHAIN if calibration and not ALONE else '',
-                                                    loads=LOADS.format(root=ROOT) if ALONE else '',
-                                                    kick='0.5m' if calibration else '1m')
+                                                    loads=loads, kick='0.5m' if calibration else '1m')
         with open(os.path.join(RUN, name + '.sp'), 'w') as handle:
             handle.write(deck)
         self.log = open(os.path.join(RUN, name + '.log'), 'w')
@@ -295,9 +300,9 @@ def trim(simulator):
         moment += TRIM_STEP
 
 
-def centre(simulator, tail, moment):
+def centre(simulator, tail, moment, input_hz=TARGET):
     """Count fb against the reference as the logic does, over the bank."""
-    target = COUNT * REFERENCE
+    target = COUNT * input_hz / 24
     frequencies = {}
     # fb runs at an eighth of the output, which the drawn ILFD's bench counts itself
     division = 8 if ALONE else 1
@@ -335,11 +340,13 @@ def centre(simulator, tail, moment):
     return code, frequencies
 
 
-def calibrate(temperature, tag):
-    simulator = Simulator('calibrate_' + tag, calibration=True)
+def calibrate(temperature, tag, input_hz=TARGET, schematics=SCHEMATICS):
+    """Trim and centre for input_hz at the ILFD's input, as the logic does with
+    a reference of input_hz / 24."""
+    simulator = Simulator('calibrate_' + tag, calibration=True, schematics=schematics)
     simulator.temperature(temperature)
     tail, moment = trim(simulator)
-    bank, frequencies = centre(simulator, tail, moment)
+    bank, frequencies = centre(simulator, tail, moment, input_hz)
     simulator.close()
     steps = [abs(frequencies[code] / frequencies[code + 1] - 1) for code in frequencies if code + 1 in frequencies]
     return dict(tail=tail, bank=bank, free_hz=frequencies[bank], steps=steps, frequencies=frequencies)
@@ -371,11 +378,31 @@ class LockTester:
         self.power.append(-supply * 1e3)
         return locked
 
-    def calibrate_gate(self, frequency):
-        """Lock at the centre and scale the source for 0.3 V zero-peak at the M1 gates."""
+    def calibrate_gate(self, frequency, amplitude=GATE_AMPLITUDE):
+        """Lock at the centre and scale the source for the given zero-peak swing at the M1 gates."""
         locked = self(frequency)
-        self.amplitude *= GATE_AMPLITUDE / self.gates[-1]
+        self.amplitude *= amplitude / self.gates[-1]
         return locked
+
+
+def lock_range(codes, amplitude, name):
+    simulator = Simulator(name)
+    simulator.temperature(TEMP)
+    tester = LockTester(simulator, codes)
+    middle = 3 * codes['free_hz']
+    if tester.calibrate_gate(middle, amplitude):
+        steps = ALONE_BISECTIONS if ALONE else BISECTIONS
+        low = ilfd.lock_edge(tester, middle, middle * (1 - BRACKET), steps)
+        high = ilfd.lock_edge(tester, middle, middle * (1 + BRACKET), steps)
+    else:
+        low = high = middle
+    simulator.close()
+    return low, high, tester
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -389,17 +416,7 @@ def main():
     results['bank_step_max_pct'] = 100 * max(codes['steps'])
 
     # LOCK EDGES
-    simulator = Simulator('lock_corner')
-    simulator.temperature(TEMP)
-    tester = LockTester(simulator, codes)
-    middle = 3 * codes['free_hz']
-    if tester.calibrate_gate(middle):
-        steps = ALONE_BISECTIONS if ALONE else BISECTIONS
-        low = ilfd.lock_edge(tester, middle, middle * (1 - BRACKET), steps)
-        high = ilfd.lock_edge(tester, middle, middle * (1 + BRACKET), steps)
-    else:
-        low = high = middle
-    simulator.close()
+    low, high, tester = lock_range(codes, GATE_AMPLITUDE, 'lock_corner')
     source = tester.amplitude
     results['lock_low_ghz'] = low / 1e9
     results['lock_high_ghz'] = high / 1e9
@@ -411,6 +428,20 @@ def main():
     results['ilfd_power_mw'] = tester.power[0]
     results['out_amp_v'] = tester.swings[0]
 
+    # LOCK EDGES WITH THE VCO'S DRIVE
+    if VCO_DRIVE:
+        if CORNER not in VCO_GATE_AMPLITUDE:
+            sys.exit('no VCO gate amplitude for corner %s in benches/presets.py' % CORNER)
+        amplitude = VCO_GATE_AMPLITUDE[CORNER]
+        start = cpu_seconds()
+        low, high, driven = lock_range(codes, amplitude, 'lock_vco')
+        results['gate_amp_vco_v'] = amplitude
+        results['lock_low_vco_ghz'] = low / 1e9
+        results['lock_high_vco_ghz'] = high / 1e9
+        results['gate_amp_vco_min_v'] = min(driven.gates[1:] or driven.gates)
+        results['gate_amp_vco_max_v'] = max(driven.gates[1:] or driven.gates)
+        results['vco_drive_cpu_s'] = cpu_seconds() - start
+
     # DRIFT CASES
     # Codes from one temperature end are run at the other, where the loop needs
     # lock at 24 x f_ref with the centring's worst landing on either side. They
@@ -419,7 +450,7 @@ def main():
     calibrations = {TEMP: codes}
     ends = ((TEMPERATURES[0], TEMPERATURES[1], 'cold_cal_hot'), (TEMPERATURES[1], TEMPERATURES[0], 'hot_cal_cold'))
     # The drawn ILFD alone is judged on its lock range only.
-    for calibrated, running, name in ends if TEMP in TEMPERATURES and not ALONE else ():
+    for calibrated, running, name in ends if TEMP in TEMPERATURES and not ALONE and not VCO_DRIVE else ():
         if calibrated not in calibrations:
             calibrations[calibrated] = calibrate(calibrated, name)
         drift_codes = calibrations[calibrated]
@@ -435,15 +466,14 @@ def main():
         headroom += tester.headroom
 
     # tank drift over the temperature range, from a bank code counted at both ends
-    if TEMP in TEMPERATURES and not ALONE:
+    if TEMP in TEMPERATURES and not ALONE and not VCO_DRIVE:
         cold, hot = calibrations[TEMPERATURES[0]]['frequencies'], calibrations[TEMPERATURES[1]]['frequencies']
         common = sorted(set(cold) & set(hot))
         if common:
             results['tank_drift_pct'] = 100 * (cold[common[0]] / hot[common[0]] - 1)
     results['trim_code_max'] = max(trims)
     results['m4_vsd_min_v'] = min(headroom)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results['cpu_s'] = usage.ru_utime + usage.ru_stime
+    results['cpu_s'] = cpu_seconds()
     for name, value in results.items():
         print('%s = %.6g' % (name, value))
 
