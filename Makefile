@@ -9,7 +9,7 @@ LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
 NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
 NOISE_CELLS := "vco", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "refbuf", "pfd", "cp", "lpf", "bias"
 
-.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim flow crossings crossings-ilfd ilfd-vco-drive noise check clean layout layout-plot standby wake wake-front
+.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim flow crossings crossings-ilfd ilfd-vco-drive inject-edges noise check clean layout layout-plot standby wake wake-front
 
 all: netlist model
 
@@ -125,6 +125,12 @@ crossings-ilfd: netlist
 # gates, one corner after another, outside CI for its CPU.
 ilfd-vco-drive: netlist layout
 	signoff sim benches/ilfd_vco.toml ilfd_vco --corner tt,slow,fast -j 1 --out build/signoff/ilfd_vco_drive
+
+# INJECTION PHASES AT THE LOCK EDGES
+# The inject bench's spread also just inside both lock edges at its codes,
+# outside CI for its CPU.
+inject-edges: netlist layout
+	signoff sim benches/inject_edges.toml inject_edges --corner tt,slow,fast -j 1 --out build/signoff/inject_edges
 
 # ILFD LAYOUT
 layout: build/layout/ilfd.gds

@@ -385,8 +385,8 @@ class LockTester:
         return locked
 
 
-def lock_range(codes, amplitude, name):
-    simulator = Simulator(name)
+def lock_range(codes, amplitude, name, schematics=SCHEMATICS):
+    simulator = Simulator(name, schematics=schematics)
     simulator.temperature(TEMP)
     tester = LockTester(simulator, codes)
     middle = 3 * codes['free_hz']

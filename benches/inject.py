@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.presets import PRESETS  # noqa: E402
-from measure import injection, netlist, phasor  # noqa: E402
+from benches.ilfd import TEMP, calibrate, lock_range  # noqa: E402
+from measure import ilfd, injection, netlist, phasor  # noqa: E402
 
 HEADER = os.environ['SIGNOFF_HEADER']
 NETLIST = os.environ['SIGNOFF_NETLIST']
@@ -18,9 +18,20 @@ RUN = Path(os.environ['SIGNOFF_DIR'])
 ROOT = os.getcwd()
 
 INPUT_HZ = 15.1e9
+SOURCE = 0.43
 PERIODS = 20
 MIN_INJECTION_A = 1e-6
 TAIL_UNITS = 6
+
+# The netlist holds the ILFD alone, so the calibration reads the peak detector
+# and the counting chain from their schematics.
+CHAIN = ("peakdet", "cml_div2", "cml2cmos", "tspc_div2")
+
+# Outside CI the spread is also read just inside both lock edges at the codes
+# used. The edges are bisected on the ilfd bench's deck, whose loads differ a
+# little from the estimated ones here, so each run steps in from its edge.
+EDGES = "--edges" in sys.argv[1:]
+EDGE_MARGIN = 0.005
 
 # The channel currents are read from the devices themselves, which an extracted
 # cell names and splits in its own way, so each one is found by its nets.
@@ -31,13 +42,13 @@ INJECTORS = ("m1a", "m1b", "m2", "m4")
 # beside the odd part, so that the record shows what the change of method moved.
 HELD_REFERENCE = CORNER == "tt"
 
-DECK = """ilfd injection currents at 15.1 GHz
+DECK = """ilfd injection currents at {ghz:.5g} GHz
 .include {header}
 .include {netlist}
 
 * CODES AND DRIVE
-.param fin=15.1g
-.param ainj=0.43
+.param fin={fin}
+.param ainj={source}
 .param bank={bank} tail={tail}
 .param b0={{vdd*(bank-2*floor(bank/2))}} b1={{vdd*(floor(bank/2)-2*floor(bank/4))}}
 .param b2={{vdd*(floor(bank/4)-2*floor(bank/8))}} b3={{vdd*floor(bank/8)}}
@@ -156,7 +167,7 @@ let ref_cm = v(xref.cm)
 {held_let}
 set wr_singlescale
 set wr_vecnames
-wrdata inject_currents.txt {columns}
+wrdata {tag}_currents.txt {columns}
 .endc
 .end
 """
@@ -171,28 +182,28 @@ xdc dinp dinn routp routn rct bank0 bank1 bank2 bank3 tail0 tail1 tail2 tail3 ta
 """
 
 
-def copies(tail):
+def copies(tail, held):
     units = tuple("mu%d" % unit for unit in range(tail))
     found = [("xdut", "", {name: DEVICES[name] for name in tuple(netlist.ILFD_CORE) + units})]
     injectors = {name: DEVICES[name] for name in INJECTORS + units}
     found.append(("xref", "ref_", injectors))
-    if HELD_REFERENCE:
+    if held:
         found.append(("xdc", "dc_", injectors))
     return found
 
 
-def columns(tail):
+def columns(tail, held):
     names = []
-    for _, prefix, devices in copies(tail):
+    for _, prefix, devices in copies(tail, held):
         names += [prefix + name for name in devices]
-    names += ["outp", "outn", "cm", "ref_cm"] + (["dc_cm"] if HELD_REFERENCE else [])
+    names += ["outp", "outn", "cm", "ref_cm"] + (["dc_cm"] if held else [])
     return names
 
 
-def probes(text, tail):
+def probes(text, tail, held):
     found = netlist.instances(text, "ilfd")
     saves, lets = [], []
-    for copy, prefix, devices in copies(tail):
+    for copy, prefix, devices in copies(tail, held):
         for column, (model, gate, channel) in devices.items():
             names = netlist.transistors(found, model, gate, channel)
             if not names:
@@ -203,6 +214,10 @@ def probes(text, tail):
     return "\n".join(saves), "\n".join(lets)
 
 
+class Unlocked(Exception):
+    pass
+
+
 def locked_frequency(time, differential, frequency, periods):
     start = time[-1] - periods / frequency
     crossings = []
@@ -211,11 +226,11 @@ def locked_frequency(time, differential, frequency, periods):
             fraction = -differential[k - 1] / (differential[k] - differential[k - 1])
             crossings.append(time[k - 1] + fraction * (time[k] - time[k - 1]))
     if len(crossings) < periods // 2:
-        raise SystemExit(f"the output crosses zero {len(crossings)} times in {periods} periods")
+        raise Unlocked(f"the output crosses zero {len(crossings)} times in {periods} periods")
     measured = (len(crossings) - 1) / (crossings[-1] - crossings[0])
     # the phasors mean nothing unless the divider holds exactly fin/3
     if abs(measured / frequency - 1) > 5e-4:
-        raise SystemExit(f"not locked: {measured / 1e9:.4f} GHz against {frequency / 1e9:.4f} GHz")
+        raise Unlocked(f"not locked: {measured / 1e9:.4f} GHz against {frequency / 1e9:.4f} GHz")
     return measured
 
 
@@ -229,50 +244,86 @@ def spread(phasors):
     return phasor.spread_deg(phasors.values())
 
 
-def phases(folder, tail):
-    data = phasor.read_columns(folder / "inject_currents.txt", columns(tail))
+def run(tag, input_hz, bank, tail, held):
+    """One transient of both copies at input_hz. Returns the deck's figures, the
+    injection phasors, their angles to the output in degrees and, with held, the
+    earlier reading's phasors and angles."""
+    saves, lets = probes(Path(NETLIST).read_text(), tail, held)
+    deck = DECK.format(header=HEADER, netlist=NETLIST, root=ROOT, saves=saves, lets=lets, tag=tag,
+                       ghz=input_hz / 1e9, fin="%.6g" % input_hz, source=SOURCE,
+                       bank=bank, tail=tail, columns=" ".join(columns(tail, held)),
+                       held=HELD if held else "",
+                       held_save=" v(xdc.cm)" if held else "",
+                       held_let="let dc_cm = v(xdc.cm)" if held else "")
+    (RUN / (tag + ".sp")).write_text(deck)
+    with open(RUN / (tag + ".log"), "w") as log:
+        code = subprocess.call(["ngspice", "-b", tag + ".sp"], cwd=RUN, stdout=log, stderr=subprocess.STDOUT)
+    figures = re.findall(r"^(\w+) = (\S+)$", (RUN / (tag + ".log")).read_text(), re.MULTILINE)
+    if code != 0 or not figures:
+        raise SystemExit("ngspice ended with code %d; see %s.log" % (code, tag))
+
+    data = phasor.read_columns(RUN / (tag + "_currents.txt"), columns(tail, held))
     time = data["time"]
     differential = [p - n for p, n in zip(data["outp"], data["outn"])]
-    frequency = INPUT_HZ / 3
+    frequency = input_hz / 3
     locked_frequency(time, differential, frequency, PERIODS)
     output = phasor.fundamental(time, differential, frequency, PERIODS)
 
     def fundamentals(waves):
-        return {name: phasor.fundamental(time, wave, frequency, PERIODS) for name, wave in waves.items()}
+        found = {name: phasor.fundamental(time, wave, frequency, PERIODS) for name, wave in waves.items()}
+        return found, {name: math.degrees(cmath.phase(value / output)) for name, value in found.items()}
 
-    phasors = fundamentals(injection.injections(data, "ref_", tail))
-    for name, value in phasors.items():
-        print(f"i_{name}_ua = {abs(value) * 1e6:.2f}")
-    print(f"spread_deg = {spread(phasors):.2f}")
-    for name, value in phasors.items():
-        print(f"{name}_to_output_deg = {math.degrees(cmath.phase(value / output)):.1f}")
-
-    if HELD_REFERENCE:
+    readings = [dict(figures)] + list(fundamentals(injection.injections(data, "ref_", tail)))
+    if held:
         # M4 alone, as the earlier reading took it
-        held = fundamentals(injection.held_injections(data, "dc_", 0))
-        print(f"spread_dc_reference_deg = {spread(held):.2f}")
-        for name, value in held.items():
-            print(f"{name}_to_output_dc_reference_deg = {math.degrees(cmath.phase(value / output)):.1f}")
+        readings += list(fundamentals(injection.held_injections(data, "dc_", 0)))
+    return readings
 
 
 def main():
-    codes = PRESETS[CORNER]
-    tail = codes["ilfd_tail"]
-    saves, lets = probes(Path(NETLIST).read_text(), tail)
-    deck = DECK.format(header=HEADER, netlist=NETLIST, root=ROOT, saves=saves, lets=lets,
-                       bank=codes["ilfd_bank"], tail=tail, columns=" ".join(columns(tail)),
-                       held=HELD if HELD_REFERENCE else "",
-                       held_save=" v(xdc.cm)" if HELD_REFERENCE else "",
-                       held_let="let dc_cm = v(xdc.cm)" if HELD_REFERENCE else "")
-    (RUN / "inject.sp").write_text(deck)
-    with open(RUN / "inject.log", "w") as log:
-        code = subprocess.call(["ngspice", "-b", "inject.sp"], cwd=RUN, stdout=log, stderr=subprocess.STDOUT)
-    figures = re.findall(r"^(\w+) = (\S+)$", (RUN / "inject.log").read_text(), re.MULTILINE)
-    if code != 0 or not figures:
-        raise SystemExit("ngspice ended with code %d; see inject.log" % code)
-    for name, value in figures:
+    # CALIBRATION FOR THE INPUT FREQUENCY
+    codes = calibrate(TEMP, "inject", INPUT_HZ, CHAIN)
+    bank, tail = codes["bank"], min(codes["tail"], TAIL_UNITS)
+    print("trim_code = %d" % codes["tail"])
+    print("centre_ghz = %.5g" % (3 * codes["free_hz"] / 1e9))
+
+    # INJECTION AT THE INPUT FREQUENCY
+    try:
+        readings = run("inject", INPUT_HZ, bank, tail, HELD_REFERENCE)
+    except Unlocked as error:
+        raise SystemExit(str(error))
+    figures, phasors, angles = readings[:3]
+    for name, value in figures.items():
         print("%s = %s" % (name, value))
-    phases(RUN, tail)
+    for name, value in phasors.items():
+        print(f"i_{name}_ua = {abs(value) * 1e6:.2f}")
+    print(f"spread_deg = {spread(phasors):.2f}")
+    for name, value in angles.items():
+        print(f"{name}_to_output_deg = {value:.1f}")
+    if HELD_REFERENCE:
+        held, held_angles = readings[3:]
+        print(f"spread_dc_reference_deg = {spread(held):.2f}")
+        for name, value in held_angles.items():
+            print(f"{name}_to_output_dc_reference_deg = {value:.1f}")
+
+    # SPREAD AT THE LOCK EDGES
+    if EDGES:
+        low, high, _ = lock_range(codes, float(figures["gate_amp_v"]), "lock_inject", CHAIN)
+        for side, edge in (("low", low), ("high", high)):
+            print(f"edge_{side}_ghz = {edge / 1e9:.4f}")
+            try:
+                frequency = ilfd.inside_edge(edge, 3 * codes["free_hz"], EDGE_MARGIN)
+                print(f"inject_{side}_ghz = {frequency / 1e9:.4f}")
+                _, phasors, angles = run("inject_" + side, frequency, bank, tail, False)
+            except (ValueError, Unlocked) as error:
+                print(f"{side} edge: {error}", file=sys.stderr)
+                print(f"inject_{side}_locked = 0")
+                continue
+            print(f"inject_{side}_locked = 1")
+            print(f"spread_{side}_deg = {spread(phasors):.2f}")
+            for name, value in angles.items():
+                print(f"{name}_to_output_{side}_deg = {value:.1f}")
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("cpu_s = %.1f" % (usage.ru_utime + usage.ru_stime))
 

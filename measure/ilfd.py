@@ -87,6 +87,16 @@ def lock_edge(locks, inside, outside, steps):
     return inside
 
 
+def inside_edge(edge, centre, margin):
+    """The frequency a fraction margin of itself inside a lock edge, towards centre."""
+    if edge <= 0 or centre <= 0 or not 0 < margin < 1:
+        raise ValueError("frequencies must be positive and the margin between 0 and 1")
+    inside = edge * (1 + margin) if edge < centre else edge * (1 - margin)
+    if (inside - centre) * (edge - centre) <= 0:
+        raise ValueError("lock edge within the margin of the centre")
+    return inside
+
+
 # LEVELS
 def sample(time, values, moment):
     time = np.asarray(time, dtype=float)

@@ -161,6 +161,18 @@ def test_lock_edge_reports_only_locked_frequencies():
     assert low in seen
 
 
+def test_inside_edge_steps_towards_centre():
+    assert ilfd.inside_edge(14e9, 15e9, 0.005) == pytest.approx(14.07e9)
+    assert ilfd.inside_edge(16e9, 15e9, 0.005) == pytest.approx(15.92e9)
+
+
+@pytest.mark.parametrize("edge, centre, margin", [(15e9, 15e9, 0.005), (14.95e9, 15e9, 0.005),
+                                                  (14e9, 15e9, 0.0), (14e9, 15e9, 1.0), (-14e9, 15e9, 0.005)])
+def test_inside_edge_garbled(edge, centre, margin):
+    with pytest.raises(ValueError):
+        ilfd.inside_edge(edge, centre, margin)
+
+
 # AMPLITUDE
 def test_zero_peak():
     assert ilfd.zero_peak([0.35, 0.85, 0.6]) == pytest.approx(0.25)
