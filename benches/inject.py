@@ -28,10 +28,12 @@ TAIL_UNITS = 6
 CHAIN = ("peakdet", "cml_div2", "cml2cmos", "tspc_div2")
 
 # Outside CI the spread is also read just inside both lock edges at the codes
-# used. The edges are bisected on the ilfd bench's deck, whose loads differ a
-# little from the estimated ones here, so each run steps in from its edge.
+# used. The edges are bisected on the ilfd bench's deck, whose loads differ
+# from the estimated ones here, so each run steps in from its edge, and a run
+# that does not lock is followed by one halfway to the input frequency.
 EDGES = "--edges" in sys.argv[1:]
 EDGE_MARGIN = 0.005
+EDGE_TRIES = 3
 
 # The channel currents are read from the devices themselves, which an extracted
 # cell names and splits in its own way, so each one is found by its nets.
@@ -313,13 +315,24 @@ def main():
             print(f"edge_{side}_ghz = {edge / 1e9:.4f}")
             try:
                 frequency = ilfd.inside_edge(edge, 3 * codes["free_hz"], EDGE_MARGIN)
-                print(f"inject_{side}_ghz = {frequency / 1e9:.4f}")
-                _, phasors, angles = run("inject_" + side, frequency, bank, tail, False)
-            except (ValueError, Unlocked) as error:
+            except ValueError as error:
                 print(f"{side} edge: {error}", file=sys.stderr)
                 print(f"inject_{side}_locked = 0")
                 continue
-            print(f"inject_{side}_locked = 1")
+            readings = None
+            for attempt in range(1, EDGE_TRIES + 1):
+                try:
+                    readings = run("inject_%s_%d" % (side, attempt), frequency, bank, tail, False)
+                    break
+                except Unlocked as error:
+                    print(f"{side} edge at {frequency / 1e9:.4f} GHz: {error}", file=sys.stderr)
+                    frequency = 0.5 * (frequency + INPUT_HZ)
+            print(f"inject_{side}_locked = {int(readings is not None)}")
+            if readings is None:
+                continue
+            _, phasors, angles = readings
+            print(f"inject_{side}_ghz = {frequency / 1e9:.4f}")
+            print(f"inject_{side}_tries = {attempt}")
             print(f"spread_{side}_deg = {spread(phasors):.2f}")
             for name, value in angles.items():
                 print(f"{name}_to_output_{side}_deg = {value:.1f}")
