@@ -83,7 +83,7 @@ At the slow and fast corners, whose temperature is one end of the range, the ben
 
 The VCO gives the M1 gates less than 0.3 V at some corners, so ``make ilfd-vco-drive`` runs the bench with ``--vco-drive`` (benches/ilfd_vco.toml, outside CI). After the 0.3 V edges it bisects the edges again at the same codes, with the source scaled at the centre for the VCO's own gate swing. That swing is taken from VCO_GATE_AMPLITUDE in benches/presets.py, 0.77 of the tank swing that the vco bench reads, and must follow the VCO when it changes. The drift cases are left to CI in that run. Its rows ilfd_vco_lock_low and ilfd_vco_lock_high hold the same limits as the 0.3 V edges.
 
-The inject bench calibrates the ILFD for its own input of 15.1 GHz with the same trim and centring, as the logic would with a reference of 15.1 GHz / 24. Its netlist holds the ILFD alone, so the peak detector and the counting chain are read from their schematics. It prints the codes it used. ``make inject-edges`` (benches/inject_edges.toml, outside CI) adds the spread just inside both lock edges at those codes. The edges are bisected on the ilfd bench's deck with the gate swing of the 15.1 GHz run, and each injection run sits 0.5% inside its edge, because the two decks load the tank a little differently.
+The inject bench calibrates the ILFD for its own input of 15.1 GHz with the same trim and centring, as the logic would with a reference of 15.1 GHz / 24. Its netlist holds the ILFD alone, so the peak detector and the counting chain are read from their schematics. It prints the codes it used. ``make inject-edges`` (benches/inject_edges.toml, outside CI) adds the spread just inside both lock edges at those codes. The edges are bisected on the ilfd bench's deck with the gate swing of the 15.1 GHz run. The first injection run of a side sits 0.5% inside its edge, and a run that does not lock is followed by one halfway to 15.1 GHz, up to three a side, because the two decks load the tank differently (60 fF a side here against the detector's and the first divider's schematics there).
 
 Layout
 ------
