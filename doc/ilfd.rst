@@ -120,6 +120,38 @@ The inject bench (same run, extracted cell, the codes above, 15.1 GHz) gives an 
 
 With the standby change (Standby above), the ilfd bench at tt on the extracted cell (``signoff sim signoff/vielock.toml ilfd --corner tt -j 1``, commit f9d1e08, 323 s of CPU) again trims to code 1 and centres at bank 5 (14.984 GHz), and locks from 13.719 to 16.163 GHz at 5.18 mW with 0.436 V across M4. The drawn cell alone (``signoff run signoff/ilfd.toml``, same commit) holds lock from 14.458 to 15.684 GHz at slow. The inject bench at tt (same commit) reads a spread of 87.59°, with M1 at +55.5°, M2 at −32.1° and M4 at −24.0° (106 µA). The slow and fast corners were not rerun.
 
+With the VCO's own swing on the M1 gates (``make ilfd-vco-drive``, ``signoff sim benches/ilfd_vco.toml ilfd_vco --corner X -j 1`` on commit 97f1d42, extracted cell) the calibrated codes hold lock as below. The 0.3 V edges of the same runs match the CI run above within the bisection's step. At fast the VCO's 0.32 V moves neither edge by a bisection step (0.56%), so both pairs read alike. At slow the VCO's 0.18 V narrows the range to 14.690 to 15.451 GHz, and both ilfd_vco rows miss.
+
+==============================  =======  =======  =======
+Figure                          tt       slow     fast
+==============================  =======  =======  =======
+VCO swing at the M1 gates (V)   0.25     0.18     0.32
+lock low at 0.3 V (GHz)         13.729   14.352   13.726
+lock high at 0.3 V (GHz)        16.175   15.704   16.256
+lock low, VCO swing (GHz)       13.982   14.690   13.726
+lock high, VCO swing (GHz)      16.006   15.451   16.256
+CPU (s)                         240      202      223
+CPU of the VCO-swing edges (s)  87       78       92
+==============================  =======  =======  =======
+
+With its own calibration for 15.1 GHz (commit 02cdc88, ``signoff sim signoff/vielock.toml inject --corner X -j 1``) the inject bench centres at bank 4 at every corner, with tail codes 0, 2 and 0 and free-running centres of 15.086, 15.028 and 15.069 GHz. The spread of the part odd in the input reads 118.04°, 111.44° and 120.00°, against 118.22°, 111.44° and 118.79° at the preset codes (5/1, 4/2, 5/0) on commit 20e785d. The bench takes 289.5, 183.2 and 196.3 s of CPU against 238.9, 149.4 and 149.2 s before, about 34 to 51 s a corner more.
+
+``make inject-edges`` (commits 7de00d6 at slow, d7c58e0 at fast and tt, the same codes) reads the spread near both lock edges:
+
+==============================  ========  ========  ========
+Figure                          tt        slow      fast
+==============================  ========  ========  ========
+low edge, ilfd deck (GHz)       13.898    14.352    13.797
+run near it (GHz)               13.968    14.424    13.866
+spread there (°)                146.86    143.49    130.24
+high edge, ilfd deck (GHz)      16.274    15.704    16.340
+run near it (GHz)               15.646    15.363    16.259
+spread there (°)                108.49    104.49    114.14
+CPU (s)                         847       725       602
+==============================  ========  ========  ========
+
+At the low edge M2 and M4 lag the output by 74 to 111° while M1 leads by 36 to 52°. Towards the high edge all three turn ahead, M1 to +107° and M2 and M4 to within 8° of the output at tt, and the spread stays above 100°. At tt and slow the inject deck does not lock 0.5% inside the ilfd deck's high edge (16.193 and 15.626 GHz), so the high runs there sit halfway to 15.1 GHz and the deck's own high edge lies between the two frequencies. Its range sits lower than the ilfd deck's. The two decks differ in the tank's load, 60 fF a side here against the detector's and the first divider's schematics there, and that share was not separated.
+
 At the crossings (``make crossings-ilfd``, run on the schematic before the cell was drawn, with Cfix and M4 at 66 units) every row held:
 
 ==========================  ================  ================
