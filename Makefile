@@ -7,9 +7,10 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 LOOP_RUN := build/signoff/vielock.sim.loop/spec/loop/tt
 LOOP_FULL_RUN := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
 NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
+VCO_FULL_RUN := build/signoff/vco_full.sim.vco_full/spec/vco_full
 NOISE_CELLS := "vco", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "refbuf", "pfd", "cp", "lpf", "bias"
 
-.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim flow crossings crossings-ilfd ilfd-vco-drive inject-edges noise check clean layout layout-plot standby wake wake-front
+.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim flow crossings crossings-ilfd ilfd-vco-drive inject-edges noise check clean layout layout-plot standby wake wake-front vco-full
 
 all: netlist model
 
@@ -54,6 +55,18 @@ loop-full: netlist model
 	python3 benches/plot_loop.py $(LOOP_FULL_RUN)/loop.txt doc/plots/lock_transient_full.png \
 	  "Whole loop on transistors at tt, schematic"
 
+# EVERY VCO BAND
+# CI sweeps only the bands around the output range and the two end bands. This
+# sweeps all sixteen at every corner, about ten minutes of CPU a corner, and
+# leaves vco_tuning.csv and the figures in each corner's folder of the run.
+vco-full: netlist layout
+	@mkdir -p build
+	@printf '%s\n' 'include = "signoff/vielock.toml"' 'name = "vco_full"' '' '[[bench]]' \
+	  'name = "vco_full"' 'command = "python3 benches/vco.py --full"' \
+	  'cell = ["vco", "buffer", "ilfd", "bias"]' 'minutes = 40' > build/vco_full.toml
+	signoff sim build/vco_full.toml vco_full --corner tt,slow,fast -j 3
+	python3 benches/plot_vco.py $(VCO_FULL_RUN)/tt/vco_tuning.csv
+
 # STANDBY AND WAKE AT TT
 standby: netlist model layout
 	signoff sim signoff/vielock.toml standby --corner tt -j 1
@@ -94,7 +107,7 @@ flow:
 # CROSSINGS OF THE RANGES
 # Each block's shortest bench once at slow and cold, fast and hot at low
 # supply, and passives against transistors. Outside CI, results in doc/crossings.rst.
-CROSSING_BENCHES := vco inject ilfd peakdet divider cml_toggle pfd cp pfdcp bias
+CROSSING_BENCHES := vco inject ilfd peakdet peakdet_bias divider cml_toggle pfd cp pfdcp bias
 CROSSING_CORNERS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
 
 # The static phase error's 16 mismatch samples are left to CI at the three locked corners.

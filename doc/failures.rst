@@ -58,6 +58,21 @@ VCO and buffer
 - **Enable buffer too weak (first cut).** With 48 and 24 µm in its last stage, M3's gate crossed mid-rail 362 ps after en at the wake and 785 ps after it at standby entry (hand run at tt, schematic). Doubling both stages gave 237 and 461 ps.
 - **VCO not within 0.1% 20 ns after a wake (open).** In a hand run at tt on e75e9e8 (band 5, vctrl 0.58 V, 20 ns of standby, schematic VCO, buffer and ILFD) the VCO reads −0.19%, −0.06% and −0.03% at 20, 40 and 80 ns after the wake with the ILFD held on, and −1.22%, −0.84% and −0.16% with the ILFD taken to standby too. With the base divider and bank offsets kept on (switches shorted) the run with the ILFD held on reads −0.16% and −0.09% at 20 and 30 ns, against −0.22% and −0.15% with them switched, so the divider's return costs about 0.06% there. ibf and the varactor references stay within 0.5 mV, so the rest is not in the tail or the references, and the larger part with the ILFD in standby belongs to the ILFD's restart.
 
+- **KVCO over the lock window with one C-V step (fixed).** Both varactor groups sat on vtune with the same threshold, so the slope peaked once and the spread read 21.3% at slow. The gate-to-bulk limit keeps the gates at or below vtune, but a longer channel has a lower threshold (at Vsb 0.6 V the gate for 0.1 µA a square is 1.122 V at 0.13 µm and 0.936 V at 0.5 µm). Group 1 is now 4.5/0.5 µm behind 5 µm coupling capacitors, so its step sits above the window's middle, and group 2 is 50 µm behind 10.8 µm capacitors on vtune2, which RTS holds 0.18 V below vtune (RT shortened by as much, CL3 decoupling vtune2). C4 went to 6.75 µm and the tail to 324 µm (commit d47f8b5). With the ILFD running at its codes the vco bench read 7.11%, 11.75% and 11.22% at tt, slow and fast, and the stress at vctrl 0.9 V 1.267, 1.258 and 1.296 V. The fast curve rises over the window and the slow curve falls, so the margin is thin at both.
+- **Varactor stress and KVCO pull against each other.** Halving the coupling capacitors' area and doubling the varactors (scratch runs of the vco bench's circuit) brought the stress at fast from 1.353 to 1.223 V, but the ILFD-off KVCO spread went from 11.7 to 18.4% at tt, 8.2 to 17.1% at fast and 18.9 to 22.5% at slow, because a smaller share of the swing sharpens the C-V step.
+- **Varactor stress at the pump's rail (open).** The channels sit at vctrl, so at 1.26 V only 60 mV of swing fits below 1.32 V. With vctrl swept to the corner's vdd the channels reach 1.717 V at fast, 1.597 V at tt and 1.47 V at slow in band 0 (scratch runs on d47f8b5). A swing share near 0.11 would need roughly 80 times wider varactors. The rail case needs vctrl clamped near 0.92 V, the top of the pump's compliance, or a buffered varactor feed, neither of which was tried.
+- **ILFD gate drive short at slow (open).** The injector gates see 0.69, 0.66 and 0.64 of the tank tone at slow, tt and fast, so 0.3 V zero-peak needs about 0.44 V of tank tone at slow. Four attempts, in scratch runs with the extracted 48 µm ILFD as load unless stated:
+
+  1. Tail 1.5 times (M2 450 µm). Slow reached 0.323 V at the gates (band 3, 0.6 V), but the peak Vce at fast read 1.710 V (band 0, 0.9 V). Bases raised by a shorter R3 brought it to 1.64 and 1.52 V only by forward-biasing base to collector by up to 0.80 V.
+  2. Part of the tail steered between the core's emitter and vdd25 by the filtered emitter against a replica HBT. The emitter's mean rose only about 0.35 V per volt of swing, and fast still swung 0.72 to 0.79 V.
+  3. Tail steered by a peak detector of HBT followers on the tank against a replica follower. The detector moved 0.165 V between fast band 0 (0.71 V swing) and slow band 6 (0.44 V), while the pair steers fully over about 0.2 V, so about three times more gain with settling under 1 ns would be needed.
+  4. Tail 8% larger (M2 324 µm, M4 22 µm), the most that the peak Vce at fast allows (1.562 V, vco bench on d47f8b5). The gates get 0.216, 0.250 and 0.313 V at 15 GHz at slow, tt and fast, against 0.201, 0.234 and 0.290 V before. This is kept.
+
+  The tail runs 4.06 mA at slow and 5.85 mA at fast from the bias block's current, and the swing per milliampere is the same at both (0.079 V/mA). The sum of peak Vce and base-to-collector voltage is Vbe plus twice the swing, so no base bias helps. A tail near 6.4 mA at every corner would just meet both limits, which needs an amplitude loop that settles within a bench point or a trimmed tail current.
+- **Band step ratio at fast met by band placement.** On d47f8b5 the vco bench reads 1.209 at fast because the middle of band 7 moved to 15.521 GHz, just outside the serving bands. The bit 3 step (7 to 8) still reads 136.9 and 154.3 MHz at 0.3 and 0.9 V, and at slow_fast_passives it lies inside the serving bands and the ratio reads 1.450.
+- **Tail code 0 does not stop the ILFD.** M4's base tail stays on at code 0, the fast corner's calibrated code, so the ILFD still oscillates beside the VCO. The vco bench now takes its KVCO points with the ILFD's en low and tail code 0, where its tank, bank and injectors still load the VCO and lower it by 172, 129 and 168 MHz at 0.6 V (tt, slow, fast, vco bench on 29d93ad). A locked ILFD was not used, because at tt's codes it free-runs near 15.7/3 GHz at 0.43 V in band 7 (hand run of the tt deck to 6 ns), so it cannot be held in lock over the window.
+- **Fewer bands in CI.** The vco bench walks out from the corner's preset band to one band beyond 14.5 and 15.5 GHz and adds bands 0 and 15, which cut the points from 62, 53 and 57 to 55, 42 and 50, all 2 ns runs. The whole bank's smallest overlap (151.7 MHz at tt, 130.8 MHz at slow on 29d93ad) lies outside those bands, so ``make vco-full`` gives the whole bank's overlap and step ratio.
+
 ILFD and peak detector
 ----------------------
 
@@ -105,6 +120,16 @@ ILFD and peak detector
 - **Peak detector's trip moved by its standby switch.** The first switch that cuts the bias block's 50 µA in standby sat in M1's source, sized as M3 so that the copy would match. It removed the drop that M3 alone put under M2, and the copy rose, so the trip read 278.5 mV at tt (at most 275) and 287.1 mV at 125 °C and 1.14 V (peakdet bench, tt, schematic). The switch now sits between ib and the diode, and the trip reads 252.7 mV at tt.
 
 - **Peak detector starved at ss and −40 °C by its standby switch.** The switch that cuts the bias block's 50 µA in standby (M31, 2/0.13 µm) sat in series with M1's diode, between ib and the diode's drain, so its gate had only vdd less the diode's voltage, which at ss, −40 °C and 1.14 V was too little for 50 µA (the node voltages were not saved). It starved the diode, the detector read high at every amplitude of the bisection, and the bench printed trip_error (``signoff sim signoff/vielock.toml peakdet --corner slow`` on commit afb5168, peakdet_trip_slow_cold). M31 now sits under M1's source, where it matches M3 under M2, so both halves of the mirror see the same drop. M2 then carries M1's current in full instead of about 0.78 of it, which raised the trip to 266 to 298 mV over the corners and temperatures of the bench, and R1 went from 33.28 to 28.95 µm, which gives 236 to 265 mV (tt 248 mV; ``signoff sim signoff/vielock.toml peakdet --corner slow,tt,fast -j 3``, schematic).
+
+- **Injection phase read with the odd part of each current (open).** The inject bench now takes half the difference between the driven copy and a reference copy with the input inverted, which removes every term even in the input. On the drawn cell of b892662 it read 118.22° at tt (M1 +89.6°, M2 −24.0°, M4 −28.6°; ``signoff sim signoff/vielock.toml inject --corner tt -j 1`` on adc9d91), where the earlier reading against a reference with its inputs at DC read 87.61° in the same run. Short decks at tt traced the spread to the common node cm. The odd part of M1's current is its gate's input swing times the even 2f on cm against the tank's common level, while the odd 2f on cm drives M2 and M4, and both pass through cm's own impedance, 9.3 + j11.9 mS at 10.07 GHz (about 70 fF of M1's channel, 37 and 48 fF in the C2 and C4 paths and 20 fF of wiring). Its lag turns M1 forward and M2 and M4 back by about the same angle. With C2 and C4 driven from an ideal copy of cm the spread still read 96.1° with the 48 µm M1 and 74.5° with 24 µm (hand runs of the bench's deck, extracted cell, tt), so sizing alone does not reach 30°.
+- **Attempt 1: M1 at 24 µm with about 0.47 V of overdrive.** M1a and M1b went to 24/0.45 µm, Mrep to 1 µm and M2 to 48 µm to keep the injection (commit ddaf040). The spread read 107.1°, 92.4° and 115.1° at tt, slow and fast (extracted cell, bank 7), while the lock range at slow shrank to 14.672 to 15.432 GHz and the largest bank step rose to 1.14% at tt and 1.23% at slow. Reverted.
+- **Attempt 2: Rcm, 120 Ω from cm to ct.** A real load on cm turns M1 back at less cost in injection than smaller C2 and C4 or smaller Rg2 and Rg4 (−39° for −15% of the summed injection at slow, against −24° for −49% with C2 and C4 at 24 fF at tt). With the sizes of b892662 and Rcm (commit 6c2ea32) the spread read 84.8°, 74.0° and 93.8°, and every ILFD row held at slow and fast, but at tt the centring landed on code 7, where the step to code 8 read 1.12%.
+- **Attempt 3: the bank's top bit at 40 fF.** At tt fb read 312.29 MHz at code 7 and 308.84 MHz at code 8, two steps of the lower bits. Cbp3 and Cbn3 went from 48 to 40 fF (commit 9623df9). Every ILFD row holds at every corner (codes 8/0, 5/2 and 9/0, largest steps 0.67, 0.68 and 0.58%), the cell alone locks from 14.447 to 15.586 GHz at slow, and the inject bench reads 84.63°, 75.36° and 92.31° (commit 93c5d78, extracted cell). This design is kept, and injection_phase stays open with these figures.
+
+- **Trials on the common node (hand runs).** On the extracted cell of adc9d91 at tt and bank 5, with the inject bench's deck rerun by hand and its netlist edited, 50 Ω and 2 pF from cm to vss turned cm's angle at 2f from −53 to −34° and the spread from 118 to 75°, but cm's odd 2f fell from 69 to 34 mV and the summed injection from 313 to 157 µA. Rg2 and Rg4 at 100 Ω raised M2's lead from 16 to 40° but M4's, loaded by the tail units, by only 13°, for 108°. A 2 pF from cm to ct held cm at ct's even harmonic, cm's odd 2f fell to 9 mV and the spread read 109°. None was kept (ILFD, Common node trials).
+- **Coil on cm (not adopted).** About 1 nH at Q 10 in series with 2 pF from cm to vss cancels cm's capacitance near 2f. With Rg2 and Rg4 at 100 Ω and 14 fF more on each tank node the spread read 7.3°, 10.0° and 8.7° at tt, slow and fast at the centred codes, with more injection than the drawn cell (hand runs on an edited extraction of adc9d91). It was not put in the design, because it adds a second inductor to the single-inductor ILFD, its tank drift over temperature read 1.39% and 1.92% at slow and fast, and its bank step at slow read 1.19%.
+- **Trip followed the beta multiplier's current.** The trip offset was ib/5 across R1, and the bias block's ib_pd runs from 32.7 µA at slow_cold to 82.7 µA at fast_hot_low, so the detector tripped at 176 mV at one end and not below 350 mV at the other, while the bench's ideal 50 µA left it following rppd alone (216.0 and 291.8 mV at the passives crossings). M4 is now the output of a loop that holds vbg across R6, a 59 kΩ rppd of R1's width, and M6 and M9 copy it, so the offset is vbg times R1 over R6. The bias block's 50 µA only biases the loop's 5 µA amplifier tail, and the detector draws about 50 µA from vdd instead of 85 µA. M4, M6 and M9 went to 4/1 µm, because at 2/0.5 µm M6 carried 5% less than M4 at ss and −40 °C. A 2.5 kΩ rppd in series with C1 (1 pF) removed a 15% ring after a step at ff, and R1 went from 28.95 to 29.8 µm to centre the trip. The peakdet bench reads 248.8, 250.4 and 248.8 mV at tt, slow and fast, 239.5 mV at slow and −40 °C and 257.4 mV at fast, 125 °C and 1.14 V (``signoff sim signoff/vielock.toml peakdet --corner X -j 1`` on f47779b, schematic).
+- **Bench from the bias block stopped at the clock edge.** The peakdet_bias deck stopped with "Timestep too small" at 12.8 ns, where clk falls. With the VCO's pMOS diodes from vdd25 as loads it failed at five corners, and with 10 kΩ feeds on the varactor references it still failed at fast_hot_low and fast_slow_passives, with Gear as well. reltol=1e-4 set inside the control block did not prevent it, but as a netlist line it did, and all seven corners run (commit 78e5905).
 
 Dividers
 --------

@@ -24,9 +24,10 @@ Tank and injectors
 ------------------
 
 - M1a/M1b are thick-oxide nMOS (48/0.45 µm), gates AC-coupled through 200 fF and biased at vb1 through 20 kΩ. They run ohmic at about 250 Ω each.
-- M2 (40/0.13 µm) sits across the tank, and its gate takes cm through 96 fF with 340 Ω to vb2. vb2 is one weak-inversion Vgs above the tank level (about 1.5 µA in a 40 µm diode on the replica's return node), so M2 conducts near each trough at every corner.
+- M2 (40/0.13 µm) sits across the tank, and its gate takes cm through 96 fF with 340 Ω to vb2. vb2 is one weak-inversion Vgs above the tank level (about 1.5 µA in a 40 µm diode on the replica's return node). With the tank swinging, M2 is in weak inversion only near the zero crossings and conducts most of the cycle, hardest at each trough. At tt it carries more than a tenth of its 1.2 mA peak over 84% of the cycle.
+- Rcm (120 Ω rppd) joins cm to ct. It gives cm a real load against its capacitance, so that the second harmonic there lags less (Injection phase below). ct sits near cm's DC level, so Rcm carries only about 70 µA of DC at rest.
 - M4 (100/0.13 µm) takes cm through 96 fF with 340 Ω to its gate line vb4, which the nMOS switch M7 joins to vbp. vb4 is decoupled to vdd by 250 fF (Cv4), because M7's resistance alone, about 265 Ω, added 8° of lag to M4's injection. A unit that is on takes its gate from M4's gate g4 through a transmission gate, so it carries the second harmonic too. A unit that is off has its gate parked at vdd and leaves only the switch junctions on g4.
-- The bank is 6, 12, 24 and 48 fF a side with nMOS switches of 2 to 16 µm on 2 µm fingers, about 0.6 to 0.9% a step. The drawn cell's wiring, about 40 fF a side with 10 fF between outp and outn, takes the place of the fixed capacitor that the schematic once carried across the tank.
+- The bank is 6, 12, 24 and 40 fF a side with nMOS switches of 2 to 16 µm on 2 µm fingers. The ilfd bench reads its largest step at 0.58 to 0.68% over the corners. The top bit sits under its binary weight, because at 48 fF the step from code 7 to 8 read 1.12% at tt, about two steps of the lower bits. The drawn cell's wiring, about 40 fF a side with 10 fF between outp and outn, takes the place of the fixed capacitor that the schematic once carried across the tank.
 
 Bias
 ----
@@ -85,15 +86,63 @@ The VCO gives the M1 gates less than 0.3 V at some corners, so ``make ilfd-vco-d
 
 The inject bench calibrates the ILFD for its own input of 15.1 GHz with the same trim and centring, as the logic would with a reference of 15.1 GHz / 24. Its netlist holds the ILFD alone, so the peak detector and the counting chain are read from their schematics. It prints the codes it used. ``make inject-edges`` (benches/inject_edges.toml, outside CI) adds the spread just inside both lock edges at those codes. The edges are bisected on the ilfd bench's deck with the gate swing of the 15.1 GHz run. The first injection run of a side sits 0.5% inside its edge, and a run that does not lock is followed by one halfway to 15.1 GHz, up to three a side, because the two decks load the tank differently (60 fF a side here against the detector's and the first divider's schematics there).
 
+Injection phase
+---------------
+
+The inject bench takes the part of each injector's current that is odd in the input, at 5.033 GHz with 15.1 GHz in. On the drawn cell the three phasors stay 75 to 92° apart against the 30° that the specification asks for. We traced the spread to the common node cm with short single-block decks at tt.
+
+- With cm floating, the odd part of M1's injection is its gate's input swing times the second harmonic of the tank's common level less the even part of cm. The even part comes from the square law, as cm dips by about v²/2Vov at each output peak. The odd part of cm, which drives M2 and M4 through C2 and C4, is the pair's mixing current. Both flow into the same impedance, 1/(2G0 + Y), with G0 one M1's conductance and Y the rest of cm's admittance at 2f.
+- A lag φ of that impedance therefore turns M1 forward and M2 and M4 back, and the spread is about 2φ less the lead of the gate networks.
+- Before Rcm, at tt and at rest, cm saw 9.3 + j11.9 mS at 10.07 GHz, so φ was 52°. Of its 190 fF, about 70 fF was M1's own channel, 37 fF the C2 path, 48 fF the C4 path and 20 fF wiring. In the running tank M1's conductance falls, because its Vds swings 0.32 V against 0.23 V of overdrive, and the even part of cm sat 68° behind the phase that the square law alone gives.
+- M2 and M4 act as linear mixers despite M2's weak-inversion bias. Each odd phasor sits 180° plus about 7° behind the odd 2f at its gate, and g2 and g4 lead cm by about 16° and 10°.
+
+Every change that lowers φ or adds lead also lowers the odd injection, by roughly 10 to 15% of its sum for every 10° of spread in our hand runs, and the lock range at slow had about 28% of its injection to spare. With C2 and C4 driven from an ideal copy of cm, M1's channel and the wiring alone still leave 96° with the 48 µm M1 and 74° with 24 µm. A half-width M1 at 0.47 V of overdrive lost half the lock range at slow. Rcm cost the least injection for its gain and is kept. With it, cm sees 15.5 + j13.3 mS at rest (φ of 41°). The spread stays open.
+
+==============================  ============  ============  ============
+Figure                          tt            slow          fast
+==============================  ============  ============  ============
+codes (bank, tail)              8, 0          5, 2          9, 0
+spread (°)                      84.63         75.36         92.31
+M1 to output (°), (µA)          +59.4, 58     +54.0, 37     +65.3, 84
+M2 to output (°), (µA)          −25.2, 142    −21.4, 93     −26.6, 198
+M4 to output (°), (µA)          −24.7, 85     −20.4, 58     −27.1, 111
+CPU (s)                         250           169           166
+==============================  ============  ============  ============
+
+These come from ``signoff sim signoff/vielock.toml inject --corner X -j 1`` on commit 93c5d78. At tt the earlier reading, against a copy with its inputs at DC, gives 60.12° on the same run. At the slow corner's lower lock edge (14.5 GHz in, a hand run of the bench's deck with the input moved) the spread widens to 119.4°, with M2 at −95.2° and M4 at −75.6°, because M2 and M4 turn with the detuning faster than M1. The schematic, without the drawn wiring, runs at 5.21 GHz at tt's code 8 and does not lock at 15.1 GHz, and at code 15 it reads 110.4°, 109.9° and 109.7° at tt, slow and fast (hand runs).
+
 Layout
 ------
 
-The cell is drawn by layout/ilfd.py (``make layout``), which places the kit's Magic device generators in rows and wires them with its own straps, Metal3 tracks above each row and Metal4 verticals between rows. From the bottom, the rows are the bias capacitors, the bias nMOS and pMOS, the bias resistors, the bank switches, the bank capacitors, the core (M3a, M2, M3b), the injectors (C2, M1a, M1b, C4), their coupling capacitors and gate resistors, the tail switches and the tail (the six units around M4). The coil stays outside as its pi model, and every port, outp, outn and ct among them, is labelled on metal in the top cell.
+The cell is drawn by layout/ilfd.py (``make layout``), which places the kit's Magic device generators in rows and wires them with its own straps, Metal3 tracks above each row and Metal4 verticals between rows. From the bottom, the rows are the bias capacitors, the bias nMOS and pMOS, the bias resistors, the bank switches, the bank capacitors, the core (M3a, M2, M3b), the injectors (C2, M1a, M1b, C4), their coupling capacitors, gate resistors and Rcm, the tail switches and the tail (the six units around M4). The coil stays outside as its pi model, and every port, outp, outn and ct among them, is labelled on metal in the top cell.
 
 The two halves are mirror images about the cell's axis: M1a and M1b, M3a and M3b, Cinp and Cinn, Rg1p and Rg1n and the bank's plates, with the gate lines gp and gn, the tank lines and the common node drawn on the same layers over equal lengths. outp and outn take the inner strips of M1 and M3, so the guard rings sit on cm and vss. The injectors, M2, M4 and the bias devices use fingers of about 8 µm, because the extraction writes one device a finger and every bench that holds the ILFD pays for each of them. M3 and the bank switches stay on 2 µm fingers (Design failures, ILFD layout). Magic writes rppd without its EXTBlock layer, so the script adds it to the GDS with KLayout.
 
 Results
 -------
+
+Figures of the ilfd bench on the extracted cell with Rcm and the 40 fF top bit (``signoff sim signoff/vielock.toml ilfd --corner X -j 1``, commit 9623df9). The edges at tt and fast are the ends of the ±9% bracket.
+
+==========================  =======  ============  ============
+Figure                      tt       slow          fast
+==========================  =======  ============  ============
+trim code                   0        2             0
+bank code                   8        5             9
+centre (GHz)                15.002   15.007        14.960
+lock low (GHz)              13.905   14.416        13.698
+lock high (GHz)             16.014   15.682        16.223
+largest bank step (%)       0.67     0.68          0.58
+power (mW)                  4.79     4.45          5.71
+M4 least Vsd (V)            0.485    0.386         0.571
+swing after cold trim (V)   n/a      0.278         0.320
+swing after hot trim (V)    n/a      0.334         0.289
+tank drift, −40 to 125 °C   n/a      0.55%         0.32%
+CPU (s)                     140      204           225
+==========================  =======  ============  ============
+
+The drift cases held lock at both test frequencies at slow and fast. The drawn cell alone (``signoff run signoff/ilfd.toml``, commit c297788, SIGNOFF PASS with the planted layout fault caught) trims at code 0 at slow, centres at bank 5 (14.995 GHz) and holds lock from 14.447 to 15.586 GHz, in 152 s of CPU.
+
+The figures below predate Rcm and the 40 fF top bit.
 
 Figures of the ilfd bench on the extracted cell (CI run of 940d574, ``signoff run signoff/vielock.toml``, M4 at 80 units). The edges at tt and fast are the ends of the ±9% bracket, so the range there is at least the figure given. CPU time is that of the bench's ngspice runs.
 
@@ -167,3 +216,59 @@ swing after cold trim (V)   0.296             0.346
 swing after hot trim (V)    0.336             0.292
 CPU (s)                     398               390
 ==========================  ================  ================
+
+Common node trials
+------------------
+
+The inject bench reads the part of each injector's current that is odd in the input. We reran its deck by hand on the extracted cell of adc9d91 (before Rcm and the 40 fF top bit) at tt, bank 5 and tail 1, with cm, g2, g4 and the M1 gates added to its output, and split cm's and the gates' second harmonic into the parts that are even and odd in the input in the same way.
+
+In the square-law triode model the odd part of M1's differential current is −β·g·(vc − vcm), where g is the odd half of the gate drive (3f) and vc − vcm the even part of the voltage from the tank's common level to cm. The even second harmonic on cm is M1's own rectification of the tank swing, a current of about −β·v²/4 into cm, across cm's impedance Zcm. The odd second harmonic on cm is M1's mixing current β·g·v across the same Zcm, and M2 and M4 take it through C2/Rg2 and C4/Rg4 with a lead δ. M1 therefore follows φ − θz, and M2 and M4 follow φ + θz + δ, where φ is the input's phase against the output and θz the angle of Zcm at 2f. To first order the lock phase drops out of the spread: one bank code (5 to 6) moved φ by 2.4° and the three phasors by 2.3 to 3.6°, and at tt
+
+    M1 − M2 ≈ 23° − 2·θz − δ2
+
+held within 1° for the cell as drawn, with 50 Ω on cm and with Rg2 and Rg4 at 100 Ω.
+
+As drawn, θz is −53° and δ2 is 16°. M1's channels give cm about 10 mS against 13.3 mS of capacitance, of which M1's own junctions and gates take 6.9 mS, the C4 branch 3.8 mS and the C2 branch 2.6 mS. A resistive path on cm turns θz towards 0°, but cm's swing falls with the magnitude of Zcm, and a larger lead costs gate swing:
+
+============================  ===========  ==============  ==============  ===================
+Figure (tt, bank 5)           as drawn     50 Ω and 2 pF   Rg2, Rg4        1.0 nH, 6 Ω, 2 pF
+                                           on cm           at 100 Ω        on cm, Rg at 100 Ω
+============================  ===========  ==============  ==============  ===================
+θz (°)                        −53.3        −34.0           −55.2           +2.7
+δ2 (°)                        16.1         16.0            39.9            39.9
+cm, odd 2f (mV)               69.0         34.3            62.0            76.9
+M1 (µA, °)                    102, +89.6   39, +68.8       93, +73.8       57, +53.8
+M2 (µA, °)                    237, −24.0   94, −6.3        125, −19.8      161, +36.6
+M4 (µA, °)                    106, −28.6   48, −0.6        74, −34.2       132, +50.7
+spread (°)                    118.2        75.1            108.0           17.3
+sum of the phasors (µA)       313          157             204             348
+============================  ===========  ==============  ==============  ===================
+
+On cm, 50 Ω took 43° off the spread and halved the injection. Rg2 and Rg4 at 100 Ω took 10° off and a third of the injection, because M4's gate, with the tail units on it, gains less lead than M2's. At the present overdrive M1's own capacitance keeps θz more negative than about −39° however wide M1 is made, because its conductance and its capacitance both grow with its width. A coil in series with a MIM from cm to vss, about 1 nH at Q 10, cancels cm's capacitance near 2f, so that θz is near 0° and cm's swing grows. With the larger lead of Rg2 and Rg4 at 100 Ω, the three then lie within 17° at bank 5. The square-law terms no longer describe M1 there, because its 4f term and a term in g·v² of about 50 µA near φ − 35° carry much of its phasor.
+
+The coil raises the free-running frequency by about 2% (three bank codes), so we added 14 fF to each tank node to keep the centre. The trial ran on the extracted cell with the coil as an ideal 1.0 nH and 6 Ω in series with 2 pF, Rg2 and Rg4 at 100 Ω and the two tank capacitors added to its netlist. The ilfd bench and the inject deck were run by hand, the latter at the codes that the centring picked:
+
+==========================  ===========  ===========  ===========
+Figure                      tt           slow         fast
+==========================  ===========  ===========  ===========
+trim code, bank code        0, 5         2, 3         0, 7
+lock low (GHz)              13.721       14.294       13.781
+lock high (GHz)             15.913       15.649       16.321
+largest bank step (%)       0.61         1.19         0.98
+power (mW)                  4.78         4.46         5.70
+M4 least Vsd (V)            0.462        0.338        0.524
+tank drift, −40 to 125 °C   n/a          1.39%        1.92%
+M1 (µA, °)                  53, +60.8    46, +53.6    56, +66.5
+M2 (µA, °)                  156, +56.7   81, +57.6    200, +57.7
+M4 (µA, °)                  146, +64.0   96, +63.6    180, +63.6
+spread (°)                  7.3          10.0         8.7
+sum of the phasors (µA)     355          222          436
+==========================  ===========  ===========  ===========
+
+At the codes that the inject bench preset on adc9d91 (bank 5, 4 and 5) the spread read 7.3°, 21.0° and 10.8°. With Rg2 and Rg4 as rppd of 4 × 1.3 µm (102 Ω) and 5 fF of coil oxide at each end, the spread at tt and bank 5 read 8.2°. A coil of 1.2 nH read 23.8° there and one of 0.85 nH 20.3°, with M1 down to 29 µA, so the coil must hold its value within about 15%.
+
+The bank step at slow falls between codes 3 and 4, and it belongs to the drawn bank rather than to the coil. Free-running on the cell as drawn, code 3 to 4 moves 1.25% at slow and code 7 to 8 moves 1.17% at tt, while code 6 to 7 moves only 0.21%. The centring as drawn lands where it counts neither pair. The coil also lets the tank drift five to fifteen times more over temperature at one code, and the codes calibrated at one end still held lock at the other.
+
+Near the lock edges the large-signal terms take over, and at the slow corner's lower edge the drawn cell's spread widens to 119.4° (Injection phase above), so the first-order relation holds only around the centre.
+
+The coil is not in the design. It would add a second inductor to an ILFD that the specification builds on a single-inductor tank, and in the trial the tank drift over temperature rose to 1.39% and 1.92% against the 0.6% that the bank's MIM was sized for, while the bank step at slow read 1.19% (at most 1%). It would also need a port for the coil's pi model outside the cell, and every bench that holds the ILFD would change with it. The figures above come from hand runs on an edited extraction, not from the sign-off.
