@@ -10,7 +10,7 @@ NOISE_RUN := build/signoff/noise.sim.noise/spec/noise/tt
 VCO_FULL_RUN := build/signoff/vco_full.sim.vco_full/spec/vco_full
 NOISE_CELLS := "vco", "buffer", "ilfd", "peakdet", "cml_div2", "cml2cmos", "tspc_div2", "refbuf", "pfd", "cp", "lpf", "bias"
 
-.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim flow crossings crossings-ilfd noise check clean layout layout-plot standby wake wake-front vco-full
+.PHONY: all netlist model model-loop test loop loop-full logic logic-synth logic-cosim flow crossings crossings-ilfd ilfd-vco-drive inject-edges noise check clean layout layout-plot standby wake wake-front vco-full
 
 all: netlist model
 
@@ -132,6 +132,18 @@ noise: netlist layout
 crossings-ilfd: netlist
 	signoff sim signoff/vielock.toml ilfd --corner slow --at temp=-40 --out build/signoff/ilfd_slow_cold
 	signoff sim signoff/vielock.toml ilfd --corner fast --at temp=125 --out build/signoff/ilfd_fast_hot
+
+# ILFD WITH THE VCO'S GATE SWING
+# The ilfd bench's lock edges again at the swing that the VCO gives the M1
+# gates, one corner after another, outside CI for its CPU.
+ilfd-vco-drive: netlist layout
+	signoff sim benches/ilfd_vco.toml ilfd_vco --corner tt,slow,fast -j 1 --out build/signoff/ilfd_vco_drive
+
+# INJECTION PHASES AT THE LOCK EDGES
+# The inject bench's spread also just inside both lock edges at its codes,
+# outside CI for its CPU.
+inject-edges: netlist layout
+	signoff sim benches/inject_edges.toml inject_edges --corner tt,slow,fast -j 1 --out build/signoff/inject_edges
 
 # ILFD LAYOUT
 layout: build/layout/ilfd.gds

@@ -82,6 +82,10 @@ The drawn cell is also signed off alone (``signoff run signoff/ilfd.toml``), wit
 
 At the slow and fast corners, whose temperature is one end of the range, the bench also calibrates at the other end. Each set of codes then runs at the opposite end, at 24 × 625 MHz with 0.5% either side (the centring's worst landing), and must hold lock with at least 0.15 V zero-peak a side for the first CML stage.
 
+The VCO gives the M1 gates less than 0.3 V at some corners, so ``make ilfd-vco-drive`` runs the bench with ``--vco-drive`` (benches/ilfd_vco.toml, outside CI). After the 0.3 V edges it bisects the edges again at the same codes, with the source scaled at the centre for the VCO's own gate swing. That swing is taken from VCO_GATE_AMPLITUDE in benches/presets.py, 0.77 of the tank swing that the vco bench reads, and must follow the VCO when it changes. The drift cases are left to CI in that run. Its rows ilfd_vco_lock_low and ilfd_vco_lock_high hold the same limits as the 0.3 V edges.
+
+The inject bench calibrates the ILFD for its own input of 15.1 GHz with the same trim and centring, as the logic would with a reference of 15.1 GHz / 24. Its netlist holds the ILFD alone, so the peak detector and the counting chain are read from their schematics. It prints the codes it used. ``make inject-edges`` (benches/inject_edges.toml, outside CI) adds the spread just inside both lock edges at those codes. The edges are bisected on the ilfd bench's deck with the gate swing of the 15.1 GHz run. The first injection run of a side sits 0.5% inside its edge, and a run that does not lock is followed by one halfway to 15.1 GHz, up to three a side, because the two decks load the tank differently (60 fF a side here against the detector's and the first divider's schematics there).
+
 Injection phase
 ---------------
 
@@ -106,6 +110,8 @@ CPU (s)                         250           169           166
 ==============================  ============  ============  ============
 
 These come from ``signoff sim signoff/vielock.toml inject --corner X -j 1`` on commit 93c5d78. At tt the earlier reading, against a copy with its inputs at DC, gives 60.12° on the same run. At the slow corner's lower lock edge (14.5 GHz in, a hand run of the bench's deck with the input moved) the spread widens to 119.4°, with M2 at −95.2° and M4 at −75.6°, because M2 and M4 turn with the detuning faster than M1. The schematic, without the drawn wiring, runs at 5.21 GHz at tt's code 8 and does not lock at 15.1 GHz, and at code 15 it reads 110.4°, 109.9° and 109.7° at tt, slow and fast (hand runs).
+
+With its own calibration for 15.1 GHz (commit 90ede70, ``signoff sim signoff/vielock.toml inject --corner X -j 1``) the inject bench centres at bank 5 with tail code 0 at tt and at bank 4 with tail code 1 at slow, both 15.107 GHz free-running. It reads 88.17° at tt (M1 +55.0°, M2 −33.2°, M4 −32.9°) and 74.44° at slow (M1 +44.2°, M2 −30.2°, M4 −29.9°), in 308 and 203 s of CPU. Fast was not run on this cell. On the same commit ``make ilfd-vco-drive`` at slow holds lock from 14.667 to 15.342 GHz with the VCO's 0.18 V at the M1 gates, against 14.414 to 15.595 GHz at 0.3 V (247 s of CPU, 98 s of it for the second pair of edges).
 
 Layout
 ------
@@ -164,6 +170,38 @@ The drift cases held lock at both test frequencies at slow and fast. The drawn c
 The inject bench (same run, extracted cell, the codes above, 15.1 GHz) gives an injection spread of 87.30°, 81.20° and 85.07° at tt, slow and fast, against 30° allowed. M1 delivers 160, 102 and 210 µA and leads the output by 55.6°, 52.4° and 51.7°, M2 delivers 169, 98 and 197 µA and lags by 31.7°, 28.7° and 33.3°, and M4 delivers 108, 69 and 142 µA and lags by 22.7°, 21.8° and 24.9°. The bench took 377, 350 and 375 s of CPU. On the schematic with its estimated wiring the spread was 68.18°, 52.91° and 66.39°.
 
 With the standby change (Standby above), the ilfd bench at tt on the extracted cell (``signoff sim signoff/vielock.toml ilfd --corner tt -j 1``, commit f9d1e08, 323 s of CPU) again trims to code 1 and centres at bank 5 (14.984 GHz), and locks from 13.719 to 16.163 GHz at 5.18 mW with 0.436 V across M4. The drawn cell alone (``signoff run signoff/ilfd.toml``, same commit) holds lock from 14.458 to 15.684 GHz at slow. The inject bench at tt (same commit) reads a spread of 87.59°, with M1 at +55.5°, M2 at −32.1° and M4 at −24.0° (106 µA). The slow and fast corners were not rerun.
+
+With the VCO's own swing on the M1 gates (``make ilfd-vco-drive``, ``signoff sim benches/ilfd_vco.toml ilfd_vco --corner X -j 1`` on commit 97f1d42, extracted cell) the calibrated codes hold lock as below. The 0.3 V edges of the same runs match the CI run above within the bisection's step. At fast the VCO's 0.32 V moves neither edge by a bisection step (0.56%), so both pairs read alike. At slow the VCO's 0.18 V narrows the range to 14.690 to 15.451 GHz, and both ilfd_vco rows miss.
+
+==============================  =======  =======  =======
+Figure                          tt       slow     fast
+==============================  =======  =======  =======
+VCO swing at the M1 gates (V)   0.25     0.18     0.32
+lock low at 0.3 V (GHz)         13.729   14.352   13.726
+lock high at 0.3 V (GHz)        16.175   15.704   16.256
+lock low, VCO swing (GHz)       13.982   14.690   13.726
+lock high, VCO swing (GHz)      16.006   15.451   16.256
+CPU (s)                         240      202      223
+CPU of the VCO-swing edges (s)  87       78       92
+==============================  =======  =======  =======
+
+With its own calibration for 15.1 GHz (commit 02cdc88, ``signoff sim signoff/vielock.toml inject --corner X -j 1``) the inject bench centres at bank 4 at every corner, with tail codes 0, 2 and 0 and free-running centres of 15.086, 15.028 and 15.069 GHz. The spread of the part odd in the input reads 118.04°, 111.44° and 120.00°, against 118.22°, 111.44° and 118.79° at the preset codes (5/1, 4/2, 5/0) on commit 20e785d. The bench takes 289.5, 183.2 and 196.3 s of CPU against 238.9, 149.4 and 149.2 s before, about 34 to 51 s a corner more.
+
+``make inject-edges`` (commits 7de00d6 at slow, d7c58e0 at fast and tt, the same codes) reads the spread near both lock edges:
+
+==============================  ========  ========  ========
+Figure                          tt        slow      fast
+==============================  ========  ========  ========
+low edge, ilfd deck (GHz)       13.898    14.352    13.797
+run near it (GHz)               13.968    14.424    13.866
+spread there (°)                146.86    143.49    130.24
+high edge, ilfd deck (GHz)      16.274    15.704    16.340
+run near it (GHz)               15.646    15.363    16.259
+spread there (°)                108.49    104.49    114.14
+CPU (s)                         847       725       602
+==============================  ========  ========  ========
+
+At the low edge M2 and M4 lag the output by 74 to 111° while M1 leads by 36 to 52°. Towards the high edge all three turn ahead, M1 to +107° and M2 and M4 to within 8° of the output at tt, and the spread stays above 100°. At tt and slow the inject deck does not lock 0.5% inside the ilfd deck's high edge (16.193 and 15.626 GHz), so the high runs there sit halfway to 15.1 GHz and the deck's own high edge lies between the two frequencies. Its range sits lower than the ilfd deck's. The two decks differ in the tank's load, 60 fF a side here against the detector's and the first divider's schematics there, and that share was not separated.
 
 At the crossings (``make crossings-ilfd``, run on the schematic before the cell was drawn, with Cfix and M4 at 66 units) every row held:
 
