@@ -25,6 +25,7 @@ SECTIONS = [
         ("peak Vce (V)", ["vco_vce_peak"]),
         ("lv device stress (V)", ["vco_lv_stress"]),
         ("control-port pole (MHz)", ["vco_control_pole"]),
+        ("ILFD injector gate drive from the VCO (V zero-peak)", ["ilfd_gate_drive"]),
         ("lock vctrl, band of −40 °C at 125 °C (V)",
          ["vctrl_cold_band_hot_low", "vctrl_cold_band_hot_high"]),
         ("lock vctrl, band of 125 °C at −40 °C (V)",

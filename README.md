@@ -65,7 +65,7 @@ The table below is written by doc/datasheet.py from the values of the CI run of 
 
 ### The drawn ILFD
 
-The ILFD is the one block that is drawn. layout/ilfd.py places the kit's Magic device generators in rows and wires them, with the two halves mirror images about the cell's axis (doc/ilfd.rst, Layout). The cell measures 194.96 × 267.26 µm, 52105 µm² (reported, not a limit). `signoff run signoff/ilfd.toml` passes DRC in the kit's KLayout deck, LVS with Magic and netgen, and the extraction, which carries 1252 fF of wiring capacitance and 167 devices against 98 in the schematic, since Magic writes one device a finger. Every bench of the IP that holds the ILFD (ilfd, inject, vco, model and loop) simulates this extracted netlist, and the table marks those figures "extracted ILFD". The other blocks are their schematics with estimated wiring between them.
+The ILFD is the one block that is drawn. layout/ilfd.py places the kit's Magic device generators in rows and wires them, with the two halves mirror images about the cell's axis (doc/ilfd.rst, Layout). With Rcm on the common node and the 40 fF top bank bit it measures 59677 µm² (reported, not a limit), and `signoff run signoff/ilfd.toml` (commit c297788) passes DRC in the kit's KLayout deck, LVS with Magic and netgen, and the extraction, which carries 1435 fF of wiring capacitance, with more devices than the schematic, since Magic writes one device a finger. Every bench of the IP that holds the ILFD (ilfd, inject, vco, model and loop) simulates this extracted netlist, and the table marks those figures "extracted ILFD". The other blocks are their schematics with estimated wiring between them.
 
 The drawn cell alone, without the peak detector and dividers (its tank still loaded by their schematics), trims and centres from its own waveform and holds lock from 14.463 to 15.689 GHz at slow (limits ≤ 14.5 and ≥ 15.5, CI run of f4a6e2d, extracted). A planted slip in the drawing, one tail unit's gate strap left on the mirror net g4 (tests/faults/layout_tail_gate.patch), is caught by LVS.
 
@@ -112,6 +112,9 @@ make check
 | `make noise` | the noise budget at tt, and doc/plots/phase_noise.png |
 | `make crossings` | each block's shortest bench at the four crossings (doc/crossings.rst) |
 | `make crossings-ilfd` | the ilfd bench at ss −40 °C and ff 125 °C |
+| `make vco-full` | the vco bench over all sixteen bands at every corner, with the whole bank's overlap and step ratio, and doc/plots/vco_tuning.png |
+| `make ilfd-vco-drive` | the ilfd bench with its lock edges run again at the gate swing that the VCO gives at each corner (200 to 250 s of CPU a corner) |
+| `make inject-edges` | the inject bench with the spread also read just inside both lock edges at its codes (600 to 850 s of CPU a corner) |
 | `make layout-plot` | doc/plots/ilfd_layout.png from the drawn ILFD |
 | `make flow` | the logic through the kit's OpenROAD flow, its timing at slow and fast and its power (doc/flow.rst) |
 | `make standby` | the standby bench at tt |
