@@ -67,7 +67,7 @@ The table below is written by doc/datasheet.py from the values of the CI run of 
 
 The ILFD is the one block that is drawn. layout/ilfd.py places the kit's Magic device generators in rows and wires them, with the two halves mirror images about the cell's axis (doc/ilfd.rst, Layout). With Rcm on the common node and the 40 fF top bank bit it measures 59677 µm² (reported, not a limit), and `signoff run signoff/ilfd.toml` (commit c297788) passes DRC in the kit's KLayout deck, LVS with Magic and netgen, and the extraction, which carries 1435 fF of wiring capacitance, with more devices than the schematic, since Magic writes one device a finger. Every bench of the IP that holds the ILFD (ilfd, inject, vco, model and loop) simulates this extracted netlist, and the table marks those figures "extracted ILFD". The other blocks are their schematics with estimated wiring between them.
 
-The drawn cell alone, without the peak detector and dividers (its tank still loaded by their schematics), trims and centres from its own waveform and holds lock from 14.463 to 15.689 GHz at slow (limits ≤ 14.5 and ≥ 15.5, CI run of f4a6e2d, extracted). A planted slip in the drawing, one tail unit's gate strap left on the mirror net g4 (tests/faults/layout_tail_gate.patch), is caught by LVS.
+The drawn cell alone, without the peak detector and dividers (its tank still loaded by their schematics), trims and centres from its own waveform and holds lock from 14.447 to 15.586 GHz at slow (limits ≤ 14.5 and ≥ 15.5, `signoff run signoff/ilfd.toml` on commit c297788, extracted). A planted slip in the drawing, one tail unit's gate strap left on the mirror net g4 (tests/faults/layout_tail_gate.patch), is caught by LVS.
 
 ![The drawn ILFD](doc/plots/ilfd_layout.png)
 
