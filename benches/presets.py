@@ -16,6 +16,6 @@ PRESETS["fast_hot_low"] = PRESETS["fast_slow_passives"] = PRESETS["fast"]
 
 ILFD_COIL_L = "6n"
 
-# Zero-peak swing at the ILFD's M1 gates with the VCO as its source, 0.77 of the
-# tank swing that the vco bench reads (0.33, 0.24 and 0.42 V). It follows the VCO.
-VCO_GATE_AMPLITUDE = {"tt": 0.25, "slow": 0.18, "fast": 0.32}
+# Zero-peak swing at the ILFD's M1 gates with the VCO as its source, the smallest
+# that the vco bench reads in the output range (gate_amp_min_v). It follows the VCO.
+VCO_GATE_AMPLITUDE = {"tt": 0.240, "slow": 0.203, "fast": 0.299}
