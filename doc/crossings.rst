@@ -59,24 +59,44 @@ Figures carry the names that the benches print, and CPU is the user and system t
      - 628
    * - inject
      - slow_cold
-     - spread_deg 95.35
-     - injection_phase 95.35 deg
-     - 201
+     - spread_deg 101.34 (codes 5/0, the bench's own calibration for 15.1 GHz)
+     - injection_phase 101.34 deg
+     - 222.7
    * - inject
      - fast_hot_low
-     - spread_deg 75.29
-     - injection_phase 75.29 deg
-     - 194
+     - spread_deg 68.29 (codes 5/0, the bench's own calibration for 15.1 GHz)
+     - injection_phase 68.29 deg
+     - 224.7
    * - inject
      - slow_fast_passives
-     - spread_deg 104.6
-     - injection_phase 104.6 deg
-     - 164
+     - spread_deg 75.59 (codes 10/0, the bench's own calibration for 15.1 GHz)
+     - injection_phase 75.59 deg
+     - 214.6
    * - inject
      - fast_slow_passives
-     - spread_deg 19.14
+     - spread_deg 99.47 (codes 3/1, the bench's own calibration for 15.1 GHz)
+     - injection_phase 99.47 deg
+     - 195.6
+   * - ilfd
+     - slow_cold
+     - trim 0, bank 7, lock_low_ghz 13.892, lock_high_ghz 15.915, bank_step_max_pct 0.254, ilfd_power_mw 4.07, m4_vsd_min_v 0.371, drift cases held
      - none
-     - 157
+     - 267.7
+   * - ilfd
+     - fast_hot_low
+     - trim 0, bank 8, lock_low_ghz 14.151, lock_high_ghz 15.753, bank_step_max_pct 0.170, ilfd_power_mw 4.92, m4_vsd_min_v 0.400, drift cases held
+     - none
+     - 241.5
+   * - ilfd
+     - slow_fast_passives
+     - trim 0, bank 12, lock_low_ghz 14.023, lock_high_ghz 15.788, bank_step_max_pct 0.781, ilfd_power_mw 4.64, m4_vsd_min_v 0.371
+     - none
+     - 150.6
+   * - ilfd
+     - fast_slow_passives
+     - trim 1, bank 4, lock_low_ghz 13.785, lock_high_ghz 16.058, bank_step_max_pct 1.226, ilfd_power_mw 5.13, m4_vsd_min_v 0.598
+     - ilfd_bank_step 1.226 %
+     - 169.4
    * - peakdet
      - slow_cold
      - trip_mv 239.45
@@ -259,7 +279,7 @@ fast_hot_low        8      8                1        50.84     420.9       3.463
 fast_slow_passives  8      8                1        50.70     384.2       4.229       191
 ==================  =====  ===============  =======  ========  ==========  ==========  =======
 
-- **Injection phase.** The inject bench takes its ILFD codes from the supply, the slow corner's (bank 6, tail 4) at 1.14 V and the fast corner's (bank 9, tail 4) at 1.26 V, so at fast_hot_low the ff ILFD runs with the slow corner's codes, and at the other crossings the codes were calibrated at another temperature. The spread reads 95.4° at slow_cold, 75.3° at fast_hot_low, 104.6° at slow_fast_passives and 19.1° at fast_slow_passives, against at most 30°. The row already misses at slow (44.3°), and the crossings stand in the pending list as crossing_inject.
+- **Injection phase and the ILFD's bank.** The inject and ilfd benches were rerun at the four crossings on the drawn cell with Rcm and the 40 fF top bank bit (``signoff sim benches/crossings.toml inject ilfd --corner CROSSINGS --samples 0 -j 3``, commit dd73758, extracted ILFD). The inject bench now trims and centres the ILFD for 15.1 GHz at the crossing itself, and reads its odd part against a reference with the input inverted. The spread reads 101.3° at slow_cold, 68.3° at fast_hot_low, 75.6° at slow_fast_passives and 99.5° at fast_slow_passives, against at most 30°, as it misses at the three corners. The ilfd bench holds every row but the bank step at fast_slow_passives, 1.23% between codes 3 and 4, a carry of the bank's binary weights that the corners' centring does not count (ILFD, Common node trials). The cases stand in the pending list as crossing_inject and crossing_ilfd_bank.
 - **Pump.** At slow_cold the cp bench reads preset_settling 1.697 µs against 1 µs, where the same deck gives 0.711 µs at slow, and the pfdcp deck stopped because ngspice found no operating point. With the deck's operating-point attempts and R1 at 5.7 kΩ, pfdcp runs at slow_cold and reads a net charge of 2.227 fC at 0.33 V against 1.5 fC (``signoff sim benches/crossings.toml pfdcp --corner slow_cold --samples 0``, schematic). At slow_fast_passives pfdcp reads a net charge of 2.041 fC against 1.5 fC. The cases stand in the pending list as crossing_pump.
 - **Lock detector at ss.** At slow_cold and slow_fast_passives the pfd bench reads ld_quiet 0, so phase_bad does not stay clear at offsets of 0 and 30 ps either way. The PFD rows and the late and early cases hold. The case stands in the pending list as crossing_lockdet_ss.
 - **VCO.** The frozen VCO missed rows at all four crossings: at slow_cold and slow_fast_passives the band chosen at one temperature end left vctrl outside 0.33 to 0.87 V at the other (1.054 and 0.169 V, 1.098 and 0.106 V), the varactor stress reached 1.342 and 1.426 V, and the KVCO spread 22.9 and 15.1%. After the compensation group grew to 30 µm and the fixed capacitor went to 72 fF, the vco bench at the four crossings (``signoff sim benches/crossings.toml vco --corner X -j 1``, schematic, table above not rerun) misses vco_kvco_spread (18.86%) and vco_band_step_ratio (1.476) at slow_cold, vco_band_step_ratio (1.310) at fast_hot_low, vctrl_cold_band_hot_high (0.907 V) and vctrl_hot_band_cold_low (0.327 V) at slow_fast_passives, and vco_kvco_spread (13.07%) and vco_band_step_ratio (1.403) at fast_slow_passives. The varactor stress is met at all four (1.233 to 1.301 V). The cases stand in the pending list as crossing_vco.
