@@ -126,6 +126,7 @@ ILFD and peak detector
 - **Attempt 2: Rcm, 120 Ω from cm to ct.** A real load on cm turns M1 back at less cost in injection than smaller C2 and C4 or smaller Rg2 and Rg4 (−39° for −15% of the summed injection at slow, against −24° for −49% with C2 and C4 at 24 fF at tt). With the sizes of b892662 and Rcm (commit 6c2ea32) the spread read 84.8°, 74.0° and 93.8°, and every ILFD row held at slow and fast, but at tt the centring landed on code 7, where the step to code 8 read 1.12%.
 - **Attempt 3: the bank's top bit at 40 fF.** At tt fb read 312.29 MHz at code 7 and 308.84 MHz at code 8, two steps of the lower bits. Cbp3 and Cbn3 went from 48 to 40 fF (commit 9623df9). Every ILFD row holds at every corner (codes 8/0, 5/2 and 9/0, largest steps 0.67, 0.68 and 0.58%), the cell alone locks from 14.447 to 15.586 GHz at slow, and the inject bench reads 84.63°, 75.36° and 92.31° (commit 93c5d78, extracted cell). This design is kept, and injection_phase stays open with these figures.
 
+- **ILFD range with the VCO's own gate swing at slow (open).** With the source scaled for the gate swing that the VCO gives at each corner, the ilfd bench holds lock from 14.667 to 15.427 GHz at slow (0.203 V at the gates), against 14.414 to 15.595 GHz at 0.3 V, so both edges miss there, while tt (0.240 V, 14.158 to 15.846 GHz) and fast (0.299 V) hold (``make ilfd-vco-drive`` on commit af7f482, extracted cell with Rcm). On the cell before Rcm, with 0.18 V at slow, it read 14.690 to 15.451 GHz (commit 97f1d42). The VCO's swing at slow is too small (VCO and buffer, ILFD gate drive), and nothing was changed for it in the ILFD.
 - **Trials on the common node (hand runs).** On the extracted cell of adc9d91 at tt and bank 5, with the inject bench's deck rerun by hand and its netlist edited, 50 Ω and 2 pF from cm to vss turned cm's angle at 2f from −53 to −34° and the spread from 118 to 75°, but cm's odd 2f fell from 69 to 34 mV and the summed injection from 313 to 157 µA. Rg2 and Rg4 at 100 Ω raised M2's lead from 16 to 40° but M4's, loaded by the tail units, by only 13°, for 108°. A 2 pF from cm to ct held cm at ct's even harmonic, cm's odd 2f fell to 9 mV and the spread read 109°. None was kept (ILFD, Common node trials).
 - **Coil on cm (not adopted).** About 1 nH at Q 10 in series with 2 pF from cm to vss cancels cm's capacitance near 2f. With Rg2 and Rg4 at 100 Ω and 14 fF more on each tank node the spread read 7.3°, 10.0° and 8.7° at tt, slow and fast at the centred codes, with more injection than the drawn cell (hand runs on an edited extraction of adc9d91). It was not put in the design, because it adds a second inductor to the single-inductor ILFD, its tank drift over temperature read 1.39% and 1.92% at slow and fast, and its bank step at slow read 1.19%.
 - **Trip followed the beta multiplier's current.** The trip offset was ib/5 across R1, and the bias block's ib_pd runs from 32.7 µA at slow_cold to 82.7 µA at fast_hot_low, so the detector tripped at 176 mV at one end and not below 350 mV at the other, while the bench's ideal 50 µA left it following rppd alone (216.0 and 291.8 mV at the passives crossings). M4 is now the output of a loop that holds vbg across R6, a 59 kΩ rppd of R1's width, and M6 and M9 copy it, so the offset is vbg times R1 over R6. The bias block's 50 µA only biases the loop's 5 µA amplifier tail, and the detector draws about 50 µA from vdd instead of 85 µA. M4, M6 and M9 went to 4/1 µm, because at 2/0.5 µm M6 carried 5% less than M4 at ss and −40 °C. A 2.5 kΩ rppd in series with C1 (1 pF) removed a 15% ring after a step at ff, and R1 went from 28.95 to 29.8 µm to centre the trip. The peakdet bench reads 248.8, 250.4 and 248.8 mV at tt, slow and fast, 239.5 mV at slow and −40 °C and 257.4 mV at fast, 125 °C and 1.14 V (``signoff sim signoff/vielock.toml peakdet --corner X -j 1`` on f47779b, schematic).

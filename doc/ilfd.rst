@@ -185,6 +185,8 @@ CPU (s)                         240      202      223
 CPU of the VCO-swing edges (s)  87       78       92
 ==============================  =======  =======  =======
 
+On the cell with Rcm and the 40 fF top bit, with the VCO's gate swing taken from the vco bench's gate drive with the VCO's tail 8% larger (0.240, 0.203 and 0.299 V, ``make ilfd-vco-drive`` on commit af7f482, extracted cell, 87 to 94 s of CPU for the VCO-swing edges), the calibrated codes (8/0, 5/1, 9/0) hold lock from 14.158 to 15.846 GHz at tt, 14.667 to 15.427 GHz at slow and 13.698 to 16.223 GHz at fast, against 13.905 to 16.015, 14.414 to 15.595 and 13.698 to 16.223 GHz at 0.3 V. Both edges miss at slow, where the VCO gives the gates 0.203 V, and the case stands in the pending list as ilfd_vco_drive.
+
 With its own calibration for 15.1 GHz (commit 02cdc88, ``signoff sim signoff/vielock.toml inject --corner X -j 1``) the inject bench centres at bank 4 at every corner, with tail codes 0, 2 and 0 and free-running centres of 15.086, 15.028 and 15.069 GHz. The spread of the part odd in the input reads 118.04°, 111.44° and 120.00°, against 118.22°, 111.44° and 118.79° at the preset codes (5/1, 4/2, 5/0) on commit 20e785d. The bench takes 289.5, 183.2 and 196.3 s of CPU against 238.9, 149.4 and 149.2 s before, about 34 to 51 s a corner more.
 
 ``make inject-edges`` (commits 7de00d6 at slow, d7c58e0 at fast and tt, the same codes) reads the spread near both lock edges:
