@@ -111,7 +111,7 @@ CPU (s)                         250           169           166
 
 These come from ``signoff sim signoff/vielock.toml inject --corner X -j 1`` on commit 93c5d78. At tt the earlier reading, against a copy with its inputs at DC, gives 60.12° on the same run. At the slow corner's lower lock edge (14.5 GHz in, a hand run of the bench's deck with the input moved) the spread widens to 119.4°, with M2 at −95.2° and M4 at −75.6°, because M2 and M4 turn with the detuning faster than M1. The schematic, without the drawn wiring, runs at 5.21 GHz at tt's code 8 and does not lock at 15.1 GHz, and at code 15 it reads 110.4°, 109.9° and 109.7° at tt, slow and fast (hand runs).
 
-With its own calibration for 15.1 GHz (commit 90ede70, ``signoff sim signoff/vielock.toml inject --corner X -j 1``) the inject bench centres at bank 5 with tail code 0 at tt and at bank 4 with tail code 1 at slow, both 15.107 GHz free-running. It reads 88.17° at tt (M1 +55.0°, M2 −33.2°, M4 −32.9°) and 74.44° at slow (M1 +44.2°, M2 −30.2°, M4 −29.9°), in 308 and 203 s of CPU. Fast was not run on this cell. On the same commit ``make ilfd-vco-drive`` at slow holds lock from 14.667 to 15.342 GHz with the VCO's 0.18 V at the M1 gates, against 14.414 to 15.595 GHz at 0.3 V (247 s of CPU, 98 s of it for the second pair of edges).
+With its own calibration for 15.1 GHz (commit 90ede70, ``signoff sim signoff/vielock.toml inject --corner X -j 1``) the inject bench centres at bank 5 with tail code 0 at tt and at bank 4 with tail code 1 at slow, both 15.107 GHz free-running. It reads 88.17° at tt (M1 +55.0°, M2 −33.2°, M4 −32.9°) and 74.44° at slow (M1 +44.2°, M2 −30.2°, M4 −29.9°), in 308 and 203 s of CPU. At fast (commit dd73758) it centres at bank 6 with tail code 0 (15.094 GHz) and reads 94.99° (M1 +60.9°, M2 −33.6°, M4 −34.1°) in 219 s of CPU. On the same commit ``make ilfd-vco-drive`` at slow holds lock from 14.667 to 15.342 GHz with the VCO's 0.18 V at the M1 gates, against 14.414 to 15.595 GHz at 0.3 V (247 s of CPU, 98 s of it for the second pair of edges).
 
 Layout
 ------
