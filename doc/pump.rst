@@ -51,7 +51,7 @@ Ports
 Filter
 ------
 
-The filter was retuned with the VCO's control port counted, four 19.6 kΩ feeds into about 0.17 and 0.41 pF a side. R1 was then lowered from 6.0 to 5.7 kΩ, because the VCO retune for the redesigned ILFD raised KVCO at the chosen band's lock point to about 700 MHz/V at tt, and the model bench read up to 5.14 MHz there. It went on to 5.35 kΩ when the VCO's larger compensation group raised KVCO at slow's upper window end, where the model bench read 5.28 MHz with 5.7 kΩ. It went back up to 6.1 kΩ once the pump's compliance was measured at five control voltages and the VCO's tail was filtered: KVCO at the window's upper end (0.77 V) then read 418 to 466 MHz/V over the corners and the model bench 2.75 to 4.18 MHz, whose spread fits the 3 to 5 MHz window (Design failures, Pump, filter and bias). With the planned Icp (200 µA) and KVCO (500 MHz/V) the linear loop of model/loop.py gives 3.73 MHz and 63.7° of margin with 6.1 kΩ, against 3.34 MHz and 65.6° with 5.35 kΩ. The measured loop is given in the behavioural model note (Results). It came down to 5.15 kΩ when the VCO's varactor groups were biased apart: KVCO over the window then read 501 to 778 MHz/V, flatter but higher at its upper end, and the model bench read up to 5.57 MHz with 6.1 kΩ and 3.27 to 4.83 MHz with 5.15 kΩ over the corners (Design failures, Pump, filter and bias).
+The filter was retuned with the VCO's control port counted, four 19.6 kΩ feeds into about 0.17 and 0.41 pF a side. R1 was then lowered from 6.0 to 5.7 kΩ, because the VCO retune for the redesigned ILFD raised KVCO at the chosen band's lock point to about 700 MHz/V at tt, and the model bench read up to 5.14 MHz there. It went on to 5.35 kΩ when the VCO's larger compensation group raised KVCO at slow's upper window end, where the model bench read 5.28 MHz with 5.7 kΩ. It went back up to 6.1 kΩ once the pump's compliance was measured at five control voltages and the VCO's tail was filtered: KVCO at the window's upper end (0.77 V) then read 418 to 466 MHz/V over the corners and the model bench 2.75 to 4.18 MHz, whose spread fits the 3 to 5 MHz window (Design failures, Pump, filter and bias). With the planned Icp (200 µA) and KVCO (500 MHz/V) the linear loop of model/loop.py gives 3.73 MHz and 63.7° of margin with 6.1 kΩ, against 3.34 MHz and 65.6° with 5.35 kΩ. The measured loop is given in the behavioural model note (Results). It came down to 5.15 kΩ when the VCO's varactor groups were biased apart: KVCO over the window then read 501 to 778 MHz/V, flatter but higher at its upper end, and the model bench read up to 5.57 MHz with 6.1 kΩ and 3.27 to 4.83 MHz with 5.15 kΩ over the corners. The smaller port also took about 1 pF off vcp, and the loop rang at slow, so C2 went from 0.2 to 1.2 pF (Design failures, Pump, filter and bias).
 
 .. list-table::
    :header-rows: 1
@@ -66,8 +66,8 @@ The filter was retuned with the VCO's control port counted, four 19.6 kΩ feeds 
      - 80 pF
      - eight cap_cmim of 81.6 µm square
    * - C2
-     - 0.2 pF
-     - cap_cmim, 11.5 µm square
+     - 1.2 pF
+     - cap_cmim, 28.3 µm square
    * - R3
      - 1.0 kΩ
      - rppd, 1 × 3.62 µm

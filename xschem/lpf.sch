@@ -47,10 +47,10 @@ C {lab_pin.sym} 0 230 0 0 {name=l17 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 0 290 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {10 pF, eight make C1 = 80 pF} 40 300 0 0 0.15 0.15 {}
 T {POLES} -60 560 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cmim.sym} 0 670 0 0 {name=C2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 670 0 0 {name=C2 model=cap_cmim w=28.3e-6 l=28.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 640 0 0 {name=l19 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 0 700 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {0.2 pF, smaller than before so the control port's pole keeps the margin} 40 710 0 0 0.15 0.15 {}
+T {1.2 pF, about the capacitance that the earlier control port put on vcp through R3, without which the loop rang at about 14 MHz at slow} 40 710 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 360 670 0 0 {name=R3 w=1e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 640 0 0 {name=l21 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 360 700 0 0 {name=l22 sig_type=std_logic lab=vctrl}
