@@ -58,4 +58,4 @@ T {1 k incl. heads} 400 710 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 720 670 0 0 {name=C3 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 640 0 0 {name=l23 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 720 700 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {0.1 pF, the VCO's feeds and varactors add about 1.2 pF behind 19.6 k} 760 710 0 0 0.15 0.15 {}
+T {0.1 pF, the VCO's feeds and varactors add about 0.4 pF behind their feed resistors} 760 710 0 0 0.15 0.15 {}
