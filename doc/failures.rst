@@ -170,7 +170,7 @@ Pump, filter and bias
 - **Bandwidth above 5 MHz at tt.** The VCO retune for the redesigned ILFD raised KVCO at the chosen band's lock point to about 700 MHz/V at tt, and the model bench in the CI run read 5.07 and 5.14 MHz in two tt cases, against 3.30 MHz at the lowest slow case. R1 went from 6.0 to 5.7 kΩ (rppd 21.91 µm), about 5% less loop gain. The model bench then read 3.745 to 4.926 MHz at tt, 3.157 to 4.568 MHz at slow and 3.496 to 4.498 MHz at fast, with at least 65.8° of margin (``signoff sim signoff/vielock.toml model --corner X -j 1``, schematic blocks).
 - **Bandwidth above 5 MHz at slow.** After the VCO's compensation group grew to 30 µm, KVCO at slow's upper window end rose to about 835 MHz/V, and the model bench with R1 at 5.7 kΩ read 3.26 to 5.28 MHz at slow, 3.71 to 4.55 MHz at tt and 3.74 to 4.96 MHz at fast (``signoff sim signoff/vielock.toml model --corner tt,slow,fast --out build/model3``, schematic blocks). R1 went to 5.35 kΩ, which scales every case by about 0.94, to about 3.06 to 4.96 MHz at slow.
 - **Bandwidth at slow still above 5 MHz with R1 at 5.35 kΩ (third attempt).** The CI run of commit 5afabe4 (model bench, schematic blocks) read 3.086 to 5.045 MHz at slow, with KVCO from 468 MHz/V at the upper window end to 815 MHz/V in band 2 for the highest reference. That spread of 1.74 gives a bandwidth ratio of 1.63 against the window's 1.67, so an R1 that brings 5.045 MHz under 5 MHz puts 3.086 MHz at about 3.0 MHz. The three R1 values (6.0, 5.7 and 5.35 kΩ) move the whole span and cannot narrow it. The row needs the VCO's KVCO spread at slow brought back (vco_kvco_spread, 21% with the 30 µm compensation group against 13.9% with the 19 µm one), and stays pending with 5.045 MHz.
-- **Net charge up with the larger C2 (open).** With C2 at 1.2 pF the pfdcp bench reads a net charge of 1.834, 2.185 and 2.004 fC at tt, slow and fast at vctrl 0.6 V (at most 1.5), against 0.698, 1.190 and 1.138 fC with 0.2 pF (CI runs of f133911 and c74cdeb), while the static phase error (13.0 ps at slow) and the spur still hold. vcp no longer jumps during the reset overlap, so the sources' and switches' charge no longer balances as it did. The pump was not changed for it, and pump_net_charge stands in the pending list, since the loop's damping at slow was taken over this row.
+- **Net charge up with the larger C2 (open).** With C2 at 1.2 pF the pfdcp bench reads a net charge of 1.834, 2.185 and 2.004 fC at tt, slow and fast at vctrl 0.6 V (at most 1.5), against 0.698, 1.190 and 1.138 fC with 0.2 pF (CI runs of f133911 and c74cdeb), while the static phase error (13.0 ps at slow) and the spur still hold. The cause was not separated in a run, and one likely part is that vcp moves less during the reset overlap, where the sources' output resistance had offset the switches' charge. The pump was not changed for it, and pump_net_charge stands in the pending list, since the loop's damping at slow was taken over this row.
 - **Bandwidth above 5 MHz with the VCO's two C-V steps.** After the VCO's varactor groups were biased apart, KVCO over the five cases of the model bench read 501 to 778 MHz/V, and with R1 at 6.1 kΩ the model bench read 4.314 to 5.272 MHz at tt, 4.098 to 5.540 MHz at slow and 3.797 to 5.568 MHz at fast (``signoff sim signoff/vielock.toml model --corner X -j 1`` on e0ff9c3), so bandwidth_max missed at every corner. The spread of 1.47 fits the window, so R1 went to 5.15 kΩ (rppd 19.8 µm), and the same bench reads 3.717 to 4.568, 3.521 to 4.803 and 3.268 to 4.833 MHz with a phase margin of at least 67.7° (commit f126192).
 - **Loop rang at slow with the smaller control port.** With the VCO's varactor groups biased apart, the control port's capacitance fell from about 1.38 to 0.43 pF (the settling run's fit), and with it the capacitance on vcp through R3. The CI run of c74cdeb read a wander of 2.437 ps over the last ten cycles at slow (lock_wander, at most 2), and the settling run's error rang at about 14 MHz with ±3 ps, decaying slowly, with vctrl ringing at the same rate, while tt and fast settled smoothly. C2 went from 0.2 to 1.2 pF, about what the earlier port added, and the loop bench at slow then reads a wander of 0.598 ps and a settled error of 5.6 ps (``signoff sim signoff/vielock.toml loop --corner slow -j 1``, R1 5.15 kΩ), while the model bench reads 3.19 to 4.67 MHz with at least 61.8° of margin at tt and fast.
 - **Bandwidth below 3 MHz at slow and fast.** With the pump's compliance measured at five control voltages and the VCO's filtered tail, the model bench read 2.751 to 4.182 MHz at slow, 3.143 to 4.123 MHz at tt and 2.998 to 4.173 MHz at fast (``signoff sim signoff/vielock.toml model --corner X -j 1`` on commit 8276cff for slow and e635462 for tt and fast, schematic blocks), the lowest at the window's upper end (vctrl 0.77 V), where KVCO reads 418, 466 and 425 MHz/V. The CI run of 8276cff failed on bandwidth_min for that reason, and its planted fault filter_r1_width could then catch nothing. The spread (1.52 at slow) now fits the window's 1.67, so R1 went from 5.35 to 6.1 kΩ (rppd 23.45 µm), which scales every case by about 1.14, to about 3.1 to 4.8 MHz at every corner.
