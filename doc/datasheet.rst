@@ -82,7 +82,7 @@ Every row of the sign-off is listed below at the three corners, with its limit. 
 
 .. RESULTS
 
-The tables below are written by doc/datasheet.py from the values of the CI run of commit 47dc282 (.ci/run in a fresh clone).
+The tables below are written by doc/datasheet.py from the values of the CI run of commit f133911 (.ci/run in a fresh clone with an empty HOME).
 
 Oscillator
 ~~~~~~~~~~
@@ -98,69 +98,75 @@ Oscillator
      - source
    * - lowest output frequency (GHz)
      - ≤ 14.7
-     - 13.88
-     - 13.35
-     - 14.42
+     - 13.87
+     - 13.34
+     - 14.43
      - vco, schematic, extracted ILFD
    * - highest output frequency (GHz)
      - ≥ 15.3
-     - 16.18
-     - 15.69
-     - 16.64
+     - 16.25
+     - 15.74
+     - 16.73
      - vco, schematic, extracted ILFD
    * - smallest band overlap (MHz)
      - ≥ 0
-     - 151.7
-     - 130.8
-     - 147.1
+     - 213.2
+     - 213.6
+     - 194.1
      - vco, schematic, extracted ILFD
    * - largest band step over the smallest, serving bands
      - ≤ 1.3
-     - 1.24
-     - 1.247
-     - **1.484**
+     - 1.238
+     - 1.232
+     - 1.233
      - vco, schematic, extracted ILFD
    * - KVCO spread over the lock window (%)
      - ≤ 12
-     - 9.859
-     - **21.34**
-     - 9.173
+     - 6.057
+     - 8.815
+     - 10.68
      - vco, schematic, extracted ILFD
    * - peak Vce (V)
      - ≤ 1.6
-     - 1.523
-     - 1.506
-     - 1.549
+     - 1.535
+     - 1.518
+     - 1.565
      - vco, schematic, extracted ILFD
    * - lv device stress (V)
      - ≤ 1.32
-     - 1.294
-     - 1.268
-     - **1.354**
+     - **1.594**
+     - **1.464**
+     - **1.712**
      - vco, schematic, extracted ILFD
    * - control-port pole (MHz)
      - ≥ 40
-     - 94.77
-     - 78.77
-     - 114.6
+     - 151.3
+     - 127.2
+     - 180.1
+     - vco, schematic, extracted ILFD
+   * - ILFD injector gate drive from the VCO (V zero-peak)
+     - ≥ 0.3
+     - **0.2402**
+     - **0.2033**
+     - **0.299**
      - vco, schematic, extracted ILFD
    * - lock vctrl, band of −40 °C at 125 °C (V)
      - 0.33 to 0.87
-     - 0.4796 to 0.7629
-     - 0.5119 to 0.8348
-     - 0.4223 to 0.7244
+     - 0.4714 to 0.7521
+     - 0.5151 to 0.8289
+     - 0.4299 to 0.7059
      - vco, schematic, extracted ILFD
    * - lock vctrl, band of 125 °C at −40 °C (V)
      - 0.33 to 0.87
-     - 0.5155 to 0.7197
-     - 0.4538 to 0.6895
-     - 0.5061 to 0.8121
+     - 0.4584 to 0.7115
+     - 0.4335 to 0.6581
+     - 0.4866 to 0.7578
      - vco, schematic, extracted ILFD
    * - buffer swing at the far end of the tree (V)
      - ≥ 0.3
-     - 0.3914
-     - 0.3418
-     - 0.4416
+     - 0.3956
+     - 0.3499
+     - 0.446
      - vco, schematic, extracted ILFD
 
 ILFD and dividers
@@ -177,51 +183,51 @@ ILFD and dividers
      - source
    * - ILFD lock, lowest input (GHz)
      - ≤ 14.5
-     - 13.73
-     - 14.35
-     - 13.73
+     - 13.9
+     - 14.41
+     - 13.7
      - ilfd, schematic, extracted ILFD
    * - ILFD lock, highest input (GHz)
      - ≥ 15.5
-     - 16.17
-     - 15.7
-     - 16.26
+     - 16.01
+     - 15.6
+     - 16.22
      - ilfd, schematic, extracted ILFD
    * - drawn ILFD alone, lowest input (GHz)
      - ≤ 14.5
      -
-     - 14.46
+     - 14.45
      -
      - ilfd, extracted ILFD alone
    * - drawn ILFD alone, highest input (GHz)
      - ≥ 15.5
      -
-     - 15.68
+     - 15.59
      -
      - ilfd, extracted ILFD alone
    * - ILFD trim code reached
      - ≤ 4
      - 0
-     - 2
+     - 1
      - 0
      - ilfd, schematic, extracted ILFD
    * - ILFD bank step (%)
      - ≤ 1
-     - 0.6134
-     - 0.6766
-     - 0.521
+     - 0.6692
+     - 0.6794
+     - 0.5822
      - ilfd, schematic, extracted ILFD
    * - ILFD power (mW)
      - ≤ 6
-     - 4.786
-     - 4.452
-     - 5.708
+     - 4.785
+     - 4.145
+     - 5.707
      - ilfd, schematic, extracted ILFD
    * - M4 source-drain headroom (V)
      - ≥ 0.15
-     - 0.4447
-     - 0.322
-     - 0.5041
+     - 0.4854
+     - 0.3911
+     - 0.5709
      - ilfd, schematic, extracted ILFD
    * - calibrated cold, locks hot
      - 1
@@ -232,8 +238,8 @@ ILFD and dividers
    * - calibrated cold, swing hot (V)
      - ≥ 0.15
      -
-     - 0.2784
-     - 0.3207
+     - 0.278
+     - 0.3202
      - ilfd, schematic, extracted ILFD
    * - calibrated hot, locks cold
      - 1
@@ -244,32 +250,32 @@ ILFD and dividers
    * - calibrated hot, swing cold (V)
      - ≥ 0.15
      -
-     - 0.3464
-     - 0.3046
+     - 0.3169
+     - 0.289
      - ilfd, schematic, extracted ILFD
    * - injection phase spread at 15.1 GHz (deg)
      - ≤ 30
-     - **87.59**
-     - **80.12**
-     - **85.79**
+     - **88.17**
+     - **74.44**
+     - **94.99**
      - inject, schematic, extracted ILFD
    * - peak detector trip (mV zero-peak)
      - 225 to 275
-     - 248.047
-     - 265.2
-     - 236.3
+     - 248.8
+     - 250.4
+     - 248.8
      - peakdet, schematic
    * - peak detector trip, slow at −40 °C (mV)
      - 225 to 275
      -
-     - 242.6
+     - 239.5
      -
      - peakdet, schematic
    * - peak detector trip, fast at 125 °C and 1.14 V (mV)
      - 225 to 275
      -
      -
-     - 243.4
+     - 257.4
      - peakdet, schematic
    * - divider ratio, ILFD output to feedback
      - 8
@@ -370,15 +376,15 @@ PFD, pump, filter and bias
      - cp, schematic
    * - preset settling to 5 mV (µs)
      - ≤ 1
-     - 0.427
-     - 0.7116
-     - 0.2397
+     - 0.4226
+     - 0.705
+     - 0.2384
      - cp, schematic
    * - net pump charge a cycle at zero offset (fC)
      - ≤ 1.5
-     - 0.6655
-     - 1.165
-     - 1.149
+     - **1.834**
+     - **2.185**
+     - **2.004**
      - pfdcp, schematic
    * - pump charge has the offset's sign
      - 1
@@ -390,25 +396,25 @@ PFD, pump, filter and bias
      - ≤ 0.35
      - 0.2266
      - 0.3047
-     - 0.1562
+     - 0.1641
      - pfdcp_period, schematic
    * - static phase error (ps)
      - ≤ 30
-     - 4.483 to 17.79
-     - 6.629 to 20.62
-     - 5.045 to 15.95
+     - 2.992 to 22.43
+     - 4.363 to 24.19
+     - 3.161 to 18.94
      - pfdcp, schematic
    * - reference spur (dBc)
      - ≤ -42
-     - -72.59
-     - -71.72
-     - -71.29
+     - -75.11
+     - -76.24
+     - -77.69
      - pfdcp, schematic
    * - reference spur, stretch (dBc)
      - ≤ -45 (stretch)
-     - -72.59
-     - -71.72
-     - -71.29
+     - -75.11
+     - -76.24
+     - -77.69
      - pfdcp, schematic
 
 Loop
@@ -431,69 +437,69 @@ Loop
      - model, behavioural loop from schematic blocks and the extracted ILFD
    * - bandwidth (MHz)
      - 3 to 5
-     - 3.515 to 4.577
-     - 3.077 to 4.644
-     - 3.379 to 4.65
+     - 3.598 to 4.385
+     - 3.393 to 4.551
+     - 3.192 to 4.668
      - model, behavioural loop from schematic blocks and the extracted ILFD
    * - phase margin (deg)
      - ≥ 55
-     - 63.07 to 66.82
-     - 61.02 to 67.47
-     - 63.13 to 66.94
+     - 62.33 to 65.09
+     - 61.55 to 66.1
+     - 61.78 to 65.9
      - model, behavioural loop from schematic blocks and the extracted ILFD
    * - random jitter, 10 kHz to 40 MHz (ps rms, estimate)
      - ≤ 1.3
-     - 0.2552
+     - 0.2467
      -
      -
      - model, behavioural loop from schematic blocks and the extracted ILFD
    * - random jitter, stretch (ps rms, estimate)
      - ≤ 1 (stretch)
-     - 0.2552
+     - 0.2467
      -
      -
      - model, behavioural loop from schematic blocks and the extracted ILFD
    * - cold start (µs)
      - ≤ 30
-     - 22.82
-     - 23.44
-     - 22.84
+     - 22.97
+     - 23.11
+     - 22.88
      - model, behavioural loop from schematic blocks and the extracted ILFD
    * - relock after standby, at 125 °C (µs)
      - ≤ 2
-     - 0.8578
-     - 0.781
-     - 0.8722
+     - 0.8882
+     - 0.8322
+     - 0.9106
      - model, behavioural loop from schematic blocks and the extracted ILFD
    * - loop start error (ps)
      - ≥ 100
-     - 234.9
-     - 267.5
+     - 234.99
+     - 267.6
      - 212.3
      - loop, schematic, extracted ILFD
    * - largest error over the last 10 cycles (ps)
      - ≤ 30
-     - 10.35
-     - 15.35
-     - 12.79
+     - 5.169
+     - 5.615
+     - 4.291
      - loop, schematic, extracted ILFD
    * - peak-to-peak error over the last 10 cycles (ps)
      - ≤ 2
-     - 0.352
-     - 0.154
-     - 0.663
+     - 0.537
+     - 0.598
+     - 0.588
      - loop, schematic, extracted ILFD
    * - drift of the error over ten cycles (ps)
      - ≤ 0.1
-     - **0.453**
-     - **1.793**
-     - **0.795**
+     - **0.553**
+     - **0.614**
+     - **0.692**
      - loop, schematic, extracted ILFD
    * - VCO cycles per feedback cycle
      - 23.95 to 24.05
-     - 24.0019
-     - 24.0005
+     - 24.0023
      - 24.0013
+     - 24.0015
      - loop, schematic, extracted ILFD
    * - correction of the right sign
      - 1
@@ -503,9 +509,9 @@ Loop
      - loop, schematic, extracted ILFD
    * - model against the transistors (%)
      - ≤ 20
-     - **33.5**
-     - **109.7**
-     - **42.8**
+     - **64.8**
+     - **102.1**
+     - **118.1**
      - loop, schematic, extracted ILFD
 
 Power
@@ -522,21 +528,21 @@ Power
      - source
    * - locked power, both supplies (mW)
      - ≤ 60
-     - 48.24
+     - 48.72
      -
      -
      - loop, schematic, extracted ILFD
    * - standby power, both supplies (mW)
      - ≤ 2
-     - 1.323
+     - 1.336
      -
      -
      - standby, schematic, extracted ILFD
    * - leakage of the vctrl node in standby, at 125 °C (nA)
      - ≤ 10
-     - 3.359
-     - 2.769
-     - 4.427
+     - 3.459
+     - 2.793
+     - 4.764
      - model, behavioural loop from schematic blocks and the extracted ILFD
 
 Logic

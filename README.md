@@ -24,35 +24,35 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the IP's ports, reg
 
 <!-- RESULTS -->
 
-The table below is written by doc/datasheet.py from the values of the CI run of commit 47dc282 (.ci/run in a fresh clone).
+The table below is written by doc/datasheet.py from the values of the CI run of commit f133911 (.ci/run in a fresh clone with an empty HOME).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lowest output frequency (GHz) | ≤ 14.7 | 13.88 | 13.35 | 14.42 | vco, schematic, extracted ILFD |
-| highest output frequency (GHz) | ≥ 15.3 | 16.18 | 15.69 | 16.64 | vco, schematic, extracted ILFD |
-| smallest band overlap (MHz) | ≥ 0 | 151.7 | 130.8 | 147.1 | vco, schematic, extracted ILFD |
-| ILFD lock, lowest input (GHz) | ≤ 14.5 | 13.73 | 14.35 | 13.73 | ilfd, schematic, extracted ILFD |
-| ILFD lock, highest input (GHz) | ≥ 15.5 | 16.17 | 15.7 | 16.26 | ilfd, schematic, extracted ILFD |
-| drawn ILFD alone, lowest input (GHz) | ≤ 14.5 |  | 14.46 |  | ilfd, extracted ILFD alone |
-| drawn ILFD alone, highest input (GHz) | ≥ 15.5 |  | 15.68 |  | ilfd, extracted ILFD alone |
-| injection phase spread at 15.1 GHz (deg) | ≤ 30 | **87.59** | **80.12** | **85.79** | inject, schematic, extracted ILFD |
-| static phase error (ps) | ≤ 30 | 4.483 to 17.79 | 6.629 to 20.62 | 5.045 to 15.95 | pfdcp, schematic |
-| reference spur (dBc) | ≤ -42 | -72.59 | -71.72 | -71.29 | pfdcp, schematic |
-| reference spur, stretch (dBc) | ≤ -45 (stretch) | -72.59 | -71.72 | -71.29 | pfdcp, schematic |
-| bandwidth (MHz) | 3 to 5 | 3.515 to 4.577 | 3.077 to 4.644 | 3.379 to 4.65 | model, behavioural loop from schematic blocks and the extracted ILFD |
-| phase margin (deg) | ≥ 55 | 63.07 to 66.82 | 61.02 to 67.47 | 63.13 to 66.94 | model, behavioural loop from schematic blocks and the extracted ILFD |
-| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 | 0.2552 |  |  | model, behavioural loop from schematic blocks and the extracted ILFD |
-| random jitter, stretch (ps rms, estimate) | ≤ 1 (stretch) | 0.2552 |  |  | model, behavioural loop from schematic blocks and the extracted ILFD |
-| cold start (µs) | ≤ 30 | 22.82 | 23.44 | 22.84 | model, behavioural loop from schematic blocks and the extracted ILFD |
-| relock after standby, at 125 °C (µs) | ≤ 2 | 0.8578 | 0.781 | 0.8722 | model, behavioural loop from schematic blocks and the extracted ILFD |
-| loop start error (ps) | ≥ 100 | 234.9 | 267.5 | 212.3 | loop, schematic, extracted ILFD |
-| largest error over the last 10 cycles (ps) | ≤ 30 | 10.35 | 15.35 | 12.79 | loop, schematic, extracted ILFD |
-| peak-to-peak error over the last 10 cycles (ps) | ≤ 2 | 0.352 | 0.154 | 0.663 | loop, schematic, extracted ILFD |
-| VCO cycles per feedback cycle | 23.95 to 24.05 | 24.0019 | 24.0005 | 24.0013 | loop, schematic, extracted ILFD |
+| lowest output frequency (GHz) | ≤ 14.7 | 13.87 | 13.34 | 14.43 | vco, schematic, extracted ILFD |
+| highest output frequency (GHz) | ≥ 15.3 | 16.25 | 15.74 | 16.73 | vco, schematic, extracted ILFD |
+| smallest band overlap (MHz) | ≥ 0 | 213.2 | 213.6 | 194.1 | vco, schematic, extracted ILFD |
+| ILFD lock, lowest input (GHz) | ≤ 14.5 | 13.9 | 14.41 | 13.7 | ilfd, schematic, extracted ILFD |
+| ILFD lock, highest input (GHz) | ≥ 15.5 | 16.01 | 15.6 | 16.22 | ilfd, schematic, extracted ILFD |
+| drawn ILFD alone, lowest input (GHz) | ≤ 14.5 |  | 14.45 |  | ilfd, extracted ILFD alone |
+| drawn ILFD alone, highest input (GHz) | ≥ 15.5 |  | 15.59 |  | ilfd, extracted ILFD alone |
+| injection phase spread at 15.1 GHz (deg) | ≤ 30 | **88.17** | **74.44** | **94.99** | inject, schematic, extracted ILFD |
+| static phase error (ps) | ≤ 30 | 2.992 to 22.43 | 4.363 to 24.19 | 3.161 to 18.94 | pfdcp, schematic |
+| reference spur (dBc) | ≤ -42 | -75.11 | -76.24 | -77.69 | pfdcp, schematic |
+| reference spur, stretch (dBc) | ≤ -45 (stretch) | -75.11 | -76.24 | -77.69 | pfdcp, schematic |
+| bandwidth (MHz) | 3 to 5 | 3.598 to 4.385 | 3.393 to 4.551 | 3.192 to 4.668 | model, behavioural loop from schematic blocks and the extracted ILFD |
+| phase margin (deg) | ≥ 55 | 62.33 to 65.09 | 61.55 to 66.1 | 61.78 to 65.9 | model, behavioural loop from schematic blocks and the extracted ILFD |
+| random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 | 0.2467 |  |  | model, behavioural loop from schematic blocks and the extracted ILFD |
+| random jitter, stretch (ps rms, estimate) | ≤ 1 (stretch) | 0.2467 |  |  | model, behavioural loop from schematic blocks and the extracted ILFD |
+| cold start (µs) | ≤ 30 | 22.97 | 23.11 | 22.88 | model, behavioural loop from schematic blocks and the extracted ILFD |
+| relock after standby, at 125 °C (µs) | ≤ 2 | 0.8882 | 0.8322 | 0.9106 | model, behavioural loop from schematic blocks and the extracted ILFD |
+| loop start error (ps) | ≥ 100 | 234.99 | 267.6 | 212.3 | loop, schematic, extracted ILFD |
+| largest error over the last 10 cycles (ps) | ≤ 30 | 5.169 | 5.615 | 4.291 | loop, schematic, extracted ILFD |
+| peak-to-peak error over the last 10 cycles (ps) | ≤ 2 | 0.537 | 0.598 | 0.588 | loop, schematic, extracted ILFD |
+| VCO cycles per feedback cycle | 23.95 to 24.05 | 24.0023 | 24.0013 | 24.0015 | loop, schematic, extracted ILFD |
 | correction of the right sign | 1 | 1 | 1 | 1 | loop, schematic, extracted ILFD |
-| model against the transistors (%) | ≤ 20 | **33.5** | **109.7** | **42.8** | loop, schematic, extracted ILFD |
-| locked power, both supplies (mW) | ≤ 60 | 48.24 |  |  | loop, schematic, extracted ILFD |
-| standby power, both supplies (mW) | ≤ 2 | 1.323 |  |  | standby, schematic, extracted ILFD |
+| model against the transistors (%) | ≤ 20 | **64.8** | **102.1** | **118.1** | loop, schematic, extracted ILFD |
+| locked power, both supplies (mW) | ≤ 60 | 48.72 |  |  | loop, schematic, extracted ILFD |
+| standby power, both supplies (mW) | ≤ 2 | 1.336 |  |  | standby, schematic, extracted ILFD |
 | logic bench failures | 0 | 0 |  |  | logic, RTL in Icarus |
 | unknown outputs after reset | 0 | 0 |  |  | logic, RTL in Icarus |
 | worst setup slack, slow (ns) | ≥ 0 | 1.242 |  |  | flow, routed layout |
@@ -139,18 +139,18 @@ make check
 
 ## Bench times
 
-CPU seconds of one corner (tt / slow / fast) in the CI run of the results table (commit 47dc282), as the command benches print them (cpu_s). The deck benches print no CPU time, so their figure is the wall time of one single-threaded ngspice run in the CI run of 5afabe4, an upper bound of its CPU.
+CPU seconds of one corner (tt / slow / fast) in the CI run of the results table (commit f133911), as the command benches print them (cpu_s). That run shared the machine with one model bench run for its first minutes. The deck benches print no CPU time, so their figure is the wall time of one single-threaded ngspice run in the CI run of 5afabe4, an upper bound of its CPU.
 
 | bench | CPU a corner (s) |
 |---|---|
-| loop | 1344 / 1298 / 1548 (fit, 20 transistor cycles and the settling run, two ngspice runs at a time, and the block runs of the model) |
-| vco | 571 / 477 / 578 |
-| model | 388 / 662 / 276; at 125 °C (relock, with the VCO's wake run past the release) 617 / 671 / 662 |
-| ilfd | 136 / 240 / 231 |
-| inject | 155 / 152 / 164 |
-| standby | 352 at tt (standby power alone, one transient; the wake is `make wake`) |
-| flow | 199, once, on one core |
-| ilfd of signoff/ilfd.toml (drawn cell alone) | 160, at slow only |
+| loop | 1603 / 1488 / 1993 (fit, 20 transistor cycles and the settling run, two ngspice runs at a time, and the block runs of the model) |
+| vco | 483 / 376 / 445 (the bands around the output range and the two end bands; every band is `make vco-full`) |
+| model | 454 / 762 / 298; at 125 °C (relock, with the VCO's wake run past the release) 738 / 777 / 755 |
+| ilfd | 150 / 234 / 247 |
+| inject | 308 / 207 / 216 (its own trim and centring for 15.1 GHz, and at tt the earlier DC-reference copy) |
+| standby | 432 at tt (standby power alone, one transient; the wake is `make wake`) |
+| flow | 239, once, on one core |
+| ilfd of signoff/ilfd.toml (drawn cell alone) | 171, at slow only |
 | pfdcp | 70 on average, 85 at most, a run (wall), 17 runs a corner (16 mismatch samples and the nominal one) |
 | pfd | about 305 (wall) |
 | divider | about 260 (wall) |
@@ -160,4 +160,4 @@ CPU seconds of one corner (tt / slow / fast) in the CI run of the results table 
 | logic | about 20, once |
 | drawn ILFD: `make layout`, DRC, LVS and extraction | about 8, 21, 3 and 2 (wall) |
 
-The CI run of 47dc282 took 46 minutes on 8 cores (17:00 to 17:46 UTC, .ci/run in a fresh clone with an empty HOME, nothing else running): 35 minutes of specification rows and 11 minutes of planted faults, with the drawn ILFD's configuration beside the rows. The command benches alone printed about 181 minutes of CPU, and the deck benches and the faults' runs come on top, so CI is over the budget of 40 minutes on 8 cores and of 200 CPU-minutes in all. The ilfd bench needs up to 240 s of CPU a corner, and its time limit of 20 minutes leaves room on a loaded machine.
+The CI run of c74cdeb took 44.5 minutes on 8 cores and 258.8 CPU-minutes in all (user and system time of .ci/run, from its `time`), and the CI run of f133911, one filter capacitor later, took about 47 minutes. CI is therefore still over the budget of 40 minutes on 8 cores and of 200 CPU-minutes in all. The loop bench is the longest pole, about 25 minutes of wall time at fast. The ilfd bench needs up to 250 s of CPU a corner, and its time limit of 20 minutes leaves room on a loaded machine.
