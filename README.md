@@ -160,4 +160,4 @@ CPU seconds of one corner (tt / slow / fast) in the CI run of the results table 
 | logic | about 20, once |
 | drawn ILFD: `make layout`, DRC, LVS and extraction | about 8, 21, 3 and 2 (wall) |
 
-The CI run of c74cdeb took 44.5 minutes on 8 cores and 258.8 CPU-minutes in all (user and system time of .ci/run, from its `time`), and the CI run of f133911, one filter capacitor later, took about 47 minutes. CI is therefore still over the budget of 40 minutes on 8 cores and of 200 CPU-minutes in all. The loop bench is the longest pole, about 25 minutes of wall time at fast. The ilfd bench needs up to 250 s of CPU a corner, and its time limit of 20 minutes leaves room on a loaded machine.
+The CI run of c74cdeb took 44.5 minutes on 8 cores and 258.8 CPU-minutes in all (user and system time of .ci/run, from its `time`), and the CI run of f133911, one filter capacitor later, took 50.4 minutes and 299.7 CPU-minutes, on a machine that ran one model bench beside it for its first minutes. CI is therefore still over the budget of 40 minutes on 8 cores and of 200 CPU-minutes in all. The loop bench is the longest pole, about 25 minutes of wall time at fast. The ilfd bench needs up to 250 s of CPU a corner, and its time limit of 20 minutes leaves room on a loaded machine.
