@@ -226,7 +226,7 @@ Common node trials
 
 The inject bench reads the part of each injector's current that is odd in the input. We reran its deck by hand on the extracted cell of adc9d91 (before Rcm and the 40 fF top bit) at tt, bank 5 and tail 1, with cm, g2, g4 and the M1 gates added to its output, and split cm's and the gates' second harmonic into the parts that are even and odd in the input in the same way.
 
-In the square-law triode model the odd part of M1's differential current is −β·g·(vc − vcm), where g is the odd half of the gate drive (3f) and vc − vcm the even part of the voltage from the tank's common level to cm. The even second harmonic on cm is M1's own rectification of the tank swing, a current of about −β·v²/4 into cm, across cm's impedance Zcm. The odd second harmonic on cm is M1's mixing current β·g·v across the same Zcm, and M2 and M4 take it through C2/Rg2 and C4/Rg4 with a lead δ. M1 therefore follows φ − θz, and M2 and M4 follow φ + θz + δ, where φ is the input's phase against the output and θz the angle of Zcm at 2f. To first order the lock phase drops out of the spread: one bank code (5 to 6) moved φ by 2.4° and the three phasors by 2.3 to 3.6°, and at tt
+In the square-law triode model the odd part of M1's differential current is −β·g·(vc − vcm), where g is the odd half of the gate drive (3f) and vc − vcm the even part of the voltage from the tank's common level to cm. The even second harmonic on cm is M1's own rectification of the tank swing, a current of about −β·v²/4 into cm, across cm's impedance Zcm. The odd second harmonic on cm is M1's mixing current β·g·v across the same Zcm, and M2 and M4 take it through C2/Rg2 and C4/Rg4 with a phase advance δ. M1 therefore follows φ − θz, and M2 and M4 follow φ + θz + δ, where φ is the input's phase against the output and θz the angle of Zcm at 2f. To first order the lock phase drops out of the spread: one bank code (5 to 6) moved φ by 2.4° and the three phasors by 2.3 to 3.6°, and at tt
 
     M1 − M2 ≈ 23° − 2·θz − δ2
 
@@ -248,7 +248,7 @@ spread (°)                    118.2        75.1            108.0           17.3
 sum of the phasors (µA)       313          157             204             348
 ============================  ===========  ==============  ==============  ===================
 
-On cm, 50 Ω took 43° off the spread and halved the injection. Rg2 and Rg4 at 100 Ω took 10° off and a third of the injection, because M4's gate, with the tail units on it, gains less lead than M2's. At the present overdrive M1's own capacitance keeps θz more negative than about −39° however wide M1 is made, because its conductance and its capacitance both grow with its width. A coil in series with a MIM from cm to vss, about 1 nH at Q 10, cancels cm's capacitance near 2f, so that θz is near 0° and cm's swing grows. With the larger lead of Rg2 and Rg4 at 100 Ω, the three then lie within 17° at bank 5. The square-law terms no longer describe M1 there, because its 4f term and a term in g·v² of about 50 µA near φ − 35° carry much of its phasor.
+On cm, 50 Ω took 43° off the spread and halved the injection. Rg2 and Rg4 at 100 Ω took 10° off and a third of the injection, because M4's gate, with the tail units on it, gains less phase advance than M2's. At the present overdrive M1's own capacitance keeps θz more negative than about −39° however wide M1 is made, because its conductance and its capacitance both grow with its width. A coil in series with a MIM from cm to vss, about 1 nH at Q 10, cancels cm's capacitance near 2f, so that θz is near 0° and cm's swing grows. With the larger phase advance of Rg2 and Rg4 at 100 Ω, the three then lie within 17° at bank 5. The square-law terms no longer describe M1 there, because its 4f term and a term in g·v² of about 50 µA near φ − 35° carry much of its phasor.
 
 The coil raises the free-running frequency by about 2% (three bank codes), so we added 14 fF to each tank node to keep the centre. The trial ran on the extracted cell with the coil as an ideal 1.0 nH and 6 Ω in series with 2 pF, Rg2 and Rg4 at 100 Ω and the two tank capacitors added to its netlist. The ilfd bench and the inject deck were run by hand, the latter at the codes that the centring picked:
 
