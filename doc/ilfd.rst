@@ -94,7 +94,7 @@ The inject bench takes the part of each injector's current that is odd in the in
 - With cm floating, the odd part of M1's injection is its gate's input swing times the second harmonic of the tank's common level less the even part of cm. The even part comes from the square law, as cm dips by about v²/2Vov at each output peak. The odd part of cm, which drives M2 and M4 through C2 and C4, is the pair's mixing current. Both flow into the same impedance, 1/(2G0 + Y), with G0 one M1's conductance and Y the rest of cm's admittance at 2f.
 - A lag φ of that impedance therefore turns M1 forward and M2 and M4 back, and the spread is about 2φ less the phase advance of the gate networks.
 - Before Rcm, at tt and at rest, cm saw 9.3 + j11.9 mS at 10.07 GHz, so φ was 52°. Of its 190 fF, about 70 fF was M1's own channel, 37 fF the C2 path, 48 fF the C4 path and 20 fF wiring. In the running tank M1's conductance falls, because its Vds swings 0.32 V against 0.23 V of overdrive, and the even part of cm sat 68° behind the phase that the square law alone gives.
-- M2 and M4 act as linear mixers despite M2's weak-inversion bias. Each odd phasor sits 180° plus about 7° behind the odd 2f at its gate, and g2 and g4 lead cm by about 16° and 10°.
+- M2 and M4 act as linear mixers despite M2's weak-inversion bias. Each odd phasor sits 180° plus about 7° behind the odd 2f at its gate, and g2 and g4 are ahead of cm by about 16° and 10°.
 
 Every change that lowers φ or adds phase advance also lowers the odd injection, by roughly 10 to 15% of its sum for every 10° of spread in our hand runs, and the lock range at slow had about 28% of its injection to spare. With C2 and C4 driven from an ideal copy of cm, M1's channel and the wiring alone still leave 96° with the 48 µm M1 and 74° with 24 µm. A half-width M1 at 0.47 V of overdrive lost half the lock range at slow. Rcm cost the least injection for its gain and is kept. With it, cm sees 15.5 + j13.3 mS at rest (φ of 41°). The spread stays open.
 
@@ -232,7 +232,7 @@ In the square-law triode model the odd part of M1's differential current is −�
 
 held within 1° for the cell as drawn, with 50 Ω on cm and with Rg2 and Rg4 at 100 Ω.
 
-As drawn, θz is −53° and δ2 is 16°. M1's channels give cm about 10 mS against 13.3 mS of capacitance, of which M1's own junctions and gates take 6.9 mS, the C4 branch 3.8 mS and the C2 branch 2.6 mS. A resistive path on cm turns θz towards 0°, but cm's swing falls with the magnitude of Zcm, and a larger lead costs gate swing:
+As drawn, θz is −53° and δ2 is 16°. M1's channels give cm about 10 mS against 13.3 mS of capacitance, of which M1's own junctions and gates take 6.9 mS, the C4 branch 3.8 mS and the C2 branch 2.6 mS. A resistive path on cm turns θz towards 0°, but cm's swing falls with the magnitude of Zcm, and a larger phase advance costs gate swing:
 
 ============================  ===========  ==============  ==============  ===================
 Figure (tt, bank 5)           as drawn     50 Ω and 2 pF   Rg2, Rg4        1.0 nH, 6 Ω, 2 pF
