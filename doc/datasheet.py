@@ -38,7 +38,7 @@ SECTIONS = [
         ("drawn ILFD alone, lowest input (GHz)", ["ilfd_extracted_lock_low"]),
         ("drawn ILFD alone, highest input (GHz)", ["ilfd_extracted_lock_high"]),
         ("ILFD trim code reached", ["ilfd_trim_code"]),
-        ("ILFD bank step (%)", ["ilfd_bank_step"]),
+        ("largest ILFD bank step among the codes that the centring counts (%)", ["ilfd_bank_step"]),
         ("ILFD power (mW)", ["ilfd_power"]),
         ("M4 source-drain headroom (V)", ["ilfd_m4_headroom"]),
         ("calibrated cold, locks hot", ["ilfd_cold_cal_hot_lock"]),
@@ -69,13 +69,14 @@ SECTIONS = [
         ("net pump charge a cycle at zero offset (fC)", ["pump_net_charge"]),
         ("pump charge has the offset's sign", ["pump_charge_sign"]),
         ("pump blind time over a full period (share)", ["pump_blind_time"]),
-        ("static phase error (ps)", ["static_phase_error"]),
+        ("static phase error between the buffered reference and feedback edges at the PFD inputs (ps)",
+         ["static_phase_error"]),
         ("reference spur (dBc)", ["reference_spur"]),
         ("reference spur, stretch (dBc)", ["reference_spur_stretch"]),
     ]),
     ("Loop", [
         ("reference cases that no band locks", ["model_reference_locks"]),
-        ("bandwidth (MHz)", ["bandwidth_min", "bandwidth_max"]),
+        ("bandwidth, open-loop unity-gain frequency (MHz)", ["bandwidth_min", "bandwidth_max"]),
         ("phase margin (deg)", ["phase_margin"]),
         ("random jitter, 10 kHz to 40 MHz (ps rms, estimate)", ["random_jitter"]),
         ("random jitter, stretch (ps rms, estimate)", ["random_jitter_stretch"]),
@@ -104,6 +105,16 @@ SECTIONS = [
         ("routing violations", ["flow_routing"]),
     ]),
 ]
+
+# Notes printed below a section's table, for rows whose figure needs its
+# condition beside it
+NOTES = {
+    "ILFD and dividers": (
+        "The bank step row counts only the adjacent codes that the centring's search visited at the corner, "
+        "so it is not the largest step of the bank. The step from code 3 to 4, the carry into bit 2, is "
+        "larger than 1% at tt and slow with the tank running free at the trimmed tail (ILFD, Tank and "
+        "injectors)."),
+}
 
 # What each bench simulates. The configuration of kind models marks every
 # figure "schematic", also where a bench holds the ILFD's extracted layout.
@@ -239,6 +250,8 @@ def results_table(rows, values):
             lines += [f"   * - {label}", f"     - {joined_limit(specs)}"]
             lines += [f"     - {text}".rstrip() for text in cells]
             lines += [f"     - {source(specs)}"]
+        if title in NOTES:
+            lines += ["", NOTES[title]]
     return lines
 
 

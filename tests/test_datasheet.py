@@ -20,9 +20,16 @@ def line(lines, label):
 
 
 def test_low_and_high_rows_share_a_line():
-    assert line(table(), "bandwidth (MHz)") == ["     - 3 to 5", "     - 3.297 to 4.662", "     - 3.01 to 4.7",
+    assert line(table(), "bandwidth, open-loop unity-gain frequency (MHz)") == ["     - 3 to 5", "     - 3.297 to 4.662", "     - 3.01 to 4.7",
                                                 "     - not measured",
                                                 "     - model, behavioural loop from schematic blocks and the extracted ILFD"]
+
+
+def test_a_section_note_follows_its_table():
+    lines = table()
+    note = lines.index(datasheet.NOTES["ILFD and dividers"])
+    assert lines[note - 1] == ""
+    assert lines.index("PFD, pump, filter and bias") > note > lines.index("ILFD and dividers")
 
 
 def test_a_miss_is_bold_and_a_row_at_its_own_temperature_goes_to_its_corner():
