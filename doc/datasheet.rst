@@ -211,7 +211,7 @@ ILFD and dividers
      - 1
      - 0
      - ilfd, schematic, extracted ILFD
-   * - ILFD bank step (%)
+   * - largest ILFD bank step among the codes that the centring counts (%)
      - ≤ 1
      - 0.6692
      - 0.6794
@@ -314,6 +314,8 @@ ILFD and dividers
      - 10.17
      - cml_toggle, schematic
 
+The bank step row counts only the adjacent codes that the centring's search visited at the corner, so it is not the largest step of the bank. The step from code 3 to 4, the carry into bit 2, is larger than 1% at tt and slow with the tank running free at the trimmed tail (ILFD, Tank and injectors).
+
 PFD, pump, filter and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -398,7 +400,7 @@ PFD, pump, filter and bias
      - 0.3047
      - 0.1641
      - pfdcp_period, schematic
-   * - static phase error (ps)
+   * - static phase error between the buffered reference and feedback edges at the PFD inputs (ps)
      - ≤ 30
      - 2.992 to 22.43
      - 4.363 to 24.19
@@ -435,7 +437,7 @@ Loop
      - 0
      - 0
      - model, behavioural loop from schematic blocks and the extracted ILFD
-   * - bandwidth (MHz)
+   * - bandwidth, open-loop unity-gain frequency (MHz)
      - 3 to 5
      - 3.598 to 4.385
      - 3.393 to 4.551
@@ -605,26 +607,30 @@ Logic
 Power
 -----
 
-The transistor benches hold every analog block and none of the logic, whose power comes from the flow bench (typical Liberty, routed layout with its extracted wiring, inputs toggling once in ten cycles in lock and at rest in standby).
+The analog figures are those of the Results table, from the CI run of commit f133911 at tt. The loop bench holds every analog block and none of the logic, whose power in lock comes from the flow (typical Liberty, routed layout with its extracted wiring, inputs toggling once in ten cycles). The standby bench counts the logic itself, from its gate netlist (Standby and wake, Bench).
 
-=========== =========================== ============ ======== =====
-state at tt analog blocks (transistors) logic (flow) sum      limit
-=========== =========================== ============ ======== =====
-locked      48.33 mW (loop bench)       2.64 mW      50.97 mW 60 mW
-standby     2.364 mW (standby bench)    0.242 mW     2.606 mW 2 mW
-=========== =========================== ============ ======== =====
+=========== ========================================================== ======== =====
+state at tt part and source                                            power    limit
+=========== ========================================================== ======== =====
+locked      analog blocks on transistors (loop bench)                  48.72 mW
+locked      logic (flow, routed layout)                                2.78 mW
+locked      sum                                                        51.50 mW 60 mW
+standby     analog blocks on transistors and the logic (standby bench) 1.336 mW 2 mW
+=========== ========================================================== ======== =====
 
-The standby row misses on the analog blocks alone. The tri-stated pump keeps its 200 µA source and sink running into the dump node (0.550 mW), and the VCO (0.694 mW) and the buffer (0.425 mW) kept their base dividers and bias networks on with their tails off. The VCO and the buffer now switch those off with their tails, which leaves 0.294 mW in the VCO and leakage in the buffer in a hand run at tt (standby note), and the standby bench has not been rerun since. The bias block (0.367 mW) stays on by design. The logic gates its clock in standby, which took its share from 2.04 to 0.24 mW.
+The logic's figure comes from ``make flow`` on commit ff8bba0, whose logic and flow scripts f133911 carries unchanged, and the CI run of f133911 read the same four slacks. The standby bench takes the logic before placement and leaves out the 18 clock buffers that the routed design keeps running in standby. The same flow run puts the routed logic at 0.238 mW in standby, against 0.0273 mW that the standby bench gave the logic in the run that the standby note gives. The standby note also gives the split by block.
 
 Relock
 ------
 
-The relock row is measured in the model bench at 125 °C at each corner's process and supplies. The leakage of the vctrl node comes from transistor runs of the tri-stated pump, the filter and the VCO's control port at that corner, and discharges the filter for 100 µs of standby. The time runs from the fall of the standby input, so it holds the synchroniser and the logic's wait of eight cycles, until the phase error stays within 20 ps of its settled value, and the worst of three reset phases of the dividers is given. A transistor run of the wake at tt with the logic's full wait (``make wake`` on commit f69a1a4, schematic with the extracted ILFD) does not show what the model assumes at the release. The ILFD runs free and the dividers give no feedback edge, so the relock figures stand on the model alone until the wake is mended. The standby note gives that run.
+The relock row is measured in the model bench at 125 °C at each corner's process and supplies. The leakage of the vctrl node comes from transistor runs of the tri-stated pump, the filter and the VCO's control port at that corner, and discharges the filter for 100 µs of standby. The time runs from the fall of the standby input, so it holds the synchroniser and the logic's wait of eight cycles, until the phase error stays within 20 ps of its settled value. The worst of eight wakes is given, with the dividers' restart phase stepped over a reference period from one wake to the next (Behavioural model, Standby and relock).
+
+The wake on transistors runs outside CI for its cost (Standby and wake, Results). The front end's wake (``make wake-front`` on commit 0d8b77c, schematic with the extracted ILFD) meets every wake row at every corner. The ILFD divides by three within 9 ns of the tails' enable, and the VCO is back within 0.1% of its frequency before standby 32 to 71 ns after it, inside the logic's wait of 102.4 ns. The whole core's wake at tt (``make wake`` on commit e745572, same netlists) counts eight feedback cycles in every clk_ref8 cycle after the release, and the pump's first 20 corrections take the start error from 458 to 247 ps. Both runs predate the present VCO, ILFD and peak detector and were not repeated on them.
 
 Area
 ----
 
-Only the ILFD is drawn. Its cell measures 194.96 × 267.26 µm (52105 µm²), without the coil, whose pi model stands outside the cell. The area is reported and not bound by any limit.
+Only the ILFD is drawn. Its cell measures 219.99 × 271.27 µm (59677 µm², ``make layout`` on commit 5958218), without the coil, whose pi model stands outside the cell. The area is reported and not bound by any limit.
 
 Plots
 -----

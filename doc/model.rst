@@ -41,7 +41,7 @@ The band search compares counts taken at the preset (0.6 V), so the bench follow
 Linear loop
 -----------
 
-The loop gain comes from model/loop.py with the measured filter, the measured pump current at the lock voltage and the measured KVCO. Five cases are printed, and signoff judges each printed value:
+The loop gain comes from model/loop.py with the measured filter, the measured pump current at the lock voltage and the measured KVCO. The bandwidth rows are its open-loop unity-gain frequency, where the phase margin is read, and not the closed loop's −3 dB frequency, which lies higher. Five cases are printed, and signoff judges each printed value:
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +239,7 @@ Figures from the model bench in one ``bash .ci/run`` in a fresh clone of commit 
      - tt
      - slow
      - fast
-   * - bandwidth over the five cases (MHz)
+   * - bandwidth, open-loop unity-gain frequency, over the five cases (MHz)
      - 3 to 5
      - 3.544 to 4.718
      - 3.086 to **5.045**

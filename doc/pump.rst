@@ -105,6 +105,8 @@ In the core legs_en is vco_en, which rises with the tails eight clk_ref8 cycles 
 Net charge and static phase error
 ---------------------------------
 
+The static phase error is the offset between the buffered reference and feedback edges at the PFD inputs. The pfdcp bench drives ref and fb through two copies of the reference buffer from identical sources with 30 ps edges. In the core the reference buffer takes ref_in's fast edge and the feedback buffer the TSPC stage's slow one, so the offset between ref_in and fb at pll_ref's ports differs from this figure by the two buffers' delay difference.
+
 In lock the pump's net charge comes from the reset overlap, in which both switches conduct for about 120 to 230 ps, from the switches' edges, and from mismatch between each side and its replica. We matched the turn-off of the up switch to that of the dn switch by the width of its driver's pull-up. The current sources and their replicas are long devices, because a 2 mV threshold difference between the source and its replica moved the zero-charge offset by about 19 ps at slow and vctrl 0.87 V, where the up source is near its compliance.
 
 The pfdcp bench finds the zero-charge offset at vctrl 0.33, 0.43, 0.6, 0.77 and 0.87 V. Each point is one run from the operating point, with the PFD starting in reset: the feedback is on time for six cycles and then late by 15 ps, and the charge of the two cycles before the step and of the second and third after it gives the slope and the offset. A point whose charge still changes by more than 0.2 fC from one cycle to the next is run again with twelve cycles before the step, and the bench stops with an error if it still drifts. Every run first seeks its operating point with 1 GΩ from every node to ground and then without, because the plain operating point failed in mismatch samples at fast. The slope is taken on the late side, where the up switch has only begun to conduct, so it lies below Icp (down to 117 µA at slow and 0.87 V without mismatch, and 107 µA in one sample). For a point whose offset is negative, where the dn current sets the slope, the figure is therefore on the high side, by up to about 5 ps in one tt sample, and the residual charge of the lock run shows by how much. The spur is taken from the ripple at the varactor nodes in a run at the worst point's offset, with the highest KVCO at the lock point measured on the first landing (610 MHz/V). pfdcp_period steps the offset through 100 to 700 ps either way for the sign of the mean charge, and finds the blind time by halving.
@@ -129,7 +131,7 @@ All figures are from the schematic. The pfdcp rows below come from ``signoff sim
      - −0.45 to 0.51
      - −0.86 to 0.69
      - 0.02 to 0.60
-   * - static phase error, worst of 16 samples (pfdcp), ps
+   * - static phase error at the PFD inputs, worst of 16 samples (pfdcp), ps
      - 20.0
      - 26.7
      - 12.5

@@ -36,10 +36,10 @@ The table below is written by doc/datasheet.py from the values of the CI run of 
 | drawn ILFD alone, lowest input (GHz) | ≤ 14.5 |  | 14.45 |  | ilfd, extracted ILFD alone |
 | drawn ILFD alone, highest input (GHz) | ≥ 15.5 |  | 15.59 |  | ilfd, extracted ILFD alone |
 | injection phase spread at 15.1 GHz (deg) | ≤ 30 | **88.17** | **74.44** | **94.99** | inject, schematic, extracted ILFD |
-| static phase error (ps) | ≤ 30 | 2.992 to 22.43 | 4.363 to 24.19 | 3.161 to 18.94 | pfdcp, schematic |
+| static phase error between the buffered reference and feedback edges at the PFD inputs (ps) | ≤ 30 | 2.992 to 22.43 | 4.363 to 24.19 | 3.161 to 18.94 | pfdcp, schematic |
 | reference spur (dBc) | ≤ -42 | -75.11 | -76.24 | -77.69 | pfdcp, schematic |
 | reference spur, stretch (dBc) | ≤ -45 (stretch) | -75.11 | -76.24 | -77.69 | pfdcp, schematic |
-| bandwidth (MHz) | 3 to 5 | 3.598 to 4.385 | 3.393 to 4.551 | 3.192 to 4.668 | model, behavioural loop from schematic blocks and the extracted ILFD |
+| bandwidth, open-loop unity-gain frequency (MHz) | 3 to 5 | 3.598 to 4.385 | 3.393 to 4.551 | 3.192 to 4.668 | model, behavioural loop from schematic blocks and the extracted ILFD |
 | phase margin (deg) | ≥ 55 | 62.33 to 65.09 | 61.55 to 66.1 | 61.78 to 65.9 | model, behavioural loop from schematic blocks and the extracted ILFD |
 | random jitter, 10 kHz to 40 MHz (ps rms, estimate) | ≤ 1.3 | 0.2467 |  |  | model, behavioural loop from schematic blocks and the extracted ILFD |
 | random jitter, stretch (ps rms, estimate) | ≤ 1 (stretch) | 0.2467 |  |  | model, behavioural loop from schematic blocks and the extracted ILFD |
@@ -90,7 +90,7 @@ The phase error is measured between the two buffered edges at the PFD inputs. Th
 
 ### Standby, relock and the logic
 
-In standby the VCO, ILFD and buffer tails, the pump's legs, the base dividers and the peak detector's bias are off, while the ILFD's bias loops, the VCO's varactor references and filtered tail bias, the bias block and the reference path stay on, each for a node that the wake needs (doc/standby.rst). The standby bench enters standby from a running lock on the transistor core at tt and adds the logic's supply, with the cells that still switch in standby on the kit's transistors and the rest at their Liberty leakage. The wake turns on the tails and the dividers' bias together, releases the dividers' clock eight clk_ref8 cycles later, and enables the pump only after two one-cycle counts of the feedback read about eight each (doc/sequencer.rst). The model bench measures the leakage of the vctrl node and the VCO's wake on transistors at 125 °C, and runs eight standbys and wakes through the RTL in its behavioural loop, which gives relock_us (doc/model.rst). The front end's wake on transistors at every corner (`make wake-front`, 32 to 43 minutes of CPU a corner) and the whole core's wake at tt (`make wake`, about two hours) run outside CI for their cost. The front end meets every wake row at every corner, and the whole core's wake at tt meets its rows, with the pump's first corrections shrinking the start error (doc/standby.rst, Results). Both runs stay outside CI for their cost; the front end's rows are listed in signoff/pending with their figures. In standby the VCO's and buffer's base dividers are cut by hv headers driven through level shifters, so their bases and emitters sit at 0 V. The logic goes through the kit's stock OpenROAD flow by flow/run.py, whose timing at the slow and fast Liberty with a 5% derate, router violations and power are rows of the sign-off (doc/flow.rst).
+In standby the VCO, ILFD and buffer tails, the pump's legs, the base dividers and the peak detector's bias are off, while the ILFD's bias loops, the VCO's varactor references and filtered tail bias, the bias block and the reference path stay on, each for a node that the wake needs (doc/standby.rst). The standby bench enters standby from a running lock on the transistor core at tt and adds the logic's supply, with the cells that still switch in standby on the kit's transistors and the rest at their Liberty leakage. The wake turns on the tails and the dividers' bias together, releases the dividers' clock eight clk_ref8 cycles later, and enables the pump only after two one-cycle counts of the feedback read about eight each (doc/sequencer.rst). The model bench measures the leakage of the vctrl node and the VCO's wake on transistors at 125 °C, and runs eight standbys and wakes through the RTL in its behavioural loop, which gives relock_us (doc/model.rst). The front end's wake on transistors at every corner (`make wake-front`, 32 to 43 minutes of CPU a corner) and the whole core's wake at tt (`make wake`, about two hours) run outside CI for their cost. The front end meets every wake row at every corner, and the whole core's wake at tt meets its rows, with the pump's first corrections shrinking the start error (doc/standby.rst, Results). Both runs predate the present VCO, ILFD and peak detector, and the front end's rows are listed in signoff/pending with their figures. In standby the VCO's and buffer's base dividers are cut by hv headers driven through level shifters, so their bases and emitters sit at 0 V. The logic goes through the kit's stock OpenROAD flow by flow/run.py, whose timing at the slow and fast Liberty with a 5% derate, router violations and power are rows of the sign-off (doc/flow.rst).
 
 ## Using it
 
