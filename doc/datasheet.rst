@@ -625,7 +625,7 @@ Relock
 
 The relock row is measured in the model bench at 125 °C at each corner's process and supplies. The leakage of the vctrl node comes from transistor runs of the tri-stated pump, the filter and the VCO's control port at that corner, and discharges the filter for 100 µs of standby. The time runs from the fall of the standby input, so it holds the synchroniser and the logic's wait of eight cycles, until the phase error stays within 20 ps of its settled value. The worst of eight wakes is given, with the dividers' restart phase stepped over a reference period from one wake to the next (Behavioural model, Standby and relock).
 
-The wake on transistors runs outside CI for its cost (Standby and wake, Results). The front end's wake (``make wake-front`` on commit 0d8b77c, schematic with the extracted ILFD) meets every wake row at every corner. The ILFD divides by three within 9 ns of the tails' enable, and the VCO is back within 0.1% of its frequency before standby 32 to 71 ns after it, inside the logic's wait of 102.4 ns. The whole core's wake at tt (``make wake`` on commit e745572, same netlists) counts eight feedback cycles in every clk_ref8 cycle after the release, and the pump's first 20 corrections take the start error from 458 to 247 ps. Both runs predate the present VCO, ILFD and peak detector and were not repeated on them.
+The wake on transistors runs outside CI for its cost. The front end's wake (``make wake-front`` on commit 0d8b77c) meets every wake row at every corner, and the whole core's wake at tt (``make wake`` on commit e745572) meets its rows, with the pump's first corrections shrinking the start error. Both runs hold the schematic with the extracted ILFD, predate the present VCO, ILFD and peak detector, and were not repeated on them. The standby note gives their figures (Standby and wake, Results).
 
 Area
 ----

@@ -27,7 +27,7 @@ Tank and injectors
 - M2 (40/0.13 µm) sits across the tank, and its gate takes cm through 96 fF with 340 Ω to vb2. vb2 is one weak-inversion Vgs above the tank level (about 1.5 µA in a 40 µm diode on the replica's return node). With the tank swinging, M2 is in weak inversion only near the zero crossings and conducts most of the cycle, hardest at each trough. At tt it carries more than a tenth of its 1.2 mA peak over 84% of the cycle.
 - Rcm (120 Ω rppd) joins cm to ct. It gives cm a real load against its capacitance, so that the second harmonic there lags less (Injection phase below). ct sits near cm's DC level, so Rcm carries only about 70 µA of DC at rest.
 - M4 (100/0.13 µm) takes cm through 96 fF with 340 Ω to its gate line vb4, which the nMOS switch M7 joins to vbp. vb4 is decoupled to vdd by 250 fF (Cv4), because M7's resistance alone, about 265 Ω, added 8° of lag to M4's injection. A unit that is on takes its gate from M4's gate g4 through a transmission gate, so it carries the second harmonic too. A unit that is off has its gate parked at vdd and leaves only the switch junctions on g4.
-- The bank is 6, 12, 24 and 40 fF a side with nMOS switches of 2 to 16 µm on 2 µm fingers. The ilfd bench keeps a step only where the centring's search counted both codes, and the largest of those reads 0.58 to 0.68% over the corners. The step from code 3 to 4, the carry into bit 2, is not among them at tt and slow, and it is larger than 1%. Running free at the trimmed tail it reads 1.11% at tt (tail code 0) and 1.22% at slow (tail code 1), against 0.67% and 0.68% for the largest counted step (the ilfd bench's calibration with codes 3, 4, 7 and 8 counted as well, a hand run of ``signoff sim signoff/vielock.toml ilfd --corner tt,slow`` on a copy of commit 5958218, extracted ILFD, 65 and 56 s of CPU). The fast corner was not run this way. The top bit sits under its binary weight, because at 48 fF the step from code 7 to 8 read 1.12% at tt, about two steps of the lower bits. The drawn cell's wiring, about 40 fF a side with 10 fF between outp and outn, takes the place of the fixed capacitor that the schematic once carried across the tank.
+- The bank is 6, 12, 24 and 40 fF a side with nMOS switches of 2 to 16 µm on 2 µm fingers. The ilfd bench keeps a step only where the centring's search counted both codes, and the largest of those reads 0.58 to 0.68% over the corners. The step from code 3 to 4, the carry into bit 2, is not among them at tt and slow. Running free at the trimmed tail it reads 1.11% at tt (tail code 0) and 1.22% at slow (tail code 1), against 0.67% and 0.68% for the largest counted step (the ilfd bench's calibration with codes 3, 4, 7 and 8 counted as well, a hand run of ``signoff sim signoff/vielock.toml ilfd --corner tt,slow`` on a copy of commit 5958218, extracted ILFD, 65 and 56 s of CPU). The fast corner was not run this way. The top bit sits under its binary weight, because at 48 fF the step from code 7 to 8 read 1.12% at tt, about two steps of the lower bits. The drawn cell's wiring, about 40 fF a side with 10 fF between outp and outn, takes the place of the fixed capacitor that the schematic once carried across the tank.
 
 Bias
 ----

@@ -20,9 +20,9 @@ def line(lines, label):
 
 
 def test_low_and_high_rows_share_a_line():
-    assert line(table(), "bandwidth, open-loop unity-gain frequency (MHz)") == ["     - 3 to 5", "     - 3.297 to 4.662", "     - 3.01 to 4.7",
-                                                "     - not measured",
-                                                "     - model, behavioural loop from schematic blocks and the extracted ILFD"]
+    label = "bandwidth, open-loop unity-gain frequency (MHz)"
+    assert line(table(), label) == ["     - 3 to 5", "     - 3.297 to 4.662", "     - 3.01 to 4.7", "     - not measured",
+                                    "     - model, behavioural loop from schematic blocks and the extracted ILFD"]
 
 
 def test_a_section_note_follows_its_table():
